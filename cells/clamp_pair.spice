@@ -1,0 +1,20 @@
+.subckt clamp_pair x vg bl blr vc vss
+
+* CLAMPS
+* 48u/0.45u: 22 um2 of gate keeps the pair's current error near 1.5 percent sigma,
+* and W/L of 107 holds the follower near weak inversion, so Vbl moves little with the fuse current
+xmcc x vc bl vss sg13_lv_nmos w=48u l=0.45u ng=8 as=14.4p ad=14.4p ps=57.6u pd=57.6u
+xmcr vg vc blr vss sg13_lv_nmos w=48u l=0.45u ng=8 as=14.4p ad=14.4p ps=57.6u pd=57.6u
+
+* BLEEDS
+* About 1.1 kohm on each side keeps both followers conducting, so an open fuse sees under 90 mV
+xrbc bl vss vss rppd w=1u l=4u
+xrbr blr vss vss rppd w=1u l=4u
+
+* WIRE LOADS
+cx x vss 8f
+cvg vg vss 8f
+cbl bl vss 6f
+cblr blr vss 6f
+cvc vc vss 6f
+.ends clamp_pair

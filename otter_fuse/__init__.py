@@ -1,0 +1,31 @@
+from otter_fuse.measure import (
+    MeasureError,
+    access_times,
+    bits_to_word,
+    count_misreads,
+    crossing,
+    offset_pct,
+    peak,
+    print_figure,
+    read_wrdata,
+    sample_bits,
+    trip_by_bisection,
+    word_to_bits,
+    worst_access,
+)
+
+__all__ = [
+    "MeasureError",
+    "access_times",
+    "bits_to_word",
+    "count_misreads",
+    "crossing",
+    "offset_pct",
+    "peak",
+    "print_figure",
+    "read_wrdata",
+    "sample_bits",
+    "trip_by_bisection",
+    "word_to_bits",
+    "worst_access",
+]

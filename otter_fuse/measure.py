@@ -1,0 +1,343 @@
+import math
+import numbers
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform or figure that cannot be measured as asked."""
+
+
+# WAVEFORM FILES
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    names = lines[0].split()
+    if len(names) < 2:
+        raise MeasureError(f"{path}: header needs a scale and at least one vector, got {names}")
+    numeric = [name for name in names if _is_number(name)]
+    if numeric:
+        raise MeasureError(f"{path}: header holds numbers {numeric}, so wr_vecnames was not set")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: header repeats {repeated}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} values under {len(names)} names")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: non-numeric value in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: non-finite value in {line.strip()!r}")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: header but no data")
+
+    table = np.array(rows)
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# TRACE CHECKS
+
+def _trace(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape:
+        raise MeasureError(f"scale and trace differ in shape: {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise MeasureError("a trace needs at least two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("trace holds NaN or inf")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("scale runs backwards")
+    return t, v
+
+
+def _finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise MeasureError(f"{what} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _window(after, before):
+    after = -math.inf if after is None else _finite(after, "after")
+    before = math.inf if before is None else _finite(before, "before")
+    if after > before:
+        raise MeasureError(f"window starts at {after:g} after it ends at {before:g}")
+    return after, before
+
+
+def _supply(vdd):
+    vdd = _finite(vdd, "vdd")
+    if vdd <= 0:
+        raise MeasureError(f"vdd must be positive, got {vdd:g}")
+    return vdd
+
+
+# EDGES
+
+def _crossings(t, v, level, edge):
+    """Every interpolated time at which v passes level on the edge asked."""
+    if edge not in ("rise", "fall", "either"):
+        raise MeasureError(f"edge must be 'rise', 'fall' or 'either', got {edge!r}")
+    high = v >= level
+    rising = ~high[:-1] & high[1:]
+    falling = high[:-1] & ~high[1:]
+    if edge == "rise":
+        passing = rising
+    elif edge == "fall":
+        passing = falling
+    else:
+        passing = rising | falling
+
+    i = np.flatnonzero(passing)
+    fraction = (level - v[i]) / (v[i + 1] - v[i])
+    return t[i] + fraction * (t[i + 1] - t[i])
+
+
+def crossing(t, v, level, edge, after=None, before=None):
+    """First time in [after, before] at which v crosses level on the given edge."""
+    t, v = _trace(t, v)
+    level = _finite(level, "level")
+    after, before = _window(after, before)
+
+    times = _crossings(t, v, level, edge)
+    inside = times[(times >= after) & (times <= before)]
+    if inside.size == 0:
+        raise MeasureError(f"no {edge} crossing of {level:g} between {after:g} and {before:g}")
+    return float(inside[0])
+
+
+def peak(t, v, after=None, before=None):
+    """Largest value of the interpolated trace in [after, before]."""
+    t, v = _trace(t, v)
+    after, before = _window(after, before)
+    start = max(after, t[0])
+    stop = min(before, t[-1])
+    if start > stop:
+        raise MeasureError(f"window {after:g} to {before:g} misses the record {t[0]:g} to {t[-1]:g}")
+
+    inside = v[(t >= start) & (t <= stop)]
+    ends = np.interp([start, stop], t, v)
+    return float(max(ends.max(), inside.max(initial=-math.inf)))
+
+
+# ACCESS TIME
+
+def access_times(t, wordlines, dout, vdd, rows=None):
+    """(row, seconds) from each wordline's rising edge to the next dout edge, on reads where dout moves."""
+    t, dout = _trace(t, dout)
+    vdd = _supply(vdd)
+    half = 0.5 * vdd
+    if len(wordlines) == 0:
+        raise MeasureError("no wordlines given")
+    if rows is None:
+        rows = list(range(len(wordlines)))
+    if len(rows) != len(wordlines):
+        raise MeasureError(f"{len(rows)} row numbers for {len(wordlines)} wordlines")
+
+    # wordline edges, in time order
+    edges = []
+    for row, wordline in zip(rows, wordlines):
+        _, wordline = _trace(t, wordline)
+        edges += [(float(time), row) for time in _crossings(t, wordline, half, "rise")]
+    if not edges:
+        raise MeasureError("no wordline rises through half of vdd in the record")
+    edges.sort()
+
+    # one window per edge, closed by the next edge of any row
+    output_edges = _crossings(t, dout, half, "either")
+    results = []
+    for n, (start, row) in enumerate(edges):
+        stop = edges[n + 1][0] if n + 1 < len(edges) else t[-1]
+        inside = output_edges[(output_edges >= start) & (output_edges <= stop)]
+        if inside.size:
+            results.append((row, float(inside[0] - start)))
+    if not results:
+        raise MeasureError("dout never crosses half of vdd after a wordline edge, so no access time")
+    return results
+
+
+def worst_access(t, wordlines, dout, vdd, rows=None):
+    """Longest access time in the record, in seconds."""
+    return max(seconds for _, seconds in access_times(t, wordlines, dout, vdd, rows))
+
+
+# BITS AND WORDS
+
+def sample_bits(t, v, times, vdd):
+    """Logic value of v at each sampling time."""
+    t, v = _trace(t, v)
+    vdd = _supply(vdd)
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if times.size == 0:
+        raise MeasureError("no sampling times given")
+    if not np.all(np.isfinite(times)):
+        raise MeasureError("sampling times hold NaN or inf")
+    outside = times[(times < t[0]) | (times > t[-1])]
+    if outside.size:
+        raise MeasureError(f"sampling times {outside.tolist()} lie outside the record")
+
+    levels = np.interp(times, t, v)
+    undecided = (levels > 0.3 * vdd) & (levels < 0.7 * vdd)
+    if np.any(undecided):
+        where = [f"{time:g} s: {level:g} V" for time, level in zip(times[undecided], levels[undecided])]
+        raise MeasureError(f"undecided level between 30% and 70% of vdd at {', '.join(where)}")
+    return [int(level > 0.5 * vdd) for level in levels]
+
+
+def _width(width):
+    if isinstance(width, bool) or not isinstance(width, numbers.Integral) or width < 1:
+        raise MeasureError(f"width must be a positive integer, got {width!r}")
+    return int(width)
+
+
+def _bits(bits):
+    bits = list(bits)
+    for bit in bits:
+        if isinstance(bit, bool) or not isinstance(bit, numbers.Integral) or bit not in (0, 1):
+            raise MeasureError(f"not a bit: {bit!r}")
+    return [int(bit) for bit in bits]
+
+
+def word_to_bits(word, width=16):
+    """Bits of word, bit k (row k) first."""
+    width = _width(width)
+    if isinstance(word, bool) or not isinstance(word, numbers.Integral):
+        raise MeasureError(f"word must be an integer, got {word!r}")
+    if not 0 <= word < 1 << width:
+        raise MeasureError(f"word {word} does not fit in {width} bits")
+    return [(int(word) >> k) & 1 for k in range(width)]
+
+
+def bits_to_word(bits):
+    """Word whose bit k is bits[k]."""
+    bits = _bits(bits)
+    if not bits:
+        raise MeasureError("no bits given")
+    return sum(bit << k for k, bit in enumerate(bits))
+
+
+def count_misreads(read, expected, width=None):
+    """Number of positions where read and expected differ."""
+    words = [isinstance(value, numbers.Integral) and not isinstance(value, bool) for value in (read, expected)]
+    if any(words):
+        if not all(words) or width is None:
+            raise MeasureError("words are compared as two integers with a width")
+        read, expected = word_to_bits(read, width), word_to_bits(expected, width)
+    elif width is not None:
+        raise MeasureError("width applies to integer words only")
+
+    read, expected = _bits(read), _bits(expected)
+    if len(read) != len(expected):
+        raise MeasureError(f"{len(read)} bits read against {len(expected)} expected")
+    if not read:
+        raise MeasureError("no bits to compare")
+    return sum(a != b for a, b in zip(read, expected))
+
+
+# TRIP AND OFFSET
+
+def trip_by_bisection(x, y, tolerance):
+    """x at which the linear interpolant of y(x) crosses zero, to within tolerance in x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    tolerance = _finite(tolerance, "tolerance")
+    if tolerance <= 0:
+        raise MeasureError(f"tolerance must be positive, got {tolerance:g}")
+    if x.ndim != 1 or y.shape != x.shape or x.size < 2:
+        raise MeasureError(f"sweep needs two equal 1-D arrays of at least two points, got {x.shape} and {y.shape}")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("sweep holds NaN or inf")
+
+    step = np.diff(x)
+    if np.all(step < 0):
+        x, y = x[::-1], y[::-1]
+    elif not np.all(step > 0):
+        raise MeasureError("swept variable is not strictly monotonic")
+
+    # one sign change only, since a second would make the trip ambiguous
+    signs = np.sign(y[y != 0])
+    changes = np.count_nonzero(signs[1:] != signs[:-1])
+    if changes == 0:
+        raise MeasureError(f"y does not change sign over x = {x[0]:g} to {x[-1]:g}")
+    if changes > 1:
+        raise MeasureError(f"y changes sign {changes} times over the sweep")
+
+    # bisection on the interpolant
+    low, high = x[0], x[-1]
+    low_sign = signs[0]
+    for _ in range(200):
+        if high - low <= tolerance:
+            break
+        middle = 0.5 * (low + high)
+        if middle in (low, high):
+            break
+        value = np.interp(middle, x, y)
+        if value == 0:
+            return float(middle)
+        if np.sign(value) == low_sign:
+            low = middle
+        else:
+            high = middle
+    return float(0.5 * (low + high))
+
+
+def offset_pct(i_trip, i_ref):
+    """Offset of the trip current from the reference current, in percent."""
+    i_trip = _finite(i_trip, "i_trip")
+    i_ref = _finite(i_ref, "i_ref")
+    if i_ref <= 0:
+        raise MeasureError(f"i_ref must be positive, got {i_ref:g}")
+    return 100.0 * (i_trip - i_ref) / i_ref
+
+
+# FIGURES
+
+_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "G": 1e9}
+
+
+def _unit_scale(unit):
+    if unit in ("%", "V", "A", "s", "ohm", "F", "W", "Hz"):
+        return 1.0
+    prefix, base = unit[:1], unit[1:]
+    if prefix in _PREFIXES and base in ("V", "A", "s", "ohm", "F", "W", "Hz"):
+        return _PREFIXES[prefix]
+    raise MeasureError(f"unknown unit {unit!r}")
+
+
+def print_figure(name, value, unit=None):
+    """Print 'name = value' for the judge, with value in base units converted to unit when one is given."""
+    if not isinstance(name, str) or not name or any(c.isspace() or c == "=" for c in name):
+        raise MeasureError(f"figure name must be one word, got {name!r}")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise MeasureError(f"{name}: value must be a number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise MeasureError(f"{name}: refusing to print {value}")
+    if unit is not None:
+        value = value / _unit_scale(unit)
+    value += 0.0  # no '-0' for a zero count
+    print(f"{name} = {value:.6g}")
+    sys.stdout.flush()

@@ -1,0 +1,393 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from otter_fuse.measure import (
+    MeasureError,
+    access_times,
+    bits_to_word,
+    count_misreads,
+    crossing,
+    offset_pct,
+    peak,
+    print_figure,
+    read_wrdata,
+    sample_bits,
+    trip_by_bisection,
+    word_to_bits,
+    worst_access,
+)
+
+CASES = Path(__file__).parent / "cases"
+VDD = 0.9
+NS = 1e-9
+PS = 1e-12
+
+
+def ramp(t, t50, v0, v1, edge_time=100 * PS):
+    """Linear edge from v0 to v1 whose 50% point is at t50."""
+    fraction = np.clip((t - t50) / edge_time + 0.5, 0.0, 1.0)
+    return v0 + (v1 - v0) * fraction
+
+
+def pulse(t, start, stop, high=VDD):
+    return ramp(t, start, 0.0, high) - ramp(t, stop, 0.0, high)
+
+
+def walk(access_ns, bits, period=20 * NS, first=10 * NS):
+    """One-hot wordline walk and a dout that takes bits[k] access_ns[k] after wl[k]."""
+    t = np.arange(0.0, first + period * len(bits) + 5 * NS, 10 * PS)
+    wordlines = [pulse(t, first + k * period, first + (k + 1) * period) for k in range(len(bits))]
+    dout = np.zeros_like(t)
+    level = 0
+    for k, bit in enumerate(bits):
+        if bit != level:
+            dout += ramp(t, first + k * period + access_ns[k] * NS, 0.0, (bit - level) * VDD)
+            level = bit
+    return t, wordlines, dout
+
+
+# WAVEFORM FILES
+
+def test_read_transient_columns():
+    data = read_wrdata(CASES / "measure_tran.txt")
+    assert list(data) == ["time", "v(wl0)", "v(dout)"]
+    assert data["time"][-1] == pytest.approx(4e-9, rel=1e-12)
+    assert crossing(data["time"], data["v(dout)"], 0.6, "rise") == pytest.approx(3e-9, rel=1e-12)
+    assert crossing(data["time"], data["v(wl0)"], 0.6, "rise") == pytest.approx(1.5e-9, rel=1e-12)
+
+
+def test_read_dc_sweep_and_trip():
+    data = read_wrdata(CASES / "measure_dc.txt")
+    assert list(data) == ["v-sweep", "v(x)", "v(vg)"]
+    difference = data["v(x)"] - data["v(vg)"]
+    assert trip_by_bisection(data["v-sweep"], difference, 1e-12) == pytest.approx(0.5 + 0.5 * 0.2 / 0.3, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("measure_missing.txt", "no such file"),
+        ("measure_empty.txt", "empty"),
+        ("measure_header_only.txt", "no data"),
+        ("measure_no_header.txt", "wr_vecnames"),
+        ("measure_repeated_name.txt", "repeats"),
+        ("measure_garbled_header.txt", "values under 2 names"),
+        ("measure_short_row.txt", "values under 3 names"),
+        ("measure_non_numeric.txt", "non-numeric"),
+        ("measure_nan.txt", "non-finite"),
+    ],
+)
+def test_read_rejects_bad_files(name, message):
+    with pytest.raises(MeasureError, match=message):
+        read_wrdata(CASES / name)
+
+
+def test_measure_error_is_value_error():
+    assert issubclass(MeasureError, ValueError)
+
+
+# CROSSINGS
+
+def test_crossing_edges_differ():
+    t = np.arange(0.0, 10 * NS, 10 * PS)
+    v = pulse(t, 2 * NS, 6 * NS)
+    rise = crossing(t, v, VDD / 2, "rise")
+    fall = crossing(t, v, VDD / 2, "fall")
+    assert rise == pytest.approx(2 * NS, abs=1 * PS)
+    assert fall == pytest.approx(6 * NS, abs=1 * PS)
+    assert crossing(t, v, VDD / 2, "either", after=3 * NS) == pytest.approx(6 * NS, abs=1 * PS)
+
+
+def test_crossing_interpolates_between_samples():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 0.2, 1.0])
+    assert crossing(t, v, 0.6, "rise") == pytest.approx(1.5, rel=1e-12)
+
+
+def test_crossing_window_and_misses():
+    t = np.arange(0.0, 10 * NS, 10 * PS)
+    v = pulse(t, 2 * NS, 6 * NS)
+    with pytest.raises(MeasureError, match="no rise"):
+        crossing(t, v, VDD / 2, "rise", after=3 * NS)
+    with pytest.raises(MeasureError, match="no fall"):
+        crossing(t, v, VDD / 2, "fall", before=5 * NS)
+    with pytest.raises(MeasureError, match="edge must be"):
+        crossing(t, v, VDD / 2, "up")
+    with pytest.raises(MeasureError, match="window"):
+        crossing(t, v, VDD / 2, "rise", after=5 * NS, before=4 * NS)
+
+
+def test_crossing_rejects_nan():
+    t = np.arange(5.0)
+    v = np.array([0.0, 0.1, math.nan, 0.8, 0.9])
+    with pytest.raises(MeasureError, match="NaN"):
+        crossing(t, v, 0.5, "rise")
+
+
+# ACCESS TIME
+
+def test_access_time_of_one_edge():
+    t = np.arange(0.0, 40 * NS, 10 * PS)
+    wordline = pulse(t, 10 * NS, 30 * NS)
+    dout = ramp(t, 17.3 * NS, 0.0, VDD)
+    [(row, seconds)] = access_times(t, [wordline], dout, VDD)
+    assert row == 0
+    assert seconds == pytest.approx(7.3 * NS, abs=1 * PS)
+
+
+def test_access_time_counts_a_falling_dout():
+    t = np.arange(0.0, 40 * NS, 10 * PS)
+    wordline = pulse(t, 10 * NS, 30 * NS)
+    dout = ramp(t, 17.3 * NS, VDD, 0.0)
+    assert worst_access(t, [wordline], dout, VDD) == pytest.approx(7.3 * NS, abs=1 * PS)
+
+
+def test_access_time_takes_the_first_dout_edge():
+    t = np.arange(0.0, 50 * NS, 10 * PS)
+    wordline = pulse(t, 10 * NS, 30 * NS)
+    dout = pulse(t, 17.3 * NS, 35 * NS)
+    assert worst_access(t, [wordline], dout, VDD) == pytest.approx(7.3 * NS, abs=1 * PS)
+
+
+def test_access_time_starts_at_the_rising_wordline():
+    # dout moves 5 ns after the wordline falls, which a falling-edge start would report as 5 ns
+    t = np.arange(0.0, 50 * NS, 10 * PS)
+    wordline = pulse(t, 10 * NS, 30 * NS)
+    dout = ramp(t, 35 * NS, 0.0, VDD)
+    assert worst_access(t, [wordline], dout, VDD) == pytest.approx(25 * NS, abs=1 * PS)
+
+
+def test_access_time_scales_with_vdd():
+    t = np.arange(0.0, 40 * NS, 10 * PS)
+    high = 1.2
+    wordline = pulse(t, 10 * NS, 30 * NS, high=high)
+    dout = ramp(t, 17.3 * NS, 0.0, high, edge_time=2 * NS)
+    # a slow dout edge moves the answer by 1 ns if the threshold is not half of vdd
+    assert worst_access(t, [wordline], dout, high) == pytest.approx(7.3 * NS, abs=1 * PS)
+
+
+@pytest.mark.parametrize(
+    "access_ns",
+    [(4.0, 9.5, 6.0), (9.5, 6.0, 4.0), (4.0, 6.0, 9.5)],
+)
+def test_worst_of_unequal_rows(access_ns):
+    t, wordlines, dout = walk(access_ns, bits=[1, 0, 1])
+    measured = access_times(t, wordlines, dout, VDD)
+    assert [row for row, _ in measured] == [0, 1, 2]
+    for (_, seconds), expected in zip(measured, access_ns):
+        assert seconds == pytest.approx(expected * NS, abs=1 * PS)
+    assert worst_access(t, wordlines, dout, VDD) == pytest.approx(9.5 * NS, abs=1 * PS)
+
+
+def test_rows_without_a_change_are_skipped():
+    t, wordlines, dout = walk((3.0, 8.0, 5.0, 6.0), bits=[1, 1, 0, 0])
+    measured = access_times(t, wordlines, dout, VDD, rows=[4, 5, 6, 7])
+    assert [row for row, _ in measured] == [4, 6]
+    assert measured[1][1] == pytest.approx(5.0 * NS, abs=1 * PS)
+
+
+def test_access_time_needs_a_moving_dout():
+    t, wordlines, dout = walk((3.0, 8.0), bits=[0, 0])
+    with pytest.raises(MeasureError, match="no access time"):
+        access_times(t, wordlines, dout, VDD)
+
+
+def test_access_time_needs_a_rising_wordline():
+    t = np.arange(0.0, 40 * NS, 10 * PS)
+    wordline = np.full_like(t, VDD)
+    dout = ramp(t, 17.3 * NS, 0.0, VDD)
+    with pytest.raises(MeasureError, match="no wordline"):
+        access_times(t, [wordline], dout, VDD)
+
+
+def test_access_time_rejects_bad_inputs():
+    t, wordlines, dout = walk((3.0, 8.0), bits=[1, 0])
+    with pytest.raises(MeasureError):
+        access_times(t, wordlines, dout[:-1], VDD)
+    with pytest.raises(MeasureError):
+        access_times(t, wordlines, dout, VDD, rows=[0])
+    with pytest.raises(MeasureError):
+        access_times(t, wordlines, dout, 0.0)
+    broken = dout.copy()
+    broken[100] = math.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        access_times(t, wordlines, broken, VDD)
+
+
+# BITS AND WORDS
+
+def test_sample_bits():
+    t, wordlines, dout = walk((3.0, 3.0, 3.0, 3.0), bits=[1, 0, 0, 1])
+    strobes = [10 * NS + k * 20 * NS + 15 * NS for k in range(4)]
+    assert sample_bits(t, dout, strobes, VDD) == [1, 0, 0, 1]
+
+
+def test_sample_bits_refuses_undecided_levels():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 0.35 * VDD, VDD])
+    assert sample_bits(t, v, [0.0, 2.0], VDD) == [0, 1]
+    with pytest.raises(MeasureError, match="undecided"):
+        sample_bits(t, v, [1.0], VDD)
+    with pytest.raises(MeasureError, match="outside"):
+        sample_bits(t, v, [3.0], VDD)
+
+
+def test_word_and_bits():
+    assert word_to_bits(0x0001) == [1] + [0] * 15
+    assert word_to_bits(0x8000) == [0] * 15 + [1]
+    assert word_to_bits(0xA5C3) == [1, 1, 0, 0, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1]
+    assert bits_to_word(word_to_bits(0xA5C3)) == 0xA5C3
+    assert bits_to_word([0, 1]) == 2
+    assert word_to_bits(5, width=3) == [1, 0, 1]
+    with pytest.raises(MeasureError):
+        word_to_bits(1 << 16)
+    with pytest.raises(MeasureError):
+        word_to_bits(-1)
+    with pytest.raises(MeasureError):
+        bits_to_word([0, 2])
+
+
+def test_misreads_known_differences():
+    pattern = word_to_bits(0xA5C3)
+    assert count_misreads(pattern, pattern) == 0
+    assert count_misreads(word_to_bits(0xA5C3 ^ 0x0400), pattern) == 1
+    assert count_misreads(word_to_bits(0xA5C3 ^ 0xFFFF), pattern) == 16
+    assert count_misreads(0xA5C3, 0x5A3C, width=16) == 16
+    assert count_misreads(0xA5C3, 0xA5C2, width=16) == 1
+
+
+def test_misreads_catch_a_swapped_bit_order():
+    pattern = word_to_bits(0xA5C3)
+    assert count_misreads(list(reversed(pattern)), pattern) == 8
+
+
+def test_misreads_reject_bad_inputs():
+    with pytest.raises(MeasureError, match="against"):
+        count_misreads([0, 1, 1], [0, 1])
+    with pytest.raises(MeasureError, match="not a bit"):
+        count_misreads([0, 2], [0, 1])
+    with pytest.raises(MeasureError, match="not a bit"):
+        count_misreads([0, 0.5], [0, 1])
+    with pytest.raises(MeasureError, match="width"):
+        count_misreads(0xA5C3, 0xA5C3)
+    with pytest.raises(MeasureError):
+        count_misreads(0x1FFFF, 0xA5C3, width=16)
+
+
+# TRIP AND OFFSET
+
+I_TRIP = 80e-6
+I_REF = 76e-6
+K = 2.5e3  # V/A near the trip
+
+
+def test_trip_and_offset_known():
+    current = np.linspace(50e-6, 107e-6, 20)
+    trip = trip_by_bisection(current, (current - I_TRIP) * K, 1e-16)
+    assert trip == pytest.approx(I_TRIP, rel=1e-9)
+    assert offset_pct(trip, I_REF) == pytest.approx(100 * 4 / 76, rel=1e-9)
+    assert offset_pct(I_REF, trip) == pytest.approx(-5.0, rel=1e-9)
+
+
+def test_trip_does_not_depend_on_sign_or_direction():
+    current = np.linspace(50e-6, 107e-6, 20)
+    falling = -(current - I_TRIP) * K
+    assert trip_by_bisection(current, falling, 1e-16) == pytest.approx(I_TRIP, rel=1e-9)
+    assert trip_by_bisection(current[::-1], falling[::-1], 1e-16) == pytest.approx(I_TRIP, rel=1e-9)
+
+
+def test_trip_stops_at_tolerance():
+    current = np.linspace(50e-6, 107e-6, 20)
+    trip = trip_by_bisection(current, (current - I_TRIP) * K, 1e-7)
+    assert abs(trip - I_TRIP) <= 1e-7
+    assert trip != pytest.approx(I_TRIP, rel=1e-9)
+
+
+def test_trip_follows_the_interpolant():
+    x = np.array([0.0, 1.0, 2.0, 3.0])
+    y = np.array([-3.0, -1.0, 1.0, 9.0])
+    assert trip_by_bisection(x, y, 1e-12) == pytest.approx(1.5, abs=1e-12)
+
+
+def test_trip_rejects_bad_sweeps():
+    current = np.linspace(50e-6, 107e-6, 20)
+    y = (current - I_TRIP) * K
+    with pytest.raises(MeasureError, match="sign"):
+        trip_by_bisection(current, np.abs(y) + 1e-3, 1e-12)
+    with pytest.raises(MeasureError, match="monotonic"):
+        trip_by_bisection(np.concatenate([current, current]), np.concatenate([y, y]), 1e-12)
+    with pytest.raises(MeasureError, match="sign 3 times"):
+        trip_by_bisection(np.arange(5.0), np.array([-1.0, 1.0, -1.0, 1.0, 2.0]), 1e-12)
+    nan_y = y.copy()
+    nan_y[3] = math.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        trip_by_bisection(current, nan_y, 1e-12)
+    nan_x = current.copy()
+    nan_x[3] = math.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        trip_by_bisection(nan_x, y, 1e-12)
+    with pytest.raises(MeasureError, match="tolerance"):
+        trip_by_bisection(current, y, 0.0)
+
+
+def test_offset_rejects_bad_reference():
+    with pytest.raises(MeasureError):
+        offset_pct(80e-6, 0.0)
+    with pytest.raises(MeasureError):
+        offset_pct(80e-6, -76e-6)
+    with pytest.raises(MeasureError):
+        offset_pct(math.nan, 76e-6)
+
+
+# FIGURES
+
+def test_print_figure(capsys):
+    print_figure("t_access_ns", 7.3)
+    print_figure("offset_pct", 100 * 4 / 76)
+    print_figure("misreads", 0)
+    print_figure("junction_ua", 1.25e-6, unit="uA")
+    print_figure("t_access_ns", 7.3e-9, unit="ns")
+    assert capsys.readouterr().out.splitlines() == [
+        "t_access_ns = 7.3",
+        "offset_pct = 5.26316",
+        "misreads = 0",
+        "junction_ua = 1.25",
+        "t_access_ns = 7.3",
+    ]
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf, np.float64("nan"), "7.3", None])
+def test_print_figure_refuses_non_numbers(value, capsys):
+    with pytest.raises(MeasureError):
+        print_figure("t_access_ns", value)
+    assert capsys.readouterr().out == ""
+
+
+def test_print_figure_refuses_bad_names_and_units():
+    with pytest.raises(MeasureError):
+        print_figure("t access", 1.0)
+    with pytest.raises(MeasureError):
+        print_figure("fuse_v", 0.05, unit="furlong")
+
+
+# PEAK
+
+def test_peak():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 0.04, 0.09, 0.03, 0.01])
+    assert peak(t, v) == pytest.approx(0.09)
+    assert peak(t, v, after=2.5) == pytest.approx(0.06)
+    assert peak(t, v, before=1.5) == pytest.approx(0.065)
+    assert peak(t, v, after=3.0, before=4.0) == pytest.approx(0.03)
+
+
+def test_peak_rejects_empty_window():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 1.0, 0.0])
+    with pytest.raises(MeasureError):
+        peak(t, v, after=3.0)
+    with pytest.raises(MeasureError):
+        peak(t, v, after=1.5, before=1.0)
