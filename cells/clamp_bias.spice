@@ -3,17 +3,19 @@
 * REPLICA DIODE
 * 4.5u/0.45u carries 10 uA at the clamps' current density, so VGS tracks theirs
 xdiode ibias ibias nrep vss sg13_lv_nmos w=4.5u l=0.45u ng=1 as=1.35p ad=1.35p ps=9.6u pd=9.6u
-* 4.4 kohm at 10 uA sets the 50 mV that the clamps hold across the fuse
-xrrep nrep vss vss rppd w=1u l=17u
-* 1 kohm between the diode and the clamp gates filters kickback from bl
-xrvc ibias vc vss rppd w=1u l=3.7u
+* 4.1 kohm at 10 uA sets the 50 mV that the clamps hold across the fuse
+xrrep nrep vss vss rppd w=1u l=15.8u
 
-* ENABLE
+* CLAMP GATE
+* VC stays biased while ren is low. The 1 pF MIM holds it against the kick of X through the
+* clamps' Cgd, which otherwise lifted bl by 20 mV at fast; it charges once, at power-up.
+xrvc ibias vc vss rppd w=1u l=3.7u
+xcvc vc vss cap_cmim w=26u l=26u
+
+* BITLINE HOLD
+* bl is held at vss while ren is low, so no row sees a floating bitline
 xinvn renb ren vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xinvp renb ren vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* VC and bl are held at vss while ren is low, so no row sees a floating bitline.
-* The hold sinks ibias too, so the pin sits near vss then.
-xoffvc vc renb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xoffbl bl renb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * WIRE LOADS

@@ -1,8 +1,8 @@
 .subckt mirror vg x nwell eq eqb vdd vss
 
 * MIRROR PAIR
-* Gate and well tied through nwell: the forward-biased source junction lowers |VT| by about 90 mV.
-* 100u/0.45u in ten fingers puts 105 uA near an inversion coefficient of 1 at ss, -40 C (VSG about 0.44 V).
+* Gate and well tied through nwell, so the forward-biased source junction lowers |VT| by about 75 mV.
+* 100u/0.45u in ten fingers holds 105 uA in moderate inversion (IC about 3) at ss, -40 C, VSG near 0.44 V.
 xm1 vg vg vdd nwell sg13_lv_pmos w=100u l=0.45u ng=10 as=30p ad=30p ps=106u pd=106u
 xm2 x vg vdd nwell sg13_lv_pmos w=100u l=0.45u ng=10 as=30p ad=30p ps=106u pd=106u
 

@@ -1,6 +1,6 @@
 .subckt sense_core ibias ren sae bl dout vg nwell vdd vss
 xbias ibias ren vc bl vdd vss clamp_bias
-xclamp x vg bl blr vc vss clamp_pair
+xclamp x vg bl blr vc ren vss clamp_pair
 xref blr ren vss ref_leg
 xmirror vg x nwell eq eqb vdd vss mirror
 xsa x vg nwell sae outp outn eq eqb vdd vss strongarm

@@ -1,0 +1,85 @@
+# ROOT lets the co-simulation view find build/sequencer/otter_fuse_seq.vvp from any run folder
+export ROOT ?= $(CURDIR)
+export TMPDIR ?= /tmp
+
+PYTHON ?= python3
+CONFIG = signoff/otter_fuse.toml
+STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+CORNER ?= tt
+VDD ?= $(if $(filter tt,$(CORNER)),1.2,$(if $(filter fast,$(CORNER)),1.32,0.9))
+T ?= $(if $(filter tt,$(CORNER)),27,$(if $(filter fast,$(CORNER)),105,-40))
+N ?= 200
+
+.PHONY: all check test logic-test tables size sequencer sim mc access supply signoff
+.PHONY: layout model threshold gates clean
+
+all: tables sequencer
+
+# TABLES AND SIZES
+tables:
+	$(PYTHON) -m otter_fuse.tables
+
+size:
+	$(PYTHON) -m otter_fuse.sizing
+
+# SEQUENCER
+sequencer: build/sequencer/otter_fuse_seq.vvp build/synth/otter_fuse_seq.spice
+
+build/sequencer/otter_fuse_seq.vvp: rtl/otter_fuse_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+build/sequencer/tb_otter_fuse_seq.vvp: rtl/otter_fuse_seq.sv rtl/tb_otter_fuse_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/synth/otter_fuse_seq.v: rtl/otter_fuse_seq.sv synth/otter_fuse_seq.tcl
+	mkdir -p $(@D)
+	yosys -q -l build/synth/yosys.log -c synth/otter_fuse_seq.tcl
+
+build/synth/otter_fuse_seq.spice: build/synth/otter_fuse_seq.v synth/netlist_to_spice.py
+	$(PYTHON) synth/netlist_to_spice.py $< $@
+
+build/synth/tb_otter_fuse_seq.vvp: build/synth/otter_fuse_seq.v rtl/tb_otter_fuse_seq.sv
+	iverilog -g2012 -gno-specify -o $@ $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v $^
+
+logic-test: build/sequencer/tb_otter_fuse_seq.vvp build/synth/tb_otter_fuse_seq.vvp
+	vvp -n build/sequencer/tb_otter_fuse_seq.vvp
+	vvp -n build/synth/tb_otter_fuse_seq.vvp
+
+# BENCHES WHILE DESIGNING
+sim: sequencer
+	signoff sim $(CONFIG) read --corner $(CORNER) --at vdd=$(VDD) --at temp=$(T)
+	@cat build/signoff/otter_fuse.sim.read/spec/read/*/post.log
+
+mc: sequencer
+	signoff sim $(CONFIG) mc --corner slow --samples $(N)
+
+access: sequencer
+	signoff sim $(CONFIG) access --corner $(CORNER)
+
+supply: sequencer
+	signoff sim $(CONFIG) supply --corner tt
+
+# NOT BUILT YET
+layout model threshold gates:
+	@echo "make $@: not built yet; signoff/pending lists it" >&2
+	@exit 1
+
+# CHECK
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory logic-test
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,56 @@
+import os
+import sys
+
+import numpy
+
+from otter_fuse import measure
+
+ROWS = 10
+EXPECTED = (1, 0, 1, 0, 1, 0, 1, 0, 1, 0)
+
+
+def main(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    wave = measure.read_wrdata(os.path.join(folder, "access.txt"))
+    time = wave["time"]
+    wordlines = [wave[f"v(wl{row})"] for row in range(ROWS)]
+    dout = wave["v(dout)"]
+    bitline = wave["v(bl)"]
+
+    # ACCESS TIME
+    access = measure.worst_access(time, wordlines, dout, vdd)
+
+    # READ WINDOWS
+    starts = [measure.crossing(time, line, vdd / 2, "rise") for line in wordlines]
+    ends = [measure.crossing(time, line, vdd / 2, "fall", after=start) for line, start in zip(wordlines, starts)]
+    strobes = [measure.crossing(time, wave["v(sae)"], vdd / 2, "rise", after=start) for start in starts]
+    bits = measure.sample_bits(time, dout, [end - 0.5e-9 for end in ends], vdd)
+    misreads = measure.count_misreads(bits, EXPECTED)
+
+    # SELECTED-FUSE VOLTAGE
+    # The row counts as selected while its wordline is above 98% of vdd. Under an open fuse the
+    # select's drain floats as the wordline falls, and the edge couples it 0.2 V below vss,
+    # which is after the read and carries no current.
+    fuse_v = 0.0
+    for row, line, start in zip(range(ROWS), wordlines, starts):
+        on = measure.crossing(time, line, 0.98 * vdd, "rise", after=start - 1e-9)
+        off = measure.crossing(time, line, 0.98 * vdd, "fall", after=on)
+        across = bitline - wave[f"v(xcolumn.f{row})"]
+        fuse_v = max(fuse_v, measure.peak(time, across, after=on, before=off))
+
+    # WELL CURRENT AND MIRROR VSG
+    # Averaged over eight whole reads between two like states (the wl1 and wl9 edges, each
+    # after an equalised 1 kohm read), so the well's displacement current cancels.
+    window = (time >= starts[1]) & (time <= starts[9])
+    junction = numpy.trapezoid(wave["i(vj)"][window], time[window]) / (time[window][-1] - time[window][0])
+    vsg = max(vdd - float(numpy.interp(strobe, time, wave["v(vg)"])) for strobe in strobes)
+
+    measure.print_figure("t_access_ns", access, unit="ns")
+    measure.print_figure("fuse_v", fuse_v)
+    measure.print_figure("junction_ua", junction, unit="uA")
+    measure.print_figure("vsg_v", vsg)
+    measure.print_figure("misreads", misreads)
+
+
+if __name__ == "__main__":
+    main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
