@@ -1,5 +1,6 @@
 otter-fuse read bench: power-up walks of 0xA5C3 and its complement at the fuse limits
 
+.include cells/sense_core.spice
 .include cells/otter_fuse.spice
 .include benches/sequencer_cosim.spice
 

@@ -1,5 +1,6 @@
 otter-fuse supply bench: unprogrammed fuses read at 50 MHz through the synthesised sequencer
 
+.include cells/sense_core.spice
 .include cells/otter_fuse.spice
 .include build/synth/otter_fuse_seq.spice
 

@@ -100,12 +100,12 @@ def test_rtl_bench(tmp_path):
 
 
 def test_rtl_bench_fails_on_a_short_walk(tmp_path):
-    source = (ROOT / "rtl" / "otter_fuse_seq.sv").read_text()
-    short = source.replace("done   <= done || wl[15];", "done   <= done || wl[14];")
-    assert short != source
-    mutant = tmp_path / "short_walk.sv"
-    mutant.write_text(short)
-    result = bench([mutant], tmp_path)
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    patch = ROOT / "tests" / "faults" / "row_walk_one_short.patch"
+    applied = run([tool("patch"), "-p1", "-i", str(patch)], cwd=copy)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    result = bench([copy / "rtl" / "otter_fuse_seq.sv"], tmp_path)
     passed, failed = score(result.stdout)
     assert failed > 0
     assert result.returncode != 0
