@@ -12,7 +12,7 @@ def read_word(wave, start, vdd):
     done = measure.crossing(time, wave["v(done)"], vdd / 2, "rise", after=start)
     if done + 5e-9 > time[-1]:
         raise measure.MeasureError("the record ends before q can be sampled after done")
-    early = [measure.sample_bits(time, wave[f"v(q{row})"], [done - 2e-9], vdd)[0] for row in range(16)]
+    early = [int(measure.peak(time, wave[f"v(q{row})"], after=start, before=done - 2e-9) > vdd / 2) for row in range(16)]
     bits = [measure.sample_bits(time, wave[f"v(q{row})"], [done + 5e-9], vdd)[0] for row in range(16)]
     return bits, early
 
@@ -23,7 +23,7 @@ def main(folder):
     misreads = 0
     for start, word in WALKS:
         bits, early = read_word(wave, start, vdd)
-        # q must read zero until done rises
+        # q must read zero from the walk's start until done rises
         misreads += measure.count_misreads(early, [0] * 16)
         misreads += measure.count_misreads(bits, measure.word_to_bits(word))
         print(f"walk from {start * 1e9:.0f} ns: read 0x{measure.bits_to_word(bits):04X}, expected 0x{word:04X}")

@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design. Each finding below keeps
+its failing case, its severity, the fix taken into the design and the test or run that
+covers it. Figures quoted here come from the schematic runs named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The bitline has no upper bound. A follower's source rises as its current falls, so a
+       10 kohm or open fuse at fast, 1.32 V, 105 C sees well over 0.1 V, and a cycle with the
+       clamp on and no row leaves bl high for the next 300 ohm fuse.
+     - high
+     - A matched rppd bleed of about 1 kohm on bl and blr, switched by ren. bl is held at
+       vss while ren is low. The clamp is 48u/0.45u, near weak inversion.
+     - access bench reads 1 kohm, 300 ohm, 10 kohm, open and 300 ohm after open; row
+       fuse_voltage at fast, -40 C and 105 C.
+   * - 2
+     - The first read is late, or lands on a charged bitline, when ren and wl0 rise together.
+     - high
+     - ren rises at cycle 2 with no row selected and bl held by the bleed; wl0 rises at
+       cycle 3 like every other row.
+     - access bench starts from ren low with the sequencer's own timing and counts row 0 in
+       t_access_ns; read bench walks from reset.
+   * - 3
+     - A long-channel mirror needs 0.9 to 1 V of VSG at slow, -40 C, and the forward junction
+       current is worst at slow, 105 C, not at fast.
+     - high
+     - Gate-and-well-tied mirror of 100u/0.45u (moderate inversion, IC near 3 by the gm/ID
+       tables), VSG 0.44 V at slow, -40 C. The junction current is read over every facing
+       diffusion through the well's own port.
+     - own row junction_slow_hot (access bench, slow, 105 C) beside junction_current; own row
+       mirror_vsg.
+   * - 4
+     - Run times were under-booked; a transient bisection per sample would take hours.
+     - high
+     - mc is one 100 ns transient and one DC sweep of a test fuse; supply reads four rows;
+       the 16-row read of the synthesised netlist at 0.9 V is a separate make target.
+     - CPU time of each bench, measured once, is in the README. make gates is not built yet
+       and stands in signoff/pending.
+   * - 5
+     - The margins were overstated, so 200 samples could misread with offset at the limit.
+     - medium
+     - Offset target 3% of Iref; clamp gate area 22 um2 and mirror gate area 45 um2 per device.
+     - mc prints offset_pct in every sample; rows mismatch_reads and offset_sigma.
+   * - 6
+     - X keeps the last bit, so a 1 kohm read after a 300 ohm read starts from the wrong rail
+       and the measured trip depends on history.
+     - medium
+     - X is shorted to VG from the decision to the next wordline edge (eq = sae and one output
+       high). At slow, -40 C the switch only pulls X half way back after a 300 ohm read, so the
+       next read starts about 0.15 V below VG.
+     - access and mc read 1 kohm and 800 ohm right after 300 ohm; the mc trip comes from a DC
+       sweep with eq open, so it does not depend on history.
+   * - 7
+     - The access time follows the clock, so a slow clock misses 20 ns.
+     - medium
+     - clk is specified at 50 MHz with 45 to 55% duty; a slower clock reads correctly with a
+       longer access time.
+     - access bench makes ren, wl and sae with the co-simulated sequencer from one 50 MHz clock.
+   * - 8
+     - The only 0.9 V run of the gates could not see a wrong read, because all-300 ohm fuses
+       give the reset value of q.
+     - medium
+     - The pattern and its complement are to be read through the synthesised netlist at slow.
+     - make gates, not built yet, stands in signoff/pending. The supply bench checks the
+       netlist's walk at typical only.
+   * - 9
+     - A missing or late ibias still ends with done.
+     - medium
+     - ibias within 20% and valid 100 ns before rst_n release is a port requirement. VC now
+       stays biased while ren is low and charges once, at power-up, through the 1 pF MIM.
+     - make threshold, not built yet, stands in signoff/pending.
+   * - 10
+     - The mirror-well fault would not fail access_time.
+     - medium
+     - The planted fault ties the mirror's well to vdd and is caught by the own row mirror_vsg.
+       With these sizes the plain well raises VSG from 0.44 V to 0.53 V, which the plan's
+       0.62 V would pass, so the row is set at 0.50 V.
+     - own row mirror_vsg at slow; fault tests/faults/mirror_well_on_vdd.patch.
+
+Changes to the plan
+-------------------
+
+- clamp_bias has a vdd port for its ren inverter, and VC is no longer held at vss while ren is
+  low. Through a series switch VC took 30 ns to settle from 10 uA, and X's swing kicked it
+  through the clamps' Cgd. It is decoupled by 1 pF instead, and the bleeds are switched by ren
+  so that nothing but ibias flows while the read path is off.
+- clamp_pair has a ren port for the two bleed switches.
+- sr_latch has a ren port. The latch powered up in its metastable point, so ren low clears it
+  and the first read starts from 0.
+- q reads zero until done, as the ports of the IP say, rather than filling row by row.

@@ -1,0 +1,53 @@
+Design failures
+===============
+
+Each failure met while the first cut was brought up, with its cause and the fix.
+
+Circuit
+-------
+
+Clamp gate slow to settle
+   VC reached only 0.40 V of its 0.48 V by the first strobe at slow, -40 C. It was fed through
+   an NMOS enable switch with 0.42 V of overdrive, tens of kohm against 0.3 pF of clamp gate,
+   from a 10 uA source. The switch was removed and VC now stays biased (see the next note).
+
+Clamp gate kicked by X
+   At fast, 105 C the open-fuse bitline reached 0.113 V against the specification's 0.1 V.
+   Each swing of X coupled into VC through the clamp's Cgd and lifted it by 20 to 30 mV, which
+   the 10 uA diode restored only slowly. VC now stays biased while ren is low, with a 1 pF MIM
+   to vss, and the bleeds are switched by ren so that the read path still draws nothing but
+   ibias when it is off.
+
+Open fuse above 0.1 V
+   With 2 kohm bleeds an open fuse saw 0.116 V at fast, 105 C. The follower carries about
+   half the reference current there and sits in moderate inversion, so its source rose about
+   60 mV from the reference point. The bleeds are now about 1 kohm and the clamps 48u/0.45u,
+   which gives 88 mV in the operating point.
+
+Sense latch metastable at power-up
+   The operating point left the NOR latch at 0.36 V with both inputs low, so dout started
+   undecided. ren low now clears the latch.
+
+Mirror-well fault inside its row
+   The plan bounds VSG(M1) at 0.62 V at slow, -40 C. The gm/ID tables give 0.53 V for a
+   plain-well mirror of the same size, so the planted fault passed. The own row mirror_vsg is
+   set at 0.50 V, which the body-biased mirror meets at 0.44 V.
+
+Benches
+-------
+
+Sequencer with no outputs
+   In the co-simulation, a reset released at 5 ns, before the first clock edge, left the
+   sequencer's outputs at zero for the whole run with only a warning. Every deck now releases
+   reset after the first clock edge.
+
+Second walk refused
+   A second tran after reset restarted the co-simulation, which Icarus refuses ("This VVP
+   simulation has already run"), and the run then went on with no digital outputs. The read
+   bench now stops at 450 ns, rewrites the fuses and resumes.
+
+Fuse voltage read after deselection
+   The first fuse-voltage figure, 0.145 V at slow, was taken up to the wordline's 50% falling
+   point. Under an open fuse the select's drain floats as the wordline falls and is coupled
+   0.2 V below vss, which is after the read and carries no current. The window is now the time
+   the wordline is above 98% of vdd.

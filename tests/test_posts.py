@@ -1,0 +1,620 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+NS = 1e-9
+STEP_NS = 0.05
+EDGE_NS = 0.1
+PERIOD_NS = 20.0
+
+
+# WAVEFORMS
+# Times are in ns here and written in seconds. Every corner sits on the 50 ps grid, so the
+# interpolated crossings, peaks and integrals of the posts come out exact.
+
+def timebase(stop_ns):
+    return np.arange(int(round(stop_ns / STEP_NS)) + 1) * STEP_NS
+
+
+def pwl(t, points):
+    times, values = zip(*points)
+    return np.interp(t, times, values)
+
+
+def edge(t, middle, start_value, end_value):
+    return pwl(t, [(middle - EDGE_NS / 2, start_value), (middle + EDGE_NS / 2, end_value)])
+
+
+def pulse(t, start, stop, high):
+    return edge(t, start, 0.0, high) - edge(t, stop, 0.0, high)
+
+
+def steps(t, levels, first_ns, delays_ns, high):
+    """Output that moves to levels[k] at first_ns + k period + delays_ns[k], from zero."""
+    wave = np.zeros_like(t)
+    level = 0
+    for row, bit in enumerate(levels):
+        if bit != level:
+            wave += edge(t, first_ns + row * PERIOD_NS + delays_ns[row], 0.0, (bit - level) * high)
+            level = bit
+    return wave
+
+
+# FILES AND RUNS
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, fmt="%.12e", header=" ".join(names), comments="")
+
+
+def write_record(folder, record):
+    for name, columns in record.items():
+        write_wrdata(folder / name, columns)
+
+
+def run_post(module, folder, vdd, via="environment"):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment.update(PYTHONDONTWRITEBYTECODE="1", OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = str(vdd)
+    arguments = []
+    if via == "environment":
+        environment["SIGNOFF_DIR"] = str(folder)
+    else:
+        arguments.append(str(folder))
+    return subprocess.run([sys.executable, "-m", f"benches.{module}", *arguments],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def figure_lines(stdout):
+    return [line for line in stdout.splitlines() if "=" in line]
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    found = {}
+    for line in figure_lines(result.stdout):
+        match = re.fullmatch(r"(\S+) = (\S+)", line)
+        assert match, f"unparsed figure line {line!r}"
+        assert match[1] not in found, f"{match[1]} printed twice"
+        found[match[1]] = float(match[2])
+    return found
+
+
+def assert_fails(result, message):
+    assert result.returncode != 0, result.stdout
+    assert figure_lines(result.stdout) == []
+    assert message in result.stderr, result.stderr
+
+
+def garble(path, how):
+    lines = path.read_text().splitlines()
+    if how == "non-numeric":
+        middle = len(lines) // 2
+        fields = lines[middle].split()
+        fields[1] = "0.4S0e+00"
+        lines[middle] = " ".join(fields)
+    elif how == "short row":
+        lines[-1] = " ".join(lines[-1].split()[:-1])
+    elif how == "no header":
+        lines = lines[1:]
+    path.write_text("\n".join(lines) + "\n")
+
+
+GARBLES = [("non-numeric", "non-numeric"), ("short row", "values under"), ("no header", "wr_vecnames")]
+
+
+# ACCESS BENCH
+# Reset is released at 25 ns, so cycle 0 is the clock edge at 30 ns and wl0 rises on cycle 3.
+
+ACCESS_FIRST_NS = 90.0
+ACCESS_BITS = (1, 0, 1, 0, 1, 0, 1, 0, 1, 0)
+FUSE_PLATEAU = 0.04
+FUSE_SPIKE = 0.25
+VG_BETWEEN_READS = 0.75   # vsg while eq shorts x to vg, far above any strobe value
+
+
+def access_record(vdd, delays_ns, fuse_peaks, vsg, junction_ua, bits=ACCESS_BITS):
+    t = timebase(300.0)
+    starts = [ACCESS_FIRST_NS + row * PERIOD_NS for row in range(10)]
+    columns = {"time": t * NS}
+
+    # wordlines, sae and dout
+    for row, start in enumerate(starts):
+        columns[f"v(wl{row})"] = pulse(t, start, start + PERIOD_NS, vdd)
+    columns["v(sae)"] = sum(pulse(t, start + PERIOD_NS / 2, start + PERIOD_NS, vdd) for start in starts)
+    columns["v(dout)"] = steps(t, bits, ACCESS_FIRST_NS, delays_ns, vdd)
+
+    # mirror gate, held only around each strobe
+    points = [(0.0, vdd - VG_BETWEEN_READS)]
+    for row, start in enumerate(starts):
+        points += [(start + 5.0, vdd - vsg[row]), (start + 15.0, vdd - vsg[row]),
+                   (start + PERIOD_NS, vdd - VG_BETWEEN_READS)]
+    columns["v(vg)"] = pwl(t, points)
+
+    # bitline, with kicks at ren and after the last read that no row window covers
+    bitline = pwl(t, [(70.0, 0.0), (70.5, 0.35), (72.0, 0.045), (292.0, 0.045), (292.5, 0.3), (294.0, 0.045)])
+    columns["v(bl)"] = bitline
+
+    # well current
+    # Row 0 and the time after wl9 carry extra current, which the eight-read window leaves out.
+    # Each wordline edge adds a displacement doublet of zero charge.
+    well = junction_ua * 1e-6 + pwl(t, [(starts[0] + 1.0, 0.0), (starts[0] + 2.0, 8e-6),
+                                        (starts[1] - 3.0, 8e-6), (starts[1] - 2.0, 0.0),
+                                        (starts[9] + 1.0, 0.0), (starts[9] + 2.0, 6e-6)])
+    for row, start in enumerate(starts):
+        swing = 4e-6 * (-1) ** row
+        well += pwl(t, [(start + 0.2, 0.0), (start + 0.7, swing), (start + 1.2, 0.0),
+                        (start + 1.7, -swing), (start + 2.2, 0.0)])
+    columns["i(vj)"] = well
+    columns["v(xcore.x)"] = columns["v(vg)"].copy()
+    columns["v(xcore.vc)"] = np.full_like(t, 0.45)
+
+    # select nodes
+    # The fuse voltage peaks 3 ns into its own read. As the wordline falls, the select's drain
+    # kicks below vss, which gives a larger fuse voltage from the 98% point on, already well
+    # above the in-read peak at the 50% point.
+    for row, start in enumerate(starts):
+        across = pwl(t, [(start - 0.05, 0.0), (start + 0.05, FUSE_PLATEAU), (start + 2.5, FUSE_PLATEAU),
+                         (start + 3.0, fuse_peaks[row]), (start + 3.5, FUSE_PLATEAU),
+                         (start + PERIOD_NS - 0.05, FUSE_PLATEAU), (start + PERIOD_NS + 0.05, FUSE_SPIKE),
+                         (start + PERIOD_NS + 0.5, 0.0)])
+        columns[f"v(xcolumn.f{row})"] = bitline - across
+    return {"access.txt": columns}
+
+
+def unequal(default, value, worst, other):
+    """Ten rows of default, with the largest value in row worst and a smaller one in row other."""
+    values = [default] * 10
+    values[worst] = value[0]
+    values[other] = value[1]
+    return values
+
+
+ACCESS_CASES = [
+    # vdd, (worst, other) rows for access, fuse voltage and vsg
+    (0.9, (0, 6), (2, 7), (3, 8)),
+    (1.2, (6, 0), (7, 2), (8, 3)),
+    (1.32, (9, 4), (4, 9), (0, 9)),
+]
+
+
+@pytest.mark.parametrize("vdd, access_rows, fuse_rows, vsg_rows", ACCESS_CASES)
+def test_access_figures(tmp_path, vdd, access_rows, fuse_rows, vsg_rows):
+    delays = unequal(12.0, (14.35, 13.6), *access_rows)
+    peaks = unequal(0.06, (0.087, 0.072), *fuse_rows)
+    vsg = unequal(0.44, (0.512, 0.478), *vsg_rows)
+    write_record(tmp_path, access_record(vdd, delays, peaks, vsg, junction_ua=1.37))
+
+    found = figures(run_post("access_post", tmp_path, vdd))
+    assert list(found) == ["t_access_ns", "fuse_v", "junction_ua", "vsg_v", "misreads"]
+    assert found["t_access_ns"] == pytest.approx(14.35, abs=1e-3)
+    assert found["fuse_v"] == pytest.approx(0.087, abs=1e-5)
+    assert found["junction_ua"] == pytest.approx(1.37, rel=1e-4)
+    assert found["vsg_v"] == pytest.approx(0.512, abs=1e-5)
+    assert found["misreads"] == 0
+
+
+@pytest.mark.parametrize(
+    "bits, misreads",
+    [
+        ((1, 0, 1, 1, 1, 0, 1, 0, 1, 0), 1),
+        ((0, 0, 1, 0, 1, 0, 1, 0, 1, 1), 2),
+        ((0, 1, 0, 1, 0, 1, 0, 1, 0, 1), 10),
+    ],
+)
+def test_access_counts_misreads(tmp_path, bits, misreads):
+    delays = unequal(12.0, (14.35, 13.6), 3, 5)
+    write_record(tmp_path, access_record(1.2, delays, [0.06] * 10, [0.44] * 10, 1.37, bits=bits))
+    found = figures(run_post("access_post", tmp_path, 1.2))
+    assert found["misreads"] == misreads
+
+    # a row that leaves dout where it was has no access time
+    moved = [row for row in range(10) if bits[row] != ([0] + list(bits))[row]]
+    assert found["t_access_ns"] == pytest.approx(max(delays[row] for row in moved), abs=1e-3)
+
+
+def test_access_junction_scales(tmp_path):
+    write_record(tmp_path, access_record(1.32, [12.0] * 10, [0.06] * 10, [0.44] * 10, junction_ua=0.215))
+    assert figures(run_post("access_post", tmp_path, 1.32))["junction_ua"] == pytest.approx(0.215, rel=1e-4)
+
+
+def good_access(vdd=1.2):
+    return access_record(vdd, [12.0] * 10, [0.06] * 10, [0.44] * 10, 1.37)
+
+
+@pytest.mark.parametrize("column", ["v(wl9)", "v(sae)", "v(dout)", "v(vg)", "v(bl)", "i(vj)", "v(xcolumn.f4)"])
+def test_access_needs_every_column(tmp_path, column):
+    record = good_access()
+    del record["access.txt"][column]
+    write_record(tmp_path, record)
+    assert_fails(run_post("access_post", tmp_path, 1.2), column)
+
+
+@pytest.mark.parametrize("how, message", GARBLES)
+def test_access_rejects_garbled_file(tmp_path, how, message):
+    write_record(tmp_path, good_access())
+    garble(tmp_path / "access.txt", how)
+    assert_fails(run_post("access_post", tmp_path, 1.2), message)
+
+
+def test_access_needs_its_file(tmp_path):
+    assert_fails(run_post("access_post", tmp_path, 1.2), "no such file")
+
+
+def test_access_needs_every_wordline_edge(tmp_path):
+    record = good_access()
+    record["access.txt"]["v(wl5)"][:] = 0.0
+    write_record(tmp_path, record)
+    assert_fails(run_post("access_post", tmp_path, 1.2), "no rise crossing")
+
+
+def test_access_needs_every_strobe(tmp_path):
+    record = good_access()
+    columns = record["access.txt"]
+    columns["v(sae)"][columns["time"] > 245 * NS] = 0.0
+    write_record(tmp_path, record)
+    assert_fails(run_post("access_post", tmp_path, 1.2), "no rise crossing")
+
+
+def test_access_rejects_undecided_dout(tmp_path):
+    record = good_access()
+    columns = record["access.txt"]
+    late = (columns["time"] > 168 * NS) & (columns["time"] < 171 * NS)
+    columns["v(dout)"][late] = 0.6
+    write_record(tmp_path, record)
+    assert_fails(run_post("access_post", tmp_path, 1.2), "undecided")
+
+
+def test_access_needs_vdd(tmp_path):
+    write_record(tmp_path, good_access())
+    assert_fails(run_post("access_post", tmp_path, None), "SIGNOFF_VDD")
+
+
+# MISMATCH BENCH
+
+MC_FIRST_NS = 40.0
+MC_SENSE_NS = 13.2        # wordline to dout, 3.2 ns after sae
+MC_SLOPE = 1.5e-3         # x - vg per ohm near the trip
+
+
+def fuse_voltage(ohms):
+    return 0.05 * (ohms / 550.0) ** 0.3
+
+
+def mc_record(vdd, levels, trip_ohm):
+    t = timebase(101.0)
+    tran = {"time": t * NS}
+    for row in range(3):
+        start = MC_FIRST_NS + row * PERIOD_NS
+        tran[f"v(wl{row})"] = pulse(t, start, start + PERIOD_NS, vdd)
+    tran["v(dout)"] = steps(t, levels, MC_FIRST_NS, [MC_SENSE_NS] * 3, vdd)
+
+    ohms = 400.0 + 2.0 * np.arange(201)
+    vg = 0.5 + 2e-5 * (ohms - 600.0)
+    bitline = 0.16 - 5e-5 * (ohms - 400.0)
+    sweep = {
+        "res-sweep": ohms,
+        "v(xcore.x)": vg + MC_SLOPE * (ohms - trip_ohm),
+        "v(vg)": vg,
+        "v(bl)": bitline,
+        "v(xcolumn.f3)": bitline - fuse_voltage(ohms),
+    }
+    return {"mc_tran.txt": tran, "mc_sweep.txt": sweep}
+
+
+def expected_offset(trip_ohm):
+    current = fuse_voltage(trip_ohm) / trip_ohm
+    reference = fuse_voltage(550.0) / 550.0
+    return 100.0 * (current - reference) / reference
+
+
+@pytest.mark.parametrize(
+    "vdd, levels, misreads, misreads_800",
+    [
+        (0.9, (1, 0, 1), 0, 0),
+        (1.2, (0, 0, 1), 1, 0),
+        (0.9, (1, 1, 1), 1, 0),
+        (1.32, (1, 0, 0), 0, 1),
+        (1.2, (0, 1, 0), 2, 1),
+    ],
+)
+@pytest.mark.parametrize("trip_ohm", [573.3, 531.7])
+def test_mc_figures(tmp_path, vdd, levels, misreads, misreads_800, trip_ohm):
+    write_record(tmp_path, mc_record(vdd, levels, trip_ohm))
+    found = figures(run_post("mc_post", tmp_path, vdd))
+    assert list(found) == ["misreads", "misreads_800", "offset_pct", "trip_ohm"]
+    assert found["misreads"] == misreads
+    assert found["misreads_800"] == misreads_800
+    assert found["trip_ohm"] == pytest.approx(trip_ohm, abs=0.01)
+    assert found["offset_pct"] == pytest.approx(expected_offset(trip_ohm), abs=2e-3)
+
+
+def test_mc_offset_sign():
+    assert expected_offset(573.3) == pytest.approx(-2.863, abs=1e-3)
+    assert expected_offset(531.7) == pytest.approx(2.397, abs=1e-3)
+
+
+def good_mc(vdd=1.2):
+    return mc_record(vdd, (1, 0, 1), 573.3)
+
+
+@pytest.mark.parametrize(
+    "name, column",
+    [("mc_tran.txt", "v(dout)"), ("mc_sweep.txt", "res-sweep"), ("mc_sweep.txt", "v(xcore.x)"),
+     ("mc_sweep.txt", "v(vg)"), ("mc_sweep.txt", "v(bl)"), ("mc_sweep.txt", "v(xcolumn.f3)")],
+)
+def test_mc_needs_every_column(tmp_path, name, column):
+    record = good_mc()
+    del record[name][column]
+    write_record(tmp_path, record)
+    assert_fails(run_post("mc_post", tmp_path, 1.2), column)
+
+
+@pytest.mark.parametrize("name", ["mc_tran.txt", "mc_sweep.txt"])
+def test_mc_needs_both_files(tmp_path, name):
+    record = good_mc()
+    del record[name]
+    write_record(tmp_path, record)
+    assert_fails(run_post("mc_post", tmp_path, 1.2), "no such file")
+
+
+@pytest.mark.parametrize("name", ["mc_tran.txt", "mc_sweep.txt"])
+@pytest.mark.parametrize("how, message", GARBLES)
+def test_mc_rejects_garbled_file(tmp_path, name, how, message):
+    write_record(tmp_path, good_mc())
+    garble(tmp_path / name, how)
+    assert_fails(run_post("mc_post", tmp_path, 1.2), message)
+
+
+def test_mc_needs_a_trip_in_the_sweep(tmp_path):
+    write_record(tmp_path, mc_record(1.2, (1, 0, 1), 380.0))
+    assert_fails(run_post("mc_post", tmp_path, 1.2), "does not change sign")
+
+
+def test_mc_needs_the_last_read(tmp_path):
+    record = good_mc()
+    tran = record["mc_tran.txt"]
+    kept = tran["time"] <= 95 * NS
+    record["mc_tran.txt"] = {name: values[kept] for name, values in tran.items()}
+    write_record(tmp_path, record)
+    assert_fails(run_post("mc_post", tmp_path, 1.2), "outside the record")
+
+
+def test_mc_rejects_undecided_dout(tmp_path):
+    record = good_mc()
+    tran = record["mc_tran.txt"]
+    tran["v(dout)"][(tran["time"] > 78 * NS) & (tran["time"] < 81 * NS)] = 0.55
+    write_record(tmp_path, record)
+    assert_fails(run_post("mc_post", tmp_path, 1.2), "undecided")
+
+
+# READ BENCH
+# done rises 380 ns after each release (25 ns and 465 ns) and falls with the reset at 440 ns.
+
+PATTERN = 0xA5C3
+COMPLEMENT = PATTERN ^ 0xFFFF
+READ_DONE_NS = (405.0, 850.0)
+READ_CLEAR_NS = 441.0
+READ_STOP_NS = 880.0
+Q_DELAY_NS = 0.5
+
+
+def read_levels(words=(PATTERN, COMPLEMENT)):
+    """High spans of each q for two clean walks."""
+    spans = [[] for _ in range(16)]
+    for done, stop, word in zip(READ_DONE_NS, (READ_CLEAR_NS, READ_STOP_NS + 1.0), words):
+        for row in range(16):
+            if word >> row & 1:
+                spans[row].append((done + Q_DELAY_NS, stop))
+    return spans
+
+
+def read_record(vdd, spans, stop_ns=READ_STOP_NS):
+    t = timebase(stop_ns)
+    columns = {"time": t * NS}
+    columns["v(done)"] = pulse(t, READ_DONE_NS[0], READ_CLEAR_NS, vdd) + edge(t, READ_DONE_NS[1], 0.0, vdd)
+    for row in range(16):
+        columns[f"v(q{row})"] = sum((pulse(t, start, stop, vdd) for start, stop in spans[row]), np.zeros_like(t))
+    return {"read.txt": columns}
+
+
+def walk_lines(stdout):
+    return re.findall(r"walk from (\d+) ns: read 0x([0-9A-F]{4}), expected 0x([0-9A-F]{4})", stdout)
+
+
+def test_read_clean_walks(tmp_path):
+    write_record(tmp_path, read_record(1.2, read_levels()))
+    result = run_post("read_post", tmp_path, 1.2)
+    assert figures(result) == {"misreads": 0}
+    assert walk_lines(result.stdout) == [("0", "A5C3", "A5C3"), ("450", "5A3C", "5A3C")]
+
+
+@pytest.mark.parametrize(
+    "flips, words",
+    [
+        ([(0, 4)], ("A5D3", "5A3C")),
+        ([(1, 15)], ("A5C3", "DA3C")),
+        ([(0, 0), (1, 15)], ("A5C2", "DA3C")),
+    ],
+)
+def test_read_counts_wrong_bits(tmp_path, flips, words):
+    spans = read_levels()
+    for walk, row in flips:
+        span = (READ_DONE_NS[walk] + Q_DELAY_NS, (READ_CLEAR_NS, READ_STOP_NS + 1.0)[walk])
+        spans[row] = sorted(set(spans[row]) ^ {span})
+    write_record(tmp_path, read_record(1.2, spans))
+    result = run_post("read_post", tmp_path, 1.2)
+    assert figures(result) == {"misreads": len(flips)}
+    assert [read for _, read, _ in walk_lines(result.stdout)] == list(words)
+
+
+@pytest.mark.parametrize("early", [[(0, 0)], [(1, 2)], [(0, 0), (1, 2)]])
+def test_read_counts_q_high_before_done(tmp_path, early):
+    # q0 is set in the first word and q2 in the complement, so each only rises 5 ns early
+    spans = read_levels()
+    for walk, row in early:
+        spans[row] = [(READ_DONE_NS[walk] - 5.0, stop) if start == READ_DONE_NS[walk] + Q_DELAY_NS else (start, stop)
+                      for start, stop in spans[row]]
+    write_record(tmp_path, read_record(0.9, spans))
+    result = run_post("read_post", tmp_path, 0.9)
+    assert figures(result) == {"misreads": len(early)}
+    assert walk_lines(result.stdout) == [("0", "A5C3", "A5C3"), ("450", "5A3C", "5A3C")]
+
+
+def test_read_counts_a_word_kept_through_reset(tmp_path):
+    # q holds the first word until the second done, and the reset clears only done
+    spans = [[] for _ in range(16)]
+    for row in range(16):
+        if PATTERN >> row & 1:
+            spans[row].append((READ_DONE_NS[0] + Q_DELAY_NS, READ_DONE_NS[1] + Q_DELAY_NS))
+        else:
+            spans[row].append((READ_DONE_NS[1] + Q_DELAY_NS, READ_STOP_NS + 1.0))
+    write_record(tmp_path, read_record(1.2, spans))
+    assert figures(run_post("read_post", tmp_path, 1.2)) == {"misreads": bin(PATTERN).count("1")}
+
+
+def test_read_counts_q_high_early_in_the_walk(tmp_path):
+    spans = read_levels()
+    spans[5] = sorted(spans[5] + [(200.0, 300.0)])
+    write_record(tmp_path, read_record(1.2, spans))
+    assert figures(run_post("read_post", tmp_path, 1.2)) == {"misreads": 1}
+
+
+def test_read_needs_time_after_done(tmp_path):
+    write_record(tmp_path, read_record(1.2, read_levels(), stop_ns=853.0))
+    assert_fails(run_post("read_post", tmp_path, 1.2), "ends before q can be sampled")
+
+
+def test_read_needs_the_second_done(tmp_path):
+    record = read_record(1.2, read_levels())
+    columns = record["read.txt"]
+    columns["v(done)"][columns["time"] > 445 * NS] = 0.0
+    write_record(tmp_path, record)
+    assert_fails(run_post("read_post", tmp_path, 1.2), "no rise crossing")
+
+
+def test_read_rejects_undecided_q(tmp_path):
+    record = read_record(1.2, read_levels())
+    columns = record["read.txt"]
+    columns["v(q9)"][(columns["time"] > 408 * NS) & (columns["time"] < 412 * NS)] = 0.6
+    write_record(tmp_path, record)
+    assert_fails(run_post("read_post", tmp_path, 1.2), "undecided")
+
+
+@pytest.mark.parametrize("column", ["v(done)", "v(q0)", "v(q15)"])
+def test_read_needs_every_column(tmp_path, column):
+    record = read_record(1.2, read_levels())
+    del record["read.txt"][column]
+    write_record(tmp_path, record)
+    assert_fails(run_post("read_post", tmp_path, 1.2), column)
+
+
+@pytest.mark.parametrize("how, message", GARBLES)
+def test_read_rejects_garbled_file(tmp_path, how, message):
+    write_record(tmp_path, read_record(1.2, read_levels()))
+    garble(tmp_path / "read.txt", how)
+    assert_fails(run_post("read_post", tmp_path, 1.2), message)
+
+
+def test_read_needs_its_file(tmp_path):
+    assert_fails(run_post("read_post", tmp_path, 1.2), "no such file")
+
+
+# SUPPLY BENCH
+# wl0 rises at 90 ns and wl4 at 170 ns. The samples are ten times denser in rows 0 and 2,
+# so a plain mean of the samples would miss the time average. The post cuts its window at
+# samples, so 10 ps steps around both edges keep that error below 3 nA.
+
+SUPPLY_STARTS_NS = (90.0, 110.0, 130.0, 150.0, 170.0)
+SUPPLY_SPIKE_CHARGE = 0.5 * 0.2e-9 * 2e-3   # one triangle at each sae edge
+
+
+def supply_record(vdd, row_ua, before_ua=900.0, after_ua=700.0):
+    corners = [87.95, 88.05, 171.95, 172.05]
+    for start in SUPPLY_STARTS_NS:
+        corners += [start - 0.05, start + 0.05, start + 10.0 - 0.1, start + 10.0, start + 10.0 + 0.1]
+    ticks = np.unique(np.concatenate([
+        np.arange(0, 19001, 50), np.arange(9000, 11000, 5), np.arange(13000, 15000, 5),
+        np.arange(8990, 9010), np.arange(16990, 17010), np.round(np.array(corners) * 100).astype(int)]))
+    t = ticks * 0.01
+
+    points = [(87.95, before_ua), (88.05, row_ua[0])]
+    for row in range(1, 4):
+        points += [(SUPPLY_STARTS_NS[row] - 0.05, row_ua[row - 1]), (SUPPLY_STARTS_NS[row] + 0.05, row_ua[row])]
+    points += [(171.95, row_ua[3]), (172.05, after_ua)]
+    current = pwl(t, points) * 1e-6
+    for start in SUPPLY_STARTS_NS:
+        current += pwl(t, [(start + 9.9, 0.0), (start + 10.0, 2e-3), (start + 10.1, 0.0)])
+
+    columns = {
+        "time": t * NS,
+        "i(vdd)": -current,
+        "v(xip.wl0)": pulse(t, 90.0, 110.0, vdd),
+        "v(xip.wl4)": pulse(t, 170.0, 190.0, vdd),
+    }
+    return {"supply.txt": columns}
+
+
+@pytest.mark.parametrize("row_ua", [(120.0, 95.0, 140.0, 105.0), (95.0, 140.0, 105.0, 120.0)])
+@pytest.mark.parametrize("vdd", [0.9, 1.32])
+def test_supply_average(tmp_path, row_ua, vdd):
+    write_record(tmp_path, supply_record(vdd, row_ua))
+    spikes_ua = 4 * SUPPLY_SPIKE_CHARGE / 80e-9 * 1e6
+    found = figures(run_post("supply_post", tmp_path, vdd))
+    assert list(found) == ["idd_ua"]
+    assert found["idd_ua"] == pytest.approx(sum(row_ua) / 4 + spikes_ua, rel=1e-4)
+
+
+def test_supply_spike_charge():
+    assert 4 * SUPPLY_SPIKE_CHARGE / 80e-9 * 1e6 == pytest.approx(10.0)
+
+
+def test_supply_needs_the_wl4_edge(tmp_path):
+    record = supply_record(1.2, (120.0, 95.0, 140.0, 105.0))
+    record["supply.txt"]["v(xip.wl4)"][:] = 0.0
+    write_record(tmp_path, record)
+    assert_fails(run_post("supply_post", tmp_path, 1.2), "no rise crossing")
+
+
+@pytest.mark.parametrize("column", ["i(vdd)", "v(xip.wl0)", "v(xip.wl4)"])
+def test_supply_needs_every_column(tmp_path, column):
+    record = supply_record(1.2, (120.0, 95.0, 140.0, 105.0))
+    del record["supply.txt"][column]
+    write_record(tmp_path, record)
+    assert_fails(run_post("supply_post", tmp_path, 1.2), column)
+
+
+@pytest.mark.parametrize("how, message", GARBLES)
+def test_supply_rejects_garbled_file(tmp_path, how, message):
+    write_record(tmp_path, supply_record(1.2, (120.0, 95.0, 140.0, 105.0)))
+    garble(tmp_path / "supply.txt", how)
+    assert_fails(run_post("supply_post", tmp_path, 1.2), message)
+
+
+def test_supply_needs_its_file(tmp_path):
+    assert_fails(run_post("supply_post", tmp_path, 1.2), "no such file")
+
+
+# FOLDER FROM THE ARGUMENT
+
+@pytest.mark.parametrize(
+    "module, record, figure, value",
+    [
+        ("access_post", lambda: good_access(), "t_access_ns", 12.0),
+        ("mc_post", lambda: good_mc(), "trip_ohm", 573.3),
+        ("read_post", lambda: read_record(1.2, read_levels()), "misreads", 0),
+        ("supply_post", lambda: supply_record(1.2, (120.0, 95.0, 140.0, 105.0)), "idd_ua", 125.0),
+    ],
+)
+def test_folder_from_the_argument(tmp_path, module, record, figure, value):
+    write_record(tmp_path, record())
+    found = figures(run_post(module, tmp_path, 1.2, via="argument"))
+    assert found[figure] == pytest.approx(value, abs=0.01)
