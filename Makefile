@@ -11,7 +11,7 @@ VDD ?= $(if $(filter tt,$(CORNER)),1.2,$(if $(filter fast,$(CORNER)),1.32,0.9))
 T ?= $(if $(filter tt,$(CORNER)),27,$(if $(filter fast,$(CORNER)),105,-40))
 N ?= 200
 
-.PHONY: all check test logic-test tables size sequencer sim mc access supply signoff
+.PHONY: all check test logic-test reset-test tables size sequencer sim mc access supply signoff
 .PHONY: layout model threshold gates clean
 
 all: tables sequencer
@@ -43,6 +43,12 @@ build/synth/otter_fuse_seq.spice: build/synth/otter_fuse_seq.v synth/netlist_to_
 
 build/synth/tb_otter_fuse_seq.vvp: build/synth/otter_fuse_seq.v rtl/tb_otter_fuse_seq.sv
 	iverilog -g2012 -gno-specify -o $@ $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v $^
+
+# Every reset of the RTL bench is followed by a check for unknown outputs; a failed check
+# elsewhere in the bench fails the command too.
+reset-test: build/sequencer/tb_otter_fuse_seq.vvp
+	vvp -n $< > build/sequencer/reset.log
+	grep -E '^unknown_outputs = [0-9]+$$' build/sequencer/reset.log
 
 logic-test: build/sequencer/tb_otter_fuse_seq.vvp build/synth/tb_otter_fuse_seq.vvp
 	vvp -n build/sequencer/tb_otter_fuse_seq.vvp

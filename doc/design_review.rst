@@ -56,8 +56,9 @@ covers it. Figures quoted here come from the schematic runs named in the README.
        and the measured trip depends on history.
      - medium
      - X is shorted to VG from the decision to the next wordline edge (eq = sae and one output
-       high). At slow, -40 C the switch only pulls X half way back after a 300 ohm read, so the
-       next read starts about 0.15 V below VG.
+       high). The switch is weak at slow, -40 C, where the next read starts with X about
+       0.11 V below VG after a 300 ohm read and 0.06 to 0.10 V above it after a programmed one.
+       At slow, 105 C the rest is under 30 mV, and at fast under 10 mV.
      - access and mc read 1 kohm and 800 ohm right after 300 ohm; the mc trip comes from a DC
        sweep with eq open, so it does not depend on history.
    * - 7
