@@ -14,16 +14,18 @@ which lowers |VT| by about 75 mV and holds them in moderate inversion (VSG 0.44 
 plain well needs 0.53 V). The StrongARM's input pair sits in a well on VG as well.
 
 ```
- vdd ──┬───────────────────┬───────────────────────────────────────┐
-      M1 ═══ VG ═══ M2     │                         StrongARM ── SR latch ── dout
-  (gate = well = VG)       X ──────────── inp          inn = VG, clk = sae       │
-       │ VG   eq ╪ (X to VG)│                                                     ▼
-      Mcr ── VC ── Mcc     │        VC ◄── 1 kohm ── diode + 4.1 kohm ◄── ibias  sequencer
-       │ blr        │ bl                                                ├─► wl[15:0], ren, sae
-   550 ohm  Rb  Rb  fuse k                                              └─► q[15:0], done
-       │             │
-   replica select   select k ◄── wl[k]      (15 unselected rows hang on bl)
- vss ──┴─────────────┴────────────────
+ vdd ──┬────────────────────────────┬───────────────────────────────────
+       M1 ◄── VG: gates and wells ──► M2
+       │ VG                         │ X ──── StrongARM ──── SR latch ──── dout
+       │          eq: X to VG       │        inp = X, inn = VG, strobe sae
+      Mcr ◄─────────── VC ────────► Mcc
+       │ blr                        │ bl
+   550 ohm         Rb      Rb       fuse k
+       │            │       │       │
+   replica select  ren     ren      select k ◄── wl[k]    (15 rows unselected)
+ vss ──┴────────────┴───────┴───────┴───────────────────────────────────
+
+ VC: ibias into a diode and 4.1 kohm, then 1 kohm to VC, which has 1 pF to vss
 ```
 
 ## Ports
@@ -59,7 +61,40 @@ cycle 19 (380 ns at 50 MHz).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet) in one `signoff run` of
+signoff/otter_fuse.toml, the one that `make check` makes, on a fresh clone. The mismatch rows
+use 200 fixed-seed samples at each temperature.
+
+| row | limit | figure | where |
+|---|---|---|---|
+| pattern read, typical (read_typical) | 0 misreads | 0 | tt |
+| pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | tt, slow, fast, sf, fs |
+| access time, read-enable edge to dout | at most 20 ns | 14.44 ns | slow, 0.9 V, -40 C |
+| misreads over mismatch (mismatch_reads) | 0 | 0 in 400 samples | slow, -40 C and 105 C |
+| offset sigma, share of Iref | at most 6% | 1.77% (-40 C), 1.47% (105 C) | slow |
+| selected-fuse voltage | at most 0.1 V | 0.0895 V (open fuse) | fast, 1.32 V, 105 C |
+| forward junction current | at most 2 uA | 0.067 uA | fast, 1.32 V, 105 C |
+| supply current at 50 MHz, all fuses at 300 ohm | at most 560 uA | 374 uA | tt, 1.2 V, 27 C |
+| unknown outputs after reset (Icarus) | 0 | 0 | RTL |
+| mirror VSG (own row) | at most 0.50 V | 0.443 V | slow, 0.9 V, -40 C |
+| junction current when hot (own row) | at most 2 uA | 0.171 uA | slow, 0.9 V, 105 C |
+| 0.8 V misreads (stretch) | 0 | 0 in 400 samples | slow |
+| 800 ohm programmed limit (stretch) | 0 | 0 in 400 samples | slow |
+
+Not measured yet, and listed in signoff/pending: the model's agreement with the transistors,
+the sequencer's bench around the model, and the OpenROAD flow's violations and slacks.
+
+Notes on the figures:
+- The trip sits near 600 ohm at slow, not at 550 ohm, because the reference is rppd at its wcs
+  corner while the bench fuses are ideal resistors. The mean offset is about -4% there, and the
+  widest trip of the 400 samples is 714 ohm, 11% short of the 800 ohm stretch limit.
+- The access time is the strobe half a period after the wordline plus about 4 ns of decision.
+- The supply current is above the plan's 360 uA budget, though within the limit. In the
+  operating point at tt the reference and the column each carry about 135 uA, the bleeds
+  included, which leaves about 90 uA for the sequencer and its drivers.
+- doc/plots/access_slow.png shows the ten reads of the access bench at slow, and
+  doc/plots/offset_slow.png the offset of the `make mc N=200` samples. Both are made by
+  `python3 -m otter_fuse.plots` from those runs.
 
 ## Commands
 
@@ -80,4 +115,18 @@ signoff/pending.
 
 ## Run time
 
-BENCH_TIMES
+Each bench was timed once at one corner, as one ngspice thread, and compared with the plan's
+target. The whole of `.ci/run` took 13 min 49 s of wall time (69 CPU minutes) on 8 cores.
+
+| bench | runs in CI | CPU each, measured | target |
+|---|---|---|---|
+| read | 5 corners | 86 s at tt, 87 s at slow | 3 min |
+| access | 5, plus 1 for the fault | 31 s at slow | 1 min |
+| mc | 800 samples | 3.5 s a sample | 5 s |
+| supply | 1 | 139 s at tt | 8 min |
+| reset | 1 | under 1 s | |
+| pytest | | 248 s, most of it one transistor run of the synthesised sequencer | |
+
+The mc bench uses strobes made by PWL sources through kit buffers on the sequencer's timing.
+The co-simulation alone cost 17 to 20 s for 550 ns in a run of the sequencer by itself, about as
+much again as an mc sample. The access, read and supply benches run the sequencer itself.
