@@ -12,9 +12,9 @@ T ?= $(if $(filter tt,$(CORNER)),27,$(if $(filter fast,$(CORNER)),105,-40))
 N ?= 200
 
 .PHONY: all check test logic-test reset-test tables size sequencer sim mc access supply signoff
-.PHONY: layout model threshold gates clean
+.PHONY: layout layout-plot model threshold gates clean
 
-all: tables sequencer
+all: tables sequencer build/layout/sense_core.gds
 
 # TABLES AND SIZES
 tables:
@@ -68,8 +68,19 @@ access: sequencer
 supply: sequencer
 	signoff sim $(CONFIG) supply --corner tt
 
+# LAYOUT
+# The GDS is drawn from the cells' sizes; the drawn checks and the extraction are signoff's.
+build/layout/sense_core.gds: layout/sense_core.py cells/clamp_bias.spice cells/clamp_pair.spice cells/ref_leg.spice cells/mirror.spice cells/strongarm.spice cells/sr_latch.spice
+	$(PYTHON) layout/sense_core.py
+
+layout: build/layout/sense_core.gds
+	signoff run signoff/sense_core.toml --only drc,lvs,pex
+
+layout-plot: build/layout/sense_core.gds
+	$(PYTHON) layout/plot.py $< doc/plots/layout.png
+
 # NOT BUILT YET
-layout model threshold gates:
+model threshold gates:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2
 	@exit 1
 
@@ -84,6 +95,7 @@ check: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory logic-test
 	signoff run $(CONFIG)
+	signoff run signoff/sense_core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -426,7 +426,8 @@ def mirror_well(drawing, sizes, x):
     drawing.rect(METAL2, row.x0, X_BUS - 0.25, pair["x_gate"] + 0.25, X_BUS + 0.25)
     drawing.rect(METAL2, row.x0, VG_BUS - 0.25, pair["vg_gate"] + 0.25, VG_BUS + 0.25)
     for net, y in pair["exits"].items():
-        drawing.hwire(METAL3, pair["left"].strips[0], pair["right"].x1 + 3.0, y)
+        start = pair["left"].strips[0] if net == "tail" else pair["left" if net == "dp" else "right"].strips[1]
+        drawing.hwire(METAL3, start, pair["right"].x1 + 3.0, y)
 
     # n+ ring on the nwell port, p+ ring on vss round the well
     box = (row.x0 - 0.9, gate_y - 0.75, pair["right"].x1 + 1.4, vdd_rail[1] + 0.55)
@@ -447,8 +448,9 @@ def input_pair(drawing, sizes, x, mirror):
     y = top - size["w"] / size["ng"]
     left = Mos(drawing, "pmos", x, y, size["w"], size["l"], int(size["ng"]))
     right = Mos(drawing, "pmos", left.x1 + 1.2, y, size["w"], size["l"], int(size["ng"]))
-    exits = {"tail": top + 0.9, "dp": top + 0.9 + TRACK_PITCH, "dn": top + 0.9 + 2 * TRACK_PITCH}
-    middle = (y + top) / 2
+    exits = {net: track_y(net, CHANNEL) for net in ("tail", "dp", "dn")}
+    if min(exits.values()) < y + 0.25 or max(exits.values()) > top - 0.25:
+        raise ValueError(f"the pair's exits {exits} miss its diffusion, {y} to {top}")
 
     # gates, through a via beyond each device's outer strip
     for device, net in ((left, "x"), (right, "vg")):
@@ -465,12 +467,11 @@ def input_pair(drawing, sizes, x, mirror):
             drawing.vwire(METAL3, outer, gy, VG_BUS)
             drawing.via(outer, VG_BUS, 1, 2)
 
-    # sources to tail, drains to dp and dn, all carried up to Metal3 exits
+    # sources to tail, drains to dp and dn, each strip onto its Metal3 exit, which runs on
+    # as the net's track in the strobe logic's channel
     for device, drain in ((left, "dp"), (right, "dn")):
         for strip, net in ((0, "tail"), (1, drain), (2, "tail")):
-            sx = device.strip_via(strip, middle)
-            drawing.vwire(METAL2, sx, middle, exits[net])
-            drawing.via(sx, exits[net], 1, 2)
+            device.strip_via(strip, exits[net], 2)
     return {"left": left, "right": right, "exits": exits, "x_gate": x_gate, "vg_gate": vg_gate}
 
 
@@ -594,64 +595,67 @@ def clamp_bias(drawing, sizes, right, buses, vc_y, bl_left):
 
 # STROBE LOGIC
 # The rest of the StrongARM, the SR latch and the inverter of the bitline hold, as one NMOS
-# row on the vss rail and one PMOS row under a vdd rail. Every drain and gate rises (NMOS, on
-# Metal2) or drops (PMOS, on Metal4) to its net's Metal3 track in the channel between them.
-# Each gate leaves through a via beyond the device's right-hand strip.
+# row on the vss rail and one PMOS row under a vdd rail, the StrongARM's devices first and the
+# latch's from one common x. Every drain and gate rises (NMOS, on Metal2) or drops (PMOS, on
+# Metal4) to its net's Metal3 track in the channel between the rows. A track carries one
+# StrongARM net and one latch net where their spans do not meet. Each gate leaves through a
+# via beyond the device's right-hand strip.
 
 # name, nets of the strips left to right, gate net
 NMOS_ROW = [
-    ("xckn", ("vss", "clkb"), "sae"),
-    ("xrop", ("vss", "outp"), "clkb"),
-    ("xlnn", ("vss", "outp"), "outn"),
-    ("xlnp", ("vss", "outn"), "outp"),
-    ("xron", ("vss", "outn"), "clkb"),
-    ("xrdp", ("vss", "dp"), "clkb"),
-    ("xrdn", ("vss", "dn"), "clkb"),
-    ("xbna", ("vss", "qb"), "outp"),
-    ("xbnb", ("vss", "qb"), "q"),
-    ("xqna", ("vss", "q"), "outn"),
-    ("xqnb", ("vss", "q"), "qb"),
-    ("xqnc", ("vss", "q"), "renb_latch"),
-    ("xrn", ("vss", "renb_latch"), "ren"),
-    ("xon", ("vss", "dout"), "qb"),
-    ("xdn", ("vss", "qd"), "q"),
-    ("xinvn", ("vss", "renb_hold"), "ren"),
+    [("xrdp", ("vss", "dp"), "clkb"),
+     ("xrdn", ("vss", "dn"), "clkb"),
+     ("xlnn", ("vss", "outp"), "outn"),
+     ("xlnp", ("vss", "outn"), "outp"),
+     ("xrop", ("vss", "outp"), "clkb"),
+     ("xron", ("vss", "outn"), "clkb"),
+     ("xckn", ("vss", "clkb"), "sae")],
+    [("xbna", ("vss", "qb"), "outp"),
+     ("xbnb", ("vss", "qb"), "q"),
+     ("xqna", ("vss", "q"), "outn"),
+     ("xqnb", ("vss", "q"), "qb"),
+     ("xqnc", ("vss", "q"), "renb_latch"),
+     ("xrn", ("vss", "renb_latch"), "ren"),
+     ("xon", ("vss", "dout"), "qb"),
+     ("xdn", ("vss", "qd"), "q"),
+     ("xinvn", ("vss", "renb_hold"), "ren")],
 ]
 PMOS_ROW = [
-    ("xckp", ("vdd", "clkb"), "sae"),
-    ("xtail", ("vdd", "tail", "vdd"), "clkb"),
-    ("xlpp", ("dp", "outn"), "outp"),
-    ("xlpn", ("dn", "outp"), "outn"),
-    ("xbpa", ("vdd", "bm"), "outp"),
-    ("xbpb", ("bm", "qb"), "q"),
-    ("xqpa", ("vdd", "qm"), "outn"),
-    ("xqpb", ("qm", "qn"), "renb_latch"),
-    ("xqpc", ("qn", "q"), "qb"),
-    ("xrp", ("vdd", "renb_latch"), "ren"),
-    ("xop", ("vdd", "dout"), "qb"),
-    ("xdp", ("vdd", "qd"), "q"),
-    ("xinvp", ("vdd", "renb_hold"), "ren"),
+    [("xlpp", ("dp", "outn"), "outp"),
+     ("xlpn", ("dn", "outp"), "outn"),
+     ("xtail", ("vdd", "tail", "vdd"), "clkb"),
+     ("xckp", ("vdd", "clkb"), "sae")],
+    [("xbpa", ("vdd", "bm"), "outp"),
+     ("xbpb", ("bm", "qb"), "q"),
+     ("xqpa", ("vdd", "qm"), "outn"),
+     ("xqpb", ("qm", "qn"), "renb_latch"),
+     ("xqpc", ("qn", "q"), "qb"),
+     ("xrp", ("vdd", "renb_latch"), "ren"),
+     ("xop", ("vdd", "dout"), "qb"),
+     ("xdp", ("vdd", "qd"), "q"),
+     ("xinvp", ("vdd", "renb_hold"), "ren")],
 ]
-TRACKS = ["sae", "clkb", "outp", "outn", "q", "qb", "renb_latch", "ren", "dout", "qm",
-          "tail", "dp", "dn", "qn", "bm", "qd", "renb_hold"]
+# Bottom to top. The channel starts over the NMOS row, whose terminals reach no higher than
+# Metal2, so the PMOS row sits low. tail, dp and dn leave the input pair at their own height.
+TRACKS = [("clkb", "q"), ("sae", "qb"), ("outp",), ("outn",), ("dout",), ("renb_latch",),
+          ("qd",), ("ren",), ("renb_hold",), ("tail", "qm"), ("dp", "qn"), ("dn", "bm")]
 TRACK_PITCH = 0.65
+CHANNEL = 1.45               # first track
 
 
-def track_y(net, first):
-    return snap(first + TRACKS.index(net) * TRACK_PITCH)
+def track_y(net, first=CHANNEL):
+    index = next(i for i, nets in enumerate(TRACKS) if net in nets)
+    return snap(first + index * TRACK_PITCH)
 
 
-def strobe_logic(drawing, sizes, x, tail_y):
-    first = tail_y - TRACKS.index("tail") * TRACK_PITCH
+def strobe_logic(drawing, sizes, x):
     ends = {}
 
     def touch(net, tx):
         low, high = ends.get(net, (tx, tx))
         ends[net] = (min(low, tx), max(high, tx))
 
-    # NMOS row
-    nx = x
-    for name, strips, gate in NMOS_ROW:
+    def nmos(name, strips, gate, nx):
         size = sizes[name]
         device = Mos(drawing, "nmos", nx, ROW, size["w"], size["l"], int(size["ng"]))
         middle = (device.y0 + device.y1) / 2
@@ -660,25 +664,23 @@ def strobe_logic(drawing, sizes, x, tail_y):
                 device.strip_extend(strip, sum(RAIL) / 2)
                 continue
             sx = device.strip_via(strip, middle)
-            drawing.vwire(METAL2, sx, middle, track_y(net, first))
-            drawing.via(sx, track_y(net, first), 1, 2)
+            drawing.vwire(METAL2, sx, middle, track_y(net))
+            drawing.via(sx, track_y(net), 1, 2)
             touch(net, sx)
         gy = device.gate("top")
         gx = snap(device.x1 + 0.45)
         drawing.rect(METAL1, device.fingers[0][0], gy - 0.08, gx + 0.15, gy + 0.08)
         drawing.via(gx, gy, 0, 1)
-        drawing.vwire(METAL2, gx, gy, track_y(gate, first))
-        drawing.via(gx, track_y(gate, first), 1, 2)
+        drawing.vwire(METAL2, gx, gy, track_y(gate))
+        drawing.via(gx, track_y(gate), 1, 2)
         touch(gate, gx)
-        nx = gx + 0.65
-    nmos_right = nx
+        return gx + 0.65
 
-    # PMOS row
-    bottom = track_y(TRACKS[-1], first) + 0.9
-    height = max(sizes[name]["w"] / sizes[name]["ng"] for name, _, _ in PMOS_ROW)
+    bottom = track_y(TRACKS[-1][0]) + 0.9
+    height = max(sizes[name]["w"] / sizes[name]["ng"] for group in PMOS_ROW for name, _, _ in group)
     vdd_rail = (bottom + height + 0.4, bottom + height + 1.0)
-    px = x
-    for name, strips, gate in PMOS_ROW:
+
+    def pmos(name, strips, gate, px):
         size = sizes[name]
         device = Mos(drawing, "pmos", px, bottom, size["w"], size["l"], int(size["ng"]))
         middle = (device.y0 + device.y1) / 2
@@ -687,29 +689,44 @@ def strobe_logic(drawing, sizes, x, tail_y):
                 device.strip_extend(strip, sum(vdd_rail) / 2)
                 continue
             sx = device.strip_via(strip, middle, 3)
-            drawing.vwire(METAL4, sx, middle, track_y(net, first))
-            drawing.via(sx, track_y(net, first), 2, 3)
+            drawing.vwire(METAL4, sx, middle, track_y(net))
+            drawing.via(sx, track_y(net), 2, 3)
             touch(net, sx)
         gy = device.gate("bottom")
         gx = snap(device.x1 + 0.45)
         drawing.rect(METAL1, device.fingers[0][0], gy - 0.08, gx + 0.15, gy + 0.08)
         drawing.via(gx, gy, 0, 3, upright=True)
-        drawing.vwire(METAL4, gx, gy, track_y(gate, first))
-        drawing.via(gx, track_y(gate, first), 2, 3)
+        drawing.vwire(METAL4, gx, gy, track_y(gate))
+        drawing.via(gx, track_y(gate), 2, 3)
         touch(gate, gx)
-        px = gx + 0.75
-    right = max(nmos_right, px)
+        return gx + 0.75
+
+    # StrongARM, then the latch from a common x in both rows
+    nx = px = x
+    for name, strips, gate in NMOS_ROW[0]:
+        nx = nmos(name, strips, gate, nx)
+    for name, strips, gate in PMOS_ROW[0]:
+        px = pmos(name, strips, gate, px)
+    nx = px = max(nx, px) + 0.6
+    for name, strips, gate in NMOS_ROW[1]:
+        nx = nmos(name, strips, gate, nx)
+    for name, strips, gate in PMOS_ROW[1]:
+        px = pmos(name, strips, gate, px)
+    right = max(nx, px)
 
     # rails, well and tracks
     ntap(drawing, x - 0.5, vdd_rail[0], right, vdd_rail[1])
     drawing.rect(NWELL, x - 0.8, bottom - 0.8, right + 0.3, vdd_rail[1] + 0.3)
-    for net in TRACKS:
-        low, high = ends[net]
-        if net in ("tail", "dp", "dn"):
-            low = x - 3.0
-        drawing.hwire(METAL3, low, high, track_y(net, first))
-    return {"right": right + 0.5, "vdd": vdd_rail, "track": lambda net: track_y(net, first),
-            "ends": ends}
+    for net in ("tail", "dp", "dn"):
+        ends[net] = (x - 3.0, ends[net][1])
+    for nets in TRACKS:
+        spans = sorted(ends[net] for net in nets)
+        for (_, high), (low, _) in zip(spans, spans[1:]):
+            if low - high < 0.9:
+                raise ValueError(f"nets {nets} meet on their shared track")
+    for net, (low, high) in ends.items():
+        drawing.hwire(METAL3, low, high, track_y(net))
+    return {"right": right + 0.5, "vdd": vdd_rail, "track": track_y, "ends": ends}
 
 
 # TOP
@@ -730,7 +747,7 @@ def draw(sizes, path):
         y = clamps["buses"][net]
         drawing.rect(METAL2, clamps["right"] - 0.5, y - 0.25, well["row"].x0 + 0.5, y + 0.25)
     logic_x = well["guard"][2] + 3.0
-    logic = strobe_logic(drawing, sizes, logic_x, well["pair"]["exits"]["tail"])
+    logic = strobe_logic(drawing, sizes, logic_x)
     bottom_rail(drawing, bias["left"], logic["right"])
 
     # vdd: the mirror's rail leaves its well on Metal2 and meets the logic rail
