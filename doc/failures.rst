@@ -51,3 +51,51 @@ Fuse voltage read after deselection
    point. Under an open fuse the select's drain floats as the wordline falls and is coupled
    0.2 V below vss, which is after the read and carries no current. The window is now the time
    the wordline is above 98% of vdd.
+
+Layout
+------
+
+Tap arrays drawn twice
+   The first DRC run of the mirror well gave contact-bar errors (CntB.a1, CntB.b) along the
+   bottom rail. The p+ guard ring's lower side lay on the vss rail, so two contact arrays at
+   different offsets overlapped and merged into bars. The ring now leaves out its lower side
+   and closes on the rail.
+
+Guard ring inside the well
+   The p+ ring was placed 0.5 um outside the NWell by its outer edge, so its inner edge sat
+   inside the well (NW.c, NW.f, pSD.c). The ring is now placed by its inner edge, 0.4 um clear
+   of the well.
+
+Lone via pads below the minimum area
+   A Metal2 pad of 0.3 by 0.3 um on a via that no wire covered broke M2.d (0.144 um2). Pads on
+   Metal2 and up are now 0.3 by 0.5 um, long along the layer's own direction, which still lets
+   strips 0.51 um apart each carry one.
+
+Gate bars that did not enclose their contacts
+   On 0.25 um and 0.13 um fingers the poly bar spanned only the fingers, so the outer
+   contacts lacked 0.07 um of poly (Cnt.d). The bar now reaches 0.07 um past the outer
+   contacts.
+
+x and vg open between the clamp pair and the mirror
+   The first LVS run found x and vg each in two pieces. The Metal2 buses over the clamp pair
+   and over the mirror stopped at their own rows, with the guard ring between them. One pair
+   of bus pieces now joins the rows.
+
+ren shorted to the bitline hold's gate
+   The Metal4 lines of ren and of the bitline hold's gate ran to the left at two heights, and
+   each dropped to its track further left than the other's start, so the ren line crossed the
+   other drop. The drops were swapped.
+
+inn gate left off vg
+   The vg bus over the mirror ended at the x gate's via, left of the input pair, so the inn
+   gate's Metal3 drop landed on nothing. The bus now runs on to the inn gate.
+
+Access time lost to the StrongARM's wiring
+   The first extracted access run gave 16.7 ns at slow, -40 C against 14.1 ns for the same
+   circuit as a schematic. outp started 1.5 ns late and the latch took 2.6 ns more, because
+   dp, dn and tail ran from the input pair up over its well to the top of a 17-track channel
+   (10, 9 and 7 fF), and outp, outn, q and qb each had 15 to 16 fF. The pair's exits now leave
+   at the pair's own height as the channel's tracks, StrongARM and latch nets share tracks
+   where their spans do not meet, and the channel runs over the NMOS row, so the PMOS row sits
+   4.9 um lower. The same run then gave 15.2 ns, with outp, outn, q and qb at 11 fF and dp, dn
+   and tail at 5 to 6 fF.
