@@ -4,8 +4,9 @@ otter-fuse access bench: ten reads on the sequencer's timing, from ren low
 .include benches/sequencer_cosim.spice
 
 * SUPPLY AND BIAS
+.param ibias=10u   ; rows read the tolerance at 8u and 12u
 vdd vdd 0 {vdd}
-ib 0 ibias dc 10u
+ib 0 ibias dc {ibias}
 rib ibias 0 1meg
 
 * CLOCK AND RESET
