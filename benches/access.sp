@@ -18,9 +18,11 @@ vrst rsts 0 pwl(0 0 25n 0 25.1n {vdd})
 rrst rsts rst_n 1k
 
 * FUSES
-* every read changes dout: 1 kohm after 300 ohm, 10 kohm, an open fuse and 300 ohm after it
-.param rfuse0=1k rfuse1=300 rfuse2=1k rfuse3=300
-.param rfuse4=10k rfuse5=300 rfuse6=1e9 rfuse7=300
+* Rows 2 and 4 read 800 ohm after 300 ohm and after an open fuse, so X starts them from either
+* side of VG. The others read 1 kohm first, then 300 ohm, 10 kohm, an open fuse, 300 ohm after
+* it and 1 kohm after 300 ohm.
+.param rfuse0=1k rfuse1=300 rfuse2=800 rfuse3=1e9
+.param rfuse4=800 rfuse5=10k rfuse6=1e9 rfuse7=300
 .param rfuse8=1k rfuse9=300 rfuse10=300 rfuse11=300
 .param rfuse12=300 rfuse13=300 rfuse14=300 rfuse15=300
 xcolumn bl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 fuse_column

@@ -6,7 +6,8 @@ import numpy
 from otter_fuse import measure
 
 ROWS = 10
-EXPECTED = (1, 0, 1, 0, 1, 0, 1, 0, 1, 0)
+EXPECTED = (1, 0, 1, 1, 1, 1, 1, 0, 1, 0)
+AFTER_SHORT, AFTER_OPEN = 2, 4   # the 800 ohm reads, after 300 ohm and after an open fuse
 
 
 def main(folder):
@@ -40,16 +41,23 @@ def main(folder):
 
     # WELL CURRENT AND MIRROR VSG
     # Averaged over eight whole reads between two like states (the wl1 and wl9 edges, each
-    # after an equalised 1 kohm read), so the well's displacement current cancels.
+    # after a 1 kohm read), so the well's displacement current cancels.
     window = (time >= starts[1]) & (time <= starts[9])
     junction = numpy.trapezoid(wave["i(vj)"][window], time[window]) / (time[window][-1] - time[window][0])
     vsg = max(vdd - float(numpy.interp(strobe, time, wave["v(vg)"])) for strobe in strobes)
+
+    # HISTORY
+    # X - VG at the strobe of the two 800 ohm reads, which start from opposite sides of VG
+    difference = wave["v(xcore.x)"] - wave["v(vg)"]
+    history = abs(float(numpy.interp(strobes[AFTER_SHORT], time, difference))
+                  - float(numpy.interp(strobes[AFTER_OPEN], time, difference)))
 
     measure.print_figure("t_access_ns", access, unit="ns")
     measure.print_figure("fuse_v", fuse_v)
     measure.print_figure("junction_ua", junction, unit="uA")
     measure.print_figure("vsg_v", vsg)
     measure.print_figure("misreads", misreads)
+    measure.print_figure("history_mv", history, unit="mV")
 
 
 if __name__ == "__main__":

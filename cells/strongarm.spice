@@ -1,4 +1,4 @@
-.subckt strongarm inp inn nwell clk outp outn eq eqb vdd vss
+.subckt strongarm inp inn nwell clk outp outn vdd vss
 
 * STROBE INVERTER
 xckn clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -26,19 +26,6 @@ xrdn dn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u 
 xrop outp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xron outn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
-* EQUALISE ENABLE
-* eq = clk and (outp or outn)
-xd1na nodec outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xd1nb nodec outn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xd1pa d1m outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xd1pb nodec outn d1m vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xd2na eq nodec vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xd2nb eq clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xd2pa d2m nodec vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xd2pb eq clkb d2m vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xd3n eqb eq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xd3p eqb eq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-
 * WIRE LOADS
 ctail tail vss 3f
 cdp dp vss 2f
@@ -46,6 +33,4 @@ cdn dn vss 2f
 coutp outp vss 3f
 coutn outn vss 3f
 cclkb clkb vss 3f
-ceq eq vss 3f
-ceqb eqb vss 3f
 .ends strongarm

@@ -42,7 +42,7 @@ def access_plot(folder, vdd, output):
     axes[2].set_xlabel("time (ns)")
     axes[2].legend(loc="upper left", fontsize=7)
 
-    axes[0].set_title(f"Reads of 1k, 300, 1k, 300, 10k, 300, open, 300, 1k, 300 ohm, slow corner, {vdd} V, -40 C", fontsize=9)
+    axes[0].set_title(f"Reads of 1k, 300, 800, open, 800, 10k, open, 300, 1k, 300 ohm, slow corner, {vdd} V, -40 C", fontsize=9)
     figure.text(0.01, 0.005, f"{NOTE} {os.path.relpath(folder, ROOT)} (schematic)", fontsize=6)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(output, dpi=80)

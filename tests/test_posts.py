@@ -113,15 +113,18 @@ GARBLES = [("non-numeric", "non-numeric"), ("short row", "values under"), ("no h
 
 # ACCESS BENCH
 # Reset is released at 25 ns, so cycle 0 is the clock edge at 30 ns and wl0 rises on cycle 3.
+# Rows 2 and 4 are the 800 ohm reads after 300 ohm and after an open fuse.
 
 ACCESS_FIRST_NS = 90.0
-ACCESS_BITS = (1, 0, 1, 0, 1, 0, 1, 0, 1, 0)
+ACCESS_BITS = (1, 0, 1, 1, 1, 1, 1, 0, 1, 0)
+ACCESS_X_MV = (205.0, -206.0, 91.0, 385.0, 132.0, 378.0, 384.0, -193.0, 169.0, -208.0)
 FUSE_PLATEAU = 0.04
 FUSE_SPIKE = 0.25
-VG_BETWEEN_READS = 0.75   # vsg while eq shorts x to vg, far above any strobe value
+VG_BETWEEN_READS = 0.75   # vsg between strobes, far above any strobe value
+X_RAIL = {0: -0.3, 1: 0.35}   # x - vg where each read leaves it
 
 
-def access_record(vdd, delays_ns, fuse_peaks, vsg, junction_ua, bits=ACCESS_BITS):
+def access_record(vdd, delays_ns, fuse_peaks, vsg, junction_ua, bits=ACCESS_BITS, x_mv=ACCESS_X_MV):
     t = timebase(300.0)
     starts = [ACCESS_FIRST_NS + row * PERIOD_NS for row in range(10)]
     columns = {"time": t * NS}
@@ -139,6 +142,15 @@ def access_record(vdd, delays_ns, fuse_peaks, vsg, junction_ua, bits=ACCESS_BITS
                    (start + PERIOD_NS, vdd - VG_BETWEEN_READS)]
     columns["v(vg)"] = pwl(t, points)
 
+    # sense node
+    # X - VG holds its value for a nanosecond either side of the strobe and otherwise runs to
+    # the rail of the read, so a strobe taken at the wrong time or row gives another figure.
+    points = [(0.0, 0.0)]
+    for row, start in enumerate(starts):
+        points += [(start + 9.0, x_mv[row] * 1e-3), (start + 11.0, x_mv[row] * 1e-3),
+                   (start + 19.0, X_RAIL[bits[row]])]
+    columns["v(xcore.x)"] = columns["v(vg)"] + pwl(t, points)
+
     # bitline, with kicks at ren and after the last read that no row window covers
     bitline = pwl(t, [(70.0, 0.0), (70.5, 0.35), (72.0, 0.045), (292.0, 0.045), (292.5, 0.3), (294.0, 0.045)])
     columns["v(bl)"] = bitline
@@ -154,7 +166,6 @@ def access_record(vdd, delays_ns, fuse_peaks, vsg, junction_ua, bits=ACCESS_BITS
         well += pwl(t, [(start + 0.2, 0.0), (start + 0.7, swing), (start + 1.2, 0.0),
                         (start + 1.7, -swing), (start + 2.2, 0.0)])
     columns["i(vj)"] = well
-    columns["v(xcore.x)"] = columns["v(vg)"].copy()
     columns["v(xcore.vc)"] = np.full_like(t, 0.45)
 
     # select nodes
@@ -180,9 +191,10 @@ def unequal(default, value, worst, other):
 
 ACCESS_CASES = [
     # vdd, (worst, other) rows for access, fuse voltage and vsg
-    (0.9, (0, 6), (2, 7), (3, 8)),
-    (1.2, (6, 0), (7, 2), (8, 3)),
-    (1.32, (9, 4), (4, 9), (0, 9)),
+    # Access times count only on reads that move dout (rows 0, 1, 2, 7, 8 and 9).
+    (0.9, (0, 7), (2, 7), (3, 8)),
+    (1.2, (7, 0), (7, 2), (8, 3)),
+    (1.32, (9, 2), (4, 9), (0, 9)),
 ]
 
 
@@ -194,20 +206,47 @@ def test_access_figures(tmp_path, vdd, access_rows, fuse_rows, vsg_rows):
     write_record(tmp_path, access_record(vdd, delays, peaks, vsg, junction_ua=1.37))
 
     found = figures(run_post("access_post", tmp_path, vdd))
-    assert list(found) == ["t_access_ns", "fuse_v", "junction_ua", "vsg_v", "misreads"]
+    assert list(found) == ["t_access_ns", "fuse_v", "junction_ua", "vsg_v", "misreads", "history_mv"]
     assert found["t_access_ns"] == pytest.approx(14.35, abs=1e-3)
     assert found["fuse_v"] == pytest.approx(0.087, abs=1e-5)
     assert found["junction_ua"] == pytest.approx(1.37, rel=1e-4)
     assert found["vsg_v"] == pytest.approx(0.512, abs=1e-5)
     assert found["misreads"] == 0
+    assert found["history_mv"] == pytest.approx(41.0, abs=1e-3)
+
+
+def test_access_ignores_a_late_read_that_keeps_dout(tmp_path):
+    # rows 3 to 6 leave dout high, so their delays never reach dout
+    delays = [12.0, 12.0, 12.0, 19.0, 18.0, 17.5, 16.0, 12.0, 13.1, 12.0]
+    write_record(tmp_path, access_record(1.2, delays, [0.06] * 10, [0.44] * 10, 1.37))
+    assert figures(run_post("access_post", tmp_path, 1.2))["t_access_ns"] == pytest.approx(13.1, abs=1e-3)
+
+
+@pytest.mark.parametrize(
+    "after_short, after_open, history",
+    [
+        (95.0, 112.0, 17.0),
+        (112.0, 95.0, 17.0),
+        (60.0, 101.0, 41.0),
+        (-12.0, 7.5, 19.5),
+    ],
+)
+def test_access_history(tmp_path, after_short, after_open, history):
+    # rows 3 and 5 sit either side of the 800 ohm reads with a much wider gap
+    x_mv = list(ACCESS_X_MV)
+    x_mv[2], x_mv[4] = after_short, after_open
+    x_mv[3], x_mv[5] = 385.0, -150.0
+    write_record(tmp_path, access_record(1.2, [12.0] * 10, [0.06] * 10, [0.44] * 10, 1.37, x_mv=x_mv))
+    assert figures(run_post("access_post", tmp_path, 1.2))["history_mv"] == pytest.approx(history, abs=1e-3)
 
 
 @pytest.mark.parametrize(
     "bits, misreads",
     [
-        ((1, 0, 1, 1, 1, 0, 1, 0, 1, 0), 1),
-        ((0, 0, 1, 0, 1, 0, 1, 0, 1, 1), 2),
-        ((0, 1, 0, 1, 0, 1, 0, 1, 0, 1), 10),
+        ((1, 0, 1, 0, 1, 1, 1, 0, 1, 0), 1),
+        ((1, 0, 1, 1, 0, 1, 1, 0, 1, 0), 1),
+        ((0, 0, 1, 1, 1, 1, 1, 0, 1, 1), 2),
+        ((0, 1, 0, 0, 0, 0, 0, 1, 0, 1), 10),
     ],
 )
 def test_access_counts_misreads(tmp_path, bits, misreads):
@@ -230,7 +269,7 @@ def good_access(vdd=1.2):
     return access_record(vdd, [12.0] * 10, [0.06] * 10, [0.44] * 10, 1.37)
 
 
-@pytest.mark.parametrize("column", ["v(wl9)", "v(sae)", "v(dout)", "v(vg)", "v(bl)", "i(vj)", "v(xcolumn.f4)"])
+@pytest.mark.parametrize("column", ["v(wl9)", "v(sae)", "v(dout)", "v(vg)", "v(xcore.x)", "v(bl)", "i(vj)", "v(xcolumn.f4)"])
 def test_access_needs_every_column(tmp_path, column):
     record = good_access()
     del record["access.txt"][column]
