@@ -1,9 +1,11 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design. Each finding below keeps
-its failing case, its severity, the fix taken into the design and the test or run that
-covers it. Figures quoted here come from the schematic runs named in the README.
+The plan was reviewed against the specification before design, and its changes for the
+drawn core again after the first cut (findings 11 and 13 below come from that second review).
+Each finding keeps its failing case, its severity, the fix taken into the design and the test
+or run that covers it. Figures quoted here come from schematic runs, those of rows 1 to 10
+from the runs named in the README and those of rows 11 and 13 from the access bench.
 
 .. list-table::
    :header-rows: 1
@@ -55,12 +57,10 @@ covers it. Figures quoted here come from the schematic runs named in the README.
      - X keeps the last bit, so a 1 kohm read after a 300 ohm read starts from the wrong rail
        and the measured trip depends on history.
      - medium
-     - X is shorted to VG from the decision to the next wordline edge (eq = sae and one output
-       high). The switch is weak at slow, -40 C, where the next read starts with X about
-       0.11 V below VG after a 300 ohm read and 0.06 to 0.10 V above it after a programmed one.
-       At slow, 105 C the rest is under 30 mV, and at fast under 10 mV.
-     - access and mc read 1 kohm and 800 ohm right after 300 ohm; the mc trip comes from a DC
-       sweep with eq open, so it does not depend on history.
+     - X was first shorted to VG from the decision to the next wordline edge. The switch was
+       too weak at slow, -40 C and has been replaced by the load of finding 13.
+     - access reads 1 kohm after 300 ohm and 800 ohm after 300 ohm and after an open fuse; the
+       mc trip comes from a DC sweep, so it does not depend on history.
    * - 7
      - The access time follows the clock, so a slow clock misses 20 ns.
      - medium
@@ -84,9 +84,31 @@ covers it. Figures quoted here come from the schematic runs named in the README.
      - The mirror-well fault would not fail access_time.
      - medium
      - The planted fault ties the mirror's well to vdd and is caught by the own row mirror_vsg.
-       With these sizes the plain well raises VSG from 0.44 V to 0.53 V, which the plan's
+       With these sizes the plain well raises VSG from 0.43 V to 0.51 V, which the plan's
        0.62 V would pass, so the row is set at 0.50 V.
      - own row mirror_vsg at slow; fault tests/faults/mirror_well_on_vdd.patch.
+   * - 11
+     - The open fuse passes 0.1 V inside the ibias tolerance. VC follows ibias through the
+       replica rppd and the diode, so at 12 uA the first cut's open fuse saw 0.101 V at fast,
+       105 C and 0.106 V at slow, 105 C.
+     - high
+     - The replica rppd is 1.4 kohm instead of 4.1 kohm, which holds the bitline near 38 mV at
+       the trip and lowers its slope to ibias. The worst selected-fuse voltage is 88 mV (tt,
+       105 C, 12 uA), inside the 90 mV budget.
+     - own row fuse_voltage_bias: access bench at every corner, -40 C and 105 C, ibias 8 and
+       12 uA.
+   * - 13
+     - The equaliser cannot reach 20 mV of residue at slow, -40 C. Both switch devices sit at
+       their threshold at mid-rail and carry half of Iref - Icol while the row is selected, and
+       a switch strong enough would load X.
+     - medium
+     - The equaliser is removed. Without it an 800 ohm read after 300 ohm and one after an
+       open fuse differed by 41 mV in X - VG at the strobe (slow, -40 C), so an rppd of about
+       45 kohm from X to VG now brings the time constant of X near 2 ns. It carries no current
+       at the trip. The two reads differ by at most 5.8 mV.
+     - access bench reads 800 ohm after 300 ohm and after an open fuse and prints history_mv;
+       own rows read_history (at most 20 mV) and access_misreads at every corner, -40 C and
+       105 C, ibias 8 and 12 uA.
 
 Changes to the plan
 -------------------
@@ -99,3 +121,9 @@ Changes to the plan
 - sr_latch has a ren port. The latch powered up in its metastable point, so ren low clears it
   and the first read starts from 0.
 - q reads zero until done, as the ports of the IP say, rather than filling row by row.
+- The X-to-VG equaliser and its enable logic are removed, so mirror and strongarm lose their
+  eq and eqb ports. An rppd of about 45 kohm from X to VG in the mirror cell takes its place.
+  The equaliser's residue budget gives way to the access bench's history figure, held at
+  20 mV, and the access bench reads 800 ohm after 300 ohm and after an open fuse.
+- The replica rppd of clamp_bias is 1.4 kohm, so the clamps hold the bitline near 38 mV at the
+  trip rather than 50 mV, and Iref with the bleed is about 100 uA at tt instead of 129 uA.

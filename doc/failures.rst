@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was brought up, with its cause and the fix.
+Each failure met while the design was brought up, with its cause and the fix.
 
 Circuit
 -------
@@ -32,6 +32,35 @@ Mirror-well fault inside its row
    The plan bounds VSG(M1) at 0.62 V at slow, -40 C. The gm/ID tables give 0.53 V for a
    plain-well mirror of the same size, so the planted fault passed. The own row mirror_vsg is
    set at 0.50 V, which the body-biased mirror meets at 0.44 V.
+
+Open fuse above 0.1 V at 12 uA
+   With ibias at 12 uA, the top of its tolerance, the access bench gave 0.101 V across an open
+   fuse at fast, 105 C and 0.106 V at slow, 105 C. VC is the replica diode's VGS plus the drop
+   on the 4.1 kohm replica rppd, and both grow with ibias, so VC rose by about 17 mV from
+   10 uA and the open bitline by about 13 mV. The replica was cut to 1.7 kohm, which gave
+   87 mV at tt and slow, 105 C, 12 uA with the equaliser still in, and later to 1.4 kohm (see
+   the last note). The bitline at the trip falls from about 46 mV to 34 mV at slow, -40 C.
+
+Equaliser too weak at low supply
+   At slow, -40 C the X-to-VG switch released the next read with X 105 mV below VG after a
+   300 ohm read and 74 mV above it after an open fuse. Both switch devices sit at their
+   threshold at mid-rail and carry half the difference of Iref and the column current, because
+   the row stays selected while they conduct. The switch and its enable logic were removed.
+
+Reads remembered the last bit
+   With the equaliser removed, X - VG at the strobe of an 800 ohm read was 91 mV after a 300 ohm
+   read and 132 mV after an open fuse at slow, -40 C (24 mV apart with the first cut's replica).
+   X starts the two reads about 0.6 V apart and settles with a time constant near 3.7 ns, the
+   output resistance of M2 on about 0.1 pF, so 10 ns of develop time left 7% of the difference.
+   An rppd of about 45 kohm from X to VG brings the time constant near 2 ns. It carries no
+   current at the trip, and the two reads now differ by 2.4 mV at slow, -40 C and by at most
+   5.8 mV over the corners, temperatures and bias range.
+
+Open fuse held high to the end of its read
+   Without the equaliser, X and the open bitline no longer come down in the second half of the
+   read, and the wordline swap adds about 4 mV at the end of the 98% window. With a 1.7 kohm
+   replica that gave 90.0 mV at tt, 105 C, 12 uA, just above the 90 mV budget. The replica was
+   cut to 1.4 kohm, which gives 88.2 mV there.
 
 Benches
 -------
