@@ -50,8 +50,8 @@ Equaliser too weak at low supply
 Reads remembered the last bit
    With the equaliser removed, X - VG at the strobe of an 800 ohm read was 91 mV after a 300 ohm
    read and 132 mV after an open fuse at slow, -40 C (24 mV apart with the first cut's replica).
-   X starts the two reads about 0.6 V apart and settles with a time constant near 3.7 ns, the
-   output resistance of M2 on about 0.1 pF, so 10 ns of develop time left 7% of the difference.
+   X starts the two reads about 0.6 V apart and settles with a time constant near 3.7 ns, so
+   10 ns of develop time left 7% of the difference.
    An rppd of about 45 kohm from X to VG brings the time constant near 2 ns. It carries no
    current at the trip, and the two reads now differ by 2.4 mV at slow, -40 C and by at most
    5.8 mV over the corners, temperatures and bias range.
