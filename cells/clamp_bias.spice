@@ -3,7 +3,7 @@
 * REPLICA DIODE
 * 4.5u/0.45u carries 10 uA at the clamps' current density, so VGS tracks theirs
 xdiode ibias ibias nrep vss sg13_lv_nmos w=4.5u l=0.45u ng=1 as=1.35p ad=1.35p ps=9.6u pd=9.6u
-* 1.4 kohm holds the bitline near 38 mV at the trip with 10 uA. Its drop follows ibias, and the
+* 1.5 kohm holds the bitline near 38 mV at the trip with 10 uA. Its drop follows ibias, and the
 * first cut's 4.1 kohm let an open fuse reach 0.107 V at 12 uA, slow, 105 C.
 xrrep nrep vss vss rppd w=1u l=5.5u
 

@@ -7,7 +7,7 @@ xm1 vg vg vdd nwell sg13_lv_pmos w=100u l=0.45u ng=10 as=30p ad=30p ps=106u pd=1
 xm2 x vg vdd nwell sg13_lv_pmos w=100u l=0.45u ng=10 as=30p ad=30p ps=106u pd=106u
 
 * X LOAD
-* About 45 kohm from X to VG brings the time constant of X near 2 ns at ss, -40 C, so X settles
+* About 44 kohm from X to VG brings the time constant of X near 2 ns at ss, -40 C, so X settles
 * from either rail by the strobe and the read does not depend on the previous bit. It carries
 * no current at the trip, where X equals VG.
 xrload x vg vss rppd w=0.5u l=86.5u

@@ -92,7 +92,7 @@ from the runs named in the README and those of rows 11 and 13 from the access be
        replica rppd and the diode, so at 12 uA the first cut's open fuse saw 0.101 V at fast,
        105 C and 0.106 V at slow, 105 C.
      - high
-     - The replica rppd is 1.4 kohm instead of 4.1 kohm, which holds the bitline near 38 mV at
+     - The replica rppd is 1.5 kohm instead of 4.1 kohm, which holds the bitline near 38 mV at
        the trip and lowers its slope to ibias. The worst selected-fuse voltage is 88 mV (tt,
        105 C, 12 uA), inside the 90 mV budget.
      - own row fuse_voltage_bias: access bench at every corner, -40 C and 105 C, ibias 8 and
@@ -104,7 +104,7 @@ from the runs named in the README and those of rows 11 and 13 from the access be
      - medium
      - The equaliser is removed. Without it an 800 ohm read after 300 ohm and one after an
        open fuse differed by 41 mV in X - VG at the strobe (slow, -40 C), so an rppd of about
-       45 kohm from X to VG now brings the time constant of X near 2 ns. It carries no current
+       44 kohm from X to VG now brings the time constant of X near 2 ns. It carries no current
        at the trip. The two reads differ by at most 5.8 mV.
      - access bench reads 800 ohm after 300 ohm and after an open fuse and prints history_mv;
        own rows read_history (at most 20 mV) and access_misreads at every corner, -40 C and
@@ -122,8 +122,8 @@ Changes to the plan
   and the first read starts from 0.
 - q reads zero until done, as the ports of the IP say, rather than filling row by row.
 - The X-to-VG equaliser and its enable logic are removed, so mirror and strongarm lose their
-  eq and eqb ports. An rppd of about 45 kohm from X to VG in the mirror cell takes its place.
+  eq and eqb ports. An rppd of about 44 kohm from X to VG in the mirror cell takes its place.
   The equaliser's residue budget gives way to the access bench's history figure, held at
   20 mV, and the access bench reads 800 ohm after 300 ohm and after an open fuse.
-- The replica rppd of clamp_bias is 1.4 kohm, so the clamps hold the bitline near 38 mV at the
+- The replica rppd of clamp_bias is 1.5 kohm, so the clamps hold the bitline near 38 mV at the
   trip rather than 50 mV, and Iref with the bleed is about 100 uA at tt instead of 129 uA.

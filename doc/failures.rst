@@ -38,7 +38,7 @@ Open fuse above 0.1 V at 12 uA
    fuse at fast, 105 C and 0.106 V at slow, 105 C. VC is the replica diode's VGS plus the drop
    on the 4.1 kohm replica rppd, and both grow with ibias, so VC rose by about 17 mV from
    10 uA and the open bitline by about 13 mV. The replica was cut to 1.7 kohm, which gave
-   87 mV at tt and slow, 105 C, 12 uA with the equaliser still in, and later to 1.4 kohm (see
+   87 mV at tt and slow, 105 C, 12 uA with the equaliser still in, and later to 1.5 kohm (see
    the last note). The bitline at the trip falls from about 46 mV to 34 mV at slow, -40 C.
 
 Equaliser too weak at low supply
@@ -52,7 +52,7 @@ Reads remembered the last bit
    read and 132 mV after an open fuse at slow, -40 C (24 mV apart with the first cut's replica).
    X starts the two reads about 0.6 V apart and settles with a time constant near 3.7 ns, so
    10 ns of develop time left 7% of the difference.
-   An rppd of about 45 kohm from X to VG brings the time constant near 2 ns. It carries no
+   An rppd of about 44 kohm from X to VG brings the time constant near 2 ns. It carries no
    current at the trip, and the two reads now differ by 2.4 mV at slow, -40 C and by at most
    5.8 mV over the corners, temperatures and bias range.
 
@@ -60,7 +60,7 @@ Open fuse held high to the end of its read
    Without the equaliser, X and the open bitline no longer come down in the second half of the
    read, and the wordline swap adds about 4 mV at the end of the 98% window. With a 1.7 kohm
    replica that gave 90.0 mV at tt, 105 C, 12 uA, just above the 90 mV budget. The replica was
-   cut to 1.4 kohm, which gives 88.2 mV there.
+   cut to 1.5 kohm, which gives 88.2 mV there.
 
 Benches
 -------
