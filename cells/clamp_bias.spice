@@ -18,10 +18,4 @@ xcvc vc vss cap_cmim w=26u l=26u
 xinvn renb ren vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xinvp renb ren vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xoffbl bl renb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-
-* WIRE LOADS
-cibias ibias vss 10f
-cvc vc vss 10f
-cnrep nrep vss 2f
-crenb renb vss 2f
 .ends clamp_bias

@@ -13,12 +13,4 @@ xrbc bl nbc vss rppd w=1u l=3.6u
 xrbr blr nbr vss rppd w=1u l=3.6u
 xsbc nbc ren vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=10.4u pd=10.4u
 xsbr nbr ren vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.4p ad=2.4p ps=10.4u pd=10.4u
-
-* WIRE LOADS
-cx x vss 8f
-cvg vg vss 8f
-cbl bl vss 6f
-cblr blr vss 6f
-cvc vc vss 6f
-cren ren vss 3f
 .ends clamp_pair

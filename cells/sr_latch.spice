@@ -23,10 +23,4 @@ xon dout qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.
 xop dout qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xdn qd q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xdp qd q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-
-* WIRE LOADS
-cq q vss 2f
-cqb qb vss 2f
-crenb renb vss 1f
-cdout dout vss 10f
 .ends sr_latch

@@ -25,12 +25,4 @@ xrdp dp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u 
 xrdn dn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xrop outp clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xron outn clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-
-* WIRE LOADS
-ctail tail vss 3f
-cdp dp vss 2f
-cdn dn vss 2f
-coutp outp vss 3f
-coutn outn vss 3f
-cclkb clkb vss 3f
 .ends strongarm

@@ -384,6 +384,30 @@ def clamp_pair(drawing, sizes, x):
     return {"left": left, "right": right, "buses": buses, "vc": gate_y, "top": ROW + height}
 
 
+# X LOAD
+# The 44 kohm rppd from x to vg stands above the clamp pair as ten equal strips in series,
+# joined at alternate ends, with both ends at the bottom over the x and vg buses.
+
+LOAD_STRIPS = 10
+LOAD_PITCH = 1.4
+
+
+def x_load(drawing, sizes, x, y):
+    size = sizes["xrload"]
+    length = snap(size["l"] / LOAD_STRIPS)
+    if abs(length * LOAD_STRIPS - size["l"]) > 1e-6:
+        raise ValueError(f"the x load's {size['l']} um does not split into {LOAD_STRIPS} equal strips")
+    strips = [Resistor(drawing, x + i * LOAD_PITCH, y, size["w"], length) for i in range(LOAD_STRIPS)]
+    for i, (left, right) in enumerate(zip(strips, strips[1:])):
+        head = left.top_head if i % 2 == 0 else left.bottom_head
+        drawing.rect(METAL1, left.centre, head - 0.15, right.centre, head + 0.15)
+    for strip, bus in ((strips[0], X_BUS), (strips[-1], VG_BUS)):
+        hx, hy = strip.via("bottom", 2)
+        drawing.vwire(METAL3, hx, hy, bus)
+        drawing.via(hx, bus, 1, 2)
+    return strips
+
+
 # MIRROR WELL
 # M1 and M2 share only their vdd source, so their fingers go in pairs around their own drain,
 # sixteen pairs in ABBA order (M1 as A), in one row that starts and ends on a vdd strip with a
@@ -444,6 +468,8 @@ def mirror_well(drawing, sizes, x):
 def input_pair(drawing, sizes, x, mirror):
     """StrongARM input pair in the vg well: inp on x at the left, inn on vg at the right."""
     size = sizes["xinp"]
+    if size != sizes["xinn"] or size["ng"] % 2:
+        raise ValueError("the input pair is drawn as two equal devices with an even finger count")
     top = mirror["row"].top
     y = top - size["w"] / size["ng"]
     left = Mos(drawing, "pmos", x, y, size["w"], size["l"], int(size["ng"]))
@@ -470,8 +496,8 @@ def input_pair(drawing, sizes, x, mirror):
     # sources to tail, drains to dp and dn, each strip onto its Metal3 exit, which runs on
     # as the net's track in the strobe logic's channel
     for device, drain in ((left, "dp"), (right, "dn")):
-        for strip, net in ((0, "tail"), (1, drain), (2, "tail")):
-            device.strip_via(strip, exits[net], 2)
+        for strip in range(len(device.strips)):
+            device.strip_via(strip, exits[drain if strip % 2 else "tail"], 2)
     return {"left": left, "right": right, "exits": exits, "x_gate": x_gate, "vg_gate": vg_gate}
 
 
@@ -742,6 +768,7 @@ def draw(sizes, path):
                       bleeds["left"] - 1.0)
     drawing.rect(METAL1, bleeds["left"] - 1.5, clamps["vc"] - 0.08, clamps["left"] + 0.6,
                  clamps["vc"] + 0.08)
+    x_load(drawing, sizes, clamps["left"] + 2.0, clamps["top"] + 1.6)
     well = mirror_well(drawing, sizes, clamps["right"] + 3.0)
     for net in ("x", "vg"):
         y = clamps["buses"][net]
