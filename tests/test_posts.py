@@ -657,3 +657,77 @@ def test_folder_from_the_argument(tmp_path, module, record, figure, value):
     write_record(tmp_path, record())
     found = figures(run_post(module, tmp_path, 1.2, via="argument"))
     assert found[figure] == pytest.approx(value, abs=0.01)
+
+
+# CORE BENCH
+# ren at 20 ns, wl0 at 40 ns, one 20 ns read a row: 1 kohm, 300 ohm, 1 kohm, open, 300 ohm.
+
+CORE_FIRST_NS = 40.0
+CORE_BITS = (1, 0, 1, 1, 0)
+
+
+def core_record(vdd, bits, delays_ns):
+    t = timebase(141.0)
+    columns = {"time": t * NS}
+    for row in range(5):
+        start = CORE_FIRST_NS + row * PERIOD_NS
+        columns[f"v(wl{row})"] = pulse(t, start, start + PERIOD_NS, vdd)
+    columns["v(dout)"] = steps(t, bits, CORE_FIRST_NS, delays_ns, vdd)
+    return {"core.txt": columns}
+
+
+@pytest.mark.parametrize(
+    "bits, misreads",
+    [(CORE_BITS, 0), ((0, 0, 1, 1, 0), 1), ((1, 1, 0, 0, 1), 4), ((1, 0, 1, 1, 1), 1)],
+)
+def test_core_counts_misreads(tmp_path, bits, misreads):
+    write_record(tmp_path, core_record(0.9, bits, [14.0] * 5))
+    found = figures(run_post("core_post", tmp_path, 0.9))
+    assert list(found) == ["misreads", "t_access_ns"]
+    assert found["misreads"] == misreads
+
+
+@pytest.mark.parametrize("slow_row", [0, 1, 2, 4])
+def test_core_access_is_the_slowest_change(tmp_path, slow_row):
+    delays = [12.0, 13.5, 12.5, 12.0, 11.0]
+    delays[slow_row] = 16.25
+    write_record(tmp_path, core_record(1.2, CORE_BITS, delays))
+    assert figures(run_post("core_post", tmp_path, 1.2))["t_access_ns"] == pytest.approx(16.25, abs=1e-3)
+
+
+def test_core_access_skips_a_read_that_keeps_dout(tmp_path):
+    delays = [12.0, 13.5, 12.5, 19.0, 11.0]
+    write_record(tmp_path, core_record(1.2, CORE_BITS, delays))
+    assert figures(run_post("core_post", tmp_path, 1.2))["t_access_ns"] == pytest.approx(13.5, abs=1e-3)
+
+
+def test_core_needs_its_file(tmp_path):
+    assert_fails(run_post("core_post", tmp_path, 0.9), "no such file")
+
+
+@pytest.mark.parametrize("column", ["v(wl0)", "v(wl4)", "v(dout)"])
+def test_core_needs_every_column(tmp_path, column):
+    record = core_record(0.9, CORE_BITS, [14.0] * 5)
+    del record["core.txt"][column]
+    write_record(tmp_path, record)
+    assert_fails(run_post("core_post", tmp_path, 0.9), column)
+
+
+@pytest.mark.parametrize("how, message", GARBLES)
+def test_core_rejects_garbled_file(tmp_path, how, message):
+    write_record(tmp_path, core_record(0.9, CORE_BITS, [14.0] * 5))
+    garble(tmp_path / "core.txt", how)
+    assert_fails(run_post("core_post", tmp_path, 0.9), message)
+
+
+def test_core_rejects_undecided_dout(tmp_path):
+    record = core_record(0.9, CORE_BITS, [14.0] * 5)
+    columns = record["core.txt"]
+    columns["v(dout)"][(columns["time"] > 58 * NS) & (columns["time"] < 61 * NS)] = 0.45
+    write_record(tmp_path, record)
+    assert_fails(run_post("core_post", tmp_path, 0.9), "undecided")
+
+
+def test_core_needs_vdd(tmp_path):
+    write_record(tmp_path, core_record(0.9, CORE_BITS, [14.0] * 5))
+    assert_fails(run_post("core_post", tmp_path, None), "SIGNOFF_VDD")
