@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed against the specification before design, and its changes for the
-drawn core again after the first cut (findings 11 and 13 below come from that second review).
+drawn core again after the first cut (findings 11 to 15 below come from that second review).
 Each finding keeps its failing case, its severity, the fix taken into the design and the test
 or run that covers it. Figures quoted here come from schematic runs, those of rows 1 to 10
-from the runs named in the README and those of rows 11 and 13 from the access bench.
+from the runs named in the README and those of rows 11 and 13 from the access bench. Rows 12
+and 14 name runs of the drawn and extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -97,6 +98,17 @@ from the runs named in the README and those of rows 11 and 13 from the access be
        105 C, 12 uA), inside the 90 mV budget.
      - own row fuse_voltage_bias: access bench at every corner, -40 C and 105 C, ibias 8 and
        12 uA.
+   * - 12
+     - Once drawn, a circuit fault no longer reaches what is simulated. With sense_core on its
+       layout, a patch of the mirror cell alone leaves the extracted core as it was, so
+       mirror_vsg still passes and only LVS fails.
+     - high
+     - The mirror-well fault patches the cell and layout/sense_core.py alike and redraws the
+       GDS in its build step. In the drawing the mirror pair gets a well of its own with a tie
+       under its vdd rail, and the input pair keeps the vg well, so LVS still matches. On the
+       extracted core it gave mirror_vsg 0.507 V against 0.50 V at slow, -40 C.
+     - [[fault]] tests/faults/mirror_well_on_vdd.patch, failing spec:mirror_vsg of
+       signoff/otter_fuse.toml on the extracted core.
    * - 13
      - The equaliser cannot reach 20 mV of residue at slow, -40 C. Both switch devices sit at
        their threshold at mid-rail and carry half of Iref - Icol while the row is selected, and
@@ -109,6 +121,27 @@ from the runs named in the README and those of rows 11 and 13 from the access be
      - access bench reads 800 ohm after 300 ohm and after an open fuse and prints history_mv;
        own rows read_history (at most 20 mV) and access_misreads at every corner, -40 C and
        105 C, ibias 8 and 12 uA.
+   * - 14
+     - Neither common-centroid row can be drawn as first written. Single mirror fingers in ABBA
+       put M1's drains at both ends, and a clamp pair that shares no terminal shorts two nets at
+       every A-B boundary of one diffusion.
+     - medium
+     - The mirror is one row of 34 fingers of 6.25 um: sixteen pairs around their own drain in
+       ABBA order, the row starting and ending on a vdd strip, with a dummy finger beyond each
+       end whose gate and strips are on vdd. The clamp pair is eight two-finger islands in
+       ABBA ABBA, each around its own drain, with a dummy finger on vss between islands and at
+       both ends.
+     - lvs of signoff/sense_core.toml (match); every bench of signoff/otter_fuse.toml,
+       mismatch_reads and offset_sigma included, simulates the extraction.
+   * - 15
+     - The drawn core's configuration has one main-function row only, where the specification
+       asks for one at typical and one at every corner.
+     - wrong
+     - None. read_typical and read_pattern of the whole circuit are those rows, and they
+       simulate the extracted core. The core's own configuration holds core_reads on the block
+       alone, at every corner.
+     - read_typical and read_pattern (signoff/otter_fuse.toml); core_reads
+       (signoff/sense_core.toml).
 
 Changes to the plan
 -------------------
@@ -127,3 +160,8 @@ Changes to the plan
   20 mV, and the access bench reads 800 ohm after 300 ohm and after an open fuse.
 - The replica rppd of clamp_bias is 1.5 kohm, so the clamps hold the bitline near 38 mV at the
   trip rather than 50 mV, and Iref with the bleed is about 100 uA at tt instead of 129 uA.
+- The core is drawn (layout/sense_core.py) and every bench of the whole circuit simulates its
+  extraction. The six cells lost their wire loads, which the extraction now supplies. The
+  drawing reads its device sizes from the cells.
+- The mirror pair is drawn as sixteen fingers of 6.25 um a device, so the cell says ng=16.
+- The 44 kohm X load is drawn as ten strips of 8.65 um in series above the clamp pair.

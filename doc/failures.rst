@@ -121,7 +121,7 @@ inn gate left off vg
 
 Access time lost to the StrongARM's wiring
    The first extracted access run gave 16.7 ns at slow, -40 C against 14.1 ns for the same
-   circuit as a schematic. outp started 1.5 ns late and the latch took 2.6 ns more, because
+   circuit as a schematic (both with the first cut's 4.1 kohm replica and no X load). outp started 1.5 ns late and the latch took 2.6 ns more, because
    dp, dn and tail ran from the input pair up over its well to the top of a 17-track channel
    (10, 9 and 7 fF), and outp, outn, q and qb each had 15 to 16 fF. The pair's exits now leave
    at the pair's own height as the channel's tracks, StrongARM and latch nets share tracks
