@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
+from matplotlib.patches import Rectangle
 
 # LAYERS SHOWN
 STYLE = [
@@ -35,11 +37,19 @@ def plot(gds, png, window=None, width=9.0):
         if shapes:
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                                alpha=alpha, label=name))
-    for label in top.labels:
-        if window is None or (x0 <= label.origin[0] <= x1 and y0 <= label.origin[1] <= y1):
-            axes.text(*label.origin, label.text, fontsize=6, ha="center", va="center")
+    # block outlines where the drawing wrote them, else the port labels
+    outlines = Path(gds).with_suffix(".blocks.json")
+    if outlines.is_file():
+        for name, (bx0, by0, bx1, by1) in json.loads(outlines.read_text()).items():
+            axes.add_patch(Rectangle((bx0, by0), bx1 - bx0, by1 - by0, fill=False, edgecolor="black",
+                                     linewidth=0.8, linestyle="--"))
+            axes.text((bx0 + bx1) / 2, by1 + 0.4, name, fontsize=7, ha="center", va="bottom")
+    else:
+        for label in top.labels:
+            if window is None or (x0 <= label.origin[0] <= x1 and y0 <= label.origin[1] <= y1):
+                axes.text(*label.origin, label.text, fontsize=6, ha="center", va="center")
     axes.set_xlim(x0, x1)
-    axes.set_ylim(y0, y1)
+    axes.set_ylim(y0, y1 + 2.5)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
     axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import sys
@@ -768,7 +769,7 @@ def draw(sizes, path):
                       bleeds["left"] - 1.0)
     drawing.rect(METAL1, bleeds["left"] - 1.5, clamps["vc"] - 0.08, clamps["left"] + 0.6,
                  clamps["vc"] + 0.08)
-    x_load(drawing, sizes, clamps["left"] + 2.0, clamps["top"] + 1.6)
+    load = x_load(drawing, sizes, clamps["left"] + 2.0, clamps["top"] + 1.6)
     well = mirror_well(drawing, sizes, clamps["right"] + 3.0)
     for net in ("x", "vg"):
         y = clamps["buses"][net]
@@ -826,6 +827,18 @@ def draw(sizes, path):
         low, high = logic["ends"][net]
         drawing.label(METAL3, net, (low + high) / 2, logic["track"](net))
     drawing.write(path)
+
+    # block outlines for the picture
+    blocks = {
+        "clamp bias and MIM": (bias["left"], RAIL[0], bleeds["left"] - 1.5, bias["top"]),
+        "bleeds and reference": (bleeds["left"] - 1.0, RAIL[0], clamps["left"] - 0.3,
+                                 max(r.top_head for r in bleeds["resistors"]) + 0.6),
+        "clamp pair": (clamps["left"], RAIL[0], clamps["right"], clamps["top"] + 0.6),
+        "x load": (load[0].x0 - 0.5, load[0].bottom_head - 0.4, load[-1].x1 + 0.5, load[0].top_head + 0.4),
+        "mirror well": well["guard"],
+        "StrongARM and latch": (logic_x - 1.0, RAIL[0], logic["right"], logic["vdd"][1] + 0.3),
+    }
+    Path(path).with_suffix(".blocks.json").write_text(json.dumps(blocks, indent=1) + "\n")
     return drawing
 
 
