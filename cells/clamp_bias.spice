@@ -11,7 +11,8 @@ xrrep nrep vss vss rppd w=1u l=5.5u
 * VC stays biased while ren is low. The 1 pF MIM holds it against the kick of X through the
 * clamps' Cgd, which otherwise lifted bl by 20 mV at fast; it charges once, at power-up.
 xrvc ibias vc vss rppd w=1u l=3.7u
-xcvc vc vss cap_cmim w=26u l=26u
+* 45u by 15u, so the MIM spans the bias and the bleeds and the core stays as low as its logic
+xcvc vc vss cap_cmim w=45u l=15u
 
 * BITLINE HOLD
 * bl is held at vss while ren is low, so no row sees a floating bitline

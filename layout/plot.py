@@ -24,39 +24,45 @@ STYLE = [
 ]
 
 
-def plot(gds, png, window=None, width=9.0):
-    library = gdstk.read_gds(str(gds))
-    top = library.top_level()[0]
-    polygons = top.get_polygons()
-    (x0, y0), (x1, y1) = top.bounding_box()
-    if window:
-        x0, y0, x1, y1 = window
-    figure, axes = plt.subplots(figsize=(width, width * (y1 - y0) / (x1 - x0) + 0.6))
+def draw_layers(axes, polygons, legend):
     for layer, name, colour, alpha in STYLE:
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
         if shapes:
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
-                                               alpha=alpha, label=name))
-    # block outlines where the drawing wrote them, else the port labels
-    outlines = Path(gds).with_suffix(".blocks.json")
-    if outlines.is_file():
-        for name, (bx0, by0, bx1, by1) in json.loads(outlines.read_text()).items():
-            axes.add_patch(Rectangle((bx0, by0), bx1 - bx0, by1 - by0, fill=False, edgecolor="black",
-                                     linewidth=0.8, linestyle="--"))
-            axes.text((bx0 + bx1) / 2, by1 + 0.4, name, fontsize=7, ha="center", va="bottom")
-    else:
-        for label in top.labels:
-            if window is None or (x0 <= label.origin[0] <= x1 and y0 <= label.origin[1] <= y1):
-                axes.text(*label.origin, label.text, fontsize=6, ha="center", va="center")
-    axes.set_xlim(x0, x1)
-    axes.set_ylim(y0, y1 + 2.5)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
+                                               alpha=alpha, label=name if legend else None))
+
+
+def plot(gds, png):
+    top = gdstk.read_gds(str(gds)).top_level()[0]
+    polygons = top.get_polygons()
+    (x0, y0), (x1, y1) = top.bounding_box()
+    blocks = json.loads(Path(gds).with_suffix(".blocks.json").read_text())
+    figure, (whole, zoom) = plt.subplots(2, 1, figsize=(10, 4.6), height_ratios=(1.0, 1.7))
+
+    # whole core, block outlines with staggered names
+    draw_layers(whole, polygons, legend=True)
+    for n, (name, (bx0, by0, bx1, by1)) in enumerate(sorted(blocks.items(), key=lambda b: b[1][0])):
+        whole.add_patch(Rectangle((bx0, by0), bx1 - bx0, by1 - by0, fill=False, edgecolor="black",
+                                  linewidth=0.8, linestyle="--"))
+        whole.text((bx0 + bx1) / 2, y1 + 1.0 + 2.6 * (n % 2), name, fontsize=7, ha="center", va="bottom")
+    whole.set_xlim(x0 - 1, x1 + 1)
+    whole.set_ylim(y0 - 1, y1 + 6.5)
+    whole.set_aspect("equal")
+    whole.set_title(f"sense core, {x1 - x0:.1f} um by {y1 - y0:.1f} um", fontsize=9)
+    whole.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
+
+    # clamp pair and mirror well, where matching is drawn
+    left = blocks["clamp pair"][0] - 1.0
+    right = blocks["mirror well"][2] + 1.0
+    draw_layers(zoom, polygons, legend=False)
+    zoom.set_xlim(left, right)
+    zoom.set_ylim(y0 - 0.5, blocks["x load"][3] + 0.5)
+    zoom.set_aspect("equal")
+    zoom.set_title("clamp pair (ABBA ABBA islands) and mirror well (ABBA finger pairs)", fontsize=9)
+    zoom.set_xlabel("um")
     figure.tight_layout()
-    figure.savefig(png, dpi=150)
+    figure.savefig(png, dpi=130)
 
 
 if __name__ == "__main__":
-    window = tuple(float(v) for v in sys.argv[3:7]) if len(sys.argv) >= 7 else None
-    plot(Path(sys.argv[1]), Path(sys.argv[2]), window)
+    plot(Path(sys.argv[1]), Path(sys.argv[2]))

@@ -386,10 +386,10 @@ def clamp_pair(drawing, sizes, x):
 
 
 # X LOAD
-# The 44 kohm rppd from x to vg stands above the clamp pair as ten equal strips in series,
+# The 44 kohm rppd from x to vg stands above the clamp pair as twenty equal strips in series,
 # joined at alternate ends, with both ends at the bottom over the x and vg buses.
 
-LOAD_STRIPS = 10
+LOAD_STRIPS = 20
 LOAD_PITCH = 1.4
 
 
@@ -561,10 +561,10 @@ def bleeds_and_reference(drawing, sizes, right, buses):
 # The diode, the replica and filter rppd and the bitline hold sit under the 1 pF MIM. Its
 # top plate (vc) leaves on TopMetal1 beyond the bottom plate and drops to the vc line.
 
-def clamp_bias(drawing, sizes, right, buses, vc_y, bl_left):
+def clamp_bias(drawing, sizes, right, buses, vc_y, bl_left, stack_x):
     rrep, rvc, diode, hold = sizes["xrrep"], sizes["xrvc"], sizes["xdiode"], sizes["xoffbl"]
     cap = sizes["xcvc"]
-    x0 = right - cap["w"] - 6.0
+    x0 = right - 13.0
 
     # bitline hold, next to the bl bus
     offbl = Mos(drawing, "nmos", right - 2.5, ROW, hold["w"], hold["l"], int(hold["ng"]))
@@ -605,19 +605,22 @@ def clamp_bias(drawing, sizes, right, buses, vc_y, bl_left):
     drawing.via(vx, vc_y, 0, 2)
     drawing.rect(METAL1, vx - 0.2, vc_y - 0.08, right, vc_y + 0.08)
 
-    # MIM on vc and vss
+    # MIM on vc and vss, over the bias and the bleeds, its bottom plate tied down at the left
+    # where no device stands
     mim = pcell("cmim", w=f"{cap['w']}u", l=f"{cap['l']}u")
-    mx, my = x0 + 0.6, RAIL[0] + 1.0
+    mx, my = snap(stack_x - 3.0 - cap["w"]), RAIL[0] + 1.0
+    if mx > x0:
+        raise ValueError("the MIM does not cover the clamp bias")
     drawing.place(mim, mx, my)
-    for x in range(int(mx + 12), int(mx + cap["w"] - 1), 4):
+    for x in range(int(mx + 2), int(x0 - 1), 4):
         drawing.via(x, RAIL[0] + 0.5, 0, 4)
-    stack = (snap(mx + cap["w"] + 3.0), vc_y)
+    stack = (snap(stack_x), vc_y)
     drawing.rect(TOPMETAL1, mx + cap["w"] - 3.0, vc_y - 1.5, stack[0] + 1.0, vc_y + 1.5)
     drawing.rect(METAL5, stack[0] - 0.55, vc_y - 0.55, stack[0] + 0.55, vc_y + 0.55)
     drawing.rect(TOPVIA1, stack[0] - 0.21, vc_y - 0.21, stack[0] + 0.21, vc_y + 0.21)
     drawing.via(stack[0], vc_y, 0, 4)
-    return {"left": x0, "hold_gate": hold_via, "ibias": (filter_.centre, ibias_y),
-            "top": my + cap["l"] + 0.6}
+    return {"left": mx - 0.6, "hold_gate": hold_via, "ibias": (filter_.centre, ibias_y),
+            "top": my + cap["l"] + 0.6, "devices": x0}
 
 
 # STROBE LOGIC
@@ -758,7 +761,7 @@ def strobe_logic(drawing, sizes, x):
 
 # TOP
 
-LONG_LINES = {"ren": 20.4, "renb_hold": 21.0}     # Metal4, across the core
+LONG_LINES = {"ren": 11.2, "renb_hold": 11.9}     # Metal4, across the core below the vdd join
 
 
 def draw(sizes, path):
@@ -766,7 +769,7 @@ def draw(sizes, path):
     clamps = clamp_pair(drawing, sizes, 60.0)
     bleeds = bleeds_and_reference(drawing, sizes, clamps["left"], clamps["buses"])
     bias = clamp_bias(drawing, sizes, bleeds["left"] - 1.5, clamps["buses"], clamps["vc"],
-                      bleeds["left"] - 1.0)
+                      bleeds["left"] - 1.0, clamps["left"] - 1.0)
     drawing.rect(METAL1, bleeds["left"] - 1.5, clamps["vc"] - 0.08, clamps["left"] + 0.6,
                  clamps["vc"] + 0.08)
     load = x_load(drawing, sizes, clamps["left"] + 2.0, clamps["top"] + 1.6)
@@ -830,7 +833,8 @@ def draw(sizes, path):
 
     # block outlines for the picture
     blocks = {
-        "clamp bias and MIM": (bias["left"], RAIL[0], bleeds["left"] - 1.5, bias["top"]),
+        "clamp bias": (bias["devices"], RAIL[0], bleeds["left"] - 1.5, bias["top"] - 0.8),
+        "MIM": (bias["left"] + 0.6, RAIL[0] + 1.0, clamps["left"] - 4.0, bias["top"] - 0.6),
         "bleeds and reference": (bleeds["left"] - 1.0, RAIL[0], clamps["left"] - 0.3,
                                  max(r.top_head for r in bleeds["resistors"]) + 0.6),
         "clamp pair": (clamps["left"], RAIL[0], clamps["right"], clamps["top"] + 0.6),
