@@ -16,7 +16,7 @@ PLOTS = os.path.join(ROOT, "doc", "plots")
 NOTE = "made by python3 -m otter_fuse.plots from"
 
 
-def access_plot(folder, vdd, output):
+def access_plot(folder, vdd, output, view):
     wave = measure.read_wrdata(os.path.join(folder, "access.txt"))
     time = wave["time"] * 1e9
     figure, axes = plt.subplots(3, 1, figsize=(7, 5.2), sharex=True)
@@ -43,12 +43,12 @@ def access_plot(folder, vdd, output):
     axes[2].legend(loc="upper left", fontsize=7)
 
     axes[0].set_title(f"Reads of 1k, 300, 800, open, 800, 10k, open, 300, 1k, 300 ohm, slow corner, {vdd} V, -40 C", fontsize=9)
-    figure.text(0.01, 0.005, f"{NOTE} {os.path.relpath(folder, ROOT)} (schematic)", fontsize=6)
+    figure.text(0.01, 0.005, f"{NOTE} {os.path.relpath(folder, ROOT)} ({view})", fontsize=6)
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     figure.savefig(output, dpi=80)
 
 
-def offset_plot(folders, output):
+def offset_plot(folders, output, view):
     figure, axes = plt.subplots(figsize=(6, 3.2))
     for label, pattern in folders:
         values = []
@@ -63,7 +63,7 @@ def offset_plot(folders, output):
     axes.set_xlabel("offset, % of the reference current")
     axes.set_ylabel("samples")
     axes.legend(fontsize=7)
-    figure.text(0.01, 0.005, f"{NOTE} make mc runs (schematic)", fontsize=6)
+    figure.text(0.01, 0.005, f"{NOTE} mc runs ({view})", fontsize=6)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(output, dpi=80)
 
@@ -72,13 +72,15 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--access", default="build/signoff/otter_fuse.sim.access/spec/access/slow")
     parser.add_argument("--mc", default="build/signoff/otter_fuse.sim.mc/spec/mc")
+    parser.add_argument("--view", default="extracted core", help="what the runs simulated")
     arguments = parser.parse_args()
     os.makedirs(PLOTS, exist_ok=True)
-    access_plot(arguments.access, 0.9, os.path.join(PLOTS, "access_slow.png"))
+    access_plot(arguments.access, 0.9, os.path.join(PLOTS, "access_slow.png"), arguments.view)
     offset_plot(
         [("slow, -40 C", os.path.join(arguments.mc, "slow_temp_-40_sample_*")),
          ("slow, 105 C", os.path.join(arguments.mc, "slow_temp_105_sample_*"))],
         os.path.join(PLOTS, "offset_slow.png"),
+        arguments.view,
     )
 
 
