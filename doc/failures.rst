@@ -62,6 +62,24 @@ Open fuse held high to the end of its read
    replica that gave 90.0 mV at tt, 105 C, 12 uA, just above the 90 mV budget. The replica was
    cut to 1.5 kohm, which gives 88.2 mV there.
 
+Slow decision above the trip
+   On the extracted core the access run at slow, 0.9 V, -40 C gave 17.06 ns at 10 uA and
+   18.23 ns at 8 uA, over the 15 ns budget, and at 0.8 V, -40 C 6 of 20 mismatch samples left
+   dout undecided at the end of the first read. On a read above the trip inp is nearly off, so
+   inn alone charged dn and outp, at VSG(M1) of about 0.42 V. The 4u/0.25u pair carried about
+   4 uA there, outp rose at 0.2 V/ns, and the SR latch's 0.5u set input let qb fall only once
+   outp was near 0.7 V. sae to dout took 7.1 ns on those reads and 2.9 ns on reads below the
+   trip. The pair is now 16u/0.25u in eight fingers, the latch's set and reset inputs are 2u
+   and the strobe inverter's NMOS is 2u. The extracted access run then gives 13.17 ns and
+   13.63 ns, sae to dout takes 3.2 ns above the trip and 2.2 ns below it, and no 0.8 V sample
+   is left undecided.
+
+Wider cross-coupled NMOS slower
+   With xlnn and xlnp at 2u instead of 1u the extracted access run at slow, -40 C gave
+   13.36 ns against 13.25 ns. outp rises at the rate that the current of inn sets, so the
+   added gate and drain load on outp cost more than the faster pull-down of outn saved. Both
+   stay at 1u.
+
 Benches
 -------
 
@@ -128,3 +146,15 @@ Access time lost to the StrongARM's wiring
    where their spans do not meet, and the channel runs over the NMOS row, so the PMOS row sits
    4.9 um lower. The same run then gave 15.2 ns, with outp, outn, q and qb at 11 fF and dp, dn
    and tail at 5 to 6 fF.
+
+Input pair gates on the vg bus
+   Drawn as 16u in four 4 um fingers, the input pair reached down to its gate bar at 4.6 um,
+   onto the vg bus at 4.4 um. The Metal2 pad of the x gate shorted x to vg in LVS, and the
+   vias of the inn gate merged with the bus via (V2.a). The pair is drawn in 2 um fingers
+   (ng = 8), so its diffusion keeps the height it had.
+
+Latch input with an open source strip
+   The set input of the SR latch went to two fingers while its entry in NMOS_ROW still listed
+   the two strips of one finger. The drawing connects only the listed strips, so the second
+   source was left open and LVS failed. Every two-finger entry in NMOS_ROW now lists three
+   strips.
