@@ -5,19 +5,19 @@ lv devices. One column of 16 fuses is read at power-up into a shadow register. I
 to read with zero misreads over corners and mismatch from 1.32 V down to 0.9 V, and from
 -40 C to 105 C. An unprogrammed fuse is at most 300 ohm and a programmed one at least 1 kohm.
 
-The sense is current-mode. A source-follower clamp holds the selected fuse near 50 mV, a
-PMOS mirror copies the current of a 550 ohm reference leg onto the column's clamp drain X,
-and a StrongARM compares X with the mirror's gate VG at the strobe. At 0.9 V and slow, -40 C
+The sense is current-mode. A source-follower clamp holds the selected fuse near 38 mV at the
+trip, a PMOS mirror copies the current of a 550 ohm reference leg onto the column's clamp drain
+X, and a StrongARM compares X with the mirror's gate VG at the strobe. At 0.9 V and slow, -40 C
 the mirror's VSG, the clamp's VDS, the row select and the fuse leave little headroom, so the
 mirror PMOS have gate and n-well tied. Their source-well junction is forward-biased by VSG,
-which lowers |VT| by about 75 mV and holds them in moderate inversion (VSG 0.44 V where a
-plain well needs 0.53 V). The StrongARM's input pair sits in a well on VG as well.
+which lowers |VT| by about 75 mV and holds them in moderate inversion (VSG 0.43 V where a
+plain well needs 0.51 V). The StrongARM's input pair sits in the same well on VG.
 
 ```
  vdd ──┬────────────────────────────┬───────────────────────────────────
        M1 ◄── VG: gates and wells ──► M2
        │ VG                         │ X ──── StrongARM ──── SR latch ──── dout
-       │          eq: X to VG       │        inp = X, inn = VG, strobe sae
+       │       44 kohm X to VG      │        inp = X, inn = VG, strobe sae
       Mcr ◄─────────── VC ────────► Mcc
        │ blr                        │ bl
    550 ohm         Rb      Rb       fuse k
@@ -25,8 +25,36 @@ plain well needs 0.53 V). The StrongARM's input pair sits in a well on VG as wel
    replica select  ren     ren      select k ◄── wl[k]    (15 rows unselected)
  vss ──┴────────────┴───────┴───────┴───────────────────────────────────
 
- VC: ibias into a diode and 4.1 kohm, then 1 kohm to VC, which has 1 pF to vss
+ VC: ibias into a diode and 1.5 kohm, then 1 kohm to VC, which has 1 pF to vss
 ```
+
+X has no switch to VG. A 44 kohm rppd from X to VG carries no current at the trip, where X
+equals VG, and sets the time constant of X near 2 ns at slow, -40 C, so X settles from either
+rail by the strobe and a read does not depend on the bit before it.
+
+## Layout
+
+The sense core (everything above but the fuses and their selects) is drawn flat by
+layout/sense_core.py, which places the kit's PCells and draws every wire with gdstk, and is
+checked and extracted by signoff. It measures 164.1 um by 16.6 um (2729 um2). The 1 pF MIM
+lies over the clamp bias and the bleeds, at the left.
+
+![sense core layout](doc/plots/layout.png)
+
+- The mirror is one row of 34 fingers of 6.25 um: sixteen pairs around their own drain in
+  ABBA order (M1, M2, M2, M1, ...), starting and ending on a vdd strip, with a dummy finger on
+  vdd beyond each end. The input pair shares its well, which has an n+ ring on the nwell port
+  and a p+ ring on vss round it.
+- The clamp pair is eight two-finger islands in ABBA ABBA, each around its own drain, with a
+  dummy finger on vss between islands and at both ends. x, vg, bl and blr run over it on
+  Metal2, and x and vg go straight on into the mirror.
+- The bleed and reference rppd stand side by side over their ren switches, with a dummy strip
+  at each end. The 44 kohm X load is ten strips in series above the clamp pair.
+- The rest of the StrongARM and the SR latch form one NMOS and one PMOS row with a Metal3
+  channel between them.
+- The drawing reads every device size from the cells, so a change of size redraws with the
+  same wiring. Each block's wire loads left its cell once drawn, because the extraction
+  supplies them.
 
 ## Ports
 
@@ -48,65 +76,83 @@ cycle 19 (380 ns at 50 MHz).
 | file | contents |
 |---|---|
 | cells/fuse_column.spice | 16 bench-model fuses (rfuse0 to rfuse15) on 16u/0.13u row selects |
-| cells/clamp_bias.spice | replica diode and 4.1 kohm rppd from ibias, 1 pF MIM on VC, bitline hold |
+| cells/clamp_bias.spice | replica diode and 1.5 kohm rppd from ibias, 1 pF MIM on VC, bitline hold |
 | cells/clamp_pair.spice | matched 48u/0.45u clamps and the two 1 kohm bleeds, switched by ren |
 | cells/ref_leg.spice | 550 ohm rppd and the replica row select |
-| cells/mirror.spice | gate-and-well-tied 100u/0.45u mirror pair and the X-to-VG equaliser |
-| cells/strongarm.spice | PMOS-input StrongARM with its pair in the VG well, and the equaliser enable |
+| cells/mirror.spice | gate-and-well-tied 100u/0.45u mirror pair and the 44 kohm X load |
+| cells/strongarm.spice | PMOS-input StrongARM with its pair in the VG well |
 | cells/sr_latch.spice | NOR latch, cleared while ren is low, and the dout buffer |
 | cells/sense_core.spice, cells/otter_fuse.spice | the levels above, which the decks include |
+| layout/sense_core.py, layout/plot.py | the drawing of the sense core and its picture |
 | rtl/otter_fuse_seq.sv | the read sequencer |
 | benches/sequencer_cosim.spice | the sequencer in Icarus through d_cosim, behind kit stdcell drivers |
 | synth/ | Yosys synthesis on sg13g2_stdcell and the converter to a transistor netlist of kit cells |
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet) in one `signoff run` of
-signoff/otter_fuse.toml, the one that `make check` makes, on a fresh clone. The mismatch rows
-use 200 fixed-seed samples at each temperature.
+Each row's figure is given twice: on the schematic, where the six drawn cells carry no wire
+loads since the extraction took them over, and on the core as drawn and extracted. Both come
+from one `signoff sim signoff/otter_fuse.toml read access mc supply` of the commit that added
+these figures, the schematic one with `--schematic`; the core's own rows come from
+`signoff run signoff/sense_core.toml`. The mismatch rows use 200 fixed-seed samples at each
+temperature, and ibias is 10 uA unless a row says otherwise.
 
-| row | limit | figure | where |
-|---|---|---|---|
-| pattern read, typical (read_typical) | 0 misreads | 0 | tt |
-| pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | tt, slow, fast, sf, fs |
-| access time, read-enable edge to dout | at most 20 ns | 14.44 ns | slow, 0.9 V, -40 C |
-| misreads over mismatch (mismatch_reads) | 0 | 0 in 400 samples | slow, -40 C and 105 C |
-| offset sigma, share of Iref | at most 6% | 1.77% (-40 C), 1.47% (105 C) | slow |
-| selected-fuse voltage | at most 0.1 V | 0.0895 V (open fuse) | fast, 1.32 V, 105 C |
-| forward junction current | at most 2 uA | 0.067 uA | fast, 1.32 V, 105 C |
-| supply current at 50 MHz, all fuses at 300 ohm | at most 560 uA | 374 uA | tt, 1.2 V, 27 C |
-| unknown outputs after reset (Icarus) | 0 | 0 | RTL |
-| mirror VSG (own row) | at most 0.50 V | 0.443 V | slow, 0.9 V, -40 C |
-| junction current when hot (own row) | at most 2 uA | 0.171 uA | slow, 0.9 V, 105 C |
-| 0.8 V misreads (stretch) | 0 | 0 in 400 samples | slow |
-| 800 ohm programmed limit (stretch) | 0 | 0 in 400 samples | slow |
+| row | limit | schematic | extracted core | where |
+|---|---|---|---|---|
+| pattern read, typical (read_typical) | 0 misreads | 0 | 0 | tt |
+| pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | 0 at each corner | tt, slow, fast, sf, fs |
+| access time, read-enable edge to dout | at most 20 ns | 12.14 ns | 13.17 ns | slow, 0.9 V, -40 C |
+| misreads over mismatch (mismatch_reads) | 0 | 0 in 400 samples | 0 in 400 samples | slow, -40 C and 105 C |
+| offset sigma, share of Iref | at most 6% | 2.75% (-40 C), 2.12% (105 C) | 2.83% (-40 C), 2.22% (105 C) | slow |
+| selected-fuse voltage | at most 0.1 V | 0.0779 V | 0.0777 V | fast, 1.32 V, 105 C |
+| forward junction current | at most 2 uA | 0.058 uA | 0.068 uA | fast, 1.32 V, 105 C |
+| supply current at 50 MHz, all fuses at 300 ohm | at most 560 uA | 295 uA | 295 uA | tt, 1.2 V, 27 C |
+| unknown outputs after reset (Icarus) | 0 | 0 | 0 | RTL |
+| mirror VSG (own row) | at most 0.50 V | 0.426 V | 0.426 V | slow, 0.9 V, -40 C |
+| junction current when hot (own row) | at most 2 uA | 0.140 uA | 0.164 uA | slow, 0.9 V, 105 C |
+| selected-fuse voltage over ibias (own row) | at most 0.1 V | 0.0883 V | 0.0881 V | every corner, -40 C and 105 C, 8 and 12 uA; worst at tt, 105 C, 12 uA |
+| access bench misreads (own row) | 0 | 0 | 0 | as above |
+| read history, 800 ohm after 300 ohm and after open (own row) | at most 20 mV | 6.1 mV | 6.1 mV | as above; worst at slow, 105 C, 8 uA and at fast, -40 C, 12 uA |
+| 0.8 V misreads (stretch) | 0 | 0 in 400 samples | 0 in 400 samples | slow |
+| 800 ohm programmed limit (stretch) | 0 | 0 in 400 samples | 0 in 400 samples | slow |
+| core reads on a bench column (core_reads) | 0 misreads | | 0 at each corner | tt, slow, fast, sf, fs |
+| DRC (kit's KLayout deck), LVS | 0 errors, match | | 0 errors, match | sense_core |
 
 Not measured yet, and listed in signoff/pending: the model's agreement with the transistors,
 the sequencer's bench around the model, and the OpenROAD flow's violations and slacks.
 
 Notes on the figures:
 - The trip sits near 600 ohm at slow, not at 550 ohm, because the reference is rppd at its wcs
-  corner while the bench fuses are ideal resistors. The mean offset is about -4% there, and the
-  widest trip of the 400 samples is 714 ohm, 11% short of the 800 ohm stretch limit.
-- The access time is the strobe half a period after the wordline plus about 4 ns of decision.
-- The supply current is above the plan's 360 uA budget, though within the limit. In the
-  operating point at tt the reference and the column each carry about 135 uA, the bleeds
-  included, which leaves about 90 uA for the sequencer and its drivers.
-- doc/plots/access_slow.png shows the ten reads of the access bench at slow, and
-  doc/plots/offset_slow.png the offset of the `make mc N=200` samples. Both are made by
-  `python3 -m otter_fuse.plots` from those runs.
+  corner while the bench fuses are ideal resistors. On the extracted core the mean offset is
+  -4.2% at -40 C and -5.0% at 105 C, and the widest trip of the 400 samples at 0.9 V is
+  713.6 ohm (733.6 ohm on the schematic), 11% short of the 800 ohm stretch limit.
+- The access time is the strobe half a period after the wordline plus 3.2 ns of decision on the
+  extracted core. The drawing adds about 1 ns, most of it on outp, outn, q and qb, which carry
+  about 11 fF of wire each.
+- The bitline sits near 38 mV at the trip, below the plan's 50 mV, because a lower replica
+  drop keeps the open fuse under 90 mV at 12 uA. Iref with the bleed is about 100 uA at tt.
+- The supply current is within the plan's 360 uA budget.
+- The planted faults are caught on the extracted core: with the mirror's well on vdd in cell
+  and drawing, mirror_vsg reads 0.507 V at slow, -40 C, and with the well's tap strapped to vdd
+  in the drawing alone, LVS reports nwell and vdd shorted.
+- doc/plots/access_slow.png shows the ten reads of the access bench at slow on the extracted
+  core, and doc/plots/offset_slow.png the offset of its 400 samples at 0.9 V. Both are made by
+  `python3 -m otter_fuse.plots` from the run above. doc/plots/layout.png is made by
+  `make layout-plot` from the GDS.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: builds everything, runs pytest and the logic benches, then `signoff run` and prints signoff/pending |
+| `make check` | the test command: builds everything, runs pytest and the logic benches, then `signoff run` on signoff/otter_fuse.toml and signoff/sense_core.toml, and prints signoff/pending |
 | `make tables` | gm/ID, fT, delay and junction tables of sg13_lv NMOS, PMOS and gate-well-tied PMOS at tt and ss (doc/tables.md) |
 | `make size` | first-cut sizes for 0.9 V at the slow corner from those tables |
 | `make sim CORNER=slow VDD=0.9 T=-40` | reads 0xA5C3 and its complement through the whole circuit and prints q and the misreads (typical corner by default) |
 | `make mc N=200` | fixed-seed mismatch on the sense core at slow, -40 C and 105 C, with misreads and offset sigma |
 | `make access CORNER=slow`, `make supply` | the access and supply benches while designing |
-| `make layout`, `make model`, `make threshold`, `make gates` | not built yet; each stops with an error and stands in signoff/pending |
+| `make layout` | draws build/layout/sense_core.gds, then runs signoff's DRC, LVS and extraction on it |
+| `make layout-plot` | redraws doc/plots/layout.png from the GDS |
+| `make model`, `make threshold`, `make gates` | not built yet; each stops with an error and stands in signoff/pending |
 
 The sign-off is `signoff`, a tool the project needs beside the EDA tools and the PDK. It runs
 the benches at the corners of the limits file and holds each figure to its row. Only its last
@@ -115,17 +161,19 @@ signoff/pending.
 
 ## Run time
 
-Each bench was timed once at one corner, as one ngspice thread, and compared with the plan's
-target. The whole of `.ci/run` took 13 min 49 s of wall time (69 CPU minutes) on 8 cores.
+Each bench's runs were timed in the two runs above, four at a time on 8 cores, and compared
+with the plan's target. The extracted core roughly doubles an mc sample, so mc is now over the
+plan's 5 s, and the whole of CI is close to its 30 minutes.
 
-| bench | runs in CI | CPU each, measured | target |
-|---|---|---|---|
-| read | 5 corners | 86 s at tt, 87 s at slow | 3 min |
-| access | 5, plus 1 for the fault | 31 s at slow | 1 min |
-| mc | 800 samples | 3.5 s a sample | 5 s |
-| supply | 1 | 139 s at tt | 8 min |
-| reset | 1 | under 1 s | |
-| pytest | | 248 s, most of it one transistor run of the synthesised sequencer | |
+| bench | runs in CI | time each, schematic | time each, extracted core | target |
+|---|---|---|---|---|
+| read | 5 corners | 94 s | 146 s | 3 min |
+| access | 25, plus 1 for the fault | 51 s | 60 s | 1 min |
+| mc | 800 samples | 3.8 s | 7.8 s | 5 s |
+| supply | 1 | 183 s | 210 s | 8 min |
+| core (signoff/sense_core.toml) | 5 | | under 15 s | 30 s |
+| reset | 1 | under 1 s | | |
+| pytest | | 292 s, most of it one transistor run of the synthesised sequencer | | |
 
 The mc bench uses strobes made by PWL sources through kit buffers on the sequencer's timing.
 The co-simulation alone cost 17 to 20 s for 550 ns in a run of the sequencer by itself, about as
