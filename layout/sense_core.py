@@ -685,63 +685,43 @@ def strobe_logic(drawing, sizes, x):
         low, high = ends.get(net, (tx, tx))
         ends[net] = (min(low, tx), max(high, tx))
 
-    def nmos(name, strips, gate, nx):
-        size = sizes[name]
-        device = Mos(drawing, "nmos", nx, ROW, size["w"], size["l"], int(size["ng"]))
-        middle = (device.y0 + device.y1) / 2
-        for strip, net in enumerate(strips):
-            if net == "vss":
-                device.strip_extend(strip, sum(RAIL) / 2)
-                continue
-            sx = device.strip_via(strip, middle)
-            drawing.vwire(METAL2, sx, middle, track_y(net))
-            drawing.via(sx, track_y(net), 1, 2)
-            touch(net, sx)
-        gy = device.gate("top")
-        gx = snap(device.x1 + 0.45)
-        drawing.rect(METAL1, device.fingers[0][0], gy - 0.08, gx + 0.15, gy + 0.08)
-        drawing.via(gx, gy, 0, 1)
-        drawing.vwire(METAL2, gx, gy, track_y(gate))
-        drawing.via(gx, track_y(gate), 1, 2)
-        touch(gate, gx)
-        return gx + 0.65
-
     bottom = track_y(TRACKS[-1][0]) + 0.9
     height = max(sizes[name]["w"] / sizes[name]["ng"] for group in PMOS_ROW for name, _, _ in group)
     vdd_rail = (bottom + height + 0.4, bottom + height + 1.0)
 
-    def pmos(name, strips, gate, px):
+    def place(kind, name, strips, gate, px):
+        nmos = kind == "nmos"
+        supply, rail = ("vss", sum(RAIL) / 2) if nmos else ("vdd", sum(vdd_rail) / 2)
+        stub, top, landing = (METAL2, 1, (1, 2)) if nmos else (METAL4, 3, (2, 3))
         size = sizes[name]
-        device = Mos(drawing, "pmos", px, bottom, size["w"], size["l"], int(size["ng"]))
+        device = Mos(drawing, kind, px, ROW if nmos else bottom, size["w"], size["l"], int(size["ng"]))
         middle = (device.y0 + device.y1) / 2
+        terminals = []
         for strip, net in enumerate(strips):
-            if net == "vdd":
-                device.strip_extend(strip, sum(vdd_rail) / 2)
-                continue
-            sx = device.strip_via(strip, middle, 3)
-            drawing.vwire(METAL4, sx, middle, track_y(net))
-            drawing.via(sx, track_y(net), 2, 3)
-            touch(net, sx)
-        gy = device.gate("bottom")
+            if net == supply:
+                device.strip_extend(strip, rail)
+            else:
+                terminals.append((device.strip_via(strip, middle, top), middle, net))
+        gy = device.gate("top" if nmos else "bottom")
         gx = snap(device.x1 + 0.45)
         drawing.rect(METAL1, device.fingers[0][0], gy - 0.08, gx + 0.15, gy + 0.08)
-        drawing.via(gx, gy, 0, 3, upright=True)
-        drawing.vwire(METAL4, gx, gy, track_y(gate))
-        drawing.via(gx, track_y(gate), 2, 3)
-        touch(gate, gx)
-        return gx + 0.75
+        drawing.via(gx, gy, 0, top, upright=True)
+        terminals.append((gx, gy, gate))
+        for tx, ty, net in terminals:
+            drawing.vwire(stub, tx, ty, track_y(net))
+            drawing.via(tx, track_y(net), *landing)
+            touch(net, tx)
+        return gx + (0.65 if nmos else 0.75)
 
     # StrongARM, then the latch from a common x in both rows
     nx = px = x
-    for name, strips, gate in NMOS_ROW[0]:
-        nx = nmos(name, strips, gate, nx)
-    for name, strips, gate in PMOS_ROW[0]:
-        px = pmos(name, strips, gate, px)
-    nx = px = max(nx, px) + 0.6
-    for name, strips, gate in NMOS_ROW[1]:
-        nx = nmos(name, strips, gate, nx)
-    for name, strips, gate in PMOS_ROW[1]:
-        px = pmos(name, strips, gate, px)
+    for group in range(2):
+        if group:
+            nx = px = max(nx, px) + 0.6
+        for name, strips, gate in NMOS_ROW[group]:
+            nx = place("nmos", name, strips, gate, nx)
+        for name, strips, gate in PMOS_ROW[group]:
+            px = place("pmos", name, strips, gate, px)
     right = max(nx, px)
 
     # rails, well and tracks
