@@ -163,7 +163,10 @@ signoff/pending.
 
 Each bench's runs were timed in the two runs above, four at a time on 8 cores, and compared
 with the plan's target. The extracted core roughly doubles an mc sample, so mc is now over the
-plan's 5 s, and the whole of CI is close to its 30 minutes.
+plan's 5 s. The whole of `.ci/run` on a fresh clone of the commit before this table took
+35 min of wall time on 8 cores (26 min of it the spec rows, 1.5 min the faults and 6.6 min
+pytest), which is over the 30 minutes aimed at. The 800 mc samples are most of it, so the mc
+deck is the one to shorten next.
 
 | bench | runs in CI | time each, schematic | time each, extracted core | target |
 |---|---|---|---|---|
@@ -173,7 +176,7 @@ plan's 5 s, and the whole of CI is close to its 30 minutes.
 | supply | 1 | 183 s | 210 s | 8 min |
 | core (signoff/sense_core.toml) | 5 | | under 15 s | 30 s |
 | reset | 1 | under 1 s | | |
-| pytest | | 292 s, most of it one transistor run of the synthesised sequencer | | |
+| pytest | | 397 s in CI, most of it one transistor run of the synthesised sequencer | | |
 
 The mc bench uses strobes made by PWL sources through kit buffers on the sequencer's timing.
 The co-simulation alone cost 17 to 20 s for 550 ns in a run of the sequencer by itself, about as
