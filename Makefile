@@ -11,7 +11,7 @@ VDD ?= $(if $(filter tt,$(CORNER)),1.2,$(if $(filter fast,$(CORNER)),1.32,0.9))
 T ?= $(if $(filter tt,$(CORNER)),27,$(if $(filter fast,$(CORNER)),105,-40))
 N ?= 200
 
-.PHONY: all check test logic-test reset-test tables size sequencer sim mc access supply signoff
+.PHONY: all check test logic-bench logic-test reset-test tables size sequencer sim mc access supply signoff
 .PHONY: layout layout-plot model threshold gates clean
 
 all: tables sequencer build/layout/sense_core.gds
@@ -30,7 +30,7 @@ build/sequencer/otter_fuse_seq.vvp: rtl/otter_fuse_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
-build/sequencer/tb_otter_fuse_seq.vvp: rtl/otter_fuse_seq.sv rtl/tb_otter_fuse_seq.sv
+build/sequencer/tb_otter_fuse_seq.vvp: rtl/otter_fuse_seq.sv model/otter_fuse_model.sv rtl/tb_otter_fuse_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
@@ -41,7 +41,7 @@ build/synth/otter_fuse_seq.v: rtl/otter_fuse_seq.sv synth/otter_fuse_seq.tcl
 build/synth/otter_fuse_seq.spice: build/synth/otter_fuse_seq.v synth/netlist_to_spice.py
 	$(PYTHON) synth/netlist_to_spice.py $< $@
 
-build/synth/tb_otter_fuse_seq.vvp: build/synth/otter_fuse_seq.v rtl/tb_otter_fuse_seq.sv
+build/synth/tb_otter_fuse_seq.vvp: build/synth/otter_fuse_seq.v model/otter_fuse_model.sv rtl/tb_otter_fuse_seq.sv
 	iverilog -g2012 -gno-specify -o $@ $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v $^
 
 # Every reset of the RTL bench is followed by a check for unknown outputs; a failed check
@@ -49,6 +49,13 @@ build/synth/tb_otter_fuse_seq.vvp: build/synth/otter_fuse_seq.v rtl/tb_otter_fus
 reset-test: build/sequencer/tb_otter_fuse_seq.vvp
 	vvp -n $< > build/sequencer/reset.log
 	grep -E '^unknown_outputs = [0-9]+$$' build/sequencer/reset.log
+
+# The logic bench's figure is its failure count. The bench stops with an error when a check
+# fails, so the count is taken from its last lines, and a log without them is a failed run.
+logic-bench: build/sequencer/tb_otter_fuse_seq.vvp
+	vvp -n $< > build/sequencer/logic.log; status=$$?; \
+	grep -E '^failures = [0-9]+$$' build/sequencer/logic.log || \
+	{ echo "logic bench ended with status $$status and printed no failure count" >&2; exit 1; }
 
 logic-test: build/sequencer/tb_otter_fuse_seq.vvp build/synth/tb_otter_fuse_seq.vvp
 	vvp -n build/sequencer/tb_otter_fuse_seq.vvp
@@ -79,8 +86,17 @@ layout: build/layout/sense_core.gds
 layout-plot: build/layout/sense_core.gds
 	$(PYTHON) layout/plot.py $< doc/plots/layout.png
 
+# MODEL
+# Inside signoff the block runs take its corner; outside, make model asks signoff for one.
+model: build/sequencer/otter_fuse_seq.vvp
+ifdef SIGNOFF_DIR
+	$(PYTHON) -m otter_fuse.model
+else
+	signoff sim $(CONFIG) model --corner $(CORNER)
+endif
+
 # NOT BUILT YET
-model threshold gates:
+threshold gates:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2
 	@exit 1
 

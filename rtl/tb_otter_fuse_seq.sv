@@ -1,16 +1,15 @@
-// Self-checking testbench of the read sequencer with a behavioural sense path.
+// Self-checking testbench of the read sequencer around the real-number model of the read path.
 `timescale 1ns/1ps
 
 module tb_otter_fuse_seq;
 
     localparam real PERIOD      = 20.0;
-    localparam real SENSE_DELAY = 3.0;  // sae rise to dout, as the StrongARM and SR latch
     localparam int  LAST_CYCLE  = 24;
     localparam logic [15:0] PATTERN = 16'hA5C3;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
-    logic        dout = 1'b0;
+    logic        dout;
     logic        ren, sae, done;
     logic [15:0] wl, q;
 
@@ -31,17 +30,15 @@ module tb_otter_fuse_seq;
         end
     end
 
-    // SENSE PATH
-    // dout takes the selected fuse at the strobe and holds it, as the SR latch does.
-    // A strobe with no row or with several rows gives an unknown bit.
-    logic [15:0] fuses = PATTERN;
+    // READ PATH
+    // Programmed fuses at 1 kohm and unprogrammed ones at 300 ohm, the limits of the
+    // specification, on the model at its default parameters
+    otter_fuse_model sense (.ren(ren), .sae(sae), .wl(wl), .dout(dout));
 
-    always @(posedge sae) begin
-        logic bit_read;
-        if ($onehot(wl)) bit_read = |(fuses & wl);
-        else             bit_read = 1'bx;
-        #(SENSE_DELAY) dout = bit_read;
-    end
+    task automatic load_fuses(input logic [15:0] pattern);
+        for (int row = 0; row < 16; row++)
+            sense.set_fuse(row, pattern[row] ? 1000.0 : 300.0);
+    endtask
 
     // SCORE
     int passed = 0;
@@ -105,7 +102,7 @@ module tb_otter_fuse_seq;
     // cycle. With stop_cycle in range, rst_n is asserted 2 ns into that cycle's low phase,
     // while sae and a wordline are high, and everything must be zero 1 ns later.
     task automatic walk(input logic [15:0] pattern, input int stop_cycle, input int last_cycle);
-        fuses = pattern;
+        load_fuses(pattern);
         @(negedge clk);
         #(PERIOD / 4) rst_n = 1'b1;
 

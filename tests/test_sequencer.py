@@ -86,6 +86,7 @@ def bench(sources, folder):
     tool("vvp")
     compiled = folder / "tb.vvp"
     result = run(["iverilog", "-g2012", "-gno-specify", "-o", str(compiled), *map(str, sources),
+                  str(ROOT / "model" / "otter_fuse_model.sv"),
                   str(ROOT / "rtl" / "tb_otter_fuse_seq.sv")])
     assert result.returncode == 0 and compiled.is_file(), result.stderr
     return run(["vvp", "-n", str(compiled)], cwd=folder)

@@ -1,0 +1,38 @@
+otter-fuse model block run: one fuse swept through the trip
+
+.include header.spice
+.include cells.spice
+
+* SUPPLY AND BIAS
+.param ibias=10u
+vdd vdd 0 {vdd}
+ib 0 ibias dc {ibias}
+rib ibias 0 1meg
+
+* READ STATE
+* ren and wl0 high, sae low, all through kit buffers as the sequencer drives them
+.param rfuse0=550 rfuse1=300 rfuse2=300 rfuse3=300 rfuse4=300 rfuse5=300 rfuse6=300 rfuse7=300
+.param rfuse8=300 rfuse9=300 rfuse10=300 rfuse11=300 rfuse12=300 rfuse13=300 rfuse14=300 rfuse15=300
+vren renx 0 {vdd}
+vwl0 wl0x 0 {vdd}
+vsae saex 0 0
+xbren ren renx vdd 0 sg13g2_buf_2
+xbwl0 wl0 wl0x vdd 0 sg13g2_buf_2
+xbsae sae saex vdd 0 sg13g2_buf_2
+xcolumn column wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fuse_column
+
+* SENSE CORE
+* vcol carries the fuse current, vj the well current
+xcore ibias ren sae bl dout vg nwell vdd 0 sense_core
+vcol bl column 0
+vj nwell vg 0
+xload doutb dout vdd 0 sg13g2_buf_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xcore.x) v(vg) v(bl) v(xcolumn.f0) i(vcol) i(vdd) i(vj)
+dc r.xcolumn.rf0 300 1000 1
+wrdata blocks_dc.txt v(xcore.x) v(vg) v(bl) v(xcolumn.f0) i(vcol) i(vdd) i(vj)
+.endc
+.end

@@ -1,0 +1,65 @@
+otter-fuse model block run: the pole at X, and eight strobes on either side of the trip
+
+.include header.spice
+.include cells.spice
+.include fuses.spice
+
+* SUPPLY AND BIAS
+.param ibias=10u
+vdd vdd 0 {vdd}
+ib 0 ibias dc {ibias}
+rib ibias 0 1meg
+
+* STROBES
+* The sequencer's timing at 50 MHz, as in the core bench. The DC values hold row 8, the fuse
+* at the trip, for the small-signal run: ren and wl8 on, sae off.
+.param edge=100p
+vren renx 0 dc {vdd} pwl(0 0 20n 0 '20n+edge' {vdd})
+vwl0 wl0x 0 dc 0 pwl(0 0 40n 0 '40n+edge' {vdd} 60n {vdd} '60n+edge' 0)
+vwl1 wl1x 0 dc 0 pwl(0 0 60n 0 '60n+edge' {vdd} 80n {vdd} '80n+edge' 0)
+vwl2 wl2x 0 dc 0 pwl(0 0 80n 0 '80n+edge' {vdd} 100n {vdd} '100n+edge' 0)
+vwl3 wl3x 0 dc 0 pwl(0 0 100n 0 '100n+edge' {vdd} 120n {vdd} '120n+edge' 0)
+vwl4 wl4x 0 dc 0 pwl(0 0 120n 0 '120n+edge' {vdd} 140n {vdd} '140n+edge' 0)
+vwl5 wl5x 0 dc 0 pwl(0 0 140n 0 '140n+edge' {vdd} 160n {vdd} '160n+edge' 0)
+vwl6 wl6x 0 dc 0 pwl(0 0 160n 0 '160n+edge' {vdd} 180n {vdd} '180n+edge' 0)
+vwl7 wl7x 0 dc 0 pwl(0 0 180n 0 '180n+edge' {vdd} 200n {vdd} '200n+edge' 0)
+vwl8 wl8x 0 dc {vdd} pwl(0 0 1u 0)
+vsae saex 0 dc 0 pwl(0 0 50n 0 '50n+edge' {vdd} 60n {vdd} '60n+edge' 0
++ 70n 0 '70n+edge' {vdd} 80n {vdd} '80n+edge' 0 90n 0 '90n+edge' {vdd} 100n {vdd} '100n+edge' 0
++ 110n 0 '110n+edge' {vdd} 120n {vdd} '120n+edge' 0 130n 0 '130n+edge' {vdd} 140n {vdd} '140n+edge' 0
++ 150n 0 '150n+edge' {vdd} 160n {vdd} '160n+edge' 0 170n 0 '170n+edge' {vdd} 180n {vdd} '180n+edge' 0
++ 190n 0 '190n+edge' {vdd} 200n {vdd} '200n+edge' 0)
+xbren ren renx vdd 0 sg13g2_buf_2
+xbwl0 wl0 wl0x vdd 0 sg13g2_buf_2
+xbwl1 wl1 wl1x vdd 0 sg13g2_buf_2
+xbwl2 wl2 wl2x vdd 0 sg13g2_buf_2
+xbwl3 wl3 wl3x vdd 0 sg13g2_buf_2
+xbwl4 wl4 wl4x vdd 0 sg13g2_buf_2
+xbwl5 wl5 wl5x vdd 0 sg13g2_buf_2
+xbwl6 wl6 wl6x vdd 0 sg13g2_buf_2
+xbwl7 wl7 wl7x vdd 0 sg13g2_buf_2
+xbwl8 wl8 wl8x vdd 0 sg13g2_buf_2
+xbsae sae saex vdd 0 sg13g2_buf_2
+xcolumn column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 0 0 0 0 0 0 0 0 fuse_column
+
+* SENSE CORE
+* iac pulls a small-signal current from the bitline; it is zero in the transient
+xcore ibias ren sae bl dout vg nwell vdd 0 sense_core
+vcol bl column 0
+vj nwell vg 0
+iac column 0 dc 0 ac 1u
+xload doutb dout vdd 0 sg13g2_buf_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xcore.x) v(vg)
+ac dec 40 1meg 100g
+let gain = mag(v(xcore.x))
+wrdata blocks_ac.txt gain
+destroy all
+save v(sae) v(dout) v(xcore.x) v(vg) v(xcore.outp) v(xcore.outn) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
+tran 0.05n 201n
+wrdata blocks_tran.txt v(sae) v(dout) v(xcore.x) v(vg) v(xcore.outp) v(xcore.outn) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
+.endc
+.end

@@ -1,0 +1,121 @@
+// Real-number model of the sense core and fuse column, for the sequencer's benches.
+`timescale 1ns/1ps
+
+module otter_fuse_model #(
+    // Round design values, which the logic bench uses; make model sets every one from block
+    // runs of the extracted core at its corner.
+    parameter real VDD       = 1.2,       // supply, V
+    parameter real VG        = 0.7,       // mirror gate at the trip, V
+    parameter real VBL       = 0.04,      // bitline at the trip, V
+    parameter real RCL       = 1.0e3,     // clamp's output resistance, bitline per column current, ohm
+    parameter real RSEL      = 50.0,      // row select on-resistance, ohm
+    parameter real RB        = 1.0e3,     // bleed, ohm
+    parameter real IJ        = 0.0,       // well current of the body-tied PMOS, A
+    parameter real IREF      = VBL / (550.0 + RSEL) + VBL / RB + IJ,  // reference leg, A
+    parameter real RX        = 20.0e3,    // resistance at X, ohm
+    parameter real CX        = 100.0e-15, // capacitance at X, F
+    parameter real T0_HIGH   = 2.0e-9,    // StrongARM decision time at dV = VDD, X above VG, s
+    parameter real TAU_HIGH  = 0.1e-9,    // StrongARM regeneration time constant, X above VG, s
+    parameter real T0_LOW    = 0.2e-9,    // the same two with X below VG
+    parameter real TAU_LOW   = 0.3e-9,
+    parameter real TSR_SET   = 1.0e-9,    // SR latch, StrongARM output to dout rising, s
+    parameter real TSR_RESET = 1.4e-9     // SR latch, StrongARM output to dout falling, s
+) (
+    input  logic        ren,
+    input  logic        sae,
+    input  logic [15:0] wl,
+    output logic        dout
+);
+
+    // FUSES
+    // Set by the bench through set_fuse; an open fuse is a large value.
+    real rfuse [0:15];
+
+    initial for (int row = 0; row < 16; row++) rfuse[row] = 1.0e9;
+
+    task automatic set_fuse(input int row, input real ohms);
+        rfuse[row] = ohms;
+        update_load();
+    endtask
+
+    // CLAMP LAW
+    // The follower holds the bitline at VBL when the column draws the trip current and
+    // drops by RCL for every ampere more, so Vbl = V0 - RCL Icol with Icol = G Vbl.
+    localparam real ITRIP = IREF - IJ;
+    localparam real V0    = VBL + RCL * ITRIP;
+
+    function automatic real column_current();
+        real conductance;
+        conductance = 1.0 / RB;
+        for (int row = 0; row < 16; row++)
+            if (wl[row]) conductance += 1.0 / (rfuse[row] + RSEL);
+        return conductance * V0 / (1.0 + conductance * RCL);
+    endfunction
+
+    // NODE X
+    // X - VG relaxes with RX CX to (IREF - IJ - Icol) RX, so it starts as the ramp
+    // (IREF - IJ - Icol) t / CX, and stops at the bitline below and at VDD above.
+    localparam real TAUX   = RX * CX;
+    localparam real X_LOW  = VBL - VG;
+    localparam real X_HIGH = VDD - VG;
+
+    real x_start = 0.0;                 // X - VG at t_start, V
+    real x_final = 0.0;                 // where X - VG is heading, V
+    real t_start = 0.0;                 // s
+
+    function automatic real now();
+        return $realtime * 1.0e-9;
+    endfunction
+
+    function automatic real x_now();
+        real x;
+        x = x_final + (x_start - x_final) * $exp(-(now() - t_start) / TAUX);
+        if (x < X_LOW)  x = X_LOW;
+        if (x > X_HIGH) x = X_HIGH;
+        return x;
+    endfunction
+
+    task automatic update_load();
+        if (ren) begin
+            x_start = x_now();
+            x_final = (ITRIP - column_current()) * RX;
+        end else begin
+            x_start = 0.0;
+            x_final = 0.0;
+        end
+        t_start = now();
+    endtask
+
+    always @(ren or wl) update_load();
+
+    // STROBE
+    // The StrongARM decides on dV = X - VG after T0 + TAU ln(VDD / |dV|), and the SR latch
+    // passes a change of the bit on to dout. Each sign has its own T0 and TAU, because with X
+    // above VG the input on X starves its own side and inn alone charges the output.
+    // ren low clears the latch at once.
+    int unsigned decision = 0;          // numbers each strobe, so a cleared read is dropped
+
+    initial dout = 1'b0;
+
+    task automatic deliver(input logic bit_read, input real delay, input int unsigned number);
+        #(delay * 1.0e9);
+        if (ren && number == decision) dout = bit_read;
+    endtask
+
+    always @(posedge sae) if (ren) begin
+        real dv, delay;
+        dv    = x_now();
+        if (dv > 0.0) delay = T0_HIGH + TAU_HIGH * $ln(VDD / (dv + 1.0e-12)) + TSR_SET;
+        else          delay = T0_LOW + TAU_LOW * $ln(VDD / (1.0e-12 - dv)) + TSR_RESET;
+        decision++;
+        fork
+            deliver(dv > 0.0, delay, decision);
+        join_none
+    end
+
+    always @(negedge ren) begin
+        decision++;
+        dout = 1'b0;
+    end
+
+endmodule

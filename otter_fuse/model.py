@@ -1,0 +1,313 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from otter_fuse import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "model"
+ROWS = 16
+ACCESS_ROWS = 10                   # rows that the access bench reads
+ACCESS_EXPECTED = (1, 0, 1, 1, 1, 1, 1, 0, 1, 0)
+KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# Fuses of the strobe run, as shares of the trip resistance (the seventh is open). The bit
+# changes on every read, so each strobe moves dout.
+STROBE_FUSES = (1.8, 0.5, 1.06, 0.94, 1.02, 0.98, 1.0e6, 0.5)
+STROBE_ROWS = len(STROBE_FUSES)
+TRIP_ROW = 8                       # the fuse at the trip, for the small-signal run
+SHARP = 0.05                       # |dV| above which the StrongARM's output edge is sharp, V
+
+
+class ModelError(RuntimeError):
+    """A block run that gives no parameter, or a model run that fails."""
+
+
+# DC SWEEP
+# At the trip X equals VG, so M1 and M2 carry the same current and the supply carries twice
+# the column's current plus the well current. The bleed is what the column draws beyond the fuse.
+
+def dc_parameters(sweep):
+    """Trip and clamp parameters from the DC sweep of one fuse, in SI units."""
+    needed = ["res-sweep", "v(xcore.x)", "v(vg)", "v(bl)", "v(xcolumn.f0)", "i(vcol)", "i(vdd)", "i(vj)"]
+    missing = [name for name in needed if name not in sweep]
+    if missing:
+        raise ModelError(f"DC sweep lacks {missing}")
+    ohms = sweep["res-sweep"]
+    difference = sweep["v(xcore.x)"] - sweep["v(vg)"]
+    if np.any(np.diff(ohms) <= 0):
+        raise ModelError("DC sweep's fuse resistance does not rise")
+    rises = np.nonzero((difference[:-1] <= 0) & (difference[1:] > 0))[0]
+    if rises.size != 1:
+        raise ModelError(f"X - VG crosses zero {rises.size} times in the sweep, not once")
+    k = rises[0]
+    share = -difference[k] / (difference[k + 1] - difference[k])
+
+    def at_trip(values):
+        return float(values[k] + share * (values[k + 1] - values[k]))
+
+    supply = -sweep["i(vdd)"]
+    well = sweep["i(vj)"]
+    fuse_current = sweep["i(vcol)"]
+    bitline = sweep["v(bl)"]
+
+    trip_column = (at_trip(supply) - at_trip(well)) / 2
+    bleed = at_trip(bitline) / (trip_column - at_trip(fuse_current))
+    select = at_trip(sweep["v(xcolumn.f0)"]) / at_trip(fuse_current)
+    column = fuse_current + bitline / bleed
+
+    # clamp law and the resistance at X, over the whole sweep
+    clamp_slope, v0 = np.polyfit(column, bitline, 1)
+    x_slope, _ = np.polyfit(column, difference, 1)
+    if clamp_slope >= 0 or x_slope >= 0:
+        raise ModelError(f"bitline or X rises with the column current ({clamp_slope:g}, {x_slope:g} ohm)")
+    if not (0 < bleed < 1e5 and 0 < select < 1e4):
+        raise ModelError(f"bleed {bleed:g} ohm or select {select:g} ohm out of range")
+
+    return {
+        "RTRIP": at_trip(ohms),
+        "VG": at_trip(sweep["v(vg)"]),
+        "VBL": at_trip(bitline),
+        "RCL": float(-clamp_slope),
+        "IREF": trip_column + at_trip(well),
+        "IJ": at_trip(well),
+        "RSEL": select,
+        "RB": bleed,
+        "RX": float(-x_slope),
+    }
+
+
+# SMALL SIGNAL
+# A current drawn from the bitline reaches X through the clamp, so the pole of X is the first
+# one of the transfer; its -3 dB point gives RX CX.
+
+def pole_time_constant(frequency, gain):
+    """1 / (2 pi f) at the first -3 dB point of gain."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if frequency.size < 3 or gain.shape != frequency.shape:
+        raise ModelError("AC record too short or of unequal columns")
+    if not (np.all(np.isfinite(gain)) and gain[0] > 0):
+        raise ModelError("AC gain is not a positive finite number")
+    below = np.nonzero(gain < gain[0] / math.sqrt(2))[0]
+    if below.size == 0:
+        raise ModelError("AC gain never falls 3 dB in the record")
+    k = below[0]
+    if k == 0:
+        raise ModelError("AC record starts above the pole")
+    level = math.log(gain[0] / math.sqrt(2))
+    share = (math.log(gain[k - 1]) - level) / (math.log(gain[k - 1]) - math.log(gain[k]))
+    corner = math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+    return 1.0 / (2 * math.pi * corner)
+
+
+# STROBES
+
+def strobe_delays(wave, vdd):
+    """(dV at the strobe, StrongARM delay, latch delay, bit) of each read whose strobe moves dout."""
+    time = wave["time"]
+    difference = wave["v(xcore.x)"] - wave["v(vg)"]
+    output = np.maximum(wave["v(xcore.outp)"], wave["v(xcore.outn)"])
+    reads = []
+    for row in range(STROBE_ROWS):
+        start = measure.crossing(time, wave[f"v(wl{row})"], vdd / 2, "rise")
+        end = measure.crossing(time, wave[f"v(wl{row})"], vdd / 2, "fall", after=start)
+        strobe = measure.crossing(time, wave["v(sae)"], vdd / 2, "rise", after=start)
+        decided = measure.crossing(time, output, vdd / 2, "rise", after=strobe)
+        try:
+            edge = measure.crossing(time, wave["v(dout)"], vdd / 2, "either", after=strobe)
+        except measure.MeasureError:
+            continue
+        if edge > end:
+            continue
+        bit = int(np.interp(edge + 0.2e-9, time, wave["v(dout)"]) > vdd / 2)
+        reads.append((float(np.interp(strobe, time, difference)), decided - strobe, edge - decided, bit))
+    return reads
+
+
+def decision_law(reads, bit, vdd):
+    """T0, TAU and the latch delay for the reads that give this bit."""
+    chosen = [read for read in reads if read[3] == bit]
+    if len(chosen) < 2:
+        raise ModelError(f"only {len(chosen)} strobe(s) moved dout to {bit}, so no decision law")
+    logs = np.array([math.log(vdd / abs(dv)) for dv, *_ in chosen])
+    delays = np.array([delay for _, delay, _, _ in chosen])
+    if np.ptp(logs) < 0.5:
+        raise ModelError(f"the strobes that gave {bit} span too little of dV to fit a decision law")
+    tau, t0 = np.polyfit(logs, delays, 1)
+    sharp = [latch for dv, _, latch, _ in chosen if abs(dv) >= SHARP]
+    if not sharp:
+        raise ModelError(f"no strobe that gave {bit} had |dV| of {SHARP} V or more")
+    return float(t0), float(max(tau, 0.0)), float(np.median(sharp))
+
+
+# RUNS
+
+def spiceinit(folder):
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1"] + [f"osdi {osdi / name}" for name in KIT_OSDI]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def ngspice(folder, deck, log):
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    (folder / log).write_text(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Simulation interrupted", text, re.MULTILINE):
+        raise ModelError(f"ngspice failed on {deck}; see {folder / log}")
+
+
+def link(folder, name, target):
+    path = folder / name
+    if path.resolve() != Path(target).resolve():
+        if path.exists() or path.is_symlink():
+            path.unlink()
+        path.symlink_to(Path(target).resolve())
+
+
+def access_fuses():
+    """The fuse values of the access bench, by row."""
+    text = (ROOT / "benches" / "access.sp").read_text()
+    values = dict(re.findall(r"\brfuse(\d+)=(\S+)", text))
+    if sorted(int(row) for row in values) != list(range(ROWS)):
+        raise ModelError("benches/access.sp does not set rfuse0 to rfuse15")
+    return [spice_number(values[str(row)]) for row in range(ROWS)]
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise ModelError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def model_edges(text):
+    """Wordline and dout edges printed by the model bench, in seconds."""
+    wordlines, dout, end = [], [], None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] not in ("wl", "dout", "end"):
+            continue
+        try:
+            if fields[0] == "end":
+                end = float(fields[1]) * 1e-9
+            elif fields[0] == "wl":
+                if len(fields[1]) != ROWS or set(fields[1]) - {"0", "1"}:
+                    raise ModelError(f"wordlines not 16 known bits: {line!r}")
+                wordlines.append((float(fields[2]) * 1e-9, fields[1][::-1]))
+            else:
+                if fields[1] not in ("0", "1"):
+                    raise ModelError(f"dout unknown: {line!r}")
+                dout.append((float(fields[2]) * 1e-9, int(fields[1])))
+        except (IndexError, ValueError):
+            raise ModelError(f"unreadable model line {line!r}") from None
+    if end is None or not wordlines or not dout:
+        raise ModelError("model bench printed no end, wordline or dout line")
+    return wordlines, dout, end
+
+
+def model_waves(wordlines, dout, end, vdd, edge=1e-12):
+    """Piecewise-linear waves of the wordlines and dout, with edges of one picosecond."""
+    times = sorted({0.0, end} | {t for t, _ in wordlines} | {t + edge for t, _ in wordlines}
+                   | {t for t, _ in dout} | {t + edge for t, _ in dout})
+    time = np.array(times)
+
+    def wave(events):
+        levels = np.zeros_like(time)
+        for t, value in events:
+            levels[time >= t + edge] = value * vdd
+        return levels
+
+    lines = [wave([(t, int(bits[row])) for t, bits in wordlines]) for row in range(ROWS)]
+    return time, lines, wave(dout)
+
+
+def access_and_misreads(time, wordlines, dout, vdd):
+    """Worst access time and misreads of the access bench's reads, as access_post measures them."""
+    lines = wordlines[:ACCESS_ROWS]
+    access = measure.worst_access(time, lines, dout, vdd)
+    starts = [measure.crossing(time, line, vdd / 2, "rise") for line in lines]
+    ends = [measure.crossing(time, line, vdd / 2, "fall", after=start) for line, start in zip(lines, starts)]
+    bits = measure.sample_bits(time, dout, [end - 0.5e-9 for end in ends], vdd)
+    return access, measure.count_misreads(bits, ACCESS_EXPECTED)
+
+
+def main():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise ModelError(f"{name} is not set: run `signoff sim signoff/otter_fuse.toml model --corner NAME`")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    spiceinit(folder)
+    link(folder, "header.spice", os.environ["SIGNOFF_HEADER"])
+    link(folder, "cells.spice", os.environ["SIGNOFF_NETLIST"])
+
+    # DC SWEEP
+    (folder / "blocks_dc.sp").write_text((MODEL / "blocks_dc.sp").read_text())
+    ngspice(folder, "blocks_dc.sp", "blocks_dc.log")
+    parameters = dc_parameters(measure.read_wrdata(folder / "blocks_dc.txt"))
+    trip = parameters.pop("RTRIP")
+
+    # POLE AND STROBES
+    fuses = [trip * share for share in STROBE_FUSES]
+    fuses += [trip] + [300.0] * (ROWS - STROBE_ROWS - 1)
+    (folder / "fuses.spice").write_text(".param " + " ".join(f"rfuse{row}={value:.6g}" for row, value in enumerate(fuses)) + "\n")
+    (folder / "blocks_tran.sp").write_text((MODEL / "blocks_tran.sp").read_text())
+    ngspice(folder, "blocks_tran.sp", "blocks_tran.log")
+    ac = measure.read_wrdata(folder / "blocks_ac.txt")
+    parameters["CX"] = pole_time_constant(ac["frequency"], ac["gain"]) / parameters["RX"]
+    reads = strobe_delays(measure.read_wrdata(folder / "blocks_tran.txt"), vdd)
+    parameters["T0_HIGH"], parameters["TAU_HIGH"], parameters["TSR_SET"] = decision_law(reads, 1, vdd)
+    parameters["T0_LOW"], parameters["TAU_LOW"], parameters["TSR_RESET"] = decision_law(reads, 0, vdd)
+    parameters["VDD"] = vdd
+    for name, value in sorted(parameters.items()):
+        print(f"parameter {name} = {value:.6g}")
+
+    # MODEL
+    vvp = folder / "tb_access.vvp"
+    compile_command = ["iverilog", "-g2012", "-o", str(vvp)]
+    compile_command += [f"-Ptb_access.{name}={value:.9g}" for name, value in sorted(parameters.items())]
+    compile_command += [str(ROOT / "rtl" / "otter_fuse_seq.sv"), str(MODEL / "otter_fuse_model.sv"), str(MODEL / "tb_access.sv")]
+    result = subprocess.run(compile_command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed:\n{result.stderr}")
+    plusargs = [f"+rfuse{row}={value:g}" for row, value in enumerate(access_fuses())]
+    result = subprocess.run(["vvp", "-n", str(vvp)] + plusargs, capture_output=True, text=True)
+    (folder / "tb_access.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"vvp failed:\n{result.stdout[-2000:]}{result.stderr}")
+    time, lines, dout = model_waves(*model_edges(result.stdout), vdd)
+    model_access, model_misreads = access_and_misreads(time, lines, dout, vdd)
+
+    # TRANSISTORS
+    deck = (ROOT / "benches" / "access.sp").read_text()
+    if ".include cells/sense_core.spice\n" not in deck:
+        raise ModelError("benches/access.sp no longer includes cells/sense_core.spice")
+    title, rest = deck.split("\n", 1)
+    rest = rest.replace(".include cells/sense_core.spice\n", "")
+    rest = rest.replace(".include benches/", f".include {ROOT}/benches/")
+    (folder / "access.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{rest}")
+    ngspice(folder, "access.sp", "access.log")
+    wave = measure.read_wrdata(folder / "access.txt")
+    transistor_access = measure.worst_access(wave["time"], [wave[f"v(wl{row})"] for row in range(ACCESS_ROWS)], wave["v(dout)"], vdd)
+
+    error = 100 * abs(model_access - transistor_access) / transistor_access
+    measure.print_figure("access_error_pct", error)
+    measure.print_figure("t_access_model_ns", model_access, unit="ns")
+    measure.print_figure("t_access_transistor_ns", transistor_access, unit="ns")
+    measure.print_figure("misreads", model_misreads)
+    measure.print_figure("trip_ohm", trip)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,242 @@
+import math
+
+import numpy as np
+import pytest
+
+from otter_fuse import model
+from otter_fuse.measure import MeasureError
+
+# A column of known parameters, written with the model's own equations
+VBL, RCL, RSEL, RB, RX, WELL = 0.035, 1100.0, 75.0, 1200.0, 18.0e3, 2.0e-9
+TRIP = 600.0
+ITRIP = VBL / (TRIP + RSEL) + VBL / RB
+V0 = VBL + RCL * ITRIP
+
+
+def sweep(ohms=None):
+    ohms = np.arange(300.0, 1001.0, 1.0) if ohms is None else ohms
+    conductance = 1 / (ohms + RSEL) + 1 / RB
+    column = conductance * V0 / (1 + conductance * RCL)
+    bitline = V0 - RCL * column
+    fuse = bitline / (ohms + RSEL)
+    vg = np.full_like(ohms, 0.47)
+    return {
+        "res-sweep": ohms,
+        "v(xcore.x)": vg + (ITRIP - column) * RX,
+        "v(vg)": vg,
+        "v(bl)": bitline,
+        "v(xcolumn.f0)": fuse * RSEL,
+        "i(vcol)": fuse,
+        # M1 carries the column's trip current, M2 the column's current, both fed from vdd
+        "i(vdd)": -(ITRIP + column + WELL),
+        "i(vj)": np.full_like(ohms, WELL),
+    }
+
+
+# DC SWEEP
+
+def test_dc_parameters_recovers_the_column():
+    found = model.dc_parameters(sweep())
+    assert found["RTRIP"] == pytest.approx(TRIP, rel=1e-3)
+    assert found["VBL"] == pytest.approx(VBL, rel=1e-3)
+    assert found["RSEL"] == pytest.approx(RSEL, rel=1e-3)
+    assert found["RX"] == pytest.approx(RX, rel=1e-3)
+    assert found["IJ"] == pytest.approx(WELL)
+    assert found["IREF"] == pytest.approx(ITRIP + WELL, rel=1e-3)
+    assert found["VG"] == pytest.approx(0.47)
+    # the supply sees M1 at the column's current only where X equals VG, so RB is read there
+    assert found["RB"] == pytest.approx(RB, rel=0.02)
+    assert found["RCL"] == pytest.approx(RCL, rel=0.02)
+
+
+def test_dc_parameters_needs_every_column():
+    data = sweep()
+    del data["i(vj)"]
+    with pytest.raises(model.ModelError, match="i\\(vj\\)"):
+        model.dc_parameters(data)
+
+
+def test_dc_parameters_needs_one_crossing():
+    data = sweep(np.arange(700.0, 1001.0, 1.0))
+    with pytest.raises(model.ModelError, match="0 times"):
+        model.dc_parameters(data)
+    data = sweep()
+    data["v(xcore.x)"] = data["v(vg)"] + 0.01 * np.sin(data["res-sweep"] / 20)
+    with pytest.raises(model.ModelError, match="not once"):
+        model.dc_parameters(data)
+
+
+def test_dc_parameters_refuses_a_falling_sweep():
+    data = {name: values[::-1] for name, values in sweep().items()}
+    with pytest.raises(model.ModelError, match="does not rise"):
+        model.dc_parameters(data)
+
+
+# SMALL SIGNAL
+
+def test_pole_time_constant_of_one_pole():
+    tau = 2.2e-9
+    frequency = np.logspace(6, 11, 201)
+    gain = 5e-3 / np.sqrt(1 + (2 * math.pi * frequency * tau) ** 2)
+    assert model.pole_time_constant(frequency, gain) == pytest.approx(tau, rel=0.01)
+
+
+def test_pole_time_constant_needs_a_fall():
+    frequency = np.logspace(6, 8, 21)
+    with pytest.raises(model.ModelError, match="never falls"):
+        model.pole_time_constant(frequency, np.ones_like(frequency))
+    with pytest.raises(model.ModelError, match="unequal"):
+        model.pole_time_constant(frequency, np.ones(5))
+    with pytest.raises(model.ModelError, match="positive"):
+        model.pole_time_constant(frequency, np.full_like(frequency, np.nan))
+
+
+# DECISION LAW
+
+def test_decision_law_fits_each_bit():
+    vdd = 0.9
+    reads = []
+    for dv in (0.3, 0.1, 0.01):
+        reads.append((dv, 2.0e-9 + 0.15e-9 * math.log(vdd / dv), 0.9e-9, 1))
+        reads.append((-dv, 0.2e-9 + 0.35e-9 * math.log(vdd / dv), 1.4e-9, 0))
+    t0, tau, latch = model.decision_law(reads, 1, vdd)
+    assert (t0, tau, latch) == pytest.approx((2.0e-9, 0.15e-9, 0.9e-9), rel=1e-6)
+    t0, tau, latch = model.decision_law(reads, 0, vdd)
+    assert (t0, tau, latch) == pytest.approx((0.2e-9, 0.35e-9, 1.4e-9), rel=1e-6)
+
+
+def test_decision_law_takes_the_latch_from_sharp_strobes():
+    reads = [(0.2, 2e-9, 0.8e-9, 1), (0.01, 3e-9, 4e-9, 1)]
+    assert model.decision_law(reads, 1, 0.9)[2] == pytest.approx(0.8e-9)
+
+
+def test_decision_law_needs_two_strobes_over_a_span():
+    with pytest.raises(model.ModelError, match="only 1"):
+        model.decision_law([(0.2, 2e-9, 1e-9, 1)], 1, 0.9)
+    with pytest.raises(model.ModelError, match="span"):
+        model.decision_law([(0.2, 2e-9, 1e-9, 1), (0.21, 2e-9, 1e-9, 1)], 1, 0.9)
+
+
+# STROBE RECORD
+
+def strobe_wave(vdd=0.9):
+    time = np.arange(0.0, 201e-9, 0.05e-9)
+
+    def pulse(start, stop):
+        return np.where((time >= start) & (time < stop), vdd, 0.0)
+
+    wave = {"time": time, "v(vg)": np.full_like(time, 0.47)}
+    for row in range(model.STROBE_ROWS):
+        wave[f"v(wl{row})"] = pulse(40e-9 + 20e-9 * row, 60e-9 + 20e-9 * row)
+    wave["v(sae)"] = sum(pulse(50e-9 + 20e-9 * row, 60e-9 + 20e-9 * row) for row in range(model.STROBE_ROWS))
+    x = np.full_like(time, 0.47)
+    outp = np.zeros_like(time)
+    outn = np.zeros_like(time)
+    dout = np.zeros_like(time)
+    for row in range(model.STROBE_ROWS):
+        bit = 1 - row % 2
+        strobe = 50e-9 + 20e-9 * row
+        x[(time >= strobe - 10e-9) & (time < strobe + 10e-9)] = 0.47 + (0.1 if bit else -0.1)
+        output = outp if bit else outn
+        output[(time >= strobe + 2e-9) & (time < strobe + 10e-9)] = vdd
+        dout[time >= strobe + 3e-9] = bit * vdd
+    wave.update({"v(xcore.x)": x, "v(xcore.outp)": outp, "v(xcore.outn)": outn, "v(dout)": dout})
+    return wave
+
+
+def test_strobe_delays_of_a_known_record():
+    reads = model.strobe_delays(strobe_wave(), 0.9)
+    assert len(reads) == model.STROBE_ROWS
+    for row, (dv, decided, latch, bit) in enumerate(reads):
+        assert bit == 1 - row % 2
+        assert dv == pytest.approx(0.1 if bit else -0.1)
+        assert decided == pytest.approx(2e-9, abs=0.06e-9)
+        assert latch == pytest.approx(1e-9, abs=0.06e-9)
+
+
+def test_strobe_delays_skips_a_strobe_that_leaves_dout():
+    wave = strobe_wave()
+    time = wave["time"]
+    # the third read decides as the second did, so dout stays low, and the fourth leaves it there
+    wave["v(dout)"] = np.where((time >= 93e-9) & (time < 113e-9), 0.0, wave["v(dout)"])
+    reads = model.strobe_delays(wave, 0.9)
+    assert len(reads) == model.STROBE_ROWS - 2
+    assert [bit for *_, bit in reads] == [1, 0, 1, 0, 1, 0]
+
+
+# MODEL BENCH OUTPUT
+
+EDGES = """wl 0000000000000000 10.0000
+dout 0 0.0000
+wl 0000000000000001 90.0000
+dout 1 103.2500
+wl 0000000000000010 110.0000
+dout 0 122.0000
+wl 0000000000000000 130.0000
+end 140.0000
+"""
+
+
+def test_model_edges_and_access():
+    wordlines, dout, end = model.model_edges(EDGES)
+    assert wordlines[1] == (pytest.approx(90e-9), "1" + "0" * 15)
+    assert end == pytest.approx(140e-9)
+    time, lines, wave = model.model_waves(wordlines, dout, end, 1.2)
+    access = [np.interp(t, time, wave) for t in (103.0e-9, 103.3e-9, 121.9e-9, 122.1e-9)]
+    assert access == pytest.approx([0, 1.2, 1.2, 0])
+    assert np.interp(100e-9, time, lines[0]) == pytest.approx(1.2)
+    assert np.interp(100e-9, time, lines[1]) == pytest.approx(0.0)
+    assert np.interp(115e-9, time, lines[1]) == pytest.approx(1.2)
+
+
+@pytest.mark.parametrize("text, match", [
+    (EDGES.replace("dout 1 103.2500", "dout x 103.2500"), "unknown"),
+    (EDGES.replace("0000000000000010 110", "00000000000010 110"), "16 known bits"),
+    (EDGES.replace("end 140.0000", "end later"), "unreadable"),
+    (EDGES.replace("end 140.0000\n", ""), "no end"),
+])
+def test_model_edges_refuses_garbled_output(text, match):
+    with pytest.raises(model.ModelError, match=match):
+        model.model_edges(text)
+
+
+def test_access_and_misreads_of_model_waves():
+    # ten reads of 20 ns; dout follows the access bench's bits 3 ns after each strobe
+    lines, events, bit = [], [(0.0, 0)], 0
+    for row in range(model.ACCESS_ROWS):
+        start = 90e-9 + 20e-9 * row
+        lines.append((start, "".join("1" if k == row else "0" for k in range(16))))
+        if model.ACCESS_EXPECTED[row] != bit:
+            bit = model.ACCESS_EXPECTED[row]
+            events.append((start + (13.2e-9 if row == 2 else 12.5e-9), bit))
+    lines.append((290e-9, "0" * 16))
+    time, wordlines, dout = model.model_waves(lines, events, 300e-9, 0.9)
+    access, misreads = model.access_and_misreads(time, wordlines, dout, 0.9)
+    assert access == pytest.approx(13.2e-9, abs=2e-12)
+    assert misreads == 0
+    flipped = [(t, 1 - b) if t > 0 else (t, b) for t, b in events]
+    time, wordlines, dout = model.model_waves(lines, flipped, 300e-9, 0.9)
+    assert model.access_and_misreads(time, wordlines, dout, 0.9)[1] == model.ACCESS_ROWS
+
+
+def test_access_and_misreads_needs_a_dout_edge():
+    lines = [(90e-9 + 20e-9 * row, "".join("1" if k == row else "0" for k in range(16)))
+             for row in range(model.ACCESS_ROWS)] + [(290e-9, "0" * 16)]
+    time, wordlines, dout = model.model_waves(lines, [(0.0, 0)], 300e-9, 0.9)
+    with pytest.raises(MeasureError):
+        model.access_and_misreads(time, wordlines, dout, 0.9)
+
+
+def test_spice_number():
+    assert model.spice_number("1k") == 1000.0
+    assert model.spice_number("1e9") == 1e9
+    assert model.spice_number("300") == 300.0
+    assert model.spice_number("2meg") == 2e6
+    with pytest.raises(model.ModelError):
+        model.spice_number("1 k")
+
+
+def test_access_fuses_reads_the_access_bench():
+    fuses = model.access_fuses()
+    assert len(fuses) == 16
+    assert fuses[:4] == [1000.0, 300.0, 800.0, 1e9]
