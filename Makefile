@@ -12,7 +12,7 @@ T ?= $(if $(filter tt,$(CORNER)),27,$(if $(filter fast,$(CORNER)),105,-40))
 N ?= 200
 
 .PHONY: all check test logic-test reset-test tables size sequencer sim mc access supply signoff
-.PHONY: layout layout-plot model threshold gates clean
+.PHONY: layout layout-plot flow model threshold gates clean
 
 all: tables sequencer build/layout/sense_core.gds
 
@@ -78,6 +78,10 @@ layout: build/layout/sense_core.gds
 
 layout-plot: build/layout/sense_core.gds
 	$(PYTHON) layout/plot.py $< doc/plots/layout.png
+
+# STOCK OPENROAD FLOW
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # NOT BUILT YET
 model threshold gates:

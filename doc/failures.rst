@@ -158,3 +158,15 @@ Latch input with an open source strip
    the two strips of one finger. The drawing connects only the listed strips, so the second
    source was left open and LVS failed. Every two-finger entry in NMOS_ROW now lists three
    strips.
+
+Sequencer flow
+--------------
+
+Power ring against the edge pins
+   With the platform's 17.5 um margin around the core, detailed routing kept one Metal3
+   spacing violation between VDD and the clk pin at the die's right edge through 19
+   iterations, and took 4 min 17 s. The outer power ring ends 16.5 um outside the core, and
+   its via stacks down to the Metal1 rails put VDD on Metal3 1.3 um from the die's edge,
+   where the Metal3 pins lie.
+   The die now leaves 20.16 um at the sides and 22.68 um at top and bottom, and routing is
+   clean after its second iteration in 20 s.

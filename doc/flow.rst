@@ -1,0 +1,129 @@
+Sequencer through the stock OpenROAD flow
+=========================================
+
+The read sequencer (rtl/otter_fuse_seq.sv) is taken from RTL to a routed layout by the
+OpenROAD-flow-scripts installed at ``$FLOW_HOME``, on its ihp-sg13g2 platform, with no change
+to the flow itself. Synthesis reads the RTL with slang and ``SYNTHESIS`` defined, so the
+strobe is built from the instantiated sg13g2_inv_1, sg13g2_lgcp_1 and sg13g2_and2_1. The
+platform's own LEF, GDS and power grid are used, with the sg13g2_stdcell Liberty of the PDK
+at slow (1.08 V, 125 C) and fast (1.32 V, -40 C).
+
+``make flow`` runs flow/run_flow.py, which empties build/flow, runs the flow there, and then
+times the routed design once for each corner in its own OpenROAD session (flow/corner_sta.tcl)
+with that corner's Liberty alone, the flow's extracted SPEF and flow/constraint.sdc. It prints
+the figures of signoff's command bench ``flow`` and copies the final netlist to
+build/flow/otter_fuse_seq.final.v and the Yosys netlist to build/flow/otter_fuse_seq.yosys.v.
+Any failed step, or a figure that its report does not give, stops it with a non-zero exit
+and no figure printed.
+
+Constraints
+-----------
+
+The clock is 20 ns on clk, with its high phase at the short end of the 45 to 55% duty range
+(9 ns), because the strobe's gate latch closes on the falling edge. Cell and net delays carry
+the specification's 5% derate, early and late. Setup uncertainty is 0.2 ns and hold
+uncertainty 0.05 ns. Port delays count from the mean clock arrival at the registers, taken
+from signoff's /opt/signoff/sdc.tcl, so the constraints are read again once the clock tree
+is built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Delay against clk
+     - Drive or load
+     - Basis
+   * - dout
+     - input, max 15 ns, min 0
+     - sg13g2_inv_1
+     - strobe at 11 ns for 55% duty plus 4 ns to dout; ren low clears the sense latch on the
+       edge that samples row 15
+   * - rst_n
+     - max delay 20 ns, no hold check
+     - sg13g2_buf_4
+     - asserted asynchronously, released through the synchroniser
+   * - wl[15:0], ren
+     - output, max 16 ns, min 0
+     - 40 fF each, 90 fF on ren
+     - at the row selects 5 ns before the earliest strobe; 16u/0.13u select gates, the
+       replica select and bleed switches
+   * - q[15:0], done
+     - output, max 4 ns, min 0
+     - 10 fF
+     - SoC inputs
+   * - sae
+     - none
+     - 10 fF
+     - the gated clock itself, half a period after wl
+
+Flow settings
+-------------
+
+- ``CORNERS = slow fast`` with ``SLOW_LIB_FILES`` and ``FAST_LIB_FILES``, so timing repair
+  sees both corners, and ``HOLD_SLACK_MARGIN = 0.1``.
+- The die is 116.16 by 120.96 um and the core 75.84 by 75.6 um (20 rows), its corner on the
+  site grid. The platform's 17.5 um margin is too narrow for its power ring (see the design
+  failures).
+- Tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/make_tracks.tcl), and a
+  global routing layer adjustment of 0.3 (flow/fastroute.tcl).
+- ``CTS_CLUSTER_SIZE = 8``, ``CTS_CLUSTER_DIAMETER = 50`` and ``CTS_BUF_DISTANCE = 100``,
+  because the Liberty's fanout limit of 8 binds the clock tree too.
+- ``SKIP_CTS_REPAIR_TIMING = 1``. flow/post_cts.tcl marks the tree as built, reads the SDC
+  again from ``SEQUENCER_SDC``, repairs timing and legalises.
+- Filler cells are sg13g2_fill_1 and sg13g2_fill_2, with no decap.
+- ``NUM_CORES = 2``.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/otter_fuse.toml flow --corner tt``, which
+runs ``make -s flow``, on the commit that added this note. They are from the routed layout,
+timed with the flow's own OpenRCX extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - route_violations
+     - 0
+     - 0
+   * - setup_slack_slow_ns
+     - at least 0
+     - 2.9048 ns
+   * - hold_slack_slow_ns
+     - at least 0
+     - 0.3060 ns
+   * - setup_slack_fast_ns
+     - at least 0
+     - 3.4302 ns
+   * - hold_slack_fast_ns
+     - at least 0
+     - 0.0979 ns
+
+- At both corners the worst setup path runs from the ren register to the ren port through
+  its output buffer, which drives 90 fF. The worst hold path is a direct step of the
+  wordline shift (wl[7] to wl[8]). The dout paths into the shadow register keep 3.89 ns of
+  setup slack and 0.48 ns of hold slack at slow, and 4.42 ns and 0.17 ns at fast. These
+  paths are in build/flow/sta_slow.log and build/flow/sta_fast.log of the same run.
+- The design has 158 standard cells of 3166 um2 (55% of the core), besides 739 filler
+  cells: 38 flip-flops, one clock gate, 16 clock buffers, 61 buffers from timing repair
+  (port buffers, fanout and hold) and 42 other gates. The flow's route count is taken after
+  detailed routing, whose DRC list ended empty in its second iteration, with no antenna
+  violation.
+- The run above took 109 s of wall time and 129 s of CPU time on 2 cores, 106 s of it in
+  the flow (clock tree 12 s, global routing 9 s, detailed routing 20 s). The two timing
+  sessions take about a second each.
+
+Not covered
+-----------
+
+- Each corner is timed with the one extraction that the flow makes, at nominal RC, not with
+  maximum RC at slow and minimum RC at fast.
+- The flow's KLayout DRC and LVS of the GDS were not run. The flow's ``make lvs`` fails as
+  installed.
+- The count of route violations is the detailed router's. Filler cells are placed after it
+  and carry only the supply rails.
+- sae has no timing check of its own. Its place against wl is set by the clock's phases and
+  is simulated at transistor level by the access bench.

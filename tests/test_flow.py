@@ -1,0 +1,77 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "flow"))
+import run_flow  # noqa: E402
+from run_flow import FlowError  # noqa: E402
+
+
+# SLACK REPORTS
+
+def slacks(name):
+    return run_flow.worst_slacks((CASES / name).read_text())
+
+
+def test_slacks_known():
+    assert slacks("flow_sta.log") == pytest.approx((2.9048, 0.0979), abs=1e-9)
+
+
+def test_slacks_taken_by_name_not_order():
+    setup, hold = slacks("flow_sta_hold_first.log")
+    assert setup == pytest.approx(-1.25, abs=1e-9)
+    assert hold == pytest.approx(0.0979, abs=1e-9)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("flow_sta_no_hold.log", "no worst min slack"),
+    ("flow_sta_unconstrained.log", "no constrained path"),
+    ("flow_sta_garbled.log", "not a number"),
+    ("flow_sta_repeated.log", "twice"),
+    ("flow_sta_empty.log", "no worst max slack"),
+])
+def test_slacks_refused(name, words):
+    with pytest.raises(FlowError, match=words):
+        slacks(name)
+
+
+# ROUTE METRICS
+
+def violations(name):
+    return run_flow.route_violations(run_flow.read_metrics(CASES / name))
+
+
+def test_violations_known():
+    assert violations("flow_route.json") == 5
+
+
+def test_violations_clean():
+    assert violations("flow_route_clean.json") == 0
+
+
+@pytest.mark.parametrize("name, words", [
+    ("flow_route_no_antenna.json", "antenna__violating__nets is None"),
+    ("flow_route_negative.json", "not a count"),
+    ("flow_route_fraction.json", "not a count"),
+    ("flow_route_truncated.json", "Unterminated"),
+    ("flow_route_absent.json", "no such file"),
+])
+def test_violations_refused(name, words):
+    with pytest.raises(FlowError, match=words):
+        violations(name)
+
+
+# SCRIPT
+
+def test_no_figures_without_flow_home():
+    env = {name: value for name, value in os.environ.items() if name != "FLOW_HOME"}
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "run_flow.py")],
+                            capture_output=True, text=True, env=env)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "FLOW_HOME is not set" in result.stderr

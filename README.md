@@ -118,8 +118,13 @@ temperature, and ibias is 10 uA unless a row says otherwise.
 | core reads on a bench column (core_reads) | 0 misreads | | 0 at each corner | tt, slow, fast, sf, fs |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | | 0 errors, match | sense_core |
 
-Not measured yet, and listed in signoff/pending: the model's agreement with the transistors,
-the sequencer's bench around the model, and the OpenROAD flow's violations and slacks.
+Not measured yet, and listed in signoff/pending: the model's agreement with the transistors
+and the sequencer's bench around the model.
+
+The sequencer goes through the stock OpenROAD flow with no routing violation, and with
+2.90 ns of setup and 0.31 ns of hold slack at slow and 3.43 ns and 0.098 ns at fast, all with
+the 5% derate, on the routed layout with the flow's extraction. The note on the sequencer
+flow (doc/flow.rst) gives its constraints, settings, cell count and run time.
 
 Notes on the figures:
 - The trip sits near 600 ohm at slow, not at 550 ohm, because the reference is rppd at its wcs
@@ -152,6 +157,7 @@ Notes on the figures:
 | `make access CORNER=slow`, `make supply` | the access and supply benches while designing |
 | `make layout` | draws build/layout/sense_core.gds, then runs signoff's DRC, LVS and extraction on it |
 | `make layout-plot` | redraws doc/plots/layout.png from the GDS |
+| `make flow` | the sequencer through the stock OpenROAD flow in build/flow, then each corner's slack and the route violations |
 | `make model`, `make threshold`, `make gates` | not built yet; each stops with an error and stands in signoff/pending |
 
 The sign-off is `signoff`, a tool the project needs beside the EDA tools and the PDK. It runs
