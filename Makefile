@@ -12,7 +12,7 @@ T ?= $(if $(filter tt,$(CORNER)),27,$(if $(filter fast,$(CORNER)),105,-40))
 N ?= 200
 
 .PHONY: all check test logic-bench logic-test reset-test tables size sequencer sim mc access supply signoff
-.PHONY: layout layout-plot flow model threshold gates clean
+.PHONY: layout layout-plot flow model datasheet threshold gates clean
 
 all: tables sequencer build/layout/sense_core.gds
 
@@ -98,6 +98,26 @@ endif
 # STOCK OPENROAD FLOW
 flow:
 	$(PYTHON) flow/run_flow.py
+
+# DATASHEET
+# Every bench of the whole circuit at every corner, the model at every corner, and the access
+# bench at tt, 27 C for the typical column, then the tables and curves of doc/datasheet.rst.
+# About 40 minutes on 8 cores.
+DATASHEET_CIRCUIT = signoff sim $(CONFIG) read access mc supply --out build/datasheet/circuit
+DATASHEET_MODEL = signoff sim $(CONFIG) model --out build/datasheet/model
+DATASHEET_TYPICAL = signoff sim $(CONFIG) access --corner tt --at temp=27 --out build/datasheet/typical
+DATASHEET_TEMPERATURES = --at temp=-40,-10,20,50,80,105
+
+datasheet: all
+	$(DATASHEET_CIRCUIT)
+	$(DATASHEET_MODEL)
+	$(DATASHEET_TYPICAL)
+	signoff sim $(CONFIG) access --corner slow $(DATASHEET_TEMPERATURES) --out build/datasheet/junction_slow
+	signoff sim $(CONFIG) access --corner fast $(DATASHEET_TEMPERATURES) --out build/datasheet/junction_fast
+	$(PYTHON) -m otter_fuse.datasheet build/datasheet/circuit/spec build/datasheet/model/spec \
+	    build/datasheet/typical/spec --command "$(DATASHEET_CIRCUIT)" --command "$(DATASHEET_MODEL)" \
+	    --command "$(DATASHEET_TYPICAL)" \
+	    --junction build/datasheet/junction_slow/spec build/datasheet/junction_fast/spec
 
 # NOT BUILT YET
 threshold gates:

@@ -3,6 +3,7 @@ Design review
 
 The plan was reviewed against the specification before design, and its changes for the
 drawn core again after the first cut (findings 11 to 15 below come from that second review).
+Finding 16 comes from working the model's agreement row through the access bench's reads.
 Each finding keeps its failing case, its severity, the fix taken into the design and the test
 or run that covers it. Figures quoted here come from schematic runs, those of rows 1 to 10
 from the runs named in the README and those of rows 11 and 13 from the access bench. Rows 12
@@ -108,7 +109,10 @@ and 14 name runs of the drawn and extracted core.
        under its vdd rail, and the input pair keeps the vg well, so LVS still matches. On the
        extracted core it gave mirror_vsg 0.507 V against 0.50 V at slow, -40 C.
      - [[fault]] tests/faults/mirror_well_on_vdd.patch, failing spec:mirror_vsg of
-       signoff/otter_fuse.toml on the extracted core.
+       signoff/otter_fuse.toml on the extracted core. The reference fault
+       (tests/faults/reference_rppd_half.patch) patches the cell, which the drawing reads, and
+       redraws; the model's block runs read the extracted core and its own row model_trip
+       fails.
    * - 13
      - The equaliser cannot reach 20 mV of residue at slow, -40 C. Both switch devices sit at
        their threshold at mid-rail and carry half of Iref - Icol while the row is selected, and
@@ -143,6 +147,15 @@ and 14 name runs of the drawn and extracted core.
      - read_typical and read_pattern (signoff/otter_fuse.toml); core_reads
        (signoff/sense_core.toml).
 
+   * - 16
+     - The model's agreement is judged on the access time, which is mostly the half period from
+       the wordline to the strobe. The model takes that from the sequencer's RTL, so at slow a
+       decision time wrong by 60% (2 ns of 3.2 ns) would still pass 15% of 13.2 ns.
+     - medium
+     - make model also prints the worst decision time, strobe to dout, on the model and on the
+       transistors, and the own row model_decision holds their difference to the same 15%.
+     - own row model_decision at every corner (bench model).
+
 Changes to the plan
 -------------------
 
@@ -165,3 +178,7 @@ Changes to the plan
   drawing reads its device sizes from the cells.
 - The mirror pair is drawn as sixteen fingers of 6.25 um a device, so the cell says ng=16.
 - The 44 kohm X load is drawn as ten strips of 8.65 um in series above the clamp pair.
+- The model's X relaxes with RX CX rather than ramping without end, because the 44 kohm load
+  and the mirror's output resistance bound X near the trip (RX is about 18 kohm at slow,
+  -40 C). Its StrongARM has T0 and TAU for each sign of dV, and its clamp a resistance RCL
+  from bitline to column current, all taken from block runs.

@@ -170,3 +170,25 @@ Power ring against the edge pins
    where the Metal3 pins lie.
    The die now leaves 20.16 um at the sides and 22.68 um at top and bottom, and routing is
    clean after its second iteration in 20 s.
+
+Model
+-----
+
+Strobe run tied to the fuse limits
+   Under the reference fault (the rppd at half length) make model stopped with no decision law,
+   because its strobe run read 300 ohm and 1 kohm for the strobes far from the trip, and with
+   the trip at 309 ohm a 300 ohm read gave under 50 mV of dV. A bench that stops is no catch.
+   Every fuse of the strobe run is now a share of the trip that the DC sweep finds.
+
+Reference fault missed by the model's misreads
+   With the reference rppd at half length the model still read every fuse of the access bench
+   right at slow, -40 C, because the trip fell only to 309 ohm, just above a 300 ohm fuse. The
+   fault is caught by the own row model_trip instead, which holds the trip between 408 and
+   735 ohm, six sigma of the largest offset that the specification allows from each limit.
+
+One decision law for both signs
+   The first cut of the model had one T0 and one TAU. At slow, -40 C the strobe run gave
+   2.2 ns from sae to the StrongARM's output for X above VG at every dV from 13 mV to 357 mV,
+   and 0.8 ns for X 135 mV below VG, so no one law fits both. With X above VG the input on X
+   starves its own side and inn alone charges the output. The model has T0 and TAU for each
+   sign.

@@ -66,6 +66,7 @@ module tb_access #(
 
     // EDGES
     always @(wl) $display("wl %b %0.4f", wl, $realtime);
+    always @(sae) $display("sae %b %0.4f", sae, $realtime);
     always @(dout) $display("dout %b %0.4f", dout, $realtime);
 
     initial begin

@@ -32,12 +32,15 @@ class ModelError(RuntimeError):
 # At the trip X equals VG, so M1 and M2 carry the same current and the supply carries twice
 # the column's current plus the well current. The bleed is what the column draws beyond the fuse.
 
-def dc_parameters(sweep):
+def dc_parameters(sweep, vdd):
     """Trip and clamp parameters from the DC sweep of one fuse, in SI units."""
-    needed = ["res-sweep", "v(xcore.x)", "v(vg)", "v(bl)", "v(xcolumn.f0)", "i(vcol)", "i(vdd)", "i(vj)"]
+    needed = ["res-sweep", "v(xcore.x)", "v(vg)", "v(bl)", "v(xcolumn.f0)", "v(dout)", "i(vcol)", "i(vdd)", "i(vj)"]
     missing = [name for name in needed if name not in sweep]
     if missing:
         raise ModelError(f"DC sweep lacks {missing}")
+    # an undecided sense latch draws crowbar current that the supply would count as the column's
+    if np.any(sweep["v(dout)"] > 0.1 * vdd):
+        raise ModelError("the sense latch is not held at 0 through the DC sweep, so the supply holds its crowbar current")
     ohms = sweep["res-sweep"]
     difference = sweep["v(xcore.x)"] - sweep["v(vg)"]
     if np.any(np.diff(ohms) <= 0):
@@ -139,6 +142,7 @@ def decision_law(reads, bit, vdd):
     delays = np.array([delay for _, delay, _, _ in chosen])
     if np.ptp(logs) < 0.5:
         raise ModelError(f"the strobes that gave {bit} span too little of dV to fit a decision law")
+    # A fit that falls with ln(VDD/|dV|) is a flat law under noise, and is taken as flat.
     tau, t0 = np.polyfit(logs, delays, 1)
     sharp = [latch for dv, _, latch, _ in chosen if abs(dv) >= SHARP]
     if not sharp:
@@ -188,11 +192,11 @@ def spice_number(text):
 
 
 def model_edges(text):
-    """Wordline and dout edges printed by the model bench, in seconds."""
-    wordlines, dout, end = [], [], None
+    """Wordline, sae and dout edges printed by the model bench, in seconds."""
+    wordlines, strobes, dout, end = [], [], [], None
     for line in text.splitlines():
         fields = line.split()
-        if not fields or fields[0] not in ("wl", "dout", "end"):
+        if not fields or fields[0] not in ("wl", "sae", "dout", "end"):
             continue
         try:
             if fields[0] == "end":
@@ -203,20 +207,19 @@ def model_edges(text):
                 wordlines.append((float(fields[2]) * 1e-9, fields[1][::-1]))
             else:
                 if fields[1] not in ("0", "1"):
-                    raise ModelError(f"dout unknown: {line!r}")
-                dout.append((float(fields[2]) * 1e-9, int(fields[1])))
+                    raise ModelError(f"{fields[0]} unknown: {line!r}")
+                (dout if fields[0] == "dout" else strobes).append((float(fields[2]) * 1e-9, int(fields[1])))
         except (IndexError, ValueError):
             raise ModelError(f"unreadable model line {line!r}") from None
-    if end is None or not wordlines or not dout:
-        raise ModelError("model bench printed no end, wordline or dout line")
-    return wordlines, dout, end
+    if end is None or not wordlines or not strobes or not dout:
+        raise ModelError("model bench printed no end, wordline, sae or dout line")
+    return wordlines, strobes, dout, end
 
 
-def model_waves(wordlines, dout, end, vdd, edge=1e-12):
-    """Piecewise-linear waves of the wordlines and dout, with edges of one picosecond."""
-    times = sorted({0.0, end} | {t for t, _ in wordlines} | {t + edge for t, _ in wordlines}
-                   | {t for t, _ in dout} | {t + edge for t, _ in dout})
-    time = np.array(times)
+def model_waves(wordlines, strobes, dout, end, vdd, edge=1e-12):
+    """Piecewise-linear waves of the wordlines, sae and dout, with edges of one picosecond."""
+    events = [t for t, _ in wordlines] + [t for t, _ in strobes] + [t for t, _ in dout]
+    time = np.array(sorted({0.0, end} | set(events) | {t + edge for t in events}))
 
     def wave(events):
         levels = np.zeros_like(time)
@@ -225,17 +228,30 @@ def model_waves(wordlines, dout, end, vdd, edge=1e-12):
         return levels
 
     lines = [wave([(t, int(bits[row])) for t, bits in wordlines]) for row in range(ROWS)]
-    return time, lines, wave(dout)
+    return time, lines, wave(strobes), wave(dout)
 
 
-def access_and_misreads(time, wordlines, dout, vdd):
-    """Worst access time and misreads of the access bench's reads, as access_post measures them."""
+def access_and_misreads(time, wordlines, sae, dout, vdd):
+    """Worst access time, worst decision time and misreads of the access bench's reads.
+
+    The access time is measured as access_post measures it. The decision time runs from the
+    strobe to the dout edge, on the reads where dout moves."""
     lines = wordlines[:ACCESS_ROWS]
     access = measure.worst_access(time, lines, dout, vdd)
     starts = [measure.crossing(time, line, vdd / 2, "rise") for line in lines]
     ends = [measure.crossing(time, line, vdd / 2, "fall", after=start) for line, start in zip(lines, starts)]
     bits = measure.sample_bits(time, dout, [end - 0.5e-9 for end in ends], vdd)
-    return access, measure.count_misreads(bits, ACCESS_EXPECTED)
+    decisions = []
+    for start, end in zip(starts, ends):
+        strobe = measure.crossing(time, sae, vdd / 2, "rise", after=start, before=end)
+        try:
+            edge = measure.crossing(time, dout, vdd / 2, "either", after=strobe, before=end)
+        except measure.MeasureError:
+            continue
+        decisions.append(edge - strobe)
+    if not decisions:
+        raise measure.MeasureError("dout moves on no read, so no decision time")
+    return access, max(decisions), measure.count_misreads(bits, ACCESS_EXPECTED)
 
 
 def main():
@@ -251,7 +267,7 @@ def main():
     # DC SWEEP
     (folder / "blocks_dc.sp").write_text((MODEL / "blocks_dc.sp").read_text())
     ngspice(folder, "blocks_dc.sp", "blocks_dc.log")
-    parameters = dc_parameters(measure.read_wrdata(folder / "blocks_dc.txt"))
+    parameters = dc_parameters(measure.read_wrdata(folder / "blocks_dc.txt"), vdd)
     trip = parameters.pop("RTRIP")
 
     # POLE AND STROBES
@@ -282,8 +298,8 @@ def main():
     (folder / "tb_access.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"vvp failed:\n{result.stdout[-2000:]}{result.stderr}")
-    time, lines, dout = model_waves(*model_edges(result.stdout), vdd)
-    model_access, model_misreads = access_and_misreads(time, lines, dout, vdd)
+    time, lines, sae, dout = model_waves(*model_edges(result.stdout), vdd)
+    model_access, model_decision, model_misreads = access_and_misreads(time, lines, sae, dout, vdd)
 
     # TRANSISTORS
     deck = (ROOT / "benches" / "access.sp").read_text()
@@ -295,12 +311,15 @@ def main():
     (folder / "access.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{rest}")
     ngspice(folder, "access.sp", "access.log")
     wave = measure.read_wrdata(folder / "access.txt")
-    transistor_access = measure.worst_access(wave["time"], [wave[f"v(wl{row})"] for row in range(ACCESS_ROWS)], wave["v(dout)"], vdd)
+    transistor_access, transistor_decision, _ = access_and_misreads(
+        wave["time"], [wave[f"v(wl{row})"] for row in range(ACCESS_ROWS)], wave["v(sae)"], wave["v(dout)"], vdd)
 
-    error = 100 * abs(model_access - transistor_access) / transistor_access
-    measure.print_figure("access_error_pct", error)
+    measure.print_figure("access_error_pct", 100 * abs(model_access - transistor_access) / transistor_access)
     measure.print_figure("t_access_model_ns", model_access, unit="ns")
     measure.print_figure("t_access_transistor_ns", transistor_access, unit="ns")
+    measure.print_figure("decision_error_pct", 100 * abs(model_decision - transistor_decision) / transistor_decision)
+    measure.print_figure("t_decision_model_ns", model_decision, unit="ns")
+    measure.print_figure("t_decision_transistor_ns", transistor_decision, unit="ns")
     measure.print_figure("misreads", model_misreads)
     measure.print_figure("trip_ohm", trip)
 

@@ -26,6 +26,7 @@ def sweep(ohms=None):
         "v(vg)": vg,
         "v(bl)": bitline,
         "v(xcolumn.f0)": fuse * RSEL,
+        "v(dout)": np.zeros_like(ohms),
         "i(vcol)": fuse,
         # M1 carries the column's trip current, M2 the column's current, both fed from vdd
         "i(vdd)": -(ITRIP + column + WELL),
@@ -36,7 +37,7 @@ def sweep(ohms=None):
 # DC SWEEP
 
 def test_dc_parameters_recovers_the_column():
-    found = model.dc_parameters(sweep())
+    found = model.dc_parameters(sweep(), 0.9)
     assert found["RTRIP"] == pytest.approx(TRIP, rel=1e-3)
     assert found["VBL"] == pytest.approx(VBL, rel=1e-3)
     assert found["RSEL"] == pytest.approx(RSEL, rel=1e-3)
@@ -53,23 +54,30 @@ def test_dc_parameters_needs_every_column():
     data = sweep()
     del data["i(vj)"]
     with pytest.raises(model.ModelError, match="i\\(vj\\)"):
-        model.dc_parameters(data)
+        model.dc_parameters(data, 0.9)
 
 
 def test_dc_parameters_needs_one_crossing():
     data = sweep(np.arange(700.0, 1001.0, 1.0))
     with pytest.raises(model.ModelError, match="0 times"):
-        model.dc_parameters(data)
+        model.dc_parameters(data, 0.9)
     data = sweep()
     data["v(xcore.x)"] = data["v(vg)"] + 0.01 * np.sin(data["res-sweep"] / 20)
     with pytest.raises(model.ModelError, match="not once"):
-        model.dc_parameters(data)
+        model.dc_parameters(data, 0.9)
+
+
+def test_dc_parameters_refuses_an_undecided_latch():
+    data = sweep()
+    data["v(dout)"][350] = 0.45
+    with pytest.raises(model.ModelError, match="crowbar"):
+        model.dc_parameters(data, 0.9)
 
 
 def test_dc_parameters_refuses_a_falling_sweep():
     data = {name: values[::-1] for name, values in sweep().items()}
     with pytest.raises(model.ModelError, match="does not rise"):
-        model.dc_parameters(data)
+        model.dc_parameters(data, 0.9)
 
 
 # SMALL SIGNAL
@@ -168,29 +176,37 @@ def test_strobe_delays_skips_a_strobe_that_leaves_dout():
 
 EDGES = """wl 0000000000000000 10.0000
 dout 0 0.0000
+sae 0 10.0000
 wl 0000000000000001 90.0000
+sae 1 100.0000
 dout 1 103.2500
+sae 0 110.0000
 wl 0000000000000010 110.0000
+sae 1 120.0000
 dout 0 122.0000
+sae 0 130.0000
 wl 0000000000000000 130.0000
 end 140.0000
 """
 
 
-def test_model_edges_and_access():
-    wordlines, dout, end = model.model_edges(EDGES)
+def test_model_edges_and_waves():
+    wordlines, strobes, dout, end = model.model_edges(EDGES)
     assert wordlines[1] == (pytest.approx(90e-9), "1" + "0" * 15)
+    assert strobes[1] == (pytest.approx(100e-9), 1)
     assert end == pytest.approx(140e-9)
-    time, lines, wave = model.model_waves(wordlines, dout, end, 1.2)
-    access = [np.interp(t, time, wave) for t in (103.0e-9, 103.3e-9, 121.9e-9, 122.1e-9)]
-    assert access == pytest.approx([0, 1.2, 1.2, 0])
+    time, lines, sae, wave = model.model_waves(wordlines, strobes, dout, end, 1.2)
+    levels = [np.interp(t, time, wave) for t in (103.0e-9, 103.3e-9, 121.9e-9, 122.1e-9)]
+    assert levels == pytest.approx([0, 1.2, 1.2, 0])
     assert np.interp(100e-9, time, lines[0]) == pytest.approx(1.2)
     assert np.interp(100e-9, time, lines[1]) == pytest.approx(0.0)
     assert np.interp(115e-9, time, lines[1]) == pytest.approx(1.2)
+    assert [np.interp(t, time, sae) for t in (99e-9, 105e-9, 115e-9)] == pytest.approx([0, 1.2, 0])
 
 
 @pytest.mark.parametrize("text, match", [
     (EDGES.replace("dout 1 103.2500", "dout x 103.2500"), "unknown"),
+    (EDGES.replace("sae 1 100.0000", "sae z 100.0000"), "unknown"),
     (EDGES.replace("0000000000000010 110", "00000000000010 110"), "16 known bits"),
     (EDGES.replace("end 140.0000", "end later"), "unreadable"),
     (EDGES.replace("end 140.0000\n", ""), "no end"),
@@ -200,31 +216,38 @@ def test_model_edges_refuses_garbled_output(text, match):
         model.model_edges(text)
 
 
-def test_access_and_misreads_of_model_waves():
-    # ten reads of 20 ns; dout follows the access bench's bits 3 ns after each strobe
-    lines, events, bit = [], [(0.0, 0)], 0
+def access_reads(delays):
+    """Ten reads of 20 ns with the strobe 10 ns in; dout follows the access bench's bits."""
+    lines, strobes, events, bit = [], [(0.0, 0)], [(0.0, 0)], 0
     for row in range(model.ACCESS_ROWS):
         start = 90e-9 + 20e-9 * row
         lines.append((start, "".join("1" if k == row else "0" for k in range(16))))
+        strobes += [(start + 10e-9, 1), (start + 20e-9, 0)]
         if model.ACCESS_EXPECTED[row] != bit:
             bit = model.ACCESS_EXPECTED[row]
-            events.append((start + (13.2e-9 if row == 2 else 12.5e-9), bit))
+            events.append((start + 10e-9 + delays.get(row, 2.5e-9), bit))
     lines.append((290e-9, "0" * 16))
-    time, wordlines, dout = model.model_waves(lines, events, 300e-9, 0.9)
-    access, misreads = model.access_and_misreads(time, wordlines, dout, 0.9)
-    assert access == pytest.approx(13.2e-9, abs=2e-12)
-    assert misreads == 0
+    return lines, strobes, events
+
+
+def test_access_and_misreads_of_model_waves():
+    for delays in ({2: 3.2e-9, 7: 2.9e-9}, {2: 2.9e-9, 7: 3.2e-9}):
+        lines, strobes, events = access_reads(delays)
+        time, wordlines, sae, dout = model.model_waves(lines, strobes, events, 300e-9, 0.9)
+        access, decision, misreads = model.access_and_misreads(time, wordlines, sae, dout, 0.9)
+        assert access == pytest.approx(13.2e-9, abs=2e-12)
+        assert decision == pytest.approx(3.2e-9, abs=2e-12)
+        assert misreads == 0
     flipped = [(t, 1 - b) if t > 0 else (t, b) for t, b in events]
-    time, wordlines, dout = model.model_waves(lines, flipped, 300e-9, 0.9)
-    assert model.access_and_misreads(time, wordlines, dout, 0.9)[1] == model.ACCESS_ROWS
+    time, wordlines, sae, dout = model.model_waves(lines, strobes, flipped, 300e-9, 0.9)
+    assert model.access_and_misreads(time, wordlines, sae, dout, 0.9)[2] == model.ACCESS_ROWS
 
 
 def test_access_and_misreads_needs_a_dout_edge():
-    lines = [(90e-9 + 20e-9 * row, "".join("1" if k == row else "0" for k in range(16)))
-             for row in range(model.ACCESS_ROWS)] + [(290e-9, "0" * 16)]
-    time, wordlines, dout = model.model_waves(lines, [(0.0, 0)], 300e-9, 0.9)
+    lines, strobes, _ = access_reads({})
+    time, wordlines, sae, dout = model.model_waves(lines, strobes, [(0.0, 0)], 300e-9, 0.9)
     with pytest.raises(MeasureError):
-        model.access_and_misreads(time, wordlines, dout, 0.9)
+        model.access_and_misreads(time, wordlines, sae, dout, 0.9)
 
 
 def test_spice_number():

@@ -1,0 +1,192 @@
+otter-fuse datasheet
+====================
+
+otter-fuse reads one column of 16 eFuses into a shadow register at power-up. It serves the
+boot configuration and key store of an SoC on IHP SG13G2, built from lv devices and the
+sg13g2_stdcell library. It reads with zero misreads from 1.32 V down to 0.9 V, from -40 C to
+105 C, over process corners and mismatch, with an unprogrammed fuse at up to 300 ohm and a
+programmed one at 1 kohm or more.
+
+The sense is current-mode. A source-follower clamp holds the selected fuse near 38 mV at the
+trip. A PMOS mirror copies the current of a 550 ohm reference leg onto the column's clamp
+drain X, and a StrongARM compares X with the mirror's gate VG at the strobe. The mirror PMOS
+have gate and n-well tied, so their source-well junction is forward-biased by VSG. This lowers
+|VT| by about 75 mV and keeps the mirror in moderate inversion at 0.9 V and slow, -40 C, where
+a plain-well mirror of the same size needs 0.51 V of VSG against 0.43 V here.
+
+Block diagram
+-------------
+
+::
+
+    vdd ──┬────────────────────────────┬───────────────────────────────────
+          M1 ◄── VG: gates and wells ──► M2
+          │ VG                         │ X ──── StrongARM ──── SR latch ──── dout
+          │       44 kohm X to VG      │        inp = X, inn = VG, strobe sae
+         Mcr ◄─────────── VC ────────► Mcc
+          │ blr                        │ bl
+      550 ohm         Rb      Rb       fuse k
+          │            │       │       │
+      replica select  ren     ren      select k ◄── wl[k]    (15 rows unselected)
+    vss ──┴────────────┴───────┴───────┴───────────────────────────────────
+
+    VC: ibias into a diode and 1.5 kohm, then 1 kohm to VC, which has 1 pF to vss
+    sequencer: clk, rst_n, dout in; ren, sae, wl[15:0] to the core; q[15:0], done out
+
+The sequencer (rtl/otter_fuse_seq.sv) synchronises the release of rst_n, walks the rows with
+registered one-hot wordlines, strobes sae on the falling edge through a clock gate, and holds
+the word in the shadow register. The sense core is drawn and extracted
+(doc/plots/layout.png), 164.1 um by 16.6 um. The fuse column is a bench model of 16 fuse
+resistors on 16u/0.13u row selects.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 0.9 V to 1.32 V
+   * - clk
+     - input
+     - read clock, 50 MHz, 45 to 55% duty; a slower clock reads correctly with a longer
+       access time
+   * - rst_n
+     - input
+     - active low, asserted asynchronously, released through two flops; its release starts
+       the walk
+   * - ibias
+     - input
+     - 10 uA within 20% into the pin, valid at least 100 ns before rst_n is released
+   * - q[15:0]
+     - output
+     - shadow register, zero from reset until done rises
+   * - done
+     - output
+     - high once all 16 rows are read; the read path is then off and draws only ibias
+
+Timing
+------
+
+Cycles count rising edges of clk from the synchronised release of rst_n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Cycle
+     - At 50 MHz
+   * - ren rises, no row selected, bitline held by the bleed
+     - 2
+     - 40 ns
+   * - wl[k] high for one cycle
+     - 3 + k
+     - 60 ns + 20 ns k
+   * - sae high in the second half of each row's cycle
+     - 3 + k, falling edge
+     - 10 ns after wl[k]
+   * - dout valid after the wordline edge (access time)
+     - 3 + k
+     - at most 13.2 ns (slow, 0.9 V, -40 C, extracted core)
+   * - done rises and q holds the word
+     - 19
+     - 380 ns
+
+Electrical characteristics
+--------------------------
+
+The table below is generated from one run of every bench of the whole circuit at every
+corner, on the extracted sense core (`make datasheet`). The corners are tt (1.2 V, 27 C),
+slow (ss, 0.9 V, -40 C, wcs resistors and capacitors), fast (ff, 1.32 V, 105 C, bcs), and sf
+and fs (0.9 V, -40 C). Rows with ibias or temperature settings read the access bench at -40 C
+and 105 C with ibias at 8 and 12 uA as well, and the mismatch rows use 200 fixed-seed samples
+at slow at each temperature. Typ is the tt corner at 27 C and 10 uA. Every figure comes from
+the extracted core in transistor benches, apart from the two rows of the model, which runs in
+Icarus with parameters taken from block runs of the same extracted core at the same corner.
+
+.. include:: characteristics.rst
+
+Notes on the figures:
+
+- The access time is half a clock period from the wordline to the strobe plus the decision of
+  the StrongARM and SR latch, so it follows the clock.
+- The trip sits near 600 ohm at slow rather than 550 ohm, because the reference rppd is at its
+  wcs corner while the bench fuses are ideal resistors.
+- The junction current is the well current of every gate-and-well-tied PMOS, averaged over
+  eight reads. It is a few nA when cold and grows about tenfold every 40 C.
+- ngspice devices make no noise in a transient, so the misread counts hold for mismatch and
+  not for noise.
+
+Curves
+------
+
+.. figure:: plots/access_slow.png
+
+   Ten reads of the access bench at slow, 0.9 V, -40 C on the extracted core: 1 kohm, 300 ohm,
+   800 ohm, open, 800 ohm, 10 kohm, open, 300 ohm, 1 kohm and 300 ohm.
+
+.. figure:: plots/offset_slow.png
+
+   Input-referred offset of the 200 mismatch samples at slow, 0.9 V, at -40 C and 105 C,
+   extracted core.
+
+.. figure:: plots/threshold.png
+
+   Trip resistance over corners, temperature and ibias, extracted core (`make threshold`,
+   doc/threshold.rst).
+
+.. figure:: plots/junction.png
+
+   Well current of the body-tied PMOS against temperature, from the access runs of the
+   extracted core at each corner with ibias at 10 uA.
+
+.. figure:: plots/layout.png
+
+   The drawn sense core (`make layout-plot`).
+
+Real-number model
+-----------------
+
+model/otter_fuse_model.sv models the sense core and the column for the sequencer's benches.
+The clamp holds the bitline at VBL when the column draws the trip current and falls by RCL
+for every ampere more, so the column current is Icol = G V0 / (1 + G RCL), with G the sum of
+1/(Rfuse + RSEL) over the selected rows plus 1/RB, and V0 = VBL + RCL (IREF - IJ). X - VG
+relaxes with the time constant RX CX towards (IREF - IJ - Icol) RX, so it starts as the ramp
+(IREF - IJ - Icol) t / CX, and it stops at the bitline below and at VDD above. The well
+current IJ enters VG and shifts the trip. At the strobe the StrongARM decides on dV = X - VG
+after T0 + TAU ln(VDD / |dV|), with its own T0 and TAU for each sign, because with X above VG
+the input on X starves its own side and inn alone charges the output. The SR latch adds
+TSR_SET or TSR_RESET.
+
+`make model` takes every parameter from three block runs of the extracted core and the bench
+column at the corner that signoff gives it:
+
+- A DC sweep of one fuse from 300 ohm to 1 kohm with ren and its wordline high. The trip is
+  where X equals VG. There M1 and M2 carry the same current, so the supply gives the column's
+  current, and RB, RSEL, VBL, IREF and IJ follow from the port and probe currents. RCL and RX
+  are the slopes of the bitline and of X - VG against the column current over the sweep.
+- A small-signal run at the trip, where a current drawn from the bitline reaches X through the
+  clamp. The -3 dB point of X gives RX CX.
+- A transient of eight reads on either side of the trip (the fuses are shares of the trip
+  resistance). dV at each strobe, the StrongARM's output edge and the dout edge give T0 and
+  TAU for each sign and the latch delays.
+
+The model then reads the access bench's fuses on the sequencer's RTL in Icarus, and the same
+reads run once on transistors. The table gives the parameters of the run above.
+
+.. include:: model_parameters.rst
+
+Sequencer
+---------
+
+The sequencer's self-checking bench (rtl/tb_otter_fuse_seq.sv) runs it around the model with
+the model's default parameters, walking the pattern 0xA5C3 and its complement at the fuse
+limits, with resets in each phase and after done, and checking every output in both phases of
+every cycle. The same bench passes on the synthesised netlist, and a reset test fails on any
+unknown output. The stock OpenROAD flow routes it with no violation and no negative slack at
+slow and fast with a 5% derate (doc/flow.rst). The read of the flow's netlist on transistors
+at 0.9 V is recorded in doc/gates.rst.

@@ -1,0 +1,121 @@
+import pytest
+
+from otter_fuse import datasheet
+
+
+def test_figures_reads_name_value_lines():
+    text = "Circuit: x\nt_access_ns = 13.17\nnote = text here\nmisreads = 0\n"
+    assert datasheet.figures(text) == {"t_access_ns": 13.17, "misreads": 0.0}
+
+
+@pytest.mark.parametrize("text, match", [
+    ("fuse_v = 0.07V\n", "not a number"),
+    ("fuse_v = nan\n", "nan"),
+    ("misreads = 0\nmisreads = 1\n", "twice"),
+])
+def test_figures_refuses_garbled_lines(text, match):
+    with pytest.raises(datasheet.DatasheetError, match=match):
+        datasheet.figures(text)
+
+
+def test_conditions_of_folder_names():
+    assert datasheet.conditions("slow") == {"corner": "slow"}
+    assert datasheet.conditions("tt_ibias_12u_temp_-40") == {"corner": "tt", "ibias": "12u", "temp": -40.0}
+    assert datasheet.conditions("slow_temp_105_vdd_0.8_sample_7") == {
+        "corner": "slow", "temp": 105.0, "vdd": 0.8, "sample": 7}
+
+
+@pytest.mark.parametrize("where", ["nokit_temp_27", "tt_temp", "tt_colour_red"])
+def test_conditions_refuses_unknown_names(where):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.conditions(where)
+
+
+def entries(values):
+    return [({"corner": corner}, {"x": value}) for corner, value in values]
+
+
+def test_spread_in_both_orders():
+    for order in ([("tt", 2.0), ("slow", 5.0), ("fast", 1.0)], [("fast", 1.0), ("slow", 5.0), ("tt", 2.0)]):
+        least, typical, greatest = datasheet.spread(entries(order), "x")
+        assert least == ({"corner": "fast"}, 1.0)
+        assert greatest == ({"corner": "slow"}, 5.0)
+        assert typical == 2.0
+
+
+def test_spread_needs_the_figure():
+    with pytest.raises(datasheet.DatasheetError, match="no run printed y"):
+        datasheet.spread(entries([("tt", 1.0)]), "y")
+
+
+def test_sigma_by_temperature():
+    runs = [({"corner": "slow", "temp": -40.0, "sample": n}, {"offset_pct": value})
+            for n, value in enumerate([1.0, 3.0, 5.0])]
+    runs += [({"corner": "slow", "temp": 105.0, "sample": n}, {"offset_pct": value})
+             for n, value in enumerate([2.0, 2.0])]
+    runs += [({"corner": "slow", "temp": -40.0, "vdd": 0.8, "sample": 1}, {"offset_pct": 100.0})]
+    result = datasheet.sigma_by_temperature(runs, "offset_pct")
+    assert result[-40.0] == pytest.approx((2.0, 3.0, 3))
+    assert result[105.0] == pytest.approx((0.0, 2.0, 2))
+
+
+def test_sigma_needs_two_samples():
+    runs = [({"corner": "slow", "temp": -40.0, "sample": 1}, {"offset_pct": 1.0})]
+    with pytest.raises(datasheet.DatasheetError, match="one sample"):
+        datasheet.sigma_by_temperature(runs, "offset_pct")
+
+
+def test_runs_reads_a_folder(tmp_path):
+    run = tmp_path / "access" / "tt_temp_105"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("fuse_v = 0.08\n")
+    (tmp_path / "access" / "slow").mkdir()
+    (tmp_path / "access" / "slow" / "post.log").write_text("fuse_v = 0.05\n")
+    found = datasheet.runs(tmp_path, "access")
+    assert ({"corner": "slow"}, {"fuse_v": 0.05}) in found
+    assert ({"corner": "tt", "temp": 105.0}, {"fuse_v": 0.08}) in found
+
+
+def test_runs_refuses_a_run_without_figures(tmp_path):
+    (tmp_path / "access" / "tt").mkdir(parents=True)
+    (tmp_path / "access" / "tt" / "post.log").write_text("Traceback (most recent call last):\n")
+    with pytest.raises(datasheet.DatasheetError, match="no figures"):
+        datasheet.runs(tmp_path, "access")
+    with pytest.raises(datasheet.DatasheetError, match="no runs"):
+        datasheet.runs(tmp_path, "mc")
+
+
+def test_model_parameters_of_every_corner(tmp_path):
+    for corner in datasheet.CORNERS:
+        run = tmp_path / "model" / corner
+        run.mkdir(parents=True)
+        lines = [f"parameter {name} = 1e-9" for name in datasheet.PARAMETER_UNITS]
+        (run / "command.log").write_text("\n".join(lines) + "\naccess_error_pct = 1\n")
+    table = datasheet.model_parameters(tmp_path)
+    row = table.index("   * - CX")
+    assert table[row + 1] == "     - fF"
+    assert table[row + 2] == "     - 1e+06"
+    (tmp_path / "model" / "fs" / "command.log").write_text("parameter CX = 1e-13\n")
+    with pytest.raises(datasheet.DatasheetError, match="no value"):
+        datasheet.model_parameters(tmp_path)
+
+
+def test_runs_merges_folders_and_refuses_a_run_twice(tmp_path):
+    for folder, where, value in (("one", "slow", 0.05), ("two", "tt", 0.07)):
+        (tmp_path / folder / "access" / where).mkdir(parents=True)
+        (tmp_path / folder / "access" / where / "post.log").write_text(f"fuse_v = {value}\n")
+    found = datasheet.runs([tmp_path / "one", tmp_path / "two"], "access")
+    assert sorted(values["fuse_v"] for _, values in found) == [0.05, 0.07]
+    (tmp_path / "two" / "access" / "slow").mkdir()
+    (tmp_path / "two" / "access" / "slow" / "post.log").write_text("fuse_v = 0.06\n")
+    with pytest.raises(datasheet.DatasheetError, match="more than one folder"):
+        datasheet.runs([tmp_path / "one", tmp_path / "two"], "access")
+
+
+def test_nominal_runs():
+    assert datasheet.nominal({"corner": "tt"})
+    assert datasheet.nominal({"corner": "tt", "temp": 27.0})
+    assert not datasheet.nominal({"corner": "tt", "temp": 105.0})
+    assert datasheet.nominal({"corner": "fast", "temp": 105.0})
+    assert not datasheet.nominal({"corner": "tt", "ibias": "8u"})
+    assert not datasheet.nominal({"corner": "slow", "sample": 3})
