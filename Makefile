@@ -79,8 +79,14 @@ layout: build/layout/sense_core.gds
 layout-plot: build/layout/sense_core.gds
 	$(PYTHON) layout/plot.py $< doc/plots/layout.png
 
+# RECORDED SWEEPS
+# Not run in CI: 60 runs of the threshold bench, two at a time, which rewrite doc/threshold.rst
+# and doc/plots/threshold.png. THRESHOLD_FLAGS=--report-only rewrites both from the last runs.
+threshold: build/layout/sense_core.gds
+	$(PYTHON) -m otter_fuse.threshold $(THRESHOLD_FLAGS)
+
 # NOT BUILT YET
-model threshold gates:
+model gates:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2
 	@exit 1
 
