@@ -80,7 +80,9 @@ and 14 name runs of the drawn and extracted core.
      - medium
      - ibias within 20% and valid 100 ns before rst_n release is a port requirement. VC now
        stays biased while ren is low and charges once, at power-up, through the 1 pF MIM.
-     - make threshold, not built yet, stands in signoff/pending.
+     - make threshold, recorded in doc/threshold.rst. With ibias on time every read at the
+       limits stayed right at every corner, -40 C and 105 C and 8 to 12 uA. With ibias late
+       four of 30 runs misread or failed, all at -40 C.
    * - 10
      - The mirror-well fault would not fail access_time.
      - medium

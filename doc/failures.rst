@@ -80,6 +80,15 @@ Wider cross-coupled NMOS slower
    added gate and drain load on outp cost more than the faster pull-down of outn saved. Both
    stay at 1u.
 
+Reads wrong with ibias late
+   In the threshold sweep with ibias stepping on only with ren, 20 ns before wl0, the second
+   read after it misread 1 kohm at tt, -40 C, 8 uA and read 0 up to 1 Mohm at slow and sf,
+   -40 C, 8 uA, and left dout undecided at slow, -40 C, 10 uA. We take the cause to be the
+   charge of VC, whose 1 pF ibias alone charges (0.48 V takes about 60 ns at 8 uA), so both
+   clamps are still weak 40 ns after ibias. VC was not probed in these runs. No fix was made,
+   since the ports ask for ibias 100 ns before reset is released, and a bias-present flag is
+   later work (Design review of the first plan, finding 9).
+
 Benches
 -------
 
@@ -98,6 +107,20 @@ Fuse voltage read after deselection
    point. Under an open fuse the select's drain floats as the wordline falls and is coupled
    0.2 V below vss, which is after the read and carries no current. The window is now the time
    the wordline is above 98% of vdd.
+
+Reads near the trip decided late
+   The first threshold run at slow, -40 C, 8 uA sampled dout at 0.70 V of 0.9 V at the end of
+   a test read 0.34 ohm above the trip. Near the trip the StrongARM decides late, and the
+   dout edge moved about 1.8 ns later for each ohm closer to it (619.9 to 619.0 ohm), so a
+   probe within about 0.1 ohm of one point is sampled mid-edge. The threshold post now reads
+   a probe between the limits at half of vdd and counts it as undecided, and fails the run if
+   such a probe lies more than 2 ohm from its trip. Reads at 300 ohm and below, at 1 kohm and
+   above and of the open fuse must still have settled.
+
+Repeated misreads counted again
+   While one side of the threshold search goes on, a side that has finished reads its last
+   value again. With ibias late at slow, -40 C, a 1 Mohm test read after 300 ohm read 0 in
+   ten passes and was counted ten times. The post now counts a repeated read once.
 
 Layout
 ------

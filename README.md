@@ -135,6 +135,15 @@ Notes on the figures:
 - The planted faults are caught on the extracted core: with the mirror's well on vdd in cell
   and drawing, mirror_vsg reads 0.507 V at slow, -40 C, and with the well's tap strapped to vdd
   in the drawing alone, LVS reports nwell and vdd shorted.
+- The trip resistance of the extracted core, swept by `make threshold` on 2026-12-19 (see
+  doc/threshold.rst and doc/plots/threshold.png), lies between 482.9 ohm (fast, 105 C, 8 uA)
+  and 618.9 ohm (slow, -40 C, 8 uA) with ibias on time, at every corner, both temperatures and
+  8 to 12 uA, and every read at 300 ohm, 1 kohm and open stayed right. The trip after an open
+  fuse is 2 to 21 ohm below the one after 300 ohm. These runs have no mismatch.
+- With ibias stepping on only with ren, which the ports do not allow, the second read after
+  it misread 1 kohm at tt, -40 C, 8 uA, found no trip up to 1 Mohm at slow and sf, -40 C,
+  8 uA, and left dout undecided at slow, -40 C, 10 uA. The fourth read, which begins 80 ns after
+  ibias, trips within 12.3 ohm of the same run with ibias on time.
 - doc/plots/access_slow.png shows the ten reads of the access bench at slow on the extracted
   core, and doc/plots/offset_slow.png the offset of its 400 samples at 0.9 V. Both are made by
   `python3 -m otter_fuse.plots` from the run above. doc/plots/layout.png is made by
@@ -152,7 +161,8 @@ Notes on the figures:
 | `make access CORNER=slow`, `make supply` | the access and supply benches while designing |
 | `make layout` | draws build/layout/sense_core.gds, then runs signoff's DRC, LVS and extraction on it |
 | `make layout-plot` | redraws doc/plots/layout.png from the GDS |
-| `make model`, `make threshold`, `make gates` | not built yet; each stops with an error and stands in signoff/pending |
+| `make threshold` | the recorded sweep of the trip resistance: 60 runs of the threshold bench on the extracted core, at every corner, -40 C and 105 C, ibias at 8, 10 and 12 uA, on time and late; it rewrites doc/threshold.rst and doc/plots/threshold.png, and exits non-zero when a run failed. Not run in CI |
+| `make model`, `make gates` | not built yet; each stops with an error and stands in signoff/pending |
 
 The sign-off is `signoff`, a tool the project needs beside the EDA tools and the PDK. It runs
 the benches at the corners of the limits file and holds each figure to its row. Only its last
@@ -176,6 +186,7 @@ deck is the one to shorten next.
 | supply | 1 | 183 s | 210 s | 8 min |
 | core (signoff/sense_core.toml) | 5 | | under 15 s | 30 s |
 | reset | 1 | under 1 s | | |
+| threshold (`make threshold`, not in CI) | none | | 74 to 144 s, 60 runs in 54 min of wall time and 105 min of CPU on 2 cores | |
 | pytest | | 397 s in CI, most of it one transistor run of the synthesised sequencer | | |
 
 The mc bench uses strobes made by PWL sources through kit buffers on the sequencer's timing.
