@@ -119,8 +119,14 @@ datasheet: all
 	    --command "$(DATASHEET_TYPICAL)" \
 	    --junction build/datasheet/junction_slow/spec build/datasheet/junction_fast/spec
 
+# RECORDED SWEEPS
+# Not run in CI: 60 runs of the threshold bench, two at a time, which rewrite doc/threshold.rst
+# and doc/plots/threshold.png. THRESHOLD_FLAGS=--report-only rewrites both from the last runs.
+threshold: build/layout/sense_core.gds
+	$(PYTHON) -m otter_fuse.threshold $(THRESHOLD_FLAGS)
+
 # NOT BUILT YET
-threshold gates:
+gates:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2
 	@exit 1
 

@@ -146,6 +146,15 @@ Notes on the figures:
 - The planted faults are caught on the extracted core: with the mirror's well on vdd in cell
   and drawing, mirror_vsg reads 0.507 V at slow, -40 C, and with the well's tap strapped to vdd
   in the drawing alone, LVS reports nwell and vdd shorted.
+- The trip resistance of the extracted core, swept by `make threshold` on 2026-12-19 (see
+  doc/threshold.rst and doc/plots/threshold.png), lies between 482.9 ohm (fast, 105 C, 8 uA)
+  and 618.9 ohm (slow, -40 C, 8 uA) with ibias on time, at every corner, both temperatures and
+  8 to 12 uA, and every read at 300 ohm, 1 kohm and open stayed right. The trip after an open
+  fuse is 2 to 21 ohm below the one after 300 ohm. These runs have no mismatch.
+- With ibias stepping on only with ren, which the ports do not allow, the second read after
+  it misread 1 kohm at tt, -40 C, 8 uA, found no trip up to 1 Mohm at slow and sf, -40 C,
+  8 uA, and left dout undecided at slow, -40 C, 10 uA. The fourth read, which begins 80 ns after
+  ibias, trips within 12.3 ohm of the same run with ibias on time.
 - doc/plots/access_slow.png shows the ten reads of the access bench at slow on the extracted
   core, and doc/plots/offset_slow.png the offset of its 400 samples at 0.9 V. Both are made by
   `python3 -m otter_fuse.plots` from the run above. doc/plots/layout.png is made by
@@ -167,7 +176,7 @@ Notes on the figures:
 | `make model CORNER=tt` | the model's block runs of the extracted core at one corner, then the model and the transistors on the access bench's reads; inside signoff it takes signoff's corner |
 | `make logic-bench` | the sequencer's self-checking bench around the model, in Icarus |
 | `make datasheet` | every bench at every corner, the model, and access runs over temperature, then doc/characteristics.rst, doc/model_parameters.rst and the datasheet's curves (about 45 min on 8 cores) |
-| `make threshold` | the recorded sweep of the trip resistance over corners, temperature and ibias (doc/threshold.rst) |
+| `make threshold` | the recorded sweep of the trip resistance: 60 runs of the threshold bench on the extracted core, at every corner, -40 C and 105 C, ibias at 8, 10 and 12 uA, on time and late; it rewrites doc/threshold.rst and doc/plots/threshold.png, and exits non-zero when a run failed. Not run in CI |
 | `make gates` | the recorded 0.9 V read of the flow's netlist on transistors (doc/gates.rst) |
 
 The sign-off is `signoff`, a tool the project needs beside the EDA tools and the PDK. It runs
@@ -192,6 +201,7 @@ deck is the one to shorten next.
 | supply | 1 | 183 s | 210 s | 8 min |
 | core (signoff/sense_core.toml) | 5 | | under 15 s | 30 s |
 | reset | 1 | under 1 s | | |
+| threshold (`make threshold`, not in CI) | none | | 74 to 144 s, 60 runs in 54 min of wall time and 105 min of CPU on 2 cores | |
 | pytest | | 397 s in CI, most of it one transistor run of the synthesised sequencer | | |
 
 The mc bench uses strobes made by PWL sources through kit buffers on the sequencer's timing.
