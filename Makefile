@@ -106,17 +106,18 @@ flow:
 DATASHEET_CIRCUIT = signoff sim $(CONFIG) read access mc supply --out build/datasheet/circuit
 DATASHEET_MODEL = signoff sim $(CONFIG) model --out build/datasheet/model
 DATASHEET_TYPICAL = signoff sim $(CONFIG) access --corner tt --at temp=27 --out build/datasheet/typical
-DATASHEET_TEMPERATURES = --at temp=-40,-10,20,50,80,105
+DATASHEET_JUNCTION = signoff sim $(CONFIG) access --at temp=-40,-10,20,50,80,105
 
 datasheet: all
 	$(DATASHEET_CIRCUIT)
 	$(DATASHEET_MODEL)
 	$(DATASHEET_TYPICAL)
-	signoff sim $(CONFIG) access --corner slow $(DATASHEET_TEMPERATURES) --out build/datasheet/junction_slow
-	signoff sim $(CONFIG) access --corner fast $(DATASHEET_TEMPERATURES) --out build/datasheet/junction_fast
+	$(DATASHEET_JUNCTION) --corner slow --out build/datasheet/junction_slow
+	$(DATASHEET_JUNCTION) --corner fast --out build/datasheet/junction_fast
 	$(PYTHON) -m otter_fuse.datasheet build/datasheet/circuit/spec build/datasheet/model/spec \
 	    build/datasheet/typical/spec --command "$(DATASHEET_CIRCUIT)" --command "$(DATASHEET_MODEL)" \
-	    --command "$(DATASHEET_TYPICAL)" \
+	    --command "$(DATASHEET_TYPICAL)" --command "$(DATASHEET_JUNCTION) --corner slow" \
+	    --command "$(DATASHEET_JUNCTION) --corner fast" \
 	    --junction build/datasheet/junction_slow/spec build/datasheet/junction_fast/spec
 
 # RECORDED SWEEPS
