@@ -61,7 +61,8 @@ Ports
        the walk
    * - ibias
      - input
-     - 10 uA within 20% into the pin, valid at least 100 ns before rst_n is released
+     - 10 uA within 20% into the pin, valid at least 100 ns before rst_n is released; the
+       first reads after a later ibias can misread (doc/threshold.rst)
    * - q[15:0]
      - output
      - shadow register, zero from reset until done rises
@@ -141,12 +142,29 @@ Curves
 
 .. figure:: plots/junction.png
 
-   Well current of the body-tied PMOS against temperature, from the access runs of the
-   extracted core at each corner with ibias at 10 uA.
+   Well current of the body-tied PMOS against temperature at slow and fast with ibias at 8,
+   10 and 12 uA, from access runs of the extracted core. Below about 20 C the average over
+   eight reads is at its resolution of about 1 nA.
 
 .. figure:: plots/layout.png
 
    The drawn sense core (`make layout-plot`).
+
+Trip resistance
+---------------
+
+`make threshold` bisects the fuse resistance at which a read flips, on the extracted core
+with nominal devices, at every corner, -40 C and 105 C, and ibias at 8, 10 and 12 uA
+(doc/threshold.rst). With ibias on in the operating point the trip lies between 482.9 ohm
+(fast, 105 C, 8 uA) and 618.9 ohm (slow, -40 C, 8 uA), and every read at 300 ohm, 1 kohm and
+open stayed right. A read after an open fuse trips 2 to 21 ohm lower than one after 300 ohm.
+With ibias stepping on only 20 ns before the first wordline, which the ports do not allow,
+the second read after it misread 1 kohm (tt, -40 C, 8 uA), found no trip up to 1 Mohm (slow
+and sf, -40 C, 8 uA) or was left undecided (slow, -40 C, 10 uA). The fourth read trips within
+12.3 ohm of the on-time value.
+
+The mismatch runs give the spread: at slow the trip is 604 ohm on average with a three-sigma
+range of 491 to 717 ohm at -40 C, and 620 ohm (523 to 718 ohm) at 105 C.
 
 Real-number model
 -----------------
