@@ -11,8 +11,8 @@ The sense is current-mode. A source-follower clamp holds the selected fuse near 
 trip. A PMOS mirror copies the current of a 550 ohm reference leg onto the column's clamp
 drain X, and a StrongARM compares X with the mirror's gate VG at the strobe. The mirror PMOS
 have gate and n-well tied, so their source-well junction is forward-biased by VSG. This lowers
-|VT| by about 75 mV and keeps the mirror in moderate inversion at 0.9 V and slow, -40 C, where
-a plain-well mirror of the same size needs 0.51 V of VSG against 0.43 V here.
+the magnitude of VT by about 75 mV and keeps the mirror in moderate inversion at 0.9 V and
+slow, -40 C, where a plain-well mirror of the same size needs 0.51 V of VSG against 0.43 V.
 
 Block diagram
 -------------
@@ -176,7 +176,7 @@ for every ampere more, so the column current is Icol = G V0 / (1 + G RCL), with 
 relaxes with the time constant RX CX towards (IREF - IJ - Icol) RX, so it starts as the ramp
 (IREF - IJ - Icol) t / CX, and it stops at the bitline below and at VDD above. The well
 current IJ enters VG and shifts the trip. At the strobe the StrongARM decides on dV = X - VG
-after T0 + TAU ln(VDD / |dV|), with its own T0 and TAU for each sign, because with X above VG
+after ``T0 + TAU ln(VDD / |dV|)``, with its own T0 and TAU for each sign, because with X above VG
 the input on X starves its own side and inn alone charges the output. The SR latch adds
 TSR_SET or TSR_RESET.
 

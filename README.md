@@ -87,6 +87,10 @@ cycle 19 (380 ns at 50 MHz).
 | rtl/otter_fuse_seq.sv | the read sequencer |
 | benches/sequencer_cosim.spice | the sequencer in Icarus through d_cosim, behind kit stdcell drivers |
 | synth/ | Yosys synthesis on sg13g2_stdcell and the converter to a transistor netlist of kit cells |
+| flow/ | the sequencer through the stock OpenROAD flow, its constraints and its timing at each corner |
+| model/ | the real-number model of the sense core and column, its access bench, and its block-run decks |
+| otter_fuse/ | measurement, the model's parameter runs, the datasheet's tables and curves, and the sweeps |
+| doc/datasheet.rst | the datasheet |
 
 ## Results
 
@@ -156,9 +160,10 @@ Notes on the figures:
   8 uA, and left dout undecided at slow, -40 C, 10 uA. The fourth read, which begins 80 ns after
   ibias, trips within 12.3 ohm of the same run with ibias on time.
 - doc/plots/access_slow.png shows the ten reads of the access bench at slow on the extracted
-  core, and doc/plots/offset_slow.png the offset of its 400 samples at 0.9 V. Both are made by
-  `python3 -m otter_fuse.plots` from the run above. doc/plots/layout.png is made by
-  `make layout-plot` from the GDS.
+  core, doc/plots/offset_slow.png the offset of its 400 samples at 0.9 V and
+  doc/plots/junction.png the well current over temperature. They are made by
+  `python3 -m otter_fuse.datasheet` from the runs named at the head of doc/characteristics.rst.
+  doc/plots/layout.png is made by `make layout-plot` from the GDS.
 
 ## Commands
 
@@ -200,7 +205,9 @@ deck is the one to shorten next.
 | mc | 800 samples | 3.8 s | 7.8 s | 5 s |
 | supply | 1 | 183 s | 210 s | 8 min |
 | core (signoff/sense_core.toml) | 5 | | under 15 s | 30 s |
-| reset | 1 | under 1 s | | |
+| reset, logic | 1 each | under 1 s | | |
+| model | 5 corners, plus 5 for the fault | | 100 to 110 s (block runs 35 s, transistor access reads 60 s) | 1 min |
+| flow | 1 | 109 s of wall time on 2 cores | | 5 min |
 | threshold (`make threshold`, not in CI) | none | | 74 to 144 s, 60 runs in 54 min of wall time and 105 min of CPU on 2 cores | |
 | pytest | | 397 s in CI, most of it one transistor run of the synthesised sequencer | | |
 
