@@ -10,6 +10,7 @@ CORNER ?= tt
 VDD ?= $(if $(filter tt,$(CORNER)),1.2,$(if $(filter fast,$(CORNER)),1.32,0.9))
 T ?= $(if $(filter tt,$(CORNER)),27,$(if $(filter fast,$(CORNER)),105,-40))
 N ?= 200
+FLOW_NETLIST ?= build/flow/otter_fuse_seq.final.v
 
 .PHONY: all check test logic-test reset-test tables size sequencer sim mc access supply signoff
 .PHONY: layout layout-plot model threshold gates clean
@@ -38,8 +39,10 @@ build/synth/otter_fuse_seq.v: rtl/otter_fuse_seq.sv synth/otter_fuse_seq.tcl
 	mkdir -p $(@D)
 	yosys -q -l build/synth/yosys.log -c synth/otter_fuse_seq.tcl
 
-build/synth/otter_fuse_seq.spice: build/synth/otter_fuse_seq.v synth/netlist_to_spice.py
-	$(PYTHON) synth/netlist_to_spice.py $< $@
+SPICE_WRITER = synth/otter_fuse_seq_spice.tcl synth/otter_fuse_seq_io.v synth/kit_cells.py $(CONFIG)
+
+build/synth/otter_fuse_seq.spice: build/synth/otter_fuse_seq.v $(SPICE_WRITER)
+	NETLIST=$< VIEW=$@ PYTHON=$(PYTHON) yosys -q -l build/synth/spice.log -c synth/otter_fuse_seq_spice.tcl
 
 build/synth/tb_otter_fuse_seq.vvp: build/synth/otter_fuse_seq.v rtl/tb_otter_fuse_seq.sv
 	iverilog -g2012 -gno-specify -o $@ $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v $^
@@ -79,8 +82,17 @@ layout: build/layout/sense_core.gds
 layout-plot: build/layout/sense_core.gds
 	$(PYTHON) layout/plot.py $< doc/plots/layout.png
 
+# GATES
+# The view is rebuilt on every run, because FLOW_NETLIST may name another netlist than the last run's.
+gates: $(FLOW_NETLIST) build/layout/sense_core.gds $(SPICE_WRITER)
+	mkdir -p build/gates
+	NETLIST=$(FLOW_NETLIST) VIEW=build/gates/otter_fuse_seq.spice PYTHON=$(PYTHON) \
+		yosys -q -l build/gates/spice.log -c synth/otter_fuse_seq_spice.tcl
+	$(PYTHON) -m otter_fuse.gates --netlist $(FLOW_NETLIST) --view build/gates/otter_fuse_seq.spice \
+		--record doc/gates.rst --made-by "make gates FLOW_NETLIST=$(FLOW_NETLIST)"
+
 # NOT BUILT YET
-model threshold gates:
+model threshold:
 	@echo "make $@: not built yet; signoff/pending lists it" >&2
 	@exit 1
 

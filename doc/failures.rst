@@ -158,3 +158,17 @@ Latch input with an open source strip
    the two strips of one finger. The drawing connects only the listed strips, so the second
    source was left open and LVS failed. Every two-finger entry in NMOS_ROW now lists three
    strips.
+
+Sequencer view
+--------------
+
+Kit cells left without supplies
+   The first Yosys view had no supply pins on any kit cell. read_verilog takes an empty
+   module for a black box, and add -global_input skips black boxes. The kit's modules are now
+   read with -noblackbox, given their supplies, and only then marked as black boxes.
+
+Empty pin written as vss
+   An empty connection such as .D() passed check -assert and reached the SPICE as vss,
+   because write_spice pads a short connection with zeros. The view script now writes the
+   design as JSON first, and synth/kit_cells.py refuses any input with fewer bits than its
+   port.

@@ -642,6 +642,159 @@ def test_supply_needs_its_file(tmp_path):
     assert_fails(run_post("supply_post", tmp_path, 1.2), "no such file")
 
 
+# GATES BENCH
+# The read bench's walks. Rows are sampled 5 ns after done and again 2 ns before the end of
+# each walk, which is the reset at 440 ns and the end of the record at 880 ns.
+
+GATES_RELEASE_NS = (25.0, 465.0)
+
+
+def gates_levels(done_ns=READ_DONE_NS, words=(PATTERN, COMPLEMENT)):
+    spans = [[] for _ in range(16)]
+    for done, stop, word in zip(done_ns, (READ_CLEAR_NS, READ_STOP_NS + 1.0), words):
+        for row in range(16):
+            if word >> row & 1:
+                spans[row].append((done + Q_DELAY_NS, stop))
+    return spans
+
+
+def gates_record(vdd, spans, done_ns=READ_DONE_NS, stop_ns=READ_STOP_NS):
+    columns = read_record(vdd, spans, stop_ns)["read.txt"]
+    t = columns["time"] / NS
+    columns["v(done)"] = pulse(t, done_ns[0], READ_CLEAR_NS, vdd) + edge(t, done_ns[1], 0.0, vdd)
+    return {"gates.txt": columns}
+
+
+def gates_lines(stdout):
+    rows = dict(((int(w), int(r)), (e, b, v)) for w, r, e, b, v in
+                re.findall(r"^walk (\d) row (\d+): expected ([01]), read ([01x]), (.+)$", stdout, re.MULTILINE))
+    done = dict((int(w), v) for w, v in re.findall(r"^walk (\d) done: (.+)$", stdout, re.MULTILINE))
+    words = re.findall(r"^walk (\d): read (\S+), expected (\S+)$", stdout, re.MULTILINE)
+    return rows, done, words
+
+
+def test_gates_clean_walks(tmp_path):
+    write_record(tmp_path, gates_record(0.9, gates_levels()))
+    result = run_post("gates_post", tmp_path, 0.9)
+    assert figures(result) == {"misreads": 0, "done_failures": 0, "done_ns": pytest.approx(385.0, abs=1e-3)}
+    rows, done, words = gates_lines(result.stdout)
+    assert len(rows) == 32 and all(verdict == "pass" for _, _, verdict in rows.values())
+    assert rows[(1, 0)] == ("1", "1", "pass") and rows[(1, 2)] == ("0", "0", "pass")
+    assert rows[(2, 0)] == ("0", "0", "pass") and rows[(2, 2)] == ("1", "1", "pass")
+    assert done == {1: "rose at 405.0 ns, pass", 2: "rose at 850.0 ns, pass"}
+    assert words == [("1", "0xA5C3", "0xA5C3"), ("2", "0x5A3C", "0x5A3C")]
+
+
+@pytest.mark.parametrize("done_ns, latest", [((410.0, 845.0), 385.0), ((402.0, 849.0), 384.0)])
+def test_gates_done_is_the_later_walk(tmp_path, done_ns, latest):
+    write_record(tmp_path, gates_record(1.2, gates_levels(done_ns), done_ns))
+    found = figures(run_post("gates_post", tmp_path, 1.2))
+    assert found == {"misreads": 0, "done_failures": 0, "done_ns": pytest.approx(latest, abs=1e-3)}
+
+
+def test_gates_names_each_failed_row(tmp_path):
+    spans = gates_levels()
+    spans[4] = [(405.5, 441.0)] + spans[4]                  # walk 1 reads 1 where the fuse is 0
+    spans[0] = [(405.5, 420.0)]                             # walk 1 loses q0 before the reset
+    spans[15] = [(300.0, 441.0)] + spans[15][1:]            # walk 1 sets q15 before done
+    spans[2] = [(700.0, 720.0), (850.5, 881.0)]             # walk 2 pulses q2 early, then reads it
+    write_record(tmp_path, gates_record(1.2, spans))
+    result = run_post("gates_post", tmp_path, 1.2)
+    assert figures(result)["misreads"] == 4
+    rows, done, words = gates_lines(result.stdout)
+    assert rows[(1, 4)] == ("0", "1", "fail: read 1 after done, 1 at the end")
+    assert rows[(1, 0)] == ("1", "1", "fail: 0 at the end")
+    assert rows[(1, 15)] == ("1", "1", "fail: high before done")
+    assert rows[(2, 2)] == ("1", "1", "fail: high before done")
+    assert sum(verdict != "pass" for _, _, verdict in rows.values()) == 4
+    assert words == [("1", "0xA5D3", "0xA5C3"), ("2", "0x5A3C", "0x5A3C")]
+
+
+def test_gates_counts_a_row_once(tmp_path):
+    spans = gates_levels()
+    spans[1] = [(200.0, 210.0)] + spans[1][1:]              # walk 1 early, then never read
+    write_record(tmp_path, gates_record(1.2, spans))
+    result = run_post("gates_post", tmp_path, 1.2)
+    assert figures(result)["misreads"] == 1
+    assert gates_lines(result.stdout)[0][(1, 1)] == ("1", "0", "fail: high before done, read 0 after done, 0 at the end")
+
+
+def test_gates_without_the_second_done(tmp_path):
+    record = gates_record(0.9, gates_levels())
+    columns = record["gates.txt"]
+    columns["v(done)"][columns["time"] > 445 * NS] = 0.0
+    write_record(tmp_path, record)
+    result = run_post("gates_post", tmp_path, 0.9)
+    assert figures(result) == {"misreads": 16, "done_failures": 1}
+    rows, done, words = gates_lines(result.stdout)
+    assert done == {1: "rose at 405.0 ns, pass", 2: "fail: not high at the end, does not rise exactly once"}
+    assert all(rows[(2, row)][1:] == ("x", "fail: not sampled, as done failed") for row in range(16))
+    assert words[1] == ("2", "undecided", "0x5A3C")
+
+
+def test_gates_done_kept_through_reset(tmp_path):
+    record = gates_record(1.2, gates_levels())
+    columns = record["gates.txt"]
+    t = columns["time"] / NS
+    columns["v(done)"] = edge(t, READ_DONE_NS[0], 0.0, 1.2)
+    write_record(tmp_path, record)
+    result = run_post("gates_post", tmp_path, 1.2)
+    assert figures(result) == {"misreads": 16, "done_failures": 1}
+    assert gates_lines(result.stdout)[1][2] == "fail: not low at the start, does not rise exactly once"
+
+
+def test_gates_done_glitch(tmp_path):
+    record = gates_record(1.2, gates_levels())
+    columns = record["gates.txt"]
+    t = columns["time"] / NS
+    columns["v(done)"] -= pulse(t, 420.0, 425.0, 1.2)
+    write_record(tmp_path, record)
+    result = run_post("gates_post", tmp_path, 1.2)
+    assert figures(result) == {"misreads": 16, "done_failures": 1}
+    assert gates_lines(result.stdout)[1][1] == "fail: does not rise exactly once"
+
+
+def test_gates_undecided_q(tmp_path):
+    record = gates_record(0.9, gates_levels())
+    columns = record["gates.txt"]
+    columns["v(q9)"][(columns["time"] > 408 * NS) & (columns["time"] < 412 * NS)] = 0.45
+    write_record(tmp_path, record)
+    result = run_post("gates_post", tmp_path, 0.9)
+    assert figures(result)["misreads"] == 1
+    rows, _, words = gates_lines(result.stdout)
+    assert rows[(1, 9)] == ("0", "x", "fail: undecided after done")
+    assert words[0] == ("1", "undecided", "0xA5C3")
+
+
+def test_gates_needs_the_whole_run(tmp_path):
+    write_record(tmp_path, gates_record(1.2, gates_levels(), stop_ns=870.0))
+    assert_fails(run_post("gates_post", tmp_path, 1.2), "before the second walk does")
+
+
+@pytest.mark.parametrize("column", ["v(done)", "v(q0)", "v(q15)"])
+def test_gates_needs_every_column(tmp_path, column):
+    record = gates_record(1.2, gates_levels())
+    del record["gates.txt"][column]
+    write_record(tmp_path, record)
+    assert_fails(run_post("gates_post", tmp_path, 1.2), column)
+
+
+@pytest.mark.parametrize("how, message", GARBLES)
+def test_gates_rejects_garbled_file(tmp_path, how, message):
+    write_record(tmp_path, gates_record(1.2, gates_levels()))
+    garble(tmp_path / "gates.txt", how)
+    assert_fails(run_post("gates_post", tmp_path, 1.2), message)
+
+
+def test_gates_needs_its_file(tmp_path):
+    assert_fails(run_post("gates_post", tmp_path, 1.2), "no such file")
+
+
+def test_gates_needs_vdd(tmp_path):
+    write_record(tmp_path, gates_record(1.2, gates_levels()))
+    assert_fails(run_post("gates_post", tmp_path, None), "SIGNOFF_VDD")
+
+
 # FOLDER FROM THE ARGUMENT
 
 @pytest.mark.parametrize(
@@ -650,6 +803,7 @@ def test_supply_needs_its_file(tmp_path):
         ("access_post", lambda: good_access(), "t_access_ns", 12.0),
         ("mc_post", lambda: good_mc(), "trip_ohm", 573.3),
         ("read_post", lambda: read_record(1.2, read_levels()), "misreads", 0),
+        ("gates_post", lambda: gates_record(1.2, gates_levels()), "done_ns", 385.0),
         ("supply_post", lambda: supply_record(1.2, (120.0, 95.0, 140.0, 105.0)), "idd_ua", 125.0),
     ],
 )

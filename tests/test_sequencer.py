@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -10,7 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "synth"))
-import netlist_to_spice  # noqa: E402
+import kit_cells  # noqa: E402
+from otter_fuse import gates  # noqa: E402
 
 ROWS = 16
 PATTERN = 0xA5C3
@@ -119,25 +121,97 @@ def test_gate_level_bench(synthesised, tmp_path):
     assert result.returncode == 0
 
 
-# NETLIST CONVERTER
+# SPICE VIEW
 
-def cell_files():
+def kit_files():
     cells = kit() / "libs.ref" / "sg13g2_stdcell"
     return (cells / "spice" / "sg13g2_stdcell.spice",
             cells / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
 
 
-def test_converter_on_synthesised_netlist(synthesised):
-    spice, liberty = cell_files()
-    text, summary = netlist_to_spice.convert(synthesised, spice, liberty)
-    header = " ".join(line[1:].strip() if line.startswith("+") else line
-                      for line in text.splitlines()[2:6])
-    assert header.split() == [".subckt", "otter_fuse_seq"] + netlist_to_spice.SUBCKT_PORTS
-    assert summary["buffer_cells"] == 38
-    assert summary["tie_cells"] >= 1
-    assert 38 <= summary["logic_cells"] <= 120
-    assert summary["transistors"] > summary["logic_transistors"] > 0
-    assert {"sg13g2_lgcp_1", "sg13g2_dfrbpq_1", "sg13g2_buf_2"} <= set(summary["kit_cells"])
+def write_view(netlist, folder):
+    tool("yosys")
+    view = folder / "otter_fuse_seq.spice"
+    environment = os.environ | {"NETLIST": str(netlist), "VIEW": str(view), "PYTHON": sys.executable}
+    result = run(["yosys", "-q", "-c", str(ROOT / "synth" / "otter_fuse_seq_spice.tcl")],
+                 env=environment, cwd=ROOT)
+    return result, view
+
+
+def subckt_ports(path, name):
+    """Ports of a .subckt, with continuation lines joined."""
+    cards = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line)
+    for card in cards:
+        words = card.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return [word.lower() for word in words[2:]]
+    raise AssertionError(f"no .subckt {name} in {path}")
+
+
+def read_view(path):
+    """Cards of each .SUBCKT in a view that write_spice wrote, by name."""
+    subckts = {}
+    name = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".SUBCKT":
+            name = words[1]
+            subckts[name] = []
+        elif words[0] == ".ENDS":
+            name = None
+        else:
+            assert name is not None, f"card outside a .SUBCKT: {line}"
+            subckts[name].append(words)
+    return subckts
+
+
+def cells_of(cards):
+    counts = {}
+    for card in cards:
+        if card[0].startswith("X"):
+            counts[card[-1]] = counts.get(card[-1], 0) + 1
+    return counts
+
+
+def test_kit_port_order():
+    cells = kit_cells.port_map(*kit_files())
+    assert cells["sg13g2_dfrbpq_1"] == [("Q", "output"), ("CLK", "input"), ("D", "input"),
+                                        ("RESET_B", "input"), ("VDD", "input"), ("VSS", "input")]
+    # the kit's Verilog puts GATE ahead of CLK, its SPICE does not
+    assert [pin for pin, _ in cells["sg13g2_slgcp_1"]] == ["GCLK", "CLK", "GATE", "SCE", "VDD", "VSS"]
+    assert cells["sg13g2_fill_1"] == [("VDD", "input"), ("VSS", "input")]
+
+
+def test_kit_port_order_needs_directions(tmp_path):
+    spice, liberty = kit_files()
+    garbled = tmp_path / "cells.lib"
+    garbled.write_text(liberty.read_text().replace("pin (RESET_B)", "pin (RESET)"))
+    with pytest.raises(kit_cells.CellError, match="no direction for pin RESET_B"):
+        kit_cells.port_map(spice, garbled)
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    with pytest.raises(kit_cells.CellError, match="no .subckt"):
+        kit_cells.port_map(empty, liberty)
+
+
+def test_view_of_synthesised_netlist(synthesised, tmp_path):
+    result, view = write_view(synthesised, tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert subckt_ports(view, "otter_fuse_seq") == subckt_ports(ROOT / "benches" / "sequencer_cosim.spice",
+                                                                "otter_fuse_seq")
+    subckts = read_view(view)
+    assert cells_of(subckts["otter_fuse_seq"]) == {"sg13g2_buf_1": 20, "sg13g2_buf_2": 18,
+                                                   "otter_fuse_seq_logic": 1}
+    logic = cells_of(subckts["otter_fuse_seq_logic"])
+    assert 38 <= sum(logic.values()) <= 120
+    assert {"sg13g2_tiehi", "sg13g2_lgcp_1", "sg13g2_dfrbpq_1"} <= set(logic)
 
 
 SMALL_NETLIST = """
@@ -155,47 +229,103 @@ endmodule
 """
 
 
-def convert_text(tmp_path, text):
-    spice, liberty = cell_files()
+def small_view(tmp_path, text):
     netlist = tmp_path / "small.v"
     netlist.write_text(text)
-    return netlist_to_spice.convert(netlist, spice, liberty)
+    return write_view(netlist, tmp_path)
 
 
-def test_converter_ties_constants(tmp_path):
-    text, summary = convert_text(tmp_path, SMALL_NETLIST.replace("PIN_D", "dout"))
-    lines = text.splitlines()
-    assert "xout_wl3 wl3 vss vdd vss sg13g2_buf_2" in lines
-    assert "xout_q0 q0 vdd vdd vss sg13g2_buf_1" in lines
-    assert "xout_q1 q1 vss vdd vss sg13g2_buf_1" in lines
-    assert summary["tie_cells"] == 1
-    assert summary["constant_pins"] == 32
-    flop = next(line for line in lines if line.startswith("xflop "))
-    assert flop.split()[1:] == ["n_ren", "n_clk", "n_dout", "n_rst_n", "vdd", "vss", "sg13g2_dfrbpq_1"]
+def assert_refused(result, view, message):
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr, result.stdout + result.stderr
+    assert not view.exists()
 
 
-def test_converter_rejects_unknown_cell(tmp_path):
+def test_view_order_and_constants(tmp_path):
+    result, view = small_view(tmp_path, SMALL_NETLIST.replace("PIN_D", "dout"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    logic = read_view(view)["otter_fuse_seq_logic"]
+    flop = next(card for card in logic if card[-1] == "sg13g2_dfrbpq_1")
+    assert flop[1:] == ["ren", "clk", "dout", "rst_n", "VDD", "VSS", "sg13g2_dfrbpq_1"]
+    tie = next(card for card in logic if card[-1] == "sg13g2_tiehi")
+    assert tie[1:] == ["done", "VDD", "VSS", "sg13g2_tiehi"]
+    jumpers = {card[2]: card[1] for card in logic if card[0].startswith("V")}
+    assert jumpers == {f"wl_{k}": "VSS" for k in range(16)} | {f"q_{k}": "VSS" for k in range(1, 16)} | {"q_0": "VDD"}
+
+
+def test_view_leaves_out_physical_cells(tmp_path):
+    extra = ("  sg13g2_fill_2 filler ();\n  sg13g2_decap_4 decap ();\n"
+             "  sg13g2_antennanp diode (.A(dout));\nendmodule")
+    result, view = small_view(tmp_path, SMALL_NETLIST.replace("PIN_D", "dout").replace("endmodule", extra))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert cells_of(read_view(view)["otter_fuse_seq_logic"]) == {
+        "sg13g2_tiehi": 1, "sg13g2_dfrbpq_1": 1, "sg13g2_inv_1": 1}
+    assert gates.cell_counts(tmp_path / "otter_fuse_seq.dropped.json") == {
+        "sg13g2_fill_2": 1, "sg13g2_decap_4": 1, "sg13g2_antennanp": 1}
+
+
+def test_view_rejects_unknown_cell(tmp_path):
     text = SMALL_NETLIST.replace("PIN_D", "dout").replace("sg13g2_inv_1", "nokit_inv_1")
-    with pytest.raises(netlist_to_spice.NetlistError, match="nokit_inv_1"):
-        convert_text(tmp_path, text)
+    assert_refused(*small_view(tmp_path, text), "nokit_inv_1")
 
 
-def test_converter_rejects_unconnected_pin(tmp_path):
-    with pytest.raises(netlist_to_spice.NetlistError, match="pin D of sg13g2_dfrbpq_1 is unconnected"):
-        convert_text(tmp_path, SMALL_NETLIST.replace("PIN_D", ""))
+def test_view_rejects_unlisted_cell(tmp_path):
+    text = SMALL_NETLIST.replace("PIN_D", "dout").replace("sg13g2_inv_1 inverter (.A(ren), .Y(sae))",
+                                                           "sg13g2_nand2_1 gate (.A(ren), .B(dout), .Y(sae))")
+    assert_refused(*small_view(tmp_path, text), "sg13g2_nand2_1 is not listed")
 
 
-def test_converter_rejects_floating_net(tmp_path):
+def test_view_rejects_unconnected_pin(tmp_path):
+    assert_refused(*small_view(tmp_path, SMALL_NETLIST.replace("PIN_D", "")),
+                   "pin D of sg13g2_dfrbpq_1 flop is unconnected")
+
+
+def test_view_rejects_floating_net(tmp_path):
     text = SMALL_NETLIST.replace("PIN_D", "floating").replace("wire one;", "wire one; wire floating;")
-    with pytest.raises(netlist_to_spice.NetlistError, match="floating has no driver"):
-        convert_text(tmp_path, text)
+    assert_refused(*small_view(tmp_path, text), "floating is used but has no driver")
 
 
-def test_converter_rejects_garbled_netlist(tmp_path):
-    with pytest.raises(netlist_to_spice.NetlistError):
-        convert_text(tmp_path, SMALL_NETLIST.replace("endmodule", ""))
-    with pytest.raises(netlist_to_spice.NetlistError, match="ports differ"):
-        convert_text(tmp_path, SMALL_NETLIST.replace("PIN_D", "dout").replace(", done)", ")"))
+def test_view_rejects_garbled_netlist(tmp_path):
+    assert_refused(*small_view(tmp_path, SMALL_NETLIST.replace("endmodule", "")), "ERROR")
+    assert_refused(*small_view(tmp_path, SMALL_NETLIST.replace("PIN_D", "dout").replace(", done)", ")")), "ERROR")
+    result, view = write_view(tmp_path / "missing.v", tmp_path)
+    assert_refused(result, view, "missing.v")
+
+
+def test_design_check(tmp_path):
+    config = ROOT / "signoff" / "otter_fuse.toml"
+    design = {"modules": {
+        "sg13g2_inv_1": {"attributes": {"blackbox": "1"},
+                         "ports": {"Y": {"direction": "output", "bits": [2]}, "A": {"direction": "input", "bits": [3]}},
+                         "cells": {}},
+        "top": {"ports": {}, "cells": {
+            "first": {"type": "sg13g2_inv_1", "connections": {"Y": [4], "A": [5]}},
+            "second": {"type": "sg13g2_inv_1", "connections": {"A": [4]}}}},
+    }}
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(design))
+    assert kit_cells.check_design(path, config) == {"sg13g2_inv_1": 2}
+
+    for pin in ([], ["x"], None):
+        broken = json.loads(json.dumps(design))
+        connections = broken["modules"]["top"]["cells"]["second"]["connections"]
+        if pin is None:
+            del connections["A"]
+        else:
+            connections["A"] = pin
+        path.write_text(json.dumps(broken))
+        with pytest.raises(kit_cells.CellError, match="pin A of sg13g2_inv_1 second is unconnected"):
+            kit_cells.check_design(path, config)
+
+    path.write_text(json.dumps(design).replace("sg13g2_inv_1", "sg13g2_nand2_1"))
+    with pytest.raises(kit_cells.CellError, match="sg13g2_nand2_1 is not listed"):
+        kit_cells.check_design(path, config)
+    path.write_text(json.dumps({"modules": {}}))
+    with pytest.raises(kit_cells.CellError, match="no modules"):
+        kit_cells.check_design(path, config)
+    path.write_text(json.dumps(design)[:-40])
+    with pytest.raises(json.JSONDecodeError):
+        kit_cells.check_design(path, config)
 
 
 # ANALOG CHECKS
@@ -246,7 +376,7 @@ rusage time
 
 
 def deck_signal_order():
-    ports = netlist_to_spice.SUBCKT_PORTS
+    ports = subckt_ports(ROOT / "benches" / "sequencer_cosim.spice", "otter_fuse_seq")
     return ports[ports.index("ren"):]
 
 
@@ -381,10 +511,8 @@ def test_check_catches_a_late_strobe_and_a_glitch():
 
 
 def test_transistor_netlist_first_rows(synthesised, tmp_path):
-    spice, liberty = cell_files()
-    text, summary = netlist_to_spice.convert(synthesised, spice, liberty)
-    view = tmp_path / "otter_fuse_seq.spice"
-    view.write_text(text)
+    result, view = write_view(synthesised, tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
     stop_ns = edge(8) + PERIOD_NS / 4
     results = simulate(view, 1.2, stop_ns, tmp_path, dict(os.environ))
     problems = check_waveforms(results, 1.2, PATTERN, stop_ns)

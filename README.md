@@ -86,7 +86,7 @@ cycle 19 (380 ns at 50 MHz).
 | layout/sense_core.py, layout/plot.py | the drawing of the sense core and its picture |
 | rtl/otter_fuse_seq.sv | the read sequencer |
 | benches/sequencer_cosim.spice | the sequencer in Icarus through d_cosim, behind kit stdcell drivers |
-| synth/ | Yosys synthesis on sg13g2_stdcell and the converter to a transistor netlist of kit cells |
+| synth/ | Yosys synthesis on sg13g2_stdcell, and the sequencer's SPICE view on the kit's cells, which Yosys writes behind the kit input buffers and output drivers of synth/otter_fuse_seq_io.v |
 
 ## Results
 
@@ -152,7 +152,8 @@ Notes on the figures:
 | `make access CORNER=slow`, `make supply` | the access and supply benches while designing |
 | `make layout` | draws build/layout/sense_core.gds, then runs signoff's DRC, LVS and extraction on it |
 | `make layout-plot` | redraws doc/plots/layout.png from the GDS |
-| `make model`, `make threshold`, `make gates` | not built yet; each stops with an error and stands in signoff/pending |
+| `make gates` | reads 0xA5C3 and its complement at slow, 0.9 V, -40 C through the sequencer's netlist on the kit's transistor cells, and writes the record doc/gates.rst; `FLOW_NETLIST` names the netlist, by default the flow's build/flow/otter_fuse_seq.final.v |
+| `make model`, `make threshold` | not built yet; each stops with an error and stands in signoff/pending |
 
 The sign-off is `signoff`, a tool the project needs beside the EDA tools and the PDK. It runs
 the benches at the corners of the limits file and holds each figure to its row. Only its last
