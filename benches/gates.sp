@@ -4,6 +4,11 @@ otter-fuse gates bench: power-up walks of 0xA5C3 and its complement through the 
 .include cells/otter_fuse.spice
 .include build/gates/otter_fuse_seq.spice
 
+* SOLVER
+* KLU, because Sparse 1.3 took 180 s to factor the matrix over the first 3 ns at slow, -40 C,
+* where KLU took 0.25 s. The read bench, without the kit cells, does not need it.
+.option klu
+
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 ib 0 ibias dc 10u

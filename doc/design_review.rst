@@ -47,8 +47,8 @@ and 14 name runs of the drawn and extracted core.
      - high
      - mc is one 100 ns transient and one DC sweep of a test fuse; supply reads four rows;
        the 16-row read of the synthesised netlist at 0.9 V is a separate make target.
-     - CPU time of each bench, measured once, is in the README. make gates is not built yet
-       and stands in signoff/pending.
+     - CPU time of each bench, measured once, is in the README, and that of make gates in
+       doc/gates.rst.
    * - 5
      - The margins were overstated, so 200 samples could misread with offset at the limit.
      - medium
@@ -72,9 +72,9 @@ and 14 name runs of the drawn and extracted core.
      - The only 0.9 V run of the gates could not see a wrong read, because all-300 ohm fuses
        give the reset value of q.
      - medium
-     - The pattern and its complement are to be read through the synthesised netlist at slow.
-     - make gates, not built yet, stands in signoff/pending. The supply bench checks the
-       netlist's walk at typical only.
+     - The pattern and its complement are read through the synthesised netlist at slow.
+     - make gates checks every row and done of both walks. doc/gates.rst records its run on
+       the Yosys netlist, and the run on the flow's final netlist stands in signoff/pending.
    * - 9
      - A missing or late ibias still ends with done.
      - medium

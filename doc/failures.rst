@@ -172,3 +172,9 @@ Empty pin written as vss
    because write_spice pads a short connection with zeros. The view script now writes the
    design as JSON first, and synth/kit_cells.py refuses any input with fewer bits than its
    port.
+
+Gate-level read stalled at slow
+   The first make gates was stopped by hand after 73 CPU minutes at slow, -40 C. Copies of its
+   deck cut to 3 ns showed that ngspice's default solver, Sparse 1.3, spent 180 s factoring the
+   matrix, against 1.4 s in the supply bench at tt. The gates bench now selects KLU
+   (.option klu), which took 0.25 s over the same 3 ns.

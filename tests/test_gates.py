@@ -131,7 +131,7 @@ def test_view_netlist(tmp_path):
 # RECORD
 
 RUN = {"command": ["signoff", "sim", "signoff/otter_fuse.toml", "gates", "--corner", "slow"],
-       "date": "the date", "cpu": 1530.0, "wall": 1602.0, "views": "Not a sign-off. Schematic of fuse_column."}
+       "date": "the date", "cpu": 1530.0, "wall": 1602.0, "views": (["sense_core"], ["fuse_column", "sg13g2_buf_1"])}
 
 
 def test_record_of_a_pass(tmp_path):
@@ -146,6 +146,8 @@ def test_record_of_a_pass(tmp_path):
     assert sum(line.startswith("q") for line in text.splitlines()) == 16
     assert any(line.startswith("done") and "405.0 ns" in line and "850.0 ns" in line for line in text.splitlines())
     assert "Done rose at most 385.0 ns" in text
+    assert ("extracted layout: sense_core. From schematics and the kit's netlists: fuse_column, sg13g2_buf_1."
+            in " ".join(text.split()))
 
 
 def test_record_of_a_failure(tmp_path):
@@ -165,6 +167,7 @@ import os, sys
 from pathlib import Path
 folder = Path(os.environ["FAKE_RUNS"]) / "otter_fuse.sim.gates" / "spec" / "gates" / "slow"
 folder.mkdir(parents=True, exist_ok=True)
+(folder / "cells.spice").write_text("* The cells of bench gates\\n* sense_core, extracted by Magic\\n.subckt sense_core a\\n* fuse_column\\n")
 if os.environ["FAKE_POST"]:
     (folder / "post.log").write_text(Path(os.environ["FAKE_POST"]).read_text())
 sum(range(2000000))
@@ -199,7 +202,8 @@ def test_whole_run_pass(tmp_path):
     result, record = whole_run(tmp_path / "run", post_output(tmp_path), 0)
     assert result.returncode == 0, result.stderr
     text = record.read_text()
-    assert "pass, 0 misreads" in text and "sg13g2_decap_4" in text and "Not a sign-off." in text
+    assert "pass, 0 misreads" in text and "sg13g2_decap_4" in text
+    assert "extracted layout: sense_core. From schematics and the kit's netlists: fuse_column." in " ".join(text.split())
     assert "min of signoff and ngspice" in text
 
 
@@ -207,6 +211,14 @@ def test_whole_run_records_a_misread(tmp_path):
     result, record = whole_run(tmp_path / "run", post_output(tmp_path, edit=drop_second_done), 0)
     assert result.returncode == 1
     assert "fail, 16 misreads" in record.read_text()
+
+
+def test_views(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench gates\n* sense_core, extracted by Magic\n.subckt x\n* fuse_column\n"
+                     "* sg13g2_buf_1\n")
+    assert gates.views(cells) == (["sense_core"], ["fuse_column", "sg13g2_buf_1"])
+    assert gates.views(tmp_path / "missing.spice") is None
 
 
 def test_whole_run_records_a_crash(tmp_path):

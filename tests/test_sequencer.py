@@ -214,6 +214,37 @@ def test_view_of_synthesised_netlist(synthesised, tmp_path):
     assert {"sg13g2_tiehi", "sg13g2_lgcp_1", "sg13g2_dfrbpq_1"} <= set(logic)
 
 
+def port_nets(view):
+    """Net of the wrapper on each port of the logic, by the logic's port name."""
+    subckts = read_view(view)
+    ports = subckt_ports(view, "otter_fuse_seq_logic")
+    card = next(card for card in subckts["otter_fuse_seq"] if card[-1] == "otter_fuse_seq_logic")
+    return dict(zip(ports, card[1:-1]))
+
+
+def test_view_of_a_placed_netlist(synthesised, tmp_path):
+    # the flow may list the ports in another order, and adds physical-only cells
+    text = synthesised.read_text()
+    header = "module otter_fuse_seq(clk, rst_n, dout, ren, sae, wl, q, done);"
+    assert header in text
+    text = text.replace(header, "module otter_fuse_seq(done, q, wl, sae, ren, dout, rst_n, clk);")
+    text = text.replace("endmodule", "  sg13g2_fill_1 FILLER_0_0 ();\n  sg13g2_decap_8 FILLER_0_1 ();\nendmodule")
+    placed = tmp_path / "placed.v"
+    placed.write_text(text)
+    (tmp_path / "placed").mkdir()
+    (tmp_path / "plain").mkdir()
+    result, view = write_view(placed, tmp_path / "placed")
+    assert result.returncode == 0, result.stdout + result.stderr
+    plain_result, plain = write_view(synthesised, tmp_path / "plain")
+    assert plain_result.returncode == 0, plain_result.stdout + plain_result.stderr
+
+    assert subckt_ports(view, "otter_fuse_seq_logic")[:2] == ["done", "q_0"]
+    assert port_nets(view) == port_nets(plain)
+    assert cells_of(read_view(view)["otter_fuse_seq_logic"]) == cells_of(read_view(plain)["otter_fuse_seq_logic"])
+    assert gates.cell_counts(tmp_path / "placed" / "otter_fuse_seq.dropped.json") == {
+        "sg13g2_fill_1": 1, "sg13g2_decap_8": 1}
+
+
 SMALL_NETLIST = """
 module otter_fuse_seq(clk, rst_n, dout, ren, sae, wl, q, done);
   input clk; input rst_n; input dout;

@@ -119,7 +119,13 @@ temperature, and ibias is 10 uA unless a row says otherwise.
 | DRC (kit's KLayout deck), LVS | 0 errors, match | | 0 errors, match | sense_core |
 
 Not measured yet, and listed in signoff/pending: the model's agreement with the transistors,
-the sequencer's bench around the model, and the OpenROAD flow's violations and slacks.
+the sequencer's bench around the model, the OpenROAD flow's violations and slacks, and the
+gates record on the flow's final netlist.
+
+`make gates` reads the pattern and its complement at slow, 0.9 V, -40 C with the sequencer on
+the kit's transistor cells and the core extracted, outside CI. Its run on the Yosys netlist
+(build/synth/otter_fuse_seq.v) gave 0 misreads, with every row and done passing in both walks
+and done rising 388 ns after the release of reset. doc/gates.rst is that run's record.
 
 Notes on the figures:
 - The trip sits near 600 ohm at slow, not at 550 ohm, because the reference is rppd at its wcs
@@ -178,6 +184,7 @@ deck is the one to shorten next.
 | core (signoff/sense_core.toml) | 5 | | under 15 s | 30 s |
 | reset | 1 | under 1 s | | |
 | pytest | | 397 s in CI, most of it one transistor run of the synthesised sequencer | | |
+| gates (`make gates`) | none, one run by hand | | 16 min | |
 
 The mc bench uses strobes made by PWL sources through kit buffers on the sequencer's timing.
 The co-simulation alone cost 17 to 20 s for 550 ns in a run of the sequencer by itself, about as
