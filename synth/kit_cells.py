@@ -18,14 +18,19 @@ class CellError(Exception):
 def spice_pins(path):
     """Port order of every .subckt in the kit's SPICE file."""
     cells = {}
+    previous = ""
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if words and words[0].lower() == ".subckt":
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
             if len(words) < 2:
                 raise CellError(f"{path}: .subckt without a name")
             cells[words[1]] = [word for word in words[2:] if "=" not in word]
-        elif words and words[0].startswith("+") and cells:
-            raise CellError(f"{path}: continued .subckt lines are not read")
+        elif words[0].startswith("+") and previous == ".subckt":
+            raise CellError(f"{path}: the ports of {list(cells)[-1]} go on in a continued line, which is not read")
+        if not words[0].startswith("+"):
+            previous = words[0].lower()
     if not cells:
         raise CellError(f"{path}: no .subckt found")
     return cells

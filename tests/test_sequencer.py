@@ -195,6 +195,10 @@ def test_kit_port_order_needs_directions(tmp_path):
     garbled.write_text(liberty.read_text().replace("pin (RESET_B)", "pin (RESET)"))
     with pytest.raises(kit_cells.CellError, match="no direction for pin RESET_B"):
         kit_cells.port_map(spice, garbled)
+    continued = tmp_path / "continued.spice"
+    continued.write_text(".subckt sg13g2_inv_1 Y A\n+ VDD VSS\n.ends\n")
+    with pytest.raises(kit_cells.CellError, match="ports of sg13g2_inv_1 go on"):
+        kit_cells.port_map(continued, liberty)
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
     with pytest.raises(kit_cells.CellError, match="no .subckt"):
