@@ -215,3 +215,23 @@ One decision law for both signs
    and 0.8 ns for X 135 mV below VG, so no one law fits both. With X above VG the input on X
    starves its own side and inn alone charges the output. The model has T0 and TAU for each
    sign.
+
+Sequencer view
+--------------
+
+Kit cells left without supplies
+   The first Yosys view had no supply pins on any kit cell. read_verilog takes an empty
+   module for a black box, and add -global_input skips black boxes. The kit's modules are now
+   read with -noblackbox, given their supplies, and only then marked as black boxes.
+
+Empty pin written as vss
+   An empty connection such as .D() passed check -assert and reached the SPICE as vss,
+   because write_spice pads a short connection with zeros. The view script now writes the
+   design as JSON first, and synth/kit_cells.py refuses any input with fewer bits than its
+   port.
+
+Gate-level read stalled at slow
+   The first make gates was stopped by hand after 73 CPU minutes at slow, -40 C. Copies of its
+   deck cut to 3 ns showed that ngspice's default solver, Sparse 1.3, spent 180 s factoring the
+   matrix, against 1.4 s in the supply bench at tt. The gates bench now selects KLU
+   (.option klu), which took 0.25 s over the same 3 ns.

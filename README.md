@@ -86,7 +86,7 @@ cycle 19 (380 ns at 50 MHz).
 | layout/sense_core.py, layout/plot.py | the drawing of the sense core and its picture |
 | rtl/otter_fuse_seq.sv | the read sequencer |
 | benches/sequencer_cosim.spice | the sequencer in Icarus through d_cosim, behind kit stdcell drivers |
-| synth/ | Yosys synthesis on sg13g2_stdcell and the converter to a transistor netlist of kit cells |
+| synth/ | Yosys synthesis on sg13g2_stdcell, and the sequencer's SPICE view on the kit's cells, which Yosys writes behind the kit input buffers and output drivers of synth/otter_fuse_seq_io.v |
 | flow/ | the sequencer through the stock OpenROAD flow, its constraints and its timing at each corner |
 | model/ | the real-number model of the sense core and column, its access bench, and its block-run decks |
 | otter_fuse/ | measurement, the model's parameter runs, the datasheet's tables and curves, and the sweeps |
@@ -136,6 +136,11 @@ The sequencer goes through the stock OpenROAD flow with no routing violation, an
 the 5% derate, on the routed layout with the flow's extraction. The note on the sequencer
 flow (doc/flow.rst) gives its constraints, settings, cell count and run time.
 
+`make gates` reads the pattern and its complement at slow, 0.9 V, -40 C with the sequencer on
+the kit's transistor cells and the core extracted, outside CI. Its run on the Yosys netlist
+(build/synth/otter_fuse_seq.v) gave 0 misreads, with every row and done passing in both walks
+and done rising 388 ns after the release of reset. doc/gates.rst is that run's record.
+
 Notes on the figures:
 - The trip sits near 600 ohm at slow, not at 550 ohm, because the reference is rppd at its wcs
   corner while the bench fuses are ideal resistors. On the extracted core the mean offset is
@@ -182,7 +187,7 @@ Notes on the figures:
 | `make logic-bench` | the sequencer's self-checking bench around the model, in Icarus |
 | `make datasheet` | every bench at every corner, the model, and access runs over temperature, then doc/characteristics.rst, doc/model_parameters.rst and the datasheet's curves (about 45 min on 8 cores) |
 | `make threshold` | the recorded sweep of the trip resistance: 60 runs of the threshold bench on the extracted core, at every corner, -40 C and 105 C, ibias at 8, 10 and 12 uA, on time and late; it rewrites doc/threshold.rst and doc/plots/threshold.png, and exits non-zero when a run failed. Not run in CI |
-| `make gates` | the recorded 0.9 V read of the flow's netlist on transistors (doc/gates.rst) |
+| `make gates` | reads 0xA5C3 and its complement at slow, 0.9 V, -40 C through the sequencer's netlist on the kit's transistor cells, and writes the record doc/gates.rst; `FLOW_NETLIST` names the netlist, by default the flow's build/flow/otter_fuse_seq.final.v |
 
 The sign-off is `signoff`, a tool the project needs beside the EDA tools and the PDK. It runs
 the benches at the corners of the limits file and holds each figure to its row. Only its last
@@ -210,6 +215,7 @@ deck is the one to shorten next.
 | flow | 1 | 109 s of wall time on 2 cores | | 5 min |
 | threshold (`make threshold`, not in CI) | none | | 74 to 144 s, 60 runs in 54 min of wall time and 105 min of CPU on 2 cores | |
 | pytest | | 397 s in CI, most of it one transistor run of the synthesised sequencer | | |
+| gates (`make gates`) | none, one run by hand | | 16 min | |
 
 The mc bench uses strobes made by PWL sources through kit buffers on the sequencer's timing.
 The co-simulation alone cost 17 to 20 s for 550 ns in a run of the sequencer by itself, about as
