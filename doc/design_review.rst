@@ -75,7 +75,7 @@ and 14 name runs of the drawn and extracted core.
      - medium
      - The pattern and its complement are read through the synthesised netlist at slow.
      - make gates checks every row and done of both walks. doc/gates.rst records its run on
-       the Yosys netlist, and the run on the flow's final netlist stands in signoff/pending.
+       the flow's final netlist, which passed with 0 misreads.
    * - 9
      - A missing or late ibias still ends with done.
      - medium
