@@ -183,18 +183,22 @@ TSR_SET or TSR_RESET.
 `make model` takes every parameter from three block runs of the extracted core and the bench
 column at the corner that signoff gives it:
 
-- A DC sweep of one fuse from 300 ohm to 1 kohm with ren and its wordline high. The trip is
-  where X equals VG. There M1 and M2 carry the same current, so the supply gives the column's
-  current, and RB, RSEL, VBL, IREF and IJ follow from the port and probe currents. RCL and RX
-  are the slopes of the bitline and of X - VG against the column current over the sweep.
+- A DC sweep of one fuse from 100 ohm to 2 kohm with ren and its wordline high. The trip is
+  where X equals VG, and VBL, VG, RSEL and IJ are read there. RCL and RX are the slopes of the
+  bitline and of X - VG against the column current from 0.55 to 1.8 times the trip.
 - A small-signal run at the trip, where a current drawn from the bitline reaches X through the
   clamp. The -3 dB point of X gives RX CX.
 - A transient of eight reads on either side of the trip (the fuses are shares of the trip
-  resistance). dV at each strobe, the StrongARM's output edge and the dout edge give T0 and
-  TAU for each sign and the latch delays.
+  resistance), which ends on the trip fuse for two cycles with no strobe. dV at each strobe,
+  the StrongARM's output edge and the dout edge give T0 and TAU for each sign and the latch
+  delays. At the end X sits at VG, so M1 and M2 carry the same current, the supply gives the
+  column's current, and RB and IREF follow. The supply is not read in the DC sweep, where the
+  SR latch can rest undecided and draw crowbar current.
 
 The model then reads the access bench's fuses on the sequencer's RTL in Icarus, and the same
-reads run once on transistors. The table gives the parameters of the run above.
+reads run once on transistors. The table gives the parameters of the model runs named at its
+head. T0 is the intercept of the law at dV = VDD, so it can be slightly negative where TAU is
+large, and a TAU that falls with ln(VDD/|dV|) over the strobes is taken as zero.
 
 .. include:: model_parameters.rst
 

@@ -209,6 +209,20 @@ Reference fault missed by the model's misreads
    fault is caught by the own row model_trip instead, which holds the trip between 408 and
    735 ohm, six sigma of the largest offset that the specification allows from each limit.
 
+Supply read with the latch undecided
+   At tt the model's bleed came out at 552 ohm against about 1.07 kohm. Its DC sweep read the
+   column current from the supply, and the DC solution had left the SR latch at mid-rail with
+   both inputs low, so its crowbar current counted as column current. Nodesets on the latch
+   held it at 0 at tt but not under the reference fault. The supply is now read at the end of
+   the strobe run, on the trip fuse with no strobe, where ren low has cleared the latch first,
+   and the bench checks that X sits at VG there.
+
+Reference fault outside the sweep
+   The first CI run of the reference fault gave no value at four corners, which is no catch.
+   With the reference at half length the trip fell to 261 to 284 ohm, below the sweep's
+   300 ohm start, so the DC sweep found no trip. The sweep now runs from 100 ohm to 2 kohm, and
+   the clamp and X are fitted over 0.55 to 1.8 times the trip.
+
 One decision law for both signs
    The first cut of the model had one T0 and one TAU. At slow, -40 C the strobe run gave
    2.2 ns from sae to the StrongARM's output for X above VG at every dV from 13 mV to 357 mV,

@@ -28,21 +28,11 @@ vcol bl column 0
 vj nwell vg 0
 xload doutb dout vdd 0 sg13g2_buf_1
 
-* LATCH STATE
-* With ren high and no strobe the SR latch holds either state, and a DC solution can leave it
-* undecided, with crowbar current in the supply that reads as column current. Nodesets of q
-* and qb set it to 0, by the net names of the extraction and of the schematic; ngspice ignores
-* those that do not exist, and the bench checks that dout stays low. qb is set to 0.9 V rather
-* than to {vdd}, which ngspice fails to read on a node that does not exist; it is only the
-* first guess of the solution.
-.nodeset v(xcore.xlatch_q)=0 v(xcore.xlatch_qb)=0.9
-.nodeset v(xcore.xlatch.q)=0 v(xcore.xlatch.qb)=0.9
-
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xcore.x) v(vg) v(bl) v(xcolumn.f0) v(dout) i(vcol) i(vdd) i(vj)
-dc r.xcolumn.rf0 300 1000 1
-wrdata blocks_dc.txt v(xcore.x) v(vg) v(bl) v(xcolumn.f0) v(dout) i(vcol) i(vdd) i(vj)
+save v(xcore.x) v(vg) v(bl) v(xcolumn.f0) i(vcol) i(vj)
+dc r.xcolumn.rf0 100 2000 1
+wrdata blocks_dc.txt v(xcore.x) v(vg) v(bl) v(xcolumn.f0) i(vcol) i(vj)
 .endc
 .end

@@ -12,7 +12,8 @@ rib ibias 0 1meg
 
 * STROBES
 * The sequencer's timing at 50 MHz, as in the core bench. The DC values hold row 8, the fuse
-* at the trip, for the small-signal run: ren and wl8 on, sae off.
+* at the trip, for the small-signal run: ren and wl8 on, sae off. The transient ends on row 8
+* for two cycles with no strobe, where the supply current is read.
 .param edge=100p
 vren renx 0 dc {vdd} pwl(0 0 20n 0 '20n+edge' {vdd})
 vwl0 wl0x 0 dc 0 pwl(0 0 40n 0 '40n+edge' {vdd} 60n {vdd} '60n+edge' 0)
@@ -23,7 +24,7 @@ vwl4 wl4x 0 dc 0 pwl(0 0 120n 0 '120n+edge' {vdd} 140n {vdd} '140n+edge' 0)
 vwl5 wl5x 0 dc 0 pwl(0 0 140n 0 '140n+edge' {vdd} 160n {vdd} '160n+edge' 0)
 vwl6 wl6x 0 dc 0 pwl(0 0 160n 0 '160n+edge' {vdd} 180n {vdd} '180n+edge' 0)
 vwl7 wl7x 0 dc 0 pwl(0 0 180n 0 '180n+edge' {vdd} 200n {vdd} '200n+edge' 0)
-vwl8 wl8x 0 dc {vdd} pwl(0 0 1u 0)
+vwl8 wl8x 0 dc {vdd} pwl(0 0 200n 0 '200n+edge' {vdd})
 vsae saex 0 dc 0 pwl(0 0 50n 0 '50n+edge' {vdd} 60n {vdd} '60n+edge' 0
 + 70n 0 '70n+edge' {vdd} 80n {vdd} '80n+edge' 0 90n 0 '90n+edge' {vdd} 100n {vdd} '100n+edge' 0
 + 110n 0 '110n+edge' {vdd} 120n {vdd} '120n+edge' 0 130n 0 '130n+edge' {vdd} 140n {vdd} '140n+edge' 0
@@ -50,16 +51,6 @@ vj nwell vg 0
 iac column 0 dc 0 ac 1u
 xload doutb dout vdd 0 sg13g2_buf_1
 
-* LATCH STATE
-* With ren high and no strobe the SR latch holds either state, and a DC solution can leave it
-* undecided, with crowbar current in the supply that reads as column current. Nodesets of q
-* and qb set it to 0, by the net names of the extraction and of the schematic; ngspice ignores
-* those that do not exist, and the bench checks that dout stays low. qb is set to 0.9 V rather
-* than to {vdd}, which ngspice fails to read on a node that does not exist; it is only the
-* first guess of the solution.
-.nodeset v(xcore.xlatch_q)=0 v(xcore.xlatch_qb)=0.9
-.nodeset v(xcore.xlatch.q)=0 v(xcore.xlatch.qb)=0.9
-
 .control
 set wr_singlescale
 set wr_vecnames
@@ -68,8 +59,8 @@ ac dec 40 1meg 100g
 let gain = mag(v(xcore.x))
 wrdata blocks_ac.txt gain
 destroy all
-save v(sae) v(dout) v(xcore.x) v(vg) v(xcore.outp) v(xcore.outn) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
-tran 0.05n 201n
-wrdata blocks_tran.txt v(sae) v(dout) v(xcore.x) v(vg) v(xcore.outp) v(xcore.outn) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
+save v(sae) v(dout) v(xcore.x) v(vg) v(xcore.outp) v(xcore.outn) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) i(vdd) i(vj)
+tran 0.05n 240n
+wrdata blocks_tran.txt v(sae) v(dout) v(xcore.x) v(vg) v(xcore.outp) v(xcore.outn) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) i(vdd) i(vj)
 .endc
 .end

@@ -29,60 +29,76 @@ class ModelError(RuntimeError):
 
 
 # DC SWEEP
-# At the trip X equals VG, so M1 and M2 carry the same current and the supply carries twice
-# the column's current plus the well current. The bleed is what the column draws beyond the fuse.
+# The trip is where X equals VG. The supply is not read here: with ren high and no strobe the SR
+# latch holds either state, and a DC solution can leave it undecided, drawing crowbar current.
 
-def dc_parameters(sweep, vdd):
-    """Trip and clamp parameters from the DC sweep of one fuse, in SI units."""
-    needed = ["res-sweep", "v(xcore.x)", "v(vg)", "v(bl)", "v(xcolumn.f0)", "v(dout)", "i(vcol)", "i(vdd)", "i(vj)"]
+TRIP_ROW_TIME = (230e-9, 240e-9)   # end of the strobe run, on the trip fuse with no strobe
+FIT_WINDOW = (0.55, 1.8)           # shares of the trip over which the clamp and X are fitted
+
+
+def dc_trip(sweep):
+    """Trip resistance and the bitline, mirror gate, select and well current there."""
+    needed = ["res-sweep", "v(xcore.x)", "v(vg)", "v(bl)", "v(xcolumn.f0)", "i(vcol)", "i(vj)"]
     missing = [name for name in needed if name not in sweep]
     if missing:
         raise ModelError(f"DC sweep lacks {missing}")
-    # an undecided sense latch draws crowbar current that the supply would count as the column's
-    if np.any(sweep["v(dout)"] > 0.1 * vdd):
-        raise ModelError("the sense latch is not held at 0 through the DC sweep, so the supply holds its crowbar current")
     ohms = sweep["res-sweep"]
     difference = sweep["v(xcore.x)"] - sweep["v(vg)"]
     if np.any(np.diff(ohms) <= 0):
         raise ModelError("DC sweep's fuse resistance does not rise")
     rises = np.nonzero((difference[:-1] <= 0) & (difference[1:] > 0))[0]
     if rises.size != 1:
-        raise ModelError(f"X - VG crosses zero {rises.size} times in the sweep, not once")
+        raise ModelError(f"X - VG crosses zero {rises.size} times between {ohms[0]:g} and {ohms[-1]:g} ohm, not once")
     k = rises[0]
     share = -difference[k] / (difference[k + 1] - difference[k])
 
     def at_trip(values):
         return float(values[k] + share * (values[k + 1] - values[k]))
 
-    supply = -sweep["i(vdd)"]
-    well = sweep["i(vj)"]
-    fuse_current = sweep["i(vcol)"]
-    bitline = sweep["v(bl)"]
+    fuse = at_trip(sweep["i(vcol)"])
+    select = at_trip(sweep["v(xcolumn.f0)"]) / fuse
+    if not 0 < select < 1e4:
+        raise ModelError(f"select {select:g} ohm out of range")
+    return {"RTRIP": at_trip(ohms), "VG": at_trip(sweep["v(vg)"]), "VBL": at_trip(sweep["v(bl)"]),
+            "RSEL": select, "IJ": at_trip(sweep["i(vj)"]), "FUSE": fuse}
 
-    trip_column = (at_trip(supply) - at_trip(well)) / 2
-    bleed = at_trip(bitline) / (trip_column - at_trip(fuse_current))
-    select = at_trip(sweep["v(xcolumn.f0)"]) / at_trip(fuse_current)
-    column = fuse_current + bitline / bleed
 
-    # clamp law and the resistance at X, over the whole sweep
-    clamp_slope, v0 = np.polyfit(column, bitline, 1)
+def settled_supply(wave, window=TRIP_ROW_TIME, tolerance=0.03):
+    """Supply and well current averaged over the window, where X must sit at VG."""
+    time = wave["time"]
+    inside = (time >= window[0]) & (time <= window[1])
+    if inside.sum() < 3:
+        raise ModelError("the strobe run does not reach the window on the trip fuse")
+    difference = float(np.mean(wave["v(xcore.x)"][inside] - wave["v(vg)"][inside]))
+    if abs(difference) > tolerance:
+        raise ModelError(f"X - VG is {difference * 1e3:.1f} mV on the trip fuse, so the supply is not read at the trip")
+    span = time[inside][-1] - time[inside][0]
+    supply = -np.trapezoid(wave["i(vdd)"][inside], time[inside]) / span
+    well = np.trapezoid(wave["i(vj)"][inside], time[inside]) / span
+    return float(supply), float(well)
+
+
+def column_parameters(sweep, trip, supply, well):
+    """Bleed, reference current, clamp resistance and resistance at X.
+
+    At the trip M1 and M2 carry the same current, so the supply gives twice the column's
+    current plus the well current, and the bleed is what the column draws beyond the fuse."""
+    column_at_trip = (supply - well) / 2
+    bleed = trip["VBL"] / (column_at_trip - trip["FUSE"])
+    if not 0 < bleed < 1e5:
+        raise ModelError(f"bleed {bleed:g} ohm out of range")
+    ohms = sweep["res-sweep"]
+    window = (ohms >= FIT_WINDOW[0] * trip["RTRIP"]) & (ohms <= FIT_WINDOW[1] * trip["RTRIP"])
+    if window.sum() < 10:
+        raise ModelError("too few sweep points around the trip to fit the clamp")
+    bitline = sweep["v(bl)"][window]
+    column = sweep["i(vcol)"][window] + bitline / bleed
+    difference = (sweep["v(xcore.x)"] - sweep["v(vg)"])[window]
+    clamp_slope, _ = np.polyfit(column, bitline, 1)
     x_slope, _ = np.polyfit(column, difference, 1)
     if clamp_slope >= 0 or x_slope >= 0:
         raise ModelError(f"bitline or X rises with the column current ({clamp_slope:g}, {x_slope:g} ohm)")
-    if not (0 < bleed < 1e5 and 0 < select < 1e4):
-        raise ModelError(f"bleed {bleed:g} ohm or select {select:g} ohm out of range")
-
-    return {
-        "RTRIP": at_trip(ohms),
-        "VG": at_trip(sweep["v(vg)"]),
-        "VBL": at_trip(bitline),
-        "RCL": float(-clamp_slope),
-        "IREF": trip_column + at_trip(well),
-        "IJ": at_trip(well),
-        "RSEL": select,
-        "RB": bleed,
-        "RX": float(-x_slope),
-    }
+    return {"RB": bleed, "IREF": column_at_trip + well, "RCL": float(-clamp_slope), "RX": float(-x_slope)}
 
 
 # SMALL SIGNAL
@@ -267,8 +283,9 @@ def main():
     # DC SWEEP
     (folder / "blocks_dc.sp").write_text((MODEL / "blocks_dc.sp").read_text())
     ngspice(folder, "blocks_dc.sp", "blocks_dc.log")
-    parameters = dc_parameters(measure.read_wrdata(folder / "blocks_dc.txt"), vdd)
-    trip = parameters.pop("RTRIP")
+    sweep = measure.read_wrdata(folder / "blocks_dc.txt")
+    found = dc_trip(sweep)
+    trip = found["RTRIP"]
 
     # POLE AND STROBES
     fuses = [trip * share for share in STROBE_FUSES]
@@ -276,9 +293,12 @@ def main():
     (folder / "fuses.spice").write_text(".param " + " ".join(f"rfuse{row}={value:.6g}" for row, value in enumerate(fuses)) + "\n")
     (folder / "blocks_tran.sp").write_text((MODEL / "blocks_tran.sp").read_text())
     ngspice(folder, "blocks_tran.sp", "blocks_tran.log")
+    strobes = measure.read_wrdata(folder / "blocks_tran.txt")
+    parameters = {name: found[name] for name in ("VG", "VBL", "RSEL", "IJ")}
+    parameters.update(column_parameters(sweep, found, *settled_supply(strobes)))
     ac = measure.read_wrdata(folder / "blocks_ac.txt")
     parameters["CX"] = pole_time_constant(ac["frequency"], ac["gain"]) / parameters["RX"]
-    reads = strobe_delays(measure.read_wrdata(folder / "blocks_tran.txt"), vdd)
+    reads = strobe_delays(strobes, vdd)
     parameters["T0_HIGH"], parameters["TAU_HIGH"], parameters["TSR_SET"] = decision_law(reads, 1, vdd)
     parameters["T0_LOW"], parameters["TAU_LOW"], parameters["TSR_RESET"] = decision_law(reads, 0, vdd)
     parameters["VDD"] = vdd

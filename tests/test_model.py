@@ -14,7 +14,7 @@ V0 = VBL + RCL * ITRIP
 
 
 def sweep(ohms=None):
-    ohms = np.arange(300.0, 1001.0, 1.0) if ohms is None else ohms
+    ohms = np.arange(100.0, 2001.0, 1.0) if ohms is None else ohms
     conductance = 1 / (ohms + RSEL) + 1 / RB
     column = conductance * V0 / (1 + conductance * RCL)
     bitline = V0 - RCL * column
@@ -26,58 +26,75 @@ def sweep(ohms=None):
         "v(vg)": vg,
         "v(bl)": bitline,
         "v(xcolumn.f0)": fuse * RSEL,
-        "v(dout)": np.zeros_like(ohms),
         "i(vcol)": fuse,
-        # M1 carries the column's trip current, M2 the column's current, both fed from vdd
-        "i(vdd)": -(ITRIP + column + WELL),
         "i(vj)": np.full_like(ohms, WELL),
     }
 
 
-# DC SWEEP
+# M1 carries the trip current plus nothing, M2 the column's, and the well current comes from vdd too
+SUPPLY = 2 * ITRIP + WELL
 
-def test_dc_parameters_recovers_the_column():
-    found = model.dc_parameters(sweep(), 0.9)
-    assert found["RTRIP"] == pytest.approx(TRIP, rel=1e-3)
-    assert found["VBL"] == pytest.approx(VBL, rel=1e-3)
-    assert found["RSEL"] == pytest.approx(RSEL, rel=1e-3)
-    assert found["RX"] == pytest.approx(RX, rel=1e-3)
-    assert found["IJ"] == pytest.approx(WELL)
+
+def settled_wave(difference=0.0):
+    time = np.linspace(0, 240e-9, 2401)
+    return {"time": time, "v(xcore.x)": np.full_like(time, 0.47 + difference), "v(vg)": np.full_like(time, 0.47),
+            "i(vdd)": np.full_like(time, -SUPPLY), "i(vj)": np.full_like(time, WELL)}
+
+
+# DC SWEEP AND SUPPLY
+
+def test_dc_trip_and_column_recover_the_column():
+    trip = model.dc_trip(sweep())
+    assert trip["RTRIP"] == pytest.approx(TRIP, rel=1e-3)
+    assert trip["VBL"] == pytest.approx(VBL, rel=1e-3)
+    assert trip["RSEL"] == pytest.approx(RSEL, rel=1e-3)
+    assert trip["IJ"] == pytest.approx(WELL)
+    assert trip["VG"] == pytest.approx(0.47)
+    supply, well = model.settled_supply(settled_wave())
+    assert (supply, well) == pytest.approx((SUPPLY, WELL), rel=1e-6)
+    found = model.column_parameters(sweep(), trip, supply, well)
+    assert found["RB"] == pytest.approx(RB, rel=0.01)
     assert found["IREF"] == pytest.approx(ITRIP + WELL, rel=1e-3)
-    assert found["VG"] == pytest.approx(0.47)
-    # the supply sees M1 at the column's current only where X equals VG, so RB is read there
-    assert found["RB"] == pytest.approx(RB, rel=0.02)
+    assert found["RX"] == pytest.approx(RX, rel=0.01)
     assert found["RCL"] == pytest.approx(RCL, rel=0.02)
 
 
-def test_dc_parameters_needs_every_column():
+def test_column_parameters_follow_the_supply():
+    # a supply 10 uA higher reads as 5 uA more bleed, so the bleed falls
+    trip = model.dc_trip(sweep())
+    higher = model.column_parameters(sweep(), trip, SUPPLY + 10e-6, WELL)
+    assert higher["RB"] < 0.9 * RB
+    assert higher["IREF"] == pytest.approx(ITRIP + WELL + 5e-6, rel=1e-3)
+
+
+def test_settled_supply_needs_x_at_vg():
+    with pytest.raises(model.ModelError, match="not read at the trip"):
+        model.settled_supply(settled_wave(0.05))
+    short = {name: values[:1000] for name, values in settled_wave().items()}
+    with pytest.raises(model.ModelError, match="does not reach"):
+        model.settled_supply(short)
+
+
+def test_dc_trip_needs_every_column():
     data = sweep()
     del data["i(vj)"]
     with pytest.raises(model.ModelError, match="i\\(vj\\)"):
-        model.dc_parameters(data, 0.9)
+        model.dc_trip(data)
 
 
-def test_dc_parameters_needs_one_crossing():
-    data = sweep(np.arange(700.0, 1001.0, 1.0))
+def test_dc_trip_needs_one_crossing():
     with pytest.raises(model.ModelError, match="0 times"):
-        model.dc_parameters(data, 0.9)
+        model.dc_trip(sweep(np.arange(700.0, 1001.0, 1.0)))
     data = sweep()
     data["v(xcore.x)"] = data["v(vg)"] + 0.01 * np.sin(data["res-sweep"] / 20)
     with pytest.raises(model.ModelError, match="not once"):
-        model.dc_parameters(data, 0.9)
+        model.dc_trip(data)
 
 
-def test_dc_parameters_refuses_an_undecided_latch():
-    data = sweep()
-    data["v(dout)"][350] = 0.45
-    with pytest.raises(model.ModelError, match="crowbar"):
-        model.dc_parameters(data, 0.9)
-
-
-def test_dc_parameters_refuses_a_falling_sweep():
+def test_dc_trip_refuses_a_falling_sweep():
     data = {name: values[::-1] for name, values in sweep().items()}
     with pytest.raises(model.ModelError, match="does not rise"):
-        model.dc_parameters(data, 0.9)
+        model.dc_trip(data)
 
 
 # SMALL SIGNAL
