@@ -198,7 +198,7 @@ column at the corner that signoff gives it:
 The model then reads the access bench's fuses on the sequencer's RTL in Icarus, and the same
 reads run once on transistors. The table gives the parameters of the model runs named at its
 head. T0 is the intercept of the law at dV = VDD, so it can be slightly negative where TAU is
-large, and a TAU that falls with ln(VDD/|dV|) over the strobes is taken as zero.
+large, and a TAU that comes out negative over the strobes is taken as zero.
 
 .. include:: model_parameters.rst
 
