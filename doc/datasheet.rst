@@ -197,8 +197,9 @@ column at the corner that signoff gives it:
 
 The model then reads the access bench's fuses on the sequencer's RTL in Icarus, and the same
 reads run once on transistors. The table gives the parameters of the model runs named at its
-head. T0 is the intercept of the law at dV = VDD, so it can be slightly negative where TAU is
-large, and a TAU that comes out negative over the strobes is taken as zero.
+head. T0 is the law's delay at dV = VDD and TAU its growth as dV shrinks, so neither may be
+negative. Where the free least-squares line breaks a bound, the best fit on that bound is
+taken: a flat law at the mean delay (TAU = 0) or a line through the origin (T0 = 0).
 
 .. include:: model_parameters.rst
 

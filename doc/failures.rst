@@ -182,6 +182,15 @@ Latch input with an open source strip
    source was left open and LVS failed. Every two-finger entry in NMOS_ROW now lists three
    strips.
 
+Fault build lost to the kit's temporary files
+   The reference fault's build failed in CI with FileNotFoundError on
+   /tmp/via_stack_code_pre.py, which is no catch. The kit's PCell library writes each
+   preprocessed module to that one name in the temporary folder, loads it and removes it, and
+   signoff built the fault's drawing while another drawing imported the library. Six imports
+   started at once failed two times in six. The drawing now imports the library with a
+   private temporary folder, and the same six imports passed; tests/test_layout.py starts
+   six at once.
+
 Sequencer flow
 --------------
 
@@ -229,6 +238,15 @@ One decision law for both signs
    and 0.8 ns for X 135 mV below VG, so no one law fits both. With X above VG the input on X
    starves its own side and inn alone charges the output. The model has T0 and TAU for each
    sign.
+
+Decision law below zero
+   The free least-squares line gave T0_LOW of -0.067 ns at tt and -0.141 ns at fast, and a
+   falling TAU_HIGH that was set to zero while T0_HIGH kept the sloped line's intercept
+   (1.365 ns at tt against a mean delay of 1.346 ns). Neither a negative delay at dV = VDD nor
+   a delay that falls as dV shrinks is a StrongARM. The fit now keeps both at or above zero and
+   takes the best law on the bound that the free line breaks. In signoff sim signoff/otter_fuse.toml
+   model on the extracted core, decision_error_pct went from 1.27% to 2.46% at tt and from 2.04%
+   to 3.15% at fast, within the 15% of the own row model_decision.
 
 Sequencer view
 --------------

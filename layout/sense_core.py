@@ -2,6 +2,7 @@ import json
 import os
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -60,7 +61,16 @@ def _klayout_library():
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
     import klayout.db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's library writes each preprocessed module to <tempdir>/<module>_pre.py, loads it
+    # and removes it, so two drawings built at once (the signed-off core and a fault's copy)
+    # remove each other's files. A private temporary folder for the import keeps them apart.
+    shared_tempdir = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="otter_fuse_pcells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared_tempdir
     return klayout.db
 
 

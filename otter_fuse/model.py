@@ -158,12 +158,28 @@ def decision_law(reads, bit, vdd):
     delays = np.array([delay for _, delay, _, _ in chosen])
     if np.ptp(logs) < 0.5:
         raise ModelError(f"the strobes that gave {bit} span too little of dV to fit a decision law")
-    # A fit that falls with ln(VDD/|dV|) is a flat law under noise, and is taken as flat.
-    tau, t0 = np.polyfit(logs, delays, 1)
+    t0, tau = fit_law(logs, delays)
     sharp = [latch for dv, _, latch, _ in chosen if abs(dv) >= SHARP]
     if not sharp:
         raise ModelError(f"no strobe that gave {bit} had |dV| of {SHARP} V or more")
-    return float(t0), float(max(tau, 0.0)), float(np.median(sharp))
+    return t0, tau, float(np.median(sharp))
+
+
+def fit_law(logs, delays):
+    """Least-squares T0 and TAU of delay = T0 + TAU ln(VDD/|dV|), neither below zero.
+
+    A delay cannot fall as dV shrinks, nor be negative where dV reaches VDD, so where the free
+    line breaks either bound the best fit on that bound is taken: T0 alone (the mean delay,
+    a flat law) or TAU alone (a line through the origin), whichever leaves less error.
+    """
+    tau, t0 = np.polyfit(logs, delays, 1)
+    if tau >= 0 and t0 >= 0:
+        return float(t0), float(tau)
+    candidates = [(float(np.mean(delays)), 0.0), (0.0, float(np.dot(logs, delays) / np.dot(logs, logs)))]
+    feasible = [(t0, tau) for t0, tau in candidates if t0 >= 0 and tau >= 0]
+    if not feasible:
+        raise ModelError("the strobe delays are negative, so no decision law fits them")
+    return min(feasible, key=lambda law: float(np.sum((law[0] + law[1] * logs - delays) ** 2)))
 
 
 # RUNS

@@ -8,14 +8,14 @@ from pathlib import Path
 import pytest
 
 from otter_fuse import gates
-from tests.test_posts import gates_levels, gates_record, run_post, write_record
+from tests.test_posts import run_post, walk_columns, walk_levels, write_record
 
 ROOT = Path(__file__).resolve().parents[1]
 VIEW_HEADER = "* Written by synth/otter_fuse_seq_spice.tcl from {}. Do not edit.\n"
 
 
 def post_output(tmp_path, spans=None, done_ns=(405.0, 850.0), edit=None):
-    write_record(tmp_path, gates_record(0.9, spans or gates_levels(done_ns), done_ns))
+    write_record(tmp_path, {"gates.txt": walk_columns(0.9, spans or walk_levels(done_ns), done_ns)})
     if edit:
         edit(tmp_path / "gates.txt")
     result = run_post("gates_post", tmp_path, 0.9)
@@ -49,7 +49,7 @@ def test_parse_clean_walks(tmp_path):
 
 
 def test_parse_failed_walks(tmp_path):
-    spans = gates_levels()
+    spans = walk_levels()
     spans[3] = [(600.0, 881.0)]
     result = gates.parse_post(post_output(tmp_path, spans=spans, edit=drop_second_done))
     assert not result["passed"]

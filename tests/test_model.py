@@ -130,6 +130,20 @@ def test_decision_law_fits_each_bit():
     assert (t0, tau, latch) == pytest.approx((0.2e-9, 0.35e-9, 1.4e-9), rel=1e-6)
 
 
+def test_decision_law_keeps_t0_and_tau_at_or_above_zero():
+    logs = np.log(0.9 / np.array([0.3, 0.1, 0.03, 0.01]))
+    # delays that fall as dV shrinks: a flat law at their mean, not the free line's intercept
+    falling = 2.2e-9 - 0.02e-9 * logs
+    assert model.fit_law(logs, falling) == pytest.approx((float(np.mean(falling)), 0.0), rel=1e-9)
+    # a steep law whose free line crosses zero below the strobes: a line through the origin
+    steep = -0.1e-9 + 0.3e-9 * logs
+    t0, tau = model.fit_law(logs, steep)
+    assert t0 == 0.0
+    assert tau == pytest.approx(float(np.dot(logs, steep) / np.dot(logs, logs)))
+    with pytest.raises(model.ModelError, match="negative"):
+        model.fit_law(logs, -1e-9 - 0.1e-9 * logs)
+
+
 def test_decision_law_takes_the_latch_from_sharp_strobes():
     reads = [(0.2, 2e-9, 0.8e-9, 1), (0.01, 3e-9, 4e-9, 1)]
     assert model.decision_law(reads, 1, 0.9)[2] == pytest.approx(0.8e-9)

@@ -435,136 +435,222 @@ def test_mc_rejects_undecided_dout(tmp_path):
     assert_fails(run_post("mc_post", tmp_path, 1.2), "undecided")
 
 
-# READ BENCH
+# WALK BENCHES
+# The read and gates benches run the same two walks and share one check (otter_fuse.walks):
 # done rises 380 ns after each release (25 ns and 465 ns) and falls with the reset at 440 ns.
+# Rows are sampled 5 ns after done and again 2 ns before the end of each walk, which is the
+# reset at 440 ns and the end of the record at 880 ns. The read bench prints misreads; the
+# gates bench adds done_failures and done_ns.
 
 PATTERN = 0xA5C3
 COMPLEMENT = PATTERN ^ 0xFFFF
-READ_DONE_NS = (405.0, 850.0)
-READ_CLEAR_NS = 441.0
-READ_STOP_NS = 880.0
+WALK_DONE_NS = (405.0, 850.0)
+WALK_CLEAR_NS = 441.0
+WALK_STOP_NS = 880.0
 Q_DELAY_NS = 0.5
+WALK_POSTS = [("read_post", "read.txt"), ("gates_post", "gates.txt")]
 
 
-def read_levels(words=(PATTERN, COMPLEMENT)):
+def walk_levels(done_ns=WALK_DONE_NS, words=(PATTERN, COMPLEMENT)):
     """High spans of each q for two clean walks."""
     spans = [[] for _ in range(16)]
-    for done, stop, word in zip(READ_DONE_NS, (READ_CLEAR_NS, READ_STOP_NS + 1.0), words):
+    for done, stop, word in zip(done_ns, (WALK_CLEAR_NS, WALK_STOP_NS + 1.0), words):
         for row in range(16):
             if word >> row & 1:
                 spans[row].append((done + Q_DELAY_NS, stop))
     return spans
 
 
-def read_record(vdd, spans, stop_ns=READ_STOP_NS):
+def walk_columns(vdd, spans, done_ns=WALK_DONE_NS, stop_ns=WALK_STOP_NS):
     t = timebase(stop_ns)
     columns = {"time": t * NS}
-    columns["v(done)"] = pulse(t, READ_DONE_NS[0], READ_CLEAR_NS, vdd) + edge(t, READ_DONE_NS[1], 0.0, vdd)
+    columns["v(done)"] = pulse(t, done_ns[0], WALK_CLEAR_NS, vdd) + edge(t, done_ns[1], 0.0, vdd)
     for row in range(16):
         columns[f"v(q{row})"] = sum((pulse(t, start, stop, vdd) for start, stop in spans[row]), np.zeros_like(t))
-    return {"read.txt": columns}
+    return columns
 
 
 def walk_lines(stdout):
-    return re.findall(r"walk from (\d+) ns: read 0x([0-9A-F]{4}), expected 0x([0-9A-F]{4})", stdout)
+    rows = dict(((int(w), int(r)), (e, b, v)) for w, r, e, b, v in
+                re.findall(r"^walk (\d) row (\d+): expected ([01]), read ([01x]), (.+)$", stdout, re.MULTILINE))
+    done = dict((int(w), v) for w, v in re.findall(r"^walk (\d) done: (.+)$", stdout, re.MULTILINE))
+    words = re.findall(r"^walk (\d): read (\S+), expected (\S+)$", stdout, re.MULTILINE)
+    return rows, done, words
 
 
-def test_read_clean_walks(tmp_path):
-    write_record(tmp_path, read_record(1.2, read_levels()))
-    result = run_post("read_post", tmp_path, 1.2)
-    assert figures(result) == {"misreads": 0}
-    assert walk_lines(result.stdout) == [("0", "A5C3", "A5C3"), ("450", "5A3C", "5A3C")]
+def run_walk(tmp_path, post, name, vdd, columns):
+    write_record(tmp_path, {name: columns})
+    return run_post(post, tmp_path, vdd)
+
+
+@pytest.mark.parametrize("post, name", WALK_POSTS)
+def test_walk_clean(tmp_path, post, name):
+    result = run_walk(tmp_path, post, name, 0.9, walk_columns(0.9, walk_levels()))
+    expected = {"misreads": 0}
+    if post == "gates_post":
+        expected.update(done_failures=0, done_ns=pytest.approx(385.0, abs=1e-3))
+    assert figures(result) == expected
+    rows, done, words = walk_lines(result.stdout)
+    assert len(rows) == 32 and all(verdict == "pass" for _, _, verdict in rows.values())
+    assert rows[(1, 0)] == ("1", "1", "pass") and rows[(1, 2)] == ("0", "0", "pass")
+    assert rows[(2, 0)] == ("0", "0", "pass") and rows[(2, 2)] == ("1", "1", "pass")
+    assert done == {1: "rose at 405.0 ns, pass", 2: "rose at 850.0 ns, pass"}
+    assert words == [("1", "0xA5C3", "0xA5C3"), ("2", "0x5A3C", "0x5A3C")]
 
 
 @pytest.mark.parametrize(
     "flips, words",
     [
-        ([(0, 4)], ("A5D3", "5A3C")),
-        ([(1, 15)], ("A5C3", "DA3C")),
-        ([(0, 0), (1, 15)], ("A5C2", "DA3C")),
+        ([(0, 4)], ("0xA5D3", "0x5A3C")),
+        ([(1, 15)], ("0xA5C3", "0xDA3C")),
+        ([(0, 0), (1, 15)], ("0xA5C2", "0xDA3C")),
     ],
 )
-def test_read_counts_wrong_bits(tmp_path, flips, words):
-    spans = read_levels()
+@pytest.mark.parametrize("post, name", WALK_POSTS)
+def test_walk_counts_wrong_bits(tmp_path, post, name, flips, words):
+    spans = walk_levels()
     for walk, row in flips:
-        span = (READ_DONE_NS[walk] + Q_DELAY_NS, (READ_CLEAR_NS, READ_STOP_NS + 1.0)[walk])
+        span = (WALK_DONE_NS[walk] + Q_DELAY_NS, (WALK_CLEAR_NS, WALK_STOP_NS + 1.0)[walk])
         spans[row] = sorted(set(spans[row]) ^ {span})
-    write_record(tmp_path, read_record(1.2, spans))
-    result = run_post("read_post", tmp_path, 1.2)
-    assert figures(result) == {"misreads": len(flips)}
-    assert [read for _, read, _ in walk_lines(result.stdout)] == list(words)
+    result = run_walk(tmp_path, post, name, 1.2, walk_columns(1.2, spans))
+    assert figures(result)["misreads"] == len(flips)
+    assert [read for _, read, _ in walk_lines(result.stdout)[2]] == list(words)
 
 
 @pytest.mark.parametrize("early", [[(0, 0)], [(1, 2)], [(0, 0), (1, 2)]])
-def test_read_counts_q_high_before_done(tmp_path, early):
+def test_walk_counts_q_high_before_done(tmp_path, early):
     # q0 is set in the first word and q2 in the complement, so each only rises 5 ns early
-    spans = read_levels()
+    spans = walk_levels()
     for walk, row in early:
-        spans[row] = [(READ_DONE_NS[walk] - 5.0, stop) if start == READ_DONE_NS[walk] + Q_DELAY_NS else (start, stop)
+        spans[row] = [(WALK_DONE_NS[walk] - 5.0, stop) if start == WALK_DONE_NS[walk] + Q_DELAY_NS else (start, stop)
                       for start, stop in spans[row]]
-    write_record(tmp_path, read_record(0.9, spans))
-    result = run_post("read_post", tmp_path, 0.9)
+    result = run_walk(tmp_path, "read_post", "read.txt", 0.9, walk_columns(0.9, spans))
     assert figures(result) == {"misreads": len(early)}
-    assert walk_lines(result.stdout) == [("0", "A5C3", "A5C3"), ("450", "5A3C", "5A3C")]
+    assert walk_lines(result.stdout)[2] == [("1", "0xA5C3", "0xA5C3"), ("2", "0x5A3C", "0x5A3C")]
 
 
-def test_read_counts_a_word_kept_through_reset(tmp_path):
+def test_walk_counts_a_word_kept_through_reset(tmp_path):
     # q holds the first word until the second done, and the reset clears only done
     spans = [[] for _ in range(16)]
     for row in range(16):
         if PATTERN >> row & 1:
-            spans[row].append((READ_DONE_NS[0] + Q_DELAY_NS, READ_DONE_NS[1] + Q_DELAY_NS))
+            spans[row].append((WALK_DONE_NS[0] + Q_DELAY_NS, WALK_DONE_NS[1] + Q_DELAY_NS))
         else:
-            spans[row].append((READ_DONE_NS[1] + Q_DELAY_NS, READ_STOP_NS + 1.0))
-    write_record(tmp_path, read_record(1.2, spans))
-    assert figures(run_post("read_post", tmp_path, 1.2)) == {"misreads": bin(PATTERN).count("1")}
+            spans[row].append((WALK_DONE_NS[1] + Q_DELAY_NS, WALK_STOP_NS + 1.0))
+    result = run_walk(tmp_path, "read_post", "read.txt", 1.2, walk_columns(1.2, spans))
+    assert figures(result) == {"misreads": bin(PATTERN).count("1")}
 
 
-def test_read_counts_q_high_early_in_the_walk(tmp_path):
-    spans = read_levels()
+def test_walk_counts_q_high_early_in_the_walk(tmp_path):
+    spans = walk_levels()
     spans[5] = sorted(spans[5] + [(200.0, 300.0)])
-    write_record(tmp_path, read_record(1.2, spans))
-    assert figures(run_post("read_post", tmp_path, 1.2)) == {"misreads": 1}
+    result = run_walk(tmp_path, "read_post", "read.txt", 1.2, walk_columns(1.2, spans))
+    assert figures(result) == {"misreads": 1}
 
 
-def test_read_needs_time_after_done(tmp_path):
-    write_record(tmp_path, read_record(1.2, read_levels(), stop_ns=853.0))
-    assert_fails(run_post("read_post", tmp_path, 1.2), "ends before q can be sampled")
+@pytest.mark.parametrize("done_ns, latest", [((410.0, 845.0), 385.0), ((402.0, 849.0), 384.0)])
+def test_walk_done_is_the_later_walk(tmp_path, done_ns, latest):
+    columns = walk_columns(1.2, walk_levels(done_ns), done_ns)
+    found = figures(run_walk(tmp_path, "gates_post", "gates.txt", 1.2, columns))
+    assert found == {"misreads": 0, "done_failures": 0, "done_ns": pytest.approx(latest, abs=1e-3)}
 
 
-def test_read_needs_the_second_done(tmp_path):
-    record = read_record(1.2, read_levels())
-    columns = record["read.txt"]
+def test_walk_names_each_failed_row(tmp_path):
+    spans = walk_levels()
+    spans[4] = [(405.5, 441.0)] + spans[4]                  # walk 1 reads 1 where the fuse is 0
+    spans[0] = [(405.5, 420.0)]                             # walk 1 loses q0 before the reset
+    spans[15] = [(300.0, 441.0)] + spans[15][1:]            # walk 1 sets q15 before done
+    spans[2] = [(700.0, 720.0), (850.5, 881.0)]             # walk 2 pulses q2 early, then reads it
+    result = run_walk(tmp_path, "gates_post", "gates.txt", 1.2, walk_columns(1.2, spans))
+    assert figures(result)["misreads"] == 4
+    rows, done, words = walk_lines(result.stdout)
+    assert rows[(1, 4)] == ("0", "1", "fail: read 1 after done, 1 at the end")
+    assert rows[(1, 0)] == ("1", "1", "fail: 0 at the end")
+    assert rows[(1, 15)] == ("1", "1", "fail: high before done")
+    assert rows[(2, 2)] == ("1", "1", "fail: high before done")
+    assert sum(verdict != "pass" for _, _, verdict in rows.values()) == 4
+    assert words == [("1", "0xA5D3", "0xA5C3"), ("2", "0x5A3C", "0x5A3C")]
+
+
+def test_walk_counts_a_row_once(tmp_path):
+    spans = walk_levels()
+    spans[1] = [(200.0, 210.0)] + spans[1][1:]              # walk 1 early, then never read
+    result = run_walk(tmp_path, "gates_post", "gates.txt", 1.2, walk_columns(1.2, spans))
+    assert figures(result)["misreads"] == 1
+    assert walk_lines(result.stdout)[0][(1, 1)] == ("1", "0", "fail: high before done, read 0 after done, 0 at the end")
+
+
+@pytest.mark.parametrize("post, name", WALK_POSTS)
+def test_walk_without_the_second_done(tmp_path, post, name):
+    columns = walk_columns(0.9, walk_levels())
     columns["v(done)"][columns["time"] > 445 * NS] = 0.0
-    write_record(tmp_path, record)
-    assert_fails(run_post("read_post", tmp_path, 1.2), "no rise crossing")
+    result = run_walk(tmp_path, post, name, 0.9, columns)
+    expected = {"misreads": 16} if post == "read_post" else {"misreads": 16, "done_failures": 1}
+    assert figures(result) == expected
+    rows, done, words = walk_lines(result.stdout)
+    assert done == {1: "rose at 405.0 ns, pass", 2: "fail: not high at the end, does not rise exactly once"}
+    assert all(rows[(2, row)][1:] == ("x", "fail: not sampled, as done failed") for row in range(16))
+    assert words[1] == ("2", "undecided", "0x5A3C")
 
 
-def test_read_rejects_undecided_q(tmp_path):
-    record = read_record(1.2, read_levels())
-    columns = record["read.txt"]
-    columns["v(q9)"][(columns["time"] > 408 * NS) & (columns["time"] < 412 * NS)] = 0.6
-    write_record(tmp_path, record)
-    assert_fails(run_post("read_post", tmp_path, 1.2), "undecided")
+def test_walk_done_kept_through_reset(tmp_path):
+    columns = walk_columns(1.2, walk_levels())
+    columns["v(done)"] = edge(columns["time"] / NS, WALK_DONE_NS[0], 0.0, 1.2)
+    result = run_walk(tmp_path, "gates_post", "gates.txt", 1.2, columns)
+    assert figures(result) == {"misreads": 16, "done_failures": 1}
+    assert walk_lines(result.stdout)[1][2] == "fail: not low at the start, does not rise exactly once"
+
+
+def test_walk_done_glitch(tmp_path):
+    columns = walk_columns(1.2, walk_levels())
+    columns["v(done)"] -= pulse(columns["time"] / NS, 420.0, 425.0, 1.2)
+    result = run_walk(tmp_path, "gates_post", "gates.txt", 1.2, columns)
+    assert figures(result) == {"misreads": 16, "done_failures": 1}
+    assert walk_lines(result.stdout)[1][1] == "fail: does not rise exactly once"
+
+
+@pytest.mark.parametrize("post, name", WALK_POSTS)
+def test_walk_undecided_q(tmp_path, post, name):
+    columns = walk_columns(0.9, walk_levels())
+    columns["v(q9)"][(columns["time"] > 408 * NS) & (columns["time"] < 412 * NS)] = 0.45
+    result = run_walk(tmp_path, post, name, 0.9, columns)
+    assert figures(result)["misreads"] == 1
+    rows, _, words = walk_lines(result.stdout)
+    assert rows[(1, 9)] == ("0", "x", "fail: undecided after done")
+    assert words[0] == ("1", "undecided", "0xA5C3")
+
+
+@pytest.mark.parametrize("post, name", WALK_POSTS)
+def test_walk_needs_the_whole_run(tmp_path, post, name):
+    result = run_walk(tmp_path, post, name, 1.2, walk_columns(1.2, walk_levels(), stop_ns=870.0))
+    assert_fails(result, "before the second walk does")
 
 
 @pytest.mark.parametrize("column", ["v(done)", "v(q0)", "v(q15)"])
-def test_read_needs_every_column(tmp_path, column):
-    record = read_record(1.2, read_levels())
-    del record["read.txt"][column]
-    write_record(tmp_path, record)
-    assert_fails(run_post("read_post", tmp_path, 1.2), column)
+@pytest.mark.parametrize("post, name", WALK_POSTS)
+def test_walk_needs_every_column(tmp_path, post, name, column):
+    columns = walk_columns(1.2, walk_levels())
+    del columns[column]
+    assert_fails(run_walk(tmp_path, post, name, 1.2, columns), column)
 
 
 @pytest.mark.parametrize("how, message", GARBLES)
-def test_read_rejects_garbled_file(tmp_path, how, message):
-    write_record(tmp_path, read_record(1.2, read_levels()))
-    garble(tmp_path / "read.txt", how)
-    assert_fails(run_post("read_post", tmp_path, 1.2), message)
+@pytest.mark.parametrize("post, name", WALK_POSTS)
+def test_walk_rejects_garbled_file(tmp_path, post, name, how, message):
+    write_record(tmp_path, {name: walk_columns(1.2, walk_levels())})
+    garble(tmp_path / name, how)
+    assert_fails(run_post(post, tmp_path, 1.2), message)
 
 
-def test_read_needs_its_file(tmp_path):
-    assert_fails(run_post("read_post", tmp_path, 1.2), "no such file")
+@pytest.mark.parametrize("post, name", WALK_POSTS)
+def test_walk_needs_its_file(tmp_path, post, name):
+    assert_fails(run_post(post, tmp_path, 1.2), "no such file")
+
+
+@pytest.mark.parametrize("post, name", WALK_POSTS)
+def test_walk_needs_vdd(tmp_path, post, name):
+    write_record(tmp_path, {name: walk_columns(1.2, walk_levels())})
+    assert_fails(run_post(post, tmp_path, None), "SIGNOFF_VDD")
 
 
 # SUPPLY BENCH
@@ -642,159 +728,6 @@ def test_supply_needs_its_file(tmp_path):
     assert_fails(run_post("supply_post", tmp_path, 1.2), "no such file")
 
 
-# GATES BENCH
-# The read bench's walks. Rows are sampled 5 ns after done and again 2 ns before the end of
-# each walk, which is the reset at 440 ns and the end of the record at 880 ns.
-
-GATES_RELEASE_NS = (25.0, 465.0)
-
-
-def gates_levels(done_ns=READ_DONE_NS, words=(PATTERN, COMPLEMENT)):
-    spans = [[] for _ in range(16)]
-    for done, stop, word in zip(done_ns, (READ_CLEAR_NS, READ_STOP_NS + 1.0), words):
-        for row in range(16):
-            if word >> row & 1:
-                spans[row].append((done + Q_DELAY_NS, stop))
-    return spans
-
-
-def gates_record(vdd, spans, done_ns=READ_DONE_NS, stop_ns=READ_STOP_NS):
-    columns = read_record(vdd, spans, stop_ns)["read.txt"]
-    t = columns["time"] / NS
-    columns["v(done)"] = pulse(t, done_ns[0], READ_CLEAR_NS, vdd) + edge(t, done_ns[1], 0.0, vdd)
-    return {"gates.txt": columns}
-
-
-def gates_lines(stdout):
-    rows = dict(((int(w), int(r)), (e, b, v)) for w, r, e, b, v in
-                re.findall(r"^walk (\d) row (\d+): expected ([01]), read ([01x]), (.+)$", stdout, re.MULTILINE))
-    done = dict((int(w), v) for w, v in re.findall(r"^walk (\d) done: (.+)$", stdout, re.MULTILINE))
-    words = re.findall(r"^walk (\d): read (\S+), expected (\S+)$", stdout, re.MULTILINE)
-    return rows, done, words
-
-
-def test_gates_clean_walks(tmp_path):
-    write_record(tmp_path, gates_record(0.9, gates_levels()))
-    result = run_post("gates_post", tmp_path, 0.9)
-    assert figures(result) == {"misreads": 0, "done_failures": 0, "done_ns": pytest.approx(385.0, abs=1e-3)}
-    rows, done, words = gates_lines(result.stdout)
-    assert len(rows) == 32 and all(verdict == "pass" for _, _, verdict in rows.values())
-    assert rows[(1, 0)] == ("1", "1", "pass") and rows[(1, 2)] == ("0", "0", "pass")
-    assert rows[(2, 0)] == ("0", "0", "pass") and rows[(2, 2)] == ("1", "1", "pass")
-    assert done == {1: "rose at 405.0 ns, pass", 2: "rose at 850.0 ns, pass"}
-    assert words == [("1", "0xA5C3", "0xA5C3"), ("2", "0x5A3C", "0x5A3C")]
-
-
-@pytest.mark.parametrize("done_ns, latest", [((410.0, 845.0), 385.0), ((402.0, 849.0), 384.0)])
-def test_gates_done_is_the_later_walk(tmp_path, done_ns, latest):
-    write_record(tmp_path, gates_record(1.2, gates_levels(done_ns), done_ns))
-    found = figures(run_post("gates_post", tmp_path, 1.2))
-    assert found == {"misreads": 0, "done_failures": 0, "done_ns": pytest.approx(latest, abs=1e-3)}
-
-
-def test_gates_names_each_failed_row(tmp_path):
-    spans = gates_levels()
-    spans[4] = [(405.5, 441.0)] + spans[4]                  # walk 1 reads 1 where the fuse is 0
-    spans[0] = [(405.5, 420.0)]                             # walk 1 loses q0 before the reset
-    spans[15] = [(300.0, 441.0)] + spans[15][1:]            # walk 1 sets q15 before done
-    spans[2] = [(700.0, 720.0), (850.5, 881.0)]             # walk 2 pulses q2 early, then reads it
-    write_record(tmp_path, gates_record(1.2, spans))
-    result = run_post("gates_post", tmp_path, 1.2)
-    assert figures(result)["misreads"] == 4
-    rows, done, words = gates_lines(result.stdout)
-    assert rows[(1, 4)] == ("0", "1", "fail: read 1 after done, 1 at the end")
-    assert rows[(1, 0)] == ("1", "1", "fail: 0 at the end")
-    assert rows[(1, 15)] == ("1", "1", "fail: high before done")
-    assert rows[(2, 2)] == ("1", "1", "fail: high before done")
-    assert sum(verdict != "pass" for _, _, verdict in rows.values()) == 4
-    assert words == [("1", "0xA5D3", "0xA5C3"), ("2", "0x5A3C", "0x5A3C")]
-
-
-def test_gates_counts_a_row_once(tmp_path):
-    spans = gates_levels()
-    spans[1] = [(200.0, 210.0)] + spans[1][1:]              # walk 1 early, then never read
-    write_record(tmp_path, gates_record(1.2, spans))
-    result = run_post("gates_post", tmp_path, 1.2)
-    assert figures(result)["misreads"] == 1
-    assert gates_lines(result.stdout)[0][(1, 1)] == ("1", "0", "fail: high before done, read 0 after done, 0 at the end")
-
-
-def test_gates_without_the_second_done(tmp_path):
-    record = gates_record(0.9, gates_levels())
-    columns = record["gates.txt"]
-    columns["v(done)"][columns["time"] > 445 * NS] = 0.0
-    write_record(tmp_path, record)
-    result = run_post("gates_post", tmp_path, 0.9)
-    assert figures(result) == {"misreads": 16, "done_failures": 1}
-    rows, done, words = gates_lines(result.stdout)
-    assert done == {1: "rose at 405.0 ns, pass", 2: "fail: not high at the end, does not rise exactly once"}
-    assert all(rows[(2, row)][1:] == ("x", "fail: not sampled, as done failed") for row in range(16))
-    assert words[1] == ("2", "undecided", "0x5A3C")
-
-
-def test_gates_done_kept_through_reset(tmp_path):
-    record = gates_record(1.2, gates_levels())
-    columns = record["gates.txt"]
-    t = columns["time"] / NS
-    columns["v(done)"] = edge(t, READ_DONE_NS[0], 0.0, 1.2)
-    write_record(tmp_path, record)
-    result = run_post("gates_post", tmp_path, 1.2)
-    assert figures(result) == {"misreads": 16, "done_failures": 1}
-    assert gates_lines(result.stdout)[1][2] == "fail: not low at the start, does not rise exactly once"
-
-
-def test_gates_done_glitch(tmp_path):
-    record = gates_record(1.2, gates_levels())
-    columns = record["gates.txt"]
-    t = columns["time"] / NS
-    columns["v(done)"] -= pulse(t, 420.0, 425.0, 1.2)
-    write_record(tmp_path, record)
-    result = run_post("gates_post", tmp_path, 1.2)
-    assert figures(result) == {"misreads": 16, "done_failures": 1}
-    assert gates_lines(result.stdout)[1][1] == "fail: does not rise exactly once"
-
-
-def test_gates_undecided_q(tmp_path):
-    record = gates_record(0.9, gates_levels())
-    columns = record["gates.txt"]
-    columns["v(q9)"][(columns["time"] > 408 * NS) & (columns["time"] < 412 * NS)] = 0.45
-    write_record(tmp_path, record)
-    result = run_post("gates_post", tmp_path, 0.9)
-    assert figures(result)["misreads"] == 1
-    rows, _, words = gates_lines(result.stdout)
-    assert rows[(1, 9)] == ("0", "x", "fail: undecided after done")
-    assert words[0] == ("1", "undecided", "0xA5C3")
-
-
-def test_gates_needs_the_whole_run(tmp_path):
-    write_record(tmp_path, gates_record(1.2, gates_levels(), stop_ns=870.0))
-    assert_fails(run_post("gates_post", tmp_path, 1.2), "before the second walk does")
-
-
-@pytest.mark.parametrize("column", ["v(done)", "v(q0)", "v(q15)"])
-def test_gates_needs_every_column(tmp_path, column):
-    record = gates_record(1.2, gates_levels())
-    del record["gates.txt"][column]
-    write_record(tmp_path, record)
-    assert_fails(run_post("gates_post", tmp_path, 1.2), column)
-
-
-@pytest.mark.parametrize("how, message", GARBLES)
-def test_gates_rejects_garbled_file(tmp_path, how, message):
-    write_record(tmp_path, gates_record(1.2, gates_levels()))
-    garble(tmp_path / "gates.txt", how)
-    assert_fails(run_post("gates_post", tmp_path, 1.2), message)
-
-
-def test_gates_needs_its_file(tmp_path):
-    assert_fails(run_post("gates_post", tmp_path, 1.2), "no such file")
-
-
-def test_gates_needs_vdd(tmp_path):
-    write_record(tmp_path, gates_record(1.2, gates_levels()))
-    assert_fails(run_post("gates_post", tmp_path, None), "SIGNOFF_VDD")
-
-
 # FOLDER FROM THE ARGUMENT
 
 @pytest.mark.parametrize(
@@ -802,8 +735,8 @@ def test_gates_needs_vdd(tmp_path):
     [
         ("access_post", lambda: good_access(), "t_access_ns", 12.0),
         ("mc_post", lambda: good_mc(), "trip_ohm", 573.3),
-        ("read_post", lambda: read_record(1.2, read_levels()), "misreads", 0),
-        ("gates_post", lambda: gates_record(1.2, gates_levels()), "done_ns", 385.0),
+        ("read_post", lambda: {"read.txt": walk_columns(1.2, walk_levels())}, "misreads", 0),
+        ("gates_post", lambda: {"gates.txt": walk_columns(1.2, walk_levels())}, "done_ns", 385.0),
         ("supply_post", lambda: supply_record(1.2, (120.0, 95.0, 140.0, 105.0)), "idd_ua", 125.0),
     ],
 )
