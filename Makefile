@@ -119,8 +119,9 @@ datasheet: all
 	$(DATASHEET_JUNCTION) --corner fast --out build/datasheet/junction_fast
 	$(PYTHON) -m otter_fuse.datasheet build/datasheet/circuit/spec build/datasheet/model/spec \
 	    build/datasheet/typical/spec --command "$(DATASHEET_CIRCUIT)" --command "$(DATASHEET_MODEL)" \
-	    --command "$(DATASHEET_TYPICAL)" --command "$(DATASHEET_JUNCTION) --corner slow" \
-	    --command "$(DATASHEET_JUNCTION) --corner fast" \
+	    --command "$(DATASHEET_TYPICAL)" \
+	    --command "$(DATASHEET_JUNCTION) --corner slow --out build/datasheet/junction_slow" \
+	    --command "$(DATASHEET_JUNCTION) --corner fast --out build/datasheet/junction_fast" \
 	    --junction build/datasheet/junction_slow/spec build/datasheet/junction_fast/spec
 
 # RECORDED SWEEPS

@@ -211,5 +211,7 @@ the model's default parameters, walking the pattern 0xA5C3 and its complement at
 limits, with resets in each phase and after done, and checking every output in both phases of
 every cycle. The same bench passes on the synthesised netlist, and a reset test fails on any
 unknown output. The stock OpenROAD flow routes it with no violation and no negative slack at
-slow and fast with a 5% derate (doc/flow.rst). The read of the flow's netlist on transistors
+slow and fast with a 5% derate, and the flow's own DRC of its GDS flags no rule that bears on
+the block, its whole-chip density and fill rules apart (doc/flow.rst). The read of the flow's
+netlist on transistors
 at 0.9 V is recorded in doc/gates.rst.

@@ -116,13 +116,30 @@ timed with the flow's own OpenRCX extraction.
   the flow (clock tree 12 s, global routing 9 s, detailed routing 20 s). The two timing
   sessions take about a second each.
 
+DRC of the final GDS
+--------------------
+
+After ``finish`` the same make runs the flow's own ``drc`` target, the platform's
+sg13g2_minimal KLayout deck on the final GDS (``KLAYOUT_DRC_FILE`` of the platform).
+flow/run_flow.py reads its report database and prints ``drc_errors``, the own row
+``flow_drc`` (at most 0), counting every flagged rule except those whose description in the
+deck names a global density or the coverage of an 800 um chip area. Those judge a whole chip
+after its fill, not a 116 um block, and are listed on standard error and not counted.
+
+In a run of ``python3 flow/run_flow.py`` on a copy of rtl/ and flow/ at the commit that added
+this section (the same figures and slacks as the table above), the deck took 8 s and flagged
+no rule that bears on the block (``drc_errors = 0``). It flagged the 15 whole-chip rules
+AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d,
+once each. The block carries no metal or active fill of its own; the report gives no density
+figure, so how far the block is from each range was not read.
+
 Not covered
 -----------
 
 - Each corner is timed with the one extraction that the flow makes, at nominal RC, not with
   maximum RC at slow and minimum RC at fast.
-- The flow's KLayout DRC and LVS of the GDS were not run. The flow's ``make lvs`` fails as
-  installed.
+- The flow's LVS of the GDS was not run; the flow's ``make lvs`` fails as installed. The
+  whole-chip density and fill rules of its DRC are left to the chip.
 - The count of route violations is the detailed router's. Filler cells are placed after it
   and carry only the supply rails.
 - sae has no timing check of its own. Its place against wl is set by the clock's phases and

@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import time
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +21,9 @@ CORNERS = {
 }
 CORES = 2
 ROUTE_KEYS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
+# Rules of the kit's DRC deck that judge a whole chip after its fill: the global densities and
+# the coverage of any 800 um square. The deck's own descriptions say so.
+CHIP_RULE = re.compile(r"\bglobal\b|chip area", re.IGNORECASE)
 
 
 class FlowError(RuntimeError):
@@ -73,6 +77,44 @@ def route_violations(metrics):
     return sum(count(metrics, key) for key in ROUTE_KEYS)
 
 
+def drc_results(path):
+    """(rule, description, count) of each rule that the DRC report flags, in its order."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path}: no such file")
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        raise FlowError(f"{path}: {error}") from None
+    categories = root.find("categories")
+    items = root.find("items")
+    if root.tag != "report-database" or categories is None or items is None:
+        raise FlowError(f"{path}: not a KLayout report database with categories and items")
+    rules = {}
+    for category in categories.findall("category"):
+        name = (category.findtext("name") or "").strip()
+        if not name or name in rules:
+            raise FlowError(f"{path}: a rule with no name, or named twice: {name!r}")
+        rules[name] = (category.findtext("description") or "").strip()
+    counts = {}
+    for item in items.findall("item"):
+        name = (item.findtext("category") or "").strip().strip("'")
+        if name not in rules:
+            raise FlowError(f"{path}: an item of the rule {name!r}, which the report does not declare")
+        multiplicity = (item.findtext("multiplicity") or "1").strip()
+        if not multiplicity.isdigit() or int(multiplicity) < 1:
+            raise FlowError(f"{path}: multiplicity {multiplicity!r} of {name} is not a count")
+        counts[name] = counts.get(name, 0) + int(multiplicity)
+    return [(name, rules[name], counts[name]) for name in rules if name in counts]
+
+
+def drc_errors(results):
+    """Errors of the rules that bear on a block, and the whole-chip rules set apart."""
+    block = [(name, number) for name, description, number in results if not CHIP_RULE.search(description)]
+    chip = [(name, number) for name, description, number in results if CHIP_RULE.search(description)]
+    return sum(number for _, number in block), block, chip
+
+
 # STEPS
 
 def run(command, log, env):
@@ -105,12 +147,13 @@ def clean():
 
 
 def orfs(env):
+    # finish, then the flow's own DRC of the final GDS (the platform's sg13g2_minimal deck)
     command = [
         "make", "-C", env["FLOW_HOME"],
         f"DESIGN_CONFIG={FLOW / 'config.mk'}",
         f"WORK_HOME={BUILD}",
         f"NUM_CORES={CORES}",
-        "finish",
+        "finish", "drc",
     ]
     start = time.monotonic()
     run(command, BUILD / "orfs.log", env)
@@ -158,6 +201,7 @@ def main():
         area = final.get("finish__design__instance__area__stdcell")
         if not isinstance(area, (int, float)) or not area > 0:
             raise FlowError(f"stdcell area is {area!r}")
+        errors, block, chip = drc_errors(drc_results(BUILD / "reports" / DESIGN / "6_drc.lyrdb"))
         slacks = corner_slacks(env, results)
         keep_netlists(results)
     except FlowError as error:
@@ -165,7 +209,13 @@ def main():
         return 1
 
     print(f"flow: {cells} cells, {area:.1f} um2, ORFS wall {wall:.0f} s, CPU {cpu:.0f} s", file=sys.stderr)
+    for name, number in block:
+        print(f"flow: DRC {name}: {number}", file=sys.stderr)
+    listed = ", ".join(f"{name} {number}" for name, number in chip) or "none"
+    print(f"flow: DRC whole-chip density and fill rules, left to the chip's fill and not counted: {listed}",
+          file=sys.stderr)
     print(f"route_violations = {violations}")
+    print(f"drc_errors = {errors}")
     for corner in CORNERS:
         setup, hold = slacks[corner]
         print(f"setup_slack_{corner}_ns = {setup:.4f}")

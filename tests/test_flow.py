@@ -66,6 +66,44 @@ def test_violations_refused(name, words):
         violations(name)
 
 
+# DRC REPORT
+# Hand-written report databases in the form of KLayout's, with two rules that bear on a block
+# and three whole-chip rules: two global densities and an 800 um fill coverage.
+
+def drc(name):
+    return run_flow.drc_errors(run_flow.drc_results(CASES / name))
+
+
+def test_drc_whole_chip_rules_listed_apart():
+    errors, block, chip = drc("flow_drc_chip_only.lyrdb")
+    assert (errors, block) == (0, [])
+    assert chip == [("GFil.g", 1), ("M1.j/k", 1), ("M1Fil.h/k", 1)]
+
+
+def test_drc_block_rules_counted_with_multiplicity():
+    errors, block, chip = drc("flow_drc_block.lyrdb")
+    assert errors == 4
+    assert block == [("Act.a", 1), ("M1.b", 3)]
+    assert chip == [("M1.j/k", 1)]
+
+
+def test_drc_clean():
+    assert drc("flow_drc_clean.lyrdb") == (0, [], [])
+
+
+@pytest.mark.parametrize("name, words", [
+    ("flow_drc_undeclared.lyrdb", "does not declare"),
+    ("flow_drc_multiplicity.lyrdb", "not a count"),
+    ("flow_drc_no_items.lyrdb", "categories and items"),
+    ("flow_drc_truncated.lyrdb", "no element found"),
+    ("flow_drc_twice.lyrdb", "named twice"),
+    ("flow_drc_absent.lyrdb", "no such file"),
+])
+def test_drc_refused(name, words):
+    with pytest.raises(FlowError, match=words):
+        drc(name)
+
+
 # SCRIPT
 
 def test_no_figures_without_flow_home():
