@@ -2,7 +2,13 @@
 export ROOT ?= $(CURDIR)
 export TMPDIR ?= /tmp
 
-PYTHON ?= python3
+# The packages of pyproject.toml live in build/venv, which is first on PATH for every recipe, so
+# the python3 of signoff's bench posts and fault builds is the environment's. A make that signoff
+# starts, in a copy of the project too, inherits VENV_BIN and so the environment above it.
+VENV = build/venv
+export VENV_BIN ?= $(CURDIR)/$(VENV)/bin
+export PATH := $(VENV_BIN):$(PATH)
+PYTHON = $(VENV_BIN)/python3
 CONFIG = signoff/otter_fuse.toml
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
@@ -17,6 +23,23 @@ FLOW_NETLIST ?= build/flow/otter_fuse_seq.final.v
 
 all: tables sequencer build/layout/sense_core.gds
 
+# The benches simulate the drawn core's extraction, which signoff makes from the GDS
+sim mc access supply: build/layout/sense_core.gds
+
+# PYTHON ENVIRONMENT
+# The top-level make includes the stamp as a makefile unless it cleans, so it brings the
+# environment up to date before any goal. The environment is made afresh when pyproject.toml changes.
+ifeq ($(MAKELEVEL)$(filter clean,$(MAKECMDGOALS)),0)
+include $(VENV)/installed.mk
+endif
+
+$(VENV)/installed.mk: pyproject.toml
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -c "import tomllib; print('\n'.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))" > $(VENV)/requirements.txt
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check --requirement $(VENV)/requirements.txt
+	$(VENV)/bin/python3 -m pip freeze --disable-pip-version-check | sed 's/^/# /' > $@
+
 # TABLES AND SIZES
 tables:
 	$(PYTHON) -m otter_fuse.tables
@@ -25,11 +48,16 @@ size:
 	$(PYTHON) -m otter_fuse.sizing
 
 # SEQUENCER
-sequencer: build/sequencer/otter_fuse_seq.vvp build/synth/otter_fuse_seq.spice
+sequencer: build/sequencer/otter_fuse_seq.vvp build/sequencer/otter_fuse_seq_short.vvp build/synth/otter_fuse_seq.spice
 
 build/sequencer/otter_fuse_seq.vvp: rtl/otter_fuse_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# The program bench links this build, with a 10-cycle pulse, in place of the one above
+build/sequencer/otter_fuse_seq_short.vvp: rtl/otter_fuse_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -P otter_fuse_seq.PROG_CYCLES=10 -o $@ $<
 
 build/sequencer/tb_otter_fuse_seq.vvp: rtl/otter_fuse_seq.sv model/otter_fuse_model.sv rtl/tb_otter_fuse_seq.sv
 	mkdir -p $(@D)
@@ -64,6 +92,13 @@ logic-test: build/sequencer/tb_otter_fuse_seq.vvp build/synth/tb_otter_fuse_seq.
 	vvp -n build/sequencer/tb_otter_fuse_seq.vvp
 	vvp -n build/synth/tb_otter_fuse_seq.vvp
 
+# The synthesised view on the kit's transistors through the first rows of a read and the start
+# of a program sequence, about 16 minutes of one ngspice thread, so it is kept out of pytest.
+.PHONY: sequencer-spice
+sequencer-spice: build/synth/otter_fuse_seq.spice
+	$(PYTHON) synth/kit_cells.py simulate $< --folder build/sequencer/spice_read
+	$(PYTHON) synth/kit_cells.py simulate $< --program 9 --folder build/sequencer/spice_program
+
 # BENCHES WHILE DESIGNING
 sim: sequencer
 	signoff sim $(CONFIG) read --corner $(CORNER) --at vdd=$(VDD) --at temp=$(T)
@@ -80,7 +115,8 @@ supply: sequencer
 
 # LAYOUT
 # The GDS is drawn from the cells' sizes; the drawn checks and the extraction are signoff's.
-build/layout/sense_core.gds: layout/sense_core.py cells/clamp_bias.spice cells/clamp_pair.spice cells/ref_leg.spice cells/mirror.spice cells/strongarm.spice cells/sr_latch.spice
+build/layout/sense_core.gds: layout/sense_core.py cells/clamp_bias.spice cells/clamp_pair.spice cells/ref_leg.spice \
+    cells/column_switch.spice cells/mirror.spice cells/strongarm.spice cells/sr_latch.spice
 	$(PYTHON) layout/sense_core.py
 
 layout: build/layout/sense_core.gds

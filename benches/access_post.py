@@ -14,12 +14,18 @@ def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     wave = measure.read_wrdata(os.path.join(folder, "access.txt"))
     time = wave["time"]
+    clock = wave["v(clk)"]
     wordlines = [wave[f"v(wl{row})"] for row in range(ROWS)]
+    gates = [wave[f"v(g{row})"] for row in range(ROWS)]
     dout = wave["v(dout)"]
-    bitline = wave["v(bl)"]
+    fuse_line = wave["v(bf)"]
 
-    # ACCESS TIME
-    access = measure.worst_access(time, wordlines, dout, vdd)
+    # ACCESS TIME AND WORDLINES
+    # timed from the clock edge that launches each wordline, so a slow row driver counts
+    launched = measure.launches(time, clock, wordlines, vdd)
+    access = measure.launch_access(time, clock, wordlines, dout, vdd)
+    gate_rise = measure.gate_rise(time, launched, gates, wave["v(vwl)"])
+    row_gap = measure.row_gap(time, launched, gates)
 
     # READ WINDOWS
     starts = [measure.crossing(time, line, vdd / 2, "rise") for line in wordlines]
@@ -29,14 +35,14 @@ def main(folder):
     misreads = measure.count_misreads(bits, EXPECTED)
 
     # SELECTED-FUSE VOLTAGE
-    # The row counts as selected while its wordline is above 98% of vdd. Under an open fuse the
-    # select's drain floats as the wordline falls, and the edge couples it 0.2 V below vss,
-    # which is after the read and carries no current.
+    # The row counts as selected while its gate is above 90% of vdd; vwl droops a little at each
+    # read. Under an open fuse the bit device's drain floats as the gate falls, and the edge
+    # couples it below vss, which is after the read and carries no current.
     fuse_v = 0.0
-    for row, line, start in zip(range(ROWS), wordlines, starts):
-        on = measure.crossing(time, line, 0.98 * vdd, "rise", after=start - 1e-9)
-        off = measure.crossing(time, line, 0.98 * vdd, "fall", after=on)
-        across = bitline - wave[f"v(xcolumn.f{row})"]
+    for row, gate, start in zip(range(ROWS), gates, starts):
+        on = measure.crossing(time, gate, 0.9 * vdd, "rise", after=start - 1e-9)
+        off = measure.crossing(time, gate, 0.9 * vdd, "fall", after=on)
+        across = fuse_line - wave[f"v(xcolumn.f{row})"]
         fuse_v = max(fuse_v, measure.peak(time, across, after=on, before=off))
 
     # WELL CURRENT AND MIRROR VSG
@@ -53,6 +59,8 @@ def main(folder):
                   - float(numpy.interp(strobes[AFTER_OPEN], time, difference)))
 
     measure.print_figure("t_access_ns", access, unit="ns")
+    measure.print_figure("gate_rise_ns", gate_rise, unit="ns")
+    measure.print_figure("row_gap_ns", row_gap, unit="ns")
     measure.print_figure("fuse_v", fuse_v)
     measure.print_figure("junction_ua", junction, unit="uA")
     measure.print_figure("vsg_v", vsg)

@@ -23,7 +23,7 @@ def main(folder):
     sweep = measure.read_wrdata(os.path.join(folder, "mc_sweep.txt"))
     ohms = sweep["res-sweep"]
     difference = sweep["v(xcore.x)"] - sweep["v(vg)"]
-    current = (sweep["v(bl)"] - sweep["v(xcolumn.f3)"]) / ohms
+    current = (sweep["v(bf)"] - sweep["v(xcolumn.f5)"]) / ohms
     trip_ohm = measure.trip_by_bisection(ohms, difference, 0.01)
     trip_current = float(numpy.interp(trip_ohm, ohms, current))
     reference_current = float(numpy.interp(REFERENCE_OHM, ohms, current))

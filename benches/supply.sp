@@ -4,9 +4,10 @@ otter-fuse supply bench: unprogrammed fuses read at 50 MHz through the synthesis
 .include cells/otter_fuse.spice
 .include build/synth/otter_fuse_seq.spice
 
-* SUPPLY AND BIAS
+* SUPPLIES AND BIAS
 * The bias source hangs on vdd, so its 10 uA counts in the supply current.
 vdd vdd 0 {vdd}
+vprog vprog 0 {vprog}
 ib vdd ibias dc 10u
 rib vdd ibias 1meg
 
@@ -15,6 +16,8 @@ vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 rclk clks clk 1k
 vrst rsts 0 pwl(0 0 25n 0 25.1n {vdd})
 rrst rsts rst_n 1k
+vprogn prog 0 0
+vaddr addr 0 0
 
 * FUSES
 .param rfuse0=300 rfuse1=300 rfuse2=300 rfuse3=300
@@ -23,7 +26,7 @@ rrst rsts rst_n 1k
 .param rfuse12=300 rfuse13=300 rfuse14=300 rfuse15=300
 
 * IP
-xip vdd 0 clk rst_n ibias q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done otter_fuse
+xip vdd 0 vprog clk rst_n prog addr addr addr addr ibias q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done otter_fuse
 
 .control
 set wr_singlescale

@@ -1,58 +1,59 @@
-.subckt fuse_column bl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vss
+.subckt fuse_column bf g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss
 
-* BENCH-MODEL FUSES AND ROW SELECTS
-* Fuse values come from the deck's rfuse0..rfuse15 parameters (ohm).
-* Selects: 16u/0.13u in four fingers keeps Ron under 100 ohm at ss, -40 C, wl at 0.9 V.
-rf0 bl f0 {rfuse0}
-xsel0 f0 wl0 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf1 bl f1 {rfuse1}
-xsel1 f1 wl1 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf2 bl f2 {rfuse2}
-xsel2 f2 wl2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf3 bl f3 {rfuse3}
-xsel3 f3 wl3 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf4 bl f4 {rfuse4}
-xsel4 f4 wl4 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf5 bl f5 {rfuse5}
-xsel5 f5 wl5 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf6 bl f6 {rfuse6}
-xsel6 f6 wl6 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf7 bl f7 {rfuse7}
-xsel7 f7 wl7 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf8 bl f8 {rfuse8}
-xsel8 f8 wl8 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf9 bl f9 {rfuse9}
-xsel9 f9 wl9 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf10 bl f10 {rfuse10}
-xsel10 f10 wl10 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf11 bl f11 {rfuse11}
-xsel11 f11 wl11 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf12 bl f12 {rfuse12}
-xsel12 f12 wl12 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf13 bl f13 {rfuse13}
-xsel13 f13 wl13 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf14 bl f14 {rfuse14}
-xsel14 f14 wl14 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
-rf15 bl f15 {rfuse15}
-xsel15 f15 wl15 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.8p ad=4.8p ps=22.4u pd=22.4u
+* BENCH-MODEL FUSES AND BIT DEVICES
+* Fuse values come from the deck's rfuse0..rfuse15 parameters (ohm). Each bit device serves
+* read and program. 200u/0.45u hv in 20 fingers has about 100 ohm at ss, -40 C with its gate at
+* 0.9 V, and about 6 ohm at 3.0 V, where it carries the program current.
+rf0 bf f0 {rfuse0}
+xmb0 f0 g0 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf1 bf f1 {rfuse1}
+xmb1 f1 g1 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf2 bf f2 {rfuse2}
+xmb2 f2 g2 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf3 bf f3 {rfuse3}
+xmb3 f3 g3 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf4 bf f4 {rfuse4}
+xmb4 f4 g4 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf5 bf f5 {rfuse5}
+xmb5 f5 g5 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf6 bf f6 {rfuse6}
+xmb6 f6 g6 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf7 bf f7 {rfuse7}
+xmb7 f7 g7 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf8 bf f8 {rfuse8}
+xmb8 f8 g8 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf9 bf f9 {rfuse9}
+xmb9 f9 g9 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf10 bf f10 {rfuse10}
+xmb10 f10 g10 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf11 bf f11 {rfuse11}
+xmb11 f11 g11 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf12 bf f12 {rfuse12}
+xmb12 f12 g12 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf13 bf f13 {rfuse13}
+xmb13 f13 g13 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf14 bf f14 {rfuse14}
+xmb14 f14 g14 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf15 bf f15 {rfuse15}
+xmb15 f15 g15 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
 
 * WIRE LOADS
-* bitline about 90 um of Metal2 over 16 rows, wordline 20 um each
-cbl bl vss 18f
-cwl0 wl0 vss 4f
-cwl1 wl1 vss 4f
-cwl2 wl2 vss 4f
-cwl3 wl3 vss 4f
-cwl4 wl4 vss 4f
-cwl5 wl5 vss 4f
-cwl6 wl6 vss 4f
-cwl7 wl7 vss 4f
-cwl8 wl8 vss 4f
-cwl9 wl9 vss 4f
-cwl10 wl10 vss 4f
-cwl11 wl11 vss 4f
-cwl12 wl12 vss 4f
-cwl13 wl13 vss 4f
-cwl14 wl14 vss 4f
-cwl15 wl15 vss 4f
+* fuse line about 120 um of Metal3 drawn 6 um wide for 16 mA, each fuse end a short stub
+cbf bf vss 40f
+cf0 f0 vss 3f
+cf1 f1 vss 3f
+cf2 f2 vss 3f
+cf3 f3 vss 3f
+cf4 f4 vss 3f
+cf5 f5 vss 3f
+cf6 f6 vss 3f
+cf7 f7 vss 3f
+cf8 f8 vss 3f
+cf9 f9 vss 3f
+cf10 f10 vss 3f
+cf11 f11 vss 3f
+cf12 f12 vss 3f
+cf13 f13 vss 3f
+cf14 f14 vss 3f
+cf15 f15 vss 3f
 .ends fuse_column

@@ -1,9 +1,9 @@
 Sequencer through the stock OpenROAD flow
 =========================================
 
-The read sequencer (rtl/otter_fuse_seq.sv) is taken from RTL to a routed layout by the
-OpenROAD-flow-scripts installed at ``$FLOW_HOME``, on its ihp-sg13g2 platform, with no change
-to the flow itself. Synthesis reads the RTL with slang and ``SYNTHESIS`` defined, so the
+The sequencer (rtl/otter_fuse_seq.sv), with its program sequence, is taken from RTL to a
+routed layout by the OpenROAD-flow-scripts installed at ``$FLOW_HOME``, on its ihp-sg13g2
+platform, with no change to the flow itself. Synthesis reads the RTL with slang and ``SYNTHESIS`` defined, so the
 strobe is built from the instantiated sg13g2_inv_1, sg13g2_lgcp_1 and sg13g2_and2_1. The
 platform's own LEF, GDS and power grid are used, with the sg13g2_stdcell Liberty of the PDK
 at slow (1.08 V, 125 C) and fast (1.32 V, -40 C).
@@ -42,11 +42,21 @@ is built.
      - max delay 20 ns, no hold check
      - sg13g2_buf_4
      - asserted asynchronously, released through the synchroniser
+   * - prog, addr[3:0]
+     - max delay 20 ns, no hold check
+     - sg13g2_buf_4
+     - static around the release of rst_n, taken by the edge that releases the synchronised
+       reset
    * - wl[15:0], ren
      - output, max 16 ns, min 0
      - 40 fF each, 90 fF on ren
      - at the row selects 5 ns before the earliest strobe; 16u/0.13u select gates, the
        replica select and bleed switches
+   * - vsel, pulse
+     - output, max 16 ns, min 0
+     - 90 fF each
+     - held to the same bound as ren; the level shifters of wl_supply and prog_header, taken at
+       ren's load
    * - q[15:0], done
      - output, max 4 ns, min 0
      - 10 fF
@@ -61,9 +71,11 @@ Flow settings
 
 - ``CORNERS = slow fast`` with ``SLOW_LIB_FILES`` and ``FAST_LIB_FILES``, so timing repair
   sees both corners, and ``HOLD_SLACK_MARGIN = 0.1``.
-- The die is 116.16 by 120.96 um and the core 75.84 by 75.6 um (20 rows), its corner on the
+- The die is 135.36 by 139.86 um and the core 95.04 by 94.5 um (25 rows), its corner on the
   site grid. The platform's 17.5 um margin is too narrow for its power ring (see the design
-  failures).
+  failures). The core grew from 75.84 by 75.6 um with the program sequence, whose 16 more
+  flip-flops, step compares and row decoder took the area of the netlist that
+  synth/otter_fuse_seq.tcl writes from 2393 um2 to 4197 um2.
 - Tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/make_tracks.tcl), and a
   global routing layer adjustment of 0.3 (flow/fastroute.tcl).
 - ``CTS_CLUSTER_SIZE = 8``, ``CTS_CLUSTER_DIAMETER = 50`` and ``CTS_BUF_DISTANCE = 100``,
@@ -76,8 +88,8 @@ Flow settings
 Results
 -------
 
-The figures below come from ``signoff sim signoff/otter_fuse.toml flow --corner tt``, which
-runs ``make -s flow``, on the commit that added this note. They are from the routed layout,
+The figures below come from a run of ``python3 flow/run_flow.py``, the command behind
+``make flow``, on the change that added the program sequence. They are from the routed layout,
 timed with the flow's own OpenRCX extraction.
 
 .. list-table::
@@ -89,32 +101,39 @@ timed with the flow's own OpenRCX extraction.
    * - route_violations
      - 0
      - 0
+   * - drc_errors
+     - 0
+     - 0
    * - setup_slack_slow_ns
      - at least 0
-     - 2.9048 ns
+     - 2.9183 ns
    * - hold_slack_slow_ns
      - at least 0
-     - 0.3060 ns
+     - 0.3876 ns
    * - setup_slack_fast_ns
      - at least 0
-     - 3.4302 ns
+     - 3.4369 ns
    * - hold_slack_fast_ns
      - at least 0
-     - 0.0979 ns
+     - 0.1337 ns
 
 - At both corners the worst setup path runs from the ren register to the ren port through
   its output buffer, which drives 90 fF. The worst hold path is a direct step of the
-  wordline shift (wl[7] to wl[8]). The dout paths into the shadow register keep 3.89 ns of
-  setup slack and 0.48 ns of hold slack at slow, and 4.42 ns and 0.17 ns at fast. These
-  paths are in build/flow/sta_slow.log and build/flow/sta_fast.log of the same run.
-- The design has 158 standard cells of 3166 um2 (55% of the core), besides 739 filler
-  cells: 38 flip-flops, one clock gate, 16 clock buffers, 61 buffers from timing repair
-  (port buffers, fanout and hold) and 42 other gates. The flow's route count is taken after
-  detailed routing, whose DRC list ended empty in its second iteration, with no antenna
+  wordline shift (wl[6] to wl[7]). The dout paths into the shadow register keep 3.23 ns of
+  setup slack and 0.86 ns of hold slack at slow, and 4.14 ns and 0.33 ns at fast. vsel and
+  pulse keep at least 3.00 ns of setup slack and 0.61 ns of hold slack at slow, and 3.47 ns
+  and 0.22 ns at fast. These paths are in build/flow/sta_slow.log and build/flow/sta_fast.log;
+  the reports of vsel, pulse, prog and addr were added to flow/corner_sta.tcl after the run
+  and taken from a second pass of its two timing sessions on the same routed design.
+- The design has 282 standard cells of 4906 um2 (55% of the core), besides 1170 filler
+  cells: 54 flip-flops, one clock gate, 9 clock buffers and 7 dummy loads of the clock tree,
+  63 buffers from timing repair (44 port buffers, 17 on nets of high fanout and 2 for hold)
+  and 148 other gates. The flow's route count is taken after detailed routing, whose DRC
+  list went from 131 to 10, 3 and 0 violations in four iterations, with no antenna
   violation.
-- The run above took 109 s of wall time and 129 s of CPU time on 2 cores, 106 s of it in
-  the flow (clock tree 12 s, global routing 9 s, detailed routing 20 s). The two timing
-  sessions take about a second each.
+- The run above took 198 s of wall time and 239 s of CPU time on 2 cores, 196 s of it in
+  the flow (clock tree 12 s, global routing 22 s, detailed routing 68 s, DRC 10 s), while
+  other jobs shared the machine. The two timing sessions take about a second each.
 
 DRC of the final GDS
 --------------------
@@ -124,13 +143,11 @@ sg13g2_minimal KLayout deck on the final GDS (``KLAYOUT_DRC_FILE`` of the platfo
 flow/run_flow.py reads its report database and prints ``drc_errors``, the own row
 ``flow_drc`` (at most 0), counting every flagged rule except those whose description in the
 deck names a global density or the coverage of an 800 um chip area. Those judge a whole chip
-after its fill, not a 116 um block, and are listed on standard error and not counted.
+after its fill, not a 135 um block, and are listed on standard error and not counted.
 
-In a run of ``python3 flow/run_flow.py`` on a copy of rtl/ and flow/ at the commit that added
-this section (the same figures and slacks as the table above), the deck took 8 s and flagged
-no rule that bears on the block (``drc_errors = 0``). It flagged the 15 whole-chip rules
-AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d,
-once each. The block carries no metal or active fill of its own; the report gives no density
+In the run above the deck took 10 s and flagged no rule that bears on the block
+(``drc_errors = 0``). It flagged the 15 whole-chip rules AFil.g/g1, AFil.g2/g3, GFil.g,
+M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d, once each. The block carries no metal or active fill of its own; the report gives no density
 figure, so how far the block is from each range was not read.
 
 Not covered

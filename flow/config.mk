@@ -22,8 +22,8 @@ export TYP_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 # make_tracks.tcl pass over the cells' pins. The outer power ring ends 16.5 um outside the
 # core, and its via stacks down to Metal1 clash with Metal3 pins at the die's edge unless
 # the margin is wider than the platform's 17.5 um.
-export DIE_AREA = 0 0 116.16 120.96
-export CORE_AREA = 20.16 22.68 96.00 98.28
+export DIE_AREA = 0 0 135.36 139.86
+export CORE_AREA = 20.16 22.68 115.20 117.18
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export PLACE_DENSITY = 0.55
 

@@ -14,4 +14,6 @@ report_worst_slack -min -digits 4
 report_checks -path_delay max -fields {slew cap}
 report_checks -path_delay min -fields {slew cap}
 report_checks -from [get_ports dout] -path_delay min_max -format end
+report_checks -to [get_ports {vsel pulse}] -path_delay min_max -format end
+report_checks -from [get_ports {prog addr[*]}] -path_delay max -format end
 report_check_types -max_slew -max_capacitance -max_fanout -violators

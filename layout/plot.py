@@ -13,6 +13,7 @@ from matplotlib.patches import Rectangle
 # LAYERS SHOWN
 STYLE = [
     ((31, 0), "NWell", "#d9d0a0", 0.5),
+    ((44, 0), "ThickGateOx", "#e070e0", 0.2),
     ((1, 0), "Activ", "#3cb043", 0.6),
     ((14, 0), "pSD", "#e0a060", 0.15),
     ((5, 0), "GatPoly", "#d02020", 0.7),
@@ -37,16 +38,16 @@ def plot(gds, png):
     polygons = top.get_polygons()
     (x0, y0), (x1, y1) = top.bounding_box()
     blocks = json.loads(Path(gds).with_suffix(".blocks.json").read_text())
-    figure, (whole, zoom) = plt.subplots(2, 1, figsize=(10, 4.6), height_ratios=(1.0, 1.7))
+    figure, (whole, zoom) = plt.subplots(2, 1, figsize=(10, 4.6), height_ratios=(1.0, 1.5))
 
     # whole core, block outlines with staggered names
     draw_layers(whole, polygons, legend=True)
     for n, (name, (bx0, by0, bx1, by1)) in enumerate(sorted(blocks.items(), key=lambda b: b[1][0])):
         whole.add_patch(Rectangle((bx0, by0), bx1 - bx0, by1 - by0, fill=False, edgecolor="black",
                                   linewidth=0.8, linestyle="--"))
-        whole.text((bx0 + bx1) / 2, y1 + 1.0 + 2.6 * (n % 2), name, fontsize=7, ha="center", va="bottom")
+        whole.text((bx0 + bx1) / 2, y1 + 1.0 + 3.2 * (n % 3), name, fontsize=7, ha="center", va="bottom")
     whole.set_xlim(x0 - 1, x1 + 1)
-    whole.set_ylim(y0 - 1, y1 + 6.5)
+    whole.set_ylim(y0 - 1, y1 + 11.0)
     whole.set_aspect("equal")
     whole.set_title(f"sense core, {x1 - x0:.1f} um by {y1 - y0:.1f} um", fontsize=9)
     whole.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)

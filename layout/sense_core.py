@@ -17,6 +17,7 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+THICKGATEOX = (44, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
@@ -184,12 +185,34 @@ class Drawing:
 
 # TRANSISTORS
 
+PCELL_KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV",
+               "sg13_hv_pmos": "pmosHV"}
+
+
+def pcell_kind(model):
+    if model not in PCELL_KINDS:
+        raise ValueError(f"no PCell draws {model!r}")
+    return PCELL_KINDS[model]
+
+
+def finger_width(w, ng):
+    # The kit's PCells draw a finger under 0.3 um that is no multiple of 10 nm without its
+    # contacts, and KLayout goes on, so such a size stops the drawing instead.
+    if ng < 1 or int(ng) != ng:
+        raise ValueError(f"finger count {ng} is not a whole number")
+    finger = w / ng
+    if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise ValueError(f"a finger of {finger:.4f} um under 0.3 um is no multiple of 10 nm")
+    return finger
+
+
 class Mos:
     """A placed MOS PCell: its diffusion strips (source and drain, left to right) and fingers."""
 
     def __init__(self, drawing, kind, x, y, w, l, ng=1):
         self.drawing = drawing
         self.kind = kind
+        finger_width(w, ng)
         cell = pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng)
         drawing.place(cell, x, y)
         activ = max(boxes(cell, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
@@ -282,7 +305,7 @@ def ring(drawing, tie, x0, y0, x1, y1, width=0.36, bottom=True):
 # SIZES
 # Device sizes are read from the cells, so a change of size in a cell reaches the drawing.
 
-CELLS = ["clamp_bias", "clamp_pair", "ref_leg", "mirror", "strongarm", "sr_latch"]
+CELLS = ["clamp_bias", "clamp_pair", "ref_leg", "column_switch", "mirror", "strongarm", "sr_latch"]
 
 
 def read_sizes(folder=ROOT / "cells"):
@@ -335,8 +358,9 @@ def dummy_strip(drawing, x, y, w, l):
 
 
 # FLOORPLAN
-# Left to right: clamp bias under the MIM, bleed and reference leg, clamp pair, the VG well
-# with the mirror and the StrongARM input pair, then the StrongARM and the SR latch.
+# Left to right: clamp bias under the MIM, bleed and reference rppd, the hv row of the column
+# isolation and its replicas, clamp pair, the VG well with the mirror and the StrongARM input
+# pair, then the StrongARM and the SR latch.
 
 RAIL = (0.0, 0.6)            # vss rail and substrate tie along the bottom
 ROW = 1.4                    # bottom of the NMOS rows
@@ -513,9 +537,10 @@ def input_pair(drawing, sizes, x, mirror):
 
 
 # BLEEDS AND REFERENCE
-# The bleed and reference rppd stand side by side over their ren switches, with a dummy strip
-# at each end. Their switch drains rise on Metal2 to the lower heads; the upper heads drop on
-# Metal3 to the bl and blr buses.
+# The bleed and reference rppd stand side by side, with a dummy strip at each end. The bleeds'
+# ren switches stand under them, with their drains rising on Metal2 to the lower heads, and
+# the upper heads drop on Metal3 to the bl and blr buses. The reference's heads are left for
+# its replicas, which stand beside the row.
 
 RESISTORS = 7.0              # bottom of the rppd bodies
 
@@ -534,9 +559,10 @@ def bleeds_and_reference(drawing, sizes, right, buses):
     dummy_strip(drawing, x, RESISTORS, rbr["w"], dummy_length)
     left = resistors[0].x0 - gap - rbc["w"]
 
-    # ren switches under their resistors, sources on the vss rail
+    # ren switches under the bleeds, sources on the vss rail
+    bleeds = (resistors[0], resistors[2])
     gates = []
-    for resistor, name in zip(resistors, ("xsbc", "xmsr", "xsbr")):
+    for resistor, name in zip(bleeds, ("xsbc", "xsbr")):
         size = sizes[name]
         ng = int(size["ng"])
         device = Mos(drawing, "nmos", 0, ROW, size["w"], size["l"], ng)
@@ -553,8 +579,8 @@ def bleeds_and_reference(drawing, sizes, right, buses):
         gates.append(device.gate("top"))
         gates[-1] = (device, gates[-1])
 
-    # upper heads to the buses
-    for resistor, net in zip(resistors, ("bl", "blr", "blr")):
+    # upper heads of the bleeds to the buses
+    for resistor, net in zip(bleeds, ("bl", "blr")):
         hx, hy = resistor.via("top", 2)
         drawing.vwire(METAL3, hx, hy, buses[net])
         drawing.via(hx, buses[net], 1, 2)
@@ -564,14 +590,103 @@ def bleeds_and_reference(drawing, sizes, right, buses):
     drawing.rect(METAL1, gates[0][0].fingers[0][0], ren_y - 0.08, gates[-1][0].fingers[-1][1], ren_y + 0.08)
     for net in ("bl", "blr"):
         drawing.rect(METAL2, left - 1.0, buses[net] - 0.25, right, buses[net] + 0.25)
-    return {"left": left, "ren": ren_y, "resistors": resistors, "switches": [d for d, _ in gates]}
+    return {"left": left, "right": right, "ren": ren_y, "resistors": resistors, "reference": resistors[1],
+            "switches": [d for d, _ in gates]}
+
+
+# COLUMN ISOLATION AND REPLICAS
+# Mbr, Mir and Mi stand in that order in one hv row under one thick-oxide marker, between the
+# bleed row and the clamp pair: the replicas beside the reference rppd, and Mi between its
+# replica and the clamps. Every source and drain is on the bl or blr bus, the vss rail, the
+# nrb line on Metal4 under the row of resistors, or a Metal3 riser to nrt or bf above the row.
+# The gates share a Metal2 bar on ren, which taps the ren line in the gap beside Mi.
+
+HV_GAP = 1.5
+NRB_Y = 4.5                  # Metal4, below the bleed switches' ren drop
+REPLICA_WIRE = 2.0           # nrt and nrb, in series with the reference
+
+
+def column_isolation(drawing, sizes, right, buses, ren_line):
+    names = ("xmbr", "xmir", "xmi")
+    kinds = {pcell_kind(sizes[name]["model"]) for name in names}
+    if kinds != {"nmosHV"}:
+        raise ValueError(f"the column isolation and its replicas are drawn as hv NMOS, not {kinds}")
+
+    # place from the right, 2 um short of the clamp pair
+    devices = {}
+    x = right - 2.0
+    for name in reversed(names):
+        size = sizes[name]
+        ng = int(size["ng"])
+        device = Mos(drawing, "nmosHV", 0, ROW, size["w"], size["l"], ng)
+        drawing.cell.remove(drawing.cell.references[-1])
+        device = Mos(drawing, "nmosHV", x - device.x1, ROW, size["w"], size["l"], ng)
+        devices[name] = device
+        x = device.x0 - HV_GAP
+    mbr, mir, mi = (devices[name] for name in names)
+    marker = (mbr.x0 - 0.27, ROW - 0.52, mi.x1 + 0.27, max(d.top for d in devices.values()) + 0.52)
+    drawing.rect(THICKGATEOX, *marker)
+    for net in ("bl", "blr"):
+        drawing.rect(METAL2, marker[0] - 1.0, buses[net] - 0.25, right, buses[net] + 0.25)
+
+    # Widen bl over Mi and blr over Mir and Mi, so that their read currents see a few ohms of
+    # Metal2 on their way to the clamps, and about the same on either side.
+    drawing.rect(METAL2, mi.x0, buses["bl"] - 0.75, mi.x1, buses["bl"] + 0.25)
+    drawing.rect(METAL2, mir.x0, buses["blr"] - 0.25, mi.x1, buses["blr"] + 2.75)
+
+    # sources on the outer strips, as in the cells
+    ends = {}
+    for device, source, drain in ((mi, "bl", "bf"), (mir, "nrt", "blr"), (mbr, "vss", "nrb")):
+        for strip in range(len(device.strips)):
+            net = drain if strip % 2 else source
+            if net == "vss":
+                device.strip_extend(strip, sum(RAIL) / 2)
+            elif net in buses:
+                device.strip_via(strip, buses[net])
+            else:
+                y, top = (NRB_Y, 3) if net == "nrb" else (device.top - 0.6, 2)
+                ends.setdefault(net, (y, []))[1].append(device.strip_via(strip, y, top))
+
+    # gates
+    for device in devices.values():
+        gate_y = device.gate("top")
+        for finger in range(0, len(device.fingers), 2):
+            drawing.via(sum(device.fingers[finger]) / 2, gate_y, 0, 1)
+    tap = snap((mir.x1 + mi.x0) / 2)
+    drawing.hwire(METAL2, sum(mbr.fingers[0]) / 2, sum(mi.fingers[-1]) / 2, gate_y)
+    drawing.via(tap, ren_line, 1, 3)
+    drawing.vwire(METAL2, tap, ren_line, gate_y)
+    return {"left": marker[0], "right": marker[2], "marker": marker, "ends": ends, "devices": devices}
+
+
+def replica_links(drawing, column, reference, band):
+    """nrt from Mir's sources to the reference's upper head, nrb from Mbr's drains to its lower head."""
+    columns = max(1, int((reference.x1 - reference.x0 - 1.0) / (VIA_SIZE + VIA_SPACE)))
+
+    # nrt on Metal3 along the top band, above the bleeds' heads whatever the reference's length
+    head = reference.top_head
+    y = max(head, band)
+    drawing.via(reference.centre, head, 0, 2, columns=columns)
+    drawing.vwire(METAL3, reference.centre, head, y, REPLICA_WIRE)
+    rise, sources = column["ends"]["nrt"]
+    for x in sources:
+        drawing.vwire(METAL3, x, rise, y)
+    drawing.hwire(METAL3, reference.centre, max(sources), y, REPLICA_WIRE)
+
+    # nrb on Metal4 under the resistors
+    head = reference.bottom_head
+    drawing.via(reference.centre, head, 0, 3, columns=columns)
+    y, drains = column["ends"]["nrb"]
+    drawing.vwire(METAL4, reference.centre, y, head, REPLICA_WIRE)
+    drawing.hwire(METAL4, reference.centre, max(drains), y, REPLICA_WIRE)
 
 
 # CLAMP BIAS
 # The diode, the replica and filter rppd and the bitline hold sit under the 1 pF MIM. Its
-# top plate (vc) leaves on TopMetal1 beyond the bottom plate and drops to the vc line.
+# top plate (vc) leaves on TopMetal1 beyond the bottom plate and drops to the vc line at each
+# stack, the first beside the MIM and the last at the clamp pair.
 
-def clamp_bias(drawing, sizes, right, buses, vc_y, bl_left, stack_x):
+def clamp_bias(drawing, sizes, right, buses, vc_y, bl_left, stacks):
     rrep, rvc, diode, hold = sizes["xrrep"], sizes["xrvc"], sizes["xdiode"], sizes["xoffbl"]
     cap = sizes["xcvc"]
     x0 = right - 13.0
@@ -618,19 +733,20 @@ def clamp_bias(drawing, sizes, right, buses, vc_y, bl_left, stack_x):
     # MIM on vc and vss, over the bias and the bleeds, its bottom plate tied down at the left
     # where no device stands
     mim = pcell("cmim", w=f"{cap['w']}u", l=f"{cap['l']}u")
-    mx, my = snap(stack_x - 3.0 - cap["w"]), RAIL[0] + 1.0
+    mx, my = snap(stacks[0] - 3.0 - cap["w"]), RAIL[0] + 1.0
     if mx > x0:
         raise ValueError("the MIM does not cover the clamp bias")
     drawing.place(mim, mx, my)
     for x in range(int(mx + 2), int(x0 - 1), 4):
         drawing.via(x, RAIL[0] + 0.5, 0, 4)
-    stack = (snap(stack_x), vc_y)
-    drawing.rect(TOPMETAL1, mx + cap["w"] - 3.0, vc_y - 1.5, stack[0] + 1.0, vc_y + 1.5)
-    drawing.rect(METAL5, stack[0] - 0.55, vc_y - 0.55, stack[0] + 0.55, vc_y + 0.55)
-    drawing.rect(TOPVIA1, stack[0] - 0.21, vc_y - 0.21, stack[0] + 0.21, vc_y + 0.21)
-    drawing.via(stack[0], vc_y, 0, 4)
+    drawing.rect(TOPMETAL1, mx + cap["w"] - 3.0, vc_y - 1.5, max(stacks) + 1.0, vc_y + 1.5)
+    for x in stacks:
+        x = snap(x)
+        drawing.rect(METAL5, x - 0.55, vc_y - 0.55, x + 0.55, vc_y + 0.55)
+        drawing.rect(TOPVIA1, x - 0.21, vc_y - 0.21, x + 0.21, vc_y + 0.21)
+        drawing.via(x, vc_y, 0, 4)
     return {"left": mx - 0.6, "hold_gate": hold_via, "ibias": (filter_.centre, ibias_y),
-            "top": my + cap["l"] + 0.6, "devices": x0}
+            "top": my + cap["l"] + 0.6, "devices": x0, "mim": (mx, my, mx + cap["w"], my + cap["l"])}
 
 
 # STROBE LOGIC
@@ -752,16 +868,19 @@ def strobe_logic(drawing, sizes, x):
 # TOP
 
 LONG_LINES = {"ren": 11.2, "renb_hold": 11.9}     # Metal4, across the core below the vdd join
+BF_WIDTH = 2.5
 
 
 def draw(sizes, path):
     drawing = Drawing("sense_core")
-    clamps = clamp_pair(drawing, sizes, 60.0)
-    bleeds = bleeds_and_reference(drawing, sizes, clamps["left"], clamps["buses"])
+    clamps = clamp_pair(drawing, sizes, 150.0)
+    column = column_isolation(drawing, sizes, clamps["left"], clamps["buses"], LONG_LINES["ren"])
+    bleeds = bleeds_and_reference(drawing, sizes, column["left"] - 0.5, clamps["buses"])
+    stacks = (bleeds["right"] - 1.0, clamps["left"] - 1.0)
     bias = clamp_bias(drawing, sizes, bleeds["left"] - 1.5, clamps["buses"], clamps["vc"],
-                      bleeds["left"] - 1.0, clamps["left"] - 1.0)
-    drawing.rect(METAL1, bleeds["left"] - 1.5, clamps["vc"] - 0.08, clamps["left"] + 0.6,
-                 clamps["vc"] + 0.08)
+                      bleeds["left"] - 1.0, stacks)
+    drawing.rect(METAL1, bleeds["left"] - 1.5, clamps["vc"] - 0.08, stacks[0] + 0.3, clamps["vc"] + 0.08)
+    drawing.rect(METAL1, stacks[1] - 0.3, clamps["vc"] - 0.08, clamps["left"] + 0.6, clamps["vc"] + 0.08)
     load = x_load(drawing, sizes, clamps["left"] + 2.0, clamps["top"] + 1.6)
     well = mirror_well(drawing, sizes, clamps["right"] + 3.0)
     for net in ("x", "vg"):
@@ -787,10 +906,11 @@ def draw(sizes, path):
     drawing.via(join, logic_vdd, 0, 3, upright=True)
     drawing.rect(METAL1, join - 0.3, logic["vdd"][0], logic_x, logic["vdd"][1])
 
-    # ren and the bitline hold's gate, over the core on Metal4
+    # ren and the bitline hold's gate, over the core on Metal4; the ren drop stays left of the
+    # reference, whose nrb line comes in from the right
     drops = {"ren": snap(logic_x - 2.2), "renb_hold": snap(logic_x - 1.5)}
     switches = bleeds["switches"]
-    targets = {"ren": (snap((switches[0].x1 + switches[1].x0) / 2), bleeds["ren"]),
+    targets = {"ren": (snap((switches[0].x1 + bleeds["reference"].x0) / 2), bleeds["ren"]),
                "renb_hold": bias["hold_gate"]}
     for net, y in LONG_LINES.items():
         track = logic["track"](net)
@@ -804,6 +924,18 @@ def draw(sizes, path):
     drawing.rect(METAL1, targets["ren"][0] - 0.2, bleeds["ren"] - 0.08, targets["ren"][0] + 0.2,
                  bleeds["ren"] + 0.08)
 
+    # bf: Mi's drains rise on Metal3 to a wide bar along the core's top edge, where the column's
+    # fuse line will land; nrt runs in the same band over the replicas
+    top = snap(drawing.cell.bounding_box()[1][1])
+    replica_links(drawing, column, bleeds["reference"], snap(top - BF_WIDTH / 2))
+    rise, drains = column["ends"]["bf"]
+    bf = (column["devices"]["xmi"].x0, snap(top - BF_WIDTH), column["devices"]["xmi"].x1, top)
+    if bf[1] < rise + 1.0:
+        raise ValueError(f"the bf bar at {bf[1]} um does not clear Mi's risers at {rise} um")
+    for x in drains:
+        drawing.vwire(METAL3, x, rise, bf[1] + 0.5)
+    drawing.rect(METAL3, *bf)
+
     # PORTS AND PROBED NETS
     buses = clamps["buses"]
     mid = (clamps["left"] + clamps["right"]) / 2
@@ -813,6 +945,7 @@ def draw(sizes, path):
     drawing.label(METAL2, "x", mid, buses["x"])
     drawing.label(METAL1, "vc", mid, clamps["vc"])
     drawing.label(METAL2, "ibias", *bias["ibias"])
+    drawing.label(METAL3, "bf", (bf[0] + bf[2]) / 2, (bf[1] + bf[3]) / 2)
     drawing.label(METAL1, "nwell", (well["ring"][0] + well["ring"][2]) / 2, well["ring"][1] + 0.18)
     drawing.label(METAL1, "vss", mid, sum(RAIL) / 2)
     drawing.label(METAL1, "vdd", logic_x, logic_vdd)
@@ -824,9 +957,10 @@ def draw(sizes, path):
     # block outlines for the picture
     blocks = {
         "clamp bias": (bias["devices"], RAIL[0], bleeds["left"] - 1.5, bias["top"] - 0.8),
-        "MIM": (bias["left"] + 0.6, RAIL[0] + 1.0, clamps["left"] - 4.0, bias["top"] - 0.6),
-        "bleeds and reference": (bleeds["left"] - 1.0, RAIL[0], clamps["left"] - 0.3,
+        "MIM": bias["mim"],
+        "bleeds and reference": (bleeds["left"] - 1.0, RAIL[0], bleeds["right"] - 0.3,
                                  max(r.top_head for r in bleeds["resistors"]) + 0.6),
+        "column isolation and replicas": (column["left"], RAIL[0], column["right"], top),
         "clamp pair": (clamps["left"], RAIL[0], clamps["right"], clamps["top"] + 0.6),
         "x load": (load[0].x0 - 0.5, load[0].bottom_head - 0.4, load[-1].x1 + 0.5, load[0].top_head + 0.4),
         "mirror well": well["guard"],

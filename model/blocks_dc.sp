@@ -2,10 +2,14 @@ otter-fuse model block run: one fuse swept through the trip
 
 .include header.spice
 .include cells.spice
+.include column.spice
 
-* SUPPLY AND BIAS
+* SUPPLIES AND BIAS
 .param ibias=10u
 vdd vdd 0 {vdd}
+vprog vprog 0 {vprog}
+vvsel vsel 0 0
+vpulse pulse 0 0
 ib 0 ibias dc {ibias}
 rib ibias 0 1meg
 
@@ -19,20 +23,35 @@ vsae saex 0 0
 xbren ren renx vdd 0 sg13g2_buf_2
 xbwl0 wl0 wl0x vdd 0 sg13g2_buf_2
 xbsae sae saex vdd 0 sg13g2_buf_2
-xcolumn column wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fuse_column
+xdriver0 wl0 mode g0 vwl vdd 0 row_driver
+vg1 g1 0 0
+vg2 g2 0 0
+vg3 g3 0 0
+vg4 g4 0 0
+vg5 g5 0 0
+vg6 g6 0 0
+vg7 g7 0 0
+vg8 g8 0 0
+vg9 g9 0 0
+vg10 g10 0 0
+vg11 g11 0 0
+vg12 g12 0 0
+vg13 g13 0 0
+vg14 g14 0 0
+vg15 g15 0 0
 
 * SENSE CORE
 * vcol carries the fuse current, vj the well current
-xcore ibias ren sae bl dout vg nwell vdd 0 sense_core
-vcol bl column 0
+xcore ibias ren sae corebf dout vg nwell vdd 0 sense_core
+vcol corebf bf 0
 vj nwell vg 0
 xload doutb dout vdd 0 sg13g2_buf_1
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xcore.x) v(vg) v(bl) v(xcolumn.f0) i(vcol) i(vj)
+save v(xcore.x) v(vg) v(xcore.bl) v(xcolumn.f0) i(vcol) i(vj)
 dc r.xcolumn.rf0 100 2000 1
-wrdata blocks_dc.txt v(xcore.x) v(vg) v(bl) v(xcolumn.f0) i(vcol) i(vj)
+wrdata blocks_dc.txt v(xcore.x) v(vg) v(xcore.bl) v(xcolumn.f0) i(vcol) i(vj)
 .endc
 .end

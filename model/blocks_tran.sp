@@ -2,11 +2,15 @@ otter-fuse model block run: the pole at X, and eight strobes on either side of t
 
 .include header.spice
 .include cells.spice
+.include column.spice
 .include fuses.spice
 
-* SUPPLY AND BIAS
+* SUPPLIES AND BIAS
 .param ibias=10u
 vdd vdd 0 {vdd}
+vprog vprog 0 {vprog}
+vvsel vsel 0 0
+vpulse pulse 0 0
 ib 0 ibias dc {ibias}
 rib ibias 0 1meg
 
@@ -41,14 +45,29 @@ xbwl6 wl6 wl6x vdd 0 sg13g2_buf_2
 xbwl7 wl7 wl7x vdd 0 sg13g2_buf_2
 xbwl8 wl8 wl8x vdd 0 sg13g2_buf_2
 xbsae sae saex vdd 0 sg13g2_buf_2
-xcolumn column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 0 0 0 0 0 0 0 0 fuse_column
+xdriver0 wl0 mode g0 vwl vdd 0 row_driver
+xdriver1 wl1 mode g1 vwl vdd 0 row_driver
+xdriver2 wl2 mode g2 vwl vdd 0 row_driver
+xdriver3 wl3 mode g3 vwl vdd 0 row_driver
+xdriver4 wl4 mode g4 vwl vdd 0 row_driver
+xdriver5 wl5 mode g5 vwl vdd 0 row_driver
+xdriver6 wl6 mode g6 vwl vdd 0 row_driver
+xdriver7 wl7 mode g7 vwl vdd 0 row_driver
+xdriver8 wl8 mode g8 vwl vdd 0 row_driver
+vg9 g9 0 0
+vg10 g10 0 0
+vg11 g11 0 0
+vg12 g12 0 0
+vg13 g13 0 0
+vg14 g14 0 0
+vg15 g15 0 0
 
 * SENSE CORE
 * iac pulls a small-signal current from the bitline; it is zero in the transient
-xcore ibias ren sae bl dout vg nwell vdd 0 sense_core
-vcol bl column 0
+xcore ibias ren sae corebf dout vg nwell vdd 0 sense_core
+vcol corebf bf 0
 vj nwell vg 0
-iac column 0 dc 0 ac 1u
+iac bf 0 dc 0 ac 1u
 xload doutb dout vdd 0 sg13g2_buf_1
 
 .control

@@ -23,12 +23,12 @@ module tb_access #(
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
-    logic        dout, ren, sae, done;
+    logic        dout, ren, sae, vsel, pulse, done;
     logic [15:0] wl, q;
 
     otter_fuse_seq sequencer (
-        .clk(clk), .rst_n(rst_n), .dout(dout),
-        .ren(ren), .sae(sae), .wl(wl), .q(q), .done(done)
+        .clk(clk), .rst_n(rst_n), .prog(1'b0), .addr(4'd0), .dout(dout),
+        .ren(ren), .sae(sae), .vsel(vsel), .pulse(pulse), .wl(wl), .q(q), .done(done)
     );
 
     otter_fuse_model #(
@@ -36,7 +36,7 @@ module tb_access #(
         .RX(RX), .CX(CX), .T0_HIGH(T0_HIGH), .TAU_HIGH(TAU_HIGH), .T0_LOW(T0_LOW),
         .TAU_LOW(TAU_LOW), .TSR_SET(TSR_SET), .TSR_RESET(TSR_RESET)
     ) sense (
-        .ren(ren), .sae(sae), .wl(wl), .dout(dout)
+        .ren(ren), .sae(sae), .vsel(vsel), .pulse(pulse), .wl(wl), .dout(dout)
     );
 
     // CLOCK AND RESET

@@ -184,6 +184,72 @@ def worst_access(t, wordlines, dout, vdd, rows=None):
     return max(seconds for _, seconds in access_times(t, wordlines, dout, vdd, rows))
 
 
+
+def launches(t, clock, wordlines, vdd, rows=None):
+    """(row, launch, rise) for every wordline rise: the clock's last rising edge before it, and the rise itself."""
+    t, clock = _trace(t, clock)
+    vdd = _supply(vdd)
+    if len(wordlines) == 0:
+        raise MeasureError("no wordlines given")
+    if rows is None:
+        rows = list(range(len(wordlines)))
+    if len(rows) != len(wordlines):
+        raise MeasureError(f"{len(rows)} row numbers for {len(wordlines)} wordlines")
+
+    clock_edges = _crossings(t, clock, 0.5 * vdd, "rise")
+    found = []
+    for row, wordline in zip(rows, wordlines):
+        _, wordline = _trace(t, wordline)
+        for rise in _crossings(t, wordline, 0.5 * vdd, "rise"):
+            earlier = clock_edges[clock_edges <= rise]
+            if earlier.size == 0:
+                raise MeasureError(f"wordline of row {row} rises at {rise:g} s before any clock edge")
+            found.append((row, float(earlier[-1]), float(rise)))
+    if not found:
+        raise MeasureError("no wordline rises through half of vdd in the record")
+    return sorted(found, key=lambda item: item[2])
+
+
+def launch_access(t, clock, wordlines, dout, vdd, rows=None):
+    """Longest time from the clock edge that launches a wordline to the next dout edge, on reads where dout moves."""
+    found = launches(t, clock, wordlines, vdd, rows)
+    t, dout = _trace(t, dout)
+    output_edges = _crossings(t, dout, 0.5 * _supply(vdd), "either")
+    worst = None
+    for n, (_, launch, rise) in enumerate(found):
+        stop = found[n + 1][2] if n + 1 < len(found) else t[-1]
+        inside = output_edges[(output_edges >= rise) & (output_edges <= stop)]
+        if inside.size:
+            worst = max(worst or 0.0, float(inside[0] - launch))
+    if worst is None:
+        raise MeasureError("dout never crosses half of vdd after a wordline edge, so no access time")
+    return worst
+
+
+def gate_rise(t, launched, gates, supply, fraction=0.95):
+    """Longest time from each launch to its row's gate reaching fraction of the gate supply."""
+    t, supply = _trace(t, supply)
+    worst = 0.0
+    for row, launch, _ in launched:
+        _, gate = _trace(t, gates[row])
+        worst = max(worst, crossing(t, gate - fraction * supply, 0.0, "rise", after=launch) - launch)
+    return worst
+
+
+def row_gap(t, launched, gates, level=0.3):
+    """Smallest time from the last row's gate falling below level to the next row's gate rising past it."""
+    gaps = []
+    for (last, last_launch, _), (row, launch, _) in zip(launched, launched[1:]):
+        _, falling = _trace(t, gates[last])
+        _, rising = _trace(t, gates[row])
+        below = crossing(t, falling, level, "fall", after=last_launch)
+        above = crossing(t, rising, level, "rise", after=launch)
+        gaps.append(above - below)
+    if not gaps:
+        raise MeasureError("a row gap needs two launches in a row")
+    return min(gaps)
+
+
 # BITS AND WORDS
 
 def sample_bits(t, v, times, vdd):

@@ -38,7 +38,7 @@ FIT_WINDOW = (0.55, 1.8)           # shares of the trip over which the clamp and
 
 def dc_trip(sweep):
     """Trip resistance and the bitline, mirror gate, select and well current there."""
-    needed = ["res-sweep", "v(xcore.x)", "v(vg)", "v(bl)", "v(xcolumn.f0)", "i(vcol)", "i(vj)"]
+    needed = ["res-sweep", "v(xcore.x)", "v(vg)", "v(xcore.bl)", "v(xcolumn.f0)", "i(vcol)", "i(vj)"]
     missing = [name for name in needed if name not in sweep]
     if missing:
         raise ModelError(f"DC sweep lacks {missing}")
@@ -55,11 +55,14 @@ def dc_trip(sweep):
     def at_trip(values):
         return float(values[k] + share * (values[k + 1] - values[k]))
 
+    # The select is everything in series with the fuse below the clamp: the column isolation,
+    # the bit device and their wiring.
     fuse = at_trip(sweep["i(vcol)"])
-    select = at_trip(sweep["v(xcolumn.f0)"]) / fuse
+    bitline = at_trip(sweep["v(xcore.bl)"])
+    select = bitline / fuse - at_trip(ohms)
     if not 0 < select < 1e4:
         raise ModelError(f"select {select:g} ohm out of range")
-    return {"RTRIP": at_trip(ohms), "VG": at_trip(sweep["v(vg)"]), "VBL": at_trip(sweep["v(bl)"]),
+    return {"RTRIP": at_trip(ohms), "VG": at_trip(sweep["v(vg)"]), "VBL": bitline,
             "RSEL": select, "IJ": at_trip(sweep["i(vj)"]), "FUSE": fuse}
 
 
@@ -91,7 +94,7 @@ def column_parameters(sweep, trip, supply, well):
     window = (ohms >= FIT_WINDOW[0] * trip["RTRIP"]) & (ohms <= FIT_WINDOW[1] * trip["RTRIP"])
     if window.sum() < 10:
         raise ModelError("too few sweep points around the trip to fit the clamp")
-    bitline = sweep["v(bl)"][window]
+    bitline = sweep["v(xcore.bl)"][window]
     column = sweep["i(vcol)"][window] + bitline / bleed
     difference = (sweep["v(xcore.x)"] - sweep["v(vg)"])[window]
     clamp_slope, _ = np.polyfit(column, bitline, 1)
@@ -208,10 +211,10 @@ def link(folder, name, target):
 
 def access_fuses():
     """The fuse values of the access bench, by row."""
-    text = (ROOT / "benches" / "access.sp").read_text()
+    text = (ROOT / "benches" / "access_reads.spice").read_text()
     values = dict(re.findall(r"\brfuse(\d+)=(\S+)", text))
     if sorted(int(row) for row in values) != list(range(ROWS)):
-        raise ModelError("benches/access.sp does not set rfuse0 to rfuse15")
+        raise ModelError("benches/access_reads.spice does not set rfuse0 to rfuse15")
     return [spice_number(values[str(row)]) for row in range(ROWS)]
 
 
@@ -263,13 +266,17 @@ def model_waves(wordlines, strobes, dout, end, vdd, edge=1e-12):
     return time, lines, wave(strobes), wave(dout)
 
 
-def access_and_misreads(time, wordlines, sae, dout, vdd):
+def access_and_misreads(time, wordlines, sae, dout, vdd, clock=None):
     """Worst access time, worst decision time and misreads of the access bench's reads.
 
-    The access time is measured as access_post measures it. The decision time runs from the
-    strobe to the dout edge, on the reads where dout moves."""
+    With a clock the access time runs from the edge that launches each wordline, as access_post
+    measures it; the model's wordlines move on that edge, so it runs from them there. The
+    decision time runs from the strobe to the dout edge, on the reads where dout moves."""
     lines = wordlines[:ACCESS_ROWS]
-    access = measure.worst_access(time, lines, dout, vdd)
+    if clock is None:
+        access = measure.worst_access(time, lines, dout, vdd)
+    else:
+        access = measure.launch_access(time, clock, lines, dout, vdd)
     starts = [measure.crossing(time, line, vdd / 2, "rise") for line in lines]
     ends = [measure.crossing(time, line, vdd / 2, "fall", after=start) for line, start in zip(lines, starts)]
     bits = measure.sample_bits(time, dout, [end - 0.5e-9 for end in ends], vdd)
@@ -295,6 +302,7 @@ def main():
     spiceinit(folder)
     link(folder, "header.spice", os.environ["SIGNOFF_HEADER"])
     link(folder, "cells.spice", os.environ["SIGNOFF_NETLIST"])
+    link(folder, "column.spice", ROOT / "benches" / "column.spice")
 
     # DC SWEEP
     (folder / "blocks_dc.sp").write_text((MODEL / "blocks_dc.sp").read_text())
@@ -338,17 +346,17 @@ def main():
     model_access, model_decision, model_misreads = access_and_misreads(time, lines, sae, dout, vdd)
 
     # TRANSISTORS
-    deck = (ROOT / "benches" / "access.sp").read_text()
-    if ".include cells/sense_core.spice\n" not in deck:
-        raise ModelError("benches/access.sp no longer includes cells/sense_core.spice")
-    title, rest = deck.split("\n", 1)
-    rest = rest.replace(".include cells/sense_core.spice\n", "")
-    rest = rest.replace(".include benches/", f".include {ROOT}/benches/")
-    (folder / "access.sp").write_text(f"{title}\n.include header.spice\n.include cells.spice\n{rest}")
+    # the access bench's own reads, from its shared stimulus and control lines
+    title = (ROOT / "benches" / "access.sp").read_text().split("\n", 1)[0]
+    includes = [ROOT / "benches" / name for name in ("sequencer_cosim.spice", "column.spice", "access_reads.spice")]
+    deck = [title, ".include header.spice", ".include cells.spice"] + [f".include {path}" for path in includes]
+    deck += [".control", f".include {ROOT / 'benches' / 'access_control.spice'}", ".endc", ".end"]
+    (folder / "access.sp").write_text("\n".join(deck) + "\n")
     ngspice(folder, "access.sp", "access.log")
     wave = measure.read_wrdata(folder / "access.txt")
     transistor_access, transistor_decision, _ = access_and_misreads(
-        wave["time"], [wave[f"v(wl{row})"] for row in range(ACCESS_ROWS)], wave["v(sae)"], wave["v(dout)"], vdd)
+        wave["time"], [wave[f"v(wl{row})"] for row in range(ACCESS_ROWS)], wave["v(sae)"], wave["v(dout)"], vdd,
+        clock=wave["v(clk)"])
 
     measure.print_figure("access_error_pct", 100 * abs(model_access - transistor_access) / transistor_access)
     measure.print_figure("t_access_model_ns", model_access, unit="ns")

@@ -1,30 +1,38 @@
 // Kit input buffers and output drivers around the synthesised sequencer, as one SPICE view.
 
-module otter_fuse_seq (VDD, VSS, clk, rst_n, dout, ren, sae,
+module otter_fuse_seq (VDD, VSS, clk, rst_n, prog, addr0, addr1, addr2, addr3, dout, ren, sae, vsel, pulse,
   wl0, wl1, wl2, wl3, wl4, wl5, wl6, wl7, wl8, wl9, wl10, wl11, wl12, wl13, wl14, wl15,
   q0, q1, q2, q3, q4, q5, q6, q7, q8, q9, q10, q11, q12, q13, q14, q15,
   done);
-  input VDD, VSS, clk, rst_n, dout;
-  output ren, sae, done;
+  input VDD, VSS, clk, rst_n, prog, addr0, addr1, addr2, addr3, dout;
+  output ren, sae, vsel, pulse, done;
   output wl0, wl1, wl2, wl3, wl4, wl5, wl6, wl7, wl8, wl9, wl10, wl11, wl12, wl13, wl14, wl15;
   output q0, q1, q2, q3, q4, q5, q6, q7, q8, q9, q10, q11, q12, q13, q14, q15;
 
-  wire clk_b, rst_n_b, dout_b;
-  wire ren_i, sae_i, done_i;
+  wire clk_b, rst_n_b, prog_b, dout_b;
+  wire [3:0] addr_b;
+  wire ren_i, sae_i, vsel_i, pulse_i, done_i;
   wire [15:0] wl_i, q_i;
 
   // INPUT BUFFERS
   sg13g2_buf_1 xin_clk (.A(clk), .X(clk_b));
   sg13g2_buf_1 xin_rst_n (.A(rst_n), .X(rst_n_b));
+  sg13g2_buf_1 xin_prog (.A(prog), .X(prog_b));
+  sg13g2_buf_1 xin_addr0 (.A(addr0), .X(addr_b[0]));
+  sg13g2_buf_1 xin_addr1 (.A(addr1), .X(addr_b[1]));
+  sg13g2_buf_1 xin_addr2 (.A(addr2), .X(addr_b[2]));
+  sg13g2_buf_1 xin_addr3 (.A(addr3), .X(addr_b[3]));
   sg13g2_buf_1 xin_dout (.A(dout), .X(dout_b));
 
   // LOGIC
-  otter_fuse_seq_logic xlogic (.clk(clk_b), .rst_n(rst_n_b), .dout(dout_b),
-    .ren(ren_i), .sae(sae_i), .wl(wl_i), .q(q_i), .done(done_i));
+  otter_fuse_seq_logic xlogic (.clk(clk_b), .rst_n(rst_n_b), .prog(prog_b), .addr(addr_b), .dout(dout_b),
+    .ren(ren_i), .sae(sae_i), .vsel(vsel_i), .pulse(pulse_i), .wl(wl_i), .q(q_i), .done(done_i));
 
   // OUTPUT DRIVERS
   sg13g2_buf_2 xout_ren (.A(ren_i), .X(ren));
   sg13g2_buf_2 xout_sae (.A(sae_i), .X(sae));
+  sg13g2_buf_2 xout_vsel (.A(vsel_i), .X(vsel));
+  sg13g2_buf_2 xout_pulse (.A(pulse_i), .X(pulse));
   sg13g2_buf_2 xout_wl0 (.A(wl_i[0]), .X(wl0));
   sg13g2_buf_2 xout_wl1 (.A(wl_i[1]), .X(wl1));
   sg13g2_buf_2 xout_wl2 (.A(wl_i[2]), .X(wl2));

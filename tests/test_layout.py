@@ -1,16 +1,22 @@
-"""The drawing's import of the kit's PCell library, several at once.
-
-signoff builds a fault's drawing while another drawing may be importing the library, and the
-library writes its preprocessed modules under fixed names in the temporary folder.
-"""
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+import gdstk
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import sense_core  # noqa: E402
 
 IMPORT = "import sys; sys.path.insert(0, 'layout'); import sense_core; sense_core._klayout_library()"
 
+
+# PCELL LIBRARY
+# signoff builds a fault's drawing while another drawing may be importing the library, and the
+# library writes its preprocessed modules under fixed names in the temporary folder.
 
 def test_pcell_library_imports_at_once():
     runs = [subprocess.Popen([sys.executable, "-c", IMPORT], cwd=ROOT, stdout=subprocess.PIPE,
@@ -18,3 +24,97 @@ def test_pcell_library_imports_at_once():
     results = [(run.wait(timeout=300), run.stdout.read()) for run in runs]
     failed = [output for code, output in results if code != 0]
     assert not failed, failed[0]
+
+
+# SIZES
+
+SWITCH = """.subckt column_switch bl bf ren vss
+xmi bf ren bl vss sg13_hv_nmos w={w} l=0.5u ng={ng} as=1p ad=1p ps=1u pd=1u
+.ends column_switch
+"""
+
+
+@pytest.fixture
+def cells(tmp_path):
+    for name in sense_core.CELLS:
+        shutil.copy(ROOT / "cells" / f"{name}.spice", tmp_path)
+    return tmp_path
+
+
+def test_column_switch_size_reaches_the_drawing(cells):
+    (cells / "column_switch.spice").write_text(SWITCH.format(w="240u", ng=24))
+    size = sense_core.read_sizes(cells)["xmi"]
+    assert size["w"] == pytest.approx(240.0)
+    assert size["l"] == pytest.approx(0.5)
+    assert size["ng"] == 24
+    assert sense_core.pcell_kind(size["model"]) == "nmosHV"
+
+
+def test_garbled_size_fails(cells):
+    (cells / "column_switch.spice").write_text(SWITCH.format(w="240q", ng=24))
+    with pytest.raises(ValueError, match="240q"):
+        sense_core.read_sizes(cells)
+
+
+def test_missing_cell_fails(cells):
+    (cells / "column_switch.spice").unlink()
+    with pytest.raises(FileNotFoundError):
+        sense_core.read_sizes(cells)
+
+
+def test_unknown_model_has_no_pcell():
+    with pytest.raises(ValueError, match="nokit_nmos"):
+        sense_core.pcell_kind("nokit_nmos")
+
+
+# FINGERS
+
+def test_finger_width():
+    assert sense_core.finger_width(400.0, 40) == pytest.approx(10.0)
+    assert sense_core.finger_width(0.5, 2) == pytest.approx(0.25)
+    assert sense_core.finger_width(0.35, 1) == pytest.approx(0.35)
+
+
+@pytest.mark.parametrize("w, ng", [(0.5, 3), (0.255, 1), (4.0, 0), (4.0, 2.5)])
+def test_finger_the_pcell_cannot_draw_fails(w, ng):
+    with pytest.raises(ValueError):
+        sense_core.finger_width(w, ng)
+
+
+# DRAWN CORE
+
+@pytest.fixture(scope="module")
+def core(tmp_path_factory):
+    path = tmp_path_factory.mktemp("layout") / "sense_core.gds"
+    sense_core.draw(sense_core.read_sizes(), path)
+    return gdstk.read_gds(str(path)).top_level()[0]
+
+
+def test_ports_and_probed_nets_are_labelled(core):
+    names = {label.text for label in core.labels}
+    ports = set("ibias ren sae bf dout vg nwell vdd vss".split())
+    assert ports <= names
+    assert {"bl", "blr", "x", "vc"} <= names
+
+
+def test_bf_lands_on_wide_metal_at_the_top_edge(core):
+    layer, texttype = sense_core.TEXT[sense_core.METAL3]
+    label = next(label for label in core.labels if label.text == "bf")
+    assert (label.layer, label.texttype) == (layer, texttype)
+    x, y = label.origin
+    under = [polygon.bounding_box() for polygon in core.polygons
+             if (polygon.layer, polygon.datatype) == sense_core.METAL3
+             and polygon.contain(label.origin)]
+    assert under
+    (x0, y0), (x1, y1) = max(under, key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+    assert min(x1 - x0, y1 - y0) >= 2.0
+    assert y1 == pytest.approx(core.bounding_box()[1][1])
+
+
+def test_hv_row_is_under_one_thick_oxide_marker(core):
+    markers = [polygon.bounding_box() for polygon in core.polygons
+               if (polygon.layer, polygon.datatype) == sense_core.THICKGATEOX]
+    assert len(markers) == 4
+    (x0, y0), (x1, y1) = max(markers, key=lambda box: box[1][0] - box[0][0])
+    for (bx0, by0), (bx1, by1) in markers:
+        assert x0 <= bx0 and bx1 <= x1 and y0 <= by0 and by1 <= y1

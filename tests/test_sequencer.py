@@ -12,16 +12,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "synth"))
 import kit_cells  # noqa: E402
+from kit_cells import PATTERN, PERIOD_NS, ROWS, SIGNALS, edge  # noqa: E402
 from otter_fuse import gates  # noqa: E402
 
-ROWS = 16
-PATTERN = 0xA5C3
-PERIOD_NS = 20.0
-RELEASE_NS = 105.0          # rst_n rises here, in the low phase before cycle 0
-CYCLE0_NS = 110.0           # first rising edge after the release
-SENSE_DELAY_NS = 3.0        # sae rise to dout, as the sense latch
-MAX_DELAY_NS = 2.5          # clock edge to an output's 50% point, well inside a phase
-SIGNALS = ["ren", "sae", "done"] + [f"wl{k}" for k in range(ROWS)] + [f"q{k}" for k in range(ROWS)]
+COSIM = ROOT / "benches" / "sequencer_cosim.spice"
+SHORT_CYCLES = 10           # pulse of build/sequencer/otter_fuse_seq_short.vvp
 
 
 def tool(name):
@@ -43,10 +38,6 @@ def kit():
 
 def run(command, **options):
     return subprocess.run(command, capture_output=True, text=True, **options)
-
-
-def edge(cycle):
-    return CYCLE0_NS + cycle * PERIOD_NS
 
 
 def score(output):
@@ -74,10 +65,12 @@ def synthesised(tmp_path_factory):
 def rtl_root(tmp_path_factory):
     tool("iverilog")
     root = tmp_path_factory.mktemp("root")
-    vvp = root / "build" / "sequencer" / "otter_fuse_seq.vvp"
-    vvp.parent.mkdir(parents=True)
-    result = run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl" / "otter_fuse_seq.sv")])
-    assert result.returncode == 0, result.stderr
+    folder = root / "build" / "sequencer"
+    folder.mkdir(parents=True)
+    for name, options in (("otter_fuse_seq.vvp", []),
+                          ("otter_fuse_seq_short.vvp", [f"-Potter_fuse_seq.PROG_CYCLES={SHORT_CYCLES}"])):
+        result = run(["iverilog", "-g2012", *options, "-o", str(folder / name), str(ROOT / "rtl" / "otter_fuse_seq.sv")])
+        assert result.returncode == 0, result.stderr
     return root
 
 
@@ -102,15 +95,27 @@ def test_rtl_bench(tmp_path):
     assert result.returncode == 0
 
 
-def test_rtl_bench_fails_on_a_short_walk(tmp_path):
-    copy = tmp_path / "copy"
+def patched_bench(name, folder):
+    copy = folder / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl")
-    patch = ROOT / "tests" / "faults" / "row_walk_one_short.patch"
+    patch = ROOT / "tests" / "faults" / name
     applied = run([tool("patch"), "-p1", "-i", str(patch)], cwd=copy)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    result = bench([copy / "rtl" / "otter_fuse_seq.sv"], tmp_path)
+    return bench([copy / "rtl" / "otter_fuse_seq.sv"], folder)
+
+
+def test_rtl_bench_fails_on_a_short_walk(tmp_path):
+    result = patched_bench("row_walk_one_short.patch", tmp_path)
     passed, failed = score(result.stdout)
     assert failed > 0
+    assert result.returncode != 0
+
+
+def test_rtl_bench_fails_on_the_header_with_ren(tmp_path):
+    result = patched_bench("header_with_ren.patch", tmp_path)
+    passed, failed = score(result.stdout)
+    assert failed > 0
+    assert "FAIL" in result.stdout and "pulse with ren high" in result.stdout
     assert result.returncode != 0
 
 
@@ -137,21 +142,6 @@ def write_view(netlist, folder):
     result = run(["yosys", "-q", "-c", str(ROOT / "synth" / "otter_fuse_seq_spice.tcl")],
                  env=environment, cwd=ROOT)
     return result, view
-
-
-def subckt_ports(path, name):
-    """Ports of a .subckt, with continuation lines joined."""
-    cards = []
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("+") and cards:
-            cards[-1] += " " + line[1:]
-        else:
-            cards.append(line)
-    for card in cards:
-        words = card.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            return [word.lower() for word in words[2:]]
-    raise AssertionError(f"no .subckt {name} in {path}")
 
 
 def read_view(path):
@@ -209,20 +199,30 @@ def test_kit_port_order_needs_directions(tmp_path):
 def test_view_of_synthesised_netlist(synthesised, tmp_path):
     result, view = write_view(synthesised, tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert subckt_ports(view, "otter_fuse_seq") == subckt_ports(ROOT / "benches" / "sequencer_cosim.spice",
-                                                                "otter_fuse_seq")
+    assert kit_cells.subckt_ports(view, "otter_fuse_seq") == kit_cells.subckt_ports(COSIM, "otter_fuse_seq")
     subckts = read_view(view)
-    assert cells_of(subckts["otter_fuse_seq"]) == {"sg13g2_buf_1": 20, "sg13g2_buf_2": 18,
+    assert cells_of(subckts["otter_fuse_seq"]) == {"sg13g2_buf_1": 25, "sg13g2_buf_2": 20,
                                                    "otter_fuse_seq_logic": 1}
     logic = cells_of(subckts["otter_fuse_seq_logic"])
-    assert 38 <= sum(logic.values()) <= 120
-    assert {"sg13g2_tiehi", "sg13g2_lgcp_1", "sg13g2_dfrbpq_1"} <= set(logic)
+    assert 100 <= sum(logic.values()) <= 300
+    assert {"sg13g2_tiehi", "sg13g2_lgcp_1"} <= set(logic)
+    # synchroniser 2, request 5, step 9, vsel, pulse, launch, ren, sense, done, wl 16, shadow 16
+    assert logic["sg13g2_dfrbpq_1"] == 54
+
+
+PORT_ORDER = (["vdd", "vss", "clk", "rst_n", "prog", "addr0", "addr1", "addr2", "addr3", "dout",
+               "ren", "sae", "vsel", "pulse"] + [f"wl{k}" for k in range(ROWS)] + [f"q{k}" for k in range(ROWS)]
+              + ["done"])
+
+
+def test_cosim_port_order():
+    assert kit_cells.subckt_ports(COSIM, "otter_fuse_seq") == PORT_ORDER
 
 
 def port_nets(view):
     """Net of the wrapper on each port of the logic, by the logic's port name."""
     subckts = read_view(view)
-    ports = subckt_ports(view, "otter_fuse_seq_logic")
+    ports = kit_cells.subckt_ports(view, "otter_fuse_seq_logic")
     card = next(card for card in subckts["otter_fuse_seq"] if card[-1] == "otter_fuse_seq_logic")
     return dict(zip(ports, card[1:-1]))
 
@@ -230,9 +230,9 @@ def port_nets(view):
 def test_view_of_a_placed_netlist(synthesised, tmp_path):
     # the flow may list the ports in another order, and adds physical-only cells
     text = synthesised.read_text()
-    header = "module otter_fuse_seq(clk, rst_n, dout, ren, sae, wl, q, done);"
+    header = "module otter_fuse_seq(clk, rst_n, prog, addr, dout, ren, sae, vsel, pulse, wl, q, done);"
     assert header in text
-    text = text.replace(header, "module otter_fuse_seq(done, q, wl, sae, ren, dout, rst_n, clk);")
+    text = text.replace(header, "module otter_fuse_seq(done, q, wl, pulse, vsel, sae, ren, dout, addr, prog, rst_n, clk);")
     text = text.replace("endmodule", "  sg13g2_fill_1 FILLER_0_0 ();\n  sg13g2_decap_8 FILLER_0_1 ();\nendmodule")
     placed = tmp_path / "placed.v"
     placed.write_text(text)
@@ -243,7 +243,7 @@ def test_view_of_a_placed_netlist(synthesised, tmp_path):
     plain_result, plain = write_view(synthesised, tmp_path / "plain")
     assert plain_result.returncode == 0, plain_result.stdout + plain_result.stderr
 
-    assert subckt_ports(view, "otter_fuse_seq_logic")[:2] == ["done", "q_0"]
+    assert kit_cells.subckt_ports(view, "otter_fuse_seq_logic")[:2] == ["done", "q_0"]
     assert port_nets(view) == port_nets(plain)
     assert cells_of(read_view(view)["otter_fuse_seq_logic"]) == cells_of(read_view(plain)["otter_fuse_seq_logic"])
     assert gates.cell_counts(tmp_path / "placed" / "otter_fuse_seq.dropped.json") == {
@@ -251,13 +251,15 @@ def test_view_of_a_placed_netlist(synthesised, tmp_path):
 
 
 SMALL_NETLIST = """
-module otter_fuse_seq(clk, rst_n, dout, ren, sae, wl, q, done);
-  input clk; input rst_n; input dout;
-  output ren; output sae; output [15:0] wl; output [15:0] q; output done;
+module otter_fuse_seq(clk, rst_n, prog, addr, dout, ren, sae, vsel, pulse, wl, q, done);
+  input clk; input rst_n; input prog; input [3:0] addr; input dout;
+  output ren; output sae; output vsel; output pulse; output [15:0] wl; output [15:0] q; output done;
   wire one;
   sg13g2_tiehi tie (.L_HI(one));
   sg13g2_dfrbpq_1 flop (.CLK(clk), .D(PIN_D), .RESET_B(rst_n), .Q(ren));
   sg13g2_inv_1 inverter (.A(ren), .Y(sae));
+  assign vsel = 1'b0;
+  assign pulse = 1'b0;
   assign wl = 16'h0000;
   assign q = {15'h0000, 1'b1};
   assign done = one;
@@ -286,7 +288,8 @@ def test_view_order_and_constants(tmp_path):
     tie = next(card for card in logic if card[-1] == "sg13g2_tiehi")
     assert tie[1:] == ["done", "VDD", "VSS", "sg13g2_tiehi"]
     jumpers = {card[2]: card[1] for card in logic if card[0].startswith("V")}
-    assert jumpers == {f"wl_{k}": "VSS" for k in range(16)} | {f"q_{k}": "VSS" for k in range(1, 16)} | {"q_0": "VDD"}
+    assert jumpers == {f"wl_{k}": "VSS" for k in range(16)} | {f"q_{k}": "VSS" for k in range(1, 16)} | {
+        "q_0": "VDD", "vsel": "VSS", "pulse": "VSS"}
 
 
 def test_view_leaves_out_physical_cells(tmp_path):
@@ -307,8 +310,8 @@ def test_view_rejects_unknown_cell(tmp_path):
 
 def test_view_rejects_unlisted_cell(tmp_path):
     text = SMALL_NETLIST.replace("PIN_D", "dout").replace("sg13g2_inv_1 inverter (.A(ren), .Y(sae))",
-                                                           "sg13g2_nand2_1 gate (.A(ren), .B(dout), .Y(sae))")
-    assert_refused(*small_view(tmp_path, text), "sg13g2_nand2_1 is not listed")
+                                                           "sg13g2_nand2_2 gate (.A(ren), .B(dout), .Y(sae))")
+    assert_refused(*small_view(tmp_path, text), "sg13g2_nand2_2 is not listed")
 
 
 def test_view_rejects_unconnected_pin(tmp_path):
@@ -353,8 +356,8 @@ def test_design_check(tmp_path):
         with pytest.raises(kit_cells.CellError, match="pin A of sg13g2_inv_1 second is unconnected"):
             kit_cells.check_design(path, config)
 
-    path.write_text(json.dumps(design).replace("sg13g2_inv_1", "sg13g2_nand2_1"))
-    with pytest.raises(kit_cells.CellError, match="sg13g2_nand2_1 is not listed"):
+    path.write_text(json.dumps(design).replace("sg13g2_inv_1", "sg13g2_inv_4"))
+    with pytest.raises(kit_cells.CellError, match="sg13g2_inv_4 is not listed"):
         kit_cells.check_design(path, config)
     path.write_text(json.dumps({"modules": {}}))
     with pytest.raises(kit_cells.CellError, match="no modules"):
@@ -366,156 +369,53 @@ def test_design_check(tmp_path):
 
 # ANALOG CHECKS
 
-def dout_source(pattern):
-    points = [(0.0, 0)]
-    for row in range(ROWS):
-        time = edge(3 + row) + PERIOD_NS / 2 + SENSE_DELAY_NS
-        points += [(time, points[-1][1]), (time + 0.1, (pattern >> row) & 1)]
-    return " ".join(f"{t:.3f}n {{vdd*{level}}}" for t, level in points)
-
-
-def deck(view, vdd, stop_ns, pattern, results):
-    pdk = kit()
-    osdi = pdk / "libs.tech" / "ngspice" / "osdi"
-    outputs = " ".join(deck_signal_order())
-    vectors = " ".join(f"v({name})" for name in SIGNALS)
-    return f"""sequencer check at {vdd} V
-.param vdd={vdd}
-.lib {pdk}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include {pdk}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include {view}
-.option method=gear reltol=1e-4
-.temp 27
-
-vsupply vdd 0 {{vdd}}
-vclk clk_source 0 pulse(0 {{vdd}} 10n 100p 100p 9.9n {PERIOD_NS}n)
-rclk clk_source clk 1k
-vrst rst_source 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.1}n {{vdd}})
-rrst rst_source rst_n 1k
-vdout dout_source 0 pwl({dout_source(pattern)})
-rdout dout_source dout 1k
-xsequencer vdd 0 clk rst_n dout {outputs} otter_fuse_seq
-
-.control
-pre_osdi {osdi}/psp103.osdi
-pre_osdi {osdi}/psp103_nqs.osdi
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save {vectors}
-tran 0.5n {stop_ns}n
-wrdata {results} {vectors}
-rusage time
-.endc
-.end
-"""
-
-
-def deck_signal_order():
-    ports = subckt_ports(ROOT / "benches" / "sequencer_cosim.spice", "otter_fuse_seq")
-    return ports[ports.index("ren"):]
-
-
-def expected_edges(pattern):
-    expected = {name: [] for name in SIGNALS}
-    expected["ren"] = [(edge(2), 1), (edge(19), -1)]
-    expected["done"] = [(edge(19), 1)]
-    for row in range(ROWS):
-        expected[f"wl{row}"] = [(edge(3 + row), 1), (edge(4 + row), -1)]
-        expected["sae"] += [(edge(3 + row) + PERIOD_NS / 2, 1), (edge(4 + row), -1)]
-        if (pattern >> row) & 1:
-            expected[f"q{row}"] = [(edge(19), 1)]
-    return expected
-
-
-def crossings(time, values, level):
-    above = values > level
-    steps = np.nonzero(above[1:] != above[:-1])[0]
-    found = []
-    for i in steps:
-        t = time[i] + (level - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i])
-        found.append((t * 1e9, 1 if above[i + 1] else -1))
-    return found
-
-
-def read_results(path):
-    lines = Path(path).read_text().splitlines()
-    names = lines[0].split()
-    data = np.loadtxt(lines[1:])
-    if data.ndim != 2 or data.shape[1] != len(names) or data.shape[0] < 100:
-        raise ValueError(f"{path}: expected a table with {len(names)} columns")
-    return {name: data[:, i] for i, name in enumerate(names)}
-
-
-def check_waveforms(results, vdd, pattern, stop_ns):
-    expected = expected_edges(pattern)
-    time_ns = results["time"] * 1e9
-    problems = []
-    for name in SIGNALS:
-        values = results[f"v({name})"]
-        wanted = [(t, d) for t, d in expected[name] if t < stop_ns - MAX_DELAY_NS]
-
-        # edges at half supply
-        found = crossings(results["time"], values, vdd / 2)
-        if len(found) != len(wanted):
-            problems.append(f"{name}: {len(found)} edges at {[round(t, 2) for t, _ in found]}, "
-                            f"expected {len(wanted)} at {[t for t, _ in wanted]}")
-            continue
-        for (t_found, d_found), (t_wanted, d_wanted) in zip(found, wanted):
-            if d_found != d_wanted or not t_wanted <= t_found <= t_wanted + MAX_DELAY_NS:
-                problems.append(f"{name}: edge {d_found:+d} at {t_found:.2f} ns, "
-                                f"expected {d_wanted:+d} within {MAX_DELAY_NS} ns of {t_wanted} ns")
-
-        # levels between edges, which also catches glitches that stop short of half supply
-        level = np.zeros_like(values)
-        settled = time_ns > 1.0
-        for t, direction in wanted:
-            level[time_ns >= t] = 1.0 if direction > 0 else 0.0
-            settled &= ~((time_ns > t - 0.1) & (time_ns < t + MAX_DELAY_NS))
-        error = np.abs(values - level * vdd)[settled]
-        if error.size == 0:
-            problems.append(f"{name}: no settled samples")
-        elif error.max() > 0.15 * vdd:
-            worst = np.argmax(np.where(settled, np.abs(values - level * vdd), 0))
-            problems.append(f"{name}: {values[worst]:.3f} V at {time_ns[worst]:.2f} ns, "
-                            f"expected {level[worst] * vdd:.2f} V")
-    return problems
-
-
-def simulate(view, vdd, stop_ns, folder, environment):
+def cosim_run(vdd, stop_ns, folder, root, program=None, control=""):
     tool("ngspice")
-    results = folder / "waves.txt"
-    path = folder / "check.sp"
-    path.write_text(deck(view, vdd, stop_ns, PATTERN, results))
-    result = run(["ngspice", "-b", str(path)], cwd=folder, env=environment, timeout=3600)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-3000:]
-    assert not re.search(r"^Error", log, re.MULTILINE | re.IGNORECASE), log[-3000:]
-    cpu = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", result.stdout)
-    print(f"{view.name} at {vdd} V: analysis time {cpu.group(1) if cpu else 'not printed'} s")
-    return read_results(results)
+    deck = kit_cells.deck(COSIM, kit(), vdd, stop_ns, PATTERN, folder / "waves.txt", program,
+                          SHORT_CYCLES if program is not None else kit_cells.PROG_CYCLES, control)
+    results, cpu = kit_cells.simulate(deck, folder, os.environ | {"ROOT": str(root)}, timeout=600)
+    print(f"cosim view at {vdd} V: analysis time {cpu} s")
+    return results
 
 
 def test_deck_order_matches_ports():
-    assert deck_signal_order() == ["ren", "sae"] + [f"wl{k}" for k in range(ROWS)] + \
+    assert kit_cells.output_order(COSIM) == ["ren", "sae", "vsel", "pulse"] + [f"wl{k}" for k in range(ROWS)] + \
         [f"q{k}" for k in range(ROWS)] + ["done"]
+
+
+def test_deck_refuses_other_ports(tmp_path):
+    view = tmp_path / "view.spice"
+    view.write_text(COSIM.read_text().replace("prog addr0 addr1 addr2 addr3 dout", "dout prog addr0 addr1 addr2 addr3"))
+    with pytest.raises(kit_cells.CellError, match="has the ports"):
+        kit_cells.output_order(view)
+    view.write_text("* no subcircuit\n")
+    with pytest.raises(kit_cells.CellError, match="no .subckt otter_fuse_seq"):
+        kit_cells.output_order(view)
 
 
 @pytest.mark.parametrize("vdd", [1.2, 0.9])
 def test_cosim_view(vdd, rtl_root, tmp_path):
-    environment = os.environ | {"ROOT": str(rtl_root)}
-    view = ROOT / "benches" / "sequencer_cosim.spice"
     stop_ns = edge(22)
-    results = simulate(view, vdd, stop_ns, tmp_path, environment)
-    problems = check_waveforms(results, vdd, PATTERN, stop_ns)
+    results = cosim_run(vdd, stop_ns, tmp_path, rtl_root)
+    problems = kit_cells.check_waveforms(results, vdd, PATTERN, stop_ns)
+    assert not problems, "\n".join(problems)
+
+
+def test_cosim_view_program_with_short_pulse(rtl_root, tmp_path):
+    # the deck's own .control links the short build over the one that the view linked
+    short = rtl_root / "build" / "sequencer" / "otter_fuse_seq_short.vvp"
+    control = f'shell ln -sfn "{short}" otter_fuse_seq.vvp\n'
+    start = kit_cells.read_start(9, SHORT_CYCLES)
+    stop_ns = edge(start + 3) + PERIOD_NS / 4
+    results = cosim_run(1.2, stop_ns, tmp_path, rtl_root, program=9, control=control)
+    problems = kit_cells.check_waveforms(results, 1.2, PATTERN, stop_ns, 9, SHORT_CYCLES)
     assert not problems, "\n".join(problems)
 
 
 def test_cosim_view_without_rtl(tmp_path):
     tool("ngspice")
-    view = ROOT / "benches" / "sequencer_cosim.spice"
     path = tmp_path / "check.sp"
-    path.write_text(deck(view, 1.2, 100, PATTERN, tmp_path / "waves.txt"))
+    path.write_text(kit_cells.deck(COSIM, kit(), 1.2, 100, PATTERN, tmp_path / "waves.txt"))
     empty = tmp_path / "empty"
     empty.mkdir()
     result = run(["ngspice", "-b", str(path)], cwd=tmp_path, env=os.environ | {"ROOT": str(empty)},
@@ -524,32 +424,114 @@ def test_cosim_view_without_rtl(tmp_path):
     assert "otter_fuse_seq cannot read" in result.stdout + result.stderr
 
 
-def test_check_catches_a_late_strobe_and_a_glitch():
-    time = np.linspace(0, 600e-9, 60001)
+# WAVEFORM CHECK
+
+def synthetic(program=None, prog_cycles=kit_cells.PROG_CYCLES, stop_ns=600):
+    time = np.linspace(0, stop_ns * 1e-9, int(stop_ns * 100) + 1)
     results = {"time": time}
-    for name, edges in expected_edges(PATTERN).items():
+    for name, edges in kit_cells.expected_edges(PATTERN, program, prog_cycles).items():
         values = np.zeros_like(time)
         for t, direction in edges:
             shift = 1.0 if name == "sae" else 0.5
             values[time * 1e9 >= t + shift] = 1.2 if direction > 0 else 0.0
         results[f"v({name})"] = values
-    assert check_waveforms(results, 1.2, PATTERN, 600) == []
+    return results
+
+
+def failing(results, program=None, prog_cycles=kit_cells.PROG_CYCLES, stop_ns=600):
+    return sorted({p.split(":")[0] for p in kit_cells.check_waveforms(results, 1.2, PATTERN, stop_ns,
+                                                                      program, prog_cycles)})
+
+
+def test_check_catches_a_late_strobe_and_a_glitch():
+    results = synthetic()
+    assert kit_cells.check_waveforms(results, 1.2, PATTERN, 600) == []
 
     late = dict(results)
     late["v(sae)"] = np.roll(results["v(sae)"], 300)
-    problems = check_waveforms(late, 1.2, PATTERN, 600)
+    problems = kit_cells.check_waveforms(late, 1.2, PATTERN, 600)
     assert problems and all(p.startswith("sae") for p in problems)
 
     glitch = dict(results)
     glitch["v(wl5)"] = results["v(wl5)"].copy()
-    glitch["v(wl5)"][(time > 300e-9) & (time < 301e-9)] = 0.4
-    assert [p.split(":")[0] for p in check_waveforms(glitch, 1.2, PATTERN, 600)] == ["wl5"]
+    glitch["v(wl5)"][(results["time"] > 300e-9) & (results["time"] < 301e-9)] = 0.4
+    assert failing(glitch) == ["wl5"]
 
 
-def test_transistor_netlist_first_rows(synthesised, tmp_path):
-    result, view = write_view(synthesised, tmp_path)
-    assert result.returncode == 0, result.stdout + result.stderr
-    stop_ns = edge(8) + PERIOD_NS / 4
-    results = simulate(view, 1.2, stop_ns, tmp_path, dict(os.environ))
-    problems = check_waveforms(results, 1.2, PATTERN, stop_ns)
-    assert not problems, "\n".join(problems)
+def test_check_of_a_program_start():
+    # the transistor run of a program stops after the pulse has risen
+    stop_ns = edge(12) + 5
+    results = synthetic(9, stop_ns=stop_ns)
+    assert failing(results, 9, stop_ns=stop_ns) == []
+    assert kit_cells.expected_edges(PATTERN, 9)["pulse"] == [(edge(11), 1), (edge(261), -1)]
+    assert kit_cells.expected_edges(PATTERN, 9)["ren"] == [(edge(271), 1), (edge(288), -1)]
+
+    # a read's outputs where a program was asked for, and the other way round
+    rows = [f"wl{k}" for k in range(10)]
+    read = synthetic(stop_ns=stop_ns)
+    assert failing(read, 9, stop_ns=stop_ns) == ["pulse", "ren", "sae", "vsel"] + rows
+    assert failing(results, stop_ns=stop_ns) == ["pulse", "ren", "sae", "vsel"] + rows
+
+    # the row of address 6 instead of 9, and a pulse one cycle late or early
+    swapped = dict(results)
+    swapped["v(wl9)"], swapped["v(wl6)"] = results["v(wl6)"], results["v(wl9)"]
+    assert failing(swapped, 9, stop_ns=stop_ns) == ["wl6", "wl9"]
+    for shift in (1, -1):
+        moved = dict(results)
+        moved["v(pulse)"] = np.roll(results["v(pulse)"], shift * int(PERIOD_NS * 100))
+        assert failing(moved, 9, stop_ns=stop_ns) == ["pulse"]
+
+
+def test_check_of_a_whole_short_program():
+    start = kit_cells.read_start(9, SHORT_CYCLES)
+    stop_ns = edge(start + 20)
+    results = synthetic(9, SHORT_CYCLES, stop_ns)
+    assert failing(results, 9, SHORT_CYCLES, stop_ns) == []
+    assert failing(results, 9, SHORT_CYCLES + 1, stop_ns) != []
+
+    # one cycle more of pulse
+    time_ns = results["time"] * 1e9
+    longer = dict(results)
+    longer["v(pulse)"] = np.where((time_ns >= edge(11) + 0.5) & (time_ns < edge(12 + SHORT_CYCLES) + 0.5), 1.2, 0.0)
+    assert failing(longer, 9, SHORT_CYCLES, stop_ns) == ["pulse"]
+
+
+def test_results_refused(tmp_path):
+    path = tmp_path / "waves.txt"
+    names = ["time"] + [f"v({name})" for name in SIGNALS]
+    rows = [" ".join(["1e-9"] * len(names))] * 200
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    assert set(kit_cells.read_results(path)) == set(names)
+
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows[:50]) + "\n")
+    with pytest.raises(kit_cells.CellError, match="at least 100 rows"):
+        kit_cells.read_results(path)
+    path.write_text(" ".join(names[:-1]) + "\n" + "\n".join(" ".join(["1e-9"] * (len(names) - 1)) for _ in rows))
+    with pytest.raises(kit_cells.CellError, match=r"no column v\(q15\)"):
+        kit_cells.read_results(path)
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows[:150]) + "\n1e-9 garbled\n")
+    with pytest.raises(kit_cells.CellError):
+        kit_cells.read_results(path)
+    path.write_text("")
+    with pytest.raises(kit_cells.CellError, match="empty"):
+        kit_cells.read_results(path)
+
+
+# TRANSISTOR RUN
+# make sequencer-spice runs the synthesised view on the kit's transistors; here only its
+# refusals are tried, which stop before ngspice.
+
+def test_transistor_check_refuses_a_missing_view(tmp_path):
+    result = run([sys.executable, str(ROOT / "synth" / "kit_cells.py"), "simulate", str(tmp_path / "missing.spice"),
+                  "--folder", str(tmp_path / "run")])
+    assert result.returncode != 0
+    assert "missing.spice" in result.stderr
+    assert "problems = " not in result.stdout
+
+
+def test_transistor_check_needs_the_kit(tmp_path):
+    env = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    result = run([sys.executable, str(ROOT / "synth" / "kit_cells.py"), "simulate", str(COSIM),
+                  "--folder", str(tmp_path / "run")], env=env)
+    assert result.returncode != 0
+    assert "PDK_ROOT" in result.stderr

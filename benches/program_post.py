@@ -1,0 +1,97 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+from otter_fuse import measure, overstress
+
+ROWS = 16
+ROW = 1                       # the row that the bench programs
+NEIGHBOURS = (0, 1, 2)        # read after the pulse
+EXPECTED = (0, 1, 0)          # row 1 blown, its neighbours unprogrammed
+OPEN_VOLTS = 1.28             # the bench's opening charge, 1.28 nC on 1 nF
+SETTLED = 0.02                # within 2% of the current just before the fuse opens
+CELLS = [
+    "cells/otter_fuse.spice", "cells/sense_core.spice", "cells/clamp_bias.spice", "cells/clamp_pair.spice",
+    "cells/ref_leg.spice", "cells/column_switch.spice", "cells/mirror.spice", "cells/strongarm.spice",
+    "cells/sr_latch.spice", "cells/fuse_column.spice", "cells/row_driver.spice", "cells/wl_supply.spice",
+    "cells/prog_header.spice",
+]
+# every block that can see vprog: the column, its drivers and supply, the header and Mi
+SEE_VPROG = ["xip.xcolumn", "xip.xsupply", "xip.xheader", "xip.xcore.xswitch"] + [
+    f"xip.xdriver{row}" for row in range(ROWS)]
+
+
+def fuse_values(path):
+    """Fuse resistances that the deck printed before its run, by row."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.fullmatch(r"\s*@r\.xip\.xcolumn\.rf(\d+)\[resistance\]\s*=\s*(\S+)\s*", line)
+        if match:
+            found[int(match.group(1))] = float(match.group(2))
+    missing = [row for row in range(ROWS) if row not in found]
+    if missing:
+        raise measure.MeasureError(f"{path}: no resistance printed for rows {missing}")
+    return found
+
+
+def main(folder):
+    folder = Path(folder)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    wave = measure.read_wrdata(folder / "program.txt")
+    ohms = fuse_values(folder / "program_fuses.txt")
+    time = wave["time"]
+    fuse_line = wave["v(xip.bf)"]
+
+    def fuse_current(row):
+        return (fuse_line - wave[f"v(xip.xcolumn.f{row})"]) / ohms[row]
+
+    # PULSE
+    pulse = wave["v(xip.pulse)"]
+    pulse_on = measure.crossing(time, pulse, vdd / 2, "rise")
+    pulse_off = measure.crossing(time, pulse, vdd / 2, "fall", after=pulse_on)
+    opened = measure.crossing(time, wave["v(charge)"], OPEN_VOLTS, "rise", after=pulse_on, before=pulse_off)
+
+    # PROGRAM CURRENT
+    # Settled from the first time the current comes within 2% of its value over the last 5 ns
+    # before the fuse opens, and stays there up to the opening.
+    current = fuse_current(ROW)
+    before = (time >= opened - 5e-9) & (time < opened)
+    if numpy.count_nonzero(before) < 2:
+        raise measure.MeasureError("too few points in the 5 ns before the fuse opens")
+    final = float(numpy.mean(current[before]))
+    during = (time >= pulse_on) & (time < opened)
+    outside = numpy.flatnonzero(during & (numpy.abs(current - final) > SETTLED * abs(final)))
+    settled = time[outside[-1] + 1] if outside.size else pulse_on
+    window = (time >= settled) & (time < opened)
+    if numpy.count_nonzero(window) < 2:
+        raise measure.MeasureError(f"the program current settles only {1e9 * (opened - settled):.2f} ns before the fuse opens")
+
+    # UNSELECTED FUSES
+    # mean of each over the settled window, so the displacement current of the edges cancels
+    unselected = max(abs(numpy.trapezoid(fuse_current(row)[window], time[window])) / (time[window][-1] - time[window][0])
+                     for row in range(ROWS) if row != ROW)
+
+    # READ AFTER THE PULSE
+    ends = []
+    for row in NEIGHBOURS:
+        wordline = wave[f"v(xip.wl{row})"]
+        start = measure.crossing(time, wordline, vdd / 2, "rise", after=pulse_off)
+        ends.append(measure.crossing(time, wordline, vdd / 2, "fall", after=start))
+    bits = measure.sample_bits(time, wave["v(xip.dout)"], [end - 0.5e-9 for end in ends], vdd)
+    misreads = measure.count_misreads(bits, EXPECTED)
+    print(f"rows {NEIGHBOURS} read {bits} after the pulse")
+
+    measure.print_figure("prog_ma", float(current[window].min()), unit="mA")
+    measure.print_figure("prog_ma", float(current[window].max()), unit="mA")
+    measure.print_figure("prog_settle_ns", settled - pulse_on, unit="ns")
+    measure.print_figure("unselected_ua", unselected, unit="uA")
+    nodes, _ = overstress.instance_nodes((folder / "run.sp").read_text(), "xip")
+    overstress.post(wave, CELLS, "otter_fuse", "xip", nodes, under=SEE_VPROG, opaque=["otter_fuse_seq"])
+    measure.print_figure("misreads", misreads)
+
+
+if __name__ == "__main__":
+    main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))

@@ -1,0 +1,32 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+from benches import program_post
+from otter_fuse import measure, overstress
+
+ROWS = 16
+
+
+def main(folder):
+    folder = Path(folder)
+    wave = measure.read_wrdata(folder / "vprog_first.txt")
+    ohms = program_post.fuse_values(folder / "vprog_first_fuses.txt")
+
+    # FUSE CURRENTS
+    # the peak of each fuse over the whole run, edges included
+    fuse_line = wave["v(xip.bf)"]
+    peaks = [float(numpy.max(numpy.abs(fuse_line - wave[f"v(xip.xcolumn.f{row})"]))) / ohms[row] for row in range(ROWS)]
+    worst = int(numpy.argmax(peaks))
+    print(f"largest fuse current on row {worst}")
+
+    measure.print_figure("fuse_ua", peaks[worst], unit="uA")
+    nodes, _ = overstress.instance_nodes((folder / "run.sp").read_text(), "xip")
+    overstress.post(wave, program_post.CELLS, "otter_fuse", "xip", nodes, under=program_post.SEE_VPROG,
+                    opaque=["otter_fuse_seq"])
+
+
+if __name__ == "__main__":
+    main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))

@@ -176,6 +176,26 @@ Notes on the figures:
   `python3 -m otter_fuse.datasheet` from the runs named at the head of doc/characteristics.rst.
   doc/plots/layout.png is made by `make layout-plot` from the GDS.
 
+## Getting started
+
+The machine needs ngspice, Icarus Verilog, Yosys, OpenROAD and `signoff` on PATH, the OpenROAD
+flow scripts under $FLOW_HOME, the IHP SG13G2 PDK under $PDK_ROOT/ihp-sg13g2, and Python 3.11 or
+later with its venv module and a connection to PyPI. Nothing is installed into the system Python.
+The first make of a fresh clone makes a virtual environment in build/venv with the packages of
+pyproject.toml (numpy, matplotlib, gdstk, klayout, psutil and pytest), which took 36 s, and makes
+it again whenever pyproject.toml changes. Every recipe of the Makefile runs with build/venv/bin
+first on PATH, so the bench posts and fault builds that signoff starts use it as well. When
+signoff is run by hand, build/venv/bin must come first on PATH in the same way.
+
+`make sim` is the main job. It reads 0xA5C3 and its complement through the whole circuit at tt,
+1.2 V, 27 C and prints q and the misreads. On a fresh clone it also makes the environment, builds
+the sequencer and draws the sense core, and took 5.7 minutes of wall time on one core with other
+runs on the machine. Once these are built, a run took 3 to 4 minutes.
+
+`make check` is the test command, and `.ci/run` calls it after it has installed any missing system
+packages and checked the tools. It is meant to take about 30 minutes on 8 cores, which is what CI
+aims at. The last measured run is given under Run time.
+
 ## Commands
 
 | command | what it does |
