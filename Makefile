@@ -19,7 +19,7 @@ N ?= 200
 FLOW_NETLIST ?= build/flow/otter_fuse_seq.final.v
 
 .PHONY: all check test logic-bench logic-test reset-test tables size sequencer sim mc access supply signoff
-.PHONY: layout layout-plot flow model datasheet threshold gates clean
+.PHONY: layout layout-plot flow model datasheet threshold gates program clean
 
 all: tables sequencer build/layout/sense_core.gds
 
@@ -115,8 +115,10 @@ supply: sequencer
 
 # LAYOUT
 # The GDS is drawn from the cells' sizes; the drawn checks and the extraction are signoff's.
-build/layout/sense_core.gds: layout/sense_core.py cells/clamp_bias.spice cells/clamp_pair.spice cells/ref_leg.spice \
-    cells/column_switch.spice cells/mirror.spice cells/strongarm.spice cells/sr_latch.spice
+# the drawn cells are sense_core and the children that its instance lines name
+CORE_CELLS := cells/sense_core.spice $(patsubst %,cells/%.spice,$(shell awk '/^x/ {print $$NF}' cells/sense_core.spice))
+
+build/layout/sense_core.gds: layout/sense_core.py $(CORE_CELLS)
 	$(PYTHON) layout/sense_core.py
 
 layout: build/layout/sense_core.gds
@@ -165,6 +167,20 @@ datasheet: all
 # and doc/plots/threshold.png. THRESHOLD_FLAGS=--report-only rewrites both from the last runs.
 threshold: build/layout/sense_core.gds
 	$(PYTHON) -m otter_fuse.threshold $(THRESHOLD_FLAGS)
+
+# FULL PROGRAM
+# Not run in CI: the sequencer as built, with its 250-cycle pulse, programs row 1 at slow and
+# fast, two runs at once, and the walk runs to done. doc/program.rst records both runs, failures
+# too, and the target fails when a run does.
+PROGRAM_FULL = signoff sim $(CONFIG) program_full
+
+program: sequencer build/layout/sense_core.gds
+	$(PROGRAM_FULL) --corner slow --out build/program/slow & \
+	$(PROGRAM_FULL) --corner fast --out build/program/fast & \
+	wait; \
+	$(PYTHON) -m otter_fuse.program_record build/program/slow build/program/fast \
+	    --command "$(PROGRAM_FULL) --corner slow --out build/program/slow" \
+	    --command "$(PROGRAM_FULL) --corner fast --out build/program/fast" --record doc/program.rst
 
 # GATES
 # The view is rebuilt on every run, because FLOW_NETLIST may name another netlist than the last run's.

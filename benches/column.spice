@@ -3,5 +3,5 @@
 * drivers for the rows it reads and holds every other gate at vss, as an idle driver does. The
 * bench supplies vdd, vprog, ibias, vsel and pulse; in a read vsel and pulse are low.
 xcolumn bf g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 fuse_column
-xsupply vsel mode vwl vdd vprog 0 wl_supply
-xheader pulse ibias bf vdd vprog 0 prog_header
+xsupply vsel mode rd vwl vdd vprog 0 wl_supply
+xheader pulse ren vsel ibias bf vwl vdd vprog 0 prog_header

@@ -19,11 +19,11 @@ vpulse pulse 0 0
 .param rfuse11=300 rfuse12=300 rfuse13=300 rfuse14=300 rfuse15=300
 
 * ROW DRIVERS
-xdriver0 wl0 mode g0 vwl vdd 0 row_driver
-xdriver1 wl1 mode g1 vwl vdd 0 row_driver
-xdriver2 wl2 mode g2 vwl vdd 0 row_driver
-xdriver3 wl3 mode g3 vwl vdd 0 row_driver
-xdriver4 wl4 mode g4 vwl vdd 0 row_driver
+xdriver0 wl0 mode rd g0 vwl vdd 0 row_driver
+xdriver1 wl1 mode rd g1 vwl vdd 0 row_driver
+xdriver2 wl2 mode rd g2 vwl vdd 0 row_driver
+xdriver3 wl3 mode rd g3 vwl vdd 0 row_driver
+xdriver4 wl4 mode rd g4 vwl vdd 0 row_driver
 vg5 g5 0 0
 vg6 g6 0 0
 vg7 g7 0 0
@@ -44,7 +44,7 @@ xload doutb dout vdd 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 save v(dout) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4)
-tran 0.2n 141n
+tran 0.5n 141n
 wrdata core.txt v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(dout)
 .endc
 .end

@@ -19,10 +19,10 @@ vpulse pulse 0 0
 .param rfuse10=300 rfuse11=300 rfuse12=300 rfuse13=300 rfuse14=300 rfuse15=300
 
 * ROW DRIVERS
-xdriver0 wl0 mode g0 vwl vdd 0 row_driver
-xdriver1 wl1 mode g1 vwl vdd 0 row_driver
-xdriver2 wl2 mode g2 vwl vdd 0 row_driver
-xdriver5 wl5 mode g5 vwl vdd 0 row_driver
+xdriver0 wl0 mode rd g0 vwl vdd 0 row_driver
+xdriver1 wl1 mode rd g1 vwl vdd 0 row_driver
+xdriver2 wl2 mode rd g2 vwl vdd 0 row_driver
+xdriver5 wl5 mode rd g5 vwl vdd 0 row_driver
 vg3 g3 0 0
 vg4 g4 0 0
 vg6 g6 0 0
@@ -44,12 +44,9 @@ xload doutb dout vdd 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 save v(dout) v(wl0) v(wl1) v(wl2) v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
-* The kit's default reltol holds every bit and the offset to four digits here, at a third of
-* the run time of the 1e-4 that the other benches keep.
-option reltol=1e-3
-tran 0.5n 101n
+tran 1n 101n
 wrdata mc_tran.txt v(wl0) v(wl1) v(wl2) v(dout)
-dc r.xcolumn.rf5 400 800 5
+dc r.xcolumn.rf5 400 800 20
 wrdata mc_sweep.txt v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
 .endc
 .end

@@ -3,147 +3,21 @@ otter-fuse program bench: one short pulse into row 1, then the walk reads rows 0
 .include cells/sense_core.spice
 .include cells/otter_fuse.spice
 .include benches/sequencer_cosim.spice
-
-* SUPPLIES AND BIAS
-.param ibias=10u   ; rows read the tolerance at 8u and 12u
-vdd vdd 0 {vdd}
-vprog vprog 0 {vprog}
-ib 0 ibias dc {ibias}
-rib ibias 0 1meg
-
-* CLOCK, RESET AND MODE
-* prog and addr are static around the release; addr = 1
-vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-rclk clks clk 1k
-vrst rsts 0 pwl(0 0 25n 0 25.1n {vdd})
-rrst rsts rst_n 1k
-vprogh progs 0 {vdd}
-rprog progs prog 1k
-vaddr addrs 0 {vdd}
-raddr addrs addr0 1k
-vaddr0 addr1 0 0
-
-* FUSES
-* Row 1 takes the pulse; its neighbours are unprogrammed and must stay so.
-.param rprog=300   ; rows read 100 and 300 ohm
-.param rfuse0=300 rfuse1={rprog} rfuse2=300 rfuse3=1k
-.param rfuse4=300 rfuse5=300 rfuse6=1k rfuse7=300
-.param rfuse8=300 rfuse9=1k rfuse10=300 rfuse11=300
-.param rfuse12=1k rfuse13=300 rfuse14=300 rfuse15=1k
-
-* OPENING CHARGE
-* The bench fuse opens to 3 kohm once vprog has delivered 1.28 nC during the pulse, 80% of a
-* 10-cycle pulse at 8 mA, so it opens inside the pulse over the whole 8 to 16 mA window.
-bcharge 0 charge i='-i(vprog) * (v(xip.pulse) > 0.5 * vdd)'
-ccharge charge 0 1n
-rcharge charge 0 1e12
-
-* IP
-xip vdd 0 vprog clk rst_n prog addr0 addr1 addr1 addr1 ibias
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done otter_fuse
+.include benches/program_ip.spice
 
 .control
-set wr_singlescale
-set wr_vecnames
+.include benches/program_record.spice
 shell ln -sfn "$ROOT/build/sequencer/otter_fuse_seq_short.vvp" otter_fuse_seq.vvp
-print @r.xip.xcolumn.rf0[resistance] @r.xip.xcolumn.rf1[resistance] @r.xip.xcolumn.rf2[resistance]
-+ @r.xip.xcolumn.rf3[resistance] @r.xip.xcolumn.rf4[resistance] @r.xip.xcolumn.rf5[resistance]
-+ @r.xip.xcolumn.rf6[resistance] @r.xip.xcolumn.rf7[resistance] @r.xip.xcolumn.rf8[resistance]
-+ @r.xip.xcolumn.rf9[resistance] @r.xip.xcolumn.rf10[resistance] @r.xip.xcolumn.rf11[resistance]
-+ @r.xip.xcolumn.rf12[resistance] @r.xip.xcolumn.rf13[resistance] @r.xip.xcolumn.rf14[resistance]
-+ @r.xip.xcolumn.rf15[resistance] > program_fuses.txt
-
-* RECORD
-* The nodes of every device that can see vprog, for the overstress figures; the list is the one
-* that python3 -m otter_fuse.overstress prints for this deck, and a test holds the two equal.
-save v(clk) v(charge) v(xip.dout)
-+ v(xip.bf) v(xip.ren) v(xip.xcore.bl) v(xip.xcolumn.f0) v(xip.g0) v(xip.xcolumn.f1) v(xip.g1)
-+ v(xip.xcolumn.f2) v(xip.g2) v(xip.xcolumn.f3) v(xip.g3) v(xip.xcolumn.f4) v(xip.g4)
-+ v(xip.xcolumn.f5) v(xip.g5) v(xip.xcolumn.f6) v(xip.g6) v(xip.xcolumn.f7) v(xip.g7)
-+ v(xip.xcolumn.f8) v(xip.g8) v(xip.xcolumn.f9) v(xip.g9) v(xip.xcolumn.f10) v(xip.g10)
-+ v(xip.xcolumn.f11) v(xip.g11) v(xip.xcolumn.f12) v(xip.g12) v(xip.xcolumn.f13) v(xip.g13)
-+ v(xip.xcolumn.f14) v(xip.g14) v(xip.xcolumn.f15) v(xip.g15) v(xip.xdriver0.wlb) v(xip.wl0) v(vdd)
-+ v(xip.xdriver0.wld) v(xip.xdriver0.p) v(xip.xdriver0.ns1) v(xip.xdriver0.q) v(xip.xdriver0.ns2)
-+ v(xip.vwl) v(xip.xdriver0.pa) v(xip.mode) v(xip.xdriver0.ng) v(xip.xdriver1.wlb) v(xip.wl1)
-+ v(xip.xdriver1.wld) v(xip.xdriver1.p) v(xip.xdriver1.ns1) v(xip.xdriver1.q) v(xip.xdriver1.ns2)
-+ v(xip.xdriver1.pa) v(xip.xdriver1.ng) v(xip.xdriver2.wlb) v(xip.wl2) v(xip.xdriver2.wld)
-+ v(xip.xdriver2.p) v(xip.xdriver2.ns1) v(xip.xdriver2.q) v(xip.xdriver2.ns2) v(xip.xdriver2.pa)
-+ v(xip.xdriver2.ng) v(xip.xdriver3.wlb) v(xip.wl3) v(xip.xdriver3.wld) v(xip.xdriver3.p)
-+ v(xip.xdriver3.ns1) v(xip.xdriver3.q) v(xip.xdriver3.ns2) v(xip.xdriver3.pa) v(xip.xdriver3.ng)
-+ v(xip.xdriver4.wlb) v(xip.wl4) v(xip.xdriver4.wld) v(xip.xdriver4.p) v(xip.xdriver4.ns1)
-+ v(xip.xdriver4.q) v(xip.xdriver4.ns2) v(xip.xdriver4.pa) v(xip.xdriver4.ng) v(xip.xdriver5.wlb)
-+ v(xip.wl5) v(xip.xdriver5.wld) v(xip.xdriver5.p) v(xip.xdriver5.ns1) v(xip.xdriver5.q)
-+ v(xip.xdriver5.ns2) v(xip.xdriver5.pa) v(xip.xdriver5.ng) v(xip.xdriver6.wlb) v(xip.wl6)
-+ v(xip.xdriver6.wld) v(xip.xdriver6.p) v(xip.xdriver6.ns1) v(xip.xdriver6.q) v(xip.xdriver6.ns2)
-+ v(xip.xdriver6.pa) v(xip.xdriver6.ng) v(xip.xdriver7.wlb) v(xip.wl7) v(xip.xdriver7.wld)
-+ v(xip.xdriver7.p) v(xip.xdriver7.ns1) v(xip.xdriver7.q) v(xip.xdriver7.ns2) v(xip.xdriver7.pa)
-+ v(xip.xdriver7.ng) v(xip.xdriver8.wlb) v(xip.wl8) v(xip.xdriver8.wld) v(xip.xdriver8.p)
-+ v(xip.xdriver8.ns1) v(xip.xdriver8.q) v(xip.xdriver8.ns2) v(xip.xdriver8.pa) v(xip.xdriver8.ng)
-+ v(xip.xdriver9.wlb) v(xip.wl9) v(xip.xdriver9.wld) v(xip.xdriver9.p) v(xip.xdriver9.ns1)
-+ v(xip.xdriver9.q) v(xip.xdriver9.ns2) v(xip.xdriver9.pa) v(xip.xdriver9.ng) v(xip.xdriver10.wlb)
-+ v(xip.wl10) v(xip.xdriver10.wld) v(xip.xdriver10.p) v(xip.xdriver10.ns1) v(xip.xdriver10.q)
-+ v(xip.xdriver10.ns2) v(xip.xdriver10.pa) v(xip.xdriver10.ng) v(xip.xdriver11.wlb) v(xip.wl11)
-+ v(xip.xdriver11.wld) v(xip.xdriver11.p) v(xip.xdriver11.ns1) v(xip.xdriver11.q)
-+ v(xip.xdriver11.ns2) v(xip.xdriver11.pa) v(xip.xdriver11.ng) v(xip.xdriver12.wlb) v(xip.wl12)
-+ v(xip.xdriver12.wld) v(xip.xdriver12.p) v(xip.xdriver12.ns1) v(xip.xdriver12.q)
-+ v(xip.xdriver12.ns2) v(xip.xdriver12.pa) v(xip.xdriver12.ng) v(xip.xdriver13.wlb) v(xip.wl13)
-+ v(xip.xdriver13.wld) v(xip.xdriver13.p) v(xip.xdriver13.ns1) v(xip.xdriver13.q)
-+ v(xip.xdriver13.ns2) v(xip.xdriver13.pa) v(xip.xdriver13.ng) v(xip.xdriver14.wlb) v(xip.wl14)
-+ v(xip.xdriver14.wld) v(xip.xdriver14.p) v(xip.xdriver14.ns1) v(xip.xdriver14.q)
-+ v(xip.xdriver14.ns2) v(xip.xdriver14.pa) v(xip.xdriver14.ng) v(xip.xdriver15.wlb) v(xip.wl15)
-+ v(xip.xdriver15.wld) v(xip.xdriver15.p) v(xip.xdriver15.ns1) v(xip.xdriver15.q)
-+ v(xip.xdriver15.ns2) v(xip.xdriver15.pa) v(xip.xdriver15.ng) v(xip.xsupply.vselb) v(xip.vsel)
-+ v(xip.xsupply.nw) v(xip.xsupply.gp) v(vprog) v(xip.xsupply.ngs) v(xip.xheader.n2) v(ibias)
-+ v(xip.xheader.ns) v(xip.xheader.n1) v(xip.pulse) v(xip.xheader.hg) v(xip.xheader.po)
-+ v(xip.xheader.pq)
 
 * PULSE
-* The fuse opens when its charge is in, so the run stops there and resumes with the fuse blown.
-* The stop is deleted first, because its condition still holds and would stop the run again.
-stop when v(charge) > 1.28
-tran 0.2n 740n
+* A 10-cycle pulse. The fuse opens at 1.2 nC, 75% of it at 8 mA, so the run stops there and
+* resumes with the fuse blown; the stop is deleted first, because its condition still holds and
+* would stop the run again.
+stop when v(charge) > 1.2
+tran 1n 740n
 alter r.xip.xcolumn.rf1 = 3k
 delete all
 resume
-wrdata program.txt v(clk) v(charge) v(xip.dout)
-+ v(xip.bf) v(xip.ren) v(xip.xcore.bl) v(xip.xcolumn.f0) v(xip.g0) v(xip.xcolumn.f1) v(xip.g1)
-+ v(xip.xcolumn.f2) v(xip.g2) v(xip.xcolumn.f3) v(xip.g3) v(xip.xcolumn.f4) v(xip.g4)
-+ v(xip.xcolumn.f5) v(xip.g5) v(xip.xcolumn.f6) v(xip.g6) v(xip.xcolumn.f7) v(xip.g7)
-+ v(xip.xcolumn.f8) v(xip.g8) v(xip.xcolumn.f9) v(xip.g9) v(xip.xcolumn.f10) v(xip.g10)
-+ v(xip.xcolumn.f11) v(xip.g11) v(xip.xcolumn.f12) v(xip.g12) v(xip.xcolumn.f13) v(xip.g13)
-+ v(xip.xcolumn.f14) v(xip.g14) v(xip.xcolumn.f15) v(xip.g15) v(xip.xdriver0.wlb) v(xip.wl0) v(vdd)
-+ v(xip.xdriver0.wld) v(xip.xdriver0.p) v(xip.xdriver0.ns1) v(xip.xdriver0.q) v(xip.xdriver0.ns2)
-+ v(xip.vwl) v(xip.xdriver0.pa) v(xip.mode) v(xip.xdriver0.ng) v(xip.xdriver1.wlb) v(xip.wl1)
-+ v(xip.xdriver1.wld) v(xip.xdriver1.p) v(xip.xdriver1.ns1) v(xip.xdriver1.q) v(xip.xdriver1.ns2)
-+ v(xip.xdriver1.pa) v(xip.xdriver1.ng) v(xip.xdriver2.wlb) v(xip.wl2) v(xip.xdriver2.wld)
-+ v(xip.xdriver2.p) v(xip.xdriver2.ns1) v(xip.xdriver2.q) v(xip.xdriver2.ns2) v(xip.xdriver2.pa)
-+ v(xip.xdriver2.ng) v(xip.xdriver3.wlb) v(xip.wl3) v(xip.xdriver3.wld) v(xip.xdriver3.p)
-+ v(xip.xdriver3.ns1) v(xip.xdriver3.q) v(xip.xdriver3.ns2) v(xip.xdriver3.pa) v(xip.xdriver3.ng)
-+ v(xip.xdriver4.wlb) v(xip.wl4) v(xip.xdriver4.wld) v(xip.xdriver4.p) v(xip.xdriver4.ns1)
-+ v(xip.xdriver4.q) v(xip.xdriver4.ns2) v(xip.xdriver4.pa) v(xip.xdriver4.ng) v(xip.xdriver5.wlb)
-+ v(xip.wl5) v(xip.xdriver5.wld) v(xip.xdriver5.p) v(xip.xdriver5.ns1) v(xip.xdriver5.q)
-+ v(xip.xdriver5.ns2) v(xip.xdriver5.pa) v(xip.xdriver5.ng) v(xip.xdriver6.wlb) v(xip.wl6)
-+ v(xip.xdriver6.wld) v(xip.xdriver6.p) v(xip.xdriver6.ns1) v(xip.xdriver6.q) v(xip.xdriver6.ns2)
-+ v(xip.xdriver6.pa) v(xip.xdriver6.ng) v(xip.xdriver7.wlb) v(xip.wl7) v(xip.xdriver7.wld)
-+ v(xip.xdriver7.p) v(xip.xdriver7.ns1) v(xip.xdriver7.q) v(xip.xdriver7.ns2) v(xip.xdriver7.pa)
-+ v(xip.xdriver7.ng) v(xip.xdriver8.wlb) v(xip.wl8) v(xip.xdriver8.wld) v(xip.xdriver8.p)
-+ v(xip.xdriver8.ns1) v(xip.xdriver8.q) v(xip.xdriver8.ns2) v(xip.xdriver8.pa) v(xip.xdriver8.ng)
-+ v(xip.xdriver9.wlb) v(xip.wl9) v(xip.xdriver9.wld) v(xip.xdriver9.p) v(xip.xdriver9.ns1)
-+ v(xip.xdriver9.q) v(xip.xdriver9.ns2) v(xip.xdriver9.pa) v(xip.xdriver9.ng) v(xip.xdriver10.wlb)
-+ v(xip.wl10) v(xip.xdriver10.wld) v(xip.xdriver10.p) v(xip.xdriver10.ns1) v(xip.xdriver10.q)
-+ v(xip.xdriver10.ns2) v(xip.xdriver10.pa) v(xip.xdriver10.ng) v(xip.xdriver11.wlb) v(xip.wl11)
-+ v(xip.xdriver11.wld) v(xip.xdriver11.p) v(xip.xdriver11.ns1) v(xip.xdriver11.q)
-+ v(xip.xdriver11.ns2) v(xip.xdriver11.pa) v(xip.xdriver11.ng) v(xip.xdriver12.wlb) v(xip.wl12)
-+ v(xip.xdriver12.wld) v(xip.xdriver12.p) v(xip.xdriver12.ns1) v(xip.xdriver12.q)
-+ v(xip.xdriver12.ns2) v(xip.xdriver12.pa) v(xip.xdriver12.ng) v(xip.xdriver13.wlb) v(xip.wl13)
-+ v(xip.xdriver13.wld) v(xip.xdriver13.p) v(xip.xdriver13.ns1) v(xip.xdriver13.q)
-+ v(xip.xdriver13.ns2) v(xip.xdriver13.pa) v(xip.xdriver13.ng) v(xip.xdriver14.wlb) v(xip.wl14)
-+ v(xip.xdriver14.wld) v(xip.xdriver14.p) v(xip.xdriver14.ns1) v(xip.xdriver14.q)
-+ v(xip.xdriver14.ns2) v(xip.xdriver14.pa) v(xip.xdriver14.ng) v(xip.xdriver15.wlb) v(xip.wl15)
-+ v(xip.xdriver15.wld) v(xip.xdriver15.p) v(xip.xdriver15.ns1) v(xip.xdriver15.q)
-+ v(xip.xdriver15.ns2) v(xip.xdriver15.pa) v(xip.xdriver15.ng) v(xip.xsupply.vselb) v(xip.vsel)
-+ v(xip.xsupply.nw) v(xip.xsupply.gp) v(vprog) v(xip.xsupply.ngs) v(xip.xheader.n2) v(ibias)
-+ v(xip.xheader.ns) v(xip.xheader.n1) v(xip.pulse) v(xip.xheader.hg) v(xip.xheader.po)
-+ v(xip.xheader.pq)
+.include benches/program_write.spice
 .endc
 .end

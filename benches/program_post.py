@@ -11,7 +11,7 @@ ROWS = 16
 ROW = 1                       # the row that the bench programs
 NEIGHBOURS = (0, 1, 2)        # read after the pulse
 EXPECTED = (0, 1, 0)          # row 1 blown, its neighbours unprogrammed
-OPEN_VOLTS = 1.28             # the bench's opening charge, 1.28 nC on 1 nF
+OPEN_VOLTS = 1.2              # the bench's opening charge, 1.2 nC on 1 nF
 SETTLED = 0.02                # within 2% of the current just before the fuse opens
 CELLS = [
     "cells/otter_fuse.spice", "cells/sense_core.spice", "cells/clamp_bias.spice", "cells/clamp_pair.spice",
@@ -22,6 +22,12 @@ CELLS = [
 # every block that can see vprog: the column, its drivers and supply, the header and Mi
 SEE_VPROG = ["xip.xcolumn", "xip.xsupply", "xip.xheader", "xip.xcore.xswitch"] + [
     f"xip.xdriver{row}" for row in range(ROWS)]
+
+
+def instance_nodes():
+    """The bench's nodes on the IP's ports, from the shared stimulus of the program decks."""
+    nodes, _ = overstress.instance_nodes((Path(__file__).parent / "program_ip.spice").read_text(), "xip")
+    return nodes
 
 
 def fuse_values(path):
@@ -37,7 +43,8 @@ def fuse_values(path):
     return found
 
 
-def main(folder):
+def main(folder, whole_walk=False, open_volts=OPEN_VOLTS):
+    """Figures of a program run; with whole_walk the walk after the pulse is read from q at done."""
     folder = Path(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     wave = measure.read_wrdata(folder / "program.txt")
@@ -52,7 +59,7 @@ def main(folder):
     pulse = wave["v(xip.pulse)"]
     pulse_on = measure.crossing(time, pulse, vdd / 2, "rise")
     pulse_off = measure.crossing(time, pulse, vdd / 2, "fall", after=pulse_on)
-    opened = measure.crossing(time, wave["v(charge)"], OPEN_VOLTS, "rise", after=pulse_on, before=pulse_off)
+    opened = measure.crossing(time, wave["v(charge)"], open_volts, "rise", after=pulse_on, before=pulse_off)
 
     # PROGRAM CURRENT
     # Settled from the first time the current comes within 2% of its value over the last 5 ns
@@ -75,21 +82,29 @@ def main(folder):
                      for row in range(ROWS) if row != ROW)
 
     # READ AFTER THE PULSE
-    ends = []
-    for row in NEIGHBOURS:
-        wordline = wave[f"v(xip.wl{row})"]
-        start = measure.crossing(time, wordline, vdd / 2, "rise", after=pulse_off)
-        ends.append(measure.crossing(time, wordline, vdd / 2, "fall", after=start))
-    bits = measure.sample_bits(time, wave["v(xip.dout)"], [end - 0.5e-9 for end in ends], vdd)
-    misreads = measure.count_misreads(bits, EXPECTED)
-    print(f"rows {NEIGHBOURS} read {bits} after the pulse")
+    if whole_walk:
+        # q at the end of the record, once done is high; the programmed row must read 1
+        expected = [int(ohms[row] >= 1000.0 or row == ROW) for row in range(ROWS)]
+        end = time[-1]
+        measure.crossing(time, wave["v(done)"], vdd / 2, "rise", after=pulse_off)
+        bits = [measure.sample_bits(time, wave[f"v(q{row})"], [end], vdd)[0] for row in range(ROWS)]
+        print(f"q read {measure.bits_to_word(bits):#06x} after the pulse, {measure.bits_to_word(expected):#06x} expected")
+    else:
+        ends = []
+        for row in NEIGHBOURS:
+            wordline = wave[f"v(xip.wl{row})"]
+            start = measure.crossing(time, wordline, vdd / 2, "rise", after=pulse_off)
+            ends.append(measure.crossing(time, wordline, vdd / 2, "fall", after=start))
+        bits = measure.sample_bits(time, wave["v(xip.dout)"], [end - 0.5e-9 for end in ends], vdd)
+        expected = list(EXPECTED)
+        print(f"rows {NEIGHBOURS} read {bits} after the pulse")
+    misreads = measure.count_misreads(bits, expected)
 
     measure.print_figure("prog_ma", float(current[window].min()), unit="mA")
     measure.print_figure("prog_ma", float(current[window].max()), unit="mA")
     measure.print_figure("prog_settle_ns", settled - pulse_on, unit="ns")
     measure.print_figure("unselected_ua", unselected, unit="uA")
-    nodes, _ = overstress.instance_nodes((folder / "run.sp").read_text(), "xip")
-    overstress.post(wave, CELLS, "otter_fuse", "xip", nodes, under=SEE_VPROG, opaque=["otter_fuse_seq"])
+    overstress.post(wave, CELLS, "otter_fuse", "xip", instance_nodes(), under=SEE_VPROG, opaque=["otter_fuse_seq"])
     measure.print_figure("misreads", misreads)
 
 

@@ -1,14 +1,19 @@
 otter-fuse threshold bench: the fuse resistance at which a read flips, after 300 ohm and after an open fuse
 
 .include cells/sense_core.spice
+.include benches/strobes.spice
+.include benches/column.spice
 
-* SUPPLY AND BIAS
+* SUPPLIES AND BIAS
 * With ibias_late = 1 the bias current is off in the operating point and steps on with ren,
 * where the ports ask for it at least 100 ns before the walk starts.
 .param ibias=10u ibias_late=0
 vdd vdd 0 {vdd}
 ib 0 ibias pwl(0 '(1-ibias_late)*ibias' 20n '(1-ibias_late)*ibias' 21n {ibias})
 rib ibias 0 1meg
+vprog vprog 0 {vprog}
+vvsel vsel 0 0
+vpulse pulse 0 0
 
 * FUSES
 * Row 1 is read after 300 ohm and row 3 after an open fuse, so X starts the two test reads from
@@ -16,29 +21,28 @@ rib ibias 0 1meg
 .param rfuse0=300 rfuse1=300 rfuse2=1e9 rfuse3=1k
 .param rfuse4=300 rfuse5=300 rfuse6=300 rfuse7=300 rfuse8=300 rfuse9=300
 .param rfuse10=300 rfuse11=300 rfuse12=300 rfuse13=300 rfuse14=300 rfuse15=300
-xcolumn bl wl0 wl1 wl2 wl3 0 0 0 0 0 0 0 0 0 0 0 0 0 fuse_column
 
-* STROBES
-* The sequencer's timing at 50 MHz: ren one cycle ahead of wl0, each wordline for a cycle,
-* sae in the second half of each read, all through kit buffers.
-.param edge=100p
-vren renx 0 pwl(0 0 20n 0 '20n+edge' {vdd})
-vwl0 wl0x 0 pwl(0 0 40n 0 '40n+edge' {vdd} 60n {vdd} '60n+edge' 0)
-vwl1 wl1x 0 pwl(0 0 60n 0 '60n+edge' {vdd} 80n {vdd} '80n+edge' 0)
-vwl2 wl2x 0 pwl(0 0 80n 0 '80n+edge' {vdd} 100n {vdd} '100n+edge' 0)
-vwl3 wl3x 0 pwl(0 0 100n 0 '100n+edge' {vdd} 120n {vdd} '120n+edge' 0)
-vsae saex 0 pwl(0 0 50n 0 '50n+edge' {vdd} 60n {vdd} '60n+edge' 0
-+ 70n 0 '70n+edge' {vdd} 80n {vdd} '80n+edge' 0 90n 0 '90n+edge' {vdd} 100n {vdd} '100n+edge' 0
-+ 110n 0 '110n+edge' {vdd} 120n {vdd} '120n+edge' 0)
-xbren ren renx vdd 0 sg13g2_buf_2
-xbwl0 wl0 wl0x vdd 0 sg13g2_buf_2
-xbwl1 wl1 wl1x vdd 0 sg13g2_buf_2
-xbwl2 wl2 wl2x vdd 0 sg13g2_buf_2
-xbwl3 wl3 wl3x vdd 0 sg13g2_buf_2
-xbsae sae saex vdd 0 sg13g2_buf_2
+* ROW DRIVERS
+* the strobes of benches/strobes.spice, of which the four reads up to 120 ns are run
+xdriver0 wl0 mode rd g0 vwl vdd 0 row_driver
+xdriver1 wl1 mode rd g1 vwl vdd 0 row_driver
+xdriver2 wl2 mode rd g2 vwl vdd 0 row_driver
+xdriver3 wl3 mode rd g3 vwl vdd 0 row_driver
+vg4 g4 0 0
+vg5 g5 0 0
+vg6 g6 0 0
+vg7 g7 0 0
+vg8 g8 0 0
+vg9 g9 0 0
+vg10 g10 0 0
+vg11 g11 0 0
+vg12 g12 0 0
+vg13 g13 0 0
+vg14 g14 0 0
+vg15 g15 0 0
 
 * READ PATH
-xcore ibias ren sae bl dout vg nwell vdd 0 sense_core
+xcore ibias ren sae bf dout vg nwell vdd 0 sense_core
 vj nwell vg 0
 xload doutb dout vdd 0 sg13g2_buf_1
 

@@ -7,9 +7,8 @@ xm1 vg vg vdd nwell sg13_lv_pmos w=100u l=0.45u ng=16 as=30p ad=30p ps=106u pd=1
 xm2 x vg vdd nwell sg13_lv_pmos w=100u l=0.45u ng=16 as=30p ad=30p ps=106u pd=106u
 
 * X LOAD
-* About 30 kohm from X to VG brings the time constant of X near 1.4 ns at ss, -40 C, so X settles
+* About 22 kohm from X to VG brings the time constant of X near 1 ns at ss, -40 C, so X settles
 * from either rail in the 5 ns that the hv wordline leaves it before the strobe, and the read
-* does not depend on the previous bit. It carries
-* no current at the trip, where X equals VG.
-xrload x vg vss rppd w=0.5u l=59u
+* does not depend on the previous bit. It carries no current at the trip, where X equals VG.
+xrload x vg vss rppd w=0.5u l=43u
 .ends mirror

@@ -7,26 +7,26 @@ xcore ibias ren sae bf dout vg vg vdd vss sense_core
 xcolumn bf g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
 
 * ROW DRIVERS
-xdriver0 wl0 mode g0 vwl vdd vss row_driver
-xdriver1 wl1 mode g1 vwl vdd vss row_driver
-xdriver2 wl2 mode g2 vwl vdd vss row_driver
-xdriver3 wl3 mode g3 vwl vdd vss row_driver
-xdriver4 wl4 mode g4 vwl vdd vss row_driver
-xdriver5 wl5 mode g5 vwl vdd vss row_driver
-xdriver6 wl6 mode g6 vwl vdd vss row_driver
-xdriver7 wl7 mode g7 vwl vdd vss row_driver
-xdriver8 wl8 mode g8 vwl vdd vss row_driver
-xdriver9 wl9 mode g9 vwl vdd vss row_driver
-xdriver10 wl10 mode g10 vwl vdd vss row_driver
-xdriver11 wl11 mode g11 vwl vdd vss row_driver
-xdriver12 wl12 mode g12 vwl vdd vss row_driver
-xdriver13 wl13 mode g13 vwl vdd vss row_driver
-xdriver14 wl14 mode g14 vwl vdd vss row_driver
-xdriver15 wl15 mode g15 vwl vdd vss row_driver
+xdriver0 wl0 mode rd g0 vwl vdd vss row_driver
+xdriver1 wl1 mode rd g1 vwl vdd vss row_driver
+xdriver2 wl2 mode rd g2 vwl vdd vss row_driver
+xdriver3 wl3 mode rd g3 vwl vdd vss row_driver
+xdriver4 wl4 mode rd g4 vwl vdd vss row_driver
+xdriver5 wl5 mode rd g5 vwl vdd vss row_driver
+xdriver6 wl6 mode rd g6 vwl vdd vss row_driver
+xdriver7 wl7 mode rd g7 vwl vdd vss row_driver
+xdriver8 wl8 mode rd g8 vwl vdd vss row_driver
+xdriver9 wl9 mode rd g9 vwl vdd vss row_driver
+xdriver10 wl10 mode rd g10 vwl vdd vss row_driver
+xdriver11 wl11 mode rd g11 vwl vdd vss row_driver
+xdriver12 wl12 mode rd g12 vwl vdd vss row_driver
+xdriver13 wl13 mode rd g13 vwl vdd vss row_driver
+xdriver14 wl14 mode rd g14 vwl vdd vss row_driver
+xdriver15 wl15 mode rd g15 vwl vdd vss row_driver
 
 * PROGRAM PATH
-xsupply vsel mode vwl vdd vprog vss wl_supply
-xheader pulse ibias bf vdd vprog vss prog_header
+xsupply vsel mode rd vwl vdd vprog vss wl_supply
+xheader pulse ren vsel ibias bf vwl vdd vprog vss prog_header
 
 * SEQUENCER
 xseq vdd vss clk rst_n prog addr0 addr1 addr2 addr3 dout ren sae vsel pulse

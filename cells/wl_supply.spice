@@ -1,9 +1,10 @@
-.subckt wl_supply vsel mode vwl vdd vprog vss
+.subckt wl_supply vsel mode rd vwl vdd vprog vss
 
 * SELECT INVERTER
-* 8u/4u, so the kick of mode through the gates it drives stays within 0.1 V of the rails
-xinp vselb vsel vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.4p ad=1.2p ps=10.4u pd=5.2u
-xinn vselb vsel vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* rd, high in read, gates the row drivers' read pull-downs: 16 cascode gates of 1.1 pF, which
+* 24u/12u swings in about 40 ns at 0.9 V, and which hold it against the kick of mode.
+xinp rd vsel vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=5.4p ad=3.6p ps=31.8u pd=15.6u
+xinn rd vsel vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=3.6p ad=1.8p ps=15.6u pd=7.8u
 
 * VDD SWITCH
 * Its well is on vwl, its higher terminal in both modes, so a read with vprog up sees no body bias.
@@ -14,9 +15,11 @@ xsd vwl mode vdd vwl sg13_hv_pmos w=800u l=0.45u ng=80 as=155.8p ad=152p ps=851.
 * MODE
 * mode is the VDD switch's gate: 0 in read, vwl in program. The inverter is ratioed on purpose.
 * Back from program its PMOS outpulls the NMOS while vwl is well above VDD, so the VDD switch
-* stays off while the NMOS drains vwl, and turns on only once vwl is near VDD.
-xmp mode vselb vwl vwl sg13_hv_pmos w=40u l=0.45u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
-xmn mode vselb vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+* stays off while the NMOS drains vwl, and turns on only once vwl is near VDD. vwl carries about
+* 25 pF there, its MIM, the mode line to 16 read pull-ups and the drivers' gates, so the NMOS is
+* 60u and brings it back in about 100 ns at ss, -40 C.
+xmp mode rd vwl vwl sg13_hv_pmos w=240u l=0.45u ng=24 as=49.4p ad=45.6p ps=269.9u pd=249.1u
+xmn mode rd vss vss sg13_hv_nmos w=60u l=0.45u ng=6 as=15.2p ad=11.4p ps=83.04u pd=62.28u
 
 * VPROG SWITCH WELL
 * nw is the higher of vprog and vwl. In program vwl equals vprog and both are off, so a third
@@ -29,16 +32,16 @@ xw2 nw vprog vwl nw sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd
 xsp vwl gp vprog nw sg13_hv_pmos w=40u l=0.45u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
 
 * VPROG SWITCH GATE
-* Held at nw by 200 kohm, and by the MIM on a fast vprog ramp, so the switch is off with VDD
+* Held at nw by 100 kohm, and by the MIM on a fast vprog ramp, so the switch is off with VDD
 * absent. It is pulled down only once mode is high, which makes the switch break before make.
-xrgp nw gp vss rppd w=0.5u l=380u
+xrgp nw gp vss rppd w=0.5u l=190u
 xcgp nw gp cap_cmim w=6u l=6u
 xgn1 gp vsel ngs vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 xgn2 ngs mode vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
 * DECOUPLING
-* supplies the charge of a bit device's gate at each read, so vwl droops by about 50 mV
-xcw vwl vss cap_cmim w=70u l=70u
+* 3.7 pF takes the first nanosecond of each read's charge; more would slow the return from vprog
+xcw vwl vss cap_cmim w=50u l=50u
 
 * WIRE LOADS
 cvwl vwl vss 60f

@@ -305,12 +305,21 @@ def ring(drawing, tie, x0, y0, x1, y1, width=0.36, bottom=True):
 # SIZES
 # Device sizes are read from the cells, so a change of size in a cell reaches the drawing.
 
-CELLS = ["clamp_bias", "clamp_pair", "ref_leg", "column_switch", "mirror", "strongarm", "sr_latch"]
+def core_cells(folder=ROOT / "cells"):
+    """The children of sense_core, by the instance lines of its cell."""
+    children = []
+    for line in (Path(folder) / "sense_core.spice").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x"):
+            children.append(fields[-1])
+    if not children:
+        raise ValueError("cells/sense_core.spice instantiates no cell")
+    return children
 
 
 def read_sizes(folder=ROOT / "cells"):
     sizes = {}
-    for cell in CELLS:
+    for cell in core_cells(folder):
         for line in (Path(folder) / f"{cell}.spice").read_text().splitlines():
             fields = line.split()
             if not fields or not fields[0].lower().startswith("x"):

@@ -23,7 +23,7 @@ vsae saex 0 0
 xbren ren renx vdd 0 sg13g2_buf_2
 xbwl0 wl0 wl0x vdd 0 sg13g2_buf_2
 xbsae sae saex vdd 0 sg13g2_buf_2
-xdriver0 wl0 mode g0 vwl vdd 0 row_driver
+xdriver0 wl0 mode rd g0 vwl vdd 0 row_driver
 vg1 g1 0 0
 vg2 g2 0 0
 vg3 g3 0 0

@@ -45,15 +45,15 @@ xbwl6 wl6 wl6x vdd 0 sg13g2_buf_2
 xbwl7 wl7 wl7x vdd 0 sg13g2_buf_2
 xbwl8 wl8 wl8x vdd 0 sg13g2_buf_2
 xbsae sae saex vdd 0 sg13g2_buf_2
-xdriver0 wl0 mode g0 vwl vdd 0 row_driver
-xdriver1 wl1 mode g1 vwl vdd 0 row_driver
-xdriver2 wl2 mode g2 vwl vdd 0 row_driver
-xdriver3 wl3 mode g3 vwl vdd 0 row_driver
-xdriver4 wl4 mode g4 vwl vdd 0 row_driver
-xdriver5 wl5 mode g5 vwl vdd 0 row_driver
-xdriver6 wl6 mode g6 vwl vdd 0 row_driver
-xdriver7 wl7 mode g7 vwl vdd 0 row_driver
-xdriver8 wl8 mode g8 vwl vdd 0 row_driver
+xdriver0 wl0 mode rd g0 vwl vdd 0 row_driver
+xdriver1 wl1 mode rd g1 vwl vdd 0 row_driver
+xdriver2 wl2 mode rd g2 vwl vdd 0 row_driver
+xdriver3 wl3 mode rd g3 vwl vdd 0 row_driver
+xdriver4 wl4 mode rd g4 vwl vdd 0 row_driver
+xdriver5 wl5 mode rd g5 vwl vdd 0 row_driver
+xdriver6 wl6 mode rd g6 vwl vdd 0 row_driver
+xdriver7 wl7 mode rd g7 vwl vdd 0 row_driver
+xdriver8 wl8 mode rd g8 vwl vdd 0 row_driver
 vg9 g9 0 0
 vg10 g10 0 0
 vg11 g11 0 0

@@ -1,6 +1,7 @@
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import gdstk
@@ -36,9 +37,34 @@ xmi bf ren bl vss sg13_hv_nmos w={w} l=0.5u ng={ng} as=1p ad=1p ps=1u pd=1u
 
 @pytest.fixture
 def cells(tmp_path):
-    for name in sense_core.CELLS:
+    for name in ["sense_core"] + sense_core.core_cells():
         shutil.copy(ROOT / "cells" / f"{name}.spice", tmp_path)
     return tmp_path
+
+
+# CELL LIST
+# The drawing reads its cells from sense_core's instance lines; the configurations list them for LVS.
+
+def test_core_cells_come_from_the_instance_lines(cells):
+    text = (cells / "sense_core.spice").read_text().replace("xlatch outp outn ren dout vdd vss sr_latch\n", "")
+    (cells / "sense_core.spice").write_text(text)
+    assert "sr_latch" not in sense_core.core_cells(cells)
+    assert "column_switch" in sense_core.core_cells(cells)
+
+
+def test_core_with_no_instance_fails(tmp_path):
+    (tmp_path / "sense_core.spice").write_text(".subckt sense_core a b\n.ends sense_core\n")
+    with pytest.raises(ValueError, match="no cell"):
+        sense_core.core_cells(tmp_path)
+
+
+def test_configurations_list_the_drawn_cells():
+    listed = tomllib.loads((ROOT / "signoff" / "sense_core_cell.toml").read_text())["cell"][0]["schematic"]
+    drawn = ["cells/sense_core.spice"] + [f"cells/{name}.spice" for name in sense_core.core_cells()]
+    assert sorted(listed) == sorted(drawn)
+    for config in ("otter_fuse.toml", "sense_core.toml"):
+        include = tomllib.loads((ROOT / "signoff" / config).read_text())["include"]
+        assert "signoff/sense_core_cell.toml" in include
 
 
 def test_column_switch_size_reaches_the_drawing(cells):

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -10,22 +11,25 @@ from otter_fuse.measure import MeasureError
 VBL, RCL, RSEL, RB, RX, WELL = 0.035, 1100.0, 75.0, 1200.0, 18.0e3, 2.0e-9
 TRIP = 600.0
 ITRIP = VBL / (TRIP + RSEL) + VBL / RB
-V0 = VBL + RCL * ITRIP
 
 
-def sweep(ohms=None):
+def sweep(ohms=None, select=RSEL):
     ohms = np.arange(100.0, 2001.0, 1.0) if ohms is None else ohms
-    conductance = 1 / (ohms + RSEL) + 1 / RB
-    column = conductance * V0 / (1 + conductance * RCL)
-    bitline = V0 - RCL * column
-    fuse = bitline / (ohms + RSEL)
+    trip_current = VBL / (TRIP + select) + VBL / RB
+    open_bitline = VBL + RCL * trip_current
+    conductance = 1 / (ohms + select) + 1 / RB
+    column = conductance * open_bitline / (1 + conductance * RCL)
+    bitline = open_bitline - RCL * column
+    fuse = bitline / (ohms + select)
     vg = np.full_like(ohms, 0.47)
+    # The bit device takes a third of the select and the isolation the rest, so f0 alone is
+    # not the select's drop.
     return {
         "res-sweep": ohms,
-        "v(xcore.x)": vg + (ITRIP - column) * RX,
+        "v(xcore.x)": vg + (trip_current - column) * RX,
         "v(vg)": vg,
-        "v(bl)": bitline,
-        "v(xcolumn.f0)": fuse * RSEL,
+        "v(xcore.bl)": bitline,
+        "v(xcolumn.f0)": fuse * select / 3,
         "i(vcol)": fuse,
         "i(vj)": np.full_like(ohms, WELL),
     }
@@ -75,10 +79,45 @@ def test_settled_supply_needs_x_at_vg():
         model.settled_supply(short)
 
 
-def test_dc_trip_needs_every_column():
+@pytest.mark.parametrize("select", [40.0, 160.0])
+def test_dc_trip_takes_the_select_from_the_bitline(select):
+    # the whole drop from bl to vss over the fuse current, less the fuse
+    trip = model.dc_trip(sweep(select=select))
+    assert trip["RTRIP"] == pytest.approx(TRIP, rel=1e-3)
+    assert trip["RSEL"] == pytest.approx(select, rel=1e-3)
+    assert trip["FUSE"] == pytest.approx(VBL / (TRIP + select), rel=1e-3)
+
+
+def test_dc_trip_select_of_a_two_point_sweep():
+    # bl 50 mV over 100 uA is 500 ohm, and the trip halfway at 450 ohm leaves 50 ohm
+    data = {"res-sweep": np.array([400.0, 500.0]), "v(xcore.x)": np.array([0.46, 0.48]),
+            "v(vg)": np.array([0.47, 0.47]), "v(xcore.bl)": np.array([0.048, 0.052]),
+            "v(xcolumn.f0)": np.array([0.001, 0.001]), "i(vcol)": np.array([105e-6, 95e-6]),
+            "i(vj)": np.array([1e-9, 1e-9])}
+    trip = model.dc_trip(data)
+    assert (trip["RTRIP"], trip["VBL"], trip["FUSE"]) == pytest.approx((450.0, 0.05, 100e-6), rel=1e-9)
+    assert trip["RSEL"] == pytest.approx(50.0, rel=1e-9)
+
+
+def test_dc_trip_refuses_a_select_out_of_range():
     data = sweep()
-    del data["i(vj)"]
-    with pytest.raises(model.ModelError, match="i\\(vj\\)"):
+    data["v(xcore.bl)"] = data["v(xcore.bl)"] * 0.5
+    with pytest.raises(model.ModelError, match="select .* out of range"):
+        model.dc_trip(data)
+
+
+@pytest.mark.parametrize("column", ["i(vj)", "v(xcore.bl)", "v(xcolumn.f0)", "i(vcol)"])
+def test_dc_trip_needs_every_column(column):
+    data = sweep()
+    del data[column]
+    with pytest.raises(model.ModelError, match=re.escape(column)):
+        model.dc_trip(data)
+
+
+def test_dc_trip_does_not_take_the_old_bitline():
+    data = sweep()
+    data["v(bl)"] = data.pop("v(xcore.bl)")
+    with pytest.raises(model.ModelError, match=re.escape("v(xcore.bl)")):
         model.dc_trip(data)
 
 
@@ -274,6 +313,39 @@ def test_access_and_misreads_of_model_waves():
     assert model.access_and_misreads(time, wordlines, sae, dout, 0.9)[2] == model.ACCESS_ROWS
 
 
+def with_clock(time, waves, lead):
+    """The waves on a time base that also holds clock edges lead before every 20 ns from 90 ns, high for 10 ns."""
+    rises = 90e-9 - lead + 20e-9 * np.arange(-4, 11)
+    edges = np.concatenate([rises, rises + 10e-9])
+    grid = np.unique(np.concatenate([time, edges, edges + 1e-12]))
+    clock = np.zeros_like(grid)
+    for rise in rises:
+        clock[(grid >= rise + 1e-12) & (grid <= rise + 10e-9)] = 0.9
+    return grid, [np.interp(grid, time, wave) for wave in waves], clock
+
+
+@pytest.mark.parametrize("lead", [1.7e-9, 3.4e-9])
+def test_access_and_misreads_from_the_clock(lead):
+    # the worst read's dout moves 13.2 ns after its wordline and lead after the clock edge before it
+    lines, strobes, events = access_reads({2: 3.2e-9, 7: 2.9e-9})
+    time, wordlines, sae, dout = model.model_waves(lines, strobes, events, 300e-9, 0.9)
+    grid, waves, clock = with_clock(time, wordlines + [sae, dout], lead)
+    access, decision, misreads = model.access_and_misreads(grid, waves[:-2], waves[-2], waves[-1], 0.9, clock=clock)
+    assert access == pytest.approx(13.2e-9 + lead, abs=2e-12)
+    assert decision == pytest.approx(3.2e-9, abs=2e-12)
+    assert misreads == 0
+    assert model.access_and_misreads(grid, waves[:-2], waves[-2], waves[-1], 0.9)[0] == pytest.approx(13.2e-9, abs=2e-12)
+
+
+def test_access_and_misreads_needs_a_clock_edge_before_the_reads():
+    lines, strobes, events = access_reads({})
+    time, wordlines, sae, dout = model.model_waves(lines, strobes, events, 300e-9, 0.9)
+    grid, waves, clock = with_clock(time, wordlines + [sae, dout], 1.7e-9)
+    clock[grid < 95e-9] = 0.0
+    with pytest.raises(MeasureError, match="before any clock edge"):
+        model.access_and_misreads(grid, waves[:-2], waves[-2], waves[-1], 0.9, clock=clock)
+
+
 def test_access_and_misreads_needs_a_dout_edge():
     lines, strobes, _ = access_reads({})
     time, wordlines, sae, dout = model.model_waves(lines, strobes, [(0.0, 0)], 300e-9, 0.9)
@@ -291,6 +363,25 @@ def test_spice_number():
 
 
 def test_access_fuses_reads_the_access_bench():
-    fuses = model.access_fuses()
-    assert len(fuses) == 16
-    assert fuses[:4] == [1000.0, 300.0, 800.0, 1e9]
+    assert model.access_fuses() == [1000.0, 300.0, 800.0, 1e9, 800.0, 10e3, 1e9, 300.0, 1000.0] + [300.0] * 7
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("rfuse15=300", ""),
+    lambda text: text.replace("rfuse1=300", "rfuse14=300"),
+])
+def test_access_fuses_needs_every_row(tmp_path, monkeypatch, edit):
+    (tmp_path / "benches").mkdir()
+    text = (model.ROOT / "benches" / "access_reads.spice").read_text()
+    edited = edit(text)
+    assert edited != text
+    (tmp_path / "benches" / "access_reads.spice").write_text(edited)
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    with pytest.raises(model.ModelError, match="rfuse0 to rfuse15"):
+        model.access_fuses()
+
+
+def test_access_fuses_needs_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    with pytest.raises(FileNotFoundError, match="access_reads.spice"):
+        model.access_fuses()

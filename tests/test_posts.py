@@ -112,28 +112,60 @@ GARBLES = [("non-numeric", "non-numeric"), ("short row", "values under"), ("no h
 
 
 # ACCESS BENCH
-# Reset is released at 25 ns, so cycle 0 is the clock edge at 30 ns and wl0 rises on cycle 3.
-# Rows 2 and 4 are the 800 ohm reads after 300 ohm and after an open fuse.
+# The clock rises 1.5 ns before each wordline, so wl0 rises at 90 ns on the edge at 88.5 ns and
+# a launch taken from the falling edge would add 10 ns. Rows 2 and 4 are the 800 ohm reads
+# after 300 ohm and after an open fuse.
 
 ACCESS_FIRST_NS = 90.0
 ACCESS_BITS = (1, 0, 1, 1, 1, 1, 1, 0, 1, 0)
 ACCESS_X_MV = (205.0, -206.0, 91.0, 385.0, 132.0, 378.0, 384.0, -193.0, 169.0, -208.0)
+LAUNCH_NS = 1.5           # clock edge to the wordline
+DROOP = 0.03              # vwl during a read, below vdd
+GATE_START_NS = 0.2       # wordline edge to the gate leaving vss, and to the gate starting to fall
+GATE_UP_NS = 0.6          # gate start to 0.3 V
+GATE_RISE_NS = 1.2        # gate start to 95% of vwl
+ROW_GAP_NS = 0.25
 FUSE_PLATEAU = 0.04
-FUSE_SPIKE = 0.25
+FUSE_EARLY = 0.2          # before the gate is on
+FUSE_SPIKE = 0.25         # as the gate falls
 VG_BETWEEN_READS = 0.75   # vsg between strobes, far above any strobe value
 X_RAIL = {0: -0.3, 1: 0.35}   # x - vg where each read leaves it
 
 
-def access_record(vdd, delays_ns, fuse_peaks, vsg, junction_ua, bits=ACCESS_BITS, x_mv=ACCESS_X_MV):
+def access_record(vdd, delays_ns, fuse_peaks, vsg, junction_ua, bits=ACCESS_BITS, x_mv=ACCESS_X_MV,
+                  rises_ns=None, gaps_ns=None, lags_ns=None):
+    """Ten reads; dout moves delays_ns after each nominal wordline edge, rises_ns and gaps_ns set the gates."""
+    rises_ns = [GATE_RISE_NS] * 10 if rises_ns is None else rises_ns
+    gaps_ns = [ROW_GAP_NS] * 9 if gaps_ns is None else gaps_ns
+    lags_ns = [0.0] * 10 if lags_ns is None else lags_ns
     t = timebase(300.0)
     starts = [ACCESS_FIRST_NS + row * PERIOD_NS for row in range(10)]
     columns = {"time": t * NS}
 
-    # wordlines, sae and dout
+    # clock, wordlines, sae and dout
+    columns["v(clk)"] = sum(pulse(t, edge_ns, edge_ns + PERIOD_NS / 2, vdd)
+                            for edge_ns in np.arange(ACCESS_FIRST_NS - LAUNCH_NS - 80.0, 300.0, PERIOD_NS))
     for row, start in enumerate(starts):
-        columns[f"v(wl{row})"] = pulse(t, start, start + PERIOD_NS, vdd)
+        columns[f"v(wl{row})"] = pulse(t, start + lags_ns[row], start + PERIOD_NS, vdd)
     columns["v(sae)"] = sum(pulse(t, start + PERIOD_NS / 2, start + PERIOD_NS, vdd) for start in starts)
     columns["v(dout)"] = steps(t, bits, ACCESS_FIRST_NS, delays_ns, vdd)
+
+    # wordline supply and gates
+    # vwl droops at each gate edge and recovers within the read. The gate passes 0.3 V and 95%
+    # of the drooped vwl on corners, and falls through 80% of vdd 0.2 ns after it starts to fall,
+    # so every crossing the post takes is exact. Row k falls through 0.3 V gaps_ns[k] before
+    # row k + 1 rises through it.
+    top = (1 - DROOP) * vdd
+    supply = [(0.0, vdd)]
+    for row, start in enumerate(starts):
+        on = start + lags_ns[row] + GATE_START_NS
+        off = start + PERIOD_NS + GATE_START_NS
+        fall = GATE_UP_NS - gaps_ns[row] if row < 9 else GATE_UP_NS
+        columns[f"v(g{row})"] = pwl(t, [
+            (on, 0.0), (on + GATE_UP_NS, 0.3), (on + rises_ns[row], 0.95 * top), (on + rises_ns[row] + 0.5, top),
+            (start + 8.0, vdd), (off, vdd), (off + 0.2, 0.8 * vdd), (off + fall, 0.3), (off + fall + 0.5, 0.0)])
+        supply += [(on - 0.1, vdd), (on, top), (on + rises_ns[row] + 0.5, top), (start + 8.0, vdd)]
+    columns["v(vwl)"] = pwl(t, supply)
 
     # mirror gate, held only around each strobe
     points = [(0.0, vdd - VG_BETWEEN_READS)]
@@ -151,9 +183,9 @@ def access_record(vdd, delays_ns, fuse_peaks, vsg, junction_ua, bits=ACCESS_BITS
                    (start + 19.0, X_RAIL[bits[row]])]
     columns["v(xcore.x)"] = columns["v(vg)"] + pwl(t, points)
 
-    # bitline, with kicks at ren and after the last read that no row window covers
-    bitline = pwl(t, [(70.0, 0.0), (70.5, 0.35), (72.0, 0.045), (292.0, 0.045), (292.5, 0.3), (294.0, 0.045)])
-    columns["v(bl)"] = bitline
+    # fuse line, with kicks at ren and after the last read that no row window covers
+    fuse_line = pwl(t, [(70.0, 0.0), (70.5, 0.35), (72.0, 0.045), (292.0, 0.045), (292.5, 0.3), (294.0, 0.045)])
+    columns["v(bf)"] = fuse_line
 
     # well current
     # Row 0 and the time after wl9 carry extra current, which the eight-read window leaves out.
@@ -168,46 +200,52 @@ def access_record(vdd, delays_ns, fuse_peaks, vsg, junction_ua, bits=ACCESS_BITS
     columns["i(vj)"] = well
     columns["v(xcore.vc)"] = np.full_like(t, 0.45)
 
-    # select nodes
-    # The fuse voltage peaks 3 ns into its own read. As the wordline falls, the select's drain
-    # kicks below vss, which gives a larger fuse voltage from the 98% point on, already well
-    # above the in-read peak at the 50% point.
+    # fuse nodes
+    # The fuse voltage peaks 3 ns into its own read. It kicks higher while the wordline is up
+    # and the gate still low, and again as the gate falls through half of vdd; a window on the
+    # wordline, or on the gate at half of vdd, takes one of the kicks in.
     for row, start in enumerate(starts):
-        across = pwl(t, [(start - 0.05, 0.0), (start + 0.05, FUSE_PLATEAU), (start + 2.5, FUSE_PLATEAU),
+        off = start + PERIOD_NS + GATE_START_NS
+        across = pwl(t, [(start - 0.05, 0.0), (start + 0.05, FUSE_PLATEAU), (start + 0.15, FUSE_EARLY),
+                         (start + 0.3, FUSE_PLATEAU), (start + 2.5, FUSE_PLATEAU),
                          (start + 3.0, fuse_peaks[row]), (start + 3.5, FUSE_PLATEAU),
-                         (start + PERIOD_NS - 0.05, FUSE_PLATEAU), (start + PERIOD_NS + 0.05, FUSE_SPIKE),
-                         (start + PERIOD_NS + 0.5, 0.0)])
-        columns[f"v(xcolumn.f{row})"] = bitline - across
+                         (off + 0.15, FUSE_PLATEAU), (off + 0.25, FUSE_SPIKE), (off + 0.6, 0.0)])
+        columns[f"v(xcolumn.f{row})"] = fuse_line - across
     return {"access.txt": columns}
 
 
-def unequal(default, value, worst, other):
-    """Ten rows of default, with the largest value in row worst and a smaller one in row other."""
-    values = [default] * 10
+def unequal(default, value, worst, other, rows=10):
+    """Rows of default, with value[0] in row worst and value[1] in row other."""
+    values = [default] * rows
     values[worst] = value[0]
     values[other] = value[1]
     return values
 
 
 ACCESS_CASES = [
-    # vdd, (worst, other) rows for access, fuse voltage and vsg
+    # vdd, (worst, other) rows for access, fuse voltage, vsg, gate rise and the gap after a row
     # Access times count only on reads that move dout (rows 0, 1, 2, 7, 8 and 9).
-    (0.9, (0, 7), (2, 7), (3, 8)),
-    (1.2, (7, 0), (7, 2), (8, 3)),
-    (1.32, (9, 2), (4, 9), (0, 9)),
+    (0.9, (0, 7), (2, 7), (3, 8), (4, 6), (2, 6), (-0.15, 0.05)),
+    (1.2, (7, 0), (7, 2), (8, 3), (6, 4), (6, 2), (-0.15, 0.05)),
+    (1.32, (9, 2), (4, 9), (0, 9), (9, 0), (0, 8), (0.1, 0.15)),
 ]
 
 
-@pytest.mark.parametrize("vdd, access_rows, fuse_rows, vsg_rows", ACCESS_CASES)
-def test_access_figures(tmp_path, vdd, access_rows, fuse_rows, vsg_rows):
+@pytest.mark.parametrize("vdd, access_rows, fuse_rows, vsg_rows, rise_rows, gap_rows, gaps", ACCESS_CASES)
+def test_access_figures(tmp_path, vdd, access_rows, fuse_rows, vsg_rows, rise_rows, gap_rows, gaps):
     delays = unequal(12.0, (14.35, 13.6), *access_rows)
     peaks = unequal(0.06, (0.087, 0.072), *fuse_rows)
     vsg = unequal(0.44, (0.512, 0.478), *vsg_rows)
-    write_record(tmp_path, access_record(vdd, delays, peaks, vsg, junction_ua=1.37))
+    rises = unequal(GATE_RISE_NS, (2.15, 1.85), *rise_rows)
+    row_gaps = unequal(ROW_GAP_NS, gaps, *gap_rows, rows=9)
+    write_record(tmp_path, access_record(vdd, delays, peaks, vsg, 1.37, rises_ns=rises, gaps_ns=row_gaps))
 
     found = figures(run_post("access_post", tmp_path, vdd))
-    assert list(found) == ["t_access_ns", "fuse_v", "junction_ua", "vsg_v", "misreads", "history_mv"]
-    assert found["t_access_ns"] == pytest.approx(14.35, abs=1e-3)
+    assert list(found) == ["t_access_ns", "gate_rise_ns", "row_gap_ns", "fuse_v", "junction_ua", "vsg_v",
+                           "misreads", "history_mv"]
+    assert found["t_access_ns"] == pytest.approx(LAUNCH_NS + 14.35, abs=1e-3)
+    assert found["gate_rise_ns"] == pytest.approx(LAUNCH_NS + GATE_START_NS + 2.15, abs=1e-3)
+    assert found["row_gap_ns"] == pytest.approx(gaps[0], abs=1e-3)
     assert found["fuse_v"] == pytest.approx(0.087, abs=1e-5)
     assert found["junction_ua"] == pytest.approx(1.37, rel=1e-4)
     assert found["vsg_v"] == pytest.approx(0.512, abs=1e-5)
@@ -219,7 +257,20 @@ def test_access_ignores_a_late_read_that_keeps_dout(tmp_path):
     # rows 3 to 6 leave dout high, so their delays never reach dout
     delays = [12.0, 12.0, 12.0, 19.0, 18.0, 17.5, 16.0, 12.0, 13.1, 12.0]
     write_record(tmp_path, access_record(1.2, delays, [0.06] * 10, [0.44] * 10, 1.37))
-    assert figures(run_post("access_post", tmp_path, 1.2))["t_access_ns"] == pytest.approx(13.1, abs=1e-3)
+    assert figures(run_post("access_post", tmp_path, 1.2))["t_access_ns"] == pytest.approx(LAUNCH_NS + 13.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("late_row", [1, 8])
+def test_access_counts_a_late_wordline_from_its_clock_edge(tmp_path, late_row):
+    # The late row's dout keeps its time from the clock, so the access does not change. Its
+    # gate moves with the wordline, so the gate rise takes the lag in.
+    lags = [0.0] * 10
+    lags[late_row] = 0.8
+    write_record(tmp_path, access_record(1.2, [12.0] * 10, [0.06] * 10, [0.44] * 10, 1.37, lags_ns=lags))
+    found = figures(run_post("access_post", tmp_path, 1.2))
+    assert found["t_access_ns"] == pytest.approx(LAUNCH_NS + 12.0, abs=1e-3)
+    assert found["gate_rise_ns"] == pytest.approx(LAUNCH_NS + 0.8 + GATE_START_NS + GATE_RISE_NS, abs=1e-3)
+    assert found["row_gap_ns"] == pytest.approx(ROW_GAP_NS, abs=1e-3)
 
 
 @pytest.mark.parametrize(
@@ -257,7 +308,7 @@ def test_access_counts_misreads(tmp_path, bits, misreads):
 
     # a row that leaves dout where it was has no access time
     moved = [row for row in range(10) if bits[row] != ([0] + list(bits))[row]]
-    assert found["t_access_ns"] == pytest.approx(max(delays[row] for row in moved), abs=1e-3)
+    assert found["t_access_ns"] == pytest.approx(LAUNCH_NS + max(delays[row] for row in moved), abs=1e-3)
 
 
 def test_access_junction_scales(tmp_path):
@@ -269,7 +320,8 @@ def good_access(vdd=1.2):
     return access_record(vdd, [12.0] * 10, [0.06] * 10, [0.44] * 10, 1.37)
 
 
-@pytest.mark.parametrize("column", ["v(wl9)", "v(sae)", "v(dout)", "v(vg)", "v(xcore.x)", "v(bl)", "i(vj)", "v(xcolumn.f4)"])
+@pytest.mark.parametrize("column", ["v(clk)", "v(wl9)", "v(g3)", "v(vwl)", "v(sae)", "v(dout)", "v(vg)",
+                                    "v(xcore.x)", "v(bf)", "i(vj)", "v(xcolumn.f4)"])
 def test_access_needs_every_column(tmp_path, column):
     record = good_access()
     del record["access.txt"][column]
@@ -293,6 +345,30 @@ def test_access_needs_every_wordline_edge(tmp_path):
     record["access.txt"]["v(wl5)"][:] = 0.0
     write_record(tmp_path, record)
     assert_fails(run_post("access_post", tmp_path, 1.2), "no rise crossing")
+
+
+def test_access_needs_a_clock_edge_before_the_first_wordline(tmp_path):
+    record = good_access()
+    columns = record["access.txt"]
+    columns["v(clk)"][columns["time"] < 95 * NS] = 0.0
+    write_record(tmp_path, record)
+    assert_fails(run_post("access_post", tmp_path, 1.2), "before any clock edge")
+
+
+def test_access_needs_a_gate_that_reaches_the_supply(tmp_path):
+    record = good_access()
+    columns = record["access.txt"]
+    columns["v(g6)"] = np.minimum(columns["v(g6)"], 0.9 * columns["v(vwl)"])
+    write_record(tmp_path, record)
+    assert_fails(run_post("access_post", tmp_path, 1.2), "no rise crossing of 0")
+
+
+def test_access_needs_a_gate_that_falls(tmp_path):
+    record = good_access()
+    columns = record["access.txt"]
+    columns["v(g4)"] = np.maximum(columns["v(g4)"], 0.35 * (columns["time"] > 175 * NS))
+    write_record(tmp_path, record)
+    assert_fails(run_post("access_post", tmp_path, 1.2), "no fall crossing of 0.3")
 
 
 def test_access_needs_every_strobe(tmp_path):
@@ -338,13 +414,13 @@ def mc_record(vdd, levels, trip_ohm):
 
     ohms = 400.0 + 2.0 * np.arange(201)
     vg = 0.5 + 2e-5 * (ohms - 600.0)
-    bitline = 0.16 - 5e-5 * (ohms - 400.0)
+    fuse_line = 0.16 - 5e-5 * (ohms - 400.0)
     sweep = {
         "res-sweep": ohms,
         "v(xcore.x)": vg + MC_SLOPE * (ohms - trip_ohm),
         "v(vg)": vg,
-        "v(bl)": bitline,
-        "v(xcolumn.f3)": bitline - fuse_voltage(ohms),
+        "v(bf)": fuse_line,
+        "v(xcolumn.f5)": fuse_line - fuse_voltage(ohms),
     }
     return {"mc_tran.txt": tran, "mc_sweep.txt": sweep}
 
@@ -388,7 +464,7 @@ def good_mc(vdd=1.2):
 @pytest.mark.parametrize(
     "name, column",
     [("mc_tran.txt", "v(dout)"), ("mc_sweep.txt", "res-sweep"), ("mc_sweep.txt", "v(xcore.x)"),
-     ("mc_sweep.txt", "v(vg)"), ("mc_sweep.txt", "v(bl)"), ("mc_sweep.txt", "v(xcolumn.f3)")],
+     ("mc_sweep.txt", "v(vg)"), ("mc_sweep.txt", "v(bf)"), ("mc_sweep.txt", "v(xcolumn.f5)")],
 )
 def test_mc_needs_every_column(tmp_path, name, column):
     record = good_mc()
@@ -733,7 +809,7 @@ def test_supply_needs_its_file(tmp_path):
 @pytest.mark.parametrize(
     "module, record, figure, value",
     [
-        ("access_post", lambda: good_access(), "t_access_ns", 12.0),
+        ("access_post", lambda: good_access(), "t_access_ns", LAUNCH_NS + 12.0),
         ("mc_post", lambda: good_mc(), "trip_ohm", 573.3),
         ("read_post", lambda: {"read.txt": walk_columns(1.2, walk_levels())}, "misreads", 0),
         ("gates_post", lambda: {"gates.txt": walk_columns(1.2, walk_levels())}, "done_ns", 385.0),

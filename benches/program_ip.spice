@@ -1,0 +1,42 @@
+* otter-fuse program runs: supplies, clock, reset and mode for a program of row 1, the fuses and the IP
+* Shared by the program bench and the recorded full-length program, which include it after the
+* cells and the sequencer view; benches/program_record.spice and program_write.spice record it.
+
+* SUPPLIES AND BIAS
+.param ibias=10u   ; rows read the tolerance at 8u and 12u
+vdd vdd 0 {vdd}
+vprog vprog 0 {vprog}
+ib 0 ibias dc {ibias}
+rib ibias 0 1meg
+
+* CLOCK, RESET AND MODE
+* prog and addr are static around the release; addr = 1
+vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+rclk clks clk 1k
+vrst rsts 0 pwl(0 0 25n 0 25.1n {vdd})
+rrst rsts rst_n 1k
+vprogh progs 0 {vdd}
+rprog progs prog 1k
+vaddr addrs 0 {vdd}
+raddr addrs addr0 1k
+vaddrlow addr1 0 0
+
+* FUSES
+* Row 1 takes the pulse; its neighbours are unprogrammed and must stay so.
+.param rprog=300   ; rows read 100 and 300 ohm
+.param rfuse0=300 rfuse1={rprog} rfuse2=300 rfuse3=1k
+.param rfuse4=300 rfuse5=300 rfuse6=1k rfuse7=300
+.param rfuse8=300 rfuse9=1k rfuse10=300 rfuse11=300
+.param rfuse12=1k rfuse13=300 rfuse14=300 rfuse15=1k
+
+* PROGRAM CHARGE
+* The charge that vprog delivers while the pulse is on, in nC. The deck that includes this file
+* opens the bench fuse once it passes 90% of the pulse's length at 8 mA, so the fuse opens inside
+* the pulse over the whole 8 to 16 mA window.
+bcharge 0 charge i='-i(vprog) * (v(xip.pulse) > 0.5 * vdd)'
+ccharge charge 0 1n
+rcharge charge 0 1e12
+
+* IP
+xip vdd 0 vprog clk rst_n prog addr0 addr1 addr1 addr1 ibias
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done otter_fuse

@@ -1,0 +1,121 @@
+import argparse
+import datetime
+import re
+import sys
+from pathlib import Path
+
+# the limits of the program rows, which the full-length run is held to as well
+LIMITS = {
+    "prog_ma": (8.0, 16.0, "mA"),
+    "unselected_ua": (None, 10.0, "uA"),
+    "overstress_lv_v": (None, 1.45, "V"),
+    "overstress_hv_v": (None, 3.96, "V"),
+    "misreads": (None, 0.0, "bits"),
+}
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+class RecordError(RuntimeError):
+    """A run folder that cannot be read as a program run."""
+
+
+def figures(post_log):
+    """Every 'name = number' of a post log, each name with the list of its values."""
+    found = {}
+    for line in Path(post_log).read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found.setdefault(match.group(1), []).append(float(match.group(2)))
+            except ValueError:
+                raise RecordError(f"{post_log}: unreadable figure line {line!r}") from None
+    return found
+
+
+def judge(found):
+    """Names of the limits that the figures miss, and of those that were not printed."""
+    missed, absent = [], []
+    for name, (low, high, _) in LIMITS.items():
+        if name not in found:
+            absent.append(name)
+            continue
+        if any((low is not None and value < low) or (high is not None and value > high) for value in found[name]):
+            missed.append(name)
+    return missed, absent
+
+
+def runs(folders):
+    """(corner, figures or None, reason) for each run under the signoff sim output folders."""
+    found = []
+    for folder in folders:
+        logs = sorted(Path(folder).glob("spec/program_full/*/run.log"))
+        if not logs:
+            raise RecordError(f"{folder}: no run of program_full")
+        for log in logs:
+            post = log.with_name("post.log")
+            if not post.is_file():
+                found.append((log.parent.name, None, "the run wrote no post log"))
+                continue
+            values = figures(post)
+            if not values:
+                found.append((log.parent.name, None, "the post printed no figure"))
+                continue
+            found.append((log.parent.name, values, ""))
+    return found
+
+
+def value(values, name, pick=max):
+    return f"{pick(values[name]):.4g}" if name in values else "none"
+
+
+def document(results, commands, date):
+    lines = ["Full-length program", "===================", "",
+             "The sequencer as built, with its 250-cycle pulse (5 us at 50 MHz), programs row 1 of the",
+             "whole circuit, the sense core extracted, and the walk after it runs to done. The bench fuse",
+             "opens to 3 kohm once vprog has delivered 36 nC, 90% of the pulse at 8 mA. The figures are",
+             "held to the limits of the program rows. These runs are outside CI.", "",
+             f"The runs were made on {date} by:", ""]
+    lines += [f"- ``{command}``" for command in commands]
+    lines += ["", ".. list-table::", "   :header-rows: 1", "",
+              "   * - run", "     - program current, mA", "     - unselected fuse, uA", "     - lv, V", "     - hv, V",
+              "     - misreads", "     - result"]
+    failed = False
+    for corner, values, reason in results:
+        if values is None:
+            failed = True
+            lines += [f"   * - {corner}", "     - none", "     - none", "     - none", "     - none", "     - none",
+                      f"     - failed: {reason}"]
+            continue
+        missed, absent = judge(values)
+        result = "pass"
+        if missed or absent:
+            failed = True
+            result = "failed: " + ", ".join([f"{name} missed" for name in missed] + [f"no {name}" for name in absent])
+        current = (f"{value(values, 'prog_ma', min)} to {value(values, 'prog_ma', max)}"
+                   if "prog_ma" in values else "none")
+        lines += [f"   * - {corner}", f"     - {current}", f"     - {value(values, 'unselected_ua')}",
+                  f"     - {value(values, 'overstress_lv_v')}", f"     - {value(values, 'overstress_hv_v')}",
+                  f"     - {value(values, 'misreads')}", f"     - {result}"]
+    lines.append("")
+    return "\n".join(lines), failed
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Write the record of the full-length program runs.")
+    parser.add_argument("folders", nargs="+", type=Path, help="output folders of signoff sim program_full")
+    parser.add_argument("--command", action="append", default=[], help="the command that made a folder")
+    parser.add_argument("--record", type=Path, required=True, help="the reStructuredText file to write")
+    arguments = parser.parse_args(arguments)
+    try:
+        results = runs(arguments.folders)
+    except RecordError as error:
+        print(f"program_record: {error}", file=sys.stderr)
+        return 1
+    text, failed = document(results, arguments.command, datetime.date.today().isoformat())
+    arguments.record.write_text(text)
+    print(f"program_record: wrote {arguments.record}, {'with failures' if failed else 'every run passed'}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
