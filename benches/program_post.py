@@ -36,7 +36,10 @@ def fuse_values(path):
     for line in Path(path).read_text().splitlines():
         match = re.fullmatch(r"\s*@r\.xip\.xcolumn\.rf(\d+)\[resistance\]\s*=\s*(\S+)\s*", line)
         if match:
-            found[int(match.group(1))] = float(match.group(2))
+            row = int(match.group(1))
+            if row in found:
+                raise measure.MeasureError(f"{path}: row {row} printed twice")
+            found[row] = float(match.group(2))
     missing = [row for row in range(ROWS) if row not in found]
     if missing:
         raise measure.MeasureError(f"{path}: no resistance printed for rows {missing}")
@@ -73,8 +76,8 @@ def main(folder, whole_walk=False, open_volts=OPEN_VOLTS):
     outside = numpy.flatnonzero(during & (numpy.abs(current - final) > SETTLED * abs(final)))
     settled = time[outside[-1] + 1] if outside.size else pulse_on
     window = (time >= settled) & (time < opened)
-    if numpy.count_nonzero(window) < 2:
-        raise measure.MeasureError(f"the program current settles only {1e9 * (opened - settled):.2f} ns before the fuse opens")
+    if settled >= opened or numpy.count_nonzero(window) < 2:
+        raise measure.MeasureError(f"the program current is not settled within 2% before the fuse opens at {1e9 * opened:.2f} ns")
 
     # UNSELECTED FUSES
     # mean of each over the settled window, so the displacement current of the edges cancels
@@ -100,11 +103,17 @@ def main(folder, whole_walk=False, open_volts=OPEN_VOLTS):
         print(f"rows {NEIGHBOURS} read {bits} after the pulse")
     misreads = measure.count_misreads(bits, expected)
 
+    # OVERSTRESS
+    # worked out before any figure is printed, so a record short of a node prints none
+    flat = overstress.flatten(overstress.read_cells(CELLS), "otter_fuse", "xip", instance_nodes(),
+                              opaque=["otter_fuse_seq"]).select(SEE_VPROG)
+    stresses = overstress.worst(flat.devices, wave)
+
     measure.print_figure("prog_ma", float(current[window].min()), unit="mA")
     measure.print_figure("prog_ma", float(current[window].max()), unit="mA")
     measure.print_figure("prog_settle_ns", settled - pulse_on, unit="ns")
     measure.print_figure("unselected_ua", unselected, unit="uA")
-    overstress.post(wave, CELLS, "otter_fuse", "xip", instance_nodes(), under=SEE_VPROG, opaque=["otter_fuse_seq"])
+    overstress.print_overstress(stresses)
     measure.print_figure("misreads", misreads)
 
 

@@ -22,10 +22,15 @@ def main(folder):
     worst = int(numpy.argmax(peaks))
     print(f"largest fuse current on row {worst}")
 
-    measure.print_figure("fuse_ua", peaks[worst], unit="uA")
+    # OVERSTRESS
+    # worked out before any figure is printed, so a record short of a node prints none
     nodes, _ = overstress.instance_nodes((folder / "run.sp").read_text(), "xip")
-    overstress.post(wave, program_post.CELLS, "otter_fuse", "xip", nodes, under=program_post.SEE_VPROG,
-                    opaque=["otter_fuse_seq"])
+    flat = overstress.flatten(overstress.read_cells(program_post.CELLS), "otter_fuse", "xip", nodes,
+                              opaque=["otter_fuse_seq"]).select(program_post.SEE_VPROG)
+    stresses = overstress.worst(flat.devices, wave)
+
+    measure.print_figure("fuse_ua", peaks[worst], unit="uA")
+    overstress.print_overstress(stresses)
 
 
 if __name__ == "__main__":

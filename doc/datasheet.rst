@@ -19,25 +19,32 @@ Block diagram
 
 ::
 
-    vdd ──┬────────────────────────────┬───────────────────────────────────
+    vdd ──┬──────────────────────────────┬──────────────────────────────────────────────
           M1 ◄── VG: gates and wells ──► M2
-          │ VG                         │ X ──── StrongARM ──── SR latch ──── dout
-          │       44 kohm X to VG      │        inp = X, inn = VG, strobe sae
-         Mcr ◄─────────── VC ────────► Mcc
-          │ blr                        │ bl
-      550 ohm         Rb      Rb       fuse k
-          │            │       │       │
-      replica select  ren     ren      select k ◄── wl[k]    (15 rows unselected)
-    vss ──┴────────────┴───────┴───────┴───────────────────────────────────
+          │ VG      22 kohm X to VG      │ X ──── StrongARM ──── SR latch ──── dout
+         Mcr ◄──────────── VC ─────────► Mcc        inp = X, inn = VG, strobe sae
+          │ blr                          │ bl
+         Mir (hv, ren)        Rb   Rb   Mi (hv, ren)           column isolation
+          │                   │    │     │ bf ◄──── Mh (hv PMOS, 16 mA from vprog) ◄── pulse
+         550 ohm rppd        ren  ren    fuse k
+          │                              │ f_k
+         Mbr (hv, ren)                   Mb_k (hv) ◄── g_k ◄── row driver k ◄── wl[k]
+    vss ──┴──────────────────────────────┴──────────────────────────────────────────────
+                                                    g_k swings to vwl: VDD in read, vprog in program
 
     VC: ibias into a diode and 1.5 kohm, then 1 kohm to VC, which has 1 pF to vss
-    sequencer: clk, rst_n, dout in; ren, sae, wl[15:0] to the core; q[15:0], done out
+    sequencer: clk, rst_n, prog, addr in; ren, sae, vsel, pulse, wl[15:0] to the analog blocks;
+    q[15:0], done out
 
 The sequencer (rtl/otter_fuse_seq.sv) synchronises the release of rst_n, walks the rows with
 registered one-hot wordlines, strobes sae on the falling edge through a clock gate, and holds
-the word in the shadow register. The sense core is drawn and extracted
-(doc/plots/layout.png), 164.1 um by 16.6 um. The fuse column is a bench model of 16 fuse
-resistors on 16u/0.13u row selects.
+the word in the shadow register. Before the walk it runs the program sequence when prog is high.
+The sense core, with the column isolation Mi and the reference leg's replicas Mir and Mbr, is
+drawn and extracted (doc/plots/layout.png), 253.8 um by 16.6 um. The column is 16 bench-model
+fuse resistors on 200u/0.45u hv bit devices, each driven by a row driver from the wordline
+supply vwl, which wl_supply makes from VDD in a read and from vprog in program. The program
+header drives bf from vprog. The column, the row drivers, wl_supply and the header are
+schematics with estimated wire loads.
 
 Ports
 -----
@@ -51,14 +58,22 @@ Ports
    * - vdd, vss
      - supply
      - 0.9 V to 1.32 V
+   * - vprog
+     - supply
+     - 3.0 V to 3.6 V to program; 0 V, or 3.0 V to 3.6 V, while reading; either supply may
+       come up first
    * - clk
      - input
-     - read clock, 50 MHz, 45 to 55% duty; a slower clock reads correctly with a longer
-       access time
+     - 50 MHz, 45 to 55% duty; a slower clock reads correctly with a longer access time
    * - rst_n
      - input
      - active low, asserted asynchronously, released through two flops; its release starts
-       the walk
+       the walk. When it ends a program sequence it must stay low for at least 100 ns, so
+       that vwl is back at VDD before the walk
+   * - prog, addr[3:0]
+     - input
+     - static around the release of rst_n, which samples them; prog high programs row addr,
+       then reads
    * - ibias
      - input
      - 10 uA within 20% into the pin, valid at least 100 ns before rst_n is released; the
@@ -90,15 +105,34 @@ Cycles count rising edges of clk from the synchronised release of rst_n.
    * - sae high in the second half of each row's cycle
      - 3 + k, falling edge
      - 10 ns after wl[k]
-   * - dout valid after the wordline edge (access time)
+   * - dout valid after the clock edge that launches wl[k] (access time)
      - 3 + k
-     - at most 13.2 ns (slow, 0.9 V, -40 C, extracted core)
+     - at most 14.2 ns (slow, 0.9 V, -40 C, extracted core, ibias 8 to 12 uA)
    * - done rises and q holds the word
      - 19
      - 380 ns
 
+Programming
+-----------
+
+With prog high at the release of rst_n the sequencer keeps ren low, switches vwl to vprog at
+cycle 2 with every row low, raises the addressed row VWL_CYCLES (8) cycles later, and drives the
+pulse for PROG_CYCLES (250) cycles from the next one. The row falls one cycle after the pulse,
+vwl returns to VDD one cycle later, and the walk starts VWL_CYCLES cycles after that, at cycle
+271, with done at cycle 288 (5.76 us at 50 MHz). The header is never on while ren is high,
+while no row or two rows are selected, or while vwl is not at vprog, and a reset ends the pulse
+at once. Every device that can see vprog is hv, or sees at most VDD: the figures below hold the
+largest voltage between any two terminals of every lv and every hv device in the column, the row
+drivers, wl_supply, the header and Mi over each whole run.
+
+.. include:: program_characteristics.rst
+
 Electrical characteristics
 --------------------------
+
+The tables of this section and the model's parameters below were generated by `make datasheet`
+at commit 7d54504, before the programming path, and were not generated again for it. The
+README's results table gives this commit's figures of every row.
 
 The table below is generated from one run of every bench of the whole circuit at every
 corner, on the extracted sense core (`make datasheet`). The corners are tt (1.2 V, 27 C),
@@ -113,8 +147,8 @@ Icarus with parameters taken from block runs of the same extracted core at the s
 
 Notes on the figures:
 
-- The access time is half a clock period from the wordline to the strobe plus the decision of
-  the StrongARM and SR latch, so it follows the clock.
+- The access time is half a clock period from the clock edge to the strobe plus the decision
+  of the StrongARM and SR latch, so it follows the clock.
 - The trip sits near 600 ohm at slow rather than 550 ohm, because the reference rppd is at its
   wcs corner while the bench fuses are ideal resistors.
 - The junction current is the well current of every gate-and-well-tied PMOS, averaged over

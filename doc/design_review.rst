@@ -4,6 +4,8 @@ Design review
 The plan was reviewed against the specification before design, and its changes for the
 drawn core again after the first cut (findings 11 to 15 below come from that second review).
 Finding 16 comes from working the model's agreement row through the access bench's reads.
+Findings 17 to 21 come from the review of the programming path, the margin reads and the array,
+which was made before the programming path was designed.
 Each finding keeps its failing case, its severity, the fix taken into the design and the test
 or run that covers it. Figures quoted here come from schematic runs, those of rows 1 to 10
 from the runs named in the README and those of rows 11 and 13 from the access bench. Rows 12
@@ -157,6 +159,54 @@ and 14 name runs of the drawn and extracted core.
      - make model also prints the worst decision time, strobe to dout, on the model and on the
        transistors, and the own row model_decision holds their difference to the same 15%.
      - own row model_decision at every corner (bench model).
+   * - 17
+     - wl_supply's VDD switch is off in every read with vprog up. With its well at the higher
+       supply it sees 2.1 to 2.7 V of reverse body bias at VSG 0.9 V and carries femtoamperes
+       at slow, -40 C, so vwl stays unpowered and every row reads open.
+     - high
+     - The VDD switch has its well on vwl, its own higher terminal in both modes; the vprog
+       switch has its well on the higher of vprog and vwl, and each switch that is off has its
+       gate at its higher terminal. The row drivers' wells are on vwl. The well of the vprog
+       switch needed a third switch, on with the vprog switch, because with vwl equal to vprog
+       in program both cross-coupled well switches are off.
+     - own rows access_misreads_vprog and access_time_vprog (access bench at slow with vprog at
+       0, 3.0 and 3.6 V); [[fault]] tests/faults/wl_supply_well_on_vprog.patch, the VDD
+       switch's well on vprog, fails access_misreads_vprog.
+   * - 18
+     - One level shifter cannot flip at vprog 3.6 V and also switch fast at 0.9 V, so rows
+       overlap at the strobe, and an access time taken from the gate's 50% point would shorten
+       as the wordline slows.
+     - high
+     - Both read edges of g_k come from VDD-domain signals: an lv switch under an hv cascode
+       pulls the output PMOS's gate down, wl pulls it up through a switch that is on only in
+       read, and an lv switch under an hv cascode pulls g_k down. A rising wl acts one
+       inverter later than a falling one, so the rows do not overlap at any corner without help
+       from the sequencer. The shifter flips only in program. The access time runs from the
+       clock edge that launches wl[k].
+     - access bench prints t_access_ns from the launching clock edge, gate_rise_ns (to 95% of
+       vwl) and row_gap_ns; own row row_gap (at least 0 at slow, vprog 0 and 3.6 V); the
+       access bench reads 1 kohm after 300 ohm.
+   * - 19
+     - Sixteen sense slices on one VG read each other's data through their X loads.
+     - high
+     - The array will be read column by column through the one sense core, with each column's
+       Mi as its column select. Nothing of the array is built yet.
+     - none yet; the array's read bench with the two failing patterns comes with the array.
+   * - 20
+     - Sixteen slices would break the supply-current limit, at least 1.8 mA against 560 uA.
+     - high
+     - The column-serial read of finding 19. Nothing of the array is built yet.
+     - none yet; supply_current of the array comes with the array.
+   * - 21
+     - The program benches cannot fit the 30-minute CI: a whole-circuit run of about 280 cycles
+       costs at least 240 s, and the program rows ask for 40 runs.
+     - medium
+     - The program bench links a build of the sequencer with PROG_CYCLES = 10 and a bench fuse
+       that opens at 1.2 nC, 75% of that pulse at 8 mA. The full 250-cycle program is make
+       program, outside CI. The mc deck was shortened first (four row drivers for the rows it
+       reads, a 21-point sweep, 1 ns steps), and every deck runs at the kit's default reltol of
+       1e-3 with KLU.
+     - CI time in the README; doc/program.rst, the record of make program.
 
 Changes to the plan
 -------------------
@@ -184,3 +234,17 @@ Changes to the plan
   and the mirror's output resistance bound X near the trip (RX is about 18 kohm at slow,
   -40 C). Its StrongARM has T0 and TAU for each sign of dV, and its clamp a resistance RCL
   from bitline to column current, all taken from block runs.
+
+Changes for the programming path
+--------------------------------
+
+- The row selects are hv bit devices of 200u/0.45u that serve read and program. The 16u/0.13u
+  lv selects and the replica select of the reference leg are gone.
+- sense_core's outward port is bf. Mi (400u/0.45u) sits between bf and the clamp's bitline bl
+  in the new cell column_switch, and the reference leg is Mir, the 550 ohm rppd and Mbr.
+- The X load is 22 kohm, half of the first cut, because the hv wordline rises up to 5 ns after
+  its clock edge at slow, -40 C and leaves X less time to settle before the strobe.
+- wl_supply exports rd, high in read, which gates the row drivers' read pull-downs.
+- prog_header has ren, vsel and vwl ports: ren and vsel hold the fuse line at vss while
+  neither a read nor a program is on, and vwl feeds the replica stack of its cascode.
+- The sequencer has prog, addr[3:0] in and vsel, pulse out, and the model has the program mode.

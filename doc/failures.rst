@@ -89,6 +89,97 @@ Reads wrong with ibias late
    since the ports ask for ibias 100 ns before reset is released, and a bias-present flag is
    later work (Design review of the first plan, finding 9).
 
+Programming path
+----------------
+
+Header first stage squeezed at slow
+   The first cut gave 5.6 mA into a 300 ohm fuse at ss, -40 C, against 8 mA. Its enable was an
+   hv NMOS gated from the VDD domain, under which the lv mirror kept 0.12 V of drain at 0.9 V.
+   The enable became an lv switch under an hv cascode whose gate sat at VDD, and the first
+   stage ten copies of the clamp bias's diode.
+
+Program current outside its window at both ends
+   With the cascode's gate at VDD the program bench gave 7.68 mA at slow, 105 C, 8 uA, 300 ohm
+   and 16.11 mA at fast, -40 C, 12 uA, 100 ohm (extracted core). The mirror's drain sat at
+   0.16 V at ss, -40 C, which cost 20% of the first stage's current, and near 0.6 V at ff,
+   which added channel-length modulation. The cascode's gate now comes from a replica stack
+   fed from vwl, the output mirror is 1600u/0.6u, and the gain is 1280. The next run gave
+   27.8 mA at fast, because the first stage had gone to twenty copies while the second kept
+   its 1:128; it is 1:64. The program bench then gave 8.19 to 8.56 mA at slow and 15.18 to
+   15.65 mA at fast at the ends of the window.
+
+Well of the vprog switch adrift in program
+   With vwl at vprog both cross-coupled well switches were off, and the pull-up of the vprog
+   switch's gate drew the well down to 2.2 V, 0.8 V below its source. The gate then reached only
+   2.2 V at the return to read, the switch stayed on, and vwl stayed at vprog. A third well
+   switch, gated like the vprog switch, holds the well at vprog in program.
+
+Wordline supply sagging in a read
+   At slow, -40 C the access bench read 3 rows wrong. Each read draws about 1.3 pC from vwl,
+   and the 200u VDD switch, an hv PMOS at VSG 0.9 V, left vwl at 0.83 V, so the bit devices,
+   whose threshold is near 0.75 V there, ran weaker than their replica on ren. The switch is
+   800u.
+
+Row driver slow to rise
+   The output PMOS's gate was pulled down by an hv NMOS driven from wl, which conducts only
+   above about 0.75 V at ss, -40 C, and the gate of a row reached 0.3 V 3.5 ns after its
+   wordline. The pull-down is now an lv switch under an hv cascode whose gate is static, so it
+   starts at the lv threshold and wl sees only lv gates.
+
+Rows overlapping at fast
+   With the rise and the fall driven from the same inverter, the next row passed 0.3 V
+   0.15 ns before the last one fell below it at fast. A rising wl now acts through one more
+   inverter than a falling one, and the pull-down doubled, which leaves 0.32 ns at fast and
+   2.5 ns at slow.
+
+Read history over its row
+   As the hv wordline rose later, the difference in X - VG between an 800 ohm read after
+   300 ohm and one after an open fuse grew from 6 mV to 35 mV at slow, -40 C, against 20 mV.
+   A 30 kohm X load gave 15.6 mV at 10 uA but 25.3 mV at 8 uA, so the load is now 22 kohm,
+   which gave 13.4 mV at 8 uA and vprog 3.6 V.
+
+Supply current over its limit
+   With the program path the supply bench read 599 uA at tt against 560 uA. At each fall the
+   output PMOS stayed on for about 1.5 ns while the pull-down held its row low, 6 pC a row.
+   Its gate is now pulled up by wl itself, with no inverter between, through a wider read
+   switch, and the PMOS is 240u, not 320u. The bench read 505 uA.
+
+Programmed row falling against the read pull-down
+   At fast the fall of the programmed row drew vwl from 3.6 V down to 1.35 V. The output PMOS
+   stays on with VSG at vprog until the shifter's weak PMOS has lifted its gate, while the read
+   pull-down held the row low, and the kick of vwl reached every wordline through the read
+   switches' gates. The read pull-down's cascode is now gated by rd, low in program, and an 8u
+   device holds the unselected rows and lets the programmed row fall once the PMOS is off.
+
+Gate nodes kicked beyond the supplies
+   The overstress figure found p - q of the shifter at vprog + 0.3 V, because q is a small node
+   and the edge of the lv switch below it kicked it 0.3 V under vss, and an lv inverter's
+   output kicked to -0.07 V by the hv gates it drives. q has 20 fF of MIM and the inverter is
+   four times wider.
+
+Fuse line adrift while idle
+   At slow, 105 C with vprog at 3.6 V the first read of the access bench put 0.48 V across its
+   fuse. With ren low and no row on, bf had no path to vss but leakage, and the operating point
+   put it near 2 V, the balance of the header's leakage and the bit devices'. The header now
+   holds bf at vss unless ren or vsel is high.
+
+Return from program too slow
+   At slow the walk after a program began with vwl still near 2 V, and row 2 read 1. vwl holds
+   about 25 pF, and the ratioed inverter that drains it was 10u. It is 60u against a 240u
+   PMOS, vwl's MIM is 3.7 pF, the read switches on the mode line are 200u, not 400u, and the
+   vprog switch's gate pull-up is 100 kohm.
+
+Full-length program stopped at once
+   The program bench stopped at the opening charge and never resumed, because the condition of
+   ngspice's stop still held and stopped the run again. The deck deletes the stop before it
+   resumes.
+
+Mismatch bench four times slower
+   With all sixteen row drivers, wl_supply and the header around the column, a sample of the mc
+   bench took 29 s on the schematic core against 3.8 s before. The bench now drives only the
+   four rows it reads and holds the other gates at vss, sweeps the test fuse in 20 ohm steps
+   (the offset moved by 0.007%), and takes 1 ns steps.
+
 Benches
 -------
 
@@ -191,6 +282,13 @@ Fault build lost to the kit's temporary files
    private temporary folder, and the same six imports passed; tests/test_layout.py starts
    six at once.
 
+Reference line across the bleeds' risers
+   Found by reading the drawing, not by a failing run. In the first hv drawing nrt, the line from
+   Mir to the reference rppd, ran at the rppd's upper head. Under the reference fault, with the
+   rppd at half length, that line would have crossed the bleeds' Metal3 risers and shorted nrt
+   to bl, so the fault would have failed for the wrong reason. nrt now runs in a fixed band
+   under the core's top edge, with a riser from the head.
+
 Sequencer flow
 --------------
 
@@ -248,6 +346,21 @@ Decision law below zero
    model on the extracted core, decision_error_pct went from 1.27% to 2.46% at tt and from 2.04%
    to 3.15% at fast, within the 15% of the own row model_decision.
 
+Program sequence
+----------------
+
+Walk done during a program
+   The first program sequence raised done while row 15 was being programmed, because the
+   walk's done also saw the program row. The logic bench caught it. The walk's registers now
+   stand still while programming, and the program sequence drives wl in its own branch.
+
+Reset that cuts a program sequence
+   A reset drops vsel at once, and the walk that follows raises wl0 three cycles after the
+   release, so a reset held for less than VWL_CYCLES - 3 = 5 cycles lets a row rise before vwl
+   is back at VDD. The logic bench flagged wl0 133 ns after vsel fell. The read timing after a
+   release is fixed, so the port table asks for rst_n low for at least 100 ns when it ends a
+   program sequence, and the bench holds it so.
+
 Sequencer view
 --------------
 
@@ -267,3 +380,16 @@ Gate-level read stalled at slow
    deck cut to 3 ns showed that ngspice's default solver, Sparse 1.3, spent 180 s factoring the
    matrix, against 1.4 s in the supply bench at tt. The gates bench now selects KLU
    (.option klu), which took 0.25 s over the same 3 ns.
+
+Set-up
+------
+
+make sim on a fresh clone
+   In a fresh clone make sim stopped with no file build/layout/sense_core.gds, because the
+   design benches depended on the sequencer only, while the configuration simulates the core's
+   extraction from the GDS. sim, mc, access and supply now depend on the GDS.
+
+PCell library without psutil
+   In the new virtual environment the kit's PCell library printed that psutil was missing,
+   twelve times a drawing, because it reads its process chain to decide its one define. psutil
+   is among the project's dependencies.

@@ -229,6 +229,8 @@ def launch_access(t, clock, wordlines, dout, vdd, rows=None):
 def gate_rise(t, launched, gates, supply, fraction=0.95):
     """Longest time from each launch to its row's gate reaching fraction of the gate supply."""
     t, supply = _trace(t, supply)
+    if not launched:
+        raise MeasureError("no launches, so no gate rise")
     worst = 0.0
     for row, launch, _ in launched:
         _, gate = _trace(t, gates[row])

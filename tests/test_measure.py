@@ -367,7 +367,6 @@ def test_gate_rise_needs_a_gate_that_meets_the_supply():
         gate_rise(t, launched, [gates[0][:-1]], supply)
 
 
-@pytest.mark.xfail(strict=True, reason="gate_rise returns 0 s for an empty launch list instead of failing")
 def test_gate_rise_refuses_no_launches():
     t, _, gates, supply = drooping_reads([20.0], [2.0])
     with pytest.raises(MeasureError):
@@ -375,7 +374,7 @@ def test_gate_rise_refuses_no_launches():
 
 
 def gapped_gates(gaps_ns):
-    """Three rows a 20 ns read apart; row k falls through 0.3 V at 40 + 20 k ns, and row k + 1 rises through it gaps_ns[k] later."""
+    """Three rows 20 ns apart; row k falls through 0.3 V at 40 + 20 k ns and row k + 1 rises through it gaps_ns[k] later."""
     t = np.arange(0.0, 100 * NS, 10 * PS)
     gates, launched = [], []
     for row in range(3):

@@ -334,7 +334,8 @@ def test_access_and_misreads_from_the_clock(lead):
     assert access == pytest.approx(13.2e-9 + lead, abs=2e-12)
     assert decision == pytest.approx(3.2e-9, abs=2e-12)
     assert misreads == 0
-    assert model.access_and_misreads(grid, waves[:-2], waves[-2], waves[-1], 0.9)[0] == pytest.approx(13.2e-9, abs=2e-12)
+    without = model.access_and_misreads(grid, waves[:-2], waves[-2], waves[-1], 0.9)[0]
+    assert without == pytest.approx(13.2e-9, abs=2e-12)
 
 
 def test_access_and_misreads_needs_a_clock_edge_before_the_reads():

@@ -126,7 +126,7 @@ GATE_UP_NS = 0.6          # gate start to 0.3 V
 GATE_RISE_NS = 1.2        # gate start to 95% of vwl
 ROW_GAP_NS = 0.25
 FUSE_PLATEAU = 0.04
-FUSE_EARLY = 0.2          # before the gate is on
+FUSE_EARLY = 0.2          # as the gate rises
 FUSE_SPIKE = 0.25         # as the gate falls
 VG_BETWEEN_READS = 0.75   # vsg between strobes, far above any strobe value
 X_RAIL = {0: -0.3, 1: 0.35}   # x - vg where each read leaves it
@@ -201,13 +201,13 @@ def access_record(vdd, delays_ns, fuse_peaks, vsg, junction_ua, bits=ACCESS_BITS
     columns["v(xcore.vc)"] = np.full_like(t, 0.45)
 
     # fuse nodes
-    # The fuse voltage peaks 3 ns into its own read. It kicks higher while the wordline is up
-    # and the gate still low, and again as the gate falls through half of vdd; a window on the
-    # wordline, or on the gate at half of vdd, takes one of the kicks in.
+    # The fuse voltage peaks 3 ns into its own read. It kicks higher as the gate rises from half
+    # of vdd to 90%, and again as the gate falls through half of vdd, so a window on the
+    # wordline, or on the gate at half of vdd, takes a kick in.
     for row, start in enumerate(starts):
         off = start + PERIOD_NS + GATE_START_NS
-        across = pwl(t, [(start - 0.05, 0.0), (start + 0.05, FUSE_PLATEAU), (start + 0.15, FUSE_EARLY),
-                         (start + 0.3, FUSE_PLATEAU), (start + 2.5, FUSE_PLATEAU),
+        across = pwl(t, [(start - 0.05, 0.0), (start + 0.05, FUSE_PLATEAU), (start + 1.05, FUSE_PLATEAU),
+                         (start + 1.15, FUSE_EARLY), (start + 1.3, FUSE_PLATEAU), (start + 2.5, FUSE_PLATEAU),
                          (start + 3.0, fuse_peaks[row]), (start + 3.5, FUSE_PLATEAU),
                          (off + 0.15, FUSE_PLATEAU), (off + 0.25, FUSE_SPIKE), (off + 0.6, 0.0)])
         columns[f"v(xcolumn.f{row})"] = fuse_line - across

@@ -12,7 +12,6 @@ from otter_fuse.measure import MeasureError
 from tests.test_posts import GARBLES, NS, figure_lines, garble, pwl, run_post, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 ROWS = 16
 STEP_NS = 0.5
 VPROG = 3.3
@@ -65,7 +64,6 @@ def device_columns(t, vdd, driven, nodes):
     touching = sorted({node for device in devices if device.kind == "lv" for node in device.nodes} & high)
     assert not touching, f"lv devices on {touching}, so the spikes are not the worst pairs"
     lv_nodes = {node for device in devices if device.kind == "lv" for node in device.nodes}
-
     fixed = set(driven) | {"v(vdd)", "v(vprog)"}
 
     def free(kind):
@@ -113,7 +111,7 @@ def assert_spikes(result, values):
 
 # PROGRAM BENCH
 # The pulse is on from 100 ns to 300 ns and the charge passes the opening level at 262.3 ns.
-# Row 1's current rises with the pulse to 5% over its level, steps to the level at settle_ns
+# Row 1's current rises with the pulse to 3% over its level, steps to the level at settle_ns
 # and holds it within 2%, with a ripple of +1.5% at 152 ns and -1% at 201 ns. Rows 0 to 2 are
 # read before the pulse with the opposite bits, and again after it from 320 ns.
 
@@ -127,7 +125,7 @@ UNSELECTED_UA = 0.5
 
 
 def program_current(t, level, settle_ns, dips_ns=()):
-    points = [(PULSE_NS[0] - 0.5, 0.0), (PULSE_NS[0] + 1.0, 1.05 * level), (settle_ns - STEP_NS, 1.05 * level),
+    points = [(PULSE_NS[0] - 0.5, 0.0), (PULSE_NS[0] + 1.0, 1.03 * level), (settle_ns - STEP_NS, 1.03 * level),
               (settle_ns, level), (151.0, level), (152.0, 1.015 * level), (153.0, level),
               (200.0, level), (201.0, 0.99 * level), (202.0, level)]
     for dip in dips_ns:
@@ -203,7 +201,8 @@ PROGRAM_CASES = [
 def test_program_figures(tmp_path, vdd, level, fuse, settle, unselected):
     ohms = list(OHMS)
     ohms[program_post.ROW] = fuse
-    program_record(tmp_path, vdd, level, settle, ohms=ohms, unselected={row: ua * 1e-6 for row, ua in unselected.items()})
+    means = {row: ua * 1e-6 for row, ua in unselected.items()}
+    program_record(tmp_path, vdd, level, settle, ohms=ohms, unselected=means)
     result = run_post("program_post", tmp_path, vdd)
     found = figure_values(result)
     assert [name for name, _ in found] == ["prog_ma", "prog_ma", "prog_settle_ns", "unselected_ua",
@@ -252,14 +251,16 @@ def test_program_reads_the_printed_resistance(tmp_path):
 
 
 def test_program_fails_when_the_fuse_does_not_open_in_the_pulse(tmp_path):
-    # the charge reaches only 1.23 at the end of the pulse
-    program_record(tmp_path, 1.2, open_volts=1.0)
-    assert_fails(run_post("program_post", tmp_path, 1.2), "no rise crossing of 1.44")
+    # the charge reaches only 80% of the opening level by the end of the pulse
+    program_record(tmp_path, 1.2, open_volts=0.8 * program_post.OPEN_VOLTS * (OPEN_NS - PULSE_NS[0])
+                   / (PULSE_NS[1] - PULSE_NS[0]))
+    assert_fails(run_post("program_post", tmp_path, 1.2), f"no rise crossing of {program_post.OPEN_VOLTS:g} between")
 
 
 def test_program_fails_when_the_current_settles_at_the_opening(tmp_path):
-    program_record(tmp_path, 1.2, settle_ns=262.0)
-    assert_fails(run_post("program_post", tmp_path, 1.2), "settles only 0.30 ns before the fuse opens")
+    # a 5% dip on the last sample but one before the opening leaves one settled sample
+    program_record(tmp_path, 1.2, dips_ns=(261.5,))
+    assert_fails(run_post("program_post", tmp_path, 1.2), "is not settled within 2% before the fuse opens")
 
 
 def test_program_needs_a_read_after_the_pulse(tmp_path):
@@ -323,8 +324,6 @@ def test_program_needs_every_device_node(tmp_path):
                  figures_allowed=True)
 
 
-@pytest.mark.xfail(strict=True, reason="program_post prints its current figures before the overstress check, "
-                                       "which then fails on the missing node")
 def test_program_prints_no_figure_when_a_device_node_is_missing(tmp_path):
     _, hv_node = program_record(tmp_path, 1.2)
     drop_column(tmp_path / "program.txt", f"v({hv_node})")
@@ -465,15 +464,14 @@ def test_vprog_first_without_a_peak(tmp_path):
     assert dict(figure_values(run_post("vprog_first_post", tmp_path, 0.9)))["fuse_ua"] == pytest.approx(1.0, rel=1e-6)
 
 
-@pytest.mark.parametrize("name, message", [("vprog_first.txt", "no such file"), ("vprog_first_fuses.txt", "o such file"),
-                                           ("run.sp", "run.sp")])
+@pytest.mark.parametrize("name, message", [
+    ("vprog_first.txt", "no such file"), ("vprog_first_fuses.txt", "o such file"), ("run.sp", "run.sp")])
 def test_vprog_first_needs_every_file(tmp_path, name, message):
     vprog_first_record(tmp_path, 1.2)
     (tmp_path / name).unlink()
     assert_fails(run_post("vprog_first_post", tmp_path, 1.2), message, figures_allowed=name == "run.sp")
 
 
-@pytest.mark.xfail(strict=True, reason="vprog_first_post prints fuse_ua before it reads run.sp for the overstress check")
 def test_vprog_first_prints_no_figure_without_run_sp(tmp_path):
     vprog_first_record(tmp_path, 1.2)
     (tmp_path / "run.sp").unlink()
@@ -586,9 +584,12 @@ def test_deck_check_finds_a_dropped_node(tmp_path, deck, pick, command):
 
 def test_deck_check_needs_a_save_line(tmp_path):
     (tmp_path / "benches").mkdir()
-    for path in [ROOT / "benches" / "vprog_first.sp"]:
-        text = re.sub(r"\nsave .*?(?=\ntran)", "", path.read_text(), flags=re.DOTALL)
-        (tmp_path / "benches" / path.name).write_text(text)
+    for path in sorted((ROOT / "benches").glob("*.spice")):
+        shutil.copy(path, tmp_path / "benches")
+    text = (ROOT / "benches" / "vprog_first.sp").read_text()
+    edited = re.sub(r"\nsave .*?(?=\ntran)", "", text, flags=re.DOTALL)
+    assert edited != text
+    (tmp_path / "benches" / "vprog_first.sp").write_text(edited)
     with pytest.raises(MeasureError, match="no save line"):
         uncovered(tmp_path / "benches" / "vprog_first.sp", tmp_path)
 

@@ -1,44 +1,78 @@
 # otter-fuse
 
-otter-fuse is the eFuse read path of an SoC's boot-configuration and key store, on IHP SG13G2
-lv devices. One column of 16 fuses is read at power-up into a shadow register. It is built
-to read with zero misreads over corners and mismatch from 1.32 V down to 0.9 V, and from
--40 C to 105 C. An unprogrammed fuse is at most 300 ohm and a programmed one at least 1 kohm.
-The datasheet is doc/datasheet.rst.
+otter-fuse is the eFuse macro of an SoC's boot-configuration and key store, on IHP SG13G2. One
+column of 16 fuses is read at power-up into a shadow register, and one fuse at a time can be
+programmed from a second supply, vprog, on sg13_hv devices. The read is built to give zero
+misreads over corners and mismatch from 1.32 V down to 0.9 V, and from -40 C to 105 C. An
+unprogrammed fuse is at most 300 ohm and a programmed one at least 1 kohm. The datasheet is
+doc/datasheet.rst.
 
 The sense is current-mode. A source-follower clamp holds the selected fuse near 38 mV at the
 trip, a PMOS mirror copies the current of a 550 ohm reference leg onto the column's clamp drain
 X, and a StrongARM compares X with the mirror's gate VG at the strobe. At 0.9 V and slow, -40 C
-the mirror's VSG, the clamp's VDS, the row select and the fuse leave little headroom, so the
+the mirror's VSG, the clamp's VDS, the row path and the fuse leave little headroom, so the
 mirror PMOS have gate and n-well tied. Their source-well junction is forward-biased by VSG,
-which lowers |VT| by about 75 mV and holds them in moderate inversion (VSG 0.43 V where a
+which lowers |VT| by about 75 mV and holds them in moderate inversion (VSG 0.42 V where a
 plain well needs 0.51 V). The StrongARM's input pair sits in the same well on VG.
 
 ```
- vdd ──┬────────────────────────────┬───────────────────────────────────
+ vdd ──┬──────────────────────────────┬──────────────────────────────────────────────
        M1 ◄── VG: gates and wells ──► M2
-       │ VG                         │ X ──── StrongARM ──── SR latch ──── dout
-       │       44 kohm X to VG      │        inp = X, inn = VG, strobe sae
-      Mcr ◄─────────── VC ────────► Mcc
-       │ blr                        │ bl
-   550 ohm         Rb      Rb       fuse k
-       │            │       │       │
-   replica select  ren     ren      select k ◄── wl[k]    (15 rows unselected)
- vss ──┴────────────┴───────┴───────┴───────────────────────────────────
+       │ VG      22 kohm X to VG      │ X ──── StrongARM ──── SR latch ──── dout
+      Mcr ◄──────────── VC ─────────► Mcc        inp = X, inn = VG, strobe sae
+       │ blr                          │ bl
+      Mir (hv, ren)        Rb   Rb   Mi (hv, ren)           column isolation
+       │                   │    │     │ bf ◄──── Mh (hv PMOS, 16 mA from vprog) ◄── pulse
+      550 ohm rppd        ren  ren    fuse k
+       │                              │ f_k
+      Mbr (hv, ren)                   Mb_k (hv) ◄── g_k ◄── row driver k ◄── wl[k]
+ vss ──┴──────────────────────────────┴──────────────────────────────────────────────
+                                                 g_k swings to vwl: VDD in read, vprog in program
 
  VC: ibias into a diode and 1.5 kohm, then 1 kohm to VC, which has 1 pF to vss
 ```
 
-X has no switch to VG. A 44 kohm rppd from X to VG carries no current at the trip, where X
-equals VG, and sets the time constant of X near 2 ns at slow, -40 C, so X settles from either
+X has no switch to VG. A 22 kohm rppd from X to VG carries no current at the trip, where X
+equals VG, and sets the time constant of X near 1 ns at slow, -40 C, so X settles from either
 rail by the strobe and a read does not depend on the bit before it.
+
+## Programming
+
+The column is 1T1R. Every fuse hangs from the fuse line bf to its own node f_k, and one hv bit
+device Mb_k (200u/0.45u) from f_k to vss serves read and program. Its gate g_k swings to the
+wordline supply vwl, which wl_supply makes from VDD in a read and from vprog in program. The
+column isolation Mi keeps vprog away from every lv device of the sense core, and its replica
+Mir and the bit device's replica Mbr sit in the reference leg, so the trip stays at 550 ohm of
+fuse. In program ren stays low, vwl switches to vprog with every row low, the addressed row
+rises, and the program header drives 1280 times ibias into bf for PROG_CYCLES cycles (250 by
+default, 5 us at 50 MHz). The fuse line is held at vss whenever neither a read nor a program is
+on, so it cannot drift up with vprog. The walk then reads every row as after a plain reset.
+
+- The header mirrors ibias in two stages: twenty copies of the clamp bias's diode under an hv
+  cascode, then a 1:64 hv PMOS mirror of 1600u/0.6u, which stays near saturation with 0.55 V
+  across it. The cascode's gate comes from a replica stack fed from vwl, so the first stage sees
+  the diode's own VGS at every corner. With the gate at VDD it lost 20% at ss, -40 C and gained
+  as much at ff.
+- A row driver switches g_k from VDD-domain signals in a read: an lv switch under an hv cascode
+  pulls the output PMOS's gate down, and wl itself pulls it up through a switch that is on only
+  in read mode. A rising wl acts one inverter later than a falling one, so the last row falls
+  below 0.3 V before the next one passes it at every corner. In program the level shifter
+  flips with vwl at vprog, and the read pull-down is off.
+- wl_supply's VDD switch (800u) has its well on vwl, and the vprog switch its well on the higher
+  of vprog and vwl. Each switch that is off has its gate at its higher terminal, and the VDD
+  switch turns on again only once a ratioed inverter has drained vwl near VDD, so no current
+  flows from one supply to the other.
+- With VDD absent every program switch stays off. The header's enable is held low by a
+  resistor, and the vprog switch's gate is held at its well.
 
 ## Layout
 
-The sense core (everything above but the fuses and their selects) is drawn flat by
+The sense core (the read path above, with the column isolation and the reference leg's
+replicas, but not the column, its drivers, wl_supply or the header) is drawn flat by
 layout/sense_core.py, which places the kit's PCells and draws every wire with gdstk, and is
-checked and extracted by signoff. It measures 164.1 um by 16.6 um (2729 um2). The 1 pF MIM
-lies over the clamp bias and the bleeds, at the left.
+checked and extracted by signoff. It measures 253.8 um by 16.6 um (4220 um2). The 1 pF MIM
+lies over the clamp bias and the bleeds, at the left. The column, the row drivers, wl_supply
+and the header are not drawn yet, and keep estimated wire loads in their cells.
 
 ![sense core layout](doc/plots/layout.png)
 
@@ -50,7 +84,10 @@ lies over the clamp bias and the bleeds, at the left.
   dummy finger on vss between islands and at both ends. x, vg, bl and blr run over it on
   Metal2, and x and vg go straight on into the mirror.
 - The bleed and reference rppd stand side by side over their ren switches, with a dummy strip
-  at each end. The 44 kohm X load is ten strips in series above the clamp pair.
+  at each end. The 22 kohm X load is twenty strips in series above the clamp pair.
+- Mbr, Mir and Mi form one row of nmosHV fingers of 10 um under one thick-oxide marker, between
+  the reference leg and the clamp pair, with Mir beside Mi. bf leaves on a 2.5 um Metal3 bar
+  along the core's top edge, where the column's wide fuse line will land.
 - The rest of the StrongARM and the SR latch form one NMOS and one PMOS row with a Metal3
   channel between them.
 - The drawing reads every device size from the cells, so a change of size redraws with the
@@ -62,35 +99,54 @@ lies over the clamp bias and the bleeds, at the left.
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 0.9 V to 1.32 V |
-| clk | input | read clock, 50 MHz, 45 to 55% duty; a slower clock reads correctly with a longer access time |
-| rst_n | input | active low, asserted asynchronously, released through two flops; its release starts the walk |
+| vprog | supply | 3.0 V to 3.6 V to program; 0 V, or 3.0 V to 3.6 V, while reading; either supply may come up first |
+| clk | input | 50 MHz, 45 to 55% duty; a slower clock reads correctly with a longer access time |
+| rst_n | input | active low, asserted asynchronously, released through two flops; its release starts the walk. Held low for at least 100 ns when it ends a program sequence, so that vwl is back at VDD before the walk |
+| prog, addr[3:0] | input | static around the release of rst_n, which samples them; prog high programs row addr, then reads |
 | ibias | input | 10 uA (within 20%) into the pin, valid at least 100 ns before rst_n is released |
 | q[15:0] | output | shadow register, zero from reset until done rises |
 | done | output | high once all 16 rows are read; the read path is then off and draws only ibias |
 
-The walk takes 19 cycles from the synchronised release: ren rises at cycle 2 with no row
-selected, wl[k] at cycle 3 + k, the strobe sae half a period after each wordline, and done at
-cycle 19 (380 ns at 50 MHz).
+With prog low the walk takes 19 cycles from the synchronised release: ren rises at cycle 2 with
+no row selected, wl[k] at cycle 3 + k, the strobe sae half a period after each wordline, and
+done at cycle 19 (380 ns at 50 MHz). With prog high:
+
+| cycle | event |
+|---|---|
+| 2 | vwl switches to vprog, every row low |
+| 2 + VWL_CYCLES | the addressed row rises (VWL_CYCLES is 8) |
+| 3 + VWL_CYCLES | the pulse starts and lasts PROG_CYCLES (250) |
+| 3 + VWL_CYCLES + PROG_CYCLES | the pulse ends |
+| one and two cycles later | the row falls, then vwl switches back to VDD |
+| 2 VWL_CYCLES + PROG_CYCLES + 5 | ren rises, and the walk follows as after a plain release |
+
+The header is never on while ren is high, while no row or two rows are selected, or while vwl is
+not at vprog, and a reset ends the pulse at once.
 
 ## Blocks
 
 | file | contents |
 |---|---|
-| cells/fuse_column.spice | 16 bench-model fuses (rfuse0 to rfuse15) on 16u/0.13u row selects |
+| cells/fuse_column.spice | 16 bench-model fuses (rfuse0 to rfuse15) on 200u/0.45u hv bit devices |
+| cells/row_driver.spice | one row's driver: VDD-domain read edges, a level shifter for program |
+| cells/wl_supply.spice | the wordline supply vwl, from VDD in read and vprog in program |
+| cells/prog_header.spice | the program current source from vprog onto bf, and the fuse line's hold |
+| cells/column_switch.spice | Mi, the hv column isolation between bf and the clamp's bitline |
 | cells/clamp_bias.spice | replica diode and 1.5 kohm rppd from ibias, 1 pF MIM on VC, bitline hold |
 | cells/clamp_pair.spice | matched 48u/0.45u clamps and the two 1 kohm bleeds, switched by ren |
-| cells/ref_leg.spice | 550 ohm rppd and the replica row select |
-| cells/mirror.spice | gate-and-well-tied 100u/0.45u mirror pair and the 44 kohm X load |
+| cells/ref_leg.spice | 550 ohm rppd between Mir and Mbr, the replicas of Mi and a bit device |
+| cells/mirror.spice | gate-and-well-tied 100u/0.45u mirror pair and the 22 kohm X load |
 | cells/strongarm.spice | PMOS-input StrongARM with its pair in the VG well |
 | cells/sr_latch.spice | NOR latch, cleared while ren is low, and the dout buffer |
 | cells/sense_core.spice, cells/otter_fuse.spice | the levels above, which the decks include |
 | layout/sense_core.py, layout/plot.py | the drawing of the sense core and its picture |
-| rtl/otter_fuse_seq.sv | the read sequencer |
+| rtl/otter_fuse_seq.sv | the sequencer: reset synchroniser, read walk and program sequence |
 | benches/sequencer_cosim.spice | the sequencer in Icarus through d_cosim, behind kit stdcell drivers |
+| benches/ | the decks and their posts; column.spice, strobes.spice, access_reads.spice, program_ip.spice and walk.spice are the stimulus that several decks share |
 | synth/ | Yosys synthesis on sg13g2_stdcell, and the sequencer's SPICE view on the kit's cells, which Yosys writes behind the kit input buffers and output drivers of synth/otter_fuse_seq_io.v |
 | flow/ | the sequencer through the stock OpenROAD flow, its constraints and its timing at each corner |
-| model/ | the real-number model of the sense core and column, its access bench, and its block-run decks |
-| otter_fuse/ | measurement, the model's parameter runs, the datasheet's tables and curves, and the sweeps |
+| model/ | the real-number model of the sense core, column and program header, its access bench, and its block-run decks |
+| otter_fuse/ | measurement (overstress.py flattens the cells for the overstress figures), the model's parameter runs, the datasheet's tables and curves, the sweeps and the full-length program's record |
 | doc/datasheet.rst | the datasheet |
 
 ## Results
@@ -205,7 +261,7 @@ aims at. The last measured run is given under Run time.
 | `make size` | first-cut sizes for 0.9 V at the slow corner from those tables |
 | `make sim CORNER=slow VDD=0.9 T=-40` | reads 0xA5C3 and its complement through the whole circuit and prints q and the misreads (typical corner by default) |
 | `make mc N=200` | fixed-seed mismatch on the sense core at slow, -40 C and 105 C, with misreads and offset sigma |
-| `make access CORNER=slow`, `make supply` | the access and supply benches while designing |
+| `make access CORNER=slow`, `make supply` | the access and supply benches while designing; `signoff sim signoff/otter_fuse.toml program --corner slow` runs the program bench the same way |
 | `make layout` | draws build/layout/sense_core.gds, then runs signoff's DRC, LVS and extraction on it |
 | `make layout-plot` | redraws doc/plots/layout.png from the GDS |
 | `make flow` | the sequencer through the stock OpenROAD flow in build/flow, then the flow's DRC of the final GDS, each corner's slack and the route violations |
@@ -213,6 +269,8 @@ aims at. The last measured run is given under Run time.
 | `make logic-bench` | the sequencer's self-checking bench around the model, in Icarus |
 | `make datasheet` | every bench at every corner, the model, and access runs over temperature, then doc/characteristics.rst, doc/model_parameters.rst and the datasheet's curves (about 45 min on 8 cores) |
 | `make threshold` | the recorded sweep of the trip resistance: 60 runs of the threshold bench on the extracted core, at every corner, -40 C and 105 C, ibias at 8, 10 and 12 uA, on time and late; it rewrites doc/threshold.rst and doc/plots/threshold.png, and exits non-zero when a run failed. Not run in CI |
+| `make program` | the full-length program outside CI: the sequencer as built, with its 250-cycle pulse, programs row 1 at slow and at fast and the walk runs to done; it writes doc/program.rst, failures too, and exits non-zero when a run failed |
+| `make sequencer-spice` | the synthesised sequencer on the kit's transistors through the first rows of a read and the start of a program sequence (about 16 minutes of one core), outside pytest |
 | `make gates` | reads 0xA5C3 and its complement at slow, 0.9 V, -40 C through the sequencer's netlist on the kit's transistor cells, and writes the record doc/gates.rst; `FLOW_NETLIST` names the netlist, by default the flow's build/flow/otter_fuse_seq.final.v |
 
 The sign-off is `signoff`, a tool the project needs beside the EDA tools and the PDK. It runs
