@@ -37,7 +37,7 @@ wrdata program.txt v(clk) v(charge) v(xip.dout)
 + v(xip.xdriver14.q) v(xip.xdriver14.ns2) v(xip.xdriver14.pa) v(xip.xdriver14.ng)
 + v(xip.xdriver15.wlb) v(xip.wl15) v(xip.xdriver15.wld) v(xip.xdriver15.p) v(xip.xdriver15.ns1)
 + v(xip.xdriver15.q) v(xip.xdriver15.ns2) v(xip.xdriver15.pa) v(xip.xdriver15.ng) v(xip.vsel)
-+ v(xip.xsupply.nw) v(xip.xsupply.gp) v(vprog) v(xip.xsupply.ngs) v(xip.xheader.n2) v(ibias)
-+ v(xip.xheader.ns) v(xip.xheader.n1) v(xip.pulse) v(xip.xheader.hg) v(xip.xheader.gc)
-+ v(xip.xheader.nr) v(xip.xheader.nrs) v(xip.xheader.po) v(xip.xheader.pq) v(xip.xheader.hold)
-+ v(xip.xheader.hm)
++ v(xip.xsupply.sdg) v(xip.xsupply.nw) v(xip.xsupply.gp) v(vprog) v(xip.xsupply.ngs)
++ v(xip.xheader.n2) v(ibias) v(xip.xheader.ns) v(xip.xheader.n1) v(xip.pulse) v(xip.xheader.hg)
++ v(xip.xheader.gc) v(xip.xheader.nr) v(xip.xheader.nrs) v(xip.xheader.po) v(xip.xheader.pq)
++ v(xip.xheader.hold) v(xip.xheader.hm)

@@ -77,10 +77,10 @@ save v(xip.bf) v(xip.ren) v(xip.xcore.bl) v(xip.xcolumn.f0) v(xip.g0) v(xip.xcol
 + v(xip.xdriver14.q) v(xip.xdriver14.ns2) v(xip.xdriver14.pa) v(xip.xdriver14.ng)
 + v(xip.xdriver15.wlb) v(xip.wl15) v(xip.xdriver15.wld) v(xip.xdriver15.p) v(xip.xdriver15.ns1)
 + v(xip.xdriver15.q) v(xip.xdriver15.ns2) v(xip.xdriver15.pa) v(xip.xdriver15.ng) v(xip.vsel)
-+ v(xip.xsupply.nw) v(xip.xsupply.gp) v(vprog) v(xip.xsupply.ngs) v(xip.xheader.n2) v(ibias)
-+ v(xip.xheader.ns) v(xip.xheader.n1) v(xip.pulse) v(xip.xheader.hg) v(xip.xheader.gc)
-+ v(xip.xheader.nr) v(xip.xheader.nrs) v(xip.xheader.po) v(xip.xheader.pq) v(xip.xheader.hold)
-+ v(xip.xheader.hm)
++ v(xip.xsupply.sdg) v(xip.xsupply.nw) v(xip.xsupply.gp) v(vprog) v(xip.xsupply.ngs)
++ v(xip.xheader.n2) v(ibias) v(xip.xheader.ns) v(xip.xheader.n1) v(xip.pulse) v(xip.xheader.hg)
++ v(xip.xheader.gc) v(xip.xheader.nr) v(xip.xheader.nrs) v(xip.xheader.po) v(xip.xheader.pq)
++ v(xip.xheader.hold) v(xip.xheader.hm)
 tran 1n 1600n
 wrdata vprog_first.txt v(xip.bf) v(xip.ren) v(xip.xcore.bl) v(xip.xcolumn.f0) v(xip.g0) v(xip.xcolumn.f1) v(xip.g1)
 + v(xip.xcolumn.f2) v(xip.g2) v(xip.xcolumn.f3) v(xip.g3) v(xip.xcolumn.f4) v(xip.g4)
@@ -118,9 +118,9 @@ wrdata vprog_first.txt v(xip.bf) v(xip.ren) v(xip.xcore.bl) v(xip.xcolumn.f0) v(
 + v(xip.xdriver14.q) v(xip.xdriver14.ns2) v(xip.xdriver14.pa) v(xip.xdriver14.ng)
 + v(xip.xdriver15.wlb) v(xip.wl15) v(xip.xdriver15.wld) v(xip.xdriver15.p) v(xip.xdriver15.ns1)
 + v(xip.xdriver15.q) v(xip.xdriver15.ns2) v(xip.xdriver15.pa) v(xip.xdriver15.ng) v(xip.vsel)
-+ v(xip.xsupply.nw) v(xip.xsupply.gp) v(vprog) v(xip.xsupply.ngs) v(xip.xheader.n2) v(ibias)
-+ v(xip.xheader.ns) v(xip.xheader.n1) v(xip.pulse) v(xip.xheader.hg) v(xip.xheader.gc)
-+ v(xip.xheader.nr) v(xip.xheader.nrs) v(xip.xheader.po) v(xip.xheader.pq) v(xip.xheader.hold)
-+ v(xip.xheader.hm)
++ v(xip.xsupply.sdg) v(xip.xsupply.nw) v(xip.xsupply.gp) v(vprog) v(xip.xsupply.ngs)
++ v(xip.xheader.n2) v(ibias) v(xip.xheader.ns) v(xip.xheader.n1) v(xip.pulse) v(xip.xheader.hg)
++ v(xip.xheader.gc) v(xip.xheader.nr) v(xip.xheader.nrs) v(xip.xheader.po) v(xip.xheader.pq)
++ v(xip.xheader.hold) v(xip.xheader.hm)
 .endc
 .end

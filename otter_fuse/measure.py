@@ -145,17 +145,23 @@ def peak(t, v, after=None, before=None):
 
 # ACCESS TIME
 
-def access_times(t, wordlines, dout, vdd, rows=None):
-    """(row, seconds) from each wordline's rising edge to the next dout edge, on reads where dout moves."""
-    t, dout = _trace(t, dout)
-    vdd = _supply(vdd)
-    half = 0.5 * vdd
+def _rows(wordlines, rows):
+    """Row numbers of the wordlines, 0 up when none are given."""
     if len(wordlines) == 0:
         raise MeasureError("no wordlines given")
     if rows is None:
         rows = list(range(len(wordlines)))
     if len(rows) != len(wordlines):
         raise MeasureError(f"{len(rows)} row numbers for {len(wordlines)} wordlines")
+    return rows
+
+
+def access_times(t, wordlines, dout, vdd, rows=None):
+    """(row, seconds) from each wordline's rising edge to the next dout edge, on reads where dout moves."""
+    t, dout = _trace(t, dout)
+    vdd = _supply(vdd)
+    half = 0.5 * vdd
+    rows = _rows(wordlines, rows)
 
     # wordline edges, in time order
     edges = []
@@ -184,17 +190,11 @@ def worst_access(t, wordlines, dout, vdd, rows=None):
     return max(seconds for _, seconds in access_times(t, wordlines, dout, vdd, rows))
 
 
-
 def launches(t, clock, wordlines, vdd, rows=None):
     """(row, launch, rise) for every wordline rise: the clock's last rising edge before it, and the rise itself."""
     t, clock = _trace(t, clock)
     vdd = _supply(vdd)
-    if len(wordlines) == 0:
-        raise MeasureError("no wordlines given")
-    if rows is None:
-        rows = list(range(len(wordlines)))
-    if len(rows) != len(wordlines):
-        raise MeasureError(f"{len(rows)} row numbers for {len(wordlines)} wordlines")
+    rows = _rows(wordlines, rows)
 
     clock_edges = _crossings(t, clock, 0.5 * vdd, "rise")
     found = []

@@ -18,7 +18,7 @@ KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # Fuses of the strobe run, as shares of the trip resistance (the seventh is open). The bit
 # changes on every read, so each strobe moves dout.
-STROBE_FUSES = (1.8, 0.5, 1.06, 0.94, 1.02, 0.98, 1.0e6, 0.5)
+STROBE_FUSES = (1.8, 0.4, 1.3, 0.7, 1.15, 0.85, 1.0e6, 0.55)
 STROBE_ROWS = len(STROBE_FUSES)
 TRIP_ROW = 8                       # the fuse at the trip, for the small-signal run
 SHARP = 0.05                       # |dV| above which the StrongARM's output edge is sharp, V

@@ -355,20 +355,34 @@ def test_access_needs_a_clock_edge_before_the_first_wordline(tmp_path):
     assert_fails(run_post("access_post", tmp_path, 1.2), "before any clock edge")
 
 
-def test_access_needs_a_gate_that_reaches_the_supply(tmp_path):
+def unmeasured(result, names, message):
+    """A post that leaves figures out: it exits 0, names each one left out with the reason, and
+    prints the others, the misreads among them, so that only the rows which need them fail."""
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in figure_lines(result.stdout))
+    for name in names:
+        assert name not in printed
+        assert f"{name} not measured: {message}" in result.stdout, result.stdout
+    assert "misreads" in printed
+    return printed
+
+
+def test_access_leaves_out_what_a_gate_short_of_the_supply_hides(tmp_path):
     record = good_access()
     columns = record["access.txt"]
     columns["v(g6)"] = np.minimum(columns["v(g6)"], 0.9 * columns["v(vwl)"])
     write_record(tmp_path, record)
-    assert_fails(run_post("access_post", tmp_path, 1.2), "no rise crossing of 0")
+    printed = unmeasured(run_post("access_post", tmp_path, 1.2), ["gate_rise_ns", "fuse_v"], "no rise crossing of 0")
+    assert "row_gap_ns" in printed and "t_access_ns" in printed
 
 
-def test_access_needs_a_gate_that_falls(tmp_path):
+def test_access_leaves_out_the_gap_of_a_gate_that_never_falls(tmp_path):
     record = good_access()
     columns = record["access.txt"]
     columns["v(g4)"] = np.maximum(columns["v(g4)"], 0.35 * (columns["time"] > 175 * NS))
     write_record(tmp_path, record)
-    assert_fails(run_post("access_post", tmp_path, 1.2), "no fall crossing of 0.3")
+    printed = unmeasured(run_post("access_post", tmp_path, 1.2), ["row_gap_ns"], "no fall crossing of 0.3")
+    assert "gate_rise_ns" in printed
 
 
 def test_access_needs_every_strobe(tmp_path):
