@@ -125,7 +125,54 @@ at once. Every device that can see vprog is hv, or sees at most VDD: the figures
 largest voltage between any two terminals of every lv and every hv device in the column, the row
 drivers, wl_supply, the header and Mi over each whole run.
 
-.. include:: program_characteristics.rst
+The program rows run the whole circuit with the sense core extracted, at every corner, -40 C
+and 105 C, ibias at 8 and 12 uA and a fuse of 100 or 300 ohm before it opens, 40 runs of the
+program bench with a 10-cycle pulse (`signoff run signoff/otter_fuse.toml` in the CI run named
+in the README). The full-length program of 250 cycles is recorded in doc/program.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Min
+     - Max
+   * - program current after the header settles
+     - 8 to 16 mA
+     - 8.17 mA (slow, -40 C, 8 uA, 300 ohm)
+     - 15.65 mA (fast, 105 C, 12 uA, 100 ohm)
+   * - header settling, pulse edge to within 2%
+     -
+     - 33.9 ns
+     - 59.5 ns (slow, -40 C, 8 uA, 300 ohm)
+   * - mean current of the most loaded unselected fuse
+     - at most 10 uA
+     -
+     - 0.054 uA
+   * - largest voltage across two terminals of an lv device
+     - at most 1.45 V
+     -
+     - 1.378 V (fast)
+   * - largest voltage across two terminals of an hv device
+     - at most 3.96 V
+     -
+     - 3.881 V (fast, vprog 3.6 V)
+   * - misreads of the programmed row and its neighbours
+     - 0
+     -
+     - 0
+   * - largest fuse current, vprog to 3.6 V with VDD at 0, then VDD
+     - at most 10 uA
+     -
+     - 1.59 uA (tt)
+   * - largest voltage across an hv device in that run
+     - at most 3.96 V
+     -
+     - 3.624 V (fast)
+
+The hv figure is the shifter's p - q at the instant a programmed row rises: wl's edge lifts the
+output PMOS's gate about 0.25 V above vwl through the read pull-up's gate for a nanosecond. The
+lv figure is the same edge's kick on a wordline input, 0.06 V below vss.
 
 Electrical characteristics
 --------------------------

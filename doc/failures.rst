@@ -105,8 +105,7 @@ Program current outside its window at both ends
    which added channel-length modulation. The cascode's gate now comes from a replica stack
    fed from vwl, the output mirror is 1600u/0.6u, and the gain is 1280. The next run gave
    27.8 mA at fast, because the first stage had gone to twenty copies while the second kept
-   its 1:128; it is 1:64. The program bench then gave 8.19 to 8.56 mA at slow and 15.18 to
-   15.65 mA at fast at the ends of the window.
+   its 1:128; it is 1:64. Over the 40 program runs of CI the current is now 8.17 to 15.65 mA.
 
 Well of the vprog switch adrift in program
    With vwl at vprog both cross-coupled well switches were off, and the pull-up of the vprog
@@ -136,7 +135,7 @@ Read history over its row
    As the hv wordline rose later, the difference in X - VG between an 800 ohm read after
    300 ohm and one after an open fuse grew from 6 mV to 35 mV at slow, -40 C, against 20 mV.
    A 30 kohm X load gave 15.6 mV at 10 uA but 25.3 mV at 8 uA, so the load is now 22 kohm,
-   which gave 13.4 mV at 8 uA and vprog 3.6 V.
+   which gives 13.6 mV at worst (slow, -40 C, 8 uA).
 
 Supply current over its limit
    With the program path the supply bench read 599 uA at tt against 560 uA. At each fall the
@@ -169,7 +168,26 @@ Return from program too slow
    PMOS, vwl's MIM is 3.7 pF, the read switches on the mode line are 200u, not 400u, and the
    vprog switch's gate pull-up is 100 kohm.
 
-Full-length program stopped at once
+Fuse voltage read while the row fell
+   The first run of every corner on the hv column put 103 mV across a fuse at slow, 105 C,
+   12 uA. The post took the row as selected while its gate was above 90% of vdd, and as the gate
+   fell it coupled the bit device's drain 15 mV below vss. The old post had excluded that edge
+   by a window at 98% of the wordline. The row now counts as selected while its gate is within
+   2% of vwl, and the worst figure is 85.9 mV.
+
+Model strobes too near the trip
+   make model stopped at slow with no decision law: with the strobe run's fuses at 0.94 and 0.98
+   of the trip, X started from the last read's side and had not crossed VG by the strobe, so
+   those reads gave 1 and only two reads gave 0. The strobes are now at 0.7 and 0.85 of the trip
+   on that side, and 1.3 and 1.15 on the other.
+
+Fault counted as a crash
+   With wl_supply's VDD switch on a vprog well no row rises, and the access post stopped because
+   it could not time a gate; a run that gives no value is no catch. The post now leaves out a
+   figure that it cannot measure, with the reason, and prints the others, so the fault's
+   misreads (3 bits) fail access_misreads_vprog.
+
+Program bench stopped at once
    The program bench stopped at the opening charge and never resumed, because the condition of
    ngspice's stop still held and stopped the run again. The deck deletes the stop before it
    resumes.

@@ -151,86 +151,80 @@ not at vprog, and a reset ends the pulse at once.
 
 ## Results
 
-Each row's figure is given twice: on the schematic, where the six drawn cells carry no wire
-loads since the extraction took them over, and on the core as drawn and extracted. Both come
-from one `signoff sim signoff/otter_fuse.toml read access mc supply` of the commit that added
-these figures, the schematic one with `--schematic`; the core's own rows come from
-`signoff run signoff/sense_core.toml`. The mismatch rows use 200 fixed-seed samples at each
-temperature, and ibias is 10 uA unless a row says otherwise.
+Every figure below is on the sense core as drawn and extracted, with the column, its drivers,
+wl_supply and the header as schematics. This commit's figures come from the `.ci/run` of
+commit f83c568 on a fresh clone (`signoff run signoff/otter_fuse.toml` and
+`signoff run signoff/sense_core.toml`, both SIGNOFF PASS). The last landing's come from its
+README, where the column had lv row selects; a row that the hv column moved keeps that figure
+beside the new one. The mismatch rows use 200 fixed-seed samples at each temperature, and ibias
+is 10 uA unless a row says otherwise.
 
-| row | limit | schematic | extracted core | where |
+| row | limit | last landing | this commit | worst at |
 |---|---|---|---|---|
 | pattern read, typical (read_typical) | 0 misreads | 0 | 0 | tt |
-| pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | 0 at each corner | tt, slow, fast, sf, fs |
-| access time, read-enable edge to dout | at most 20 ns | 12.14 ns | 13.17 ns | slow, 0.9 V, -40 C |
+| pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | 0 at each corner | every corner |
+| access time (access_time) | at most 20 ns | 13.17 ns, from the wordline's 50% point | 13.66 ns, from the clock edge that launches the wordline | slow, 0.9 V, -40 C |
 | misreads over mismatch (mismatch_reads) | 0 | 0 in 400 samples | 0 in 400 samples | slow, -40 C and 105 C |
-| offset sigma, share of Iref | at most 6% | 2.75% (-40 C), 2.12% (105 C) | 2.83% (-40 C), 2.22% (105 C) | slow |
-| selected-fuse voltage | at most 0.1 V | 0.0779 V | 0.0777 V | fast, 1.32 V, 105 C |
-| forward junction current | at most 2 uA | 0.058 uA | 0.068 uA | fast, 1.32 V, 105 C |
-| supply current at 50 MHz, all fuses at 300 ohm | at most 560 uA | 295 uA | 295 uA | tt, 1.2 V, 27 C |
-| unknown outputs after reset (Icarus) | 0 | 0 | 0 | RTL |
-| mirror VSG (own row) | at most 0.50 V | 0.426 V | 0.426 V | slow, 0.9 V, -40 C |
-| junction current when hot (own row) | at most 2 uA | 0.140 uA | 0.164 uA | slow, 0.9 V, 105 C |
-| selected-fuse voltage over ibias (own row) | at most 0.1 V | 0.0883 V | 0.0881 V | every corner, -40 C and 105 C, 8 and 12 uA; worst at tt, 105 C, 12 uA |
-| access bench misreads (own row) | 0 | 0 | 0 | as above |
-| read history, 800 ohm after 300 ohm and after open (own row) | at most 20 mV | 6.1 mV | 6.1 mV | as above; worst at slow, 105 C, 8 uA and at fast, -40 C, 12 uA |
-| 0.8 V misreads (stretch) | 0 | 0 in 400 samples | 0 in 400 samples | slow |
-| 800 ohm programmed limit (stretch) | 0 | 0 in 400 samples | 0 in 400 samples | slow |
-| core reads on a bench column (core_reads) | 0 misreads | | 0 at each corner | tt, slow, fast, sf, fs |
-| DRC (kit's KLayout deck), LVS | 0 errors, match | | 0 errors, match | sense_core |
-| model against transistors, access time (model_agreement) | at most 15% | | 0.86% (13.28 ns against 13.17 ns) | worst at slow; every corner |
-| model against transistors, decision time (own row) | at most 15% | | 3.1% (1.065 ns against 1.100 ns) | worst at fast; every corner |
-| model's trip resistance (own row) | 408 to 735 ohm | | 506 to 599 ohm | fast to slow |
-| model's misreads on the access reads (own row) | 0 | | 0 | every corner |
-| sequencer's bench around the model (logic_bench) | 0 failures | 0 | | RTL, model at its default parameters |
+| offset sigma, share of Iref (offset_sigma) | at most 6% | 2.83% (-40 C), 2.22% (105 C) | 3.20% (-40 C), 2.46% (105 C) | slow |
+| selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0777 V | 0.0754 V | fast, 1.32 V, 105 C |
+| forward junction current (junction_current) | at most 2 uA | 0.068 uA | 0.055 uA | fast, 1.32 V, 105 C |
+| supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 295 uA | 521 uA | tt, 1.2 V, 27 C |
+| mirror VSG (own row mirror_vsg) | at most 0.47 V (0.50 V before) | 0.426 V | 0.425 V | slow, 0.9 V, -40 C |
+| junction current when hot (own row junction_slow_hot) | at most 2 uA | 0.164 uA | 0.148 uA | slow, 0.9 V, 105 C |
+| selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0881 V | 0.0859 V | slow, 105 C, 12 uA |
+| access bench misreads (own row access_misreads) | 0 | 0 | 0 | every corner, -40 C and 105 C, 8 and 12 uA |
+| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 6.1 mV | 13.6 mV | slow, -40 C, 8 uA |
+| 0.8 V misreads (stretch low_supply_reads) | 0 | 0 in 400 samples | 1 bit in each of the 200 samples at -40 C, 0 at 105 C (missed) | slow |
+| 800 ohm programmed limit (stretch programmed_800) | 0 | 0 in 400 samples | 0 in 400 samples | slow |
+| core reads on a bench column (core_reads) | 0 misreads | 0 at each corner | 0 at each corner | every corner |
+| DRC (kit's KLayout deck), LVS | 0 errors, match | 0 errors, match | 0 errors, match | sense_core |
+| model against transistors, access time (model_agreement) | at most 15% | 0.86% | 3.08% | slow |
+| model against transistors, decision time (own row model_decision) | at most 15% | 3.1% | 2.71% | fast |
+| model's trip resistance (own row model_trip) | 408 to 735 ohm | 506 to 599 ohm | 504 to 599 ohm | fast to slow |
+| model's misreads on the access reads (own row model_misreads) | 0 | 0 | 0 | every corner |
+| sequencer's bench around the model (logic_bench) | 0 failures | 0 | 0 | RTL |
+| unknown outputs after reset (logic_reset) | 0 | 0 | 0 | RTL |
+| reads with vprog at 0, 3.0 and 3.6 V (own row access_misreads_vprog) | 0 | | 0 | slow |
+| access time with vprog at 0, 3.0 and 3.6 V (own row access_time_vprog) | at most 20 ns | | 13.66 ns | slow, vprog 3.6 V |
+| gap from the last row below 0.3 V to the next above it (own row row_gap) | at least 0 ns | | 2.50 ns | slow; 0.31 ns at fast |
+| program current after the header settles (own row program_current) | 8 to 16 mA | | 8.17 to 15.65 mA | slow, -40 C, 8 uA, 300 ohm; fast, 105 C, 12 uA, 100 ohm |
+| most loaded unselected fuse during the pulse (own row unselected_current) | at most 10 uA | | 0.054 uA | fast, 105 C |
+| overstress, lv, program run (own row program_overstress_lv) | at most 1.45 V | | 1.378 V | fast |
+| overstress, hv, program run (own row program_overstress_hv) | at most 3.96 V | | 3.881 V | fast |
+| misreads of the programmed row and its neighbours (own row program_misreads) | 0 | | 0 | every run |
+| largest fuse current, vprog before VDD (own row vprog_first_fuses) | at most 10 uA | | 1.59 uA | tt |
+| overstress, vprog before VDD (own rows vprog_first_overstress_lv, _hv) | at most 1.45 V, 3.96 V | | 1.320 V, 3.624 V | fast |
 
-The datasheet (doc/datasheet.rst) gives the same figures as minimum, typical and maximum over
-the corners. Its tables and curves are generated by `python3 -m otter_fuse.datasheet`, which
-`make datasheet` calls, from the runs named at the head of doc/characteristics.rst. Those runs,
-made at commit 7d54504 with the circuit as it is now, gave every extracted figure above again;
-the model rows above are from their model run.
-
-The sequencer goes through the stock OpenROAD flow with no routing violation, and with
-2.90 ns of setup and 0.31 ns of hold slack at slow and 3.43 ns and 0.098 ns at fast, all with
-the 5% derate, on the routed layout with the flow's extraction. The flow's own DRC of the
-final GDS flags no rule that bears on the block; it flags its 15 whole-chip density and fill
-rules, which are listed and left to the chip (own row flow_drc). The note on the sequencer
-flow (doc/flow.rst) gives its constraints, settings, cell count and run time.
-
-`make gates` reads the pattern and its complement at slow, 0.9 V, -40 C with the sequencer on
-the kit's transistor cells and the core extracted, outside CI. Its run on the flow's final
-netlist (build/flow/otter_fuse_seq.final.v, 158 cells) passed with 0 misreads, every row and
-done right in both walks, in 25.2 CPU minutes; doc/gates.rst is that run's record. An earlier
-run on the Yosys netlist passed too, in 16 CPU minutes.
+The planted faults are each caught in that run: the mirror's well on vdd reads mirror_vsg
+0.505 V, the reference rppd at half length puts the model's trip at 260 to 309 ohm, wl_supply's
+VDD switch with its well on vprog misreads 3 bits at slow with vprog at 3.0 and 3.6 V, the
+header enabled with ren fails 6010 checks of the logic bench and the short row walk 123, and
+the mirror's well tap on vdd fails LVS of the drawn core.
 
 Notes on the figures:
+- The 0.8 V stretch row is missed since the column went to hv devices. At ss, -40 C the bit
+  devices and Mi have a threshold near 0.75 V, so at 0.8 V the column's path has too little
+  overdrive. It gates nothing and stands in signoff/pending.
+- The access time now runs from the clock edge that launches wl[k], which is stricter than the
+  wordline's 50% point, and the hv wordline reaches 95% of vwl 5.8 ns after that edge at slow,
+  -40 C. The strobe still comes half a period after the edge, so the access time moved by only
+  0.5 ns.
 - The trip sits near 600 ohm at slow, not at 550 ohm, because the reference is rppd at its wcs
-  corner while the bench fuses are ideal resistors. On the extracted core the mean offset is
-  -4.2% at -40 C and -5.0% at 105 C, and the widest trip of the 400 samples at 0.9 V is
-  713.6 ohm (733.6 ohm on the schematic), 11% short of the 800 ohm stretch limit.
-- The access time is the strobe half a period after the wordline plus 3.2 ns of decision on the
-  extracted core. The drawing adds about 1 ns, most of it on outp, outn, q and qb, which carry
-  about 11 fF of wire each.
-- The bitline sits near 38 mV at the trip, below the plan's 50 mV, because a lower replica
-  drop keeps the open fuse under 90 mV at 12 uA. Iref with the bleed is about 100 uA at tt.
-- The supply current is within the plan's 360 uA budget.
-- The planted faults are caught on the extracted core: with the mirror's well on vdd in cell
-  and drawing, mirror_vsg reads 0.507 V at slow, -40 C, and with the well's tap strapped to vdd
-  in the drawing alone, LVS reports nwell and vdd shorted.
-- The trip resistance of the extracted core, swept by `make threshold` on 2026-12-19 (see
-  doc/threshold.rst and doc/plots/threshold.png), lies between 482.9 ohm (fast, 105 C, 8 uA)
-  and 618.9 ohm (slow, -40 C, 8 uA) with ibias on time, at every corner, both temperatures and
-  8 to 12 uA, and every read at 300 ohm, 1 kohm and open stayed right. The trip after an open
-  fuse is 2 to 21 ohm below the one after 300 ohm. These runs have no mismatch.
-- With ibias stepping on only with ren, which the ports do not allow, the second read after
-  it misread 1 kohm at tt, -40 C, 8 uA, found no trip up to 1 Mohm at slow and sf, -40 C,
-  8 uA, and left dout undecided at slow, -40 C, 10 uA. The fourth read, which begins 80 ns after
-  ibias, trips within 12.3 ohm of the same run with ibias on time.
-- doc/plots/access_slow.png shows the ten reads of the access bench at slow on the extracted
-  core, doc/plots/offset_slow.png the offset of its 400 samples at 0.9 V and
-  doc/plots/junction.png the well current over temperature. They are made by
-  `python3 -m otter_fuse.datasheet` from the runs named at the head of doc/characteristics.rst.
-  doc/plots/layout.png is made by `make layout-plot` from the GDS.
+  corner while the bench fuses are ideal resistors.
+- The read history grew with the hv wordline, which leaves X less time to settle before the
+  strobe. The X load went from 44 kohm to 22 kohm to bring it back under its row.
+- The supply current grew by the row drivers' gate charge, about 3.7 pC a read at tt, and by
+  the larger sequencer (202 cells against 158).
+- The tightest program figures are the hv overstress at fast (3.881 V against 3.96 V) and the
+  program current at slow, -40 C, 8 uA, 300 ohm (8.17 mA against 8 mA). The hv figure is the
+  shifter's p - q as a programmed row rises.
+- `make program` ran the full 250-cycle program at slow and fast: 8.85 to 9.03 mA and 10.55 to
+  10.75 mA, and the walk after it read 0x924a with row 1 programmed (doc/program.rst).
+- The program path's wires carry 16 mA, and only their capacitance is estimated in the cells;
+  their resistance, about 2 ohm for the fuse line, is not modelled yet.
+- doc/plots/layout.png is made by `make layout-plot` from the GDS. The other curves and the
+  datasheet's generated tables come from `make datasheet` at commit 7d54504, before the
+  programming path, and were not made again.
 
 ## Getting started
 
@@ -245,12 +239,12 @@ signoff is run by hand, build/venv/bin must come first on PATH in the same way.
 
 `make sim` is the main job. It reads 0xA5C3 and its complement through the whole circuit at tt,
 1.2 V, 27 C and prints q and the misreads. On a fresh clone it also makes the environment, builds
-the sequencer and draws the sense core, and took 5.7 minutes of wall time on one core with other
-runs on the machine. Once these are built, a run took 3 to 4 minutes.
+the sequencer and draws the sense core; the read itself took 4.3 minutes of one core in the CI
+run named under Run time.
 
 `make check` is the test command, and `.ci/run` calls it after it has installed any missing system
-packages and checked the tools. It is meant to take about 30 minutes on 8 cores, which is what CI
-aims at. The last measured run is given under Run time.
+packages and checked the tools. CI aims at 30 minutes on 8 cores, and the last measured run took
+longer (see Run time).
 
 ## Commands
 
@@ -280,29 +274,34 @@ signoff/pending.
 
 ## Run time
 
-Each bench's runs were timed once, four at a time on 8 cores, and compared with the plan's
-target. The extracted core roughly doubles an mc sample, so mc is over the plan's 5 s. With
-the model, the logic bench and the flow, the whole of `.ci/run` on a fresh clone of commit
-4f9421b took 40 min of wall time on 8 cores (26 min of it the spec rows of
-signoff/otter_fuse.toml, 6 min its faults and 7.2 min pytest), which is over the 30 minutes
-aimed at. In that run the 800 mc samples were 7624 s of the spec rows' 11560 s of run time
-(each run's time from its command file to the end of its log, summed; about 9.5 s a sample), read 1111 s, access 1875 s, model 612 s, supply 220 s and the flow
-119 s. signoff's own header sets reltol=1e-4 for every deck, so the mc deck keeps it.
+The whole of `.ci/run` on a fresh clone of commit f83c568, with an empty HOME, CI=true and a
+read-only copy of the shared folder beside it, took 52 min 21 s of wall time on 8 cores
+(313 CPU minutes). That is over the 30 minutes aimed at, and stands in signoff/pending. Of it,
+pytest took 3.1 min (571 tests), the spec rows of signoff/otter_fuse.toml 37.1 min, its faults
+10.9 min and signoff/sense_core.toml under a minute. Each bench's runs are timed from the
+command file to the end of the post's log, and summed below; they ran eight at a time.
 
-| bench | runs in CI | time each, schematic | time each, extracted core | target |
-|---|---|---|---|---|
-| read | 5 corners | 94 s | 146 s | 3 min |
-| access | 25, plus 1 for the fault | 51 s | 60 s | 1 min |
-| mc | 800 samples | 3.8 s | 7.8 s | 5 s |
-| supply | 1 | 183 s | 210 s | 8 min |
-| core (signoff/sense_core.toml) | 5 | | under 15 s | 30 s |
-| reset, logic | 1 each | under 1 s | | |
-| model | 5 corners, plus 5 for the fault | | 100 to 110 s (block runs 35 s, transistor access reads 60 s) | 1 min |
-| flow | 1 | 109 s of wall time on 2 cores | | 5 min |
-| threshold (`make threshold`, not in CI) | none | | 74 to 144 s, 60 runs in 54 min of wall time and 105 min of CPU on 2 cores | |
-| pytest | | 397 s in CI, most of it one transistor run of the synthesised sequencer | | |
-| gates (`make gates`, not in CI) | none | | 25.2 min on the flow's netlist (24.1 min in an earlier run), 16 min on the Yosys netlist | |
+| bench | runs in CI | time each | sum |
+|---|---|---|---|
+| mc | 800 samples | 10.2 s median, 14.7 s at most | 8361 s |
+| program | 40 | 93 s median, 112 s at most | 3778 s |
+| access | 28, plus 4 for two faults | 96 s median, 125 s at most | 2632 s |
+| read | 5 corners | 240 s median | 1213 s |
+| model | 5 corners, plus 5 for the reference fault | 210 s median | 1062 s, 650 s of wall time for the fault |
+| supply | 1 | 275 s | 275 s |
+| flow | 1 | 191 s of wall time | 191 s |
+| vprog_first | 5 corners | 30 s median | 151 s |
+| reset, logic | 1 each, plus 2 for the faults | under 1 s | |
+| core (signoff/sense_core.toml) | 5 | under 21 s in all | |
+| full program (`make program`, not in CI) | 2, at once | 14.5 min of wall time | |
+| sequencer on transistors (`make sequencer-spice`, not in CI) | 2 | 15.8 min in all | |
 
-The mc bench uses strobes made by PWL sources through kit buffers on the sequencer's timing.
-The co-simulation alone cost 17 to 20 s for 550 ns in a run of the sequencer by itself, about as
-much again as an mc sample. The access, read and supply benches run the sequencer itself.
+Every deck runs with ngspice's default reltol of 1e-3, gear integration and KLU. A program run
+at tt with 1 ns steps took 46% of the time of one at 1e-4 with Sparse 1.3 and 0.2 ns steps,
+with the program current and overstress figures within 0.1% and the unselected fuse's current
+at 0.0379 uA against 0.0394 uA; an access run at slow gave the same bits and access time within
+0.2% in 60% of the time. The mc bench
+drives only the four rows that it reads, sweeps its test fuse in 20 ohm steps and takes 1 ns
+steps; the 800 samples are still the largest part of CI, because the extracted core now holds
+214 MOSFETs, 100 of them the fingers of Mi, Mir and Mbr, and every sample carries the drivers,
+wl_supply and the header as well.
