@@ -22,7 +22,7 @@ xsp1 p q vwl vwl sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.
 xsp2 q p vwl vwl sg13_hv_pmos w=0.5u l=1u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 
 * READ PULL-UP
-* In read mode is low and vwl is VDD, so wl itself turns the output PMOS off; in program
+* In read, mode is low and vwl is VDD, so wl itself turns the output PMOS off; in program,
 * mode sits at vwl and this path is open. xae is wide because its gate is static in a read, and
 * only xau loads wl. In program xau is on, so wl's rising edge lifts p about 0.25 V above vwl
 * through xau's gate for a nanosecond, before the shifter pulls p down.
@@ -30,9 +30,9 @@ xae pa mode vwl vwl sg13_hv_pmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u 
 xau p wl pa vwl sg13_hv_pmos w=120u l=0.45u ng=12 as=26.6p ad=22.8p ps=145.3u pd=124.6u
 
 * OUTPUT STAGE
-* The hv PMOS turns on only once p is within 0.15 V of vss at ss, -40 C, 0.9 V, and 240u charges
-* the bit device's 0.45 pF gate to 95% in about 1.5 ns from there; a wider one cost more supply
-* current than it saved time. The read pull-down is an lv switch under an hv cascode, driven
+* The hv PMOS turns on only once p is within 0.15 V of vss at ss, -40 C, 0.9 V, and 240u brings
+* the bit device's 0.45 pF gate to 95% of vwl 5.9 ns after the clock edge there; a wider one
+* cost more supply current than it saved time. The read pull-down is an lv switch under an hv cascode, driven
 * from the VDD domain, and outpulls the PMOS while p rises, so the row falls before the next one
 * rises. rd, the cascode's gate, is low in program: there the output PMOS stays on with VSG at
 * vprog until the shifter flips, and the read pull-down drew vwl down to 1.35 V at ff. The 8u

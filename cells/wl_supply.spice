@@ -1,15 +1,15 @@
 .subckt wl_supply vsel mode rd vwl vdd vprog vss
 
 * SELECT INVERTER
-* rd, high in read, gates the row drivers' read pull-downs: 16 cascode gates of 1.1 pF, which
-* 24u/12u swings in about 40 ns at 0.9 V, and which hold it against the kick of mode.
+* rd, high in read, gates the row drivers' read pull-downs, 16 cascode gates of about 1.1 pF,
+* so the inverter is 24u/12u, which also holds rd against the kick of mode.
 xinp rd vsel vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=5.4p ad=3.6p ps=31.8u pd=15.6u
 xinn rd vsel vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=3.6p ad=1.8p ps=15.6u pd=7.8u
 
 * VDD SWITCH
 * Its well is on vwl, its higher terminal in both modes, so a read with vprog up sees no body bias.
 * Each read draws about 1.3 pC from vwl, into the bit device's gate and the driver's PMOS gate,
-* and an hv PMOS at VSG 0.9 V is weak at ss, -40 C, so 800u keeps vwl within 10 mV of VDD.
+* and an hv PMOS at VSG 0.9 V is weak at ss, -40 C, so 800u keeps vwl within 35 mV of VDD.
 * Its gate follows mode through 10 kohm. Back from program it turned on in 1 ns at ff, and the
 * snap of vwl kicked every wordline 0.11 V below vss through the read pull-ups' gates.
 xrsg mode sdg vss rppd w=0.5u l=19u
