@@ -50,8 +50,8 @@ on, so it cannot drift up with vprog. The walk then reads every row as after a p
 
 - The header mirrors ibias in two stages: twenty copies of the clamp bias's diode under an hv
   cascode, then a 1:64 hv PMOS mirror of 1600u/0.6u, which stays near saturation with 0.55 V
-  across it. The cascode's gate comes from a replica stack fed from vwl, so the first stage sees
-  the diode's own VGS at every corner. With the gate at VDD it lost 20% at ss, -40 C and gained
+  across it. The cascode's gate comes from a replica stack fed from vwl, so the first stage's
+  drain sits at the diode's own VGS at every corner. With the gate at VDD it lost 20% at ss, -40 C and gained
   as much at ff.
 - A row driver switches g_k from VDD-domain signals in a read: an lv switch under an hv cascode
   pulls the output PMOS's gate down, and wl itself pulls it up through a switch that is on only
