@@ -80,5 +80,6 @@ def main(folder):
     measure.print_figure("misreads", misreads)
     measure.print_figure("history_mv", history, unit="mV")
 
+
 if __name__ == "__main__":
     main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))

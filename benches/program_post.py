@@ -24,6 +24,13 @@ SEE_VPROG = ["xip.xcolumn", "xip.xsupply", "xip.xheader", "xip.xcore.xswitch"] +
     f"xip.xdriver{row}" for row in range(ROWS)]
 
 
+def stresses(wave, nodes):
+    """Overstress of every device that can see vprog, worked out before any figure is printed."""
+    flat = overstress.flatten(overstress.read_cells(CELLS), "otter_fuse", "xip", nodes,
+                              opaque=["otter_fuse_seq"]).select(SEE_VPROG)
+    return overstress.worst(flat.devices, wave)
+
+
 def instance_nodes():
     """The bench's nodes on the IP's ports, from the shared stimulus of the program decks."""
     nodes, _ = overstress.instance_nodes((Path(__file__).parent / "program_ip.spice").read_text(), "xip")
@@ -105,15 +112,13 @@ def main(folder, whole_walk=False, open_volts=OPEN_VOLTS):
 
     # OVERSTRESS
     # worked out before any figure is printed, so a record short of a node prints none
-    flat = overstress.flatten(overstress.read_cells(CELLS), "otter_fuse", "xip", instance_nodes(),
-                              opaque=["otter_fuse_seq"]).select(SEE_VPROG)
-    stresses = overstress.worst(flat.devices, wave)
+    found = stresses(wave, instance_nodes())
 
     measure.print_figure("prog_ma", float(current[window].min()), unit="mA")
     measure.print_figure("prog_ma", float(current[window].max()), unit="mA")
     measure.print_figure("prog_settle_ns", settled - pulse_on, unit="ns")
     measure.print_figure("unselected_ua", unselected, unit="uA")
-    overstress.print_overstress(stresses)
+    overstress.print_overstress(found)
     measure.print_figure("misreads", misreads)
 
 

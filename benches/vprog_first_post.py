@@ -25,12 +25,10 @@ def main(folder):
     # OVERSTRESS
     # worked out before any figure is printed, so a record short of a node prints none
     nodes, _ = overstress.instance_nodes((folder / "run.sp").read_text(), "xip")
-    flat = overstress.flatten(overstress.read_cells(program_post.CELLS), "otter_fuse", "xip", nodes,
-                              opaque=["otter_fuse_seq"]).select(program_post.SEE_VPROG)
-    stresses = overstress.worst(flat.devices, wave)
+    found = program_post.stresses(wave, nodes)
 
     measure.print_figure("fuse_ua", peaks[worst], unit="uA")
-    overstress.print_overstress(stresses)
+    overstress.print_overstress(found)
 
 
 if __name__ == "__main__":
