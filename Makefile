@@ -169,18 +169,19 @@ threshold: build/layout/sense_core.gds
 	$(PYTHON) -m otter_fuse.threshold $(THRESHOLD_FLAGS)
 
 # FULL PROGRAM
-# Not run in CI: the sequencer as built, with its 250-cycle pulse, programs row 1 at slow and
-# fast, two runs at once, and the walk runs to done. doc/program.rst records both runs, failures
-# too, and the target fails when a run does.
+# Not run in CI: the sequencer as built, with its 250-cycle pulse, programs row 1 at slow, at
+# fast and at fast, -40 C, three runs at once, and the walk runs to done. doc/program.rst
+# records every run with its worst stressed devices, failures too, and the target fails when a
+# run does.
 PROGRAM_FULL = signoff sim $(CONFIG) program_full
+PROGRAM_SLOW = $(PROGRAM_FULL) --corner slow --out build/program/slow
+PROGRAM_FAST = $(PROGRAM_FULL) --corner fast --out build/program/fast
+PROGRAM_FAST_COLD = $(PROGRAM_FULL) --corner fast --at temp=-40 --out build/program/fast_cold
 
 program: sequencer build/layout/sense_core.gds
-	$(PROGRAM_FULL) --corner slow --out build/program/slow & \
-	$(PROGRAM_FULL) --corner fast --out build/program/fast & \
-	wait; \
-	$(PYTHON) -m otter_fuse.program_record build/program/slow build/program/fast \
-	    --command "$(PROGRAM_FULL) --corner slow --out build/program/slow" \
-	    --command "$(PROGRAM_FULL) --corner fast --out build/program/fast" --record doc/program.rst
+	$(PROGRAM_SLOW) & $(PROGRAM_FAST) & $(PROGRAM_FAST_COLD) & wait; \
+	$(PYTHON) -m otter_fuse.program_record build/program/slow build/program/fast build/program/fast_cold \
+	    --command "$(PROGRAM_SLOW)" --command "$(PROGRAM_FAST)" --command "$(PROGRAM_FAST_COLD)" --record doc/program.rst
 
 # GATES
 # The view is rebuilt on every run, because FLOW_NETLIST may name another netlist than the last run's.

@@ -18,11 +18,19 @@ vpulse pulse 0 0
 .param rfuse6=300 rfuse7=300 rfuse8=300 rfuse9=300
 .param rfuse10=300 rfuse11=300 rfuse12=300 rfuse13=300 rfuse14=300 rfuse15=300
 
-* ROW DRIVERS
-xdriver0 wl0 mode rd g0 vwl vdd 0 row_driver
-xdriver1 wl1 mode rd g1 vwl vdd 0 row_driver
-xdriver2 wl2 mode rd g2 vwl vdd 0 row_driver
-xdriver5 wl5 mode rd g5 vwl vdd 0 row_driver
+* ROW GATES
+* The bench measures the sense core, so each row's gate comes from a source through the 300 ohm
+* of a driver's output PMOS, with the edges of the row driver at slow, 0.9 V: 10% 2.6 ns after
+* the wordline's clock edge, 2.2 ns from 10% to 90%, and a 0.5 ns fall once the row ends.
+.param rise=2.7n fall=0.6n
+vrow0 g0x 0 dc 0 pwl(0 0 42.3n 0 '42.3n+rise' {vdd} 60.7n {vdd} '60.7n+fall' 0)
+vrow1 g1x 0 dc 0 pwl(0 0 62.3n 0 '62.3n+rise' {vdd} 80.7n {vdd} '80.7n+fall' 0)
+vrow2 g2x 0 dc 0 pwl(0 0 82.3n 0 '82.3n+rise' {vdd} 100.7n {vdd} '100.7n+fall' 0)
+vrow5 g5x 0 dc {vdd} pwl(0 0 1u 0)
+rrow0 g0x g0 300
+rrow1 g1x g1 300
+rrow2 g2x g2 300
+rrow5 g5x g5 300
 vg3 g3 0 0
 vg4 g4 0 0
 vg6 g6 0 0
@@ -43,9 +51,9 @@ xload doutb dout vdd 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
-save v(dout) v(wl0) v(wl1) v(wl2) v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
+save v(dout) v(g0) v(g1) v(g2) v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
 tran 1n 101n
-wrdata mc_tran.txt v(wl0) v(wl1) v(wl2) v(dout)
+wrdata mc_tran.txt v(g0) v(g1) v(g2) v(dout)
 dc r.xcolumn.rf5 400 800 20
 wrdata mc_sweep.txt v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
 .endc

@@ -2,6 +2,7 @@ otter-fuse threshold bench: the fuse resistance at which a read flips, after 300
 
 .include cells/sense_core.spice
 .include benches/strobes.spice
+.include benches/wordlines.spice
 .include benches/column.spice
 
 * SUPPLIES AND BIAS
@@ -23,7 +24,7 @@ vpulse pulse 0 0
 .param rfuse10=300 rfuse11=300 rfuse12=300 rfuse13=300 rfuse14=300 rfuse15=300
 
 * ROW DRIVERS
-* the strobes of benches/strobes.spice, of which the four reads up to 120 ns are run
+* the wordlines of benches/wordlines.spice, of which the four reads up to 120 ns are run
 xdriver0 wl0 mode rd g0 vwl vdd 0 row_driver
 xdriver1 wl1 mode rd g1 vwl vdd 0 row_driver
 xdriver2 wl2 mode rd g2 vwl vdd 0 row_driver

@@ -40,7 +40,7 @@ The sequencer (rtl/otter_fuse_seq.sv) synchronises the release of rst_n, walks t
 registered one-hot wordlines, strobes sae on the falling edge through a clock gate, and holds
 the word in the shadow register. Before the walk it runs the program sequence when prog is high.
 The sense core, with the column isolation Mi and the reference leg's replicas Mir and Mbr, is
-drawn and extracted (doc/plots/layout.png), 253.8 um by 16.6 um. The column is 16 bench-model
+drawn and extracted (doc/plots/layout.png), 212.3 um by 24.3 um. The column is 16 bench-model
 fuse resistors on 200u/0.45u hv bit devices, each driven by a row driver from the wordline
 supply vwl, which wl_supply makes from VDD in a read and from vprog in program. The program
 header drives bf from vprog. The column, the row drivers, wl_supply and the header are

@@ -935,9 +935,9 @@ def draw(sizes, path):
 
     # bf: Mi's drains rise on Metal3 to a wide bar along the core's top edge, where the column's
     # fuse line will land; nrt runs in the same band over the replicas
-    top = snap(drawing.cell.bounding_box()[1][1])
-    replica_links(drawing, column, bleeds["reference"], snap(top - BF_WIDTH / 2))
     rise, drains = column["ends"]["bf"]
+    top = snap(max(drawing.cell.bounding_box()[1][1], rise + 1.0 + BF_WIDTH))
+    replica_links(drawing, column, bleeds["reference"], snap(top - BF_WIDTH / 2))
     bf = (column["devices"]["xmi"].x0, snap(top - BF_WIDTH), column["devices"]["xmi"].x1, top)
     if bf[1] < rise + 1.0:
         raise ValueError(f"the bf bar at {bf[1]} um does not clear Mi's risers at {rise} um")

@@ -13,6 +13,7 @@ LIMITS = {
     "misreads": (None, 0.0, "bits"),
 }
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+WORST = re.compile(r"^overstress (lv|hv): (\S+) V on (\S+) of (\S+) \(.*\) at (\S+) ns$")
 
 
 class RecordError(RuntimeError):
@@ -32,6 +33,22 @@ def figures(post_log):
     return found
 
 
+def worst_devices(post_log):
+    """The device, terminals and time of the largest lv and hv stress, from the post's own lines."""
+    found = {}
+    for line in Path(post_log).read_text().splitlines():
+        if not line.startswith("overstress ") or " V on " not in line:
+            continue
+        match = WORST.match(line.strip())
+        if not match:
+            raise RecordError(f"{post_log}: unreadable overstress line {line!r}")
+        kind, volts, pair, device, time = match.groups()
+        if kind in found:
+            raise RecordError(f"{post_log}: two {kind} overstress lines")
+        found[kind] = f"{float(volts):.4g} V, {pair} of {device} at {float(time):.1f} ns"
+    return found
+
+
 def judge(found):
     """Names of the limits that the figures miss, and of those that were not printed."""
     missed, absent = [], []
@@ -45,7 +62,7 @@ def judge(found):
 
 
 def runs(folders):
-    """(corner, figures or None, reason) for each run under the signoff sim output folders."""
+    """(corner, figures or None, reason, worst devices) for each run under the signoff sim output folders."""
     found = []
     for folder in folders:
         logs = sorted(Path(folder).glob("spec/program_full/*/run.log"))
@@ -54,13 +71,13 @@ def runs(folders):
         for log in logs:
             post = log.with_name("post.log")
             if not post.is_file():
-                found.append((log.parent.name, None, "the run wrote no post log"))
+                found.append((log.parent.name, None, "the run wrote no post log", {}))
                 continue
             values = figures(post)
             if not values:
-                found.append((log.parent.name, None, "the post printed no figure"))
+                found.append((log.parent.name, None, "the post printed no figure", {}))
                 continue
-            found.append((log.parent.name, values, ""))
+            found.append((log.parent.name, values, "", worst_devices(post)))
     return found
 
 
@@ -80,7 +97,7 @@ def document(results, commands, date):
               "   * - run", "     - program current, mA", "     - unselected fuse, uA", "     - lv, V", "     - hv, V",
               "     - misreads", "     - result"]
     failed = False
-    for corner, values, reason in results:
+    for corner, values, reason, _ in results:
         if values is None:
             failed = True
             lines += [f"   * - {corner}", "     - none", "     - none", "     - none", "     - none", "     - none",
@@ -96,6 +113,10 @@ def document(results, commands, date):
         lines += [f"   * - {corner}", f"     - {current}", f"     - {value(values, 'unselected_ua')}",
                   f"     - {value(values, 'overstress_lv_v')}", f"     - {value(values, 'overstress_hv_v')}",
                   f"     - {value(values, 'misreads')}", f"     - {result}"]
+    lines += ["", "The worst stress of each run, where the post found it:", ""]
+    for corner, _, _, worst in results:
+        for kind in ("lv", "hv"):
+            lines.append(f"- {corner}, {kind}: {worst.get(kind, 'not printed')}")
     lines.append("")
     return "\n".join(lines), failed
 

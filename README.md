@@ -70,7 +70,7 @@ on, so it cannot drift up with vprog. The walk then reads every row as after a p
 The sense core (the read path above, with the column isolation and the reference leg's
 replicas, but not the column, its drivers, wl_supply or the header) is drawn flat by
 layout/sense_core.py, which places the kit's PCells and draws every wire with gdstk, and is
-checked and extracted by signoff. It measures 253.8 um by 16.6 um (4220 um2). The 1 pF MIM
+checked and extracted by signoff. It measures 212.3 um by 24.3 um (5165 um2). The 1 pF MIM
 lies over the clamp bias and the bleeds, at the left. The column, the row drivers, wl_supply
 and the header are not drawn yet, and keep estimated wire loads in their cells.
 
@@ -85,9 +85,11 @@ and the header are not drawn yet, and keep estimated wire loads in their cells.
   Metal2, and x and vg go straight on into the mirror.
 - The bleed and reference rppd stand side by side over their ren switches, with a dummy strip
   at each end. The 22 kohm X load is twenty strips in series above the clamp pair.
-- Mbr, Mir and Mi form one row of nmosHV fingers of 10 um under one thick-oxide marker, between
+- Mbr, Mir and Mi form one row of nmosHV fingers of 20 um under one thick-oxide marker, between
   the reference leg and the clamp pair, with Mir beside Mi. bf leaves on a 2.5 um Metal3 bar
-  along the core's top edge, where the column's wide fuse line will land.
+  along the core's top edge, where the column's wide fuse line will land. The fingers were
+  10 um before, and the extraction gives every finger its own MOSFET, so at 20 um the three
+  devices cost 50 MOSFETs in every deck in place of 100, and the core grew 7.7 um taller.
 - The rest of the StrongARM and the SR latch form one NMOS and one PMOS row with a Metal3
   channel between them.
 - The drawing reads every device size from the cells, so a change of size redraws with the
