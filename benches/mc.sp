@@ -4,6 +4,10 @@ otter-fuse mismatch bench: three reads, then a DC sweep of a test fuse through t
 .include benches/strobes.spice
 .include benches/column.spice
 
+* The first Newton try of the operating point never converges from the latch's undecided
+* state, so the run goes straight to gmin stepping, which finds the same point in half the time.
+.option noopiter
+
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vprog vprog 0 {vprog}

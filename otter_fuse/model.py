@@ -189,7 +189,7 @@ def fit_law(logs, delays):
 
 def spiceinit(folder):
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1"] + [f"osdi {osdi / name}" for name in KIT_OSDI]
+    lines = ["set num_threads=1", "set xtrtol=7"] + [f"osdi {osdi / name}" for name in KIT_OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
