@@ -203,7 +203,7 @@ signoff: all
 	signoff run $(CONFIG)
 
 check: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto tests
 	$(MAKE) --no-print-directory logic-test
 	signoff run $(CONFIG)
 	signoff run signoff/sense_core.toml

@@ -2,6 +2,7 @@ otter-fuse mismatch bench: three reads, then a DC sweep of a test fuse through t
 
 .include cells/sense_core.spice
 .include benches/strobes.spice
+.include benches/wordlines.spice
 .include benches/column.spice
 
 * The first Newton try of the operating point never converges from the latch's undecided
@@ -22,18 +23,14 @@ vpulse pulse 0 0
 .param rfuse6=300 rfuse7=300 rfuse8=300 rfuse9=300
 .param rfuse10=300 rfuse11=300 rfuse12=300 rfuse13=300 rfuse14=300 rfuse15=300
 
-* ROW GATES
-* The bench measures the sense core, so each row's gate comes from a source through the 300 ohm
-* of a driver's output PMOS, with the edges of the row driver at slow, 0.9 V: 10% 2.6 ns after
-* the wordline's clock edge, 2.2 ns from 10% to 90%, and a 0.5 ns fall once the row ends.
-.param rise=2.7n fall=0.6n
-vrow0 g0x 0 dc 0 pwl(0 0 42.3n 0 '42.3n+rise' {vdd} 60.7n {vdd} '60.7n+fall' 0)
-vrow1 g1x 0 dc 0 pwl(0 0 62.3n 0 '62.3n+rise' {vdd} 80.7n {vdd} '80.7n+fall' 0)
-vrow2 g2x 0 dc 0 pwl(0 0 82.3n 0 '82.3n+rise' {vdd} 100.7n {vdd} '100.7n+fall' 0)
+* ROW DRIVERS
+* Rows 0 to 2 are read through their drivers, whose edges slow with the supply at 0.8 V. Row 5
+* is read only in the DC sweep, where a driver holds its gate at vwl, so a source through the
+* 300 ohm of a driver's output PMOS stands in.
+xdriver0 wl0 mode rd g0 vwl vdd 0 row_driver
+xdriver1 wl1 mode rd g1 vwl vdd 0 row_driver
+xdriver2 wl2 mode rd g2 vwl vdd 0 row_driver
 vrow5 g5x 0 dc {vdd} pwl(0 0 1u 0)
-rrow0 g0x g0 300
-rrow1 g1x g1 300
-rrow2 g2x g2 300
 rrow5 g5x g5 300
 vg3 g3 0 0
 vg4 g4 0 0

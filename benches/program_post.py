@@ -13,6 +13,7 @@ NEIGHBOURS = (0, 1, 2)        # read after the pulse
 EXPECTED = (0, 1, 0)          # row 1 blown, its neighbours unprogrammed
 OPEN_VOLTS = 1.2              # the bench's opening charge, 1.2 nC on 1 nF
 SETTLED = 0.02                # within 2% of the current just before the fuse opens
+VWL_BAND = 0.05               # vwl back within 5% of VDD before the walk's first row
 CELLS = [
     "cells/otter_fuse.spice", "cells/sense_core.spice", "cells/clamp_bias.spice", "cells/clamp_pair.spice",
     "cells/ref_leg.spice", "cells/column_switch.spice", "cells/mirror.spice", "cells/strongarm.spice",
@@ -29,6 +30,31 @@ def stresses(wave, nodes):
     flat = overstress.flatten(overstress.read_cells(CELLS), "otter_fuse", "xip", nodes,
                               opaque=["otter_fuse_seq"]).select(SEE_VPROG)
     return overstress.worst(flat.devices, wave)
+
+
+def vwl_return(time, vwl, vsel_off, wordline, vdd):
+    """Seconds from vsel falling to vwl staying within 5% of VDD, and from then to the walk's first row."""
+    time = numpy.asarray(time, dtype=float)
+    outside = numpy.abs(numpy.asarray(vwl, dtype=float) - vdd) - VWL_BAND * vdd
+    row = measure.crossing(time, wordline, vdd / 2, "rise", after=vsel_off)
+    if numpy.interp(row, time, outside) > 0:
+        # still outside as the row rises, so the margin is negative
+        back = measure.crossing(time, outside, 0.0, "fall", after=row)
+    else:
+        late = numpy.flatnonzero((time >= vsel_off) & (time < row) & (outside > 0))
+        back = measure.crossing(time, outside, 0.0, "fall", after=time[late[-1]]) if late.size else vsel_off
+    return back - vsel_off, row - back
+
+
+def reverse_current(time, current, start, stop=None):
+    """Peak (A) and charge (C) of the current into the VDD source from start to stop; i(vdd) is positive into it."""
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    window = (time >= start) & (time <= (time[-1] if stop is None else stop))
+    if numpy.count_nonzero(window) < 2:
+        raise measure.MeasureError(f"too few points after {1e9 * start:.2f} ns for the current into VDD")
+    into = numpy.clip(current[window], 0.0, None)
+    return float(into.max()), float(numpy.trapezoid(into, time[window]))
 
 
 def instance_nodes():
@@ -61,9 +87,17 @@ def main(folder, whole_walk=False, open_volts=OPEN_VOLTS):
     ohms = fuse_values(folder / "program_fuses.txt")
     time = wave["time"]
     fuse_line = wave["v(xip.bf)"]
+    if "i(vdd)" not in wave:
+        raise measure.MeasureError("program.txt has no i(vdd)")
 
     def fuse_current(row):
         return (fuse_line - wave[f"v(xip.xcolumn.f{row})"]) / ohms[row]
+
+    # ENTRY
+    # from vsel rising to the programmed row rising, the current from vprog into VDD
+    vsel_on = measure.crossing(time, wave["v(xip.vsel)"], vdd / 2, "rise")
+    row_on = measure.crossing(time, wave[f"v(xip.wl{ROW})"], vdd / 2, "rise", after=vsel_on)
+    entry_peak, entry_charge = reverse_current(time, wave["i(vdd)"], vsel_on, row_on)
 
     # PULSE
     pulse = wave["v(xip.pulse)"]
@@ -110,6 +144,10 @@ def main(folder, whole_walk=False, open_volts=OPEN_VOLTS):
         print(f"rows {NEIGHBOURS} read {bits} after the pulse")
     misreads = measure.count_misreads(bits, expected)
 
+    # RETURN OF VWL
+    vsel_off = measure.crossing(time, wave["v(xip.vsel)"], vdd / 2, "fall", after=pulse_off)
+    _, vwl_margin = vwl_return(time, wave["v(xip.vwl)"], vsel_off, wave["v(xip.wl0)"], vdd)
+
     # OVERSTRESS
     # worked out before any figure is printed, so a record short of a node prints none
     found = stresses(wave, instance_nodes())
@@ -120,6 +158,9 @@ def main(folder, whole_walk=False, open_volts=OPEN_VOLTS):
     measure.print_figure("unselected_ua", unselected, unit="uA")
     overstress.print_overstress(found)
     measure.print_figure("misreads", misreads)
+    measure.print_figure("vwl_margin_ns", vwl_margin, unit="ns")
+    measure.print_figure("entry_reverse_ma", entry_peak, unit="mA")
+    measure.print_figure("entry_reverse_pc", entry_charge * 1e12)
 
 
 if __name__ == "__main__":

@@ -1,33 +1,84 @@
 .subckt prog_header pulse ren vsel ibias bf vwl vdd vprog vss
 
-* FIRST STAGE
-* Twenty copies of the clamp bias's 4.5u/0.45u diode, with its 1.5 kohm source rppd scaled to
-* 75 ohm, so 10 uA into ibias gives 200 uA, which slews the header's gate in about 40 ns.
-xm1 n2 ibias ns vss sg13_lv_nmos w=90u l=0.45u ng=20 as=28.8p ad=27p ps=121.2u pd=108u
-xrs ns vss vss rppd w=20u l=5.5u
+* REFERENCE
+* In program mode the header takes ibias from the clamp bias's 2 um2 diode. Each of its two
+* stacks is eight 160u/1u devices in series: at L = 1u the threshold is about 90 mV under that
+* of the 0.45u diode, so the stack carries 85 to 93% of ibias, and the series stack cuts the
+* copy's drain sensitivity from about 45%/V (one 8u device) to 8%/V.
+xsr ref vsel ibias vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
+xsg rg vsel ibias vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
+xref1 ref rg rs1 vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xref2 rs1 rg rs2 vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xref3 rs2 rg rs3 vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xref4 rs3 rg rs4 vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xref5 rs4 rg rs5 vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xref6 rs5 rg rs6 vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xref7 rs6 rg rs7 vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xref8 rs7 rg vss vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xcopy1 pa rg cs1 vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xcopy2 cs1 rg cs2 vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xcopy3 cs2 rg cs3 vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xcopy4 cs3 rg cs4 vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xcopy5 cs4 rg cs5 vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xcopy6 cs5 rg cs6 vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xcopy7 cs6 rg cs7 vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+xcopy8 cs7 rg vss vss sg13_lv_nmos w=160u l=1u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
 
-* ENABLE AND CASCODE
-* The lv switch and mirror sit under an hv cascode, so they never see vprog.
-xen n1 pulse n2 vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.5p ad=3p ps=26.5u pd=13.2u
-xcas hg gc n1 vss sg13_hv_nmos w=800u l=0.45u ng=80 as=155.8p ad=152p ps=851.2u pd=830.4u
+* REFERENCE PRECHARGE
+* The stacks' gates hold about 12 pF, which ibias alone would charge in 500 ns. While the IP is
+* idle they follow ibias through 200 kohm, so vsel finds them at the clamp bias's voltage. The
+* path opens in a read, because its charging current would pull VC down by about 4 mV.
+xrpre ibias rp vss rppd w=0.5u l=385u
+xpre rp hold rg vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
-* CASCODE BIAS
-* A replica of the cascode at its current density, on a replica of the clamp bias's diode, fed
-* with about 10 uA from vwl, so n2 sits at the diode's own VGS. With the cascode's gate at VDD, n2 was 0.16 V at ss, -40 C,
-* which cost the first stage 20% of its current; at ff it was 0.6 V, which added as much.
-* vwl is vprog only in program mode, so the stack draws nothing with VDD absent and under
-* 3 uA from vwl in a read.
+* PMOS STAGE
+* 1:5 from VDD, where lv PMOS moves only about 5%/V with its drain against 20 to 90%/V for lv NMOS
+* The wells sit on vp. On vdd, vp's rise at vsel kicked nb 80 mV below vss.
+xinvn vselb vsel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xinvp vselb vsel vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xsp vp vselb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
+xpa pa pa vp vp sg13_lv_pmos w=12u l=3u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u
+xpb nb pa vp vp sg13_lv_pmos w=60u l=3u ng=5 as=10.8p ad=10.8p ps=73.8u pd=73.8u
+
+* NMOS STAGE
+* 1:8.2 into the cascode, the extra 2.5% for the 2 mV drop of the pulse switch. The switch sits
+* in the output's source, so nb stays settled while the pulse is off. A like switch under the
+* diode was dropped, because the output's turn-on kicked its source 0.1 V below vss with vsel
+* on its gate.
+xnb nb nb vss vss sg13_lv_nmos w=20u l=5u ng=2 as=6p ad=3p ps=41.2u pd=20.6u
+xnc n2 nb ncs vss sg13_lv_nmos w=164u l=5u ng=16 as=27.68p ad=24.6p ps=189.5u pd=168.8u
+xen ncs pulse vss vss sg13_lv_nmos w=160u l=0.13u ng=16 as=27p ad=24p ps=185.4u pd=164.8u
+
+* CASCODE
+* The lv stage sits under an hv cascode, so it never sees vprog. Its gate comes from a replica of
+* the cascode and the diode at their current densities, fed with about 7 uA from vwl, so n2
+* sits near the diode's own VGS. The stack always conducts, so gc never follows vwl up while
+* vwl returns from vprog, and it draws under 1 uA from vwl in a read.
+* While the pulse is off, n2 floats up to about 1.36 V at fast, which is what turns the cascode
+* off. Holding n2 low instead drew current from vprog through xmo.
+xcas hg gc n2 vss sg13_hv_nmos w=800u l=0.45u ng=80 as=155.8p ad=152p ps=851.2u pd=830.4u
 xrgc vwl gc vss rppd w=0.5u l=480u
-xcr gc gc nr vss sg13_hv_nmos w=40u l=0.45u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
-xlr nr nr nrs vss sg13_lv_nmos w=4.5u l=0.45u ng=1 as=1.35p ad=1.35p ps=9.6u pd=9.6u
-xlrs nrs vss vss rppd w=1u l=5.5u
+xcr gc gc nr vss sg13_hv_nmos w=14u l=0.45u ng=2 as=5.32p ad=2.66p ps=29.52u pd=14.76u
+xlr nr nr nrs vss sg13_lv_nmos w=3u l=5u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+xlrs nrs vss vss rppd w=1u l=4u   ; lifts nr as the pulse switch lifts the output's source
 
-* SECOND STAGE
-* 1:64 hv PMOS mirror onto bf, 1280 times ibias in all. 1600u/0.6u stays near saturation with 0.55 V across it, so a
-* 300 ohm fuse takes 8 mA from vprog 3.0 V at 8 uA of ibias, and the longer channel holds a
-* 100 ohm fuse at 15 mA with 12 uA and vprog 3.6 V.
-xmd hg hg vprog vprog sg13_hv_pmos w=25u l=0.6u ng=1 as=9.5p ad=9.5p ps=50.76u pd=50.76u
-xmh bf hg vprog vprog sg13_hv_pmos w=1600u l=0.6u ng=160 as=307.8p ad=304p ps=1682u pd=1661u
+* OUTPUT STAGE
+* 1:30 hv PMOS mirror onto bf, about 1050 times ibias in all. 3600u keeps the output within 5% of
+* saturation with 0.42 V across it (8.4 mA into 300 ohm from vprog 3.0 V). Each instance has
+* its own length draw of about 0.5%, so the diode and the output are split into several.
+xmd1 hg hg vprog vprog sg13_hv_pmos w=30u l=0.6u ng=3 as=7.6p ad=7.6p ps=41.52u pd=41.52u
+xmd2 hg hg vprog vprog sg13_hv_pmos w=30u l=0.6u ng=3 as=7.6p ad=7.6p ps=41.52u pd=41.52u
+xmd3 hg hg vprog vprog sg13_hv_pmos w=30u l=0.6u ng=3 as=7.6p ad=7.6p ps=41.52u pd=41.52u
+xmd4 hg hg vprog vprog sg13_hv_pmos w=30u l=0.6u ng=3 as=7.6p ad=7.6p ps=41.52u pd=41.52u
+xmh1 bf hg vprog vprog sg13_hv_pmos w=400u l=0.6u ng=40 as=79.8p ad=76p ps=436u pd=415.2u
+xmh2 bf hg vprog vprog sg13_hv_pmos w=400u l=0.6u ng=40 as=79.8p ad=76p ps=436u pd=415.2u
+xmh3 bf hg vprog vprog sg13_hv_pmos w=400u l=0.6u ng=40 as=79.8p ad=76p ps=436u pd=415.2u
+xmh4 bf hg vprog vprog sg13_hv_pmos w=400u l=0.6u ng=40 as=79.8p ad=76p ps=436u pd=415.2u
+xmh5 bf hg vprog vprog sg13_hv_pmos w=400u l=0.6u ng=40 as=79.8p ad=76p ps=436u pd=415.2u
+xmh6 bf hg vprog vprog sg13_hv_pmos w=400u l=0.6u ng=40 as=79.8p ad=76p ps=436u pd=415.2u
+xmh7 bf hg vprog vprog sg13_hv_pmos w=400u l=0.6u ng=40 as=79.8p ad=76p ps=436u pd=415.2u
+xmh8 bf hg vprog vprog sg13_hv_pmos w=400u l=0.6u ng=40 as=79.8p ad=76p ps=436u pd=415.2u
+xmh9 bf hg vprog vprog sg13_hv_pmos w=400u l=0.6u ng=40 as=79.8p ad=76p ps=436u pd=415.2u
 
 * OFF
 * hg is pulled to vprog unless the pulse is on. po is held low by 200 kohm, so with VDD
@@ -49,6 +100,7 @@ xhp2 hold vsel hm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=
 xhold bf hold vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 
 * WIRE LOADS
-* hg runs over the header; bf leaves on the 6 um Metal3 of the fuse line
-chg hg vss 40f
+* hg and rg run over the header; bf leaves on the 6 um Metal3 of the fuse line
+chg hg vss 80f
+crg rg vss 40f
 .ends prog_header

@@ -1,51 +1,44 @@
 .subckt row_driver wl mode rd g vwl vdd vss
 
 * INPUT INVERTERS
-* A falling wl releases the output PMOS at once and wlb turns the pull-down on; a rising wl
-* turns the row on through wld, one inverter later, so at every corner the last row falls
-* before the next one rises.
-xinp wlb wl vdd vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=5.4p ad=3.6p ps=31.8u pd=15.6u
-xinn wlb wl vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=3.6p ad=1.8p ps=15.6u pd=7.8u
-xdlp wld wlb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=3.6p ad=1.8p ps=15.6u pd=7.8u
-xdln wld wlb vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u
+* wl drives only this inverter, so no node of the vwl domain hangs on the sequencer's wire. The
+* weak PMOS of the second stage slows the rise of wld, which turns the row on, and leaves its fall
+* fast, so at every corner the last row falls before the next one rises.
+xinp wlb wl vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u
+xinn wlb wl vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xdlp wld wlb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xdln wld wlb vss vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * LEVEL SHIFTER
-* lv NMOS switches under hv cascodes whose gates sit at VDD, so p starts to fall once wld passes
-* the lv threshold, and the lv devices never see more than VDD. In program the shifter must flip
-* with vwl at vprog while its NMOS see only VDD, so its PMOS are small: xsp2 is 0.5u/1u, and
-* xsp1, which must turn the output PMOS off when a programmed row falls, is 3u.
-xsc1 p vdd ns1 vss sg13_hv_nmos w=80u l=0.45u ng=8 as=19p ad=15.2p ps=103.8u pd=83.04u
-xsl1 ns1 wld vss vss sg13_lv_nmos w=24u l=0.13u ng=4 as=5.4p ad=3.6p ps=31.8u pd=15.6u
-xsc2 q vdd ns2 vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-xsl2 ns2 wlb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsp1 p q vwl vwl sg13_hv_pmos w=3u l=0.45u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
+* hv inputs straight from the VDD domain. xsl1 must outpull xsp1 at VSG = vprog with only VDD on
+* its gate, and 60u against 2u flips it in 5 ns at ss, -40 C. xsp1 pulls p to vwl when a
+* programmed row falls. The 40 fF MIM on q holds the kick of p's fall through xsp1's gate, which
+* took q 0.4 V below vss without it.
+xsl1 p wld vss vss sg13_hv_nmos w=60u l=0.45u ng=6 as=15.2p ad=11.4p ps=83.04u pd=62.28u
+xsl2 q wlb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xsp1 p q vwl vwl sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 xsp2 q p vwl vwl sg13_hv_pmos w=0.5u l=1u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+xcq q vss cap_cmim w=5.2u l=5.2u
 
 * READ PULL-UP
-* In read, mode is low and vwl is VDD, so wl itself turns the output PMOS off; in program,
-* mode sits at vwl and this path is open. xae is wide because its gate is static in a read, and
-* only xau loads wl. In program xau is on, so wl's rising edge lifts p about 0.25 V above vwl
-* through xau's gate for a nanosecond, before the shifter pulls p down.
-xae pa mode vwl vwl sg13_hv_pmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
-xau p wl pa vwl sg13_hv_pmos w=120u l=0.45u ng=12 as=26.6p ad=22.8p ps=145.3u pd=124.6u
+* A falling row lifts p through the NMOS follower from vdd first, which is four times stronger
+* than an hv PMOS at VSG = VDD, and the PMOS pair takes p the rest of the way to vwl. Above VDD
+* the follower is off, so in program it never joins vwl to vdd. xau sits on vwl's side, so in
+* program its gate couples wld to vwl only, and p hangs on xae, whose gate is static.
+xpu p wlb vdd vss sg13_hv_nmos w=40u l=0.45u ng=4 as=11.4p ad=7.6p ps=62.28u pd=41.52u
+xau pa wld vwl vwl sg13_hv_pmos w=60u l=0.45u ng=6 as=15.2p ad=11.4p ps=83.04u pd=62.28u
+xae p mode pa vwl sg13_hv_pmos w=100u l=0.45u ng=10 as=22.8p ad=19p ps=124.6u pd=103.8u
 
 * OUTPUT STAGE
-* The hv PMOS turns on only once p is within 0.15 V of vss at ss, -40 C, 0.9 V, and 240u brings
-* the bit device's 0.45 pF gate to 95% of vwl 5.9 ns after the clock edge there; a wider one
-* cost more supply current than it saved time. The read pull-down is an lv switch under an hv cascode, driven
-* from the VDD domain, and outpulls the PMOS while p rises, so the row falls before the next one
-* rises. rd, the cascode's gate, is low in program: there the output PMOS stays on with VSG at
-* vprog until the shifter flips, and the read pull-down drew vwl down to 1.35 V at ff. The 8u
-* device holds every unselected row and lets a programmed row fall once the PMOS is off.
-xmp g p vwl vwl sg13_hv_pmos w=240u l=0.45u ng=24 as=49.4p ad=45.6p ps=269.9u pd=249.1u
-xmc g rd ng vss sg13_hv_nmos w=480u l=0.45u ng=48 as=95p ad=91.2p ps=519u pd=498.2u
+* 160u brings the bit device's gate to 95% of vwl 6.4 ns after the clock edge at ss, -40 C, 0.9 V.
+* The follower cuts the PMOS's current within a few hundred ps of a falling row, so the read
+* pull-down need not outpull it for long, and 240u over 48u puts less junction charge on g. rd is
+* low in program, where the 8u device holds every unselected row and lets a programmed row fall
+* once p is up.
+xmp g p vwl vwl sg13_hv_pmos w=160u l=0.45u ng=16 as=34.2p ad=30.4p ps=186.8u pd=166.1u
+xmc g rd ng vss sg13_hv_nmos w=240u l=0.45u ng=24 as=49.4p ad=45.6p ps=269.9u pd=249.1u
+xml ng wlb vss vss sg13_lv_nmos w=48u l=0.13u ng=8 as=9p ad=7.2p ps=63u pd=50.4u
 xmw g wlb vss vss sg13_hv_nmos w=8u l=0.45u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
-xml ng wlb vss vss sg13_lv_nmos w=96u l=0.13u ng=16 as=16.2p ad=14.4p ps=112.8u pd=57.6u
-
-* Q CLAMP
-* q is a small node, and the kick of xsl2's gate through ns2 took it 0.3 V below vss, which put
-* p - q at vprog + 0.3 V on xsp1. 20 fF of MIM holds the kick under 0.1 V.
-xcq q vss cap_cmim w=3.7u l=3.7u
 
 * WIRE LOADS
 cp p vss 5f

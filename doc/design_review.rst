@@ -5,7 +5,8 @@ The plan was reviewed against the specification before design, and its changes f
 drawn core again after the first cut (findings 11 to 15 below come from that second review).
 Finding 16 comes from working the model's agreement row through the access bench's reads.
 Findings 17 to 21 come from the review of the programming path, the margin reads and the array,
-which was made before the programming path was designed.
+which was made before the programming path was designed. Findings 22 to 28 come from the review
+of the program path as built, with its first CI run.
 Each finding keeps its failing case, its severity, the fix taken into the design and the test
 or run that covers it. Figures quoted here come from schematic runs, those of rows 1 to 10
 from the runs named in the README and those of rows 11 and 13 from the access bench. Rows 12
@@ -207,6 +208,72 @@ and 14 name runs of the drawn and extracted core.
        reads, a 21-point sweep, 1 ns steps), and every deck runs at the kit's default reltol of
        1e-3 with KLU.
      - CI time in the README; doc/program.rst, the record of make program.
+   * - 22
+     - The program current leaves its window over mismatch. The header mirrored the clamp
+       bias's 2 um2 diode, so one sigma of its threshold moved the current 3.6%, against
+       nominal margins of 2.1% (8.17 mA at slow, -40 C, 8 uA, 300 ohm) and 2.2% (15.65 mA at
+       fast, 105 C, 12 uA, 100 ohm); 100 samples put 21 under 8 mA and 16 over 16 mA.
+     - high
+     - The header has its own reference in program, two stacks of eight 160u/1u lv NMOS on
+       ibias, then a 1:5 PMOS stage, a 1:8.2 NMOS stage under the hv cascode and a 1:30 hv
+       PMOS mirror of 3600u, which stays within 5% of saturation with 0.42 V across it. The
+       gain is about 1050 times ibias, so the window's centre sits between the two ends.
+     - bench program_mc, rows program_mc_low and program_mc_high (200 samples each, every
+       sample 8 to 16 mA); the program bench's program_current over 40 runs.
+   * - 23
+     - The overstress margins are under 5%, and CI does not see the worst lv event: in program
+       wl's rising edge coupled through xau's gate into p and kicked the lv input inverter
+       below vss (1.429 V in the full-length program at fast).
+     - medium
+     - wl drives only a local inverter, the level shifter's inputs are hv NMOS driven from the
+       VDD domain, and xau sits on vwl's side with its gate on the local wld, so in program p
+       hangs on xae, whose gate is static. The posts print the worst device, its terminals and
+       the time.
+     - program_overstress_lv and _hv at every corner, -40 C and 105 C; make program at slow,
+       fast and fast, -40 C (doc/program.rst names the worst device of each run).
+   * - 24
+     - A reset during the pulse drives current from vprog into VDD: rd rose with vsel while the
+       programmed row was still on, the read pull-down drew vwl down, and the VDD switch turned
+       on before the vprog switch was off (4.4 mA peak, 21.5 pC at fast).
+     - medium
+     - rd is the NOR of vsel and mode, the mode inverter has its own select, held until a
+       sense copy of the vprog switch shows it off, and mode follows vwl down, so the VDD
+       switch turns on only with vwl under VDD. Into program, the vprog switch's gate is
+       pulled down only once a sense copy of the VDD switch shows it off.
+     - bench program_reset at fast and at sf with vprog 3.6 V, rows reset_reverse_current,
+       reset_reverse_charge, reset_overstress_lv, _hv and reset_vwl_margin; rows
+       program_entry_reverse_current and _charge on every program run.
+   * - 25
+     - vwl's return where vprog is high and VDD low was never run.
+     - medium
+     - Run; the return drains vwl with the same 60u NMOS, and no change of VWL_CYCLES was
+       needed.
+     - row program_vwl_margin, the program bench at slow and sf with vprog 3.6 V and VDD
+       0.9 V.
+   * - 26
+     - The supply current lost most of its margin (521 uA at tt against 560 uA), from the row
+       drivers' switched charge and the fight of each output stage with its read pull-down.
+     - medium
+     - The follower from VDD cuts the output PMOS's current within a few hundred picoseconds
+       of a falling row, and the output stage is smaller (160u PMOS, 240u cascode, 48u lv
+       switch), so the charge a read draws fell from 4.5 pC to 2.7 pC in a bench of three
+       drivers.
+     - supply_current at tt. The split of the current by block is not built (pending row
+       supply_breakdown).
+   * - 27
+     - CI no longer fits a smaller machine: 52 min and 313 CPU minutes on 8 cores.
+     - high
+     - Mi, Mir and Mbr drawn in 20 um fingers (50 extracted MOSFETs in place of 100); the mc
+       bench drives its rows through a source impedance with the driver's edges; decks with the
+       co-simulated sequencer keep trtol 7; the model's block runs at 0.1 ns and 5 ohm steps;
+       no access run made twice where an own row caused it; pytest on every core.
+     - .ci/run prints its wall and CPU time; the README's Run time table.
+   * - 28
+     - The row gap is held only at slow, and is 0.31 ns at fast.
+     - medium
+     - The row driver's second inverter has a weak PMOS, so a row turns on late and off early.
+     - row_gap at every corner, -40 C and 105 C, ibias 8 and 12 uA; row_gap_grounded at every
+       corner with vprog at 0; row_gap_vprog_high at slow with vprog 3.6 V.
 
 Changes to the plan
 -------------------

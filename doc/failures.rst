@@ -198,8 +198,151 @@ Mismatch bench four times slower
    four rows it reads and holds the other gates at vss, sweeps the test fuse in 20 ohm steps
    (the offset moved by 0.007%), and takes 1 ns steps.
 
+Header current moved by the clamp diode's mismatch
+   The header mirrored the clamp bias's 2 um2 diode, so one sigma of its threshold moved the
+   program current 3.6%, and 100 fixed-seed samples put 21 under 8 mA at slow and 16 over
+   16 mA at fast. The header now takes ibias in program through its own long-channel stacks,
+   with the gain in strong-inversion stages, and the program_mc bench holds every sample.
+
+Parallel reference diode weak and huge
+   A device in parallel with the clamp diode must sit below the clamp's VGS to take ibias, so
+   it runs near 27/V of gm/ID and would need about 1300 um2 to match to 1%. The reference is
+   a stack of eight 160u/1u devices, whose threshold lies about 90 mV under that of the 0.45u
+   diode, and the gain was moved into strong-inversion stages.
+
+Reference copy high at fast
+   The copy's drain followed VDD less a PMOS VSG (0.28 to 0.77 V), and one 8u lv NMOS moves
+   45% a volt with its drain, so the copy read 28% high at fast. Eight devices in series bring
+   that to 8% a volt.
+
+Header first stage lost its drive at slow
+   The pulse switch between n2 and n1 had only 0.63 V of gate drive at slow and dropped
+   0.16 V, which cost 16% of the current. The switch moved into the output device's source.
+
+Reference gates unsettled at the pulse
+   The stacks' gates hold about 12 pF, which ibias alone charges in about 500 ns. They now
+   follow ibias through 200 kohm while the IP is idle. A diode-tied precharge stole 0.78 uA
+   in a read and pulled VC down 5.5 mV, and a 2u Kelvin switch lagged, before the switched
+   resistor was kept.
+
+Header switch kicked below vss
+   A matched switch under the NMOS diode reached 1.4265 V at fast, because the output's
+   turn-on kicked its source 0.1 V below vss. It was removed and the ratio set to 8.2 to
+   cover the drop of the remaining switch.
+
+PMOS stage node kicked below vss
+   nb went 83 mV below vss as vsel rose, which put 1.403 V on xpb with its well on vdd. The
+   wells moved to the switched supply vp.
+
+Cascode source held low drew from vprog
+   A pull-down on n2 turned the cascode on in a read and drew current from vprog through xmo.
+   It was removed, and n2 now floats up to about 1.36 V at fast, which turns the cascode off.
+
+Cascode bias followed vwl up
+   With the replica stack switched by vsel, gc followed vwl up while vwl returned from vprog.
+   The stack's foot is now a resistor that always conducts.
+
+Reset in the pulse drove vprog into VDD
+   A reset during the pulse dropped vsel, the row and the pulse together, and rd, then the
+   inverse of vsel, released the read pull-downs while row 1's output PMOS was still on. vwl
+   fell from 3.6 V to 2.1 V, the mode inverter lost, and the VDD switch turned on with the
+   vprog switch still on (3.9 mA peak into VDD at fast). rd is now the NOR of vsel and mode,
+   the mode inverter has its own select, and that select is held until a sense copy of the
+   vprog switch shows it off.
+
+Normal return also charged VDD
+   At ff the mode inverter tripped with vwl near 2.3 V while the vprog switch's gate was still
+   at 2.1 V, so the normal return put 2.95 mA and 12.3 pC into VDD (0.56 mA and 3.1 pC at sf
+   with vprog 3.6 V). The same fix serves: mode follows vwl down, and the VDD switch turns on
+   only with vwl under VDD.
+
+Replica trip level for the mode PMOS
+   A diode-connected hv PMOS was tried as the level at which the drain of vwl stops, near VDD.
+   At ss and sf, -40 C it carried less than its sink at VSG 0.9 V and sat at 0 V, so it set
+   no level. It was dropped in favour of mode following vwl down.
+
+Wider drain of vwl kicked the wordlines
+   A 120u drain brought vwl down from 3.6 V in 8 ns at ff, and its edge coupled through the
+   read pull-ups' gates into wl0, 0.09 V under vss (1.41 V on an lv device). The drain went
+   back to 60u.
+
+Entry into program charged VDD
+   The vprog switch's gate was pulled down once the VDD switch's gate passed an hv NMOS
+   threshold, while the VDD switch was still half on, so 0.77 mA and 3.3 pC flowed from vprog
+   into VDD at fast as vsel rose. gp now falls only once a sense copy of the VDD switch shows
+   it off, through one NMOS gated by the NOR of idle and vdd_on.
+
+VDD switch's gate lagged vwl
+   Through its 10 kohm the VDD switch's gate lagged vwl by 0.25 V at sf as vwl rose, which
+   turned the switch back on. xsu ties the gate to vwl while rd is low.
+
+Read-enable gate coupled into VDD
+   With the first two fixes in, 0.45 mA still flowed into VDD at sf through about 1 pF of
+   coupling from mode, mostly the 480u gate of xrph over a well on VDD. Its well moved to vwl,
+   and xrpc holds rdp at vss in program.
+
+vwl rose too fast
+   The remaining 0.6 pF of coupling, mostly the VDD switch's own junction and overlap, still
+   drove current into VDD while vwl rose at 0.33 to 1 V/ns. The vprog switch went from 40u to
+   8u, which slows the rise to under 0.2 V/ns.
+
+Weak pull-down left vwl at VDD
+   A 1u/1u pull-down of the vprog switch's gate, tried for a slower rise, left gp at 2.99 V
+   at sf, -40 C, so vwl never rose and the post failed. The slew is set by the switch's width
+   instead.
+
+vdd_on kicked below vss
+   With vdd_on on the inner PMOS of the NOR, the fall of pull coupled into it and took it
+   0.12 V under vss at fast on the return (1.48 V gate to bulk on an lv device). vdd_on now
+   drives the outer PMOS.
+
+Series node of the gate pull-down adrift
+   The two-device pull-down of the vprog switch's gate left its series node undriven, 0.16 V
+   under vss, and put 3.76 V on xgn1 at slow with vprog 3.6 V. One NMOS takes its place.
+
+Swapped pull-up pair kicked wl instead
+   With xae and xau swapped alone, xau's channel tied its gate to vwl in program, and vwl dips
+   0.33 V when the programmed row's gate charges, so an unselected wl went 0.19 V under vss
+   (1.511 V on an lv device). wl now drives only a local inverter, and xau's gate is the local
+   wld, held by the 8u NMOS of the second inverter.
+
+Direct shifter inputs kicked q below vss
+   With the shifter's hv NMOS driven straight from the VDD domain and no cascodes, p's fall
+   coupled through xsp1's gate and took q 0.43 V under vss (4.03 V on xsp1). A 40 fF MIM on
+   q holds it.
+
+Pull-down gated by p overlapped the rows
+   A read pull-down gated by p removed the fight on g, but p rises through hv PMOS at
+   VSG = VDD, only 0.13 V/ns at slow, so the row gap went to -0.6 ns at tt and -3.6 ns at slow.
+   The pull-down stays on wlb, and an hv NMOS follower from VDD lifts p fast.
+
+Output stage fought its pull-down
+   While g fell, the 240u output PMOS's gate-drain coupling drove p to -0.3 V and kept it on,
+   so every falling row drew 5.5 mA peak and 1.5 pC at tt. The follower cuts the PMOS's current
+   within a few hundred picoseconds, and the output PMOS and the pull-down are smaller.
+
+Small shifter too slow in program
+   With xsl1 at 40u and xsl2 at 1u, the programmed gate took 52 ns to rise and 77 ns to fall at
+   slow. xsl1 is 60u, xsl2 4u and xsp1 2u, for a 5.3 ns rise.
+
+Supply bench split by block did not converge
+   With each block's vdd on its own 0 V source, the supply bench's operating point failed both
+   gmin steppings, and from ramped supplies it had not finished after 25 minutes. The split was
+   reverted, and the current of each block is not yet given.
+
+Supply bench stopped at the first wordline
+   With the new row driver, wordline supply and header, the supply bench stopped at tt with a
+   timestep too small on clk at 90 ns, where the first wordline rises. At 0.2 ns steps it runs
+   through, in the same time, and reads 440.8 uA (438.8 uA with gmin at 1e-11 instead).
+
 Benches
 -------
+
+Row gates from sources hid the driver at 0.8 V
+   To save time the mc bench drove its rows from sources through 300 ohm, with the edges of the
+   row driver at slow, 0.9 V. At 0.8 V the driver is slower, so the bench read every row right
+   where the drivers misread one bit in each sample at -40 C. The rows that the bench reads have
+   their drivers again, and only the DC sweep's row is driven from a source.
 
 Sequencer with no outputs
    In the co-simulation, a reset released at 5 ns, before the first clock edge, left the

@@ -116,12 +116,17 @@ def assert_spikes(result, values):
 # read before the pulse with the opposite bits, and again after it from 320 ns.
 
 PULSE_NS = (100.0, 300.0)
+VSEL_NS = (50.0, 305.0)
 OPEN_NS = 262.3
 READS_NS = (320.0, 340.0, 360.0)
 EARLY_READS_NS = (20.0, 40.0, 60.0)
 DOUT_NS = 12.0
 DONE_NS = 390.0
 UNSELECTED_UA = 0.5
+MA = 1e-3
+# current into VDD: triangles by start and width in ns and peak in mA, inside the entry from
+# vsel rising at 50 ns to row 1 rising at 100 ns
+ENTRY_TRIANGLES = [(60.0, 10.0, 1.5), (80.0, 6.0, 2.0)]
 
 
 def program_current(t, level, settle_ns, dips_ns=()):
@@ -134,6 +139,18 @@ def program_current(t, level, settle_ns, dips_ns=()):
     return pwl(t, sorted(points))
 
 
+def vwl_wave(t, vdd):
+    """VDD, vprog from 60 ns, and back to VDD 10 ns after vsel falls."""
+    off = VSEL_NS[1]
+    return pwl(t, [(0.0, vdd), (50.0, vdd), (60.0, VPROG), (off, VPROG), (off + 10.0, vdd), (t[-1], vdd)])
+
+
+def vwl_margin_ns(vdd):
+    """From vwl within 5% of VDD to the first read after the pulse."""
+    back = VSEL_NS[1] + 10.0 * (1.0 - 0.05 * vdd / (VPROG - vdd))
+    return READS_NS[0] - back
+
+
 def unselected_current(t, mean):
     """mean over the pulse, a zero-charge doublet inside it, and 50 uA before the current settles."""
     on, off = PULSE_NS
@@ -142,13 +159,31 @@ def unselected_current(t, mean):
             + pwl(t, [(105.0, 0.0), (106.0, 50e-6), (114.0, 50e-6), (115.0, 0.0)]))
 
 
+def supply_current(t, triangles):
+    """i(vdd), -0.1 mA as VDD supplies the IP, with positive triangles where current flows into VDD.
+
+    Spikes into VDD before vsel rises and once row 1 is up must stay out of the entry figures."""
+    points = [(0.0, -0.1 * MA), (29.5, -0.1 * MA), (30.0, 5.0 * MA), (30.5, -0.1 * MA),
+              (109.5, -0.1 * MA), (110.0, 4.0 * MA), (110.5, -0.1 * MA), (t[-1], -0.1 * MA)]
+    for start, width, peak in triangles:
+        points += [(start - 0.5, -0.1 * MA), (start, 0.0), (start + width / 2, peak * MA), (start + width, 0.0),
+                   (start + width + 0.5, -0.1 * MA)]
+    return pwl(t, sorted(points))
+
+
+def charge_pc(triangles):
+    return sum(width * peak / 2 for _, width, peak in triangles)   # ns times mA
+
+
 def program_record(folder, vdd, level_ma=10.0, settle_ns=120.0, dips_ns=(), ohms=OHMS, unselected=None,
-                   bits=(0, 1, 0), q_bits=None, open_volts=program_post.OPEN_VOLTS, stop_ns=400.0):
+                   bits=(0, 1, 0), q_bits=None, open_volts=program_post.OPEN_VOLTS, stop_ns=400.0,
+                   entry=ENTRY_TRIANGLES):
     """program.txt and program_fuses.txt of a program run; unselected maps rows to their mean current."""
     t = timebase(stop_ns)
     fuse_line = pwl(t, [(0.0, 0.05), (PULSE_NS[0] - 0.5, 0.05), (PULSE_NS[0] + 1.0, FUSE_LINE),
                         (PULSE_NS[1], FUSE_LINE), (PULSE_NS[1] + 1.0, 0.05)])
-    driven = {"v(xip.bf)": fuse_line, "v(xip.pulse)": pulse(t, *PULSE_NS, vdd)}
+    driven = {"v(xip.bf)": fuse_line, "v(xip.pulse)": pulse(t, *PULSE_NS, vdd),
+              "v(xip.vsel)": pulse(t, VSEL_NS[0], VSEL_NS[1], vdd), "v(xip.vwl)": vwl_wave(t, vdd)}
 
     # fuses
     currents = {row: unselected_current(t, (unselected or {}).get(row, UNSELECTED_UA * 1e-6)) for row in range(ROWS)}
@@ -178,6 +213,7 @@ def program_record(folder, vdd, level_ma=10.0, settle_ns=120.0, dips_ns=(), ohms
     for row in range(ROWS):
         columns[f"v(q{row})"] = levels(t, [(DONE_NS + 2.0, q_bits[row])], vdd)
 
+    columns["i(vdd)"] = supply_current(t, entry)
     write_wrdata(folder / "program.txt", {"time": t * NS, **columns})
     fuse_file(folder / "program_fuses.txt", ohms)
     return lv_node, hv_node
@@ -206,15 +242,44 @@ def test_program_figures(tmp_path, vdd, level, fuse, settle, unselected):
     result = run_post("program_post", tmp_path, vdd)
     found = figure_values(result)
     assert [name for name, _ in found] == ["prog_ma", "prog_ma", "prog_settle_ns", "unselected_ua",
-                                           "overstress_lv_v", "overstress_hv_v", "misreads"]
+                                           "overstress_lv_v", "overstress_hv_v", "misreads", "vwl_margin_ns",
+                                           "entry_reverse_ma", "entry_reverse_pc"]
     values = dict(found[1:])
+    assert values["vwl_margin_ns"] == pytest.approx(vwl_margin_ns(vdd), rel=1e-5)
     assert found[0][1] == pytest.approx(0.99 * level, rel=1e-6)
     assert found[1][1] == pytest.approx(1.015 * level, rel=1e-6)
     assert values["prog_settle_ns"] == pytest.approx(settle - PULSE_NS[0], abs=1e-6)
     assert values["unselected_ua"] == pytest.approx(max(abs(ua) for ua in unselected.values()), rel=1e-5)
     assert values["misreads"] == 0
+    assert values["entry_reverse_ma"] == pytest.approx(2.0, rel=1e-6)
+    assert values["entry_reverse_pc"] == pytest.approx(charge_pc(ENTRY_TRIANGLES), rel=1e-6)
     assert_spikes(result, values)
     assert "rows (0, 1, 2) read [0, 1, 0] after the pulse" in result.stdout
+
+
+@pytest.mark.parametrize("vdd, triangles, peak_ma, charge", [
+    # unequal peaks in both orders, smaller ones, and none at all; charge in pC
+    (1.2, ENTRY_TRIANGLES, 2.0, 13.5),
+    (1.32, ENTRY_TRIANGLES[::-1], 2.0, 13.5),
+    (1.2, [(55.0, 4.0, 0.25), (90.0, 8.0, 0.125)], 0.25, 1.0),
+    (0.9, [], 0.0, 0.0),
+])
+def test_program_entry_current_into_vdd(tmp_path, vdd, triangles, peak_ma, charge):
+    program_record(tmp_path, vdd, entry=triangles)
+    values = dict(figure_values(run_post("program_post", tmp_path, vdd)))
+    assert values["entry_reverse_ma"] == pytest.approx(peak_ma, rel=1e-6, abs=1e-12)
+    assert values["entry_reverse_pc"] == pytest.approx(charge, rel=1e-6, abs=1e-12)
+
+
+def test_program_entry_needs_the_row_after_vsel(tmp_path):
+    program_record(tmp_path, 1.2)
+    path = tmp_path / "program.txt"
+    lines = [line.split() for line in path.read_text().splitlines()]
+    column = lines[0].index("v(xip.vsel)")
+    for fields in lines[1:]:
+        fields[column] = "0"
+    path.write_text("\n".join(" ".join(fields) for fields in lines) + "\n")
+    assert_fails(run_post("program_post", tmp_path, 1.2), "no rise crossing of 0.6")
 
 
 def test_program_settles_after_the_last_excursion(tmp_path):
@@ -310,7 +375,7 @@ def drop_column(path, vector):
 
 
 @pytest.mark.parametrize("vector", ["v(charge)", "v(xip.pulse)", "v(xip.bf)", "v(xip.xcolumn.f1)",
-                                    "v(xip.xcolumn.f9)", "v(xip.wl2)", "v(xip.dout)"])
+                                    "v(xip.xcolumn.f9)", "v(xip.wl2)", "v(xip.dout)", "i(vdd)"])
 def test_program_needs_every_column(tmp_path, vector):
     program_record(tmp_path, 1.2)
     drop_column(tmp_path / "program.txt", vector)
@@ -350,7 +415,8 @@ def test_full_program_reads_the_whole_walk(tmp_path):
     result = run_post("program_full_post", tmp_path, 1.2)
     found = figure_values(result)
     assert [name for name, _ in found] == ["prog_ma", "prog_ma", "prog_settle_ns", "unselected_ua",
-                                           "overstress_lv_v", "overstress_hv_v", "misreads"]
+                                           "overstress_lv_v", "overstress_hv_v", "misreads", "vwl_margin_ns",
+                                           "entry_reverse_ma", "entry_reverse_pc"]
     assert dict(found[1:])["misreads"] == 0
     assert dict(found[1:])["prog_settle_ns"] == pytest.approx(20.0, abs=1e-6)
     word = f"{expected_word():#06x}"
@@ -511,7 +577,7 @@ def test_vprog_first_needs_the_instance_line(tmp_path):
 
 PROGRAM_DECKS = ["program.sp", "program_full.sp"]
 DECKS = PROGRAM_DECKS + ["vprog_first.sp"]
-PROGRAM_COLUMNS = (["charge", "xip.pulse", "xip.bf", "xip.dout", "done"] + [f"xip.wl{row}" for row in range(3)]
+PROGRAM_COLUMNS = (["charge", "xip.pulse", "xip.bf", "xip.dout", "done", "xip.vsel"] + [f"xip.wl{row}" for row in range(3)]
                    + [f"xip.xcolumn.f{row}" for row in range(ROWS)] + [f"q{row}" for row in range(ROWS)])
 VPROG_FIRST_COLUMNS = ["xip.bf"] + [f"xip.xcolumn.f{row}" for row in range(ROWS)]
 
@@ -563,6 +629,14 @@ def test_deck_writes_every_column_its_post_reads(deck, columns):
     text = deck_text(ROOT / "benches" / deck)
     for command in ("save", "wrdata"):
         assert sorted(set(columns) - overstress.saved_nodes(text, command)) == []
+
+
+@pytest.mark.parametrize("deck", PROGRAM_DECKS)
+def test_program_deck_records_the_current_into_vdd(deck):
+    # saved_nodes reads voltages only, so the branch current is looked for in the logical lines
+    lines = [line.text.split() for line in overstress.logical_lines(deck_text(ROOT / "benches" / deck))]
+    for command in ("save", "wrdata"):
+        assert any(fields[:1] == [command] and "i(vdd)" in fields[1:] for fields in lines), command
 
 
 @pytest.mark.parametrize("command", ["save", "wrdata"])

@@ -1,0 +1,24 @@
+otter-fuse program reset bench: rst_n asserted in the middle of row 1's pulse, then the walk's first row
+
+.include cells/sense_core.spice
+.include cells/otter_fuse.spice
+.include benches/sequencer_cosim.spice
+.include benches/program_ip.spice
+.csparam vdd_high = {vdd}
+
+.control
+.include benches/program_record.spice
+save i(vdd)
+shell ln -sfn "$ROOT/build/sequencer/otter_fuse_seq_short.vvp" otter_fuse_seq.vvp
+
+* RESET
+* rst_n falls 50 ns into the pulse, long before the fuse opens, and stays low for the 100 ns
+* that the ports allow at least. prog falls while it is low, so the release starts a plain walk,
+* whose first row rises at 470 ns. The run stops once that row's gate is up.
+alter @vrst[pwl] = [ 0 0 25n 0 25.1n $&vdd_high 300n $&vdd_high 300.1n 0 400n 0 400.1n $&vdd_high ]
+alter @vprogh[pwl] = [ 0 $&vdd_high 340n $&vdd_high 340.1n 0 ]
+tran 1n 480n
+.include benches/program_write.spice
+wrdata program_reset.txt i(vdd)
+.endc
+.end

@@ -44,24 +44,36 @@ wordline supply vwl, which wl_supply makes from VDD in a read and from vprog in 
 column isolation Mi keeps vprog away from every lv device of the sense core, and its replica
 Mir and the bit device's replica Mbr sit in the reference leg, so the trip stays at 550 ohm of
 fuse. In program ren stays low, vwl switches to vprog with every row low, the addressed row
-rises, and the program header drives 1280 times ibias into bf for PROG_CYCLES cycles (250 by
+rises, and the program header drives about 1050 times ibias into bf for PROG_CYCLES cycles (250 by
 default, 5 us at 50 MHz). The fuse line is held at vss whenever neither a read nor a program is
 on, so it cannot drift up with vprog. The walk then reads every row as after a plain reset.
 
-- The header mirrors ibias in two stages: twenty copies of the clamp bias's diode under an hv
-  cascode, then a 1:64 hv PMOS mirror of 1600u/0.6u, which stays near saturation with 0.55 V
-  across it. The cascode's gate comes from a replica stack fed from vwl, so the first stage's
-  drain sits at the diode's own VGS at every corner. With the gate at VDD it lost 20% at ss, -40 C and gained
-  as much at ff.
-- A row driver switches g_k from VDD-domain signals in a read: an lv switch under an hv cascode
-  pulls the output PMOS's gate down, and wl itself pulls it up through a switch that is on only
-  in read mode. A rising wl acts one inverter later than a falling one, so the last row falls
-  below 0.3 V before the next one passes it at every corner. In program the level shifter
-  flips with vwl at vprog, and the read pull-down is off.
-- wl_supply's VDD switch (800u) has its well on vwl, and the vprog switch its well on the higher
-  of vprog and vwl. Each switch that is off has its gate at its higher terminal, and the VDD
-  switch turns on again only once a ratioed inverter has drained vwl near VDD, so no current
-  flows from one supply to the other.
+- The header takes ibias in program through its own reference, two stacks of eight 160u/1u
+  lv NMOS in series. Their threshold lies about 90 mV under that of the clamp bias's 0.45u
+  diode, so they draw 85 to 93% of ibias, and their area holds the program current to under
+  1% a sigma of mismatch. The copy goes through a 1:5 lv PMOS stage, a 1:8.2 lv NMOS stage
+  under an hv cascode (whose gate comes from a replica stack fed from vwl) and a 1:30 hv PMOS
+  mirror of 3600u/0.6u onto bf, which stays within 5% of saturation with 0.42 V across it.
+  The pulse switches the NMOS stage's source. While the IP is idle the stacks' gates follow
+  ibias through 200 kohm, so they are settled when a program starts.
+- A row driver switches g_k from VDD-domain signals in a read. wl drives only a local inverter.
+  A falling row lifts the output PMOS's gate through an hv NMOS follower from VDD, and a pair
+  of hv PMOS gated by mode takes it the rest of the way to vwl, while a read pull-down (an lv
+  switch under an hv cascode on rd) discharges g_k. A rising row acts through a second inverter
+  with a weak PMOS, so the last row falls below 0.3 V before the next one passes it at every
+  corner. In program an hv level shifter flips with vwl at vprog, its inputs straight from the
+  VDD domain, and the read pull-down is off. The follower cuts the output PMOS's current within
+  a few hundred picoseconds of a falling row, so the output stage no longer fights its
+  pull-down, which halved the charge each read draws.
+- wl_supply's VDD switch (800u) has its well on vwl, and the vprog switch (8u) its well on the
+  higher of vprog and vwl. Each switch that is off has its gate at its higher terminal. Into
+  program, the vprog switch's gate is pulled down only once a sense copy of the VDD switch shows
+  it off. Back from program, vwl is drained only once a sense copy of the vprog switch shows it
+  off, and mode follows vwl down until vwl is under VDD, so the VDD switch turns on with vwl
+  below VDD. No current flows from one supply into the other in either direction.
+- rd, which enables the read pull-downs, is the NOR of vsel and mode, so after a reset during
+  the pulse the programmed row falls before any read pull-down acts on it, and the return keeps
+  the order of the normal sequence.
 - With VDD absent every program switch stays off. The header's enable is held low by a
   resistor, and the vprog switch's gate is held at its well.
 
