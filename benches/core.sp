@@ -3,6 +3,7 @@ otter-fuse core bench: the drawn sense core on a bench column, five reads in bot
 .include cells/sense_core.spice
 .include benches/strobes.spice
 .include benches/wordlines.spice
+.include benches/wordlines_late.spice
 .include benches/column.spice
 
 * SUPPLIES AND BIAS

@@ -3,6 +3,7 @@ otter-fuse threshold bench: the fuse resistance at which a read flips, after 300
 .include cells/sense_core.spice
 .include benches/strobes.spice
 .include benches/wordlines.spice
+.include benches/wordlines_late.spice
 .include benches/column.spice
 
 * SUPPLIES AND BIAS

@@ -85,6 +85,9 @@ xidp idle vsel vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd
 xidn idle vsel vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpp1 pullp vdd_on vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xpp2 pull idle pullp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* pullp floats while both PMOS are off, and vdd_on's rise at the return lifted it to 1.416 V at
+* ff, -40 C, across xpp2; 400 kohm to vdd holds it there.
+xrpp pullp vdd vss rppd w=0.5u l=770u
 xpn1 pull idle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpn2 pull vdd_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xgn gp pull vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
