@@ -3,12 +3,11 @@ otter-fuse mismatch bench: three reads, then a DC sweep of a test fuse through t
 .include cells/sense_core.spice
 .include benches/strobes.spice
 .include benches/wordlines.spice
+.include benches/column_read.spice
 
-* The first Newton try of the operating point never converges from the latch's undecided
-* state, so the run goes straight to gmin stepping, which finds the same point in half the time.
 * Trapezoidal steps gave every figure of 24 samples (6 at each of the bench's four conditions)
 * equal to those of gear, in 79% of the time.
-.option noopiter method=trap
+.option method=trap
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -17,19 +16,6 @@ ib 0 ibias dc 10u
 rib ibias 0 1meg
 vvsel vsel 0 0
 vpulse pulse 0 0
-
-* COLUMN AND WORDLINE SUPPLY
-* The header loads bf as in the IP. The bench measures no part of the wordline supply, so in
-* place of wl_supply vwl comes from VDD through the VDD switch's 20 ohm with its 3.7 pF, and the
-* read state of mode and rd from VDD-domain sources through 1 kohm.
-xcolumn bf g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 fuse_column
-xheader pulse ren vsel ibias bf vwl vdd vprog 0 prog_header
-rvwl vdd vwl 20
-cvwl vwl 0 3.7p
-vmode modes 0 0
-rmode modes mode 1k
-vrd rds 0 {vdd}
-rrd rds rd 1k
 
 * FUSES
 * rows 0 to 2 are read in the transient, row 5 is the test fuse of the sweep

@@ -344,6 +344,23 @@ Row gates from sources hid the driver at 0.8 V
    where the drivers misread one bit in each sample at -40 C. The rows that the bench reads have
    their drivers again, and only the DC sweep's row is driven from a source.
 
+DC sweep's operating point by transient
+   With the mc bench's operating points sent straight to gmin stepping (noopiter), 8 of 800
+   samples found the DC sweep's first point only by ngspice's transient fallback, because the SR
+   latch holds either state with ren high and no strobe, and the post refused their sweeps. The
+   model's DC block run at sf failed the same way and stopped. Both decks now take vwl, mode
+   and rd from VDD-domain sources in place of wl_supply, which they do not measure. With that,
+   120 samples of the mc bench (still with noopiter) and the sf block run found every operating
+   point. noopiter was dropped as well, so the direct Newton try comes first again.
+
+Model's small-signal point with ren low
+   With the new row drivers in the model's block runs, the operating point of the small-signal
+   run failed every gmin and source stepping at sf and fell back on a transient operating
+   point, which takes each source's value at time zero, with ren and the row low. X sat at
+   vss and the AC gain never fell 3 dB, so the model stopped. The block runs measure the sense
+   core, so their rows are now driven from sources through 300 ohm with the driver's edges at
+   slow, and gmin stepping converges at sf and slow.
+
 Sequencer with no outputs
    In the co-simulation, a reset released at 5 ns, before the first clock edge, left the
    sequencer's outputs at zero for the whole run with only a warning. Every deck now releases

@@ -6,10 +6,11 @@ whole circuit, the sense core extracted, and the walk after it runs to done. The
 opens to 3 kohm once vprog has delivered 36 nC, 90% of the pulse at 8 mA. The figures are
 held to the limits of the program rows. These runs are outside CI.
 
-The runs were made on 2026-12-19 by:
+The runs were made on 2026-12-20 by:
 
 - ``signoff sim signoff/otter_fuse.toml program_full --corner slow --out build/program/slow``
 - ``signoff sim signoff/otter_fuse.toml program_full --corner fast --out build/program/fast``
+- ``signoff sim signoff/otter_fuse.toml program_full --corner fast --at temp=-40 --out build/program/fast_cold``
 
 .. list-table::
    :header-rows: 1
@@ -22,16 +23,32 @@ The runs were made on 2026-12-19 by:
      - misreads
      - result
    * - slow
-     - 8.851 to 9.03
-     - 0.0009618
-     - 0.9562
-     - 3.166
+     - 9.036 to 9.237
+     - 0.00103
+     - 1.036
+     - 3.094
      - 0
      - pass
    * - fast
-     - 10.55 to 10.75
-     - 0.0102
-     - 1.429
-     - 3.872
+     - 10.52 to 10.83
+     - 0.01031
+     - 1.347
+     - 3.725
      - 0
      - pass
+   * - fast_temp_-40.0
+     - 10.77 to 10.98
+     - 0.001071
+     - 1.346
+     - 3.732
+     - 0
+     - pass
+
+The worst stress of each run, where the post found it:
+
+- slow, lv: 1.036 V, d-b of xip.xheader.xnc at 251.6 ns
+- slow, hv: 3.094 V, d-s of xip.xdriver1.xmc at 5270.5 ns
+- fast, lv: 1.347 V, d-s of xip.xsupply.xrnl at 5471.2 ns
+- fast, hv: 3.725 V, d-s of xip.xsupply.xvs at 70.7 ns
+- fast_temp_-40.0, lv: 1.346 V, d-s of xip.xsupply.xrnl at 5471.1 ns
+- fast_temp_-40.0, hv: 3.732 V, d-s of xip.xsupply.xvs at 70.6 ns

@@ -2,7 +2,7 @@ otter-fuse model block run: one fuse swept through the trip
 
 .include header.spice
 .include cells.spice
-.include column.spice
+.include column_read.spice
 
 * SUPPLIES AND BIAS
 .param ibias=10u
@@ -14,16 +14,17 @@ ib 0 ibias dc {ibias}
 rib ibias 0 1meg
 
 * READ STATE
-* ren and wl0 high, sae low, all through kit buffers as the sequencer drives them
+* ren high and sae low through kit buffers as the sequencer drives them, and row 0 on
 .param rfuse0=550 rfuse1=300 rfuse2=300 rfuse3=300 rfuse4=300 rfuse5=300 rfuse6=300 rfuse7=300
 .param rfuse8=300 rfuse9=300 rfuse10=300 rfuse11=300 rfuse12=300 rfuse13=300 rfuse14=300 rfuse15=300
 vren renx 0 {vdd}
-vwl0 wl0x 0 {vdd}
 vsae saex 0 0
 xbren ren renx vdd 0 sg13g2_buf_2
-xbwl0 wl0 wl0x vdd 0 sg13g2_buf_2
 xbsae sae saex vdd 0 sg13g2_buf_2
-xdriver0 wl0 mode rd g0 vwl vdd 0 row_driver
+* a driver holds a selected row's gate at vwl in DC, so a source through the 300 ohm of its
+* output PMOS stands in, as in the small-signal run
+vrow0 g0x 0 {vdd}
+rrow0 g0x g0 300
 vg1 g1 0 0
 vg2 g2 0 0
 vg3 g3 0 0

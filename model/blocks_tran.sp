@@ -2,7 +2,7 @@ otter-fuse model block run: the pole at X, and eight strobes on either side of t
 
 .include header.spice
 .include cells.spice
-.include column.spice
+.include column_read.spice
 .include fuses.spice
 
 * SUPPLIES AND BIAS
@@ -45,15 +45,30 @@ xbwl6 wl6 wl6x vdd 0 sg13g2_buf_2
 xbwl7 wl7 wl7x vdd 0 sg13g2_buf_2
 xbwl8 wl8 wl8x vdd 0 sg13g2_buf_2
 xbsae sae saex vdd 0 sg13g2_buf_2
-xdriver0 wl0 mode rd g0 vwl vdd 0 row_driver
-xdriver1 wl1 mode rd g1 vwl vdd 0 row_driver
-xdriver2 wl2 mode rd g2 vwl vdd 0 row_driver
-xdriver3 wl3 mode rd g3 vwl vdd 0 row_driver
-xdriver4 wl4 mode rd g4 vwl vdd 0 row_driver
-xdriver5 wl5 mode rd g5 vwl vdd 0 row_driver
-xdriver6 wl6 mode rd g6 vwl vdd 0 row_driver
-xdriver7 wl7 mode rd g7 vwl vdd 0 row_driver
-xdriver8 wl8 mode rd g8 vwl vdd 0 row_driver
+* ROW GATES
+* The block run measures the sense core, so each row's gate comes from a source through the
+* 300 ohm of a driver's output PMOS, with the row driver's edges at slow, 0.9 V. With the
+* drivers the operating point of the small-signal run failed every stepping at sf and fell
+* back on a transient one, which takes the sources' values at time zero, with ren low.
+.param rise=2.7n fall=0.6n
+vrow0 g0x 0 dc 0 pwl(0 0 42.3n 0 '42.3n+rise' {vdd} 60.7n {vdd} '60.7n+fall' 0)
+rrow0 g0x g0 300
+vrow1 g1x 0 dc 0 pwl(0 0 62.3n 0 '62.3n+rise' {vdd} 80.7n {vdd} '80.7n+fall' 0)
+rrow1 g1x g1 300
+vrow2 g2x 0 dc 0 pwl(0 0 82.3n 0 '82.3n+rise' {vdd} 100.7n {vdd} '100.7n+fall' 0)
+rrow2 g2x g2 300
+vrow3 g3x 0 dc 0 pwl(0 0 102.3n 0 '102.3n+rise' {vdd} 120.7n {vdd} '120.7n+fall' 0)
+rrow3 g3x g3 300
+vrow4 g4x 0 dc 0 pwl(0 0 122.3n 0 '122.3n+rise' {vdd} 140.7n {vdd} '140.7n+fall' 0)
+rrow4 g4x g4 300
+vrow5 g5x 0 dc 0 pwl(0 0 142.3n 0 '142.3n+rise' {vdd} 160.7n {vdd} '160.7n+fall' 0)
+rrow5 g5x g5 300
+vrow6 g6x 0 dc 0 pwl(0 0 162.3n 0 '162.3n+rise' {vdd} 180.7n {vdd} '180.7n+fall' 0)
+rrow6 g6x g6 300
+vrow7 g7x 0 dc 0 pwl(0 0 182.3n 0 '182.3n+rise' {vdd} 200.7n {vdd} '200.7n+fall' 0)
+rrow7 g7x g7 300
+vrow8 g8x 0 dc {vdd} pwl(0 0 202.3n 0 '202.3n+rise' {vdd})
+rrow8 g8x g8 300
 vg9 g9 0 0
 vg10 g10 0 0
 vg11 g11 0 0

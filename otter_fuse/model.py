@@ -302,7 +302,7 @@ def main():
     spiceinit(folder)
     link(folder, "header.spice", os.environ["SIGNOFF_HEADER"])
     link(folder, "cells.spice", os.environ["SIGNOFF_NETLIST"])
-    link(folder, "column.spice", ROOT / "benches" / "column.spice")
+    link(folder, "column_read.spice", ROOT / "benches" / "column_read.spice")
 
     # DC SWEEP
     (folder / "blocks_dc.sp").write_text((MODEL / "blocks_dc.sp").read_text())
