@@ -125,10 +125,19 @@ at once. Every device that can see vprog is hv, or sees at most VDD: the figures
 largest voltage between any two terminals of every lv and every hv device in the column, the row
 drivers, wl_supply, the header and Mi over each whole run.
 
+The program current is about 1050 times ibias. The header takes ibias in program through its
+own reference, whose area holds the current to under 1% a sigma of mismatch. Back from a program,
+or after a reset during the pulse, vwl is drained before the VDD switch turns on, and into
+program the vprog switch turns on only once the VDD switch is off, so no current flows from
+vprog into VDD. After a reset that ends a program sequence, rst_n must stay low for at least
+100 ns, so that vwl is back at VDD before the walk.
+
 The program rows run the whole circuit with the sense core extracted, at every corner, -40 C
 and 105 C, ibias at 8 and 12 uA and a fuse of 100 or 300 ohm before it opens, 40 runs of the
-program bench with a 10-cycle pulse (`signoff run signoff/otter_fuse.toml` in the CI run named
-in the README). The full-length program of 250 cycles is recorded in doc/program.rst.
+program bench with a 10-cycle pulse, and the program_mc bench runs the header with a bit device
+and a bench fuse over 200 fixed-seed samples at each end of the window (`signoff run
+signoff/otter_fuse.toml` in the CI run named in the README). The full-length program of 250
+cycles is recorded in doc/program.rst.
 
 .. list-table::
    :header-rows: 1
@@ -139,40 +148,53 @@ in the README). The full-length program of 250 cycles is recorded in doc/program
      - Max
    * - program current after the header settles
      - 8 to 16 mA
-     - 8.17 mA (slow, -40 C, 8 uA, 300 ohm)
-     - 15.65 mA (fast, 105 C, 12 uA, 100 ohm)
-   * - header settling, pulse edge to within 2%
-     -
-     - 33.9 ns
-     - 59.5 ns (slow, -40 C, 8 uA, 300 ohm)
+     - 8.36 mA (slow, -40 C, 8 uA, 300 ohm)
+     - 14.22 mA (fast, -40 C, 12 uA, 100 ohm)
+   * - program current over mismatch, every sample
+     - 8 to 16 mA
+     - 8.25 mA (slow, -40 C, 8 uA, 300 ohm)
+     - 14.26 mA (fast, 105 C, 12 uA, 100 ohm)
    * - mean current of the most loaded unselected fuse
      - at most 10 uA
      -
-     - 0.054 uA
+     - 0.070 uA
    * - largest voltage across two terminals of an lv device
      - at most 1.45 V
      -
-     - 1.378 V (fast)
+     - 1.351 V (fast, 105 C)
    * - largest voltage across two terminals of an hv device
      - at most 3.96 V
      -
-     - 3.881 V (fast, vprog 3.6 V)
+     - 3.732 V (fast, -40 C, vprog 3.6 V)
    * - misreads of the programmed row and its neighbours
      - 0
      -
      - 0
+   * - current into VDD entering program, peak and charge
+     - at most 0.1 mA, 1 pC
+     -
+     - 0.057 mA, 0.010 pC (fast, -40 C)
+   * - current into VDD after a reset in the pulse, peak and charge
+     - at most 0.1 mA, 1 pC
+     -
+     - 0 mA, 0 pC (fast and sf)
+   * - vwl within 5% of VDD ahead of the walk's first row, vprog 3.6 V
+     - at least 0 ns
+     - 73.7 ns (slow)
+     -
    * - largest fuse current, vprog to 3.6 V with VDD at 0, then VDD
      - at most 10 uA
      -
-     - 1.59 uA (tt)
+     - 2.33 uA (tt)
    * - largest voltage across an hv device in that run
      - at most 3.96 V
      -
-     - 3.624 V (fast)
+     - 3.602 V (slow)
 
-The hv figure is the shifter's p - q at the instant a programmed row rises: wl's edge lifts the
-output PMOS's gate about 0.25 V above vwl through the read pull-up's gate for a nanosecond. The
-lv figure is the same edge's kick on a wordline input, 0.06 V below vss.
+A program started right after power-up begins with the header's reference gates partly
+charged, because they follow ibias through 200 kohm only while the IP is idle. The gates hold
+about 12 pF, which ibias charges in about 500 ns, a tenth of the 5 us pulse. The program bench
+starts from an operating point, so no bench runs that case.
 
 Electrical characteristics
 --------------------------

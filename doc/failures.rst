@@ -341,7 +341,7 @@ Benches
 Row gates from sources hid the driver at 0.8 V
    To save time the mc bench drove its rows from sources through 300 ohm, with the edges of the
    row driver at slow, 0.9 V. At 0.8 V the driver is slower, so the bench read every row right
-   where the drivers misread one bit in each sample at -40 C. The rows that the bench reads have
+   in 4 samples where the drivers misread one bit in each sample at -40 C. The rows that the bench reads have
    their drivers again, and only the DC sweep's row is driven from a source.
 
 DC sweep's operating point by transient
@@ -561,6 +561,15 @@ Gate-level read stalled at slow
 
 Set-up
 ------
+
+CI over its time on 8 cores
+   The fresh-clone run of commit f83c568 took 52 min and 313 CPU minutes. Wider fingers for Mi,
+   Mir and Mbr, trtol 7 in the co-simulated decks, a lighter mc deck with trapezoidal steps,
+   coarser model block runs and pytest on every core took the run of commit 33c41bf to 42 min
+   and 261 CPU minutes, with 408 more runs of the new benches in it. The mc samples (112 CPU
+   minutes) and the program runs (53) are still over the aim, because the header and the
+   wordline supply grew to 56 and 32 devices in every whole-circuit deck. It stays in
+   signoff/pending as ci_time.
 
 make sim on a fresh clone
    In a fresh clone make sim stopped with no file build/layout/sense_core.gds, because the

@@ -144,7 +144,7 @@ not at vprog, and a reset ends the pulse at once.
 | cells/fuse_column.spice | 16 bench-model fuses (rfuse0 to rfuse15) on 200u/0.45u hv bit devices |
 | cells/row_driver.spice | one row's driver: VDD-domain read edges, a level shifter for program |
 | cells/wl_supply.spice | the wordline supply vwl, from VDD in read and vprog in program |
-| cells/prog_header.spice | the program current source from vprog onto bf, and the fuse line's hold |
+| cells/prog_header.spice | the program current source from vprog onto bf with its own reference on ibias, and the fuse line's hold |
 | cells/column_switch.spice | Mi, the hv column isolation between bf and the clamp's bitline |
 | cells/clamp_bias.spice | replica diode and 1.5 kohm rppd from ibias, 1 pF MIM on VC, bitline hold |
 | cells/clamp_pair.spice | matched 48u/0.45u clamps and the two 1 kohm bleeds, switched by ren |
@@ -156,7 +156,7 @@ not at vprog, and a reset ends the pulse at once.
 | layout/sense_core.py, layout/plot.py | the drawing of the sense core and its picture |
 | rtl/otter_fuse_seq.sv | the sequencer: reset synchroniser, read walk and program sequence |
 | benches/sequencer_cosim.spice | the sequencer in Icarus through d_cosim, behind kit stdcell drivers |
-| benches/ | the decks and their posts; column.spice, strobes.spice, access_reads.spice, program_ip.spice and walk.spice are the stimulus that several decks share |
+| benches/ | the decks and their posts; column.spice, column_read.spice, strobes.spice, wordlines.spice, access_reads.spice, program_ip.spice and walk.spice are the stimulus that several decks share. program_mc.sp runs the header with its reference, a bit device and a bench fuse over mismatch, and program_reset.sp asserts rst_n in the middle of the pulse |
 | synth/ | Yosys synthesis on sg13g2_stdcell, and the sequencer's SPICE view on the kit's cells, which Yosys writes behind the kit input buffers and output drivers of synth/otter_fuse_seq_io.v |
 | flow/ | the sequencer through the stock OpenROAD flow, its constraints and its timing at each corner |
 | model/ | the real-number model of the sense core, column and program header, its access bench, and its block-run decks |
@@ -167,75 +167,77 @@ not at vprog, and a reset ends the pulse at once.
 
 Every figure below is on the sense core as drawn and extracted, with the column, its drivers,
 wl_supply and the header as schematics. This commit's figures come from the `.ci/run` of
-commit f83c568 on a fresh clone (`signoff run signoff/otter_fuse.toml` and
-`signoff run signoff/sense_core.toml`, both SIGNOFF PASS). The last landing's come from its
-README, where the column had lv row selects; a row that the hv column moved keeps that figure
-beside the new one. The mismatch rows use 200 fixed-seed samples at each temperature, and ibias
-is 10 uA unless a row says otherwise.
+commit 33c41bf on a fresh clone (`signoff run signoff/otter_fuse.toml` and
+`signoff run signoff/sense_core.toml`, both SIGNOFF PASS). The last landing's figures are those of its
+README, from the `.ci/run` of commit f83c568. The mismatch rows use 200 fixed-seed samples at
+each temperature, and ibias is 10 uA unless a row says otherwise.
 
 | row | limit | last landing | this commit | worst at |
 |---|---|---|---|---|
 | pattern read, typical (read_typical) | 0 misreads | 0 | 0 | tt |
 | pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | 0 at each corner | every corner |
-| access time (access_time) | at most 20 ns | 13.17 ns, from the wordline's 50% point | 13.66 ns, from the clock edge that launches the wordline | slow, 0.9 V, -40 C |
+| access time (access_time) | at most 20 ns | 13.66 ns | 13.63 ns | slow, 0.9 V, -40 C |
 | misreads over mismatch (mismatch_reads) | 0 | 0 in 400 samples | 0 in 400 samples | slow, -40 C and 105 C |
-| offset sigma, share of Iref (offset_sigma) | at most 6% | 2.83% (-40 C), 2.22% (105 C) | 3.20% (-40 C), 2.46% (105 C) | slow |
-| selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0777 V | 0.0754 V | fast, 1.32 V, 105 C |
-| forward junction current (junction_current) | at most 2 uA | 0.068 uA | 0.055 uA | fast, 1.32 V, 105 C |
-| supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 295 uA | 521 uA | tt, 1.2 V, 27 C |
-| mirror VSG (own row mirror_vsg) | at most 0.47 V (0.50 V before) | 0.426 V | 0.425 V | slow, 0.9 V, -40 C |
-| junction current when hot (own row junction_slow_hot) | at most 2 uA | 0.164 uA | 0.148 uA | slow, 0.9 V, 105 C |
-| selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0881 V | 0.0859 V | slow, 105 C, 12 uA |
+| offset sigma, share of Iref (offset_sigma) | at most 6% | 3.20% (-40 C), 2.46% (105 C) | 3.02% (-40 C), 2.35% (105 C) | slow |
+| selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0754 V | 0.0759 V | fast, 1.32 V, 105 C |
+| forward junction current (junction_current) | at most 2 uA | 0.055 uA | 0.055 uA | fast, 1.32 V, 105 C |
+| supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 521 uA | 441 uA | tt, 1.2 V, 27 C |
+| mirror VSG (own row mirror_vsg) | at most 0.47 V | 0.425 V | 0.425 V | slow, 0.9 V, -40 C |
+| junction current when hot (own row junction_slow_hot) | at most 2 uA | 0.148 uA | 0.151 uA | slow, 0.9 V, 105 C |
+| selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0859 V | 0.0867 V | slow, 105 C, 12 uA |
 | access bench misreads (own row access_misreads) | 0 | 0 | 0 | every corner, -40 C and 105 C, 8 and 12 uA |
-| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 6.1 mV | 13.6 mV | slow, -40 C, 8 uA |
-| 0.8 V misreads (stretch low_supply_reads) | 0 | 0 in 400 samples | 1 bit in each of the 200 samples at -40 C, 0 at 105 C (missed) | slow |
+| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 13.6 mV | 14.1 mV | slow, -40 C, 8 uA |
+| 0.8 V misreads (stretch low_supply_reads) | 0 | 1 bit in each of the 200 samples at -40 C, 0 at 105 C (missed) | 1 bit in each of the 200 samples at -40 C, 0 at 105 C (missed) | slow |
 | 800 ohm programmed limit (stretch programmed_800) | 0 | 0 in 400 samples | 0 in 400 samples | slow |
 | core reads on a bench column (core_reads) | 0 misreads | 0 at each corner | 0 at each corner | every corner |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | 0 errors, match | 0 errors, match | sense_core |
-| model against transistors, access time (model_agreement) | at most 15% | 0.86% | 3.08% | slow |
-| model against transistors, decision time (own row model_decision) | at most 15% | 3.1% | 2.71% | fast |
-| model's trip resistance (own row model_trip) | 408 to 735 ohm | 506 to 599 ohm | 504 to 599 ohm | fast to slow |
+| model against transistors, access time (model_agreement) | at most 15% | 3.08% | 2.72% | slow |
+| model against transistors, decision time (own row model_decision) | at most 15% | 2.71% | 3.95% | tt |
+| model's trip resistance (own row model_trip) | 408 to 735 ohm | 504 to 599 ohm | 503 to 604 ohm | fast to slow |
 | model's misreads on the access reads (own row model_misreads) | 0 | 0 | 0 | every corner |
 | sequencer's bench around the model (logic_bench) | 0 failures | 0 | 0 | RTL |
 | unknown outputs after reset (logic_reset) | 0 | 0 | 0 | RTL |
-| reads with vprog at 0, 3.0 and 3.6 V (own row access_misreads_vprog) | 0 | | 0 | slow |
-| access time with vprog at 0, 3.0 and 3.6 V (own row access_time_vprog) | at most 20 ns | | 13.66 ns | slow, vprog 3.6 V |
-| gap from the last row below 0.3 V to the next above it (own row row_gap) | at least 0 ns | | 2.50 ns | slow; 0.31 ns at fast |
-| program current after the header settles (own row program_current) | 8 to 16 mA | | 8.17 to 15.65 mA | slow, -40 C, 8 uA, 300 ohm; fast, 105 C, 12 uA, 100 ohm |
-| most loaded unselected fuse during the pulse (own row unselected_current) | at most 10 uA | | 0.054 uA | fast, 105 C |
-| overstress, lv, program run (own row program_overstress_lv) | at most 1.45 V | | 1.378 V | fast |
-| overstress, hv, program run (own row program_overstress_hv) | at most 3.96 V | | 3.881 V | fast |
-| misreads of the programmed row and its neighbours (own row program_misreads) | 0 | | 0 | every run |
-| largest fuse current, vprog before VDD (own row vprog_first_fuses) | at most 10 uA | | 1.59 uA | tt |
-| overstress, vprog before VDD (own rows vprog_first_overstress_lv, _hv) | at most 1.45 V, 3.96 V | | 1.320 V, 3.624 V | fast |
+| reads with vprog grounded and at 3.6 V (own row access_misreads_vprog), at 3.0 V (access_misreads_slow) | 0 | 0 | 0 | slow |
+| access time with vprog grounded and at 3.6 V (own row access_time_vprog) | at most 20 ns | 13.66 ns | 13.63 ns | slow |
+| row gap, vprog at the corner's value (own row row_gap) | at least 0 ns | 2.50 ns, at slow only | 0.52 ns | fast, -40 C, 12 uA |
+| row gap, vprog grounded (own row row_gap_grounded) | at least 0 ns | | 0.59 ns | fast |
+| row gap, vprog 3.6 V (own row row_gap_vprog_high) | at least 0 ns | | 3.47 ns | slow |
+| program current after the header settles (own row program_current) | 8 to 16 mA | 8.17 to 15.65 mA | 8.36 to 14.22 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
+| program current over mismatch (own rows program_mc_low, program_mc_high) | 8 to 16 mA on every sample | | 8.25 to 8.64 mA; 13.51 to 14.26 mA | slow, -40 C, 8 uA, 300 ohm; fast, 105 C, 12 uA, 100 ohm |
+| most loaded unselected fuse during the pulse (own row unselected_current) | at most 10 uA | 0.054 uA | 0.070 uA | fast, 105 C |
+| overstress, lv, program run (own row program_overstress_lv) | at most 1.45 V | 1.378 V | 1.351 V | fast, 105 C: the header's xnc, n2 to vss |
+| overstress, hv, program run (own row program_overstress_hv) | at most 3.96 V | 3.881 V | 3.732 V | fast, -40 C: the wordline supply's xvs, vprog_on to vprog |
+| misreads of the programmed row and its neighbours (own row program_misreads) | 0 | 0 | 0 | every run |
+| vwl back before the walk, program with vprog 3.6 V (own row program_vwl_margin) | at least 0 ns | | 73.7 ns | slow |
+| current into VDD entering program (own rows program_entry_reverse_current, _charge) | at most 0.1 mA, 1 pC | | 0.057 mA, 0.010 pC | every run |
+| reset in the pulse: current into VDD (own rows reset_reverse_current, _charge) | at most 0.1 mA, 1 pC | | 0 mA, 0 pC | fast and sf, vprog 3.6 V |
+| reset in the pulse: overstress (own rows reset_overstress_lv, _hv) | at most 1.45 V, 3.96 V | | 1.347 V, 3.726 V | fast |
+| reset in the pulse: vwl back before the walk (own row reset_vwl_margin) | at least 0 ns | | 88.1 ns | sf |
+| largest fuse current, vprog before VDD (own row vprog_first_fuses) | at most 10 uA | 1.59 uA | 2.33 uA | tt |
+| overstress, vprog before VDD (own rows vprog_first_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.320 V, 3.624 V | 1.320 V, 3.602 V | fast; slow |
 
 The planted faults are each caught in that run: the mirror's well on vdd reads mirror_vsg
-0.505 V, the reference rppd at half length puts the model's trip at 260 to 309 ohm, wl_supply's
-VDD switch with its well on vprog misreads 3 bits at slow with vprog at 3.0 and 3.6 V, the
+0.505 V, the reference rppd at half length puts the model's trip at 260 to 314 ohm,
+wl_supply's VDD switch with its well on vprog misreads 3 bits at slow with vprog at 3.6 V, the
 header enabled with ren fails 6010 checks of the logic bench and the short row walk 123, and
 the mirror's well tap on vdd fails LVS of the drawn core.
 
 Notes on the figures:
-- The 0.8 V stretch row is missed since the column went to hv devices. At ss, -40 C the bit
-  devices and Mi have a threshold near 0.75 V, so at 0.8 V the column's path has too little
-  overdrive. It gates nothing and stands in signoff/pending.
-- The access time now runs from the clock edge that launches wl[k], which is stricter than the
-  wordline's 50% point, and the hv wordline reaches 95% of vwl 5.8 ns after that edge at slow,
-  -40 C. The strobe still comes half a period after the edge, so the access time moved by only
-  0.5 ns.
+- The program current is now about 1050 times ibias, from the header's own reference. Its
+  spread over the 40 runs of the program bench and the mismatch runs sit inside the window with
+  a margin at both ends, where the last landing's were 2% from each end with no mismatch run.
+- The design target for overstress is 95% of each limit (1.38 V lv, 3.76 V hv) in every run.
+  The full-length program (`make program`, doc/program.rst, run on commit 623eab8 with the
+  cells of this commit) reached 1.347 V lv and 3.732 V hv, on the wordline supply's xrnl and
+  xvs, at fast and at fast, -40 C.
+- The supply current fell by 80 uA with the row driver's follower, which stops the output
+  stage fighting its read pull-down. The split of the current by block is not measured yet
+  (pending row supply_breakdown).
+- The 0.8 V stretch row is still missed at -40 C. A copy of the mc bench that drove its rows
+  from sources with the driver's 0.9 V edges read every bit at 0.8 V in 4 samples, so the slower hv row at
+  0.8 V is what costs the bit. It gates nothing and stands in signoff/pending.
 - The trip sits near 600 ohm at slow, not at 550 ohm, because the reference is rppd at its wcs
   corner while the bench fuses are ideal resistors.
-- The read history grew with the hv wordline, which leaves X less time to settle before the
-  strobe. The X load went from 44 kohm to 22 kohm to bring it back under its row.
-- The supply current grew by the row drivers' gate charge, about 3.7 pC a read at tt, and by
-  the larger sequencer (202 cells against 158).
-- The tightest program figures are the hv overstress at fast (3.881 V against 3.96 V) and the
-  program current at slow, -40 C, 8 uA, 300 ohm (8.17 mA against 8 mA). The hv figure is the
-  shifter's p - q as a programmed row rises.
-- `make program` ran the full 250-cycle program at slow and fast: 8.85 to 9.03 mA and 10.55 to
-  10.75 mA, and the walk after it read 0x924a with row 1 programmed (doc/program.rst).
-- The program path's wires carry 16 mA, and only their capacitance is estimated in the cells;
-  their resistance, about 2 ohm for the fuse line, is not modelled yet.
 - doc/plots/layout.png is made by `make layout-plot` from the GDS. The other curves and the
   datasheet's generated tables come from `make datasheet` at commit 7d54504, before the
   programming path, and were not made again.
@@ -246,7 +248,7 @@ The machine needs ngspice, Icarus Verilog, Yosys, OpenROAD and `signoff` on PATH
 flow scripts under $FLOW_HOME, the IHP SG13G2 PDK under $PDK_ROOT/ihp-sg13g2, and Python 3.11 or
 later with its venv module and a connection to PyPI. Nothing is installed into the system Python.
 The first make of a fresh clone makes a virtual environment in build/venv with the packages of
-pyproject.toml (numpy, matplotlib, gdstk, klayout, psutil and pytest), which took 36 s, and makes
+pyproject.toml (numpy, matplotlib, gdstk, klayout, psutil, pytest and pytest-xdist), which took 36 s, and makes
 it again whenever pyproject.toml changes. Every recipe of the Makefile runs with build/venv/bin
 first on PATH, so the bench posts and fault builds that signoff starts use it as well. When
 signoff is run by hand, build/venv/bin must come first on PATH in the same way.
@@ -264,7 +266,7 @@ longer (see Run time).
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: builds everything, runs pytest and the logic benches, then `signoff run` on signoff/otter_fuse.toml and signoff/sense_core.toml, and prints signoff/pending |
+| `make check` | the test command: builds everything, runs pytest on every core and the logic benches, then `signoff run` on signoff/otter_fuse.toml and signoff/sense_core.toml, and prints signoff/pending |
 | `make tables` | gm/ID, fT, delay and junction tables of sg13_lv NMOS, PMOS and gate-well-tied PMOS at tt and ss (doc/tables.md) |
 | `make size` | first-cut sizes for 0.9 V at the slow corner from those tables |
 | `make sim CORNER=slow VDD=0.9 T=-40` | reads 0xA5C3 and its complement through the whole circuit and prints q and the misreads (typical corner by default) |
@@ -277,7 +279,7 @@ longer (see Run time).
 | `make logic-bench` | the sequencer's self-checking bench around the model, in Icarus |
 | `make datasheet` | every bench at every corner, the model, and access runs over temperature, then doc/characteristics.rst, doc/model_parameters.rst and the datasheet's curves (about 45 min on 8 cores) |
 | `make threshold` | the recorded sweep of the trip resistance: 60 runs of the threshold bench on the extracted core, at every corner, -40 C and 105 C, ibias at 8, 10 and 12 uA, on time and late; it rewrites doc/threshold.rst and doc/plots/threshold.png, and exits non-zero when a run failed. Not run in CI |
-| `make program` | the full-length program outside CI: the sequencer as built, with its 250-cycle pulse, programs row 1 at slow and at fast and the walk runs to done; it writes doc/program.rst, failures too, and exits non-zero when a run failed |
+| `make program` | the full-length program outside CI: the sequencer as built, with its 250-cycle pulse, programs row 1 at slow, at fast and at fast, -40 C, and the walk runs to done; it writes doc/program.rst with the worst stressed device of each run, failures too, and exits non-zero when a run failed |
 | `make sequencer-spice` | the synthesised sequencer on the kit's transistors through the first rows of a read and the start of a program sequence (about 16 minutes of one core), outside pytest |
 | `make gates` | reads 0xA5C3 and its complement at slow, 0.9 V, -40 C through the sequencer's netlist on the kit's transistor cells, and writes the record doc/gates.rst; `FLOW_NETLIST` names the netlist, by default the flow's build/flow/otter_fuse_seq.final.v |
 
@@ -288,34 +290,51 @@ signoff/pending.
 
 ## Run time
 
-The whole of `.ci/run` on a fresh clone of commit f83c568, with an empty HOME, CI=true and a
-read-only copy of the shared folder beside it, took 52 min 21 s of wall time on 8 cores
-(313 CPU minutes). That is over the 30 minutes aimed at, and stands in signoff/pending. Of it,
-pytest took 3.1 min (571 tests), the spec rows of signoff/otter_fuse.toml 37.1 min, its faults
-10.9 min and signoff/sense_core.toml under a minute. Each bench's runs are timed from the
-command file to the end of the post's log, and summed below; they ran eight at a time.
+The whole of `.ci/run` on a fresh clone of commit 33c41bf, with an empty HOME, CI=true and a
+read-only copy of the shared folder beside it, took 42 min 0 s of wall time on 8 cores and
+261.0 CPU minutes, as the run's own last lines print them. That is over the 30 minutes and 200 CPU
+minutes aimed at, and stands in signoff/pending (ci_time). pytest took 1.9 min (623 tests) on every
+core, the spec rows of signoff/otter_fuse.toml 31.3 min and its faults 7.5 min.
+Each bench's runs are timed from the command file to the end of the post's log, and summed
+below; they ran eight at a time.
 
 | bench | runs in CI | time each | sum |
 |---|---|---|---|
-| mc | 800 samples | 10.2 s median, 14.7 s at most | 8361 s |
-| program | 40 | 93 s median, 112 s at most | 3778 s |
-| access | 28, plus 4 for two faults | 96 s median, 125 s at most | 2632 s |
-| read | 5 corners | 240 s median | 1213 s |
-| model | 5 corners, plus 5 for the reference fault | 210 s median | 1062 s, 650 s of wall time for the fault |
-| supply | 1 | 275 s | 275 s |
-| flow | 1 | 191 s of wall time | 191 s |
-| vprog_first | 5 corners | 30 s median | 151 s |
+| mc | 800 samples | 8.5 s median, 10.8 s at most | 6694 s |
+| program | 42 | 75 s median, 87 s at most | 3167 s |
+| access | 31, plus 3 for two faults | 59 s median, 64 s at most | 1810 s |
+| read | 5 corners | 191 s median | 957 s |
+| program_mc | 400 samples | 1.8 s median | 711 s |
+| model | 5 corners, plus 5 for the reference fault | 94 s median | 477 s |
+| supply | 1 | 277 s | 277 s |
+| vprog_first | 5 corners | 39 s median | 194 s |
+| flow | 1 | 187 s of wall time | 187 s |
+| program_reset | 2 | 47 s median | 94 s |
+| core (signoff/sense_core.toml) | 5 | 17 s median | 88 s |
 | reset, logic | 1 each, plus 2 for the faults | under 1 s | |
-| core (signoff/sense_core.toml) | 5 | under 21 s in all | |
-| full program (`make program`, not in CI) | 2, at once | 14.5 min of wall time | |
-| sequencer on transistors (`make sequencer-spice`, not in CI) | 2 | 15.8 min in all | |
+| faults in all | 5 of signoff/otter_fuse.toml, 1 of signoff/sense_core.toml | | 7.5 min of wall time |
+| full program (`make program`, not in CI) | 3, at once | about 16 min of wall time | |
 
-Every deck runs with ngspice's default reltol of 1e-3, gear integration and KLU. A program run
-at tt with 1 ns steps took 46% of the time of one at 1e-4 with Sparse 1.3 and 0.2 ns steps,
-with the program current and overstress figures within 0.1% and the unselected fuse's current
-at 0.0379 uA against 0.0394 uA; an access run at slow gave the same bits and access time within
-0.2% in 60% of the time. The mc bench
-drives only the four rows that it reads, sweeps its test fuse in 20 ohm steps and takes 1 ns
-steps; the 800 samples are still the largest part of CI, because the extracted core now holds
-214 MOSFETs, 100 of them the fingers of Mi, Mir and Mbr, and every sample carries the drivers,
-wl_supply and the header as well.
+The last landing's run took 52 min 21 s and 313 CPU minutes. What changed the run time:
+- Mi, Mir and Mbr are drawn in 20 um fingers, so the extracted core holds 50 of their MOSFETs
+  in place of 100, in every deck that holds the core.
+- The decks with the co-simulated sequencer keep trtol at 7 (`set xtrtol=7`), where ngspice
+  cuts it to 1 for the bridges. An access run at slow and at fast kept every figure within 2%
+  (the nA well current within 5%) of a run at trtol 1, in 56% of its time.
+- The mc bench takes vwl, mode and rd from VDD-domain sources in place of wl_supply, holds only
+  the wordlines it reads, and takes trapezoidal steps, which gave every figure of 24 samples
+  equal to gear. Its rows keep their drivers, because with sources in their place it read every
+  bit at 0.8 V in 4 samples where the drivers do not.
+- The model's block runs take 0.1 ns steps (every decision parameter within 2% of 0.05 ns
+  steps at slow) and 5 ohm steps in the DC sweep (the trip within 0.01 ohm of 1 ohm steps), and
+  drive their rows from sources.
+- pytest runs on every core (pytest-xdist).
+- The access bench no longer runs slow with vprog at 3.0 V beside the plain slow run, which has
+  the same conditions. At fast the plain run and fast at 105 C are still both run, because two
+  locked rows name them.
+
+The new benches add to it: program_mc (400 samples), program_reset (2 runs), the program bench
+at slow and sf with vprog 3.6 V (2 runs) and the access bench with vprog grounded at tt, fast,
+sf and fs (4 runs). The row driver went from 17 devices to 16, but the wordline supply went
+from 15 to 32 and the header from 20 to 56, and both are in every whole-circuit deck. The mc
+samples are still the largest part: 800 samples at about 8.5 s each with every core busy.
