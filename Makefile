@@ -19,7 +19,7 @@ N ?= 200
 FLOW_NETLIST ?= build/flow/otter_fuse_seq.final.v
 
 .PHONY: all check test logic-bench logic-test reset-test tables size sequencer sim mc access supply signoff
-.PHONY: layout layout-plot flow model datasheet threshold gates program clean
+.PHONY: layout layout-plot flow model model-dc datasheet threshold gates program clean
 
 all: tables sequencer build/layout/sense_core.gds
 
@@ -129,11 +129,19 @@ layout-plot: build/layout/sense_core.gds
 
 # MODEL
 # Inside signoff the block runs take its corner; outside, make model asks signoff for one.
+# model-dc is the DC block run alone, which gives the model's trip.
 model: build/sequencer/otter_fuse_seq.vvp
 ifdef SIGNOFF_DIR
 	$(PYTHON) -m otter_fuse.model
 else
 	signoff sim $(CONFIG) model --corner $(CORNER)
+endif
+
+model-dc:
+ifdef SIGNOFF_DIR
+	$(PYTHON) -m otter_fuse.model --trip
+else
+	signoff sim $(CONFIG) model_dc --corner $(CORNER)
 endif
 
 # STOCK OPENROAD FLOW

@@ -5,9 +5,11 @@ otter-fuse mismatch bench: three reads, then a DC sweep of a test fuse through t
 .include benches/wordlines.spice
 .include benches/column_read.spice
 
-* Trapezoidal steps gave every figure of 24 samples (6 at each of the bench's four conditions)
-* equal to those of gear, in 79% of the time.
-.option method=trap
+* Trapezoidal steps, damped a little (xmu 0.45 in place of 0.5), take about 80% of the time of
+* gear; plain trapezoidal steps stopped one sample in 800 with a timestep too small. Each
+* operating point goes straight to gmin stepping (noopiter): the direct Newton try failed in
+* every sample tried and cost a tenth of the run.
+.option method=trap xmu=0.45 noopiter
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -15,7 +17,6 @@ vprog vprog 0 {vprog}
 ib 0 ibias dc 10u
 rib ibias 0 1meg
 vvsel vsel 0 0
-vpulse pulse 0 0
 
 * FUSES
 * rows 0 to 2 are read in the transient, row 5 is the test fuse of the sweep

@@ -4,18 +4,16 @@
 + done
 
 * INPUT CELLS
-xin_clk clk_b clk vdd vss sg13g2_buf_1
-xin_rst_n rst_n_b rst_n vdd vss sg13g2_buf_1
-xin_prog prog_b prog vdd vss sg13g2_buf_1
-xin_addr0 addr0_b addr0 vdd vss sg13g2_buf_1
-xin_addr1 addr1_b addr1 vdd vss sg13g2_buf_1
-xin_addr2 addr2_b addr2 vdd vss sg13g2_buf_1
-xin_addr3 addr3_b addr3 vdd vss sg13g2_buf_1
+* Of the synthesised netlist's pin cells, the view keeps those that load or drive a node of the
+* IP: the input cell on dout and the output buffers below. The cells on the IP's own pins (clk,
+* rst_n, prog, addr, q and done) load only the bench's sources or nothing, no figure reads
+* their edges, and they took about a fifth of a program run, so the bridges take those pins
+* directly. The supply bench and make gates run the synthesised netlist with all its cells.
 xin_dout dout_b dout vdd vss sg13g2_buf_1
 
 * BRIDGES AND RTL
 * Icarus takes vectors MSB first, so addr3, wl15 and q15 lead their groups.
-aadc [clk_b rst_n_b prog_b addr3_b addr2_b addr1_b addr0_b dout_b]
+aadc [clk rst_n prog addr3 addr2 addr1 addr0 dout_b]
 + [clk_d rst_n_d prog_d addr3_d addr2_d addr1_d addr0_d dout_d] seq_adc
 aseq [clk_d rst_n_d prog_d addr3_d addr2_d addr1_d addr0_d dout_d]
 + [ren_d sae_d vsel_d pulse_d wl15_d wl14_d wl13_d wl12_d wl11_d wl10_d wl9_d
@@ -28,8 +26,8 @@ adac [ren_d sae_d vsel_d pulse_d wl15_d wl14_d wl13_d wl12_d wl11_d wl10_d wl9_d
 + q6_d q5_d q4_d q3_d q2_d q1_d q0_d done_d]
 + [ren_i sae_i vsel_i pulse_i wl15_i wl14_i wl13_i wl12_i wl11_i wl10_i wl9_i
 + wl8_i wl7_i wl6_i wl5_i wl4_i wl3_i wl2_i wl1_i wl0_i
-+ q15_i q14_i q13_i q12_i q11_i q10_i q9_i q8_i q7_i
-+ q6_i q5_i q4_i q3_i q2_i q1_i q0_i done_i] seq_dac
++ q15 q14 q13 q12 q11 q10 q9 q8 q7
++ q6 q5 q4 q3 q2 q1 q0 done] seq_dac
 
 * OUTPUT BUFFERS
 xout_ren ren ren_i vdd vss sg13g2_buf_2
@@ -52,23 +50,6 @@ xout_wl12 wl12 wl12_i vdd vss sg13g2_buf_2
 xout_wl13 wl13 wl13_i vdd vss sg13g2_buf_2
 xout_wl14 wl14 wl14_i vdd vss sg13g2_buf_2
 xout_wl15 wl15 wl15_i vdd vss sg13g2_buf_2
-xout_q0 q0 q0_i vdd vss sg13g2_buf_1
-xout_q1 q1 q1_i vdd vss sg13g2_buf_1
-xout_q2 q2 q2_i vdd vss sg13g2_buf_1
-xout_q3 q3 q3_i vdd vss sg13g2_buf_1
-xout_q4 q4 q4_i vdd vss sg13g2_buf_1
-xout_q5 q5 q5_i vdd vss sg13g2_buf_1
-xout_q6 q6 q6_i vdd vss sg13g2_buf_1
-xout_q7 q7 q7_i vdd vss sg13g2_buf_1
-xout_q8 q8 q8_i vdd vss sg13g2_buf_1
-xout_q9 q9 q9_i vdd vss sg13g2_buf_1
-xout_q10 q10 q10_i vdd vss sg13g2_buf_1
-xout_q11 q11 q11_i vdd vss sg13g2_buf_1
-xout_q12 q12 q12_i vdd vss sg13g2_buf_1
-xout_q13 q13 q13_i vdd vss sg13g2_buf_1
-xout_q14 q14 q14_i vdd vss sg13g2_buf_1
-xout_q15 q15 q15_i vdd vss sg13g2_buf_1
-xout_done done done_i vdd vss sg13g2_buf_1
 
 * MODELS
 * One threshold at vdd/2, so the adc never hands Icarus an x, which would clock it twice.

@@ -571,6 +571,31 @@ CI over its time on 8 cores
    wordline supply grew to 56 and 32 devices in every whole-circuit deck. It stays in
    signoff/pending as ci_time.
 
+Reference fault's model runs one after another
+   In a run of the faults alone, the faults ran side by side, each on its share of the cores,
+   so the reference fault's rerun of model_trip took the model's five whole runs one at a time:
+   263 s, where the next longest fault took 66 s. The row now reads the trip from a bench of
+   its own, model_dc, which is the model's DC block run alone (about 5 s a corner). It gave
+   604.4 ohm at slow, as the model's whole run did, and a patched copy of the project read
+   284 ohm at tt, under the row's 408 ohm.
+
+Sample stopped by a timestep too small
+   Leaving the header's idle devices out of the mc bench moved every mismatch draw. Under plain
+   trapezoidal steps sample 181 at 0.8 V, -40 C then stopped at 53 ns with a timestep too small
+   on the ren buffer's inner node, a few ns after the strobe. Under gear, 2 of 160 samples
+   stopped in the same way. Trapezoidal steps damped a little (xmu 0.45) ran all 800 samples
+   and the three that had stopped. Over the first 40 samples of each of the four conditions,
+   the 158 runs that gear finished gave the same bits and offsets as the damped steps. The
+   operating points go straight to gmin stepping again (noopiter), and every operating point of
+   those 800 samples converged.
+
+Damped steps kept out of the access bench
+   The damped trapezoidal steps took 11 to 26% off an access run, but moved its figures away
+   from a gear run at reltol 1e-4: at fs the access time by 1.9% (gear at 1e-3: 0.1%) and the
+   read history from 3.2 mV to 5.1 mV (gear at 1e-3: 3.1 mV), with runs at all five corners.
+   The access bench keeps gear. One-nanosecond clock edges in the program bench cut its
+   timepoints by 10% but its time by only 2%, and 2 ns steps cut it by 3%; neither was kept.
+
 make sim on a fresh clone
    In a fresh clone make sim stopped with no file build/layout/sense_core.gds, because the
    design benches depended on the sequencer only, while the configuration simulates the core's

@@ -9,7 +9,6 @@ otter-fuse model block run: one fuse swept through the trip
 vdd vdd 0 {vdd}
 vprog vprog 0 {vprog}
 vvsel vsel 0 0
-vpulse pulse 0 0
 ib 0 ibias dc {ibias}
 rib ibias 0 1meg
 

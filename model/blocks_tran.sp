@@ -10,7 +10,6 @@ otter-fuse model block run: the pole at X, and eight strobes on either side of t
 vdd vdd 0 {vdd}
 vprog vprog 0 {vprog}
 vvsel vsel 0 0
-vpulse pulse 0 0
 ib 0 ibias dc {ibias}
 rib ibias 0 1meg
 

@@ -293,22 +293,41 @@ def access_and_misreads(time, wordlines, sae, dout, vdd, clock=None):
     return access, max(decisions), measure.count_misreads(bits, ACCESS_EXPECTED)
 
 
-def main():
+def block_folder(bench):
+    """The run folder that signoff gives the command, with the kit's start-up file and the decks' includes."""
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
         if not os.environ.get(name):
-            raise ModelError(f"{name} is not set: run `signoff sim signoff/otter_fuse.toml model --corner NAME`")
+            raise ModelError(f"{name} is not set: run `signoff sim signoff/otter_fuse.toml {bench} --corner NAME`")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
     spiceinit(folder)
     link(folder, "header.spice", os.environ["SIGNOFF_HEADER"])
     link(folder, "cells.spice", os.environ["SIGNOFF_NETLIST"])
     link(folder, "column_read.spice", ROOT / "benches" / "column_read.spice")
+    return folder
 
-    # DC SWEEP
+
+def dc_block_run(folder):
+    """The DC block run: its sweep and what dc_trip finds in it."""
     (folder / "blocks_dc.sp").write_text((MODEL / "blocks_dc.sp").read_text())
     ngspice(folder, "blocks_dc.sp", "blocks_dc.log")
     sweep = measure.read_wrdata(folder / "blocks_dc.txt")
-    found = dc_trip(sweep)
+    return sweep, dc_trip(sweep)
+
+
+def trip_main():
+    """The DC block run alone, for the model's trip row, which the reference fault reruns at every corner."""
+    _, found = dc_block_run(block_folder("model_dc"))
+    for name in ("VG", "VBL"):
+        print(f"parameter {name} = {found[name]:.6g}")
+    measure.print_figure("trip_ohm", found["RTRIP"])
+
+
+def main():
+    folder = block_folder("model")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # DC SWEEP
+    sweep, found = dc_block_run(folder)
     trip = found["RTRIP"]
 
     # POLE AND STROBES
@@ -370,7 +389,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] not in ([], ["--trip"]):
+            raise ModelError(f"usage: python3 -m otter_fuse.model [--trip], not {' '.join(sys.argv[1:])}")
+        trip_main() if sys.argv[1:] == ["--trip"] else main()
     except (ModelError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

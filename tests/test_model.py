@@ -1,5 +1,8 @@
 import math
+import os
 import re
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -386,3 +389,24 @@ def test_access_fuses_needs_the_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "ROOT", tmp_path)
     with pytest.raises(FileNotFoundError, match="access_reads.spice"):
         model.access_fuses()
+
+
+# COMMAND LINE
+
+def run_model(*args):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, "-m", "otter_fuse.model", *args], capture_output=True, text=True,
+                          env=environment, cwd=model.ROOT, timeout=60)
+
+
+def test_model_refuses_an_unknown_argument():
+    result = run_model("--trips")
+    assert result.returncode == 1
+    assert "usage: python3 -m otter_fuse.model [--trip], not --trips" in result.stderr
+
+
+@pytest.mark.parametrize("args, bench", [((), "model"), (("--trip",), "model_dc")])
+def test_model_outside_signoff_names_its_bench(args, bench):
+    result = run_model(*args)
+    assert result.returncode == 1
+    assert f"signoff sim signoff/otter_fuse.toml {bench} --corner NAME" in result.stderr
