@@ -1,12 +1,17 @@
 otter-fuse program bench: one short pulse into row 1, then the walk reads rows 0 to 2
 
 .include cells/sense_core.spice
-.include cells/otter_fuse.spice
+.include benches/program_rows.spice
 .include benches/sequencer_cosim.spice
 .include benches/program_ip.spice
 
+* IP
+* rows 4 to 15, which the run never raises, share one driver (benches/program_rows.spice)
+xip vdd 0 vprog clk rst_n prog addr0 addr1 addr1 addr1 ibias
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done otter_fuse_rows
+
 .control
-.include benches/program_record.spice
+.include benches/program_rows_record.spice
 shell ln -sfn "$ROOT/build/sequencer/otter_fuse_seq_short.vvp" otter_fuse_seq.vvp
 
 * PULSE
@@ -18,6 +23,6 @@ tran 1n 740n
 alter r.xip.xcolumn.rf1 = 3k
 delete all
 resume
-.include benches/program_write.spice
+.include benches/program_rows_write.spice
 .endc
 .end

@@ -1,6 +1,9 @@
-* otter-fuse program runs: supplies, clock, reset and mode for a program of row 1, the fuses and the IP
-* Shared by the program bench and the recorded full-length program, which include it after the
-* cells and the sequencer view; benches/program_record.spice and program_write.spice record it.
+* otter-fuse program runs: supplies, clock, reset and mode for a program of row 1, and the fuses
+* Shared by the program bench, the reset bench and the recorded full-length program, which
+* include it after the cells and the sequencer view and place the IP as xip on these nodes:
+* xip vdd 0 vprog clk rst_n prog addr0 addr1 addr1 addr1 ibias q0 ... q15 done
+* benches/program_record.spice and program_write.spice, or program_rows_record.spice and
+* program_rows_write.spice for the program bench's IP, record it.
 
 * SUPPLIES AND BIAS
 .param ibias=10u   ; rows read the tolerance at 8u and 12u
@@ -36,7 +39,3 @@ vaddrlow addr1 0 0
 bcharge 0 charge i='-i(vprog) * (v(xip.pulse) > 0.5 * vdd)'
 ccharge charge 0 1n
 rcharge charge 0 1e12
-
-* IP
-xip vdd 0 vprog clk rst_n prog addr0 addr1 addr1 addr1 ibias
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done otter_fuse

@@ -14,22 +14,28 @@ EXPECTED = (0, 1, 0)          # row 1 blown, its neighbours unprogrammed
 OPEN_VOLTS = 1.2              # the bench's opening charge, 1.2 nC on 1 nF
 SETTLED = 0.02                # within 2% of the current just before the fuse opens
 VWL_BAND = 0.05               # vwl back within 5% of VDD before the walk's first row
+MERGED_TOP = "otter_fuse_rows"  # the program bench's IP, with rows 4 to 15 in one driver
+MERGED_ROW = 4
 CELLS = [
     "cells/otter_fuse.spice", "cells/sense_core.spice", "cells/clamp_bias.spice", "cells/clamp_pair.spice",
     "cells/ref_leg.spice", "cells/column_switch.spice", "cells/mirror.spice", "cells/strongarm.spice",
     "cells/sr_latch.spice", "cells/fuse_column.spice", "cells/row_driver.spice", "cells/wl_supply.spice",
-    "cells/prog_header.spice",
+    "cells/prog_header.spice", "benches/program_rows.spice",
 ]
-# every block that can see vprog: the column, its drivers and supply, the header and Mi
-SEE_VPROG = ["xip.xcolumn", "xip.xsupply", "xip.xheader", "xip.xcore.xswitch"] + [
-    f"xip.xdriver{row}" for row in range(ROWS)]
+# every block that can see vprog: the column, the supply, the header and Mi, and every row driver
+SEE_VPROG = ["xip.xcolumn", "xip.xsupply", "xip.xheader", "xip.xcore.xswitch"]
+SEE_VPROG_CELLS = ["row_driver"]
 
 
-def stresses(wave, nodes):
+def vprog_devices(nodes, top):
+    """Every device that can see vprog under the bench's instance xip of top."""
+    flat = overstress.flatten(overstress.read_cells(CELLS), top, "xip", nodes, opaque=["otter_fuse_seq"])
+    return flat.select(SEE_VPROG, SEE_VPROG_CELLS).devices
+
+
+def stresses(wave, place):
     """Overstress of every device that can see vprog, worked out before any figure is printed."""
-    flat = overstress.flatten(overstress.read_cells(CELLS), "otter_fuse", "xip", nodes,
-                              opaque=["otter_fuse_seq"]).select(SEE_VPROG)
-    return overstress.worst(flat.devices, wave)
+    return overstress.worst(vprog_devices(*place), wave)
 
 
 def vwl_return(time, vwl, vsel_off, wordline, vdd):
@@ -57,10 +63,9 @@ def reverse_current(time, current, start, stop=None):
     return float(into.max()), float(numpy.trapezoid(into, time[window]))
 
 
-def instance_nodes():
-    """The bench's nodes on the IP's ports, from the shared stimulus of the program decks."""
-    nodes, _ = overstress.instance_nodes((Path(__file__).parent / "program_ip.spice").read_text(), "xip")
-    return nodes
+def instance_nodes(deck="program.sp"):
+    """The bench's nodes on the IP's ports and the IP's subckt, from the deck's instance line."""
+    return overstress.instance_nodes((Path(__file__).parent / deck).read_text(), "xip")
 
 
 def fuse_values(path):
@@ -79,8 +84,8 @@ def fuse_values(path):
     return found
 
 
-def main(folder, whole_walk=False, open_volts=OPEN_VOLTS):
-    """Figures of a program run; with whole_walk the walk after the pulse is read from q at done."""
+def main(folder, whole_walk=False, open_volts=OPEN_VOLTS, deck="program.sp"):
+    """Figures of a program run of the deck; with whole_walk the walk after the pulse is read from q at done."""
     folder = Path(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     wave = measure.read_wrdata(folder / "program.txt")
@@ -150,7 +155,19 @@ def main(folder, whole_walk=False, open_volts=OPEN_VOLTS):
 
     # OVERSTRESS
     # worked out before any figure is printed, so a record short of a node prints none
-    found = stresses(wave, instance_nodes())
+    place = instance_nodes(deck)
+    found = stresses(wave, place)
+
+    # MERGED ROWS
+    # otter_fuse_rows holds rows 4 to 15 in one driver, which stands for them only while none rises
+    if place[1] == MERGED_TOP:
+        if f"v(xip.wl{MERGED_ROW})" not in wave:
+            raise measure.MeasureError(f"program.txt has no v(xip.wl{MERGED_ROW})")
+        wordline = wave[f"v(xip.wl{MERGED_ROW})"]
+        if numpy.any(wordline > vdd / 2):
+            rise = measure.crossing(time, wordline, vdd / 2, "rise")
+            raise measure.MeasureError(f"row {MERGED_ROW} rose at {1e9 * rise:.2f} ns, but {MERGED_TOP} "
+                                       f"holds rows {MERGED_ROW} to {ROWS - 1} in one driver")
 
     measure.print_figure("prog_ma", float(current[window].min()), unit="mA")
     measure.print_figure("prog_ma", float(current[window].max()), unit="mA")

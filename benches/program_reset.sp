@@ -4,11 +4,14 @@ otter-fuse program reset bench: rst_n asserted in the middle of row 1's pulse, t
 .include cells/otter_fuse.spice
 .include benches/sequencer_cosim.spice
 .include benches/program_ip.spice
+
+* IP
+xip vdd 0 vprog clk rst_n prog addr0 addr1 addr1 addr1 ibias
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done otter_fuse
 .csparam vdd_high = {vdd}
 
 .control
 .include benches/program_record.spice
-save i(vdd)
 shell ln -sfn "$ROOT/build/sequencer/otter_fuse_seq_short.vvp" otter_fuse_seq.vvp
 
 * RESET
@@ -19,6 +22,5 @@ alter @vrst[pwl] = [ 0 0 25n 0 25.1n $&vdd_high 300n $&vdd_high 300.1n 0 400n 0 
 alter @vprogh[pwl] = [ 0 $&vdd_high 340n $&vdd_high 340.1n 0 ]
 tran 1n 480n
 .include benches/program_write.spice
-wrdata program_reset.txt i(vdd)
 .endc
 .end

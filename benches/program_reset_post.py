@@ -10,12 +10,9 @@ def main(folder):
     folder = Path(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     wave = measure.read_wrdata(folder / "program.txt")
-    supply = measure.read_wrdata(folder / "program_reset.txt")
-    for name in ("v(xip.vsel)", "v(xip.vwl)", "v(xip.wl0)", "v(xip.pulse)"):
+    for name in ("v(xip.vsel)", "v(xip.vwl)", "v(xip.wl0)", "v(xip.pulse)", "i(vdd)"):
         if name not in wave:
             raise measure.MeasureError(f"program.txt has no {name}")
-    if "i(vdd)" not in supply:
-        raise measure.MeasureError("program_reset.txt has no i(vdd)")
     time = wave["time"]
 
     # RESET
@@ -25,13 +22,13 @@ def main(folder):
     measure.crossing(time, wave["v(xip.pulse)"], vdd / 2, "fall", after=pulse_on, before=vsel_off + 2e-9)
 
     # CURRENT INTO VDD
-    peak, charge = program_post.reverse_current(supply["time"], supply["i(vdd)"], vsel_off)
+    peak, charge = program_post.reverse_current(time, wave["i(vdd)"], vsel_off)
 
     # RETURN OF VWL
     settle, margin = program_post.vwl_return(time, wave["v(xip.vwl)"], vsel_off, wave["v(xip.wl0)"], vdd)
 
     # OVERSTRESS
-    found = program_post.stresses(wave, program_post.instance_nodes())
+    found = program_post.stresses(wave, program_post.instance_nodes("program_reset.sp"))
 
     measure.print_figure("reverse_ma", peak, unit="mA")
     measure.print_figure("reverse_pc", charge * 1e12)

@@ -24,8 +24,7 @@ def main(folder):
 
     # OVERSTRESS
     # worked out before any figure is printed, so a record short of a node prints none
-    nodes, _ = overstress.instance_nodes((folder / "run.sp").read_text(), "xip")
-    found = program_post.stresses(wave, nodes)
+    found = program_post.stresses(wave, overstress.instance_nodes((folder / "run.sp").read_text(), "xip"))
 
     measure.print_figure("fuse_ua", peaks[worst], unit="uA")
     overstress.print_overstress(found)

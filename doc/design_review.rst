@@ -263,10 +263,15 @@ and 14 name runs of the drawn and extracted core.
    * - 27
      - CI no longer fits a smaller machine: 52 min and 313 CPU minutes on 8 cores.
      - high
-     - Mi, Mir and Mbr drawn in 20 um fingers (50 extracted MOSFETs in place of 100); the mc
-       bench drives its rows through a source impedance with the driver's edges; decks with the
-       co-simulated sequencer keep trtol 7; the model's block runs at 0.1 ns and 5 ohm steps;
-       no access run made twice where an own row caused it; pytest on every core.
+     - Mi, Mir and Mbr drawn in 20 um fingers (50 extracted MOSFETs in place of 100); the
+       sequencer's view without the cells on the IP's own pins; the mc bench with the wordline
+       supply's and the header's read state, only the wordlines it reads, damped trapezoidal
+       steps and its operating points straight to gmin stepping; the program bench's rows 4 to
+       15, which it never raises, in one driver of m = 12; decks with the co-simulated
+       sequencer keep trtol 7; the model's block runs at 0.1 ns and 5 ohm steps, and its trip on
+       a DC bench of its own, so the reference fault no longer reruns the model's whole run at
+       five corners one after another; no access run made twice where an own row caused it;
+       pytest on every core.
      - .ci/run prints its wall and CPU time; the README's Run time table.
    * - 28
      - The row gap is held only at slow, and is 0.31 ns at fast.

@@ -328,7 +328,12 @@ Small shifter too slow in program
 Supply bench split by block did not converge
    With each block's vdd on its own 0 V source, the supply bench's operating point failed both
    gmin steppings, and from ramped supplies it had not finished after 25 minutes. The split was
-   reverted, and the current of each block is not yet given.
+   reverted, and the current of each block is not yet given. A second try put the five blocks'
+   vdd pins (sense core, row drivers, wordline supply, header, sequencer) on five 0 V sources
+   inside a copy of the IP's top cell. Its operating point, like the plain bench's, failed
+   dynamic and true gmin stepping and source stepping at tt; the plain bench then finishes
+   ngspice's transient operating point, but the split one was still in it after 10 minutes of
+   CPU time, and was stopped and reverted.
 
 Supply bench stopped at the first wordline
    With the new row driver, wordline supply and header, the supply bench stopped at tt with a

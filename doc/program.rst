@@ -23,22 +23,22 @@ The runs were made on 2026-12-20 by:
      - misreads
      - result
    * - slow
-     - 9.036 to 9.237
-     - 0.00103
+     - 9.041 to 9.237
+     - 0.0009966
      - 1.036
      - 3.094
      - 0
      - pass
    * - fast
-     - 10.52 to 10.83
-     - 0.01031
+     - 10.54 to 10.83
+     - 0.01015
      - 1.347
      - 3.725
      - 0
      - pass
    * - fast_temp_-40.0
-     - 10.77 to 10.98
-     - 0.001071
+     - 10.78 to 10.98
+     - 0.001003
      - 1.346
      - 3.732
      - 0
@@ -46,9 +46,9 @@ The runs were made on 2026-12-20 by:
 
 The worst stress of each run, where the post found it:
 
-- slow, lv: 1.036 V, d-b of xip.xheader.xnc at 251.6 ns
-- slow, hv: 3.094 V, d-s of xip.xdriver1.xmc at 5270.5 ns
+- slow, lv: 1.036 V, d-b of xip.xheader.xnc at 251.5 ns
+- slow, hv: 3.094 V, d-s of xip.xdriver1.xmc at 5270.4 ns
 - fast, lv: 1.347 V, d-s of xip.xsupply.xrnl at 5471.2 ns
-- fast, hv: 3.725 V, d-s of xip.xsupply.xvs at 70.7 ns
-- fast_temp_-40.0, lv: 1.346 V, d-s of xip.xsupply.xrnl at 5471.1 ns
-- fast_temp_-40.0, hv: 3.732 V, d-s of xip.xsupply.xvs at 70.6 ns
+- fast, hv: 3.725 V, d-s of xip.xsupply.xvs at 70.8 ns
+- fast_temp_-40.0, lv: 1.346 V, d-s of xip.xsupply.xrnl at 5471.0 ns
+- fast_temp_-40.0, hv: 3.732 V, d-s of xip.xsupply.xvs at 70.7 ns

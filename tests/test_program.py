@@ -48,18 +48,16 @@ def fuse_file(path, ohms=OHMS, rows=range(ROWS)):
 
 
 @cache
-def vprog_devices(nodes):
-    flat = overstress.flatten(overstress.read_cells([ROOT / name for name in program_post.CELLS]), "otter_fuse",
-                              "xip", nodes, opaque=["otter_fuse_seq"])
-    return tuple(flat.select(program_post.SEE_VPROG).devices)
+def vprog_devices(nodes, top):
+    return tuple(program_post.vprog_devices(nodes, top))
 
 
-def device_columns(t, vdd, driven, nodes):
+def device_columns(t, vdd, driven, place):
     """Every node of the devices that can see vprog, at 0 V unless driven, with one lv and one hv spike.
 
     The spikes sit on nodes of a device with a terminal at 0 V, the hv one on a node that no lv
     device has, so the figures are the spikes as long as no lv device touches vprog or the fuse."""
-    devices = vprog_devices(nodes)
+    devices = vprog_devices(*place)
     high = {"vprog", "xip.bf"} | {f"xip.xcolumn.f{row}" for row in range(ROWS)}
     touching = sorted({node for device in devices if device.kind == "lv" for node in device.nodes} & high)
     assert not touching, f"lv devices on {touching}, so the spikes are not the worst pairs"
@@ -177,8 +175,8 @@ def charge_pc(triangles):
 
 def program_record(folder, vdd, level_ma=10.0, settle_ns=120.0, dips_ns=(), ohms=OHMS, unselected=None,
                    bits=(0, 1, 0), q_bits=None, open_volts=program_post.OPEN_VOLTS, stop_ns=400.0,
-                   entry=ENTRY_TRIANGLES):
-    """program.txt and program_fuses.txt of a program run; unselected maps rows to their mean current."""
+                   entry=ENTRY_TRIANGLES, deck="program.sp"):
+    """program.txt and program_fuses.txt of a run of the deck; unselected maps rows to their mean current."""
     t = timebase(stop_ns)
     fuse_line = pwl(t, [(0.0, 0.05), (PULSE_NS[0] - 0.5, 0.05), (PULSE_NS[0] + 1.0, FUSE_LINE),
                         (PULSE_NS[1], FUSE_LINE), (PULSE_NS[1] + 1.0, 0.05)])
@@ -199,7 +197,7 @@ def program_record(folder, vdd, level_ma=10.0, settle_ns=120.0, dips_ns=(), ohms
             wordline += pulse(t, *PULSE_NS, vdd)
         driven[f"v(xip.wl{row})"] = wordline
 
-    columns, lv_node, hv_node = device_columns(t, vdd, driven, program_post.instance_nodes())
+    columns, lv_node, hv_node = device_columns(t, vdd, driven, program_post.instance_nodes(deck))
     early = [(start + DOUT_NS, 1 - bit) for start, bit in zip(EARLY_READS_NS, program_post.EXPECTED)]
     late = [(start + DOUT_NS, bit) for start, bit in zip(READS_NS, bits)]
     columns["v(xip.dout)"] = levels(t, early + [(90.0, 0)] + late, vdd)
@@ -411,7 +409,7 @@ def test_program_folder_from_the_argument(tmp_path):
 # the end of the record once done has risen after the pulse.
 
 def test_full_program_reads_the_whole_walk(tmp_path):
-    program_record(tmp_path, 1.2, open_volts=36.0)
+    program_record(tmp_path, 1.2, open_volts=36.0, deck="program_full.sp")
     result = run_post("program_full_post", tmp_path, 1.2)
     found = figure_values(result)
     assert [name for name, _ in found] == ["prog_ma", "prog_ma", "prog_settle_ns", "unselected_ua",
@@ -428,17 +426,17 @@ def test_full_program_reads_the_whole_walk(tmp_path):
 def test_full_program_counts_wrong_rows(tmp_path, flips):
     expected = expected_word()
     q_bits = [(expected >> row & 1) ^ (row in flips) for row in range(ROWS)]
-    program_record(tmp_path, 0.9, open_volts=36.0, q_bits=q_bits)
+    program_record(tmp_path, 0.9, open_volts=36.0, q_bits=q_bits, deck="program_full.sp")
     assert dict(figure_values(run_post("program_full_post", tmp_path, 0.9)))["misreads"] == len(flips)
 
 
 def test_full_program_needs_done_after_the_pulse(tmp_path):
-    program_record(tmp_path, 1.2, open_volts=36.0, stop_ns=389.0)
+    program_record(tmp_path, 1.2, open_volts=36.0, stop_ns=389.0, deck="program_full.sp")
     assert_fails(run_post("program_full_post", tmp_path, 1.2), "no rise crossing of 0.6")
 
 
 def test_full_program_opens_at_its_own_charge(tmp_path):
-    program_record(tmp_path, 1.2)
+    program_record(tmp_path, 1.2, deck="program_full.sp")
     assert_fails(run_post("program_full_post", tmp_path, 1.2), "no rise crossing of 36")
 
 
@@ -497,7 +495,7 @@ def vprog_first_record(folder, vdd, peaks=None, deck=ROOT / "benches" / "vprog_f
             current += pwl(t, [(time - STEP_NS, 0.0), (time, amps - 1e-6), (time + STEP_NS, 0.0)])
         driven[f"v(xip.xcolumn.f{row})"] = fuse_line - current * VPROG_FIRST_OHMS[row]
     text = deck.read_text()
-    columns, lv_node, hv_node = device_columns(t, vdd, driven, overstress.instance_nodes(text, "xip")[0])
+    columns, lv_node, hv_node = device_columns(t, vdd, driven, overstress.instance_nodes(text, "xip"))
     write_wrdata(folder / "vprog_first.txt", {"time": t * NS, **columns})
     fuse_file(folder / "vprog_first_fuses.txt", VPROG_FIRST_OHMS)
     (folder / "run.sp").write_text(text)
@@ -594,8 +592,8 @@ def uncovered(deck, root=ROOT):
     """Device nodes that the deck's save and wrdata lines leave out."""
     text = deck_text(deck, root)
     nodes, top = overstress.instance_nodes(text, "xip")
-    assert top == "otter_fuse"
-    devices = vprog_devices(nodes)
+    assert top in ("otter_fuse", "otter_fuse_rows")
+    devices = vprog_devices(nodes, top)
     return {command: overstress.missing_saves(text, devices, command) for command in ("save", "wrdata")}
 
 
@@ -620,7 +618,7 @@ def test_deck_records_every_node_that_can_see_vprog(deck):
 @pytest.mark.parametrize("deck", PROGRAM_DECKS)
 def test_program_deck_places_the_ip_as_the_post_does(deck):
     text = deck_text(ROOT / "benches" / deck)
-    assert overstress.instance_nodes(text, "xip") == (program_post.instance_nodes(), "otter_fuse")
+    assert overstress.instance_nodes(text, "xip") == program_post.instance_nodes(deck)
 
 
 @pytest.mark.parametrize("deck, columns", [(name, PROGRAM_COLUMNS) for name in PROGRAM_DECKS]
@@ -631,7 +629,7 @@ def test_deck_writes_every_column_its_post_reads(deck, columns):
         assert sorted(set(columns) - overstress.saved_nodes(text, command)) == []
 
 
-@pytest.mark.parametrize("deck", PROGRAM_DECKS)
+@pytest.mark.parametrize("deck", PROGRAM_DECKS + ["program_reset.sp"])
 def test_program_deck_records_the_current_into_vdd(deck):
     # saved_nodes reads voltages only, so the branch current is looked for in the logical lines
     lines = [line.text.split() for line in overstress.logical_lines(deck_text(ROOT / "benches" / deck))]
@@ -640,11 +638,11 @@ def test_program_deck_records_the_current_into_vdd(deck):
 
 
 @pytest.mark.parametrize("command", ["save", "wrdata"])
-@pytest.mark.parametrize("pick", ["xip.g7", "vprog", "last"])
+@pytest.mark.parametrize("pick", ["xip.g2", "vprog", "last"])
 @pytest.mark.parametrize("deck", DECKS)
 def test_deck_check_finds_a_dropped_node(tmp_path, deck, pick, command):
-    nodes = overstress.instance_nodes(deck_text(ROOT / "benches" / deck), "xip")[0]
-    node = overstress.saves(vprog_devices(nodes))[-1][2:-1] if pick == "last" else pick
+    place = overstress.instance_nodes(deck_text(ROOT / "benches" / deck), "xip")
+    node = overstress.saves(vprog_devices(*place))[-1][2:-1] if pick == "last" else pick
     (tmp_path / "benches").mkdir()
     dropped = 0
     for path in [ROOT / "benches" / deck] + sorted((ROOT / "benches").glob("*.spice")):
@@ -673,3 +671,47 @@ def test_deck_check_needs_every_include(tmp_path):
     shutil.copy(ROOT / "benches" / "program.sp", tmp_path / "benches")
     with pytest.raises(FileNotFoundError):
         uncovered(tmp_path / "benches" / "program.sp", tmp_path)
+
+
+# MERGED ROWS
+# The program bench's IP holds rows 4 to 15 in one driver of m = 12; it is the IP's top cell
+# line for line but for those drivers and the column's gates, and its post refuses a run in
+# which row 4 rises.
+
+def subckt_lines(path, name):
+    lines = [line.text for line in overstress.logical_lines(Path(path).read_text(), str(path))]
+    start = lines.index(next(line for line in lines if line.split()[:2] == [".subckt", name]))
+    return lines[start:lines.index(f".ends {name}", start) + 1]
+
+
+def test_merged_rows_are_the_ip_but_for_rows_4_to_15():
+    ip = subckt_lines(ROOT / "cells" / "otter_fuse.spice", "otter_fuse")
+    rows = subckt_lines(ROOT / "benches" / "program_rows.spice", "otter_fuse_rows")
+    assert rows[0].split()[2:] == ip[0].split()[2:]
+    merged = {f"xdriver{row}" for row in range(4, ROWS)} | {"xcolumn"}
+    assert [line for line in ip[1:-1] if line.split()[0] not in merged] == \
+        [line for line in rows[1:-1] if line.split()[0] not in merged]
+    driver = next(line for line in ip if line.startswith("xdriver4 "))
+    assert [line for line in rows if line.split()[0] in merged] == [
+        "xcolumn bf g0 g1 g2 g3" + " g4" * 12 + " vss fuse_column", f"{driver} m=12"]
+
+
+def raise_row_4(folder, start_ns=700.0):
+    path = folder / "program.txt"
+    names = path.read_text().split("\n", 1)[0].split()
+    table = np.loadtxt(path, skiprows=1)
+    t = table[:, 0] / NS
+    table[:, names.index("v(xip.wl4)")] = pulse(t, start_ns, start_ns + 20.0, 1.2)
+    np.savetxt(path, table, fmt="%.12e", header=" ".join(names), comments="")
+
+
+def test_program_refuses_a_run_in_which_row_4_rises(tmp_path):
+    program_record(tmp_path, 1.2)
+    raise_row_4(tmp_path, 300.0)
+    assert_fails(run_post("program_post", tmp_path, 1.2), "row 4 rose at 300.00 ns, but otter_fuse_rows holds")
+
+
+def test_full_program_lets_row_4_rise(tmp_path):
+    program_record(tmp_path, 1.2, open_volts=36.0, deck="program_full.sp")
+    raise_row_4(tmp_path, 300.0)
+    assert dict(figure_values(run_post("program_full_post", tmp_path, 1.2)))["misreads"] == 0

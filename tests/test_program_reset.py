@@ -45,10 +45,9 @@ def reset_record(folder, vdd, triangles=TRIANGLES, vwl=None, row_ns=ROW_NS, stop
         "v(xip.vwl)": vwl_wave(t, vdd) if vwl is None else vwl(t, vdd),
         "v(xip.wl0)": pulse(t, row_ns, row_ns + 20.0, vdd) if row_ns < stop_ns else np.zeros_like(t),
     }
-    columns, _, hv_node = device_columns(t, vdd, driven, program_post.instance_nodes())
+    columns, _, hv_node = device_columns(t, vdd, driven, program_post.instance_nodes("program_reset.sp"))
+    columns["i(vdd)"] = supply_current(t, triangles)
     write_wrdata(folder / "program.txt", {"time": t * NS, **columns})
-    write_wrdata(folder / "program_reset.txt", {"time": t * NS, "v(vdd)": np.full_like(t, vdd),
-                                                "i(vdd)": supply_current(t, triangles), **driven})
     return hv_node
 
 
@@ -104,19 +103,16 @@ def test_program_reset_needs_the_walk(tmp_path):
 
 # INPUTS
 
-@pytest.mark.parametrize("name", ["program.txt", "program_reset.txt"])
-def test_program_reset_needs_both_files(tmp_path, name):
+def test_program_reset_needs_its_record(tmp_path):
     reset_record(tmp_path, 1.2)
-    (tmp_path / name).unlink()
+    (tmp_path / "program.txt").unlink()
     assert_fails(run_post("program_reset_post", tmp_path, 1.2), "o such file")
 
 
-@pytest.mark.parametrize("name, vector", [("program.txt", "v(xip.vsel)"), ("program.txt", "v(xip.vwl)"),
-                                          ("program.txt", "v(xip.wl0)"), ("program.txt", "v(xip.pulse)"),
-                                          ("program_reset.txt", "i(vdd)")])
-def test_program_reset_needs_every_column(tmp_path, name, vector):
+@pytest.mark.parametrize("vector", ["v(xip.vsel)", "v(xip.vwl)", "v(xip.wl0)", "v(xip.pulse)", "i(vdd)"])
+def test_program_reset_needs_every_column(tmp_path, vector):
     reset_record(tmp_path, 1.2)
-    drop_column(tmp_path / name, vector)
+    drop_column(tmp_path / "program.txt", vector)
     assert_fails(run_post("program_reset_post", tmp_path, 1.2), vector)
 
 
@@ -126,11 +122,10 @@ def test_program_reset_needs_every_device_node(tmp_path):
     assert_fails(run_post("program_reset_post", tmp_path, 1.2), f"record lacks 1 device nodes: v({hv_node})")
 
 
-@pytest.mark.parametrize("name", ["program.txt", "program_reset.txt"])
 @pytest.mark.parametrize("how, message", GARBLES)
-def test_program_reset_rejects_garbled_record(tmp_path, name, how, message):
+def test_program_reset_rejects_garbled_record(tmp_path, how, message):
     reset_record(tmp_path, 1.2)
-    garble(tmp_path / name, how)
+    garble(tmp_path / "program.txt", how)
     assert_fails(run_post("program_reset_post", tmp_path, 1.2), message)
 
 

@@ -1,0 +1,35 @@
+* otter-fuse for the program bench: the IP with rows 4 to 15 in one row driver of m = 12
+* The program bench programs row 1 and ends while its walk reads row 3, so rows 4 to 15 stay
+* low through the whole run: their drivers take the same wl, mode, rd and vwl, and each holds
+* its bit device's gate at vss. One driver of m = 12 carries the twelve drivers' load on mode,
+* rd, vwl and vdd and holds the twelve gates, so the wordline supply's load on entry and return
+* and the idle drivers' overstress stay those of the IP, and a program run takes about three
+* quarters of the time. Runs at slow, fast and sf gave every figure within 0.05% of the whole
+* IP's; at fast, -40 C the entry's current into VDD was 0.011 mA, where the whole IP gave 0.
+* Each line but xcolumn's and the drivers' of rows 4 to 15 is that of
+* cells/otter_fuse.spice, and a test holds them equal; the post refuses a run in which row 4
+* rises.
+.subckt otter_fuse_rows vdd vss vprog clk rst_n prog addr0 addr1 addr2 addr3 ibias
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done
+
+* READ PATH
+* nwell joins vg here, which ties the gate and well of every body-biased PMOS
+xcore ibias ren sae bf dout vg vg vdd vss sense_core
+xcolumn bf g0 g1 g2 g3 g4 g4 g4 g4 g4 g4 g4 g4 g4 g4 g4 g4 vss fuse_column
+
+* ROW DRIVERS
+xdriver0 wl0 mode rd g0 vwl vdd vss row_driver
+xdriver1 wl1 mode rd g1 vwl vdd vss row_driver
+xdriver2 wl2 mode rd g2 vwl vdd vss row_driver
+xdriver3 wl3 mode rd g3 vwl vdd vss row_driver
+xdriver4 wl4 mode rd g4 vwl vdd vss row_driver m=12
+
+* PROGRAM PATH
+xsupply vsel mode rd vwl vdd vprog vss wl_supply
+xheader pulse ren vsel ibias bf vwl vdd vprog vss prog_header
+
+* SEQUENCER
+xseq vdd vss clk rst_n prog addr0 addr1 addr2 addr3 dout ren sae vsel pulse
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done otter_fuse_seq
+.ends otter_fuse_rows

@@ -156,7 +156,7 @@ not at vprog, and a reset ends the pulse at once.
 | layout/sense_core.py, layout/plot.py | the drawing of the sense core and its picture |
 | rtl/otter_fuse_seq.sv | the sequencer: reset synchroniser, read walk and program sequence |
 | benches/sequencer_cosim.spice | the sequencer in Icarus through d_cosim, behind the kit stdcells of its netlist on the nodes that it drives or reads inside the IP (the cells on the IP's own pins are left out) |
-| benches/ | the decks and their posts; column.spice, column_read.spice, strobes.spice, wordlines.spice, access_reads.spice, program_ip.spice and walk.spice are the stimulus that several decks share. program_mc.sp runs the header with its reference, a bit device and a bench fuse over mismatch, and program_reset.sp asserts rst_n in the middle of the pulse |
+| benches/ | the decks and their posts; column.spice, column_read.spice, strobes.spice, wordlines.spice, access_reads.spice, program_ip.spice and walk.spice are the stimulus that several decks share. program_mc.sp runs the header with its reference, a bit device and a bench fuse over mismatch, and program_reset.sp asserts rst_n in the middle of the pulse. program_rows.spice is the IP with rows 4 to 15, which the program bench never raises, in one driver of m = 12, and column_read.spice holds the header's and the wordline supply's read state for the mc bench and the model's block runs |
 | synth/ | Yosys synthesis on sg13g2_stdcell, and the sequencer's SPICE view on the kit's cells, which Yosys writes behind the kit input buffers and output drivers of synth/otter_fuse_seq_io.v |
 | flow/ | the sequencer through the stock OpenROAD flow, its constraints and its timing at each corner |
 | model/ | the real-number model of the sense core, column and program header, its access bench, and its block-run decks |
@@ -227,9 +227,9 @@ Notes on the figures:
   spread over the 40 runs of the program bench and the mismatch runs sit inside the window with
   a margin at both ends, where the last landing's were 2% from each end with no mismatch run.
 - The design target for overstress is 95% of each limit (1.38 V lv, 3.76 V hv) in every run.
-  The full-length program (`make program`, doc/program.rst, run on commit 623eab8 with the
-  cells of this commit) reached 1.347 V lv and 3.732 V hv, on the wordline supply's xrnl and
-  xvs, at fast and at fast, -40 C.
+  The full-length program (`make program`, doc/program.rst, run on the cells and benches of
+  this commit, which keeps the whole IP with all 16 drivers) reached 1.347 V lv and 3.732 V hv,
+  on the wordline supply's xrnl and xvs, at fast and at fast, -40 C.
 - The supply current fell by 80 uA with the row driver's follower, which stops the output
   stage fighting its read pull-down. The split of the current by block is not measured yet
   (pending row supply_breakdown).
