@@ -1,4 +1,4 @@
-otter-fuse mismatch bench: three reads, then a DC sweep of a test fuse through the trip
+otter-fuse mismatch bench: three reads, then a DC sweep of a test fuse through the trip; two reads under 0.85 V
 
 .include cells/sense_core.spice
 .include benches/strobes.spice
@@ -49,14 +49,22 @@ vg15 g15 0 0
 * SENSE CORE
 xcore ibias ren sae bf dout vg vg vdd 0 sense_core
 xload doutb dout vdd 0 sg13g2_buf_1
+.csparam mc_vdd = {vdd}
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(dout) v(g0) v(g1) v(g2) v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
-tran 1n 101n
-wrdata mc_tran.txt v(g0) v(g1) v(g2) v(dout)
-dc r.xcolumn.rf5 400 800 20
-wrdata mc_sweep.txt v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
+* Under 0.85 V the only row is low_supply_reads, which reads the 1 kohm and 300 ohm rows, so the
+* run stops after them and sweeps no fuse; benches/mc_post.py takes the same bound.
+if $&mc_vdd lt 0.85
+  tran 1n 81n
+  wrdata mc_tran.txt v(g0) v(g1) v(g2) v(dout) v(xcore.x) v(vg)
+else
+  tran 1n 101n
+  wrdata mc_tran.txt v(g0) v(g1) v(g2) v(dout) v(xcore.x) v(vg)
+  dc r.xcolumn.rf5 400 800 20
+  wrdata mc_sweep.txt v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
+end
 .endc
 .end

@@ -412,19 +412,25 @@ def test_access_needs_vdd(tmp_path):
 MC_FIRST_NS = 40.0
 MC_SENSE_NS = 13.2        # wordline to dout, 3.2 ns after sae
 MC_SLOPE = 1.5e-3         # x - vg per ohm near the trip
+MC_SIGNAL = -0.042        # x - vg before the 300 ohm read's strobe, flat from 65 to 75 ns
 
 
 def fuse_voltage(ohms):
     return 0.05 * (ohms / 550.0) ** 0.3
 
 
-def mc_record(vdd, levels, trip_ohm):
-    t = timebase(101.0)
+def mc_record(vdd, levels, trip_ohm, stop_ns=101.0):
+    """mc_tran.txt and mc_sweep.txt; under 0.85 V the deck stops after two reads and sweeps nothing."""
+    t = timebase(stop_ns)
     tran = {"time": t * NS}
     for row in range(3):
         start = MC_FIRST_NS + row * PERIOD_NS
         tran[f"v(wl{row})"] = pulse(t, start, start + PERIOD_NS, vdd)
     tran["v(dout)"] = steps(t, levels, MC_FIRST_NS, [MC_SENSE_NS] * 3, vdd)
+    tran["v(vg)"] = np.full_like(t, 0.5)
+    tran["v(xcore.x)"] = 0.5 + pwl(t, [(60.0, 0.3), (65.0, MC_SIGNAL), (75.0, MC_SIGNAL), (80.0, 0.3)])
+    if vdd < 0.85:
+        return {"mc_tran.txt": tran}
 
     ohms = 400.0 + 2.0 * np.arange(201)
     vg = 0.5 + 2e-5 * (ohms - 600.0)
@@ -459,11 +465,27 @@ def expected_offset(trip_ohm):
 def test_mc_figures(tmp_path, vdd, levels, misreads, misreads_800, trip_ohm):
     write_record(tmp_path, mc_record(vdd, levels, trip_ohm))
     found = figures(run_post("mc_post", tmp_path, vdd))
-    assert list(found) == ["misreads", "misreads_800", "offset_pct", "trip_ohm"]
+    assert list(found) == ["misreads", "misreads_800", "offset_pct", "trip_ohm", "signal_mv"]
     assert found["misreads"] == misreads
     assert found["misreads_800"] == misreads_800
     assert found["trip_ohm"] == pytest.approx(trip_ohm, abs=0.01)
     assert found["offset_pct"] == pytest.approx(expected_offset(trip_ohm), abs=2e-3)
+    assert found["signal_mv"] == pytest.approx(1e3 * MC_SIGNAL, abs=1e-6)
+
+
+@pytest.mark.parametrize("levels, misreads", [((1, 0, 0), 0), ((1, 1, 1), 1), ((0, 1, 0), 2)])
+def test_mc_at_low_supply_reads_two_rows(tmp_path, levels, misreads):
+    # at 0.8 V the record ends after the 300 ohm read and there is no sweep; the third bit is not read
+    write_record(tmp_path, mc_record(0.8, levels, 573.3, stop_ns=81.0))
+    found = figures(run_post("mc_post", tmp_path, 0.8))
+    assert list(found) == ["misreads", "signal_mv"]
+    assert found["misreads"] == misreads
+    assert found["signal_mv"] == pytest.approx(1e3 * MC_SIGNAL, abs=1e-6)
+
+
+def test_mc_at_low_supply_needs_the_second_read(tmp_path):
+    write_record(tmp_path, mc_record(0.8, (1, 0, 1), 573.3, stop_ns=75.0))
+    assert_fails(run_post("mc_post", tmp_path, 0.8), "outside the record")
 
 
 def test_mc_offset_sign():
@@ -477,7 +499,8 @@ def good_mc(vdd=1.2):
 
 @pytest.mark.parametrize(
     "name, column",
-    [("mc_tran.txt", "v(dout)"), ("mc_sweep.txt", "res-sweep"), ("mc_sweep.txt", "v(xcore.x)"),
+    [("mc_tran.txt", "v(dout)"), ("mc_tran.txt", "v(xcore.x)"), ("mc_tran.txt", "v(vg)"),
+     ("mc_sweep.txt", "res-sweep"), ("mc_sweep.txt", "v(xcore.x)"),
      ("mc_sweep.txt", "v(vg)"), ("mc_sweep.txt", "v(bf)"), ("mc_sweep.txt", "v(xcolumn.f5)")],
 )
 def test_mc_needs_every_column(tmp_path, name, column):
