@@ -5,10 +5,11 @@
 * rd, vwl and vdd and holds the twelve gates, so the wordline supply's load on entry and return
 * and the idle drivers' overstress stay those of the IP, and a program run takes about three
 * quarters of the time. Runs at slow, fast and sf gave every figure within 0.05% of the whole
-* IP's; at fast, -40 C the entry's current into VDD was 0.011 mA, where the whole IP gave 0.
-* Each line but xcolumn's and the drivers' of rows 4 to 15 is that of
-* cells/otter_fuse.spice, and a test holds them equal; the post refuses a run in which row 4
-* rises.
+* IP's but the peak current into VDD on entry, a spike a fraction of a nanosecond wide whose
+* height follows the time steps: 0.079 mA against the whole IP's 0.058 mA at fast, -40 C, 8 uA,
+* 100 ohm, with 0.0093 pC against 0.0098 pC. Each line but xcolumn's and the drivers' of rows
+* 4 to 15 is that of cells/otter_fuse.spice, and a test holds them equal; the post refuses a run
+* in which row 4 rises.
 .subckt otter_fuse_rows vdd vss vprog clk rst_n prog addr0 addr1 addr2 addr3 ibias
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done
 

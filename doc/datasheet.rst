@@ -134,7 +134,8 @@ vprog into VDD. After a reset that ends a program sequence, rst_n must stay low 
 
 The program rows run the whole circuit with the sense core extracted, at every corner, -40 C
 and 105 C, ibias at 8 and 12 uA and a fuse of 100 or 300 ohm before it opens, 40 runs of the
-program bench with a 10-cycle pulse, and the program_mc bench runs the header with a bit device
+program bench with a 10-cycle pulse (rows 4 to 15, which it never raises, in one row driver of
+m = 12; the full-length program keeps all 16), and the program_mc bench runs the header with a bit device
 and a bench fuse over 200 fixed-seed samples at each end of the window (`signoff run
 signoff/otter_fuse.toml` in the CI run named in the README). The full-length program of 250
 cycles is recorded in doc/program.rst.
@@ -148,7 +149,7 @@ cycles is recorded in doc/program.rst.
      - Max
    * - program current after the header settles
      - 8 to 16 mA
-     - 8.36 mA (slow, -40 C, 8 uA, 300 ohm)
+     - 8.38 mA (slow, -40 C, 8 uA, 300 ohm)
      - 14.22 mA (fast, -40 C, 12 uA, 100 ohm)
    * - program current over mismatch, every sample
      - 8 to 16 mA
@@ -157,7 +158,7 @@ cycles is recorded in doc/program.rst.
    * - mean current of the most loaded unselected fuse
      - at most 10 uA
      -
-     - 0.070 uA
+     - 0.069 uA
    * - largest voltage across two terminals of an lv device
      - at most 1.45 V
      -
@@ -173,7 +174,7 @@ cycles is recorded in doc/program.rst.
    * - current into VDD entering program, peak and charge
      - at most 0.1 mA, 1 pC
      -
-     - 0.057 mA, 0.010 pC (fast, -40 C)
+     - 0.079 mA, 0.0093 pC (fast, -40 C, 8 uA, 100 ohm)
    * - current into VDD after a reset in the pulse, peak and charge
      - at most 0.1 mA, 1 pC
      -

@@ -272,7 +272,9 @@ and 14 name runs of the drawn and extracted core.
        a DC bench of its own, so the reference fault no longer reruns the model's whole run at
        five corners one after another; no access run made twice where an own row caused it;
        pytest on every core.
-     - .ci/run prints its wall and CPU time; the README's Run time table.
+     - .ci/run prints its wall and CPU time; the README's Run time table. The fresh-clone run
+       of commit 8171deb took 29 min 28 s and 206.8 CPU minutes: the wall time is met and the
+       CPU time is pending (ci_time).
    * - 28
      - The row gap is held only at slow, and is 0.31 ns at fast.
      - medium

@@ -571,10 +571,15 @@ CI over its time on 8 cores
    The fresh-clone run of commit f83c568 took 52 min and 313 CPU minutes. Wider fingers for Mi,
    Mir and Mbr, trtol 7 in the co-simulated decks, a lighter mc deck with trapezoidal steps,
    coarser model block runs and pytest on every core took the run of commit 33c41bf to 42 min
-   and 261 CPU minutes, with 408 more runs of the new benches in it. The mc samples (112 CPU
-   minutes) and the program runs (53) are still over the aim, because the header and the
-   wordline supply grew to 56 and 32 devices in every whole-circuit deck. It stays in
-   signoff/pending as ci_time.
+   and 261 CPU minutes, with 408 more runs of the new benches in it. The sequencer's view
+   without the cells on the IP's own pins, the mc bench with the header's read state, damped
+   steps and gmin stepping first, the program bench with its idle rows in one driver, and the
+   model's trip on a DC bench of its own took the run of commit 0ba0da5 to 29 min 3 s and 212.4
+   CPU minutes. The mc bench's 0.8 V runs, cut to the two reads that their row reads, took the
+   run of commit 8171deb to 29 min 28 s and 206.8 CPU minutes, on a machine that ran the same mc
+   deck about 40% slower after that run than before it. The wall time is met; the CPU time is
+   over by 3%, and stays in signoff/pending as ci_time, with the mc samples (91 CPU minutes) and
+   the program runs (33) the largest parts.
 
 Reference fault's model runs one after another
    In a run of the faults alone, the faults ran side by side, each on its share of the cores,
@@ -599,7 +604,11 @@ Damped steps kept out of the access bench
    from a gear run at reltol 1e-4: at fs the access time by 1.9% (gear at 1e-3: 0.1%) and the
    read history from 3.2 mV to 5.1 mV (gear at 1e-3: 3.1 mV), with runs at all five corners.
    The access bench keeps gear. One-nanosecond clock edges in the program bench cut its
-   timepoints by 10% but its time by only 2%, and 2 ns steps cut it by 3%; neither was kept.
+   timepoints by 10% but its time by only 2%, 2 ns steps cut it by 3%, and 1 ns steps cut an
+   access run by 3.5% and moved its read history by 0.6 mV; none was kept. A charge tolerance of
+   1e-13 (chgtol) took 23% of the iterations off an mc sample, but in a program run it moved
+   the hv overstress peak from the wordline supply's xvs to a row driver's xmc, 3.446 V where
+   the default gave 3.419 V, so no tolerance was loosened.
 
 make sim on a fresh clone
    In a fresh clone make sim stopped with no file build/layout/sense_core.gds, because the

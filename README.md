@@ -167,54 +167,55 @@ not at vprog, and a reset ends the pulse at once.
 
 Every figure below is on the sense core as drawn and extracted, with the column, its drivers,
 wl_supply and the header as schematics. This commit's figures come from the `.ci/run` of
-commit 33c41bf on a fresh clone (`signoff run signoff/otter_fuse.toml` and
+commit 8171deb on a fresh clone (`signoff run signoff/otter_fuse.toml` and
 `signoff run signoff/sense_core.toml`, both SIGNOFF PASS). The last landing's figures are those of its
-README, from the `.ci/run` of commit f83c568. The mismatch rows use 200 fixed-seed samples at
+README, from the `.ci/run` of commit 33c41bf. The program bench holds rows 4 to 15, which it
+never raises, in one driver of m = 12, and the make program record keeps the whole IP. The mismatch rows use 200 fixed-seed samples at
 each temperature, and ibias is 10 uA unless a row says otherwise.
 
 | row | limit | last landing | this commit | worst at |
 |---|---|---|---|---|
 | pattern read, typical (read_typical) | 0 misreads | 0 | 0 | tt |
 | pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | 0 at each corner | every corner |
-| access time (access_time) | at most 20 ns | 13.66 ns | 13.63 ns | slow, 0.9 V, -40 C |
+| access time (access_time) | at most 20 ns | 13.63 ns | 13.60 ns | slow, 0.9 V, -40 C |
 | misreads over mismatch (mismatch_reads) | 0 | 0 in 400 samples | 0 in 400 samples | slow, -40 C and 105 C |
-| offset sigma, share of Iref (offset_sigma) | at most 6% | 3.20% (-40 C), 2.46% (105 C) | 3.02% (-40 C), 2.35% (105 C) | slow |
-| selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0754 V | 0.0759 V | fast, 1.32 V, 105 C |
-| forward junction current (junction_current) | at most 2 uA | 0.055 uA | 0.055 uA | fast, 1.32 V, 105 C |
-| supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 521 uA | 441 uA | tt, 1.2 V, 27 C |
+| offset sigma, share of Iref (offset_sigma) | at most 6% | 3.02% (-40 C), 2.35% (105 C) | 3.07% (-40 C), 2.36% (105 C) | slow |
+| selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0759 V | 0.0759 V | fast, 1.32 V, 105 C |
+| forward junction current (junction_current) | at most 2 uA | 0.055 uA | 0.054 uA | fast, 1.32 V, 105 C |
+| supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 441 uA | 441 uA | tt, 1.2 V, 27 C |
 | mirror VSG (own row mirror_vsg) | at most 0.47 V | 0.425 V | 0.425 V | slow, 0.9 V, -40 C |
-| junction current when hot (own row junction_slow_hot) | at most 2 uA | 0.148 uA | 0.151 uA | slow, 0.9 V, 105 C |
-| selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0859 V | 0.0867 V | slow, 105 C, 12 uA |
+| junction current when hot (own row junction_slow_hot) | at most 2 uA | 0.151 uA | 0.151 uA | slow, 0.9 V, 105 C |
+| selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0867 V | 0.0867 V | slow, 105 C, 12 uA |
 | access bench misreads (own row access_misreads) | 0 | 0 | 0 | every corner, -40 C and 105 C, 8 and 12 uA |
-| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 13.6 mV | 14.1 mV | slow, -40 C, 8 uA |
-| 0.8 V misreads (stretch low_supply_reads) | 0 | 1 bit in each of the 200 samples at -40 C, 0 at 105 C (missed) | 1 bit in each of the 200 samples at -40 C, 0 at 105 C (missed) | slow |
+| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 14.1 mV | 14.1 mV | slow, -40 C, 8 uA |
+| 0.8 V misreads (stretch low_supply_reads) | 0 | 1 bit in each of the 200 samples at -40 C, 0 at 105 C (missed) | 1 bit (the 300 ohm read) in each of the 200 samples at -40 C, 0 at 105 C (missed) | slow |
 | 800 ohm programmed limit (stretch programmed_800) | 0 | 0 in 400 samples | 0 in 400 samples | slow |
 | core reads on a bench column (core_reads) | 0 misreads | 0 at each corner | 0 at each corner | every corner |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | 0 errors, match | 0 errors, match | sense_core |
-| model against transistors, access time (model_agreement) | at most 15% | 3.08% | 2.72% | slow |
-| model against transistors, decision time (own row model_decision) | at most 15% | 2.71% | 3.95% | tt |
-| model's trip resistance (own row model_trip) | 408 to 735 ohm | 504 to 599 ohm | 503 to 604 ohm | fast to slow |
+| model against transistors, access time (model_agreement) | at most 15% | 2.72% | 2.53% | slow |
+| model against transistors, decision time (own row model_decision) | at most 15% | 3.95% | 2.25% | tt |
+| model's trip resistance (own row model_trip) | 408 to 735 ohm | 503 to 604 ohm | 503 to 604 ohm | fast to slow |
 | model's misreads on the access reads (own row model_misreads) | 0 | 0 | 0 | every corner |
 | sequencer's bench around the model (logic_bench) | 0 failures | 0 | 0 | RTL |
 | unknown outputs after reset (logic_reset) | 0 | 0 | 0 | RTL |
 | reads with vprog grounded and at 3.6 V (own row access_misreads_vprog), at 3.0 V (access_misreads_slow) | 0 | 0 | 0 | slow |
-| access time with vprog grounded and at 3.6 V (own row access_time_vprog) | at most 20 ns | 13.66 ns | 13.63 ns | slow |
-| row gap, vprog at the corner's value (own row row_gap) | at least 0 ns | 2.50 ns, at slow only | 0.52 ns | fast, -40 C, 12 uA |
-| row gap, vprog grounded (own row row_gap_grounded) | at least 0 ns | | 0.59 ns | fast |
-| row gap, vprog 3.6 V (own row row_gap_vprog_high) | at least 0 ns | | 3.47 ns | slow |
-| program current after the header settles (own row program_current) | 8 to 16 mA | 8.17 to 15.65 mA | 8.36 to 14.22 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
-| program current over mismatch (own rows program_mc_low, program_mc_high) | 8 to 16 mA on every sample | | 8.25 to 8.64 mA; 13.51 to 14.26 mA | slow, -40 C, 8 uA, 300 ohm; fast, 105 C, 12 uA, 100 ohm |
-| most loaded unselected fuse during the pulse (own row unselected_current) | at most 10 uA | 0.054 uA | 0.070 uA | fast, 105 C |
-| overstress, lv, program run (own row program_overstress_lv) | at most 1.45 V | 1.378 V | 1.351 V | fast, 105 C: the header's xnc, n2 to vss |
-| overstress, hv, program run (own row program_overstress_hv) | at most 3.96 V | 3.881 V | 3.732 V | fast, -40 C: the wordline supply's xvs, vprog_on to vprog |
+| access time with vprog grounded and at 3.6 V (own row access_time_vprog) | at most 20 ns | 13.63 ns | 13.60 ns | slow |
+| row gap, vprog at the corner's value (own row row_gap) | at least 0 ns | 0.52 ns | 0.52 ns | fast, -40 C, 12 uA |
+| row gap, vprog grounded (own row row_gap_grounded) | at least 0 ns | 0.59 ns | 0.59 ns | fast |
+| row gap, vprog 3.6 V (own row row_gap_vprog_high) | at least 0 ns | 3.47 ns | 3.48 ns | slow |
+| program current after the header settles (own row program_current) | 8 to 16 mA | 8.36 to 14.22 mA | 8.38 to 14.22 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
+| program current over mismatch (own rows program_mc_low, program_mc_high) | 8 to 16 mA on every sample | 8.25 to 8.64 mA; 13.51 to 14.26 mA | 8.25 to 8.64 mA; 13.51 to 14.26 mA | slow, -40 C, 8 uA, 300 ohm; fast, 105 C, 12 uA, 100 ohm |
+| most loaded unselected fuse during the pulse (own row unselected_current) | at most 10 uA | 0.070 uA | 0.069 uA | fast, 105 C |
+| overstress, lv, program run (own row program_overstress_lv) | at most 1.45 V | 1.351 V | 1.351 V | fast, 105 C: the header's xnc, n2 to vss |
+| overstress, hv, program run (own row program_overstress_hv) | at most 3.96 V | 3.732 V | 3.732 V | fast, -40 C: the wordline supply's xvs, vprog_on to vprog |
 | misreads of the programmed row and its neighbours (own row program_misreads) | 0 | 0 | 0 | every run |
-| vwl back before the walk, program with vprog 3.6 V (own row program_vwl_margin) | at least 0 ns | | 73.7 ns | slow |
-| current into VDD entering program (own rows program_entry_reverse_current, _charge) | at most 0.1 mA, 1 pC | | 0.057 mA, 0.010 pC | every run |
-| reset in the pulse: current into VDD (own rows reset_reverse_current, _charge) | at most 0.1 mA, 1 pC | | 0 mA, 0 pC | fast and sf, vprog 3.6 V |
-| reset in the pulse: overstress (own rows reset_overstress_lv, _hv) | at most 1.45 V, 3.96 V | | 1.347 V, 3.726 V | fast |
-| reset in the pulse: vwl back before the walk (own row reset_vwl_margin) | at least 0 ns | | 88.1 ns | sf |
-| largest fuse current, vprog before VDD (own row vprog_first_fuses) | at most 10 uA | 1.59 uA | 2.33 uA | tt |
-| overstress, vprog before VDD (own rows vprog_first_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.320 V, 3.624 V | 1.320 V, 3.602 V | fast; slow |
+| vwl back before the walk, program with vprog 3.6 V (own row program_vwl_margin) | at least 0 ns | 73.7 ns | 73.7 ns | slow |
+| current into VDD entering program (own rows program_entry_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0.057 mA, 0.010 pC | 0.079 mA, 0.0093 pC | fast, -40 C, 8 uA, 100 ohm (the whole IP: 0.058 mA, 0.0098 pC) |
+| reset in the pulse: current into VDD (own rows reset_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | 0 mA, 0 pC | fast and sf, vprog 3.6 V |
+| reset in the pulse: overstress (own rows reset_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.347 V, 3.726 V | 1.347 V, 3.726 V | fast |
+| reset in the pulse: vwl back before the walk (own row reset_vwl_margin) | at least 0 ns | 88.1 ns | 88.1 ns | sf |
+| largest fuse current, vprog before VDD (own row vprog_first_fuses) | at most 10 uA | 2.33 uA | 2.33 uA | tt |
+| overstress, vprog before VDD (own rows vprog_first_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.320 V, 3.602 V | 1.320 V, 3.602 V | fast; slow |
 
 The planted faults are each caught in that run: the mirror's well on vdd reads mirror_vsg
 0.505 V, the reference rppd at half length puts the model's trip at 260 to 314 ohm,
@@ -235,7 +236,15 @@ Notes on the figures:
   (pending row supply_breakdown).
 - The 0.8 V stretch row is still missed at -40 C. A copy of the mc bench that drove its rows
   from sources with the driver's 0.9 V edges read every bit at 0.8 V in 4 samples, so the slower hv row at
-  0.8 V is what costs the bit. It gates nothing and stands in signoff/pending.
+  0.8 V is what costs the bit. The bit is the 300 ohm read: just before its strobe X is still
+  175 to 230 mV above VG in the 200 samples at -40 C (-17 to +28 mV at 105 C, and -66 to -4 mV
+  at 0.9 V, -40 C), as the mc bench's signal_mv prints it. It gates nothing and stands in
+  signoff/pending.
+- The program bench holds rows 4 to 15 in one driver of m = 12. At slow, at fast, 105 C and at
+  sf every figure came out within 0.05% of a run of the whole IP, but the peak current into VDD
+  on entering program is a spike of a fraction of a nanosecond whose height follows the time
+  steps: at fast, -40 C, 8 uA, 100 ohm it is 0.079 mA where the whole IP gives 0.058 mA, with
+  0.0093 pC against 0.0098 pC.
 - The trip sits near 600 ohm at slow, not at 550 ohm, because the reference is rppd at its wcs
   corner while the bench fuses are ideal resistors.
 - doc/plots/layout.png is made by `make layout-plot` from the GDS. The other curves and the
@@ -259,8 +268,8 @@ the sequencer and draws the sense core; the read itself took 4.3 minutes of one 
 run named under Run time.
 
 `make check` is the test command, and `.ci/run` calls it after it has installed any missing system
-packages and checked the tools. CI aims at 30 minutes on 8 cores, and the last measured run took
-longer (see Run time).
+packages and checked the tools. CI aims at 30 minutes and 200 CPU minutes on 8 cores; the last
+measured run met the first and not the second (see Run time).
 
 ## Commands
 
@@ -291,41 +300,70 @@ signoff/pending.
 
 ## Run time
 
-The whole of `.ci/run` on a fresh clone of commit 33c41bf, with an empty HOME, CI=true and a
-read-only copy of the shared folder beside it, took 42 min 0 s of wall time on 8 cores and
-261.0 CPU minutes, as the run's own last lines print them. That is over the 30 minutes and 200 CPU
-minutes aimed at, and stands in signoff/pending (ci_time). pytest took 1.9 min (623 tests) on every
-core, the spec rows of signoff/otter_fuse.toml 31.3 min and its faults 7.5 min.
+The whole of `.ci/run` on a fresh clone of commit 8171deb, with an empty HOME, CI=true and a
+read-only copy of the shared folder beside it, took 29 min 28 s of wall time on 8 cores and
+206.8 CPU minutes, as the run's own last lines print them. That meets the 30 minutes and misses
+the 200 CPU minutes aimed at, which stands in signoff/pending (ci_time). pytest took 54 s (634
+tests) on every core, the spec rows of signoff/otter_fuse.toml 26.0 min and its faults 84 s.
 Each bench's runs are timed from the command file to the end of the post's log, and summed
-below; they ran eight at a time.
+below; they ran eight at a time, and their sum, 202.9 min, is most of the CPU time.
 
-| bench | runs in CI | time each | sum |
-|---|---|---|---|
-| mc | 800 samples | 8.5 s median, 10.8 s at most | 6694 s |
-| program | 42 | 75 s median, 87 s at most | 3167 s |
-| access | 31, plus 3 for two faults | 59 s median, 64 s at most | 1810 s |
-| read | 5 corners | 191 s median | 957 s |
-| program_mc | 400 samples | 1.8 s median | 711 s |
-| model | 5 corners, plus 5 for the reference fault | 94 s median | 477 s |
-| supply | 1 | 277 s | 277 s |
-| vprog_first | 5 corners | 39 s median | 194 s |
-| flow | 1 | 187 s of wall time | 187 s |
-| program_reset | 2 | 47 s median | 94 s |
-| core (signoff/sense_core.toml) | 5 | 17 s median | 88 s |
-| reset, logic | 1 each, plus 2 for the faults | under 1 s | |
-| faults in all | 5 of signoff/otter_fuse.toml, 1 of signoff/sense_core.toml | | 7.5 min of wall time |
-| full program (`make program`, not in CI) | 3, at once | about 16 min of wall time | |
+| bench | runs in CI | time each | sum | commit 33c41bf |
+|---|---|---|---|---|
+| mc | 800 samples | 6.6 s median, 11.0 s at most | 5464 s | 6694 s |
+| program | 42 | 47 s median, 52 s at most | 1989 s | 3167 s |
+| access | 31, plus 3 for two faults | 53 s median, 63 s at most | 1662 s | 1810 s |
+| program_mc | 400 samples | 2.3 s median | 927 s | 711 s |
+| read | 5 corners | 171 s median | 872 s | 957 s |
+| model | 5 corners | 87 s median | 435 s | 477 s |
+| supply | 1 | 307 s | 307 s | 277 s |
+| flow | 1 | 232 s of wall time | 232 s | 187 s |
+| vprog_first | 5 corners | 39 s median | 191 s | 194 s |
+| program_reset | 2 | 36 s median | 72 s | 94 s |
+| model_dc | 5 corners, plus 5 for the reference fault | 4.6 s median | 23 s | |
+| core (signoff/sense_core.toml) | 5 | 22 s of wall time for its spec rows | | 88 s |
+| reset, logic | 1 each, plus 2 for the faults | under 1 s | | |
+| faults in all | 5 of signoff/otter_fuse.toml, 1 of signoff/sense_core.toml | | 84 s and 6 s of wall time | 7.5 min |
+| full program (`make program`, not in CI) | 3, at once | about 5 min of wall time | | 16 min |
 
-The last landing's run took 52 min 21 s and 313 CPU minutes. What changed the run time:
+The same deck ran slower during this run than an hour before it: an mc sample that took 4.5 s
+alone on the machine after a run of commit 0ba0da5 took 6.2 s alone after this one, and the
+benches that did not change (read, supply, flow, program_mc) took 4 to 18% longer than in that
+run. The run of commit 0ba0da5, the same design before the mc bench's 0.8 V runs were cut
+short, took 29 min 3 s and 212.4 CPU minutes. What changed the run time since commit 33c41bf
+(42 min 0 s, 261.0 CPU minutes):
+- The sequencer's co-simulation view leaves out the kit cells on the IP's own pins (clk,
+  rst_n, prog, addr, q and done), which load only the bench's sources or nothing and whose
+  edges no figure reads. A program run at tt took 45.8 s in place of 58.9 s; in an access run
+  at slow, 10 uA, the access time moved by 0.03 ns, the gate's rise by 0.11 ns and the read
+  history by 1.4 mV.
+- The mc bench holds the header's read state: of its 56 devices, the output array held off,
+  the fuse line's hold switch and its gate, 15 in all. Two samples with the draws aligned gave
+  the same bits and offsets within 0.001%. It takes trapezoidal steps damped to xmu 0.45 and
+  sends its operating points straight to gmin stepping (see doc/failures.rst for the steps
+  that stopped). Under 0.85 V, where its only row reads the 1 kohm and 300 ohm reads, it stops
+  after them and sweeps no fuse: 3.2 s in place of 4.5 s for a sample on an idle core. Every
+  sample prints the 300 ohm read's sense signal beside its counts.
+- The program bench holds rows 4 to 15, which it never raises, in one row driver of m = 12
+  (benches/program_rows.spice), and its post refuses a run in which row 4 rises: a run takes
+  about three quarters of the time (see Results for what it moved).
+- The model's trip row reads a bench of its own, model_dc, the DC block run alone. The
+  reference fault reruns that row at every corner, and the faults run side by side on a share
+  of the cores each, so the fault took the model's five whole runs one after another (263 s in
+  a run of the faults alone); now the faults take 84 s.
+- Tried and not kept, each with its figures in doc/failures.rst: damped steps in the access
+  bench, 1 ns clock edges and 2 ns steps in the program bench, 1 ns steps in the access bench,
+  a looser charge tolerance, and the supply bench split by block.
+
+Before that, from the run of commit f83c568 (52 min 21 s, 313 CPU minutes) to that of 33c41bf:
 - Mi, Mir and Mbr are drawn in 20 um fingers, so the extracted core holds 50 of their MOSFETs
   in place of 100, in every deck that holds the core.
 - The decks with the co-simulated sequencer keep trtol at 7 (`set xtrtol=7`), where ngspice
   cuts it to 1 for the bridges. An access run at slow and at fast kept every figure within 2%
   (the nA well current within 5%) of a run at trtol 1, in 56% of its time.
-- The mc bench takes vwl, mode and rd from VDD-domain sources in place of wl_supply, holds only
-  the wordlines it reads, and takes trapezoidal steps, which gave every figure of 24 samples
-  equal to gear. Its rows keep their drivers, because with sources in their place it read every
-  bit at 0.8 V in 4 samples where the drivers do not.
+- The mc bench takes vwl, mode and rd from VDD-domain sources in place of wl_supply and holds
+  only the wordlines it reads. Its rows keep their drivers, because with sources in their
+  place it read every bit at 0.8 V in 4 samples where the drivers do not.
 - The model's block runs take 0.1 ns steps (every decision parameter within 2% of 0.05 ns
   steps at slow) and 5 ohm steps in the DC sweep (the trip within 0.01 ohm of 1 ohm steps), and
   drive their rows from sources.
@@ -333,9 +371,3 @@ The last landing's run took 52 min 21 s and 313 CPU minutes. What changed the ru
 - The access bench no longer runs slow with vprog at 3.0 V beside the plain slow run, which has
   the same conditions. At fast the plain run and fast at 105 C are still both run, because two
   locked rows name them.
-
-The new benches add to it: program_mc (400 samples), program_reset (2 runs), the program bench
-at slow and sf with vprog 3.6 V (2 runs) and the access bench with vprog grounded at tt, fast,
-sf and fs (4 runs). The row driver went from 17 devices to 16, but the wordline supply went
-from 15 to 32 and the header from 20 to 56, and both are in every whole-circuit deck. The mc
-samples are still the largest part: 800 samples at about 8.5 s each with every core busy.
