@@ -333,7 +333,10 @@ Supply bench split by block did not converge
    inside a copy of the IP's top cell. Its operating point, like the plain bench's, failed
    dynamic and true gmin stepping and source stepping at tt; the plain bench then finishes
    ngspice's transient operating point, but the split one was still in it after 10 minutes of
-   CPU time, and was stopped and reverted.
+   CPU time, and was stopped and reverted. A third try skipped the operating point (uic, from
+   all nodes at 0 V): the split run had not ended after 18 CPU minutes, where the plain bench
+   takes 4, and the plain bench itself read 459.9 uA from that start against 440.8 uA from its
+   operating point, so neither was kept.
 
 Supply bench stopped at the first wordline
    With the new row driver, wordline supply and header, the supply bench stopped at tt with a
