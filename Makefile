@@ -1,6 +1,9 @@
 # ROOT lets the co-simulation view find build/sequencer/otter_fuse_seq.vvp from any run folder
 export ROOT ?= $(CURDIR)
 export TMPDIR ?= /tmp
+# numpy's OpenBLAS starts a thread a core at import, which costs a second of CPU in every
+# Python that the tests start; signoff's own posts run with one thread already
+export OPENBLAS_NUM_THREADS ?= 1
 
 # The packages of pyproject.toml live in build/venv, which is first on PATH for every recipe, so
 # the python3 of signoff's bench posts and fault builds is the environment's. A make that signoff

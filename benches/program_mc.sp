@@ -1,6 +1,7 @@
 otter-fuse program current over mismatch: header, clamp bias, one bit device and its fuse at the operating point
 
-.include cells/sense_core.spice
+.include cells/clamp_bias.spice
+.include cells/column_switch.spice
 
 * SUPPLIES AND BIAS
 .param ibias=10u   ; rows read 8u and 12u
@@ -18,8 +19,6 @@ vvsel vsels 0 {vdd}
 rvsel vsels vsel 1k
 vren rens 0 0
 rren rens ren 1k
-vsae saes 0 0
-rsae saes sae 1k
 rvwl vprog vwl 30
 rg1 vwl g1 1k
 
@@ -32,7 +31,14 @@ rg1 vwl g1 1k
 .param rfuse12=300 rfuse13=300 rfuse14=300 rfuse15=300
 
 * IP PARTS
-xcore ibias ren sae bf dout vg vg vdd 0 sense_core
+* Of the sense core, the clamp bias, whose replica diode takes its share of ibias beside the
+* header's reference, and Mi, whose drain sits on bf; the rest of the core is off while ren is
+* low. They are the sense core's own cells: an operating point does not see the drawn core's
+* extraction, which holds only capacitance, and the core's 164 extracted MOSFETs took about
+* half of each sample's time. Without mismatch, at slow with both rows' conditions, the current
+* and the header's voltage came out as with the whole extracted core to six digits.
+xbias ibias ren vc bl vdd 0 clamp_bias
+xswitch bl bf ren 0 column_switch
 xcolumn bf 0 g1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fuse_column
 xheader pulse ren vsel ibias bf vwl vdd vprog 0 prog_header
 
