@@ -135,8 +135,9 @@ vprog into VDD. After a reset that ends a program sequence, rst_n must stay low 
 The program rows run the whole circuit with the sense core extracted, at every corner, -40 C
 and 105 C, ibias at 8 and 12 uA and a fuse of 100 or 300 ohm before it opens, 40 runs of the
 program bench with a 10-cycle pulse (rows 4 to 15, which it never raises, in one row driver of
-m = 12; the full-length program keeps all 16), and the program_mc bench runs the header with a bit device
-and a bench fuse over 200 fixed-seed samples at each end of the window (`signoff run
+m = 12; the full-length program keeps all 16), and the program_mc bench runs the header with the
+sense core's clamp bias and column switch and the fuse column, with row 1's fuse as the bench
+fuse, over 200 fixed-seed samples at each end of the window (`signoff run
 signoff/otter_fuse.toml` in the CI run named in the README). The full-length program of 250
 cycles is recorded in doc/program.rst.
 
@@ -153,8 +154,8 @@ cycles is recorded in doc/program.rst.
      - 14.22 mA (fast, -40 C, 12 uA, 100 ohm)
    * - program current over mismatch, every sample
      - 8 to 16 mA
-     - 8.25 mA (slow, -40 C, 8 uA, 300 ohm)
-     - 14.26 mA (fast, 105 C, 12 uA, 100 ohm)
+     - 8.26 mA (slow, -40 C, 8 uA, 300 ohm)
+     - 14.18 mA (fast, 105 C, 12 uA, 100 ohm)
    * - mean current of the most loaded unselected fuse
      - at most 10 uA
      -

@@ -270,11 +270,11 @@ and 14 name runs of the drawn and extracted core.
        15, which it never raises, in one driver of m = 12; decks with the co-simulated
        sequencer keep trtol 7; the model's block runs at 0.1 ns and 5 ohm steps, and its trip on
        a DC bench of its own, so the reference fault no longer reruns the model's whole run at
-       five corners one after another; no access run made twice where an own row caused it;
-       pytest on every core.
+       five corners one after another; program_mc with only the clamp bias and the column
+       switch of the sense core; no access run made twice where an own row caused it; pytest on
+       every core.
      - .ci/run prints its wall and CPU time; the README's Run time table. The fresh-clone run
-       of commit 8171deb took 29 min 28 s and 206.8 CPU minutes: the wall time is met and the
-       CPU time is pending (ci_time).
+       of commit 0a13476 took 28 min 40 s and 197.1 CPU minutes.
    * - 28
      - The row gap is held only at slow, and is 0.31 ns at fast.
      - medium

@@ -580,9 +580,10 @@ CI over its time on 8 cores
    model's trip on a DC bench of its own took the run of commit 0ba0da5 to 29 min 3 s and 212.4
    CPU minutes. The mc bench's 0.8 V runs, cut to the two reads that their row reads, took the
    run of commit 8171deb to 29 min 28 s and 206.8 CPU minutes, on a machine that ran the same mc
-   deck about 40% slower after that run than before it. The wall time is met; the CPU time is
-   over by 3%, and stays in signoff/pending as ci_time, with the mc samples (91 CPU minutes) and
-   the program runs (33) the largest parts.
+   deck about 40% slower after that run than before it. program_mc with only the clamp bias and
+   the column switch of the sense core took the run of commit 0a13476 to 28 min 40 s and 197.1
+   CPU minutes, within both aims; the mc samples (91 CPU minutes) and the program runs (33) are
+   still the largest parts, and the CPU time's margin is 1.5%.
 
 Reference fault's model runs one after another
    In a run of the faults alone, the faults ran side by side, each on its share of the cores,

@@ -156,7 +156,7 @@ not at vprog, and a reset ends the pulse at once.
 | layout/sense_core.py, layout/plot.py | the drawing of the sense core and its picture |
 | rtl/otter_fuse_seq.sv | the sequencer: reset synchroniser, read walk and program sequence |
 | benches/sequencer_cosim.spice | the sequencer in Icarus through d_cosim, behind the kit stdcells of its netlist on the nodes that it drives or reads inside the IP (the cells on the IP's own pins are left out) |
-| benches/ | the decks and their posts; column.spice, column_read.spice, strobes.spice, wordlines.spice, access_reads.spice, program_ip.spice and walk.spice are the stimulus that several decks share. program_mc.sp runs the header with its reference, a bit device and a bench fuse over mismatch, and program_reset.sp asserts rst_n in the middle of the pulse. program_rows.spice is the IP with rows 4 to 15, which the program bench never raises, in one driver of m = 12, and column_read.spice holds the header's and the wordline supply's read state for the mc bench and the model's block runs |
+| benches/ | the decks and their posts; column.spice, column_read.spice, strobes.spice, wordlines.spice, access_reads.spice, program_ip.spice and walk.spice are the stimulus that several decks share. program_mc.sp runs the header with its reference, the sense core's clamp bias and column switch, and the fuse column with a bench fuse, over mismatch, and program_reset.sp asserts rst_n in the middle of the pulse. program_rows.spice is the IP with rows 4 to 15, which the program bench never raises, in one driver of m = 12, and column_read.spice holds the header's and the wordline supply's read state for the mc bench and the model's block runs |
 | synth/ | Yosys synthesis on sg13g2_stdcell, and the sequencer's SPICE view on the kit's cells, which Yosys writes behind the kit input buffers and output drivers of synth/otter_fuse_seq_io.v |
 | flow/ | the sequencer through the stock OpenROAD flow, its constraints and its timing at each corner |
 | model/ | the real-number model of the sense core, column and program header, its access bench, and its block-run decks |
@@ -167,10 +167,12 @@ not at vprog, and a reset ends the pulse at once.
 
 Every figure below is on the sense core as drawn and extracted, with the column, its drivers,
 wl_supply and the header as schematics. This commit's figures come from the `.ci/run` of
-commit 8171deb on a fresh clone (`signoff run signoff/otter_fuse.toml` and
+commit 0a13476 on a fresh clone (`signoff run signoff/otter_fuse.toml` and
 `signoff run signoff/sense_core.toml`, both SIGNOFF PASS). The last landing's figures are those of its
 README, from the `.ci/run` of commit 33c41bf. The program bench holds rows 4 to 15, which it
-never raises, in one driver of m = 12, and the make program record keeps the whole IP. The mismatch rows use 200 fixed-seed samples at
+never raises, in one driver of m = 12, and the make program record keeps the whole IP; the
+program_mc operating points take the sense core's clamp bias and column switch from their
+cells. The mismatch rows use 200 fixed-seed samples at
 each temperature, and ibias is 10 uA unless a row says otherwise.
 
 | row | limit | last landing | this commit | worst at |
@@ -204,7 +206,7 @@ each temperature, and ibias is 10 uA unless a row says otherwise.
 | row gap, vprog grounded (own row row_gap_grounded) | at least 0 ns | 0.59 ns | 0.59 ns | fast |
 | row gap, vprog 3.6 V (own row row_gap_vprog_high) | at least 0 ns | 3.47 ns | 3.48 ns | slow |
 | program current after the header settles (own row program_current) | 8 to 16 mA | 8.36 to 14.22 mA | 8.38 to 14.22 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
-| program current over mismatch (own rows program_mc_low, program_mc_high) | 8 to 16 mA on every sample | 8.25 to 8.64 mA; 13.51 to 14.26 mA | 8.25 to 8.64 mA; 13.51 to 14.26 mA | slow, -40 C, 8 uA, 300 ohm; fast, 105 C, 12 uA, 100 ohm |
+| program current over mismatch (own rows program_mc_low, program_mc_high) | 8 to 16 mA on every sample | 8.25 to 8.64 mA; 13.51 to 14.26 mA | 8.26 to 8.60 mA; 13.45 to 14.18 mA | slow, -40 C, 8 uA, 300 ohm; fast, 105 C, 12 uA, 100 ohm |
 | most loaded unselected fuse during the pulse (own row unselected_current) | at most 10 uA | 0.070 uA | 0.069 uA | fast, 105 C |
 | overstress, lv, program run (own row program_overstress_lv) | at most 1.45 V | 1.351 V | 1.351 V | fast, 105 C: the header's xnc, n2 to vss |
 | overstress, hv, program run (own row program_overstress_hv) | at most 3.96 V | 3.732 V | 3.732 V | fast, -40 C: the wordline supply's xvs, vprog_on to vprog |
@@ -268,8 +270,8 @@ the sequencer and draws the sense core; the read itself took 4.3 minutes of one 
 run named under Run time.
 
 `make check` is the test command, and `.ci/run` calls it after it has installed any missing system
-packages and checked the tools. CI aims at 30 minutes and 200 CPU minutes on 8 cores; the last
-measured run met the first and not the second (see Run time).
+packages and checked the tools. CI aims at 30 minutes and 200 CPU minutes on 8 cores, and the
+last measured run met both, the CPU time by 1.5% (see Run time).
 
 ## Commands
 
@@ -300,37 +302,38 @@ signoff/pending.
 
 ## Run time
 
-The whole of `.ci/run` on a fresh clone of commit 8171deb, with an empty HOME, CI=true and a
-read-only copy of the shared folder beside it, took 29 min 28 s of wall time on 8 cores and
-206.8 CPU minutes, as the run's own last lines print them. That meets the 30 minutes and misses
-the 200 CPU minutes aimed at, which stands in signoff/pending (ci_time). pytest took 54 s (634
-tests) on every core, the spec rows of signoff/otter_fuse.toml 26.0 min and its faults 84 s.
-Each bench's runs are timed from the command file to the end of the post's log, and summed
-below; they ran eight at a time, and their sum, 202.9 min, is most of the CPU time.
+The whole of `.ci/run` on a fresh clone of commit 0a13476, with an empty HOME, CI=true and a
+read-only copy of the shared folder beside it, took 28 min 40 s of wall time on 8 cores and
+197.1 CPU minutes, as the run's own last lines print them, within the 30 minutes and 200 CPU
+minutes aimed at. pytest took 51 s (634 tests) on every core, the spec rows of
+signoff/otter_fuse.toml 25.0 min and its faults 87 s. Each bench's runs are timed from the
+command file to the end of the post's log, and summed below; they ran eight at a time, and
+their sum, 195.2 min, is most of the CPU time.
 
 | bench | runs in CI | time each | sum | commit 33c41bf |
 |---|---|---|---|---|
-| mc | 800 samples | 6.6 s median, 11.0 s at most | 5464 s | 6694 s |
-| program | 42 | 47 s median, 52 s at most | 1989 s | 3167 s |
-| access | 31, plus 3 for two faults | 53 s median, 63 s at most | 1662 s | 1810 s |
-| program_mc | 400 samples | 2.3 s median | 927 s | 711 s |
-| read | 5 corners | 171 s median | 872 s | 957 s |
-| model | 5 corners | 87 s median | 435 s | 477 s |
-| supply | 1 | 307 s | 307 s | 277 s |
-| flow | 1 | 232 s of wall time | 232 s | 187 s |
-| vprog_first | 5 corners | 39 s median | 191 s | 194 s |
-| program_reset | 2 | 36 s median | 72 s | 94 s |
-| model_dc | 5 corners, plus 5 for the reference fault | 4.6 s median | 23 s | |
+| mc | 800 samples | 6.6 s median, 10.7 s at most | 5473 s | 6694 s |
+| program | 42 | 47 s median, 58 s at most | 2004 s | 3167 s |
+| access | 31, plus 3 for two faults | 55 s median, 61 s at most | 1707 s | 1810 s |
+| read | 5 corners | 175 s median | 877 s | 957 s |
+| model | 5 corners | 84 s median | 425 s | 477 s |
+| program_mc | 400 samples | 1.0 s median | 420 s | 711 s |
+| supply | 1 | 284 s | 284 s | 277 s |
+| flow | 1 | 229 s of wall time | 229 s | 187 s |
+| vprog_first | 5 corners | 40 s median | 195 s | 194 s |
+| program_reset | 2 | 35 s median | 71 s | 94 s |
+| model_dc | 5 corners, plus 5 for the reference fault | 4.6 s median | 24 s | |
 | core (signoff/sense_core.toml) | 5 | 22 s of wall time for its spec rows | | 88 s |
 | reset, logic | 1 each, plus 2 for the faults | under 1 s | | |
-| faults in all | 5 of signoff/otter_fuse.toml, 1 of signoff/sense_core.toml | | 84 s and 6 s of wall time | 7.5 min |
+| faults in all | 5 of signoff/otter_fuse.toml, 1 of signoff/sense_core.toml | | 87 s and 5 s of wall time | 7.5 min |
 | full program (`make program`, not in CI) | 3, at once | about 5 min of wall time | | 16 min |
 
-The same deck ran slower during this run than an hour before it: an mc sample that took 4.5 s
-alone on the machine after a run of commit 0ba0da5 took 6.2 s alone after this one, and the
-benches that did not change (read, supply, flow, program_mc) took 4 to 18% longer than in that
-run. The run of commit 0ba0da5, the same design before the mc bench's 0.8 V runs were cut
-short, took 29 min 3 s and 212.4 CPU minutes. What changed the run time since commit 33c41bf
+The margin on the CPU time is small, and the machine's speed moved by more than that during
+this work: an mc sample that took 4.5 s alone on it after the run of commit 0ba0da5 took 6.2
+to 6.9 s alone an hour later, and benches that did not change took 4 to 18% longer from one
+run to the next. The fresh-clone runs on the way took 29 min 3 s and 212.4 CPU minutes
+(commit 0ba0da5) and 29 min 28 s and 206.8 CPU minutes (commit 8171deb, before program_mc
+left out the rest of the sense core). What changed the run time since commit 33c41bf
 (42 min 0 s, 261.0 CPU minutes):
 - The sequencer's co-simulation view leaves out the kit cells on the IP's own pins (clk,
   rst_n, prog, addr, q and done), which load only the bench's sources or nothing and whose
@@ -347,10 +350,15 @@ short, took 29 min 3 s and 212.4 CPU minutes. What changed the run time since co
 - The program bench holds rows 4 to 15, which it never raises, in one row driver of m = 12
   (benches/program_rows.spice), and its post refuses a run in which row 4 rises: a run takes
   about three quarters of the time (see Results for what it moved).
+- program_mc takes, of the sense core, only the clamp bias, whose diode shares ibias with the
+  header's reference, and the column switch on bf, from their cells, in place of the whole
+  extracted core: its operating point does not see the extraction, which holds only
+  capacitance, and without mismatch the current and the header's voltage came out the same to
+  six digits at both ends of its rows. A sample takes 1.0 s in place of 2.3 s.
 - The model's trip row reads a bench of its own, model_dc, the DC block run alone. The
   reference fault reruns that row at every corner, and the faults run side by side on a share
   of the cores each, so the fault took the model's five whole runs one after another (263 s in
-  a run of the faults alone); now the faults take 84 s.
+  a run of the faults alone); now the faults take 87 s.
 - Tried and not kept, each with its figures in doc/failures.rst: damped steps in the access
   bench, 1 ns clock edges and 2 ns steps in the program bench, 1 ns steps in the access bench,
   a looser charge tolerance, and the supply bench split by block.
