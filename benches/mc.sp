@@ -59,10 +59,11 @@ save v(dout) v(g0) v(g1) v(g2) v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
 * run stops after them and sweeps no fuse; benches/mc_post.py takes the same bound.
 if $&mc_vdd lt 0.85
   tran 1n 81n
-  wrdata mc_tran.txt v(g0) v(g1) v(g2) v(dout) v(xcore.x) v(vg)
 else
   tran 1n 101n
-  wrdata mc_tran.txt v(g0) v(g1) v(g2) v(dout) v(xcore.x) v(vg)
+end
+wrdata mc_tran.txt v(g0) v(g1) v(g2) v(dout) v(xcore.x) v(vg)
+if $&mc_vdd ge 0.85
   dc r.xcolumn.rf5 400 800 20
   wrdata mc_sweep.txt v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
 end

@@ -1,4 +1,4 @@
-otter-fuse program current over mismatch: header, clamp bias, one bit device and its fuse at the operating point
+otter-fuse program current over mismatch: header, clamp bias and column with a bench fuse at the operating point
 
 .include cells/clamp_bias.spice
 .include cells/column_switch.spice
