@@ -308,7 +308,9 @@ read-only copy of the shared folder beside it, took 28 min 40 s of wall time on 
 minutes aimed at. pytest took 51 s (634 tests) on every core, the spec rows of
 signoff/otter_fuse.toml 25.0 min and its faults 87 s. Each bench's runs are timed from the
 command file to the end of the post's log, and summed below; they ran eight at a time, and
-their sum, 195.2 min, is most of the CPU time.
+their sum, 195.2 min, is most of the CPU time. A last fresh-clone run, of commit 9b43729 (the
+mc deck writing its transient record once, the same figures), took 27 min 45 s and 195.5 CPU
+minutes.
 
 | bench | runs in CI | time each | sum | commit 33c41bf |
 |---|---|---|---|---|
