@@ -13,6 +13,7 @@ export VENV_BIN ?= $(CURDIR)/$(VENV)/bin
 export PATH := $(VENV_BIN):$(PATH)
 PYTHON = $(VENV_BIN)/python3
 CONFIG = signoff/otter_fuse.toml
+CORE_NETLIST = build/layout/sense_core_merged.spice
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 CORNER ?= tt
@@ -21,13 +22,13 @@ T ?= $(if $(filter tt,$(CORNER)),27,$(if $(filter fast,$(CORNER)),105,-40))
 N ?= 200
 FLOW_NETLIST ?= build/flow/otter_fuse_seq.final.v
 
-.PHONY: all check test logic-bench logic-test reset-test tables size sequencer sim mc access supply signoff
+.PHONY: all check test logic-bench logic-test reset-test array-logic-test tables size sequencer sim mc access supply signoff
 .PHONY: layout layout-plot flow model model-dc datasheet threshold gates program clean
 
-all: tables sequencer build/layout/sense_core.gds
+all: tables sequencer $(CORE_NETLIST)
 
-# The benches simulate the drawn core's extraction, which signoff makes from the GDS
-sim mc access supply: build/layout/sense_core.gds
+# The benches simulate the drawn core's extraction with its fingers merged
+sim mc access supply: $(CORE_NETLIST)
 
 # PYTHON ENVIRONMENT
 # The top-level make includes the stamp as a makefile unless it cleans, so it brings the
@@ -51,22 +52,30 @@ size:
 	$(PYTHON) -m otter_fuse.sizing
 
 # SEQUENCER
+# Both sequencers take the reset synchroniser, the program sequence and the clock gates from
+# the common modules.
+SEQUENCER_COMMON = rtl/otter_fuse_clock_gate.sv rtl/otter_fuse_strobe.sv rtl/otter_fuse_program.sv
+SEQUENCER_SOURCES = $(SEQUENCER_COMMON) rtl/otter_fuse_seq.sv
+ARRAY_SEQUENCER_SOURCES = $(SEQUENCER_COMMON) rtl/otter_fuse_array_seq.sv
+
 sequencer: build/sequencer/otter_fuse_seq.vvp build/sequencer/otter_fuse_seq_short.vvp build/synth/otter_fuse_seq.spice
+sequencer: build/sequencer/otter_fuse_array_seq.vvp build/sequencer/otter_fuse_array_seq_rows2.vvp
+sequencer: build/synth/otter_fuse_array_seq.v
 
-build/sequencer/otter_fuse_seq.vvp: rtl/otter_fuse_seq.sv
-	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $<
-
-# The program bench links this build, with a 10-cycle pulse, in place of the one above
-build/sequencer/otter_fuse_seq_short.vvp: rtl/otter_fuse_seq.sv
-	mkdir -p $(@D)
-	iverilog -g2012 -P otter_fuse_seq.PROG_CYCLES=10 -o $@ $<
-
-build/sequencer/tb_otter_fuse_seq.vvp: rtl/otter_fuse_seq.sv model/otter_fuse_model.sv rtl/tb_otter_fuse_seq.sv
+build/sequencer/otter_fuse_seq.vvp: $(SEQUENCER_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-build/synth/otter_fuse_seq.v: rtl/otter_fuse_seq.sv synth/otter_fuse_seq.tcl
+# The program bench links this build, with a 10-cycle pulse, in place of the one above
+build/sequencer/otter_fuse_seq_short.vvp: $(SEQUENCER_SOURCES)
+	mkdir -p $(@D)
+	iverilog -g2012 -P otter_fuse_seq.PROG_CYCLES=10 -o $@ $^
+
+build/sequencer/tb_otter_fuse_seq.vvp: $(SEQUENCER_SOURCES) model/otter_fuse_model.sv rtl/tb_otter_fuse_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/synth/otter_fuse_seq.v: $(SEQUENCER_SOURCES) synth/otter_fuse_seq.tcl
 	mkdir -p $(@D)
 	yosys -q -l build/synth/yosys.log -c synth/otter_fuse_seq.tcl
 
@@ -94,6 +103,35 @@ logic-bench: build/sequencer/tb_otter_fuse_seq.vvp
 logic-test: build/sequencer/tb_otter_fuse_seq.vvp build/synth/tb_otter_fuse_seq.vvp
 	vvp -n build/sequencer/tb_otter_fuse_seq.vvp
 	vvp -n build/synth/tb_otter_fuse_seq.vvp
+	$(MAKE) --no-print-directory array-logic-test
+
+# ARRAY SEQUENCER
+# The co-simulation builds have otter_fuse_array_seq_cosim on top, whose ports are at most 32
+# bits wide. An array bench that reads rows 0 and 1 only links the two-row build in place of
+# the whole one ahead of its tran. The logic bench runs at both walk lengths.
+build/sequencer/otter_fuse_array_seq.vvp: $(ARRAY_SEQUENCER_SOURCES) rtl/otter_fuse_array_seq_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/sequencer/otter_fuse_array_seq_rows2.vvp: $(ARRAY_SEQUENCER_SOURCES) rtl/otter_fuse_array_seq_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -P otter_fuse_array_seq_cosim.WALK_ROWS=2 -o $@ $^
+
+build/sequencer/tb_otter_fuse_array_seq.vvp: $(ARRAY_SEQUENCER_SOURCES) rtl/tb_otter_fuse_array_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/sequencer/tb_otter_fuse_array_seq_rows2.vvp: $(ARRAY_SEQUENCER_SOURCES) rtl/tb_otter_fuse_array_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -P tb_otter_fuse_array_seq.WALK_ROWS=2 -o $@ $^
+
+build/synth/otter_fuse_array_seq.v: $(ARRAY_SEQUENCER_SOURCES) synth/otter_fuse_array_seq.tcl
+	mkdir -p $(@D)
+	yosys -q -l build/synth/array_yosys.log -c synth/otter_fuse_array_seq.tcl
+
+array-logic-test: build/sequencer/tb_otter_fuse_array_seq.vvp build/sequencer/tb_otter_fuse_array_seq_rows2.vvp
+	vvp -n build/sequencer/tb_otter_fuse_array_seq.vvp
+	vvp -n build/sequencer/tb_otter_fuse_array_seq_rows2.vvp
 
 # The synthesised view on the kit's transistors through the first rows of a read and the start
 # of a program sequence, about 16 minutes of one ngspice thread, so it is kept out of pytest.
@@ -124,7 +162,14 @@ CORE_CELLS := cells/sense_core.spice $(patsubst %,cells/%.spice,$(shell awk '/^x
 build/layout/sense_core.gds: layout/sense_core.py $(CORE_CELLS)
 	$(PYTHON) layout/sense_core.py
 
-layout: build/layout/sense_core.gds
+# Magic's extraction gives every finger its own MOSFET, and the benches take it with parallel
+# fingers merged. signoff extract refuses a configuration whose extracted file is not there yet,
+# so it runs with core_netlist empty, which leaves Magic's netlist in place of the merged one.
+$(CORE_NETLIST): build/layout/sense_core.gds otter_fuse/fingers.py
+	signoff extract -D core_netlist= signoff/sense_core.toml sense_core --to build/layout/magic --out build/layout/extract
+	$(PYTHON) -m otter_fuse.fingers build/layout/magic/sense_core.spice $@
+
+layout: $(CORE_NETLIST)
 	signoff run signoff/sense_core.toml --only drc,lvs,pex
 
 layout-plot: build/layout/sense_core.gds
@@ -176,7 +221,7 @@ datasheet: all
 # RECORDED SWEEPS
 # Not run in CI: 60 runs of the threshold bench, two at a time, which rewrite doc/threshold.rst
 # and doc/plots/threshold.png. THRESHOLD_FLAGS=--report-only rewrites both from the last runs.
-threshold: build/layout/sense_core.gds
+threshold: $(CORE_NETLIST)
 	$(PYTHON) -m otter_fuse.threshold $(THRESHOLD_FLAGS)
 
 # FULL PROGRAM
@@ -189,21 +234,21 @@ PROGRAM_SLOW = $(PROGRAM_FULL) --corner slow --out build/program/slow
 PROGRAM_FAST = $(PROGRAM_FULL) --corner fast --out build/program/fast
 PROGRAM_FAST_COLD = $(PROGRAM_FULL) --corner fast --at temp=-40 --out build/program/fast_cold
 
-program: sequencer build/layout/sense_core.gds
+program: sequencer $(CORE_NETLIST)
 	$(PROGRAM_SLOW) & $(PROGRAM_FAST) & $(PROGRAM_FAST_COLD) & wait; \
 	$(PYTHON) -m otter_fuse.program_record build/program/slow build/program/fast build/program/fast_cold \
 	    --command "$(PROGRAM_SLOW)" --command "$(PROGRAM_FAST)" --command "$(PROGRAM_FAST_COLD)" --record doc/program.rst
 
 # GATES
 # The view is rebuilt on every run, because FLOW_NETLIST may name another netlist than the last run's.
-gates: $(FLOW_NETLIST) build/layout/sense_core.gds $(SPICE_WRITER)
+gates: $(FLOW_NETLIST) $(CORE_NETLIST) $(SPICE_WRITER)
 	mkdir -p build/gates
 	NETLIST=$(FLOW_NETLIST) VIEW=build/gates/otter_fuse_seq.spice PYTHON=$(PYTHON) \
 		yosys -q -l build/gates/spice.log -c synth/otter_fuse_seq_spice.tcl
 	$(PYTHON) -m otter_fuse.gates --netlist $(FLOW_NETLIST) --view build/gates/otter_fuse_seq.spice \
 		--record doc/gates.rst --made-by "make gates FLOW_NETLIST=$(FLOW_NETLIST)"
 
-build/flow/otter_fuse_seq.final.v: rtl/otter_fuse_seq.sv $(wildcard flow/*)
+build/flow/otter_fuse_seq.final.v: $(SEQUENCER_SOURCES) $(wildcard flow/*)
 	$(PYTHON) flow/run_flow.py
 
 # CHECK
@@ -218,6 +263,7 @@ check: all
 	$(MAKE) --no-print-directory logic-test
 	signoff run $(CONFIG)
 	signoff run signoff/sense_core.toml
+	signoff run signoff/otter_fuse_array.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -49,7 +49,8 @@ vg15 g15 0 0
 
 * READ PATH
 * vj carries the well current of every gate-and-well-tied PMOS
-xcore ibias ren sae bf dout vg nwell vdd 0 sense_core
+xcore ibias ren sae bl dout vg nwell vdd 0 sense_core
+xswitch bl bf ren 0 column_switch
 vj nwell vg 0
 xsequencer vdd 0 clk rst_n prog addr addr addr addr dout ren sae vsel pulse
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

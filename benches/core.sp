@@ -39,7 +39,8 @@ vg14 g14 0 0
 vg15 g15 0 0
 
 * SENSE CORE
-xcore ibias ren sae bf dout vg vg vdd 0 sense_core
+xcore ibias ren sae bl dout vg vg vdd 0 sense_core
+xswitch bl bf ren 0 column_switch
 xload doutb dout vdd 0 sg13g2_buf_1
 
 .control

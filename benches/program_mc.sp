@@ -32,8 +32,8 @@ rg1 vwl g1 1k
 
 * IP PARTS
 * Of the sense core, the clamp bias, whose replica diode takes its share of ibias beside the
-* header's reference, and Mi, whose drain sits on bf; the rest of the core is off while ren is
-* low. They are the sense core's own cells: an operating point does not see the drawn core's
+* header's reference, and the column switch Mi between it and bf; the rest of the core is off
+* while ren is low. Both are schematic cells: an operating point does not see the drawn core's
 * extraction, which holds only capacitance, and the core's 164 extracted MOSFETs took about
 * half of each sample's time. Without mismatch, at slow with both rows' conditions, the current
 * and the header's voltage came out as with the whole extracted core to six digits.

@@ -23,7 +23,7 @@ CELLS = [
     "cells/prog_header.spice", "benches/program_rows.spice",
 ]
 # every block that can see vprog: the column, the supply, the header and Mi, and every row driver
-SEE_VPROG = ["xip.xcolumn", "xip.xsupply", "xip.xheader", "xip.xcore.xswitch"]
+SEE_VPROG = ["xip.xcolumn", "xip.xsupply", "xip.xheader", "xip.xswitch"]
 SEE_VPROG_CELLS = ["row_driver"]
 
 

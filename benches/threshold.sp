@@ -44,7 +44,8 @@ vg14 g14 0 0
 vg15 g15 0 0
 
 * READ PATH
-xcore ibias ren sae bf dout vg nwell vdd 0 sense_core
+xcore ibias ren sae bl dout vg nwell vdd 0 sense_core
+xswitch bl bf ren 0 column_switch
 vj nwell vg 0
 xload doutb dout vdd 0 sg13g2_buf_1
 

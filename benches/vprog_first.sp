@@ -41,7 +41,7 @@ print @r.xip.xcolumn.rf0[resistance] @r.xip.xcolumn.rf1[resistance] @r.xip.xcolu
 
 * RECORD
 * the nodes of every device that can see vprog, as in the program bench
-save v(xip.bf) v(xip.ren) v(xip.xcore.bl) v(xip.xcolumn.f0) v(xip.g0) v(xip.xcolumn.f1) v(xip.g1)
+save v(xip.bf) v(xip.ren) v(xip.bl) v(xip.xcolumn.f0) v(xip.g0) v(xip.xcolumn.f1) v(xip.g1)
 + v(xip.xcolumn.f2) v(xip.g2) v(xip.xcolumn.f3) v(xip.g3) v(xip.xcolumn.f4) v(xip.g4)
 + v(xip.xcolumn.f5) v(xip.g5) v(xip.xcolumn.f6) v(xip.g6) v(xip.xcolumn.f7) v(xip.g7)
 + v(xip.xcolumn.f8) v(xip.g8) v(xip.xcolumn.f9) v(xip.g9) v(xip.xcolumn.f10) v(xip.g10)
@@ -80,7 +80,7 @@ save v(xip.bf) v(xip.ren) v(xip.xcore.bl) v(xip.xcolumn.f0) v(xip.g0) v(xip.xcol
 + v(xip.xheader.cs7) v(xip.xheader.rp) v(xip.xheader.vselb) v(xip.xheader.vp) v(xip.xheader.nb)
 + v(xip.xheader.ncs)
 tran 1n 1600n
-wrdata vprog_first.txt v(xip.bf) v(xip.ren) v(xip.xcore.bl) v(xip.xcolumn.f0) v(xip.g0)
+wrdata vprog_first.txt v(xip.bf) v(xip.ren) v(xip.bl) v(xip.xcolumn.f0) v(xip.g0)
 + v(xip.xcolumn.f1) v(xip.g1) v(xip.xcolumn.f2) v(xip.g2) v(xip.xcolumn.f3) v(xip.g3)
 + v(xip.xcolumn.f4) v(xip.g4) v(xip.xcolumn.f5) v(xip.g5) v(xip.xcolumn.f6) v(xip.g6)
 + v(xip.xcolumn.f7) v(xip.g7) v(xip.xcolumn.f8) v(xip.g8) v(xip.xcolumn.f9) v(xip.g9)

@@ -3,7 +3,8 @@
 
 * READ PATH
 * nwell joins vg here, which ties the gate and well of every body-biased PMOS
-xcore ibias ren sae bf dout vg vg vdd vss sense_core
+xcore ibias ren sae bl dout vg vg vdd vss sense_core
+xswitch bl bf ren vss column_switch
 xcolumn bf g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
 
 * ROW DRIVERS

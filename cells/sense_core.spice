@@ -1,8 +1,7 @@
-.subckt sense_core ibias ren sae bf dout vg nwell vdd vss
+.subckt sense_core ibias ren sae bl dout vg nwell vdd vss
 xbias ibias ren vc bl vdd vss clamp_bias
 xclamp x vg bl blr vc ren vss clamp_pair
 xref blr ren vss ref_leg
-xswitch bl bf ren vss column_switch
 xmirror vg x nwell vdd vss mirror
 xsa x vg nwell sae outp outn vdd vss strongarm
 xlatch outp outn ren dout vdd vss sr_latch

@@ -6,7 +6,8 @@ export DESIGN_NICKNAME = otter_fuse_seq
 export PLATFORM = ihp-sg13g2
 
 # SOURCES
-export VERILOG_FILES = $(FLOW_DIR)/../rtl/otter_fuse_seq.sv
+export VERILOG_FILES = $(addprefix $(FLOW_DIR)/../rtl/,otter_fuse_clock_gate.sv otter_fuse_strobe.sv \
+	otter_fuse_program.sv otter_fuse_seq.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SEQUENCER_SDC = $(FLOW_DIR)/constraint.sdc

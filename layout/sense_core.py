@@ -367,9 +367,9 @@ def dummy_strip(drawing, x, y, w, l):
 
 
 # FLOORPLAN
-# Left to right: clamp bias under the MIM, bleed and reference rppd, the hv row of the column
-# isolation and its replicas, clamp pair, the VG well with the mirror and the StrongARM input
-# pair, then the StrongARM and the SR latch.
+# Left to right: clamp bias under the MIM, bleed and reference rppd, the hv row of the
+# replicas, clamp pair, the VG well with the mirror and the StrongARM input pair, then the
+# StrongARM and the SR latch.
 
 RAIL = (0.0, 0.6)            # vss rail and substrate tie along the bottom
 ROW = 1.4                    # bottom of the NMOS rows
@@ -400,6 +400,7 @@ def clamp_pair(drawing, sizes, x):
     buses = {"bl": ROW + 0.9, "blr": ROW + 1.9, "vg": VG_BUS, "x": X_BUS}
     gate_y = None
     left = x
+    drains = []
 
     def dummy(x):
         device = Mos(drawing, "nmos", x, ROW, finger, length, 1)
@@ -417,6 +418,8 @@ def clamp_pair(drawing, sizes, x):
         island.strip_via(0, buses[source])
         island.strip_via(2, buses[source])
         island.strip_via(1, buses[drain])
+        if side == "A":
+            drains.append(island.strips[1])
         gate_y = island.gate("top")
         x = island.x1 + 0.3
     last = dummy(x)
@@ -425,7 +428,7 @@ def clamp_pair(drawing, sizes, x):
     for net, y in buses.items():
         drawing.hwire(METAL2, left, right, y, 0.5)
     drawing.rect(METAL1, left + 0.5, gate_y - 0.08, right - 0.5, gate_y + 0.08)
-    return {"left": left, "right": right, "buses": buses, "vc": gate_y, "top": ROW + height}
+    return {"left": left, "right": right, "buses": buses, "vc": gate_y, "top": ROW + height, "x_drains": drains}
 
 
 # X LOAD
@@ -603,23 +606,23 @@ def bleeds_and_reference(drawing, sizes, right, buses):
             "switches": [d for d, _ in gates]}
 
 
-# COLUMN ISOLATION AND REPLICAS
-# Mbr, Mir and Mi stand in that order in one hv row under one thick-oxide marker, between the
-# bleed row and the clamp pair: the replicas beside the reference rppd, and Mi between its
-# replica and the clamps. Every source and drain is on the bl or blr bus, the vss rail, the
-# nrb line on Metal4 under the row of resistors, or a Metal3 riser to nrt or bf above the row.
-# The gates share a Metal2 bar on ren, which taps the ren line in the gap beside Mi.
+# REPLICAS
+# Mbr and Mir stand in that order in one hv row under one thick-oxide marker, between the bleed
+# row and the clamp pair, beside the reference rppd. Every source and drain is on the blr bus,
+# the vss rail, the nrb line on Metal4 under the row of resistors, or a Metal3 riser to nrt
+# above the row. The gates share a Metal2 bar on ren, which taps the ren line in the gap
+# between the two.
 
 HV_GAP = 1.5
 NRB_Y = 4.5                  # Metal4, below the bleed switches' ren drop
 REPLICA_WIRE = 2.0           # nrt and nrb, in series with the reference
 
 
-def column_isolation(drawing, sizes, right, buses, ren_line):
-    names = ("xmbr", "xmir", "xmi")
+def replicas(drawing, sizes, right, buses, ren_line):
+    names = ("xmbr", "xmir")
     kinds = {pcell_kind(sizes[name]["model"]) for name in names}
     if kinds != {"nmosHV"}:
-        raise ValueError(f"the column isolation and its replicas are drawn as hv NMOS, not {kinds}")
+        raise ValueError(f"the replicas are drawn as hv NMOS, not {kinds}")
 
     # place from the right, 2 um short of the clamp pair
     devices = {}
@@ -632,20 +635,19 @@ def column_isolation(drawing, sizes, right, buses, ren_line):
         device = Mos(drawing, "nmosHV", x - device.x1, ROW, size["w"], size["l"], ng)
         devices[name] = device
         x = device.x0 - HV_GAP
-    mbr, mir, mi = (devices[name] for name in names)
-    marker = (mbr.x0 - 0.27, ROW - 0.52, mi.x1 + 0.27, max(d.top for d in devices.values()) + 0.52)
+    mbr, mir = (devices[name] for name in names)
+    marker = (mbr.x0 - 0.27, ROW - 0.52, mir.x1 + 0.27, max(d.top for d in devices.values()) + 0.52)
     drawing.rect(THICKGATEOX, *marker)
     for net in ("bl", "blr"):
         drawing.rect(METAL2, marker[0] - 1.0, buses[net] - 0.25, right, buses[net] + 0.25)
 
-    # Widen bl over Mi and blr over Mir and Mi, so that their read currents see a few ohms of
-    # Metal2 on their way to the clamps, and about the same on either side.
-    drawing.rect(METAL2, mi.x0, buses["bl"] - 0.75, mi.x1, buses["bl"] + 0.25)
-    drawing.rect(METAL2, mir.x0, buses["blr"] - 0.25, mi.x1, buses["blr"] + 2.75)
+    # Widen blr over Mir, so that the reference current sees a few ohms of Metal2 on its way to
+    # the clamps.
+    drawing.rect(METAL2, mir.x0, buses["blr"] - 0.25, mir.x1, buses["blr"] + 2.75)
 
     # sources on the outer strips, as in the cells
     ends = {}
-    for device, source, drain in ((mi, "bl", "bf"), (mir, "nrt", "blr"), (mbr, "vss", "nrb")):
+    for device, source, drain in ((mir, "nrt", "blr"), (mbr, "vss", "nrb")):
         for strip in range(len(device.strips)):
             net = drain if strip % 2 else source
             if net == "vss":
@@ -661,14 +663,14 @@ def column_isolation(drawing, sizes, right, buses, ren_line):
         gate_y = device.gate("top")
         for finger in range(0, len(device.fingers), 2):
             drawing.via(sum(device.fingers[finger]) / 2, gate_y, 0, 1)
-    tap = snap((mir.x1 + mi.x0) / 2)
-    drawing.hwire(METAL2, sum(mbr.fingers[0]) / 2, sum(mi.fingers[-1]) / 2, gate_y)
+    tap = snap((mbr.x1 + mir.x0) / 2)
+    drawing.hwire(METAL2, sum(mbr.fingers[0]) / 2, sum(mir.fingers[-1]) / 2, gate_y)
     drawing.via(tap, ren_line, 1, 3)
     drawing.vwire(METAL2, tap, ren_line, gate_y)
     return {"left": marker[0], "right": marker[2], "marker": marker, "ends": ends, "devices": devices}
 
 
-def replica_links(drawing, column, reference, band):
+def replica_links(drawing, hv, reference, band):
     """nrt from Mir's sources to the reference's upper head, nrb from Mbr's drains to its lower head."""
     columns = max(1, int((reference.x1 - reference.x0 - 1.0) / (VIA_SIZE + VIA_SPACE)))
 
@@ -677,7 +679,7 @@ def replica_links(drawing, column, reference, band):
     y = max(head, band)
     drawing.via(reference.centre, head, 0, 2, columns=columns)
     drawing.vwire(METAL3, reference.centre, head, y, REPLICA_WIRE)
-    rise, sources = column["ends"]["nrt"]
+    rise, sources = hv["ends"]["nrt"]
     for x in sources:
         drawing.vwire(METAL3, x, rise, y)
     drawing.hwire(METAL3, reference.centre, max(sources), y, REPLICA_WIRE)
@@ -685,7 +687,7 @@ def replica_links(drawing, column, reference, band):
     # nrb on Metal4 under the resistors
     head = reference.bottom_head
     drawing.via(reference.centre, head, 0, 3, columns=columns)
-    y, drains = column["ends"]["nrb"]
+    y, drains = hv["ends"]["nrb"]
     drawing.vwire(METAL4, reference.centre, y, head, REPLICA_WIRE)
     drawing.hwire(METAL4, reference.centre, max(drains), y, REPLICA_WIRE)
 
@@ -877,14 +879,15 @@ def strobe_logic(drawing, sizes, x):
 # TOP
 
 LONG_LINES = {"ren": 11.2, "renb_hold": 11.9}     # Metal4, across the core below the vdd join
-BF_WIDTH = 2.5
+BL_WIDTH = 2.5
+BL_RISER = 0.6
 
 
 def draw(sizes, path):
     drawing = Drawing("sense_core")
     clamps = clamp_pair(drawing, sizes, 150.0)
-    column = column_isolation(drawing, sizes, clamps["left"], clamps["buses"], LONG_LINES["ren"])
-    bleeds = bleeds_and_reference(drawing, sizes, column["left"] - 0.5, clamps["buses"])
+    hv = replicas(drawing, sizes, clamps["left"], clamps["buses"], LONG_LINES["ren"])
+    bleeds = bleeds_and_reference(drawing, sizes, hv["left"] - 0.5, clamps["buses"])
     stacks = (bleeds["right"] - 1.0, clamps["left"] - 1.0)
     bias = clamp_bias(drawing, sizes, bleeds["left"] - 1.5, clamps["buses"], clamps["vc"],
                       bleeds["left"] - 1.0, stacks)
@@ -933,28 +936,31 @@ def draw(sizes, path):
     drawing.rect(METAL1, targets["ren"][0] - 0.2, bleeds["ren"] - 0.08, targets["ren"][0] + 0.2,
                  bleeds["ren"] + 0.08)
 
-    # bf: Mi's drains rise on Metal3 to a wide bar along the core's top edge, where the column's
-    # fuse line will land; nrt runs in the same band over the replicas
-    rise, drains = column["ends"]["bf"]
-    top = snap(max(drawing.cell.bounding_box()[1][1], rise + 1.0 + BF_WIDTH))
-    replica_links(drawing, column, bleeds["reference"], snap(top - BF_WIDTH / 2))
-    bf = (column["devices"]["xmi"].x0, snap(top - BF_WIDTH), column["devices"]["xmi"].x1, top)
-    if bf[1] < rise + 1.0:
-        raise ValueError(f"the bf bar at {bf[1]} um does not clear Mi's risers at {rise} um")
-    for x in drains:
-        drawing.vwire(METAL3, x, rise, bf[1] + 0.5)
-    drawing.rect(METAL3, *bf)
+    # bl leaves on a wide Metal3 bar along the core's top edge, over the clamp pair, where the
+    # column switches join it; it drops to the bl bus over the drains of Mcc's islands, clear of
+    # the x load's risers. nrt runs in the same band over the replicas.
+    rise, _ = hv["ends"]["nrt"]
+    top = snap(max(drawing.cell.bounding_box()[1][1], rise + 1.0 + BL_WIDTH))
+    replica_links(drawing, hv, bleeds["reference"], snap(top - BL_WIDTH / 2))
+    bl = (clamps["left"], snap(top - BL_WIDTH), clamps["right"], top)
+    taken = [load[0].centre, load[-1].centre]
+    drops = [x for x in clamps["x_drains"] if min(abs(x - other) for other in taken) > 1.0]
+    if not drops:
+        raise ValueError("no drain of Mcc is clear of the x load's risers for the bl drop")
+    for x in drops:
+        drawing.via(x, clamps["buses"]["bl"], 1, 2)
+        drawing.vwire(METAL3, x, clamps["buses"]["bl"], bl[1] + 0.5, BL_RISER)
+    drawing.rect(METAL3, *bl)
 
     # PORTS AND PROBED NETS
     buses = clamps["buses"]
     mid = (clamps["left"] + clamps["right"]) / 2
-    drawing.label(METAL2, "bl", mid, buses["bl"])
     drawing.label(METAL2, "blr", mid, buses["blr"])
     drawing.label(METAL2, "vg", mid, buses["vg"])
     drawing.label(METAL2, "x", mid, buses["x"])
     drawing.label(METAL1, "vc", mid, clamps["vc"])
     drawing.label(METAL2, "ibias", *bias["ibias"])
-    drawing.label(METAL3, "bf", (bf[0] + bf[2]) / 2, (bf[1] + bf[3]) / 2)
+    drawing.label(METAL3, "bl", (bl[0] + bl[2]) / 2, (bl[1] + bl[3]) / 2)
     drawing.label(METAL1, "nwell", (well["ring"][0] + well["ring"][2]) / 2, well["ring"][1] + 0.18)
     drawing.label(METAL1, "vss", mid, sum(RAIL) / 2)
     drawing.label(METAL1, "vdd", logic_x, logic_vdd)
@@ -969,7 +975,7 @@ def draw(sizes, path):
         "MIM": bias["mim"],
         "bleeds and reference": (bleeds["left"] - 1.0, RAIL[0], bleeds["right"] - 0.3,
                                  max(r.top_head for r in bleeds["resistors"]) + 0.6),
-        "column isolation and replicas": (column["left"], RAIL[0], column["right"], top),
+        "replicas": (hv["left"], RAIL[0], hv["right"], top),
         "clamp pair": (clamps["left"], RAIL[0], clamps["right"], clamps["top"] + 0.6),
         "x load": (load[0].x0 - 0.5, load[0].bottom_head - 0.4, load[-1].x1 + 0.5, load[0].top_head + 0.4),
         "mirror well": well["guard"],

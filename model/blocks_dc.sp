@@ -42,17 +42,18 @@ vg15 g15 0 0
 
 * SENSE CORE
 * vcol carries the fuse current, vj the well current
-xcore ibias ren sae corebf dout vg nwell vdd 0 sense_core
-vcol corebf bf 0
+xcore ibias ren sae bl dout vg nwell vdd 0 sense_core
+xswitch bl switchbf ren 0 column_switch
+vcol switchbf bf 0
 vj nwell vg 0
 xload doutb dout vdd 0 sg13g2_buf_1
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xcore.x) v(vg) v(xcore.bl) v(xcolumn.f0) i(vcol) i(vj)
+save v(xcore.x) v(vg) v(bl) v(xcolumn.f0) i(vcol) i(vj)
 * 5 ohm steps found the trip within 0.01 ohm of 1 ohm steps, at 40% of their time
 dc r.xcolumn.rf0 100 2000 5
-wrdata blocks_dc.txt v(xcore.x) v(vg) v(xcore.bl) v(xcolumn.f0) i(vcol) i(vj)
+wrdata blocks_dc.txt v(xcore.x) v(vg) v(bl) v(xcolumn.f0) i(vcol) i(vj)
 .endc
 .end

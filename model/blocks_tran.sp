@@ -78,8 +78,9 @@ vg15 g15 0 0
 
 * SENSE CORE
 * iac pulls a small-signal current from the bitline; it is zero in the transient
-xcore ibias ren sae corebf dout vg nwell vdd 0 sense_core
-vcol corebf bf 0
+xcore ibias ren sae bl dout vg nwell vdd 0 sense_core
+xswitch bl switchbf ren 0 column_switch
+vcol switchbf bf 0
 vj nwell vg 0
 iac bf 0 dc 0 ac 1u
 xload doutb dout vdd 0 sg13g2_buf_1

@@ -218,10 +218,11 @@ def views(cells):
         return None
     extracted, schematic = [], []
     for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\* (\w+)(, extracted by \w+)?", line.strip())
+        match = re.fullmatch(r"\* (\w+)(, extracted by [\w ]+)?", line.strip())
         if match:
             (extracted if match[2] else schematic).append(match[1])
-    return extracted, schematic
+    # signoff heads the project's own extraction with its name once more, as a plain comment
+    return extracted, [name for name in schematic if name not in extracted]
 
 
 def main():

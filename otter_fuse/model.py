@@ -22,6 +22,7 @@ STROBE_FUSES = (1.8, 0.4, 1.3, 0.7, 1.15, 0.85, 1.0e6, 0.55)
 STROBE_ROWS = len(STROBE_FUSES)
 TRIP_ROW = 8                       # the fuse at the trip, for the small-signal run
 SHARP = 0.05                       # |dV| above which the StrongARM's output edge is sharp, V
+SEQUENCER_MODULES = ("otter_fuse_clock_gate", "otter_fuse_strobe", "otter_fuse_program", "otter_fuse_seq")
 
 
 class ModelError(RuntimeError):
@@ -38,7 +39,7 @@ FIT_WINDOW = (0.55, 1.8)           # shares of the trip over which the clamp and
 
 def dc_trip(sweep):
     """Trip resistance and the bitline, mirror gate, select and well current there."""
-    needed = ["res-sweep", "v(xcore.x)", "v(vg)", "v(xcore.bl)", "v(xcolumn.f0)", "i(vcol)", "i(vj)"]
+    needed = ["res-sweep", "v(xcore.x)", "v(vg)", "v(bl)", "v(xcolumn.f0)", "i(vcol)", "i(vj)"]
     missing = [name for name in needed if name not in sweep]
     if missing:
         raise ModelError(f"DC sweep lacks {missing}")
@@ -58,7 +59,7 @@ def dc_trip(sweep):
     # The select is everything in series with the fuse below the clamp: the column isolation,
     # the bit device and their wiring.
     fuse = at_trip(sweep["i(vcol)"])
-    bitline = at_trip(sweep["v(xcore.bl)"])
+    bitline = at_trip(sweep["v(bl)"])
     select = bitline / fuse - at_trip(ohms)
     if not 0 < select < 1e4:
         raise ModelError(f"select {select:g} ohm out of range")
@@ -94,7 +95,7 @@ def column_parameters(sweep, trip, supply, well):
     window = (ohms >= FIT_WINDOW[0] * trip["RTRIP"]) & (ohms <= FIT_WINDOW[1] * trip["RTRIP"])
     if window.sum() < 10:
         raise ModelError("too few sweep points around the trip to fit the clamp")
-    bitline = sweep["v(xcore.bl)"][window]
+    bitline = sweep["v(bl)"][window]
     column = sweep["i(vcol)"][window] + bitline / bleed
     difference = (sweep["v(xcore.x)"] - sweep["v(vg)"])[window]
     clamp_slope, _ = np.polyfit(column, bitline, 1)
@@ -352,7 +353,8 @@ def main():
     vvp = folder / "tb_access.vvp"
     compile_command = ["iverilog", "-g2012", "-o", str(vvp)]
     compile_command += [f"-Ptb_access.{name}={value:.9g}" for name, value in sorted(parameters.items())]
-    compile_command += [str(ROOT / "rtl" / "otter_fuse_seq.sv"), str(MODEL / "otter_fuse_model.sv"), str(MODEL / "tb_access.sv")]
+    compile_command += [str(ROOT / "rtl" / f"{name}.sv") for name in SEQUENCER_MODULES]
+    compile_command += [str(MODEL / "otter_fuse_model.sv"), str(MODEL / "tb_access.sv")]
     result = subprocess.run(compile_command, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed:\n{result.stderr}")

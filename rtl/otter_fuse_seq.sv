@@ -19,60 +19,24 @@ module otter_fuse_seq #(
     output logic        done
 );
 
-    // RESET SYNCHRONISER
-    logic [1:0] sync;
-    logic       rst_sync_n;
+    // RESET, PROGRAM REQUEST AND PROGRAM SEQUENCE
+    logic        rst_sync_n;
+    logic [3:0]  address;
+    logic        programming;
+    logic        row_on;
+    logic [15:0] row_select;
 
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) sync <= 2'b00;
-        else        sync <= {sync[0], 1'b1};
+    otter_fuse_program #(
+        .PROG_CYCLES(PROG_CYCLES),
+        .VWL_CYCLES(VWL_CYCLES),
+        .ADDR_BITS(4)
+    ) program_sequence (
+        .clk(clk), .rst_n(rst_n), .prog(prog), .addr(addr),
+        .rst_sync_n(rst_sync_n), .address(address), .vsel(vsel), .pulse(pulse),
+        .row_on(row_on), .programming(programming)
+    );
 
-    assign rst_sync_n = sync[1];
-
-    // PROGRAM REQUEST
-    // prog and addr are taken on every edge up to the one that releases the synchronised
-    // reset, and held from then on.
-    logic       mode;
-    logic [3:0] address;
-
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            mode    <= 1'b0;
-            address <= 4'd0;
-        end else if (!rst_sync_n) begin
-            mode    <= prog;
-            address <= addr;
-        end
-
-    // PROGRAM SEQUENCE
-    // Steps counted from the first edge after the release, which raises vsel.
-    localparam int ROW_START   = VWL_CYCLES;
-    localparam int PULSE_START = ROW_START + 1;
-    localparam int PULSE_END   = PULSE_START + PROG_CYCLES;
-    localparam int ROW_END     = PULSE_END + 1;
-    localparam int VSEL_END    = ROW_END + 1;
-    localparam int WALK_START  = VSEL_END + VWL_CYCLES;
-    localparam int STEP_BITS   = $clog2(WALK_START + 1);
-
-    logic [STEP_BITS-1:0] step;
-    logic                 programming;  // from the release until the walk may start
-    logic                 row_on;
-    logic [15:0]          row_select;
-
-    assign programming = mode && step != STEP_BITS'(WALK_START);
-    assign row_on      = programming && step >= STEP_BITS'(ROW_START) && step < STEP_BITS'(ROW_END);
-    assign row_select  = 16'd1 << address;
-
-    always_ff @(posedge clk or negedge rst_sync_n)
-        if (!rst_sync_n) begin
-            step  <= '0;
-            vsel  <= 1'b0;
-            pulse <= 1'b0;
-        end else begin
-            if (programming) step <= step + 1'b1;
-            vsel  <= programming && step < STEP_BITS'(VSEL_END);
-            pulse <= programming && step >= STEP_BITS'(PULSE_START) && step < STEP_BITS'(PULSE_END);
-        end
+    assign row_select = 16'd1 << address;
 
     // ROW WALK
     // The walk stands still while a fuse is programmed, and the program sequence drives the rows.
@@ -112,24 +76,6 @@ module otter_fuse_seq #(
     assign q = done ? shadow : '0;
 
     // SENSE STROBE
-    // The gate latch holds during the low phase, so a reset there would leave sae
-    // high until the next rising edge; the AND with the synchronised reset drops it at once.
-    logic strobe;
-
-`ifdef SYNTHESIS
-    logic clk_n;
-
-    sg13g2_inv_1  strobe_clock (.Y(clk_n), .A(clk));
-    sg13g2_lgcp_1 strobe_gate  (.GCLK(strobe), .CLK(clk_n), .GATE(sense));
-    sg13g2_and2_1 strobe_reset (.X(sae), .A(strobe), .B(rst_sync_n));
-`else
-    logic sense_latched;
-
-    always_latch
-        if (clk) sense_latched = sense;
-
-    assign strobe = !clk && sense_latched;
-    assign sae    = strobe && rst_sync_n;
-`endif
+    otter_fuse_strobe strobe (.clk(clk), .sense(sense), .rst_sync_n(rst_sync_n), .sae(sae));
 
 endmodule

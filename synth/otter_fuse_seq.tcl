@@ -10,7 +10,11 @@ file mkdir $output
 
 # READ
 read_liberty -lib $liberty
-read_slang -D SYNTHESIS --top otter_fuse_seq $root/rtl/otter_fuse_seq.sv
+set sources {}
+foreach name {otter_fuse_clock_gate otter_fuse_strobe otter_fuse_program otter_fuse_seq} {
+    lappend sources $root/rtl/$name.sv
+}
+read_slang -D SYNTHESIS --top otter_fuse_seq {*}$sources
 hierarchy -check -top otter_fuse_seq
 
 # SYNTHESIS

@@ -221,6 +221,13 @@ def test_views(tmp_path):
     assert gates.views(tmp_path / "missing.spice") is None
 
 
+def test_views_of_the_projects_own_extraction(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* The cells of bench gates\n* sense_core, extracted by the project\n* sense_core\n"
+                     ".subckt x\n* fuse_column\n* sg13g2_buf_1, extracted by Magic\n")
+    assert gates.views(cells) == (["sense_core", "sg13g2_buf_1"], ["fuse_column"])
+
+
 def test_whole_run_records_a_crash(tmp_path):
     result, record = whole_run(tmp_path / "run", None, 1)
     assert result.returncode == 1

@@ -29,9 +29,11 @@ def test_pcell_library_imports_at_once():
 
 # SIZES
 
-SWITCH = """.subckt column_switch bl bf ren vss
-xmi bf ren bl vss sg13_hv_nmos w={w} l=0.5u ng={ng} as=1p ad=1p ps=1u pd=1u
-.ends column_switch
+REFERENCE = """.subckt ref_leg blr ren vss
+xmir blr ren nrt vss sg13_hv_nmos w={w} l=0.5u ng={ng} as=1p ad=1p ps=1u pd=1u
+xrref nrt nrb vss rppd w=4u l=8.22u
+xmbr nrb ren vss vss sg13_hv_nmos w=200u l=0.45u ng=10 as=1p ad=1p ps=1u pd=1u
+.ends ref_leg
 """
 
 
@@ -49,7 +51,8 @@ def test_core_cells_come_from_the_instance_lines(cells):
     text = (cells / "sense_core.spice").read_text().replace("xlatch outp outn ren dout vdd vss sr_latch\n", "")
     (cells / "sense_core.spice").write_text(text)
     assert "sr_latch" not in sense_core.core_cells(cells)
-    assert "column_switch" in sense_core.core_cells(cells)
+    assert "ref_leg" in sense_core.core_cells(cells)
+    assert "column_switch" not in sense_core.core_cells(cells)
 
 
 def test_core_with_no_instance_fails(tmp_path):
@@ -67,9 +70,9 @@ def test_configurations_list_the_drawn_cells():
         assert "signoff/sense_core_cell.toml" in include
 
 
-def test_column_switch_size_reaches_the_drawing(cells):
-    (cells / "column_switch.spice").write_text(SWITCH.format(w="240u", ng=24))
-    size = sense_core.read_sizes(cells)["xmi"]
+def test_replica_size_reaches_the_drawing(cells):
+    (cells / "ref_leg.spice").write_text(REFERENCE.format(w="240u", ng=24))
+    size = sense_core.read_sizes(cells)["xmir"]
     assert size["w"] == pytest.approx(240.0)
     assert size["l"] == pytest.approx(0.5)
     assert size["ng"] == 24
@@ -77,13 +80,13 @@ def test_column_switch_size_reaches_the_drawing(cells):
 
 
 def test_garbled_size_fails(cells):
-    (cells / "column_switch.spice").write_text(SWITCH.format(w="240q", ng=24))
+    (cells / "ref_leg.spice").write_text(REFERENCE.format(w="240q", ng=24))
     with pytest.raises(ValueError, match="240q"):
         sense_core.read_sizes(cells)
 
 
 def test_missing_cell_fails(cells):
-    (cells / "column_switch.spice").unlink()
+    (cells / "ref_leg.spice").unlink()
     with pytest.raises(FileNotFoundError):
         sense_core.read_sizes(cells)
 
@@ -118,14 +121,17 @@ def core(tmp_path_factory):
 
 def test_ports_and_probed_nets_are_labelled(core):
     names = {label.text for label in core.labels}
-    ports = set("ibias ren sae bf dout vg nwell vdd vss".split())
+    ports = set("ibias ren sae bl dout vg nwell vdd vss".split())
     assert ports <= names
-    assert {"bl", "blr", "x", "vc"} <= names
+    assert {"blr", "x", "vc"} <= names
+    assert "bf" not in names
 
 
-def test_bf_lands_on_wide_metal_at_the_top_edge(core):
+def test_bl_lands_on_wide_metal_at_the_top_edge(core):
     layer, texttype = sense_core.TEXT[sense_core.METAL3]
-    label = next(label for label in core.labels if label.text == "bf")
+    labels = [label for label in core.labels if label.text == "bl"]
+    assert len(labels) == 1
+    label = labels[0]
     assert (label.layer, label.texttype) == (layer, texttype)
     x, y = label.origin
     under = [polygon.bounding_box() for polygon in core.polygons
@@ -140,7 +146,7 @@ def test_bf_lands_on_wide_metal_at_the_top_edge(core):
 def test_hv_row_is_under_one_thick_oxide_marker(core):
     markers = [polygon.bounding_box() for polygon in core.polygons
                if (polygon.layer, polygon.datatype) == sense_core.THICKGATEOX]
-    assert len(markers) == 4
+    assert len(markers) == 3          # one in each of Mbr's and Mir's PCells, and the row's
     (x0, y0), (x1, y1) = max(markers, key=lambda box: box[1][0] - box[0][0])
     for (bx0, by0), (bx1, by1) in markers:
         assert x0 <= bx0 and bx1 <= x1 and y0 <= by0 and by1 <= y1

@@ -31,7 +31,7 @@ def sweep(ohms=None, select=RSEL):
         "res-sweep": ohms,
         "v(xcore.x)": vg + (trip_current - column) * RX,
         "v(vg)": vg,
-        "v(xcore.bl)": bitline,
+        "v(bl)": bitline,
         "v(xcolumn.f0)": fuse * select / 3,
         "i(vcol)": fuse,
         "i(vj)": np.full_like(ohms, WELL),
@@ -94,7 +94,7 @@ def test_dc_trip_takes_the_select_from_the_bitline(select):
 def test_dc_trip_select_of_a_two_point_sweep():
     # bl 50 mV over 100 uA is 500 ohm, and the trip halfway at 450 ohm leaves 50 ohm
     data = {"res-sweep": np.array([400.0, 500.0]), "v(xcore.x)": np.array([0.46, 0.48]),
-            "v(vg)": np.array([0.47, 0.47]), "v(xcore.bl)": np.array([0.048, 0.052]),
+            "v(vg)": np.array([0.47, 0.47]), "v(bl)": np.array([0.048, 0.052]),
             "v(xcolumn.f0)": np.array([0.001, 0.001]), "i(vcol)": np.array([105e-6, 95e-6]),
             "i(vj)": np.array([1e-9, 1e-9])}
     trip = model.dc_trip(data)
@@ -104,12 +104,12 @@ def test_dc_trip_select_of_a_two_point_sweep():
 
 def test_dc_trip_refuses_a_select_out_of_range():
     data = sweep()
-    data["v(xcore.bl)"] = data["v(xcore.bl)"] * 0.5
+    data["v(bl)"] = data["v(bl)"] * 0.5
     with pytest.raises(model.ModelError, match="select .* out of range"):
         model.dc_trip(data)
 
 
-@pytest.mark.parametrize("column", ["i(vj)", "v(xcore.bl)", "v(xcolumn.f0)", "i(vcol)"])
+@pytest.mark.parametrize("column", ["i(vj)", "v(bl)", "v(xcolumn.f0)", "i(vcol)"])
 def test_dc_trip_needs_every_column(column):
     data = sweep()
     del data[column]
@@ -119,8 +119,8 @@ def test_dc_trip_needs_every_column(column):
 
 def test_dc_trip_does_not_take_the_old_bitline():
     data = sweep()
-    data["v(bl)"] = data.pop("v(xcore.bl)")
-    with pytest.raises(model.ModelError, match=re.escape("v(xcore.bl)")):
+    data["v(xcore.bl)"] = data.pop("v(bl)")
+    with pytest.raises(model.ModelError, match=re.escape("v(bl)")):
         model.dc_trip(data)
 
 

@@ -14,9 +14,14 @@ sys.path.insert(0, str(ROOT / "synth"))
 import kit_cells  # noqa: E402
 from kit_cells import PATTERN, PERIOD_NS, ROWS, SIGNALS, edge  # noqa: E402
 from otter_fuse import gates  # noqa: E402
+from otter_fuse.model import SEQUENCER_MODULES  # noqa: E402
 
 COSIM = ROOT / "benches" / "sequencer_cosim.spice"
 SHORT_CYCLES = 10           # pulse of build/sequencer/otter_fuse_seq_short.vvp
+
+
+def sequencer_sources(root):
+    return [root / "rtl" / f"{name}.sv" for name in SEQUENCER_MODULES]
 
 
 def tool(name):
@@ -69,7 +74,7 @@ def rtl_root(tmp_path_factory):
     folder.mkdir(parents=True)
     for name, options in (("otter_fuse_seq.vvp", []),
                           ("otter_fuse_seq_short.vvp", [f"-Potter_fuse_seq.PROG_CYCLES={SHORT_CYCLES}"])):
-        result = run(["iverilog", "-g2012", *options, "-o", str(folder / name), str(ROOT / "rtl" / "otter_fuse_seq.sv")])
+        result = run(["iverilog", "-g2012", *options, "-o", str(folder / name), *map(str, sequencer_sources(ROOT))])
         assert result.returncode == 0, result.stderr
     return root
 
@@ -88,7 +93,7 @@ def bench(sources, folder):
 
 
 def test_rtl_bench(tmp_path):
-    result = bench([ROOT / "rtl" / "otter_fuse_seq.sv"], tmp_path)
+    result = bench(sequencer_sources(ROOT), tmp_path)
     passed, failed = score(result.stdout)
     assert passed > 1000 and failed == 0, result.stdout[-3000:]
     assert "unknown_outputs = 0" in result.stdout
@@ -101,7 +106,7 @@ def patched_bench(name, folder):
     patch = ROOT / "tests" / "faults" / name
     applied = run([tool("patch"), "-p1", "-i", str(patch)], cwd=copy)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    return bench([copy / "rtl" / "otter_fuse_seq.sv"], folder)
+    return bench(sequencer_sources(copy), folder)
 
 
 def test_rtl_bench_fails_on_a_short_walk(tmp_path):
@@ -217,6 +222,72 @@ PORT_ORDER = (["vdd", "vss", "clk", "rst_n", "prog", "addr0", "addr1", "addr2", 
 
 def test_cosim_port_order():
     assert kit_cells.subckt_ports(COSIM, "otter_fuse_seq") == PORT_ORDER
+
+
+# ARRAY VIEW
+
+ARRAY_COSIM = ROOT / "benches" / "array_sequencer_cosim.spice"
+ARRAY_BUFFERED = (["ren", "sae", "vsel", "pulse"] + [f"wl{k}" for k in range(16)] + [f"col{c}" for c in range(16)]
+                  + ["park"])
+ARRAY_UNBUFFERED = [f"pcol{c}" for c in range(16)] + [f"q{i}" for i in range(256)] + ["done"]
+ARRAY_PORT_ORDER = (["vdd", "vss", "clk", "rst_n", "prog"] + [f"addr{bit}" for bit in range(8)] + ["dout"]
+                    + ARRAY_BUFFERED + ARRAY_UNBUFFERED)
+
+
+def msb_first(names):
+    """Names of a view's ports in the order of the RTL's ports, each vector MSB first."""
+    order, group = [], []
+    for name in names + [None]:
+        stem = name.rstrip("0123456789") if name else None
+        if group and stem != group[0].rstrip("0123456789"):
+            order += reversed(group)
+            group = []
+        if name is None:
+            break
+        if stem != name:
+            group.append(name)
+        else:
+            order.append(name)
+    return order
+
+
+def bridges(view):
+    """Input and output vectors of each XSPICE card of a view, by instance name."""
+    cards = []
+    for line in Path(view).read_text().splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        elif not line.startswith("*"):
+            cards.append(line)
+    found = {}
+    for card in cards:
+        if card.startswith("a"):
+            vectors = re.findall(r"\[([^\]]*)\]", card)
+            assert len(vectors) == 2, card[:80]
+            found[card.split()[0]] = [vector.split() for vector in vectors]
+    return found
+
+
+def test_array_cosim_port_order():
+    assert kit_cells.subckt_ports(ARRAY_COSIM, "otter_fuse_array_seq") == ARRAY_PORT_ORDER
+
+
+def test_array_cosim_vectors_follow_the_rtl():
+    found = bridges(ARRAY_COSIM)
+    inputs = msb_first(["clk", "rst_n", "prog"] + [f"addr{bit}" for bit in range(8)] + ["dout"])
+    outputs = msb_first(ARRAY_BUFFERED + ARRAY_UNBUFFERED)
+    assert found["aadc"] == [inputs[:-1] + ["dout_b"], [f"{name}_d" for name in inputs]]
+    assert found["aseq"] == [[f"{name}_d" for name in inputs], [f"{name}_d" for name in outputs]]
+    dac = [found[name] for name in sorted(found, key=lambda name: (len(name), name)) if name.startswith("adac")]
+    assert len(dac) > 1
+    assert sum((card[0] for card in dac), []) == [f"{name}_d" for name in outputs]
+    assert sum((card[1] for card in dac), []) == [f"{name}_i" if name in ARRAY_BUFFERED else name
+                                                  for name in outputs]
+
+
+def test_msb_first():
+    assert msb_first(["clk", "addr0", "addr1", "addr2", "dout", "q0", "q1", "done"]) == [
+        "clk", "addr2", "addr1", "addr0", "dout", "q1", "q0", "done"]
 
 
 def port_nets(view):

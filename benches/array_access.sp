@@ -1,0 +1,108 @@
+otter-fuse array access bench: two rows of two columns read after select edges and a row cycle, from ren low
+
+.include cells/sense_core.spice
+.include benches/array_rows.spice
+
+* SUPPLIES AND BIAS
+.param ibias=10u
+vdd vdd 0 {vdd}
+vprog vprog 0 {vprog}
+ib 0 ibias dc {ibias}
+rib ibias 0 1meg
+vvsel vsel 0 0
+
+* CLOCK AND CONTROL
+* The sequencer's timing at 50 MHz from rising edges at 10 ns + 20 ns n, each line through a kit
+* buffer: ren at 30 ns, the row cycle of row 0 at 50 ns, columns 0 and 1, the row cycle of row 1
+* at 110 ns, columns 0 and 1 again. park is high while ren is and no column is, and sae strobes
+* each column's second half. The sequencer's own clock-to-output delay of a few hundred ps is
+* not in these edges.
+.param edge=100p
+vclk clks 0 pulse(0 {vdd} 10n {edge} {edge} 9.9n 20n)
+rclk clks clk 1k
+vren renx 0 pwl(0 0 30n 0 '30n+edge' {vdd})
+vwl0 wl0x 0 pwl(0 0 50n 0 '50n+edge' {vdd} 110n {vdd} '110n+edge' 0)
+vwl1 wl1x 0 pwl(0 0 110n 0 '110n+edge' {vdd} 170n {vdd} '170n+edge' 0)
+vcol0 col0x 0 pwl(0 0 70n 0 '70n+edge' {vdd} 90n {vdd} '90n+edge' 0
++ 130n 0 '130n+edge' {vdd} 150n {vdd} '150n+edge' 0)
+vcol1 col1x 0 pwl(0 0 90n 0 '90n+edge' {vdd} 110n {vdd} '110n+edge' 0
++ 150n 0 '150n+edge' {vdd} 170n {vdd} '170n+edge' 0)
+vpark parkx 0 pwl(0 0 30n 0 '30n+edge' {vdd} 70n {vdd} '70n+edge' 0 110n 0 '110n+edge' {vdd}
++ 130n {vdd} '130n+edge' 0 170n 0 '170n+edge' {vdd})
+vsae saex 0 pwl(0 0 80n 0 '80n+edge' {vdd} 90n {vdd} '90n+edge' 0 100n 0 '100n+edge' {vdd}
++ 110n {vdd} '110n+edge' 0 140n 0 '140n+edge' {vdd} 150n {vdd} '150n+edge' 0
++ 160n 0 '160n+edge' {vdd} 170n {vdd} '170n+edge' 0)
+xbren ren renx vdd 0 sg13g2_buf_2
+xbwl0 wl0 wl0x vdd 0 sg13g2_buf_2
+xbwl1 wl1 wl1x vdd 0 sg13g2_buf_2
+xbcol0 col0 col0x vdd 0 sg13g2_buf_2
+xbcol1 col1 col1x vdd 0 sg13g2_buf_2
+xbpark park parkx vdd 0 sg13g2_buf_2
+xbsae sae saex vdd 0 sg13g2_buf_2
+
+* FUSES
+* Column 0 reads 300 ohm, then an open fuse after the row cycle; column 1 reads 1 kohm after
+* that 300 ohm, then 300 ohm after the open fuse.
+.param rfuse_0_0=300 rfuse_1_0=1e9 rfuse_0_1=1k rfuse_1_1=300
+
+* READ PATH
+* vj carries the well current of every gate-and-well-tied PMOS
+xcore ibias ren sae bl dout vg nwell vdd 0 sense_core
+vj nwell vg 0
+xload doutb dout vdd 0 sg13g2_buf_1
+cbl bl 0 100f
+
+* BITLINE PARK
+xpark bl bpark park ren vdd 0 column_select
+xrpark bpark 0 0 rppd w=4u l=8.22u
+
+* COLUMNS 0 AND 1
+xselect0 bl bf0 col0 ren vdd 0 column_select
+xselect1 bl bf1 col1 ren vdd 0 column_select
+xcolumn0 bf0 g0 g1 gidle 0 array_column_rows r0={rfuse_0_0} r1={rfuse_1_0}
+xcolumn1 bf1 g0 g1 gidle 0 array_column_rows r0={rfuse_0_1} r1={rfuse_1_1}
+
+* OTHER COLUMNS
+* Fourteen selects held off, with their fuse lines at vss as a row holds them, put their
+* junctions on bl; their bit devices of rows 0 and 1 load the two rows as one device of m = 14
+* each. Their idle rows' gates, which only the idle driver sees, are left out.
+xselect2 bl 0 0 ren vdd 0 column_select
+xselect3 bl 0 0 ren vdd 0 column_select
+xselect4 bl 0 0 ren vdd 0 column_select
+xselect5 bl 0 0 ren vdd 0 column_select
+xselect6 bl 0 0 ren vdd 0 column_select
+xselect7 bl 0 0 ren vdd 0 column_select
+xselect8 bl 0 0 ren vdd 0 column_select
+xselect9 bl 0 0 ren vdd 0 column_select
+xselect10 bl 0 0 ren vdd 0 column_select
+xselect11 bl 0 0 ren vdd 0 column_select
+xselect12 bl 0 0 ren vdd 0 column_select
+xselect13 bl 0 0 ren vdd 0 column_select
+xselect14 bl 0 0 ren vdd 0 column_select
+xselect15 bl 0 0 ren vdd 0 column_select
+xmbo0 0 g0 0 0 sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u m=14
+xmbo1 0 g1 0 0 sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u m=14
+
+* ROWS AND WORDLINE SUPPLY
+* rows 2 to 15 in one driver of m = 14 that holds its gates at vss
+xdriver0 wl0 mode rd g0 vwl vdd 0 array_row_driver
+xdriver1 wl1 mode rd g1 vwl vdd 0 array_row_driver
+xdriver2 0 mode rd gidle vwl vdd 0 array_row_driver m=14
+xsupply vsel mode rd vwl vdd vprog 0 wl_supply
+
+* IDLE HEADER
+* its output and hold sit on column 1, as they sit on the far column in the array
+xheader 0 ren vsel ibias bf1 vwl vdd vprog 0 prog_header
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(wl0) v(wl1) v(col0) v(col1) v(park) v(xpark.cs) v(sae) v(dout) v(g0) v(g1) v(vwl)
++ v(xselect0.cs) v(xselect1.cs) v(bf0) v(bf1) v(xcolumn0.f0) v(xcolumn0.f1)
++ v(xcolumn1.f0) v(xcolumn1.f1) v(vg) v(xcore.x) i(vj)
+tran 0.5n 180n
+wrdata array_access.txt v(clk) v(wl0) v(wl1) v(col0) v(col1) v(park) v(xpark.cs) v(sae) v(dout) v(g0) v(g1) v(vwl)
++ v(xselect0.cs) v(xselect1.cs) v(bf0) v(bf1) v(xcolumn0.f0) v(xcolumn0.f1)
++ v(xcolumn1.f0) v(xcolumn1.f1) v(vg) v(xcore.x) i(vj)
+.endc
+.end

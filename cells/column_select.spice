@@ -1,0 +1,33 @@
+.subckt column_select bl bf col ren vdd vss
+
+* COLUMN SELECT
+xms bl bf cs vss column_switch
+
+* DELAYED ENABLE
+* en is col and ren through a NAND and a slow inverter. The select turns on only once en is up,
+* but the fall of col turns it off at once, so the selects break before they make. The 0.7u/0.5u
+* PMOS sets the delay, which leaves a column gap of 0.28 ns at ff, 1.32 V, 105 C.
+xrp1 nr col vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xrp2 nr ren vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xrn1 nr ren rm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xrn2 rm col vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xep en nr vdd vdd sg13_lv_pmos w=0.7u l=0.5u ng=1 as=0.21p ad=0.21p ps=2u pd=2u    ; turn-on delay
+xen en nr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* GATE DRIVER
+* The col PMOS of the NAND and the output NMOS form the turn-off path, so they are the strong
+* devices. The output PMOS is 16u, which takes cs, about 0.5 pF with the gate of Ms_c, to 90% of
+* VDD 1.8 ns after col at ss, -40 C, 0.9 V.
+xnp1 n col vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xnp2 n en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xnn1 n en nm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnn2 nm col vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xop cs n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u
+xon cs n vss vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.2p ad=4.8p ps=49.8u pd=33.2u
+
+* WIRE LOADS
+* cs is the gate strap of the select's 20 fingers. col runs up to about 500 um of Metal2 from the
+* sequencer.
+ccs cs vss 10f
+ccol col vss 40f
+.ends column_select

@@ -1,0 +1,185 @@
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SUMMED = ("w", "as", "ad", "ps", "pd")
+
+# OUTER FRINGE
+# The lv models set cfrw to 2e-16 / ng (NMOS) and 1e-16 / ng (PMOS) per um of a finger's
+# effective width, w / ng plus wot (sg13g2_moslv_parm.lib), and PSP adds it up over the ng
+# fingers, so a device's fringe on each side is 2e-16 or 1e-16 F per um of one finger whatever
+# its finger count, and merged fingers lose the rest. The hv models have none with pre_layout=0.
+# Their gate and bulk resistances do not scale with ng either: ten 20u/0.45u hv fingers merged
+# show 15% more drain capacitance at VGS 0.9 V and VDS 50 mV, with the same current.
+FRINGE = {"sg13_lv_nmos": (2e-16, -0.01e-6), "sg13_lv_pmos": (1e-16, 0.015e-6)}   # F per um, wot in m
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class NetlistError(ValueError):
+    """A netlist that cannot be merged as it stands."""
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise NetlistError(f"{text!r} is not a number")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+@dataclass
+class Mosfet:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    params: dict = field(default_factory=dict)
+
+    @property
+    def fingers(self):
+        return int(round(number(self.params.get("ng", "1"))))
+
+    @property
+    def finger_width(self):
+        return number(self.params["w"]) / self.fingers
+
+    def key(self):
+        """Parallel fingers share this: model, l, finger width, nets and every other parameter."""
+        others = tuple(sorted((k, v) for k, v in self.params.items() if k not in SUMMED + ("ng",)))
+        return (self.model, round(self.finger_width * 1e12), self.gate, frozenset((self.drain, self.source)),
+                self.bulk, others)
+
+    def fringe(self):
+        """Outer fringe on each side, F."""
+        if self.model not in FRINGE:
+            return 0.0
+        per_um, wot = FRINGE[self.model]
+        return per_um * (self.finger_width + wot) * 1e6
+
+    def line(self):
+        values = " ".join(f"{k}={v}" for k, v in self.params.items())
+        return f"{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} {values}"
+
+
+def logical_lines(text):
+    lines = []
+    for index, raw in enumerate(text.splitlines(), 1):
+        if raw.startswith("+"):
+            if not lines:
+                raise NetlistError(f"line {index} continues nothing")
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+def parse_mosfet(fields):
+    if len(fields) < 7:
+        raise NetlistError(f"{fields[0]} has too few fields for a MOSFET")
+    params = {}
+    for item in fields[6:]:
+        if "=" not in item:
+            raise NetlistError(f"{fields[0]}: {item!r} is not a parameter")
+        name, value = item.split("=", 1)
+        params[name.lower()] = value
+    missing = [name for name in ("w", "l") + SUMMED[1:] if name not in params]
+    if missing:
+        raise NetlistError(f"{fields[0]} lacks {', '.join(missing)}")
+    if "m" in params and number(params["m"]) != 1:
+        raise NetlistError(f"{fields[0]} has m={params['m']}, and copies made with m share one mismatch draw")
+    for name in ("w", "l") + SUMMED[1:] + tuple(k for k in ("ng",) if k in params):
+        number(params[name])
+    return Mosfet(fields[0], *fields[1:6], params)
+
+
+def merge(fingers):
+    """One device for parallel fingers, its areas and perimeters taken by the first one's sides."""
+    first = fingers[0]
+    totals = dict.fromkeys(SUMMED, 0.0)
+    for finger in fingers:
+        same = finger.drain == first.drain
+        totals["w"] += number(finger.params["w"])
+        totals["ad"] += number(finger.params["ad" if same else "as"])
+        totals["as"] += number(finger.params["as" if same else "ad"])
+        totals["pd"] += number(finger.params["pd" if same else "ps"])
+        totals["ps"] += number(finger.params["ps" if same else "pd"])
+    params = {}
+    for name, value in first.params.items():
+        if name == "ng":
+            continue
+        if name in ("w", "ps", "pd"):
+            value = f"{totals[name] * 1e6:.8g}u"
+        elif name in ("as", "ad"):
+            value = f"{totals[name] * 1e12:.8g}p"
+        params[name] = value
+    params["ng"] = str(sum(finger.fingers for finger in fingers))
+    return Mosfet(first.name, first.drain, first.gate, first.source, first.bulk, first.model, params)
+
+
+def merge_netlist(text, source="netlist"):
+    """The netlist with parallel fingers merged, and the lv fringe they lose as capacitors."""
+    lines = logical_lines(text)
+    starts = [i for i, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".subckt"]
+    ends = [i for i, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".ends"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise NetlistError(f"{source} holds {len(starts)} .subckt and {len(ends)} .ends lines, not one of each")
+    start, end = starts[0], ends[0]
+
+    groups, order, others = {}, [], []
+    for line in lines[start + 1:end]:
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0].lower() == "x" and fields[5].lower() in MOSFETS:
+            device = parse_mosfet(fields)
+            key = device.key()
+            if key not in groups:
+                groups[key] = []
+                order.append(key)
+            groups[key].append(device)
+        elif fields and fields[0][0].lower() == "x" and any(model in line.lower() for model in MOSFETS):
+            raise NetlistError(f"{fields[0]} names a kit MOSFET but not as its sixth field")
+        else:
+            others.append(line)
+    if not groups:
+        raise NetlistError(f"{source} holds no kit MOSFET")
+
+    devices, fringes = [], []
+    for key in order:
+        fingers = groups[key]
+        device = merge(fingers)
+        devices.append(device.line())
+        lost = sum(finger.fringe() for finger in fingers) - device.fringe()
+        if lost > 0:
+            for side in (device.drain, device.source):
+                if side != device.gate:
+                    fringes.append((device.gate, side, lost))
+
+    fringe_lines = [f"Cfringe{k} {gate} {side} {value:.6g}" for k, (gate, side, value) in enumerate(fringes)]
+    count = sum(len(fingers) for fingers in groups.values())
+    note = f"* {count} MOSFETs merged into {len(devices)}, with the lv fringe that merging loses as Cfringe"
+    merged = lines[:start] + [note] + lines[start:start + 1] + devices + others + fringe_lines + lines[end:]
+    return "\n".join(merged) + "\n", note[2:]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="merge the parallel fingers of an extracted netlist")
+    parser.add_argument("extracted", type=Path)
+    parser.add_argument("merged", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        text, note = merge_netlist(args.extracted.read_text(), str(args.extracted))
+    except (OSError, NetlistError) as problem:
+        print(f"fingers: {problem}", file=sys.stderr)
+        return 1
+    args.merged.parent.mkdir(parents=True, exist_ok=True)
+    args.merged.write_text(text)
+    print(f"{args.merged}: {note}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,269 @@
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from otter_fuse import array_access, array_walks, measure
+from tests.test_posts import edge, figures, pwl, run_post, timebase, write_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+NS = 1e-9
+VDD = 0.9
+
+
+# ACCESS RECORD
+# The bench's timing: ren at 30 ns, row 0 at 50 ns, columns 0 and 1 at 70 and 90 ns, row 1 at
+# 110 ns, columns 0 and 1 at 130 and 150 ns, each select's window 20 ns.
+
+def high_between(t, start, stop, high=VDD, rise=0.1, fall=0.1):
+    return (pwl(t, [(start, 0.0), (start + rise, high)]) - pwl(t, [(stop, 0.0), (stop + fall, high)]))
+
+
+def access_record(bits=(0, 1, 1, 0), select_delay=1.0, select_fall=0.5, gate_fall=1.0,
+                  gate_rise=6.0, access=8.0, vwl_dip=0.02, kick=0.06, rows=None, dips=None):
+    t = timebase(180.0)
+    wave = {"time": t * NS, "v(clk)": sum(high_between(t, 10.0 + 20.0 * n, 20.0 + 20.0 * n) for n in range(9))}
+    wave["v(wl0)"] = high_between(t, 50.0, 110.0)
+    wave["v(wl1)"] = high_between(t, 110.0, 170.0)
+    windows = rows or {0: ((70.0, 90.0), (130.0, 150.0)), 1: ((90.0, 110.0), (150.0, 170.0))}
+    for column, spans in windows.items():
+        wave[f"v(col{column})"] = sum(high_between(t, start, stop) for start, stop in spans)
+        # cs follows col: its rise crosses 0.3 V select_delay after the edge, its fall select_fall after
+        wave[f"v(xselect{column}.cs)"] = sum(
+            high_between(t, start + select_delay - 0.3, stop + select_fall - 0.6, rise=0.9, fall=0.9)
+            for start, stop in spans)
+    park = ((30.0, 70.0), (110.0, 130.0), (170.0, 190.0))
+    wave["v(park)"] = sum(high_between(t, start, stop) for start, stop in park)
+    wave["v(xpark.cs)"] = sum(high_between(t, start + select_delay - 0.3, stop + select_fall - 0.6, rise=0.9, fall=0.9)
+                              for start, stop in park)
+    for row, (start, stop) in enumerate(((50.0, 110.0), (110.0, 170.0))):
+        # the gate crosses 0.3 V gate_fall after its fall edge; the next one 0.3 V at gate_fall + 0.5
+        wave[f"v(g{row})"] = pwl(t, [(start, 0.0), (start + 0.5 + gate_fall, 0.3), (start + gate_rise, 0.95 * VDD),
+                                     (start + gate_rise + 2.0, VDD), (stop, VDD), (stop + gate_fall, 0.3),
+                                     (stop + gate_fall + 1.0, 0.0)])
+    strobes = [(80.0, 90.0), (100.0, 110.0), (140.0, 150.0), (160.0, 170.0)]
+    wave["v(sae)"] = sum(high_between(t, start, stop) for start, stop in strobes)
+    vwl = np.full_like(t, VDD)
+    for start, dip in zip((50.0, 110.0), dips or (vwl_dip, vwl_dip)):
+        vwl -= dip * VDD * np.exp(-np.clip(t - start, 0, None) / 10.0) * (t >= start)
+    wave["v(vwl)"] = vwl
+    dout = np.zeros_like(t)
+    level = 0
+    for bit, start in zip(bits, (70.0, 90.0, 130.0, 150.0)):
+        if bit != level:
+            dout += edge(t, start + access, 0.0, (bit - level) * VDD)
+            level = bit
+    wave["v(dout)"] = dout
+    for column in range(2):
+        spans = windows.get(column, ())
+        wave[f"v(bf{column})"] = sum(pwl(t, [(start, 0.0), (start + 1.0, kick), (start + 3.0, 0.04),
+                                             (stop, 0.04), (stop + 1.0, 0.0)]) for start, stop in spans)
+        for row in range(2):
+            wave[f"v(xcolumn{column}.f{row})"] = np.zeros_like(t)
+    return wave
+
+
+def figure_dict(wave):
+    found, unmeasured, lines = array_access.measure_record(wave, VDD)
+    return {name: value for name, value, _ in found}, unmeasured, lines
+
+
+def test_access_figures_of_a_known_record():
+    values, unmeasured, lines = figure_dict(access_record())
+    assert unmeasured == []
+    assert values["misreads"] == 0
+    # dout moves on reads 2 and 4, 8 ns after their select edges at 90 and 150 ns (50% points)
+    assert values["t_access_ns"] * 1e9 == pytest.approx(8.0, abs=0.06)
+    assert values["fuse_v"] == pytest.approx(0.06, abs=1e-6)
+    assert values["vwl_error_pct"] == pytest.approx(2.0 * np.exp(-30.0 / 10.0), rel=0.02)
+    assert "row 1 column 1: expected 0, read 0" in lines
+    # with vwl flat, the gate reaches 95% of it 6 ns after the wordline's edge at 50 ns
+    assert figure_dict(access_record(vwl_dip=0.0))[0]["gate_rise_ns"] * 1e9 == pytest.approx(6.0, abs=0.06)
+
+
+def test_column_gap_sign_follows_the_order_of_the_edges():
+    breaks_first = figure_dict(access_record(select_delay=1.0, select_fall=0.5))[0]
+    makes_first = figure_dict(access_record(select_delay=0.5, select_fall=1.5))[0]
+    assert breaks_first["column_gap_ns"] * 1e9 == pytest.approx(0.5, abs=0.06)
+    assert makes_first["column_gap_ns"] * 1e9 == pytest.approx(-1.0, abs=0.06)
+
+
+def test_row_gap_of_a_known_record():
+    values = figure_dict(access_record(gate_fall=1.0))[0]
+    # the falling gate passes 0.3 V 1.0 ns after 110 ns, the rising one 1.5 ns after
+    assert values["row_gap_ns"] * 1e9 == pytest.approx(0.5, abs=0.06)
+
+
+def test_misreads_count_each_wrong_bit():
+    assert figure_dict(access_record(bits=(1, 1, 1, 0)))[0]["misreads"] == 1
+    assert figure_dict(access_record(bits=(1, 0, 0, 1)))[0]["misreads"] == 4
+
+
+def test_vwl_error_takes_the_worse_row_in_both_orders():
+    # each row's first strobe comes 30 ns after its row edge, at 80 and 140 ns
+    worse = 20.0 * np.exp(-3.0)
+    assert figure_dict(access_record(dips=(0.2, 0.05)))[0]["vwl_error_pct"] == pytest.approx(worse, rel=0.02)
+    assert figure_dict(access_record(dips=(0.05, 0.2)))[0]["vwl_error_pct"] == pytest.approx(worse, rel=0.02)
+
+
+def test_a_missing_read_fails():
+    wave = access_record(rows={0: ((70.0, 90.0), (130.0, 150.0)), 1: ((90.0, 110.0),)})
+    with pytest.raises(measure.MeasureError, match="the record reads"):
+        array_access.measure_record(wave, VDD)
+
+
+def test_a_missing_trace_fails():
+    wave = access_record()
+    del wave["v(xselect1.cs)"]
+    with pytest.raises(KeyError):
+        array_access.measure_record(wave, VDD)
+
+
+def test_access_post_prints_every_figure(tmp_path):
+    write_wrdata(tmp_path / "array_access.txt", access_record())
+    result = run_post("array_access_post", tmp_path, VDD)
+    assert result.returncode == 0, result.stderr
+    names = set(figures(result))
+    assert names == {"t_access_ns", "row_gap_ns", "column_gap_ns", "gate_rise_ns", "fuse_v", "vwl_error_pct",
+                     "misreads"}
+
+
+def test_access_post_fails_without_its_record(tmp_path):
+    assert run_post("array_access_post", tmp_path, VDD).returncode != 0
+
+
+# READ RECORD
+
+def read_record(walk_list=array_walks.WALKS, flips=(), done_at_ns=800.0, stop_ns=1680.0):
+    """The two walks as the bench records them; flips lists (walk, bit) read wrong."""
+    t = timebase(stop_ns)
+    wave = {"time": t * NS, "v(done)": np.zeros_like(t)}
+    for bit in array_walks.saved_bits():
+        wave[f"v(q{bit})"] = np.zeros_like(t)
+    for number, walk in enumerate(walk_list, start=1):
+        start, end = walk.start / NS, walk.end / NS
+        rise = walk.release / NS + done_at_ns - 25.0
+        wave["v(done)"] += high_between(t, rise, end)
+        for row, word in enumerate(walk.words):
+            for column in range(16):
+                bit = array_walks.index(row, column)
+                value = (word >> column) & 1
+                if (number, bit) in flips:
+                    value ^= 1
+                if value:
+                    wave[f"v(q{bit})"] += high_between(t, rise + 0.5, end)
+    return wave
+
+
+def test_read_check_passes_a_right_record():
+    result = array_walks.check(read_record(), VDD)
+    assert result.misreads == 0 and result.done_failures == 0
+    assert "walk 1 row 0: read 0xA5C3, expected 0xA5C3" in result.lines
+    assert "walk 2 row 1: read 0xA5C3, expected 0xA5C3" in result.lines
+
+
+def test_read_check_counts_each_wrong_bit_once():
+    result = array_walks.check(read_record(flips={(1, 16), (2, 1), (2, 241)}), VDD)
+    assert result.misreads == 3
+    assert any("walk 1 row 0 column 1 (q16)" in line for line in result.lines)
+    assert any("walk 2 row 1 column 15 (q241)" in line for line in result.lines)
+
+
+def test_fuse_k_c_is_bit_16c_plus_k():
+    assert array_walks.index(1, 0) == 1
+    assert array_walks.index(0, 1) == 16
+    assert array_walks.index(15, 15) == 255
+    with pytest.raises(measure.MeasureError):
+        array_walks.index(0, 16)
+
+
+def test_read_check_fails_a_short_record():
+    with pytest.raises(measure.MeasureError, match="before the last walk"):
+        array_walks.check(read_record(stop_ns=1200.0), VDD)
+
+
+def test_read_check_counts_every_bit_when_done_never_rises():
+    wave = read_record()
+    wave["v(done)"] = np.zeros_like(wave["time"])
+    result = array_walks.check(wave, VDD)
+    assert result.done_failures == 2 and result.misreads == 64
+
+
+def test_read_post_prints_misreads(tmp_path):
+    write_wrdata(tmp_path / "array_read.txt", read_record(flips={(1, 0)}))
+    result = run_post("array_read_post", tmp_path, VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["misreads"] == 1
+
+
+def test_read_post_fails_on_a_garbled_record(tmp_path):
+    (tmp_path / "array_read.txt").write_text("time v(done)\n0 0\nnot numbers\n")
+    assert run_post("array_read_post", tmp_path, VDD).returncode != 0
+
+
+# BENCH NETLISTS
+
+def subckt_lines(path, name):
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        if line.startswith(f".subckt {name} "):
+            inside = True
+        if inside:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            elif line.strip() and not line.startswith("*"):
+                lines.append(line.strip())
+        if inside and line.startswith(".ends"):
+            return lines
+    raise AssertionError(f"{name} not found in {path}")
+
+
+def test_lumped_read_array_equals_the_array_but_its_idle_rows():
+    array = subckt_lines(ROOT / "cells" / "otter_fuse_array.spice", "otter_fuse_array")
+    rows = subckt_lines(ROOT / "benches" / "array_rows.spice", "otter_fuse_array_rows")
+    assert rows[0].split()[2:] == array[0].split()[2:]
+    lumped = {f"xdriver{row}" for row in range(2, 16)} | {f"xcolumn{column}" for column in range(16)}
+    assert [line for line in array[1:-1] if line.split()[0] not in lumped] == \
+        [line for line in rows[1:-1] if line.split()[0] not in lumped]
+    driver = next(line for line in array if line.startswith("xdriver2 "))
+    assert f"{driver} m=14" in rows
+    assert not any(line.startswith(f"xdriver{row} ") for row in range(3, 16) for line in rows)
+    for column in range(16):
+        whole = next(line for line in array if line.startswith(f"xcolumn{column} ")).split()
+        assert whole[1:19] == [f"bf{column}"] + [f"g{row}" for row in range(16)] + ["vss"]
+        assert whole[20:22] == [f"r0={{rfuse_0_{column}}}", f"r1={{rfuse_1_{column}}}"]
+        lumped_line = next(line for line in rows if line.startswith(f"xcolumn{column} ")).split()
+        assert lumped_line[1:] == [f"bf{column}", "g0", "g1", "g2", "vss", "array_column_rows",
+                                   f"r0={{rfuse_0_{column}}}", f"r1={{rfuse_1_{column}}}"]
+
+
+def test_lumped_column_holds_the_column_devices_and_loads():
+    column = subckt_lines(ROOT / "cells" / "fuse_column.spice", "fuse_column")
+    lumped = subckt_lines(ROOT / "benches" / "array_rows.spice", "array_column_rows")
+
+    def device(lines, name):
+        return next(line for line in lines if line.startswith(name + " ")).split()[5:]
+
+    for row in (0, 1):
+        assert device(lumped, f"xmb{row}") == device(column, f"xmb{row}")
+    assert device(lumped, "xmbidle") == device(column, "xmb2") + ["m=14"]
+    capacitance = {line.split()[0]: line.split()[3] for line in column if line.startswith("c")}
+    lumped_capacitance = {line.split()[0]: line.split()[3] for line in lumped if line.startswith("c")}
+    assert lumped_capacitance["cbf"] == capacitance["cbf"]
+    assert float(lumped_capacitance["cfidle"].rstrip("f")) == \
+        sum(float(capacitance[f"cf{row}"].rstrip("f")) for row in range(2, 16))
+
+
+def test_read_bench_records_the_bits_it_checks():
+    deck = (ROOT / "benches" / "array_read.sp").read_text()
+    saved = re.findall(r"v\(q(\d+)\)", deck.split("wrdata", 1)[1])
+    assert sorted(int(bit) for bit in saved) == sorted(array_walks.saved_bits())
+    for row, word in enumerate(array_walks.WALKS[0].words):
+        for column in range(16):
+            value = "1k" if (word >> column) & 1 else "300"
+            assert f"rfuse_{row}_{column}={value}" in deck
+    for row, word in enumerate(array_walks.WALKS[1].words):
+        for column in range(16):
+            value = "1k" if (word >> column) & 1 else "300"
+            assert f"alter r.xip.xcolumn{column}.rf{row} = {value}" in deck
