@@ -125,9 +125,9 @@ build/sequencer/tb_otter_fuse_array_seq_rows2.vvp: $(ARRAY_SEQUENCER_SOURCES) rt
 	mkdir -p $(@D)
 	iverilog -g2012 -P tb_otter_fuse_array_seq.WALK_ROWS=2 -o $@ $^
 
-build/synth/otter_fuse_array_seq.v: $(ARRAY_SEQUENCER_SOURCES) synth/otter_fuse_array_seq.tcl
+build/synth/otter_fuse_array_seq.v: $(ARRAY_SEQUENCER_SOURCES) synth/otter_fuse_seq.tcl
 	mkdir -p $(@D)
-	yosys -q -l build/synth/array_yosys.log -c synth/otter_fuse_array_seq.tcl
+	SYNTH_TOP=otter_fuse_array_seq yosys -q -l build/synth/array_yosys.log -c synth/otter_fuse_seq.tcl
 
 array-logic-test: build/sequencer/tb_otter_fuse_array_seq.vvp build/sequencer/tb_otter_fuse_array_seq_rows2.vvp
 	vvp -n build/sequencer/tb_otter_fuse_array_seq.vvp

@@ -6,19 +6,24 @@ set output  $root/build/synth
 if {[info exists ::env(SYNTH_DIR)]} {
     set output $::env(SYNTH_DIR)
 }
+# the array's sequencer is synthesised by the same script with SYNTH_TOP=otter_fuse_array_seq
+set top otter_fuse_seq
+if {[info exists ::env(SYNTH_TOP)]} {
+    set top $::env(SYNTH_TOP)
+}
 file mkdir $output
 
 # READ
 read_liberty -lib $liberty
 set sources {}
-foreach name {otter_fuse_clock_gate otter_fuse_strobe otter_fuse_program otter_fuse_seq} {
+foreach name [list otter_fuse_clock_gate otter_fuse_strobe otter_fuse_program $top] {
     lappend sources $root/rtl/$name.sv
 }
-read_slang -D SYNTHESIS --top otter_fuse_seq {*}$sources
-hierarchy -check -top otter_fuse_seq
+read_slang -D SYNTHESIS --top $top {*}$sources
+hierarchy -check -top $top
 
 # SYNTHESIS
-synth -top otter_fuse_seq -flatten
+synth -top $top -flatten
 dfflibmap -liberty $liberty
 abc -liberty $liberty
 opt_clean -purge
@@ -30,5 +35,5 @@ opt_clean -purge
 check -assert
 
 # OUTPUT
-tee -o $output/otter_fuse_seq.stat stat -liberty $liberty
-write_verilog -noattr -noexpr -nohex -nodec $output/otter_fuse_seq.v
+tee -o $output/$top.stat stat -liberty $liberty
+write_verilog -noattr -noexpr -nohex -nodec $output/$top.v

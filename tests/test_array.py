@@ -21,7 +21,7 @@ def high_between(t, start, stop, high=VDD, rise=0.1, fall=0.1):
 
 
 def access_record(bits=(0, 1, 1, 0), select_delay=1.0, select_fall=0.5, gate_fall=1.0,
-                  gate_rise=6.0, access=8.0, vwl_dip=0.02, kick=0.06, rows=None, dips=None):
+                  gate_rise=6.0, access=8.0, vwl_dip=0.02, kick=0.06, rows=None, dips=None, park_fall=None):
     t = timebase(180.0)
     wave = {"time": t * NS, "v(clk)": sum(high_between(t, 10.0 + 20.0 * n, 20.0 + 20.0 * n) for n in range(9))}
     wave["v(wl0)"] = high_between(t, 50.0, 110.0)
@@ -35,7 +35,8 @@ def access_record(bits=(0, 1, 1, 0), select_delay=1.0, select_fall=0.5, gate_fal
             for start, stop in spans)
     park = ((30.0, 70.0), (110.0, 130.0), (170.0, 190.0))
     wave["v(park)"] = sum(high_between(t, start, stop) for start, stop in park)
-    wave["v(xpark.cs)"] = sum(high_between(t, start + select_delay - 0.3, stop + select_fall - 0.6, rise=0.9, fall=0.9)
+    park_fall = select_fall if park_fall is None else park_fall
+    wave["v(xpark.cs)"] = sum(high_between(t, start + select_delay - 0.3, stop + park_fall - 0.6, rise=0.9, fall=0.9)
                               for start, stop in park)
     for row, (start, stop) in enumerate(((50.0, 110.0), (110.0, 170.0))):
         # the gate crosses 0.3 V gate_fall after its fall edge; the next one 0.3 V at gate_fall + 0.5
@@ -87,6 +88,12 @@ def test_column_gap_sign_follows_the_order_of_the_edges():
     makes_first = figure_dict(access_record(select_delay=0.5, select_fall=1.5))[0]
     assert breaks_first["column_gap_ns"] * 1e9 == pytest.approx(0.5, abs=0.06)
     assert makes_first["column_gap_ns"] * 1e9 == pytest.approx(-1.0, abs=0.06)
+
+
+def test_column_gap_runs_through_the_park_select():
+    # only park's select falls late, 2 ns after the edges at 70 and 130 ns where column 0 rises
+    values = figure_dict(access_record(select_delay=1.0, select_fall=0.5, park_fall=2.0))[0]
+    assert values["column_gap_ns"] * 1e9 == pytest.approx(-1.0, abs=0.06)
 
 
 def test_row_gap_of_a_known_record():
