@@ -36,11 +36,14 @@ Block diagram
     sequencer: clk, rst_n, prog, addr in; ren, sae, vsel, pulse, wl[15:0] to the analog blocks;
     q[15:0], done out
 
-The sequencer (rtl/otter_fuse_seq.sv) synchronises the release of rst_n, walks the rows with
+The sequencer (rtl/otter_fuse_seq.sv, with the reset synchroniser, program sequence and gates
+of rtl/otter_fuse_program.sv, otter_fuse_strobe.sv and otter_fuse_clock_gate.sv) synchronises
+the release of rst_n, walks the rows with
 registered one-hot wordlines, strobes sae on the falling edge through a clock gate, and holds
 the word in the shadow register. Before the walk it runs the program sequence when prog is high.
-The sense core, with the column isolation Mi and the reference leg's replicas Mir and Mbr, is
-drawn and extracted (doc/plots/layout.png), 212.3 um by 24.3 um. The column is 16 bench-model
+The sense core, with the reference leg's replicas Mir and Mbr, is drawn and extracted
+(doc/plots/layout.png), 193.9 um by 24.3 um, and the column isolation Mi joins its bitline bl to
+the column's fuse line bf. The column is 16 bench-model
 fuse resistors on 200u/0.45u hv bit devices, each driven by a row driver from the wordline
 supply vwl, which wl_supply makes from VDD in a read and from vprog in program. The program
 header drives bf from vprog. The column, the row drivers, wl_supply and the header are

@@ -6,7 +6,8 @@ drawn core again after the first cut (findings 11 to 15 below come from that sec
 Finding 16 comes from working the model's agreement row through the access bench's reads.
 Findings 17 to 21 come from the review of the programming path, the margin reads and the array,
 which was made before the programming path was designed. Findings 22 to 28 come from the review
-of the program path as built, with its first CI run.
+of the program path as built, with its first CI run. Findings 29 to 35 come from the review
+of the array's plan against the landed 16-fuse design.
 Each finding keeps its failing case, its severity, the fix taken into the design and the test
 or run that covers it. Figures quoted here come from schematic runs, those of rows 1 to 10
 from the runs named in the README and those of rows 11 and 13 from the access bench. Rows 12
@@ -281,6 +282,64 @@ and 14 name runs of the drawn and extracted core.
      - The row driver's second inverter has a weak PMOS, so a row turns on late and off early.
      - row_gap at every corner, -40 C and 105 C, ibias 8 and 12 uA; row_gap_grounded at every
        corner with vprog at 0; row_gap_vprog_high at slow with vprog 3.6 V.
+   * - 29
+     - The array's supply current would be about 720 uA at tt, 1.2 V, against 560 uA. 240 more
+       shadow bits on a free-running clock add about 258 uA, and the 16-fuse row driver scaled
+       to sixteen gates takes 40 pC a row edge.
+     - high
+     - The shadow register's clock is gated by row (sixteen sg13g2_lgcp_1, each open only in
+       its row's column cycles). array_row_driver is sized for the 20 ns row cycle: 12.6 pC a
+       row edge at tt on its cell bench, against 40 pC.
+     - The array's supply bench (array_supply) comes with the array's programming; until then
+       array_16x16 stands in signoff/pending. The sequencer's bench counts each row clock's
+       edges in a walk (make array-logic-test).
+   * - 30
+     - The array's benches cost tens of CPU minutes where CI lands, and CI used 195.5 of its
+       200.
+     - high
+     - The benches simulate the core's netlist with its parallel fingers merged (144 MOSFETs
+       become 43, the lv fringe restored by capacitors), checked against Magic's on the access
+       bench at slow and fast. The array's CI benches are a two-row walk with lumped rows and a
+       short access bench driven on the sequencer's timing.
+     - .ci/run prints its wall and CPU time; the README's Run time table.
+   * - 31
+     - An array supply bench built like the 16-fuse one would run about 50 minutes.
+     - medium
+     - The fifteen idle rows' bits are static with the row-gated clock, so they can be lumped,
+       and the supply is averaged over one row cycle and its column cycles.
+     - array_supply, with the array's programming.
+   * - 32
+     - The plan's row-edge charge counted the gates alone.
+     - low
+     - The driver's own charge is in the budget, and the driver is sized for the row cycle.
+     - array_vwl_strobe and array_vwl_strobe_grounded, vwl at the first strobe of each row on
+       array_access at every corner.
+   * - 33
+     - A shared mirror diode cannot feed sixteen outputs spread across the array, because the
+       1:30 mirror loses about 0.7% of its current for each mV under the diode's source.
+     - high
+     - The outputs stand in one bank beside the diode on its own vprog node, each fuse line
+       runs from there to its column, and the wire resistances from a floorplan are resistors
+       in the schematic.
+     - array_program and array_program_mc at the far column, with the array's programming.
+       Until then the array's header has its pulse held at vss and its output on the far
+       column.
+   * - 34
+     - The program address and the shadow register's index were transposed, so 240 of 256
+       addresses would blow a fuse other than q[addr].
+     - medium
+     - q[16c + k] holds fuse (k, c), so q[addr] is the fuse that addr programs and column 0 is
+       q[15:0].
+     - The array sequencer's Icarus bench reads a pattern with only fuses (1, 0) and (0, 1)
+       set into q[1] and q[16] alone, and programs addresses through the sequence
+       (make array-logic-test); array_read reads q[16c + k] on transistors. The logic-bench
+       case around the array's model comes with it.
+   * - 35
+     - No array bench runs the reset, supply-order and vwl-return rows that the array changes.
+     - medium
+     - array_program_reset and array_vprog_first on a reduced array, and vwl_margin in
+       array_program, with a design target of 30 ns.
+     - Those benches, with the array's programming.
 
 Changes to the plan
 -------------------
@@ -322,3 +381,23 @@ Changes for the programming path
 - prog_header has ren, vsel and vwl ports: ren and vsel hold the fuse line at vss while
   neither a read nor a program is on, and vwl feeds the replica stack of its cascode.
 - The sequencer has prog, addr[3:0] in and vsel, pulse out, and the model has the program mode.
+
+Changes for the array
+---------------------
+
+- Mi has left the sense core, whose outward port is bl again. The 16-fuse IP keeps one
+  column_switch between bl and its column's bf, outside the core, and the array has one
+  column_select a column. The core is drawn once without Mi and serves both IPs.
+- column_select is the column_switch device under a local driver whose turn-on waits for an
+  enable delayed by a 0.7u/0.5u PMOS, while the fall of col turns it off at once.
+- The array's sequencer has a seventeenth one-hot select, park, high whenever ren is and no
+  column is. It holds bl on an rppd of the reference's size through its own column_select, so
+  a row cycle no longer leaves bl at the clamp's unloaded level for the next read.
+- The two sequencers share the reset synchroniser, the program request and sequence, the
+  strobe gate and the clock gate through common modules. The array's sequencer also has
+  pcol[15:0], the one-hot column of the programmed fuse while its row is on, for the column
+  outputs of the header.
+- Until the array programs, its header has its pulse held at vss, with its output and hold on
+  the far column's fuse line.
+- fuse_column takes its sixteen fuse values as instance parameters, by default the deck's
+  rfuse0 to rfuse15, so each column of the array has its own.

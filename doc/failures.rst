@@ -535,6 +535,10 @@ Decision law below zero
 Program sequence
 ----------------
 
+Instance named after a keyword
+   The common program sequence was first instantiated as program, a keyword of SystemVerilog,
+   which Icarus refused. It is program_sequence.
+
 Walk done during a program
    The first program sequence raised done while row 15 was being programmed, because the
    walk's done also saw the program row. The logic bench caught it. The walk's registers now
@@ -546,6 +550,37 @@ Reset that cuts a program sequence
    is back at VDD. The logic bench flagged wl0 133 ns after vsel fell. The read timing after a
    release is fixed, so the port table asks for rst_n low for at least 100 ns when it ends a
    program sequence, and the bench holds it so.
+
+Array
+-----
+
+Fuse voltage at the first read of each row
+   The first array_access runs read 0.160 V across an open fuse and 0.133 V across a 300 ohm
+   fuse at fast, 105 C, against the specification's 0.1 V. Both reads came right after a row
+   cycle, in which no column is selected, so bl rose to the clamp's unloaded level of about
+   0.16 V and shared it with the fuse line at vss when the select turned on. A select five
+   times slower brought the 300 ohm read to 0.094 V but left the open fuse at 0.141 V. The
+   sequencer now has a seventeenth one-hot output, park, high whenever ren is and no column
+   is, which holds bl on an rppd of the reference's size through a column_select of its own.
+   bl then stays near its read level, and the same runs gave 0.079 V.
+
+Column selects that made before they broke
+   A plain NAND and inverter driving the select's gate gave a column gap of -0.17 ns at fast
+   and -0.25 ns at slow. A weak output PMOS alone gave 0.00 to 0.08 ns at fast, and two
+   minimum inverters as a delay gave -0.03 to -0.05 ns there, because such a stage takes about
+   30 ps at ff. The select's turn-on now waits for an enable delayed by a 0.7u/0.5u PMOS, while
+   the fall of col turns it off at once: 0.28 ns at fast and 0.89 ns at slow.
+
+Programmed row of sixteen gates slow to fall
+   With the 16-fuse driver's pull-down scaled by four (xmw 32u, xsl2 8u) a programmed row fell
+   93.6 ns after wl at sf, long after vsel falls, because xmw has only VDD on its gate to take
+   23.5 pC from sixteen gates at vprog, and q fell slowly against xsp2. At 160u and 20u it took
+   23.4 ns at slow. xmw is 320u and xsl2 40u, which gives 15.7 ns at slow and 12.8 ns at sf.
+
+Array shifter's gate at the overstress target
+   xsp1's gate to vwl reached 3.761 V at fast with vprog 3.6 V, on the 3.76 V target, because
+   the falls of wlb through xsl2's overlap and of p through xsp1 kicked q 0.16 V below vss. A
+   14 um by 14 um MIM on q (about 290 fF) holds it to 3.705 V.
 
 Sequencer view
 --------------
@@ -560,6 +595,16 @@ Empty pin written as vss
    because write_spice pads a short connection with zeros. The view script now writes the
    design as JSON first, and synth/kit_cells.py refuses any input with fewer bits than its
    port.
+
+Array's q garbled in co-simulation
+   The first co-simulation of the array's sequencer returned 2 of 13 expected bits, at the
+   wrong places. ngspice's Icarus shim for d_cosim carries each port in one 32-bit word, so
+   q[255:0] was mangled. The co-simulated top, otter_fuse_array_seq_cosim, carries q in eight
+   ports of 32 bits, q7 (q[255:224]) first, in the bit order that the view's bridges take.
+
+ngspice stopped by one large bridge
+   ngspice crashed while reading a dac_bridge of 309 inputs and outputs, though the d_cosim
+   card of 321 nodes read well. The array's view takes its outputs through nine bridges.
 
 Gate-level read stalled at slow
    The first make gates was stopped by hand after 73 CPU minutes at slow, -40 C. Copies of its
@@ -583,7 +628,11 @@ CI over its time on 8 cores
    deck about 40% slower after that run than before it. program_mc with only the clamp bias and
    the column switch of the sense core took the run of commit 0a13476 to 28 min 40 s and 197.1
    CPU minutes, within both aims; the mc samples (91 CPU minutes) and the program runs (33) are
-   still the largest parts, and the CPU time's margin is 1.5%.
+   still the largest parts, and the CPU time's margin is 1.5%. The array's benches needed
+   about 17 CPU minutes more. The core's netlist with its parallel fingers merged took the mc
+   samples from 2557 s to 1754 s and the read bench from 541 s to 355 s on one machine, where
+   the landed commit bdafe92 ran in 14 min 31 s and 98.7 CPU minutes, and the run of commit
+   f6b855e, with the array, took 15 min 35 s and 99.5 CPU minutes.
 
 Reference fault's model runs one after another
    In a run of the faults alone, the faults ran side by side, each on its share of the cores,
@@ -613,6 +662,23 @@ Damped steps kept out of the access bench
    1e-13 (chgtol) took 23% of the iterations off an mc sample, but in a program run it moved
    the hv overstress peak from the wordline supply's xvs to a row driver's xmc, 3.446 V where
    the default gave 3.419 V, so no tolerance was loosened.
+
+Extraction refused before the merged netlist existed
+   With the core's extracted key on the merged netlist, signoff extract stopped with no file
+   build/layout/sense_core_merged.spice, so the file could never be made. The key reads
+   $core_netlist, by default the merged file, and make extracts Magic's netlist with
+   -D core_netlist= before merging it.
+
+LVS fault through the merge rule
+   The well-tap fault's copy could not build through the merge rule, because signoff extract
+   runs the LVS match first and stops on the shorted nwell and vdd. That fault keeps the
+   drawing alone as its build, and LVS fails in its copy. The two other layout faults build
+   the merged netlist, so their figures come from the faulted layout.
+
+Merged core listed as a schematic
+   otter_fuse/gates.py named the merged core among the schematics, because signoff heads it
+   'extracted by the project' and repeats its name as a plain comment. The pattern takes both
+   headers, and a cell listed as extracted is not listed again.
 
 make sim on a fresh clone
    In a fresh clone make sim stopped with no file build/layout/sense_core.gds, because the

@@ -1,8 +1,8 @@
 Sequencer through the stock OpenROAD flow
 =========================================
 
-The sequencer (rtl/otter_fuse_seq.sv), with its program sequence, is taken from RTL to a
-routed layout by the OpenROAD-flow-scripts installed at ``$FLOW_HOME``, on its ihp-sg13g2
+The sequencer (rtl/otter_fuse_seq.sv, with the program sequence, strobe gate and clock gate
+that it shares with the array's sequencer) is taken from RTL to a routed layout by the OpenROAD-flow-scripts installed at ``$FLOW_HOME``, on its ihp-sg13g2
 platform, with no change to the flow itself. Synthesis reads the RTL with slang and ``SYNTHESIS`` defined, so the
 strobe is built from the instantiated sg13g2_inv_1, sg13g2_lgcp_1 and sg13g2_and2_1. The
 platform's own LEF, GDS and power grid are used, with the sg13g2_stdcell Liberty of the PDK

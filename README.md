@@ -5,7 +5,8 @@ column of 16 fuses is read at power-up into a shadow register, and one fuse at a
 programmed from a second supply, vprog, on sg13_hv devices. The read is built to give zero
 misreads over corners and mismatch from 1.32 V down to 0.9 V, and from -40 C to 105 C. An
 unprogrammed fuse is at most 300 ohm and a programmed one at least 1 kohm. The datasheet is
-doc/datasheet.rst.
+doc/datasheet.rst. A second IP, otter_fuse_array, reads 256 fuses in 16 columns through the
+same sense core (see The 16 by 16 array below); it does not program yet.
 
 The sense is current-mode. A source-follower clamp holds the selected fuse near 38 mV at the
 trip, a PMOS mirror copies the current of a 550 ohm reference leg onto the column's clamp drain
@@ -79,12 +80,13 @@ on, so it cannot drift up with vprog. The walk then reads every row as after a p
 
 ## Layout
 
-The sense core (the read path above, with the column isolation and the reference leg's
-replicas, but not the column, its drivers, wl_supply or the header) is drawn flat by
+The sense core (the read path above with the reference leg's replicas, but not the column
+isolation, the column, its drivers, wl_supply or the header) is drawn flat by
 layout/sense_core.py, which places the kit's PCells and draws every wire with gdstk, and is
-checked and extracted by signoff. It measures 212.3 um by 24.3 um (5165 um2). The 1 pF MIM
-lies over the clamp bias and the bleeds, at the left. The column, the row drivers, wl_supply
-and the header are not drawn yet, and keep estimated wire loads in their cells.
+checked and extracted by signoff. Both IPs use this one drawing. It measures 193.9 um by
+24.3 um (4717 um2). The 1 pF MIM lies over the clamp bias and the bleeds, at the left. The
+column isolation, the column, the row drivers, wl_supply and the header are not drawn yet,
+and keep estimated wire loads in their cells.
 
 ![sense core layout](doc/plots/layout.png)
 
@@ -97,16 +99,34 @@ and the header are not drawn yet, and keep estimated wire loads in their cells.
   Metal2, and x and vg go straight on into the mirror.
 - The bleed and reference rppd stand side by side over their ren switches, with a dummy strip
   at each end. The 22 kohm X load is twenty strips in series above the clamp pair.
-- Mbr, Mir and Mi form one row of nmosHV fingers of 20 um under one thick-oxide marker, between
-  the reference leg and the clamp pair, with Mir beside Mi. bf leaves on a 2.5 um Metal3 bar
-  along the core's top edge, where the column's wide fuse line will land. The fingers were
-  10 um before, and the extraction gives every finger its own MOSFET, so at 20 um the three
-  devices cost 50 MOSFETs in every deck in place of 100, and the core grew 7.7 um taller.
+- Mbr and Mir form one row of nmosHV fingers of 20 um under one thick-oxide marker, between
+  the reference leg and the clamp pair. bl leaves on a 2.5 um Metal3 bar along the core's top
+  edge over the clamp pair, where the column isolation or the array's bitline will land. Mi
+  stood in the same row until it left the core for the array's column selects, which took
+  18.4 um off the core's width.
 - The rest of the StrongARM and the SR latch form one NMOS and one PMOS row with a Metal3
   channel between them.
 - The drawing reads every device size from the cells, so a change of size redraws with the
   same wiring. Each block's wire loads left its cell once drawn, because the extraction
   supplies them.
+- Magic's extraction gives every finger its own MOSFET (144 in the core). The benches take it
+  with parallel fingers merged into one device of the same total width, finger count and
+  summed junction areas and perimeters (43 MOSFETs, otter_fuse/fingers.py, made by make from
+  the GDS), never with m, because copies made with m share one mismatch draw. The kit's lv
+  models scale their outer fringe capacitance by 1/ng, so the fringe that merging loses is put
+  back as capacitors from gate to drain and to source, which on single devices bring the gate
+  capacitance back within 1e-4. signoff holds the merged netlist to LVS and to Magic's
+  capacitance through the cell's extracted key; `-D core_netlist=` runs any bench on Magic's
+  own netlist. On the access bench's runs at slow and fast the two netlists gave the same
+  misreads, VSG within 0.02%, fuse voltage within 0.05%, gate rise and row gap within 0.33%,
+  and well current within 2.1% (a few nA apart when cold). The access time differed by up to
+  1.5% (13.600 ns against 13.394 ns at slow) and the read history by up to 3.2% at slow and
+  0.83 mV at fast, where it is about 1 mV. Rerun at 0.05 ns steps and reltol 1e-4, the two
+  agreed on the access time within 0.03% and on the history within 0.04 mV, so the difference
+  is where the time steps fall at the bench's 0.5 ns. Without the fringe capacitors the slow
+  history fell from 12.3 mV to 7.8 mV. One mc sample at slow gave the same bits, offset and
+  trip, and took 2.48 s of CPU in place of 3.65 s, and an access run 20.4 s in place of 24.0 s
+  (medians of five runs each, on a busy machine).
 
 ## Ports
 
@@ -145,18 +165,24 @@ not at vprog, and a reset ends the pulse at once.
 | cells/row_driver.spice | one row's driver: VDD-domain read edges, a level shifter for program |
 | cells/wl_supply.spice | the wordline supply vwl, from VDD in read and vprog in program |
 | cells/prog_header.spice | the program current source from vprog onto bf with its own reference on ibias, and the fuse line's hold |
-| cells/column_switch.spice | Mi, the hv column isolation between bf and the clamp's bitline |
+| cells/column_switch.spice | Mi, the hv column isolation between the column's bf and the core's bl, outside the core |
 | cells/clamp_bias.spice | replica diode and 1.5 kohm rppd from ibias, 1 pF MIM on VC, bitline hold |
 | cells/clamp_pair.spice | matched 48u/0.45u clamps and the two 1 kohm bleeds, switched by ren |
-| cells/ref_leg.spice | 550 ohm rppd between Mir and Mbr, the replicas of Mi and a bit device |
+| cells/ref_leg.spice | 550 ohm rppd between Mir and Mbr, the replicas of Mi (or a column select) and a bit device |
 | cells/mirror.spice | gate-and-well-tied 100u/0.45u mirror pair and the 22 kohm X load |
 | cells/strongarm.spice | PMOS-input StrongARM with its pair in the VG well |
 | cells/sr_latch.spice | NOR latch, cleared while ren is low, and the dout buffer |
 | cells/sense_core.spice, cells/otter_fuse.spice | the levels above, which the decks include |
+| cells/column_select.spice | the array's column select: Mi's device under a local driver that breaks before it makes |
+| cells/array_row_driver.spice | the array's row driver, row_driver's structure sized for sixteen bit-device gates and the 20 ns row cycle |
+| cells/otter_fuse_array.spice | the 256-bit array: the core, seventeen selects, sixteen columns and drivers, wl_supply, the idle header and the sequencer |
 | layout/sense_core.py, layout/plot.py | the drawing of the sense core and its picture |
-| rtl/otter_fuse_seq.sv | the sequencer: reset synchroniser, read walk and program sequence |
+| rtl/otter_fuse_seq.sv | the 16-fuse sequencer: read walk and shadow register |
+| rtl/otter_fuse_array_seq.sv | the array's sequencer: row-by-row walk, row-gated shadow register of 256 bits; otter_fuse_array_seq_cosim.sv is its top for co-simulation |
+| rtl/otter_fuse_program.sv, rtl/otter_fuse_strobe.sv, rtl/otter_fuse_clock_gate.sv | what both sequencers share: reset synchroniser, program request and sequence, strobe gate, clock gate |
 | benches/sequencer_cosim.spice | the sequencer in Icarus through d_cosim, behind the kit stdcells of its netlist on the nodes that it drives or reads inside the IP (the cells on the IP's own pins are left out) |
 | benches/ | the decks and their posts; column.spice, column_read.spice, strobes.spice, wordlines.spice, access_reads.spice, program_ip.spice and walk.spice are the stimulus that several decks share. program_mc.sp runs the header with its reference, the sense core's clamp bias and column switch, and the fuse column with a bench fuse, over mismatch, and program_reset.sp asserts rst_n in the middle of the pulse. program_rows.spice is the IP with rows 4 to 15, which the program bench never raises, in one driver of m = 12, and column_read.spice holds the header's and the wordline supply's read state for the mc bench and the model's block runs |
+| benches/array_*.sp, benches/array_*.spice | the array's read and access benches, array_rows.spice (the array with rows 2 to 15 lumped) and array_sequencer_cosim.spice (the array's sequencer in Icarus through d_cosim, behind kit buffers on the lines that it drives inside the IP) |
 | synth/ | Yosys synthesis on sg13g2_stdcell, and the sequencer's SPICE view on the kit's cells, which Yosys writes behind the kit input buffers and output drivers of synth/otter_fuse_seq_io.v |
 | flow/ | the sequencer through the stock OpenROAD flow, its constraints and its timing at each corner |
 | model/ | the real-number model of the sense core, column and program header, its access bench, and its block-run decks |
@@ -165,58 +191,59 @@ not at vprog, and a reset ends the pulse at once.
 
 ## Results
 
-Every figure below is on the sense core as drawn and extracted, with the column, its drivers,
-wl_supply and the header as schematics. This commit's figures come from the `.ci/run` of
-commit 0a13476 on a fresh clone (`signoff run signoff/otter_fuse.toml` and
-`signoff run signoff/sense_core.toml`, both SIGNOFF PASS). The last landing's figures are those of its
-README, from the `.ci/run` of commit 33c41bf. The program bench holds rows 4 to 15, which it
+Every figure below is on the sense core as drawn and extracted, with its parallel fingers
+merged, and with the column isolation, the column, its drivers, wl_supply and the header as
+schematics. This commit's figures come from the `.ci/run` of commit f6b855e on a fresh clone
+(`signoff run` on signoff/otter_fuse.toml and signoff/sense_core.toml, both SIGNOFF PASS). The
+last landing's figures are those of its README, from the `.ci/run` of commit 0a13476, on
+Magic's netlist of the core with Mi inside it. The program bench holds rows 4 to 15, which it
 never raises, in one driver of m = 12, and the make program record keeps the whole IP; the
-program_mc operating points take the sense core's clamp bias and column switch from their
-cells. The mismatch rows use 200 fixed-seed samples at
-each temperature, and ibias is 10 uA unless a row says otherwise.
+program_mc operating points take the sense core's clamp bias and the column switch from their
+cells. The mismatch rows use 200 fixed-seed samples at each temperature, and ibias is 10 uA
+unless a row says otherwise.
 
 | row | limit | last landing | this commit | worst at |
 |---|---|---|---|---|
 | pattern read, typical (read_typical) | 0 misreads | 0 | 0 | tt |
 | pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | 0 at each corner | every corner |
-| access time (access_time) | at most 20 ns | 13.63 ns | 13.60 ns | slow, 0.9 V, -40 C |
+| access time (access_time) | at most 20 ns | 13.60 ns | 13.39 ns | slow, 0.9 V, -40 C |
 | misreads over mismatch (mismatch_reads) | 0 | 0 in 400 samples | 0 in 400 samples | slow, -40 C and 105 C |
-| offset sigma, share of Iref (offset_sigma) | at most 6% | 3.02% (-40 C), 2.35% (105 C) | 3.07% (-40 C), 2.36% (105 C) | slow |
-| selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0759 V | 0.0759 V | fast, 1.32 V, 105 C |
-| forward junction current (junction_current) | at most 2 uA | 0.055 uA | 0.054 uA | fast, 1.32 V, 105 C |
-| supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 441 uA | 441 uA | tt, 1.2 V, 27 C |
+| offset sigma, share of Iref (offset_sigma) | at most 6% | 3.07% (-40 C), 2.36% (105 C) | 3.25% (-40 C), 2.56% (105 C) | slow |
+| selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0759 V | 0.0757 V | fast, 1.32 V, 105 C |
+| forward junction current (junction_current) | at most 2 uA | 0.054 uA | 0.055 uA | fast, 1.32 V, 105 C |
+| supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 441 uA | 440 uA | tt, 1.2 V, 27 C |
 | mirror VSG (own row mirror_vsg) | at most 0.47 V | 0.425 V | 0.425 V | slow, 0.9 V, -40 C |
-| junction current when hot (own row junction_slow_hot) | at most 2 uA | 0.151 uA | 0.151 uA | slow, 0.9 V, 105 C |
+| junction current when hot (own row junction_slow_hot) | at most 2 uA | 0.151 uA | 0.150 uA | slow, 0.9 V, 105 C |
 | selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0867 V | 0.0867 V | slow, 105 C, 12 uA |
 | access bench misreads (own row access_misreads) | 0 | 0 | 0 | every corner, -40 C and 105 C, 8 and 12 uA |
-| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 14.1 mV | 14.1 mV | slow, -40 C, 8 uA |
-| 0.8 V misreads (stretch low_supply_reads) | 0 | 1 bit in each of the 200 samples at -40 C, 0 at 105 C (missed) | 1 bit (the 300 ohm read) in each of the 200 samples at -40 C, 0 at 105 C (missed) | slow |
+| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 14.1 mV | 14.3 mV | slow, -40 C, 8 uA |
+| 0.8 V misreads (stretch low_supply_reads) | 0 | 1 bit (the 300 ohm read) in each of the 200 samples at -40 C, 0 at 105 C (missed) | 1 bit (the 300 ohm read) in each of the 200 samples at -40 C, 0 at 105 C (missed) | slow |
 | 800 ohm programmed limit (stretch programmed_800) | 0 | 0 in 400 samples | 0 in 400 samples | slow |
 | core reads on a bench column (core_reads) | 0 misreads | 0 at each corner | 0 at each corner | every corner |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | 0 errors, match | 0 errors, match | sense_core |
-| model against transistors, access time (model_agreement) | at most 15% | 2.72% | 2.53% | slow |
-| model against transistors, decision time (own row model_decision) | at most 15% | 3.95% | 2.25% | tt |
+| model against transistors, access time (model_agreement) | at most 15% | 2.53% | 2.65% | sf |
+| model against transistors, decision time (own row model_decision) | at most 15% | 2.25% | 5.63% | fast |
 | model's trip resistance (own row model_trip) | 408 to 735 ohm | 503 to 604 ohm | 503 to 604 ohm | fast to slow |
 | model's misreads on the access reads (own row model_misreads) | 0 | 0 | 0 | every corner |
 | sequencer's bench around the model (logic_bench) | 0 failures | 0 | 0 | RTL |
 | unknown outputs after reset (logic_reset) | 0 | 0 | 0 | RTL |
 | reads with vprog grounded and at 3.6 V (own row access_misreads_vprog), at 3.0 V (access_misreads_slow) | 0 | 0 | 0 | slow |
-| access time with vprog grounded and at 3.6 V (own row access_time_vprog) | at most 20 ns | 13.63 ns | 13.60 ns | slow |
+| access time with vprog grounded and at 3.6 V (own row access_time_vprog) | at most 20 ns | 13.60 ns | 13.40 ns | slow |
 | row gap, vprog at the corner's value (own row row_gap) | at least 0 ns | 0.52 ns | 0.52 ns | fast, -40 C, 12 uA |
 | row gap, vprog grounded (own row row_gap_grounded) | at least 0 ns | 0.59 ns | 0.59 ns | fast |
-| row gap, vprog 3.6 V (own row row_gap_vprog_high) | at least 0 ns | 3.47 ns | 3.48 ns | slow |
-| program current after the header settles (own row program_current) | 8 to 16 mA | 8.36 to 14.22 mA | 8.38 to 14.22 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
-| program current over mismatch (own rows program_mc_low, program_mc_high) | 8 to 16 mA on every sample | 8.25 to 8.64 mA; 13.51 to 14.26 mA | 8.26 to 8.60 mA; 13.45 to 14.18 mA | slow, -40 C, 8 uA, 300 ohm; fast, 105 C, 12 uA, 100 ohm |
-| most loaded unselected fuse during the pulse (own row unselected_current) | at most 10 uA | 0.070 uA | 0.069 uA | fast, 105 C |
+| row gap, vprog 3.6 V (own row row_gap_vprog_high) | at least 0 ns | 3.48 ns | 3.48 ns | slow |
+| program current after the header settles (own row program_current) | 8 to 16 mA | 8.38 to 14.22 mA | 8.38 to 14.22 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
+| program current over mismatch (own rows program_mc_low, program_mc_high) | 8 to 16 mA on every sample | 8.26 to 8.60 mA; 13.45 to 14.18 mA | 8.26 to 8.60 mA; 13.45 to 14.18 mA | slow, -40 C, 8 uA, 300 ohm; fast, 105 C, 12 uA, 100 ohm |
+| most loaded unselected fuse during the pulse (own row unselected_current) | at most 10 uA | 0.069 uA | 0.069 uA | fast, 105 C |
 | overstress, lv, program run (own row program_overstress_lv) | at most 1.45 V | 1.351 V | 1.351 V | fast, 105 C: the header's xnc, n2 to vss |
 | overstress, hv, program run (own row program_overstress_hv) | at most 3.96 V | 3.732 V | 3.732 V | fast, -40 C: the wordline supply's xvs, vprog_on to vprog |
 | misreads of the programmed row and its neighbours (own row program_misreads) | 0 | 0 | 0 | every run |
 | vwl back before the walk, program with vprog 3.6 V (own row program_vwl_margin) | at least 0 ns | 73.7 ns | 73.7 ns | slow |
-| current into VDD entering program (own rows program_entry_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0.057 mA, 0.010 pC | 0.079 mA, 0.0093 pC | fast, -40 C, 8 uA, 100 ohm (the whole IP: 0.058 mA, 0.0098 pC) |
+| current into VDD entering program (own rows program_entry_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0.079 mA, 0.0093 pC | 0.079 mA, 0.0093 pC | fast, -40 C, 8 uA, 100 ohm (the whole IP: 0.058 mA, 0.0098 pC) |
 | reset in the pulse: current into VDD (own rows reset_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | 0 mA, 0 pC | fast and sf, vprog 3.6 V |
 | reset in the pulse: overstress (own rows reset_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.347 V, 3.726 V | 1.347 V, 3.726 V | fast |
 | reset in the pulse: vwl back before the walk (own row reset_vwl_margin) | at least 0 ns | 88.1 ns | 88.1 ns | sf |
-| largest fuse current, vprog before VDD (own row vprog_first_fuses) | at most 10 uA | 2.33 uA | 2.33 uA | tt |
+| largest fuse current, vprog before VDD (own row vprog_first_fuses) | at most 10 uA | 2.33 uA | 2.34 uA | tt |
 | overstress, vprog before VDD (own rows vprog_first_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.320 V, 3.602 V | 1.320 V, 3.602 V | fast; slow |
 
 The planted faults are each caught in that run: the mirror's well on vdd reads mirror_vsg
@@ -237,11 +264,21 @@ Notes on the figures:
   stage fighting its read pull-down. The split of the current by block is not measured yet
   (pending row supply_breakdown).
 - The 0.8 V stretch row is still missed at -40 C. A copy of the mc bench that drove its rows
-  from sources with the driver's 0.9 V edges read every bit at 0.8 V in 4 samples, so the slower hv row at
-  0.8 V is what costs the bit. The bit is the 300 ohm read: just before its strobe X is still
-  175 to 230 mV above VG in the 200 samples at -40 C (-17 to +28 mV at 105 C, and -66 to -4 mV
-  at 0.9 V, -40 C), as the mc bench's signal_mv prints it. It gates nothing and stands in
-  signoff/pending.
+  from sources with the driver's 0.9 V edges read every bit at 0.8 V in 4 samples, so the slower
+  hv row at 0.8 V is what costs the bit. The bit is the 300 ohm read: just before its strobe X
+  is still 177 to 226 mV above VG in the 200 samples at -40 C (-17 to +29 mV at 105 C, and -71
+  to -15 mV at 0.9 V, -40 C), as the mc bench's signal_mv prints it. It gates nothing and stands
+  in signoff/pending. One of those 200 samples at 0.8 V, -40 C (sample 37) found its operating
+  point only through ngspice's transient fallback, which signoff notes; every other operating
+  point of the 800 samples converged.
+- The core's netlist with its fingers merged moved the 16-fuse figures as follows. The access
+  time fell from 13.60 ns to 13.39 ns, by where the time steps fall (see Layout). The offset
+  sigma rose from 3.07% to 3.25% at -40 C and from 2.36% to 2.56% at 105 C. A merged device
+  takes one width and one length mismatch draw where its fingers took one each, and the kit's
+  2 nm length sigma alone would add about 0.1 point; that is an estimate, as no mismatch run
+  kept the fingers apart. The model's decision time against the transistors went from 2.25% at
+  tt to 5.63% at fast, with the model's block runs now on the merged core as well. Every other
+  figure moved by less than 2%.
 - The program bench holds rows 4 to 15 in one driver of m = 12. At slow, at fast, 105 C and at
   sf every figure came out within 0.05% of a run of the whole IP, but the peak current into VDD
   on entering program is a spike of a fraction of a nanosecond whose height follows the time
@@ -252,6 +289,107 @@ Notes on the figures:
 - doc/plots/layout.png is made by `make layout-plot` from the GDS. The other curves and the
   datasheet's generated tables come from `make datasheet` at commit 7d54504, before the
   programming path, and were not made again.
+
+## The 16 by 16 array
+
+otter_fuse_array is the 256-bit macro of a key store, a second IP from the cells of the 16-fuse
+IP with its own configuration, signoff/otter_fuse_array.toml. Sixteen columns of sixteen fuses
+share one sense core. Each column's fuse line bf_c reaches the core's bitline bl through its own
+column select Ms_c, the 400u/0.45u hv NMOS of the column isolation under a local driver, and each
+of the sixteen row drivers drives its row's bit devices in every column. It reads on
+transistors at every corner. It does not program yet: its header has the pulse held at vss,
+and the per-column program outputs come with its programming.
+
+```
+                 ┌── Ms_park ── 534 ohm rppd           park: ren high, no column selected
+ bl ──┬──────────┼──── Ms_0 ── bf_0 ────── Ms_1 ── bf_1 ─── … ─── Ms_15 ── bf_15
+      │ sense    │     col0      │ fuse (k,0)      │ fuse (k,1)             │ fuse (k,15)
+      │ core     │               │ f_k0            │ f_k1                   │ f_k15
+      │ (Mir and │               Mb_k0 ◄─ g_k ─────┼─ Mb_k1 ◄─ g_k ── … ────┼─ Mb_k15 ◄── array_row_driver k ◄── wl[k]
+      │ Mbr in   │                                                          │
+      │ ref_leg) │                                   idle header output and hold on bf_15
+```
+
+A column select turns on only once an enable delayed by a 0.7u/0.5u PMOS is up, and the fall of
+its col turns it off at once, so no two selects conduct together (column gap at least 0.24 ns
+in every run of the access bench, at fast, -40 C). park is a seventeenth one-hot select of the
+sequencer. Whenever ren is high and no column is selected it holds bl on an rppd of the
+reference's size, so bl stays near its read level between rows. Left unloaded through a 20 ns row cycle, bl rose to about 0.16 V at fast,
+and the first read of each row put 0.13 V across a 300 ohm fuse (doc/failures.rst). The array's
+row driver has row_driver's structure, with an output PMOS of 480u for sixteen gates, and takes
+12.6 pC a row edge at tt on its own bench, where the 16-fuse driver scaled to sixteen gates
+takes about 40 pC.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss, vprog, clk, ibias | | as for the 16-fuse IP |
+| rst_n | input | active low, asserted asynchronously, released through two flops; its release starts the walk |
+| prog, addr[7:0] | input | sampled at the release of rst_n; addr[3:0] is the row and addr[7:4] the column. prog must be held low, because the array's program path is not built: its sequence runs, but no current flows |
+| q[255:0] | output | shadow register, q[16c + k] the fuse of row k and column c, zero from reset until done rises |
+| done | output | high once all 256 fuses are read; the read path is then off |
+
+The walk is row by row. Cycle 0 is the first rising edge after the release of rst_n, as in the
+16-fuse walk.
+
+| cycle | event |
+|---|---|
+| 2 | ren and park rise, with no row and no column selected |
+| 3 + 17k | row cycle of row k: wl[k-1] falls and wl[k] rises, park stays high |
+| 4 + 17k + c | col[c] rises as col[c-1] (park for c = 0) falls; sae strobes half a period later |
+| 5 + 17k + c | q[16c + k] takes dout |
+| 275 | col15, wl15, park and ren fall and done rises, 274 cycles (5.48 us at 50 MHz) after the synchronised release |
+
+The shadow register's clock is gated by row with sixteen sg13g2_lgcp_1, each open only in its
+row's column cycles, so the fifteen idle rows' bits see no clock edge. The array's sequencer
+(1365 cells in Yosys) shares the reset synchroniser, the program request and sequence, the
+strobe gate and the clock gate with the 16-fuse sequencer, and has a self-checking Icarus bench
+of its own around a behavioural array (make array-logic-test, which make check runs).
+
+### Array results
+
+The array's benches simulate the drawn core's merged netlist, with the selects, columns,
+drivers, wl_supply and header as schematics. array_read is the whole array with its sequencer
+in d_cosim, built with its walk cut to rows 0 and 1 (WALK_ROWS = 2), so that it reads two rows
+of every column. Rows 2 to 15, which that walk never raises, are one driver of m = 14 and one
+bit device of m = 14 in each column (benches/array_rows.spice), and a test holds every other
+line equal to the array's. It reads 0xA5C3 in row 0 and its complement in row 1, bit c in
+column c, then both complemented after a reset. array_access reads two columns of two rows
+from ren low, on the sequencer's timing from sources through kit buffers, with the other
+fourteen selects off on bl and their bit devices on the two rows; its reads are 300 ohm, 1 kohm
+after it, an open fuse after a row cycle and 300 ohm after it. Figures are from the CI run
+named under Run time, of commit f6b855e (SIGNOFF OPEN, with every row that is not built in
+signoff/pending). The array's rising row reached 95% of vwl 12.8 ns after its clock edge at
+slow, before the first select 20 ns after it.
+
+| row | limit | this commit | worst at |
+|---|---|---|---|
+| pattern read, typical (array_read_typical) | 0 misreads | 0 | tt |
+| pattern read, every corner (array_read_pattern) | 0 misreads | 0 at each corner | every corner |
+| access time, select edge to valid data (own row array_access_time) | at most 20 ns (design target 16 ns) | 13.05 ns | slow, 0.9 V, -40 C |
+| selected-fuse voltage with the select's kick (own rows array_fuse_voltage_hot, _cold) | at most 0.1 V | 0.0795 V; 0.0768 V | fast, 105 C; fast, -40 C |
+| column gap, vprog at the corner's value and grounded (own rows array_column_gap, _grounded) | at least 0 ns | 0.280 ns; 0.279 ns | fast |
+| row gap, sixteen gates a row (own rows array_row_gap, _grounded) | at least 0 ns | 0.698 ns; 0.698 ns | fast |
+| vwl from VDD at each row's first strobe (own rows array_vwl_strobe, _grounded) | at most 5% | 0.077%; 0.077% | slow |
+| access bench misreads (own rows array_access_misreads, _grounded) | 0 | 0 | every corner |
+| array's model against transistors (array_model_agreement) | at most 15% | not built (pending) | |
+| array sequencer's bench around the model, reset test (array_logic_bench, array_logic_reset) | 0 | not built (pending) | |
+| array sequencer through the stock flow (array_flow_violations, setup and hold slack) | 0, at least 0 ns | not built (pending) | |
+
+The planted fault, a column select's driver with its strong and weak devices swapped so that
+it makes before it breaks, is caught in that run, where its column gap is -0.086 ns at fast and
+below zero at two of the five corners. A run of the patched copy at each corner while designing
+gave -0.059 ns at tt and 0.017 to 0.111 ns at slow, sf and fs.
+
+- The model, logic-bench, reset and flow rows of the array's limits stand in signoff/pending
+  until the array's model and flow are built, with its programming.
+- On its own bench (sixteen bit devices a row, wl_supply in read) the array's row driver takes
+  its row to 95% of vwl 12.9 ns after the wl edge at slow, keeps vwl within 0.3% of VDD 20 ns
+  after a row edge at every corner, and took its programmed row to vprog and back with at most
+  1.339 V across an lv device and 3.705 V across an hv device at fast with vprog 3.6 V. On that
+  bench a programmed row pulls vwl down to 2.1 to 2.5 V and takes 38 to 60 ns to reach 95% of
+  vprog, which the array's program benches must judge.
+- The column selects take 0.93 pC a column edge at tt on their own bench, about 44 uA over a
+  walk, where the plan counts 32 uA. The array's supply bench is not built yet.
 
 ## Getting started
 
@@ -266,18 +404,18 @@ signoff is run by hand, build/venv/bin must come first on PATH in the same way.
 
 `make sim` is the main job. It reads 0xA5C3 and its complement through the whole circuit at tt,
 1.2 V, 27 C and prints q and the misreads. On a fresh clone it also makes the environment, builds
-the sequencer and draws the sense core; the read itself took 4.3 minutes of one core in the CI
-run named under Run time.
+the sequencer, draws the sense core and merges the fingers of its extraction; the read itself
+took 70 s of one core at tt in the CI run named under Run time.
 
 `make check` is the test command, and `.ci/run` calls it after it has installed any missing system
 packages and checked the tools. CI aims at 30 minutes and 200 CPU minutes on 8 cores, and the
-last measured run met both, the CPU time by 1.5% (see Run time).
+last measured run took 15 min 35 s and 99.5 CPU minutes (see Run time).
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: builds everything, runs pytest on every core and the logic benches, then `signoff run` on signoff/otter_fuse.toml and signoff/sense_core.toml, and prints signoff/pending |
+| `make check` | the test command: builds everything, runs pytest on every core and the logic benches, then `signoff run` on signoff/otter_fuse.toml, signoff/sense_core.toml and signoff/otter_fuse_array.toml, and prints signoff/pending |
 | `make tables` | gm/ID, fT, delay and junction tables of sg13_lv NMOS, PMOS and gate-well-tied PMOS at tt and ss (doc/tables.md) |
 | `make size` | first-cut sizes for 0.9 V at the slow corner from those tables |
 | `make sim CORNER=slow VDD=0.9 T=-40` | reads 0xA5C3 and its complement through the whole circuit and prints q and the misreads (typical corner by default) |
@@ -289,6 +427,8 @@ last measured run met both, the CPU time by 1.5% (see Run time).
 | `make model CORNER=tt` | the model's block runs of the extracted core at one corner, then the model and the transistors on the access bench's reads; inside signoff it takes signoff's corner |
 | `make model-dc CORNER=tt` | the model's DC block run alone, which gives the trip resistance of own row model_trip (the model_dc bench) |
 | `make logic-bench` | the sequencer's self-checking bench around the model, in Icarus |
+| `make array-logic-test` | the array sequencer's self-checking bench around a behavioural array, at 16 rows and at the array_read bench's 2 rows |
+| `signoff sim signoff/otter_fuse_array.toml array_access --corner slow` | the array's access bench while designing; `array_read` runs its two-row walks the same way |
 | `make datasheet` | every bench at every corner, the model, and access runs over temperature, then doc/characteristics.rst, doc/model_parameters.rst and the datasheet's curves (about 45 min on 8 cores) |
 | `make threshold` | the recorded sweep of the trip resistance: 60 runs of the threshold bench on the extracted core, at every corner, -40 C and 105 C, ibias at 8, 10 and 12 uA, on time and late; it rewrites doc/threshold.rst and doc/plots/threshold.png, and exits non-zero when a run failed. Not run in CI |
 | `make program` | the full-length program outside CI: the sequencer as built, with its 250-cycle pulse, programs row 1 at slow, at fast and at fast, -40 C, and the walk runs to done; it writes doc/program.rst with the worst stressed device of each run, failures too, and exits non-zero when a run failed |
@@ -302,37 +442,60 @@ signoff/pending.
 
 ## Run time
 
-The whole of `.ci/run` on a fresh clone of commit 0a13476, with an empty HOME, CI=true and a
-read-only copy of the shared folder beside it, took 28 min 40 s of wall time on 8 cores and
-197.1 CPU minutes, as the run's own last lines print them, within the 30 minutes and 200 CPU
-minutes aimed at. pytest took 51 s (634 tests) on every core, the spec rows of
-signoff/otter_fuse.toml 25.0 min and its faults 87 s. Each bench's runs are timed from the
-command file to the end of the post's log, and summed below; they ran eight at a time, and
-their sum, 195.2 min, is most of the CPU time. A last fresh-clone run, of commit 9b43729 (the
-mc deck writing its transient record once, the same figures), took 27 min 45 s and 195.5 CPU
-minutes.
+The whole of `.ci/run` on a fresh clone of commit f6b855e, with an empty HOME, CI=true and a
+read-only copy of the shared folder beside it, took 15 min 35 s of wall time on 8 cores and
+99.5 CPU minutes, as the run's own last lines print them, with all three configurations. The
+aims are 30 minutes and 200 CPU minutes. pytest took 44 s (691 tests) on every core, the spec
+rows of signoff/otter_fuse.toml 10.1 min and its faults 48 s, and those of
+signoff/otter_fuse_array.toml 2.8 min and its fault 18 s.
 
-| bench | runs in CI | time each | sum | commit 33c41bf |
-|---|---|---|---|---|
-| mc | 800 samples | 6.6 s median, 10.7 s at most | 5473 s | 6694 s |
-| program | 42 | 47 s median, 58 s at most | 2004 s | 3167 s |
-| access | 31, plus 3 for two faults | 55 s median, 61 s at most | 1707 s | 1810 s |
-| read | 5 corners | 175 s median | 877 s | 957 s |
-| model | 5 corners | 84 s median | 425 s | 477 s |
-| program_mc | 400 samples | 1.0 s median | 420 s | 711 s |
-| supply | 1 | 284 s | 284 s | 277 s |
-| flow | 1 | 229 s of wall time | 229 s | 187 s |
-| vprog_first | 5 corners | 40 s median | 195 s | 194 s |
-| program_reset | 2 | 35 s median | 71 s | 94 s |
-| model_dc | 5 corners, plus 5 for the reference fault | 4.6 s median | 24 s | |
-| core (signoff/sense_core.toml) | 5 | 22 s of wall time for its spec rows | | 88 s |
-| reset, logic | 1 each, plus 2 for the faults | under 1 s | | |
-| faults in all | 5 of signoff/otter_fuse.toml, 1 of signoff/sense_core.toml | | 87 s and 5 s of wall time | 7.5 min |
-| full program (`make program`, not in CI) | 3, at once | about 5 min of wall time | | 16 min |
+This machine ran the same mc deck about twice as fast as the one on which the last landing was
+measured (27 min 45 s and 195.5 CPU minutes for commit 9b43729), so the landed commit bdafe92
+was run again here, in the same way, for the last column below. It took 14 min 31 s and 98.7
+CPU minutes; its run stopped at the lock check, which now holds the array's locked limits, so
+its sense_core configuration (about 15 s) did not run. The array's benches, about 17 CPU
+minutes, are paid for by the core's merged netlist, which took 13 CPU minutes off the mc
+samples and 3 off the read bench. Each bench's runs are timed from the command file to the end
+of the post's log, and summed; they ran eight at a time.
 
-The margin on the CPU time is small, and the machine's speed moved by more than that during
-this work: an mc sample that took 4.5 s alone on it after the run of commit 0ba0da5 took 6.2
-to 6.9 s alone an hour later, and benches that did not change took 4 to 18% longer from one
+| bench | configuration | runs in CI | time each | sum | bdafe92, same machine |
+|---|---|---|---|---|---|
+| mc | otter_fuse | 800 samples | 2.1 s median, 3.8 s at most | 1754 s | 2557 s |
+| program | otter_fuse | 42 | 19.7 s median, 25.3 s at most | 832 s | 938 s |
+| array_read | otter_fuse_array | 5 corners | 153 s median, 168 s at most | 784 s | |
+| access | otter_fuse | 31, plus 3 for two faults | 24.2 s median, 28.5 s at most | 757 s | 716 s |
+| read | otter_fuse | 5 corners | 70 s median | 355 s | 541 s |
+| program_mc | otter_fuse | 400 samples | 0.7 s median | 259 s | 269 s |
+| supply | otter_fuse | 1 | 205 s | 205 s | 167 s |
+| model | otter_fuse | 5 corners | 36 s median | 177 s | 166 s |
+| flow | otter_fuse | 1 | 164 s of wall time | 164 s | 93 s |
+| array_access | otter_fuse_array | 11, plus 5 for its fault | 11.2 s median, 14.5 s at most | 127 s | |
+| vprog_first | otter_fuse | 5 corners | 20 s median | 100 s | 120 s |
+| program_reset | otter_fuse | 2 | 17 s median | 35 s | 49 s |
+| core | sense_core | 5 | 7.1 s median | 37 s | |
+| model_dc | otter_fuse | 5 corners, plus 5 for the reference fault | 1.6 s median | 7 s | 9 s |
+| reset, logic | otter_fuse | 1 each, plus 2 for the faults | under 1 s | | |
+| faults in all | all three | 5, 1 and 1 | | 48 s, 3 s and 18 s of wall time | 72 s |
+
+The access, supply, model and flow runs, which did not change or hardly did, took up to 76%
+longer in the new run than in the old one on the same machine (the flow ran beside other
+benches in one run and not in the other), so the table's differences under about 10% are the
+machine's and not the design's.
+
+What the array's benches leave out to fit:
+- array_read walks two rows of every column (WALK_ROWS = 2) with rows 2 to 15 in one driver and
+  one bit device of m = 14 a column; a test holds the rest of its netlist equal to the array's.
+  The whole 274-cycle walk on transistors is not run yet.
+- array_access drives its controls from sources on the sequencer's timing, not from the
+  co-simulated sequencer, and reads two columns of two rows; the other fourteen columns are
+  their off selects and their bit devices on the two rows.
+
+### Earlier runs
+
+On the slower machine of the last landing, the fresh-clone run of commit 0a13476 took 28 min
+40 s and 197.1 CPU minutes, with a margin of 1.5% on the CPU time, and its speed moved by
+more than that during that work: an mc sample that took 4.5 s alone on it after the run of
+commit 0ba0da5 took 6.2 to 6.9 s alone an hour later, and benches that did not change took 4 to 18% longer from one
 run to the next. The fresh-clone runs on the way took 29 min 3 s and 212.4 CPU minutes
 (commit 0ba0da5) and 29 min 28 s and 206.8 CPU minutes (commit 8171deb, before program_mc
 left out the rest of the sense core). What changed the run time since commit 33c41bf
