@@ -60,6 +60,7 @@ ARRAY_SEQUENCER_SOURCES = $(SEQUENCER_COMMON) rtl/otter_fuse_array_seq.sv
 
 sequencer: build/sequencer/otter_fuse_seq.vvp build/sequencer/otter_fuse_seq_short.vvp build/synth/otter_fuse_seq.spice
 sequencer: build/sequencer/otter_fuse_array_seq.vvp build/sequencer/otter_fuse_array_seq_rows2.vvp
+sequencer: build/sequencer/otter_fuse_array_seq_prog.vvp
 sequencer: build/synth/otter_fuse_array_seq.v
 
 build/sequencer/otter_fuse_seq.vvp: $(SEQUENCER_SOURCES)
@@ -116,6 +117,11 @@ build/sequencer/otter_fuse_array_seq.vvp: $(ARRAY_SEQUENCER_SOURCES) rtl/otter_f
 build/sequencer/otter_fuse_array_seq_rows2.vvp: $(ARRAY_SEQUENCER_SOURCES) rtl/otter_fuse_array_seq_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -P otter_fuse_array_seq_cosim.WALK_ROWS=2 -o $@ $^
+
+# The program benches link a two-row walk with a 10-cycle pulse
+build/sequencer/otter_fuse_array_seq_prog.vvp: $(ARRAY_SEQUENCER_SOURCES) rtl/otter_fuse_array_seq_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -P otter_fuse_array_seq_cosim.WALK_ROWS=2 -P otter_fuse_array_seq_cosim.PROG_CYCLES=10 -o $@ $^
 
 build/sequencer/tb_otter_fuse_array_seq.vvp: $(ARRAY_SEQUENCER_SOURCES) rtl/tb_otter_fuse_array_seq.sv
 	mkdir -p $(@D)
@@ -238,6 +244,67 @@ program: sequencer $(CORE_NETLIST)
 	$(PROGRAM_SLOW) & $(PROGRAM_FAST) & $(PROGRAM_FAST_COLD) & wait; \
 	$(PYTHON) -m otter_fuse.program_record build/program/slow build/program/fast build/program/fast_cold \
 	    --command "$(PROGRAM_SLOW)" --command "$(PROGRAM_FAST)" --command "$(PROGRAM_FAST_COLD)" --record doc/program.rst
+
+# ARRAY PROGRAM
+# Not run in CI: the array's sequencer as built, with its 250-cycle pulse, programs fuse (1, 15)
+# of the whole array, every row and column on transistors, at slow and at fast, two runs at once,
+# and the whole walk runs to done. doc/array_program.rst records both runs with their worst
+# stressed devices, failures too, and the target fails when a run does.
+ARRAY_PROGRAM_FULL = signoff sim signoff/otter_fuse_array.toml array_program_full
+ARRAY_PROGRAM_SLOW = $(ARRAY_PROGRAM_FULL) --corner slow --out build/array_program/slow
+ARRAY_PROGRAM_FAST = $(ARRAY_PROGRAM_FULL) --corner fast --out build/array_program/fast
+
+.PHONY: array-program
+array-program: build/sequencer/otter_fuse_array_seq.vvp $(CORE_NETLIST)
+	$(ARRAY_PROGRAM_SLOW) & $(ARRAY_PROGRAM_FAST) & wait; \
+	$(PYTHON) -m otter_fuse.program_record build/array_program/slow build/array_program/fast \
+	    --bench array_program_full --command "$(ARRAY_PROGRAM_SLOW)" --command "$(ARRAY_PROGRAM_FAST)" \
+	    --record doc/array_program.rst
+
+# ARRAY MISMATCH
+# Not run in CI: 200 samples of array_mc at slow, -40 C and 105 C, the two runs side by side
+# on one core each. doc/array_mc.rst records both, failures too, and the target fails when a
+# sample does.
+ARRAY_MC = signoff sim signoff/otter_fuse_array.toml array_mc -j 1 --corner slow --samples 200
+ARRAY_MC_COLD = $(ARRAY_MC) --at temp=-40 --out build/array_mc/cold
+ARRAY_MC_HOT = $(ARRAY_MC) --at temp=105 --out build/array_mc/hot
+
+.PHONY: array-mc
+array-mc: $(CORE_NETLIST)
+	$(ARRAY_MC_COLD) & $(ARRAY_MC_HOT) & wait; \
+	$(PYTHON) -m otter_fuse.array_mc_record --samples 200 --run "-40 C" build/array_mc/cold \
+	    --run "105 C" build/array_mc/hot --command "$(ARRAY_MC_COLD)" --command "$(ARRAY_MC_HOT)" \
+	    --record doc/array_mc.rst
+
+# ARRAY SUPPLY
+# The array sequencer's view on the kit's transistors, flat, with rows 1 to 15 of its shadow
+# register as one copy of row 15 at m = 15. Their clocks are gated, so in the supply bench's
+# window, row 0's columns, they see no edge.
+ARRAY_SPICE_WRITER = synth/otter_fuse_array_seq_spice.tcl synth/otter_fuse_array_seq_io.v synth/array_seq_view.py \
+	synth/kit_cells.py signoff/otter_fuse_array.toml
+
+sequencer: build/synth/otter_fuse_array_seq.spice
+
+build/synth/otter_fuse_array_seq.spice: build/synth/otter_fuse_array_seq.v $(ARRAY_SPICE_WRITER)
+	NETLIST=$< VIEW=$@ PYTHON=$(PYTHON) yosys -q -l build/synth/array_spice.log -c synth/otter_fuse_array_seq_spice.tcl
+
+.PHONY: array-supply supply-breakdown
+array-supply: sequencer $(CORE_NETLIST)
+	signoff sim signoff/otter_fuse_array.toml array_supply --corner tt
+
+# Not run in CI: both IPs' supply benches with each block's vdd behind a sense resistor of its
+# own, the two runs side by side. doc/supply_breakdown.rst records them, failures too, and the
+# target fails when a run does or when the blocks miss the total by more than 1%.
+BREAKDOWN = signoff sim signoff/otter_fuse_breakdown.toml supply_breakdown -j 1 --corner tt --out build/supply_breakdown/otter_fuse
+BREAKDOWN_ARRAY = signoff sim signoff/otter_fuse_array_breakdown.toml supply_breakdown -j 1 --corner tt \
+	--out build/supply_breakdown/otter_fuse_array
+
+supply-breakdown: sequencer $(CORE_NETLIST)
+	$(BREAKDOWN) & $(BREAKDOWN_ARRAY) & wait; \
+	$(PYTHON) -m otter_fuse.supply_breakdown record --ip otter_fuse --folder build/supply_breakdown/otter_fuse \
+	    --command "$(BREAKDOWN)" --ip otter_fuse_array --folder build/supply_breakdown/otter_fuse_array \
+	    --command "$(BREAKDOWN_ARRAY)" --record doc/supply_breakdown.rst
+
 
 # GATES
 # The view is rebuilt on every run, because FLOW_NETLIST may name another netlist than the last run's.

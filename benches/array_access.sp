@@ -41,9 +41,9 @@ xbpark park parkx vdd 0 sg13g2_buf_2
 xbsae sae saex vdd 0 sg13g2_buf_2
 
 * FUSES
-* Column 0 reads 300 ohm, then an open fuse after the row cycle; column 1 reads 1 kohm after
-* that 300 ohm, then 300 ohm after the open fuse.
-.param rfuse_0_0=300 rfuse_1_0=1e9 rfuse_0_1=1k rfuse_1_1=300
+* Row 0 reads an open fuse, then 300 ohm after it; row 1 reads 1 kohm after that 300 ohm across
+* the row cycle, then 300 ohm. ren clears the latch to 0, so every read moves dout and is timed.
+.param rfuse_0_0=1e9 rfuse_0_1=300 rfuse_1_0=1k rfuse_1_1=300
 
 * READ PATH
 * vj carries the well current of every gate-and-well-tied PMOS

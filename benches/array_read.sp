@@ -1,4 +1,4 @@
-otter-fuse array read bench: two-row walks of a pattern and its complement in every column
+otter-fuse array read bench: a two-row walk of a pattern and its complement in every column
 
 .include cells/sense_core.spice
 .include benches/array_rows.spice
@@ -12,18 +12,17 @@ rib ibias 0 1meg
 
 * CLOCK AND RESET
 * 50 MHz with 100 ps edges through 1 kohm. Reset is released after the first clock edge, because
-* a release ahead of it left the co-simulated sequencer with no outputs. The second walk starts
-* from a reset at 840 ns, released at 865 ns.
+* a release ahead of it left the co-simulated sequencer with no outputs.
 vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 rclk clks clk 1k
-vrst rsts 0 pwl(0 0 25n 0 25.1n {vdd} 840n {vdd} 840.1n 0 865n 0 865.1n {vdd})
+vrst rsts 0 pwl(0 0 25n 0 25.1n {vdd})
 rrst rsts rst_n 1k
 vprogn prog 0 0
 vaddr addr 0 0
 
 * FUSES
 * row 0 holds 0xA5C3 and row 1 its complement, bit c in column c, 1 kohm programmed and
-* 300 ohm not; the second walk reads both complemented
+* 300 ohm not, so every column reads both fuse limits
 .param rfuse_0_0=1k rfuse_0_1=1k rfuse_0_2=300 rfuse_0_3=300 rfuse_0_4=300 rfuse_0_5=300 rfuse_0_6=1k rfuse_0_7=1k
 .param rfuse_0_8=1k rfuse_0_9=300 rfuse_0_10=1k rfuse_0_11=300 rfuse_0_12=300 rfuse_0_13=1k rfuse_0_14=300 rfuse_0_15=1k
 .param rfuse_1_0=300 rfuse_1_1=300 rfuse_1_2=1k rfuse_1_3=1k rfuse_1_4=1k rfuse_1_5=1k rfuse_1_6=300 rfuse_1_7=300
@@ -59,44 +58,7 @@ save v(done) v(q0) v(q1) v(q16) v(q17) v(q32) v(q33) v(q48) v(q49) v(q64) v(q65)
 + v(q240) v(q241)
 shell ln -sfn "$ROOT/build/sequencer/otter_fuse_array_seq_rows2.vvp" otter_fuse_array_seq.vvp
 
-* COMPLEMENT
-* The fuses are rewritten while reset is held between the walks. A second tran would restart the
-* co-simulation, which Icarus refuses, so the run stops and resumes instead.
-stop when time = 850n
-tran 0.5n 1680n
-alter r.xip.xcolumn0.rf0 = 300
-alter r.xip.xcolumn1.rf0 = 300
-alter r.xip.xcolumn2.rf0 = 1k
-alter r.xip.xcolumn3.rf0 = 1k
-alter r.xip.xcolumn4.rf0 = 1k
-alter r.xip.xcolumn5.rf0 = 1k
-alter r.xip.xcolumn6.rf0 = 300
-alter r.xip.xcolumn7.rf0 = 300
-alter r.xip.xcolumn8.rf0 = 300
-alter r.xip.xcolumn9.rf0 = 1k
-alter r.xip.xcolumn10.rf0 = 300
-alter r.xip.xcolumn11.rf0 = 1k
-alter r.xip.xcolumn12.rf0 = 1k
-alter r.xip.xcolumn13.rf0 = 300
-alter r.xip.xcolumn14.rf0 = 1k
-alter r.xip.xcolumn15.rf0 = 300
-alter r.xip.xcolumn0.rf1 = 1k
-alter r.xip.xcolumn1.rf1 = 1k
-alter r.xip.xcolumn2.rf1 = 300
-alter r.xip.xcolumn3.rf1 = 300
-alter r.xip.xcolumn4.rf1 = 300
-alter r.xip.xcolumn5.rf1 = 300
-alter r.xip.xcolumn6.rf1 = 1k
-alter r.xip.xcolumn7.rf1 = 1k
-alter r.xip.xcolumn8.rf1 = 1k
-alter r.xip.xcolumn9.rf1 = 300
-alter r.xip.xcolumn10.rf1 = 1k
-alter r.xip.xcolumn11.rf1 = 300
-alter r.xip.xcolumn12.rf1 = 300
-alter r.xip.xcolumn13.rf1 = 1k
-alter r.xip.xcolumn14.rf1 = 300
-alter r.xip.xcolumn15.rf1 = 1k
-resume
+tran 0.5n 840n
 wrdata array_read.txt v(done) v(q0) v(q1) v(q16) v(q17) v(q32) v(q33) v(q48) v(q49) v(q64) v(q65)
 + v(q80) v(q81) v(q96) v(q97) v(q112) v(q113) v(q128) v(q129) v(q144) v(q145)
 + v(q160) v(q161) v(q176) v(q177) v(q192) v(q193) v(q208) v(q209) v(q224) v(q225)

@@ -56,22 +56,22 @@ xrpark bpark vss vss rppd w=4u l=8.22u
 
 * COLUMNS
 * fuse (k, c) is the deck's rfuse_k_c, read into q[16c + k]; rows 2 to 15 are lumped
-xcolumn0 bf0 g0 g1 g2 vss array_column_rows r0={rfuse_0_0} r1={rfuse_1_0}
-xcolumn1 bf1 g0 g1 g2 vss array_column_rows r0={rfuse_0_1} r1={rfuse_1_1}
-xcolumn2 bf2 g0 g1 g2 vss array_column_rows r0={rfuse_0_2} r1={rfuse_1_2}
-xcolumn3 bf3 g0 g1 g2 vss array_column_rows r0={rfuse_0_3} r1={rfuse_1_3}
-xcolumn4 bf4 g0 g1 g2 vss array_column_rows r0={rfuse_0_4} r1={rfuse_1_4}
-xcolumn5 bf5 g0 g1 g2 vss array_column_rows r0={rfuse_0_5} r1={rfuse_1_5}
-xcolumn6 bf6 g0 g1 g2 vss array_column_rows r0={rfuse_0_6} r1={rfuse_1_6}
-xcolumn7 bf7 g0 g1 g2 vss array_column_rows r0={rfuse_0_7} r1={rfuse_1_7}
-xcolumn8 bf8 g0 g1 g2 vss array_column_rows r0={rfuse_0_8} r1={rfuse_1_8}
-xcolumn9 bf9 g0 g1 g2 vss array_column_rows r0={rfuse_0_9} r1={rfuse_1_9}
-xcolumn10 bf10 g0 g1 g2 vss array_column_rows r0={rfuse_0_10} r1={rfuse_1_10}
-xcolumn11 bf11 g0 g1 g2 vss array_column_rows r0={rfuse_0_11} r1={rfuse_1_11}
-xcolumn12 bf12 g0 g1 g2 vss array_column_rows r0={rfuse_0_12} r1={rfuse_1_12}
-xcolumn13 bf13 g0 g1 g2 vss array_column_rows r0={rfuse_0_13} r1={rfuse_1_13}
-xcolumn14 bf14 g0 g1 g2 vss array_column_rows r0={rfuse_0_14} r1={rfuse_1_14}
-xcolumn15 bf15 g0 g1 g2 vss array_column_rows r0={rfuse_0_15} r1={rfuse_1_15}
+xcolumn0 bf0 g0 g1 g2 vssc0 array_column_rows r0={rfuse_0_0} r1={rfuse_1_0}
+xcolumn1 bf1 g0 g1 g2 vssc1 array_column_rows r0={rfuse_0_1} r1={rfuse_1_1}
+xcolumn2 bf2 g0 g1 g2 vssc2 array_column_rows r0={rfuse_0_2} r1={rfuse_1_2}
+xcolumn3 bf3 g0 g1 g2 vssc3 array_column_rows r0={rfuse_0_3} r1={rfuse_1_3}
+xcolumn4 bf4 g0 g1 g2 vssc4 array_column_rows r0={rfuse_0_4} r1={rfuse_1_4}
+xcolumn5 bf5 g0 g1 g2 vssc5 array_column_rows r0={rfuse_0_5} r1={rfuse_1_5}
+xcolumn6 bf6 g0 g1 g2 vssc6 array_column_rows r0={rfuse_0_6} r1={rfuse_1_6}
+xcolumn7 bf7 g0 g1 g2 vssc7 array_column_rows r0={rfuse_0_7} r1={rfuse_1_7}
+xcolumn8 bf8 g0 g1 g2 vssc8 array_column_rows r0={rfuse_0_8} r1={rfuse_1_8}
+xcolumn9 bf9 g0 g1 g2 vssc9 array_column_rows r0={rfuse_0_9} r1={rfuse_1_9}
+xcolumn10 bf10 g0 g1 g2 vssc10 array_column_rows r0={rfuse_0_10} r1={rfuse_1_10}
+xcolumn11 bf11 g0 g1 g2 vssc11 array_column_rows r0={rfuse_0_11} r1={rfuse_1_11}
+xcolumn12 bf12 g0 g1 g2 vssc12 array_column_rows r0={rfuse_0_12} r1={rfuse_1_12}
+xcolumn13 bf13 g0 g1 g2 vssc13 array_column_rows r0={rfuse_0_13} r1={rfuse_1_13}
+xcolumn14 bf14 g0 g1 g2 vssc14 array_column_rows r0={rfuse_0_14} r1={rfuse_1_14}
+xcolumn15 bf15 g0 g1 g2 vssc15 array_column_rows r0={rfuse_0_15} r1={rfuse_1_15}
 
 * ROW DRIVERS
 * each drives its row's bit devices in all sixteen columns
@@ -80,11 +80,37 @@ xdriver1 wl1 mode rd g1 vwl vdd vss array_row_driver
 xdriver2 wl2 mode rd g2 vwl vdd vss array_row_driver m=14
 
 * PROGRAM PATH
-* The header's pulse is held at vss, so its output stays off and only its reference and the
-* fuse-line hold act. Its output and hold sit on the far column's fuse line, where each
-* column's own output will load it.
+* The header's reference, lv stages, cascode and mirror diode are shared. Each column has its own
+* output, gate switch and fuse-line hold, and pcol turns on the addressed column's alone. The
+* sixteen outputs stand in one bank beside the diode on the diode's own vprog node, vbank, because
+* the mirror loses about 0.7% of its current for each mV that an output's source sits under the
+* diode's.
 xsupply vsel mode rd vwl vdd vprog vss wl_supply
-xheader vss ren vsel ibias bf15 vwl vdd vprog vss prog_header
+xheader pulse ren vsel ibias hg hold vwl vdd vbank vss header_reference
+xprogram0 pcol0 ren hg out0 src0 vdd vbank vss column_program_idle
+xprogram1 pcol1 ren hg out1 src1 vdd vbank vss column_program_idle
+xprogram2 pcol2 ren hg out2 src2 vdd vbank vss column_program_idle
+xprogram3 pcol3 ren hg out3 src3 vdd vbank vss column_program_idle
+xprogram4 pcol4 ren hg out4 src4 vdd vbank vss column_program_idle
+xprogram5 pcol5 ren hg out5 src5 vdd vbank vss column_program_idle
+xprogram6 pcol6 ren hg out6 src6 vdd vbank vss column_program_idle
+xprogram7 pcol7 ren hg out7 src7 vdd vbank vss column_program_idle
+xprogram8 pcol8 ren hg out8 src8 vdd vbank vss column_program_idle
+xprogram9 pcol9 ren hg out9 src9 vdd vbank vss column_program_idle
+xprogram10 pcol10 ren hg out10 src10 vdd vbank vss column_program_idle
+xprogram11 pcol11 ren hg out11 src11 vdd vbank vss column_program_idle
+xprogram12 pcol12 ren hg out12 src12 vdd vbank vss column_program_idle
+xprogram13 pcol13 ren hg out13 src13 vdd vbank vss column_program_idle
+xprogram14 pcol14 ren hg out14 src14 vdd vbank vss column_program_idle
+xprogram15 pcol15 ren hg out15 src15 vdd vbank vss column_program
+
+* WIRES
+* the vprog strap to the bank, the drain lines from the bank to each column and each column's vss
+* return, at wcs from the floorplan
+xwires vprog vbank src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 src12 src13 src14
++ src15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 bf0
++ bf1 bf2 bf3 bf4 bf5 bf6 bf7 bf8 bf9 bf10 bf11 bf12 bf13 bf14 bf15 vssc0 vssc1 vssc2 vssc3 vssc4
++ vssc5 vssc6 vssc7 vssc8 vssc9 vssc10 vssc11 vssc12 vssc13 vssc14 vssc15 vss program_wires
 
 * SEQUENCER
 xseq vdd vss clk rst_n prog addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 dout ren sae vsel pulse
@@ -110,8 +136,10 @@ xseq vdd vss clk rst_n prog addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 dout
 + done otter_fuse_array_seq
 
 * WIRE LOADS
-* bl runs past the seventeen selects, about 500 um of Metal3
+* bl runs past the seventeen selects, about 500 um of Metal3, and hg through the output
+* bank to the sixteen gate switches, about 400 um of Metal2
 cbl bl vss 100f
+chg hg vss 80f
 .ends otter_fuse_array_rows
 
 * LUMPED COLUMN
@@ -130,3 +158,42 @@ cf0 f0 vss 3f
 cf1 f1 vss 3f
 cfidle fidle vss 42f
 .ends array_column_rows
+
+* IDLE COLUMN OUTPUTS
+* No bench of this netlist programs columns 0 to 14, so each of their outputs is one device of
+* the nine's total width, fingers and junctions. Off, with its gate at its source, it loads its
+* fuse line, hg and vbank as the nine do, and a run takes about a sixth less time. Each line but
+* the output's is that of cells/column_program.spice, and a test holds them equal.
+.subckt column_program_idle pcol ren hg bf source vdd vprog vss
+
+* OUTPUT
+* source is this output's own strap from the mirror diode's node vprog
+xoutput bf hgc source source sg13_hv_pmos w=3600u l=0.6u ng=360 as=718.2p ad=684p ps=3924u pd=3736.8u
+
+* GATE SWITCH
+* hgc takes the shared mirror gate hg while pcol is high, and sits at the output's own source
+* otherwise. The pass device carries only gate charge, so it adds no drop to the mirror.
+xpass hg pq hgc vprog sg13_hv_pmos w=20u l=0.45u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xpull hgc po source source sg13_hv_pmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+
+* LEVEL SHIFT
+* pcol comes from the VDD domain. With VDD absent pq stays at vprog and po at vss, so the pass
+* device is off and the pull-up holds the output off.
+xpn pq pcol vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+xrq vprog pq vss rppd w=0.5u l=190u
+xpp po pq vprog vprog sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+xro po vss vss rppd w=0.5u l=380u
+
+* FUSE LINE HOLD
+* bf is held at vss unless a read is on or this column is programmed
+xhn1 hold ren vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xhn2 hold pcol vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xhp1 hm ren vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xhp2 hold pcol hm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xhold bf hold vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+
+* WIRE LOADS
+* hgc is the gate strap over the output; pcol runs up to about 500 um of Metal2 from the sequencer
+chgc hgc vss 80f
+cpcol pcol vss 40f
+.ends column_program_idle

@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import sys
@@ -5,10 +6,13 @@ from pathlib import Path
 
 from otter_fuse import measure
 
-NAMES = ("v(bf)", "v(xcolumn.f1)", "@r.xcolumn.rf1[resistance]", "v(vprog)")
+
+def vector_names(line="bf", row=1):
+    """The fuse line, the programmed fuse's lower end, its resistance and vprog, as the deck prints them."""
+    return (f"v({line})", f"v(xcolumn.f{row})", f"@r.xcolumn.rf{row}[resistance]", "v(vprog)")
 
 
-def read_values(path):
+def read_values(path, names):
     """Values that the deck printed as 'name = value', one a line, each name once."""
     path = Path(path)
     if not path.is_file():
@@ -27,22 +31,29 @@ def read_values(path):
             found[name] = float(text)
         except ValueError:
             raise measure.MeasureError(f"{path}:{number}: non-numeric value {text!r}") from None
-    missing = [name for name in NAMES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise measure.MeasureError(f"{path}: no value printed for {missing}")
     return found
 
 
-def main(folder):
-    values = read_values(Path(folder) / "program_mc.txt")
-    ohms = values["@r.xcolumn.rf1[resistance]"]
+def main(folder, deck="program_mc", line="bf", row=1):
+    fuse_line, fuse_end, fuse, supply = vector_names(line, row)
+    values = read_values(Path(folder) / f"{deck}.txt", (fuse_line, fuse_end, fuse, supply))
+    ohms = values[fuse]
     if not ohms > 0:
         raise measure.MeasureError(f"bench fuse of {ohms:g} ohm")
-    current = (values["v(bf)"] - values["v(xcolumn.f1)"]) / ohms
+    current = (values[fuse_line] - values[fuse_end]) / ohms
 
     measure.print_figure("prog_ma", current, unit="mA")
-    measure.print_figure("header_v", values["v(vprog)"] - values["v(bf)"], unit="V")
+    measure.print_figure("header_v", values[supply] - values[fuse_line], unit="V")
 
 
 if __name__ == "__main__":
-    main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", default=".")
+    parser.add_argument("--deck", default="program_mc", help="the deck's name, which names its output file")
+    parser.add_argument("--line", default="bf", help="the programmed column's fuse line")
+    parser.add_argument("--row", type=int, default=1, help="the programmed row")
+    options = parser.parse_args()
+    main(os.environ.get("SIGNOFF_DIR", options.folder), options.deck, options.line, options.row)

@@ -20,7 +20,8 @@ CELLS = [
     "cells/otter_fuse.spice", "cells/sense_core.spice", "cells/clamp_bias.spice", "cells/clamp_pair.spice",
     "cells/ref_leg.spice", "cells/column_switch.spice", "cells/mirror.spice", "cells/strongarm.spice",
     "cells/sr_latch.spice", "cells/fuse_column.spice", "cells/row_driver.spice", "cells/wl_supply.spice",
-    "cells/prog_header.spice", "benches/program_rows.spice",
+    "cells/prog_header.spice", "cells/header_reference.spice", "cells/header_output.spice",
+    "benches/program_rows.spice",
 ]
 # every block that can see vprog: the column, the supply, the header and Mi, and every row driver
 SEE_VPROG = ["xip.xcolumn", "xip.xsupply", "xip.xheader", "xip.xswitch"]
@@ -61,6 +62,27 @@ def reverse_current(time, current, start, stop=None):
         raise measure.MeasureError(f"too few points after {1e9 * start:.2f} ns for the current into VDD")
     into = numpy.clip(current[window], 0.0, None)
     return float(into.max()), float(numpy.trapezoid(into, time[window]))
+
+
+def settled_window(time, current, pulse_on, opened):
+    """Start of the settled part of the pulse, and the mask of samples from there to the opening.
+
+    Settled from the first time the current comes within 2% of its value over the last 5 ns before
+    the fuse opens, and stays there up to the opening.
+    """
+    time = numpy.asarray(time, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    before = (time >= opened - 5e-9) & (time < opened)
+    if numpy.count_nonzero(before) < 2:
+        raise measure.MeasureError("too few points in the 5 ns before the fuse opens")
+    final = float(numpy.mean(current[before]))
+    during = (time >= pulse_on) & (time < opened)
+    outside = numpy.flatnonzero(during & (numpy.abs(current - final) > SETTLED * abs(final)))
+    settled = time[outside[-1] + 1] if outside.size else pulse_on
+    window = (time >= settled) & (time < opened)
+    if settled >= opened or numpy.count_nonzero(window) < 2:
+        raise measure.MeasureError(f"the program current is not settled within 2% before the fuse opens at {1e9 * opened:.2f} ns")
+    return settled, window
 
 
 def instance_nodes(deck="program.sp"):
@@ -111,19 +133,8 @@ def main(folder, whole_walk=False, open_volts=OPEN_VOLTS, deck="program.sp"):
     opened = measure.crossing(time, wave["v(charge)"], open_volts, "rise", after=pulse_on, before=pulse_off)
 
     # PROGRAM CURRENT
-    # Settled from the first time the current comes within 2% of its value over the last 5 ns
-    # before the fuse opens, and stays there up to the opening.
     current = fuse_current(ROW)
-    before = (time >= opened - 5e-9) & (time < opened)
-    if numpy.count_nonzero(before) < 2:
-        raise measure.MeasureError("too few points in the 5 ns before the fuse opens")
-    final = float(numpy.mean(current[before]))
-    during = (time >= pulse_on) & (time < opened)
-    outside = numpy.flatnonzero(during & (numpy.abs(current - final) > SETTLED * abs(final)))
-    settled = time[outside[-1] + 1] if outside.size else pulse_on
-    window = (time >= settled) & (time < opened)
-    if settled >= opened or numpy.count_nonzero(window) < 2:
-        raise measure.MeasureError(f"the program current is not settled within 2% before the fuse opens at {1e9 * opened:.2f} ns")
+    settled, window = settled_window(time, current, pulse_on, opened)
 
     # UNSELECTED FUSES
     # mean of each over the settled window, so the displacement current of the edges cancels

@@ -6,13 +6,14 @@ from benches import program_post
 from otter_fuse import measure, overstress
 
 
-def main(folder):
+def main(folder, record="program.txt", deck="program_reset.sp", bench=program_post):
+    """Figures of a reset in the pulse; bench is the program post whose IP the deck places."""
     folder = Path(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
-    wave = measure.read_wrdata(folder / "program.txt")
+    wave = measure.read_wrdata(folder / record)
     for name in ("v(xip.vsel)", "v(xip.vwl)", "v(xip.wl0)", "v(xip.pulse)", "i(vdd)"):
         if name not in wave:
-            raise measure.MeasureError(f"program.txt has no {name}")
+            raise measure.MeasureError(f"{record} has no {name}")
     time = wave["time"]
 
     # RESET
@@ -28,7 +29,7 @@ def main(folder):
     settle, margin = program_post.vwl_return(time, wave["v(xip.vwl)"], vsel_off, wave["v(xip.wl0)"], vdd)
 
     # OVERSTRESS
-    found = program_post.stresses(wave, program_post.instance_nodes("program_reset.sp"))
+    found = bench.stresses(wave, bench.instance_nodes(deck))
 
     measure.print_figure("reverse_ma", peak, unit="mA")
     measure.print_figure("reverse_pc", charge * 1e12)

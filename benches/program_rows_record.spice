@@ -27,10 +27,14 @@ save v(clk) v(charge) v(xip.dout) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7
 + v(xip.xdriver4.p) v(xip.xdriver4.q) v(xip.xdriver4.pa) v(xip.xdriver4.ng) v(xip.xsupply.vselb)
 + v(xip.vsel) v(xip.xsupply.vprog_on) v(xip.xsupply.rdp) v(xip.xsupply.sdg) v(xip.xsupply.vdd_on)
 + v(xip.xsupply.nw) v(xip.xsupply.gp) v(vprog) v(xip.xsupply.idle) v(xip.xsupply.pullp)
-+ v(xip.xsupply.pull) v(xip.xheader.ref) v(ibias) v(xip.xheader.rg) v(xip.xheader.rs1)
-+ v(xip.xheader.rs2) v(xip.xheader.rs3) v(xip.xheader.rs4) v(xip.xheader.rs5) v(xip.xheader.rs6)
-+ v(xip.xheader.rs7) v(xip.xheader.pa) v(xip.xheader.cs1) v(xip.xheader.cs2) v(xip.xheader.cs3)
-+ v(xip.xheader.cs4) v(xip.xheader.cs5) v(xip.xheader.cs6) v(xip.xheader.cs7) v(xip.xheader.rp)
-+ v(xip.xheader.hold) v(xip.xheader.vselb) v(xip.xheader.vp) v(xip.xheader.nb) v(xip.xheader.n2)
-+ v(xip.xheader.ncs) v(xip.pulse) v(xip.xheader.hg) v(xip.xheader.gc) v(xip.xheader.nr)
-+ v(xip.xheader.nrs) v(xip.xheader.po) v(xip.xheader.pq) v(xip.xheader.hm) i(vdd)
++ v(xip.xsupply.pull) v(xip.xheader.xreference.ref) v(ibias) v(xip.xheader.xreference.rg)
++ v(xip.xheader.xreference.rs1) v(xip.xheader.xreference.rs2) v(xip.xheader.xreference.rs3)
++ v(xip.xheader.xreference.rs4) v(xip.xheader.xreference.rs5) v(xip.xheader.xreference.rs6)
++ v(xip.xheader.xreference.rs7) v(xip.xheader.xreference.pa) v(xip.xheader.xreference.cs1)
++ v(xip.xheader.xreference.cs2) v(xip.xheader.xreference.cs3) v(xip.xheader.xreference.cs4)
++ v(xip.xheader.xreference.cs5) v(xip.xheader.xreference.cs6) v(xip.xheader.xreference.cs7)
++ v(xip.xheader.xreference.rp) v(xip.xheader.hold) v(xip.xheader.xreference.vselb)
++ v(xip.xheader.xreference.vp) v(xip.xheader.xreference.nb) v(xip.xheader.xreference.n2)
++ v(xip.xheader.xreference.ncs) v(xip.pulse) v(xip.xheader.hg) v(xip.xheader.xreference.gc)
++ v(xip.xheader.xreference.nr) v(xip.xheader.xreference.nrs) v(xip.xheader.xreference.po)
++ v(xip.xheader.xreference.pq) v(xip.xheader.xreference.hm) i(vdd)

@@ -71,14 +71,17 @@ save v(xip.bf) v(xip.ren) v(xip.bl) v(xip.xcolumn.f0) v(xip.g0) v(xip.xcolumn.f1
 + v(xip.wl15) v(xip.xdriver15.wld) v(xip.xdriver15.p) v(xip.xdriver15.q) v(xip.xdriver15.pa)
 + v(xip.xdriver15.ng) v(xip.vsel) v(xip.xsupply.sdg) v(xip.xsupply.nw) v(xip.xsupply.gp) v(vprog)
 + v(xip.xsupply.vdd_on) v(xip.xsupply.idle) v(xip.xsupply.pull) v(xip.xsupply.pullp)
-+ v(xip.xsupply.vselb) v(xip.xsupply.rdp) v(xip.xsupply.vprog_on) v(xip.xheader.n2) v(ibias)
-+ v(xip.pulse) v(xip.xheader.hg) v(xip.xheader.gc) v(xip.xheader.nr) v(xip.xheader.nrs)
-+ v(xip.xheader.po) v(xip.xheader.pq) v(xip.xheader.hold) v(xip.xheader.hm) v(xip.xheader.ref)
-+ v(xip.xheader.rg) v(xip.xheader.rs1) v(xip.xheader.rs2) v(xip.xheader.rs3) v(xip.xheader.rs4)
-+ v(xip.xheader.rs5) v(xip.xheader.rs6) v(xip.xheader.rs7) v(xip.xheader.pa) v(xip.xheader.cs1)
-+ v(xip.xheader.cs2) v(xip.xheader.cs3) v(xip.xheader.cs4) v(xip.xheader.cs5) v(xip.xheader.cs6)
-+ v(xip.xheader.cs7) v(xip.xheader.rp) v(xip.xheader.vselb) v(xip.xheader.vp) v(xip.xheader.nb)
-+ v(xip.xheader.ncs)
++ v(xip.xsupply.vselb) v(xip.xsupply.rdp) v(xip.xsupply.vprog_on) v(xip.xheader.xreference.n2)
++ v(ibias) v(xip.pulse) v(xip.xheader.hg) v(xip.xheader.xreference.gc) v(xip.xheader.xreference.nr)
++ v(xip.xheader.xreference.nrs) v(xip.xheader.xreference.po) v(xip.xheader.xreference.pq)
++ v(xip.xheader.hold) v(xip.xheader.xreference.hm) v(xip.xheader.xreference.ref)
++ v(xip.xheader.xreference.rg) v(xip.xheader.xreference.rs1) v(xip.xheader.xreference.rs2)
++ v(xip.xheader.xreference.rs3) v(xip.xheader.xreference.rs4) v(xip.xheader.xreference.rs5)
++ v(xip.xheader.xreference.rs6) v(xip.xheader.xreference.rs7) v(xip.xheader.xreference.pa)
++ v(xip.xheader.xreference.cs1) v(xip.xheader.xreference.cs2) v(xip.xheader.xreference.cs3)
++ v(xip.xheader.xreference.cs4) v(xip.xheader.xreference.cs5) v(xip.xheader.xreference.cs6)
++ v(xip.xheader.xreference.cs7) v(xip.xheader.xreference.rp) v(xip.xheader.xreference.vselb)
++ v(xip.xheader.xreference.vp) v(xip.xheader.xreference.nb) v(xip.xheader.xreference.ncs)
 tran 1n 1600n
 wrdata vprog_first.txt v(xip.bf) v(xip.ren) v(xip.bl) v(xip.xcolumn.f0) v(xip.g0)
 + v(xip.xcolumn.f1) v(xip.g1) v(xip.xcolumn.f2) v(xip.g2) v(xip.xcolumn.f3) v(xip.g3)
@@ -111,12 +114,16 @@ wrdata vprog_first.txt v(xip.bf) v(xip.ren) v(xip.bl) v(xip.xcolumn.f0) v(xip.g0
 + v(xip.xdriver15.p) v(xip.xdriver15.q) v(xip.xdriver15.pa) v(xip.xdriver15.ng) v(xip.vsel)
 + v(xip.xsupply.sdg) v(xip.xsupply.nw) v(xip.xsupply.gp) v(vprog) v(xip.xsupply.vdd_on)
 + v(xip.xsupply.idle) v(xip.xsupply.pull) v(xip.xsupply.pullp) v(xip.xsupply.vselb)
-+ v(xip.xsupply.rdp) v(xip.xsupply.vprog_on) v(xip.xheader.n2) v(ibias) v(xip.pulse)
-+ v(xip.xheader.hg) v(xip.xheader.gc) v(xip.xheader.nr) v(xip.xheader.nrs) v(xip.xheader.po)
-+ v(xip.xheader.pq) v(xip.xheader.hold) v(xip.xheader.hm) v(xip.xheader.ref) v(xip.xheader.rg)
-+ v(xip.xheader.rs1) v(xip.xheader.rs2) v(xip.xheader.rs3) v(xip.xheader.rs4) v(xip.xheader.rs5)
-+ v(xip.xheader.rs6) v(xip.xheader.rs7) v(xip.xheader.pa) v(xip.xheader.cs1) v(xip.xheader.cs2)
-+ v(xip.xheader.cs3) v(xip.xheader.cs4) v(xip.xheader.cs5) v(xip.xheader.cs6) v(xip.xheader.cs7)
-+ v(xip.xheader.rp) v(xip.xheader.vselb) v(xip.xheader.vp) v(xip.xheader.nb) v(xip.xheader.ncs)
++ v(xip.xsupply.rdp) v(xip.xsupply.vprog_on) v(xip.xheader.xreference.n2) v(ibias) v(xip.pulse)
++ v(xip.xheader.hg) v(xip.xheader.xreference.gc) v(xip.xheader.xreference.nr)
++ v(xip.xheader.xreference.nrs) v(xip.xheader.xreference.po) v(xip.xheader.xreference.pq)
++ v(xip.xheader.hold) v(xip.xheader.xreference.hm) v(xip.xheader.xreference.ref)
++ v(xip.xheader.xreference.rg) v(xip.xheader.xreference.rs1) v(xip.xheader.xreference.rs2)
++ v(xip.xheader.xreference.rs3) v(xip.xheader.xreference.rs4) v(xip.xheader.xreference.rs5)
++ v(xip.xheader.xreference.rs6) v(xip.xheader.xreference.rs7) v(xip.xheader.xreference.pa)
++ v(xip.xheader.xreference.cs1) v(xip.xheader.xreference.cs2) v(xip.xheader.xreference.cs3)
++ v(xip.xheader.xreference.cs4) v(xip.xheader.xreference.cs5) v(xip.xheader.xreference.cs6)
++ v(xip.xheader.xreference.cs7) v(xip.xheader.xreference.rp) v(xip.xheader.xreference.vselb)
++ v(xip.xheader.xreference.vp) v(xip.xheader.xreference.nb) v(xip.xheader.xreference.ncs)
 .endc
 .end

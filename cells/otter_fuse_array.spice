@@ -49,52 +49,52 @@ xrpark bpark vss vss rppd w=4u l=8.22u
 
 * COLUMNS
 * fuse (k, c) is the deck's rfuse_k_c, read into q[16c + k]
-xcolumn0 bf0 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn0 bf0 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc0 fuse_column
 + r0={rfuse_0_0} r1={rfuse_1_0} r2={rfuse_2_0} r3={rfuse_3_0} r4={rfuse_4_0} r5={rfuse_5_0} r6={rfuse_6_0} r7={rfuse_7_0}
 + r8={rfuse_8_0} r9={rfuse_9_0} r10={rfuse_10_0} r11={rfuse_11_0} r12={rfuse_12_0} r13={rfuse_13_0} r14={rfuse_14_0} r15={rfuse_15_0}
-xcolumn1 bf1 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn1 bf1 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc1 fuse_column
 + r0={rfuse_0_1} r1={rfuse_1_1} r2={rfuse_2_1} r3={rfuse_3_1} r4={rfuse_4_1} r5={rfuse_5_1} r6={rfuse_6_1} r7={rfuse_7_1}
 + r8={rfuse_8_1} r9={rfuse_9_1} r10={rfuse_10_1} r11={rfuse_11_1} r12={rfuse_12_1} r13={rfuse_13_1} r14={rfuse_14_1} r15={rfuse_15_1}
-xcolumn2 bf2 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn2 bf2 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc2 fuse_column
 + r0={rfuse_0_2} r1={rfuse_1_2} r2={rfuse_2_2} r3={rfuse_3_2} r4={rfuse_4_2} r5={rfuse_5_2} r6={rfuse_6_2} r7={rfuse_7_2}
 + r8={rfuse_8_2} r9={rfuse_9_2} r10={rfuse_10_2} r11={rfuse_11_2} r12={rfuse_12_2} r13={rfuse_13_2} r14={rfuse_14_2} r15={rfuse_15_2}
-xcolumn3 bf3 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn3 bf3 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc3 fuse_column
 + r0={rfuse_0_3} r1={rfuse_1_3} r2={rfuse_2_3} r3={rfuse_3_3} r4={rfuse_4_3} r5={rfuse_5_3} r6={rfuse_6_3} r7={rfuse_7_3}
 + r8={rfuse_8_3} r9={rfuse_9_3} r10={rfuse_10_3} r11={rfuse_11_3} r12={rfuse_12_3} r13={rfuse_13_3} r14={rfuse_14_3} r15={rfuse_15_3}
-xcolumn4 bf4 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn4 bf4 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc4 fuse_column
 + r0={rfuse_0_4} r1={rfuse_1_4} r2={rfuse_2_4} r3={rfuse_3_4} r4={rfuse_4_4} r5={rfuse_5_4} r6={rfuse_6_4} r7={rfuse_7_4}
 + r8={rfuse_8_4} r9={rfuse_9_4} r10={rfuse_10_4} r11={rfuse_11_4} r12={rfuse_12_4} r13={rfuse_13_4} r14={rfuse_14_4} r15={rfuse_15_4}
-xcolumn5 bf5 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn5 bf5 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc5 fuse_column
 + r0={rfuse_0_5} r1={rfuse_1_5} r2={rfuse_2_5} r3={rfuse_3_5} r4={rfuse_4_5} r5={rfuse_5_5} r6={rfuse_6_5} r7={rfuse_7_5}
 + r8={rfuse_8_5} r9={rfuse_9_5} r10={rfuse_10_5} r11={rfuse_11_5} r12={rfuse_12_5} r13={rfuse_13_5} r14={rfuse_14_5} r15={rfuse_15_5}
-xcolumn6 bf6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn6 bf6 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc6 fuse_column
 + r0={rfuse_0_6} r1={rfuse_1_6} r2={rfuse_2_6} r3={rfuse_3_6} r4={rfuse_4_6} r5={rfuse_5_6} r6={rfuse_6_6} r7={rfuse_7_6}
 + r8={rfuse_8_6} r9={rfuse_9_6} r10={rfuse_10_6} r11={rfuse_11_6} r12={rfuse_12_6} r13={rfuse_13_6} r14={rfuse_14_6} r15={rfuse_15_6}
-xcolumn7 bf7 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn7 bf7 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc7 fuse_column
 + r0={rfuse_0_7} r1={rfuse_1_7} r2={rfuse_2_7} r3={rfuse_3_7} r4={rfuse_4_7} r5={rfuse_5_7} r6={rfuse_6_7} r7={rfuse_7_7}
 + r8={rfuse_8_7} r9={rfuse_9_7} r10={rfuse_10_7} r11={rfuse_11_7} r12={rfuse_12_7} r13={rfuse_13_7} r14={rfuse_14_7} r15={rfuse_15_7}
-xcolumn8 bf8 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn8 bf8 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc8 fuse_column
 + r0={rfuse_0_8} r1={rfuse_1_8} r2={rfuse_2_8} r3={rfuse_3_8} r4={rfuse_4_8} r5={rfuse_5_8} r6={rfuse_6_8} r7={rfuse_7_8}
 + r8={rfuse_8_8} r9={rfuse_9_8} r10={rfuse_10_8} r11={rfuse_11_8} r12={rfuse_12_8} r13={rfuse_13_8} r14={rfuse_14_8} r15={rfuse_15_8}
-xcolumn9 bf9 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn9 bf9 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc9 fuse_column
 + r0={rfuse_0_9} r1={rfuse_1_9} r2={rfuse_2_9} r3={rfuse_3_9} r4={rfuse_4_9} r5={rfuse_5_9} r6={rfuse_6_9} r7={rfuse_7_9}
 + r8={rfuse_8_9} r9={rfuse_9_9} r10={rfuse_10_9} r11={rfuse_11_9} r12={rfuse_12_9} r13={rfuse_13_9} r14={rfuse_14_9} r15={rfuse_15_9}
-xcolumn10 bf10 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn10 bf10 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc10 fuse_column
 + r0={rfuse_0_10} r1={rfuse_1_10} r2={rfuse_2_10} r3={rfuse_3_10} r4={rfuse_4_10} r5={rfuse_5_10} r6={rfuse_6_10} r7={rfuse_7_10}
 + r8={rfuse_8_10} r9={rfuse_9_10} r10={rfuse_10_10} r11={rfuse_11_10} r12={rfuse_12_10} r13={rfuse_13_10} r14={rfuse_14_10} r15={rfuse_15_10}
-xcolumn11 bf11 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn11 bf11 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc11 fuse_column
 + r0={rfuse_0_11} r1={rfuse_1_11} r2={rfuse_2_11} r3={rfuse_3_11} r4={rfuse_4_11} r5={rfuse_5_11} r6={rfuse_6_11} r7={rfuse_7_11}
 + r8={rfuse_8_11} r9={rfuse_9_11} r10={rfuse_10_11} r11={rfuse_11_11} r12={rfuse_12_11} r13={rfuse_13_11} r14={rfuse_14_11} r15={rfuse_15_11}
-xcolumn12 bf12 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn12 bf12 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc12 fuse_column
 + r0={rfuse_0_12} r1={rfuse_1_12} r2={rfuse_2_12} r3={rfuse_3_12} r4={rfuse_4_12} r5={rfuse_5_12} r6={rfuse_6_12} r7={rfuse_7_12}
 + r8={rfuse_8_12} r9={rfuse_9_12} r10={rfuse_10_12} r11={rfuse_11_12} r12={rfuse_12_12} r13={rfuse_13_12} r14={rfuse_14_12} r15={rfuse_15_12}
-xcolumn13 bf13 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn13 bf13 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc13 fuse_column
 + r0={rfuse_0_13} r1={rfuse_1_13} r2={rfuse_2_13} r3={rfuse_3_13} r4={rfuse_4_13} r5={rfuse_5_13} r6={rfuse_6_13} r7={rfuse_7_13}
 + r8={rfuse_8_13} r9={rfuse_9_13} r10={rfuse_10_13} r11={rfuse_11_13} r12={rfuse_12_13} r13={rfuse_13_13} r14={rfuse_14_13} r15={rfuse_15_13}
-xcolumn14 bf14 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn14 bf14 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc14 fuse_column
 + r0={rfuse_0_14} r1={rfuse_1_14} r2={rfuse_2_14} r3={rfuse_3_14} r4={rfuse_4_14} r5={rfuse_5_14} r6={rfuse_6_14} r7={rfuse_7_14}
 + r8={rfuse_8_14} r9={rfuse_9_14} r10={rfuse_10_14} r11={rfuse_11_14} r12={rfuse_12_14} r13={rfuse_13_14} r14={rfuse_14_14} r15={rfuse_15_14}
-xcolumn15 bf15 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vss fuse_column
+xcolumn15 bf15 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 vssc15 fuse_column
 + r0={rfuse_0_15} r1={rfuse_1_15} r2={rfuse_2_15} r3={rfuse_3_15} r4={rfuse_4_15} r5={rfuse_5_15} r6={rfuse_6_15} r7={rfuse_7_15}
 + r8={rfuse_8_15} r9={rfuse_9_15} r10={rfuse_10_15} r11={rfuse_11_15} r12={rfuse_12_15} r13={rfuse_13_15} r14={rfuse_14_15} r15={rfuse_15_15}
 
@@ -118,11 +118,37 @@ xdriver14 wl14 mode rd g14 vwl vdd vss array_row_driver
 xdriver15 wl15 mode rd g15 vwl vdd vss array_row_driver
 
 * PROGRAM PATH
-* The header's pulse is held at vss, so its output stays off and only its reference and the
-* fuse-line hold act. Its output and hold sit on the far column's fuse line, where each
-* column's own output will load it.
+* The header's reference, lv stages, cascode and mirror diode are shared. Each column has its own
+* output, gate switch and fuse-line hold, and pcol turns on the addressed column's alone. The
+* sixteen outputs stand in one bank beside the diode on the diode's own vprog node, vbank, because
+* the mirror loses about 0.7% of its current for each mV that an output's source sits under the
+* diode's.
 xsupply vsel mode rd vwl vdd vprog vss wl_supply
-xheader vss ren vsel ibias bf15 vwl vdd vprog vss prog_header
+xheader pulse ren vsel ibias hg hold vwl vdd vbank vss header_reference
+xprogram0 pcol0 ren hg out0 src0 vdd vbank vss column_program
+xprogram1 pcol1 ren hg out1 src1 vdd vbank vss column_program
+xprogram2 pcol2 ren hg out2 src2 vdd vbank vss column_program
+xprogram3 pcol3 ren hg out3 src3 vdd vbank vss column_program
+xprogram4 pcol4 ren hg out4 src4 vdd vbank vss column_program
+xprogram5 pcol5 ren hg out5 src5 vdd vbank vss column_program
+xprogram6 pcol6 ren hg out6 src6 vdd vbank vss column_program
+xprogram7 pcol7 ren hg out7 src7 vdd vbank vss column_program
+xprogram8 pcol8 ren hg out8 src8 vdd vbank vss column_program
+xprogram9 pcol9 ren hg out9 src9 vdd vbank vss column_program
+xprogram10 pcol10 ren hg out10 src10 vdd vbank vss column_program
+xprogram11 pcol11 ren hg out11 src11 vdd vbank vss column_program
+xprogram12 pcol12 ren hg out12 src12 vdd vbank vss column_program
+xprogram13 pcol13 ren hg out13 src13 vdd vbank vss column_program
+xprogram14 pcol14 ren hg out14 src14 vdd vbank vss column_program
+xprogram15 pcol15 ren hg out15 src15 vdd vbank vss column_program
+
+* WIRES
+* the vprog strap to the bank, the drain lines from the bank to each column and each column's vss
+* return, at wcs from the floorplan
+xwires vprog vbank src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11 src12 src13 src14
++ src15 out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 bf0
++ bf1 bf2 bf3 bf4 bf5 bf6 bf7 bf8 bf9 bf10 bf11 bf12 bf13 bf14 bf15 vssc0 vssc1 vssc2 vssc3 vssc4
++ vssc5 vssc6 vssc7 vssc8 vssc9 vssc10 vssc11 vssc12 vssc13 vssc14 vssc15 vss program_wires
 
 * SEQUENCER
 xseq vdd vss clk rst_n prog addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 dout ren sae vsel pulse
@@ -148,6 +174,8 @@ xseq vdd vss clk rst_n prog addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 dout
 + done otter_fuse_array_seq
 
 * WIRE LOADS
-* bl runs past the seventeen selects, about 500 um of Metal3
+* bl runs past the seventeen selects, about 500 um of Metal3, and hg through the output
+* bank to the sixteen gate switches, about 400 um of Metal2
 cbl bl vss 100f
+chg hg vss 80f
 .ends otter_fuse_array

@@ -7,7 +7,8 @@ Finding 16 comes from working the model's agreement row through the access bench
 Findings 17 to 21 come from the review of the programming path, the margin reads and the array,
 which was made before the programming path was designed. Findings 22 to 28 come from the review
 of the program path as built, with its first CI run. Findings 29 to 35 come from the review
-of the array's plan against the landed 16-fuse design.
+of the array's plan against the landed 16-fuse design, and findings 36 to 38 from the review
+of the array as it first read on transistors.
 Each finding keeps its failing case, its severity, the fix taken into the design and the test
 or run that covers it. Figures quoted here come from schematic runs, those of rows 1 to 10
 from the runs named in the README and those of rows 11 and 13 from the access bench. Rows 12
@@ -290,9 +291,9 @@ and 14 name runs of the drawn and extracted core.
      - The shadow register's clock is gated by row (sixteen sg13g2_lgcp_1, each open only in
        its row's column cycles). array_row_driver is sized for the 20 ns row cycle: 12.6 pC a
        row edge at tt on its cell bench, against 40 pC.
-     - The array's supply bench (array_supply) comes with the array's programming; until then
-       array_16x16 stands in signoff/pending. The sequencer's bench counts each row clock's
-       edges in a walk (make array-logic-test).
+     - The array's supply bench, array_supply, on the array with its sequencer on the kit's
+       transistors (make array-supply, recorded, see the README's Run time); the sequencer's
+       bench counts each row clock's edges in a walk (make array-logic-test).
    * - 30
      - The array's benches cost tens of CPU minutes where CI lands, and CI used 195.5 of its
        200.
@@ -307,7 +308,8 @@ and 14 name runs of the drawn and extracted core.
      - medium
      - The fifteen idle rows' bits are static with the row-gated clock, so they can be lumped,
        and the supply is averaged over one row cycle and its column cycles.
-     - array_supply, with the array's programming.
+     - array_supply, the fifteen idle rows' bits lumped, averaged over one row cycle and its
+       sixteen column cycles (make array-supply).
    * - 32
      - The plan's row-edge charge counted the gates alone.
      - low
@@ -321,9 +323,9 @@ and 14 name runs of the drawn and extracted core.
      - The outputs stand in one bank beside the diode on its own vprog node, each fuse line
        runs from there to its column, and the wire resistances from a floorplan are resistors
        in the schematic.
-     - array_program and array_program_mc at the far column, with the array's programming.
-       Until then the array's header has its pulse held at vss and its output on the far
-       column.
+     - array_program_current_low and _high and array_program_mc_low and _high, at the far
+       column with the wire resistors of cells/program_wires.spice in; the output bank and its
+       source straps are in cells/program_wires.spice.
    * - 34
      - The program address and the shadow register's index were transposed, so 240 of 256
        addresses would blow a fuse other than q[addr].
@@ -332,14 +334,44 @@ and 14 name runs of the drawn and extracted core.
        q[15:0].
      - The array sequencer's Icarus bench reads a pattern with only fuses (1, 0) and (0, 1)
        set into q[1] and q[16] alone, and programs addresses through the sequence
-       (make array-logic-test); array_read reads q[16c + k] on transistors. The logic-bench
-       case around the array's model comes with it.
+       (make array-logic-test); array_read reads q[16c + k] on transistors, and array_program
+       programs addr 0xF1 and reads the blown fuse into q[241]. The logic-bench case around
+       the array's model comes with the model.
    * - 35
      - No array bench runs the reset, supply-order and vwl-return rows that the array changes.
      - medium
      - array_program_reset and array_vprog_first on a reduced array, and vwl_margin in
        array_program, with a design target of 30 ns.
-     - Those benches, with the array's programming.
+     - array_reset_reverse_current, _charge, _overstress_lv, _hv and _vwl_margin (fast and sf
+       with vprog 3.6 V), array_vprog_first_fuses, _outputs, _overstress_lv and _hv (every
+       corner), array_program_vwl_margin (sf, vprog 3.6 V) and _low (slow).
+   * - 36
+     - CI's CPU time has no room for the array's remaining benches on a slow machine: the same
+       code took 81.8 and 99.5 CPU minutes on two machines, and an earlier commit 98.7 and
+       195.5.
+     - high
+     - CI's CPU time, measured where it lands, stays at most 1.1 times that of commit b596600
+       run the same way on the same machine. array_read reads one walk a corner, the reduced
+       array's idle column outputs are one device each, and what does not fit is a recorded
+       make target.
+     - .ci/run's printed wall and CPU time beside b596600's on the same machine, in the
+       README's Run time section.
+   * - 37
+     - The program pulse started one cycle after the programmed row, while sixteen gates take
+       the row to 95% of vprog 38 to 60 ns after wl.
+     - medium
+     - The program sequence has ROW_TO_PULSE, the cycles from the row to the pulse: 1 for the
+       16-fuse IP and 4 (80 ns) for the array, where the row reached 95% of vprog 60.0 ns and
+       61.1 ns after wl at slow with vprog 3.0 V and 3.6 V. The program bench prints the
+       largest current over the pulse and its settling time beside the settled figures.
+     - array_program_peak and array_program_settle; row_to_pulse_ns printed by array_program.
+   * - 38
+     - array_access never timed the first read of a row, because its reads did not move dout
+       after a row cycle and park's fall.
+     - medium
+     - The access bench's fuses make every read move dout, the first of each row included,
+       with 1 kohm after 300 ohm and 300 ohm after an open fuse kept.
+     - array_access_time at slow.
 
 Changes to the plan
 -------------------
@@ -397,7 +429,12 @@ Changes for the array
   strobe gate and the clock gate through common modules. The array's sequencer also has
   pcol[15:0], the one-hot column of the programmed fuse while its row is on, for the column
   outputs of the header.
-- Until the array programs, its header has its pulse held at vss, with its output and hold on
-  the far column's fuse line.
+- The header is split into header_reference (the reference, the lv stages, the cascode, the
+  mirror's diode and its off switch, and the hold NOR), which both IPs share, and
+  header_output, the nine 1:30 output devices. The 16-fuse prog_header is these two and its
+  fuse-line hold. Each column of the array has a column_program: a header_output whose gate is
+  switched to hg by pcol and held at its source otherwise, and a fuse-line hold of its own on
+  NOR(ren, pcol). The vprog, drain-line and vss wires are resistors in cells/program_wires.spice.
+- The program sequence waits ROW_TO_PULSE cycles from the programmed row to the pulse.
 - fuse_column takes its sixteen fuse values as instance parameters, by default the deck's
   rfuse0 to rfuse15, so each column of the array has its own.

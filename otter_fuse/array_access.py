@@ -1,15 +1,17 @@
 """Figures of the array's access bench: two rows of two columns read from ren low.
 
 benches/array_access.sp reads column 0 and column 1 of row 0, then, after the row cycle, of row
-1. The record holds the clock, both wordlines and column lines, sae, dout, both row gates and
-both select gates (cs), park and its select's gate, vwl, both fuse lines and the four fuse ends.
+1, and every read moves dout. The record holds the clock, both wordlines and column lines, sae,
+dout, both row gates and both select gates (cs), park and its select's gate, vwl, both fuse lines
+and the four fuse ends.
 """
 import numpy
 
 from otter_fuse import measure
 
-# row, column, bit read: 300 ohm, 1 kohm after it, an open fuse after the row cycle, 300 ohm after it
-READS = ((0, 0, 0), (0, 1, 1), (1, 0, 1), (1, 1, 0))
+# row, column, bit read: an open fuse, 300 ohm after it, 1 kohm after the row cycle, 300 ohm after it.
+# ren clears the latch to 0, so every read moves dout and is timed.
+READS = ((0, 0, 1), (0, 1, 0), (1, 0, 1), (1, 1, 0))
 ROWS = 2
 COLUMNS = 2
 SAMPLE_BEFORE = 0.5e-9     # dout is read this long before its select falls
@@ -29,6 +31,25 @@ def reads_in_order(time, wave, vdd):
                     f"column {column} rises at {rise * 1e9:.2f} ns with {len(rows)} wordlines up")
             windows.append((rows[0], column, float(rise), fall))
     return sorted(windows, key=lambda window: window[2])
+
+
+def read_access(time, clock, dout, windows, sample_times, vdd):
+    """Time from the clock edge that launches each select to dout's last half-VDD crossing before its sample.
+
+    Every read must move dout, so a read without a crossing raises rather than being left out.
+    """
+    edges = measure._crossings(time, clock, vdd / 2, "rise")
+    output_edges = measure._crossings(time, dout, vdd / 2, "either")
+    found = []
+    for (row, column, rise, _), sample in zip(windows, sample_times):
+        earlier = edges[edges <= rise]
+        if earlier.size == 0:
+            raise measure.MeasureError(f"column {column} rises at {rise * 1e9:.2f} ns before any clock edge")
+        inside = output_edges[(output_edges >= rise) & (output_edges <= sample)]
+        if inside.size == 0:
+            raise measure.MeasureError(f"dout does not move in the read of row {row} column {column}")
+        found.append(float(inside[-1] - earlier[-1]))
+    return found
 
 
 def selected_fuse_voltage(time, wave, windows):
@@ -75,17 +96,25 @@ def measure_record(wave, vdd):
     expected = [(row, column) for row, column, _ in READS]
     if found != expected:
         raise measure.MeasureError(f"the record reads {found}, where the bench reads {expected}")
-    bits = measure.sample_bits(time, wave["v(dout)"], [fall - SAMPLE_BEFORE for *_, fall in windows], vdd)
-    for (row, column, bit), read in zip(READS, bits):
-        lines.append(f"row {row} column {column}: expected {bit}, read {read}")
+    sample_times = [fall - SAMPLE_BEFORE for *_, fall in windows]
+    bits = measure.sample_bits(time, wave["v(dout)"], sample_times, vdd)
     misreads = measure.count_misreads(bits, [bit for *_, bit in READS])
+    try:
+        access = read_access(time, clock, wave["v(dout)"], windows, sample_times, vdd)
+    except measure.MeasureError as error:
+        access = [None] * len(READS)
+        unmeasured.append(f"t_access_ns not measured: {error}")
+    for (row, column, bit), read, seconds in zip(READS, bits, access):
+        timed = "not timed" if seconds is None else f"access {seconds * 1e9:.3f} ns"
+        lines.append(f"row {row} column {column}: expected {bit}, read {read}, {timed}")
 
     # TIMING
-    # Access is timed from the clock edge that launches each select, on reads where dout moves;
-    # the gaps from the falling line's gate below 0.3 V to the rising one's above it.
+    # Access is timed on every read from the clock edge that launches its select; the gaps from
+    # the falling line's gate below 0.3 V to the rising one's above it.
     row_launches = measure.launches(time, clock, wordlines, vdd)
     column_launches = measure.launches(time, clock, select_lines, vdd)
-    figure("t_access_ns", lambda: measure.launch_access(time, clock, columns, wave["v(dout)"], vdd), "ns")
+    if None not in access:
+        figures.append(("t_access_ns", max(access), "ns"))
     figure("row_gap_ns", lambda: measure.row_gap(time, row_launches, gates), "ns")
     figure("column_gap_ns", lambda: measure.row_gap(time, column_launches, selects), "ns")
     figure("gate_rise_ns", lambda: measure.gate_rise(time, row_launches, gates, wave["v(vwl)"]), "ns")

@@ -1,9 +1,9 @@
-"""The two-row walks of the array's read bench, and the check of every bit read and of done.
+"""The two-row walk of the array's read bench, and the check of every bit read and of done.
 
 benches/array_read.sp walks rows 0 and 1 of every column: row 0 holds PATTERN and row 1 its
-complement, bit c in column c, from a reset released at 25 ns; then both complemented, from a
-reset at 840 ns released at 865 ns, to the end of the record at 1680 ns. q[16c + k] holds fuse
-(k, c). Each walk's done and each bit are judged as in the 16-fuse walks (otter_fuse.walks).
+complement, bit c in column c, from a reset released at 25 ns to the end of the record at 840 ns,
+so every column reads both fuse limits. q[16c + k] holds fuse (k, c). The walk's done and each
+bit are judged as in the 16-fuse walks (otter_fuse.walks).
 """
 from dataclasses import dataclass
 
@@ -22,8 +22,7 @@ class Walk:
     end: float        # s, the next reset or the end of the record
 
 
-WALKS = (Walk(0.0, (PATTERN, PATTERN ^ 0xFFFF), 25e-9, 840e-9),
-         Walk(850e-9, (PATTERN ^ 0xFFFF, PATTERN), 865e-9, 1680e-9))
+WALKS = (Walk(0.0, (PATTERN, PATTERN ^ 0xFFFF), 25e-9, 840e-9),)
 
 
 def index(row, column):

@@ -12,6 +12,18 @@ LIMITS = {
     "overstress_hv_v": (None, 3.96, "V"),
     "misreads": (None, 0.0, "bits"),
 }
+ARRAY_LIMITS = dict(LIMITS, prog_peak_ma=(None, 16.0, "mA"), other_column_ua=(None, 10.0, "uA"))
+INTRO = {
+    "program_full": ["The sequencer as built, with its 250-cycle pulse (5 us at 50 MHz), programs row 1 of the",
+                     "whole circuit, the sense core extracted, and the walk after it runs to done. The bench fuse",
+                     "opens to 3 kohm once vprog has delivered 36 nC, 90% of the pulse at 8 mA. The figures are",
+                     "held to the limits of the program rows. These runs are outside CI."],
+    "array_program_full": ["The array's sequencer as built, with its 250-cycle pulse (5 us at 50 MHz), programs fuse",
+                           "(1, 15) of the far column of the whole array, every row and column on transistors and the",
+                           "sense core extracted, and the whole 274-cycle walk after it runs to done. The bench fuse",
+                           "opens to 3 kohm once vprog has delivered 36 nC, 90% of the pulse at 8 mA. The figures are",
+                           "held to the limits of the array's program rows. These runs are outside CI."],
+}
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 WORST = re.compile(r"^overstress (lv|hv): (\S+) V on (\S+) of (\S+) \(.*\) at (\S+) ns$")
 
@@ -49,10 +61,10 @@ def worst_devices(post_log):
     return found
 
 
-def judge(found):
+def judge(found, limits=LIMITS):
     """Names of the limits that the figures miss, and of those that were not printed."""
     missed, absent = [], []
-    for name, (low, high, _) in LIMITS.items():
+    for name, (low, high, _) in limits.items():
         if name not in found:
             absent.append(name)
             continue
@@ -61,13 +73,13 @@ def judge(found):
     return missed, absent
 
 
-def runs(folders):
+def runs(folders, bench="program_full"):
     """(corner, figures or None, reason, worst devices) for each run under the signoff sim output folders."""
     found = []
     for folder in folders:
-        logs = sorted(Path(folder).glob("spec/program_full/*/run.log"))
+        logs = sorted(Path(folder).glob(f"spec/{bench}/*/run.log"))
         if not logs:
-            raise RecordError(f"{folder}: no run of program_full")
+            raise RecordError(f"{folder}: no run of {bench}")
         for log in logs:
             post = log.with_name("post.log")
             if not post.is_file():
@@ -85,13 +97,10 @@ def value(values, name, pick=max):
     return f"{pick(values[name]):.4g}" if name in values else "none"
 
 
-def document(results, commands, date):
-    lines = ["Full-length program", "===================", "",
-             "The sequencer as built, with its 250-cycle pulse (5 us at 50 MHz), programs row 1 of the",
-             "whole circuit, the sense core extracted, and the walk after it runs to done. The bench fuse",
-             "opens to 3 kohm once vprog has delivered 36 nC, 90% of the pulse at 8 mA. The figures are",
-             "held to the limits of the program rows. These runs are outside CI.", "",
-             f"The runs were made on {date} by:", ""]
+def document(results, commands, date, bench="program_full"):
+    title = "Full-length program" if bench == "program_full" else "Full-length program of the array"
+    limits = LIMITS if bench == "program_full" else ARRAY_LIMITS
+    lines = [title, "=" * len(title), ""] + INTRO[bench] + ["", f"The runs were made on {date} by:", ""]
     lines += [f"- ``{command}``" for command in commands]
     lines += ["", ".. list-table::", "   :header-rows: 1", "",
               "   * - run", "     - program current, mA", "     - unselected fuse, uA", "     - lv, V", "     - hv, V",
@@ -103,7 +112,7 @@ def document(results, commands, date):
             lines += [f"   * - {corner}", "     - none", "     - none", "     - none", "     - none", "     - none",
                       f"     - failed: {reason}"]
             continue
-        missed, absent = judge(values)
+        missed, absent = judge(values, limits)
         result = "pass"
         if missed or absent:
             failed = True
@@ -126,13 +135,14 @@ def main(arguments=None):
     parser.add_argument("folders", nargs="+", type=Path, help="output folders of signoff sim program_full")
     parser.add_argument("--command", action="append", default=[], help="the command that made a folder")
     parser.add_argument("--record", type=Path, required=True, help="the reStructuredText file to write")
+    parser.add_argument("--bench", choices=sorted(INTRO), default="program_full", help="the bench of the runs")
     arguments = parser.parse_args(arguments)
     try:
-        results = runs(arguments.folders)
+        results = runs(arguments.folders, arguments.bench)
     except RecordError as error:
         print(f"program_record: {error}", file=sys.stderr)
         return 1
-    text, failed = document(results, arguments.command, datetime.date.today().isoformat())
+    text, failed = document(results, arguments.command, datetime.date.today().isoformat(), arguments.bench)
     arguments.record.write_text(text)
     print(f"program_record: wrote {arguments.record}, {'with failures' if failed else 'every run passed'}")
     return 1 if failed else 0

@@ -4,6 +4,7 @@
 module otter_fuse_array_seq #(
     parameter int PROG_CYCLES = 250,    // program pulse, clock cycles
     parameter int VWL_CYCLES  = 8,      // settling of vwl after each switch of vsel, clock cycles
+    parameter int ROW_TO_PULSE = 4,     // from the programmed row's rise to the pulse, clock cycles
     parameter int WALK_ROWS   = 16      // rows read by the walk, from row 0
 ) (
     input  logic         clk,
@@ -34,6 +35,7 @@ module otter_fuse_array_seq #(
     otter_fuse_program #(
         .PROG_CYCLES(PROG_CYCLES),
         .VWL_CYCLES(VWL_CYCLES),
+        .ROW_TO_PULSE(ROW_TO_PULSE),
         .ADDR_BITS(8)
     ) program_sequence (
         .clk(clk), .rst_n(rst_n), .prog(prog), .addr(addr),

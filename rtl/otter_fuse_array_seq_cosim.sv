@@ -7,6 +7,7 @@
 module otter_fuse_array_seq_cosim #(
     parameter int PROG_CYCLES = 250,
     parameter int VWL_CYCLES  = 8,
+    parameter int ROW_TO_PULSE = 4,
     parameter int WALK_ROWS   = 16
 ) (
     input  logic        clk,
@@ -36,6 +37,7 @@ module otter_fuse_array_seq_cosim #(
     otter_fuse_array_seq #(
         .PROG_CYCLES(PROG_CYCLES),
         .VWL_CYCLES(VWL_CYCLES),
+        .ROW_TO_PULSE(ROW_TO_PULSE),
         .WALK_ROWS(WALK_ROWS)
     ) sequencer (
         .clk(clk), .rst_n(rst_n), .prog(prog), .addr(addr), .dout(dout),

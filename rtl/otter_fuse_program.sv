@@ -4,6 +4,7 @@
 module otter_fuse_program #(
     parameter int PROG_CYCLES = 250,    // program pulse, clock cycles
     parameter int VWL_CYCLES  = 8,      // settling of vwl after each switch of vsel, clock cycles
+    parameter int ROW_TO_PULSE = 1,     // from the addressed row's rise to the pulse, clock cycles
     parameter int ADDR_BITS   = 4
 ) (
     input  logic                 clk,
@@ -44,7 +45,7 @@ module otter_fuse_program #(
     // PROGRAM SEQUENCE
     // Steps counted from the first edge after the release, which raises vsel.
     localparam int ROW_START   = VWL_CYCLES;
-    localparam int PULSE_START = ROW_START + 1;
+    localparam int PULSE_START = ROW_START + ROW_TO_PULSE;
     localparam int PULSE_END   = PULSE_START + PROG_CYCLES;
     localparam int ROW_END     = PULSE_END + 1;
     localparam int VSEL_END    = ROW_END + 1;

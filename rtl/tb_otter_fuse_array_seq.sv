@@ -9,6 +9,7 @@ module tb_otter_fuse_array_seq #(
     localparam real SENSE_DELAY = 3.0;  // sae rise to dout, as the sense latch
     localparam int  PROG_CYCLES = 250;
     localparam int  VWL_CYCLES  = 8;
+    localparam int  ROW_TO_PULSE = 4;
 
     // WALK
     // Cycles from the first rising edge after the release of rst_n. The synchronised reset is
@@ -21,7 +22,7 @@ module tb_otter_fuse_array_seq #(
     // PROGRAM STEPS
     localparam int VSEL_RISE  = 2;
     localparam int ROW_RISE   = VSEL_RISE + VWL_CYCLES;
-    localparam int PULSE_RISE = ROW_RISE + 1;
+    localparam int PULSE_RISE = ROW_RISE + ROW_TO_PULSE;
     localparam int PULSE_FALL = PULSE_RISE + PROG_CYCLES;
     localparam int ROW_FALL   = PULSE_FALL + 1;
     localparam int VSEL_FALL  = ROW_FALL + 1;
@@ -40,7 +41,7 @@ module tb_otter_fuse_array_seq #(
     logic [15:0]  wl, col, pcol;
     logic [255:0] q;
 
-    otter_fuse_array_seq #(.WALK_ROWS(WALK_ROWS)) dut (
+    otter_fuse_array_seq #(.ROW_TO_PULSE(ROW_TO_PULSE), .WALK_ROWS(WALK_ROWS)) dut (
         .clk(clk), .rst_n(rst_n), .prog(prog), .addr(addr), .dout(dout),
         .ren(ren), .sae(sae), .vsel(vsel), .pulse(pulse), .wl(wl), .col(col), .park(park),
         .pcol(pcol), .q(q), .done(done)

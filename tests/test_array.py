@@ -20,7 +20,7 @@ def high_between(t, start, stop, high=VDD, rise=0.1, fall=0.1):
     return (pwl(t, [(start, 0.0), (start + rise, high)]) - pwl(t, [(stop, 0.0), (stop + fall, high)]))
 
 
-def access_record(bits=(0, 1, 1, 0), select_delay=1.0, select_fall=0.5, gate_fall=1.0,
+def access_record(bits=(1, 0, 1, 0), select_delay=1.0, select_fall=0.5, gate_fall=1.0,
                   gate_rise=6.0, access=8.0, vwl_dip=0.02, kick=0.06, rows=None, dips=None, park_fall=None):
     t = timebase(180.0)
     wave = {"time": t * NS, "v(clk)": sum(high_between(t, 10.0 + 20.0 * n, 20.0 + 20.0 * n) for n in range(9))}
@@ -51,9 +51,11 @@ def access_record(bits=(0, 1, 1, 0), select_delay=1.0, select_fall=0.5, gate_fal
     wave["v(vwl)"] = vwl
     dout = np.zeros_like(t)
     level = 0
-    for bit, start in zip(bits, (70.0, 90.0, 130.0, 150.0)):
+    # access is one delay for every read, or a delay for each
+    delays = access if isinstance(access, tuple) else (access,) * 4
+    for bit, start, delay in zip(bits, (70.0, 90.0, 130.0, 150.0), delays):
         if bit != level:
-            dout += edge(t, start + access, 0.0, (bit - level) * VDD)
+            dout += edge(t, start + delay, 0.0, (bit - level) * VDD)
             level = bit
     wave["v(dout)"] = dout
     for column in range(2):
@@ -74,13 +76,35 @@ def test_access_figures_of_a_known_record():
     values, unmeasured, lines = figure_dict(access_record())
     assert unmeasured == []
     assert values["misreads"] == 0
-    # dout moves on reads 2 and 4, 8 ns after their select edges at 90 and 150 ns (50% points)
+    # dout moves on every read, 8 ns after its select edge (50% points)
     assert values["t_access_ns"] * 1e9 == pytest.approx(8.0, abs=0.06)
     assert values["fuse_v"] == pytest.approx(0.06, abs=1e-6)
     assert values["vwl_error_pct"] == pytest.approx(2.0 * np.exp(-30.0 / 10.0), rel=0.02)
-    assert "row 1 column 1: expected 0, read 0" in lines
+    assert "row 0 column 0: expected 1, read 1, access 7.950 ns" in lines
+    assert "row 1 column 1: expected 0, read 0, access 7.950 ns" in lines
     # with vwl flat, the gate reaches 95% of it 6 ns after the wordline's edge at 50 ns
     assert figure_dict(access_record(vwl_dip=0.0))[0]["gate_rise_ns"] * 1e9 == pytest.approx(6.0, abs=0.06)
+
+
+@pytest.mark.parametrize("delays, worst, slowest", [
+    ((6.0, 7.0, 12.0, 9.0), 12.0, "row 1 column 0"),
+    ((12.0, 7.0, 6.0, 9.0), 12.0, "row 0 column 0"),
+    ((6.0, 7.0, 9.0, 12.0), 12.0, "row 1 column 1"),
+])
+def test_access_time_is_the_worst_of_every_read(delays, worst, slowest):
+    values, unmeasured, lines = figure_dict(access_record(access=delays))
+    assert unmeasured == []
+    assert values["t_access_ns"] * 1e9 == pytest.approx(worst - 0.05, abs=0.01)
+    assert next(line for line in lines if line.startswith(slowest)).endswith(f"access {worst - 0.05:.3f} ns")
+
+
+def test_a_read_that_leaves_dout_is_not_timed():
+    # the second read misreads, so dout holds its 1 through reads 2 and 3
+    values, unmeasured, lines = figure_dict(access_record(bits=(1, 1, 1, 0)))
+    assert "t_access_ns" not in values
+    assert unmeasured == ["t_access_ns not measured: dout does not move in the read of row 0 column 1"]
+    assert values["misreads"] == 1
+    assert "row 0 column 1: expected 0, read 1, not timed" in lines
 
 
 def test_column_gap_sign_follows_the_order_of_the_edges():
@@ -104,7 +128,7 @@ def test_row_gap_of_a_known_record():
 
 def test_misreads_count_each_wrong_bit():
     assert figure_dict(access_record(bits=(1, 1, 1, 0)))[0]["misreads"] == 1
-    assert figure_dict(access_record(bits=(1, 0, 0, 1)))[0]["misreads"] == 4
+    assert figure_dict(access_record(bits=(0, 1, 0, 1)))[0]["misreads"] == 4
 
 
 def test_vwl_error_takes_the_worse_row_in_both_orders():
@@ -142,8 +166,8 @@ def test_access_post_fails_without_its_record(tmp_path):
 
 # READ RECORD
 
-def read_record(walk_list=array_walks.WALKS, flips=(), done_at_ns=800.0, stop_ns=1680.0):
-    """The two walks as the bench records them; flips lists (walk, bit) read wrong."""
+def read_record(walk_list=array_walks.WALKS, flips=(), done_at_ns=800.0, stop_ns=840.0):
+    """The walk as the bench records it; flips lists (walk, bit) read wrong."""
     t = timebase(stop_ns)
     wave = {"time": t * NS, "v(done)": np.zeros_like(t)}
     for bit in array_walks.saved_bits():
@@ -167,14 +191,14 @@ def test_read_check_passes_a_right_record():
     result = array_walks.check(read_record(), VDD)
     assert result.misreads == 0 and result.done_failures == 0
     assert "walk 1 row 0: read 0xA5C3, expected 0xA5C3" in result.lines
-    assert "walk 2 row 1: read 0xA5C3, expected 0xA5C3" in result.lines
+    assert "walk 1 row 1: read 0x5A3C, expected 0x5A3C" in result.lines
 
 
 def test_read_check_counts_each_wrong_bit_once():
-    result = array_walks.check(read_record(flips={(1, 16), (2, 1), (2, 241)}), VDD)
+    result = array_walks.check(read_record(flips={(1, 16), (1, 1), (1, 241)}), VDD)
     assert result.misreads == 3
     assert any("walk 1 row 0 column 1 (q16)" in line for line in result.lines)
-    assert any("walk 2 row 1 column 15 (q241)" in line for line in result.lines)
+    assert any("walk 1 row 1 column 15 (q241)" in line for line in result.lines)
 
 
 def test_fuse_k_c_is_bit_16c_plus_k():
@@ -187,14 +211,14 @@ def test_fuse_k_c_is_bit_16c_plus_k():
 
 def test_read_check_fails_a_short_record():
     with pytest.raises(measure.MeasureError, match="before the last walk"):
-        array_walks.check(read_record(stop_ns=1200.0), VDD)
+        array_walks.check(read_record(stop_ns=800.0), VDD)
 
 
 def test_read_check_counts_every_bit_when_done_never_rises():
     wave = read_record()
     wave["v(done)"] = np.zeros_like(wave["time"])
     result = array_walks.check(wave, VDD)
-    assert result.done_failures == 2 and result.misreads == 64
+    assert result.done_failures == 1 and result.misreads == 32
 
 
 def test_read_post_prints_misreads(tmp_path):
@@ -230,18 +254,22 @@ def test_lumped_read_array_equals_the_array_but_its_idle_rows():
     array = subckt_lines(ROOT / "cells" / "otter_fuse_array.spice", "otter_fuse_array")
     rows = subckt_lines(ROOT / "benches" / "array_rows.spice", "otter_fuse_array_rows")
     assert rows[0].split()[2:] == array[0].split()[2:]
-    lumped = {f"xdriver{row}" for row in range(2, 16)} | {f"xcolumn{column}" for column in range(16)}
+    idle = {f"xprogram{column}" for column in range(15)}
+    lumped = {f"xdriver{row}" for row in range(2, 16)} | {f"xcolumn{column}" for column in range(16)} | idle
     assert [line for line in array[1:-1] if line.split()[0] not in lumped] == \
         [line for line in rows[1:-1] if line.split()[0] not in lumped]
+    for name in sorted(idle):
+        line = next(line for line in array if line.startswith(f"{name} "))
+        assert line.replace(" column_program", " column_program_idle") in rows
     driver = next(line for line in array if line.startswith("xdriver2 "))
     assert f"{driver} m=14" in rows
     assert not any(line.startswith(f"xdriver{row} ") for row in range(3, 16) for line in rows)
     for column in range(16):
         whole = next(line for line in array if line.startswith(f"xcolumn{column} ")).split()
-        assert whole[1:19] == [f"bf{column}"] + [f"g{row}" for row in range(16)] + ["vss"]
+        assert whole[1:19] == [f"bf{column}"] + [f"g{row}" for row in range(16)] + [f"vssc{column}"]
         assert whole[20:22] == [f"r0={{rfuse_0_{column}}}", f"r1={{rfuse_1_{column}}}"]
         lumped_line = next(line for line in rows if line.startswith(f"xcolumn{column} ")).split()
-        assert lumped_line[1:] == [f"bf{column}", "g0", "g1", "g2", "vss", "array_column_rows",
+        assert lumped_line[1:] == [f"bf{column}", "g0", "g1", "g2", f"vssc{column}", "array_column_rows",
                                    f"r0={{rfuse_0_{column}}}", f"r1={{rfuse_1_{column}}}"]
 
 
@@ -270,7 +298,31 @@ def test_read_bench_records_the_bits_it_checks():
         for column in range(16):
             value = "1k" if (word >> column) & 1 else "300"
             assert f"rfuse_{row}_{column}={value}" in deck
-    for row, word in enumerate(array_walks.WALKS[1].words):
-        for column in range(16):
-            value = "1k" if (word >> column) & 1 else "300"
-            assert f"alter r.xip.xcolumn{column}.rf{row} = {value}" in deck
+    assert "alter" not in deck
+
+
+def device_sizes(line):
+    return {key: value for key, value in (word.split("=") for word in line.split() if "=" in word)}
+
+
+def test_idle_column_output_is_the_nine_outputs_in_one():
+    full = subckt_lines(ROOT / "cells" / "column_program.spice", "column_program")
+    idle = subckt_lines(ROOT / "benches" / "array_rows.spice", "column_program_idle")
+    assert idle[0].split()[2:] == full[0].split()[2:]
+    assert [line for line in full[1:-1] if not line.startswith("xoutput ")] == \
+        [line for line in idle[1:-1] if not line.startswith("xoutput ")]
+    gate, drain, source = next(line for line in full if line.startswith("xoutput ")).split()[1:4]
+    merged = next(line for line in idle if line.startswith("xoutput ")).split()
+    assert merged[1:6] == [drain, gate, source, source, "sg13_hv_pmos"]
+    outputs = [device_sizes(line) for line in subckt_lines(ROOT / "cells" / "header_output.spice", "header_output")
+               if line.startswith("x")]
+    assert len(outputs) == 9
+    sizes = device_sizes(" ".join(merged))
+    assert {output["l"] for output in outputs} == {sizes["l"]}
+
+    def total(key):
+        return sum(float(output[key].rstrip("pu")) for output in outputs)
+
+    for key in ("w", "as", "ad", "ps", "pd"):
+        assert float(sizes[key].rstrip("pu")) == pytest.approx(total(key)), key
+    assert int(sizes["ng"]) == sum(int(output["ng"]) for output in outputs)

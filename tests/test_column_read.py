@@ -19,7 +19,21 @@ def subckt_lines(path, name):
     raise AssertionError(f"{path} has no whole subcircuit {name}")
 
 
-HEADER = subckt_lines(ROOT / "cells" / "prog_header.spice", "prog_header")
+def header_lines():
+    """prog_header's device lines, its reference and output cells expanded in place."""
+    top = subckt_lines(ROOT / "cells" / "prog_header.spice", "prog_header")
+    assert "xreference pulse ren vsel ibias hg hold vwl vdd vprog vss header_reference" in top
+    assert "xoutput hg bf vprog header_output" in top
+    output = {"drain": "bf", "gate": "hg", "source": "vprog"}
+    lines = [line for line in top if line.split()[-1] not in ("header_reference", "header_output")]
+    lines += subckt_lines(ROOT / "cells" / "header_reference.spice", "header_reference")
+    for line in subckt_lines(ROOT / "cells" / "header_output.spice", "header_output"):
+        words = line.split()
+        lines.append(" ".join(words[:1] + [output.get(word, word) for word in words[1:5]] + words[5:]))
+    return lines
+
+
+HEADER = header_lines()
 READ = subckt_lines(ROOT / "benches" / "column_read.spice", "header_read")
 
 

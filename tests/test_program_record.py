@@ -8,8 +8,8 @@ FIGURES = ["prog_ma = 8.85", "prog_ma = 9.03", "unselected_ua = 0.05", "overstre
            "overstress_hv_v = 3.8719", "misreads = 0"]
 
 
-def run_folder(root, name, lines):
-    folder = root / "spec" / "program_full" / name
+def run_folder(root, name, lines, bench="program_full"):
+    folder = root / "spec" / bench / name
     folder.mkdir(parents=True)
     (folder / "run.log").write_text("ngspice\n")
     if lines is not None:
@@ -68,3 +68,34 @@ def test_record_fails_a_run_without_a_post(tmp_path):
 def test_record_needs_a_run(tmp_path):
     with pytest.raises(program_record.RecordError, match="no run of program_full"):
         program_record.runs([tmp_path])
+
+
+# ARRAY RECORD
+
+ARRAY_FIGURES = FIGURES + ["prog_peak_ma = 9.10", "other_column_ua = 1.6"]
+
+
+def test_array_record_holds_the_peak_and_the_other_columns(tmp_path):
+    run_folder(tmp_path / "slow", "slow", ARRAY_FIGURES + [LV, HV], bench="array_program_full")
+    run_folder(tmp_path / "fast", "fast", [line.replace("1.6", "10.5") for line in ARRAY_FIGURES] + [LV, HV],
+               bench="array_program_full")
+    results = program_record.runs([tmp_path / "slow", tmp_path / "fast"], "array_program_full")
+    text, failed = program_record.document(results, ["make array-program"], "today", "array_program_full")
+    assert failed
+    assert text.startswith("Full-length program of the array\n")
+    assert "other_column_ua missed" in text
+    assert text.count("other_column_ua missed") == 1
+
+
+def test_array_record_fails_a_run_without_the_peak(tmp_path):
+    run_folder(tmp_path, "slow", FIGURES + ["other_column_ua = 1.6", LV, HV], bench="array_program_full")
+    text, failed = program_record.document(program_record.runs([tmp_path], "array_program_full"), [], "today",
+                                           "array_program_full")
+    assert failed
+    assert "no prog_peak_ma" in text
+
+
+def test_array_record_needs_a_run_of_its_own_bench(tmp_path):
+    run_folder(tmp_path, "slow", ARRAY_FIGURES)
+    with pytest.raises(program_record.RecordError, match="no run of array_program_full"):
+        program_record.runs([tmp_path], "array_program_full")

@@ -1,0 +1,106 @@
+otter-fuse array mismatch bench: the access bench's four reads with rows from sources, then a DC sweep of a test fuse through the trip
+
+.include cells/sense_core.spice
+.include benches/array_rows.spice
+
+* Trapezoidal steps damped to xmu 0.45, as in the 16-fuse mismatch bench. With gear one sample in
+* 200 stopped with a timestep too small on ibias just after a strobe, at -40 C and at 105 C, and
+* 100 fF on ibias moved the stop to another sample.
+.option method=trap xmu=0.45
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vprog vprog 0 {vprog}
+ib 0 ibias dc 10u
+rib ibias 0 1meg
+vvsel vsel 0 0
+
+* CONTROL
+* The access bench's timing through kit buffers: ren at 30 ns, row 0 at 50 ns, columns 0 and 1,
+* row 1 at 110 ns, columns 0 and 1 again. The DC values set the sweep: ren, row 0 and column 0
+* on, park, column 1 and sae off.
+.param edge=100p
+vren renx 0 dc {vdd} pwl(0 0 30n 0 '30n+edge' {vdd})
+vcol0 col0x 0 dc {vdd} pwl(0 0 70n 0 '70n+edge' {vdd} 90n {vdd} '90n+edge' 0
++ 130n 0 '130n+edge' {vdd} 150n {vdd} '150n+edge' 0)
+vcol1 col1x 0 dc 0 pwl(0 0 90n 0 '90n+edge' {vdd} 110n {vdd} '110n+edge' 0
++ 150n 0 '150n+edge' {vdd} 170n {vdd} '170n+edge' 0)
+vpark parkx 0 dc 0 pwl(0 0 30n 0 '30n+edge' {vdd} 70n {vdd} '70n+edge' 0 110n 0 '110n+edge' {vdd}
++ 130n {vdd} '130n+edge' 0)
+vsae saex 0 dc 0 pwl(0 0 80n 0 '80n+edge' {vdd} 90n {vdd} '90n+edge' 0 100n 0 '100n+edge' {vdd}
++ 110n {vdd} '110n+edge' 0 140n 0 '140n+edge' {vdd} 150n {vdd} '150n+edge' 0
++ 160n 0 '160n+edge' {vdd} 170n {vdd} '170n+edge' 0)
+xbren ren renx vdd 0 sg13g2_buf_2
+xbcol0 col0 col0x vdd 0 sg13g2_buf_2
+xbcol1 col1 col1x vdd 0 sg13g2_buf_2
+xbpark park parkx vdd 0 sg13g2_buf_2
+xbsae sae saex vdd 0 sg13g2_buf_2
+
+* ROWS
+* Each row is a source through 112 ohm, the on-resistance of the array row driver's 480u output
+* PMOS at VSG = VDD, ss, -40 C. The source's edges are set so that the gate follows the driver's
+* own on the access bench at slow: it reaches 95% of VDD 12.8 ns after the row edge, and falls
+* through half of VDD 2.1 ns after it.
+rrow0 g0x g0 112
+rrow1 g1x g1 112
+vrow0 g0x 0 dc {vdd} pwl(0 0 54.6n 0 59.1n '0.7*vdd' 61n '0.9*vdd' 61.8n '0.95*vdd' 64.5n {vdd}
++ 111n {vdd} 112.5n 0)
+vrow1 g1x 0 dc 0 pwl(0 0 114.6n 0 119.1n '0.7*vdd' 121n '0.9*vdd' 121.8n '0.95*vdd' 124.5n {vdd})
+
+* FUSES
+* as in the access bench; fuse (0, 0) is the test fuse of the DC sweep
+.param rfuse_0_0=1e9 rfuse_0_1=300 rfuse_1_0=1k rfuse_1_1=300
+
+* READ PATH
+xcore ibias ren sae bl dout vg vg vdd 0 sense_core
+xload doutb dout vdd 0 sg13g2_buf_1
+cbl bl 0 100f
+
+* BITLINE PARK
+xpark bl bpark park ren vdd 0 column_select
+xrpark bpark 0 0 rppd w=4u l=8.22u
+
+* COLUMNS 0 AND 1
+xselect0 bl bf0 col0 ren vdd 0 column_select
+xselect1 bl bf1 col1 ren vdd 0 column_select
+xcolumn0 bf0 g0 g1 0 0 array_column_rows r0={rfuse_0_0} r1={rfuse_1_0}
+xcolumn1 bf1 g0 g1 0 0 array_column_rows r0={rfuse_0_1} r1={rfuse_1_1}
+
+* OTHER COLUMNS
+* Each idle column is its select's switch with the gate at vss, where its driver holds it, and
+* its fuse line at vss, so the fourteen put their junctions and leakage on bl. Their drivers
+* were 140 of the bench's MOSFETs. Their bit devices of rows 0 and 1 load the two rows.
+xidle2 bl 0 0 0 column_switch
+xidle3 bl 0 0 0 column_switch
+xidle4 bl 0 0 0 column_switch
+xidle5 bl 0 0 0 column_switch
+xidle6 bl 0 0 0 column_switch
+xidle7 bl 0 0 0 column_switch
+xidle8 bl 0 0 0 column_switch
+xidle9 bl 0 0 0 column_switch
+xidle10 bl 0 0 0 column_switch
+xidle11 bl 0 0 0 column_switch
+xidle12 bl 0 0 0 column_switch
+xidle13 bl 0 0 0 column_switch
+xidle14 bl 0 0 0 column_switch
+xidle15 bl 0 0 0 column_switch
+xmbo0 0 g0 0 0 sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u m=14
+xmbo1 0 g1 0 0 sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u m=14
+
+* PROGRAM OUTPUTS
+* Columns 0 and 1 carry their own idle program output and fuse-line hold, as every column of the
+* array does. The shared reference only holds the mirror gate at vprog in a read, so the gate is
+* tied there, and the drain lines' few ohms in series with the outputs' junctions are left out.
+xprogram0 0 ren vprog bf0 vprog vdd vprog 0 column_program
+xprogram1 0 ren vprog bf1 vprog vdd vprog 0 column_program
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(sae) v(dout) v(xcore.x) v(vg) v(bf0) v(xcolumn0.f0)
+tran 0.5n 172n
+wrdata array_mc_tran.txt v(sae) v(dout) v(xcore.x) v(vg)
+dc r.xcolumn0.rf0 400 800 20
+wrdata array_mc_sweep.txt v(xcore.x) v(vg) v(bf0) v(xcolumn0.f0)
+.endc
+.end

@@ -1,0 +1,22 @@
+import os
+import sys
+
+from otter_fuse import array_mc, measure
+
+
+def main(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    tran = measure.read_wrdata(os.path.join(folder, "array_mc_tran.txt"))
+    sweep = measure.read_wrdata(os.path.join(folder, "array_mc_sweep.txt"))
+    misreads, signal, lines = array_mc.read_figures(tran, vdd)
+    offset, trip = array_mc.sweep_figures(sweep)
+    for line in lines:
+        print(line)
+    measure.print_figure("misreads", misreads)
+    measure.print_figure("signal_mv", signal, unit="mV")
+    measure.print_figure("offset_pct", offset)
+    measure.print_figure("trip_ohm", trip)
+
+
+if __name__ == "__main__":
+    main(os.environ.get("SIGNOFF_DIR", sys.argv[1] if len(sys.argv) > 1 else "."))

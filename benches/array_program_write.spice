@@ -1,0 +1,63 @@
+* Written by python3 -m benches.array_records, with the nodes of every device that can see vprog
+wrdata array_program.txt v(clk) v(charge) v(xip.dout) v(done) v(q0) v(q16) v(q32) v(q48) v(q64)
++ v(q80) v(q96) v(q112) v(q128) v(q144) v(q160) v(q176) v(q192) v(q208) v(q224) v(q240) v(q1) v(q17)
++ v(q33) v(q49) v(q65) v(q81) v(q97) v(q113) v(q129) v(q145) v(q161) v(q177) v(q193) v(q209) v(q225)
++ v(q241) v(xip.pulse) v(xip.vsel) v(xip.vwl) v(xip.wl0) v(xip.wl1) v(xip.wl2) v(xip.bf0)
++ v(xip.xselect0.cs) v(xip.bl) v(xip.bf1) v(xip.xselect1.cs) v(xip.bf2) v(xip.xselect2.cs)
++ v(xip.bf3) v(xip.xselect3.cs) v(xip.bf4) v(xip.xselect4.cs) v(xip.bf5) v(xip.xselect5.cs)
++ v(xip.bf6) v(xip.xselect6.cs) v(xip.bf7) v(xip.xselect7.cs) v(xip.bf8) v(xip.xselect8.cs)
++ v(xip.bf9) v(xip.xselect9.cs) v(xip.bf10) v(xip.xselect10.cs) v(xip.bf11) v(xip.xselect11.cs)
++ v(xip.bf12) v(xip.xselect12.cs) v(xip.bf13) v(xip.xselect13.cs) v(xip.bf14) v(xip.xselect14.cs)
++ v(xip.bf15) v(xip.xselect15.cs) v(xip.xcolumn0.f0) v(xip.g0) v(xip.vssc0) v(xip.xcolumn0.f1)
++ v(xip.g1) v(xip.xcolumn0.fidle) v(xip.g2) v(xip.xcolumn1.f0) v(xip.vssc1) v(xip.xcolumn1.f1)
++ v(xip.xcolumn1.fidle) v(xip.xcolumn2.f0) v(xip.vssc2) v(xip.xcolumn2.f1) v(xip.xcolumn2.fidle)
++ v(xip.xcolumn3.f0) v(xip.vssc3) v(xip.xcolumn3.f1) v(xip.xcolumn3.fidle) v(xip.xcolumn4.f0)
++ v(xip.vssc4) v(xip.xcolumn4.f1) v(xip.xcolumn4.fidle) v(xip.xcolumn5.f0) v(xip.vssc5)
++ v(xip.xcolumn5.f1) v(xip.xcolumn5.fidle) v(xip.xcolumn6.f0) v(xip.vssc6) v(xip.xcolumn6.f1)
++ v(xip.xcolumn6.fidle) v(xip.xcolumn7.f0) v(xip.vssc7) v(xip.xcolumn7.f1) v(xip.xcolumn7.fidle)
++ v(xip.xcolumn8.f0) v(xip.vssc8) v(xip.xcolumn8.f1) v(xip.xcolumn8.fidle) v(xip.xcolumn9.f0)
++ v(xip.vssc9) v(xip.xcolumn9.f1) v(xip.xcolumn9.fidle) v(xip.xcolumn10.f0) v(xip.vssc10)
++ v(xip.xcolumn10.f1) v(xip.xcolumn10.fidle) v(xip.xcolumn11.f0) v(xip.vssc11) v(xip.xcolumn11.f1)
++ v(xip.xcolumn11.fidle) v(xip.xcolumn12.f0) v(xip.vssc12) v(xip.xcolumn12.f1)
++ v(xip.xcolumn12.fidle) v(xip.xcolumn13.f0) v(xip.vssc13) v(xip.xcolumn13.f1)
++ v(xip.xcolumn13.fidle) v(xip.xcolumn14.f0) v(xip.vssc14) v(xip.xcolumn14.f1)
++ v(xip.xcolumn14.fidle) v(xip.xcolumn15.f0) v(xip.vssc15) v(xip.xcolumn15.f1)
++ v(xip.xcolumn15.fidle) v(xip.xdriver0.wlb) v(vdd) v(xip.xdriver0.wld) v(xip.xdriver0.p)
++ v(xip.xdriver0.q) v(xip.xdriver0.pa) v(xip.mode) v(xip.rd) v(xip.xdriver0.ng) v(xip.xdriver1.wlb)
++ v(xip.xdriver1.wld) v(xip.xdriver1.p) v(xip.xdriver1.q) v(xip.xdriver1.pa) v(xip.xdriver1.ng)
++ v(xip.xdriver2.wlb) v(xip.xdriver2.wld) v(xip.xdriver2.p) v(xip.xdriver2.q) v(xip.xdriver2.pa)
++ v(xip.xdriver2.ng) v(xip.xsupply.vselb) v(xip.xsupply.vprog_on) v(xip.xsupply.rdp)
++ v(xip.xsupply.sdg) v(xip.xsupply.vdd_on) v(xip.xsupply.nw) v(xip.xsupply.gp) v(vprog)
++ v(xip.xsupply.idle) v(xip.xsupply.pullp) v(xip.xsupply.pull) v(xip.xheader.ref) v(ibias)
++ v(xip.xheader.rg) v(xip.xheader.rs1) v(xip.xheader.rs2) v(xip.xheader.rs3) v(xip.xheader.rs4)
++ v(xip.xheader.rs5) v(xip.xheader.rs6) v(xip.xheader.rs7) v(xip.xheader.pa) v(xip.xheader.cs1)
++ v(xip.xheader.cs2) v(xip.xheader.cs3) v(xip.xheader.cs4) v(xip.xheader.cs5) v(xip.xheader.cs6)
++ v(xip.xheader.cs7) v(xip.xheader.rp) v(xip.hold) v(xip.xheader.vselb) v(xip.xheader.vp)
++ v(xip.xheader.nb) v(xip.xheader.n2) v(xip.xheader.ncs) v(xip.hg) v(xip.xheader.gc)
++ v(xip.xheader.nr) v(xip.xheader.nrs) v(xip.vbank) v(xip.xheader.po) v(xip.xheader.pq) v(xip.ren)
++ v(xip.xheader.hm) v(xip.out0) v(xip.xprogram0.hgc) v(xip.src0) v(xip.xprogram0.pq)
++ v(xip.xprogram0.po) v(xip.pcol0) v(xip.xprogram0.hold) v(xip.xprogram0.hm) v(xip.out1)
++ v(xip.xprogram1.hgc) v(xip.src1) v(xip.xprogram1.pq) v(xip.xprogram1.po) v(xip.pcol1)
++ v(xip.xprogram1.hold) v(xip.xprogram1.hm) v(xip.out2) v(xip.xprogram2.hgc) v(xip.src2)
++ v(xip.xprogram2.pq) v(xip.xprogram2.po) v(xip.pcol2) v(xip.xprogram2.hold) v(xip.xprogram2.hm)
++ v(xip.out3) v(xip.xprogram3.hgc) v(xip.src3) v(xip.xprogram3.pq) v(xip.xprogram3.po) v(xip.pcol3)
++ v(xip.xprogram3.hold) v(xip.xprogram3.hm) v(xip.out4) v(xip.xprogram4.hgc) v(xip.src4)
++ v(xip.xprogram4.pq) v(xip.xprogram4.po) v(xip.pcol4) v(xip.xprogram4.hold) v(xip.xprogram4.hm)
++ v(xip.out5) v(xip.xprogram5.hgc) v(xip.src5) v(xip.xprogram5.pq) v(xip.xprogram5.po) v(xip.pcol5)
++ v(xip.xprogram5.hold) v(xip.xprogram5.hm) v(xip.out6) v(xip.xprogram6.hgc) v(xip.src6)
++ v(xip.xprogram6.pq) v(xip.xprogram6.po) v(xip.pcol6) v(xip.xprogram6.hold) v(xip.xprogram6.hm)
++ v(xip.out7) v(xip.xprogram7.hgc) v(xip.src7) v(xip.xprogram7.pq) v(xip.xprogram7.po) v(xip.pcol7)
++ v(xip.xprogram7.hold) v(xip.xprogram7.hm) v(xip.out8) v(xip.xprogram8.hgc) v(xip.src8)
++ v(xip.xprogram8.pq) v(xip.xprogram8.po) v(xip.pcol8) v(xip.xprogram8.hold) v(xip.xprogram8.hm)
++ v(xip.out9) v(xip.xprogram9.hgc) v(xip.src9) v(xip.xprogram9.pq) v(xip.xprogram9.po) v(xip.pcol9)
++ v(xip.xprogram9.hold) v(xip.xprogram9.hm) v(xip.out10) v(xip.xprogram10.hgc) v(xip.src10)
++ v(xip.xprogram10.pq) v(xip.xprogram10.po) v(xip.pcol10) v(xip.xprogram10.hold)
++ v(xip.xprogram10.hm) v(xip.out11) v(xip.xprogram11.hgc) v(xip.src11) v(xip.xprogram11.pq)
++ v(xip.xprogram11.po) v(xip.pcol11) v(xip.xprogram11.hold) v(xip.xprogram11.hm) v(xip.out12)
++ v(xip.xprogram12.hgc) v(xip.src12) v(xip.xprogram12.pq) v(xip.xprogram12.po) v(xip.pcol12)
++ v(xip.xprogram12.hold) v(xip.xprogram12.hm) v(xip.out13) v(xip.xprogram13.hgc) v(xip.src13)
++ v(xip.xprogram13.pq) v(xip.xprogram13.po) v(xip.pcol13) v(xip.xprogram13.hold)
++ v(xip.xprogram13.hm) v(xip.out14) v(xip.xprogram14.hgc) v(xip.src14) v(xip.xprogram14.pq)
++ v(xip.xprogram14.po) v(xip.pcol14) v(xip.xprogram14.hold) v(xip.xprogram14.hm) v(xip.out15)
++ v(xip.xprogram15.hgc) v(xip.src15) v(xip.xprogram15.pq) v(xip.xprogram15.po) v(xip.pcol15)
++ v(xip.xprogram15.hold) v(xip.xprogram15.hm) i(vdd)

@@ -297,8 +297,8 @@ IP with its own configuration, signoff/otter_fuse_array.toml. Sixteen columns of
 share one sense core. Each column's fuse line bf_c reaches the core's bitline bl through its own
 column select Ms_c, the 400u/0.45u hv NMOS of the column isolation under a local driver, and each
 of the sixteen row drivers drives its row's bit devices in every column. It reads on
-transistors at every corner. It does not program yet: its header has the pulse held at vss,
-and the per-column program outputs come with its programming.
+transistors at every corner, and programs any one of its 256 fuses from vprog through the
+16-fuse IP's header reference and an output of its own in each column.
 
 ```
                  ┌── Ms_park ── 534 ohm rppd           park: ren high, no column selected
@@ -306,8 +306,10 @@ and the per-column program outputs come with its programming.
       │ sense    │     col0      │ fuse (k,0)      │ fuse (k,1)             │ fuse (k,15)
       │ core     │               │ f_k0            │ f_k1                   │ f_k15
       │ (Mir and │               Mb_k0 ◄─ g_k ─────┼─ Mb_k1 ◄─ g_k ── … ────┼─ Mb_k15 ◄── array_row_driver k ◄── wl[k]
-      │ Mbr in   │                                                          │
-      │ ref_leg) │                                   idle header output and hold on bf_15
+      │ Mbr in   │               │ vssc_0          │                        │
+      │ ref_leg) │  drain lines  │ out_0           │ out_1                  │ out_15
+                                Mh_0 ◄─ hg or src  Mh_1                     Mh_15      column outputs in one bank (pcol)
+                                 └──── src_c straps ── vbank ── diode of the header reference (hg) ── vprog
 ```
 
 A column select turns on only once an enable delayed by a 0.7u/0.5u PMOS is up, and the fall of
@@ -324,7 +326,7 @@ takes about 40 pC.
 |---|---|---|
 | vdd, vss, vprog, clk, ibias | | as for the 16-fuse IP |
 | rst_n | input | active low, asserted asynchronously, released through two flops; its release starts the walk |
-| prog, addr[7:0] | input | sampled at the release of rst_n; addr[3:0] is the row and addr[7:4] the column. prog must be held low, because the array's program path is not built: its sequence runs, but no current flows |
+| prog, addr[7:0] | input | static around the release of rst_n, which samples them; addr[3:0] is the row and addr[7:4] the column, and prog high programs fuse (addr[3:0], addr[7:4]) into q[addr], then reads |
 | q[255:0] | output | shadow register, q[16c + k] the fuse of row k and column c, zero from reset until done rises |
 | done | output | high once all 256 fuses are read; the read path is then off |
 
@@ -344,6 +346,59 @@ row's column cycles, so the fifteen idle rows' bits see no clock edge. The array
 (1365 cells in Yosys) shares the reset synchroniser, the program request and sequence, the
 strobe gate and the clock gate with the 16-fuse sequencer, and has a self-checking Icarus bench
 of its own around a behavioural array (make array-logic-test, which make check runs).
+
+### Array program path
+
+The array shares the 16-fuse IP's header reference (cells/header_reference.spice): the
+reference stacks on ibias, the lv stages, the hv cascode and the 1:30 mirror's diode on hg.
+Each column has its own column_program, a 3600u/0.6u hv PMOS output onto its fuse line bf_c,
+nine devices as in the 16-fuse header. Its gate hgc is passed to hg by an hv PMOS while pcol_c
+is high and held at the output's own source otherwise, through a level shift from the VDD
+domain like the header's own off switch, so with VDD absent every output stays off. Each
+column also has its own fuse-line hold on NOR(ren, pcol_c), so while a fuse is programmed the
+other fifteen fuse lines sit at vss. The sequencer drives pcol with the addressed row.
+
+With prog high the sequence is that of the 16-fuse IP, with the pulse ROW_TO_PULSE cycles
+after the addressed row rises:
+
+| cycle | event |
+|---|---|
+| 2 | vwl switches to vprog, every row low |
+| 2 + VWL_CYCLES | row addr[3:0] and pcol[addr[7:4]] rise (VWL_CYCLES is 8) |
+| 2 + VWL_CYCLES + ROW_TO_PULSE | the pulse starts and lasts PROG_CYCLES (250); ROW_TO_PULSE is 4 in the array and 1 in the 16-fuse IP |
+| one and two cycles after the pulse | the row and pcol fall, then vwl switches back to VDD |
+| VWL_CYCLES later | ren rises, and the 274-cycle walk follows as after a plain release |
+
+A programmed row charges sixteen bit-device gates to vprog and pulls vwl down to 2.09 V
+(vprog 3.0 V) and 2.49 V (3.6 V) at slow, -40 C. The row then reaches 95% of vprog 60.0 ns and
+61.1 ns after wl, so the array's pulse starts 80 ns after the row, with the row at 98% of
+vprog (array_program runs at slow, -40 C, 8 uA, 300 ohm, this commit's cells before CI).
+
+The header's NMOS stage is 1:8.46, which centres the program current over mismatch for both
+IPs: in 200 fixed-seed samples the least is 6.7% (16-fuse) and 6.2% (array, far column) over
+8 mA at slow, -40 C, 8 uA, 300 ohm and vprog 3.0 V, and the most 6.2% and 6.5% under 16 mA at
+fast, -40 C, 12 uA, 100 ohm and vprog 3.6 V. The most is at -40 C, about 2% over the figure at
+105 C. The gain is about 1080 times ibias.
+
+The wires of the program path are resistors at wcs in cells/program_wires.spice, from this
+floorplan. Columns stand at 40 um pitch and are 320 um tall, with their rows running across.
+The header's reference and the output bank sit left of column 0 at the array's foot. The bank
+is a 4 by 4 block of 80 um places around the mirror's diode, under a TopMetal2 vprog plate, and
+output 15, of the far column, takes a corner of the bank and the longest drain line. Sheet
+resistances are the kit's wcs values (Metal1 0.135, Metal2 to Metal5 0.103, TopMetal1 0.021,
+TopMetal2 0.0145 ohm/sq); vias and the straps inside each device are left out.
+
+| wire | drawn as | resistance |
+|---|---|---|
+| vprog, pin to the diode's node vbank | 40 um TopMetal2 for 100 um, then half the plate, 3 sq | 43.5 mohm |
+| an output's source strap from vbank | across the 80 um plate, 1 to 3 sq | 14.5 to 43.5 mohm (0.70 mV at 16 mA at a corner) |
+| drain line, bank to column c's foot | 8 um TopMetal1, 540 to 1020 um (67.5 to 127.5 sq) | 1.42 to 2.68 ohm (column 15 the most) |
+| column vss, over the column and along the foot to the pin | 30 um TopMetal2 strap (10.7 sq), 40 um bus | 0.191 to 0.408 ohm (column 15 the most) |
+
+The fuse line inside each column (about 320 um of 6 um Metal3, 5.5 ohm at wcs) is not in
+program_wires yet; we estimate that it costs about 0.4% of the program current at the low end.
+The wire resistors stay at their wcs values at every corner and have no temperature
+coefficient, so at fast they take a little more current than the kit's bcs metal would.
 
 ### Array results
 
