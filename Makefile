@@ -295,8 +295,8 @@ array-supply: sequencer $(CORE_NETLIST)
 # Not run in CI: both IPs' supply benches with each block's vdd behind a sense resistor of its
 # own, the two runs side by side. doc/supply_breakdown.rst records them, failures too, and the
 # target fails when a run does or when the blocks miss the total by more than 1%.
-BREAKDOWN = signoff sim signoff/otter_fuse_breakdown.toml supply_breakdown -j 1 --corner tt --out build/supply_breakdown/otter_fuse
-BREAKDOWN_ARRAY = signoff sim signoff/otter_fuse_array_breakdown.toml supply_breakdown -j 1 --corner tt \
+BREAKDOWN = signoff sim benches/breakdown/otter_fuse_breakdown.toml supply_breakdown -j 1 --corner tt --out build/supply_breakdown/otter_fuse
+BREAKDOWN_ARRAY = signoff sim benches/breakdown/otter_fuse_array_breakdown.toml supply_breakdown -j 1 --corner tt \
 	--out build/supply_breakdown/otter_fuse_array
 
 supply-breakdown: sequencer $(CORE_NETLIST)

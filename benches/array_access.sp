@@ -90,9 +90,11 @@ xdriver1 wl1 mode rd g1 vwl vdd 0 array_row_driver
 xdriver2 0 mode rd gidle vwl vdd 0 array_row_driver m=14
 xsupply vsel mode rd vwl vdd vprog 0 wl_supply
 
-* IDLE HEADER
-* its output and hold sit on column 1, as they sit on the far column in the array
-xheader 0 ren vsel ibias bf1 vwl vdd vprog 0 prog_header
+* COLUMN OUTPUTS
+* Each column's program output is off, its gate at its source, and its hold is released while
+* ren is high. The shared mirror gate hg sits at vprog, as the idle header reference holds it.
+xprogram0 0 ren vprog bf0 vprog vdd vprog 0 column_program
+xprogram1 0 ren vprog bf1 vprog vdd vprog 0 column_program
 
 .control
 set wr_singlescale

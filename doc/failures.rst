@@ -336,7 +336,10 @@ Supply bench split by block did not converge
    CPU time, and was stopped and reverted. A third try skipped the operating point (uic, from
    all nodes at 0 V): the split run had not ended after 18 CPU minutes, where the plain bench
    takes 4, and the plain bench itself read 459.9 uA from that start against 440.8 uA from its
-   operating point, so neither was kept.
+   operating point, so neither was kept. The fourth try put each block's vdd pins behind a
+   1 milliohm sense resistor in a copy of the top cell, which adds no branch equation: its
+   operating point is found as the plain bench's, and the blocks sum to the total (440.3 uA in
+   the 16-fuse IP, 524.2 uA in the array), in make supply-breakdown.
 
 Supply bench stopped at the first wordline
    With the new row driver, wordline supply and header, the supply bench stopped at tt with a
@@ -607,6 +610,46 @@ Column select's enable kicked above VDD
    rows now take the select's hv device alone, as the 16-fuse IP's take column_switch. The
    kick itself stands in signoff/pending until the select's driver is revised, because the
    column gap and its planted fault would move with it.
+
+Program current centred at the wrong high end
+   The 16-fuse IP's high mismatch row was at fast, 105 C, where its reason said the current is
+   most, and the first centring (the NMOS stage at 1:8.6, 172u) kept 6.8% there. At fast,
+   -40 C, 12 uA and 100 ohm the same 200 samples reached 15.29 mA, 4.4% under 16 mA, and 50
+   samples of the array's far column 15.16 mA. The current is about 2% higher cold. Both IPs'
+   high rows now sit at fast, -40 C, and the stage is 1:8.46 (169.2u), which leaves 6.7% and
+   6.2% at the 16-fuse IP's two ends and 6.2% and 6.5% at the array's.
+
+Array program mismatch deck too slow
+   The first array_program_mc deck held all sixteen column outputs and took about 3.6 s a
+   sample on a busy machine, against 1.0 s for the 16-fuse deck. At the operating point only
+   the far column's output conducts, and the others only hold their fuse lines, so the deck
+   keeps that one output and holds the other lines through 1 kohm: about 1.1 s a sample.
+
+Array mismatch deck
+   The first array_mc cut took about 20 s a sample, mostly in the fourteen idle selects'
+   drivers (140 MOSFETs) and the whole header. The idle columns became their select switch
+   with its gate at vss and the header the two columns' own outputs, with the offsets the same
+   to 1e-4% and the sense signal within 0.2 mV: about 10.5 s a sample. With gear steps one
+   sample in 200 stopped with a timestep too small on ibias at 105 C, and a 100 fF capacitor on
+   ibias only moved the stop to another sample at -40 C. The deck takes the 16-fuse mc bench's
+   damped trapezoidal steps (xmu 0.45), with which all 400 samples of make array-mc ran, at
+   about 7 s a sample.
+
+Array supply bench with vprog up
+   The first array_supply run, with vprog at 3.3 V, was stopped by signoff after 30 minutes:
+   its operating point failed both gmin steppings and spent about 9 CPU minutes in source
+   stepping. With vprog grounded, as a read may see it, the operating point takes about 29 s.
+   The bench still costs about 24 CPU minutes, because the sequencer's view holds 5716
+   MOSFETs of logic after the idle rows are merged, so it runs outside CI (make array-supply).
+
+Array supply current over its design target
+   The array draws 524.2 uA at tt against the 425 uA estimate and the 450 uA design target,
+   under the 560 uA limit. The split by block (doc/supply_breakdown.rst) puts the analog blocks
+   at their estimates (row edges 39.7 uA against 36.8, selects 45.0 uA against 46.2, sense
+   core 233 uA) and the sequencer at 195 uA, where the estimate allows about 118 uA. Not yet
+   measured apart: about 76 flops on the free-running clock, one buf_1 on clk driving about 93
+   clock pins with no clock tree in the view, and the merged rows' data gates on the column
+   lines.
 
 Sequencer view
 --------------

@@ -23,22 +23,22 @@ The runs were made on 2026-12-20 by:
      - misreads
      - result
    * - slow
-     - 9.041 to 9.237
-     - 0.0009966
-     - 1.036
+     - 9.118 to 9.277
+     - 0.0008256
+     - 1.04
      - 3.094
      - 0
      - pass
    * - fast
-     - 10.54 to 10.83
-     - 0.01015
+     - 10.67 to 10.91
+     - 0.01013
      - 1.347
      - 3.725
      - 0
      - pass
    * - fast_temp_-40.0
-     - 10.78 to 10.98
-     - 0.001003
+     - 10.85 to 11.08
+     - 0.001325
      - 1.346
      - 3.732
      - 0
@@ -46,7 +46,7 @@ The runs were made on 2026-12-20 by:
 
 The worst stress of each run, where the post found it:
 
-- slow, lv: 1.036 V, d-b of xip.xheader.xnc at 251.5 ns
+- slow, lv: 1.04 V, d-b of xip.xheader.xreference.xnc at 251.5 ns
 - slow, hv: 3.094 V, d-s of xip.xdriver1.xmc at 5270.4 ns
 - fast, lv: 1.347 V, d-s of xip.xsupply.xrnl at 5471.2 ns
 - fast, hv: 3.725 V, d-s of xip.xsupply.xvs at 70.8 ns

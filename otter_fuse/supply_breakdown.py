@@ -3,6 +3,7 @@ import datetime
 import os
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy
@@ -184,31 +185,30 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
 def logged_figures(folder, bench):
-    """Figures of the one tt run of a bench under a signoff sim output folder, or the reason there are none."""
-    logs = sorted(Path(folder).glob(f"spec/{bench}/*/run.log"))
-    if len(logs) != 1:
-        return None, f"{len(logs)} runs of {bench} under {folder}"
+    """Figures of the one tt run of a command bench under a signoff sim output folder, or the reason there are none."""
+    runs = sorted(path for path in Path(folder).glob(f"spec/{bench}/*") if path.is_dir())
+    if len(runs) != 1:
+        return None, f"{len(runs)} runs of {bench} under {folder}"
+    path = runs[0] / "command.log"
+    if not path.is_file():
+        return None, f"no {path}"
     found = {}
-    for name in ("run.log", "post.log"):
-        path = logs[0].with_name(name)
-        if not path.is_file():
-            continue
-        for line in path.read_text().splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    return None, f"{path}: unreadable figure line {line!r}"
+    for line in path.read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                return None, f"{path}: unreadable figure line {line!r}"
     if "idd_ua" not in found:
-        return None, f"the run printed no figures; see {logs[0]}"
+        return None, f"the run printed no figures; see {path}"
     return found, ""
 
 
 def ip_section(name, found, reason, command):
     """The section of one IP, and whether its run failed or its blocks miss the total by over 1%."""
-    lines = [name, "-" * len(name), "", f"The window is {WINDOWS[name]}. The run was made by:", "",
-             f"- ``{command}``", ""]
+    lines = [name, "-" * len(name), ""] + textwrap.wrap(f"The window is {WINDOWS[name]}. The run was made by:", 96)
+    lines += ["", f"- ``{command}``", ""]
     if found is None:
         return lines + [f"The run failed: {reason}.", ""], True
     blocks = [block for block in list(TITLES) if f"{block}_ua" in found]
@@ -216,7 +216,7 @@ def ip_section(name, found, reason, command):
     lines += [".. list-table::", "   :header-rows: 1", "", "   * - block", "     - current, uA", "     - share of the total"]
     for block in blocks:
         current = found[f"{block}_ua"]
-        lines += [f"   * - {TITLES[block]}", f"     - {current:.1f}", f"     - {100 * current / total:.1f}%"]
+        lines += [f"   * - {TITLES[block]}", f"     - {current:.4g}", f"     - {100 * current / total:.1f}%"]
     lines += ["   * - sum of the blocks", f"     - {found['sum_ua']:.1f}", f"     - {100 * found['sum_ua'] / total:.1f}%",
               "   * - total from the vdd source", f"     - {total:.1f}", "     - 100%", ""]
     return lines, abs(found["sum_ua"] - total) > 0.01 * total

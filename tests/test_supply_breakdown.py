@@ -103,7 +103,7 @@ def test_block_currents_need_every_resistor():
 def write_run(folder, text):
     run = folder / "spec" / "supply_breakdown" / "tt"
     run.mkdir(parents=True)
-    (run / "run.log").write_text(text)
+    (run / "command.log").write_text(text)
 
 
 def record(tmp_path, *runs):
@@ -123,7 +123,7 @@ def test_record_lists_each_block_against_the_total(tmp_path):
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "record.rst").read_text()
     assert "- ``make otter_fuse``" in text
-    assert "   * - sense core\n     - 200.0\n     - 55.4%" in text
+    assert "   * - sense core\n     - 200\n     - 55.4%" in text
     assert "   * - sum of the blocks\n     - 360.6" in text and "   * - total from the vdd source\n     - 361.0" in text
 
 
@@ -154,7 +154,7 @@ def test_record_refuses_a_garbled_figure(tmp_path):
 def test_breakdown_bench_holds_every_cell_of_its_ip(name):
     with open(ROOT / "signoff" / f"{name}.toml", "rb") as handle:
         config = tomllib.load(handle)
-    with open(ROOT / "signoff" / f"{name}_breakdown.toml", "rb") as handle:
+    with open(ROOT / "benches" / "breakdown" / f"{name}_breakdown.toml", "rb") as handle:
         breakdown = tomllib.load(handle)
     cells = set(config["library"]["cells"]) | {cell["name"] for cell in config["cell"] if cell.get("schematic") == ""}
     bench = breakdown["bench"][0]

@@ -6,7 +6,7 @@ programmed from a second supply, vprog, on sg13_hv devices. The read is built to
 misreads over corners and mismatch from 1.32 V down to 0.9 V, and from -40 C to 105 C. An
 unprogrammed fuse is at most 300 ohm and a programmed one at least 1 kohm. The datasheet is
 doc/datasheet.rst. A second IP, otter_fuse_array, reads 256 fuses in 16 columns through the
-same sense core (see The 16 by 16 array below); it does not program yet.
+same sense core and programs any one of them (see The 16 by 16 array below).
 
 The sense is current-mode. A source-follower clamp holds the selected fuse near 38 mV at the
 trip, a PMOS mirror copies the current of a 550 ohm reference leg onto the column's clamp drain
@@ -45,14 +45,14 @@ wordline supply vwl, which wl_supply makes from VDD in a read and from vprog in 
 column isolation Mi keeps vprog away from every lv device of the sense core, and its replica
 Mir and the bit device's replica Mbr sit in the reference leg, so the trip stays at 550 ohm of
 fuse. In program ren stays low, vwl switches to vprog with every row low, the addressed row
-rises, and the program header drives about 1050 times ibias into bf for PROG_CYCLES cycles (250 by
+rises, and the program header drives about 1080 times ibias into bf for PROG_CYCLES cycles (250 by
 default, 5 us at 50 MHz). The fuse line is held at vss whenever neither a read nor a program is
 on, so it cannot drift up with vprog. The walk then reads every row as after a plain reset.
 
 - The header takes ibias in program through its own reference, two stacks of eight 160u/1u
   lv NMOS in series. Their threshold lies about 90 mV under that of the clamp bias's 0.45u
   diode, so they draw 85 to 93% of ibias, and their area holds the program current to under
-  1% a sigma of mismatch. The copy goes through a 1:5 lv PMOS stage, a 1:8.2 lv NMOS stage
+  1% a sigma of mismatch. The copy goes through a 1:5 lv PMOS stage, a 1:8.46 lv NMOS stage
   under an hv cascode (whose gate comes from a replica stack fed from vwl) and a 1:30 hv PMOS
   mirror of 3600u/0.6u onto bf, which stays within 5% of saturation with 0.42 V across it.
   The pulse switches the NMOS stage's source. While the IP is idle the stacks' gates follow
@@ -164,7 +164,11 @@ not at vprog, and a reset ends the pulse at once.
 | cells/fuse_column.spice | 16 bench-model fuses (rfuse0 to rfuse15) on 200u/0.45u hv bit devices |
 | cells/row_driver.spice | one row's driver: VDD-domain read edges, a level shifter for program |
 | cells/wl_supply.spice | the wordline supply vwl, from VDD in read and vprog in program |
-| cells/prog_header.spice | the program current source from vprog onto bf with its own reference on ibias, and the fuse line's hold |
+| cells/prog_header.spice | the 16-fuse IP's program header: header_reference, one header_output onto bf, and the fuse line's hold |
+| cells/header_reference.spice | the header's own reference on ibias, its lv stages, the hv cascode, the 1:30 mirror's diode on hg and its off switch, shared by both IPs |
+| cells/header_output.spice | the 1:30 side of the header's mirror, nine 400u/0.6u hv PMOS |
+| cells/column_program.spice | the array's column output: a header_output whose gate is switched to hg by pcol, and the column's fuse-line hold |
+| cells/program_wires.spice | the array's program wires at wcs from its floorplan: the vprog strap, the output sources' straps, the drain lines and the columns' vss |
 | cells/column_switch.spice | Mi, the hv column isolation between the column's bf and the core's bl, outside the core |
 | cells/clamp_bias.spice | replica diode and 1.5 kohm rppd from ibias, 1 pF MIM on VC, bitline hold |
 | cells/clamp_pair.spice | matched 48u/0.45u clamps and the two 1 kohm bleeds, switched by ren |
@@ -182,7 +186,8 @@ not at vprog, and a reset ends the pulse at once.
 | rtl/otter_fuse_program.sv, rtl/otter_fuse_strobe.sv, rtl/otter_fuse_clock_gate.sv | what both sequencers share: reset synchroniser, program request and sequence, strobe gate, clock gate |
 | benches/sequencer_cosim.spice | the sequencer in Icarus through d_cosim, behind the kit stdcells of its netlist on the nodes that it drives or reads inside the IP (the cells on the IP's own pins are left out) |
 | benches/ | the decks and their posts; column.spice, column_read.spice, strobes.spice, wordlines.spice, access_reads.spice, program_ip.spice and walk.spice are the stimulus that several decks share. program_mc.sp runs the header with its reference, the sense core's clamp bias and column switch, and the fuse column with a bench fuse, over mismatch, and program_reset.sp asserts rst_n in the middle of the pulse. program_rows.spice is the IP with rows 4 to 15, which the program bench never raises, in one driver of m = 12, and column_read.spice holds the header's and the wordline supply's read state for the mc bench and the model's block runs |
-| benches/array_*.sp, benches/array_*.spice | the array's read and access benches, array_rows.spice (the array with rows 2 to 15 lumped) and array_sequencer_cosim.spice (the array's sequencer in Icarus through d_cosim, behind kit buffers on the lines that it drives inside the IP) |
+| benches/array_*.sp, benches/array_*.spice | the array's benches, array_rows.spice (the array with rows 2 to 15 lumped, and the outputs of columns 0 to 14 as one device each) and array_sequencer_cosim.spice (the array's sequencer in Icarus through d_cosim, behind kit buffers on the lines that it drives inside the IP). array_program_ip.spice is the stimulus of the program and reset benches, and array_records.py writes their record files |
+| benches/breakdown/ | the configurations of make supply-breakdown, outside CI |
 | synth/ | Yosys synthesis on sg13g2_stdcell, and the sequencer's SPICE view on the kit's cells, which Yosys writes behind the kit input buffers and output drivers of synth/otter_fuse_seq_io.v |
 | flow/ | the sequencer through the stock OpenROAD flow, its constraints and its timing at each corner |
 | model/ | the real-number model of the sense core, column and program header, its access bench, and its block-run decks |
@@ -253,16 +258,21 @@ header enabled with ren fails 6010 checks of the logic bench and the short row w
 the mirror's well tap on vdd fails LVS of the drawn core.
 
 Notes on the figures:
-- The program current is now about 1050 times ibias, from the header's own reference. Its
-  spread over the 40 runs of the program bench and the mismatch runs sit inside the window with
-  a margin at both ends, where the last landing's were 2% from each end with no mismatch run.
+- The program current is about 1080 times ibias, from the header's own reference, with the
+  NMOS stage at 1:8.46 (1:8.2 at the last landing). Over mismatch it keeps at least 6% inside
+  8 to 16 mA at both ends in both IPs, where the last landing kept 3.2% at the low end. The
+  most is at fast, -40 C, about 2% over its figure at 105 C, so the high mismatch row
+  (program_mc_high) now runs there. The header is now two cells that the array shares,
+  header_reference and header_output, with the same devices.
 - The design target for overstress is 95% of each limit (1.38 V lv, 3.76 V hv) in every run.
   The full-length program (`make program`, doc/program.rst, run on the cells and benches of
   this commit, which keeps the whole IP with all 16 drivers) reached 1.347 V lv and 3.732 V hv,
   on the wordline supply's xrnl and xvs, at fast and at fast, -40 C.
 - The supply current fell by 80 uA with the row driver's follower, which stops the output
-  stage fighting its read pull-down. The split of the current by block is not measured yet
-  (pending row supply_breakdown).
+  stage fighting its read pull-down. Split by block at tt (make supply-breakdown,
+  doc/supply_breakdown.rst), the sense core draws 229.8 uA, the sequencer 85.5 uA, wl_supply
+  84.2 uA (most of it the row drivers' charge from vwl), the row drivers 30.0 uA from VDD and
+  the bias source 10.8 uA, 440.3 uA in all, equal to the plain bench's total.
 - The 0.8 V stretch row is still missed at -40 C. A copy of the mc bench that drove its rows
   from sources with the driver's 0.9 V edges read every bit at 0.8 V in 4 samples, so the slower
   hv row at 0.8 V is what costs the bit. The bit is the 300 ohm read: just before its strobe X
@@ -407,14 +417,19 @@ drivers, wl_supply and header as schematics. array_read is the whole array with 
 in d_cosim, built with its walk cut to rows 0 and 1 (WALK_ROWS = 2), so that it reads two rows
 of every column. Rows 2 to 15, which that walk never raises, are one driver of m = 14 and one
 bit device of m = 14 in each column (benches/array_rows.spice), and a test holds every other
-line equal to the array's. It reads 0xA5C3 in row 0 and its complement in row 1, bit c in
-column c, then both complemented after a reset. array_access reads two columns of two rows
-from ren low, on the sequencer's timing from sources through kit buffers, with the other
-fourteen selects off on bl and their bit devices on the two rows; its reads are 300 ohm, 1 kohm
-after it, an open fuse after a row cycle and 300 ohm after it. Figures are from the CI run
-named under Run time, of commit f6b855e (SIGNOFF OPEN, with every row that is not built in
-signoff/pending). The array's rising row reached 95% of vwl 12.8 ns after its clock edge at
-slow, before the first select 20 ns after it.
+line equal to the array's; the outputs of columns 0 to 14, which none of its benches
+programs, are one device each of the nine's total size. It reads 0xA5C3 in row 0 and its
+complement in row 1, bit c in column c, in one walk, so every column reads both fuse limits.
+array_access reads two columns of two rows from ren low, on the sequencer's timing from
+sources through kit buffers, with the other fourteen selects off on bl and their bit devices
+on the two rows. Its reads are an open fuse, 300 ohm, 1 kohm after the row cycle and 300 ohm,
+so dout moves on every read and the first read of each row, after the row cycle and park's
+fall, is timed too. array_mc is array_access over 50 fixed-seed samples with the rows from
+sources through the driver's 112 ohm output and a DC sweep of a test fuse for the trip.
+array_program programs fuse (1, 15) of the far column (addr 0xF1) with a 10-cycle pulse and
+reads the two-row walk after it; array_program_reset asserts rst_n 50 ns into the pulse;
+array_vprog_first brings vprog up before VDD; array_program_mc holds the header reference,
+the far column's output and its wires at the operating point.
 
 | row | limit | this commit | worst at |
 |---|---|---|---|
@@ -484,6 +499,10 @@ last measured run took 15 min 35 s and 99.5 CPU minutes (see Run time).
 | `make logic-bench` | the sequencer's self-checking bench around the model, in Icarus |
 | `make array-logic-test` | the array sequencer's self-checking bench around a behavioural array, at 16 rows and at the array_read bench's 2 rows |
 | `signoff sim signoff/otter_fuse_array.toml array_access --corner slow` | the array's access bench while designing; `array_read` runs its two-row walks the same way |
+| `make array-program` | the array's full-length program outside CI: the sequencer as built programs fuse (1, 15) of the whole array at slow and at fast, and the whole walk runs to done; it writes doc/array_program.rst, failures too, and exits non-zero when a run failed |
+| `make array-mc` | 200 fixed-seed samples of array_mc at slow, -40 C and 105 C, outside CI; it writes doc/array_mc.rst with the misreads, offset and sense signal |
+| `make array-supply` | the array's supply bench at tt on the sequencer's kit transistors, about 24 CPU minutes, outside CI |
+| `make supply-breakdown` | both IPs' supply benches with each block's vdd behind a 1 milliohm sense resistor, outside CI; it writes doc/supply_breakdown.rst |
 | `make datasheet` | every bench at every corner, the model, and access runs over temperature, then doc/characteristics.rst, doc/model_parameters.rst and the datasheet's curves (about 45 min on 8 cores) |
 | `make threshold` | the recorded sweep of the trip resistance: 60 runs of the threshold bench on the extracted core, at every corner, -40 C and 105 C, ibias at 8, 10 and 12 uA, on time and late; it rewrites doc/threshold.rst and doc/plots/threshold.png, and exits non-zero when a run failed. Not run in CI |
 | `make program` | the full-length program outside CI: the sequencer as built, with its 250-cycle pulse, programs row 1 at slow, at fast and at fast, -40 C, and the walk runs to done; it writes doc/program.rst with the worst stressed device of each run, failures too, and exits non-zero when a run failed |
