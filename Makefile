@@ -261,6 +261,24 @@ array-program: build/sequencer/otter_fuse_array_seq.vvp $(CORE_NETLIST)
 	    --bench array_program_full --command "$(ARRAY_PROGRAM_SLOW)" --command "$(ARRAY_PROGRAM_FAST)" \
 	    --record doc/array_program.rst
 
+# ARRAY PROGRAM MISMATCH
+# Not run in CI: 200 samples of array_program_mc at each end of the window, slow, -40 C, 8 uA,
+# 300 ohm and fast, -40 C, 12 uA, 100 ohm, the far column with its wires. doc/array_program_mc.rst
+# records both, failures too, and the target fails when a sample does.
+ARRAY_PROGRAM_MC = signoff sim signoff/otter_fuse_array.toml array_program_mc --samples 200
+ARRAY_PROGRAM_MC_LOW = $(ARRAY_PROGRAM_MC) --corner slow --at temp=-40 --at ibias=8u --at rprog=300 \
+	--out build/array_program_mc/low
+ARRAY_PROGRAM_MC_HIGH = $(ARRAY_PROGRAM_MC) --corner fast --at temp=-40 --at ibias=12u --at rprog=100 \
+	--out build/array_program_mc/high
+
+.PHONY: array-program-mc
+array-program-mc:
+	$(ARRAY_PROGRAM_MC_LOW) && $(ARRAY_PROGRAM_MC_HIGH); \
+	$(PYTHON) -m otter_fuse.program_mc_record --samples 200 \
+	    --run "slow, -40 C, 8 uA, 300 ohm" build/array_program_mc/low \
+	    --run "fast, -40 C, 12 uA, 100 ohm" build/array_program_mc/high \
+	    --command "$(ARRAY_PROGRAM_MC_LOW)" --command "$(ARRAY_PROGRAM_MC_HIGH)" --record doc/array_program_mc.rst
+
 # ARRAY MISMATCH
 # Not run in CI: 200 samples of array_mc at slow, -40 C and 105 C, the two runs side by side
 # on one core each. doc/array_mc.rst records both, failures too, and the target fails when a

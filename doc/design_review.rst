@@ -323,9 +323,9 @@ and 14 name runs of the drawn and extracted core.
      - The outputs stand in one bank beside the diode on its own vprog node, each fuse line
        runs from there to its column, and the wire resistances from a floorplan are resistors
        in the schematic.
-     - array_program_current_low and _high and array_program_mc_low and _high, at the far
-       column with the wire resistors of cells/program_wires.spice in; the output bank and its
-       source straps are in cells/program_wires.spice.
+     - array_program_current_low and _high at the far column with the wire resistors of
+       cells/program_wires.spice in, and 200 mismatch samples at each end of the window by make
+       array-program-mc (doc/array_program_mc.rst, outside CI for its CPU time).
    * - 34
      - The program address and the shadow register's index were transposed, so 240 of 256
        addresses would blow a fuse other than q[addr].

@@ -684,6 +684,12 @@ Gate-level read stalled at slow
 Set-up
 ------
 
+Core configuration without the split header
+   The first fresh-clone run after the header was split into header_reference and
+   header_output failed signoff/sense_core.toml: its core bench includes prog_header from its
+   own list of schematic files, which did not yet name the two new cells, so every run stopped
+   on an unknown subckt. The list names them now.
+
 CI over its time on 8 cores
    The fresh-clone run of commit f83c568 took 52 min and 313 CPU minutes. Wider fingers for Mi,
    Mir and Mbr, trtol 7 in the co-simulated decks, a lighter mc deck with trapezoidal steps,
