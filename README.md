@@ -198,10 +198,9 @@ not at vprog, and a reset ends the pulse at once.
 
 Every figure below is on the sense core as drawn and extracted, with its parallel fingers
 merged, and with the column isolation, the column, its drivers, wl_supply and the header as
-schematics. This commit's figures come from the `.ci/run` of commit f6b855e on a fresh clone
+schematics. This commit's figures come from the `.ci/run` of commit 51b9239 on a fresh clone
 (`signoff run` on signoff/otter_fuse.toml and signoff/sense_core.toml, both SIGNOFF PASS). The
-last landing's figures are those of its README, from the `.ci/run` of commit 0a13476, on
-Magic's netlist of the core with Mi inside it. The program bench holds rows 4 to 15, which it
+last landing's figures are those of its README, from the `.ci/run` of commit f6b855e. The program bench holds rows 4 to 15, which it
 never raises, in one driver of m = 12, and the make program record keeps the whole IP; the
 program_mc operating points take the sense core's clamp bias and the column switch from their
 cells. The mismatch rows use 200 fixed-seed samples at each temperature, and ibias is 10 uA
@@ -211,36 +210,36 @@ unless a row says otherwise.
 |---|---|---|---|---|
 | pattern read, typical (read_typical) | 0 misreads | 0 | 0 | tt |
 | pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | 0 at each corner | every corner |
-| access time (access_time) | at most 20 ns | 13.60 ns | 13.39 ns | slow, 0.9 V, -40 C |
+| access time (access_time) | at most 20 ns | 13.39 ns | 13.39 ns | slow, 0.9 V, -40 C |
 | misreads over mismatch (mismatch_reads) | 0 | 0 in 400 samples | 0 in 400 samples | slow, -40 C and 105 C |
-| offset sigma, share of Iref (offset_sigma) | at most 6% | 3.07% (-40 C), 2.36% (105 C) | 3.25% (-40 C), 2.56% (105 C) | slow |
-| selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0759 V | 0.0757 V | fast, 1.32 V, 105 C |
-| forward junction current (junction_current) | at most 2 uA | 0.054 uA | 0.055 uA | fast, 1.32 V, 105 C |
-| supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 441 uA | 440 uA | tt, 1.2 V, 27 C |
+| offset sigma, share of Iref (offset_sigma) | at most 6% | 3.25% (-40 C), 2.56% (105 C) | 3.25% (-40 C), 2.56% (105 C) | slow |
+| selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0757 V | 0.0757 V | fast, 1.32 V, 105 C |
+| forward junction current (junction_current) | at most 2 uA | 0.055 uA | 0.055 uA | fast, 1.32 V, 105 C |
+| supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 440 uA | 440 uA | tt, 1.2 V, 27 C |
 | mirror VSG (own row mirror_vsg) | at most 0.47 V | 0.425 V | 0.425 V | slow, 0.9 V, -40 C |
-| junction current when hot (own row junction_slow_hot) | at most 2 uA | 0.151 uA | 0.150 uA | slow, 0.9 V, 105 C |
+| junction current when hot (own row junction_slow_hot) | at most 2 uA | 0.150 uA | 0.150 uA | slow, 0.9 V, 105 C |
 | selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0867 V | 0.0867 V | slow, 105 C, 12 uA |
 | access bench misreads (own row access_misreads) | 0 | 0 | 0 | every corner, -40 C and 105 C, 8 and 12 uA |
-| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 14.1 mV | 14.3 mV | slow, -40 C, 8 uA |
+| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 14.3 mV | 14.3 mV | slow, -40 C, 8 uA |
 | 0.8 V misreads (stretch low_supply_reads) | 0 | 1 bit (the 300 ohm read) in each of the 200 samples at -40 C, 0 at 105 C (missed) | 1 bit (the 300 ohm read) in each of the 200 samples at -40 C, 0 at 105 C (missed) | slow |
 | 800 ohm programmed limit (stretch programmed_800) | 0 | 0 in 400 samples | 0 in 400 samples | slow |
 | core reads on a bench column (core_reads) | 0 misreads | 0 at each corner | 0 at each corner | every corner |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | 0 errors, match | 0 errors, match | sense_core |
-| model against transistors, access time (model_agreement) | at most 15% | 2.53% | 2.65% | sf |
-| model against transistors, decision time (own row model_decision) | at most 15% | 2.25% | 5.63% | fast |
+| model against transistors, access time (model_agreement) | at most 15% | 2.65% | 2.65% | sf |
+| model against transistors, decision time (own row model_decision) | at most 15% | 5.63% | 5.63% | fast |
 | model's trip resistance (own row model_trip) | 408 to 735 ohm | 503 to 604 ohm | 503 to 604 ohm | fast to slow |
 | model's misreads on the access reads (own row model_misreads) | 0 | 0 | 0 | every corner |
 | sequencer's bench around the model (logic_bench) | 0 failures | 0 | 0 | RTL |
 | unknown outputs after reset (logic_reset) | 0 | 0 | 0 | RTL |
 | reads with vprog grounded and at 3.6 V (own row access_misreads_vprog), at 3.0 V (access_misreads_slow) | 0 | 0 | 0 | slow |
-| access time with vprog grounded and at 3.6 V (own row access_time_vprog) | at most 20 ns | 13.60 ns | 13.40 ns | slow |
+| access time with vprog grounded and at 3.6 V (own row access_time_vprog) | at most 20 ns | 13.40 ns | 13.40 ns | slow |
 | row gap, vprog at the corner's value (own row row_gap) | at least 0 ns | 0.52 ns | 0.52 ns | fast, -40 C, 12 uA |
 | row gap, vprog grounded (own row row_gap_grounded) | at least 0 ns | 0.59 ns | 0.59 ns | fast |
 | row gap, vprog 3.6 V (own row row_gap_vprog_high) | at least 0 ns | 3.48 ns | 3.48 ns | slow |
-| program current after the header settles (own row program_current) | 8 to 16 mA | 8.38 to 14.22 mA | 8.38 to 14.22 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
-| program current over mismatch (own rows program_mc_low, program_mc_high) | 8 to 16 mA on every sample | 8.26 to 8.60 mA; 13.45 to 14.18 mA | 8.26 to 8.60 mA; 13.45 to 14.18 mA | slow, -40 C, 8 uA, 300 ohm; fast, 105 C, 12 uA, 100 ohm |
-| most loaded unselected fuse during the pulse (own row unselected_current) | at most 10 uA | 0.069 uA | 0.069 uA | fast, 105 C |
-| overstress, lv, program run (own row program_overstress_lv) | at most 1.45 V | 1.351 V | 1.351 V | fast, 105 C: the header's xnc, n2 to vss |
+| program current after the header settles (own row program_current) | 8 to 16 mA | 8.38 to 14.22 mA | 8.55 to 14.73 mA | slow, 105 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
+| program current over mismatch (own rows program_mc_low, program_mc_high) | 8 to 16 mA on every sample | 8.26 to 8.60 mA; 13.45 to 14.18 mA | 8.54 to 8.81 mA; 14.19 to 15.00 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C (105 C at the last landing), 12 uA, 100 ohm |
+| most loaded unselected fuse during the pulse (own row unselected_current) | at most 10 uA | 0.069 uA | 0.083 uA | fast, 105 C |
+| overstress, lv, program run (own row program_overstress_lv) | at most 1.45 V | 1.351 V | 1.359 V | fast, 105 C: the header's xnc, n2 to vss |
 | overstress, hv, program run (own row program_overstress_hv) | at most 3.96 V | 3.732 V | 3.732 V | fast, -40 C: the wordline supply's xvs, vprog_on to vprog |
 | misreads of the programmed row and its neighbours (own row program_misreads) | 0 | 0 | 0 | every run |
 | vwl back before the walk, program with vprog 3.6 V (own row program_vwl_margin) | at least 0 ns | 73.7 ns | 73.7 ns | slow |
@@ -248,7 +247,7 @@ unless a row says otherwise.
 | reset in the pulse: current into VDD (own rows reset_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | 0 mA, 0 pC | fast and sf, vprog 3.6 V |
 | reset in the pulse: overstress (own rows reset_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.347 V, 3.726 V | 1.347 V, 3.726 V | fast |
 | reset in the pulse: vwl back before the walk (own row reset_vwl_margin) | at least 0 ns | 88.1 ns | 88.1 ns | sf |
-| largest fuse current, vprog before VDD (own row vprog_first_fuses) | at most 10 uA | 2.33 uA | 2.34 uA | tt |
+| largest fuse current, vprog before VDD (own row vprog_first_fuses) | at most 10 uA | 2.34 uA | 2.34 uA | tt |
 | overstress, vprog before VDD (own rows vprog_first_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.320 V, 3.602 V | 1.320 V, 3.602 V | fast; slow |
 
 The planted faults are each caught in that run: the mirror's well on vdd reads mirror_vsg
@@ -429,37 +428,75 @@ sources through the driver's 112 ohm output and a DC sweep of a test fuse for th
 array_program programs fuse (1, 15) of the far column (addr 0xF1) with a 10-cycle pulse and
 reads the two-row walk after it; array_program_reset asserts rst_n 50 ns into the pulse;
 array_vprog_first brings vprog up before VDD; array_program_mc holds the header reference,
-the far column's output and its wires at the operating point.
+the far column's output and its wires at the operating point. Figures are from the CI run
+named under Run time (SIGNOFF OPEN, with every row that is not built in signoff/pending),
+and those of the make targets from their records. The array's rising row reached 95% of vwl
+12.8 ns after its clock edge at slow, before the first select 20 ns after it.
 
 | row | limit | this commit | worst at |
 |---|---|---|---|
 | pattern read, typical (array_read_typical) | 0 misreads | 0 | tt |
 | pattern read, every corner (array_read_pattern) | 0 misreads | 0 at each corner | every corner |
-| access time, select edge to valid data (own row array_access_time) | at most 20 ns (design target 16 ns) | 13.05 ns | slow, 0.9 V, -40 C |
-| selected-fuse voltage with the select's kick (own rows array_fuse_voltage_hot, _cold) | at most 0.1 V | 0.0795 V; 0.0768 V | fast, 105 C; fast, -40 C |
+| access time, select edge to valid data, every read timed (own row array_access_time) | at most 20 ns (design target 16 ns) | 13.31 ns, the first read of row 0 | slow, 0.9 V, -40 C |
+| selected-fuse voltage with the select's kick (own rows array_fuse_voltage_hot, _cold) | at most 0.1 V | 0.0830 V; 0.0804 V | fast, 105 C; fast, -40 C |
 | column gap, vprog at the corner's value and grounded (own rows array_column_gap, _grounded) | at least 0 ns | 0.280 ns; 0.279 ns | fast |
-| row gap, sixteen gates a row (own rows array_row_gap, _grounded) | at least 0 ns | 0.698 ns; 0.698 ns | fast |
-| vwl from VDD at each row's first strobe (own rows array_vwl_strobe, _grounded) | at most 5% | 0.077%; 0.077% | slow |
+| row gap, sixteen gates a row (own rows array_row_gap, _grounded) | at least 0 ns | 0.699 ns; 0.699 ns | fast |
+| vwl from VDD at each row's first strobe (own rows array_vwl_strobe, _grounded) | at most 5% | 0.076%; 0.076% | slow |
 | access bench misreads (own rows array_access_misreads, _grounded) | 0 | 0 | every corner |
+| misreads over 50 mismatch samples (own row array_mismatch_reads) | 0 | 0, least sense signal 54.7 mV, offset sigma 3.22% | slow, -40 C |
+| program current after the header settles, far column (own rows array_program_current_low, _high) | 8 to 16 mA | 8.50 mA; 14.59 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
+| largest program current over the pulse (own row array_program_peak) | at most 16 mA | 14.59 mA | fast, -40 C, 12 uA, 100 ohm |
+| pulse start to the current settled within 2% (own row array_program_settle) | at most 250 ns | 116.3 ns | slow, -40 C, 8 uA, 300 ohm |
+| most loaded fuse of another column during the pulse (own row array_program_other_columns) | at most 10 uA | 5.85 uA | fast, -40 C, 12 uA, 100 ohm |
+| most loaded other fuse of the programmed column (own row array_program_unselected) | at most 10 uA | 0.065 uA | fast, -40 C, 12 uA, 100 ohm |
+| overstress in the program run (own rows array_program_overstress_lv, _hv, _lv_sf, _hv_sf) | at most 1.45 V, 3.96 V | 1.382 V, 3.732 V; 1.055 V, 3.688 V | fast, -40 C; sf, vprog 3.6 V |
+| misreads of the two-row walk after the pulse (own rows array_program_misreads_low, _high, _sf) | 0 | 0 | every run |
+| vwl back before the walk's first row (own rows array_program_vwl_margin, _low) | at least 0 ns (design target 30 ns) | 62.7 ns; 51.8 ns | sf, vprog 3.6 V; slow |
+| current into VDD entering program (own rows array_program_entry_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | fast, -40 C |
+| reset in the pulse: current into VDD (own rows array_reset_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | fast and sf, vprog 3.6 V |
+| reset in the pulse: overstress (own rows array_reset_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.372 V, 3.725 V | fast |
+| reset in the pulse: vwl back before the walk (own row array_reset_vwl_margin) | at least 0 ns (design target 30 ns) | 69.1 ns | sf |
+| vprog before VDD: largest fuse current, output drive (own rows array_vprog_first_fuses, _outputs) | at most 10 uA, 0.3 V | 2.12 uA; 0.068 V | tt; slow |
+| vprog before VDD: overstress (own rows array_vprog_first_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.320 V, 3.602 V | fast; slow |
 | array's model against transistors (array_model_agreement) | at most 15% | not built (pending) | |
 | array sequencer's bench around the model, reset test (array_logic_bench, array_logic_reset) | 0 | not built (pending) | |
 | array sequencer through the stock flow (array_flow_violations, setup and hold slack) | 0, at least 0 ns | not built (pending) | |
 
+Recorded outside CI, by the make targets named:
+
+| figure | limit | record | worst at |
+|---|---|---|---|
+| program current over 200 mismatch samples at each end, far column (make array-program-mc, doc/array_program_mc.rst) | 8 to 16 mA | 8.4988 to 14.9621 mA, 6.2% over 8 mA and 6.5% under 16 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
+| read over 200 mismatch samples at each temperature (make array-mc, doc/array_mc.rst) | 0 misreads, offset sigma at most 6% | 0; 2.99% (-40 C), 2.38% (105 C); least sense signal 53.7 mV | slow |
+| supply current at 50 MHz, the sequencer on kit transistors (make array-supply; split by block in doc/supply_breakdown.rst) | at most 560 uA (design target 450 uA) | 524.2 uA | tt, 1.2 V, 27 C |
+| full-length program of fuse (1, 15) and the whole walk after it, whole array (make array-program, doc/array_program.rst) | the program rows' limits | 9.02 to 10.80 mA, 0 misreads, 1.383 V lv, 3.725 V hv | slow; fast |
+
 The planted fault, a column select's driver with its strong and weak devices swapped so that
 it makes before it breaks, is caught in that run, where its column gap is -0.086 ns at fast and
-below zero at two of the five corners. A run of the patched copy at each corner while designing
-gave -0.059 ns at tt and 0.017 to 0.111 ns at slow, sf and fs.
+below zero at two of the five corners.
 
-- The model, logic-bench, reset and flow rows of the array's limits stand in signoff/pending
-  until the array's model and flow are built, with its programming.
+- The array's pulse starts ROW_TO_PULSE = 4 cycles (80 ns) after the programmed row, whose
+  sixteen gates reach 95% of vprog 60.0 ns after wl at slow with vprog 3.0 V and 61.1 ns with
+  3.6 V. The largest current over the pulse is its settled figure at every run: the current
+  rises with the header's mirror gate hg and never overshoots.
+- The lv overstress of the program run at fast, -40 C is 1.382 V on wl_supply's xpn2, and
+  1.383 V on its xpp1 in the full-length program at fast, both 0.2% over the 1.38 V design
+  target and under the 1.45 V limit. The 16-fuse IP's wordline supply gives 1.347 V.
+- Every other column's fuse line is held at vss by its own hold during the pulse. The
+  5.85 uA in a fuse of another column comes from the program current's drop along the vss bus,
+  about 2.4 mV at column 13, which drives each other column's programmed-row fuse through its
+  hold.
+- The overstress rows take the column selects' hv devices, which see a fuse line at vprog when
+  a fuse opens, but not their lv drivers, which see only VDD. In those drivers the delayed
+  enable is kicked to 1.74 V for about 80 ps when col falls at fast, -40 C (signoff/pending,
+  column_select_kick).
+- The supply current is 74 uA over its design target, because the sequencer draws 195 uA
+  where the estimate allows about 118 uA (doc/supply_breakdown.rst). The analog blocks are at
+  their estimates: 39.7 uA of row edges, 45.0 uA of selects and park, 233 uA of sense core.
 - On its own bench (sixteen bit devices a row, wl_supply in read) the array's row driver takes
   its row to 95% of vwl 12.9 ns after the wl edge at slow, keeps vwl within 0.3% of VDD 20 ns
   after a row edge at every corner, and took its programmed row to vprog and back with at most
-  1.339 V across an lv device and 3.705 V across an hv device at fast with vprog 3.6 V. On that
-  bench a programmed row pulls vwl down to 2.1 to 2.5 V and takes 38 to 60 ns to reach 95% of
-  vprog, which the array's program benches must judge.
-- The column selects take 0.93 pC a column edge at tt on their own bench, about 44 uA over a
-  walk, where the plan counts 32 uA. The array's supply bench is not built yet.
+  1.339 V across an lv device and 3.705 V across an hv device at fast with vprog 3.6 V.
 
 ## Getting started
 
@@ -478,8 +515,9 @@ the sequencer, draws the sense core and merges the fingers of its extraction; th
 took 70 s of one core at tt in the CI run named under Run time.
 
 `make check` is the test command, and `.ci/run` calls it after it has installed any missing system
-packages and checked the tools. CI aims at 30 minutes and 200 CPU minutes on 8 cores, and the
-last measured run took 15 min 35 s and 99.5 CPU minutes (see Run time).
+packages and checked the tools. CI aims at 30 minutes on 8 cores and at most 1.1 times the CPU
+time of commit b596600 run the same way on the same machine, and the last measured run took
+22 min 8 s and 156.0 CPU minutes, 0.95 times that of b596600 (see Run time).
 
 ## Commands
 
@@ -516,53 +554,69 @@ signoff/pending.
 
 ## Run time
 
-The whole of `.ci/run` on a fresh clone of commit f6b855e, with an empty HOME, CI=true and a
-read-only copy of the shared folder beside it, took 15 min 35 s of wall time on 8 cores and
-99.5 CPU minutes, as the run's own last lines print them, with all three configurations. The
-aims are 30 minutes and 200 CPU minutes. pytest took 44 s (691 tests) on every core, the spec
-rows of signoff/otter_fuse.toml 10.1 min and its faults 48 s, and those of
-signoff/otter_fuse_array.toml 2.8 min and its fault 18 s.
+The whole of `.ci/run` on a fresh clone of commit 51b9239, with an empty HOME, CI=true and a
+read-only copy of the shared folder beside it, took 22 min 8 s of wall time on 8 cores and 156.0
+CPU minutes, as the run's own last lines print them, with all three configurations. The landed
+commit b596600, run the same way on the same machine just before this work, took 27 min 2 s
+and 163.5 CPU minutes, so this commit takes 0.95 times its CPU time, within the 1.1 times that
+CI allows, and its wall time is under the 30 minutes that CI aims at. The same code took
+15 min 35 s and 99.5 CPU minutes on the machine where it landed and 12 min 41 s and 81.8 CPU
+minutes on another, so machines of this kind differ by two times and more, and only the ratio
+of two runs on one machine counts. Each bench's runs are timed from the command file to the end of the
+post's log, and summed; they ran eight at a time.
 
-This machine ran the same mc deck about twice as fast as the one on which the last landing was
-measured (27 min 45 s and 195.5 CPU minutes for commit 9b43729), so the landed commit bdafe92
-was run again here, in the same way, for the last column below. It took 14 min 31 s and 98.7
-CPU minutes; its run stopped at the lock check, which now holds the array's locked limits, so
-its sense_core configuration (about 15 s) did not run. The array's benches, about 17 CPU
-minutes, are paid for by the core's merged netlist, which took 13 CPU minutes off the mc
-samples and 3 off the read bench. Each bench's runs are timed from the command file to the end
-of the post's log, and summed; they ran eight at a time.
-
-| bench | configuration | runs in CI | time each | sum | bdafe92, same machine |
+| bench | configuration | runs in CI | time each | sum | b596600, same machine |
 |---|---|---|---|---|---|
-| mc | otter_fuse | 800 samples | 2.1 s median, 3.8 s at most | 1754 s | 2557 s |
-| program | otter_fuse | 42 | 19.7 s median, 25.3 s at most | 832 s | 938 s |
-| array_read | otter_fuse_array | 5 corners | 153 s median, 168 s at most | 784 s | |
-| access | otter_fuse | 31, plus 3 for two faults | 24.2 s median, 28.5 s at most | 757 s | 716 s |
-| read | otter_fuse | 5 corners | 70 s median | 355 s | 541 s |
-| program_mc | otter_fuse | 400 samples | 0.7 s median | 259 s | 269 s |
-| supply | otter_fuse | 1 | 205 s | 205 s | 167 s |
-| model | otter_fuse | 5 corners | 36 s median | 177 s | 166 s |
-| flow | otter_fuse | 1 | 164 s of wall time | 164 s | 93 s |
-| array_access | otter_fuse_array | 11, plus 5 for its fault | 11.2 s median, 14.5 s at most | 127 s | |
-| vprog_first | otter_fuse | 5 corners | 20 s median | 100 s | 120 s |
-| program_reset | otter_fuse | 2 | 17 s median | 35 s | 49 s |
-| core | sense_core | 5 | 7.1 s median | 37 s | |
-| model_dc | otter_fuse | 5 corners, plus 5 for the reference fault | 1.6 s median | 7 s | 9 s |
+| mc | otter_fuse | 800 samples | 3.0 s median, 5.0 s at most | 2429 s | 2930 s |
+| program | otter_fuse | 42 | 25.6 s median, 35.0 s at most | 1105 s | 1219 s |
+| access | otter_fuse | 31, plus 3 for two faults | 32.7 s median, 37.7 s at most | 1009 s | 1215 s |
+| array_read | otter_fuse_array | 5 corners | 180 s median, 196 s at most | 908 s | 1994 s |
+| array_program | otter_fuse_array | 3 | 239 s median, 244 s at most | 716 s | |
+| read | otter_fuse | 5 corners | 94.6 s median | 488 s | 586 s |
+| program_mc | otter_fuse | 400 samples | 0.9 s median | 346 s | 400 s |
+| array_mc | otter_fuse_array | 50 samples | 6.2 s median, 8.9 s at most | 314 s | |
+| array_vprog_first | otter_fuse_array | 5 corners | 49 s median | 246 s | |
+| supply | otter_fuse | 1 | 243 s | 243 s | 305 s |
+| flow | otter_fuse | 1 | 240 s of wall time | 240 s | 272 s |
+| model | otter_fuse | 5 corners | 47 s median | 239 s | 281 s |
+| array_access | otter_fuse_array | 11, plus 5 for its fault | 21.0 s median, 21.9 s at most | 224 s | 271 s |
+| array_program_reset | otter_fuse_array | 2 | 70.5 s | 141 s | |
+| vprog_first | otter_fuse | 5 corners | 22.4 s median | 115 s | 134 s |
+| core | sense_core | 5 | 11.4 s median | 57 s | 60 s |
+| program_reset | otter_fuse | 2 | 22.6 s median | 45 s | 48 s |
+| model_dc | otter_fuse | 5 corners, plus 5 for the reference fault | 2.0 s median | 9 s | 10 s |
 | reset, logic | otter_fuse | 1 each, plus 2 for the faults | under 1 s | | |
-| faults in all | all three | 5, 1 and 1 | | 48 s, 3 s and 18 s of wall time | 72 s |
+| faults in all | all three | 5, 1 and 1 | | 60 s, 4 s and 25 s of wall time | 77 s, 5 s and 30 s |
 
-The access, supply, model and flow runs, which did not change or hardly did, took up to 76%
-longer in the new run than in the old one on the same machine (the flow ran beside other
-benches in one run and not in the other), so the table's differences under about 10% are the
-machine's and not the design's.
+The benches that did not change took 3 to 20% less time in this run than in b596600's, and an
+earlier fresh-clone run of this work on the same machine, without array_mc, took 25 min 16 s
+and 168.4 CPU minutes (1.03 times b596600's), so the machine's own spread between runs is
+about 8%.
+
+What paid for the array's program benches:
+- array_read reads one walk a corner, row 0 with 0xA5C3 and row 1 with its complement, so every
+  column still reads both fuse limits: 188 s a run in place of 401 s.
+- The reduced array of the benches holds the outputs of columns 0 to 14, which none of its
+  benches programs, as one device each; on 300 ns of array_read that took 17% off the run.
+- array_program_mc's deck holds only the far column's output, about 1.1 s a sample in place of
+  3.6 s, and array_mc's idle columns are their select switches alone, about 7 s a sample in
+  place of 20 s.
+
+What does not fit, and is a recorded make target written down in signoff/pending:
+- array_program_mc, 400 samples, about 7 CPU minutes (make array-program-mc).
+- array_supply, one run of about 24 CPU minutes with the sequencer's 5716 MOSFETs of logic
+  (make array-supply, and make supply-breakdown for the split by block).
+- The full-length array program, about 50 CPU minutes a run (make array-program), and the
+  200-sample array_mc runs at -40 C and 105 C (make array-mc).
 
 What the array's benches leave out to fit:
 - array_read walks two rows of every column (WALK_ROWS = 2) with rows 2 to 15 in one driver and
   one bit device of m = 14 a column; a test holds the rest of its netlist equal to the array's.
-  The whole 274-cycle walk on transistors is not run yet.
+  The whole 274-cycle walk on transistors is run only by make array-program, after its pulse.
 - array_access drives its controls from sources on the sequencer's timing, not from the
   co-simulated sequencer, and reads two columns of two rows; the other fourteen columns are
   their off selects and their bit devices on the two rows.
+- The program, reset and supply-order benches run on the reduced array of array_read.
 
 ### Earlier runs
 
