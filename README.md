@@ -588,10 +588,12 @@ post's log, and summed; they ran eight at a time.
 | reset, logic | otter_fuse | 1 each, plus 2 for the faults | under 1 s | | |
 | faults in all | all three | 5, 1 and 1 | | 60 s, 4 s and 25 s of wall time | 77 s, 5 s and 30 s |
 
-The benches that did not change took 3 to 20% less time in this run than in b596600's, and an
+The benches that did not change took 3 to 20% less time in this run than in b596600's. An
 earlier fresh-clone run of this work on the same machine, without array_mc, took 25 min 16 s
-and 168.4 CPU minutes (1.03 times b596600's), so the machine's own spread between runs is
-about 8%.
+and 168.4 CPU minutes (1.03 times b596600's), and a run of commit c14132d, which adds only
+these documents and pending text to 51b9239, took 25 min 25 s and 174.5 CPU minutes (1.07
+times), so the machine's own spread between runs is about 12% and the margin to 1.1 times is
+thin.
 
 What paid for the array's program benches:
 - array_read reads one walk a corner, row 0 with 0xA5C3 and row 1 with its complement, so every
