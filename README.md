@@ -516,8 +516,9 @@ took 70 s of one core at tt in the CI run named under Run time.
 
 `make check` is the test command, and `.ci/run` calls it after it has installed any missing system
 packages and checked the tools. CI aims at 30 minutes on 8 cores and at most 1.1 times the CPU
-time of commit b596600 run the same way on the same machine, and the last measured run took
-22 min 8 s and 156.0 CPU minutes, 0.95 times that of b596600 (see Run time).
+time of commit b596600 run the same way on the same machine. The fresh-clone runs of this work
+took 22 min 8 s and 156.0 CPU minutes (0.95 times that of b596600) and 25 min 25 s and 174.5
+CPU minutes (1.07 times), see Run time.
 
 ## Commands
 
