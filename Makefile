@@ -72,9 +72,10 @@ build/sequencer/otter_fuse_seq_short.vvp: $(SEQUENCER_SOURCES)
 	mkdir -p $(@D)
 	iverilog -g2012 -P otter_fuse_seq.PROG_CYCLES=10 -o $@ $^
 
-build/sequencer/tb_otter_fuse_seq.vvp: $(SEQUENCER_SOURCES) model/otter_fuse_model.sv rtl/tb_otter_fuse_seq.sv
+build/sequencer/tb_otter_fuse_seq.vvp: $(SEQUENCER_SOURCES) model/otter_fuse_model.sv rtl/tb_otter_fuse_seq.sv \
+	rtl/tb_program_checks.svh
 	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -o $@ $(filter %.sv,$^)
 
 build/synth/otter_fuse_seq.v: $(SEQUENCER_SOURCES) synth/otter_fuse_seq.tcl
 	mkdir -p $(@D)
@@ -85,8 +86,10 @@ SPICE_WRITER = synth/otter_fuse_seq_spice.tcl synth/otter_fuse_seq_io.v synth/ki
 build/synth/otter_fuse_seq.spice: build/synth/otter_fuse_seq.v $(SPICE_WRITER)
 	NETLIST=$< VIEW=$@ PYTHON=$(PYTHON) yosys -q -l build/synth/spice.log -c synth/otter_fuse_seq_spice.tcl
 
-build/synth/tb_otter_fuse_seq.vvp: build/synth/otter_fuse_seq.v model/otter_fuse_model.sv rtl/tb_otter_fuse_seq.sv
-	iverilog -g2012 -gno-specify -o $@ $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v $^
+build/synth/tb_otter_fuse_seq.vvp: build/synth/otter_fuse_seq.v model/otter_fuse_model.sv rtl/tb_otter_fuse_seq.sv \
+	rtl/tb_program_checks.svh
+	iverilog -g2012 -gno-specify -o $@ $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v \
+	    $(filter %.v %.sv,$^)
 
 # Every reset of the RTL bench is followed by a check for unknown outputs; a failed check
 # elsewhere in the bench fails the command too.
@@ -109,7 +112,7 @@ logic-test: build/sequencer/tb_otter_fuse_seq.vvp build/synth/tb_otter_fuse_seq.
 # ARRAY SEQUENCER
 # The co-simulation builds have otter_fuse_array_seq_cosim on top, whose ports are at most 32
 # bits wide. An array bench that reads rows 0 and 1 only links the two-row build in place of
-# the whole one ahead of its tran. The logic bench runs at both walk lengths.
+# the whole one ahead of its tran.
 build/sequencer/otter_fuse_array_seq.vvp: $(ARRAY_SEQUENCER_SOURCES) rtl/otter_fuse_array_seq_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
@@ -123,21 +126,41 @@ build/sequencer/otter_fuse_array_seq_prog.vvp: $(ARRAY_SEQUENCER_SOURCES) rtl/ot
 	mkdir -p $(@D)
 	iverilog -g2012 -P otter_fuse_array_seq_cosim.WALK_ROWS=2 -P otter_fuse_array_seq_cosim.PROG_CYCLES=10 -o $@ $^
 
-build/sequencer/tb_otter_fuse_array_seq.vvp: $(ARRAY_SEQUENCER_SOURCES) rtl/tb_otter_fuse_array_seq.sv
-	mkdir -p $(@D)
-	iverilog -g2012 -o $@ $^
+# The logic bench runs around the array's model. Its include is named from the project's root,
+# where every recipe runs, and is left out of the sources that iverilog is given. The two-row
+# build takes the 10-cycle pulse as well, as the program benches link it.
+ARRAY_BENCH_SOURCES = $(ARRAY_SEQUENCER_SOURCES) model/otter_fuse_array_model.sv rtl/tb_otter_fuse_array_seq.sv \
+	rtl/tb_program_checks.svh
 
-build/sequencer/tb_otter_fuse_array_seq_rows2.vvp: $(ARRAY_SEQUENCER_SOURCES) rtl/tb_otter_fuse_array_seq.sv
+build/sequencer/tb_otter_fuse_array_seq.vvp: $(ARRAY_BENCH_SOURCES)
 	mkdir -p $(@D)
-	iverilog -g2012 -P tb_otter_fuse_array_seq.WALK_ROWS=2 -o $@ $^
+	iverilog -g2012 -o $@ $(filter %.sv,$^)
+
+build/sequencer/tb_otter_fuse_array_seq_rows2.vvp: $(ARRAY_BENCH_SOURCES)
+	mkdir -p $(@D)
+	iverilog -g2012 -P tb_otter_fuse_array_seq.WALK_ROWS=2 -P tb_otter_fuse_array_seq.PROG_CYCLES=10 -o $@ \
+	    $(filter %.sv,$^)
 
 build/synth/otter_fuse_array_seq.v: $(ARRAY_SEQUENCER_SOURCES) synth/otter_fuse_seq.tcl
 	mkdir -p $(@D)
 	SYNTH_TOP=otter_fuse_array_seq yosys -q -l build/synth/array_yosys.log -c synth/otter_fuse_seq.tcl
 
-array-logic-test: build/sequencer/tb_otter_fuse_array_seq.vvp build/sequencer/tb_otter_fuse_array_seq_rows2.vvp
-	vvp -n build/sequencer/tb_otter_fuse_array_seq.vvp
-	vvp -n build/sequencer/tb_otter_fuse_array_seq_rows2.vvp
+# The bench at 16 rows is signoff's array_logic (make array-logic-bench), so the logic tests
+# run the two-row build alone.
+array-logic-test: build/sequencer/tb_otter_fuse_array_seq_rows2.vvp
+	vvp -n $<
+
+# As reset-test and logic-bench, on the array's bench at 16 rows and the sequencer's defaults.
+# The reset test runs every reset case of the bench but not its sweep of the 256 addresses.
+.PHONY: array-logic-bench array-reset-test
+array-reset-test: build/sequencer/tb_otter_fuse_array_seq.vvp
+	vvp -n $< +resets_only > build/sequencer/array_reset.log
+	grep -E '^unknown_outputs = [0-9]+$$' build/sequencer/array_reset.log
+
+array-logic-bench: build/sequencer/tb_otter_fuse_array_seq.vvp
+	vvp -n $< > build/sequencer/array_logic.log; status=$$?; \
+	grep -E '^failures = [0-9]+$$' build/sequencer/array_logic.log || \
+	{ echo "array logic bench ended with status $$status and printed no failure count" >&2; exit 1; }
 
 # The synthesised view on the kit's transistors through the first rows of a read and the start
 # of a program sequence, about 16 minutes of one ngspice thread, so it is kept out of pytest.
@@ -159,6 +182,12 @@ access: sequencer
 
 supply: sequencer
 	signoff sim $(CONFIG) supply --corner tt
+
+# the array's walk of rows 0 and 1 in every column, as array_read runs it
+.PHONY: array-sim
+array-sim: sequencer $(CORE_NETLIST)
+	signoff sim signoff/otter_fuse_array.toml array_read --corner $(CORNER) --at vdd=$(VDD) --at temp=$(T)
+	@cat build/signoff/otter_fuse_array.sim.array_read/spec/array_read/*/post.log
 
 # LAYOUT
 # The GDS is drawn from the cells' sizes; the drawn checks and the extraction are signoff's.
@@ -198,31 +227,69 @@ else
 	signoff sim $(CONFIG) model_dc --corner $(CORNER)
 endif
 
+# ARRAY MODEL
+# As make model, for the array: block runs of the array's cells, the walk of all 256 bits and
+# the access bench's reads beside its transistors
+.PHONY: array-model
+array-model:
+ifdef SIGNOFF_DIR
+	$(PYTHON) -m otter_fuse.array_model
+else
+	signoff sim signoff/otter_fuse_array.toml array_model --corner $(CORNER)
+endif
+
 # STOCK OPENROAD FLOW
+# The array's sequencer runs in build/flow_array
+.PHONY: array-flow
 flow:
 	$(PYTHON) flow/run_flow.py
 
-# DATASHEET
-# Every bench of the whole circuit at every corner, the model at every corner, and the access
-# bench at tt, 27 C for the typical column, then the tables and curves of doc/datasheet.rst.
-# About 40 minutes on 8 cores.
-DATASHEET_CIRCUIT = signoff sim $(CONFIG) read access mc supply --out build/datasheet/circuit
-DATASHEET_MODEL = signoff sim $(CONFIG) model --out build/datasheet/model
-DATASHEET_TYPICAL = signoff sim $(CONFIG) access --corner tt --at temp=27 --out build/datasheet/typical
-DATASHEET_JUNCTION = signoff sim $(CONFIG) access --at temp=-40,-10,20,50,80,105
+array-flow:
+	$(PYTHON) flow/run_flow.py array
 
-datasheet: all
-	$(DATASHEET_CIRCUIT)
-	$(DATASHEET_MODEL)
-	$(DATASHEET_TYPICAL)
-	$(DATASHEET_JUNCTION) --corner slow --out build/datasheet/junction_slow
-	$(DATASHEET_JUNCTION) --corner fast --out build/datasheet/junction_fast
+# DATASHEET
+# Every bench of both IPs at every corner of its rows, both models, the 16-fuse IP's access
+# bench at tt, 27 C, both access benches over temperature at slow and fast and over VDD at slow,
+# -40 C, and the array's program mismatch runs of make array-program-mc, then the tables and
+# curves of doc/datasheet.rst. About 190 CPU minutes.
+ARRAY_CONFIG = signoff/otter_fuse_array.toml
+DATASHEET_JOBS ?= 8
+DATASHEET_SIM = signoff sim -j $(DATASHEET_JOBS)
+SWEEP_TEMPERATURES = --at temp=-40,-10,20,50,80,105
+SWEEP_SUPPLIES = --at temp=-40 --at vdd=0.9,1.0,1.1,1.2,1.32
+DATASHEET_CIRCUIT = $(DATASHEET_SIM) $(CONFIG) read access mc supply program program_mc program_reset vprog_first \
+	--out build/datasheet/circuit
+DATASHEET_MODEL = $(DATASHEET_SIM) $(CONFIG) model --out build/datasheet/model
+DATASHEET_TYPICAL = $(DATASHEET_SIM) $(CONFIG) access --corner tt --at temp=27 --out build/datasheet/typical
+DATASHEET_JUNCTION = $(DATASHEET_SIM) $(CONFIG) access $(SWEEP_TEMPERATURES)
+DATASHEET_SUPPLY = $(DATASHEET_SIM) $(CONFIG) access --corner slow --at ibias=10u $(SWEEP_SUPPLIES) \
+	--out build/datasheet/supply
+DATASHEET_ARRAY = $(DATASHEET_SIM) $(ARRAY_CONFIG) array_read array_access array_mc array_program array_program_reset \
+	array_vprog_first array_model --out build/datasheet/array
+DATASHEET_ARRAY_TEMPERATURE = $(DATASHEET_SIM) $(ARRAY_CONFIG) array_access $(SWEEP_TEMPERATURES)
+DATASHEET_ARRAY_SUPPLY = $(DATASHEET_SIM) $(ARRAY_CONFIG) array_access --corner slow $(SWEEP_SUPPLIES) \
+	--out build/datasheet/array_supply
+DATASHEET_RUNS = "$(DATASHEET_CIRCUIT)" "$(DATASHEET_MODEL)" "$(DATASHEET_TYPICAL)" \
+	"$(DATASHEET_JUNCTION) --corner slow --out build/datasheet/junction_slow" \
+	"$(DATASHEET_JUNCTION) --corner fast --out build/datasheet/junction_fast" "$(DATASHEET_SUPPLY)" \
+	"$(DATASHEET_ARRAY)" "$(DATASHEET_ARRAY_TEMPERATURE) --corner slow --out build/datasheet/array_slow" \
+	"$(DATASHEET_ARRAY_TEMPERATURE) --corner fast --out build/datasheet/array_fast" "$(DATASHEET_ARRAY_SUPPLY)"
+
+.PHONY: datasheet-runs
+datasheet-runs: all
+	mkdir -p build/datasheet
+	for command in $(DATASHEET_RUNS) "$(ARRAY_PROGRAM_MC_LOW)" "$(ARRAY_PROGRAM_MC_HIGH)"; do \
+	    echo "$$command"; done > build/datasheet/commands.txt
+	for command in $(DATASHEET_RUNS); do $$command || exit 1; done
+	$(MAKE) --no-print-directory array-program-mc
+
+datasheet: datasheet-runs
 	$(PYTHON) -m otter_fuse.datasheet build/datasheet/circuit/spec build/datasheet/model/spec \
-	    build/datasheet/typical/spec --command "$(DATASHEET_CIRCUIT)" --command "$(DATASHEET_MODEL)" \
-	    --command "$(DATASHEET_TYPICAL)" \
-	    --command "$(DATASHEET_JUNCTION) --corner slow --out build/datasheet/junction_slow" \
-	    --command "$(DATASHEET_JUNCTION) --corner fast --out build/datasheet/junction_fast" \
-	    --junction build/datasheet/junction_slow/spec build/datasheet/junction_fast/spec
+	    build/datasheet/typical/spec --junction build/datasheet/junction_slow/spec build/datasheet/junction_fast/spec \
+	    --supply build/datasheet/supply/spec --array build/datasheet/array/spec build/array_program_mc/low/spec \
+	    build/array_program_mc/high/spec --array-temperature build/datasheet/array_slow/spec \
+	    build/datasheet/array_fast/spec --array-supply build/datasheet/array_supply/spec \
+	    --commands build/datasheet/commands.txt
 
 # RECORDED SWEEPS
 # Not run in CI: 60 runs of the threshold bench, two at a time, which rewrite doc/threshold.rst
@@ -293,6 +360,50 @@ array-mc: $(CORE_NETLIST)
 	$(PYTHON) -m otter_fuse.array_mc_record --samples 200 --run "-40 C" build/array_mc/cold \
 	    --run "105 C" build/array_mc/hot --command "$(ARRAY_MC_COLD)" --command "$(ARRAY_MC_HOT)" \
 	    --record doc/array_mc.rst
+
+# WHOLE WALK OF THE ARRAY
+# Not run in CI: the whole 274-cycle walk of the whole array, every row on transistors and the
+# sequencer at 16 rows, at tt and at slow, two runs at once. doc/array_walk.rst records the
+# misreads, done and run time of each, failures too, and the target fails when a run does.
+ARRAY_WALK = signoff sim signoff/otter_fuse_array.toml array_walk
+ARRAY_WALK_TT = $(ARRAY_WALK) --corner tt --out build/array_walk/tt
+ARRAY_WALK_SLOW = $(ARRAY_WALK) --corner slow --out build/array_walk/slow
+
+.PHONY: array-walk
+array-walk: build/sequencer/otter_fuse_array_seq.vvp $(CORE_NETLIST)
+	$(ARRAY_WALK_TT) & $(ARRAY_WALK_SLOW) & wait; \
+	$(PYTHON) -m otter_fuse.array_walk_record build/array_walk/tt build/array_walk/slow \
+	    --command "$(ARRAY_WALK_TT)" --command "$(ARRAY_WALK_SLOW)" --record doc/array_walk.rst
+
+# REDUCED AND WHOLE ARRAY
+# Not run in CI: array_read's two-row walk at slow on its reduced array and on the whole one,
+# side by side. doc/array_reduced.rst records the sense signal before each strobe, the gates'
+# rise and vwl at each row's first strobe of both, with the difference.
+ARRAY_COMPARE = signoff sim signoff/otter_fuse_array.toml
+ARRAY_COMPARE_REDUCED = $(ARRAY_COMPARE) array_compare --corner slow --out build/array_compare/reduced
+ARRAY_COMPARE_WHOLE = $(ARRAY_COMPARE) array_compare_whole --corner slow --out build/array_compare/whole
+
+.PHONY: array-compare
+array-compare: build/sequencer/otter_fuse_array_seq_rows2.vvp $(CORE_NETLIST)
+	$(ARRAY_COMPARE_REDUCED) & $(ARRAY_COMPARE_WHOLE) & wait; \
+	$(PYTHON) -m otter_fuse.array_compare_record --reduced build/array_compare/reduced \
+	    --whole build/array_compare/whole --command "$(ARRAY_COMPARE_REDUCED)" \
+	    --command "$(ARRAY_COMPARE_WHOLE)" --record doc/array_reduced.rst
+
+# OFFSET ON BOTH CORE NETLISTS
+# Not run in CI: the mc bench at slow, -40 C, 200 samples of seed 777 on the merged core
+# netlist and on Magic's own, the two runs side by side on one core each. doc/offset_netlists.rst
+# records both, failures too.
+OFFSET_MC = signoff sim signoff/otter_fuse.toml mc -j 1 --corner slow --at temp=-40 --samples 200 --seed 777
+OFFSET_MERGED = $(OFFSET_MC) --out build/offset_netlists/merged
+OFFSET_MAGIC = $(OFFSET_MC) -D core_netlist=build/layout/magic/sense_core.spice --out build/offset_netlists/magic
+
+.PHONY: offset-netlists
+offset-netlists: $(CORE_NETLIST)
+	$(OFFSET_MERGED) & $(OFFSET_MAGIC) & wait; \
+	$(PYTHON) -m otter_fuse.offset_netlists --samples 200 --merged build/offset_netlists/merged \
+	    --magic build/offset_netlists/magic --command "$(OFFSET_MERGED)" --command "$(OFFSET_MAGIC)" \
+	    --record doc/offset_netlists.rst
 
 # ARRAY SUPPLY
 # The array sequencer's view on the kit's transistors, flat, with rows 1 to 15 of its shadow

@@ -8,6 +8,7 @@ from otter_fuse import measure
 ROWS = 10
 EXPECTED = (1, 0, 1, 1, 1, 1, 1, 0, 1, 0)
 AFTER_SHORT, AFTER_OPEN = 2, 4   # the 800 ohm reads, after 300 ohm and after an open fuse
+LIMIT_READS = (0, 1, 7, 8, 9)    # the reads of 1 kohm and 300 ohm, the fuse limits
 
 
 def main(folder):
@@ -71,6 +72,10 @@ def main(folder):
     history = abs(float(numpy.interp(strobes[AFTER_SHORT], time, difference))
                   - float(numpy.interp(strobes[AFTER_OPEN], time, difference)))
 
+    # SENSE SIGNAL
+    # the least |X - VG| at the strobe of the reads at the fuse limits
+    signal = min(abs(float(numpy.interp(strobes[row], time, difference))) for row in LIMIT_READS)
+
     for line in unmeasured:
         print(line)
     for name, value, unit in figures:
@@ -79,6 +84,7 @@ def main(folder):
     measure.print_figure("vsg_v", vsg)
     measure.print_figure("misreads", misreads)
     measure.print_figure("history_mv", history, unit="mV")
+    measure.print_figure("signal_mv", signal, unit="mV")
 
 
 if __name__ == "__main__":

@@ -293,7 +293,7 @@ and 14 name runs of the drawn and extracted core.
        row edge at tt on its cell bench, against 40 pC.
      - The array's supply bench, array_supply, on the array with its sequencer on the kit's
        transistors (make array-supply, recorded, see the README's Run time); the sequencer's
-       bench counts each row clock's edges in a walk (make array-logic-test).
+       bench counts each row clock's edges in a walk (array_logic_bench).
    * - 30
      - The array's benches cost tens of CPU minutes where CI lands, and CI used 195.5 of its
        200.
@@ -302,7 +302,10 @@ and 14 name runs of the drawn and extracted core.
        become 43, the lv fringe restored by capacitors), checked against Magic's on the access
        bench at slow and fast. The array's CI benches are a two-row walk with lumped rows and a
        short access bench driven on the sequencer's timing.
-     - .ci/run prints its wall and CPU time; the README's Run time table.
+     - .ci/run prints its wall and CPU time; the README's Run time table. The offset on the
+       merged netlist against Magic's over 200 mc samples (make offset-netlists,
+       doc/offset_netlists.rst), and the reduced array against the whole one on the same walk
+       (make array-compare, doc/array_reduced.rst).
    * - 31
      - An array supply bench built like the 16-fuse one would run about 50 minutes.
      - medium
@@ -332,11 +335,13 @@ and 14 name runs of the drawn and extracted core.
      - medium
      - q[16c + k] holds fuse (k, c), so q[addr] is the fuse that addr programs and column 0 is
        q[15:0].
-     - The array sequencer's Icarus bench reads a pattern with only fuses (1, 0) and (0, 1)
-       set into q[1] and q[16] alone, and programs addresses through the sequence
-       (make array-logic-test); array_read reads q[16c + k] on transistors, and array_program
-       programs addr 0xF1 and reads the blown fuse into q[241]. The logic-bench case around
-       the array's model comes with the model.
+     - array_logic_bench: the array sequencer's bench around the array's model programs 0x01
+       and then 0x10 and checks that only q[1] and q[16] change, then programs every other
+       address and checks after each that only q[addr] changed. The planted fault
+       tests/faults/array_address_transposed.patch, the shadow index transposed, fails it.
+       array_read reads q[16c + k] on transistors, array_program programs addr 0xF1 and reads
+       the blown fuse into q[241], and the model's walk (array_model) reads a pattern that a
+       transposed q misreads.
    * - 35
      - No array bench runs the reset, supply-order and vwl-return rows that the array changes.
      - medium
@@ -372,6 +377,41 @@ and 14 name runs of the drawn and extracted core.
      - The access bench's fuses make every read move dout, the first of each row included,
        with 1 kohm after 300 ohm and 300 ohm after an open fuse kept.
      - array_access_time at slow.
+   * - 39
+     - Margin trips held as absolute resistances leave a 10% limit at slow and fast, where the
+       normal trip is 598 to 619 ohm and 483 to 490 ohm, and a bracket fuse misreads.
+     - high
+     - Each margin trip is held as a ratio to the normal trip of the same run, with absolute
+       guards and bracket fuses at 1.1 times the run's own trip.
+     - Not built: the margin reads are later work. The margin trip rows of the read bench come
+       with them.
+   * - 40
+     - A 1.1 times guard band cannot give zero misreads over mismatch, about 13 to 20 of 200
+       samples at the margins.
+     - high
+     - Misreads at a margin are held at the corners only, and over mismatch each sample's three
+       trips from DC sweeps, holding their ratios.
+     - Not built: the mismatch run's margin ratios come with the margin reads.
+   * - 41
+     - Nothing paid for the margin benches' CPU time, about 30 CPU minutes of verify runs and
+       28 of margin offset samples.
+     - high
+     - The pulse count, the fuse that never opens, margin 11 and err are the logic bench's, one
+       second-pulse case runs for each IP at one corner, and the margin trips over mismatch come
+       from two DC sweeps in each existing mc sample.
+     - Not built: .ci/run's CPU time beside b596600's when the margin benches land.
+   * - 42
+     - A retry pulse cannot reach 8 mA in a partly opened fuse, and the bench fuse that steps
+       from 100 or 300 ohm to 3 kohm never shows it.
+     - medium
+     - A retry is stated as limited by vprog, and the second-pulse bench fuse steps to about
+       600 ohm after its first pulse.
+     - Not built: the verify benches of both IPs come with the program verify.
+   * - 43
+     - vwl within 5% of VDD allows a trip error as large as margin 0's guard band.
+     - medium
+     - vwl within 0.5% of VDD at every margin and verify strobe.
+     - Not built: vwl at each margin and verify strobe comes with the margin reads.
 
 Changes to the plan
 -------------------

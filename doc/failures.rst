@@ -490,6 +490,15 @@ Power ring against the edge pins
    The die now leaves 20.16 um at the sides and 22.68 um at top and bottom, and routing is
    clean after its second iteration in 20 s.
 
+Array flow slow with its pins held to the sides
+   The array sequencer's first flow run took 27 CPU minutes. Its 322 pins were held to the die's
+   sides (the analog lines at the bottom, q at the top and right), which lengthened the pin
+   wiring from 23.2k to 39.6k um, and the clock root kept the tool's double spacing. Detailed
+   routing took 1325 s of CPU, 493 s of it in one whole-die pass to clear a single Metal2
+   spacing error. The flow now places the pins, as in the 16-fuse run, and the clock tree has
+   -apply_ndr none. Detailed routing took 296 s. Both changes went into one run, so their
+   shares are not known.
+
 Model
 -----
 
@@ -535,6 +544,33 @@ Decision law below zero
    model on the extracted core, decision_error_pct went from 1.27% to 2.46% at tt and from 2.04%
    to 3.15% at fast, within the 15% of the own row model_decision.
 
+Off selects at m = 15 in the array's block runs
+   ngspice stopped with "Mismatch: 0 formal but 1 actual params" on the sense core's DC block
+   run with the fifteen off selects as one column_switch at m = 15. The run folder's cell
+   netlist held column_switch twice, once for itself and once for its listed parent, and the
+   second copy broke m. A column_switch is one device, so the fifteen stand as plain instances.
+
+Forked row and select delays in Icarus
+   The array model's row and select delays, forked from one loop, all took the last call's
+   arguments, because Icarus evaluates a forked call's arguments only when it starts and the
+   calls share one frame. Each row and each select has a process of its own.
+
+Model's access a clock period late
+   The model's reads of 1 first came out at 31.5 ns against about 11.5 ns on transistors,
+   because the clock and select edges of the edge list fell at exactly the same time. The
+   clock ramp now ends at its edge and each line starts there.
+
+Walk pattern blind to a transposed q
+   With 0xA5C3 in every row, a walk read with rows and columns swapped misread 2 bits only.
+   Fuse (k, c) now takes bit (k + 3c) mod 16 of 0xA5C3, and a test holds the transposed read
+   above 50 misreads.
+
+Array model too slow for five corners
+   The first array_model command took 54 s of CPU at tt, 20 s of it in the strobe run. The
+   strobe run takes 0.2 ns steps, whose decision delays stay within 0.06 ns of 0.05 ns steps,
+   and the drive run 1 ns steps, within 1% of 0.05 ns steps in a sixth of the time. The command
+   takes 40 to 43 s at each corner.
+
 Program sequence
 ----------------
 
@@ -553,6 +589,24 @@ Reset that cuts a program sequence
    is back at VDD. The logic bench flagged wl0 133 ns after vsel fell. The read timing after a
    release is fixed, so the port table asks for rst_n low for at least 100 ns when it ends a
    program sequence, and the bench holds it so.
+
+Array logic bench too slow
+   The first cut of the array sequencer's bench around the array's model took 60 s of CPU at
+   16 rows and 20 s at 2 rows. It called $isunknown, $onehot and $countones in every phase,
+   looped over every output bit on each change and formatted 256 messages a program, and the
+   model worked out its program state on every row and select edge. The checks use plain bit
+   operators and one comparison of all outputs a phase, messages are formatted only on a
+   failure, the 2-row build takes the 10-cycle pulse, and the model returns at once from a
+   program update with no pulse and no fuse under program. The 16-row bench takes about 33 s.
+
+Array bench blind to ren
+   The old array bench's output vector was 309 bits wide for 310 output bits, so ren, the top
+   bit, was never checked for an unknown value. It is 310 bits wide.
+
+Pair 0x01 and 0x10 blind to the transposed address
+   Programming 0x01 and then 0x10 reads the same q either way round, so that check alone cannot
+   catch the transposed shadow index. The fault is caught by the check right after 0x01 and by
+   the check after every program that only q[addr] changed.
 
 Array
 -----

@@ -13,6 +13,7 @@ times the routed design once for each corner in its own OpenROAD session (flow/c
 with that corner's Liberty alone, the flow's extracted SPEF and flow/constraint.sdc. It prints
 the figures of signoff's command bench ``flow`` and copies the final netlist to
 build/flow/otter_fuse_seq.final.v and the Yosys netlist to build/flow/otter_fuse_seq.yosys.v.
+The settings of flow/config.mk that the array's run shares are in flow/common.mk.
 Any failed step, or a figure that its report does not give, stops it with a non-zero exit
 and no figure printed.
 
@@ -24,7 +25,8 @@ The clock is 20 ns on clk, with its high phase at the short end of the 45 to 55%
 the specification's 5% derate, early and late. Setup uncertainty is 0.2 ns and hold
 uncertainty 0.05 ns. Port delays count from the mean clock arrival at the registers, taken
 from signoff's /opt/signoff/sdc.tcl, so the constraints are read again once the clock tree
-is built.
+is built. Everything but the design's name, the clock period line that ORFS reads for
+synthesis and the loads is in flow/sequencer.sdc, which the array's constraints share.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +52,8 @@ is built.
    * - wl[15:0], ren
      - output, max 16 ns, min 0
      - 40 fF each, 90 fF on ren
-     - at the row selects 5 ns before the earliest strobe; 16u/0.13u select gates, the
-       replica select and bleed switches
+     - at the row selects 5 ns before the earliest strobe; the row driver's 16u/8u input
+       inverter, the replica select and bleed switches
    * - vsel, pulse
      - output, max 16 ns, min 0
      - 90 fF each
@@ -150,6 +152,113 @@ In the run above the deck took 10 s and flagged no rule that bears on the block
 M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d and TM2.c/d, once each. The block carries no metal or active fill of its own; the report gives no density
 figure, so how far the block is from each range was not read.
 
+Array sequencer
+---------------
+
+The array's sequencer (rtl/otter_fuse_array_seq.sv with the same common modules) goes through
+the same flow by the same script. ``make array-flow`` runs ``flow/run_flow.py array``, which
+works in build/flow_array with flow/config_array.mk and flow/constraint_array.sdc, prints the
+figures of signoff's command bench ``array_flow`` under the same names, and keeps
+build/flow_array/otter_fuse_array_seq.final.v and otter_fuse_array_seq.yosys.v. The DRC of the
+final GDS and its count are those of the 16-fuse run.
+
+The clock, derates, input delays and output delays are those of the 16-fuse sequencer. The
+column selects and park are held to the bound of wl, and the column program outputs to that of
+vsel and pulse. The loads are taken from the array's cells, at 1.5 fF per um of lv gate
+(sg13g2_inv_8 in the typ Liberty) and 1.55 fF per um of hv gate (0.41 pC to 1.32 V on
+200u/0.45u).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Delay against clk
+     - Load
+     - Basis
+   * - wl[15:0]
+     - output, max 16 ns, min 0
+     - 150 fF
+     - the 64u/32u input inverter of array_row_driver, 20 um of wire
+   * - col[15:0], park
+     - output, max 16 ns, min 0
+     - 65 fF
+     - 15u of gate in column_select and its 40 fF of wire
+   * - pcol[15:0]
+     - output, max 16 ns, min 0
+     - 60 fF
+     - the 10u hv level shifter input and 3u of hold gates in column_program, 40 fF of wire
+   * - ren
+     - output, max 16 ns, min 0
+     - 1.15 pF
+     - the core's replica select and bit replica (600u of hv gate), 120u of lv gate in the
+       core, the selects, the column programs and the header, 500 um of wire
+   * - vsel
+     - output, max 16 ns, min 0
+     - 150 fF
+     - 93u of lv gate in header_reference and wl_supply
+   * - pulse
+     - output, max 16 ns, min 0
+     - 260 fF
+     - the 160u pulse switch and the 10u hv level shifter of header_reference
+   * - q[255:0], done, sae, dout, rst_n, prog, addr[7:0]
+     - as the 16-fuse sequencer
+     - as the 16-fuse sequencer
+     - the same kinds of port
+
+The die is 272.64 by 275.94 um and the core 232.32 by 230.58 um (484 sites by 61 rows), with
+the margins of the 16-fuse run. The flow's pin placer places the 322 pins, as in the 16-fuse
+run. The one setting of its own is ``CTS_ARGS``, which repeats the clock tree settings of
+flow/common.mk and adds ``-apply_ndr none``. With the tool's default the clock root nets have
+twice the Metal2 spacing, and a last spacing error on such a net costs the detailed router a
+stubborn-tiles pass over the whole die.
+
+The figures below come from a run of ``make -s array-flow`` with the files as they stand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - route_violations
+     - 0
+     - 0
+   * - drc_errors
+     - none set
+     - 0
+   * - setup_slack_slow_ns
+     - at least 0
+     - 2.5514 ns
+   * - hold_slack_slow_ns
+     - at least 0
+     - 0.3300 ns
+   * - setup_slack_fast_ns
+     - at least 0
+     - 3.2861 ns
+   * - hold_slack_fast_ns
+     - at least 0
+     - 0.0958 ns
+
+- The worst setup path at slow runs from dout through its buffer tree into the shadow register
+  (rows[5].bits[15]), and at fast from the ren register to the ren port through a
+  sg13g2_buf_8 that drives 1.15 pF. The worst hold path at both corners runs from dout into
+  rows[3].bits[4].
+- The design has 2001 standard cells of 31556 um2 (59% of the core), besides 6346 filler
+  cells: 332 flip-flops, 17 clock gates, 117 clock buffers and 4 clock inverters, 512 buffers
+  from timing repair and port buffering, 280 inverters and 739 other gates. The netlist that
+  synthesis hands on is 25637 um2. Detailed routing went from 382 to 115, 78 and 0 violations
+  in four iterations, with no antenna violation, and the DRC of the GDS flagged only the 15
+  whole-chip rules of the 16-fuse run.
+- The run took 360 s of wall time and 527 s of CPU time on 2 cores. Detailed routing took
+  170 s and 296 s of CPU (71 s of it in pin access), global routing 41 s and 76 s (62 s in
+  pin access), the DRC of the GDS 32 s, the clock tree 17 s, and the final report 11 s.
+  Synthesis, floorplan, placement and fill took 39 s together.
+- A first run with the pins held to the die's sides (the analog ports at the bottom, q on top
+  and at the right) and the default rule on the clock root took 1025 s of wall time and
+  1602 s of CPU time, 1325 s of it in detailed routing, 493 s in the stubborn-tiles pass for
+  one Metal2 spacing error. Its slacks were 1.9137 and 0.3287 ns at slow and 3.2915 and
+  0.0920 ns at fast.
+
 Not covered
 -----------
 
@@ -159,5 +268,6 @@ Not covered
   whole-chip density and fill rules of its DRC are left to the chip.
 - The count of route violations is the detailed router's. Filler cells are placed after it
   and carry only the supply rails.
+- The array's pins are placed by the flow's pin placer, not to a floorplan of the array.
 - sae has no timing check of its own. Its place against wl is set by the clock's phases and
   is simulated at transistor level by the access bench.

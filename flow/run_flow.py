@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import json
 import math
 import os
@@ -9,12 +10,11 @@ import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
-BUILD = ROOT / "build" / "flow"
-DESIGN = Path("ihp-sg13g2") / "otter_fuse_seq" / "base"
 CORNERS = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -28,6 +28,24 @@ CHIP_RULE = re.compile(r"\bglobal\b|chip area", re.IGNORECASE)
 
 class FlowError(RuntimeError):
     """A flow step that failed, or a figure that its reports do not give."""
+
+
+@dataclass(frozen=True)
+class Design:
+    top: str
+    config: str
+    sdc: str
+    build: Path
+
+    @property
+    def work(self):
+        return Path("ihp-sg13g2") / self.top / "base"
+
+
+DESIGNS = {
+    "seq": Design("otter_fuse_seq", "config.mk", "constraint.sdc", ROOT / "build" / "flow"),
+    "array": Design("otter_fuse_array_seq", "config_array.mk", "constraint_array.sdc", ROOT / "build" / "flow_array"),
+}
 
 
 # REPORTS
@@ -137,31 +155,31 @@ def environment():
     return env
 
 
-def clean():
+def clean(design):
     for name in ("logs", "objects", "reports", "results"):
-        shutil.rmtree(BUILD / name, ignore_errors=True)
-    for path in BUILD.glob("*"):
+        shutil.rmtree(design.build / name, ignore_errors=True)
+    for path in design.build.glob("*"):
         if path.is_file():
             path.unlink()
-    BUILD.mkdir(parents=True, exist_ok=True)
+    design.build.mkdir(parents=True, exist_ok=True)
 
 
-def orfs(env):
+def orfs(design, env):
     # finish, then the flow's own DRC of the final GDS (the platform's sg13g2_minimal deck)
     command = [
         "make", "-C", env["FLOW_HOME"],
-        f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-        f"WORK_HOME={BUILD}",
+        f"DESIGN_CONFIG={FLOW / design.config}",
+        f"WORK_HOME={design.build}",
         f"NUM_CORES={CORES}",
         "finish", "drc",
     ]
     start = time.monotonic()
-    run(command, BUILD / "orfs.log", env)
+    run(command, design.build / "orfs.log", env)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return time.monotonic() - start, used.ru_utime + used.ru_stime
 
 
-def corner_slacks(env, results):
+def corner_slacks(design, env, results):
     slacks = {}
     library = Path(env["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
     for corner, name in CORNERS.items():
@@ -170,40 +188,46 @@ def corner_slacks(env, results):
             CORNER_LIB=str(library / name),
             FINAL_ODB=str(results / "6_final.odb"),
             FINAL_SPEF=str(results / "6_final.spef"),
-            SEQUENCER_SDC=str(FLOW / "constraint.sdc"),
+            SEQUENCER_SDC=str(FLOW / design.sdc),
+            SEQUENCER_COMMON_SDC=str(FLOW / "sequencer.sdc"),
         )
         for path in (library / name, results / "6_final.odb", results / "6_final.spef"):
             if not path.is_file():
                 raise FlowError(f"{path}: no such file")
-        log = BUILD / f"sta_{corner}.log"
+        log = design.build / f"sta_{corner}.log"
         command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(FLOW / "corner_sta.tcl")]
         run(command, log, corner_env)
         slacks[corner] = worst_slacks(log.read_text())
     return slacks
 
 
-def keep_netlists(results):
-    for source, target in (("6_final.v", "otter_fuse_seq.final.v"), ("1_2_yosys.v", "otter_fuse_seq.yosys.v")):
+def keep_netlists(design, results):
+    for source, suffix in (("6_final.v", "final.v"), ("1_2_yosys.v", "yosys.v")):
         if not (results / source).is_file():
             raise FlowError(f"{results / source}: no such file")
-        shutil.copyfile(results / source, BUILD / target)
+        shutil.copyfile(results / source, design.build / f"{design.top}.{suffix}")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run a sequencer through the stock OpenROAD flow.")
+    parser.add_argument("design", nargs="?", default="seq", choices=DESIGNS,
+                        help="seq for the 16-fuse sequencer, array for the array's")
+    design = DESIGNS[parser.parse_args(argv).design]
     try:
         env = environment()
-        clean()
-        wall, cpu = orfs(env)
-        results = BUILD / "results" / DESIGN
-        violations = route_violations(read_metrics(BUILD / "logs" / DESIGN / "5_2_route.json"))
-        final = read_metrics(BUILD / "logs" / DESIGN / "6_report.json")
+        clean(design)
+        wall, cpu = orfs(design, env)
+        results = design.build / "results" / design.work
+        logs = design.build / "logs" / design.work
+        violations = route_violations(read_metrics(logs / "5_2_route.json"))
+        final = read_metrics(logs / "6_report.json")
         cells = count(final, "finish__design__instance__count__stdcell")
         area = final.get("finish__design__instance__area__stdcell")
         if not isinstance(area, (int, float)) or not area > 0:
             raise FlowError(f"stdcell area is {area!r}")
-        errors, block, chip = drc_errors(drc_results(BUILD / "reports" / DESIGN / "6_drc.lyrdb"))
-        slacks = corner_slacks(env, results)
-        keep_netlists(results)
+        errors, block, chip = drc_errors(drc_results(design.build / "reports" / design.work / "6_drc.lyrdb"))
+        slacks = corner_slacks(design, env, results)
+        keep_netlists(design, results)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -70,6 +70,19 @@ def vwl_error_pct(time, wave, vdd, row_launches):
     return worst
 
 
+def sense_signal(time, wave, windows, vdd):
+    """Least |X - VG| at the strobe of each read."""
+    if "v(xcore.x)" not in wave or "v(vg)" not in wave:
+        raise measure.MeasureError("the record has no v(xcore.x) or v(vg)")
+    difference = wave["v(xcore.x)"] - wave["v(vg)"]
+    least = None
+    for _, _, rise, fall in windows:
+        strobe = measure.crossing(time, wave["v(sae)"], vdd / 2, "rise", after=rise, before=fall)
+        value = abs(float(numpy.interp(strobe, time, difference)))
+        least = value if least is None else min(least, value)
+    return least
+
+
 def measure_record(wave, vdd):
     """(figures, unmeasured, lines): figures as (name, value, unit), the reasons for those left out."""
     time = wave["time"]
@@ -122,5 +135,6 @@ def measure_record(wave, vdd):
     # FUSE AND WORDLINE SUPPLY
     figure("fuse_v", lambda: selected_fuse_voltage(time, wave, windows))
     figure("vwl_error_pct", lambda: vwl_error_pct(time, wave, vdd, row_launches), "%")
+    figure("signal_mv", lambda: sense_signal(time, wave, windows, vdd), "mV")
     figures.append(("misreads", misreads, None))
     return figures, unmeasured, lines

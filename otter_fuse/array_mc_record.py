@@ -43,11 +43,11 @@ def sample_figures(post_log):
     return found, ""
 
 
-def samples(folder):
-    """(name, figures or None, reason) for every sample of array_mc under a signoff sim output folder."""
-    runs = sorted(path for path in Path(folder).glob("spec/array_mc/*") if path.is_dir())
+def samples(folder, bench="array_mc"):
+    """(name, figures or None, reason) for every sample of a mismatch bench under a signoff sim output folder."""
+    runs = sorted(path for path in Path(folder).glob(f"spec/{bench}/*") if path.is_dir())
     if not runs:
-        raise RecordError(f"{folder}: no run of array_mc")
+        raise RecordError(f"{folder}: no run of {bench}")
     return [(run.name, *sample_figures(run / "post.log")) for run in runs]
 
 

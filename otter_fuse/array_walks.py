@@ -66,3 +66,21 @@ def check(wave, vdd, walk_list=WALKS):
             shown = f"0x{measure.bits_to_word(bits):04X}" if None not in bits else "undecided"
             result.lines.append(f"walk {number} row {row}: read {shown}, expected 0x{word:04X}")
     return result
+
+
+# WHOLE WALK
+# benches/array_walk.sp walks all sixteen rows of the whole array. Row k holds WHOLE_PATTERN
+# rotated left by 3k bits, complemented in the odd rows, words that no CI bench reads.
+WHOLE_PATTERN = 0x3C96
+
+
+def whole_words():
+    words = []
+    for row in range(16):
+        shift = 3 * row % 16
+        word = ((WHOLE_PATTERN << shift) | (WHOLE_PATTERN >> (16 - shift))) & 0xFFFF
+        words.append(word ^ 0xFFFF if row % 2 else word)
+    return tuple(words)
+
+
+WHOLE_WALK = (Walk(0.0, whole_words(), 25e-9, 5640e-9),)

@@ -11,21 +11,13 @@ module tb_otter_fuse_seq;
     // The sequencer's defaults, which the gate-level netlist is built with
     localparam int PROG_CYCLES = 250;
     localparam int VWL_CYCLES  = 8;
+    localparam int ROW_TO_PULSE = 1;
 
-    // PROGRAM STEPS
-    // Cycles from the release, as the read walk counts them
-    localparam int VSEL_RISE  = 2;
-    localparam int ROW_RISE   = VSEL_RISE + VWL_CYCLES;
-    localparam int PULSE_RISE = ROW_RISE + 1;
-    localparam int PULSE_FALL = PULSE_RISE + PROG_CYCLES;
-    localparam int ROW_FALL   = PULSE_FALL + 1;
-    localparam int VSEL_FALL  = ROW_FALL + 1;
-    localparam int PROG_WALK  = VSEL_FALL + VWL_CYCLES;      // ren rises
-    localparam int READ_WALK  = 2;
-
-    // A reset that cuts a program sequence drops vsel at once, and the next walk raises wl0
-    // three cycles after the release, so rst_n is held low long enough for vwl to settle.
-    localparam int CUT_RESET  = VWL_CYCLES - 3;
+    // Widths of the shared checks
+    localparam int    ADDR_BITS    = 4;
+    localparam int    CHECK_BITS   = 16;
+    localparam int    OUTPUT_BITS  = 37;
+    localparam string OUTPUT_NAMES = "{ren, sae, vsel, pulse, done, wl, q}";
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -62,129 +54,17 @@ module tb_otter_fuse_seq;
             sense.set_fuse(row, pattern[row] ? 1000.0 : 300.0);
     endtask
 
-    // SCORE
-    int passed = 0;
-    int failed = 0;
-    int unknown_outputs = 0;
-    logic        watch_unknown = 1'b0;
-    logic [36:0] unknown_seen = '0;
+    // PROGRAM CHECKS
+    `include "rtl/tb_program_checks.svh"
 
-    function automatic logic [36:0] outputs();
-        return {ren, sae, vsel, pulse, done, wl, q};
-    endfunction
-
-    task automatic check(input string name, input logic [15:0] got, input logic [15:0] want,
-                         input int cycle, input string phase);
-        if (got === want) passed++;
-        else begin
-            failed++;
-            $display("FAIL %0t ps cycle %0d %s: %s = %h, expected %h", $time, cycle, phase, name, got, want);
-        end
-    endtask
-
-    task automatic check_that(input string name, input bit good);
-        if (good) passed++;
-        else begin
-            failed++;
-            $display("FAIL %0t ps: %s", $time, name);
-        end
-    endtask
-
-    task automatic note_unknown();
-        logic [36:0] now;
-        now = outputs();
-        for (int i = 0; i < 37; i++)
-            if ((now[i] === 1'bx || now[i] === 1'bz) && !unknown_seen[i]) begin
-                unknown_seen[i] = 1'b1;
-                unknown_outputs++;
-                $display("FAIL %0t ps: output bit %0d of {ren, sae, vsel, pulse, done, wl, q} is unknown",
-                         $time, i);
-            end
-    endtask
-
-    always @(ren, sae, vsel, pulse, done, wl, q)
-        if (watch_unknown) note_unknown();
-
-    // FORBIDDEN STATES
-    // Sampled in both phases of every cycle, and at every switch of vsel. taken is the address
-    // of the walk under way, as the sequencer sampled it at the release.
-    logic [3:0] taken = 4'd0;
-    realtime    vsel_switched = -1.0e6;
-    realtime    wl_cleared = -1.0e6;    // wl was last non-zero up to here
-    logic [15:0] wl_before = '0;
-    int         unsafe = 0;
-
-    task automatic unsafe_state(input string what);
-        unsafe++;
-        failed++;
-        $display("FAIL %0t ps: %s", $time, what);
-    endtask
+    assign watched = {ren, sae, vsel, pulse, done, wl, q};
 
     task automatic check_safety();
-        if (pulse === 1'b1) begin
-            if (ren !== 1'b0) unsafe_state("pulse with ren high");
-            if ($isunknown(wl) || $countones(wl) != 1)
-                unsafe_state($sformatf("pulse with wl = %h", wl));
-            else if (wl !== 16'd1 << taken)
-                unsafe_state($sformatf("pulse on wl = %h, address %0d", wl, taken));
-            if (vsel !== 1'b1) unsafe_state("pulse with vsel low");
-            else if ($realtime - vsel_switched < VWL_CYCLES * PERIOD)
-                unsafe_state($sformatf("pulse %0.1f ns after vsel rose", $realtime - vsel_switched));
-        end else if (sense.current != 0.0)
+        check_program_states();
+        if (pulse !== 1'b1 && sense.current != 0.0)
             unsafe_state($sformatf("program current %g A with pulse low", sense.current));
-        if (wl !== '0 && $realtime - vsel_switched < VWL_CYCLES * PERIOD)
-            unsafe_state($sformatf("wl = %h %0.1f ns after vsel switched", wl, $realtime - vsel_switched));
         passed++;
     endtask
-
-    always @(clk) begin
-        #(PERIOD / 4);
-        if (watch_unknown) check_safety();
-    end
-
-    always @(wl) begin
-        if (wl_before !== '0) wl_cleared = $realtime;
-        wl_before = wl;
-    end
-
-    // A reset drops vsel and wl in the same step, and is timed from but not checked here.
-    logic vsel_before = 1'b0;
-
-    always @(vsel) begin
-        logic switched;
-        switched    = !$isunknown({vsel, vsel_before}) && vsel !== vsel_before;
-        vsel_before = vsel;
-        if (switched) begin
-            vsel_switched = $realtime;
-            if (watch_unknown && rst_n) begin
-                #0.1;
-                if (wl !== '0 || wl_cleared > vsel_switched - PERIOD / 2)
-                    unsafe_state($sformatf("vsel switched with wl = %h, last non-zero at %0.1f ns",
-                                           wl, wl_cleared));
-            end
-        end
-    end
-
-    // PULSE LENGTH
-    // Falling clock edges while pulse is high, counted for each pulse
-    int      pulses = 0;
-    int      pulse_cycles = 0;
-    int      last_pulse_cycles = 0;
-    realtime pulse_rose = 0.0;
-    realtime pulse_fell = 0.0;
-
-    always @(posedge pulse) begin
-        pulse_cycles = 0;
-        pulse_rose = $realtime;
-    end
-
-    always @(negedge clk) if (pulse === 1'b1) pulse_cycles++;
-
-    always @(negedge pulse) begin
-        pulses++;
-        last_pulse_cycles = pulse_cycles;
-        pulse_fell = $realtime;
-    end
 
     // EXPECTED OUTPUTS
     // Cycle 0 starts at the first rising edge after rst_n is released. A walk that programs

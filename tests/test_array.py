@@ -21,7 +21,8 @@ def high_between(t, start, stop, high=VDD, rise=0.1, fall=0.1):
 
 
 def access_record(bits=(1, 0, 1, 0), select_delay=1.0, select_fall=0.5, gate_fall=1.0,
-                  gate_rise=6.0, access=8.0, vwl_dip=0.02, kick=0.06, rows=None, dips=None, park_fall=None):
+                  gate_rise=6.0, access=8.0, vwl_dip=0.02, kick=0.06, rows=None, dips=None, park_fall=None,
+                  signals=(0.08, 0.06, 0.09, 0.07)):
     t = timebase(180.0)
     wave = {"time": t * NS, "v(clk)": sum(high_between(t, 10.0 + 20.0 * n, 20.0 + 20.0 * n) for n in range(9))}
     wave["v(wl0)"] = high_between(t, 50.0, 110.0)
@@ -58,6 +59,10 @@ def access_record(bits=(1, 0, 1, 0), select_delay=1.0, select_fall=0.5, gate_fal
             dout += edge(t, start + delay, 0.0, (bit - level) * VDD)
             level = bit
     wave["v(dout)"] = dout
+    # X - VG at each strobe: +signals[k] for a 1 and -signals[k] for a 0
+    wave["v(vg)"] = np.full_like(t, 0.5)
+    wave["v(xcore.x)"] = 0.5 + sum((1 if bit else -1) * size * ((t > start) & (t < start + 20.0))
+                                   for bit, start, size in zip(bits, (70.0, 90.0, 130.0, 150.0), signals))
     for column in range(2):
         spans = windows.get(column, ())
         wave[f"v(bf{column})"] = sum(pwl(t, [(start, 0.0), (start + 1.0, kick), (start + 3.0, 0.04),
@@ -78,6 +83,7 @@ def test_access_figures_of_a_known_record():
     assert values["misreads"] == 0
     # dout moves on every read, 8 ns after its select edge (50% points)
     assert values["t_access_ns"] * 1e9 == pytest.approx(8.0, abs=0.06)
+    assert values["signal_mv"] * 1e3 == pytest.approx(60.0, abs=0.01)
     assert values["fuse_v"] == pytest.approx(0.06, abs=1e-6)
     assert values["vwl_error_pct"] == pytest.approx(2.0 * np.exp(-30.0 / 10.0), rel=0.02)
     assert "row 0 column 0: expected 1, read 1, access 7.950 ns" in lines
@@ -157,7 +163,14 @@ def test_access_post_prints_every_figure(tmp_path):
     assert result.returncode == 0, result.stderr
     names = set(figures(result))
     assert names == {"t_access_ns", "row_gap_ns", "column_gap_ns", "gate_rise_ns", "fuse_v", "vwl_error_pct",
-                     "misreads"}
+                     "signal_mv", "misreads"}
+
+
+def test_access_sense_signal_is_the_least_of_the_reads():
+    values, _, _ = figure_dict(access_record(signals=(0.05, 0.08, 0.03, 0.09)))
+    assert values["signal_mv"] * 1e3 == pytest.approx(30.0, abs=0.01)
+    values, _, _ = figure_dict(access_record(signals=(0.09, 0.03, 0.08, 0.05)))
+    assert values["signal_mv"] * 1e3 == pytest.approx(30.0, abs=0.01)
 
 
 def test_access_post_fails_without_its_record(tmp_path):
@@ -292,6 +305,8 @@ def test_lumped_column_holds_the_column_devices_and_loads():
 
 def test_read_bench_records_the_bits_it_checks():
     deck = (ROOT / "benches" / "array_read.sp").read_text()
+    assert ".include benches/array_read_stimulus.spice" in deck
+    deck += (ROOT / "benches" / "array_read_stimulus.spice").read_text()
     saved = re.findall(r"v\(q(\d+)\)", deck.split("wrdata", 1)[1])
     assert sorted(int(bit) for bit in saved) == sorted(array_walks.saved_bits())
     for row, word in enumerate(array_walks.WALKS[0].words):

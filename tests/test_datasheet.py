@@ -119,3 +119,35 @@ def test_nominal_runs():
     assert datasheet.nominal({"corner": "fast", "temp": 105.0})
     assert not datasheet.nominal({"corner": "tt", "ibias": "8u"})
     assert not datasheet.nominal({"corner": "slow", "sample": 3})
+
+
+def test_conditions_of_program_and_vprog_runs():
+    assert datasheet.conditions("fast_ibias_12u_rprog_100_temp_-40") == {
+        "corner": "fast", "ibias": "12u", "rprog": 100.0, "temp": -40.0}
+    assert datasheet.conditions("slow_vprog_0") == {"corner": "slow", "vprog": 0.0}
+
+
+def test_table_rows_keep_one_side_for_max_and_min():
+    runs = [({"corner": "tt"}, {"x": 2.0}), ({"corner": "slow"}, {"x": 5.0}), ({"corner": "fast"}, {"x": 1.0})]
+    rows = [("Largest", "b", "x", "V", "at most 6", "max"), ("Least", "b", "x", "ns", "at least 0", "min")]
+    lines = datasheet.table_rows(rows, lambda bench: runs)
+    largest = lines[lines.index("   * - Largest"):lines.index("   * - Least")]
+    assert largest[1:4] == ["     - ", "     - 2", "     - 5"]
+    assert largest[-1] == "     - max at slow, -40 C"
+    least = lines[lines.index("   * - Least"):]
+    assert least[1:4] == ["     - 1", "     - 2", "     - "]
+    assert least[-1] == "     - min at fast, 105 C"
+
+
+def test_sweep_points_take_the_corner_at_10_uA_only():
+    runs = [({"corner": "slow", "temp": 20.0}, {"t": 3.0}), ({"corner": "slow", "temp": -40.0}, {"t": 4.0}),
+            ({"corner": "slow", "temp": -40.0, "vprog": 0.0}, {"t": 9.0}),
+            ({"corner": "slow", "temp": 20.0, "ibias": "8u"}, {"t": 9.0}),
+            ({"corner": "fast", "temp": 20.0}, {"t": 9.0})]
+    assert datasheet.sweep_points(runs, "t", "slow", "temp") == [(-40.0, 4.0), (20.0, 3.0)]
+
+
+def test_trip_plot_needs_every_corner(tmp_path):
+    runs = [({"corner": corner}, {"trip_ohm": 550.0}) for corner in datasheet.CORNERS[:-1]]
+    with pytest.raises(datasheet.DatasheetError, match="no trip at fs"):
+        datasheet.trip_plot({"otter_fuse": runs}, str(tmp_path / "trip.png"), "test")

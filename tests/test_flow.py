@@ -113,3 +113,39 @@ def test_no_figures_without_flow_home():
     assert result.returncode != 0
     assert " = " not in result.stdout
     assert "FLOW_HOME is not set" in result.stderr
+
+
+def test_no_array_figures_without_flow_home():
+    env = {name: value for name, value in os.environ.items() if name != "FLOW_HOME"}
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "run_flow.py"), "array"],
+                            capture_output=True, text=True, env=env)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "FLOW_HOME is not set" in result.stderr
+
+
+def test_unknown_design_refused():
+    result = subprocess.run([sys.executable, str(ROOT / "flow" / "run_flow.py"), "column"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+    assert "invalid choice" in result.stderr
+
+
+# DESIGNS
+
+@pytest.mark.parametrize("name, top", [("seq", "otter_fuse_seq"), ("array", "otter_fuse_array_seq")])
+def test_design_names_one_top(name, top):
+    design = run_flow.DESIGNS[name]
+    config = (ROOT / "flow" / design.config).read_text()
+    sdc = (ROOT / "flow" / design.sdc).read_text()
+    assert design.top == top
+    assert f"export DESIGN_NAME = {top}\n" in config
+    assert f"/{design.sdc}\n" in config
+    assert sdc.startswith(f"current_design {top}\n")
+
+
+def test_designs_build_apart():
+    builds = [design.build for design in run_flow.DESIGNS.values()]
+    assert len(set(builds)) == len(builds)
+    assert run_flow.DESIGNS["seq"].build == ROOT / "build" / "flow"

@@ -242,7 +242,7 @@ def test_access_figures(tmp_path, vdd, access_rows, fuse_rows, vsg_rows, rise_ro
 
     found = figures(run_post("access_post", tmp_path, vdd))
     assert list(found) == ["t_access_ns", "gate_rise_ns", "row_gap_ns", "fuse_v", "junction_ua", "vsg_v",
-                           "misreads", "history_mv"]
+                           "misreads", "history_mv", "signal_mv"]
     assert found["t_access_ns"] == pytest.approx(LAUNCH_NS + 14.35, abs=1e-3)
     assert found["gate_rise_ns"] == pytest.approx(LAUNCH_NS + GATE_START_NS + 2.15, abs=1e-3)
     assert found["row_gap_ns"] == pytest.approx(gaps[0], abs=1e-3)
@@ -251,6 +251,18 @@ def test_access_figures(tmp_path, vdd, access_rows, fuse_rows, vsg_rows, rise_ro
     assert found["vsg_v"] == pytest.approx(0.512, abs=1e-5)
     assert found["misreads"] == 0
     assert found["history_mv"] == pytest.approx(41.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("weak_row, other_row", [(1, 8), (8, 1)])
+def test_access_sense_signal_is_the_least_read_at_the_fuse_limits(tmp_path, weak_row, other_row):
+    # the 800 ohm reads (rows 2 and 4) sit near the trip and are left out
+    x_mv = list(ACCESS_X_MV)
+    x_mv[2], x_mv[4] = 5.0, -4.0
+    x_mv[weak_row] = -31.0 if weak_row == 1 else 27.0
+    x_mv[other_row] = -45.0 if other_row == 1 else 44.0
+    write_record(tmp_path, access_record(1.2, [12.0] * 10, [0.06] * 10, [0.44] * 10, 1.37, x_mv=x_mv))
+    expected = min(abs(x_mv[row]) for row in (0, 1, 7, 8, 9))
+    assert figures(run_post("access_post", tmp_path, 1.2))["signal_mv"] == pytest.approx(expected, abs=1e-3)
 
 
 def test_access_ignores_a_late_read_that_keeps_dout(tmp_path):

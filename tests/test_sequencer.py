@@ -87,7 +87,7 @@ def bench(sources, folder):
     compiled = folder / "tb.vvp"
     result = run(["iverilog", "-g2012", "-gno-specify", "-o", str(compiled), *map(str, sources),
                   str(ROOT / "model" / "otter_fuse_model.sv"),
-                  str(ROOT / "rtl" / "tb_otter_fuse_seq.sv")])
+                  str(ROOT / "rtl" / "tb_otter_fuse_seq.sv")], cwd=ROOT)
     assert result.returncode == 0 and compiled.is_file(), result.stderr
     return run(["vvp", "-n", str(compiled)], cwd=folder)
 
@@ -130,6 +130,93 @@ def test_gate_level_bench(synthesised, tmp_path):
     passed, failed = score(result.stdout)
     assert passed > 1000 and failed == 0, result.stdout[-3000:]
     assert result.returncode == 0
+
+
+# ARRAY SEQUENCER TARGETS
+# The targets run in a copy of the project. MAKELEVEL tells its make that another make started
+# it, as in make check, so it leaves the Python environment alone.
+
+def project_copy(folder, patch=None, bench_text=None):
+    copy = folder / "project"
+    for name in ("rtl", "model", "cells"):
+        shutil.copytree(ROOT / name, copy / name)
+    shutil.copy2(ROOT / "Makefile", copy / "Makefile")
+    if patch is not None:
+        applied = run([tool("patch"), "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=copy)
+        assert applied.returncode == 0, applied.stdout + applied.stderr
+    if bench_text is not None:
+        (copy / "rtl" / "tb_otter_fuse_array_seq.sv").write_text(bench_text)
+    return copy
+
+
+def make(copy, target):
+    for name in ("make", "iverilog", "vvp"):
+        tool(name)
+    return run(["make", "-s", target], cwd=copy, env=os.environ | {"MAKELEVEL": "1"}, timeout=300)
+
+
+def figure(output, name):
+    found = re.findall(rf"^{name} = (\d+)$", output, re.MULTILINE)
+    assert len(found) == 1, f"expected one '{name} = N' line in:\n{output[-2000:]}"
+    return int(found[0])
+
+
+def test_array_reset_target(tmp_path):
+    copy = project_copy(tmp_path)
+    result = make(copy, "array-reset-test")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figure(result.stdout, "unknown_outputs") == 0
+    log = (copy / "build" / "sequencer" / "array_reset.log").read_text()
+    passed, failed = score(log)
+    assert passed > 10000 and failed == 0, log[-3000:]
+    assert figure(log, "walk_rows") == 16 and figure(log, "prog_cycles") == 250
+    assert figure(log, "addresses") == 2
+
+
+def test_array_targets_fail_on_a_transposed_address(tmp_path):
+    copy = project_copy(tmp_path, patch="array_address_transposed.patch")
+    result = make(copy, "array-logic-bench")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figure(result.stdout, "failures") > 0
+    log = (copy / "build" / "sequencer" / "array_logic.log").read_text()
+    assert "FAIL" in log and "0x01 programs q[1] alone" in log
+    assert figure(log, "failures") == score(log)[1]
+
+    result = make(copy, "array-reset-test")
+    assert result.returncode != 0
+    assert "unknown_outputs = " not in result.stdout
+
+
+STUB_BENCH = """module tb_otter_fuse_array_seq #(parameter int WALK_ROWS = 16, parameter int PROG_CYCLES = 250);
+    initial begin
+{body}
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("body", [
+    '$fatal(1, "stopped");',
+    '$display("failures = none"); $display("unknown_outputs = none"); $finish;',
+    '$display("failures: 0"); $display("unknown outputs = 0"); $finish;',
+    "$finish;",
+], ids=["stopped", "garbled", "misnamed", "silent"])
+def test_array_targets_need_their_counts(tmp_path, body):
+    copy = project_copy(tmp_path, bench_text=STUB_BENCH.format(body=body))
+    result = make(copy, "array-logic-bench")
+    assert result.returncode != 0
+    assert "printed no failure count" in result.stderr
+    assert make(copy, "array-reset-test").returncode != 0
+
+
+def test_array_reset_target_fails_with_its_bench(tmp_path):
+    # counts that the bench prints before it stops with an error
+    body = '$display("failures = 3"); $display("unknown_outputs = 0"); $fatal(1, "bench failed");'
+    copy = project_copy(tmp_path, bench_text=STUB_BENCH.format(body=body))
+    result = make(copy, "array-logic-bench")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figure(result.stdout, "failures") == 3
+    assert make(copy, "array-reset-test").returncode != 0
 
 
 # SPICE VIEW
