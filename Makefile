@@ -73,7 +73,7 @@ build/sequencer/otter_fuse_seq_short.vvp: $(SEQUENCER_SOURCES)
 	iverilog -g2012 -P otter_fuse_seq.PROG_CYCLES=10 -o $@ $^
 
 build/sequencer/tb_otter_fuse_seq.vvp: $(SEQUENCER_SOURCES) model/otter_fuse_model.sv rtl/tb_otter_fuse_seq.sv \
-	rtl/tb_program_checks.svh
+	rtl/tb_program_checks.svh model/sense_laws.svh
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(filter %.sv,$^)
 
@@ -87,7 +87,7 @@ build/synth/otter_fuse_seq.spice: build/synth/otter_fuse_seq.v $(SPICE_WRITER)
 	NETLIST=$< VIEW=$@ PYTHON=$(PYTHON) yosys -q -l build/synth/spice.log -c synth/otter_fuse_seq_spice.tcl
 
 build/synth/tb_otter_fuse_seq.vvp: build/synth/otter_fuse_seq.v model/otter_fuse_model.sv rtl/tb_otter_fuse_seq.sv \
-	rtl/tb_program_checks.svh
+	rtl/tb_program_checks.svh model/sense_laws.svh
 	iverilog -g2012 -gno-specify -o $@ $(STDCELL_VERILOG)/sg13g2_udp.v $(STDCELL_VERILOG)/sg13g2_stdcell.v \
 	    $(filter %.v %.sv,$^)
 
@@ -130,7 +130,7 @@ build/sequencer/otter_fuse_array_seq_prog.vvp: $(ARRAY_SEQUENCER_SOURCES) rtl/ot
 # where every recipe runs, and is left out of the sources that iverilog is given. The two-row
 # build takes the 10-cycle pulse as well, as the program benches link it.
 ARRAY_BENCH_SOURCES = $(ARRAY_SEQUENCER_SOURCES) model/otter_fuse_array_model.sv rtl/tb_otter_fuse_array_seq.sv \
-	rtl/tb_program_checks.svh
+	rtl/tb_program_checks.svh model/sense_laws.svh
 
 build/sequencer/tb_otter_fuse_array_seq.vvp: $(ARRAY_BENCH_SOURCES)
 	mkdir -p $(@D)

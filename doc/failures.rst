@@ -499,6 +499,13 @@ Array flow slow with its pins held to the sides
    -apply_ndr none. Detailed routing took 296 s. Both changes went into one run, so their
    shares are not known.
 
+Sequencer's port loads under its cells
+   The 16-fuse sequencer's constraints set 90 fF on ren, vsel and pulse, where ren drives the
+   column isolation Mi and the core's replica select and bit replica, 1000u of hv gate and about
+   1.7 pF in all, vsel about 150 fF and pulse about 260 fF. The array's constraints, taken from
+   its cells, showed it. The loads are now the cells' own, and the flow's timing repair puts an
+   sg13g2_buf_8 on ren, whose path keeps 2.28 ns of setup slack at slow where it kept 2.92 ns.
+
 Model
 -----
 

@@ -51,14 +51,15 @@ synthesis and the loads is in flow/sequencer.sdc, which the array's constraints 
        reset
    * - wl[15:0], ren
      - output, max 16 ns, min 0
-     - 40 fF each, 90 fF on ren
+     - 40 fF each, 1.7 pF on ren
      - at the row selects 5 ns before the earliest strobe; the row driver's 16u/8u input
-       inverter, the replica select and bleed switches
+       inverter; the column isolation Mi and the core's replica select and bit replica (1000u
+       of hv gate), 60u of lv gate and 300 um of wire on ren
    * - vsel, pulse
      - output, max 16 ns, min 0
-     - 90 fF each
-     - held to the same bound as ren; the level shifters of wl_supply and prog_header, taken at
-       ren's load
+     - 150 fF, 260 fF
+     - held to the same bound as ren; 93u of gate in header_reference and wl_supply on vsel,
+       the 160u pulse switch and the 10u hv level shifter of header_reference on pulse
    * - q[15:0], done
      - output, max 4 ns, min 0
      - 10 fF
@@ -90,9 +91,11 @@ Flow settings
 Results
 -------
 
-The figures below come from a run of ``python3 flow/run_flow.py``, the command behind
-``make flow``, on the change that added the program sequence. They are from the routed layout,
-timed with the flow's own OpenRCX extraction.
+The loads are taken from the cells at 1.5 fF per um of lv gate and 1.55 fF per um of hv gate,
+as for the array's sequencer. Until the array's run they were 90 fF on ren, vsel and pulse,
+far under the 1.7 pF that ren drives. The figures below come from a run of ``make -s flow``
+with the loads of the table. They are from the routed layout, timed with the flow's own OpenRCX
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -108,34 +111,26 @@ timed with the flow's own OpenRCX extraction.
      - 0
    * - setup_slack_slow_ns
      - at least 0
-     - 2.9183 ns
+     - 2.2793 ns
    * - hold_slack_slow_ns
      - at least 0
-     - 0.3876 ns
+     - 0.3959 ns
    * - setup_slack_fast_ns
      - at least 0
-     - 3.4369 ns
+     - 3.1478 ns
    * - hold_slack_fast_ns
      - at least 0
-     - 0.1337 ns
+     - 0.1358 ns
 
-- At both corners the worst setup path runs from the ren register to the ren port through
-  its output buffer, which drives 90 fF. The worst hold path is a direct step of the
-  wordline shift (wl[6] to wl[7]). The dout paths into the shadow register keep 3.23 ns of
-  setup slack and 0.86 ns of hold slack at slow, and 4.14 ns and 0.33 ns at fast. vsel and
-  pulse keep at least 3.00 ns of setup slack and 0.61 ns of hold slack at slow, and 3.47 ns
-  and 0.22 ns at fast. These paths are in build/flow/sta_slow.log and build/flow/sta_fast.log;
-  the reports of vsel, pulse, prog and addr were added to flow/corner_sta.tcl after the run
-  and taken from a second pass of its two timing sessions on the same routed design.
-- The design has 282 standard cells of 4906 um2 (55% of the core), besides 1170 filler
-  cells: 54 flip-flops, one clock gate, 9 clock buffers and 7 dummy loads of the clock tree,
-  63 buffers from timing repair (44 port buffers, 17 on nets of high fanout and 2 for hold)
-  and 148 other gates. The flow's route count is taken after detailed routing, whose DRC
-  list went from 131 to 10, 3 and 0 violations in four iterations, with no antenna
-  violation.
-- The run above took 198 s of wall time and 239 s of CPU time on 2 cores, 196 s of it in
-  the flow (clock tree 12 s, global routing 22 s, detailed routing 68 s, DRC 10 s), while
-  other jobs shared the machine. The two timing sessions take about a second each.
+- At slow the worst setup path runs from the ren register to the ren port through an
+  sg13g2_buf_8 that timing repair put on it, which drives the 1.7 pF with a 1.37 ns slew.
+  With 90 fF on ren the same path kept 2.92 ns at slow and 3.44 ns at fast. The paths are in
+  build/flow/sta_slow.log and build/flow/sta_fast.log.
+- The design has 282 standard cells of 4939 um2 (55% of the core), besides the filler cells.
+  The flow's route count is taken after detailed routing, whose DRC list went from 58 to 18,
+  12, 1 and 0 violations in five iterations, with no antenna violation.
+- The run above took 185 s of wall time and 208 s of CPU time on 2 cores, while other jobs
+  shared the machine. The two timing sessions take about a second each.
 
 DRC of the final GDS
 --------------------

@@ -74,10 +74,6 @@ module otter_fuse_array_model #(
         qopen[row][column] = coulombs;
     endtask
 
-    function automatic real now();
-        return $realtime * 1.0e-9;
-    endfunction
-
     // ROW GATES
     // A row's bit devices conduct once its gate is up, TROW after wl in a read and TROW_PROG
     // with vwl at vprog, and stop TROW_FALL after wl falls. Each edge is numbered, so a gate
@@ -142,13 +138,10 @@ module otter_fuse_array_model #(
         end
     end
 
-    // CLAMP LAW
-    // The follower holds the bitline at VBL when the column draws the trip current and drops
-    // by RCL for every ampere more, so Vbl = V0 - RCL Icol with Icol = G Vbl. G is the bleed,
-    // park's load and every conducting select in series with its fuse line, on which each
-    // conducting row puts its fuse and bit device.
-    localparam real ITRIP = IREF - IJ;
-    localparam real V0    = VBL + RCL * ITRIP;
+    // SENSE CORE
+    // G is the bleed, park's load and every conducting select in series with its fuse line, on
+    // which each conducting row puts its fuse and bit device.
+    `include "model/sense_laws.svh"
 
     function automatic real column_current();
         real conductance, line;
@@ -161,55 +154,13 @@ module otter_fuse_array_model #(
                     if (row_up[row]) line += 1.0 / (rfuse[row][column] + RROW);
                 if (line > 0.0) conductance += 1.0 / (RSEL + 1.0 / line);
             end
-        return conductance * V0 / (1.0 + conductance * RCL);
+        return clamp_current(conductance);
     endfunction
-
-    // NODE X
-    // X - VG relaxes with RX CX to (IREF - IJ - Icol) RX, and stops at the bitline below and at
-    // VDD above.
-    localparam real TAUX   = RX * CX;
-    localparam real X_LOW  = VBL - VG;
-    localparam real X_HIGH = VDD - VG;
-
-    real x_start = 0.0;                 // X - VG at t_start, V
-    real x_final = 0.0;                 // where X - VG is heading, V
-    real t_start = 0.0;                 // s
-
-    function automatic real x_now();
-        real x;
-        x = x_final + (x_start - x_final) * $exp(-(now() - t_start) / TAUX);
-        if (x < X_LOW)  x = X_LOW;
-        if (x > X_HIGH) x = X_HIGH;
-        return x;
-    endfunction
-
-    task automatic update_load();
-        if (ren === 1'b1) begin
-            x_start = x_now();
-            x_final = (ITRIP - column_current()) * RX;
-        end else begin
-            x_start = 0.0;
-            x_final = 0.0;
-        end
-        t_start = now();
-    endtask
 
     always @(ren) update_load();
 
-    // STROBE
-    // The StrongARM decides on dV = X - VG after T0 + TAU ln(VDD / |dV|), and the SR latch
-    // passes a change of the bit on to dout. Each sign has its own T0 and TAU. A strobe with
-    // other than one row and one column selected, park counted as a select, reads x. ren low
-    // clears the latch at once.
-    int unsigned decision = 0;          // numbers each strobe, so a cleared read is dropped
-
-    initial dout = 1'b0;
-
-    task automatic deliver(input logic bit_read, input real delay, input int unsigned number);
-        #(delay * 1.0e9);
-        if (ren === 1'b1 && number == decision) dout = bit_read;
-    endtask
-
+    // A strobe with other than one row and one column selected, park counted as a select,
+    // reads x. ren low clears the latch at once.
     function automatic logic one_read();
         if ($isunknown(wl) || $isunknown(col) || park !== 1'b0) return 1'b0;
         return $countones(wl) == 1 && $countones(col) == 1;
@@ -219,8 +170,7 @@ module otter_fuse_array_model #(
         real dv, delay;
         logic bit_read;
         dv = x_now();
-        if (dv > 0.0) delay = T0_HIGH + TAU_HIGH * $ln(VDD / (dv + 1.0e-12)) + TSR_SET;
-        else          delay = T0_LOW + TAU_LOW * $ln(VDD / (1.0e-12 - dv)) + TSR_RESET;
+        delay = decision_delay(dv);
         bit_read = one_read() ? dv > 0.0 : 1'bx;
         decision++;
         fork

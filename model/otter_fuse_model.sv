@@ -69,75 +69,25 @@ module otter_fuse_model #(
         qopen[row] = coulombs;
     endtask
 
-    // CLAMP LAW
-    // The follower holds the bitline at VBL when the column draws the trip current and
-    // drops by RCL for every ampere more, so Vbl = V0 - RCL Icol with Icol = G Vbl.
-    localparam real ITRIP = IREF - IJ;
-    localparam real V0    = VBL + RCL * ITRIP;
+    // SENSE CORE
+    // G is the bleed and every selected row's fuse in series with its row select
+    `include "model/sense_laws.svh"
 
     function automatic real column_current();
         real conductance;
         conductance = 1.0 / RB;
         for (int row = 0; row < 16; row++)
             if (wl[row]) conductance += 1.0 / (rfuse[row] + RSEL);
-        return conductance * V0 / (1.0 + conductance * RCL);
+        return clamp_current(conductance);
     endfunction
-
-    // NODE X
-    // X - VG relaxes with RX CX to (IREF - IJ - Icol) RX, so it starts as the ramp
-    // (IREF - IJ - Icol) t / CX, and stops at the bitline below and at VDD above.
-    localparam real TAUX   = RX * CX;
-    localparam real X_LOW  = VBL - VG;
-    localparam real X_HIGH = VDD - VG;
-
-    real x_start = 0.0;                 // X - VG at t_start, V
-    real x_final = 0.0;                 // where X - VG is heading, V
-    real t_start = 0.0;                 // s
-
-    function automatic real now();
-        return $realtime * 1.0e-9;
-    endfunction
-
-    function automatic real x_now();
-        real x;
-        x = x_final + (x_start - x_final) * $exp(-(now() - t_start) / TAUX);
-        if (x < X_LOW)  x = X_LOW;
-        if (x > X_HIGH) x = X_HIGH;
-        return x;
-    endfunction
-
-    task automatic update_load();
-        if (ren) begin
-            x_start = x_now();
-            x_final = (ITRIP - column_current()) * RX;
-        end else begin
-            x_start = 0.0;
-            x_final = 0.0;
-        end
-        t_start = now();
-    endtask
 
     always @(ren or wl) update_load();
 
-    // STROBE
-    // The StrongARM decides on dV = X - VG after T0 + TAU ln(VDD / |dV|), and the SR latch
-    // passes a change of the bit on to dout. Each sign has its own T0 and TAU, because with X
-    // above VG the input on X starves its own side and inn alone charges the output.
-    // ren low clears the latch at once.
-    int unsigned decision = 0;          // numbers each strobe, so a cleared read is dropped
-
-    initial dout = 1'b0;
-
-    task automatic deliver(input logic bit_read, input real delay, input int unsigned number);
-        #(delay * 1.0e9);
-        if (ren && number == decision) dout = bit_read;
-    endtask
-
+    // ren low clears the latch at once
     always @(posedge sae) if (ren) begin
         real dv, delay;
         dv    = x_now();
-        if (dv > 0.0) delay = T0_HIGH + TAU_HIGH * $ln(VDD / (dv + 1.0e-12)) + TSR_SET;
-        else          delay = T0_LOW + TAU_LOW * $ln(VDD / (1.0e-12 - dv)) + TSR_RESET;
+        delay = decision_delay(dv);
         decision++;
         fork
             deliver(dv > 0.0, delay, decision);

@@ -408,13 +408,7 @@ def main():
     (folder / "fuses.spice").write_text(strobe_fuses(found["RTRIP"]))
     block_run(folder, "array_blocks_tran.sp")
     strobes = measure.read_wrdata(folder / "array_blocks_tran.txt")
-    parameters = {name: found[name] for name in ("VG", "VBL", "IJ")}
-    parameters.update(model.column_parameters(sweep, found, *model.settled_supply(strobes)))
-    ac = measure.read_wrdata(folder / "array_blocks_ac.txt")
-    parameters["CX"] = model.pole_time_constant(ac["frequency"], ac["gain"]) / parameters["RX"]
-    reads = model.strobe_delays(strobes, vdd)
-    parameters["T0_HIGH"], parameters["TAU_HIGH"], parameters["TSR_SET"] = model.decision_law(reads, 1, vdd)
-    parameters["T0_LOW"], parameters["TAU_LOW"], parameters["TSR_RESET"] = model.decision_law(reads, 0, vdd)
+    parameters = model.core_parameters(sweep, found, strobes, measure.read_wrdata(folder / "array_blocks_ac.txt"), vdd)
 
     # SELECTS, ROW AND HEADER
     block_run(folder, "array_blocks_drive.sp")
@@ -428,16 +422,12 @@ def main():
     parameters.update(header_parameters(measure.read_wrdata(folder / "array_blocks_header.txt")))
     parameters["VDD"] = vdd
     parameters["VPROG"] = vprog
-    for name, value in sorted(parameters.items()):
-        print(f"parameter {name} = {value:.6g}")
 
     # MODEL
     vvp = folder / "tb_array_walk.vvp"
-    command = ["iverilog", "-g2012", "-o", str(vvp)]
-    command += [f"-Ptb_array_walk.{name}={value:.9g}" for name, value in sorted(parameters.items())]
-    command += [str(ROOT / "rtl" / f"{name}.sv") for name in SEQUENCER_MODULES]
-    command += [str(MODEL / "otter_fuse_array_model.sv"), str(MODEL / "tb_array_walk.sv")]
-    run(command, "iverilog")
+    sources = [ROOT / "rtl" / f"{name}.sv" for name in SEQUENCER_MODULES]
+    model.compile_bench(vvp, "tb_array_walk", parameters,
+                        sources + [MODEL / "otter_fuse_array_model.sv", MODEL / "tb_array_walk.sv"])
 
     fuses, expected = walk_fuses()
     charge = parameters["IPROG"] * PROGRAM_SHARE * PROGRAM_CYCLES * CLOCK_PERIOD

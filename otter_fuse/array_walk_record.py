@@ -69,8 +69,8 @@ def document(results, commands, date):
              f"We made the runs on {date} with:", ""]
     lines += [f"- ``{command}``" for command in commands]
     lines += ["", ".. list-table::", "   :header-rows: 1", "",
-              "   * - corner", "     - misreads", "     - done after the release, ns", "     - run time, s",
-              "     - result"]
+              "   * - corner", "     - misreads", "     - done after the release, ns",
+              "     - run time, s (wall, one ngspice thread)", "     - result"]
     failed = False
     for corner, figures, reason, seconds in results:
         timing = f"{seconds:.0f}" if seconds is not None else "none"

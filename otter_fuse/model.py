@@ -294,6 +294,29 @@ def access_and_misreads(time, wordlines, sae, dout, vdd, clock=None):
     return access, max(decisions), measure.count_misreads(bits, ACCESS_EXPECTED)
 
 
+def core_parameters(sweep, found, strobes, ac, vdd):
+    """The sense core's parameters from its DC sweep, strobe run and small-signal run."""
+    parameters = {name: found[name] for name in ("VG", "VBL", "IJ")}
+    parameters.update(column_parameters(sweep, found, *settled_supply(strobes)))
+    parameters["CX"] = pole_time_constant(ac["frequency"], ac["gain"]) / parameters["RX"]
+    reads = strobe_delays(strobes, vdd)
+    parameters["T0_HIGH"], parameters["TAU_HIGH"], parameters["TSR_SET"] = decision_law(reads, 1, vdd)
+    parameters["T0_LOW"], parameters["TAU_LOW"], parameters["TSR_RESET"] = decision_law(reads, 0, vdd)
+    return parameters
+
+
+def compile_bench(vvp, bench, parameters, sources):
+    """Compile a model bench with every parameter set on its top, and print the parameters."""
+    for name, value in sorted(parameters.items()):
+        print(f"parameter {name} = {value:.6g}")
+    command = ["iverilog", "-g2012", "-I", str(ROOT), "-o", str(vvp)]
+    command += [f"-P{bench}.{name}={value:.9g}" for name, value in sorted(parameters.items())]
+    command += [str(source) for source in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed:\n{result.stderr}")
+
+
 def block_folder(bench):
     """The run folder that signoff gives the command, with the kit's start-up file and the decks' includes."""
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
@@ -338,26 +361,14 @@ def main():
     (folder / "blocks_tran.sp").write_text((MODEL / "blocks_tran.sp").read_text())
     ngspice(folder, "blocks_tran.sp", "blocks_tran.log")
     strobes = measure.read_wrdata(folder / "blocks_tran.txt")
-    parameters = {name: found[name] for name in ("VG", "VBL", "RSEL", "IJ")}
-    parameters.update(column_parameters(sweep, found, *settled_supply(strobes)))
-    ac = measure.read_wrdata(folder / "blocks_ac.txt")
-    parameters["CX"] = pole_time_constant(ac["frequency"], ac["gain"]) / parameters["RX"]
-    reads = strobe_delays(strobes, vdd)
-    parameters["T0_HIGH"], parameters["TAU_HIGH"], parameters["TSR_SET"] = decision_law(reads, 1, vdd)
-    parameters["T0_LOW"], parameters["TAU_LOW"], parameters["TSR_RESET"] = decision_law(reads, 0, vdd)
+    parameters = core_parameters(sweep, found, strobes, measure.read_wrdata(folder / "blocks_ac.txt"), vdd)
+    parameters["RSEL"] = found["RSEL"]
     parameters["VDD"] = vdd
-    for name, value in sorted(parameters.items()):
-        print(f"parameter {name} = {value:.6g}")
 
     # MODEL
     vvp = folder / "tb_access.vvp"
-    compile_command = ["iverilog", "-g2012", "-o", str(vvp)]
-    compile_command += [f"-Ptb_access.{name}={value:.9g}" for name, value in sorted(parameters.items())]
-    compile_command += [str(ROOT / "rtl" / f"{name}.sv") for name in SEQUENCER_MODULES]
-    compile_command += [str(MODEL / "otter_fuse_model.sv"), str(MODEL / "tb_access.sv")]
-    result = subprocess.run(compile_command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise ModelError(f"iverilog failed:\n{result.stderr}")
+    sources = [ROOT / "rtl" / f"{name}.sv" for name in SEQUENCER_MODULES]
+    compile_bench(vvp, "tb_access", parameters, sources + [MODEL / "otter_fuse_model.sv", MODEL / "tb_access.sv"])
     plusargs = [f"+rfuse{row}={value:g}" for row, value in enumerate(access_fuses())]
     result = subprocess.run(["vvp", "-n", str(vvp)] + plusargs, capture_output=True, text=True)
     (folder / "tb_access.log").write_text(result.stdout + result.stderr)

@@ -266,7 +266,7 @@ def test_agreement_takes_the_worst_read_of_each(first, second):
 
 def icarus(tmp_path, sources, *plusargs):
     vvp = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *map(str, sources)], check=True, timeout=30)
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT), "-o", str(vvp), *map(str, sources)], check=True, timeout=30)
     return subprocess.run(["vvp", "-n", str(vvp), *plusargs], capture_output=True, text=True, timeout=30)
 
 
