@@ -1,11 +1,36 @@
 otter-fuse datasheet
 ====================
 
-otter-fuse reads one column of 16 eFuses into a shadow register at power-up. It serves the
-boot configuration and key store of an SoC on IHP SG13G2, built from lv devices and the
-sg13g2_stdcell library. It reads with zero misreads from 1.32 V down to 0.9 V, from -40 C to
-105 C, over process corners and mismatch, with an unprogrammed fuse at up to 300 ohm and a
-programmed one at 1 kohm or more.
+otter-fuse is the eFuse macro of an SoC's boot configuration and key store on IHP SG13G2. It
+comes as two IPs built from the same cells, each with its own configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - IP
+     - Fuses
+     - Read at power-up
+     - Configuration
+   * - otter_fuse
+     - 16, one column
+     - 19 cycles, 380 ns at 50 MHz
+     - signoff/otter_fuse.toml
+   * - otter_fuse_array
+     - 256, 16 by 16
+     - 275 cycles, 5.5 us at 50 MHz
+     - signoff/otter_fuse_array.toml
+
+Both read with zero misreads from 1.32 V down to 0.9 V, from -40 C to 105 C, over process
+corners and mismatch, with an unprogrammed fuse at up to 300 ohm and a programmed one at 1 kohm
+or more. Both program one fuse at a time from vprog on sg13_hv devices, at 8 to 16 mA.
+
+
+otter_fuse, 16 fuses
+--------------------
+
+otter_fuse reads one column of 16 eFuses into a shadow register at power-up, with its read
+path built from lv devices, its program path on sg13_hv devices and its sequencer from the
+sg13g2_stdcell library.
 
 The sense is current-mode. A source-follower clamp holds the selected fuse near 38 mV at the
 trip. A PMOS mirror copies the current of a 550 ohm reference leg onto the column's clamp
@@ -15,7 +40,7 @@ the magnitude of VT by about 75 mV and keeps the mirror in moderate inversion at
 slow, -40 C, where a plain-well mirror of the same size needs 0.51 V of VSG against 0.43 V.
 
 Block diagram
--------------
+~~~~~~~~~~~~~
 
 ::
 
@@ -50,7 +75,7 @@ header drives bf from vprog. The column, the row drivers, wl_supply and the head
 schematics with estimated wire loads.
 
 Ports
------
+~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -89,9 +114,21 @@ Ports
      - high once all 16 rows are read; the read path is then off and draws only ibias
 
 Timing
-------
+~~~~~~
 
-Cycles count rising edges of clk from the synchronised release of rst_n.
+Cycles count rising edges of clk from the synchronised release of rst_n. With prog low the
+walk reads one row a cycle:
+
+::
+
+    cycle    0   1   2   3   4   5   ... 17  18  19  20
+    clk      ‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__... ‾‾__‾‾__‾‾__‾‾__
+    ren      ________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾... ‾‾‾‾‾‾‾‾________
+    wl[0]    ____________‾‾‾‾________... ________________
+    wl[1]    ________________‾‾‾‾____... ________________
+    wl[15]   ________________________... ____‾‾‾‾________
+    sae      ______________‾‾__‾‾__‾‾... __‾‾__‾‾________
+    done     ________________________... ________‾‾‾‾‾‾‾‾
 
 .. list-table::
    :header-rows: 1
@@ -110,13 +147,13 @@ Cycles count rising edges of clk from the synchronised release of rst_n.
      - 10 ns after wl[k]
    * - dout valid after the clock edge that launches wl[k] (access time)
      - 3 + k
-     - at most 14.2 ns (slow, 0.9 V, -40 C, extracted core, ibias 8 to 12 uA)
+     - see Electrical characteristics
    * - done rises and q holds the word
      - 19
      - 380 ns
 
 Programming
------------
+~~~~~~~~~~~
 
 With prog high at the release of rst_n the sequencer keeps ren low, switches vwl to vprog at
 cycle 2 with every row low, raises the addressed row VWL_CYCLES (8) cycles later, and drives the
@@ -128,7 +165,18 @@ at once. Every device that can see vprog is hv, or sees at most VDD: the figures
 largest voltage between any two terminals of every lv and every hv device in the column, the row
 drivers, wl_supply, the header and Mi over each whole run.
 
-The program current is about 1050 times ibias. The header takes ibias in program through its
+With prog high, in cycles from the synchronised release (wl[k] is row addr):
+
+::
+
+    cycle    0   1   2   3   ... 10  11  12  ... 260 261 262 263 264 ... 271 272
+    clk      ‾‾__‾‾__‾‾__‾‾__... ‾‾__‾‾__‾‾__... ‾‾__‾‾__‾‾__‾‾__‾‾__... ‾‾__‾‾__
+    vsel     ________‾‾‾‾‾‾‾‾... ‾‾‾‾‾‾‾‾‾‾‾‾... ‾‾‾‾‾‾‾‾‾‾‾‾________... ________
+    wl[k]    ________________... ‾‾‾‾‾‾‾‾‾‾‾‾... ‾‾‾‾‾‾‾‾____________... ________
+    pulse    ________________... ____‾‾‾‾‾‾‾‾... ‾‾‾‾________________... ________
+    ren      ________________... ____________... ____________________... ‾‾‾‾‾‾‾‾
+
+The program current is about 1080 times ibias. The header takes ibias in program through its
 own reference, whose area holds the current to under 1% a sigma of mismatch. Back from a program,
 or after a reset during the pulse, vwl is drained before the VDD switch turns on, and into
 program the vprog switch turns on only once the VDD switch is off, so no current flows from
@@ -138,63 +186,11 @@ vprog into VDD. After a reset that ends a program sequence, rst_n must stay low 
 The program rows run the whole circuit with the sense core extracted, at every corner, -40 C
 and 105 C, ibias at 8 and 12 uA and a fuse of 100 or 300 ohm before it opens, 40 runs of the
 program bench with a 10-cycle pulse (rows 4 to 15, which it never raises, in one row driver of
-m = 12; the full-length program keeps all 16), and the program_mc bench runs the header with the
+m = 12; the full-length program keeps all 16). The program_mc bench runs the header with the
 sense core's clamp bias and column switch and the fuse column, with row 1's fuse as the bench
-fuse, over 200 fixed-seed samples at each end of the window (`signoff run
-signoff/otter_fuse.toml` in the CI run named in the README). The full-length program of 250
-cycles is recorded in doc/program.rst.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - Min
-     - Max
-   * - program current after the header settles
-     - 8 to 16 mA
-     - 8.38 mA (slow, -40 C, 8 uA, 300 ohm)
-     - 14.22 mA (fast, -40 C, 12 uA, 100 ohm)
-   * - program current over mismatch, every sample
-     - 8 to 16 mA
-     - 8.26 mA (slow, -40 C, 8 uA, 300 ohm)
-     - 14.18 mA (fast, 105 C, 12 uA, 100 ohm)
-   * - mean current of the most loaded unselected fuse
-     - at most 10 uA
-     -
-     - 0.069 uA
-   * - largest voltage across two terminals of an lv device
-     - at most 1.45 V
-     -
-     - 1.351 V (fast, 105 C)
-   * - largest voltage across two terminals of an hv device
-     - at most 3.96 V
-     -
-     - 3.732 V (fast, -40 C, vprog 3.6 V)
-   * - misreads of the programmed row and its neighbours
-     - 0
-     -
-     - 0
-   * - current into VDD entering program, peak and charge
-     - at most 0.1 mA, 1 pC
-     -
-     - 0.079 mA, 0.0093 pC (fast, -40 C, 8 uA, 100 ohm)
-   * - current into VDD after a reset in the pulse, peak and charge
-     - at most 0.1 mA, 1 pC
-     -
-     - 0 mA, 0 pC (fast and sf)
-   * - vwl within 5% of VDD ahead of the walk's first row, vprog 3.6 V
-     - at least 0 ns
-     - 73.7 ns (slow)
-     -
-   * - largest fuse current, vprog to 3.6 V with VDD at 0, then VDD
-     - at most 10 uA
-     -
-     - 2.33 uA (tt)
-   * - largest voltage across an hv device in that run
-     - at most 3.96 V
-     -
-     - 3.602 V (slow)
+fuse, over 200 fixed-seed samples at each end of the window. Their figures are in the table
+of electrical characteristics below, and the full-length program of 250 cycles is recorded in
+doc/program.rst.
 
 A program started right after power-up begins with the header's reference gates partly
 charged, because they follow ibias through 200 kohm only while the IP is idle. The gates hold
@@ -202,20 +198,17 @@ about 12 pF, which ibias charges in about 500 ns, a tenth of the 5 us pulse. The
 starts from an operating point, so no bench runs that case.
 
 Electrical characteristics
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The tables of this section and the model's parameters below were generated by `make datasheet`
-at commit 7d54504, before the programming path, and were not generated again for it. The
-README's results table gives this commit's figures of every row.
-
-The table below is generated from one run of every bench of the whole circuit at every
-corner, on the extracted sense core (`make datasheet`). The corners are tt (1.2 V, 27 C),
+The table below is generated by `make datasheet` from one run of every bench of the whole
+circuit at every corner of its rows, on the sense core's merged extracted netlist with the
+other cells as schematics. Its head names the runs and the commit. The corners are tt (1.2 V, 27 C),
 slow (ss, 0.9 V, -40 C, wcs resistors and capacitors), fast (ff, 1.32 V, 105 C, bcs), and sf
 and fs (0.9 V, -40 C). Rows with ibias or temperature settings read the access bench at -40 C
 and 105 C with ibias at 8 and 12 uA as well, and the mismatch rows use 200 fixed-seed samples
 at slow at each temperature. Typ is the tt corner at 27 C and 10 uA. Every figure comes from
-the extracted core in transistor benches, apart from the two rows of the model, which runs in
-Icarus with parameters taken from block runs of the same extracted core at the same corner.
+transistor benches, apart from the rows of the model, which runs in Icarus with parameters
+taken from block runs of the same cells at the same corner.
 
 .. include:: characteristics.rst
 
@@ -231,7 +224,7 @@ Notes on the figures:
   not for noise.
 
 Curves
-------
+~~~~~~
 
 .. figure:: plots/access_slow.png
 
@@ -259,7 +252,7 @@ Curves
    The drawn sense core (`make layout-plot`).
 
 Trip resistance
----------------
+~~~~~~~~~~~~~~~
 
 `make threshold` bisects the fuse resistance at which a read flips, on the extracted core
 with nominal devices, at every corner, -40 C and 105 C, and ibias at 8, 10 and 12 uA
@@ -275,7 +268,7 @@ The mismatch runs give the spread: at slow the trip is 604 ohm on average with a
 range of 491 to 717 ohm at -40 C, and 620 ohm (523 to 718 ohm) at 105 C.
 
 Real-number model
------------------
+~~~~~~~~~~~~~~~~~
 
 model/otter_fuse_model.sv models the sense core and the column for the sequencer's benches.
 The clamp holds the bitline at VBL when the column draws the trip current and falls by RCL
@@ -312,7 +305,7 @@ taken: a flat law at the mean delay (TAU = 0) or a line through the origin (T0 =
 .. include:: model_parameters.rst
 
 Sequencer
----------
+~~~~~~~~~
 
 The sequencer's self-checking bench (rtl/tb_otter_fuse_seq.sv) runs it around the model with
 the model's default parameters, walking the pattern 0xA5C3 and its complement at the fuse
@@ -323,3 +316,263 @@ slow and fast with a 5% derate, and the flow's own DRC of its GDS flags no rule 
 the block, its whole-chip density and fill rules apart (doc/flow.rst). The read of the flow's
 netlist on transistors
 at 0.9 V is recorded in doc/gates.rst.
+otter_fuse_array, 16 by 16
+--------------------------
+
+otter_fuse_array reads 256 fuses in sixteen columns through one sense core, the drawn core of
+otter_fuse, and programs any one of them. Each column's fuse line bf_c reaches the core's
+bitline bl through its own column select Ms_c, the 400u/0.45u hv NMOS of the column isolation
+under a local driver that breaks before it makes. Each of the sixteen array_row_drivers drives
+its row's bit devices in every column. A seventeenth select, park, holds bl on a dummy load of
+the reference's size whenever ren is high and no column is selected, so the first read of each
+row starts from a loaded bitline. The array shares the header reference of otter_fuse, and
+each column has a program output of its own, which pcol turns on.
+
+Block diagram
+~~~~~~~~~~~~~
+
+::
+
+                     ┌── Ms_park ── 534 ohm rppd           park: ren high, no column selected
+     bl ──┬──────────┼──── Ms_0 ── bf_0 ────── Ms_1 ── bf_1 ─── … ─── Ms_15 ── bf_15
+          │ sense    │     col0      │ fuse (k,0)      │ fuse (k,1)             │ fuse (k,15)
+          │ core     │               │ f_k0            │ f_k1                   │ f_k15
+          │ (Mir and │               Mb_k0 ◄─ g_k ─────┼─ Mb_k1 ◄─ g_k ── … ────┼─ Mb_k15 ◄── array_row_driver k ◄── wl[k]
+          │ Mbr in   │               │ vssc_0          │                        │
+          │ ref_leg) │  drain lines  │ out_0           │ out_1                  │ out_15
+                                    Mh_0 ◄─ hg or src  Mh_1                     Mh_15      column outputs in one bank (pcol)
+                                     └──── src_c straps ── vbank ── diode of the header reference (hg) ── vprog
+
+    sequencer: clk, rst_n, prog, addr[7:0] in; ren, sae, vsel, pulse, wl[15:0], col[15:0], park,
+    pcol[15:0] to the analog blocks; q[255:0], done out
+
+The sequencer (rtl/otter_fuse_array_seq.sv) shares the reset synchroniser, the program request
+and sequence, the strobe gate and the clock gate with the 16-fuse sequencer. Its shadow
+register's clock is gated by row with sixteen sg13g2_lgcp_1, each open only in its row's
+column cycles, so the fifteen idle rows' bits see no clock edge.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss, vprog, clk, ibias
+     -
+     - as for otter_fuse
+   * - rst_n
+     - input
+     - active low, asserted asynchronously, released through two flops; its release starts
+       the walk. When it ends a program sequence it must stay low for at least 100 ns, so that
+       vwl is back at VDD before the walk
+   * - prog, addr[7:0]
+     - input
+     - static around the release of rst_n, which samples them; addr[3:0] is the row k and
+       addr[7:4] the column c, and prog high programs fuse (k, c), read into q[addr], then
+       reads
+   * - q[255:0]
+     - output
+     - shadow register, q[16c + k] the fuse of row k and column c, so column 0 is q[15:0];
+       zero from reset until done rises
+   * - done
+     - output
+     - high once all 256 fuses are read; the read path is then off
+
+Timing
+~~~~~~
+
+The walk is row by row. Each row has one row cycle, in which the rows change with no column
+selected and park up, and then sixteen column cycles. In column cycle c the select rises on
+the clock edge, the strobe follows half a period later, and q[16c + k] takes dout on the next
+edge. Cycles count rising edges of clk from the synchronised release of rst_n:
+
+::
+
+    cycle    0   1   2   3   4   5   ... 19  20  21  ... 274 275
+    clk      ‾‾__‾‾__‾‾__‾‾__‾‾__‾‾__... ‾‾__‾‾__‾‾__... ‾‾__‾‾__
+    ren      ________‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾... ‾‾‾‾‾‾‾‾‾‾‾‾... ‾‾‾‾____
+    park     ________‾‾‾‾‾‾‾‾________... ____‾‾‾‾____... ________
+    wl[0]    ____________‾‾‾‾‾‾‾‾‾‾‾‾... ‾‾‾‾________... ________
+    wl[1]    ________________________... ____‾‾‾‾‾‾‾‾... ________
+    col[0]   ________________‾‾‾‾____... ________‾‾‾‾... ________
+    col[1]   ____________________‾‾‾‾... ____________... ________
+    col[15]  ________________________... ‾‾‾‾________... ‾‾‾‾____
+    sae      __________________‾‾__‾‾... __‾‾______‾‾... __‾‾____
+    done     ________________________... ____________... ____‾‾‾‾
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Cycle
+     - At 50 MHz
+   * - ren and park rise, no row and no column selected
+     - 2
+     - 40 ns
+   * - row cycle of row k: wl[k-1] falls and wl[k] rises, park high
+     - 3 + 17k
+     - 60 ns + 340 ns k
+   * - col[c] rises as col[c-1] or park falls; sae strobes half a period later
+     - 4 + 17k + c
+     - 80 ns + 340 ns k + 20 ns c
+   * - q[16c + k] takes dout
+     - 5 + 17k + c
+     -
+   * - done rises and q holds the word; ren, park, wl[15] and col[15] fall
+     - 275
+     - 5.5 us
+
+Programming
+~~~~~~~~~~~
+
+With prog high the sequence is that of otter_fuse, with the pulse ROW_TO_PULSE (4) cycles after
+the addressed row and pcol[c] rise rather than one, because a programmed row charges sixteen
+bit-device gates to vprog and pulls vwl down with them. At slow, -40 C the row reaches 95% of
+vprog 60.0 ns after wl with vprog at 3.0 V and 61.1 ns with 3.6 V, so the pulse starts 80 ns
+after the row. The walk that follows is the 274-cycle walk above. In cycles from the
+synchronised release, with k = addr[3:0] and c = addr[7:4]:
+
+::
+
+    cycle    0   1   2   3   ... 10  11  ... 14  15  ... 264 265 266 267 ... 274 275
+    clk      ‾‾__‾‾__‾‾__‾‾__... ‾‾__‾‾__... ‾‾__‾‾__... ‾‾__‾‾__‾‾__‾‾__... ‾‾__‾‾__
+    vsel     ________‾‾‾‾‾‾‾‾... ‾‾‾‾‾‾‾‾... ‾‾‾‾‾‾‾‾... ‾‾‾‾‾‾‾‾________... ________
+    wl[k]    ________________... ‾‾‾‾‾‾‾‾... ‾‾‾‾‾‾‾‾... ‾‾‾‾____________... ________
+    pcol[c]  ________________... ‾‾‾‾‾‾‾‾... ‾‾‾‾‾‾‾‾... ‾‾‾‾____________... ________
+    pulse    ________________... ________... ‾‾‾‾‾‾‾‾... ________________... ________
+    ren      ________________... ________... ________... ________________... ‾‾‾‾‾‾‾‾
+
+The done rises at cycle 547, 10.9 us at 50 MHz. Each column's output, a 3600u/0.6u hv PMOS
+onto its fuse line, has its gate passed to the shared mirror gate hg while pcol[c] is high and
+held at its own source otherwise, through a level shift that keeps it off with VDD absent.
+Each column also has its own fuse-line hold on NOR(ren, pcol[c]), so while a fuse is
+programmed the other fifteen fuse lines sit at vss. The sixteen outputs stand in one bank beside
+the mirror's diode on the diode's own vprog node, because the mirror loses about 0.7% of its
+current for each mV that an output's source sits under the diode's. The program current is
+about 1080 times ibias. The wires of the program path are resistors at wcs from the floorplan
+in doc/design.md, and the program benches program fuse (1, 15) of the far column, which has the
+longest drain line.
+
+Electrical characteristics
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below is generated by `make datasheet` from one run of every CI bench of the array at
+every corner of its rows, its model included, on the sense core's merged extracted netlist with
+the other cells as schematics. Its head names the runs and the commit. The array's CI benches
+run reduced decks: array_read and the program benches hold rows 2 to 15, which their two-row
+walks never raise, as one driver and one bit device of m = 14 a column, and array_access reads
+two columns of two rows on the sequencer's timing from sources. doc/array_reduced.rst compares
+the reduced array with the whole one on the same walk at slow.
+
+.. include:: array_characteristics.rst
+
+The records of the runs too long for CI, each made by the make target that it names:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - What it holds
+   * - doc/array_walk.rst (make array-walk)
+     - the whole 274-cycle walk of the whole array on transistors at tt and slow, a word in
+       every row
+   * - doc/array_reduced.rst (make array-compare)
+     - the reduced array of the read bench against the whole one, the same walk at slow
+   * - doc/array_mc.rst (make array-mc)
+     - 200 mismatch samples at slow at each of -40 C and 105 C
+   * - doc/array_program_mc.rst (make array-program-mc)
+     - the far column's program current over 200 mismatch samples at each end of the window
+   * - doc/array_program.rst (make array-program)
+     - the full-length program of fuse (1, 15) and the whole walk after it, whole array
+   * - doc/supply_breakdown.rst (make array-supply, make supply-breakdown)
+     - the supply current at tt, 1.2 V, 50 MHz, the sequencer on kit transistors, split by block
+
+Supply current
+~~~~~~~~~~~~~~
+
+Over its walk at tt, 1.2 V, 27 C and 50 MHz, with every fuse at 300 ohm and the sequencer on the
+kit's transistors, the array draws 524.2 uA against the specification's 560 uA (make
+array-supply, split by block in doc/supply_breakdown.rst by make supply-breakdown, on the sense
+core's merged extracted netlist and the other cells' schematics). The design target of 450 uA
+is missed by the sequencer, which draws 195 uA where about 118 uA was estimated. One run takes
+about 24 CPU minutes, so it runs outside CI, and signoff/pending says so.
+
+Program current over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The far column's program current over 200 fixed-seed samples at each end of the window, the
+header reference, the far column's output and its wires at the operating point, is recorded by
+make array-program-mc in doc/array_program_mc.rst, outside CI for its CPU time. The samples of
+the datasheet's run are the lower histogram pair of doc/plots/program_mc.png, beside those of
+the program_mc bench of otter_fuse.
+
+Real-number model
+~~~~~~~~~~~~~~~~~
+
+model/otter_fuse_array_model.sv models the array's read and program paths for the array
+sequencer's benches, on the laws of the otter_fuse model, which both models take from
+model/sense_laws.svh: the clamp law, node X relaxing with RX CX and the StrongARM's decision
+law for each sign. The array adds the select path. Column c's fuse line reaches the bitline
+through its select's RSEL once TSEL has passed after col[c] rises with ren high, and each row's
+fuse joins the line through RROW once its gate is up, TROW after wl[k] in a read. park puts
+RPARK on the bitline. A strobe with other than one row and one column selected, park counted
+as a select, reads x. In program the addressed fuse carries the header current IPROG, limited
+by what vprog can drive through the fuse and RBIT past VHEAD, once its row's gate is at vprog,
+TROW_PROG after wl, with pulse and vsel high, ren low, one pcol and no col. The charge adds up
+over every such interval, and the fuse opens to 3 kohm at its opening charge.
+
+`make array-model` takes every parameter from four block runs at the corner that signoff gives
+it, each on the array's own cells:
+
+- the sense core on the bitline with the fifteen off selects and park, a DC sweep, a
+  small-signal run and a transient of strobes, read as in the otter_fuse model;
+- one column select and park from col, and one array_row_driver with sixteen bit-device gates,
+  read and then program to vprog through wl_supply, for TSEL, RSEL, RPARK, TROW, TROW_FALL and
+  TROW_PROG;
+- the header reference with one column's output into 300 ohm at 10 uA, for IPROG, VHEAD and
+  RBIT.
+
+The model then walks all 256 bits on the sequencer's RTL in Icarus after one program, with fuse
+(k, c) at bit (k + 3c) mod 16 of 0xA5C3 at the fuse limits and one fuse open, and reads the
+access bench's fuses on its own timing beside the same reads on transistors. The table gives
+the parameters of the model runs named at its head.
+
+.. include:: array_model_parameters.rst
+
+Sequencer
+~~~~~~~~~
+
+The array sequencer's self-checking bench (rtl/tb_otter_fuse_array_seq.sv) runs it around the
+model with its default parameters, the fuses at 300 ohm and 1 kohm. It reads four patterns,
+programs 0x01 and then 0x10 from a blank array and checks that only q[1] and q[16] change, then
+programs every other address, each followed by its walk and a check that only q[addr] changed,
+and asserts reset in a walk, in a pulse and after done. prog is held high across each release.
+Every output is checked in both phases of every cycle, with the forbidden states of the selects,
+the rows and the program outputs. It shares its program-sequence checks with the otter_fuse
+bench (rtl/tb_program_checks.svh). The reset test runs its reset cases and fails on any unknown
+output. The stock OpenROAD flow routes the sequencer (2001 cells, 31556 um2) with no violation
+and no negative slack at slow and fast with a 5% derate (doc/flow.rst).
+
+Curves
+------
+
+.. figure:: plots/access_curves.png
+
+   Access time and the least sense signal at the strobe of both IPs against temperature at slow,
+   0.9 V and fast, 1.32 V, and against VDD at slow, -40 C, from the access benches of the
+   datasheet's runs (otter_fuse's fuse-limit reads; every read of otter_fuse_array).
+
+.. figure:: plots/trip_corners.png
+
+   Trip resistance of both IPs' sense cores at every corner, from the models' DC block runs:
+   the core on its column in otter_fuse, and on the bitline with the fifteen off selects and
+   park in otter_fuse_array.
+
+.. figure:: plots/program_mc.png
+
+   Program current of every mismatch sample at both ends of the window, 200 samples each: slow,
+   -40 C, 8 uA, 300 ohm and fast, -40 C, 12 uA, 100 ohm, for otter_fuse's column and the array's
+   far column.

@@ -37,10 +37,19 @@ def figures(text, source="log"):
             raise DatasheetError(f"{source}: {name} is not a number: {value!r}") from None
         if not math.isfinite(number):
             raise DatasheetError(f"{source}: {name} is {value}")
-        if name in found:
-            raise DatasheetError(f"{source}: {name} printed twice")
-        found[name] = number
+        # a figure printed more than once, as the program posts print the settled window's
+        # ends, keeps every value, the second and later under name#2, name#3 and so on
+        key, count = name, 1
+        while key in found:
+            count += 1
+            key = f"{name}#{count}"
+        found[key] = number
     return found
+
+
+def values_of(values, name):
+    """Every value printed for a figure in one run."""
+    return [value for key, value in values.items() if key == name or key.startswith(name + "#")]
 
 
 def conditions(where):
@@ -109,7 +118,7 @@ def nominal(condition):
 
 def spread(entries, name):
     """Least, typical and greatest value of a figure, with the conditions of the extremes."""
-    chosen = [(condition, values[name]) for condition, values in entries if name in values]
+    chosen = [(condition, value) for condition, values in entries for value in values_of(values, name)]
     if not chosen:
         raise DatasheetError(f"no run printed {name}")
     least = min(chosen, key=lambda item: item[1])
@@ -480,7 +489,7 @@ def main():
     parser.add_argument("--array-temperature", nargs="+", required=True,
                         help="spec folders of array_access runs over temperature")
     parser.add_argument("--array-supply", nargs="+", required=True, help="spec folders of array_access runs over VDD")
-    parser.add_argument("--view", default="sense core's merged extracted netlist, the other cells' schematics",
+    parser.add_argument("--view", default="merged extracted core, other cells as schematics",
                         help="what the runs simulated")
     parser.add_argument("--commands", type=Path, required=True, help="a file of the commands that made the runs")
     arguments = parser.parse_args()

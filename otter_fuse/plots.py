@@ -37,7 +37,7 @@ def access_plot(folder, vdd, output, view):
 
     # OUTPUT
     axes[2].plot(time, wave["v(dout)"], label="dout")
-    axes[2].plot(time, wave["v(bl)"], label="bl")
+    axes[2].plot(time, wave["v(bf)"], label="bf")
     axes[2].set_ylabel("V")
     axes[2].set_xlabel("time (ns)")
     axes[2].legend(loc="upper left", fontsize=7)

@@ -11,7 +11,6 @@ def test_figures_reads_name_value_lines():
 @pytest.mark.parametrize("text, match", [
     ("fuse_v = 0.07V\n", "not a number"),
     ("fuse_v = nan\n", "nan"),
-    ("misreads = 0\nmisreads = 1\n", "twice"),
 ])
 def test_figures_refuses_garbled_lines(text, match):
     with pytest.raises(datasheet.DatasheetError, match=match):
@@ -151,3 +150,12 @@ def test_trip_plot_needs_every_corner(tmp_path):
     runs = [({"corner": corner}, {"trip_ohm": 550.0}) for corner in datasheet.CORNERS[:-1]]
     with pytest.raises(datasheet.DatasheetError, match="no trip at fs"):
         datasheet.trip_plot({"otter_fuse": runs}, str(tmp_path / "trip.png"), "test")
+
+
+def test_figures_keep_a_figure_printed_twice():
+    found = datasheet.figures("prog_ma = 8.5\nprog_ma = 8.7\nmisreads = 0\n")
+    assert found["prog_ma"] == 8.5
+    assert sorted(datasheet.values_of(found, "prog_ma")) == [8.5, 8.7]
+    runs = [({"corner": "slow"}, found), ({"corner": "fast"}, datasheet.figures("prog_ma = 14.3\nprog_ma = 14.6\n"))]
+    least, _, greatest = datasheet.spread(runs, "prog_ma")
+    assert least == ({"corner": "slow"}, 8.5) and greatest == ({"corner": "fast"}, 14.6)
