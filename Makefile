@@ -250,8 +250,8 @@ array-flow:
 # DATASHEET
 # Every bench of both IPs at every corner of its rows, both models, the 16-fuse IP's access
 # bench at tt, 27 C, both access benches over temperature at slow and fast and over VDD at slow,
-# -40 C, and the array's program mismatch runs of make array-program-mc, then the tables and
-# curves of doc/datasheet.rst. About 190 CPU minutes.
+# -40 C, and the array's runs of make array-program-mc and make array-mode-changes, then the
+# tables and curves of doc/datasheet.rst. About 190 CPU minutes.
 ARRAY_CONFIG = signoff/otter_fuse_array.toml
 DATASHEET_JOBS ?= 8
 DATASHEET_SIM = signoff sim -j $(DATASHEET_JOBS)
@@ -264,8 +264,8 @@ DATASHEET_TYPICAL = $(DATASHEET_SIM) $(CONFIG) access --corner tt --at temp=27 -
 DATASHEET_JUNCTION = $(DATASHEET_SIM) $(CONFIG) access $(SWEEP_TEMPERATURES)
 DATASHEET_SUPPLY = $(DATASHEET_SIM) $(CONFIG) access --corner slow --at ibias=10u $(SWEEP_SUPPLIES) \
 	--out build/datasheet/supply
-DATASHEET_ARRAY = $(DATASHEET_SIM) $(ARRAY_CONFIG) array_read array_access array_mc array_program array_program_reset \
-	array_vprog_first array_model --out build/datasheet/array
+DATASHEET_ARRAY = $(DATASHEET_SIM) $(ARRAY_CONFIG) array_read array_access array_mc array_program array_model \
+	--out build/datasheet/array
 DATASHEET_ARRAY_TEMPERATURE = $(DATASHEET_SIM) $(ARRAY_CONFIG) array_access $(SWEEP_TEMPERATURES)
 DATASHEET_ARRAY_SUPPLY = $(DATASHEET_SIM) $(ARRAY_CONFIG) array_access --corner slow $(SWEEP_SUPPLIES) \
 	--out build/datasheet/array_supply
@@ -278,16 +278,18 @@ DATASHEET_RUNS = "$(DATASHEET_CIRCUIT)" "$(DATASHEET_MODEL)" "$(DATASHEET_TYPICA
 .PHONY: datasheet-runs
 datasheet-runs: all
 	mkdir -p build/datasheet
-	for command in $(DATASHEET_RUNS) "$(ARRAY_PROGRAM_MC_LOW)" "$(ARRAY_PROGRAM_MC_HIGH)"; do \
-	    echo "$$command"; done > build/datasheet/commands.txt
+	for command in $(DATASHEET_RUNS) "$(ARRAY_PROGRAM_MC_LOW)" "$(ARRAY_PROGRAM_MC_HIGH)" "$(ARRAY_RESET)" \
+	    "$(ARRAY_VPROG_FIRST)"; do echo "$$command"; done > build/datasheet/commands.txt
 	for command in $(DATASHEET_RUNS); do $$command || exit 1; done
 	$(MAKE) --no-print-directory array-program-mc
+	$(MAKE) --no-print-directory array-mode-changes
 
 datasheet: datasheet-runs
 	$(PYTHON) -m otter_fuse.datasheet build/datasheet/circuit/spec build/datasheet/model/spec \
 	    build/datasheet/typical/spec --junction build/datasheet/junction_slow/spec build/datasheet/junction_fast/spec \
 	    --supply build/datasheet/supply/spec --array build/datasheet/array/spec build/array_program_mc/low/spec \
-	    build/array_program_mc/high/spec --array-temperature build/datasheet/array_slow/spec \
+	    build/array_program_mc/high/spec build/array_mode_changes/reset/spec build/array_mode_changes/vprog_first/spec \
+	    --array-temperature build/datasheet/array_slow/spec \
 	    build/datasheet/array_fast/spec --array-supply build/datasheet/array_supply/spec \
 	    --commands build/datasheet/commands.txt
 
@@ -404,6 +406,24 @@ offset-netlists: $(CORE_NETLIST)
 	$(PYTHON) -m otter_fuse.offset_netlists --samples 200 --merged build/offset_netlists/merged \
 	    --magic build/offset_netlists/magic --command "$(OFFSET_MERGED)" --command "$(OFFSET_MAGIC)" \
 	    --record doc/offset_netlists.rst
+
+# ARRAY MODE CHANGES
+# Not run in CI: a reset in the middle of the pulse at fast and sf with vprog 3.6 V, and vprog up
+# before VDD at every corner, on the reduced array. doc/array_mode_changes.rst records every run
+# against the limits of the rows that the benches held in CI, failures too, and the target fails
+# when a run does.
+ARRAY_RESET = signoff sim signoff/otter_fuse_array.toml array_program_reset --corner fast,sf --at vprog=3.6 \
+	--out build/array_mode_changes/reset
+ARRAY_VPROG_FIRST = signoff sim signoff/otter_fuse_array.toml array_vprog_first --corner tt,slow,fast,sf,fs \
+	--out build/array_mode_changes/vprog_first
+
+.PHONY: array-mode-changes
+array-mode-changes: build/sequencer/otter_fuse_array_seq_prog.vvp build/sequencer/otter_fuse_array_seq_rows2.vvp \
+	$(CORE_NETLIST)
+	$(ARRAY_RESET) & $(ARRAY_VPROG_FIRST) & wait; \
+	$(PYTHON) -m otter_fuse.mode_record --run array_program_reset build/array_mode_changes/reset \
+	    --run array_vprog_first build/array_mode_changes/vprog_first --command "$(ARRAY_RESET)" \
+	    --command "$(ARRAY_VPROG_FIRST)" --record doc/array_mode_changes.rst
 
 # ARRAY SUPPLY
 # The array sequencer's view on the kit's transistors, flat, with rows 1 to 15 of its shadow

@@ -109,8 +109,7 @@ adac8 [q31_d q30_d q29_d q28_d q27_d q26_d q25_d q24_d q23_d q22_d q21_d q20_d q
 + q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done] array_seq_dac
 
 * OUTPUT BUFFERS
-* pcol loads nothing until the columns have their own program outputs, so it leaves the bridge
-* unbuffered.
+* pcol leaves the bridge unbuffered into the column programs' level shifts, about 60 fF each.
 xout_ren ren ren_i vdd vss sg13g2_buf_2
 xout_sae sae sae_i vdd vss sg13g2_buf_2
 xout_vsel vsel vsel_i vdd vss sg13g2_buf_2

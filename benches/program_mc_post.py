@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from otter_fuse import measure
+from otter_fuse import figures
 
 
 def vector_names(line="bf", row=1):
@@ -16,24 +16,24 @@ def read_values(path, names):
     """Values that the deck printed as 'name = value', one a line, each name once."""
     path = Path(path)
     if not path.is_file():
-        raise measure.MeasureError(f"{path}: no such file")
+        raise figures.MeasureError(f"{path}: no such file")
     found = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip():
             continue
         match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
         if not match:
-            raise measure.MeasureError(f"{path}:{number}: not 'name = value': {line.strip()!r}")
+            raise figures.MeasureError(f"{path}:{number}: not 'name = value': {line.strip()!r}")
         name, text = match.groups()
         if name in found:
-            raise measure.MeasureError(f"{path}:{number}: {name} printed twice")
+            raise figures.MeasureError(f"{path}:{number}: {name} printed twice")
         try:
             found[name] = float(text)
         except ValueError:
-            raise measure.MeasureError(f"{path}:{number}: non-numeric value {text!r}") from None
+            raise figures.MeasureError(f"{path}:{number}: non-numeric value {text!r}") from None
     missing = [name for name in names if name not in found]
     if missing:
-        raise measure.MeasureError(f"{path}: no value printed for {missing}")
+        raise figures.MeasureError(f"{path}: no value printed for {missing}")
     return found
 
 
@@ -42,11 +42,11 @@ def main(folder, deck="program_mc", line="bf", row=1):
     values = read_values(Path(folder) / f"{deck}.txt", (fuse_line, fuse_end, fuse, supply))
     ohms = values[fuse]
     if not ohms > 0:
-        raise measure.MeasureError(f"bench fuse of {ohms:g} ohm")
+        raise figures.MeasureError(f"bench fuse of {ohms:g} ohm")
     current = (values[fuse_line] - values[fuse_end]) / ohms
 
-    measure.print_figure("prog_ma", current, unit="mA")
-    measure.print_figure("header_v", values[supply] - values[fuse_line], unit="V")
+    figures.print_figure("prog_ma", current, unit="mA")
+    figures.print_figure("header_v", values[supply] - values[fuse_line], unit="V")
 
 
 if __name__ == "__main__":

@@ -347,9 +347,10 @@ and 14 name runs of the drawn and extracted core.
      - medium
      - array_program_reset and array_vprog_first on a reduced array, and vwl_margin in
        array_program, with a design target of 30 ns.
-     - array_reset_reverse_current, _charge, _overstress_lv, _hv and _vwl_margin (fast and sf
-       with vprog 3.6 V), array_vprog_first_fuses, _outputs, _overstress_lv and _hv (every
-       corner), array_program_vwl_margin (sf, vprog 3.6 V) and _low (slow).
+     - array_program_vwl_margin (sf, vprog 3.6 V) and _low (slow) in CI; the reset in the pulse
+       (fast and sf with vprog 3.6 V) and vprog before VDD (every corner) by make
+       array-mode-changes (doc/array_mode_changes.rst), outside CI for its CPU time, held to the
+       limits of the rows they held in CI.
    * - 36
      - CI's CPU time has no room for the array's remaining benches on a slow machine: the same
        code took 81.8 and 99.5 CPU minutes on two machines, and an earlier commit 98.7 and

@@ -618,6 +618,16 @@ Pair 0x01 and 0x10 blind to the transposed address
 Array
 -----
 
+CI over its CPU budget with the array's model and flow
+   The fresh-clone run of cf31a24, with the array's model (about 3.3 CPU minutes at five
+   corners), its logic bench and its flow (about 9 CPU minutes) added, took 187.7 CPU minutes
+   against 167.2 for b596600 run the same way on the same machine, 1.12 times. Removing the
+   buffers of the wordlines that the reduced netlists never load saved nothing measurable, a
+   larger die, one core or less global-routing capacity for the array's flow saved at most 16 s
+   of its 527 s, and 1 ns in place of 0.5 ns steps in array_read 2%. The program mismatch post now starts without numpy, and the array's reset in
+   the pulse and vprog before VDD, seven runs of about 7 CPU minutes, left CI for a recorded
+   make target (make array-mode-changes), as signoff/pending says.
+
 Fuse voltage at the first read of each row
    The first array_access runs read 0.160 V across an open fuse and 0.133 V across a 300 ohm
    fuse at fast, 105 C, against the specification's 0.1 V. Both reads came right after a row

@@ -201,3 +201,38 @@ def test_offset_record_fails_a_short_run(tmp_path):
     assert offset_netlists.main(["--merged", str(tmp_path / "merged"), "--magic", str(tmp_path / "magic"),
                                  "--samples", "3", "--record", str(record)]) == 1
     assert "2 samples where 3 were asked for" in record.read_text()
+
+
+# MODE CHANGES
+
+def write_mode_run(folder, bench, run, lines):
+    path = folder / "spec" / bench / run
+    path.mkdir(parents=True)
+    (path / "run.log").write_text("ngspice\n")
+    (path / "post.log").write_text("\n".join(lines) + "\n")
+
+
+def test_mode_record_judges_every_run(tmp_path):
+    from otter_fuse import mode_record
+    good = ["reverse_ma = 0", "reverse_pc = 0", "overstress_lv_v = 1.37", "overstress_hv_v = 3.72",
+            "vwl_margin_ns = 69.1"]
+    write_mode_run(tmp_path / "reset", "array_program_reset", "fast_vprog_3.6", good)
+    write_mode_run(tmp_path / "reset", "array_program_reset", "sf_vprog_3.6", good[:4] + ["vwl_margin_ns = -2.0"])
+    write_mode_run(tmp_path / "first", "array_vprog_first", "tt",
+                   ["fuse_ua = 2.1", "output_vsg_v = 0.06", "overstress_lv_v = 1.2", "overstress_hv_v = 3.6"])
+    record = tmp_path / "record.rst"
+    arguments = ["--run", "array_vprog_first", str(tmp_path / "first"), "--record", str(record)]
+    assert mode_record.main(arguments) == 0
+    assert "pass" in record.read_text()
+    arguments += ["--run", "array_program_reset", str(tmp_path / "reset")]
+    assert mode_record.main(arguments) == 1
+    assert "failed: vwl_margin_ns missed" in record.read_text()
+
+
+def test_mode_record_fails_a_missing_figure_and_an_unknown_bench(tmp_path):
+    from otter_fuse import mode_record
+    write_mode_run(tmp_path, "array_vprog_first", "slow", ["fuse_ua = 2.1", "output_vsg_v = 0.06"])
+    record = tmp_path / "record.rst"
+    assert mode_record.main(["--run", "array_vprog_first", str(tmp_path), "--record", str(record)]) == 1
+    assert "no overstress_lv_v" in record.read_text()
+    assert mode_record.main(["--run", "array_access", str(tmp_path), "--record", str(record)]) == 1
