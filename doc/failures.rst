@@ -349,6 +349,20 @@ Supply bench stopped at the first wordline
 Benches
 -------
 
+Offset record over the stretch row as well
+   The first make offset-netlists command ran the mc bench at slow, -40 C with no supply given,
+   so it ran the bench's 0.8 V stretch row too, 400 samples a netlist where 200 were asked for.
+   The record reads only the 0.9 V samples and says that the command runs the stretch row.
+
+Datasheet refused a figure printed twice
+   The datasheet's generator stopped on the program posts, which print prog_ma at both ends of
+   the settled window, because it refused any figure printed twice. It keeps every value of a
+   repeated figure, and its rows take the least and the most of them.
+
+Access curve on a vector the deck no longer saves
+   The datasheet's waveform plot of the access bench read v(bl), which the deck stopped saving
+   when the column isolation left the core. It plots the fuse line v(bf).
+
 Row gates from sources hid the driver at 0.8 V
    To save time the mc bench drove its rows from sources through 300 ohm, with the edges of the
    row driver at slow, 0.9 V. At 0.8 V the driver is slower, so the bench read every row right
@@ -572,6 +586,11 @@ Walk pattern blind to a transposed q
    Fuse (k, c) now takes bit (k + 3c) mod 16 of 0xA5C3, and a test holds the transposed read
    above 50 misreads.
 
+Array model's edge reader and DC deck
+   The model's edge-list reader first used a case statement on a string, which vvp refused with
+   operand-width errors; it is an if chain. The first DC block-run deck named two sources vcol,
+   which ngspice refused; one was renamed.
+
 Array model too slow for five corners
    The first array_model command took 54 s of CPU at tt, 20 s of it in the strobe run. The
    strobe run takes 0.2 ns steps, whose decision delays stay within 0.06 ns of 0.05 ns steps,
@@ -605,6 +624,10 @@ Array logic bench too slow
    operators and one comparison of all outputs a phase, messages are formatted only on a
    failure, the 2-row build takes the 10-cycle pulse, and the model returns at once from a
    program update with no pulse and no fuse under program. The 16-row bench takes about 33 s.
+
+Bench variable named before
+   The first cut of the shared program-sequence checks named a variable before, a keyword of
+   SystemVerilog, and Icarus refused it. It was renamed.
 
 Array bench blind to ren
    The old array bench's output vector was 309 bits wide for 310 output bits, so ren, the top
