@@ -81,7 +81,9 @@ build/synth/otter_fuse_seq.v: $(SEQUENCER_SOURCES) synth/otter_fuse_seq.tcl
 	mkdir -p $(@D)
 	yosys -q -l build/synth/yosys.log -c synth/otter_fuse_seq.tcl
 
-SPICE_WRITER = synth/otter_fuse_seq_spice.tcl synth/otter_fuse_seq_io.v synth/kit_cells.py $(CONFIG)
+# One script writes both sequencers' views, with the top as SYNTH_TOP and the kind of view as
+# VIEW_KIND, behind the kit buffers that synth/seq_view.py puts on every pin.
+SPICE_WRITER = synth/otter_fuse_seq_spice.tcl synth/seq_view.py synth/kit_cells.py $(CONFIG)
 
 build/synth/otter_fuse_seq.spice: build/synth/otter_fuse_seq.v $(SPICE_WRITER)
 	NETLIST=$< VIEW=$@ PYTHON=$(PYTHON) yosys -q -l build/synth/spice.log -c synth/otter_fuse_seq_spice.tcl
@@ -249,9 +251,8 @@ array-flow:
 
 # DATASHEET
 # Every bench of both IPs at every corner of its rows, both models, the 16-fuse IP's access
-# bench at tt, 27 C, both access benches over temperature at slow and fast and over VDD at slow,
-# -40 C, and the array's runs of make array-program-mc and make array-mode-changes, then the
-# tables and curves of doc/datasheet.rst. About 190 CPU minutes.
+# bench at tt, 27 C, and both access benches over temperature at slow and fast and over VDD at
+# slow, -40 C, then the tables and curves of doc/datasheet.rst. About 190 CPU minutes.
 ARRAY_CONFIG = signoff/otter_fuse_array.toml
 DATASHEET_JOBS ?= 8
 DATASHEET_SIM = signoff sim -j $(DATASHEET_JOBS)
@@ -265,7 +266,7 @@ DATASHEET_JUNCTION = $(DATASHEET_SIM) $(CONFIG) access $(SWEEP_TEMPERATURES)
 DATASHEET_SUPPLY = $(DATASHEET_SIM) $(CONFIG) access --corner slow --at ibias=10u $(SWEEP_SUPPLIES) \
 	--out build/datasheet/supply
 DATASHEET_ARRAY = $(DATASHEET_SIM) $(ARRAY_CONFIG) array_read array_access array_mc array_program array_model \
-	--out build/datasheet/array
+	array_program_mc array_program_reset array_vprog_first --out build/datasheet/array
 DATASHEET_ARRAY_TEMPERATURE = $(DATASHEET_SIM) $(ARRAY_CONFIG) array_access $(SWEEP_TEMPERATURES)
 DATASHEET_ARRAY_SUPPLY = $(DATASHEET_SIM) $(ARRAY_CONFIG) array_access --corner slow $(SWEEP_SUPPLIES) \
 	--out build/datasheet/array_supply
@@ -278,18 +279,13 @@ DATASHEET_RUNS = "$(DATASHEET_CIRCUIT)" "$(DATASHEET_MODEL)" "$(DATASHEET_TYPICA
 .PHONY: datasheet-runs
 datasheet-runs: all
 	mkdir -p build/datasheet
-	for command in $(DATASHEET_RUNS) "$(ARRAY_PROGRAM_MC_LOW)" "$(ARRAY_PROGRAM_MC_HIGH)" "$(ARRAY_RESET)" \
-	    "$(ARRAY_VPROG_FIRST)"; do echo "$$command"; done > build/datasheet/commands.txt
+	for command in $(DATASHEET_RUNS); do echo "$$command"; done > build/datasheet/commands.txt
 	for command in $(DATASHEET_RUNS); do $$command || exit 1; done
-	$(MAKE) --no-print-directory array-program-mc
-	$(MAKE) --no-print-directory array-mode-changes
 
 datasheet: datasheet-runs
 	$(PYTHON) -m otter_fuse.datasheet build/datasheet/circuit/spec build/datasheet/model/spec \
 	    build/datasheet/typical/spec --junction build/datasheet/junction_slow/spec build/datasheet/junction_fast/spec \
-	    --supply build/datasheet/supply/spec --array build/datasheet/array/spec build/array_program_mc/low/spec \
-	    build/array_program_mc/high/spec build/array_mode_changes/reset/spec build/array_mode_changes/vprog_first/spec \
-	    --array-temperature build/datasheet/array_slow/spec \
+	    --supply build/datasheet/supply/spec --array build/datasheet/array/spec --array-temperature build/datasheet/array_slow/spec \
 	    build/datasheet/array_fast/spec --array-supply build/datasheet/array_supply/spec \
 	    --commands build/datasheet/commands.txt
 
@@ -330,52 +326,45 @@ array-program: build/sequencer/otter_fuse_array_seq.vvp $(CORE_NETLIST)
 	    --bench array_program_full --command "$(ARRAY_PROGRAM_SLOW)" --command "$(ARRAY_PROGRAM_FAST)" \
 	    --record doc/array_program.rst
 
-# ARRAY PROGRAM MISMATCH
-# Not run in CI: 200 samples of array_program_mc at each end of the window, slow, -40 C, 8 uA,
-# 300 ohm and fast, -40 C, 12 uA, 100 ohm, the far column with its wires. doc/array_program_mc.rst
-# records both, failures too, and the target fails when a sample does.
-ARRAY_PROGRAM_MC = signoff sim signoff/otter_fuse_array.toml array_program_mc --samples 200
-ARRAY_PROGRAM_MC_LOW = $(ARRAY_PROGRAM_MC) --corner slow --at temp=-40 --at ibias=8u --at rprog=300 \
-	--out build/array_program_mc/low
-ARRAY_PROGRAM_MC_HIGH = $(ARRAY_PROGRAM_MC) --corner fast --at temp=-40 --at ibias=12u --at rprog=100 \
-	--out build/array_program_mc/high
-
-.PHONY: array-program-mc
-array-program-mc:
-	$(ARRAY_PROGRAM_MC_LOW) && $(ARRAY_PROGRAM_MC_HIGH); \
-	$(PYTHON) -m otter_fuse.program_mc_record --samples 200 \
-	    --run "slow, -40 C, 8 uA, 300 ohm" build/array_program_mc/low \
-	    --run "fast, -40 C, 12 uA, 100 ohm" build/array_program_mc/high \
-	    --command "$(ARRAY_PROGRAM_MC_LOW)" --command "$(ARRAY_PROGRAM_MC_HIGH)" --record doc/array_program_mc.rst
-
 # ARRAY MISMATCH
-# Not run in CI: 200 samples of array_mc at slow, -40 C and 105 C, the two runs side by side
-# on one core each. doc/array_mc.rst records both, failures too, and the target fails when a
-# sample does.
-ARRAY_MC = signoff sim signoff/otter_fuse_array.toml array_mc -j 1 --corner slow --samples 200
-ARRAY_MC_COLD = $(ARRAY_MC) --at temp=-40 --out build/array_mc/cold
-ARRAY_MC_HOT = $(ARRAY_MC) --at temp=105 --out build/array_mc/hot
+# Not run in CI: 200 samples of array_mc at slow, -40 C and 105 C, and 40 at fast, 105 C, where
+# the column gap is least, the three runs side by side on one core each. doc/array_mc.rst
+# records them, failures too, and the target fails when a sample does.
+ARRAY_MC = signoff sim signoff/otter_fuse_array.toml array_mc -j 1
+ARRAY_MC_COLD = $(ARRAY_MC) --corner slow --samples 200 --at temp=-40 --out build/array_mc/cold
+ARRAY_MC_HOT = $(ARRAY_MC) --corner slow --samples 200 --at temp=105 --out build/array_mc/hot
+ARRAY_MC_FAST = $(ARRAY_MC) --corner fast --samples 40 --at temp=105 --out build/array_mc/fast
 
 .PHONY: array-mc
 array-mc: $(CORE_NETLIST)
-	$(ARRAY_MC_COLD) & $(ARRAY_MC_HOT) & wait; \
-	$(PYTHON) -m otter_fuse.array_mc_record --samples 200 --run "-40 C" build/array_mc/cold \
-	    --run "105 C" build/array_mc/hot --command "$(ARRAY_MC_COLD)" --command "$(ARRAY_MC_HOT)" \
+	$(ARRAY_MC_COLD) & $(ARRAY_MC_HOT) & $(ARRAY_MC_FAST) & wait; \
+	$(PYTHON) -m otter_fuse.array_mc_record --run "slow, -40 C" build/array_mc/cold 200 \
+	    --run "slow, 105 C" build/array_mc/hot 200 --run "fast, 105 C" build/array_mc/fast 40 \
+	    --command "$(ARRAY_MC_COLD)" --command "$(ARRAY_MC_HOT)" --command "$(ARRAY_MC_FAST)" \
 	    --record doc/array_mc.rst
 
 # WHOLE WALK OF THE ARRAY
 # Not run in CI: the whole 274-cycle walk of the whole array, every row on transistors and the
-# sequencer at 16 rows, at tt and at slow, two runs at once. doc/array_walk.rst records the
-# misreads, done and run time of each, failures too, and the target fails when a run does.
+# sequencer at 16 rows, at tt and at slow on word set 0, and at slow on two sets of random words
+# (benches/array_walk_words.py), four runs at once. doc/array_walk.rst records the misreads,
+# done and run time of each, failures too, and the target fails when a run does.
 ARRAY_WALK = signoff sim signoff/otter_fuse_array.toml array_walk
+ARRAY_WALK_SETS = 1 2
 ARRAY_WALK_TT = $(ARRAY_WALK) --corner tt --out build/array_walk/tt
 ARRAY_WALK_SLOW = $(ARRAY_WALK) --corner slow --out build/array_walk/slow
+ARRAY_WALK_SET = $(ARRAY_WALK) --corner slow --at word_set=$(1) --out build/array_walk/slow_set$(1)
+
+benches/array_walk_words.spice: benches/array_walk_words.py otter_fuse/array_walks.py
+	$(PYTHON) -m benches.array_walk_words --output $@
 
 .PHONY: array-walk
-array-walk: build/sequencer/otter_fuse_array_seq.vvp $(CORE_NETLIST)
-	$(ARRAY_WALK_TT) & $(ARRAY_WALK_SLOW) & wait; \
+array-walk: build/sequencer/otter_fuse_array_seq.vvp $(CORE_NETLIST) benches/array_walk_words.spice
+	for command in "$(ARRAY_WALK_TT)" "$(ARRAY_WALK_SLOW)" $(foreach set,$(ARRAY_WALK_SETS),"$(call ARRAY_WALK_SET,$(set))"); \
+	    do $$command & done; wait; \
 	$(PYTHON) -m otter_fuse.array_walk_record build/array_walk/tt build/array_walk/slow \
-	    --command "$(ARRAY_WALK_TT)" --command "$(ARRAY_WALK_SLOW)" --record doc/array_walk.rst
+	    $(foreach set,$(ARRAY_WALK_SETS),build/array_walk/slow_set$(set)) \
+	    --command "$(ARRAY_WALK_TT)" --command "$(ARRAY_WALK_SLOW)" \
+	    $(foreach set,$(ARRAY_WALK_SETS),--command "$(call ARRAY_WALK_SET,$(set))") --record doc/array_walk.rst
 
 # REDUCED AND WHOLE ARRAY
 # Not run in CI: array_read's two-row walk at slow on its reduced array and on the whole one,
@@ -407,35 +396,23 @@ offset-netlists: $(CORE_NETLIST)
 	    --magic build/offset_netlists/magic --command "$(OFFSET_MERGED)" --command "$(OFFSET_MAGIC)" \
 	    --record doc/offset_netlists.rst
 
-# ARRAY MODE CHANGES
-# Not run in CI: a reset in the middle of the pulse at fast and sf with vprog 3.6 V, and vprog up
-# before VDD at every corner, on the reduced array. doc/array_mode_changes.rst records every run
-# against the limits of the rows that the benches held in CI, failures too, and the target fails
-# when a run does.
-ARRAY_RESET = signoff sim signoff/otter_fuse_array.toml array_program_reset --corner fast,sf --at vprog=3.6 \
-	--out build/array_mode_changes/reset
-ARRAY_VPROG_FIRST = signoff sim signoff/otter_fuse_array.toml array_vprog_first --corner tt,slow,fast,sf,fs \
-	--out build/array_mode_changes/vprog_first
-
-.PHONY: array-mode-changes
-array-mode-changes: build/sequencer/otter_fuse_array_seq_prog.vvp build/sequencer/otter_fuse_array_seq_rows2.vvp \
-	$(CORE_NETLIST)
-	$(ARRAY_RESET) & $(ARRAY_VPROG_FIRST) & wait; \
-	$(PYTHON) -m otter_fuse.mode_record --run array_program_reset build/array_mode_changes/reset \
-	    --run array_vprog_first build/array_mode_changes/vprog_first --command "$(ARRAY_RESET)" \
-	    --command "$(ARRAY_VPROG_FIRST)" --record doc/array_mode_changes.rst
-
 # ARRAY SUPPLY
 # The array sequencer's view on the kit's transistors, flat, with rows 1 to 15 of its shadow
 # register as one copy of row 15 at m = 15. Their clocks are gated, so in the supply bench's
-# window, row 0's columns, they see no edge.
-ARRAY_SPICE_WRITER = synth/otter_fuse_array_seq_spice.tcl synth/otter_fuse_array_seq_io.v synth/array_seq_view.py \
-	synth/kit_cells.py signoff/otter_fuse_array.toml
+# window, row 0's columns, they see no edge. The supply view keeps on transistors only the cells
+# that the window switches, from a gate-level run on array_supply_lean's stimulus: the cells it
+# clocks without moving their outputs as one copy each at m = their count, and the rest held at
+# their levels with their leakage.
+ARRAY_SPICE_WRITER = $(filter-out $(CONFIG),$(SPICE_WRITER)) signoff/otter_fuse_array.toml
+ARRAY_VIEW = SYNTH_TOP=otter_fuse_array_seq NETLIST=$< VIEW=$@ PYTHON=$(PYTHON) yosys -q
 
-sequencer: build/synth/otter_fuse_array_seq.spice
+sequencer: build/synth/otter_fuse_array_seq.spice build/synth/otter_fuse_array_seq_supply.spice
 
 build/synth/otter_fuse_array_seq.spice: build/synth/otter_fuse_array_seq.v $(ARRAY_SPICE_WRITER)
-	NETLIST=$< VIEW=$@ PYTHON=$(PYTHON) yosys -q -l build/synth/array_spice.log -c synth/otter_fuse_array_seq_spice.tcl
+	VIEW_KIND=rows $(ARRAY_VIEW) -l build/synth/array_spice.log -c synth/otter_fuse_seq_spice.tcl
+
+build/synth/otter_fuse_array_seq_supply.spice: build/synth/otter_fuse_array_seq.v $(ARRAY_SPICE_WRITER)
+	VIEW_KIND=window $(ARRAY_VIEW) -l build/synth/array_supply_spice.log -c synth/otter_fuse_seq_spice.tcl
 
 .PHONY: array-supply supply-breakdown
 array-supply: sequencer $(CORE_NETLIST)
@@ -474,14 +451,28 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
+# The three configurations run at once and share the machine's cores, so that the long single
+# runs of one do not leave the others' cores idle at its end. Each run's report is printed whole
+# once all three have ended, and any run that did not pass fails the check.
+SIGNOFF_CONFIGS = $(CONFIG) signoff/sense_core.toml signoff/otter_fuse_array.toml
+
 check: all
 	$(PYTHON) -m pytest -q -n auto tests
 	$(MAKE) --no-print-directory logic-test
-	signoff run $(CONFIG)
-	signoff run signoff/sense_core.toml
-	signoff run signoff/otter_fuse_array.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@mkdir -p build/check; failed=""; pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  log=build/check/$$(basename $$config .toml).log; \
+	  echo "signoff run $$config > $$log"; \
+	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!:$$config"; \
+	done; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || failed="$$failed $${entry#*:}"; \
+	done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo; echo "signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "signoff run failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build

@@ -3,6 +3,10 @@ otter-fuse array access bench: two rows of two columns read after select edges a
 .include cells/sense_core.spice
 .include benches/array_rows.spice
 
+* The operating point goes straight to gmin stepping (noopiter): the direct Newton try failed and
+* took 100 of its 350 iterations.
+.option noopiter
+
 * SUPPLIES AND BIAS
 .param ibias=10u
 vdd vdd 0 {vdd}
@@ -64,22 +68,29 @@ xcolumn1 bf1 g0 g1 gidle 0 array_column_rows r0={rfuse_0_1} r1={rfuse_1_1}
 
 * OTHER COLUMNS
 * Fourteen selects held off, with their fuse lines at vss as a row holds them, put their
-* junctions on bl; their bit devices of rows 0 and 1 load the two rows as one device of m = 14
-* each. Their idle rows' gates, which only the idle driver sees, are left out.
-xselect2 bl 0 0 ren vdd 0 column_select
-xselect3 bl 0 0 ren vdd 0 column_select
-xselect4 bl 0 0 ren vdd 0 column_select
-xselect5 bl 0 0 ren vdd 0 column_select
-xselect6 bl 0 0 ren vdd 0 column_select
-xselect7 bl 0 0 ren vdd 0 column_select
-xselect8 bl 0 0 ren vdd 0 column_select
-xselect9 bl 0 0 ren vdd 0 column_select
-xselect10 bl 0 0 ren vdd 0 column_select
-xselect11 bl 0 0 ren vdd 0 column_select
-xselect12 bl 0 0 ren vdd 0 column_select
-xselect13 bl 0 0 ren vdd 0 column_select
-xselect14 bl 0 0 ren vdd 0 column_select
-xselect15 bl 0 0 ren vdd 0 column_select
+* junctions on bl. Each keeps its switch, and their gates share one node that the fourteen
+* drivers' output stages hold at vss, as one pair of the fourteen's width, fingers and junctions
+* beside their gate straps; the drivers were 168 of the bench's MOSFETs. The gates need their
+* holders, because tied to vss they took 77 ps off the first read of row 0 at slow. Their bit
+* devices of rows 0 and 1 load the two rows as one device of m = 14 each. Their idle rows' gates,
+* which only the idle driver sees, are left out.
+xidle2 bl 0 csidle 0 column_switch
+xidle3 bl 0 csidle 0 column_switch
+xidle4 bl 0 csidle 0 column_switch
+xidle5 bl 0 csidle 0 column_switch
+xidle6 bl 0 csidle 0 column_switch
+xidle7 bl 0 csidle 0 column_switch
+xidle8 bl 0 csidle 0 column_switch
+xidle9 bl 0 csidle 0 column_switch
+xidle10 bl 0 csidle 0 column_switch
+xidle11 bl 0 csidle 0 column_switch
+xidle12 bl 0 csidle 0 column_switch
+xidle13 bl 0 csidle 0 column_switch
+xidle14 bl 0 csidle 0 column_switch
+xidle15 bl 0 csidle 0 column_switch
+xidleon csidle vdd 0 0 sg13_lv_nmos w=448u l=0.13u ng=56 as=100.8p ad=67.2p ps=697.2u pd=464.8u
+xidleop csidle vdd vdd vdd sg13_lv_pmos w=224u l=0.13u ng=28 as=67.2p ad=33.6p ps=464.8u pd=232.4u
+ccsidle csidle 0 140f
 xmbo0 0 g0 0 0 sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u m=14
 xmbo1 0 g1 0 0 sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u m=14
 
@@ -102,7 +113,8 @@ set wr_vecnames
 save v(clk) v(wl0) v(wl1) v(col0) v(col1) v(park) v(xpark.cs) v(sae) v(dout) v(g0) v(g1) v(vwl)
 + v(xselect0.cs) v(xselect1.cs) v(bf0) v(bf1) v(xcolumn0.f0) v(xcolumn0.f1)
 + v(xcolumn1.f0) v(xcolumn1.f1) v(vg) v(xcore.x) i(vj)
-tran 0.5n 180n
+* The run ends 5 ns after the last read, once park's select is back on for the last column gap
+tran 0.5n 175n
 wrdata array_access.txt v(clk) v(wl0) v(wl1) v(col0) v(col1) v(park) v(xpark.cs) v(sae) v(dout) v(g0) v(g1) v(vwl)
 + v(xselect0.cs) v(xselect1.cs) v(bf0) v(bf1) v(xcolumn0.f0) v(xcolumn0.f1)
 + v(xcolumn1.f0) v(xcolumn1.f1) v(vg) v(xcore.x) i(vj)

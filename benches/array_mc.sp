@@ -89,17 +89,20 @@ xmbo1 0 g1 0 0 sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=20
 
 * PROGRAM OUTPUTS
 * Columns 0 and 1 carry their own idle program output and fuse-line hold, as every column of the
-* array does. The shared reference only holds the mirror gate at vprog in a read, so the gate is
-* tied there, and the drain lines' few ohms in series with the outputs' junctions are left out.
-xprogram0 0 ren vprog bf0 vprog vdd vprog 0 column_program
-xprogram1 0 ren vprog bf1 vprog vdd vprog 0 column_program
+* array does, each output as one device as in benches/array_rows.spice. The shared reference only
+* holds the mirror gate at vprog in a read, so the gate is tied there, and the drain lines' few
+* ohms in series with the outputs' junctions are left out.
+xprogram0 0 ren vprog bf0 vprog vdd vprog 0 column_program_idle
+xprogram1 0 ren vprog bf1 vprog vdd vprog 0 column_program_idle
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(sae) v(dout) v(xcore.x) v(vg) v(bf0) v(xcolumn0.f0)
++ v(col0) v(col1) v(park) v(xselect0.cs) v(xselect1.cs) v(xpark.cs)
 tran 0.5n 172n
 wrdata array_mc_tran.txt v(sae) v(dout) v(xcore.x) v(vg)
++ v(col0) v(col1) v(park) v(xselect0.cs) v(xselect1.cs) v(xpark.cs)
 dc r.xcolumn0.rf0 400 800 20
 wrdata array_mc_sweep.txt v(xcore.x) v(vg) v(bf0) v(xcolumn0.f0)
 .endc

@@ -10,12 +10,14 @@ def main(folder):
     sweep = measure.read_wrdata(os.path.join(folder, "array_mc_sweep.txt"))
     misreads, signal, lines = array_mc.read_figures(tran, vdd)
     offset, trip = array_mc.sweep_figures(sweep)
+    gap = array_mc.column_gap(tran, vdd)
     for line in lines:
         print(line)
     measure.print_figure("misreads", misreads)
     measure.print_figure("signal_mv", signal, unit="mV")
     measure.print_figure("offset_pct", offset)
     measure.print_figure("trip_ohm", trip)
+    measure.print_figure("column_gap_ns", gap, unit="ns")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,12 @@
 otter-fuse array program bench: one short pulse into fuse (1, 15), then the two-row walk
 
 .include cells/sense_core.spice
-.include benches/array_rows.spice
-.include benches/array_sequencer_cosim.spice
+.include benches/array_program_rows.spice
+.include benches/array_sequencer_reduced.spice
 .include benches/array_program_ip.spice
 
 * IP
-* rows 2 to 15, which the run never raises, are lumped (benches/array_rows.spice)
+* rows 2 to 15, which the run never raises, are lumped (benches/array_program_rows.spice)
 xip vdd 0 vprog clk rst_n prog addrh addrl addrl addrl addrh addrh addrh addrh ibias
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
@@ -33,9 +33,11 @@ shell ln -sfn "$ROOT/build/sequencer/otter_fuse_array_seq_prog.vvp" otter_fuse_a
 * PULSE
 * A 10-cycle pulse. The fuse opens at 1.2 nC, 75% of it at 8 mA, so the run stops there and
 * resumes with the fuse blown; the stop is deleted first, because its condition still holds and
-* would stop the run again.
+* would stop the run again. The walk's done rises at 1410 ns at every corner, so the run ends 15 ns
+* after it. Steps of up to 5 ns, since the clock's half periods in the pulse were run out in steps
+* of 1 ns, the largest; the settled window then starts up to a step later on the current's rise.
 stop when v(charge) > 1.2
-tran 1n 1480n
+tran 5n 1425n
 alter r.xip.xcolumn15.rf1 = 3k
 delete all
 resume

@@ -4,6 +4,10 @@ otter-fuse-array program current over mismatch: header reference, sixteen column
 .include cells/column_switch.spice
 .include cells/column_select.spice
 
+* The operating point goes straight to gmin stepping (noopiter): the direct Newton try failed
+* and took 100 of its 170 iterations, about 8% of a sample's time.
+.option noopiter
+
 * SUPPLIES AND BIAS
 .param ibias=10u   ; rows read 8u and 12u
 vdd vdd 0 {vdd}

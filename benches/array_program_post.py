@@ -13,8 +13,9 @@ ROWS_WALKED = 2
 WORDS = (array_walks.PATTERN, array_walks.PATTERN ^ 0xFFFF)
 OPEN_VOLTS = 1.2                # the bench's opening charge, 1.2 nC on 1 nF
 RELEASE = 25e-9                 # rst_n rises
-TOP = "otter_fuse_array_rows"   # the array with rows 2 to 15 lumped
+TOP = "otter_fuse_array_rows"   # the array with rows 2 to 15 lumped, in the program benches' view
 LUMPED_ROW = 2
+SHARED_COLUMN = 0
 BLOCKS = [
     "cells/sense_core.spice", "cells/clamp_bias.spice", "cells/clamp_pair.spice", "cells/ref_leg.spice",
     "cells/mirror.spice", "cells/strongarm.spice", "cells/sr_latch.spice", "cells/column_select.spice",
@@ -22,7 +23,7 @@ BLOCKS = [
     "cells/header_reference.spice", "cells/header_output.spice", "cells/column_program.spice",
     "cells/program_wires.spice",
 ]
-CELLS = ["benches/array_rows.spice"] + BLOCKS
+CELLS = ["benches/array_program_rows.spice"] + BLOCKS
 WHOLE_CELLS = ["cells/otter_fuse_array.spice", "cells/fuse_column.spice"] + BLOCKS
 COLUMNS = range(16)
 # every block that can see vprog: the columns, the hv device of each column select (its lv
@@ -30,6 +31,9 @@ COLUMNS = range(16)
 SEE_VPROG = (["xip.xsupply", "xip.xheader"] + [f"xip.xcolumn{c}" for c in COLUMNS]
              + [f"xip.xselect{c}.xms" for c in COLUMNS] + [f"xip.xprogram{c}" for c in COLUMNS])
 SEE_VPROG_CELLS = ["array_row_driver"]
+# the lv driver of every column select and of park's, which sees VDD alone but takes the kick of
+# its own gate node when col falls
+SELECTS = [f"xip.xselect{c}" for c in COLUMNS] + ["xip.xpark"]
 FUSES = [(row, column) for column in COLUMNS for row in range(ROWS_WALKED)]
 
 
@@ -38,6 +42,13 @@ def vprog_devices(nodes, top):
     cells = CELLS if top == TOP else WHOLE_CELLS
     flat = overstress.flatten(overstress.read_cells(cells), top, "xip", nodes, opaque=["otter_fuse_array_seq"])
     return flat.select(SEE_VPROG, SEE_VPROG_CELLS).devices
+
+
+def select_devices(nodes, top):
+    """The lv devices of every column select and of park's, under the bench's instance xip of top."""
+    cells = CELLS if top == TOP else WHOLE_CELLS
+    flat = overstress.flatten(overstress.read_cells(cells), top, "xip", nodes, opaque=["otter_fuse_array_seq"])
+    return [device for device in flat.select(SELECTS).devices if device.kind == "lv"]
 
 
 def stresses(wave, place):
@@ -73,14 +84,16 @@ def mean_over(time, values, window):
 
 
 def check_lumped_rows(time, wave, vdd):
-    """array_rows holds rows 2 to 15 in one driver, which stands for them only while none rises."""
-    name = f"v(xip.wl{LUMPED_ROW})"
-    if name not in wave:
-        raise measure.MeasureError(f"the record has no {name}")
-    if numpy.any(wave[name] > vdd / 2):
-        rise = measure.crossing(time, wave[name], vdd / 2, "rise")
-        raise measure.MeasureError(f"row {LUMPED_ROW} rose at {1e9 * rise:.2f} ns, but {TOP} holds rows "
-                                   f"{LUMPED_ROW} to 15 in one driver")
+    """The program benches' view holds rows 2 to 15 in one driver, which stands for them only while
+    none rises, and the level shifts and holds of columns 0 to 14 in the block of column 0, whose
+    pcol must stay low."""
+    for name, held in ((f"v(xip.wl{LUMPED_ROW})", f"rows {LUMPED_ROW} to 15 in one driver"),
+                       (f"v(xip.pcol{SHARED_COLUMN})", "the level shifts and holds of columns 0 to 14 in one block")):
+        if name not in wave:
+            raise measure.MeasureError(f"the record has no {name}")
+        if numpy.any(wave[name] > vdd / 2):
+            rise = measure.crossing(time, wave[name], vdd / 2, "rise")
+            raise measure.MeasureError(f"{name} rose at {1e9 * rise:.2f} ns, but {TOP} holds {held}")
 
 
 def main(folder, open_volts=OPEN_VOLTS, deck="array_program.sp", words=WORDS):
@@ -138,6 +151,7 @@ def main(folder, open_volts=OPEN_VOLTS, deck="array_program.sp", words=WORDS):
     # worked out before any figure is printed, so a record short of a node prints none
     place = instance_nodes(deck)
     found = stresses(wave, place)
+    select_stress = overstress.worst(select_devices(*place), wave)
     if place[1] == TOP:
         check_lumped_rows(time, wave, vdd)
 
@@ -149,6 +163,7 @@ def main(folder, open_volts=OPEN_VOLTS, deck="array_program.sp", words=WORDS):
     measure.print_figure("other_column_ua", other_column, unit="uA")
     measure.print_figure("unselected_ua", same_column, unit="uA")
     overstress.print_overstress(found)
+    overstress.print_overstress(select_stress, kinds=("lv",), prefix="select")
     measure.print_figure("misreads", misreads)
     measure.print_figure("vwl_margin_ns", vwl_margin, unit="ns")
     measure.print_figure("entry_reverse_ma", entry_peak, unit="mA")

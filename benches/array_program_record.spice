@@ -48,29 +48,34 @@ save v(clk) v(charge) v(xip.dout) v(done) v(q0) v(q16) v(q32) v(q48) v(q64) v(q8
 + v(xip.xheader.cs7) v(xip.xheader.rp) v(xip.hold) v(xip.xheader.vselb) v(xip.xheader.vp)
 + v(xip.xheader.nb) v(xip.xheader.n2) v(xip.xheader.ncs) v(xip.hg) v(xip.xheader.gc)
 + v(xip.xheader.nr) v(xip.xheader.nrs) v(xip.vbank) v(xip.xheader.po) v(xip.xheader.pq) v(xip.ren)
-+ v(xip.xheader.hm) v(xip.out0) v(xip.xprogram0.hgc) v(xip.src0) v(xip.xprogram0.pq)
-+ v(xip.xprogram0.po) v(xip.pcol0) v(xip.xprogram0.hold) v(xip.xprogram0.hm) v(xip.out1)
-+ v(xip.xprogram1.hgc) v(xip.src1) v(xip.xprogram1.pq) v(xip.xprogram1.po) v(xip.pcol1)
-+ v(xip.xprogram1.hold) v(xip.xprogram1.hm) v(xip.out2) v(xip.xprogram2.hgc) v(xip.src2)
-+ v(xip.xprogram2.pq) v(xip.xprogram2.po) v(xip.pcol2) v(xip.xprogram2.hold) v(xip.xprogram2.hm)
-+ v(xip.out3) v(xip.xprogram3.hgc) v(xip.src3) v(xip.xprogram3.pq) v(xip.xprogram3.po) v(xip.pcol3)
-+ v(xip.xprogram3.hold) v(xip.xprogram3.hm) v(xip.out4) v(xip.xprogram4.hgc) v(xip.src4)
-+ v(xip.xprogram4.pq) v(xip.xprogram4.po) v(xip.pcol4) v(xip.xprogram4.hold) v(xip.xprogram4.hm)
-+ v(xip.out5) v(xip.xprogram5.hgc) v(xip.src5) v(xip.xprogram5.pq) v(xip.xprogram5.po) v(xip.pcol5)
-+ v(xip.xprogram5.hold) v(xip.xprogram5.hm) v(xip.out6) v(xip.xprogram6.hgc) v(xip.src6)
-+ v(xip.xprogram6.pq) v(xip.xprogram6.po) v(xip.pcol6) v(xip.xprogram6.hold) v(xip.xprogram6.hm)
-+ v(xip.out7) v(xip.xprogram7.hgc) v(xip.src7) v(xip.xprogram7.pq) v(xip.xprogram7.po) v(xip.pcol7)
-+ v(xip.xprogram7.hold) v(xip.xprogram7.hm) v(xip.out8) v(xip.xprogram8.hgc) v(xip.src8)
-+ v(xip.xprogram8.pq) v(xip.xprogram8.po) v(xip.pcol8) v(xip.xprogram8.hold) v(xip.xprogram8.hm)
-+ v(xip.out9) v(xip.xprogram9.hgc) v(xip.src9) v(xip.xprogram9.pq) v(xip.xprogram9.po) v(xip.pcol9)
-+ v(xip.xprogram9.hold) v(xip.xprogram9.hm) v(xip.out10) v(xip.xprogram10.hgc) v(xip.src10)
-+ v(xip.xprogram10.pq) v(xip.xprogram10.po) v(xip.pcol10) v(xip.xprogram10.hold)
-+ v(xip.xprogram10.hm) v(xip.out11) v(xip.xprogram11.hgc) v(xip.src11) v(xip.xprogram11.pq)
-+ v(xip.xprogram11.po) v(xip.pcol11) v(xip.xprogram11.hold) v(xip.xprogram11.hm) v(xip.out12)
-+ v(xip.xprogram12.hgc) v(xip.src12) v(xip.xprogram12.pq) v(xip.xprogram12.po) v(xip.pcol12)
-+ v(xip.xprogram12.hold) v(xip.xprogram12.hm) v(xip.out13) v(xip.xprogram13.hgc) v(xip.src13)
-+ v(xip.xprogram13.pq) v(xip.xprogram13.po) v(xip.pcol13) v(xip.xprogram13.hold)
-+ v(xip.xprogram13.hm) v(xip.out14) v(xip.xprogram14.hgc) v(xip.src14) v(xip.xprogram14.pq)
-+ v(xip.xprogram14.po) v(xip.pcol14) v(xip.xprogram14.hold) v(xip.xprogram14.hm) v(xip.out15)
-+ v(xip.xprogram15.hgc) v(xip.src15) v(xip.xprogram15.pq) v(xip.xprogram15.po) v(xip.pcol15)
-+ v(xip.xprogram15.hold) v(xip.xprogram15.hm) i(vdd)
++ v(xip.xheader.hm) v(xip.out0) v(xip.xprogram0.hgc) v(xip.src0) v(xip.pq_idle) v(xip.po_idle)
++ v(xip.pcol0) v(xip.hold_idle) v(xip.xprogram0.hm) v(xip.out1) v(xip.xprogram1.hgc) v(xip.src1)
++ v(xip.out2) v(xip.xprogram2.hgc) v(xip.src2) v(xip.out3) v(xip.xprogram3.hgc) v(xip.src3)
++ v(xip.out4) v(xip.xprogram4.hgc) v(xip.src4) v(xip.out5) v(xip.xprogram5.hgc) v(xip.src5)
++ v(xip.out6) v(xip.xprogram6.hgc) v(xip.src6) v(xip.out7) v(xip.xprogram7.hgc) v(xip.src7)
++ v(xip.out8) v(xip.xprogram8.hgc) v(xip.src8) v(xip.out9) v(xip.xprogram9.hgc) v(xip.src9)
++ v(xip.out10) v(xip.xprogram10.hgc) v(xip.src10) v(xip.out11) v(xip.xprogram11.hgc) v(xip.src11)
++ v(xip.out12) v(xip.xprogram12.hgc) v(xip.src12) v(xip.out13) v(xip.xprogram13.hgc) v(xip.src13)
++ v(xip.out14) v(xip.xprogram14.hgc) v(xip.src14) v(xip.out15) v(xip.xprogram15.hgc) v(xip.src15)
++ v(xip.xprogram15.pq) v(xip.xprogram15.po) v(xip.pcol15) v(xip.xprogram15.hold)
++ v(xip.xprogram15.hm) v(xip.xselect0.nr) v(xip.col0) v(xip.xselect0.rm) v(xip.xselect0.en)
++ v(xip.xselect0.n) v(xip.xselect0.nm) v(xip.xselect1.nr) v(xip.col1) v(xip.xselect1.rm)
++ v(xip.xselect1.en) v(xip.xselect1.n) v(xip.xselect1.nm) v(xip.xselect2.nr) v(xip.col2)
++ v(xip.xselect2.rm) v(xip.xselect2.en) v(xip.xselect2.n) v(xip.xselect2.nm) v(xip.xselect3.nr)
++ v(xip.col3) v(xip.xselect3.rm) v(xip.xselect3.en) v(xip.xselect3.n) v(xip.xselect3.nm)
++ v(xip.xselect4.nr) v(xip.col4) v(xip.xselect4.rm) v(xip.xselect4.en) v(xip.xselect4.n)
++ v(xip.xselect4.nm) v(xip.xselect5.nr) v(xip.col5) v(xip.xselect5.rm) v(xip.xselect5.en)
++ v(xip.xselect5.n) v(xip.xselect5.nm) v(xip.xselect6.nr) v(xip.col6) v(xip.xselect6.rm)
++ v(xip.xselect6.en) v(xip.xselect6.n) v(xip.xselect6.nm) v(xip.xselect7.nr) v(xip.col7)
++ v(xip.xselect7.rm) v(xip.xselect7.en) v(xip.xselect7.n) v(xip.xselect7.nm) v(xip.xselect8.nr)
++ v(xip.col8) v(xip.xselect8.rm) v(xip.xselect8.en) v(xip.xselect8.n) v(xip.xselect8.nm)
++ v(xip.xselect9.nr) v(xip.col9) v(xip.xselect9.rm) v(xip.xselect9.en) v(xip.xselect9.n)
++ v(xip.xselect9.nm) v(xip.xselect10.nr) v(xip.col10) v(xip.xselect10.rm) v(xip.xselect10.en)
++ v(xip.xselect10.n) v(xip.xselect10.nm) v(xip.xselect11.nr) v(xip.col11) v(xip.xselect11.rm)
++ v(xip.xselect11.en) v(xip.xselect11.n) v(xip.xselect11.nm) v(xip.xselect12.nr) v(xip.col12)
++ v(xip.xselect12.rm) v(xip.xselect12.en) v(xip.xselect12.n) v(xip.xselect12.nm) v(xip.xselect13.nr)
++ v(xip.col13) v(xip.xselect13.rm) v(xip.xselect13.en) v(xip.xselect13.n) v(xip.xselect13.nm)
++ v(xip.xselect14.nr) v(xip.col14) v(xip.xselect14.rm) v(xip.xselect14.en) v(xip.xselect14.n)
++ v(xip.xselect14.nm) v(xip.xselect15.nr) v(xip.col15) v(xip.xselect15.rm) v(xip.xselect15.en)
++ v(xip.xselect15.n) v(xip.xselect15.nm) v(xip.xpark.nr) v(xip.park) v(xip.xpark.rm) v(xip.xpark.en)
++ v(xip.xpark.n) v(xip.xpark.nm) v(xip.xpark.cs) i(vdd)

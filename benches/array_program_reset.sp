@@ -1,8 +1,8 @@
 otter-fuse array program reset bench: rst_n asserted in the middle of the pulse into fuse (1, 15), then the walk's first row
 
 .include cells/sense_core.spice
-.include benches/array_rows.spice
-.include benches/array_sequencer_cosim.spice
+.include benches/array_program_rows.spice
+.include benches/array_sequencer_reduced.spice
 .include benches/array_program_ip.spice
 
 * IP
@@ -33,11 +33,13 @@ shell ln -sfn "$ROOT/build/sequencer/otter_fuse_array_seq_prog.vvp" otter_fuse_a
 * RESET
 * The pulse starts at 310 ns. rst_n falls 50 ns into it, long before the fuse opens, and stays
 * low for the 100 ns that the ports allow at least. prog falls while it is low, so the release
-* starts a plain walk, whose first row rises at about 570 ns. The run stops once that row's gate
-* is up.
+* starts a plain walk, whose first row rises at about 530 ns. The run stops once that row's gate
+* is up, by 538 ns at fast and at sf, before the first column's select.
 alter @vrst[pwl] = [ 0 0 25n 0 25.1n $&vdd_high 360n $&vdd_high 360.1n 0 460n 0 460.1n $&vdd_high ]
 alter @vprogh[pwl] = [ 0 $&vdd_high 400n $&vdd_high 400.1n 0 ]
-tran 1n 600n
+* Steps of up to 5 ns: at 1 ns a quarter of the steps were the largest, in the settled stretches
+* of the pulse and the reset between clock edges.
+tran 5n 545n
 .include benches/array_program_write.spice
 .endc
 .end

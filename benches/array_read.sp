@@ -2,12 +2,13 @@ otter-fuse array read bench: a two-row walk of a pattern and its complement in e
 
 .include cells/sense_core.spice
 .include benches/array_rows.spice
-.include benches/array_sequencer_cosim.spice
+.include benches/array_sequencer_reduced.spice
 
 .include benches/array_read_stimulus.spice
 
 * IP
-* rows 2 to 15, which the two-row walk never raises, are lumped (benches/array_rows.spice)
+* Rows 2 to 15, which the two-row walk never raises, are lumped (benches/array_rows.spice), and
+* the sequencer's outputs that they leave unloaded are tied off (benches/array_sequencer_reduced.spice).
 xip vdd 0 vprog clk rst_n prog addr addr addr addr addr addr addr addr ibias
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
@@ -36,7 +37,9 @@ save v(done) v(q0) v(q1) v(q16) v(q17) v(q32) v(q33) v(q48) v(q49) v(q64) v(q65)
 + v(q240) v(q241)
 shell ln -sfn "$ROOT/build/sequencer/otter_fuse_array_seq_rows2.vvp" otter_fuse_array_seq.vvp
 
-tran 0.5n 840n
+* The run ends 20 ns after done, which rises at 770 ns at every corner. Steps of up to 2 ns: at
+* 0.5 ns a quarter of the steps were the largest, between edges that the step control cuts finer.
+tran 2n 790n
 wrdata array_read.txt v(done) v(q0) v(q1) v(q16) v(q17) v(q32) v(q33) v(q48) v(q49) v(q64) v(q65)
 + v(q80) v(q81) v(q96) v(q97) v(q112) v(q113) v(q128) v(q129) v(q144) v(q145)
 + v(q160) v(q161) v(q176) v(q177) v(q192) v(q193) v(q208) v(q209) v(q224) v(q225)

@@ -1,7 +1,8 @@
 """Writes the record files of the array's program, reset and supply-order benches.
 
 Each holds the nodes of every device that can see vprog, as otter_fuse.overstress finds them
-under the deck's instance line, after the nodes that the posts read besides. Run it from the
+under the deck's instance line, after the nodes that the posts read besides; the program and
+reset records also hold the nodes of the column selects' lv drivers. Run it from the
 project's root after a change of the array's cells; a test holds the files equal to its output.
 """
 import sys
@@ -29,17 +30,20 @@ def wrapped(command, words, width=WIDTH):
     return "\n".join(lines)
 
 
-def vectors(deck, first):
-    """The vectors a deck of the array must keep: first, then every vprog device's nodes."""
+def vectors(deck, first, selects=False):
+    """The vectors a deck of the array must keep: first, then every vprog device's nodes and, with
+    selects, the nodes of the column selects' lv drivers."""
     place = array_program_post.instance_nodes(deck)
     devices = array_program_post.vprog_devices(*place)
+    if selects:
+        devices = devices + array_program_post.select_devices(*place)
     return list(dict.fromkeys(first + overstress.saves(devices)))
 
 
 def files():
     """Every record file, by path, with its text."""
-    program = vectors("array_program.sp", PROGRAM_NODES) + ["i(vdd)"]
-    reset = vectors("array_program_reset.sp", PROGRAM_NODES) + ["i(vdd)"]
+    program = vectors("array_program.sp", PROGRAM_NODES, selects=True) + ["i(vdd)"]
+    reset = vectors("array_program_reset.sp", PROGRAM_NODES, selects=True) + ["i(vdd)"]
     if reset != program:
         raise SystemExit("the program and reset benches place the array on other nodes, so they need records of their own")
     supply_order = vectors("array_vprog_first.sp", [])

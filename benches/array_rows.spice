@@ -197,3 +197,53 @@ xhold bf hold vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u 
 chgc hgc vss 80f
 cpcol pcol vss 40f
 .ends column_program_idle
+
+* SHARED IDLE LOGIC
+* In the program benches' view of this netlist (benches/array_program_rows.spice) pcol of
+* columns 0 to 14 stays low, so their fifteen level shifts and fuse-line holds sit on the same
+* nodes. Column 0's block holds both for all fifteen, each device and resistor of the fifteen's
+* width, fingers and junctions, and the other fourteen take pq, po and hold from it. Each other
+* line is that of column_program_idle, and a test holds them equal.
+.subckt column_program_shared pcol ren hg bf source vdd vprog vss pq po hold
+
+* OUTPUT
+xoutput bf hgc source source sg13_hv_pmos w=3600u l=0.6u ng=360 as=718.2p ad=684p ps=3924u pd=3736.8u
+
+* GATE SWITCH
+xpass hg pq hgc vprog sg13_hv_pmos w=20u l=0.45u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xpull hgc po source source sg13_hv_pmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+
+* LEVEL SHIFT OF FIFTEEN
+xpn pq pcol vss vss sg13_hv_nmos w=150u l=0.45u ng=15 as=57p ad=57p ps=311.4u pd=311.4u
+xrq vprog pq vss rppd w=7.5u l=190u
+xpp po pq vprog vprog sg13_hv_pmos w=60u l=0.45u ng=15 as=22.8p ad=22.8p ps=131.4u pd=131.4u
+xro po vss vss rppd w=7.5u l=380u
+
+* FUSE LINE HOLD OF FIFTEEN
+xhn1 hold ren vss vss sg13_lv_nmos w=15u l=0.13u ng=15 as=4.5p ad=4.5p ps=39u pd=39u
+xhn2 hold pcol vss vss sg13_lv_nmos w=15u l=0.13u ng=15 as=4.5p ad=4.5p ps=39u pd=39u
+xhp1 hm ren vdd vdd sg13_lv_pmos w=30u l=0.13u ng=15 as=9p ad=9p ps=69u pd=69u
+xhp2 hold pcol hm vdd sg13_lv_pmos w=30u l=0.13u ng=15 as=9p ad=9p ps=69u pd=69u
+xhold bf hold vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+
+* WIRE LOADS
+chgc hgc vss 80f
+cpcol pcol vss 40f
+.ends column_program_shared
+
+.subckt column_program_follower pcol ren hg bf source vdd vprog vss pq po hold
+
+* OUTPUT
+xoutput bf hgc source source sg13_hv_pmos w=3600u l=0.6u ng=360 as=718.2p ad=684p ps=3924u pd=3736.8u
+
+* GATE SWITCH
+xpass hg pq hgc vprog sg13_hv_pmos w=20u l=0.45u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
+xpull hgc po source source sg13_hv_pmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+
+* FUSE LINE HOLD
+xhold bf hold vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+
+* WIRE LOADS
+chgc hgc vss 80f
+cpcol pcol vss 40f
+.ends column_program_follower

@@ -1,8 +1,8 @@
 otter-fuse array supply-order bench: vprog ramps to 3.6 V with VDD at 0, then VDD ramps
 
 .include cells/sense_core.spice
-.include benches/array_rows.spice
-.include benches/array_sequencer_cosim.spice
+.include benches/array_program_rows.spice
+.include benches/array_sequencer_reduced.spice
 
 * SUPPLIES
 * vprog rises in 500 ns and VDD in 500 ns after it, faster than a board supply, so the edges
@@ -27,7 +27,7 @@ vaddr addr 0 0
 .param rfuse_1_8=300 rfuse_1_9=1k rfuse_1_10=300 rfuse_1_11=1k rfuse_1_12=1k rfuse_1_13=300 rfuse_1_14=1k rfuse_1_15=300
 
 * IP
-* rows 2 to 15 are lumped (benches/array_rows.spice)
+* rows 2 to 15 are lumped (benches/array_program_rows.spice)
 xip vdd 0 vprog clk rst_n prog addr addr addr addr addr addr addr addr ibias
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
@@ -63,7 +63,10 @@ print @r.xip.xcolumn0.rf0[resistance] @r.xip.xcolumn0.rf1[resistance]
 + @r.xip.xcolumn14.rf1[resistance] @r.xip.xcolumn15.rf0[resistance] @r.xip.xcolumn15.rf1[resistance] > array_vprog_first_fuses.txt
 .include benches/array_vprog_first_record.spice
 shell ln -sfn "$ROOT/build/sequencer/otter_fuse_array_seq_rows2.vvp" otter_fuse_array_seq.vvp
-tran 1n 1600n
+
+* Steps of up to 5 ns, since only the two ramps move, at 7.2 V/us at most; at 1 ns, 97% of the
+* steps were the largest.
+tran 5n 1600n
 .include benches/array_vprog_first_write.spice
 .endc
 .end

@@ -19,41 +19,21 @@ rrst rsts rst_n 1k
 vprogn prog 0 0
 vaddr addr 0 0
 
+* STEP BREAK
+* A breakpoint 1 ns after every falling clock edge. After the strobe's bridge edge the steps
+* grow the same way in every read, to 0.27 ns from 1.21 ns, and at slow a clear 1-to-0 decision
+* starts the SR latch's flip inside that step, where Newton failed on every retry down to the
+* least step (timestep too small at 3.80 us on word set 2). The flip now starts on a new step.
+vbreak break 0 pwl(0 0 21.05n 0 41.05n 0) r=21.05n
+rbreak break 0 1k
+
 * FUSES
-* Row k holds 0x3C96 rotated left by 3k bits, complemented in the odd rows, bit c in column c,
-* 1 kohm programmed and 300 ohm not. No CI bench reads these words.
-.param rfuse_0_0=300 rfuse_0_1=1k rfuse_0_2=1k rfuse_0_3=300 rfuse_0_4=1k rfuse_0_5=300 rfuse_0_6=300 rfuse_0_7=1k
-.param rfuse_0_8=300 rfuse_0_9=300 rfuse_0_10=1k rfuse_0_11=1k rfuse_0_12=1k rfuse_0_13=1k rfuse_0_14=300 rfuse_0_15=300
-.param rfuse_1_0=300 rfuse_1_1=1k rfuse_1_2=1k rfuse_1_3=1k rfuse_1_4=300 rfuse_1_5=300 rfuse_1_6=1k rfuse_1_7=300
-.param rfuse_1_8=1k rfuse_1_9=1k rfuse_1_10=300 rfuse_1_11=1k rfuse_1_12=1k rfuse_1_13=300 rfuse_1_14=300 rfuse_1_15=300
-.param rfuse_2_0=1k rfuse_2_1=1k rfuse_2_2=1k rfuse_2_3=1k rfuse_2_4=300 rfuse_2_5=300 rfuse_2_6=300 rfuse_2_7=1k
-.param rfuse_2_8=1k rfuse_2_9=300 rfuse_2_10=1k rfuse_2_11=300 rfuse_2_12=300 rfuse_2_13=1k rfuse_2_14=300 rfuse_2_15=300
-.param rfuse_3_0=300 rfuse_3_1=1k rfuse_3_2=1k rfuse_3_3=300 rfuse_3_4=300 rfuse_3_5=300 rfuse_3_6=300 rfuse_3_7=1k
-.param rfuse_3_8=1k rfuse_3_9=1k rfuse_3_10=300 rfuse_3_11=300 rfuse_3_12=1k rfuse_3_13=300 rfuse_3_14=1k rfuse_3_15=1k
-.param rfuse_4_0=1k rfuse_4_1=300 rfuse_4_2=300 rfuse_4_3=1k rfuse_4_4=300 rfuse_4_5=300 rfuse_4_6=1k rfuse_4_7=1k
-.param rfuse_4_8=1k rfuse_4_9=1k rfuse_4_10=300 rfuse_4_11=300 rfuse_4_12=300 rfuse_4_13=1k rfuse_4_14=1k rfuse_4_15=300
-.param rfuse_5_0=300 rfuse_5_1=300 rfuse_5_2=1k rfuse_5_3=300 rfuse_5_4=1k rfuse_5_5=1k rfuse_5_6=300 rfuse_5_7=1k
-.param rfuse_5_8=1k rfuse_5_9=300 rfuse_5_10=300 rfuse_5_11=300 rfuse_5_12=300 rfuse_5_13=1k rfuse_5_14=1k rfuse_5_15=1k
-.param rfuse_6_0=300 rfuse_6_1=300 rfuse_6_2=300 rfuse_6_3=1k rfuse_6_4=1k rfuse_6_5=300 rfuse_6_6=1k rfuse_6_7=300
-.param rfuse_6_8=300 rfuse_6_9=1k rfuse_6_10=300 rfuse_6_11=300 rfuse_6_12=1k rfuse_6_13=1k rfuse_6_14=1k rfuse_6_15=1k
-.param rfuse_7_0=300 rfuse_7_1=300 rfuse_7_2=300 rfuse_7_3=1k rfuse_7_4=1k rfuse_7_5=1k rfuse_7_6=300 rfuse_7_7=300
-.param rfuse_7_8=1k rfuse_7_9=300 rfuse_7_10=1k rfuse_7_11=1k rfuse_7_12=300 rfuse_7_13=1k rfuse_7_14=1k rfuse_7_15=300
-.param rfuse_8_0=300 rfuse_8_1=300 rfuse_8_2=1k rfuse_8_3=1k rfuse_8_4=1k rfuse_8_5=1k rfuse_8_6=300 rfuse_8_7=300
-.param rfuse_8_8=300 rfuse_8_9=1k rfuse_8_10=1k rfuse_8_11=300 rfuse_8_12=1k rfuse_8_13=300 rfuse_8_14=300 rfuse_8_15=1k
-.param rfuse_9_0=1k rfuse_9_1=1k rfuse_9_2=300 rfuse_9_3=1k rfuse_9_4=1k rfuse_9_5=300 rfuse_9_6=300 rfuse_9_7=300
-.param rfuse_9_8=300 rfuse_9_9=1k rfuse_9_10=1k rfuse_9_11=1k rfuse_9_12=300 rfuse_9_13=300 rfuse_9_14=1k rfuse_9_15=300
-.param rfuse_10_0=1k rfuse_10_1=300 rfuse_10_2=1k rfuse_10_3=300 rfuse_10_4=300 rfuse_10_5=1k rfuse_10_6=300 rfuse_10_7=300
-.param rfuse_10_8=1k rfuse_10_9=1k rfuse_10_10=1k rfuse_10_11=1k rfuse_10_12=300 rfuse_10_13=300 rfuse_10_14=300 rfuse_10_15=1k
-.param rfuse_11_0=1k rfuse_11_1=1k rfuse_11_2=300 rfuse_11_3=300 rfuse_11_4=1k rfuse_11_5=300 rfuse_11_6=1k rfuse_11_7=1k
-.param rfuse_11_8=300 rfuse_11_9=1k rfuse_11_10=1k rfuse_11_11=300 rfuse_11_12=300 rfuse_11_13=300 rfuse_11_14=300 rfuse_11_15=1k
-.param rfuse_12_0=1k rfuse_12_1=1k rfuse_12_2=300 rfuse_12_3=300 rfuse_12_4=300 rfuse_12_5=1k rfuse_12_6=1k rfuse_12_7=300
-.param rfuse_12_8=1k rfuse_12_9=300 rfuse_12_10=300 rfuse_12_11=1k rfuse_12_12=300 rfuse_12_13=300 rfuse_12_14=1k rfuse_12_15=1k
-.param rfuse_13_0=1k rfuse_13_1=300 rfuse_13_2=300 rfuse_13_3=300 rfuse_13_4=300 rfuse_13_5=1k rfuse_13_6=1k rfuse_13_7=1k
-.param rfuse_13_8=300 rfuse_13_9=300 rfuse_13_10=1k rfuse_13_11=300 rfuse_13_12=1k rfuse_13_13=1k rfuse_13_14=300 rfuse_13_15=1k
-.param rfuse_14_0=300 rfuse_14_1=1k rfuse_14_2=300 rfuse_14_3=300 rfuse_14_4=1k rfuse_14_5=1k rfuse_14_6=1k rfuse_14_7=1k
-.param rfuse_14_8=300 rfuse_14_9=300 rfuse_14_10=300 rfuse_14_11=1k rfuse_14_12=1k rfuse_14_13=300 rfuse_14_14=1k rfuse_14_15=300
-.param rfuse_15_0=1k rfuse_15_1=300 rfuse_15_2=1k rfuse_15_3=1k rfuse_15_4=300 rfuse_15_5=1k rfuse_15_6=1k rfuse_15_7=300
-.param rfuse_15_8=300 rfuse_15_9=300 rfuse_15_10=300 rfuse_15_11=1k rfuse_15_12=1k rfuse_15_13=1k rfuse_15_14=300 rfuse_15_15=300
+* Row k of set 0 holds 0x3C96 rotated left by 3k bits, complemented in the odd rows, and every
+* other set a random word in each row (benches/array_walk_words.py), bit c in column c, 1 kohm
+* programmed and 300 ohm not. make array-walk picks a set with word_set. No CI bench reads
+* these words.
+.param word_set=0
+.include benches/array_walk_words.spice
 
 * IP
 xip vdd 0 vprog clk rst_n prog addr addr addr addr addr addr addr addr ibias
@@ -78,6 +58,71 @@ xip vdd 0 vprog clk rst_n prog addr addr addr addr addr addr addr addr ibias
 .control
 set wr_singlescale
 set wr_vecnames
+* the fuses as the deck set them, which the post checks against the set
+print @r.xip.xcolumn0.rf0[resistance] @r.xip.xcolumn0.rf1[resistance] @r.xip.xcolumn0.rf2[resistance] @r.xip.xcolumn0.rf3[resistance]
++ @r.xip.xcolumn0.rf4[resistance] @r.xip.xcolumn0.rf5[resistance] @r.xip.xcolumn0.rf6[resistance] @r.xip.xcolumn0.rf7[resistance]
++ @r.xip.xcolumn0.rf8[resistance] @r.xip.xcolumn0.rf9[resistance] @r.xip.xcolumn0.rf10[resistance] @r.xip.xcolumn0.rf11[resistance]
++ @r.xip.xcolumn0.rf12[resistance] @r.xip.xcolumn0.rf13[resistance] @r.xip.xcolumn0.rf14[resistance] @r.xip.xcolumn0.rf15[resistance]
++ @r.xip.xcolumn1.rf0[resistance] @r.xip.xcolumn1.rf1[resistance] @r.xip.xcolumn1.rf2[resistance] @r.xip.xcolumn1.rf3[resistance]
++ @r.xip.xcolumn1.rf4[resistance] @r.xip.xcolumn1.rf5[resistance] @r.xip.xcolumn1.rf6[resistance] @r.xip.xcolumn1.rf7[resistance]
++ @r.xip.xcolumn1.rf8[resistance] @r.xip.xcolumn1.rf9[resistance] @r.xip.xcolumn1.rf10[resistance] @r.xip.xcolumn1.rf11[resistance]
++ @r.xip.xcolumn1.rf12[resistance] @r.xip.xcolumn1.rf13[resistance] @r.xip.xcolumn1.rf14[resistance] @r.xip.xcolumn1.rf15[resistance]
++ @r.xip.xcolumn2.rf0[resistance] @r.xip.xcolumn2.rf1[resistance] @r.xip.xcolumn2.rf2[resistance] @r.xip.xcolumn2.rf3[resistance]
++ @r.xip.xcolumn2.rf4[resistance] @r.xip.xcolumn2.rf5[resistance] @r.xip.xcolumn2.rf6[resistance] @r.xip.xcolumn2.rf7[resistance]
++ @r.xip.xcolumn2.rf8[resistance] @r.xip.xcolumn2.rf9[resistance] @r.xip.xcolumn2.rf10[resistance] @r.xip.xcolumn2.rf11[resistance]
++ @r.xip.xcolumn2.rf12[resistance] @r.xip.xcolumn2.rf13[resistance] @r.xip.xcolumn2.rf14[resistance] @r.xip.xcolumn2.rf15[resistance]
++ @r.xip.xcolumn3.rf0[resistance] @r.xip.xcolumn3.rf1[resistance] @r.xip.xcolumn3.rf2[resistance] @r.xip.xcolumn3.rf3[resistance]
++ @r.xip.xcolumn3.rf4[resistance] @r.xip.xcolumn3.rf5[resistance] @r.xip.xcolumn3.rf6[resistance] @r.xip.xcolumn3.rf7[resistance]
++ @r.xip.xcolumn3.rf8[resistance] @r.xip.xcolumn3.rf9[resistance] @r.xip.xcolumn3.rf10[resistance] @r.xip.xcolumn3.rf11[resistance]
++ @r.xip.xcolumn3.rf12[resistance] @r.xip.xcolumn3.rf13[resistance] @r.xip.xcolumn3.rf14[resistance] @r.xip.xcolumn3.rf15[resistance]
++ @r.xip.xcolumn4.rf0[resistance] @r.xip.xcolumn4.rf1[resistance] @r.xip.xcolumn4.rf2[resistance] @r.xip.xcolumn4.rf3[resistance]
++ @r.xip.xcolumn4.rf4[resistance] @r.xip.xcolumn4.rf5[resistance] @r.xip.xcolumn4.rf6[resistance] @r.xip.xcolumn4.rf7[resistance]
++ @r.xip.xcolumn4.rf8[resistance] @r.xip.xcolumn4.rf9[resistance] @r.xip.xcolumn4.rf10[resistance] @r.xip.xcolumn4.rf11[resistance]
++ @r.xip.xcolumn4.rf12[resistance] @r.xip.xcolumn4.rf13[resistance] @r.xip.xcolumn4.rf14[resistance] @r.xip.xcolumn4.rf15[resistance]
++ @r.xip.xcolumn5.rf0[resistance] @r.xip.xcolumn5.rf1[resistance] @r.xip.xcolumn5.rf2[resistance] @r.xip.xcolumn5.rf3[resistance]
++ @r.xip.xcolumn5.rf4[resistance] @r.xip.xcolumn5.rf5[resistance] @r.xip.xcolumn5.rf6[resistance] @r.xip.xcolumn5.rf7[resistance]
++ @r.xip.xcolumn5.rf8[resistance] @r.xip.xcolumn5.rf9[resistance] @r.xip.xcolumn5.rf10[resistance] @r.xip.xcolumn5.rf11[resistance]
++ @r.xip.xcolumn5.rf12[resistance] @r.xip.xcolumn5.rf13[resistance] @r.xip.xcolumn5.rf14[resistance] @r.xip.xcolumn5.rf15[resistance]
++ @r.xip.xcolumn6.rf0[resistance] @r.xip.xcolumn6.rf1[resistance] @r.xip.xcolumn6.rf2[resistance] @r.xip.xcolumn6.rf3[resistance]
++ @r.xip.xcolumn6.rf4[resistance] @r.xip.xcolumn6.rf5[resistance] @r.xip.xcolumn6.rf6[resistance] @r.xip.xcolumn6.rf7[resistance]
++ @r.xip.xcolumn6.rf8[resistance] @r.xip.xcolumn6.rf9[resistance] @r.xip.xcolumn6.rf10[resistance] @r.xip.xcolumn6.rf11[resistance]
++ @r.xip.xcolumn6.rf12[resistance] @r.xip.xcolumn6.rf13[resistance] @r.xip.xcolumn6.rf14[resistance] @r.xip.xcolumn6.rf15[resistance]
++ @r.xip.xcolumn7.rf0[resistance] @r.xip.xcolumn7.rf1[resistance] @r.xip.xcolumn7.rf2[resistance] @r.xip.xcolumn7.rf3[resistance]
++ @r.xip.xcolumn7.rf4[resistance] @r.xip.xcolumn7.rf5[resistance] @r.xip.xcolumn7.rf6[resistance] @r.xip.xcolumn7.rf7[resistance]
++ @r.xip.xcolumn7.rf8[resistance] @r.xip.xcolumn7.rf9[resistance] @r.xip.xcolumn7.rf10[resistance] @r.xip.xcolumn7.rf11[resistance]
++ @r.xip.xcolumn7.rf12[resistance] @r.xip.xcolumn7.rf13[resistance] @r.xip.xcolumn7.rf14[resistance] @r.xip.xcolumn7.rf15[resistance]
++ @r.xip.xcolumn8.rf0[resistance] @r.xip.xcolumn8.rf1[resistance] @r.xip.xcolumn8.rf2[resistance] @r.xip.xcolumn8.rf3[resistance]
++ @r.xip.xcolumn8.rf4[resistance] @r.xip.xcolumn8.rf5[resistance] @r.xip.xcolumn8.rf6[resistance] @r.xip.xcolumn8.rf7[resistance]
++ @r.xip.xcolumn8.rf8[resistance] @r.xip.xcolumn8.rf9[resistance] @r.xip.xcolumn8.rf10[resistance] @r.xip.xcolumn8.rf11[resistance]
++ @r.xip.xcolumn8.rf12[resistance] @r.xip.xcolumn8.rf13[resistance] @r.xip.xcolumn8.rf14[resistance] @r.xip.xcolumn8.rf15[resistance]
++ @r.xip.xcolumn9.rf0[resistance] @r.xip.xcolumn9.rf1[resistance] @r.xip.xcolumn9.rf2[resistance] @r.xip.xcolumn9.rf3[resistance]
++ @r.xip.xcolumn9.rf4[resistance] @r.xip.xcolumn9.rf5[resistance] @r.xip.xcolumn9.rf6[resistance] @r.xip.xcolumn9.rf7[resistance]
++ @r.xip.xcolumn9.rf8[resistance] @r.xip.xcolumn9.rf9[resistance] @r.xip.xcolumn9.rf10[resistance] @r.xip.xcolumn9.rf11[resistance]
++ @r.xip.xcolumn9.rf12[resistance] @r.xip.xcolumn9.rf13[resistance] @r.xip.xcolumn9.rf14[resistance] @r.xip.xcolumn9.rf15[resistance]
++ @r.xip.xcolumn10.rf0[resistance] @r.xip.xcolumn10.rf1[resistance] @r.xip.xcolumn10.rf2[resistance] @r.xip.xcolumn10.rf3[resistance]
++ @r.xip.xcolumn10.rf4[resistance] @r.xip.xcolumn10.rf5[resistance] @r.xip.xcolumn10.rf6[resistance] @r.xip.xcolumn10.rf7[resistance]
++ @r.xip.xcolumn10.rf8[resistance] @r.xip.xcolumn10.rf9[resistance] @r.xip.xcolumn10.rf10[resistance] @r.xip.xcolumn10.rf11[resistance]
++ @r.xip.xcolumn10.rf12[resistance] @r.xip.xcolumn10.rf13[resistance] @r.xip.xcolumn10.rf14[resistance] @r.xip.xcolumn10.rf15[resistance]
++ @r.xip.xcolumn11.rf0[resistance] @r.xip.xcolumn11.rf1[resistance] @r.xip.xcolumn11.rf2[resistance] @r.xip.xcolumn11.rf3[resistance]
++ @r.xip.xcolumn11.rf4[resistance] @r.xip.xcolumn11.rf5[resistance] @r.xip.xcolumn11.rf6[resistance] @r.xip.xcolumn11.rf7[resistance]
++ @r.xip.xcolumn11.rf8[resistance] @r.xip.xcolumn11.rf9[resistance] @r.xip.xcolumn11.rf10[resistance] @r.xip.xcolumn11.rf11[resistance]
++ @r.xip.xcolumn11.rf12[resistance] @r.xip.xcolumn11.rf13[resistance] @r.xip.xcolumn11.rf14[resistance] @r.xip.xcolumn11.rf15[resistance]
++ @r.xip.xcolumn12.rf0[resistance] @r.xip.xcolumn12.rf1[resistance] @r.xip.xcolumn12.rf2[resistance] @r.xip.xcolumn12.rf3[resistance]
++ @r.xip.xcolumn12.rf4[resistance] @r.xip.xcolumn12.rf5[resistance] @r.xip.xcolumn12.rf6[resistance] @r.xip.xcolumn12.rf7[resistance]
++ @r.xip.xcolumn12.rf8[resistance] @r.xip.xcolumn12.rf9[resistance] @r.xip.xcolumn12.rf10[resistance] @r.xip.xcolumn12.rf11[resistance]
++ @r.xip.xcolumn12.rf12[resistance] @r.xip.xcolumn12.rf13[resistance] @r.xip.xcolumn12.rf14[resistance] @r.xip.xcolumn12.rf15[resistance]
++ @r.xip.xcolumn13.rf0[resistance] @r.xip.xcolumn13.rf1[resistance] @r.xip.xcolumn13.rf2[resistance] @r.xip.xcolumn13.rf3[resistance]
++ @r.xip.xcolumn13.rf4[resistance] @r.xip.xcolumn13.rf5[resistance] @r.xip.xcolumn13.rf6[resistance] @r.xip.xcolumn13.rf7[resistance]
++ @r.xip.xcolumn13.rf8[resistance] @r.xip.xcolumn13.rf9[resistance] @r.xip.xcolumn13.rf10[resistance] @r.xip.xcolumn13.rf11[resistance]
++ @r.xip.xcolumn13.rf12[resistance] @r.xip.xcolumn13.rf13[resistance] @r.xip.xcolumn13.rf14[resistance] @r.xip.xcolumn13.rf15[resistance]
++ @r.xip.xcolumn14.rf0[resistance] @r.xip.xcolumn14.rf1[resistance] @r.xip.xcolumn14.rf2[resistance] @r.xip.xcolumn14.rf3[resistance]
++ @r.xip.xcolumn14.rf4[resistance] @r.xip.xcolumn14.rf5[resistance] @r.xip.xcolumn14.rf6[resistance] @r.xip.xcolumn14.rf7[resistance]
++ @r.xip.xcolumn14.rf8[resistance] @r.xip.xcolumn14.rf9[resistance] @r.xip.xcolumn14.rf10[resistance] @r.xip.xcolumn14.rf11[resistance]
++ @r.xip.xcolumn14.rf12[resistance] @r.xip.xcolumn14.rf13[resistance] @r.xip.xcolumn14.rf14[resistance] @r.xip.xcolumn14.rf15[resistance]
++ @r.xip.xcolumn15.rf0[resistance] @r.xip.xcolumn15.rf1[resistance] @r.xip.xcolumn15.rf2[resistance] @r.xip.xcolumn15.rf3[resistance]
++ @r.xip.xcolumn15.rf4[resistance] @r.xip.xcolumn15.rf5[resistance] @r.xip.xcolumn15.rf6[resistance] @r.xip.xcolumn15.rf7[resistance]
++ @r.xip.xcolumn15.rf8[resistance] @r.xip.xcolumn15.rf9[resistance] @r.xip.xcolumn15.rf10[resistance] @r.xip.xcolumn15.rf11[resistance]
++ @r.xip.xcolumn15.rf12[resistance] @r.xip.xcolumn15.rf13[resistance] @r.xip.xcolumn15.rf14[resistance] @r.xip.xcolumn15.rf15[resistance] > array_walk_fuses.txt
 save v(done)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)

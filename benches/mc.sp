@@ -1,9 +1,7 @@
 otter-fuse mismatch bench: three reads, then a DC sweep of a test fuse through the trip; two reads under 0.85 V
 
 .include cells/sense_core.spice
-.include benches/strobes.spice
-.include benches/wordlines.spice
-.include benches/column_read.spice
+.include benches/header_read.spice
 
 * Trapezoidal steps, damped a little (xmu 0.45 in place of 0.5), take about 80% of the time of
 * gear; plain trapezoidal steps stopped one sample in 800 with a timestep too small. Each
@@ -11,18 +9,23 @@ otter-fuse mismatch bench: three reads, then a DC sweep of a test fuse through t
 * every sample tried and cost a tenth of the run.
 .option method=trap xmu=0.45 noopiter
 
+* SENSE CORE
+* Each device draws its mismatch in the order of the deck, so the core comes first and keeps its
+* draws whatever the bench around it holds.
+xcore ibias ren sae bl dout vg vg vdd 0 sense_core
+xswitch bl bf ren 0 column_switch
+xload doutb dout vdd 0 sg13g2_buf_1
+.csparam mc_vdd = {vdd}
+
+.include benches/strobes.spice
+.include benches/wordlines.spice
+
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vprog vprog 0 {vprog}
 ib 0 ibias dc 10u
 rib ibias 0 1meg
 vvsel vsel 0 0
-
-* FUSES
-* rows 0 to 2 are read in the transient, row 5 is the test fuse of the sweep
-.param rfuse0=1k rfuse1=300 rfuse2=800 rfuse3=300 rfuse4=300 rfuse5=550
-.param rfuse6=300 rfuse7=300 rfuse8=300 rfuse9=300
-.param rfuse10=300 rfuse11=300 rfuse12=300 rfuse13=300 rfuse14=300 rfuse15=300
 
 * ROW DRIVERS
 * Rows 0 to 2 are read through their drivers, whose edges slow with the supply at 0.8 V. Row 5
@@ -33,35 +36,49 @@ xdriver1 wl1 mode rd g1 vwl vdd 0 row_driver
 xdriver2 wl2 mode rd g2 vwl vdd 0 row_driver
 vrow5 g5x 0 dc {vdd} pwl(0 0 1u 0)
 rrow5 g5x g5 300
-vg3 g3 0 0
-vg4 g4 0 0
-vg6 g6 0 0
-vg7 g7 0 0
-vg8 g8 0 0
-vg9 g9 0 0
-vg10 g10 0 0
-vg11 g11 0 0
-vg12 g12 0 0
-vg13 g13 0 0
-vg14 g14 0 0
-vg15 g15 0 0
 
-* SENSE CORE
-xcore ibias ren sae bl dout vg vg vdd 0 sense_core
-xswitch bl bf ren 0 column_switch
-xload doutb dout vdd 0 sg13g2_buf_1
-.csparam mc_vdd = {vdd}
+* FUSE COLUMN
+.param rfuse0=1k rfuse1=300 rfuse2=800 rfuse5=550 ridle=300
+xcolumn bf g0 g1 g2 g5 0 column_mc
+
+* Rows 0 to 2 and the test fuse of row 5 as in fuse_column. The twelve other rows are idle, their
+* gates at vss as an idle driver holds them, and each loads bf only through its fuse and its
+* bit device's junctions, so they are one fuse of ridle/12 on one bit device of twelve times the
+* width, fingers, areas and perimeters, with twelve stubs. Against the twelve rows and the
+* header's nine outputs apart, every other device drawing the same mismatch, one sample at each
+* of the four conditions gave the same bits, offset and trip to six digits.
+.subckt column_mc bf g0 g1 g2 g5 vss
+rf0 bf f0 {rfuse0}
+xmb0 f0 g0 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf1 bf f1 {rfuse1}
+xmb1 f1 g1 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf2 bf f2 {rfuse2}
+xmb2 f2 g2 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rf5 bf f5 {rfuse5}
+xmb5 f5 g5 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
+rfidle bf fidle {ridle/12}
+xmbidle fidle vss vss vss sg13_hv_nmos w=2400u l=0.45u ng=240 as=501.6p ad=456p ps=2740.8u pd=2491.2u
+cbf bf vss 40f
+cf0 f0 vss 3f
+cf1 f1 vss 3f
+cf2 f2 vss 3f
+cf5 f5 vss 3f
+cfidle fidle vss 36f
+.ends column_mc
+
+.include benches/column_read.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(dout) v(g0) v(g1) v(g2) v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
-* Under 0.85 V the only row is low_supply_reads, which reads the 1 kohm and 300 ohm rows, so the
-* run stops after them and sweeps no fuse; benches/mc_post.py takes the same bound.
+* Each run stops at the edges that end its last read, which are the last sample of
+* benches/mc_post.py. Under 0.85 V the only row is low_supply_reads, which reads the 1 kohm and
+* 300 ohm rows, so the run stops after them and sweeps no fuse; the post takes the same bound.
 if $&mc_vdd lt 0.85
-  tran 1n 81n
+  tran 1n 80n
 else
-  tran 1n 101n
+  tran 1n 100n
 end
 wrdata mc_tran.txt v(g0) v(g1) v(g2) v(dout) v(xcore.x) v(vg)
 if $&mc_vdd ge 0.85

@@ -1,9 +1,7 @@
 import os
 import sys
 
-import numpy
-
-from otter_fuse import measure
+from otter_fuse import figures
 
 READ_ENDS = (59.5e-9, 79.5e-9, 99.5e-9)   # just before each next wordline edge
 EXPECTED = (1, 0, 1)                       # 1 kohm, 300 ohm, 800 ohm
@@ -12,39 +10,50 @@ STROBE_300 = 69.9e-9                       # just before the strobe of the 300 o
 LOW_SUPPLY = 0.85                          # under it the deck reads rows 0 and 1 only, and sweeps no fuse
 
 
+def misread_count(read, expected):
+    return sum(bit != want for bit, want in zip(read, expected))
+
+
 def main(folder):
+    # The post runs once a sample, so it reads its records without numpy (otter_fuse.figures).
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # READS
-    tran = measure.read_wrdata(os.path.join(folder, "mc_tran.txt"))
-    low = vdd < LOW_SUPPLY
-    bits = measure.sample_bits(tran["time"], tran["v(dout)"], READ_ENDS[:2] if low else READ_ENDS, vdd)
-    misreads = measure.count_misreads(bits[:2], EXPECTED[:2])
-    # the sense signal of the 300 ohm read, an analog figure beside the counts at every supply
-    for name in ("v(xcore.x)", "v(vg)"):
+    tran = figures.read_columns(os.path.join(folder, "mc_tran.txt"))
+    for name in ("v(dout)", "v(xcore.x)", "v(vg)"):
         if name not in tran:
-            raise measure.MeasureError(f"mc_tran.txt has no {name}")
-    signal = float(numpy.interp(STROBE_300, tran["time"], tran["v(xcore.x)"] - tran["v(vg)"]))
+            raise figures.MeasureError(f"mc_tran.txt has no {name}")
+    low = vdd < LOW_SUPPLY
+    bits = figures.bits_at(tran["time"], tran["v(dout)"], READ_ENDS[:2] if low else READ_ENDS, vdd)
+    misreads = misread_count(bits[:2], EXPECTED[:2])
+    # the sense signal of the 300 ohm read, an analog figure beside the counts at every supply
+    difference = [x - vg for x, vg in zip(tran["v(xcore.x)"], tran["v(vg)"])]
+    signal = figures.interpolate(STROBE_300, tran["time"], difference)
     if low:
-        measure.print_figure("misreads", misreads)
-        measure.print_figure("signal_mv", signal, unit="mV")
+        figures.print_figure("misreads", misreads)
+        figures.print_figure("signal_mv", signal, unit="mV")
         return
-    misreads_800 = measure.count_misreads(bits[2:], EXPECTED[2:])
+    misreads_800 = misread_count(bits[2:], EXPECTED[2:])
 
     # TRIP
-    sweep = measure.read_wrdata(os.path.join(folder, "mc_sweep.txt"))
+    sweep = figures.read_columns(os.path.join(folder, "mc_sweep.txt"))
+    for name in ("res-sweep", "v(xcore.x)", "v(vg)", "v(bf)", "v(xcolumn.f5)"):
+        if name not in sweep:
+            raise figures.MeasureError(f"mc_sweep.txt has no {name}")
     ohms = sweep["res-sweep"]
-    difference = sweep["v(xcore.x)"] - sweep["v(vg)"]
-    current = (sweep["v(bf)"] - sweep["v(xcolumn.f5)"]) / ohms
-    trip_ohm = measure.trip_by_bisection(ohms, difference, 0.01)
-    trip_current = float(numpy.interp(trip_ohm, ohms, current))
-    reference_current = float(numpy.interp(REFERENCE_OHM, ohms, current))
+    difference = [x - vg for x, vg in zip(sweep["v(xcore.x)"], sweep["v(vg)"])]
+    current = [(line - end) / r for line, end, r in zip(sweep["v(bf)"], sweep["v(xcolumn.f5)"], ohms)]
+    trip_ohm = figures.zero_by_bisection(ohms, difference, 0.01)
+    trip_current = figures.interpolate(trip_ohm, ohms, current)
+    reference_current = figures.interpolate(REFERENCE_OHM, ohms, current)
+    if not reference_current > 0:
+        raise figures.MeasureError(f"reference current of {reference_current:g} A at {REFERENCE_OHM:g} ohm")
 
-    measure.print_figure("misreads", misreads)
-    measure.print_figure("misreads_800", misreads_800)
-    measure.print_figure("offset_pct", measure.offset_pct(trip_current, reference_current))
-    measure.print_figure("trip_ohm", trip_ohm)
-    measure.print_figure("signal_mv", signal, unit="mV")
+    figures.print_figure("misreads", misreads)
+    figures.print_figure("misreads_800", misreads_800)
+    figures.print_figure("offset_pct", 100.0 * (trip_current - reference_current) / reference_current)
+    figures.print_figure("trip_ohm", trip_ohm)
+    figures.print_figure("signal_mv", signal, unit="mV")
 
 
 if __name__ == "__main__":

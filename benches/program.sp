@@ -6,9 +6,11 @@ otter-fuse program bench: one short pulse into row 1, then the walk reads rows 0
 .include benches/program_ip.spice
 
 * IP
-* rows 4 to 15, which the run never raises, share one driver (benches/program_rows.spice)
+* rows 3 to 15, which the run never raises, share one driver (benches/program_rows.spice), so
+* the view leaves out the wordline buffers from row 5 up, which load nothing
 xip vdd 0 vprog clk rst_n prog addr0 addr1 addr1 addr1 ibias
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done otter_fuse_rows
+.param seq_rows=5
 
 .control
 .include benches/program_rows_record.spice
@@ -17,9 +19,9 @@ shell ln -sfn "$ROOT/build/sequencer/otter_fuse_seq_short.vvp" otter_fuse_seq.vv
 * PULSE
 * A 10-cycle pulse. The fuse opens at 1.2 nC, 75% of it at 8 mA, so the run stops there and
 * resumes with the fuse blown; the stop is deleted first, because its condition still holds and
-* would stop the run again.
+* would stop the run again. The run ends 2 ns after the clock edge that ends row 2's read.
 stop when v(charge) > 1.2
-tran 1n 740n
+tran 1n 732n
 alter r.xip.xcolumn.rf1 = 3k
 delete all
 resume

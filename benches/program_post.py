@@ -14,8 +14,9 @@ EXPECTED = (0, 1, 0)          # row 1 blown, its neighbours unprogrammed
 OPEN_VOLTS = 1.2              # the bench's opening charge, 1.2 nC on 1 nF
 SETTLED = 0.02                # within 2% of the current just before the fuse opens
 VWL_BAND = 0.05               # vwl back within 5% of VDD before the walk's first row
-MERGED_TOP = "otter_fuse_rows"  # the program bench's IP, with rows 4 to 15 in one driver
-MERGED_ROW = 4
+MERGED_TOP = "otter_fuse_rows"  # the program benches' IP, with rows 3 to 15 in one driver on wl4
+MERGED_ROWS = range(3, 16)
+MERGED_ROW = 4                   # the wordline of that driver
 CELLS = [
     "cells/otter_fuse.spice", "cells/sense_core.spice", "cells/clamp_bias.spice", "cells/clamp_pair.spice",
     "cells/ref_leg.spice", "cells/column_switch.spice", "cells/mirror.spice", "cells/strongarm.spice",
@@ -83,6 +84,19 @@ def settled_window(time, current, pulse_on, opened):
     if settled >= opened or numpy.count_nonzero(window) < 2:
         raise measure.MeasureError(f"the program current is not settled within 2% before the fuse opens at {1e9 * opened:.2f} ns")
     return settled, window
+
+
+def merged_rows_low(wave, place, vdd, record="program.txt"):
+    """Refuse a run of otter_fuse_rows in which row 4 rises: its one driver stands for rows 3 to 15 while none does."""
+    if place[1] != MERGED_TOP:
+        return
+    if f"v(xip.wl{MERGED_ROW})" not in wave:
+        raise measure.MeasureError(f"{record} has no v(xip.wl{MERGED_ROW})")
+    wordline = wave[f"v(xip.wl{MERGED_ROW})"]
+    if numpy.any(wordline > vdd / 2):
+        rise = measure.crossing(wave["time"], wordline, vdd / 2, "rise")
+        raise measure.MeasureError(f"row {MERGED_ROW} rose at {1e9 * rise:.2f} ns, but {MERGED_TOP} "
+                                   f"holds rows {MERGED_ROWS[0]} to {MERGED_ROWS[-1]} in one driver")
 
 
 def instance_nodes(deck="program.sp"):
@@ -169,16 +183,7 @@ def main(folder, whole_walk=False, open_volts=OPEN_VOLTS, deck="program.sp"):
     place = instance_nodes(deck)
     found = stresses(wave, place)
 
-    # MERGED ROWS
-    # otter_fuse_rows holds rows 4 to 15 in one driver, which stands for them only while none rises
-    if place[1] == MERGED_TOP:
-        if f"v(xip.wl{MERGED_ROW})" not in wave:
-            raise measure.MeasureError(f"program.txt has no v(xip.wl{MERGED_ROW})")
-        wordline = wave[f"v(xip.wl{MERGED_ROW})"]
-        if numpy.any(wordline > vdd / 2):
-            rise = measure.crossing(time, wordline, vdd / 2, "rise")
-            raise measure.MeasureError(f"row {MERGED_ROW} rose at {1e9 * rise:.2f} ns, but {MERGED_TOP} "
-                                       f"holds rows {MERGED_ROW} to {ROWS - 1} in one driver")
+    merged_rows_low(wave, place, vdd)
 
     measure.print_figure("prog_ma", float(current[window].min()), unit="mA")
     measure.print_figure("prog_ma", float(current[window].max()), unit="mA")

@@ -29,7 +29,9 @@ def main(folder, record="program.txt", deck="program_reset.sp", bench=program_po
     settle, margin = program_post.vwl_return(time, wave["v(xip.vwl)"], vsel_off, wave["v(xip.wl0)"], vdd)
 
     # OVERSTRESS
-    found = bench.stresses(wave, bench.instance_nodes(deck))
+    place = bench.instance_nodes(deck)
+    found = bench.stresses(wave, place)
+    program_post.merged_rows_low(wave, place, vdd, record)
 
     measure.print_figure("reverse_ma", peak, unit="mA")
     measure.print_figure("reverse_pc", charge * 1e12)

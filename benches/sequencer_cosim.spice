@@ -1,3 +1,9 @@
+* WORDLINE BUFFERS
+* A bench whose row drivers stop short of row 15 sets seq_rows after it includes this view, and
+* the buffers of rows 5 to 9 and of rows 10 to 15 are left out where it drives none of those rows.
+* Nothing loads such a buffer, and its four MOSFETs cost as much at every time step as any others.
+.param seq_rows=16
+
 .subckt otter_fuse_seq vdd vss clk rst_n prog addr0 addr1 addr2 addr3 dout ren sae vsel pulse
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
@@ -39,17 +45,21 @@ xout_wl1 wl1 wl1_i vdd vss sg13g2_buf_2
 xout_wl2 wl2 wl2_i vdd vss sg13g2_buf_2
 xout_wl3 wl3 wl3_i vdd vss sg13g2_buf_2
 xout_wl4 wl4 wl4_i vdd vss sg13g2_buf_2
+.if (seq_rows > 5)
 xout_wl5 wl5 wl5_i vdd vss sg13g2_buf_2
 xout_wl6 wl6 wl6_i vdd vss sg13g2_buf_2
 xout_wl7 wl7 wl7_i vdd vss sg13g2_buf_2
 xout_wl8 wl8 wl8_i vdd vss sg13g2_buf_2
 xout_wl9 wl9 wl9_i vdd vss sg13g2_buf_2
+.endif
+.if (seq_rows > 10)
 xout_wl10 wl10 wl10_i vdd vss sg13g2_buf_2
 xout_wl11 wl11 wl11_i vdd vss sg13g2_buf_2
 xout_wl12 wl12 wl12_i vdd vss sg13g2_buf_2
 xout_wl13 wl13 wl13_i vdd vss sg13g2_buf_2
 xout_wl14 wl14 wl14_i vdd vss sg13g2_buf_2
 xout_wl15 wl15 wl15_i vdd vss sg13g2_buf_2
+.endif
 
 * MODELS
 * One threshold at vdd/2, so the adc never hands Icarus an x, which would clock it twice.

@@ -32,8 +32,9 @@ xip vdd 0 vprog clk rst_n prog addr addr addr addr ibias q0 q1 q2 q3 q4 q5 q6 q7
 set wr_singlescale
 set wr_vecnames
 save i(vdd) v(xip.wl0) v(xip.wl4) v(done)
-* 0.2 ns steps: at 0.5 ns the run stopped with a timestep too small on clk at the first wordline
-tran 0.2n 190n
+* 0.2 ns steps: at 0.5 ns the run stopped with a timestep too small on clk at the first wordline.
+* The run ends 2 ns after the clock edge that raises wl4, which closes the window of the post.
+tran 0.2n 172n
 wrdata supply.txt i(vdd) v(xip.wl0) v(xip.wl4)
 .endc
 .end

@@ -24,7 +24,9 @@ def main(folder):
 
     # OVERSTRESS
     # worked out before any figure is printed, so a record short of a node prints none
-    found = program_post.stresses(wave, overstress.instance_nodes((folder / "run.sp").read_text(), "xip"))
+    place = overstress.instance_nodes((folder / "run.sp").read_text(), "xip")
+    found = program_post.stresses(wave, place)
+    program_post.merged_rows_low(wave, place, float(os.environ["SIGNOFF_VDD"]), "vprog_first.txt")
 
     measure.print_figure("fuse_ua", peaks[worst], unit="uA")
     overstress.print_overstress(found)

@@ -702,8 +702,19 @@ Column select's enable kicked above VDD
    enable en, held only by the 0.7u/0.5u PMOS, to 1.74 V through the gates of the NAND's en
    devices, before xen pulls it down. The select's lv driver sees only VDD, so the overstress
    rows now take the select's hv device alone, as the 16-fuse IP's take column_switch. The
-   kick itself stands in signoff/pending until the select's driver is revised, because the
-   column gap and its planted fault would move with it.
+   kick itself stood in signoff/pending until the select's driver was revised with its column
+   gap and planted fault (next note), and the row array_select_stress now holds every lv device
+   of the selects.
+
+Column select's stacks swapped to decouple en
+   To take the kick of n off the delayed enable, the first revision moved the NAND's en NMOS
+   to the foot of its stack and col's to its head, with the delay on nr and a strong en
+   inverter. The fall of col then dragged the stack node nm to -0.24 V through the col NMOS,
+   1.56 V across it at ff, 1.32 V, -40 C in a bench of two selects, and the same swap in the
+   enable's NAND gave 1.51 V. The stacks keep their first order. The delay sits on nr behind the
+   0.5u/0.5u pull-down stack, the 8u en PMOS holds en, and the en NMOS of the driver's NAND is
+   2u, which kept en at 1.36 V in that bench and every lv device of the selects at 1.363 V in
+   the array's program run at fast, -40 C.
 
 Program current centred at the wrong high end
    The 16-fuse IP's high mismatch row was at fast, 105 C, where its reason said the current is

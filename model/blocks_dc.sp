@@ -2,6 +2,7 @@ otter-fuse model block run: one fuse swept through the trip
 
 .include header.spice
 .include cells.spice
+.include header_read.spice
 .include column_read.spice
 
 * SUPPLIES AND BIAS
@@ -39,6 +40,9 @@ vg12 g12 0 0
 vg13 g13 0 0
 vg14 g14 0 0
 vg15 g15 0 0
+
+* FUSE COLUMN
+xcolumn bf g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 fuse_column
 
 * SENSE CORE
 * vcol carries the fuse current, vj the well current

@@ -2,6 +2,7 @@ otter-fuse model block run: the pole at X, and eight strobes on either side of t
 
 .include header.spice
 .include cells.spice
+.include header_read.spice
 .include column_read.spice
 .include fuses.spice
 
@@ -75,6 +76,9 @@ vg12 g12 0 0
 vg13 g13 0 0
 vg14 g14 0 0
 vg15 g15 0 0
+
+* FUSE COLUMN
+xcolumn bf g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 fuse_column
 
 * SENSE CORE
 * iac pulls a small-signal current from the bitline; it is zero in the transient

@@ -2,7 +2,8 @@
 
 benches/array_mc.sp makes the access bench's four reads with the rows driven from sources, then
 sweeps fuse (0, 0) through the trip at DC. The transient record holds sae, dout, X and VG, and
-the sweep X, VG and both ends of the test fuse.
+the sweep X, VG and both ends of the test fuse. The transient record also holds the lines and
+gates of both selects and park's, for the column gap over mismatch.
 """
 import numpy
 
@@ -38,6 +39,21 @@ def read_figures(wave, vdd):
     lines = [f"row {row} column {column}: expected {bit}, read {read}, X - VG {signal * 1e3:.2f} mV"
              for (row, column, bit), read, signal in zip(READS, bits, signals)]
     return misreads, min(abs(signal) for signal in signals), lines
+
+
+def column_gap(wave, vdd):
+    """Least time from one select's gate falling below 0.3 V to the next one's rising past it.
+
+    The bench has no clock, so each select is launched by its own line's rise.
+    """
+    selects = {"v(col0)": "v(xselect0.cs)", "v(col1)": "v(xselect1.cs)", "v(park)": "v(xpark.cs)"}
+    missing = [name for pair in selects.items() for name in pair if name not in wave]
+    if missing:
+        raise measure.MeasureError(f"the record has no {', '.join(missing)}")
+    time = wave["time"]
+    launched = sorted(((index, float(rise), float(rise)) for index, line in enumerate(selects)
+                       for rise in measure._crossings(time, wave[line], vdd / 2, "rise")), key=lambda item: item[1])
+    return measure.row_gap(time, launched, [wave[gate] for gate in selects.values()])
 
 
 def sweep_figures(sweep):

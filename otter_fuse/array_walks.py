@@ -1,7 +1,7 @@
 """The two-row walk of the array's read bench, and the check of every bit read and of done.
 
 benches/array_read.sp walks rows 0 and 1 of every column: row 0 holds PATTERN and row 1 its
-complement, bit c in column c, from a reset released at 25 ns to the end of the record at 840 ns,
+complement, bit c in column c, from a reset released at 25 ns to the end of the record at 790 ns,
 so every column reads both fuse limits. q[16c + k] holds fuse (k, c). The walk's done and each
 bit are judged as in the 16-fuse walks (otter_fuse.walks).
 """
@@ -22,7 +22,7 @@ class Walk:
     end: float        # s, the next reset or the end of the record
 
 
-WALKS = (Walk(0.0, (PATTERN, PATTERN ^ 0xFFFF), 25e-9, 840e-9),)
+WALKS = (Walk(0.0, (PATTERN, PATTERN ^ 0xFFFF), 25e-9, 790e-9),)
 
 
 def index(row, column):

@@ -1,58 +1,16 @@
 import math
 import numbers
-from pathlib import Path
 
 import numpy as np
 
-from otter_fuse.figures import MeasureError, _unit_scale, print_figure  # noqa: F401
+from otter_fuse.figures import MeasureError, _unit_scale, print_figure, read_columns  # noqa: F401
 
 
 # WAVEFORM FILES
 
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-
-    names = lines[0].split()
-    if len(names) < 2:
-        raise MeasureError(f"{path}: header needs a scale and at least one vector, got {names}")
-    numeric = [name for name in names if _is_number(name)]
-    if numeric:
-        raise MeasureError(f"{path}: header holds numbers {numeric}, so wr_vecnames was not set")
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise MeasureError(f"{path}: header repeats {repeated}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} values under {len(names)} names")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: non-numeric value in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasureError(f"{path}:{number}: non-finite value in {line.strip()!r}")
-        rows.append(row)
-    if not rows:
-        raise MeasureError(f"{path}: header but no data")
-
-    table = np.array(rows)
-    return {name: table[:, column] for column, name in enumerate(names)}
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
+    return {name: np.array(values) for name, values in read_columns(path).items()}
 
 
 # TRACE CHECKS

@@ -326,6 +326,7 @@ def block_folder(bench):
     spiceinit(folder)
     link(folder, "header.spice", os.environ["SIGNOFF_HEADER"])
     link(folder, "cells.spice", os.environ["SIGNOFF_NETLIST"])
+    link(folder, "header_read.spice", ROOT / "benches" / "header_read.spice")
     link(folder, "column_read.spice", ROOT / "benches" / "column_read.spice")
     return folder
 
@@ -380,7 +381,7 @@ def main():
     # TRANSISTORS
     # the access bench's own reads, from its shared stimulus and control lines
     title = (ROOT / "benches" / "access.sp").read_text().split("\n", 1)[0]
-    includes = [ROOT / "benches" / name for name in ("sequencer_cosim.spice", "column.spice", "access_reads.spice")]
+    includes = [ROOT / "benches" / name for name in ("sequencer_cosim.spice", "header_read.spice", "access_reads.spice")]
     deck = [title, ".include header.spice", ".include cells.spice"] + [f".include {path}" for path in includes]
     deck += [".control", f".include {ROOT / 'benches' / 'access_control.spice'}", ".endc", ".end"]
     (folder / "access.sp").write_text("\n".join(deck) + "\n")

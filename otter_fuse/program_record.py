@@ -1,8 +1,9 @@
-import argparse
-import datetime
 import re
 import sys
 from pathlib import Path
+
+from otter_fuse import records
+from otter_fuse.records import RecordError, figures
 
 # the limits of the program rows, which the full-length run is held to as well
 LIMITS = {
@@ -24,25 +25,7 @@ INTRO = {
                            "opens to 3 kohm once vprog has delivered 36 nC, 90% of the pulse at 8 mA. The figures are",
                            "held to the limits of the array's program rows. These runs are outside CI."],
 }
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 WORST = re.compile(r"^overstress (lv|hv): (\S+) V on (\S+) of (\S+) \(.*\) at (\S+) ns$")
-
-
-class RecordError(RuntimeError):
-    """A run folder that cannot be read as a program run."""
-
-
-def figures(post_log):
-    """Every 'name = number' of a post log, each name with the list of its values."""
-    found = {}
-    for line in Path(post_log).read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found.setdefault(match.group(1), []).append(float(match.group(2)))
-            except ValueError:
-                raise RecordError(f"{post_log}: unreadable figure line {line!r}") from None
-    return found
 
 
 def worst_devices(post_log):
@@ -77,19 +60,16 @@ def runs(folders, bench="program_full"):
     """(corner, figures or None, reason, worst devices) for each run under the signoff sim output folders."""
     found = []
     for folder in folders:
-        logs = sorted(Path(folder).glob(f"spec/{bench}/*/run.log"))
-        if not logs:
-            raise RecordError(f"{folder}: no run of {bench}")
-        for log in logs:
-            post = log.with_name("post.log")
+        for run in records.run_folders(folder, bench, holding="run.log"):
+            post = run / "post.log"
             if not post.is_file():
-                found.append((log.parent.name, None, "the run wrote no post log", {}))
+                found.append((run.name, None, "the run wrote no post log", {}))
                 continue
             values = figures(post)
             if not values:
-                found.append((log.parent.name, None, "the post printed no figure", {}))
+                found.append((run.name, None, "the post printed no figure", {}))
                 continue
-            found.append((log.parent.name, values, "", worst_devices(post)))
+            found.append((run.name, values, "", worst_devices(post)))
     return found
 
 
@@ -100,11 +80,9 @@ def value(values, name, pick=max):
 def document(results, commands, date, bench="program_full"):
     title = "Full-length program" if bench == "program_full" else "Full-length program of the array"
     limits = LIMITS if bench == "program_full" else ARRAY_LIMITS
-    lines = [title, "=" * len(title), ""] + INTRO[bench] + ["", f"The runs were made on {date} by:", ""]
-    lines += [f"- ``{command}``" for command in commands]
-    lines += ["", ".. list-table::", "   :header-rows: 1", "",
-              "   * - run", "     - program current, mA", "     - unselected fuse, uA", "     - lv, V", "     - hv, V",
-              "     - misreads", "     - result"]
+    lines = [title, "=" * len(title), ""] + INTRO[bench] + [""]
+    lines += records.commands(date, commands, intro="The runs were made on {date} by:")
+    lines += records.table(["run", "program current, mA", "unselected fuse, uA", "lv, V", "hv, V", "misreads", "result"])
     failed = False
     for corner, values, reason, _ in results:
         if values is None:
@@ -131,21 +109,16 @@ def document(results, commands, date, bench="program_full"):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Write the record of the full-length program runs.")
+    parser = records.parser("Write the record of the full-length program runs.")
     parser.add_argument("folders", nargs="+", type=Path, help="output folders of signoff sim program_full")
-    parser.add_argument("--command", action="append", default=[], help="the command that made a folder")
-    parser.add_argument("--record", type=Path, required=True, help="the reStructuredText file to write")
     parser.add_argument("--bench", choices=sorted(INTRO), default="program_full", help="the bench of the runs")
     arguments = parser.parse_args(arguments)
     try:
         results = runs(arguments.folders, arguments.bench)
     except RecordError as error:
-        print(f"program_record: {error}", file=sys.stderr)
-        return 1
-    text, failed = document(results, arguments.command, datetime.date.today().isoformat(), arguments.bench)
-    arguments.record.write_text(text)
-    print(f"program_record: wrote {arguments.record}, {'with failures' if failed else 'every run passed'}")
-    return 1 if failed else 0
+        return records.refuse("program_record", error)
+    text, failed = document(results, arguments.command, records.today(), arguments.bench)
+    return records.write("program_record", arguments.record, text, failed)
 
 
 if __name__ == "__main__":

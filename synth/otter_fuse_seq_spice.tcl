@@ -8,6 +8,18 @@ set python  python3
 if {[info exists ::env(PYTHON)]} {
     set python $::env(PYTHON)
 }
+# the array's sequencer takes SYNTH_TOP=otter_fuse_array_seq, as in synthesis. VIEW_KIND is
+# all (the hierarchy, every cell), rows (flat, rows 1 to 15 of the register as one copy) or
+# window (flat, only what the supply bench's window switches on transistors).
+set top otter_fuse_seq
+if {[info exists ::env(SYNTH_TOP)]} {
+    set top $::env(SYNTH_TOP)
+}
+set kind all
+if {[info exists ::env(VIEW_KIND)]} {
+    set kind $::env(VIEW_KIND)
+}
+set config  $root/signoff/[string range $top 0 end-4].toml
 set netlist $::env(NETLIST)
 set view    $::env(VIEW)
 set stem    [file rootname $view]
@@ -20,9 +32,11 @@ read_verilog -noblackbox $stem.cells.v
 
 # LOGIC AND DRIVERS
 read_verilog $netlist
-yosys rename otter_fuse_seq otter_fuse_seq_logic
-read_verilog $root/synth/otter_fuse_seq_io.v
-hierarchy -check -top otter_fuse_seq
+write_json $stem.logic.json
+exec $python $root/synth/seq_view.py pins $stem.logic.json $stem.pins.v --top $top >@ stdout 2>@ stderr
+yosys rename $top ${top}_logic
+read_verilog $stem.pins.v
+hierarchy -check -top $top
 
 # PHYSICAL-ONLY CELLS
 # Fill, decap and antenna cells have no logic function, so they are left out of the view.
@@ -34,23 +48,41 @@ add -global_input VDD 1 *
 add -global_input VSS 1 *
 setattr -mod -set keep 1 sg13g2_*
 setattr -mod -set blackbox 1 sg13g2_*
-setattr -mod -unset top otter_fuse_seq otter_fuse_seq_logic
-splitnets -ports -format _
-opt_clean -purge
-check -assert
+setattr -mod -unset top $top ${top}_logic
 
-# CHECK
-# An empty connection such as .D() would reach the SPICE as vss, so every input is checked here.
-tee -q -o $stem.stat.json stat -json
-write_json $stem.json
-exec $python $root/synth/kit_cells.py check $stem.json --config $root/signoff/otter_fuse.toml >@ stdout 2>@ stderr
+if {$kind eq "all"} {
+    splitnets -ports -format _
+    opt_clean -purge
+    check -assert
 
-# OUTPUT
-write_spice -pos VDD -neg VSS -nc_prefix nc_ $stem.yosys.spice
-set source [open $stem.yosys.spice]
-set target [open $view w]
-puts $target "* Written by synth/otter_fuse_seq_spice.tcl from $netlist. Do not edit."
-fcopy $source $target
-close $source
-close $target
-file delete $stem.yosys.spice
+    # CHECK
+    # An empty connection such as .D() would reach the SPICE as vss, so every input is checked here.
+    tee -q -o $stem.stat.json stat -json
+    write_json $stem.json
+    exec $python $root/synth/kit_cells.py check $stem.json --config $config >@ stdout 2>@ stderr
+
+    # OUTPUT
+    write_spice -pos VDD -neg VSS -nc_prefix nc_ $stem.yosys.spice
+    set source [open $stem.yosys.spice]
+    set target [open $view w]
+    puts $target "* Written by synth/otter_fuse_seq_spice.tcl from $netlist. Do not edit."
+    fcopy $source $target
+    close $source
+    close $target
+    file delete $stem.yosys.spice
+} else {
+    # FLATTEN
+    # Cells are lumped or held across the logic and its pin drivers, so the view is one flat module.
+    flatten $top
+    delete ${top}_logic
+    splitnets -ports -format _
+    opt_clean -purge
+    check -assert
+
+    # OUTPUT
+    # The view writer checks every pin and that each kit cell is listed for signoff to supply.
+    tee -q -o $stem.stat.json stat -json
+    write_json $stem.json
+    exec $python $root/synth/seq_view.py view $stem.json $view --kind $kind --top $top --spice $spice \
+        --liberty $liberty --source $netlist --config $config >@ stdout 2>@ stderr
+}

@@ -179,7 +179,7 @@ def test_access_post_fails_without_its_record(tmp_path):
 
 # READ RECORD
 
-def read_record(walk_list=array_walks.WALKS, flips=(), done_at_ns=800.0, stop_ns=840.0):
+def read_record(walk_list=array_walks.WALKS, flips=(), done_at_ns=770.0, stop_ns=790.0):
     """The walk as the bench records it; flips lists (walk, bit) read wrong."""
     t = timebase(stop_ns)
     wave = {"time": t * NS, "v(done)": np.zeros_like(t)}
@@ -224,7 +224,7 @@ def test_fuse_k_c_is_bit_16c_plus_k():
 
 def test_read_check_fails_a_short_record():
     with pytest.raises(measure.MeasureError, match="before the last walk"):
-        array_walks.check(read_record(stop_ns=800.0), VDD)
+        array_walks.check(read_record(stop_ns=780.0), VDD)
 
 
 def test_read_check_counts_every_bit_when_done_never_rises():
@@ -341,3 +341,29 @@ def test_idle_column_output_is_the_nine_outputs_in_one():
     for key in ("w", "as", "ad", "ps", "pd"):
         assert float(sizes[key].rstrip("pu")) == pytest.approx(total(key)), key
     assert int(sizes["ng"]) == sum(int(output["ng"]) for output in outputs)
+
+
+def scaled(line, factor):
+    """A device line's sizes, width, fingers, areas and perimeters multiplied by factor."""
+    sizes = device_sizes(line)
+    found = {}
+    for key, value in sizes.items():
+        number = float(re.sub(r"[pu]$", "", value))
+        found[key] = number * factor if key in ("w", "ng", "as", "ad", "ps", "pd") else number
+    return found
+
+
+def test_idle_selects_of_the_access_bench_hold_their_gates_as_fourteen_drivers():
+    select = subckt_lines(ROOT / "cells" / "column_select.spice", "column_select")
+    deck = [line.strip() for line in (ROOT / "benches" / "array_access.sp").read_text().splitlines()]
+    switches = [line for line in deck if line.startswith("xidle") and line.endswith(" column_switch")]
+    assert switches == [f"xidle{column} bl 0 csidle 0 column_switch" for column in range(2, 16)]
+    for name, holder in (("xon", "xidleon"), ("xop", "xidleop")):
+        cell = next(line for line in select if line.startswith(name + " ")).split()
+        lumped = next(line for line in deck if line.startswith(holder + " ")).split()
+        supply = "0" if name == "xon" else "vdd"
+        assert lumped[1:6] == ["csidle", "vdd", supply, supply, cell[5]]
+        assert scaled(" ".join(lumped), 1) == pytest.approx(scaled(" ".join(cell), 14))
+    gate_strap = next(line for line in select if line.startswith("ccs ")).split()[3]
+    lumped_strap = next(line for line in deck if line.startswith("ccsidle ")).split()[3]
+    assert float(lumped_strap.rstrip("f")) == pytest.approx(14 * float(gate_strap.rstrip("f")))

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from otter_fuse import array_mc, array_mc_record, measure
-from tests.test_posts import GARBLES, assert_fails, edge, figures, garble, run_post, timebase, write_record
+from tests.test_posts import GARBLES, assert_fails, edge, figures, garble, pulse, run_post, timebase, write_record
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -13,6 +13,10 @@ NS = 1e-9
 VDD = 0.9
 STROBES_NS = (80.0, 100.0, 140.0, 160.0)
 READ_STARTS_NS = (70.0, 90.0, 130.0, 150.0)
+# each select line's windows, and its gate's delays after the line's edges
+SELECT_WINDOWS_NS = {"col0": ((70.0, 90.0), (130.0, 150.0)), "col1": ((90.0, 110.0), (150.0, 170.0)),
+                     "park": ((30.0, 70.0), (110.0, 130.0))}
+GATES = {"col0": "v(xselect0.cs)", "col1": "v(xselect1.cs)", "park": "v(xpark.cs)"}
 
 
 # TRANSIENT RECORD
@@ -35,7 +39,19 @@ def tran_record(bits=(1, 0, 1, 0), signals_mv=(60.0, -40.0, 25.0, -30.0)):
             dout += edge(t, start + 12.0, 0.0, (bit - level) * VDD)
             level = bit
     vg = np.full_like(t, 0.45)
-    return {"time": t * NS, "v(sae)": sae, "v(dout)": dout, "v(xcore.x)": vg + difference, "v(vg)": vg}
+    record = {"time": t * NS, "v(sae)": sae, "v(dout)": dout, "v(xcore.x)": vg + difference, "v(vg)": vg}
+    record.update(select_record(t))
+    return record
+
+
+def select_record(t, turn_on_ns=1.0, turn_off_ns=0.2, park_on_ns=1.0):
+    """Select lines, and their gates turning on and off the given delays after the lines' edges."""
+    found = {}
+    for name, windows in SELECT_WINDOWS_NS.items():
+        on = park_on_ns if name == "park" else turn_on_ns
+        found[f"v({name})"] = sum(pulse(t, start, stop, VDD) for start, stop in windows)
+        found[GATES[name]] = sum(pulse(t, start + on, stop + turn_off_ns, VDD) for start, stop in windows)
+    return found
 
 
 def fuse_current(ohms):
@@ -86,10 +102,27 @@ def test_offset_and_trip_of_a_known_sweep(trip_ohm, offset):
     assert found_offset == pytest.approx(100.0 * offset, abs=0.002)
 
 
+# A gate crosses 0.3 V a third of its 0.1 ns edge from the edge's start, so each gap is the
+# turn-on less the 0.2 ns turn-off and a third of an edge.
+@pytest.mark.parametrize("on_ns, park_on_ns, gap_ns", [(1.0, 1.0, 0.7667), (0.5, 1.0, 0.2667), (1.0, 0.1, -0.1333)])
+def test_column_gap_is_the_least_over_every_change(on_ns, park_on_ns, gap_ns):
+    t = timebase(172.0)
+    wave = {"time": t * NS, **select_record(t, turn_on_ns=on_ns, park_on_ns=park_on_ns)}
+    assert array_mc.column_gap(wave, VDD) * 1e9 == pytest.approx(gap_ns, abs=0.002)
+
+
+def test_column_gap_needs_every_select(tmp_path):
+    wave = tran_record()
+    del wave["v(xpark.cs)"]
+    with pytest.raises(measure.MeasureError, match=r"no v\(xpark.cs\)"):
+        array_mc.column_gap(wave, VDD)
+
+
 def test_post_prints_every_figure(tmp_path):
     write_record(tmp_path, good_record(trip_ohm=600.0))
     found = figures(run_post("array_mc_post", tmp_path, VDD))
-    assert list(found) == ["misreads", "signal_mv", "offset_pct", "trip_ohm"]
+    assert list(found) == ["misreads", "signal_mv", "offset_pct", "trip_ohm", "column_gap_ns"]
+    assert found["column_gap_ns"] == pytest.approx(0.7667, abs=0.002)
     assert found["misreads"] == 0
     assert found["signal_mv"] == pytest.approx(25.0, abs=1e-4)
     assert found["offset_pct"] == pytest.approx(-3.571, abs=0.002)
@@ -157,6 +190,7 @@ def test_summary_of_known_samples(tmp_path):
     assert result["offset_worst"] == pytest.approx(-2.5, abs=1e-9)
     assert result["signal"] == pytest.approx(31.2, abs=1e-9)
     assert (result["trip_low"], result["trip_high"]) == pytest.approx((598.1, 611.0), abs=1e-9)
+    assert (result["gap_least"], result["gap_mean"]) == pytest.approx((0.839, 0.842), abs=1e-9)
 
 
 @pytest.mark.parametrize("logs, message", [
@@ -165,6 +199,7 @@ def test_summary_of_known_samples(tmp_path):
     (["array_mc_post_no_offset.log", "array_mc_post.log"], "sample_0: the post printed no offset_pct"),
     (["array_mc_post.log", "array_mc_post_misread.log"], "sample_1: 1 misreads"),
     (["array_mc_post.log"], "1 samples where 2 were asked for"),
+    (["array_mc_post.log", "array_mc_post_overlap.log"], "sample_1: column gap -0.0120 ns"),
 ])
 def test_summary_writes_down_each_failure(tmp_path, logs, message):
     result = array_mc_record.summary(array_mc_record.samples(sample_folder(tmp_path, logs)), 2)
@@ -175,7 +210,7 @@ def test_record_is_written_and_passes(tmp_path):
     cold = sample_folder(tmp_path / "cold", ["array_mc_post.log", "array_mc_post_second.log"])
     hot = sample_folder(tmp_path / "hot", ["array_mc_post_second.log", "array_mc_post.log"])
     record = tmp_path / "array_mc.rst"
-    status = array_mc_record.main(["--samples", "2", "--run", "-40 C", str(cold), "--run", "105 C", str(hot),
+    status = array_mc_record.main(["--run", "-40 C", str(cold), "2", "--run", "105 C", str(hot), "2",
                                    "--command", "make it cold", "--command", "make it hot",
                                    "--record", str(record)])
     text = record.read_text()
@@ -189,8 +224,8 @@ def test_record_is_written_and_passes(tmp_path):
 def test_record_fails_on_a_failed_sample_or_a_missing_run(tmp_path):
     cold = sample_folder(tmp_path / "cold", ["array_mc_post.log", "array_mc_post_traceback.log"])
     record = tmp_path / "array_mc.rst"
-    status = array_mc_record.main(["--samples", "2", "--run", "-40 C", str(cold), "--run", "105 C",
-                                   str(tmp_path / "absent"), "--record", str(record)])
+    status = array_mc_record.main(["--run", "-40 C", str(cold), "2", "--run", "105 C",
+                                   str(tmp_path / "absent"), "2", "--record", str(record)])
     text = record.read_text()
     assert status == 1
     assert "- -40 C, sample_1: the post stopped" in text

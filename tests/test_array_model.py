@@ -138,7 +138,7 @@ def test_access_stimulus_reads_the_access_bench():
     fuses, edges, clock, stop = array_model.access_stimulus(array_model.ACCESS_DECK.read_text())
     assert fuses == {(0, 0): 1e9, (0, 1): 300.0, (1, 0): 1000.0, (1, 1): 300.0}
     assert clock == pytest.approx((10.05e-9, 20e-9))
-    assert stop == pytest.approx(180e-9)
+    assert stop == pytest.approx(175e-9)
     columns = [(t, index, level) for t, name, index, level in edges if name == "col"]
     assert columns == [(pytest.approx(t * 1e-9), c, v) for t, c, v in
                        [(70.05, 0, 1), (90.05, 0, 0), (90.05, 1, 1), (110.05, 1, 0), (130.05, 0, 1),

@@ -1,11 +1,13 @@
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import array_program_post, array_records, program_post
+from benches import array_program_post, array_program_views, array_records, program_post
 from otter_fuse import overstress
 from otter_fuse.measure import MeasureError
+from tests.test_array import scaled, subckt_lines
 from tests.test_posts import NS, pwl, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,11 +78,22 @@ def test_fuse_values_fail_on_a_fuse_printed_twice(tmp_path):
 
 def test_a_rising_lumped_row_is_refused():
     t = np.arange(0.0, 100.5, 0.5)
-    wave = {"time": t * NS, "v(xip.wl2)": pwl(t, [(0.0, 0.0), (60.0, 0.0), (61.0, VDD)])}
-    with pytest.raises(MeasureError, match="row 2 rose at 60.50 ns"):
+    wave = {"time": t * NS, "v(xip.wl2)": pwl(t, [(0.0, 0.0), (60.0, 0.0), (61.0, VDD)]),
+            "v(xip.pcol0)": np.zeros_like(t)}
+    with pytest.raises(MeasureError, match=r"v\(xip.wl2\) rose at 60.50 ns.*rows 2 to 15 in one driver"):
         array_program_post.check_lumped_rows(wave["time"], wave, VDD)
     wave["v(xip.wl2)"] = np.zeros_like(t)
     array_program_post.check_lumped_rows(wave["time"], wave, VDD)
+
+
+def test_an_addressed_shared_column_is_refused():
+    t = np.arange(0.0, 100.5, 0.5)
+    wave = {"time": t * NS, "v(xip.wl2)": np.zeros_like(t), "v(xip.pcol0)": pwl(t, [(0.0, 0.0), (40.0, 0.0), (41.0, VDD)])}
+    with pytest.raises(MeasureError, match=r"v\(xip.pcol0\) rose at 40.50 ns.*columns 0 to 14 in one block"):
+        array_program_post.check_lumped_rows(wave["time"], wave, VDD)
+    del wave["v(xip.pcol0)"]
+    with pytest.raises(MeasureError, match=r"no v\(xip.pcol0\)"):
+        array_program_post.check_lumped_rows(wave["time"], wave, VDD)
 
 
 # RECORDS
@@ -109,3 +122,85 @@ def test_reset_post_fails_without_its_record(tmp_path):
 
 def test_supply_order_post_fails_without_its_record(tmp_path):
     assert run_post("array_vprog_first_post", tmp_path, VDD).returncode != 0
+
+
+# PROGRAM BENCHES' VIEWS
+
+def test_program_views_are_the_generators():
+    for path, text in array_program_views.files().items():
+        assert (ROOT / path).read_text() == text, f"{path} differs: run python3 -m benches.array_program_views"
+
+
+def test_program_benches_use_the_views_and_the_read_bench_its_rows():
+    for deck in ("array_program.sp", "array_program_reset.sp", "array_vprog_first.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        assert ".include benches/array_program_rows.spice" in text, deck
+        assert ".include benches/array_sequencer_reduced.spice" in text, deck
+    text = (ROOT / "benches" / "array_read.sp").read_text()
+    assert ".include benches/array_rows.spice" in text and ".include benches/array_sequencer_reduced.spice" in text
+
+
+LEVEL_SHIFT_AND_HOLD = ("xpn", "xrq", "xpp", "xro", "xhn1", "xhn2", "xhp1", "xhp2")
+
+
+def test_shared_idle_logic_is_the_fifteen_idle_columns_in_one():
+    rows = ROOT / "benches" / "array_rows.spice"
+    idle = subckt_lines(rows, "column_program_idle")
+    shared = subckt_lines(rows, "column_program_shared")
+    follower = subckt_lines(rows, "column_program_follower")
+    ports = idle[0].split()[2:]
+    assert shared[0].split()[2:] == follower[0].split()[2:] == ports + ["pq", "po", "hold"]
+
+    def devices(lines):
+        return {line.split()[0]: line for line in lines[1:-1]}
+
+    assert devices(follower) == {name: line for name, line in devices(idle).items() if name not in LEVEL_SHIFT_AND_HOLD}
+    for name, line in devices(idle).items():
+        merged = devices(shared)[name]
+        if name not in LEVEL_SHIFT_AND_HOLD:
+            assert merged == line
+        elif name in ("xrq", "xro"):
+            assert merged.split()[:5] == line.split()[:5]
+            assert scaled(merged, 1)["w"] == pytest.approx(15 * scaled(line, 1)["w"])
+            assert scaled(merged, 1)["l"] == pytest.approx(scaled(line, 1)["l"])
+        else:
+            assert merged.split()[:6] == line.split()[:6]
+            assert scaled(merged, 1) == pytest.approx(scaled(line, 15))
+
+
+def test_program_rows_share_the_idle_logic_of_columns_0_to_14():
+    rows = subckt_lines(ROOT / "benches" / "array_program_rows.spice", "otter_fuse_array_rows")
+    read = subckt_lines(ROOT / "benches" / "array_rows.spice", "otter_fuse_array_rows")
+    changed = [(old, new) for old, new in zip(read, rows) if old != new]
+    assert len(rows) == len(read) and len(changed) == 15
+    for column, (old, new) in enumerate(changed):
+        block = "column_program_shared" if column == 0 else "column_program_follower"
+        assert new == old.replace(" column_program_idle", f" pq_idle po_idle hold_idle {block}")
+        assert new.startswith(f"xprogram{column} pcol{column} ")
+
+
+def test_reduced_sequencer_ties_off_only_what_the_reduced_array_leaves_unloaded():
+    shared = subckt_lines(ROOT / "benches" / "array_sequencer_cosim.spice", "otter_fuse_array_seq")
+    view = subckt_lines(ROOT / "benches" / "array_sequencer_reduced.spice", "otter_fuse_array_seq")
+    assert view[0] == shared[0]
+    unloaded = ([f"wl{row}" for row in range(3, 16)] + [f"pcol{column}" for column in range(1, 15)]
+                + [f"q{16 * column + row}" for column in range(16) for row in range(2, 16)])
+
+    def outputs(lines):
+        found = {}
+        for line in lines:
+            if line.startswith("adac"):
+                inputs, nodes = re.findall(r"\[([^\]]*)\]", line)
+                found.update(zip(inputs.split(), nodes.split()))
+        return found
+
+    kept = {bit: node for bit, node in outputs(shared).items() if node.removesuffix("_i") not in unloaded}
+    assert outputs(view) == kept
+    ties = [line.split() for line in view if line.startswith("rtie_")]
+    assert sorted(node for _, node, *_ in ties) == sorted(unloaded)
+    assert all(rest == ["vss", "1meg"] for _, _, *rest in ties)
+    buffers = [line for line in shared if line.startswith("xout_")]
+    assert [line for line in view if line.startswith("xout_")] == \
+        [line for line in buffers if line.split()[1] not in unloaded]
+    others = [line for line in shared if not line.startswith(("adac", "xout_"))]
+    assert [line for line in view if not line.startswith(("adac", "xout_", "rtie_"))] == others

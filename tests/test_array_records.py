@@ -1,9 +1,11 @@
 import os
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches import array_walk_words
 from otter_fuse import array_compare, array_compare_record, array_walk_record, array_walks, measure, offset_netlists
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -121,22 +123,40 @@ def test_whole_walk_words_read_both_limits_in_every_column():
         assert {(word >> column) & 1 for word in words} == {0, 1}
 
 
-def test_whole_walk_deck_holds_the_words():
+def test_whole_walk_deck_reads_the_generated_word_sets():
     deck = (ROOT / "benches" / "array_walk.sp").read_text()
-    for row, word in enumerate(array_walks.whole_words()):
-        for column in range(16):
-            assert f"rfuse_{row}_{column}={'1k' if (word >> column) & 1 else '300'}" in deck
+    assert ".param word_set=0\n.include benches/array_walk_words.spice\n" in deck
+    assert "rfuse_0_0=" not in deck
+    assert (ROOT / "benches" / "array_walk_words.spice").read_text() == array_walk_words.include()
     assert "otter_fuse_array_seq.vvp" in deck and "otter_fuse_array_rows" not in deck
 
 
-def write_walk_run(folder, corner, misreads=0, words=None):
+def test_whole_walk_breaks_the_step_1_ns_after_every_falling_clock_edge():
+    deck = (ROOT / "benches" / "array_walk.sp").read_text()
+    clock = re.search(r"^vclk clks 0 pulse\(0 \{vdd\} 10n 100p 100p 9\.9n 20n\)$", deck, re.MULTILINE)
+    step = re.search(r"^vbreak break 0 pwl\(0 0 (\S+)n 0 (\S+)n 0\) r=(\S+)n$", deck, re.MULTILINE)
+    assert clock and step
+    first, second, repeat = (float(value) for value in step.groups())
+    falling = 10.0 + 0.1 + 9.9 + 0.05            # the middle of the first falling edge, ns
+    assert first == pytest.approx(falling + 1.0) and repeat == first and second - first == pytest.approx(20.0)
+
+
+def test_word_set_0_is_the_first_walk_and_the_others_keep_their_words():
+    assert array_walk_words.words(0) == array_walks.whole_words()
+    drawn = [array_walk_words.words(word_set) for word_set in range(1, array_walk_words.SETS)]
+    assert len(set(drawn)) == len(drawn) and all(len(words) == 16 for words in drawn)
+    assert array_walk_words.words(2) == array_walk_words.words(2)
+    assert array_walk_words.include(3).splitlines()[4] == array_walk_words.include().splitlines()[4]
+
+
+def write_walk_run(folder, corner, misreads=0, words=None, word_set=0):
     run = folder / "spec" / "array_walk" / corner
     run.mkdir(parents=True)
     lines = []
-    for row, word in enumerate(array_walks.whole_words()):
+    for row, word in enumerate(array_walk_words.words(word_set)):
         read = word if words is None else words[row]
         lines.append(f"walk 1 row {row}: read 0x{read:04X}, expected 0x{word:04X}")
-    lines += [f"misreads = {misreads}", "done_failures = 0", "done_ns = 5505.1"]
+    lines += [f"word_set = {word_set}", f"misreads = {misreads}", "done_failures = 0", "done_ns = 5505.1"]
     (run / "run.log.cmd").write_text("ngspice\n")
     (run / "post.log").write_text("\n".join(lines) + "\n")
 
@@ -151,6 +171,23 @@ def test_walk_record_passes_a_clean_walk_and_fails_a_misread(tmp_path):
     assert "5505.1" in record.read_text()
     assert array_walk_record.main([str(tmp_path / "tt"), str(tmp_path / "slow"), "--record", str(record)]) == 1
     assert f"0x{words[5]:04X}" in record.read_text()
+
+
+def test_walk_record_tables_each_word_set(tmp_path):
+    write_walk_run(tmp_path / "slow", "slow")
+    write_walk_run(tmp_path / "set2", "slow_word_set_2.0", word_set=2)
+    record = tmp_path / "record.rst"
+    assert array_walk_record.main([str(tmp_path / "slow"), str(tmp_path / "set2"), "--record", str(record)]) == 0
+    text = record.read_text()
+    assert "Words of set 0 read" in text and "Words of set 2 read" in text
+    assert f"0x{array_walk_words.words(2)[7]:04X}" in text
+
+
+def test_walk_record_refuses_words_of_another_set(tmp_path):
+    write_walk_run(tmp_path / "slow", "slow", word_set=1)
+    post = tmp_path / "slow" / "spec" / "array_walk" / "slow" / "post.log"
+    post.write_text(post.read_text().replace("word_set = 1", "word_set = 2"))
+    assert array_walk_record.main([str(tmp_path / "slow"), "--record", str(tmp_path / "record.rst")]) == 1
 
 
 def test_walk_record_fails_a_run_without_a_post(tmp_path):
@@ -201,38 +238,3 @@ def test_offset_record_fails_a_short_run(tmp_path):
     assert offset_netlists.main(["--merged", str(tmp_path / "merged"), "--magic", str(tmp_path / "magic"),
                                  "--samples", "3", "--record", str(record)]) == 1
     assert "2 samples where 3 were asked for" in record.read_text()
-
-
-# MODE CHANGES
-
-def write_mode_run(folder, bench, run, lines):
-    path = folder / "spec" / bench / run
-    path.mkdir(parents=True)
-    (path / "run.log").write_text("ngspice\n")
-    (path / "post.log").write_text("\n".join(lines) + "\n")
-
-
-def test_mode_record_judges_every_run(tmp_path):
-    from otter_fuse import mode_record
-    good = ["reverse_ma = 0", "reverse_pc = 0", "overstress_lv_v = 1.37", "overstress_hv_v = 3.72",
-            "vwl_margin_ns = 69.1"]
-    write_mode_run(tmp_path / "reset", "array_program_reset", "fast_vprog_3.6", good)
-    write_mode_run(tmp_path / "reset", "array_program_reset", "sf_vprog_3.6", good[:4] + ["vwl_margin_ns = -2.0"])
-    write_mode_run(tmp_path / "first", "array_vprog_first", "tt",
-                   ["fuse_ua = 2.1", "output_vsg_v = 0.06", "overstress_lv_v = 1.2", "overstress_hv_v = 3.6"])
-    record = tmp_path / "record.rst"
-    arguments = ["--run", "array_vprog_first", str(tmp_path / "first"), "--record", str(record)]
-    assert mode_record.main(arguments) == 0
-    assert "pass" in record.read_text()
-    arguments += ["--run", "array_program_reset", str(tmp_path / "reset")]
-    assert mode_record.main(arguments) == 1
-    assert "failed: vwl_margin_ns missed" in record.read_text()
-
-
-def test_mode_record_fails_a_missing_figure_and_an_unknown_bench(tmp_path):
-    from otter_fuse import mode_record
-    write_mode_run(tmp_path, "array_vprog_first", "slow", ["fuse_ua = 2.1", "output_vsg_v = 0.06"])
-    record = tmp_path / "record.rst"
-    assert mode_record.main(["--run", "array_vprog_first", str(tmp_path), "--record", str(record)]) == 1
-    assert "no overstress_lv_v" in record.read_text()
-    assert mode_record.main(["--run", "array_access", str(tmp_path), "--record", str(record)]) == 1

@@ -674,8 +674,8 @@ def test_deck_check_needs_every_include(tmp_path):
 
 
 # MERGED ROWS
-# The program bench's IP holds rows 4 to 15 in one driver of m = 12; it is the IP's top cell
-# line for line but for those drivers and the column's gates, and its post refuses a run in
+# The program benches' IP holds rows 3 to 15 in one driver of m = 13 on wl4; it is the IP's top
+# cell line for line but for those drivers and the column's gates, and its posts refuse a run in
 # which row 4 rises.
 
 def subckt_lines(path, name):
@@ -684,16 +684,17 @@ def subckt_lines(path, name):
     return lines[start:lines.index(f".ends {name}", start) + 1]
 
 
-def test_merged_rows_are_the_ip_but_for_rows_4_to_15():
+def test_merged_rows_are_the_ip_but_for_rows_3_to_15():
     ip = subckt_lines(ROOT / "cells" / "otter_fuse.spice", "otter_fuse")
     rows = subckt_lines(ROOT / "benches" / "program_rows.spice", "otter_fuse_rows")
     assert rows[0].split()[2:] == ip[0].split()[2:]
-    merged = {f"xdriver{row}" for row in range(4, ROWS)} | {"xcolumn"}
+    merged = {f"xdriver{row}" for row in range(3, ROWS)} | {"xcolumn"}
+    assert list(program_post.MERGED_ROWS) == list(range(3, ROWS))
     assert [line for line in ip[1:-1] if line.split()[0] not in merged] == \
         [line for line in rows[1:-1] if line.split()[0] not in merged]
     driver = next(line for line in ip if line.startswith("xdriver4 "))
     assert [line for line in rows if line.split()[0] in merged] == [
-        "xcolumn bf g0 g1 g2 g3" + " g4" * 12 + " vss fuse_column", f"{driver} m=12"]
+        "xcolumn bf g0 g1 g2" + " g4" * 13 + " vss fuse_column", f"{driver} m=13"]
 
 
 def raise_row_4(folder, start_ns=700.0):
@@ -715,3 +716,13 @@ def test_full_program_lets_row_4_rise(tmp_path):
     program_record(tmp_path, 1.2, open_volts=36.0, deck="program_full.sp")
     raise_row_4(tmp_path, 300.0)
     assert dict(figure_values(run_post("program_full_post", tmp_path, 1.2)))["misreads"] == 0
+
+
+def test_vprog_first_refuses_a_run_in_which_row_4_rises(tmp_path):
+    vprog_first_record(tmp_path, 1.2)
+    path = tmp_path / "vprog_first.txt"
+    names = path.read_text().split("\n", 1)[0].split()
+    table = np.loadtxt(path, skiprows=1)
+    table[:, names.index("v(xip.wl4)")] = pulse(table[:, 0] / NS, 100.0, 120.0, 1.2)
+    np.savetxt(path, table, fmt="%.12e", header=" ".join(names), comments="")
+    assert_fails(run_post("vprog_first_post", tmp_path, 1.2), "row 4 rose at 100.00 ns, but otter_fuse_rows holds")

@@ -168,3 +168,13 @@ def test_vwl_return_needs_the_row_after_vsel():
     t = timebase(300.0)
     with pytest.raises(MeasureError, match="no rise crossing"):
         program_post.vwl_return(t * NS, vwl_wave(t, 1.2), RESET_NS * NS, pulse(t, 100.0, 120.0, 1.2), 1.2)
+
+
+def test_program_reset_refuses_a_run_in_which_row_4_rises(tmp_path):
+    reset_record(tmp_path, 1.2)
+    path = tmp_path / "program.txt"
+    names = path.read_text().split("\n", 1)[0].split()
+    table = np.loadtxt(path, skiprows=1)
+    table[:, names.index("v(xip.wl4)")] = pulse(table[:, 0] / NS, 260.0, 280.0, 1.2)
+    np.savetxt(path, table, fmt="%.12e", header=" ".join(names), comments="")
+    assert_fails(run_post("program_reset_post", tmp_path, 1.2), "row 4 rose at 260.00 ns, but otter_fuse_rows holds")
