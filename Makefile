@@ -451,25 +451,30 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
-# The three configurations run at once and share the machine's cores, so that the long single
-# runs of one do not leave the others' cores idle at its end. Each run's report is printed whole
-# once all three have ended, and any run that did not pass fails the check.
-SIGNOFF_CONFIGS = $(CONFIG) signoff/sense_core.toml signoff/otter_fuse_array.toml
+# The configurations run in two lanes at once, the array's in one and the 16-fuse IP's and the
+# core's one after the other in the other, so that the array's long single runs do not leave the
+# cores idle at the end. Each lane takes every core, which puts at most two runs on a core. The
+# reports are printed whole once both lanes have ended, and a run that did not pass, or left no
+# status, fails the check.
+comma = ,
+SIGNOFF_LANES = $(CONFIG),signoff/sense_core.toml signoff/otter_fuse_array.toml
+SIGNOFF_CONFIGS = $(subst $(comma), ,$(SIGNOFF_LANES))
 
 check: all
 	$(PYTHON) -m pytest -q -n auto tests
 	$(MAKE) --no-print-directory logic-test
-	@mkdir -p build/check; failed=""; pids=""; \
+	@rm -rf build/check; mkdir -p build/check; \
+	for lane in $(SIGNOFF_LANES); do \
+	  ( for config in $$(echo $$lane | tr , ' '); do \
+	      name=build/check/$$(basename $$config .toml); \
+	      echo "signoff run $$config > $$name.log"; \
+	      signoff run $$config > $$name.log 2>&1; echo $$? > $$name.status; \
+	    done ) & \
+	done; wait; failed=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
-	  log=build/check/$$(basename $$config .toml).log; \
-	  echo "signoff run $$config > $$log"; \
-	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!:$$config"; \
-	done; \
-	for entry in $$pids; do \
-	  wait $${entry%%:*} || failed="$$failed $${entry#*:}"; \
-	done; \
-	for config in $(SIGNOFF_CONFIGS); do \
-	  echo; echo "signoff run $$config"; cat build/check/$$(basename $$config .toml).log; \
+	  name=build/check/$$(basename $$config .toml); \
+	  echo; echo "signoff run $$config"; cat $$name.log; \
+	  [ "$$(cat $$name.status 2>/dev/null)" = 0 ] || failed="$$failed $$config"; \
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "signoff run failed:$$failed"; exit 1; fi

@@ -1,7 +1,7 @@
 otter-fuse array supply bench: one row cycle and its sixteen column cycles of unprogrammed fuses at 50 MHz through the synthesised sequencer
 
 .include cells/sense_core.spice
-.include cells/otter_fuse_array.spice
+.include benches/array_rows.spice
 .include build/synth/otter_fuse_array_seq_supply.spice
 
 * SUPPLIES AND BIAS
@@ -58,6 +58,9 @@ vaddr addr 0 0
 .param rfuse_15_8=300 rfuse_15_9=300 rfuse_15_10=300 rfuse_15_11=300 rfuse_15_12=300 rfuse_15_13=300 rfuse_15_14=300 rfuse_15_15=300
 
 * IP
+* Only rows 0 and 1 move in the window, so rows 2 to 15 are the read bench's lumped driver and
+* bit devices (benches/array_rows.spice), and the sequencer is its view of the cells that the
+* window switches. make array-supply runs the whole array on the whole view as its check.
 xip vdd 0 vprog clk rst_n prog addr addr addr addr addr addr addr addr ibias
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
@@ -75,7 +78,7 @@ xip vdd 0 vprog clk rst_n prog addr addr addr addr addr addr addr addr ibias
 + q208 q209 q210 q211 q212 q213 q214 q215 q216 q217 q218 q219 q220 q221 q222 q223
 + q224 q225 q226 q227 q228 q229 q230 q231 q232 q233 q234 q235 q236 q237 q238 q239
 + q240 q241 q242 q243 q244 q245 q246 q247 q248 q249 q250 q251 q252 q253 q254 q255
-+ done otter_fuse_array
++ done otter_fuse_array_rows
 
 .control
 set wr_singlescale

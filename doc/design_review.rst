@@ -327,8 +327,8 @@ and 14 name runs of the drawn and extracted core.
        runs from there to its column, and the wire resistances from a floorplan are resistors
        in the schematic.
      - array_program_current_low and _high at the far column with the wire resistors of
-       cells/program_wires.spice in, and 200 mismatch samples at each end of the window by make
-       array-program-mc (doc/array_program_mc.rst, outside CI for its CPU time).
+       cells/program_wires.spice in, and 200 mismatch samples at each end of the window in CI
+       (array_program_mc_low and _high).
    * - 34
      - The program address and the shadow register's index were transposed, so 240 of 256
        addresses would blow a fuse other than q[addr].
@@ -347,10 +347,9 @@ and 14 name runs of the drawn and extracted core.
      - medium
      - array_program_reset and array_vprog_first on a reduced array, and vwl_margin in
        array_program, with a design target of 30 ns.
-     - array_program_vwl_margin (sf, vprog 3.6 V) and _low (slow) in CI; the reset in the pulse
-       (fast and sf with vprog 3.6 V) and vprog before VDD (every corner) by make
-       array-mode-changes (doc/array_mode_changes.rst), outside CI for its CPU time, held to the
-       limits of the rows they held in CI.
+     - array_program_vwl_margin (sf and slow, vprog 3.6 V) and _low (slow), the reset in the
+       pulse (array_reset rows, fast and sf with vprog 3.6 V) and vprog before VDD
+       (array_vprog_first rows, every corner), all in CI.
    * - 36
      - CI's CPU time has no room for the array's remaining benches on a slow machine: the same
        code took 81.8 and 99.5 CPU minutes on two machines, and an earlier commit 98.7 and

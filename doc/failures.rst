@@ -756,6 +756,33 @@ Array supply current over its design target
    clock pins with no clock tree in the view, and the merged rows' data gates on the column
    lines.
 
+Room in CI
+----------
+
+Trapezoidal steps in the access bench
+   Plain trapezoidal steps in place of gear shortened an access run, but moved its read history
+   by about 20% of the 20 mV margin against the gear run, so the access bench keeps gear and its
+   savings come from its window and its idle parts.
+
+Idle selects of the access bench as one switch
+   array_access first held the fourteen columns that it never reads as one select switch of
+   fourteen times the width. The fuse voltage of the first read after a row cycle rose from
+   0.0835 V to 0.0871 V at fast, 105 C, because the lumped switch moved the charge that bl
+   shares at the select's turn-on. The bench keeps the fourteen selects' switches, with their
+   drivers' gates on one held node.
+
+Program mismatch with the idle columns lumped
+   Lumping the idle column outputs of array_program_mc into one device moved every mismatch
+   draw, and the high end came to 5.8% under 16 mA, inside the 6% budget but off the recorded
+   6.5%. The deck keeps the far column's output alone, and its savings come from its operating
+   point options.
+
+Offset over the mc bench's new draws
+   With the sense core placed first in the leaner mc deck, every sample draws its mismatch in
+   another order. The offset sigma of the 200 samples moved from 3.248% to 2.935% at -40 C and
+   from 2.559% to 2.334% at 105 C, about 1.4 standard errors of the difference of two such
+   sigmas, with no misread in either set. These are new draws of the same circuit.
+
 Sequencer view
 --------------
 

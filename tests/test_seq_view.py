@@ -261,13 +261,16 @@ def test_window_follows_the_lean_supply_bench():
     assert len(fuses) == 256 and set(fuses) == {"300"}
 
 
-def test_lean_supply_bench_is_the_whole_one_on_the_supply_view():
+def test_lean_supply_bench_is_the_whole_one_on_the_reduced_array_and_supply_view():
     whole = (ROOT / "benches" / "array_supply.sp").read_text().splitlines()
-    lean = (ROOT / "benches" / "array_supply_lean.sp").read_text().splitlines()
+    lean = [line for line in (ROOT / "benches" / "array_supply_lean.sp").read_text().splitlines()
+            if not (line.startswith("* ") and line not in whole)]
     changed = [(a, b) for a, b in zip(whole, lean) if a != b]
     assert len(whole) == len(lean)
-    assert changed == [(".include build/synth/otter_fuse_array_seq.spice",
-                        ".include build/synth/otter_fuse_array_seq_supply.spice")]
+    assert changed == [(".include cells/otter_fuse_array.spice", ".include benches/array_rows.spice"),
+                       (".include build/synth/otter_fuse_array_seq.spice",
+                        ".include build/synth/otter_fuse_array_seq_supply.spice"),
+                       ("+ done otter_fuse_array", "+ done otter_fuse_array_rows")]
 
 
 def test_built_supply_view_keeps_the_ports_on_fewer_cells():

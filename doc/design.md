@@ -153,7 +153,7 @@ and keep estimated wire loads in their cells.
 | benches/ | the decks and their posts; column.spice, column_read.spice, strobes.spice, wordlines.spice, access_reads.spice, program_ip.spice and walk.spice are the stimulus that several decks share. program_mc.sp runs the header with its reference, the sense core's clamp bias and column switch, and the fuse column with a bench fuse, over mismatch, and program_reset.sp asserts rst_n in the middle of the pulse. program_rows.spice is the IP with rows 3 to 15, which the program, reset and supply-order benches never raise, in one driver of m = 13. header_read.spice holds the header's read state, with its nine outputs in one device, for the access and mc benches and the model's block runs, and column_read.spice adds the wordline supply's read state for the mc bench and the block runs. The access and mc benches hold their idle rows as one fuse and one bit device of the summed width, and a bench that drives fewer than sixteen rows sets seq_rows, so that the sequencer's view leaves out the wordline buffers that nothing loads |
 | benches/array_*.sp, benches/array_*.spice | the array's benches, array_rows.spice (the array with rows 2 to 15 lumped, and the outputs of columns 0 to 14 as one device each) and array_sequencer_cosim.spice (the array's sequencer in Icarus through d_cosim, behind kit buffers on the lines that it drives inside the IP). array_program_ip.spice is the stimulus of the program and reset benches, and array_records.py writes their record files |
 | benches/breakdown/ | the configurations of make supply-breakdown, outside CI |
-| synth/ | Yosys synthesis on sg13g2_stdcell, and the sequencer's SPICE view on the kit's cells, which Yosys writes behind the kit input buffers and output drivers of synth/otter_fuse_seq_io.v |
+| synth/ | Yosys synthesis on sg13g2_stdcell, and the sequencer's SPICE view on the kit's cells, which Yosys writes for either sequencer (synth/otter_fuse_seq_spice.tcl with the top as SYNTH_TOP) behind the kit input buffers and output drivers that synth/seq_view.py puts on every pin. The array's views are flat: rows 1 to 15 of the register as one copy for the walks, and for the supply bench only the cells that its window switches |
 | flow/ | both sequencers through the stock OpenROAD flow by flow/run_flow.py: the settings they share (common.mk, sequencer.sdc), each one's own configuration and constraints, and the timing at each corner |
 | model/ | the real-number models of both IPs (otter_fuse_model.sv, otter_fuse_array_model.sv, on the laws of sense_laws.svh), their benches and their block-run decks |
 | rtl/tb_otter_fuse_seq.sv, rtl/tb_otter_fuse_array_seq.sv, rtl/tb_program_checks.svh | the sequencers' self-checking benches around the models, and the program-sequence checks that they share |
