@@ -451,32 +451,22 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
-# The configurations run in two lanes at once, the array's in one and the 16-fuse IP's and the
-# core's one after the other in the other, so that the array's long single runs do not leave the
-# cores idle at the end. Each lane takes every core, which puts at most two runs on a core. The
-# reports are printed whole once both lanes have ended, and a run that did not pass, or left no
-# status, fails the check.
-comma = ,
-SIGNOFF_LANES = $(CONFIG),signoff/sense_core.toml signoff/otter_fuse_array.toml
-SIGNOFF_CONFIGS = $(subst $(comma), ,$(SIGNOFF_LANES))
+# The array's configuration runs first, so that its longest single runs (the supply, read and
+# program benches and the flow) start early rather than leave cores idle at the end of CI. Two
+# configurations at once on every core cost about 12% more CPU a run in a test on the mc bench,
+# so they run one after another. Every configuration runs, and any that did not pass fails the
+# check at the end.
+SIGNOFF_CONFIGS = signoff/otter_fuse_array.toml signoff/sense_core.toml $(CONFIG)
 
 check: all
 	$(PYTHON) -m pytest -q -n auto tests
 	$(MAKE) --no-print-directory logic-test
-	@rm -rf build/check; mkdir -p build/check; \
-	for lane in $(SIGNOFF_LANES); do \
-	  ( for config in $$(echo $$lane | tr , ' '); do \
-	      name=build/check/$$(basename $$config .toml); \
-	      echo "signoff run $$config > $$name.log"; \
-	      signoff run $$config > $$name.log 2>&1; echo $$? > $$name.status; \
-	    done ) & \
-	done; wait; failed=""; \
+	@failed=""; \
 	for config in $(SIGNOFF_CONFIGS); do \
-	  name=build/check/$$(basename $$config .toml); \
-	  echo; echo "signoff run $$config"; cat $$name.log; \
-	  [ "$$(cat $$name.status 2>/dev/null)" = 0 ] || failed="$$failed $$config"; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || failed="$$failed $$config"; \
 	done; \
-	echo; echo "signoff/pending:"; cat signoff/pending; \
+	echo "signoff/pending:"; cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "signoff run failed:$$failed"; exit 1; fi
 
 clean:

@@ -8,7 +8,10 @@ Findings 17 to 21 come from the review of the programming path, the margin reads
 which was made before the programming path was designed. Findings 22 to 28 come from the review
 of the program path as built, with its first CI run. Findings 29 to 35 come from the review
 of the array's plan against the landed 16-fuse design, and findings 36 to 38 from the review
-of the array as it first read on transistors.
+of the array as it first read on transistors. Findings 39 to 43 come from the review of the
+margin reads and the program verify, made before they were designed, and findings 44 to 50 from
+the review of CI's room for the rows that had left it, the column select's enable, the reads at
+0.8 V and the read integrity.
 Each finding keeps its failing case, its severity, the fix taken into the design and the test
 or run that covers it. Figures quoted here come from schematic runs, those of rows 1 to 10
 from the runs named in the README and those of rows 11 and 13 from the access bench. Rows 12
@@ -412,6 +415,67 @@ and 14 name runs of the drawn and extracted core.
      - medium
      - vwl within 0.5% of VDD at every margin and verify strobe.
      - Not built: vwl at each margin and verify strobe comes with the margin reads.
+   * - 44
+     - CI's CPU budget does not close once the rows that had left CI come back: about 38 CPU
+       minutes of returning runs against a budget already spent, with the levers tried giving
+       0 to 3% each.
+     - high
+     - Every returning row runs in CI again, paid for by leaner decks, each timed against its
+       earlier version: windows that end after the last figure that a row reads, idle rows,
+       selects and outputs held as one device or by a held node, the header's read state in
+       one output, and the array's supply bench on a view of the sequencer that keeps on
+       transistors only the cells that its window switches, on the read bench's reduced array.
+     - .ci/run's CPU time beside that of b596600 on the same machine, each pair of runs in the
+       README's Run time, with each returning run set against the savings bench by bench.
+   * - 45
+     - The returning supply row breaks the 30-minute wall, because make check ran the three
+       configurations one after another and array_supply was a single run of about 24 minutes.
+     - high
+     - make check runs the array's configuration in one lane and the 16-fuse IP's and the
+       core's in another, both at once on every core, and array_supply's row reads the lean
+       bench.
+     - .ci/run's wall time in the README's Run time.
+   * - 46
+     - park stays on in the canary cycles, so the array's canary 1 would read 0 in every walk.
+     - medium
+     - Not built: the canaries belong to the read integrity, which is later work, and park's
+       state in their cycles comes with them.
+     - The err rows of both IPs, with the read integrity.
+   * - 47
+     - Canaries read at the end of the walk cannot see a late bias, whose first reads trip at
+       up to 1481.8 ohm.
+     - medium
+     - Not built: the order of the canary reads comes with the read integrity, which is later
+       work.
+     - A row of each IP with ibias stepping on with ren, with the read integrity.
+   * - 48
+     - The column select's delayed enable en was kicked to 1.74 V at fast, -40 C through the
+       NAND's en gates, while the PMOS that held it also set the delay, so neither a stronger
+       holder nor more capacitance on en could mend it alone.
+     - medium
+     - The delay sits on a node of its own behind the NAND's pull-down stack, and a strong
+       inverter drives en into the NAND's gates, with its en NMOS halved to 2u. In the array's
+       program run at fast, -40 C the selects' lv devices reach 1.363 V, where the first cut
+       gave 1.79 V.
+     - array_select_stress (every lv device of every select, at most 1.45 V), array_column_gap,
+       make array-mc's 40 samples at fast, 105 C with the column gap (doc/array_mc.rst), and
+       the planted fault tests/faults/column_select_make_before_break.patch, caught by
+       array_column_gap.
+   * - 49
+     - array_program_vwl_margin read its worst case at sf with vprog 3.6 V, where a run at
+       slow, -40 C, 8 uA and 300 ohm with vprog 3.6 V gave 32.9 ns against 62.7 ns.
+     - medium
+     - The row runs at slow with vprog 3.6 V as well as at sf.
+     - array_program_vwl_margin at sf and at slow, vprog 3.6 V.
+   * - 50
+     - The whole walk of the array at slow stopped with a timestep too small on another set of
+       words, in the SR latch's flip after a clear decision.
+     - medium
+     - The walk deck sets a breakpoint 1 ns after every falling clock edge, so that the latch's
+       flip after each strobe starts on a fresh step, where the step grown since the strobe had
+       left Newton no step to retry on.
+     - make array-walk at tt and slow on word set 0 and at slow on two sets of random words
+       (doc/array_walk.rst).
 
 Changes to the plan
 -------------------

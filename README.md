@@ -227,7 +227,7 @@ the CPU time of commit b596600 run the same way on the same machine (see Run tim
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: builds everything, runs pytest on every core and the logic benches, then `signoff run` on signoff/otter_fuse.toml, signoff/sense_core.toml and signoff/otter_fuse_array.toml, and prints signoff/pending |
+| `make check` | the test command: builds everything, runs pytest on every core and the logic benches, then `signoff run` on signoff/otter_fuse_array.toml beside signoff/otter_fuse.toml and signoff/sense_core.toml one after the other, prints the three reports and signoff/pending, and fails when a run did not pass |
 | `make tables` | gm/ID, fT, delay and junction tables of sg13_lv NMOS, PMOS and gate-well-tied PMOS at tt and ss (doc/tables.md) |
 | `make size` | first-cut sizes for 0.9 V at the slow corner from those tables |
 | `make sim CORNER=slow VDD=0.9 T=-40` | reads 0xA5C3 and its complement through the whole circuit and prints q and the misreads (typical corner by default) |
@@ -246,12 +246,11 @@ the CPU time of commit b596600 run the same way on the same machine (see Run tim
 | `make array-flow` | the array's sequencer through the stock OpenROAD flow in build/flow_array |
 | `signoff sim signoff/otter_fuse_array.toml array_access --corner slow` | the array's access bench while designing; `array_read` runs its two-row walks the same way |
 | `make array-program` | the array's full-length program outside CI: the sequencer as built programs fuse (1, 15) of the whole array at slow and at fast, and the whole walk runs to done; it writes doc/array_program.rst, failures too, and exits non-zero when a run failed |
-| `make array-walk` | the whole 274-cycle walk of the whole array on transistors at tt and slow, outside CI; it writes doc/array_walk.rst with the misreads, done and run time |
+| `make array-walk` | the whole 274-cycle walk of the whole array on transistors at tt and slow, and at slow on two sets of random words (word_set 1 and 2 of benches/array_walk_words.py), four runs at once outside CI; it writes doc/array_walk.rst with the misreads, done and run time |
 | `make array-compare` | array_read's walk at slow on the reduced array and on the whole one; it writes doc/array_reduced.rst |
-| `make array-mode-changes` | the array's reset in the pulse at fast and sf with vprog 3.6 V and vprog before VDD at every corner, outside CI; it writes doc/array_mode_changes.rst |
 | `make offset-netlists` | 200 mc samples of seed 777 at slow, -40 C on the merged core netlist and on Magic's; it writes doc/offset_netlists.rst |
-| `make array-mc` | 200 fixed-seed samples of array_mc at slow, -40 C and 105 C, outside CI; it writes doc/array_mc.rst with the misreads, offset and sense signal |
-| `make array-supply` | the array's supply bench at tt on the sequencer's kit transistors, about 24 CPU minutes, outside CI |
+| `make array-mc` | 200 fixed-seed samples of array_mc at slow, -40 C and 105 C, and 40 at fast, 105 C, outside CI; it writes doc/array_mc.rst with the misreads, offset, sense signal and column gap |
+| `make array-supply` | the array's supply bench at tt on the whole array and the sequencer's whole view on kit transistors, about 24 CPU minutes, outside CI, against which the lean bench of the row array_supply_current is checked |
 | `make supply-breakdown` | both IPs' supply benches with each block's vdd behind a 1 milliohm sense resistor, outside CI; it writes doc/supply_breakdown.rst |
 | `make datasheet` | every bench of both IPs at every corner of its rows, both models, both access benches over temperature and supply and the array's program mismatch runs, then the generated tables and curves of doc/datasheet.rst (about 190 CPU minutes; DATASHEET_JOBS sets the cores) |
 | `make threshold` | the recorded sweep of the trip resistance: 60 runs of the threshold bench on the extracted core, at every corner, -40 C and 105 C, ibias at 8, 10 and 12 uA, on time and late; it rewrites doc/threshold.rst and doc/plots/threshold.png, and exits non-zero when a run failed. Not run in CI |
