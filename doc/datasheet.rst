@@ -497,12 +497,15 @@ The records of the runs too long for CI, each made by the make target that it na
 Supply current
 ~~~~~~~~~~~~~~
 
-Over its walk at tt, 1.2 V, 27 C and 50 MHz, with every fuse at 300 ohm and the sequencer on the
-kit's transistors, the array draws 524.2 uA against the specification's 560 uA (make
-array-supply, split by block in doc/supply_breakdown.rst by make supply-breakdown, on the sense
-core's merged extracted netlist and the other cells' schematics). The design target of 450 uA
-is missed by the sequencer, which draws 195 uA where about 118 uA was estimated. One run takes
-about 24 CPU minutes, so it runs outside CI, and signoff/pending says so.
+Over one row cycle and its sixteen column cycles at tt, 1.2 V, 27 C and 50 MHz, with every fuse
+at 300 ohm, the array draws 521.6 uA against the specification's 560 uA in CI's row
+array_supply_current, on the sense core's merged extracted netlist and the other cells'
+schematics. That row's bench holds rows 2 to 15 as in the read bench and keeps on the kit's
+transistors only the sequencer's cells that the window switches, with the cells that it clocks
+without moving their outputs as one copy each and the rest as their leakage. The whole array
+with the sequencer's whole view (make array-supply, about 24 CPU minutes) draws 524.3 uA, 0.5%
+more, and doc/supply_breakdown.rst splits it by block (make supply-breakdown). The design target
+of 450 uA is missed by the sequencer, which draws 195 uA where about 118 uA was estimated.
 
 Program current over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -424,16 +424,19 @@ and 14 name runs of the drawn and extracted core.
        earlier version: windows that end after the last figure that a row reads, idle rows,
        selects and outputs held as one device or by a held node, the header's read state in
        one output, and the array's supply bench on a view of the sequencer that keeps on
-       transistors only the cells that its window switches, on the read bench's reduced array.
+       transistors only the cells that its window switches, on the read bench's reduced array
+       (521.6 uA, against 524.3 uA of the whole array on the whole view). The configurations
+       run one after another, because two at once cost about 12% more CPU a run.
      - .ci/run's CPU time beside that of b596600 on the same machine, each pair of runs in the
        README's Run time, with each returning run set against the savings bench by bench.
    * - 45
      - The returning supply row breaks the 30-minute wall, because make check ran the three
        configurations one after another and array_supply was a single run of about 24 minutes.
      - high
-     - make check runs the array's configuration in one lane and the 16-fuse IP's and the
-       core's in another, both at once on every core, and array_supply's row reads the lean
-       bench.
+     - array_supply's row reads the lean bench, whose single run took 182 s of CPU, and
+       make check runs the array's configuration first, so that its longest single runs start
+       early. Two configurations at once on every core would share the cores better, but cost
+       about 12% more CPU a run in a test of the mc bench, so they run one after another.
      - .ci/run's wall time in the README's Run time.
    * - 46
      - park stays on in the canary cycles, so the array's canary 1 would read 0 in every walk.

@@ -759,6 +759,24 @@ Array supply current over its design target
 Room in CI
 ----------
 
+Configurations at once on every core
+   make check first ran the array's configuration beside the 16-fuse IP's, each on every core,
+   so that the array's long single runs would not end CI on idle cores. The fresh-clone run of
+   0306d89 took 15 min 30 s and 108.1 CPU minutes, against 103.7 for b596600 run the same way
+   after it. With two runs on a core, each run took more CPU as well: the 96 runs of 48 mc
+   samples, made twice at once on every core, took 2.04 s and 1.98 s of CPU a run, against
+   1.83 s and 1.78 s made alone. The configurations now run one after another, the array's first, and the same code
+   took 16 min 32 s and 94.3 CPU minutes.
+
+Array supply bench too slow for CI
+   The whole array on the sequencer's view of 5716 MOSFETs took about 24 CPU minutes a run, so
+   the supply row had left CI. Its bench now holds rows 2 to 15 as the read bench does, and
+   reads a view of the sequencer written from a gate-level run of the bench's own stimulus:
+   the 100 cells whose outputs move stay on the kit's transistors, the 395 that the window
+   clocks without moving their outputs are 45 copies at m = their count, and the 1186 static
+   cells are their leakage, 176 nA. It took 182 s of CPU in the fresh-clone run of 90547ec and
+   read 521.6 uA, against 524.3 uA of the whole array on the whole view (make array-supply).
+
 Trapezoidal steps in the access bench
    Plain trapezoidal steps in place of gear shortened an access run, but moved its read history
    by about 20% of the 20 mV margin against the gear run, so the access bench keeps gear and its

@@ -84,8 +84,8 @@ otherwise.
 | pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | every corner |
 | access time (access_time) | at most 20 ns | 13.39 ns | slow, 0.9 V, -40 C |
 | misreads over mismatch (mismatch_reads) | 0 | 0 in 400 samples | slow, -40 C and 105 C |
-| offset sigma, share of Iref (offset_sigma) | at most 6% | 3.25% (-40 C), 2.56% (105 C) | slow |
-| selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0757 V | fast, 1.32 V, 105 C |
+| offset sigma, share of Iref (offset_sigma) | at most 6% | 2.93% (-40 C), 2.33% (105 C) | slow |
+| selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0759 V | fast, 1.32 V, 105 C |
 | forward junction current (junction_current) | at most 2 uA | 0.055 uA | fast, 1.32 V, 105 C |
 | supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 440 uA | tt, 1.2 V, 27 C |
 | mirror VSG (own row mirror_vsg) | at most 0.47 V | 0.425 V | slow, 0.9 V, -40 C |
@@ -98,7 +98,7 @@ otherwise.
 | core reads on a bench column (core_reads) | 0 misreads | 0 at each corner | every corner |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | 0 errors, match | sense_core |
 | model against transistors, access time (model_agreement) | at most 15% | 2.65% | sf |
-| model against transistors, decision time (own row model_decision) | at most 15% | 5.63% | fast |
+| model against transistors, decision time (own row model_decision) | at most 15% | 5.40% | fast |
 | model's trip resistance (own row model_trip) | 408 to 735 ohm | 503 to 604 ohm | fast to slow |
 | model's misreads on the access reads (own row model_misreads) | 0 | 0 | every corner |
 | sequencer's bench around the model (logic_bench) | 0 failures | 0 | RTL |
@@ -111,13 +111,13 @@ otherwise.
 | row gap, vprog grounded (own row row_gap_grounded) | at least 0 ns | 0.59 ns | fast |
 | row gap, vprog 3.6 V (own row row_gap_vprog_high) | at least 0 ns | 3.48 ns | slow |
 | program current after the header settles (own row program_current) | 8 to 16 mA | 8.55 to 14.73 mA | slow, 105 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
-| program current over mismatch (own rows program_mc_low, program_mc_high) | 8 to 16 mA on every sample | 8.54 to 8.81 mA; 14.19 to 15.00 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C (105 C at the last landing), 12 uA, 100 ohm |
+| program current over mismatch (own rows program_mc_low, program_mc_high) | 8 to 16 mA on every sample | 8.54 to 8.81 mA; 14.19 to 15.00 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
 | most loaded unselected fuse during the pulse (own row unselected_current) | at most 10 uA | 0.083 uA | fast, 105 C |
 | overstress, lv, program run (own row program_overstress_lv) | at most 1.45 V | 1.359 V | fast, 105 C: the header's xnc, n2 to vss |
 | overstress, hv, program run (own row program_overstress_hv) | at most 3.96 V | 3.732 V | fast, -40 C: the wordline supply's xvs, vprog_on to vprog |
 | misreads of the programmed row and its neighbours (own row program_misreads) | 0 | 0 | every run |
 | vwl back before the walk, program with vprog 3.6 V (own row program_vwl_margin) | at least 0 ns | 73.7 ns | slow |
-| current into VDD entering program (own rows program_entry_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0.079 mA, 0.0093 pC | fast, -40 C, 8 uA, 100 ohm (the whole IP: 0.058 mA, 0.0098 pC) |
+| current into VDD entering program (own rows program_entry_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0.081 mA, 0.0094 pC | fast, -40 C, 8 uA, 300 ohm |
 | reset in the pulse: current into VDD (own rows reset_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | fast and sf, vprog 3.6 V |
 | reset in the pulse: overstress (own rows reset_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.347 V, 3.726 V | fast |
 | reset in the pulse: vwl back before the walk (own row reset_vwl_margin) | at least 0 ns | 88.1 ns | sf |
@@ -152,23 +152,31 @@ and make array-walk reads the whole array's whole walk.
 |---|---|---|---|
 | pattern read, typical (array_read_typical) | 0 misreads | 0 | tt |
 | pattern read, every corner (array_read_pattern) | 0 misreads | 0 at each corner | every corner |
-| access time, select edge to valid data, every read timed (own row array_access_time) | at most 20 ns (design target 16 ns) | 13.31 ns, the first read of row 0 | slow, 0.9 V, -40 C |
-| selected-fuse voltage with the select's kick (own rows array_fuse_voltage_hot, _cold) | at most 0.1 V | 0.0830 V; 0.0804 V | fast, 105 C; fast, -40 C |
-| column gap, vprog at the corner's value and grounded (own rows array_column_gap, _grounded) | at least 0 ns | 0.280 ns; 0.279 ns | fast |
+| access time, select edge to valid data, every read timed (own row array_access_time) | at most 20 ns (design target 16 ns) | 13.41 ns, the first read of row 0 | slow, 0.9 V, -40 C |
+| selected-fuse voltage with the select's kick (own rows array_fuse_voltage_hot, _cold) | at most 0.1 V | 0.0835 V; 0.0791 V | fast, 105 C; fast, -40 C |
+| column gap, vprog at the corner's value and grounded (own rows array_column_gap, _grounded) | at least 0 ns | 0.291 ns; 0.291 ns | fast |
 | row gap, sixteen gates a row (own rows array_row_gap, _grounded) | at least 0 ns | 0.699 ns; 0.699 ns | fast |
 | vwl from VDD at each row's first strobe (own rows array_vwl_strobe, _grounded) | at most 5% | 0.076%; 0.076% | slow |
 | access bench misreads (own rows array_access_misreads, _grounded) | 0 | 0 | every corner |
-| misreads over 50 mismatch samples (own row array_mismatch_reads) | 0 | 0, least sense signal 54.7 mV, offset sigma 3.22% | slow, -40 C |
-| program current after the header settles, far column (own rows array_program_current_low, _high) | 8 to 16 mA | 8.50 mA; 14.59 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
+| misreads over 50 mismatch samples (own row array_mismatch_reads) | 0 | 0, least sense signal 54.9 mV, offset sigma 3.22% | slow, -40 C |
+| program current after the header settles, far column (own rows array_program_current_low, _high) | 8 to 16 mA | 8.52 mA; 14.59 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
 | largest program current over the pulse (own row array_program_peak) | at most 16 mA | 14.59 mA | fast, -40 C, 12 uA, 100 ohm |
-| pulse start to the current settled within 2% (own row array_program_settle) | at most 250 ns | 116.3 ns | slow, -40 C, 8 uA, 300 ohm |
-| most loaded fuse of another column during the pulse (own row array_program_other_columns) | at most 10 uA | 5.85 uA | fast, -40 C, 12 uA, 100 ohm |
-| most loaded other fuse of the programmed column (own row array_program_unselected) | at most 10 uA | 0.065 uA | fast, -40 C, 12 uA, 100 ohm |
+| pulse start to the current settled within 2% (own row array_program_settle) | at most 250 ns | 117.5 ns | slow, -40 C, 8 uA, 300 ohm |
+| most loaded fuse of another column during the pulse (own row array_program_other_columns) | at most 10 uA | 5.84 uA | fast, -40 C, 12 uA, 100 ohm |
+| most loaded other fuse of the programmed column (own row array_program_unselected) | at most 10 uA | 0.069 uA | fast, -40 C, 12 uA, 100 ohm |
 | overstress in the program run (own rows array_program_overstress_lv, _hv, _lv_sf, _hv_sf) | at most 1.45 V, 3.96 V | 1.382 V, 3.732 V; 1.055 V, 3.688 V | fast, -40 C; sf, vprog 3.6 V |
+| every lv device of every column select in the program run (own row array_select_stress) | at most 1.45 V (design target 1.38 V) | 1.363 V | fast, -40 C, 12 uA, 100 ohm |
 | misreads of the two-row walk after the pulse (own rows array_program_misreads_low, _high, _sf) | 0 | 0 | every run |
-| vwl back before the walk's first row (own rows array_program_vwl_margin, _low) | at least 0 ns (design target 30 ns) | 62.7 ns; 51.8 ns | sf, vprog 3.6 V; slow |
+| vwl back before the walk's first row (own rows array_program_vwl_margin, _low) | at least 0 ns (design target 30 ns) | 32.3 ns (62.3 ns at sf); 51.5 ns | slow, vprog 3.6 V; slow, 8 uA, 300 ohm |
 | current into VDD entering program (own rows array_program_entry_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | fast, -40 C |
-| array's model against transistors, access time (array_model_agreement) | at most 15% | 2.66% | sf |
+| program current over 200 mismatch samples at each end, far column (own rows array_program_mc_low, _high) | 8 to 16 mA on every sample | 8.50 to 8.77 mA; 14.14 to 14.96 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
+| reset in the pulse: current into VDD (own rows array_reset_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | fast and sf, vprog 3.6 V |
+| reset in the pulse: overstress (own rows array_reset_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.372 V, 3.725 V | fast, vprog 3.6 V |
+| reset in the pulse: vwl back before the walk (own row array_reset_vwl_margin) | at least 0 ns | 69.2 ns | sf, vprog 3.6 V |
+| largest fuse current and output voltage, vprog before VDD (own rows array_vprog_first_fuses, _outputs) | at most 10 uA, 0.3 V | 2.11 uA; 0.068 V | tt; slow |
+| overstress, vprog before VDD (own rows array_vprog_first_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.320 V, 3.602 V | fast; slow |
+| supply current at 50 MHz, all fuses at 300 ohm (own row array_supply_current) | at most 560 uA (design target 450 uA) | 521.6 uA, the lean bench | tt, 1.2 V, 27 C |
+| array's model against transistors, access time (array_model_agreement) | at most 15% | 2.67% | sf |
 | model's walk of all 256 bits after one program (array_model misreads) | 0 | 0 | every corner |
 | array sequencer's bench around the model (array_logic_bench) | 0 failures | 0 | RTL |
 | unknown outputs after reset (array_logic_reset) | 0 | 0 | RTL |
@@ -179,29 +187,41 @@ Recorded outside CI, by the make targets named:
 
 | figure | limit | record | worst at |
 |---|---|---|---|
-| the whole 274-cycle walk of the whole array on transistors (make array-walk, doc/array_walk.rst) | 0 misreads | 0 misreads at both, done 5505.1 ns after the release, 2866 s and 2727 s of one core | tt; slow |
+| the whole 274-cycle walk of the whole array on transistors, word set 0 and two sets of random words (make array-walk, doc/array_walk.rst) | 0 misreads | 0 misreads in each of the four runs, done 5505.1 ns after the release, 1867 to 2014 s of one core each | tt and slow on set 0; slow on sets 1 and 2 |
 | the reduced array against the whole one, the same walk (make array-compare, doc/array_reduced.rst) | | sense signal within 0.3 mV, gates' rise within 0.03 ns, 0 misreads on both | slow |
-| program current over 200 mismatch samples at each end, far column (make array-program-mc, doc/array_program_mc.rst) | 8 to 16 mA | 8.4988 to 14.9621 mA, 6.2% over 8 mA and 6.5% under 16 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
-| read over 200 mismatch samples at each temperature (make array-mc, doc/array_mc.rst) | 0 misreads, offset sigma at most 6% | 0; 2.99% (-40 C), 2.38% (105 C); least sense signal 53.7 mV | slow |
-| supply current at 50 MHz, the sequencer on kit transistors (make array-supply; split by block in doc/supply_breakdown.rst) | at most 560 uA (design target 450 uA) | 524.2 uA | tt, 1.2 V, 27 C |
+| read over 200 mismatch samples at each temperature, and 40 at fast with the column gap (make array-mc, doc/array_mc.rst) | 0 misreads, offset sigma at most 6%, column gap at least 0 ns | 0; 2.99% (-40 C), 2.38% (105 C); least sense signal 54.1 mV; least column gap 0.274 ns over the 40 samples | slow; fast, 105 C |
+| supply current at 50 MHz, the whole array and the sequencer's whole view on kit transistors (make array-supply; split by block in doc/supply_breakdown.rst) | at most 560 uA (design target 450 uA) | 524.3 uA, 0.5% over the lean bench of the CI row | tt, 1.2 V, 27 C |
 | full-length program of fuse (1, 15) and the whole walk after it, whole array (make array-program, doc/array_program.rst) | the program rows' limits | 9.02 to 10.80 mA, 0 misreads, 1.383 V lv, 3.725 V hv | slow; fast |
-| reset in the pulse, fast and sf with vprog 3.6 V, and vprog before VDD, every corner (make array-mode-changes, doc/array_mode_changes.rst) | 0.1 mA, 1 pC into VDD; 1.45 V lv, 3.96 V hv; vwl back at least 0 ns before the walk; 10 uA in a fuse, 0.3 V on an output | 0 mA, 0 pC; 1.372 V, 3.725 V; 69.1 ns; 2.12 uA, 0.068 V | fast; sf; tt; slow |
-| offset on the merged core netlist against Magic's, 200 samples of seed 777 (make offset-netlists, doc/offset_netlists.rst) | | sigma 3.210% and 3.132%, mean -4.782% and -4.112% | slow, -40 C |
+| offset on the merged core netlist against Magic's, 200 samples of seed 777 (make offset-netlists, doc/offset_netlists.rst) | | sigma 3.294% and 3.134%, mean -4.446% and -4.409% | slow, -40 C |
 
 Both planted faults are caught: a column select's driver with its strong and weak devices
-swapped, which makes before it breaks, gives a column gap of -0.086 ns at fast, and the shadow
+swapped, which makes before it breaks, gives a column gap of -0.094 ns at fast, and the shadow
 index transposed against the program address fails 44 checks of the array's logic bench.
 
 - The lv overstress of the program run at fast, -40 C is 1.382 V on wl_supply's xpn2, 0.2% over
   the 1.38 V design target and under the 1.45 V limit.
-- The 5.85 uA in a fuse of another column during the pulse comes from the program current's
+- The 5.84 uA in a fuse of another column during the pulse comes from the program current's
   drop along the vss bus, about 2.4 mV at column 13, which drives the programmed row's fuse of
   each other column through its hold.
-- At fast, -40 C the column select's delayed enable is kicked to 1.74 V for about 80 ps when
-  col falls, so an lv NMOS of the select's driver sees 1.79 V. The driver sees only VDD, so no
-  overstress row covers it, and it stands in signoff/pending (column_select_kick).
-- The supply current is 74 uA over its design target, because the sequencer draws 195 uA where
-  the estimate allows about 118 uA (doc/supply_breakdown.rst), and stands in signoff/pending.
+- The column select's delay sits on a node of its own, so the fall of col no longer kicks the
+  enable above VDD: its lv devices reach 1.363 V at fast, -40 C (1.79 V before). The select
+  turns on a little later, which moved the access time at slow from 13.31 ns to 13.41 ns and
+  the column gap at fast from 0.280 ns to 0.291 ns.
+- The supply row reads the lean bench: the read bench's array, with rows 2 to 15 lumped, and a
+  view of the sequencer that keeps on the kit's transistors only the 100 cells that the window
+  switches, the 395 that it clocks without moving their outputs as 45 copies, and the rest as
+  their leakage. make array-supply runs the whole array on the whole view (about 24 CPU
+  minutes). The current is over its 450 uA design target, because the sequencer draws about
+  195 uA where the estimate allows about 118 uA (doc/supply_breakdown.rst).
+
+### Open items
+
+signoff/pending, which CI prints, holds two rows:
+
+| key | what stands open |
+|---|---|
+| low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: at -40 C each of the 200 samples misreads the 300 ohm read, because the hv row is still rising at the strobe; the row gates nothing |
+| program_path_layout | the fuse column, the row drivers, wl_supply, the header, the column selects and the array's row drivers are schematics with estimated wire loads, and the array's program wires are resistors from a floorplan, not drawn yet |
 
 ## Getting started
 
@@ -227,7 +247,7 @@ the CPU time of commit b596600 run the same way on the same machine (see Run tim
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: builds everything, runs pytest on every core and the logic benches, then `signoff run` on signoff/otter_fuse_array.toml beside signoff/otter_fuse.toml and signoff/sense_core.toml one after the other, prints the three reports and signoff/pending, and fails when a run did not pass |
+| `make check` | the test command: builds everything, runs pytest on every core and the logic benches, then `signoff run` on signoff/otter_fuse_array.toml, signoff/sense_core.toml and signoff/otter_fuse.toml, the array's first for its long single runs, prints signoff/pending, and fails when a run did not pass |
 | `make tables` | gm/ID, fT, delay and junction tables of sg13_lv NMOS, PMOS and gate-well-tied PMOS at tt and ss (doc/tables.md) |
 | `make size` | first-cut sizes for 0.9 V at the slow corner from those tables |
 | `make sim CORNER=slow VDD=0.9 T=-40` | reads 0xA5C3 and its complement through the whole circuit and prints q and the misreads (typical corner by default) |
