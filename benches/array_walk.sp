@@ -20,10 +20,9 @@ vprogn prog 0 0
 vaddr addr 0 0
 
 * STEP BREAK
-* A breakpoint 1 ns after every falling clock edge. After the strobe's bridge edge the steps
-* grow the same way in every read, to 0.27 ns from 1.21 ns, and at slow a clear 1-to-0 decision
-* starts the SR latch's flip inside that step, where Newton failed on every retry down to the
-* least step (timestep too small at 3.80 us on word set 2). The flip now starts on a new step.
+* A breakpoint 1 ns after every falling clock edge, so that the SR latch's flip after each
+* strobe starts on a short step. A flip that started inside a step grown since the strobe once
+* failed Newton down to the least step at slow (timestep too small at 3.80 us on word set 2).
 vbreak break 0 pwl(0 0 21.05n 0 41.05n 0) r=21.05n
 rbreak break 0 1k
 

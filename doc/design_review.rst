@@ -475,10 +475,12 @@ and 14 name runs of the drawn and extracted core.
        words, in the SR latch's flip after a clear decision.
      - medium
      - The walk deck sets a breakpoint 1 ns after every falling clock edge, so that the latch's
-       flip after each strobe starts on a fresh step, where the step grown since the strobe had
-       left Newton no step to retry on.
+       flip after each strobe starts on a short step rather than inside one grown since the
+       strobe. A run of this work stopped the same way at 3.80 us on word set 2; without the
+       breakpoint that set later ran to 4.0 us in the build of 1ff0fb7, so the stop did not
+       recur there (doc/failures.rst).
      - make array-walk at tt and slow on word set 0 and at slow on two sets of random words
-       (doc/array_walk.rst).
+       (doc/array_walk.rst), every run through to done with 0 misreads.
 
 Changes to the plan
 -------------------

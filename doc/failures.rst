@@ -759,6 +759,17 @@ Array supply current over its design target
 Room in CI
 ----------
 
+CI's CPU time against b596600 on a drifting machine
+   With every row back in CI, three ways of running it were each measured beside b596600 on the
+   same machine: the configurations in two lanes at once (0306d89, 1.04 times), one after
+   another with the array's first (90547ec, 0.91 times), and the same code with its documents
+   (1ff0fb7, 1.12 times in one pair, and 1.03 and 0.96 times beside the b596600 runs before
+   and after a second run). The machine's speed moved by up to two times within the hour, so pairs of
+   runs of the same code differ by more than the 10% that the budget allows: the array_read deck
+   took a median of 60.4 s of CPU a run at 12:27 and 124.1 s at 14:02. The levers tried beyond
+   the leaner decks (the next notes) moved figures and were dropped, so the limit of 1.0 times
+   stands open in signoff/pending with its pairs.
+
 Configurations at once on every core
    make check first ran the array's configuration beside the 16-fuse IP's, each on every core,
    so that the array's long single runs would not end CI on idle cores. The fresh-clone run of
@@ -776,6 +787,19 @@ Array supply bench too slow for CI
    clocks without moving their outputs are 45 copies at m = their count, and the 1186 static
    cells are their leakage, 176 nA. It took 182 s of CPU in the fresh-clone run of 90547ec and
    read 521.6 uA, against 524.3 uA of the whole array on the whole view (make array-supply).
+
+Whole walk stopped by a timestep too small
+   The whole walk of the whole array at slow stopped with a timestep too small on other words
+   than set 0's: at 1.52 us, about 1.3 ns after a strobe in row 4, in one run of the plan's
+   review, and at 3.80 us on word set 2 in a run of this work, both at reltol 1e-3. In the
+   record of the first, the read was a clear 0 and the SR latch was flipping, and in every read
+   the step had grown since the strobe, so the flip started inside a long step and Newton
+   failed down to the least step. The walk deck now sets a breakpoint 1 ns after every falling
+   clock edge, so that each flip starts on a short step, at no tolerance's cost. With it the
+   walk ran through at tt and slow on set 0 and at slow on sets 1 and 2 (make array-walk, 1867 to
+   2014 s a run). The same deck without the breakpoint later ran word set 2 at slow to 4.0 us
+   with no stop in the build of 1ff0fb7, so the stop is not reproduced there, and the
+   breakpoint stays as the guard that the record was made with.
 
 Trapezoidal steps in the access bench
    Plain trapezoidal steps in place of gear shortened an access run, but moved its read history

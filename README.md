@@ -72,7 +72,7 @@ programs.
 
 Every figure is on the sense core as drawn and extracted, with its parallel fingers merged,
 and with every other cell as a schematic. This commit's figures come from the `.ci/run` of
-commit 2889e47 on a fresh clone (`signoff run` on each configuration), unless a row names a make
+commit 1ff0fb7 on a fresh clone (`signoff run` on each configuration), unless a row names a make
 target. The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says
 otherwise.
 
@@ -216,11 +216,12 @@ index transposed against the program address fails 44 checks of the array's logi
 
 ### Open items
 
-signoff/pending, which CI prints, holds two rows:
+signoff/pending, which CI prints, holds three rows:
 
 | key | what stands open |
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: at -40 C each of the 200 samples misreads the 300 ohm read, because the hv row is still rising at the strobe; the row gates nothing |
+| ci_cpu_budget | CI's CPU time was 0.91 to 1.12 times that of b596600 beside it on this machine (see Run time), against a limit of 1.0 times for this work and the project's 1.1 |
 | program_path_layout | the fuse column, the row drivers, wl_supply, the header, the column selects and the array's row drivers are schematics with estimated wire loads, and the array's program wires are resistors from a floorplan, not drawn yet |
 
 ## Getting started
@@ -286,62 +287,83 @@ signoff/pending.
 ## Run time
 
 The whole of `.ci/run` on a fresh clone, with an empty HOME, CI=true and a read-only copy of the
-shared folder beside it, was run on one machine for this work and for commit b596600, one after
-the other, as the runs' own last lines print them:
+shared folder beside it, was run on one machine for this work, for commit b596600 and for
+9937717 (the last landing), one after another, as the runs' own last lines print them:
 
 | run | started | wall time | CPU time | against the b596600 run beside it |
 |---|---|---|---|---|
-| cf31a24, the array's model, logic bench and flow in CI | 23:32 | 27 min 56 s | 187.7 min | 1.12 times |
-| b596600 | 00:06 | 25 min 41 s | 167.2 min | |
-| 2889e47, the array's mode-change benches out of CI (this commit's figures) | 00:57 | 34 min 44 s | 200.4 min | 1.09 times |
-| b596600 | 01:32 | 33 min 50 s | 184.0 min | |
+| 0306d89, the three configurations at once in two lanes on every core | 11:45 | 15 min 30 s | 108.1 min | 1.04 times |
+| b596600 | 12:00 | 15 min 53 s | 103.7 min | |
+| 90547ec, the configurations one after another, the array's first | 12:23 | 16 min 32 s | 94.3 min | 0.91 times the b596600 run of 12:00 |
+| 9937717 | 13:42 | 18 min 07 s | 119.7 min | |
+| 1ff0fb7 (this commit's figures) | 14:01 | 21 min 41 s | 121.4 min | 1.12 times |
+| b596600 | 14:22 | 16 min 53 s | 108.0 min | |
+| 1ff0fb7 again | 14:39 | 20 min 26 s | 110.8 min | 1.03 times the b596600 run of 14:22, 0.96 times that of 15:00 |
+| b596600 | 15:00 | 17 min 48 s | 115.5 min | |
 
-CI allows 1.1 times the CPU time of b596600 run the same way on the same machine, and aims at 30
-minutes on 8 cores. Machines of this kind differ by two times and more, and this one by more than
-10% from one run to the next: in the run of 2889e47 the benches that neither commit changed took
-up to 60% longer than in the run of cf31a24 (array_access 37.7 s a run against 21.9 s), most of
-it in the run's last ten minutes. cf31a24 took 1.12 times the b596600 run beside it, and 2889e47
-takes out of CI the seven mode-change runs of the array (about 7 CPU minutes in the run of
-cf31a24) and the numpy import of the 400 program mismatch posts (about 1 CPU minute). It took
-1.09 times the b596600 run beside it, within the 1.1 times, and its wall time of 34 min 44 s is
-over the 30 minutes that CI aims at, as was the 33 min 50 s of that b596600 run. Each bench's
-runs below are timed from the command file to the end of the post's log, and summed; they ran
-eight at a time.
+CI allows 1.1 times the CPU time of b596600 run the same way on the same machine, this work aims
+at 1.0 times and at 0.9 as its design target, and CI aims at 30 minutes on 8 cores. The machine's
+speed moved by up to two times within the hour: the same array_read deck took a median of
+60.4 s of CPU a run at 12:27 and 124.1 s at 14:02, and the array_read deck of b596600 147.7 s at
+12:13 and 214.3 s at 14:33, so one pair of runs can differ from the next by more than the margin
+that it is judged on. The runs of 90547ec and 1ff0fb7 differ only in documents and records.
 
-| bench | configuration | runs in CI | time each | sum | b596600 at 01:32 |
-|---|---|---|---|---|---|
-| mc | otter_fuse | 800 samples | 4.0 s median, 7.8 s at most | 3235 s | 4275 s |
-| array_read | otter_fuse_array | 5 corners | 318.0 s median, 329.5 s at most | 1576 s | 1588 s |
-| program | otter_fuse | 42 | 33.1 s median, 47.7 s at most | 1400 s | 1797 s |
-| access | otter_fuse | 31 | 39.6 s median, 46.3 s at most | 1214 s | 1677 s |
-| array_program | otter_fuse_array | 3 | 373.2 s median, 393.6 s at most | 1125 s |  |
-| read | otter_fuse | 5 corners | 140.5 s median, 148.5 s at most | 700 s | 920 s |
-| array_flow | otter_fuse_array | 1 | 630.3 s | 630 s |  |
-| array_mc | otter_fuse_array | 50 samples | 11.0 s median, 15.8 s at most | 569 s |  |
-| program_mc | otter_fuse | 400 samples | 1.3 s median, 2.5 s at most | 522 s | 620 s |
-| array_access | otter_fuse_array | 11 | 37.7 s median, 45.3 s at most | 407 s | 274 s |
-| array_model | otter_fuse_array | 5 corners | 58.7 s median, 61.7 s at most | 287 s |  |
-| supply | otter_fuse | 1 | 266.8 s | 267 s | 378 s |
-| model | otter_fuse | 5 corners | 50.8 s median, 52.0 s at most | 247 s | 427 s |
-| flow | otter_fuse | 1 | 192.0 s | 192 s | 412 s |
-| vprog_first | otter_fuse | 5 corners | 34.4 s median, 39.9 s at most | 172 s | 204 s |
-| program_reset | otter_fuse | 2 | 44.5 s median | 89 s | 66 s |
-| core | sense_core | 5 corners | 13.5 s median, 15.7 s at most | 69 s | 71 s |
-| array_logic | otter_fuse_array | 1 | 63.0 s | 63 s |  |
-| model_dc | otter_fuse | 5 corners | 2.2 s median, 2.3 s at most | 11 s | 15 s |
-| array_reset | otter_fuse_array | 1 | 2.2 s | 2 s |  |
-| reset | otter_fuse | 1 | 0.7 s | 1 s | 1 s |
-| logic | otter_fuse | 1 | 0.4 s | 0 s | 1 s |
+The table below gives each bench's CPU time in three of those runs: the sum over its runs of
+each ngspice process's user and system time, taken by a wrapper around ngspice on PATH that wrote them
+beside each run folder (the runs of b596600 were made without it). The last column is the
+deck against its earlier version, timed pair by pair with farm-bench on this machine as the
+median of its paired runs. Returning runs are marked new.
 
-What does not fit in CI, and is a recorded make target written down in signoff/pending:
-- the array's reset in the pulse and vprog before VDD, seven runs of about 7 CPU minutes (make
-  array-mode-changes);
-- array_program_mc, 400 samples of about 7 CPU minutes (make array-program-mc);
-- array_supply, one run of about 24 CPU minutes (make array-supply, make supply-breakdown).
+| bench | configuration | runs | 9937717 at 13:42 | 90547ec at 12:23 | 1ff0fb7 at 14:01 | deck against its earlier version |
+|---|---|---|---|---|---|---|
+| mc | otter_fuse | 800 | 1725 s | 1530 s | 1697 s | 0.885 |
+| array_read | otter_fuse_array | 5 | 705 s | 302 s | 623 s | 0.912, and 0.934 over its first 240 ns for the reduced sequencer view |
+| array_program | otter_fuse_array | 4 (3 in 9937717) | 568 s | 248 s | 590 s | 0.663 |
+| access | otter_fuse | 31 | 615 s | 534 s | 578 s | 0.75 |
+| program | otter_fuse | 42 | 720 s | 686 s | 500 s | 0.80 |
+| read | otter_fuse | 5 | 403 s | 313 s | 421 s | unchanged |
+| array_supply_lean (new) | otter_fuse_array | 1 | not in CI | 182 s | 315 s | a new deck; in one run each, 307 s on the reduced array against 448 s on the whole one |
+| array_program_mc (new) | otter_fuse_array | 400 | not in CI | 129 s | 259 s | 0.918 |
+| array_mc | otter_fuse_array | 50 | 250 s | 110 s | 216 s | 0.928 |
+| supply | otter_fuse | 1 | 191 s | 190 s | 208 s | 0.95 |
+| program_mc | otter_fuse | 400 | 211 s | 229 s | 182 s | unchanged |
+| model | otter_fuse | 15 | 147 s | 141 s | 150 s | 0.839 |
+| array_access | otter_fuse_array | 11 | 171 s | 46 s | 100 s | 0.530 |
+| array_model | otter_fuse_array | 25 | 117 s | 53 s | 99 s | 0.881 |
+| array_program_reset (new) | otter_fuse_array | 2 | not in CI | 28 s | 65 s | 0.594 |
+| array_vprog_first (new) | otter_fuse_array | 5 | not in CI | 26 s | 55 s | 0.293 |
+| vprog_first | otter_fuse | 5 | 95 s | 55 s | 37 s | 0.583 |
+| core | sense_core | 5 | 36 s | 19 s | 36 s | unchanged |
+| access, faults | otter_fuse | 3 | 60 s | 62 s | 36 s | 0.75 |
+| array_access, faults | otter_fuse_array | 5 | 65 s | 21 s | 32 s | 0.530 |
+| program_reset | otter_fuse | 2 | 33 s | 23 s | 16 s | 0.556 |
+| model_dc | otter_fuse | 5 | 6 s | 5 s | 5 s | unchanged |
+| model_dc, faults | otter_fuse | 5 | 6 s | 6 s | 4 s | unchanged |
+| every ngspice run | | | 6122 s | 4937 s | 6222 s | |
 
-The longer records are make targets too: the whole array's walk (make array-walk, about 47
-minutes of one core a corner), the full-length programs (make program, make array-program), the
-200-sample array_mc runs (make array-mc), the reduced array against the whole one (make
+The returning runs (array_program_mc, array_program_reset, array_vprog_first, array_supply_lean
+and the slow run of array_program, counted at that deck's median) took 842 s of CPU in the run
+of 1ff0fb7 at 14:01, and the benches that were made leaner took 594 s less than in the run of
+9937717 before it, so the ngspice runs took 6222 s against 6122 s. The rest of CI (build, pytest, logic benches, posts, the flows and the
+models' Icarus runs) took about 1060 s in both. In the run of 90547ec, in a faster hour, the
+returning runs took 427 s and every ngspice run 4937 s.
+
+Every figure that a leaner deck touches was compared with the CI run of 9937717 (the README of
+that commit). These moved by more than 1% of their margin:
+
+| figure | 9937717 | this commit | share of the margin | reason |
+|---|---|---|---|---|
+| offset_sigma, -40 C; 105 C | 3.25%; 2.56% | 2.93%; 2.33% | 11%; 7% | the mc deck places the core first, so every sample draws its mismatch in another order (doc/failures.rst) |
+| program_entry_reverse_current | 0.079 mA | 0.081 mA | 9% | the program deck's idle rows in one driver and its shorter window |
+| model_decision | 5.63% | 5.40% | 2.5% | the access deck's header read state and lumped idle rows move the transistors' decision time |
+| array_fuse_voltage_hot | 0.0830 V | 0.0835 V | 3% | the revised column select and the idle selects' gates on one held node |
+| array_program_current_low | 8.50 mA | 8.52 mA | 2.7% | steps of up to 5 ns move the settled window by up to a step |
+| array_access_time | 13.31 ns | 13.41 ns | 1.5% | the revised select turns on later (not a saving) |
+
+The longer records are make targets: the whole array's walk (make array-walk, about 32 minutes
+of one core a run, four runs), the full-length programs (make program, make array-program), the
+200-sample array_mc runs (make array-mc), the whole array's supply on the whole view (make
+array-supply, about 24 CPU minutes), the reduced array against the whole one (make
 array-compare) and the offset on both core netlists (make offset-netlists).
 
 ## Where the rest is
