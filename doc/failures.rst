@@ -763,8 +763,7 @@ CI's CPU time against b596600 on a drifting machine
    With every row back in CI, three ways of running it were each measured beside b596600 on the
    same machine: the configurations in two lanes at once (0306d89, 1.04 times), one after
    another with the array's first (90547ec, 0.91 times), and the same code with its documents
-   (1ff0fb7, 1.12 times in one pair, and 1.03 and 0.96 times beside the b596600 runs before
-   and after a second run). The machine's speed moved by up to two times within the hour, so pairs of
+   (1ff0fb7 and b74b19d: 1.12, 1.03, 0.96, 0.88 and 0.96 times in five pairs). The machine's speed moved by up to two times within the hour, so pairs of
    runs of the same code differ by more than the 10% that the budget allows: the array_read deck
    took a median of 60.4 s of CPU a run at 12:27 and 124.1 s at 14:02. The levers tried beyond
    the leaner decks (the next notes) moved figures and were dropped, so the limit of 1.0 times

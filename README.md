@@ -221,7 +221,7 @@ signoff/pending, which CI prints, holds three rows:
 | key | what stands open |
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: at -40 C each of the 200 samples misreads the 300 ohm read, because the hv row is still rising at the strobe; the row gates nothing |
-| ci_cpu_budget | CI's CPU time was 0.91 to 1.12 times that of b596600 beside it on this machine (see Run time), against a limit of 1.0 times for this work and the project's 1.1 |
+| ci_cpu_budget | CI's CPU time was 0.88 to 1.12 times that of b596600 beside it on this machine (see Run time), against a limit of 1.0 times for this work and the project's 1.1 |
 | program_path_layout | the fuse column, the row drivers, wl_supply, the header, the column selects and the array's row drivers are schematics with estimated wire loads, and the array's program wires are resistors from a floorplan, not drawn yet |
 
 ## Getting started
@@ -300,13 +300,16 @@ shared folder beside it, was run on one machine for this work, for commit b59660
 | b596600 | 14:22 | 16 min 53 s | 108.0 min | |
 | 1ff0fb7 again | 14:39 | 20 min 26 s | 110.8 min | 1.03 times the b596600 run of 14:22, 0.96 times that of 15:00 |
 | b596600 | 15:00 | 17 min 48 s | 115.5 min | |
+| b74b19d, 1ff0fb7 with these tables, from a clone of main | 15:21 | 19 min 01 s | 101.3 min | 0.88 times the b596600 run of 15:00, 0.96 times that of 15:40 |
+| b596600 | 15:40 | 16 min 18 s | 105.2 min | |
 
 CI allows 1.1 times the CPU time of b596600 run the same way on the same machine, this work aims
 at 1.0 times and at 0.9 as its design target, and CI aims at 30 minutes on 8 cores. The machine's
 speed moved by up to two times within the hour: the same array_read deck took a median of
 60.4 s of CPU a run at 12:27 and 124.1 s at 14:02, and the array_read deck of b596600 147.7 s at
 12:13 and 214.3 s at 14:33, so one pair of runs can differ from the next by more than the margin
-that it is judged on. The runs of 90547ec and 1ff0fb7 differ only in documents and records.
+that it is judged on. The runs of 90547ec, 1ff0fb7 and b74b19d differ only in documents and records, so the same code
+made 0.91, 1.12, 1.03, 0.96, 0.88 and 0.96 times the b596600 runs beside it.
 
 The table below gives each bench's CPU time in three of those runs: the sum over its runs of
 each ngspice process's user and system time, taken by a wrapper around ngspice on PATH that wrote them
