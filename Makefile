@@ -343,6 +343,30 @@ array-mc: $(CORE_NETLIST)
 	    --command "$(ARRAY_MC_COLD)" --command "$(ARRAY_MC_HOT)" --command "$(ARRAY_MC_FAST)" \
 	    --record doc/array_mc.rst
 
+# MISMATCH ON UNUSED SEEDS
+# Not run in CI: mc and array_mc at slow, -40 C and 105 C, 200 samples each, on three seeds that
+# no configuration uses, one run after another on MC_SEEDS_JOBS cores. mc runs every sample at
+# 0.9 V and at 0.8 V. doc/mc_seeds.rst records every run with its CPU time, and the target fails
+# when a sample stops or misreads at 0.9 V.
+MC_SEEDS = 31 47 59
+MC_SEEDS_TEMPERATURES = -40 105
+MC_SEEDS_JOBS ?= 8
+MC_SEEDS_SIM = signoff sim -j $(MC_SEEDS_JOBS) --corner slow --samples 200
+MC_SEEDS_RUN = $(MC_SEEDS_SIM) $(if $(filter mc,$(1)),$(CONFIG),$(ARRAY_CONFIG)) $(1) --seed $(2) --at temp=$(3) \
+	--out build/mc_seeds/$(1)_$(2)_$(3)
+MC_SEEDS_CASES = $(foreach bench,mc array_mc,$(foreach seed,$(MC_SEEDS),$(foreach temp,$(MC_SEEDS_TEMPERATURES),$(bench):$(seed):$(temp))))
+mc_seeds_field = $(word $(2),$(subst :, ,$(1)))
+mc_seeds_command = $(call MC_SEEDS_RUN,$(call mc_seeds_field,$(1),1),$(call mc_seeds_field,$(1),2),$(call mc_seeds_field,$(1),3))
+
+.PHONY: mc-seeds
+mc-seeds: $(CORE_NETLIST)
+	mkdir -p build/mc_seeds
+	$(foreach case,$(MC_SEEDS_CASES),$(PYTHON) -m otter_fuse.mc_seeds_record time \
+	    build/mc_seeds/$(subst :,_,$(case)) -- $(call mc_seeds_command,$(case)) > build/mc_seeds_$(subst :,_,$(case)).log 2>&1;)
+	$(PYTHON) -m otter_fuse.mc_seeds_record \
+	    $(foreach case,$(MC_SEEDS_CASES),--run $(subst :, ,$(case)) build/mc_seeds/$(subst :,_,$(case)) 200) \
+	    $(foreach case,$(MC_SEEDS_CASES),--command "$(call mc_seeds_command,$(case))") --record doc/mc_seeds.rst
+
 # WHOLE WALK OF THE ARRAY
 # Not run in CI: the whole 274-cycle walk of the whole array, every row on transistors and the
 # sequencer at 16 rows, at tt and at slow on word set 0, and at slow on two sets of random words

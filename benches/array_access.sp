@@ -107,6 +107,10 @@ xsupply vsel mode rd vwl vdd vprog 0 wl_supply
 xprogram0 0 ren vprog bf0 vprog vdd vprog 0 column_program
 xprogram1 0 ren vprog bf1 vprog vdd vprog 0 column_program
 
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xcore.outp xcore.outn xcore.xlatch_q xcore.xlatch_qb decision_step
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -57,6 +57,10 @@ xip vdd 0 vprog clk rst_n prog addr addr addr addr addr addr addr addr ibias
 + q240 q241 q242 q243 q244 q245 q246 q247 q248 q249 q250 q251 q252 q253 q254 q255
 + done otter_fuse_array
 
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xip.xcore.outp xip.xcore.outn xip.xcore.xlatch_q xip.xcore.xlatch_qb decision_step
+
 .control
 set wr_singlescale
 set wr_vecnames

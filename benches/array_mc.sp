@@ -95,6 +95,10 @@ xmbo1 0 g1 0 0 sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=20
 xprogram0 0 ren vprog bf0 vprog vdd vprog 0 column_program_idle
 xprogram1 0 ren vprog bf1 vprog vdd vprog 0 column_program_idle
 
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xcore.outp xcore.outn xcore.xlatch_q xcore.xlatch_qb decision_step
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -9,17 +9,6 @@ CYCLES = 17                 # one row cycle and its sixteen column cycles
 LEAD = 1e-9                 # the window opens this long before a clock edge, where the IP is quiet
 
 
-def average_current(time, current, start, end):
-    """Mean of the current over [start, end], with the record cut at both ends."""
-    if start < time[0] or end > time[-1]:
-        raise measure.MeasureError(f"window {start:g} to {end:g} s is not inside the record "
-                                   f"{time[0]:g} to {time[-1]:g} s")
-    inside = (time > start) & (time < end)
-    points = numpy.concatenate(([start], time[inside], [end]))
-    values = numpy.interp(points, time, current)
-    return numpy.trapezoid(values, points) / (end - start)
-
-
 def supply_window(wave, vdd):
     """Seventeen clock periods from just before the edge that selects column 0 of row 0."""
     time = wave["time"]
@@ -57,7 +46,7 @@ def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     wave = measure.read_wrdata(os.path.join(folder, "array_supply.txt"))
     start, end = supply_window(wave, vdd)
-    current = -average_current(wave["time"], wave["i(vdd)"], start, end)
+    current = -measure.span_mean(wave["time"], wave["i(vdd)"], start, end)
     measure.print_figure("idd_ua", current, unit="uA")
     measure.print_figure("window_start_ns", start, unit="ns")
 

@@ -19,13 +19,6 @@ rrst rsts rst_n 1k
 vprogn prog 0 0
 vaddr addr 0 0
 
-* STEP BREAK
-* A breakpoint 1 ns after every falling clock edge, so that the SR latch's flip after each
-* strobe starts on a short step. A flip that started inside a step grown since the strobe once
-* failed Newton down to the least step at slow (timestep too small at 3.80 us on word set 2).
-vbreak break 0 pwl(0 0 21.05n 0 41.05n 0) r=21.05n
-rbreak break 0 1k
-
 * FUSES
 * Row k of set 0 holds 0x3C96 rotated left by 3k bits, complemented in the odd rows, and every
 * other set a random word in each row (benches/array_walk_words.py), bit c in column c, 1 kohm
@@ -53,6 +46,10 @@ xip vdd 0 vprog clk rst_n prog addr addr addr addr addr addr addr addr ibias
 + q224 q225 q226 q227 q228 q229 q230 q231 q232 q233 q234 q235 q236 q237 q238 q239
 + q240 q241 q242 q243 q244 q245 q246 q247 q248 q249 q250 q251 q252 q253 q254 q255
 + done otter_fuse_array
+
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xip.xcore.outp xip.xcore.outn xip.xcore.xlatch_q xip.xcore.xlatch_qb decision_step
 
 .control
 set wr_singlescale

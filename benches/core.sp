@@ -43,6 +43,10 @@ xcore ibias ren sae bl dout vg vg vdd 0 sense_core
 xswitch bl bf ren 0 column_switch
 xload doutb dout vdd 0 sg13g2_buf_1
 
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xcore.outp xcore.outn xcore.xlatch_q xcore.xlatch_qb decision_step
+
 .control
 set wr_singlescale
 set wr_vecnames

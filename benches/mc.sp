@@ -68,6 +68,10 @@ cfidle fidle vss 36f
 
 .include benches/column_read.spice
 
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xcore.outp xcore.outn xcore.xlatch_q xcore.xlatch_qb decision_step
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -75,10 +79,12 @@ save v(dout) v(g0) v(g1) v(g2) v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
 * Each run stops at the edges that end its last read, which are the last sample of
 * benches/mc_post.py. Under 0.85 V the only row is low_supply_reads, which reads the 1 kohm and
 * 300 ohm rows, so the run stops after them and sweeps no fuse; the post takes the same bound.
+* Steps are held to 0.6 ns. A step of 0.9 to 1 ns offered across a slow decision failed Newton
+* in samples that the decision step alone did not hold (doc/failures.rst).
 if $&mc_vdd lt 0.85
-  tran 1n 80n
+  tran 1n 80n 0 0.6n
 else
-  tran 1n 100n
+  tran 1n 100n 0 0.6n
 end
 wrdata mc_tran.txt v(g0) v(g1) v(g2) v(dout) v(xcore.x) v(vg)
 if $&mc_vdd ge 0.85

@@ -12,6 +12,10 @@ xip vdd 0 vprog clk rst_n prog addr0 addr1 addr1 addr1 ibias
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done otter_fuse_rows
 .param seq_rows=5
 
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xip.xcore.outp xip.xcore.outn xip.xcore.xlatch_q xip.xcore.xlatch_qb decision_step
+
 .control
 .include benches/program_rows_record.spice
 shell ln -sfn "$ROOT/build/sequencer/otter_fuse_seq_short.vvp" otter_fuse_seq.vvp

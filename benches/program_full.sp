@@ -9,6 +9,10 @@ otter-fuse full program: the 250-cycle pulse into row 1, then the whole walk
 xip vdd 0 vprog clk rst_n prog addr0 addr1 addr1 addr1 ibias
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done otter_fuse
 
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xip.xcore.outp xip.xcore.outn xip.xcore.xlatch_q xip.xcore.xlatch_qb decision_step
+
 .control
 .include benches/program_record.spice
 

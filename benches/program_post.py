@@ -13,6 +13,7 @@ NEIGHBOURS = (0, 1, 2)        # read after the pulse
 EXPECTED = (0, 1, 0)          # row 1 blown, its neighbours unprogrammed
 OPEN_VOLTS = 1.2              # the bench's opening charge, 1.2 nC on 1 nF
 SETTLED = 0.02                # within 2% of the current just before the fuse opens
+FINAL_SPAN = 5e-9             # the span whose mean is that current
 VWL_BAND = 0.05               # vwl back within 5% of VDD before the walk's first row
 MERGED_TOP = "otter_fuse_rows"  # the program benches' IP, with rows 3 to 15 in one driver on wl4
 MERGED_ROWS = range(3, 16)
@@ -57,26 +58,25 @@ def vwl_return(time, vwl, vsel_off, wordline, vdd):
 def reverse_current(time, current, start, stop=None):
     """Peak (A) and charge (C) of the current into the VDD source from start to stop; i(vdd) is positive into it."""
     time = numpy.asarray(time, dtype=float)
-    current = numpy.asarray(current, dtype=float)
-    window = (time >= start) & (time <= (time[-1] if stop is None else stop))
-    if numpy.count_nonzero(window) < 2:
-        raise measure.MeasureError(f"too few points after {1e9 * start:.2f} ns for the current into VDD")
-    into = numpy.clip(current[window], 0.0, None)
-    return float(into.max()), float(numpy.trapezoid(into, time[window]))
+    points, values = measure.span(time, current, start, time[-1] if stop is None else stop)
+    into = numpy.clip(values, 0.0, None)
+    return float(into.max()), float(numpy.trapezoid(into, points))
 
 
 def settled_window(time, current, pulse_on, opened):
     """Start of the settled part of the pulse, and the mask of samples from there to the opening.
 
-    Settled from the first time the current comes within 2% of its value over the last 5 ns before
-    the fuse opens, and stays there up to the opening.
+    Settled from the first time the current comes within 2% of its mean over the 5 ns that end at
+    the last point before the fuse opens, and stays there up to the opening. The mean ends at that
+    point because the trace between it and the next one runs across the opening.
     """
     time = numpy.asarray(time, dtype=float)
     current = numpy.asarray(current, dtype=float)
-    before = (time >= opened - 5e-9) & (time < opened)
-    if numpy.count_nonzero(before) < 2:
-        raise measure.MeasureError("too few points in the 5 ns before the fuse opens")
-    final = float(numpy.mean(current[before]))
+    before = time[time < opened]
+    if before.size == 0 or before[-1] - FINAL_SPAN < pulse_on:
+        raise measure.MeasureError(f"no {1e9 * FINAL_SPAN:g} ns of the pulse before the fuse opens at "
+                                   f"{1e9 * opened:.2f} ns")
+    final = measure.span_mean(time, current, before[-1] - FINAL_SPAN, before[-1])
     during = (time >= pulse_on) & (time < opened)
     outside = numpy.flatnonzero(during & (numpy.abs(current - final) > SETTLED * abs(final)))
     settled = time[outside[-1] + 1] if outside.size else pulse_on

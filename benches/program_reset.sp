@@ -13,6 +13,10 @@ xip vdd 0 vprog clk rst_n prog addr0 addr1 addr1 addr1 ibias
 .param seq_rows=5
 .csparam vdd_high = {vdd}
 
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xip.xcore.outp xip.xcore.outn xip.xcore.xlatch_q xip.xcore.xlatch_qb decision_step
+
 .control
 .include benches/program_rows_record.spice
 shell ln -sfn "$ROOT/build/sequencer/otter_fuse_seq_short.vvp" otter_fuse_seq.vvp

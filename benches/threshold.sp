@@ -54,6 +54,10 @@ xload doutb dout vdd 0 sg13g2_buf_1
 * them each test row is bisected on its own bracket, which is widened by steps of 10 (down
 * by 3) while a limit misreads, until it is within 1 ohm or 0.1%. The post script judges the
 * record, so a side that gives up or a pass cut short is caught there.
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xcore.outp xcore.outn xcore.xlatch_q xcore.xlatch_qb decision_step
+
 .control
 save v(dout) v(vdd)
 echo "step after_low_ohm after_low_v after_high_ohm after_high_v short_v open_v" > threshold_reads.txt

@@ -32,6 +32,10 @@ xip vdd 0 vprog clk rst_n prog addr addr addr addr ibias
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done otter_fuse_rows
 .param seq_rows=5
 
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xip.xcore.outp xip.xcore.outn xip.xcore.xlatch_q xip.xcore.xlatch_qb decision_step
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -11,7 +11,8 @@ of the array's plan against the landed 16-fuse design, and findings 36 to 38 fro
 of the array as it first read on transistors. Findings 39 to 43 come from the review of the
 margin reads and the program verify, made before they were designed, and findings 44 to 50 from
 the review of CI's room for the rows that had left it, the column select's enable, the reads at
-0.8 V and the read integrity.
+0.8 V and the read integrity. Findings 56 to 58 come from runs of the mismatch decks on seeds
+that no configuration uses and of the program bench at conditions that no row reads.
 Each finding keeps its failing case, its severity, the fix taken into the design and the test
 or run that covers it. Figures quoted here come from schematic runs, those of rows 1 to 10
 from the runs named in the README and those of rows 11 and 13 from the access bench. Rows 12
@@ -474,13 +475,55 @@ and 14 name runs of the drawn and extracted core.
      - The whole walk of the array at slow stopped with a timestep too small on another set of
        words, in the SR latch's flip after a clear decision.
      - medium
-     - The walk deck sets a breakpoint 1 ns after every falling clock edge, so that the latch's
-       flip after each strobe starts on a short step rather than inside one grown since the
-       strobe. A run of this work stopped the same way at 3.80 us on word set 2; without the
-       breakpoint that set later ran to 4.0 us in the build of 1ff0fb7, so the stop did not
-       recur there (doc/failures.rst).
+     - The walk deck first set a breakpoint 1 ns after every falling clock edge. That breakpoint
+       only restarts the step, which doubles again before the latch flips (finding 56), so the
+       walk now holds the decision step that every deck strobing the core holds.
      - make array-walk at tt and slow on word set 0 and at slow on two sets of random words
-       (doc/array_walk.rst), every run through to done with 0 misreads.
+       (doc/array_walk.rst), every run through to done with 0 misreads, with the decision step
+       in place of the breakpoint.
+   * - 56
+     - The mismatch decks finished every sample only on the seeds that CI runs. On other seeds
+       mc samples at slow stopped with a timestep too small 1.5 to 2.1 ns after a strobe, on the
+       SR latch's nodes, and one array_mc sample 1.7 ns after a strobe, on ibias.
+     - high
+     - The cause is in the step control, not the circuit. The kit's charge tolerance of 1e-14 C
+       is more than the whole charge of a core node of a few fF, so the step doubled through the
+       StrongARM's common-mode rise, up to the deck's largest, and a step offered across the
+       latch's flip failed Newton, whose retries all started from the failed iterate. From the
+       last point before a stop, a forced step of up to 0.75 ns ran through. Every deck that
+       strobes the core holds benches/decision_step.spice, which copies the cubes of the
+       StrongARM's output split and of the latch's q - qb onto 10 pF each, so the truncation
+       error holds the step near a third of a regenerating loop's time constant while the
+       decision moves, wherever it falls. The mc bench, whose largest step was 1 ns, holds its
+       steps to 0.6 ns as well, because a sample at 0.8 V stopped on a 1 ns step with no flip.
+       A breakpoint after the strobe, plain copies of the differences and the cubes alone were
+       tried first and each still let a sample stop (doc/failures.rst).
+     - make mc-seeds (doc/mc_seeds.rst): mc at slow, -40 C and 105 C, 0.9 V and 0.8 V, and
+       array_mc at slow, -40 C and 105 C, 200 samples each on three unused seeds, every sample
+       run to its end; tests/test_decision_step.py holds the step in every deck that strobes the
+       core.
+   * - 57
+     - At slow, VDD 1.32 V, -40 C, array_program at 12 uA and 100 ohm gave 1.384 V on a column
+       select's en inverter NMOS, where the select's row read 1.363 V at fast, -40 C.
+     - low
+     - That run joins the rows as array_select_stress_slow and array_program_overstress_lv_slow.
+       The select reads 1.384 V there, 0.3% over the 1.38 V design target and 66 mV under the
+       1.45 V limit, on the en node that the fall of col kicks above VDD, which the select's 8u
+       hold PMOS holds least at ss. The lv devices that see vprog read 1.370 V there, on
+       wl_supply's xpp1.
+     - array_select_stress_slow and array_program_overstress_lv_slow at slow, 1.32 V, -40 C,
+       12 uA, 100 ohm.
+   * - 58
+     - array_program at slow, VDD 1.32 V, 105 C, 8 uA, 300 ohm stopped in its post with too few
+       points in the 5 ns before the fuse opens, so none of that run's program rows was
+       measured.
+     - medium
+     - The settled current is the mean of the trace over the 5 ns that end at the last point
+       before the opening, read as straight lines between points with both ends interpolated,
+       so it needs no count of points. The current into VDD at entry and at reset is taken over
+       its window the same way.
+     - array_program at slow, 1.32 V, 105 C, 8 uA, 300 ohm; tests/test_array_program.py with a
+       record of one point in that span.
 
 Changes to the plan
 -------------------

@@ -416,6 +416,81 @@ Repeated misreads counted again
    value again. With ibias late at slow, -40 C, a 1 Mohm test read after 300 ohm read 0 in
    ten passes and was counted ten times. The post now counts a repeated read once.
 
+Decision stopped a step after the strobe
+   On seeds that no configuration uses, 3 of 400 mc samples at slow, -40 C, 0.9 V stopped with a
+   timestep too small on the latch's q, 1.6 ns after the 300 ohm read's strobe. In the probe of
+   the first (seed 303, sample 3030034) the steps after the strobe doubled to 141, 283 and
+   565 ps while both StrongARM outputs rose together, with q and its pull-up stack 20 mV over
+   VDD from the coupling of outn. The deck's largest step, 1 ns, was then offered across the
+   latch's flip, Newton failed, and each retry at an eighth of the step started from the failed
+   iterate rather than from the last point, down to 1.25e-21 s. From the same last point the run
+   went on when a breakpoint forced a step of 0.3, 0.45, 0.6 or 0.75 ns, and stopped in the same
+   way at 0.9 ns, so the circuit's state was sound and the step offered was too long. The step
+   grows because the kit's charge tolerance (chgtol, 1e-14 C) is more than the whole charge of
+   a core node of a few fF below 1 V, so the truncation error never bounds the step on the
+   StrongARM's outputs or the latch. With chgtol at 1e-16 C the steps stayed at 100 to 225 ps
+   through the flip, at 2.2 times the timepoints of every run. A regenerating loop of time
+   constant tau makes the trapezoidal step's Jacobian singular near a step of 2 tau (tau for
+   the backward-Euler retries), which is where Newton failed. The circuit is not at fault.
+
+Breakpoint after the strobe is no bound
+   A breakpoint 1 ns after each strobe, as the walk deck had, ran the three stopped samples,
+   but the step restarted there and doubled again (28, 57, 113, 226 and 452 ps), and the latch
+   flipped inside that one 452 ps step, so it moved the stop rather than bounding the step.
+   Breakpoints every 1 ns from 1 to 5 ns after each strobe bounded it near 0.5 ns at 16% more
+   timepoints, and only over that window, where the 0.8 V decisions at -40 C end later. In the
+   decks whose strobes come from the sequencer the window would follow every falling clock edge,
+   the program pulse's included. The walk's breakpoint was replaced by the decision step.
+
+Split alone as the decision step
+   The first decision step copied the StrongARM's output split onto 0.3 pF, so that the
+   truncation error of the copy would bound the step. It ran the three stopped samples and 400
+   of another seed at -40 C, but in make mc-seeds one sample at 105 C, 0.8 V (seed 31, sample
+   310055) stopped 2.1 ns after its strobe. The copy had held the steps to 214 to 280 ps while
+   the split grew, and the latch then flipped inside one 505 ps step, q from 0.815 to 0.452 V,
+   before the next step failed.
+
+Plain copies of the split and the latch
+   The second decision step copied the latch's q - qb as well. It ran every sample that had
+   stopped, but one sample at -40 C, 0.8 V (seed 47, sample 470097) stopped 4.0 ns after its
+   strobe. The copies allowed steps of 665 and 685 ps while outp rose through 0.45 V, and the
+   next step was offered at 1 ns. From the last point, a step of 0.98 ns ran and one of 1.00 ns
+   stopped, so a plain copy holds the step near the loop's time constant, where doubling it
+   reaches the failing step.
+
+Cubes alone as the decision step
+   The third decision step copies the cube of each difference. A cube regenerates three times
+   as fast as its difference, so the truncation error holds the step near a third of the plain
+   copy's. It ran all seven samples that had stopped in any variant, at 8 to 14% more
+   timepoints than a deck without it, but in make mc-seeds one more sample at -40 C, 0.8 V
+   (seed 47, sample 470085) stopped 3.7 ns after its strobe with no flip at all: outp rose
+   slowly through 0.5 V with outn at 0.19 V, the steps were 450 to 560 ps, and the node bm
+   between the qb stack's PMOS, both nearly off, was pumped to 56 mV over VDD by outp. From the
+   last point a step of 0.95 ns ran and the offered 1.00 ns stopped. The mc bench, whose largest
+   step was 1 ns, now holds its steps to 0.6 ns as well, at about 13% more timepoints than with
+   the cubes alone; with 0.75 ns and with 0.5 ns, all 200 samples of that seed at -40 C, 0.8 V
+   ran through. The other decks that strobe the core already step at 0.5 ns or less in their
+   reads, or read only at CI's conditions, and keep their steps.
+
+Cube of a wild Newton iterate
+   In make mc-seeds two array_mc samples at -40 C (seed 31, samples 310138 and 310177) were
+   voided by ngspice errors from the decision step. The first direct Newton iterates of their
+   operating points threw the core's nodes to about 1e53 V, where the cube's derivative
+   overflowed ("out of range for *"). The operating points then converged by gmin stepping and
+   the runs went on, but any ngspice error voids a run. The mc bench, whose operating points go
+   straight to gmin stepping, never met it. Each difference is now clamped to 2 V before it is
+   cubed, which changes nothing within the rails.
+
+Program current read from a window the deck did not fill
+   array_program at slow, VDD 1.32 V, 105 C, 8 uA and 300 ohm, a condition that no row reads,
+   stopped in its post with too few points in the 5 ns before the fuse opens: the charge
+   reached its 1.2 nC on a clock edge at 500.0 ns, and with steps up to the deck's 5 ns only the
+   point at 497.5 ns lay in the window. The settled current is now the mean of the trace, read
+   as straight lines between its points with both ends interpolated, over the 5 ns that end at
+   the last point before the opening, so it needs no count of points. The window ends at that
+   point because the trace from it to the next runs across the opening. The current into VDD
+   at the program's entry and at a reset is taken over its window in the same way.
+
 Layout
 ------
 
@@ -790,15 +865,15 @@ Array supply bench too slow for CI
 Whole walk stopped by a timestep too small
    The whole walk of the whole array at slow stopped with a timestep too small on other words
    than set 0's: at 1.52 us, about 1.3 ns after a strobe in row 4, in one run of the plan's
-   review, and at 3.80 us on word set 2 in a run of this work, both at reltol 1e-3. In the
-   record of the first, the read was a clear 0 and the SR latch was flipping, and in every read
-   the step had grown since the strobe, so the flip started inside a long step and Newton
-   failed down to the least step. The walk deck now sets a breakpoint 1 ns after every falling
-   clock edge, so that each flip starts on a short step, at no tolerance's cost. With it the
-   walk ran through at tt and slow on set 0 and at slow on sets 1 and 2 (make array-walk, 1867 to
-   2014 s a run). The same deck without the breakpoint later ran word set 2 at slow to 4.0 us
-   with no stop in the build of 1ff0fb7, so the stop is not reproduced there, and the
-   breakpoint stays as the guard that the record was made with.
+   review, and at 3.80 us on word set 2 in a run of this work, both at reltol 1e-3. The review's
+   record of the first shows a clear 0 and the SR latch flipping. In the run of this work at
+   3.80 us the step had grown since the strobe, so the flip started inside a long step and
+   Newton failed down to the least step. The walk deck then set a breakpoint 1 ns after every
+   falling clock edge, and with it the walk ran through at tt and slow on set 0 and at slow on
+   sets 1 and 2 (make array-walk, 1867 to 2014 s a run). The same deck without the breakpoint
+   later ran word set 2 at slow to 4.0 us with no stop in the build of 1ff0fb7, so the stop was
+   not reproduced there. The breakpoint only restarts the step (see "Breakpoint after the
+   strobe is no bound"), and the walk now holds the decision step in its place.
 
 Trapezoidal steps in the access bench
    Plain trapezoidal steps in place of gear shortened an access run, but moved its read history

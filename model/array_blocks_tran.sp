@@ -97,6 +97,10 @@ xselect15 bl 0 0 0 column_switch
 xpark bl bpark 0 ren vdds 0 column_select
 xrpark bpark 0 0 rppd w=4u l=8.22u
 
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xcore.outp xcore.outn xcore.xlatch_q xcore.xlatch_qb decision_step
+
 .control
 set wr_singlescale
 set wr_vecnames

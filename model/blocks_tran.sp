@@ -89,6 +89,10 @@ vj nwell vg 0
 iac bf 0 dc 0 ac 1u
 xload doutb dout vdd 0 sg13g2_buf_1
 
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xcore.outp xcore.outn xcore.xlatch_q xcore.xlatch_qb decision_step
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -50,6 +50,29 @@ def _supply(vdd):
     return vdd
 
 
+# SPANS
+
+def span(t, v, start, stop):
+    """The trace from start to stop as straight lines between its points, both ends interpolated.
+
+    A figure taken over the span then does not depend on how many points the step control
+    happened to place inside it.
+    """
+    t, v = _trace(t, v)
+    start, stop = _finite(start, "start"), _finite(stop, "stop")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"span {start:g} to {stop:g} s is not inside the record {t[0]:g} to {t[-1]:g} s")
+    inside = (t > start) & (t < stop)
+    points = np.concatenate(([start], t[inside], [stop]))
+    return points, np.interp(points, t, v)
+
+
+def span_mean(t, v, start, stop):
+    """Mean of the trace from start to stop."""
+    points, values = span(t, v, start, stop)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
 # EDGES
 
 def _crossings(t, v, level, edge):

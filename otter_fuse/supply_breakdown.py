@@ -151,9 +151,9 @@ def block_currents(wave, ip, blocks, vdd):
     for block, vector in zip(blocks + ["bias"], sense_vectors(blocks)):
         if vector not in wave:
             raise BreakdownError(f"{ip.results} has no column {vector}")
-        currents[block] = array_supply_post.average_current(wave["time"], wave[vector], start, end)
+        currents[block] = measure.span_mean(wave["time"], wave[vector], start, end)
     currents["bias"] += 10e-6
-    total = -array_supply_post.average_current(wave["time"], wave["i(vdd)"], start, end)
+    total = -measure.span_mean(wave["time"], wave["i(vdd)"], start, end)
     return currents, total, (start, end)
 
 

@@ -168,7 +168,7 @@ def test_access_deck_takes_signoff_cells():
     assert lines[1:3] == [".include header.spice", ".include cells.spice"]
     assert not any(re.match(r"\.include\s+cells/", line) for line in lines)
     includes = [line.split()[1] for line in lines[3:] if line.startswith(".include")]
-    assert includes == [str(ROOT / "benches" / "array_rows.spice")]
+    assert includes == [str(ROOT / "benches" / name) for name in ("array_rows.spice", "decision_step.spice")]
     assert "wrdata array_access.txt" in deck
 
 

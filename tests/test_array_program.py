@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from benches import array_program_post, array_program_views, array_records, program_post
-from otter_fuse import overstress
+from otter_fuse import measure, overstress
 from otter_fuse.measure import MeasureError
 from tests.test_array import scaled, subckt_lines
 from tests.test_posts import NS, pwl, run_post
@@ -41,6 +41,35 @@ def test_settled_window_fails_when_the_current_never_settles():
     ramp = 8e-3 * np.exp((t - 100.0) / 2.0)
     with pytest.raises(MeasureError, match="not settled"):
         program_post.settled_window(t * NS, ramp, 100e-9, 200e-9)
+
+
+def test_settled_window_reads_a_final_span_with_one_point_in_it():
+    # steps of 5 ns with the opening between two points, as a run whose charge crosses on a clock edge
+    t = np.arange(0.0, 222.5, 5.0) + 2.5
+    current = np.where(t < 120.0, 9e-3, 8e-3)
+    settled, window = program_post.settled_window(t * NS, current, 100e-9, 200e-9)
+    assert settled == pytest.approx(122.5e-9)
+    assert np.count_nonzero((t >= 195.0) & (t < 200.0)) == 1
+
+
+def test_final_span_mean_does_not_depend_on_the_points_inside_it():
+    coarse = np.array([0.0, 4.0, 10.0])
+    fine = np.linspace(0.0, 10.0, 101)
+    line = lambda t: 8e-3 + 1e-4 * t
+    assert measure.span_mean(coarse * NS, line(coarse), 3e-9, 8e-9) == pytest.approx(line(5.5))
+    assert measure.span_mean(fine * NS, line(fine), 3e-9, 8e-9) == pytest.approx(line(5.5))
+
+
+def test_settled_window_fails_when_the_fuse_opens_within_5_ns_of_the_pulse():
+    t = np.arange(0.0, 220.5, 0.5)
+    with pytest.raises(MeasureError, match="no 5 ns of the pulse"):
+        program_post.settled_window(t * NS, pulse_current(t), 100e-9, 103e-9)
+
+
+def test_final_span_outside_the_record_fails():
+    t = np.arange(0.0, 10.5, 0.5)
+    with pytest.raises(MeasureError, match="not inside the record"):
+        measure.span_mean(t * NS, np.ones_like(t), 8e-9, 12e-9)
 
 
 # FUSE VALUES

@@ -131,16 +131,6 @@ def test_whole_walk_deck_reads_the_generated_word_sets():
     assert "otter_fuse_array_seq.vvp" in deck and "otter_fuse_array_rows" not in deck
 
 
-def test_whole_walk_breaks_the_step_1_ns_after_every_falling_clock_edge():
-    deck = (ROOT / "benches" / "array_walk.sp").read_text()
-    clock = re.search(r"^vclk clks 0 pulse\(0 \{vdd\} 10n 100p 100p 9\.9n 20n\)$", deck, re.MULTILINE)
-    step = re.search(r"^vbreak break 0 pwl\(0 0 (\S+)n 0 (\S+)n 0\) r=(\S+)n$", deck, re.MULTILINE)
-    assert clock and step
-    first, second, repeat = (float(value) for value in step.groups())
-    falling = 10.0 + 0.1 + 9.9 + 0.05            # the middle of the first falling edge, ns
-    assert first == pytest.approx(falling + 1.0) and repeat == first and second - first == pytest.approx(20.0)
-
-
 def test_word_set_0_is_the_first_walk_and_the_others_keep_their_words():
     assert array_walk_words.words(0) == array_walks.whole_words()
     drawn = [array_walk_words.words(word_set) for word_set in range(1, array_walk_words.SETS)]

@@ -84,7 +84,7 @@ otherwise.
 | pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | every corner |
 | access time (access_time) | at most 20 ns | 13.39 ns | slow, 0.9 V, -40 C |
 | misreads over mismatch (mismatch_reads) | 0 | 0 in 400 samples | slow, -40 C and 105 C |
-| offset sigma, share of Iref (offset_sigma) | at most 6% | 2.93% (-40 C), 2.33% (105 C) | slow |
+| offset sigma, share of Iref (offset_sigma) | at most 6% | 2.93% (-40 C), 2.33% (105 C); 3.21 to 3.51% and 2.51 to 2.75% on three unused seeds (make mc-seeds) | slow |
 | selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0759 V | fast, 1.32 V, 105 C |
 | forward junction current (junction_current) | at most 2 uA | 0.055 uA | fast, 1.32 V, 105 C |
 | supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 440 uA | tt, 1.2 V, 27 C |
@@ -130,6 +130,13 @@ with its well on vprog misreads 3 bits at slow with vprog at 3.6 V, the header e
 fails 6010 checks of the logic bench and the short row walk 123, and the mirror's well tap on
 vdd fails LVS of the drawn core.
 
+- Every bench that strobes the sense core holds the decision step of benches/decision_step.spice:
+  the cubes of the StrongARM's output split and of the latch's q - qb, copied onto 10 pF, whose
+  charge the step control sees where the core's own nodes of a few fF are below the kit's charge
+  tolerance. It keeps the step short while a decision moves, and the mc bench also holds its
+  steps to 0.6 ns. Without them a step offered across a slow decision failed Newton in a few
+  mismatch samples of seeds that CI does not run (doc/failures.rst). make mc-seeds runs mc and
+  array_mc on three such seeds (doc/mc_seeds.rst).
 - The 0.8 V stretch row is missed at -40 C and stands in signoff/pending: the slower hv row at
   0.8 V leaves X still 177 to 226 mV above VG just before the 300 ohm read's strobe. It gates
   nothing.
@@ -158,7 +165,7 @@ and make array-walk reads the whole array's whole walk.
 | row gap, sixteen gates a row (own rows array_row_gap, _grounded) | at least 0 ns | 0.699 ns; 0.699 ns | fast |
 | vwl from VDD at each row's first strobe (own rows array_vwl_strobe, _grounded) | at most 5% | 0.076%; 0.076% | slow |
 | access bench misreads (own rows array_access_misreads, _grounded) | 0 | 0 | every corner |
-| misreads over 50 mismatch samples (own row array_mismatch_reads) | 0 | 0, least sense signal 54.9 mV, offset sigma 3.22% | slow, -40 C |
+| misreads over 50 mismatch samples (own row array_mismatch_reads) | 0 | 0, least sense signal 54.9 mV, offset sigma 3.22%; 3.09 to 3.44% (-40 C) and 2.40 to 2.71% (105 C) on three unused seeds (make mc-seeds) | slow, -40 C |
 | program current after the header settles, far column (own rows array_program_current_low, _high) | 8 to 16 mA | 8.52 mA; 14.59 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
 | largest program current over the pulse (own row array_program_peak) | at most 16 mA | 14.59 mA | fast, -40 C, 12 uA, 100 ohm |
 | pulse start to the current settled within 2% (own row array_program_settle) | at most 250 ns | 117.5 ns | slow, -40 C, 8 uA, 300 ohm |
@@ -166,6 +173,7 @@ and make array-walk reads the whole array's whole walk.
 | most loaded other fuse of the programmed column (own row array_program_unselected) | at most 10 uA | 0.069 uA | fast, -40 C, 12 uA, 100 ohm |
 | overstress in the program run (own rows array_program_overstress_lv, _hv, _lv_sf, _hv_sf) | at most 1.45 V, 3.96 V | 1.382 V, 3.732 V; 1.055 V, 3.688 V | fast, -40 C; sf, vprog 3.6 V |
 | every lv device of every column select in the program run (own row array_select_stress) | at most 1.45 V (design target 1.38 V) | 1.363 V | fast, -40 C, 12 uA, 100 ohm |
+| the same, at slow with VDD at 1.32 V (own rows array_select_stress_slow, array_program_overstress_lv_slow) | at most 1.45 V (design target 1.38 V) | 1.384 V on the selects; 1.370 V on the lv devices that see vprog | slow, 1.32 V, -40 C, 12 uA, 100 ohm |
 | misreads of the two-row walk after the pulse (own rows array_program_misreads_low, _high, _sf) | 0 | 0 | every run |
 | vwl back before the walk's first row (own rows array_program_vwl_margin, _low) | at least 0 ns (design target 30 ns) | 32.3 ns (62.3 ns at sf); 51.5 ns | slow, vprog 3.6 V; slow, 8 uA, 300 ohm |
 | current into VDD entering program (own rows array_program_entry_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | fast, -40 C |
@@ -187,12 +195,13 @@ Recorded outside CI, by the make targets named:
 
 | figure | limit | record | worst at |
 |---|---|---|---|
-| the whole 274-cycle walk of the whole array on transistors, word set 0 and two sets of random words (make array-walk, doc/array_walk.rst) | 0 misreads | 0 misreads in each of the four runs, done 5505.1 ns after the release, 1867 to 2014 s of one core each | tt and slow on set 0; slow on sets 1 and 2 |
+| the whole 274-cycle walk of the whole array on transistors, word set 0 and two sets of random words (make array-walk, doc/array_walk.rst) | 0 misreads | 0 misreads in each of the four runs, done 5505.1 ns after the release, 1491 to 1601 s of one core each, with the decision step in place of the walk's former breakpoint | tt and slow on set 0; slow on sets 1 and 2 |
 | the reduced array against the whole one, the same walk (make array-compare, doc/array_reduced.rst) | | sense signal within 0.3 mV, gates' rise within 0.03 ns, 0 misreads on both | slow |
 | read over 200 mismatch samples at each temperature, and 40 at fast with the column gap (make array-mc, doc/array_mc.rst) | 0 misreads, offset sigma at most 6%, column gap at least 0 ns | 0; 2.99% (-40 C), 2.38% (105 C); least sense signal 54.1 mV; least column gap 0.274 ns over the 40 samples | slow; fast, 105 C |
 | supply current at 50 MHz, the whole array and the sequencer's whole view on kit transistors (make array-supply; split by block in doc/supply_breakdown.rst) | at most 560 uA (design target 450 uA) | 524.3 uA, 0.5% over the lean bench of the CI row | tt, 1.2 V, 27 C |
 | full-length program of fuse (1, 15) and the whole walk after it, whole array (make array-program, doc/array_program.rst) | the program rows' limits | 9.02 to 10.80 mA, 0 misreads, 1.383 V lv, 3.725 V hv | slow; fast |
 | offset on the merged core netlist against Magic's, 200 samples of seed 777 (make offset-netlists, doc/offset_netlists.rst) | | sigma 3.294% and 3.134%, mean -4.446% and -4.409% | slow, -40 C |
+| mc and array_mc on three seeds that no configuration uses, 200 samples each at -40 C and 105 C, mc at 0.9 V and 0.8 V (make mc-seeds, doc/mc_seeds.rst) | every sample to its end, 0 misreads at 0.9 V | all 3600 samples ran through; 0 misreads at 0.9 V; offset sigma 3.21 to 3.51% (mc) and 3.09 to 3.44% (array_mc) at -40 C, 2.51 to 2.75% and 2.40 to 2.71% at 105 C; at 0.8 V every sample misreads at -40 C and one sample of seed 31 at 105 C | slow |
 
 Both planted faults are caught: a column select's driver with its strong and weak devices
 swapped, which makes before it breaks, gives a column gap of -0.094 ns at fast, and the shadow
@@ -200,6 +209,12 @@ index transposed against the program address fails 44 checks of the array's logi
 
 - The lv overstress of the program run at fast, -40 C is 1.382 V on wl_supply's xpn2, 0.2% over
   the 1.38 V design target and under the 1.45 V limit.
+- At slow with VDD at 1.32 V, -40 C, the column selects reach 1.384 V on the en inverter NMOS
+  of column 15, 0.3% over the 1.38 V design target and 66 mV under the limit. The fall of col
+  kicks en above VDD through the gates of the NAND's en devices, and the 8u PMOS that holds en
+  is weakest at ss. It is left as it is until the select is drawn, because a wider hold device
+  moves the select's timing, which the column gap and access rows and the make-before-break
+  fault read. In the same run the lv devices that see vprog reach 1.370 V, on wl_supply's xpp1.
 - The 5.84 uA in a fuse of another column during the pulse comes from the program current's
   drop along the vss bus, about 2.4 mV at column 13, which drives the programmed row's fuse of
   each other column through its hold.
@@ -216,13 +231,14 @@ index transposed against the program address fails 44 checks of the array's logi
 
 ### Open items
 
-signoff/pending, which CI prints, holds three rows:
+signoff/pending, which CI prints, holds these rows:
 
 | key | what stands open |
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: at -40 C each of the 200 samples misreads the 300 ohm read, because the hv row is still rising at the strobe; the row gates nothing |
-| ci_cpu_budget | CI's CPU time was 0.88 to 1.12 times that of b596600 beside it on this machine (see Run time), against a limit of 1.0 times for this work and the project's 1.1 |
+| ci_cpu_budget | CI's CPU time against that of b596600 run beside it on this machine (see Run time) |
 | program_path_layout | the fuse column, the row drivers, wl_supply, the header, the column selects and the array's row drivers are schematics with estimated wire loads, and the array's program wires are resistors from a floorplan, not drawn yet |
+| bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the locked limits of the five column cells drawn are in signoff/, but the cells are schematics, so no configuration includes them yet |
 
 ## Getting started
 
@@ -270,6 +286,7 @@ the CPU time of commit b596600 run the same way on the same machine (see Run tim
 | `make array-walk` | the whole 274-cycle walk of the whole array on transistors at tt and slow, and at slow on two sets of random words (word_set 1 and 2 of benches/array_walk_words.py), four runs at once outside CI; it writes doc/array_walk.rst with the misreads, done and run time |
 | `make array-compare` | array_read's walk at slow on the reduced array and on the whole one; it writes doc/array_reduced.rst |
 | `make offset-netlists` | 200 mc samples of seed 777 at slow, -40 C on the merged core netlist and on Magic's; it writes doc/offset_netlists.rst |
+| `make mc-seeds` | mc and array_mc at slow, -40 C and 105 C, 200 samples each, on three seeds that no configuration uses (mc at 0.9 V and 0.8 V), one run after another outside CI; it writes doc/mc_seeds.rst with the stopped samples, misreads, offset sigma, sense signal and CPU time of each run, and exits non-zero when a sample stops or misreads at 0.9 V (MC_SEEDS_JOBS sets the cores) |
 | `make array-mc` | 200 fixed-seed samples of array_mc at slow, -40 C and 105 C, and 40 at fast, 105 C, outside CI; it writes doc/array_mc.rst with the misreads, offset, sense signal and column gap |
 | `make array-supply` | the array's supply bench at tt on the whole array and the sequencer's whole view on kit transistors, about 24 CPU minutes, outside CI, against which the lean bench of the row array_supply_current is checked |
 | `make supply-breakdown` | both IPs' supply benches with each block's vdd behind a 1 milliohm sense resistor, outside CI; it writes doc/supply_breakdown.rst |
@@ -363,8 +380,9 @@ that commit). These moved by more than 1% of their margin:
 | array_program_current_low | 8.50 mA | 8.52 mA | 2.7% | steps of up to 5 ns move the settled window by up to a step |
 | array_access_time | 13.31 ns | 13.41 ns | 1.5% | the revised select turns on later (not a saving) |
 
-The longer records are make targets: the whole array's walk (make array-walk, about 32 minutes
-of one core a run, four runs), the full-length programs (make program, make array-program), the
+The longer records are make targets: the mismatch runs on unused seeds (make mc-seeds, about
+105 CPU minutes), the whole array's walk (make array-walk, about 26 minutes of one core a run,
+four runs), the full-length programs (make program, make array-program), the
 200-sample array_mc runs (make array-mc), the whole array's supply on the whole view (make
 array-supply, about 24 CPU minutes), the reduced array against the whole one (make
 array-compare) and the offset on both core netlists (make offset-netlists).
