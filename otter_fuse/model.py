@@ -190,7 +190,10 @@ def fit_law(logs, delays):
 
 def spiceinit(folder):
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    # the project's root on the source path, as signoff's own start-up file has it, for the
+    # benches' includes of benches/decision_step.spice
     lines = ["set num_threads=1", "set xtrtol=7"] + [f"osdi {osdi / name}" for name in KIT_OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
