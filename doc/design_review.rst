@@ -499,9 +499,9 @@ and 14 name runs of the drawn and extracted core.
        A breakpoint after the strobe, plain copies of the differences and the cubes alone were
        tried first and each still let a sample stop (doc/failures.rst).
      - make mc-seeds (doc/mc_seeds.rst): mc at slow, -40 C and 105 C, 0.9 V and 0.8 V, and
-       array_mc at slow, -40 C and 105 C, 200 samples each on three unused seeds, every sample
-       run to its end; tests/test_decision_step.py holds the step in every deck that strobes the
-       core.
+       array_mc at slow, -40 C and 105 C, 200 samples each on three unused seeds, all 3600
+       samples run to their end with 0 misreads at 0.9 V; make array-walk on its three word sets;
+       tests/test_decision_step.py holds the step in every deck that strobes the core.
    * - 57
      - At slow, VDD 1.32 V, -40 C, array_program at 12 uA and 100 ohm gave 1.384 V on a column
        select's en inverter NMOS, where the select's row read 1.363 V at fast, -40 C.
@@ -522,8 +522,9 @@ and 14 name runs of the drawn and extracted core.
        before the opening, read as straight lines between points with both ends interpolated,
        so it needs no count of points. The current into VDD at entry and at reset is taken over
        its window the same way.
-     - array_program at slow, 1.32 V, 105 C, 8 uA, 300 ohm; tests/test_array_program.py with a
-       record of one point in that span.
+     - array_program at slow, 1.32 V, 105 C, 8 uA, 300 ohm, run by signoff sim in this work,
+       which reads 8.54 to 8.71 mA and every other program figure; tests/test_array_program.py
+       with a record of one point in that span.
 
 Changes to the plan
 -------------------

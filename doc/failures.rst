@@ -844,6 +844,17 @@ CI's CPU time against b596600 on a drifting machine
    the leaner decks (the next notes) moved figures and were dropped, so the limit of 1.0 times
    stands open in signoff/pending with its pairs.
 
+CPU time of the decision step
+   The decision step and the mc bench's 0.6 ns steps made an mc sample 1.13 times as long at
+   0.9 V and 1.08 times at 0.8 V, and an access run 1.06 times, in paired timings of the same
+   decks with and without them. With the new array_program run at slow, VDD 1.32 V, the
+   fresh-clone .ci/run of 4f7b20e took 1.24 times the CPU time of b596600 run beside it on four
+   cores each, where 7cc73b2 had made 1.09 times the same way. Larger steps in the 16-fuse supply
+   bench (0.5 ns in place of 0.2 ns) took 28% of its timepoints off but moved the supply current
+   by 1.3 uA, and 40 ohm steps in the mc bench's DC sweep moved each trip by 0.2 to 0.3 ohm with
+   no saving that its timing could tell from the machine's noise, so neither was kept, and
+   ci_cpu_budget stays open with that pair.
+
 Configurations at once on every core
    make check first ran the array's configuration beside the 16-fuse IP's, each on every core,
    so that the array's long single runs would not end CI on idle cores. The fresh-clone run of

@@ -72,8 +72,9 @@ programs.
 
 Every figure is on the sense core as drawn and extracted, with its parallel fingers merged,
 and with every other cell as a schematic. This commit's figures come from the `.ci/run` of
-commit 1ff0fb7 on a fresh clone (`signoff run` on each configuration), unless a row names a make
-target. The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says
+commit 4f7b20e on a fresh clone (`signoff run` on each configuration), unless a row names a make
+target. The figures that moved from the run of 1ff0fb7 by more than 1% of their margin are listed
+under Run time. The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says
 otherwise.
 
 ### otter_fuse
@@ -82,7 +83,7 @@ otherwise.
 |---|---|---|---|
 | pattern read, typical (read_typical) | 0 misreads | 0 | tt |
 | pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | every corner |
-| access time (access_time) | at most 20 ns | 13.39 ns | slow, 0.9 V, -40 C |
+| access time (access_time) | at most 20 ns | 13.57 ns | slow, 0.9 V, -40 C |
 | misreads over mismatch (mismatch_reads) | 0 | 0 in 400 samples | slow, -40 C and 105 C |
 | offset sigma, share of Iref (offset_sigma) | at most 6% | 2.93% (-40 C), 2.33% (105 C); 3.21 to 3.51% and 2.51 to 2.75% on three unused seeds (make mc-seeds) | slow |
 | selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0759 V | fast, 1.32 V, 105 C |
@@ -90,15 +91,15 @@ otherwise.
 | supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 440 uA | tt, 1.2 V, 27 C |
 | mirror VSG (own row mirror_vsg) | at most 0.47 V | 0.425 V | slow, 0.9 V, -40 C |
 | junction current when hot (own row junction_slow_hot) | at most 2 uA | 0.150 uA | slow, 0.9 V, 105 C |
-| selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0867 V | slow, 105 C, 12 uA |
+| selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0865 V | slow, 105 C, 12 uA |
 | access bench misreads (own row access_misreads) | 0 | 0 | every corner, -40 C and 105 C, 8 and 12 uA |
-| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 14.3 mV | slow, -40 C, 8 uA |
+| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 14.5 mV | slow, -40 C, 8 uA |
 | 0.8 V misreads (stretch low_supply_reads) | 0 | 1 bit (the 300 ohm read) in each of the 200 samples at -40 C, 0 at 105 C (missed) | slow |
 | 800 ohm programmed limit (stretch programmed_800) | 0 | 0 in 400 samples | slow |
 | core reads on a bench column (core_reads) | 0 misreads | 0 at each corner | every corner |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | 0 errors, match | sense_core |
-| model against transistors, access time (model_agreement) | at most 15% | 2.65% | sf |
-| model against transistors, decision time (own row model_decision) | at most 15% | 5.40% | fast |
+| model against transistors, access time (model_agreement) | at most 15% | 2.46% | slow |
+| model against transistors, decision time (own row model_decision) | at most 15% | 2.99% | fast |
 | model's trip resistance (own row model_trip) | 408 to 735 ohm | 503 to 604 ohm | fast to slow |
 | model's misreads on the access reads (own row model_misreads) | 0 | 0 | every corner |
 | sequencer's bench around the model (logic_bench) | 0 failures | 0 | RTL |
@@ -106,7 +107,7 @@ otherwise.
 | sequencer through the stock flow: route violations, DRC of its GDS (flow_violations, flow_drc) | 0 | 0, 0 | |
 | setup and hold slack with 5% derate, the ports' loads from the cells (flow_setup_slow, _hold_slow, _setup_fast, _hold_fast) | at least 0 ns | 2.279 ns, 0.396 ns; 3.148 ns, 0.136 ns | slow; fast |
 | reads with vprog grounded and at 3.6 V (own row access_misreads_vprog), at 3.0 V (access_misreads_slow) | 0 | 0 | slow |
-| access time with vprog grounded and at 3.6 V (own row access_time_vprog) | at most 20 ns | 13.40 ns | slow |
+| access time with vprog grounded and at 3.6 V (own row access_time_vprog) | at most 20 ns | 13.57 ns | slow |
 | row gap, vprog at the corner's value (own row row_gap) | at least 0 ns | 0.52 ns | fast, -40 C, 12 uA |
 | row gap, vprog grounded (own row row_gap_grounded) | at least 0 ns | 0.59 ns | fast |
 | row gap, vprog 3.6 V (own row row_gap_vprog_high) | at least 0 ns | 3.48 ns | slow |
@@ -159,13 +160,13 @@ and make array-walk reads the whole array's whole walk.
 |---|---|---|---|
 | pattern read, typical (array_read_typical) | 0 misreads | 0 | tt |
 | pattern read, every corner (array_read_pattern) | 0 misreads | 0 at each corner | every corner |
-| access time, select edge to valid data, every read timed (own row array_access_time) | at most 20 ns (design target 16 ns) | 13.41 ns, the first read of row 0 | slow, 0.9 V, -40 C |
+| access time, select edge to valid data, every read timed (own row array_access_time) | at most 20 ns (design target 16 ns) | 13.53 ns, the first read of row 0 | slow, 0.9 V, -40 C |
 | selected-fuse voltage with the select's kick (own rows array_fuse_voltage_hot, _cold) | at most 0.1 V | 0.0835 V; 0.0791 V | fast, 105 C; fast, -40 C |
 | column gap, vprog at the corner's value and grounded (own rows array_column_gap, _grounded) | at least 0 ns | 0.291 ns; 0.291 ns | fast |
 | row gap, sixteen gates a row (own rows array_row_gap, _grounded) | at least 0 ns | 0.699 ns; 0.699 ns | fast |
 | vwl from VDD at each row's first strobe (own rows array_vwl_strobe, _grounded) | at most 5% | 0.076%; 0.076% | slow |
 | access bench misreads (own rows array_access_misreads, _grounded) | 0 | 0 | every corner |
-| misreads over 50 mismatch samples (own row array_mismatch_reads) | 0 | 0, least sense signal 54.9 mV, offset sigma 3.22%; 3.09 to 3.44% (-40 C) and 2.40 to 2.71% (105 C) on three unused seeds (make mc-seeds) | slow, -40 C |
+| misreads over 50 mismatch samples (own row array_mismatch_reads) | 0 | 0, least sense signal 55.2 mV, offset sigma 3.22%; 3.09 to 3.44% (-40 C) and 2.40 to 2.71% (105 C) on three unused seeds (make mc-seeds) | slow, -40 C |
 | program current after the header settles, far column (own rows array_program_current_low, _high) | 8 to 16 mA | 8.52 mA; 14.59 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
 | largest program current over the pulse (own row array_program_peak) | at most 16 mA | 14.59 mA | fast, -40 C, 12 uA, 100 ohm |
 | pulse start to the current settled within 2% (own row array_program_settle) | at most 250 ns | 117.5 ns | slow, -40 C, 8 uA, 300 ohm |
@@ -184,7 +185,7 @@ and make array-walk reads the whole array's whole walk.
 | largest fuse current and output voltage, vprog before VDD (own rows array_vprog_first_fuses, _outputs) | at most 10 uA, 0.3 V | 2.11 uA; 0.068 V | tt; slow |
 | overstress, vprog before VDD (own rows array_vprog_first_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.320 V, 3.602 V | fast; slow |
 | supply current at 50 MHz, all fuses at 300 ohm (own row array_supply_current) | at most 560 uA (design target 450 uA) | 521.6 uA, the lean bench | tt, 1.2 V, 27 C |
-| array's model against transistors, access time (array_model_agreement) | at most 15% | 2.67% | sf |
+| array's model against transistors, access time (array_model_agreement) | at most 15% | 2.54% | slow |
 | model's walk of all 256 bits after one program (array_model misreads) | 0 | 0 | every corner |
 | array sequencer's bench around the model (array_logic_bench) | 0 failures | 0 | RTL |
 | unknown outputs after reset (array_logic_reset) | 0 | 0 | RTL |
@@ -236,7 +237,7 @@ signoff/pending, which CI prints, holds these rows:
 | key | what stands open |
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: at -40 C each of the 200 samples misreads the 300 ohm read, because the hv row is still rising at the strobe; the row gates nothing |
-| ci_cpu_budget | CI's CPU time against that of b596600 run beside it on this machine (see Run time) |
+| ci_cpu_budget | CI's CPU time was 1.24 times that of b596600 run beside it on this machine (see Run time), against the project's 1.1 |
 | program_path_layout | the fuse column, the row drivers, wl_supply, the header, the column selects and the array's row drivers are schematics with estimated wire loads, and the array's program wires are resistors from a floorplan, not drawn yet |
 | bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the locked limits of the five column cells drawn are in signoff/, but the cells are schematics, so no configuration includes them yet |
 
@@ -303,9 +304,46 @@ signoff/pending.
 
 ## Run time
 
-The whole of `.ci/run` on a fresh clone, with an empty HOME, CI=true and a read-only copy of the
-shared folder beside it, was run on one machine for this work, for commit b596600 and for
-9937717 (the last landing), one after another, as the runs' own last lines print them:
+For this commit the whole of `.ci/run` was run on fresh clones of 4f7b20e and of b596600 at the
+same time on one machine, each held to four cores (taskset -c 0-3 and 4-7), with an empty HOME,
+CI=true, no standard input and a read-only copy of the shared folder beside each. The copy beside
+b596600 leaves out the five column cells' limits files that joined the locked set after it,
+because with them b596600's lock check fails and its make check stops after its first
+configuration (a first pair made that way gave b596600 14 min 02 s and 51.7 CPU minutes).
+
+| run | started | wall time | CPU time | against b596600 beside it |
+|---|---|---|---|---|
+| 4f7b20e, taskset -c 0-3 | 21:42 | 23 min 17 s | 74.9 min | 1.24 times |
+| b596600, taskset -c 4-7 | 21:42 | 17 min 10 s | 60.5 min | |
+
+That is over the 1.1 times that CI allows, and the row ci_cpu_budget stays in signoff/pending
+with this pair. 7cc73b2, the commit before this work, was measured against b596600 the same way
+before it, at 80.4 and 74.0 CPU minutes, 1.09 times. The new costs are the decision step in every bench that strobes the core and the
+mc bench's steps of at most 0.6 ns, timed pair by pair against the same decks without them
+(farm-bench, ten paired runs each, medians): an mc sample took 1.13 times as long at 0.9 V and
+1.08 times at 0.8 V, and an access run 1.06 times. The new run of array_program at slow with VDD
+at 1.32 V adds one program run to the array's four. From those, about 7% more CPU time was
+expected, and the rest of the 14% between the two pairs is within the spread that pairs of the
+same code have shown. No saving was found in this work that pays for the new costs without
+moving a figure, so this work does not stay within 1.1 times. b596600 finished six minutes
+before 4f7b20e, which then ran with the other four cores idle.
+
+The figures that the decision step moved by more than 1% of their margin, from the run of
+1ff0fb7 to that of 4f7b20e:
+
+| figure | 1ff0fb7 | 4f7b20e | share of the margin | reason |
+|---|---|---|---|---|
+| access_time, access_time_vprog | 13.39 ns, 13.40 ns | 13.57 ns, 13.57 ns | 2.8% | the StrongARM's regeneration and the latch's flip are taken on shorter steps; the same access run at slow, -40 C, 10 uA held to steps of 0.05 ns gave 13.61 ns, against 13.57 ns with the decision step and 13.39 ns without it |
+| array_access_time | 13.41 ns | 13.53 ns | 1.9% | as access_time |
+| read_history | 14.3 mV | 14.5 mV | 2.9% | each decision's kickback into X is integrated on shorter steps; at 10 uA the run held to 0.05 ns gave 13.4 mV, the decision step 11.5 mV and the old steps 12.2 mV, so the figure moves by about 1 mV with the step control either way |
+| fuse_voltage_bias | 0.0867 V | 0.0865 V | 1.5% | the strobe's kick on the bitline, on shorter steps |
+| model_agreement | 2.65% at sf | 2.46% at slow | 1.5% | the transistors' access time moved, as access_time, and so did the block runs that the model is fitted to |
+| model_decision | 5.40% | 2.99% | 19.5% | the transistors' decision time is taken on shorter steps, and the model's decision law is fitted to block runs that hold the decision step too |
+| array_model_agreement | 2.67% at sf | 2.54% at slow | 1.1% | as model_agreement |
+
+The runs below come from the work before this commit. They were made one after another, on a
+fresh clone of each commit with an empty HOME, CI=true and a read-only copy of the shared folder
+beside it, as the runs' own last lines print them:
 
 | run | started | wall time | CPU time | against the b596600 run beside it |
 |---|---|---|---|---|
@@ -313,15 +351,16 @@ shared folder beside it, was run on one machine for this work, for commit b59660
 | b596600 | 12:00 | 15 min 53 s | 103.7 min | |
 | 90547ec, the configurations one after another, the array's first | 12:23 | 16 min 32 s | 94.3 min | 0.91 times the b596600 run of 12:00 |
 | 9937717 | 13:42 | 18 min 07 s | 119.7 min | |
-| 1ff0fb7 (this commit's figures) | 14:01 | 21 min 41 s | 121.4 min | 1.12 times |
+| 1ff0fb7 (the figures before this commit) | 14:01 | 21 min 41 s | 121.4 min | 1.12 times |
 | b596600 | 14:22 | 16 min 53 s | 108.0 min | |
 | 1ff0fb7 again | 14:39 | 20 min 26 s | 110.8 min | 1.03 times the b596600 run of 14:22, 0.96 times that of 15:00 |
 | b596600 | 15:00 | 17 min 48 s | 115.5 min | |
 | b74b19d, 1ff0fb7 with these tables, from a clone of main | 15:21 | 19 min 01 s | 101.3 min | 0.88 times the b596600 run of 15:00, 0.96 times that of 15:40 |
 | b596600 | 15:40 | 16 min 18 s | 105.2 min | |
 
-CI allows 1.1 times the CPU time of b596600 run the same way on the same machine, this work aims
-at 1.0 times and at 0.9 as its design target, and CI aims at 30 minutes on 8 cores. The machine's
+CI allows 1.1 times the CPU time of b596600 run the same way on the same machine, the work
+before this commit aimed at 1.0 times and at 0.9 as its design target, and CI aims at 30 minutes
+on 8 cores. The machine's
 speed moved by up to two times within the hour: the same array_read deck took a median of
 60.4 s of CPU a run at 12:27 and 124.1 s at 14:02, and the array_read deck of b596600 147.7 s at
 12:13 and 214.3 s at 14:33, so one pair of runs can differ from the next by more than the margin
