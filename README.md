@@ -315,6 +315,7 @@ configuration (a first pair made that way gave b596600 14 min 02 s and 51.7 CPU 
 |---|---|---|---|---|
 | 4f7b20e, taskset -c 0-3 | 21:42 | 23 min 17 s | 74.9 min | 1.24 times |
 | b596600, taskset -c 4-7 | 21:42 | 17 min 10 s | 60.5 min | |
+| e7525d1, 4f7b20e with these documents, on all eight cores | 22:09 | 13 min 59 s | 74.7 min | no b596600 run beside it |
 
 That is over the 1.1 times that CI allows, and the row ci_cpu_budget stays in signoff/pending
 with this pair. 7cc73b2, the commit before this work, was measured against b596600 the same way
