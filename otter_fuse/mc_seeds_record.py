@@ -182,6 +182,10 @@ def main(arguments=None):
             return records.refuse("mc_seeds_record", f"unknown bench {bench}")
         rows += run_rows(bench, seed, temp, folder, int(count))
     text, failed = document(rows, arguments.command, records.today())
+    # the stopped and misread samples on the terminal as well, not only in the page
+    for row in rows:
+        for failure in row["result"]["failures"]:
+            print(f"{row['bench']}, seed {row['seed']}, {row['temp']} C, {row['vdd']:g} V: {failure}", file=sys.stderr)
     return records.write("mc_seeds_record", arguments.record, text, failed, passed="every sample ran through")
 
 

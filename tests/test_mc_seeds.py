@@ -71,11 +71,12 @@ def test_a_clean_run_passes_and_counts_the_stretch_misreads(tmp_path):
     assert "- 41.0\n" in array and "- 100\n" in array
 
 
-def test_a_stopped_sample_fails_the_record_with_the_simulators_words(tmp_path):
+def test_a_stopped_sample_fails_the_record_with_the_simulators_words(tmp_path, capsys):
     mc_run(tmp_path / "mc", stopped=(2,))
     status, text = record(tmp_path, ("mc", tmp_path / "mc"))
     assert status == 1
     assert "slow_temp_-40.0_sample_310002: doAnalyses: TRAN:  Timestep too small" in text
+    assert "mc, seed 31, -40 C, 0.9 V: slow_temp_-40.0_sample_310002: doAnalyses" in capsys.readouterr().err
 
 
 def test_a_misread_at_0_9_v_fails_the_record(tmp_path):
