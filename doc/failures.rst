@@ -481,6 +481,14 @@ Cube of a wild Newton iterate
    straight to gmin stepping, never met it. Each difference is now clamped to 2 V before it is
    cubed, which changes nothing within the rails.
 
+Models' block runs without the decision step's include
+   In the first fresh-clone run with the decision step, both models' rows failed: their block
+   runs and the 16-fuse model's access run are written into signoff's run folder with a start-up
+   file of the model's own, which had no source path, so ngspice could not find
+   benches/decision_step.spice ("Could not find include file"). The model's start-up file now
+   puts the project's root on the source path, as signoff's own does, and both models ran at tt
+   and slow before the next run.
+
 Program current read from a window the deck did not fill
    array_program at slow, VDD 1.32 V, 105 C, 8 uA and 300 ohm, a condition that no row reads,
    stopped in its post with too few points in the 5 ns before the fuse opens: the charge
@@ -853,7 +861,10 @@ CPU time of the decision step
    bench (0.5 ns in place of 0.2 ns) took 28% of its timepoints off but moved the supply current
    by 1.3 uA, and 40 ohm steps in the mc bench's DC sweep moved each trip by 0.2 to 0.3 ohm with
    no saving that its timing could tell from the machine's noise, so neither was kept, and
-   ci_cpu_budget stays open with that pair.
+   ci_cpu_budget stays open with that pair. A first pair was made with the whole locked set beside
+   b596600, whose lock check then failed on the five column cells' limits, which came after it,
+   and whose make check stopped after its first configuration (51.7 CPU minutes). The copy beside
+   b596600 now leaves those five files out.
 
 Configurations at once on every core
    make check first ran the array's configuration beside the 16-fuse IP's, each on every core,
