@@ -17,6 +17,10 @@ xswitch bl bf ren 0 column_switch
 xload doutb dout vdd 0 sg13g2_buf_1
 .csparam mc_vdd = {vdd}
 
+* ren rises at 5 ns: the operating point already holds the core off with ren low, and the 15 ns
+* more that the core and threshold benches hold before it were a tenth of a sample's CPU time.
+* benches/mc_post.py reads the same lead.
+.param lead=5n
 .include benches/strobes.spice
 .include benches/wordlines.spice
 
@@ -82,9 +86,9 @@ save v(dout) v(g0) v(g1) v(g2) v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
 * Steps are held to 0.6 ns. A step of 0.9 to 1 ns offered across a slow decision failed Newton
 * in samples that the decision step alone did not hold (doc/failures.rst).
 if $&mc_vdd lt 0.85
-  tran 1n 80n 0 0.6n
+  tran 1n 65n 0 0.6n
 else
-  tran 1n 100n 0 0.6n
+  tran 1n 85n 0 0.6n
 end
 wrdata mc_tran.txt v(g0) v(g1) v(g2) v(dout) v(xcore.x) v(vg)
 if $&mc_vdd ge 0.85

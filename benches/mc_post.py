@@ -3,10 +3,11 @@ import sys
 
 from otter_fuse import figures
 
-READ_ENDS = (59.5e-9, 79.5e-9, 99.5e-9)   # just before each next wordline edge
+LEAD = 5e-9                                # ren rises, the deck's lead
+READ_ENDS = tuple(LEAD + end for end in (39.5e-9, 59.5e-9, 79.5e-9))   # just before each next wordline edge
 EXPECTED = (1, 0, 1)                       # 1 kohm, 300 ohm, 800 ohm
 REFERENCE_OHM = 550.0
-STROBE_300 = 69.9e-9                       # just before the strobe of the 300 ohm read
+STROBE_300 = LEAD + 49.9e-9                # just before the strobe of the 300 ohm read
 LOW_SUPPLY = 0.85                          # under it the deck reads rows 0 and 1 only, and sweeps no fuse
 
 

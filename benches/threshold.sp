@@ -1,6 +1,8 @@
 otter-fuse threshold bench: the fuse resistance at which a read flips, after 300 ohm and after an open fuse
 
 .include cells/sense_core.spice
+* ren rises at 20 ns, as the posts read it
+.param lead=20n
 .include benches/strobes.spice
 .include benches/wordlines.spice
 .include benches/wordlines_late.spice

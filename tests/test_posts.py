@@ -421,17 +421,17 @@ def test_access_needs_vdd(tmp_path):
 
 # MISMATCH BENCH
 
-MC_FIRST_NS = 40.0
+MC_FIRST_NS = 25.0        # the deck's ren at 5 ns, one cycle before the first row
 MC_SENSE_NS = 13.2        # wordline to dout, 3.2 ns after sae
 MC_SLOPE = 1.5e-3         # x - vg per ohm near the trip
-MC_SIGNAL = -0.042        # x - vg before the 300 ohm read's strobe, flat from 65 to 75 ns
+MC_SIGNAL = -0.042        # x - vg before the 300 ohm read's strobe, flat from 50 to 60 ns
 
 
 def fuse_voltage(ohms):
     return 0.05 * (ohms / 550.0) ** 0.3
 
 
-def mc_record(vdd, levels, trip_ohm, stop_ns=101.0):
+def mc_record(vdd, levels, trip_ohm, stop_ns=86.0):
     """mc_tran.txt and mc_sweep.txt; under 0.85 V the deck stops after two reads and sweeps nothing."""
     t = timebase(stop_ns)
     tran = {"time": t * NS}
@@ -440,7 +440,7 @@ def mc_record(vdd, levels, trip_ohm, stop_ns=101.0):
         tran[f"v(wl{row})"] = pulse(t, start, start + PERIOD_NS, vdd)
     tran["v(dout)"] = steps(t, levels, MC_FIRST_NS, [MC_SENSE_NS] * 3, vdd)
     tran["v(vg)"] = np.full_like(t, 0.5)
-    tran["v(xcore.x)"] = 0.5 + pwl(t, [(60.0, 0.3), (65.0, MC_SIGNAL), (75.0, MC_SIGNAL), (80.0, 0.3)])
+    tran["v(xcore.x)"] = 0.5 + pwl(t, [(45.0, 0.3), (50.0, MC_SIGNAL), (60.0, MC_SIGNAL), (65.0, 0.3)])
     if vdd < 0.85:
         return {"mc_tran.txt": tran}
 
@@ -488,7 +488,7 @@ def test_mc_figures(tmp_path, vdd, levels, misreads, misreads_800, trip_ohm):
 @pytest.mark.parametrize("levels, misreads", [((1, 0, 0), 0), ((1, 1, 1), 1), ((0, 1, 0), 2)])
 def test_mc_at_low_supply_reads_two_rows(tmp_path, levels, misreads):
     # at 0.8 V the record ends after the 300 ohm read and there is no sweep; the third bit is not read
-    write_record(tmp_path, mc_record(0.8, levels, 573.3, stop_ns=81.0))
+    write_record(tmp_path, mc_record(0.8, levels, 573.3, stop_ns=66.0))
     found = figures(run_post("mc_post", tmp_path, 0.8))
     assert list(found) == ["misreads", "signal_mv"]
     assert found["misreads"] == misreads
@@ -496,7 +496,7 @@ def test_mc_at_low_supply_reads_two_rows(tmp_path, levels, misreads):
 
 
 def test_mc_at_low_supply_needs_the_second_read(tmp_path):
-    write_record(tmp_path, mc_record(0.8, (1, 0, 1), 573.3, stop_ns=75.0))
+    write_record(tmp_path, mc_record(0.8, (1, 0, 1), 573.3, stop_ns=60.0))
     assert_fails(run_post("mc_post", tmp_path, 0.8), "outside the record")
 
 
@@ -546,7 +546,7 @@ def test_mc_needs_a_trip_in_the_sweep(tmp_path):
 def test_mc_needs_the_last_read(tmp_path):
     record = good_mc()
     tran = record["mc_tran.txt"]
-    kept = tran["time"] <= 95 * NS
+    kept = tran["time"] <= 80 * NS
     record["mc_tran.txt"] = {name: values[kept] for name, values in tran.items()}
     write_record(tmp_path, record)
     assert_fails(run_post("mc_post", tmp_path, 1.2), "outside the record")
@@ -555,7 +555,7 @@ def test_mc_needs_the_last_read(tmp_path):
 def test_mc_rejects_undecided_dout(tmp_path):
     record = good_mc()
     tran = record["mc_tran.txt"]
-    tran["v(dout)"][(tran["time"] > 78 * NS) & (tran["time"] < 81 * NS)] = 0.55
+    tran["v(dout)"][(tran["time"] > 63 * NS) & (tran["time"] < 66 * NS)] = 0.55
     write_record(tmp_path, record)
     assert_fails(run_post("mc_post", tmp_path, 1.2), "undecided")
 
