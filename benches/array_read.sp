@@ -6,6 +6,11 @@ otter-fuse array read bench: a two-row walk of a pattern and its complement in e
 
 .include benches/array_read_stimulus.spice
 
+* Damped trapezoidal steps (xmu 0.45), as in the mismatch benches: the bench prints only its
+* misreads, which the method cannot move while every read keeps its sense signal, and gear took
+* more CPU time a run (doc/failures.rst).
+.option method=trap xmu=0.45
+
 * IP
 * Rows 2 to 15, which the two-row walk never raises, are lumped (benches/array_rows.spice), and
 * the sequencer's outputs that they leave unloaded are tied off (benches/array_sequencer_reduced.spice).

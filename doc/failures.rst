@@ -866,6 +866,22 @@ CPU time of the decision step
    and whose make check stopped after its first configuration (51.7 CPU minutes). The copy beside
    b596600 now leaves those five files out.
 
+Savings after the decision step
+   The mc bench raised ren at 20 ns, though its operating point already holds ren low: with ren at
+   5 ns every figure of 800 samples (misreads, offset, trip and sense signal at both supplies and
+   temperatures) came out the same to the printed digits, and a sample took about 0.9 times as
+   long. With that alone, the pair of fresh-clone .ci/runs of da16f08 and b596600 made at the same
+   time, da16f08 on cores 4 to 7 this time, gave 71.8 against 59.7 CPU minutes, 1.20 times.
+   Damped trapezoidal steps in the read and array_read benches, which print only misreads, took
+   0.74 and 0.71 times the CPU time of gear in paired timings at slow, and read every bit at
+   every corner. The same steps were tried where the figures are analog and dropped there: in
+   the program bench the current into VDD entering program moved from 0.081 to 0.069 mA, in the
+   supply benches the current from 439.7 to 449.0 uA and from 521.7 to 525.1 uA, and in
+   array_program the column selects' lv stress at fast, -40 C read 1.3586 V against 1.3628 V
+   under gear, where a gear run held to steps of 0.1 ns gave 1.3628 V too, so trapezoidal steps
+   understate that peak. No-iteration operating points in program_mc saved 6% of a run, too
+   little to be told from the machine's noise in CI, and were not kept.
+
 Configurations at once on every core
    make check first ran the array's configuration beside the 16-fuse IP's, each on every core,
    so that the array's long single runs would not end CI on idle cores. The fresh-clone run of
