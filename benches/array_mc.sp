@@ -16,20 +16,21 @@ rib ibias 0 1meg
 vvsel vsel 0 0
 
 * CONTROL
-* The access bench's timing through kit buffers: ren at 30 ns, row 0 at 50 ns, columns 0 and 1,
-* row 1 at 110 ns, columns 0 and 1 again. The DC values set the sweep: ren, row 0 and column 0
-* on, park, column 1 and sae off.
+* The access bench's timing through kit buffers, 25 ns earlier: ren at 5 ns, row 0 at 25 ns,
+* columns 0 and 1, row 1 at 85 ns, columns 0 and 1 again. The operating point already holds ren
+* low, so the access bench's 25 ns more before ren would only hold that state. The DC values set
+* the sweep: ren, row 0 and column 0 on, park, column 1 and sae off.
 .param edge=100p
-vren renx 0 dc {vdd} pwl(0 0 30n 0 '30n+edge' {vdd})
-vcol0 col0x 0 dc {vdd} pwl(0 0 70n 0 '70n+edge' {vdd} 90n {vdd} '90n+edge' 0
-+ 130n 0 '130n+edge' {vdd} 150n {vdd} '150n+edge' 0)
-vcol1 col1x 0 dc 0 pwl(0 0 90n 0 '90n+edge' {vdd} 110n {vdd} '110n+edge' 0
-+ 150n 0 '150n+edge' {vdd} 170n {vdd} '170n+edge' 0)
-vpark parkx 0 dc 0 pwl(0 0 30n 0 '30n+edge' {vdd} 70n {vdd} '70n+edge' 0 110n 0 '110n+edge' {vdd}
-+ 130n {vdd} '130n+edge' 0)
-vsae saex 0 dc 0 pwl(0 0 80n 0 '80n+edge' {vdd} 90n {vdd} '90n+edge' 0 100n 0 '100n+edge' {vdd}
-+ 110n {vdd} '110n+edge' 0 140n 0 '140n+edge' {vdd} 150n {vdd} '150n+edge' 0
-+ 160n 0 '160n+edge' {vdd} 170n {vdd} '170n+edge' 0)
+vren renx 0 dc {vdd} pwl(0 0 5n 0 '5n+edge' {vdd})
+vcol0 col0x 0 dc {vdd} pwl(0 0 45n 0 '45n+edge' {vdd} 65n {vdd} '65n+edge' 0
++ 105n 0 '105n+edge' {vdd} 125n {vdd} '125n+edge' 0)
+vcol1 col1x 0 dc 0 pwl(0 0 65n 0 '65n+edge' {vdd} 85n {vdd} '85n+edge' 0
++ 125n 0 '125n+edge' {vdd} 145n {vdd} '145n+edge' 0)
+vpark parkx 0 dc 0 pwl(0 0 5n 0 '5n+edge' {vdd} 45n {vdd} '45n+edge' 0 85n 0 '85n+edge' {vdd}
++ 105n {vdd} '105n+edge' 0)
+vsae saex 0 dc 0 pwl(0 0 55n 0 '55n+edge' {vdd} 65n {vdd} '65n+edge' 0 75n 0 '75n+edge' {vdd}
++ 85n {vdd} '85n+edge' 0 115n 0 '115n+edge' {vdd} 125n {vdd} '125n+edge' 0
++ 135n 0 '135n+edge' {vdd} 145n {vdd} '145n+edge' 0)
 xbren ren renx vdd 0 sg13g2_buf_2
 xbcol0 col0 col0x vdd 0 sg13g2_buf_2
 xbcol1 col1 col1x vdd 0 sg13g2_buf_2
@@ -43,9 +44,9 @@ xbsae sae saex vdd 0 sg13g2_buf_2
 * through half of VDD 2.1 ns after it.
 rrow0 g0x g0 112
 rrow1 g1x g1 112
-vrow0 g0x 0 dc {vdd} pwl(0 0 54.6n 0 59.1n '0.7*vdd' 61n '0.9*vdd' 61.8n '0.95*vdd' 64.5n {vdd}
-+ 111n {vdd} 112.5n 0)
-vrow1 g1x 0 dc 0 pwl(0 0 114.6n 0 119.1n '0.7*vdd' 121n '0.9*vdd' 121.8n '0.95*vdd' 124.5n {vdd})
+vrow0 g0x 0 dc {vdd} pwl(0 0 29.6n 0 34.1n '0.7*vdd' 36n '0.9*vdd' 36.8n '0.95*vdd' 39.5n {vdd}
++ 86n {vdd} 87.5n 0)
+vrow1 g1x 0 dc 0 pwl(0 0 89.6n 0 94.1n '0.7*vdd' 96n '0.9*vdd' 96.8n '0.95*vdd' 99.5n {vdd})
 
 * FUSES
 * as in the access bench; fuse (0, 0) is the test fuse of the DC sweep
@@ -104,7 +105,7 @@ set wr_singlescale
 set wr_vecnames
 save v(sae) v(dout) v(xcore.x) v(vg) v(bf0) v(xcolumn0.f0)
 + v(col0) v(col1) v(park) v(xselect0.cs) v(xselect1.cs) v(xpark.cs)
-tran 0.5n 172n
+tran 0.5n 147n
 wrdata array_mc_tran.txt v(sae) v(dout) v(xcore.x) v(vg)
 + v(col0) v(col1) v(park) v(xselect0.cs) v(xselect1.cs) v(xpark.cs)
 dc r.xcolumn0.rf0 400 800 20

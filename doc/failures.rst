@@ -880,7 +880,9 @@ Savings after the decision step
    array_program the column selects' lv stress at fast, -40 C read 1.3586 V against 1.3628 V
    under gear, where a gear run held to steps of 0.1 ns gave 1.3628 V too, so trapezoidal steps
    understate that peak. No-iteration operating points in program_mc saved 6% of a run, too
-   little to be told from the machine's noise in CI, and were not kept.
+   little to be told from the machine's noise in CI, and were not kept. The array's mismatch
+   bench held ren low for 30 ns the same way; with ren at 5 ns every figure of its 50 samples in
+   CI came out the same.
 
 Configurations at once on every core
    make check first ran the array's configuration beside the 16-fuse IP's, each on every core,

@@ -12,7 +12,7 @@ from otter_fuse import measure
 from otter_fuse.array_access import READS, SAMPLE_BEFORE
 
 # start and end of each read's select window, in the order of READS
-WINDOWS = ((70e-9, 90e-9), (90e-9, 110e-9), (130e-9, 150e-9), (150e-9, 170e-9))
+WINDOWS = ((45e-9, 65e-9), (65e-9, 85e-9), (105e-9, 125e-9), (125e-9, 145e-9))
 STROBE_BEFORE = 0.1e-9     # X - VG is taken this long before the strobe's half-VDD point
 TRIP_TOLERANCE_OHM = 0.01
 

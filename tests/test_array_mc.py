@@ -11,11 +11,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 NS = 1e-9
 VDD = 0.9
-STROBES_NS = (80.0, 100.0, 140.0, 160.0)
-READ_STARTS_NS = (70.0, 90.0, 130.0, 150.0)
+STROBES_NS = (55.0, 75.0, 115.0, 135.0)
+READ_STARTS_NS = (45.0, 65.0, 105.0, 125.0)
 # each select line's windows, and its gate's delays after the line's edges
-SELECT_WINDOWS_NS = {"col0": ((70.0, 90.0), (130.0, 150.0)), "col1": ((90.0, 110.0), (150.0, 170.0)),
-                     "park": ((30.0, 70.0), (110.0, 130.0))}
+SELECT_WINDOWS_NS = {"col0": ((45.0, 65.0), (105.0, 125.0)), "col1": ((65.0, 85.0), (125.0, 145.0)),
+                     "park": ((5.0, 45.0), (85.0, 105.0))}
 GATES = {"col0": "v(xselect0.cs)", "col1": "v(xselect1.cs)", "park": "v(xpark.cs)"}
 
 
@@ -24,7 +24,7 @@ GATES = {"col0": "v(xselect0.cs)", "col1": "v(xselect1.cs)", "park": "v(xpark.cs
 # of the wrong sign elsewhere, so a strobe taken at the wrong time shows at once.
 
 def tran_record(bits=(1, 0, 1, 0), signals_mv=(60.0, -40.0, 25.0, -30.0)):
-    t = timebase(172.0)
+    t = timebase(147.0)
     sae = sum(edge(t, strobe + 0.1, 0.0, VDD) - edge(t, strobe + 10.1, 0.0, VDD) for strobe in STROBES_NS)
     difference = np.zeros_like(t)
     for strobe, signal in zip(STROBES_NS, signals_mv):
@@ -106,7 +106,7 @@ def test_offset_and_trip_of_a_known_sweep(trip_ohm, offset):
 # turn-on less the 0.2 ns turn-off and a third of an edge.
 @pytest.mark.parametrize("on_ns, park_on_ns, gap_ns", [(1.0, 1.0, 0.7667), (0.5, 1.0, 0.2667), (1.0, 0.1, -0.1333)])
 def test_column_gap_is_the_least_over_every_change(on_ns, park_on_ns, gap_ns):
-    t = timebase(172.0)
+    t = timebase(147.0)
     wave = {"time": t * NS, **select_record(t, turn_on_ns=on_ns, park_on_ns=park_on_ns)}
     assert array_mc.column_gap(wave, VDD) * 1e9 == pytest.approx(gap_ns, abs=0.002)
 
@@ -161,7 +161,7 @@ def test_post_needs_a_trip_in_the_sweep(tmp_path):
 def test_post_needs_every_strobe(tmp_path):
     record = good_record()
     tran = record["array_mc_tran.txt"]
-    kept = tran["time"] <= 150 * NS
+    kept = tran["time"] <= 125 * NS
     record["array_mc_tran.txt"] = {name: values[kept] for name, values in tran.items()}
     write_record(tmp_path, record)
     assert_fails(run_post("array_mc_post", tmp_path, VDD), "outside the record")
