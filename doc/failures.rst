@@ -346,6 +346,65 @@ Supply bench stopped at the first wordline
    timestep too small on clk at 90 ns, where the first wordline rises. At 0.2 ns steps it runs
    through, in the same time, and reads 440.8 uA (438.8 uA with gmin at 1e-11 instead).
 
+Row driver too slow at 0.8 V: wider hv devices
+   At slow, 0.8 V, -40 C the 16-fuse access bench's g reaches 95% of vwl 14.7 ns after the
+   clock edge, against a design target of about 6.5 ns, and three reads misread. Probing one
+   row: wl +0.56 ns, wld through half of VDD at +2.0 ns, p through half at +5.3 ns, g at 0.3 V at
+   +10.8 ns. The output PMOS conducts only once p is within about 0.1 V of vss, and at VGS = VDD
+   an hv NMOS carries 1.2 uA/um and an hv PMOS 0.38 uA/um at ss, -40 C (VDS 0.4 V), against
+   73 uA/um for an lv NMOS, so the rise is a dead time while xsl1 takes p through most of its
+   swing and then a ramp of g at the output PMOS's current. Copies of the access run with the
+   driver resized (schematic; g at 95% at slow, 0.8 V, -40 C; row gap at fast, -40 C; supply
+   current from the supply bench at tt):
+
+   ============================  =========  ==========  ===========  =================
+   xmp, xsl1, xdlp               g at 95%   row gap     supply       0.8 V misreads
+   ============================  =========  ==========  ===========  =================
+   160u, 60u, 2u (as built)      14.70 ns   0.523 ns    439.7 uA     3
+   320u, 120u, 2u                12.82 ns   0.536 ns    run stopped  3
+   480u, 180u, 2u                13.16 ns   0.562 ns                 3
+   ============================  =========  ==========  ===========  =================
+
+   A wider xsl1 loads wld, whose deliberately weak PMOS then rises later, so the gain stalls.
+   One of the runs, the supply bench at 320u and 120u, stopped with a timestep too small on
+   ibias at 130.8 ns. The driver is kept as built.
+
+Row driver too slow at 0.8 V: a stronger wld stage
+   With wld's PMOS widened beside the hv devices, so that xsl1 sees its whole gate drive sooner:
+
+   ============================  =========  ==========  ===========  =================
+   xmp, xsl1, xdlp               g at 95%   row gap     supply       0.8 V misreads
+   ============================  =========  ==========  ===========  =================
+   320u, 160u, 4u                10.70 ns   0.321 ns    500.8 uA     3
+   320u, 160u, 8u                9.63 ns    0.175 ns    502.8 uA     3
+   480u, 240u, 8u                9.29 ns    0.137 ns    566.8 uA     3
+   480u, 240u, 16u               8.55 ns    0.039 ns    566.9 uA     3
+   480u, 480u, 16u               8.59 ns    0.056 ns                 3
+   ============================  =========  ==========  ===========  =================
+
+   The gain costs the row gap at fast, which the weak PMOS is there to keep, and the charge of p
+   and wld at every row edge: 61 uA more at 320u and 127 uA more at 480u, over the supply
+   row's 560 uA limit, while the rise stalls near 8.5 ns on the output PMOS's own drain. No
+   width meets the target within the supply row, so the driver is kept as built.
+
+Row driver too slow at 0.8 V: a kick of p
+   A MIM of 0.3 pF and then of 0.6 pF from an inverter of wld onto p, so that p falls with the
+   inverter's edge, at 320u, 120u and 4u: g reached 95% at 11.07 and 11.00 ns, against 10.70 ns
+   without it. p's own capacitance, mostly the output PMOS's gate, takes most of the kick,
+   and p's last tenth of a volt, where the output PMOS turns on, is still xsl1's. Not kept.
+
+   A study beside the three attempts held the output PMOS's well 0.35 V under vwl from an ideal
+   source (a prototype, with no bias circuit and nothing in program mode): g reached 95% at
+   8.57 ns, and with 320u, 160u and 4u at 6.98 ns, but that run's row gap at slow fell to
+   -1.19 ns and every 300 ohm read still misread. There g was at 96% of vwl at the strobe and
+   X was still 46 to 111 mV above VG: the row's edge lifts bf by about 20 mV through the bit
+   device's gate-drain capacitance, X follows it to 159 mV over VG 7 ns after the edge, and it
+   falls back at about 40 mV a nanosecond at 0.8 V, crossing VG 1.4 ns after the strobe.
+   So at 0.8 V, -40 C the 16-fuse IP's strobe half a period after the row's edge needs both a
+   driver whose hv devices see more than VDD (a boosted gate or a biased well, with its own
+   program-mode switch) and a faster recovery of X from the row's edge, and low_supply_reads
+   stays in signoff/pending with its best figure.
+
 Benches
 -------
 
