@@ -68,4 +68,4 @@ def test_write_gives_the_exit_status(tmp_path, capsys):
 def test_a_table_and_its_rows():
     assert records.table(["run", "result"]) == ["", ".. list-table::", "   :header-rows: 1", "", "   * - run",
                                                 "     - result"]
-    assert records.commands("2026-01-01", ["make x"]) == ["We made the runs on 2026-01-01 with:", "", "- ``make x``"]
+    assert records.commands("2026-01-01", ["make x"]) == ["The runs were made on 2026-01-01 with:", "", "- ``make x``"]

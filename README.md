@@ -236,7 +236,8 @@ signoff/pending, which CI prints, holds these rows:
 
 | key | what stands open |
 |---|---|
-| low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: at -40 C each of the 200 samples misreads the 300 ohm read, because the hv row is still rising at the strobe; the row gates nothing |
+| low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: at -40 C each of the 200 samples misreads the 300 ohm read. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
+| array_low_supply_reads | the array's own stretch row at 0.8 V is not built: CI's CPU time is over its budget, and array_mc's rows come from sources shaped on the 0.9 V driver's edges |
 | ci_cpu_budget | CI's CPU time was 1.24 times that of b596600 run beside it on this machine (see Run time), against the project's 1.1 |
 | program_path_layout | the fuse column, the row drivers, wl_supply, the header, the column selects and the array's row drivers are schematics with estimated wire loads, and the array's program wires are resistors from a floorplan, not drawn yet |
 | bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the locked limits of the five column cells drawn are in signoff/, but the cells are schematics, so no configuration includes them yet |
