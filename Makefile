@@ -327,20 +327,26 @@ array-program: build/sequencer/otter_fuse_array_seq.vvp $(CORE_NETLIST)
 	    --record doc/array_program.rst
 
 # ARRAY MISMATCH
-# Not run in CI: 200 samples of array_mc at slow, -40 C and 105 C, and 40 at fast, 105 C, where
-# the column gap is least, the three runs side by side on one core each. doc/array_mc.rst
-# records them, failures too, and the target fails when a sample does.
+# Not run in CI: 200 samples of array_mc at slow, -40 C and 105 C, the same at 0.8 V, and 40 at
+# fast, 105 C, where the column gap is least, the five runs side by side on one core each.
+# doc/array_mc.rst records them, failures too, and the target fails when a sample does; a
+# misread at 0.8 V is a miss of the stretch supply, written down apart.
 ARRAY_MC = signoff sim signoff/otter_fuse_array.toml array_mc -j 1
 ARRAY_MC_COLD = $(ARRAY_MC) --corner slow --samples 200 --at temp=-40 --out build/array_mc/cold
 ARRAY_MC_HOT = $(ARRAY_MC) --corner slow --samples 200 --at temp=105 --out build/array_mc/hot
+ARRAY_MC_COLD_LOW = $(ARRAY_MC) --corner slow --samples 200 --at temp=-40 --at vdd=0.8 --out build/array_mc/cold_low
+ARRAY_MC_HOT_LOW = $(ARRAY_MC) --corner slow --samples 200 --at temp=105 --at vdd=0.8 --out build/array_mc/hot_low
 ARRAY_MC_FAST = $(ARRAY_MC) --corner fast --samples 40 --at temp=105 --out build/array_mc/fast
 
 .PHONY: array-mc
 array-mc: $(CORE_NETLIST)
-	$(ARRAY_MC_COLD) & $(ARRAY_MC_HOT) & $(ARRAY_MC_FAST) & wait; \
+	$(ARRAY_MC_COLD) & $(ARRAY_MC_HOT) & $(ARRAY_MC_COLD_LOW) & $(ARRAY_MC_HOT_LOW) & $(ARRAY_MC_FAST) & wait; \
 	$(PYTHON) -m otter_fuse.array_mc_record --run "slow, -40 C" build/array_mc/cold 200 \
 	    --run "slow, 105 C" build/array_mc/hot 200 --run "fast, 105 C" build/array_mc/fast 40 \
+	    --stretch-run "slow, -40 C, 0.8 V" build/array_mc/cold_low 200 \
+	    --stretch-run "slow, 105 C, 0.8 V" build/array_mc/hot_low 200 \
 	    --command "$(ARRAY_MC_COLD)" --command "$(ARRAY_MC_HOT)" --command "$(ARRAY_MC_FAST)" \
+	    --command "$(ARRAY_MC_COLD_LOW)" --command "$(ARRAY_MC_HOT_LOW)" \
 	    --record doc/array_mc.rst
 
 # MISMATCH ON UNUSED SEEDS

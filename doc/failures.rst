@@ -941,7 +941,10 @@ Savings after the decision step
    understate that peak. No-iteration operating points in program_mc saved 6% of a run, too
    little to be told from the machine's noise in CI, and were not kept. The array's mismatch
    bench held ren low for 30 ns the same way; with ren at 5 ns every figure of its 50 samples in
-   CI came out the same.
+   CI came out the same. With all three savings, the pairs gave 1.16 (e031590 on cores 0 to 3,
+   74.3 against 63.8 CPU minutes) and 1.19 (2dd051e on cores 4 to 7, 72.0 against 60.4): the
+   savings, about 6% of CI's CPU time by the benches' shares, are smaller than the spread of the
+   pairs, and ci_cpu_budget stays open.
 
 Configurations at once on every core
    make check first ran the array's configuration beside the 16-fuse IP's, each on every core,

@@ -20,15 +20,20 @@ def samples(folder, bench="array_mc", needed=FIGURES):
     return records.samples(folder, bench, needed, skip=READ_LINE)
 
 
-def summary(found, expected):
-    """Figures over the samples of one run, and the failures written out."""
+def summary(found, expected, stretch=False):
+    """Figures over the samples of one run, and the failures written out.
+
+    In a stretch run a misread is a miss of the stretch row, written down apart, and no failure.
+    """
     good = [figures for _, figures, _ in found if figures is not None]
     failures = [f"{name}: {reason}" for name, figures, reason in found if figures is None]
     if len(found) != expected:
         failures.append(f"{len(found)} samples where {expected} were asked for")
-    failures += [f"{name}: {figures['misreads']:g} misreads" for name, figures, _ in found
-                 if figures is not None and figures["misreads"] > 0]
-    result = {"samples": len(good), "failures": failures}
+    misread = [f"{name}: {figures['misreads']:g} misreads" for name, figures, _ in found
+               if figures is not None and figures["misreads"] > 0]
+    result = {"samples": len(good), "failures": failures, "misses": misread if stretch else []}
+    if not stretch:
+        failures += misread
     if good:
         offsets = [figures["offset_pct"] for figures in good]
         trips = [figures["trip_ohm"] for figures in good]
@@ -60,6 +65,10 @@ def document(results, commands, date):
              "gate falling below 0.3 V to the next one's rising past it, over the selects of columns 0",
              "and 1 and park's, and must stay above 0 ns in every sample. It is least at fast, where",
              "the gap runs hold it.", ""]
+    if any(result.get("stretch") for _, result in results):
+        lines += ["The runs at 0.8 V, the specification's stretch supply, keep the bench's row sources,",
+                  "whose edges are shaped on the array row driver at 0.9 V, so they read the core, the",
+                  "selects and the column at 0.8 V but not that driver's slower rise there.", ""]
     lines += records.commands(date, commands)
     lines += records.table(["run", "samples", "misreads", "offset mean, %", "offset sigma, %",
                             "largest offset, %", "least sense signal, mV", "trip, ohm",
@@ -81,6 +90,13 @@ def document(results, commands, date):
     lines += ["", "Failures", "--------", ""]
     written = [f"- {label}, {failure}" for label, result in results for failure in result["failures"]]
     lines += written or ["No sample failed and no sample misread."]
+    if any(result.get("stretch") for _, result in results):
+        lines += ["", "Stretch misses", "--------------", "",
+                  "A run at the stretch supply counts its misreads against the stretch row, which gates",
+                  "nothing, so they are written here and fail nothing.", ""]
+        missed = [f"- {label}, {miss}" for label, result in results if result.get("stretch")
+                  for miss in result["misses"]]
+        lines += missed or ["No sample of a stretch run misread."]
     lines.append("")
     return "\n".join(lines), failed
 
@@ -89,13 +105,18 @@ def main(arguments=None):
     parser = records.parser("Write the record of the array's mismatch runs.")
     parser.add_argument("--run", nargs=3, action="append", required=True, metavar=("LABEL", "FOLDER", "SAMPLES"),
                         help="a run's label, the output folder of its signoff sim run and the samples asked of it")
+    parser.add_argument("--stretch-run", nargs=3, action="append", default=[], metavar=("LABEL", "FOLDER", "SAMPLES"),
+                        help="the same for a run at the stretch supply, whose misreads fail nothing")
     arguments = parser.parse_args(arguments)
     results = []
-    for label, folder, count in arguments.run:
+    runs = [(run, False) for run in arguments.run] + [(run, True) for run in arguments.stretch_run]
+    for (label, folder, count), stretch in runs:
         try:
-            results.append((label, summary(samples(folder), int(count))))
+            result = summary(samples(folder), int(count), stretch=stretch)
         except RecordError as error:
-            results.append((label, {"samples": 0, "failures": [str(error)]}))
+            result = {"samples": 0, "failures": [str(error)], "misses": []}
+        result["stretch"] = stretch
+        results.append((label, result))
     text, failed = document(results, arguments.command, records.today())
     return records.write("array_mc_record", arguments.record, text, failed, passed="every sample passed")
 

@@ -241,3 +241,27 @@ def test_unparsed_post_line_fails_the_sample(tmp_path):
 def test_sweep_needs_every_column():
     with pytest.raises(measure.MeasureError, match="no v"):
         array_mc.sweep_figures({"res-sweep": np.array([400.0, 420.0])})
+
+
+def test_stretch_run_lists_its_misreads_apart_and_passes(tmp_path):
+    cold = sample_folder(tmp_path / "cold", ["array_mc_post.log", "array_mc_post_second.log"])
+    low = sample_folder(tmp_path / "low", ["array_mc_post.log", "array_mc_post_misread.log"])
+    record = tmp_path / "array_mc.rst"
+    status = array_mc_record.main(["--run", "-40 C", str(cold), "2", "--stretch-run", "-40 C, 0.8 V", str(low), "2",
+                                   "--record", str(record)])
+    text = record.read_text()
+    assert status == 0
+    failures, misses = text.split("Stretch misses")
+    assert "No sample failed" in failures
+    assert "- -40 C, 0.8 V, sample_1: 1 misreads" in misses
+    assert "but not that driver's slower rise there" in text
+
+
+def test_stretch_run_still_fails_on_a_stopped_sample(tmp_path):
+    cold = sample_folder(tmp_path / "cold", ["array_mc_post.log", "array_mc_post_second.log"])
+    low = sample_folder(tmp_path / "low", ["array_mc_post.log", "array_mc_post_traceback.log"])
+    record = tmp_path / "array_mc.rst"
+    status = array_mc_record.main(["--run", "-40 C", str(cold), "2", "--stretch-run", "-40 C, 0.8 V", str(low), "2",
+                                   "--record", str(record)])
+    assert status == 1
+    assert "- -40 C, 0.8 V, sample_1: the post stopped" in record.read_text()

@@ -238,7 +238,7 @@ signoff/pending, which CI prints, holds these rows:
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: at -40 C each of the 200 samples misreads the 300 ohm read. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not built: CI's CPU time is over its budget, and array_mc's rows come from sources shaped on the 0.9 V driver's edges |
-| ci_cpu_budget | CI's CPU time was 1.24 times that of b596600 run beside it on this machine (see Run time), against the project's 1.1 |
+| ci_cpu_budget | CI's CPU time was 1.16 to 1.24 times that of b596600 in four pairs run beside it on this machine (see Run time), against the project's 1.1 |
 | program_path_layout | the fuse column, the row drivers, wl_supply, the header, the column selects and the array's row drivers are schematics with estimated wire loads, and the array's program wires are resistors from a floorplan, not drawn yet |
 | bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the locked limits of the five column cells drawn are in signoff/, but the cells are schematics, so no configuration includes them yet |
 
@@ -305,30 +305,41 @@ signoff/pending.
 
 ## Run time
 
-For this commit the whole of `.ci/run` was run on fresh clones of 4f7b20e and of b596600 at the
-same time on one machine, each held to four cores (taskset -c 0-3 and 4-7), with an empty HOME,
-CI=true, no standard input and a read-only copy of the shared folder beside each. The copy beside
-b596600 leaves out the five column cells' limits files that joined the locked set after it,
-because with them b596600's lock check fails and its make check stops after its first
-configuration (a first pair made that way gave b596600 14 min 02 s and 51.7 CPU minutes).
+For this commit the whole of `.ci/run` was run four times on fresh clones beside b596600 at the
+same time on one machine, each held to four cores (taskset -c 0-3 and 4-7, the sides taken in
+turn), with an empty HOME, CI=true, no standard input and a read-only copy of the shared folder
+beside each. The copy beside b596600 leaves out the five column cells' limits files that joined
+the locked set after it, because with them b596600's lock check fails and its make check stops
+after its first configuration (a first pair made that way gave b596600 14 min 02 s and 51.7 CPU
+minutes). Every run below ended with rc 0, each run of this work with SIGNOFF PASS on all three
+configurations, and each run of b596600 with SIGNOFF OPEN on its array configuration, as at its commit.
 
-| run | started | wall time | CPU time | against b596600 beside it |
-|---|---|---|---|---|
-| 4f7b20e, taskset -c 0-3 | 21:42 | 23 min 17 s | 74.9 min | 1.24 times |
-| b596600, taskset -c 4-7 | 21:42 | 17 min 10 s | 60.5 min | |
-| e7525d1, 4f7b20e with these documents, on all eight cores | 22:09 | 13 min 59 s | 74.7 min | no b596600 run beside it |
+| run | cores | started | wall time | CPU time | against b596600 beside it |
+|---|---|---|---|---|---|
+| 4f7b20e, with the decision step | 0-3 | 21:42 | 23 min 17 s | 74.9 min | 1.24 times |
+| b596600 | 4-7 | 21:42 | 17 min 10 s | 60.5 min | |
+| da16f08, the mc bench's ren at 5 ns | 4-7 | 23:38 | 22 min 34 s | 71.8 min | 1.20 times |
+| b596600 | 0-3 | 23:38 | 17 min 22 s | 59.7 min | |
+| e031590, damped trapezoidal steps in read and array_read | 0-3 | 00:25 | 23 min 44 s | 74.3 min | 1.16 times |
+| b596600 | 4-7 | 00:25 | 19 min 03 s | 63.8 min | |
+| 2dd051e, array_mc's ren at 5 ns (this code) | 4-7 | 01:10 | 22 min 24 s | 72.0 min | 1.19 times |
+| b596600 | 0-3 | 01:10 | 17 min 15 s | 60.4 min | |
+| e7525d1, 4f7b20e with its documents, on all eight cores | all | 22:09 | 13 min 59 s | 74.7 min | no b596600 run beside it |
 
 That is over the 1.1 times that CI allows, and the row ci_cpu_budget stays in signoff/pending
-with this pair. 7cc73b2, the commit before this work, was measured against b596600 the same way
-before it, at 80.4 and 74.0 CPU minutes, 1.09 times. The new costs are the decision step in every bench that strobes the core and the
-mc bench's steps of at most 0.6 ns, timed pair by pair against the same decks without them
-(farm-bench, ten paired runs each, medians): an mc sample took 1.13 times as long at 0.9 V and
-1.08 times at 0.8 V, and an access run 1.06 times. The new run of array_program at slow with VDD
-at 1.32 V adds one program run to the array's four. From those, about 7% more CPU time was
-expected, and the rest of the 14% between the two pairs is within the spread that pairs of the
-same code have shown. No saving was found in this work that pays for the new costs without
-moving a figure, so this work does not stay within 1.1 times. b596600 finished six minutes
-before 4f7b20e, which then ran with the other four cores idle.
+with these pairs. 7cc73b2, the commit before the decision step, was measured against b596600 the
+same way at 80.4 and 74.0 CPU minutes, 1.09 times. The decision step's costs, timed pair by pair
+against the same decks without it (ten paired runs each, medians): an mc sample took 1.13 times
+as long at 0.9 V and 1.08 times at 0.8 V, and an access run 1.06 times; the run of array_program
+at slow with VDD at 1.32 V adds one program run to the array's four. The savings of this work,
+each timed pair by pair at slow against the deck before it, with no figure moved: an mc sample
+with ren at 5 ns took 0.90 times as long, a read run under damped trapezoidal steps 0.74 times,
+an array_read run 0.71 times and an array_mc sample with ren at 5 ns 0.95 times. In the fast
+hour of a fresh-clone run with a timing wrapper around ngspice, the three benches that these
+savings touch took 968 s (mc), 261 s (read) and 443 s (array_read) of 3986 s of ngspice, so
+the savings come to about 6% of CI's CPU time, less than the spread of the four pairs
+(1.16 to 1.24). The same steps in the program, supply and array_program benches moved their
+analog figures and were dropped (doc/failures.rst, Savings after the decision step).
 
 The figures that the decision step moved by more than 1% of their margin, from the run of
 1ff0fb7 to that of 4f7b20e:
@@ -422,7 +433,7 @@ that commit). These moved by more than 1% of their margin:
 | array_access_time | 13.31 ns | 13.41 ns | 1.5% | the revised select turns on later (not a saving) |
 
 The longer records are make targets: the mismatch runs on unused seeds (make mc-seeds, about
-105 CPU minutes), the whole array's walk (make array-walk, about 26 minutes of one core a run,
+99 CPU minutes), the whole array's walk (make array-walk, about 26 minutes of one core a run,
 four runs), the full-length programs (make program, make array-program), the
 200-sample array_mc runs (make array-mc), the whole array's supply on the whole view (make
 array-supply, about 24 CPU minutes), the reduced array against the whole one (make
