@@ -198,7 +198,7 @@ Recorded outside CI, by the make targets named:
 |---|---|---|---|
 | the whole 274-cycle walk of the whole array on transistors, word set 0 and two sets of random words (make array-walk, doc/array_walk.rst) | 0 misreads | 0 misreads in each of the four runs, done 5505.1 ns after the release, 1491 to 1601 s of one core each, with the decision step in place of the walk's former breakpoint | tt and slow on set 0; slow on sets 1 and 2 |
 | the reduced array against the whole one, the same walk (make array-compare, doc/array_reduced.rst) | | sense signal within 0.3 mV, gates' rise within 0.03 ns, 0 misreads on both | slow |
-| read over 200 mismatch samples at each temperature, and 40 at fast with the column gap (make array-mc, doc/array_mc.rst) | 0 misreads, offset sigma at most 6%, column gap at least 0 ns | 0; 2.99% (-40 C), 2.38% (105 C); least sense signal 54.1 mV; least column gap 0.274 ns over the 40 samples | slow; fast, 105 C |
+| read over 200 mismatch samples at each temperature, and 40 at fast with the column gap (make array-mc, doc/array_mc.rst) | 0 misreads, offset sigma at most 6%, column gap at least 0 ns | 0; 2.99% (-40 C), 2.38% (105 C); least sense signal 54.1 mV; least column gap 0.277 ns over the 40 samples; at 0.8 V, 0 misreads in 200 samples at each temperature, least sense signal 7.3 mV (-40 C), with the rows' source edges of 0.9 V | slow; fast, 105 C |
 | supply current at 50 MHz, the whole array and the sequencer's whole view on kit transistors (make array-supply; split by block in doc/supply_breakdown.rst) | at most 560 uA (design target 450 uA) | 524.3 uA, 0.5% over the lean bench of the CI row | tt, 1.2 V, 27 C |
 | full-length program of fuse (1, 15) and the whole walk after it, whole array (make array-program, doc/array_program.rst) | the program rows' limits | 9.02 to 10.80 mA, 0 misreads, 1.383 V lv, 3.725 V hv | slow; fast |
 | offset on the merged core netlist against Magic's, 200 samples of seed 777 (make offset-netlists, doc/offset_netlists.rst) | | sigma 3.294% and 3.134%, mean -4.446% and -4.409% | slow, -40 C |
@@ -237,7 +237,7 @@ signoff/pending, which CI prints, holds these rows:
 | key | what stands open |
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: at -40 C each of the 200 samples misreads the 300 ohm read. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
-| array_low_supply_reads | the array's own stretch row at 0.8 V is not built: CI's CPU time is over its budget, and array_mc's rows come from sources shaped on the 0.9 V driver's edges |
+| array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 7.3 mV and 32.1 mV, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
 | ci_cpu_budget | CI's CPU time was 1.16 to 1.24 times that of b596600 in four pairs run beside it on this machine (see Run time), against the project's 1.1 |
 | program_path_layout | the fuse column, the row drivers, wl_supply, the header, the column selects and the array's row drivers are schematics with estimated wire loads, and the array's program wires are resistors from a floorplan, not drawn yet |
 | bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the locked limits of the five column cells drawn are in signoff/, but the cells are schematics, so no configuration includes them yet |
@@ -289,7 +289,7 @@ the CPU time of commit b596600 run the same way on the same machine (see Run tim
 | `make array-compare` | array_read's walk at slow on the reduced array and on the whole one; it writes doc/array_reduced.rst |
 | `make offset-netlists` | 200 mc samples of seed 777 at slow, -40 C on the merged core netlist and on Magic's; it writes doc/offset_netlists.rst |
 | `make mc-seeds` | mc and array_mc at slow, -40 C and 105 C, 200 samples each, on three seeds that no configuration uses (mc at 0.9 V and 0.8 V), one run after another outside CI; it writes doc/mc_seeds.rst with the stopped samples, misreads, offset sigma, sense signal and CPU time of each run, and exits non-zero when a sample stops or misreads at 0.9 V (MC_SEEDS_JOBS sets the cores) |
-| `make array-mc` | 200 fixed-seed samples of array_mc at slow, -40 C and 105 C, and 40 at fast, 105 C, outside CI; it writes doc/array_mc.rst with the misreads, offset, sense signal and column gap |
+| `make array-mc` | 200 fixed-seed samples of array_mc at slow, -40 C and 105 C, the same at 0.8 V, and 40 at fast, 105 C, outside CI; it writes doc/array_mc.rst with the misreads, offset, sense signal and column gap, the 0.8 V misreads apart as stretch misses |
 | `make array-supply` | the array's supply bench at tt on the whole array and the sequencer's whole view on kit transistors, about 24 CPU minutes, outside CI, against which the lean bench of the row array_supply_current is checked |
 | `make supply-breakdown` | both IPs' supply benches with each block's vdd behind a 1 milliohm sense resistor, outside CI; it writes doc/supply_breakdown.rst |
 | `make datasheet` | every bench of both IPs at every corner of its rows, both models, both access benches over temperature and supply and the array's program mismatch runs, then the generated tables and curves of doc/datasheet.rst (about 190 CPU minutes; DATASHEET_JOBS sets the cores) |
