@@ -939,9 +939,10 @@ Savings after the decision step
    array_program the column selects' lv stress at fast, -40 C read 1.3586 V against 1.3628 V
    under gear, where a gear run held to steps of 0.1 ns gave 1.3628 V too, so trapezoidal steps
    understate that peak. No-iteration operating points in program_mc saved 6% of a run, too
-   little to be told from the machine's noise in CI, and were not kept. The array's mismatch
-   bench held ren low for 30 ns the same way; with ren at 5 ns every figure of its 50 samples in
-   CI came out the same. With all three savings, the pairs gave 1.16 (e031590 on cores 0 to 3,
+   little to be told from the machine's noise in CI, and were not kept; nor was one core in place
+   of two for the array's flow, which took 201 s of CPU against 211 s and 197 s of wall time
+   against 143 s. The array's mismatch bench held ren low for 30 ns the same way; with ren at
+   5 ns every figure of its 50 samples in CI came out the same. With all three savings, the pairs gave 1.16 (e031590 on cores 0 to 3,
    74.3 against 63.8 CPU minutes) and 1.19 (2dd051e on cores 4 to 7, 72.0 against 60.4): the
    savings, about 6% of CI's CPU time by the benches' shares, are smaller than the spread of the
    pairs, and ci_cpu_budget stays open.
