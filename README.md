@@ -334,9 +334,10 @@ as long at 0.9 V and 1.08 times at 0.8 V, and an access run 1.06 times; the run 
 at slow with VDD at 1.32 V adds one program run to the array's four. The savings of this work,
 each timed pair by pair at slow against the deck before it, with no figure moved: an mc sample
 with ren at 5 ns took 0.90 times as long, a read run under damped trapezoidal steps 0.74 times,
-an array_read run 0.71 times and an array_mc sample with ren at 5 ns 0.95 times. In the fast
-hour of a fresh-clone run with a timing wrapper around ngspice, the three benches that these
-savings touch took 968 s (mc), 261 s (read) and 443 s (array_read) of 3986 s of ngspice, so
+an array_read run 0.71 times and an array_mc sample with ren at 5 ns 0.95 times. In a fresh-clone
+run of ca0ce41 on all eight cores at 23:13 (77.3 CPU minutes), with a wrapper around ngspice
+that wrote each run's user and system time, the benches that these savings touch took 968 s
+(mc), 261 s (read), 443 s (array_read) and 147 s (array_mc) of 3986 s of ngspice, so
 the savings come to about 6% of CI's CPU time, less than the spread of the four pairs
 (1.16 to 1.24). The same steps in the program, supply and array_program benches moved their
 analog figures and were dropped (doc/failures.rst, Savings after the decision step).
