@@ -396,7 +396,9 @@ Row driver too slow at 0.8 V: a kick of p
    A study beside the three attempts held the output PMOS's well 0.35 V under vwl from an ideal
    source (a prototype, with no bias circuit and nothing in program mode): g reached 95% at
    8.57 ns, and with 320u, 160u and 4u at 6.98 ns, but that run's row gap at slow fell to
-   -1.19 ns and every 300 ohm read still misread. There g was at 96% of vwl at the strobe and
+   -1.19 ns and every 300 ohm read still misread. With 480u, 240u and 8u it reached 5.96 ns and
+   the rows overlapped by 8.4 ns, because the biased well leaves a falling row's output PMOS
+   conducting; a well bias would have to follow each row. There g was at 96% of vwl at the strobe and
    X was still 46 to 111 mV above VG: the row's edge lifts bf by about 20 mV through the bit
    device's gate-drain capacitance, X follows it to 159 mV over VG 7 ns after the edge, and it
    falls back at about 40 mV a nanosecond at 0.8 V, crossing VG 1.4 ns after the strobe.
