@@ -251,13 +251,13 @@ array-flow:
 
 # DATASHEET
 # Every bench of both IPs at every corner of its rows, both models, the 16-fuse IP's access
-# bench at tt, 27 C, and both access benches over temperature at slow and fast and over VDD at
-# slow, -40 C, then the tables and curves of doc/datasheet.rst. About 190 CPU minutes.
+# bench at tt, 27 C, and both access benches over temperature at slow and fast and over VDD from
+# 0.8 V, the specification's stretch supply, at slow, -40 C, then the tables and curves of doc/datasheet.rst. About 190 CPU minutes.
 ARRAY_CONFIG = signoff/otter_fuse_array.toml
 DATASHEET_JOBS ?= 8
 DATASHEET_SIM = signoff sim -j $(DATASHEET_JOBS)
 SWEEP_TEMPERATURES = --at temp=-40,-10,20,50,80,105
-SWEEP_SUPPLIES = --at temp=-40 --at vdd=0.9,1.0,1.1,1.2,1.32
+SWEEP_SUPPLIES = --at temp=-40 --at vdd=0.8,0.9,1.0,1.1,1.2,1.32
 DATASHEET_CIRCUIT = $(DATASHEET_SIM) $(CONFIG) read access mc supply program program_mc program_reset vprog_first \
 	--out build/datasheet/circuit
 DATASHEET_MODEL = $(DATASHEET_SIM) $(CONFIG) model --out build/datasheet/model

@@ -389,6 +389,11 @@ def sweep_points(entries, figure_name, corner, key, fixed=None):
     return sorted(points)
 
 
+def misread_settings(entries, corner, key):
+    """The settings of key at which a run of one corner, at 10 uA with vprog at its value, misread."""
+    return {setting for setting, misreads in sweep_points(entries, "misreads", corner, key) if misreads > 0}
+
+
 def curves_plot(ips, output, view):
     """Access time and sense signal of each IP against temperature and supply."""
     import matplotlib
@@ -406,7 +411,13 @@ def curves_plot(ips, output, view):
             points = sweep_points(supply, name, "slow", "vdd")
             if len(points) < 2:
                 raise DatasheetError(f"{ip}: fewer than two runs of {name} over supply")
-            axes[row][1].plot(*zip(*points), marker="o", markersize=3, label=f"{ip}, slow, -40 C")
+            lines = axes[row][1].plot(*zip(*points), marker="o", markersize=3, label=f"{ip}, slow, -40 C")
+            # a run that misread is crossed out, since its signal is on the wrong side of VG
+            wrong = [(setting, value) for setting, value in points
+                     if setting in misread_settings(supply, "slow", "vdd")]
+            if wrong:
+                axes[row][1].plot(*zip(*wrong), marker="x", markersize=8, linestyle="none",
+                                  color=lines[0].get_color(), label=f"{ip}, misread")
     axes[0][0].set_ylabel("access time (ns)")
     axes[1][0].set_ylabel("least |X - VG| at the strobe (mV)")
     axes[1][0].set_xlabel("temperature (C); slow at 0.9 V, fast at 1.32 V")

@@ -146,6 +146,13 @@ def test_sweep_points_take_the_corner_at_10_uA_only():
     assert datasheet.sweep_points(runs, "t", "slow", "temp") == [(-40.0, 4.0), (20.0, 3.0)]
 
 
+def test_misread_settings_are_the_runs_with_a_misread():
+    runs = [({"corner": "slow", "vdd": 0.8}, {"t": 3.0, "misreads": 3.0}),
+            ({"corner": "slow", "vdd": 0.9}, {"t": 4.0, "misreads": 0.0}),
+            ({"corner": "slow", "vdd": 1.0, "vprog": 0.0}, {"t": 4.0, "misreads": 1.0})]
+    assert datasheet.misread_settings(runs, "slow", "vdd") == {0.8}
+
+
 def test_trip_plot_needs_every_corner(tmp_path):
     runs = [({"corner": corner}, {"trip_ohm": 550.0}) for corner in datasheet.CORNERS[:-1]]
     with pytest.raises(datasheet.DatasheetError, match="no trip at fs"):
