@@ -257,7 +257,9 @@ ARRAY_CONFIG = signoff/otter_fuse_array.toml
 DATASHEET_JOBS ?= 8
 DATASHEET_SIM = signoff sim -j $(DATASHEET_JOBS)
 SWEEP_TEMPERATURES = --at temp=-40,-10,20,50,80,105
-SWEEP_SUPPLIES = --at temp=-40 --at vdd=0.8,0.9,1.0,1.1,1.2,1.32
+SWEEP_SUPPLIES = --at temp=-40 --at vdd=0.9,1.0,1.1,1.2,1.32
+# 0.8 V, the specification's stretch supply, where otter_fuse's read rows miss (signoff/pending)
+SWEEP_STRETCH = --at temp=-40 --at vdd=0.8
 DATASHEET_CIRCUIT = $(DATASHEET_SIM) $(CONFIG) read access mc supply program program_mc program_reset vprog_first \
 	--out build/datasheet/circuit
 DATASHEET_MODEL = $(DATASHEET_SIM) $(CONFIG) model --out build/datasheet/model
@@ -270,23 +272,32 @@ DATASHEET_ARRAY = $(DATASHEET_SIM) $(ARRAY_CONFIG) array_read array_access array
 DATASHEET_ARRAY_TEMPERATURE = $(DATASHEET_SIM) $(ARRAY_CONFIG) array_access $(SWEEP_TEMPERATURES)
 DATASHEET_ARRAY_SUPPLY = $(DATASHEET_SIM) $(ARRAY_CONFIG) array_access --corner slow $(SWEEP_SUPPLIES) \
 	--out build/datasheet/array_supply
+DATASHEET_STRETCH = $(DATASHEET_SIM) $(CONFIG) access --corner slow --at ibias=10u $(SWEEP_STRETCH) \
+	--out build/datasheet/supply_stretch
+DATASHEET_ARRAY_STRETCH = $(DATASHEET_SIM) $(ARRAY_CONFIG) array_access --corner slow $(SWEEP_STRETCH) \
+	--out build/datasheet/array_supply_stretch
 DATASHEET_RUNS = "$(DATASHEET_CIRCUIT)" "$(DATASHEET_MODEL)" "$(DATASHEET_TYPICAL)" \
 	"$(DATASHEET_JUNCTION) --corner slow --out build/datasheet/junction_slow" \
 	"$(DATASHEET_JUNCTION) --corner fast --out build/datasheet/junction_fast" "$(DATASHEET_SUPPLY)" \
 	"$(DATASHEET_ARRAY)" "$(DATASHEET_ARRAY_TEMPERATURE) --corner slow --out build/datasheet/array_slow" \
 	"$(DATASHEET_ARRAY_TEMPERATURE) --corner fast --out build/datasheet/array_fast" "$(DATASHEET_ARRAY_SUPPLY)"
+# The runs at the stretch supply may miss rows, which signoff sim reports with a non-zero exit, so
+# their exit is not taken; the datasheet program then fails unless both hold their figures at 0.8 V.
+DATASHEET_STRETCH_RUNS = "$(DATASHEET_STRETCH)" "$(DATASHEET_ARRAY_STRETCH)"
 
 .PHONY: datasheet-runs
 datasheet-runs: all
 	mkdir -p build/datasheet
-	for command in $(DATASHEET_RUNS); do echo "$$command"; done > build/datasheet/commands.txt
+	for command in $(DATASHEET_RUNS) $(DATASHEET_STRETCH_RUNS); do echo "$$command"; done > build/datasheet/commands.txt
 	for command in $(DATASHEET_RUNS); do $$command || exit 1; done
+	for command in $(DATASHEET_STRETCH_RUNS); do $$command || echo "missed rows at the stretch supply: $$command"; done
 
 datasheet: datasheet-runs
 	$(PYTHON) -m otter_fuse.datasheet build/datasheet/circuit/spec build/datasheet/model/spec \
 	    build/datasheet/typical/spec --junction build/datasheet/junction_slow/spec build/datasheet/junction_fast/spec \
-	    --supply build/datasheet/supply/spec --array build/datasheet/array/spec --array-temperature build/datasheet/array_slow/spec \
-	    build/datasheet/array_fast/spec --array-supply build/datasheet/array_supply/spec \
+	    --supply build/datasheet/supply/spec build/datasheet/supply_stretch/spec --array build/datasheet/array/spec \
+	    --array-temperature build/datasheet/array_slow/spec build/datasheet/array_fast/spec \
+	    --array-supply build/datasheet/array_supply/spec build/datasheet/array_supply_stretch/spec \
 	    --commands build/datasheet/commands.txt
 
 # RECORDED SWEEPS

@@ -569,8 +569,11 @@ Curves
 .. figure:: plots/access_curves.png
 
    Access time and the least sense signal at the strobe of both IPs against temperature at slow,
-   0.9 V and fast, 1.32 V, and against VDD at slow, -40 C, from the access benches of the
-   datasheet's runs (otter_fuse's fuse-limit reads; every read of otter_fuse_array).
+   0.9 V and fast, 1.32 V, and against VDD from 0.8 V, the specification's stretch supply, at
+   slow, -40 C, from the access benches of the datasheet's runs (otter_fuse's fuse-limit reads;
+   every read of otter_fuse_array). A crossed point misread: there |X - VG| is on the wrong side
+   of VG, as otter_fuse's 300 ohm reads are at 0.8 V, where its rows rise too slowly and X has
+   not recovered from the row's edge by the strobe (signoff/pending, low_supply_reads_stretch).
 
 .. figure:: plots/trip_corners.png
 

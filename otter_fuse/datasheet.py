@@ -389,6 +389,9 @@ def sweep_points(entries, figure_name, corner, key, fixed=None):
     return sorted(points)
 
 
+STRETCH_VDD = 0.8   # the specification's stretch supply, which the curves over VDD reach
+
+
 def misread_settings(entries, corner, key):
     """The settings of key at which a run of one corner, at 10 uA with vprog at its value, misread."""
     return {setting for setting, misreads in sweep_points(entries, "misreads", corner, key) if misreads > 0}
@@ -411,6 +414,8 @@ def curves_plot(ips, output, view):
             points = sweep_points(supply, name, "slow", "vdd")
             if len(points) < 2:
                 raise DatasheetError(f"{ip}: fewer than two runs of {name} over supply")
+            if STRETCH_VDD not in [setting for setting, _ in points]:
+                raise DatasheetError(f"{ip}: no run of {name} at the stretch supply, {STRETCH_VDD:g} V")
             lines = axes[row][1].plot(*zip(*points), marker="o", markersize=3, label=f"{ip}, slow, -40 C")
             # a run that misread is crossed out, since its signal is on the wrong side of VG
             wrong = [(setting, value) for setting, value in points
