@@ -243,13 +243,18 @@ def test_sweep_needs_every_column():
         array_mc.sweep_figures({"res-sweep": np.array([400.0, 420.0])})
 
 
-def test_stretch_run_lists_its_misreads_apart_and_passes(tmp_path):
+def record_with_a_stretch_run(tmp_path, second_low_log):
+    """(exit status, text) of the record of one run and one stretch run whose second sample reads second_low_log."""
     cold = sample_folder(tmp_path / "cold", ["array_mc_post.log", "array_mc_post_second.log"])
-    low = sample_folder(tmp_path / "low", ["array_mc_post.log", "array_mc_post_misread.log"])
+    low = sample_folder(tmp_path / "low", ["array_mc_post.log", second_low_log])
     record = tmp_path / "array_mc.rst"
     status = array_mc_record.main(["--run", "-40 C", str(cold), "2", "--stretch-run", "-40 C, 0.8 V", str(low), "2",
                                    "--record", str(record)])
-    text = record.read_text()
+    return status, record.read_text()
+
+
+def test_stretch_run_lists_its_misreads_apart_and_passes(tmp_path):
+    status, text = record_with_a_stretch_run(tmp_path, "array_mc_post_misread.log")
     assert status == 0
     failures, misses = text.split("Stretch misses")
     assert "No sample failed" in failures
@@ -258,10 +263,6 @@ def test_stretch_run_lists_its_misreads_apart_and_passes(tmp_path):
 
 
 def test_stretch_run_still_fails_on_a_stopped_sample(tmp_path):
-    cold = sample_folder(tmp_path / "cold", ["array_mc_post.log", "array_mc_post_second.log"])
-    low = sample_folder(tmp_path / "low", ["array_mc_post.log", "array_mc_post_traceback.log"])
-    record = tmp_path / "array_mc.rst"
-    status = array_mc_record.main(["--run", "-40 C", str(cold), "2", "--stretch-run", "-40 C, 0.8 V", str(low), "2",
-                                   "--record", str(record)])
+    status, text = record_with_a_stretch_run(tmp_path, "array_mc_post_traceback.log")
     assert status == 1
-    assert "- -40 C, 0.8 V, sample_1: the post stopped" in record.read_text()
+    assert "- -40 C, 0.8 V, sample_1: the post stopped" in text
