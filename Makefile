@@ -252,7 +252,8 @@ array-flow:
 # DATASHEET
 # Every bench of both IPs at every corner of its rows, both models, the 16-fuse IP's access
 # bench at tt, 27 C, and both access benches over temperature at slow and fast and over VDD from
-# 0.8 V, the specification's stretch supply, at slow, -40 C, then the tables and curves of doc/datasheet.rst. About 190 CPU minutes.
+# 0.8 V, the specification's stretch supply, at slow, -40 C, then the tables and curves of
+# doc/datasheet.rst. About 190 CPU minutes.
 ARRAY_CONFIG = signoff/otter_fuse_array.toml
 DATASHEET_JOBS ?= 8
 DATASHEET_SIM = signoff sim -j $(DATASHEET_JOBS)

@@ -418,8 +418,8 @@ def curves_plot(ips, output, view):
                 raise DatasheetError(f"{ip}: no run of {name} at the stretch supply, {STRETCH_VDD:g} V")
             lines = axes[row][1].plot(*zip(*points), marker="o", markersize=3, label=f"{ip}, slow, -40 C")
             # a run that misread is crossed out, since its signal is on the wrong side of VG
-            wrong = [(setting, value) for setting, value in points
-                     if setting in misread_settings(supply, "slow", "vdd")]
+            misread = misread_settings(supply, "slow", "vdd")
+            wrong = [(setting, value) for setting, value in points if setting in misread]
             if wrong:
                 axes[row][1].plot(*zip(*wrong), marker="x", markersize=8, linestyle="none",
                                   color=lines[0].get_color(), label=f"{ip}, misread")

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -266,3 +267,14 @@ def test_stretch_run_still_fails_on_a_stopped_sample(tmp_path):
     status, text = record_with_a_stretch_run(tmp_path, "array_mc_post_traceback.log")
     assert status == 1
     assert "- -40 C, 0.8 V, sample_1: the post stopped" in text
+
+
+def test_windows_hold_the_deck_strobes():
+    # each read window of the post holds one rising edge of the deck's sae source
+    deck = (ROOT / "benches" / "array_mc.sp").read_text()
+    source = re.search(r"^vsae .*?(?=^[^+])", deck, re.M | re.S).group(0)
+    rises = [float(t) * NS for t in re.findall(r"'(\d+(?:\.\d+)?)n\+edge' \{vdd\}", source)]
+    assert len(rises) == len(array_mc.WINDOWS)
+    for (start, end), rise in zip(array_mc.WINDOWS, rises):
+        assert start < rise < end
+

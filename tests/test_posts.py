@@ -500,6 +500,18 @@ def test_mc_at_low_supply_needs_the_second_read(tmp_path):
     assert_fails(run_post("mc_post", tmp_path, 0.8), "outside the record")
 
 
+def test_mc_post_reads_the_deck_lead_and_stops():
+    # the post's sampling times follow the deck's lead, and lie inside the record at both supplies
+    from benches import mc_post
+    deck = (ROOT / "benches" / "mc.sp").read_text()
+    lead = re.search(r"^\.param lead=(\d+(?:\.\d+)?)n$", deck, re.M)
+    stops = re.findall(r"^\s*tran 1n (\d+)n ", deck, re.M)
+    assert lead and float(lead.group(1)) * NS == pytest.approx(mc_post.LEAD)
+    low_stop, full_stop = (float(stop) * NS for stop in stops)
+    assert mc_post.READ_ENDS[1] < low_stop and mc_post.STROBE_300 < low_stop
+    assert mc_post.READ_ENDS[2] < full_stop
+
+
 def test_mc_offset_sign():
     assert expected_offset(573.3) == pytest.approx(-2.863, abs=1e-3)
     assert expected_offset(531.7) == pytest.approx(2.397, abs=1e-3)
