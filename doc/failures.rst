@@ -420,6 +420,12 @@ Datasheet refused a figure printed twice
    the settled window, because it refused any figure printed twice. It keeps every value of a
    repeated figure, and its rows take the least and the most of them.
 
+Datasheet runs stopped at the stretch supply
+   With 0.8 V in the datasheet's sweep over VDD, make datasheet stopped after the 16-fuse access
+   runs: at 0.8 V the read rows miss (signoff/pending), and signoff sim exits non-zero on a
+   missed row. The 0.8 V runs of both access benches are now commands of their own, whose exit
+   is not taken, and the datasheet program fails unless each IP's curves hold a run at 0.8 V.
+
 Access curve on a vector the deck no longer saves
    The datasheet's waveform plot of the access bench read v(bl), which the deck stopped saving
    when the column isolation left the core. It plots the fuse line v(bf).
