@@ -3,7 +3,7 @@ import sys
 
 import numpy
 
-from otter_fuse import measure
+from otter_fuse import clock as bench_clock, measure
 
 ROWS = 10
 EXPECTED = (1, 0, 1, 1, 1, 1, 1, 0, 1, 0)
@@ -15,7 +15,8 @@ def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     wave = measure.read_wrdata(os.path.join(folder, "access.txt"))
     time = wave["time"]
-    clock = wave["v(clk)"]
+    # the digital clock's rising edges, from the vectors that the run's d_source played
+    clock, _ = bench_clock.read(os.path.join(folder, "clock.txt"))
     wordlines = [wave[f"v(wl{row})"] for row in range(ROWS)]
     gates = [wave[f"v(g{row})"] for row in range(ROWS)]
     fuse_ends = [wave[f"v(xcolumn.f{row})"] for row in range(ROWS)]

@@ -11,10 +11,9 @@ ib 0 ibias dc {ibias}
 rib ibias 0 1meg
 
 * CLOCK AND RESET
-* 50 MHz with 100 ps edges through 1 kohm. Reset is released after the first clock edge,
+* The digital 50 MHz clock (benches/clock.spice). Reset is released after the first clock edge,
 * because a release ahead of it left the co-simulated sequencer with no outputs.
-vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-rclk clks clk 1k
+.include benches/clock.spice
 vrst rsts 0 pwl(0 0 25n 0 25.1n {vdd})
 rrst rsts rst_n 1k
 vprogn prog 0 0

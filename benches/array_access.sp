@@ -20,10 +20,10 @@ vvsel vsel 0 0
 * buffer: ren at 30 ns, the row cycle of row 0 at 50 ns, columns 0 and 1, the row cycle of row 1
 * at 110 ns, columns 0 and 1 again. park is high while ren is and no column is, and sae strobes
 * each column's second half. The sequencer's own clock-to-output delay of a few hundred ps is
-* not in these edges.
+* not in these edges. The clock is the benches' digital one (benches/clock.spice), whose edges at
+* 10.05 ns + 20 ns n the post times the reads from; nothing here loads it.
 .param edge=100p
-vclk clks 0 pulse(0 {vdd} 10n {edge} {edge} 9.9n 20n)
-rclk clks clk 1k
+.include benches/clock.spice
 vren renx 0 pwl(0 0 30n 0 '30n+edge' {vdd})
 vwl0 wl0x 0 pwl(0 0 50n 0 '50n+edge' {vdd} 110n {vdd} '110n+edge' 0)
 vwl1 wl1x 0 pwl(0 0 110n 0 '110n+edge' {vdd} 170n {vdd} '170n+edge' 0)
@@ -114,12 +114,12 @@ xstep xcore.outp xcore.outn xcore.xlatch_q xcore.xlatch_qb decision_step
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(wl0) v(wl1) v(col0) v(col1) v(park) v(xpark.cs) v(sae) v(dout) v(g0) v(g1) v(vwl)
+save v(wl0) v(wl1) v(col0) v(col1) v(park) v(xpark.cs) v(sae) v(dout) v(g0) v(g1) v(vwl)
 + v(xselect0.cs) v(xselect1.cs) v(bf0) v(bf1) v(xcolumn0.f0) v(xcolumn0.f1)
 + v(xcolumn1.f0) v(xcolumn1.f1) v(vg) v(xcore.x) i(vj)
 * The run ends 5 ns after the last read, once park's select is back on for the last column gap
 tran 0.5n 175n
-wrdata array_access.txt v(clk) v(wl0) v(wl1) v(col0) v(col1) v(park) v(xpark.cs) v(sae) v(dout) v(g0) v(g1) v(vwl)
+wrdata array_access.txt v(wl0) v(wl1) v(col0) v(col1) v(park) v(xpark.cs) v(sae) v(dout) v(g0) v(g1) v(vwl)
 + v(xselect0.cs) v(xselect1.cs) v(bf0) v(bf1) v(xcolumn0.f0) v(xcolumn0.f1)
 + v(xcolumn1.f0) v(xcolumn1.f1) v(vg) v(xcore.x) i(vj)
 .endc

@@ -1,13 +1,15 @@
 import os
 import sys
 
-from otter_fuse import array_access, measure
+from otter_fuse import array_access, clock, measure
 
 
 def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     wave = measure.read_wrdata(os.path.join(folder, "array_access.txt"))
-    figures, unmeasured, lines = array_access.measure_record(wave, vdd)
+    # the digital clock's rising edges, from the vectors that the run's d_source played
+    rises, _ = clock.read(os.path.join(folder, "clock.txt"))
+    figures, unmeasured, lines = array_access.measure_record(wave, rises, vdd)
     for line in lines + unmeasured:
         print(line)
     for name, value, unit in figures:

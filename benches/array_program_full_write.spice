@@ -1,25 +1,25 @@
 * Written by python3 -m benches.array_records, with the nodes of every device that can see vprog
-wrdata array_program.txt v(clk) v(charge) v(xip.dout) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
-+ v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19)
-+ v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33)
-+ v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47)
-+ v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61)
-+ v(q62) v(q63) v(q64) v(q65) v(q66) v(q67) v(q68) v(q69) v(q70) v(q71) v(q72) v(q73) v(q74) v(q75)
-+ v(q76) v(q77) v(q78) v(q79) v(q80) v(q81) v(q82) v(q83) v(q84) v(q85) v(q86) v(q87) v(q88) v(q89)
-+ v(q90) v(q91) v(q92) v(q93) v(q94) v(q95) v(q96) v(q97) v(q98) v(q99) v(q100) v(q101) v(q102)
-+ v(q103) v(q104) v(q105) v(q106) v(q107) v(q108) v(q109) v(q110) v(q111) v(q112) v(q113) v(q114)
-+ v(q115) v(q116) v(q117) v(q118) v(q119) v(q120) v(q121) v(q122) v(q123) v(q124) v(q125) v(q126)
-+ v(q127) v(q128) v(q129) v(q130) v(q131) v(q132) v(q133) v(q134) v(q135) v(q136) v(q137) v(q138)
-+ v(q139) v(q140) v(q141) v(q142) v(q143) v(q144) v(q145) v(q146) v(q147) v(q148) v(q149) v(q150)
-+ v(q151) v(q152) v(q153) v(q154) v(q155) v(q156) v(q157) v(q158) v(q159) v(q160) v(q161) v(q162)
-+ v(q163) v(q164) v(q165) v(q166) v(q167) v(q168) v(q169) v(q170) v(q171) v(q172) v(q173) v(q174)
-+ v(q175) v(q176) v(q177) v(q178) v(q179) v(q180) v(q181) v(q182) v(q183) v(q184) v(q185) v(q186)
-+ v(q187) v(q188) v(q189) v(q190) v(q191) v(q192) v(q193) v(q194) v(q195) v(q196) v(q197) v(q198)
-+ v(q199) v(q200) v(q201) v(q202) v(q203) v(q204) v(q205) v(q206) v(q207) v(q208) v(q209) v(q210)
-+ v(q211) v(q212) v(q213) v(q214) v(q215) v(q216) v(q217) v(q218) v(q219) v(q220) v(q221) v(q222)
-+ v(q223) v(q224) v(q225) v(q226) v(q227) v(q228) v(q229) v(q230) v(q231) v(q232) v(q233) v(q234)
-+ v(q235) v(q236) v(q237) v(q238) v(q239) v(q240) v(q241) v(q242) v(q243) v(q244) v(q245) v(q246)
-+ v(q247) v(q248) v(q249) v(q250) v(q251) v(q252) v(q253) v(q254) v(q255) v(xip.pulse) v(xip.vsel)
+wrdata array_program.txt v(charge) v(xip.dout) v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
++ v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20)
++ v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34)
++ v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48)
++ v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62)
++ v(q63) v(q64) v(q65) v(q66) v(q67) v(q68) v(q69) v(q70) v(q71) v(q72) v(q73) v(q74) v(q75) v(q76)
++ v(q77) v(q78) v(q79) v(q80) v(q81) v(q82) v(q83) v(q84) v(q85) v(q86) v(q87) v(q88) v(q89) v(q90)
++ v(q91) v(q92) v(q93) v(q94) v(q95) v(q96) v(q97) v(q98) v(q99) v(q100) v(q101) v(q102) v(q103)
++ v(q104) v(q105) v(q106) v(q107) v(q108) v(q109) v(q110) v(q111) v(q112) v(q113) v(q114) v(q115)
++ v(q116) v(q117) v(q118) v(q119) v(q120) v(q121) v(q122) v(q123) v(q124) v(q125) v(q126) v(q127)
++ v(q128) v(q129) v(q130) v(q131) v(q132) v(q133) v(q134) v(q135) v(q136) v(q137) v(q138) v(q139)
++ v(q140) v(q141) v(q142) v(q143) v(q144) v(q145) v(q146) v(q147) v(q148) v(q149) v(q150) v(q151)
++ v(q152) v(q153) v(q154) v(q155) v(q156) v(q157) v(q158) v(q159) v(q160) v(q161) v(q162) v(q163)
++ v(q164) v(q165) v(q166) v(q167) v(q168) v(q169) v(q170) v(q171) v(q172) v(q173) v(q174) v(q175)
++ v(q176) v(q177) v(q178) v(q179) v(q180) v(q181) v(q182) v(q183) v(q184) v(q185) v(q186) v(q187)
++ v(q188) v(q189) v(q190) v(q191) v(q192) v(q193) v(q194) v(q195) v(q196) v(q197) v(q198) v(q199)
++ v(q200) v(q201) v(q202) v(q203) v(q204) v(q205) v(q206) v(q207) v(q208) v(q209) v(q210) v(q211)
++ v(q212) v(q213) v(q214) v(q215) v(q216) v(q217) v(q218) v(q219) v(q220) v(q221) v(q222) v(q223)
++ v(q224) v(q225) v(q226) v(q227) v(q228) v(q229) v(q230) v(q231) v(q232) v(q233) v(q234) v(q235)
++ v(q236) v(q237) v(q238) v(q239) v(q240) v(q241) v(q242) v(q243) v(q244) v(q245) v(q246) v(q247)
++ v(q248) v(q249) v(q250) v(q251) v(q252) v(q253) v(q254) v(q255) v(xip.pulse) v(xip.vsel)
 + v(xip.vwl) v(xip.wl0) v(xip.wl1) v(xip.wl2) v(xip.bf0) v(xip.xselect0.cs) v(xip.bl) v(xip.bf1)
 + v(xip.xselect1.cs) v(xip.bf2) v(xip.xselect2.cs) v(xip.bf3) v(xip.xselect3.cs) v(xip.bf4)
 + v(xip.xselect4.cs) v(xip.bf5) v(xip.xselect5.cs) v(xip.bf6) v(xip.xselect6.cs) v(xip.bf7)

@@ -79,10 +79,6 @@ def fuse_current(wave, ohms, row, column):
     return (wave[f"v(xip.bf{column})"] - wave[f"v(xip.xcolumn{column}.f{row})"]) / ohms[(row, column)]
 
 
-def mean_over(time, values, window):
-    return abs(numpy.trapezoid(values[window], time[window])) / (time[window][-1] - time[window][0])
-
-
 def check_lumped_rows(time, wave, vdd):
     """The program benches' view holds rows 2 to 15 in one driver, which stands for them only while
     none rises, and the level shifts and holds of columns 0 to 14 in the block of column 0, whose
@@ -123,13 +119,15 @@ def main(folder, open_volts=OPEN_VOLTS, deck="array_program.sp", words=WORDS):
     # settled as in the 16-fuse program bench; the peak is the largest current from the pulse's
     # start to the opening, edges included
     current = fuse_current(wave, ohms, ROW, COLUMN)
-    settled, window = program_post.settled_window(time, current, pulse_on, opened)
+    settled, end = program_post.settled_window(time, current, pulse_on, opened)
+    _, settled_current = measure.span(time, current, settled, end)
     during = (time >= pulse_on) & (time < opened)
     peak = float(numpy.max(numpy.abs(current[during])))
 
     # OTHER FUSES
     # means over the settled window, so the displacement current of the edges cancels
-    others = {fuse: mean_over(time, fuse_current(wave, ohms, *fuse), window) for fuse in FUSES if fuse != (ROW, COLUMN)}
+    others = {fuse: abs(measure.span_mean(time, fuse_current(wave, ohms, *fuse), settled, end))
+              for fuse in FUSES if fuse != (ROW, COLUMN)}
     other_column = max(value for (row, column), value in others.items() if column != COLUMN)
     same_column = max(value for (row, column), value in others.items() if column == COLUMN)
     worst = max(others, key=others.get)
@@ -155,8 +153,8 @@ def main(folder, open_volts=OPEN_VOLTS, deck="array_program.sp", words=WORDS):
     if place[1] == TOP:
         check_lumped_rows(time, wave, vdd)
 
-    measure.print_figure("prog_ma", float(current[window].min()), unit="mA")
-    measure.print_figure("prog_ma", float(current[window].max()), unit="mA")
+    measure.print_figure("prog_ma", float(settled_current.min()), unit="mA")
+    measure.print_figure("prog_ma", float(settled_current.max()), unit="mA")
     measure.print_figure("prog_peak_ma", peak, unit="mA")
     measure.print_figure("prog_settle_ns", settled - pulse_on, unit="ns")
     measure.print_figure("row_to_pulse_ns", row_to_pulse, unit="ns")

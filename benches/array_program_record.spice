@@ -12,9 +12,9 @@ print @r.xip.xcolumn0.rf0[resistance] @r.xip.xcolumn0.rf1[resistance]
 + @r.xip.xcolumn11.rf1[resistance] @r.xip.xcolumn12.rf0[resistance] @r.xip.xcolumn12.rf1[resistance]
 + @r.xip.xcolumn13.rf0[resistance] @r.xip.xcolumn13.rf1[resistance] @r.xip.xcolumn14.rf0[resistance]
 + @r.xip.xcolumn14.rf1[resistance] @r.xip.xcolumn15.rf0[resistance] @r.xip.xcolumn15.rf1[resistance] > array_program_fuses.txt
-save v(clk) v(charge) v(xip.dout) v(done) v(q0) v(q16) v(q32) v(q48) v(q64) v(q80) v(q96) v(q112)
-+ v(q128) v(q144) v(q160) v(q176) v(q192) v(q208) v(q224) v(q240) v(q1) v(q17) v(q33) v(q49) v(q65)
-+ v(q81) v(q97) v(q113) v(q129) v(q145) v(q161) v(q177) v(q193) v(q209) v(q225) v(q241) v(xip.pulse)
+save v(charge) v(xip.dout) v(done) v(q0) v(q16) v(q32) v(q48) v(q64) v(q80) v(q96) v(q112) v(q128)
++ v(q144) v(q160) v(q176) v(q192) v(q208) v(q224) v(q240) v(q1) v(q17) v(q33) v(q49) v(q65) v(q81)
++ v(q97) v(q113) v(q129) v(q145) v(q161) v(q177) v(q193) v(q209) v(q225) v(q241) v(xip.pulse)
 + v(xip.vsel) v(xip.vwl) v(xip.wl0) v(xip.wl1) v(xip.wl2) v(xip.bf0) v(xip.xselect0.cs) v(xip.bl)
 + v(xip.bf1) v(xip.xselect1.cs) v(xip.bf2) v(xip.xselect2.cs) v(xip.bf3) v(xip.xselect3.cs)
 + v(xip.bf4) v(xip.xselect4.cs) v(xip.bf5) v(xip.xselect5.cs) v(xip.bf6) v(xip.xselect6.cs)

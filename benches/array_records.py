@@ -15,8 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 WIDTH = 100
 FUSE_VALUES = [f"@r.xip.xcolumn{column}.rf{row}[resistance]" for column in range(16) for row in (0, 1)]
 WALKED = [f"v(q{bit})" for bit in array_walks.saved_bits()]
-PROGRAM_NODES = (["v(clk)", "v(charge)", "v(xip.dout)", "v(done)"] + WALKED
-                 + ["v(xip.pulse)", "v(xip.vsel)", "v(xip.vwl)", "v(xip.wl0)", "v(xip.wl1)", "v(xip.wl2)"])
+# the clock is digital (benches/clock.spice), so the posts take its edges from the run's clock.txt
+PROGRAM_HEAD = ["v(charge)", "v(xip.dout)", "v(done)"]
+PROGRAM_TAIL = ["v(xip.pulse)", "v(xip.vsel)", "v(xip.vwl)", "v(xip.wl0)", "v(xip.wl1)", "v(xip.wl2)"]
+PROGRAM_NODES = PROGRAM_HEAD + WALKED + PROGRAM_TAIL
 
 
 def wrapped(command, words, width=WIDTH):
@@ -48,7 +50,7 @@ def files():
         raise SystemExit("the program and reset benches place the array on other nodes, so they need records of their own")
     supply_order = vectors("array_vprog_first.sp", [])
     whole = [f"v(q{bit})" for bit in range(256)]
-    full = vectors("array_program_full.sp", PROGRAM_NODES[:4] + whole + PROGRAM_NODES[4 + len(WALKED):]) + ["i(vdd)"]
+    full = vectors("array_program_full.sp", PROGRAM_HEAD + whole + PROGRAM_TAIL) + ["i(vdd)"]
     made = "* Written by python3 -m benches.array_records, with the nodes of every device that can see vprog\n"
     return {
         "benches/array_program_record.spice": made

@@ -27,11 +27,12 @@ xin_dout dout_b dout vdd vss sg13g2_buf_1
 * The compiled top is otter_fuse_array_seq_cosim, whose ports q7 to q0 carry q[255:0] in
 * that order, since d_cosim passes no port wider than 32 bits.
 * The outputs go through nine dac bridges, because ngspice 45 crashed while reading one bridge
-* of all 309 outputs.
-aadc [clk rst_n prog addr7 addr6 addr5 addr4 addr3 addr2 addr1 addr0 dout_b]
-+ [clk_d rst_n_d prog_d addr7_d addr6_d addr5_d addr4_d addr3_d addr2_d addr1_d addr0_d
+* of all 309 outputs. clk is a digital node, driven by the bench's digital clock
+* (benches/clock.spice), so it goes to Icarus with no bridge.
+aadc [rst_n prog addr7 addr6 addr5 addr4 addr3 addr2 addr1 addr0 dout_b]
++ [rst_n_d prog_d addr7_d addr6_d addr5_d addr4_d addr3_d addr2_d addr1_d addr0_d
 + dout_d] array_seq_adc
-aseq [clk_d rst_n_d prog_d addr7_d addr6_d addr5_d addr4_d addr3_d addr2_d addr1_d addr0_d
+aseq [clk rst_n_d prog_d addr7_d addr6_d addr5_d addr4_d addr3_d addr2_d addr1_d addr0_d
 + dout_d]
 + [ren_d sae_d vsel_d pulse_d wl15_d wl14_d wl13_d wl12_d wl11_d wl10_d wl9_d wl8_d wl7_d
 + wl6_d wl5_d wl4_d wl3_d wl2_d wl1_d wl0_d col15_d col14_d col13_d col12_d col11_d col10_d

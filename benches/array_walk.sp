@@ -11,9 +11,8 @@ ib 0 ibias dc 10u
 rib ibias 0 1meg
 
 * CLOCK AND RESET
-* as in the read bench, with the reset released after the first clock edge
-vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-rclk clks clk 1k
+* as in the read bench: the digital 50 MHz clock, with the reset released after its first edge
+.include benches/clock.spice
 vrst rsts 0 pwl(0 0 25n 0 25.1n {vdd})
 rrst rsts rst_n 1k
 vprogn prog 0 0

@@ -5,6 +5,12 @@ otter-fuse gates bench: power-up walks of 0xA5C3 and its complement through the 
 .include build/gates/otter_fuse_seq.spice
 .include benches/walk.spice
 
+* CLOCK
+* 50 MHz with 100 ps edges through 1 kohm into the kit cells' clock pin, crossing half of VDD on
+* the read bench's digital edges (benches/clock.spice)
+vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+rclk clks clk 1k
+
 * SOLVER
 * KLU, because Sparse 1.3 took 180 s to factor the matrix over the first 3 ns at slow, -40 C,
 * where KLU took 0.25 s. The read bench, without the kit cells, does not need it.

@@ -24,8 +24,12 @@ shell ln -sfn "$ROOT/build/sequencer/otter_fuse_seq_short.vvp" otter_fuse_seq.vv
 * A 10-cycle pulse. The fuse opens at 1.2 nC, 75% of it at 8 mA, so the run stops there and
 * resumes with the fuse blown; the stop is deleted first, because its condition still holds and
 * would stop the run again. The run ends 2 ns after the clock edge that ends row 2's read.
+* Steps of up to 2 ns, over the quiet parts of the pulse and the walk, which steps of up to 1 ns
+* had run out at the bound: against a run held to 0.1 ns steps, at slow, 105 C, 8 uA, 300 ohm and
+* at fast, -40 C, 12 uA, 100 ohm, the least settled current came out at most 0.003 mA over it
+* and every other figure within 0.2 ns or 1% of its value (doc/failures.rst, Bench clock).
 stop when v(charge) > 1.2
-tran 1n 732n
+tran 2n 732n
 alter r.xip.xcolumn.rf1 = 3k
 delete all
 resume

@@ -13,9 +13,9 @@ ib 0 ibias dc {ibias}
 rib ibias 0 1meg
 
 * CLOCK, RESET AND MODE
-* prog and addr are static around the release; addr = 1
-vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-rclk clks clk 1k
+* The digital 50 MHz clock (benches/clock.spice); prog and addr are static around the release;
+* addr = 1
+.include benches/clock.spice
 vrst rsts 0 pwl(0 0 25n 0 25.1n {vdd})
 rrst rsts rst_n 1k
 vprogh progs 0 {vdd}

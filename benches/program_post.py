@@ -64,11 +64,15 @@ def reverse_current(time, current, start, stop=None):
 
 
 def settled_window(time, current, pulse_on, opened):
-    """Start of the settled part of the pulse, and the mask of samples from there to the opening.
+    """Start of the settled part of the pulse, and its end, the last point before the opening.
 
-    Settled from the first time the current comes within 2% of its mean over the 5 ns that end at
-    the last point before the fuse opens, and stays there up to the opening. The mean ends at that
-    point because the trace between it and the next one runs across the opening.
+    Settled from the time at which the current comes within 2% of its mean over the 5 ns that end
+    at the last point before the fuse opens, and stays there up to the opening. The mean ends at
+    that point because the trace between it and the next one runs across the opening. The start
+    is interpolated between the last point outside 2% and the first inside, so it, and every
+    figure over the span from it (measure.span), does not depend on how many points the step
+    control placed on the current's approach. A current that is not within 2% over the whole of
+    those 5 ns has not settled to its mean there.
     """
     time = numpy.asarray(time, dtype=float)
     current = numpy.asarray(current, dtype=float)
@@ -76,14 +80,22 @@ def settled_window(time, current, pulse_on, opened):
     if before.size == 0 or before[-1] - FINAL_SPAN < pulse_on:
         raise measure.MeasureError(f"no {1e9 * FINAL_SPAN:g} ns of the pulse before the fuse opens at "
                                    f"{1e9 * opened:.2f} ns")
-    final = measure.span_mean(time, current, before[-1] - FINAL_SPAN, before[-1])
-    during = (time >= pulse_on) & (time < opened)
-    outside = numpy.flatnonzero(during & (numpy.abs(current - final) > SETTLED * abs(final)))
-    settled = time[outside[-1] + 1] if outside.size else pulse_on
-    window = (time >= settled) & (time < opened)
-    if settled >= opened or numpy.count_nonzero(window) < 2:
+    end = float(before[-1])
+    final = measure.span_mean(time, current, end - FINAL_SPAN, end)
+    excess = numpy.abs(current - final) - SETTLED * abs(final)
+    during = (time >= pulse_on) & (time <= end)
+    outside = numpy.flatnonzero(during & (excess > 0))
+    if outside.size == 0:
+        settled = float(pulse_on)
+    elif time[outside[-1]] >= end:
+        settled = end
+    else:
+        last = outside[-1]
+        share = excess[last] / (excess[last] - excess[last + 1])
+        settled = float(time[last] + share * (time[last + 1] - time[last]))
+    if settled > end - FINAL_SPAN:
         raise measure.MeasureError(f"the program current is not settled within 2% before the fuse opens at {1e9 * opened:.2f} ns")
-    return settled, window
+    return settled, end
 
 
 def merged_rows_low(wave, place, vdd, record="program.txt"):
@@ -148,12 +160,12 @@ def main(folder, whole_walk=False, open_volts=OPEN_VOLTS, deck="program.sp"):
 
     # PROGRAM CURRENT
     current = fuse_current(ROW)
-    settled, window = settled_window(time, current, pulse_on, opened)
+    settled, end = settled_window(time, current, pulse_on, opened)
+    _, settled_current = measure.span(time, current, settled, end)
 
     # UNSELECTED FUSES
     # mean of each over the settled window, so the displacement current of the edges cancels
-    unselected = max(abs(numpy.trapezoid(fuse_current(row)[window], time[window])) / (time[window][-1] - time[window][0])
-                     for row in range(ROWS) if row != ROW)
+    unselected = max(abs(measure.span_mean(time, fuse_current(row), settled, end)) for row in range(ROWS) if row != ROW)
 
     # READ AFTER THE PULSE
     if whole_walk:
@@ -185,8 +197,8 @@ def main(folder, whole_walk=False, open_volts=OPEN_VOLTS, deck="program.sp"):
 
     merged_rows_low(wave, place, vdd)
 
-    measure.print_figure("prog_ma", float(current[window].min()), unit="mA")
-    measure.print_figure("prog_ma", float(current[window].max()), unit="mA")
+    measure.print_figure("prog_ma", float(settled_current.min()), unit="mA")
+    measure.print_figure("prog_ma", float(settled_current.max()), unit="mA")
     measure.print_figure("prog_settle_ns", settled - pulse_on, unit="ns")
     measure.print_figure("unselected_ua", unselected, unit="uA")
     overstress.print_overstress(found)

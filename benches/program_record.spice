@@ -12,7 +12,7 @@ print @r.xip.xcolumn.rf0[resistance] @r.xip.xcolumn.rf1[resistance] @r.xip.xcolu
 * The nodes of every device that can see vprog, for the overstress figures. The list is the one
 * that python3 -m otter_fuse.overstress prints for the instance line of benches/program_full.sp,
 * and a test holds the two equal.
-save v(clk) v(charge) v(xip.dout) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
+save v(charge) v(xip.dout) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10)
 + v(q11) v(q12) v(q13) v(q14) v(q15) v(done) v(xip.bf) v(xip.ren) v(xip.bl) v(xip.xcolumn.f0)
 + v(xip.g0) v(xip.xcolumn.f1) v(xip.g1) v(xip.xcolumn.f2) v(xip.g2) v(xip.xcolumn.f3) v(xip.g3)
 + v(xip.xcolumn.f4) v(xip.g4) v(xip.xcolumn.f5) v(xip.g5) v(xip.xcolumn.f6) v(xip.g6)

@@ -1,5 +1,5 @@
 * otter-fuse program and reset benches: the record of their IP, otter_fuse_rows, written after the run
-wrdata program.txt v(clk) v(charge) v(xip.dout) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+wrdata program.txt v(charge) v(xip.dout) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(done) v(xip.bf) v(xip.ren) v(xip.bl)
 + v(xip.xcolumn.f0) v(xip.g0) v(xip.xcolumn.f1) v(xip.g1) v(xip.xcolumn.f2) v(xip.g2)
 + v(xip.xcolumn.f3) v(xip.g4) v(xip.xcolumn.f4) v(xip.xcolumn.f5) v(xip.xcolumn.f6)

@@ -3,6 +3,7 @@ otter-fuse read bench: power-up walks of 0xA5C3 and its complement at the fuse l
 .include cells/sense_core.spice
 .include cells/otter_fuse.spice
 .include benches/sequencer_cosim.spice
+.include benches/clock.spice
 .include benches/walk.spice
 
 * Damped trapezoidal steps (xmu 0.45), as in the mismatch benches: the bench prints only its

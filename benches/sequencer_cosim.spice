@@ -18,10 +18,12 @@
 xin_dout dout_b dout vdd vss sg13g2_buf_1
 
 * BRIDGES AND RTL
-* Icarus takes vectors MSB first, so addr3, wl15 and q15 lead their groups.
-aadc [clk rst_n prog addr3 addr2 addr1 addr0 dout_b]
-+ [clk_d rst_n_d prog_d addr3_d addr2_d addr1_d addr0_d dout_d] seq_adc
-aseq [clk_d rst_n_d prog_d addr3_d addr2_d addr1_d addr0_d dout_d]
+* Icarus takes vectors MSB first, so addr3, wl15 and q15 lead their groups. clk is a digital
+* node, driven by the bench's digital clock (benches/clock.spice), so it goes to Icarus with no
+* bridge.
+aadc [rst_n prog addr3 addr2 addr1 addr0 dout_b]
++ [rst_n_d prog_d addr3_d addr2_d addr1_d addr0_d dout_d] seq_adc
+aseq [clk rst_n_d prog_d addr3_d addr2_d addr1_d addr0_d dout_d]
 + [ren_d sae_d vsel_d pulse_d wl15_d wl14_d wl13_d wl12_d wl11_d wl10_d wl9_d
 + wl8_d wl7_d wl6_d wl5_d wl4_d wl3_d wl2_d wl1_d wl0_d
 + q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d

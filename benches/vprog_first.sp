@@ -13,8 +13,10 @@ ib 0 ibias dc 10u
 rib ibias 0 1meg
 
 * CLOCK, RESET AND MODE
-* Every input is held low, as the SoC holds them before its own supply is up.
-vclk clk 0 0
+* Every input is held low, as the SoC holds them before its own supply is up; the sequencer's
+* view takes clk as a digital node, held at 0 by a pulldown.
+aclock clk clock_held
+.model clock_held d_pulldown
 vrst rst_n 0 0
 vprogn prog 0 0
 vaddr addr 0 0

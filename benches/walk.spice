@@ -1,5 +1,7 @@
-* otter-fuse power-up walks: supply, clock and reset, the fuses of 0xA5C3 and the IP
-* Shared by the read and gates benches, which include it after the cells and a sequencer view;
+* otter-fuse power-up walks: supply, reset, the fuses of 0xA5C3 and the IP on clk
+* Shared by the read and gates benches, which include it after the cells and a sequencer view
+* and drive clk: the read bench's co-simulated view from the digital clock of
+* benches/clock.spice, the gates bench's kit cells from an analog pulse on the same edges.
 * benches/walk_control.spice runs it. otter_fuse/walks.py checks the record of both.
 
 * SUPPLIES AND BIAS
@@ -8,12 +10,10 @@ vprog vprog 0 {vprog}
 ib 0 ibias dc 10u
 rib ibias 0 1meg
 
-* CLOCK AND RESET
-* 50 MHz with 100 ps edges through 1 kohm. Reset is released after the first clock edge,
-* because a release ahead of it left the co-simulated sequencer with no outputs.
-* The second walk starts from a reset at 440 ns, released at 465 ns.
-vclk clks 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
-rclk clks clk 1k
+* RESET
+* Reset is released after the first clock edge, because a release ahead of it left the
+* co-simulated sequencer with no outputs. The second walk starts from a reset at 440 ns,
+* released at 465 ns.
 vrst rsts 0 pwl(0 0 25n 0 25.1n {vdd} 440n {vdd} 440.1n 0 465n 0 465.1n {vdd})
 rrst rsts rst_n 1k
 

@@ -955,6 +955,44 @@ Savings after the decision step
    savings, about 6% of CI's CPU time by the benches' shares, are smaller than the spread of the
    pairs, and ci_cpu_budget stays open.
 
+Bench clock
+   Every co-simulated bench clocked the sequencer from an analog pulse through 1 kohm into the
+   adc bridge, though nothing analog loads the IP's clock pin in those views. Each edge of it
+   was two breakpoints 100 ps apart, after each of which the step control cut the step to a
+   tenth of the gap, and the bridge saw the crossing only at the next time point, so the
+   sequencer's edges came 10 to 50 ps late, by another amount at each edge (in the access run at
+   slow, -40 C, 10 uA, row 2's wordline rose 9.874 ns before its strobe and row 4's 9.923 ns).
+   That jitter is in the read history, which compares two reads: the same run held to steps of
+   10 ps gave 13.36 mV, where the CI deck gave 11.50 mV. A d_source on clk in place of the pulse
+   took the breakpoints off but stopped Icarus: "Error: time reversal (1.2005e-07->1.199303474e-07)
+   in Icarus Shim VPI!" once in that access run, 21 times in array_read and 30 times in
+   array_program, wherever ngspice rejected the step that had handed Icarus an edge, since Icarus
+   cannot go back. The clock (benches/clock.spice) now makes each edge a stop of the analog
+   solver, through a dac_bridge whose ramps run from edge to edge, and hands it to Icarus 1 ps
+   later through a d_buffer, so the step that Icarus sees is 1 ps long, over which nothing analog
+   moves; no run has logged a reversal since. The same access run then gave 12.81 mV of history
+   (10 ps steps, either clock: 13.36 mV), 13.551 ns of access (13.575 ns; the pulse, 13.573 ns)
+   and 37.70 mV of sense signal (37.41 mV; the pulse, 36.61 mV). In paired timings at slow
+   against the decks before it (five pairs each, medians) an access run took 0.92 times the CPU,
+   an array_read run 0.85 times and a program run 0.69 times, the program run with its steps of
+   up to 2 ns in place of 1 ns, which the quiet parts of the pulse and the walk had run out at the
+   bound: against runs held to 0.1 ns steps, at slow, 105 C, 8 uA, 300 ohm the least settled
+   current read 8.5473 mA against 8.5443 mA and at fast, -40 C, 12 uA, 100 ohm 14.4377 against
+   14.4373 mA, the vwl margin 0.17 and 0.13 ns short of 99.18 and 149.20 ns. The access bench
+   keeps steps of up to 0.5 ns: with 1 ns its history at slow, -40 C, 8 uA read 14.17 mV, where
+   0.5 ns gave 14.65 mV and 10 ps steps 15.32 mV.
+
+Settled current taken at the run's points
+   The program posts took the settled window from the first point inside 2% of the final current,
+   and its least current from the points in it, so both moved with the step control: with the
+   digital clock's points, array_program's least current at slow, -40 C, 8 uA, 300 ohm moved from
+   8.516 to 8.538 mA, 4% of its margin over 8 mA, while the current itself had not changed. The
+   window now starts where the current crosses into 2%, between the two points, and the least,
+   the most and the other fuses' means are taken over that span as straight lines between the
+   points, so a current that comes up into the band reads 2% under its final value on any step
+   (8.494 mA there). The window must hold the 5 ns whose mean is the final current, where before it
+   needed two points.
+
 Configurations at once on every core
    make check first ran the array's configuration beside the 16-fuse IP's, each on every core,
    so that the array's long single runs would not end CI on idle cores. The fresh-clone run of

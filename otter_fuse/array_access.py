@@ -3,7 +3,8 @@
 benches/array_access.sp reads column 0 and column 1 of row 0, then, after the row cycle, of row
 1, and every read moves dout. The record holds the clock, both wordlines and column lines, sae,
 dout, both row gates and both select gates (cs), park and its select's gate, vwl, both fuse lines
-and the four fuse ends.
+and the four fuse ends; the clock's rising edges come apart, from the vectors of its digital
+clock (otter_fuse.clock).
 """
 import numpy
 
@@ -33,12 +34,13 @@ def reads_in_order(time, wave, vdd):
     return sorted(windows, key=lambda window: window[2])
 
 
-def read_access(time, clock, dout, windows, sample_times, vdd):
+def read_access(time, clock_edges, dout, windows, sample_times, vdd):
     """Time from the clock edge that launches each select to dout's last half-VDD crossing before its sample.
 
-    Every read must move dout, so a read without a crossing raises rather than being left out.
+    clock_edges are the clock's rising edges in seconds. Every read must move dout, so a read
+    without a crossing raises rather than being left out.
     """
-    edges = measure._crossings(time, clock, vdd / 2, "rise")
+    edges = measure._edge_times(clock_edges)
     output_edges = measure._crossings(time, dout, vdd / 2, "either")
     found = []
     for (row, column, rise, _), sample in zip(windows, sample_times):
@@ -83,10 +85,10 @@ def sense_signal(time, wave, windows, vdd):
     return least
 
 
-def measure_record(wave, vdd):
-    """(figures, unmeasured, lines): figures as (name, value, unit), the reasons for those left out."""
+def measure_record(wave, clock, vdd):
+    """(figures, unmeasured, lines) of a record whose clock rose at the times clock: figures as
+    (name, value, unit), the reasons for those left out."""
     time = wave["time"]
-    clock = wave["v(clk)"]
     wordlines = [wave[f"v(wl{row})"] for row in range(ROWS)]
     columns = [wave[f"v(col{column})"] for column in range(COLUMNS)]
     gates = [wave[f"v(g{row})"] for row in range(ROWS)]

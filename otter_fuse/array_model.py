@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from otter_fuse import array_access, measure, model
+from otter_fuse import clock as bench_clock
 from otter_fuse.model import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -167,8 +168,8 @@ def access_stimulus(text):
 
     fuses maps (row, column) to ohms from its rfuse_ROW_COLUMN parameters. edges are (seconds,
     name, index, level) where each kit buffer's input crosses half its swing, named as the
-    buffer's output (ren, sae, park, wlN, colN). clock is (first rise, period) of its pulse source,
-    and stop the end of its transient."""
+    buffer's output (ren, sae, park, wlN, colN). clock is (first rise, period) of the benches'
+    digital clock (otter_fuse.clock), which the deck must include, and stop the end of its transient."""
     lines = deck_lines(text)
     parameters = {"vdd": 1.0}
     for line in lines:
@@ -191,18 +192,15 @@ def access_stimulus(text):
 
     edges, clock, stop = [], None, None
     for line in lines:
+        if re.fullmatch(r"\.include\s+benches/clock\.spice", line, re.IGNORECASE):
+            clock = (bench_clock.FIRST_RISE, bench_clock.PERIOD)
+            continue
         source = re.fullmatch(r"v\w+\s+(\S+)\s+0\s+(pwl|pulse)\s*\((.*)\)", line, re.IGNORECASE)
         if source:
             node, kind, body = source.group(1), source.group(2).lower(), source.group(3)
             values = [spice_value(token, parameters) for token in re.findall(r"'[^']*'|\{[^}]*\}|[^\s()]+", body)]
             if kind == "pulse":
-                if len(values) != 7:
-                    raise ModelError(f"pulse source of {len(values)} values: {line!r}")
-                low, high, delay, rise, _, _, period = values
-                if not (low == 0 and high == 1.0 and period > 0):
-                    raise ModelError(f"clock source is not a 0 to vdd pulse: {line!r}")
-                clock = (delay + rise / 2, period)
-                continue
+                raise ModelError(f"a pulse source, where the model reads only pwl lines and the digital clock: {line!r}")
             if node not in buffered:
                 continue
             signal = re.fullmatch(r"(ren|sae|park|vsel|pulse)|(wl|col|pcol)(\d+)", buffered[node])
@@ -345,10 +343,10 @@ def model_access_waves(edges, dout, clock, stop, vdd, edge=1e-12):
     return wave
 
 
-def timed_reads(wave, vdd):
+def timed_reads(wave, clock_edges, vdd):
     """(row, column, expected, read, seconds) of each read of the access record, in time order,
-    timed from the clock edge that launches its select as array_access times it."""
-    needs(wave, ["time", "v(clk)", "v(dout)"], "the access record")
+    timed from the clock edge in clock_edges that launches its select as array_access times it."""
+    needs(wave, ["time", "v(dout)"], "the access record")
     time = wave["time"]
     windows = array_access.reads_in_order(time, wave, vdd)
     found = [(row, column) for row, column, _, _ in windows]
@@ -357,7 +355,7 @@ def timed_reads(wave, vdd):
         raise ModelError(f"the record reads {found}, where the access bench reads {expected}")
     samples = [fall - array_access.SAMPLE_BEFORE for *_, fall in windows]
     bits = measure.sample_bits(time, wave["v(dout)"], samples, vdd)
-    seconds = array_access.read_access(time, wave["v(clk)"], wave["v(dout)"], windows, samples, vdd)
+    seconds = array_access.read_access(time, clock_edges, wave["v(dout)"], windows, samples, vdd)
     return [(row, column, bit, read, delay)
             for (row, column, bit), read, delay in zip(array_access.READS, bits, seconds)]
 
@@ -449,13 +447,15 @@ def main():
                "the model's access reads")
     (folder / "access_model.log").write_text(text)
     dout, _ = dout_record(text)
-    model_reads = timed_reads(model_access_waves(edges, dout, clock, stop, vdd), vdd)
+    model_wave = model_access_waves(edges, dout, clock, stop, vdd)
+    model_reads = timed_reads(model_wave, measure.rising_edges(model_wave["time"], model_wave["v(clk)"], vdd), vdd)
 
     # TRANSISTORS
     # the access bench's own deck and reads at signoff's corner
     (folder / "array_access.sp").write_text(access_deck(deck))
     model.ngspice(folder, "array_access.sp", "array_access.log")
-    transistor_reads = timed_reads(measure.read_wrdata(folder / "array_access.txt"), vdd)
+    rises, _ = bench_clock.read(folder / "clock.txt")
+    transistor_reads = timed_reads(measure.read_wrdata(folder / "array_access.txt"), rises, vdd)
 
     for (row, column, bit, model_bit, model_time), (*_, transistor_bit, transistor_time) in zip(model_reads, transistor_reads):
         print(f"row {row} column {column}: expected {bit}, model {model_bit} in {model_time * 1e9:.3f} ns, "

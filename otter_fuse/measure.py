@@ -168,13 +168,32 @@ def worst_access(t, wordlines, dout, vdd, rows=None):
     return max(seconds for _, seconds in access_times(t, wordlines, dout, vdd, rows))
 
 
-def launches(t, clock, wordlines, vdd, rows=None):
-    """(row, launch, rise) for every wordline rise: the clock's last rising edge before it, and the rise itself."""
+def rising_edges(t, clock, vdd):
+    """The times at which a clock trace rises through half of vdd, for launches and launch_access."""
     t, clock = _trace(t, clock)
+    return _crossings(t, clock, 0.5 * _supply(vdd), "rise")
+
+
+def _edge_times(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("clock edges must be a list of finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("clock edges must rise in time")
+    return edges
+
+
+def launches(t, clock_edges, wordlines, vdd, rows=None):
+    """(row, launch, rise) for every wordline rise: the last rising clock edge before it, and the rise itself.
+
+    clock_edges are the clock's rising edges in seconds: the benches' digital clock's from its
+    vector file (otter_fuse.clock.read), an analog clock's from rising_edges.
+    """
+    t = np.asarray(t, dtype=float)
     vdd = _supply(vdd)
     rows = _rows(wordlines, rows)
 
-    clock_edges = _crossings(t, clock, 0.5 * vdd, "rise")
+    clock_edges = _edge_times(clock_edges)
     found = []
     for row, wordline in zip(rows, wordlines):
         _, wordline = _trace(t, wordline)
@@ -188,9 +207,9 @@ def launches(t, clock, wordlines, vdd, rows=None):
     return sorted(found, key=lambda item: item[2])
 
 
-def launch_access(t, clock, wordlines, dout, vdd, rows=None):
+def launch_access(t, clock_edges, wordlines, dout, vdd, rows=None):
     """Longest time from the clock edge that launches a wordline to the next dout edge, on reads where dout moves."""
-    found = launches(t, clock, wordlines, vdd, rows)
+    found = launches(t, clock_edges, wordlines, vdd, rows)
     t, dout = _trace(t, dout)
     output_edges = _crossings(t, dout, 0.5 * _supply(vdd), "either")
     worst = None

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from otter_fuse import clock as bench_clock
 from otter_fuse import measure
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -273,9 +274,10 @@ def model_waves(wordlines, strobes, dout, end, vdd, edge=1e-12):
 def access_and_misreads(time, wordlines, sae, dout, vdd, clock=None):
     """Worst access time, worst decision time and misreads of the access bench's reads.
 
-    With a clock the access time runs from the edge that launches each wordline, as access_post
-    measures it; the model's wordlines move on that edge, so it runs from them there. The
-    decision time runs from the strobe to the dout edge, on the reads where dout moves."""
+    With clock, the clock's rising edges in seconds, the access time runs from the edge that
+    launches each wordline, as access_post measures it; the model's wordlines move on that edge,
+    so it runs from them there. The decision time runs from the strobe to the dout edge, on the
+    reads where dout moves."""
     lines = wordlines[:ACCESS_ROWS]
     if clock is None:
         access = measure.worst_access(time, lines, dout, vdd)
@@ -390,9 +392,10 @@ def main():
     (folder / "access.sp").write_text("\n".join(deck) + "\n")
     ngspice(folder, "access.sp", "access.log")
     wave = measure.read_wrdata(folder / "access.txt")
+    rises, _ = bench_clock.read(folder / "clock.txt")
     transistor_access, transistor_decision, _ = access_and_misreads(
         wave["time"], [wave[f"v(wl{row})"] for row in range(ACCESS_ROWS)], wave["v(sae)"], wave["v(dout)"], vdd,
-        clock=wave["v(clk)"])
+        clock=rises)
 
     measure.print_figure("access_error_pct", 100 * abs(model_access - transistor_access) / transistor_access)
     measure.print_figure("t_access_model_ns", model_access, unit="ns")

@@ -190,14 +190,23 @@ def dout_source(pattern, start):
     return " ".join(f"{t:.3f}n {{vdd*{level}}}" for t, level in points)
 
 
-def deck(view, kit, vdd, stop_ns, pattern, results, program=None, prog_cycles=PROG_CYCLES, control=""):
-    """A deck of the view with its inputs through 1 kohm; control goes ahead of the tran."""
+def deck(view, kit, vdd, stop_ns, pattern, results, program=None, prog_cycles=PROG_CYCLES, control="",
+         clock=None):
+    """A deck of the view with its inputs through 1 kohm; control goes ahead of the tran.
+
+    The clock is a 100 ps pulse through 1 kohm, for a view of kit cells; a co-simulated view takes
+    clk as a digital node, and clock names the file that drives it (benches/clock.spice), whose
+    edges cross where the pulse's do."""
     osdi = Path(kit) / "libs.tech" / "ngspice" / "osdi"
     address = 0 if program is None else program
     levels = {"prog": int(program is not None)} | {f"addr{bit}": (address >> bit) & 1 for bit in range(4)}
     statics = "\n".join(f"v{name} {name}_source 0 {{vdd*{level}}}\nr{name} {name}_source {name} 1k"
                          for name, level in levels.items())
     vectors = " ".join(f"v({name})" for name in SIGNALS)
+    if clock is None:
+        clock_lines = f"vclk clk_source 0 pulse(0 {{vdd}} 10n 100p 100p 9.9n {PERIOD_NS}n)\nrclk clk_source clk 1k"
+    else:
+        clock_lines = f".include {clock}"
     return f"""sequencer check at {vdd} V
 .param vdd={vdd}
 .lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -207,8 +216,7 @@ def deck(view, kit, vdd, stop_ns, pattern, results, program=None, prog_cycles=PR
 .temp 27
 
 vsupply vdd 0 {{vdd}}
-vclk clk_source 0 pulse(0 {{vdd}} 10n 100p 100p 9.9n {PERIOD_NS}n)
-rclk clk_source clk 1k
+{clock_lines}
 vrst rst_source 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.1}n {{vdd}})
 rrst rst_source rst_n 1k
 {statics}

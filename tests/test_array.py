@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from otter_fuse import array_access, array_walks, measure
-from tests.test_posts import edge, figures, pwl, run_post, timebase, write_wrdata
+from tests.test_posts import clock_vectors, edge, figures, pwl, run_post, timebase, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 NS = 1e-9
@@ -14,7 +14,12 @@ VDD = 0.9
 
 # ACCESS RECORD
 # The bench's timing: ren at 30 ns, row 0 at 50 ns, columns 0 and 1 at 70 and 90 ns, row 1 at
-# 110 ns, columns 0 and 1 at 130 and 150 ns, each select's window 20 ns.
+# 110 ns, columns 0 and 1 at 130 and 150 ns, each select's window 20 ns. The clock rises 0.1 ps
+# before the lines' 100 ps edges cross half of VDD, at 10.0499 ns and every 20 ns after it, as the
+# sequencer's lines follow its edges.
+
+CLOCK_RISES_NS = [10.0499 + 20.0 * n for n in range(9)]
+CLOCK_RISES = np.array(CLOCK_RISES_NS) * NS
 
 def high_between(t, start, stop, high=VDD, rise=0.1, fall=0.1):
     return (pwl(t, [(start, 0.0), (start + rise, high)]) - pwl(t, [(stop, 0.0), (stop + fall, high)]))
@@ -24,7 +29,7 @@ def access_record(bits=(1, 0, 1, 0), select_delay=1.0, select_fall=0.5, gate_fal
                   gate_rise=6.0, access=8.0, vwl_dip=0.02, kick=0.06, rows=None, dips=None, park_fall=None,
                   signals=(0.08, 0.06, 0.09, 0.07)):
     t = timebase(180.0)
-    wave = {"time": t * NS, "v(clk)": sum(high_between(t, 10.0 + 20.0 * n, 20.0 + 20.0 * n) for n in range(9))}
+    wave = {"time": t * NS}
     wave["v(wl0)"] = high_between(t, 50.0, 110.0)
     wave["v(wl1)"] = high_between(t, 110.0, 170.0)
     windows = rows or {0: ((70.0, 90.0), (130.0, 150.0)), 1: ((90.0, 110.0), (150.0, 170.0))}
@@ -73,7 +78,7 @@ def access_record(bits=(1, 0, 1, 0), select_delay=1.0, select_fall=0.5, gate_fal
 
 
 def figure_dict(wave):
-    found, unmeasured, lines = array_access.measure_record(wave, VDD)
+    found, unmeasured, lines = array_access.measure_record(wave, CLOCK_RISES, VDD)
     return {name: value for name, value, _ in found}, unmeasured, lines
 
 
@@ -147,18 +152,19 @@ def test_vwl_error_takes_the_worse_row_in_both_orders():
 def test_a_missing_read_fails():
     wave = access_record(rows={0: ((70.0, 90.0), (130.0, 150.0)), 1: ((90.0, 110.0),)})
     with pytest.raises(measure.MeasureError, match="the record reads"):
-        array_access.measure_record(wave, VDD)
+        array_access.measure_record(wave, CLOCK_RISES, VDD)
 
 
 def test_a_missing_trace_fails():
     wave = access_record()
     del wave["v(xselect1.cs)"]
     with pytest.raises(KeyError):
-        array_access.measure_record(wave, VDD)
+        array_access.measure_record(wave, CLOCK_RISES, VDD)
 
 
 def test_access_post_prints_every_figure(tmp_path):
     write_wrdata(tmp_path / "array_access.txt", access_record())
+    (tmp_path / "clock.txt").write_text(clock_vectors(CLOCK_RISES_NS, 20.0))
     result = run_post("array_access_post", tmp_path, VDD)
     assert result.returncode == 0, result.stderr
     names = set(figures(result))
@@ -175,6 +181,12 @@ def test_access_sense_signal_is_the_least_of_the_reads():
 
 def test_access_post_fails_without_its_record(tmp_path):
     assert run_post("array_access_post", tmp_path, VDD).returncode != 0
+
+
+def test_access_post_fails_without_its_clock(tmp_path):
+    write_wrdata(tmp_path / "array_access.txt", access_record())
+    result = run_post("array_access_post", tmp_path, VDD)
+    assert result.returncode != 0 and "no clock file" in result.stderr
 
 
 # READ RECORD

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from otter_fuse import array_access, array_model
+from otter_fuse import array_access, array_model, measure
 from otter_fuse.measure import MeasureError
 from otter_fuse.model import ModelError
 
@@ -148,7 +148,9 @@ def test_access_stimulus_reads_the_access_bench():
 
 
 @pytest.mark.parametrize("edit, match", [
-    (lambda text: re.sub(r"(?m)^vclk .*$", "", text), "no clock"),
+    (lambda text: re.sub(r"(?m)^\.include benches/clock\.spice$", "", text), "no clock"),
+    (lambda text: text.replace(".param edge=100p", ".param edge=100p\nvclk clks 0 pulse(0 {vdd} 10n {edge} {edge} 9.9n 20n)"),
+     "a pulse source"),
     (lambda text: re.sub(r"(?m)^\.param rfuse.*$", "", text), "no rfuse"),
     (lambda text: text.replace("xbpark park parkx", "xbpark parked parkx"), "not an input of the model"),
     (lambda text: text.replace("pwl(0 0 30n 0 '30n+edge' {vdd})", "pwl(0 0 30n 0 '30n+edge')"), "pwl of 5 values"),
@@ -168,7 +170,7 @@ def test_access_deck_takes_signoff_cells():
     assert lines[1:3] == [".include header.spice", ".include cells.spice"]
     assert not any(re.match(r"\.include\s+cells/", line) for line in lines)
     includes = [line.split()[1] for line in lines[3:] if line.startswith(".include")]
-    assert includes == [str(ROOT / "benches" / name) for name in ("array_rows.spice", "decision_step.spice")]
+    assert includes == [str(ROOT / "benches" / name) for name in ("array_rows.spice", "clock.spice", "decision_step.spice")]
     assert "wrdata array_access.txt" in deck
 
 
@@ -235,7 +237,7 @@ def model_reads(delays):
     launches = (70.05e-9, 90.05e-9, 130.05e-9, 150.05e-9)
     dout = [(0.0, 0)] + [(launch + delay, bit) for launch, delay, (*_, bit) in zip(launches, delays, array_access.READS)]
     wave = array_model.model_access_waves(edges, dout, clock, stop, 1.2)
-    return array_model.timed_reads(wave, 1.2)
+    return array_model.timed_reads(wave, measure.rising_edges(wave["time"], wave["v(clk)"], 1.2), 1.2)
 
 
 def test_timed_reads_time_each_read_from_its_clock_edge():

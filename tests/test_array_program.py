@@ -24,16 +24,31 @@ def pulse_current(t, excursion=0.025):
 
 
 def test_settled_window_starts_after_the_last_excursion():
+    # 2.5% at 140 ns falls to 0 at 140.5 ns, so it passes 2% a fifth of the way down
     t = np.arange(0.0, 220.5, 0.5)
-    settled, window = program_post.settled_window(t * NS, pulse_current(t), 100e-9, 200e-9)
-    assert settled == pytest.approx(140.5e-9)
-    assert t[window][0] == pytest.approx(140.5) and t[window][-1] == pytest.approx(199.5)
+    settled, end = program_post.settled_window(t * NS, pulse_current(t), 100e-9, 200e-9)
+    assert settled == pytest.approx(140.1e-9)
+    assert end == pytest.approx(199.5e-9)
 
 
 def test_settled_window_ignores_an_excursion_inside_two_percent():
+    # the step from 9 mA at 119.5 ns to 8 mA at 120 ns passes 8.16 mA 0.84 of the way
     t = np.arange(0.0, 220.5, 0.5)
     settled, _ = program_post.settled_window(t * NS, pulse_current(t, excursion=0.015), 100e-9, 200e-9)
-    assert settled == pytest.approx(120.0e-9)
+    assert settled == pytest.approx(119.92e-9)
+
+
+@pytest.mark.parametrize("step_ns", [5.0, 0.5, 0.1])
+def test_settled_current_does_not_depend_on_the_points(step_ns):
+    # 7 mA at 100 ns rising straight to 8 mA at 130 ns, then flat: within 2% from 125.2 ns on,
+    # where the least settled current is 7.84 mA, however the points fall
+    t = np.arange(0.0, 220.5, step_ns)
+    current = np.interp(t, [100.0, 130.0], [7e-3, 8e-3])
+    settled, end = program_post.settled_window(t * NS, current, 100e-9, 200e-9)
+    _, values = measure.span(t * NS, current, settled, end)
+    assert settled == pytest.approx(125.2e-9)
+    assert values.min() == pytest.approx(7.84e-3)
+    assert values.max() == pytest.approx(8e-3)
 
 
 def test_settled_window_fails_when_the_current_never_settles():
@@ -47,8 +62,10 @@ def test_settled_window_reads_a_final_span_with_one_point_in_it():
     # steps of 5 ns with the opening between two points, as a run whose charge crosses on a clock edge
     t = np.arange(0.0, 222.5, 5.0) + 2.5
     current = np.where(t < 120.0, 9e-3, 8e-3)
-    settled, window = program_post.settled_window(t * NS, current, 100e-9, 200e-9)
-    assert settled == pytest.approx(122.5e-9)
+    settled, end = program_post.settled_window(t * NS, current, 100e-9, 200e-9)
+    # 9 mA at 117.5 ns, 8 mA at 122.5 ns: 8.16 mA 0.84 of the way
+    assert settled == pytest.approx(121.7e-9)
+    assert end == pytest.approx(197.5e-9)
     assert np.count_nonzero((t >= 195.0) & (t < 200.0)) == 1
 
 

@@ -17,6 +17,7 @@ from otter_fuse.measure import (
     peak,
     print_figure,
     read_wrdata,
+    rising_edges,
     row_gap,
     sample_bits,
     trip_by_bisection,
@@ -244,7 +245,16 @@ def launched_walk(launch_ns, access_ns, bits, high=VDD):
         if bit != level:
             dout += ramp(t, edge + access * NS, 0.0, (bit - level) * high)
             level = bit
-    return t, clock(t, high), wordlines, dout
+    return t, rising_edges(t, clock(t, high), high), wordlines, dout
+
+
+def test_rising_edges_of_a_clock_trace():
+    t = np.arange(0.0, 60 * NS, 10 * PS)
+    assert rising_edges(t, clock(t), VDD) == pytest.approx([10 * NS, 30 * NS, 50 * NS], abs=1 * PS)
+    broken = clock(t)
+    broken[50] = math.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        rising_edges(t, broken, VDD)
 
 
 def corners(t, points):
@@ -297,7 +307,7 @@ def test_launch_access_needs_a_moving_dout():
 
 def test_wordline_before_any_clock_edge_fails():
     t = np.arange(0.0, 60 * NS, 10 * PS)
-    clk = pulse(t, 30 * NS, 40 * NS)
+    clk = rising_edges(t, pulse(t, 30 * NS, 40 * NS), VDD)
     wordline = pulse(t, 20 * NS, 45 * NS)
     with pytest.raises(MeasureError, match="row 4 rises at 2e-08 s before any clock edge"):
         launches(t, clk, [wordline], VDD, rows=[4])
@@ -312,9 +322,11 @@ def test_launches_need_a_rising_wordline_and_matching_rows():
     with pytest.raises(MeasureError, match="2 wordlines"):
         launches(t, clk, wordlines, VDD, rows=[0])
     broken = clk.copy()
-    broken[50] = math.nan
-    with pytest.raises(MeasureError, match="NaN"):
+    broken[1] = math.nan
+    with pytest.raises(MeasureError, match="finite"):
         launches(t, broken, wordlines, VDD)
+    with pytest.raises(MeasureError, match="rise in time"):
+        launches(t, clk[::-1], wordlines, VDD)
 
 
 # Gates start 0.2 ns after the launch and rise linearly to 1.2 V, while the supply droops

@@ -317,14 +317,11 @@ def test_access_and_misreads_of_model_waves():
 
 
 def with_clock(time, waves, lead):
-    """The waves on a time base that also holds clock edges lead before every 20 ns from 90 ns, high for 10 ns."""
+    """The waves on a time base that also holds the clock's rising edges, lead before every 20 ns
+    from 90 ns, and those edges, as the digital clock's vectors give them."""
     rises = 90e-9 - lead + 20e-9 * np.arange(-4, 11)
-    edges = np.concatenate([rises, rises + 10e-9])
-    grid = np.unique(np.concatenate([time, edges, edges + 1e-12]))
-    clock = np.zeros_like(grid)
-    for rise in rises:
-        clock[(grid >= rise + 1e-12) & (grid <= rise + 10e-9)] = 0.9
-    return grid, [np.interp(grid, time, wave) for wave in waves], clock
+    grid = np.unique(np.concatenate([time, rises]))
+    return grid, [np.interp(grid, time, wave) for wave in waves], rises
 
 
 @pytest.mark.parametrize("lead", [1.7e-9, 3.4e-9])
@@ -345,7 +342,7 @@ def test_access_and_misreads_needs_a_clock_edge_before_the_reads():
     lines, strobes, events = access_reads({})
     time, wordlines, sae, dout = model.model_waves(lines, strobes, events, 300e-9, 0.9)
     grid, waves, clock = with_clock(time, wordlines + [sae, dout], 1.7e-9)
-    clock[grid < 95e-9] = 0.0
+    clock = clock[clock >= 95e-9]
     with pytest.raises(MeasureError, match="before any clock edge"):
         model.access_and_misreads(grid, waves[:-2], waves[-2], waves[-1], 0.9, clock=clock)
 

@@ -56,7 +56,18 @@ def write_wrdata(path, columns):
 
 def write_record(folder, record):
     for name, columns in record.items():
-        write_wrdata(folder / name, columns)
+        if isinstance(columns, str):
+            (folder / name).write_text(columns)
+        else:
+            write_wrdata(folder / name, columns)
+
+
+def clock_vectors(rises_ns, period_ns):
+    """A d_source clock file as benches/clock.spice plays it: low from 0 s, high for half of each period."""
+    lines = ["* bench clock", "0 0s"]
+    for rise in rises_ns:
+        lines += [f"{rise * 1e-9:.12e} 1s", f"{(rise + period_ns / 2) * 1e-9:.12e} 0s"]
+    return "\n".join(lines) + "\n"
 
 
 def run_post(module, folder, vdd, via="environment"):
@@ -143,8 +154,7 @@ def access_record(vdd, delays_ns, fuse_peaks, vsg, junction_ua, bits=ACCESS_BITS
     columns = {"time": t * NS}
 
     # clock, wordlines, sae and dout
-    columns["v(clk)"] = sum(pulse(t, edge_ns, edge_ns + PERIOD_NS / 2, vdd)
-                            for edge_ns in np.arange(ACCESS_FIRST_NS - LAUNCH_NS - 80.0, 300.0, PERIOD_NS))
+    clock = clock_vectors(np.arange(ACCESS_FIRST_NS - LAUNCH_NS - 80.0, 300.0, PERIOD_NS), PERIOD_NS)
     for row, start in enumerate(starts):
         columns[f"v(wl{row})"] = pulse(t, start + lags_ns[row], start + PERIOD_NS, vdd)
     columns["v(sae)"] = sum(pulse(t, start + PERIOD_NS / 2, start + PERIOD_NS, vdd) for start in starts)
@@ -211,7 +221,7 @@ def access_record(vdd, delays_ns, fuse_peaks, vsg, junction_ua, bits=ACCESS_BITS
                          (start + 3.0, fuse_peaks[row]), (start + 3.5, FUSE_PLATEAU),
                          (off + 0.15, FUSE_PLATEAU), (off + 0.25, FUSE_SPIKE), (off + 0.6, 0.0)])
         columns[f"v(xcolumn.f{row})"] = fuse_line - across
-    return {"access.txt": columns}
+    return {"access.txt": columns, "clock.txt": clock}
 
 
 def unequal(default, value, worst, other, rows=10):
@@ -332,7 +342,7 @@ def good_access(vdd=1.2):
     return access_record(vdd, [12.0] * 10, [0.06] * 10, [0.44] * 10, 1.37)
 
 
-@pytest.mark.parametrize("column", ["v(clk)", "v(wl9)", "v(g3)", "v(vwl)", "v(sae)", "v(dout)", "v(vg)",
+@pytest.mark.parametrize("column", ["v(wl9)", "v(g3)", "v(vwl)", "v(sae)", "v(dout)", "v(vg)",
                                     "v(xcore.x)", "v(bf)", "i(vj)", "v(xcolumn.f4)"])
 def test_access_needs_every_column(tmp_path, column):
     record = good_access()
@@ -361,10 +371,23 @@ def test_access_needs_every_wordline_edge(tmp_path):
 
 def test_access_needs_a_clock_edge_before_the_first_wordline(tmp_path):
     record = good_access()
-    columns = record["access.txt"]
-    columns["v(clk)"][columns["time"] < 95 * NS] = 0.0
+    record["clock.txt"] = clock_vectors(np.arange(108.5, 300.0, PERIOD_NS), PERIOD_NS)
     write_record(tmp_path, record)
     assert_fails(run_post("access_post", tmp_path, 1.2), "before any clock edge")
+
+
+@pytest.mark.parametrize("clock, message", [(None, "no clock file"), ("0 0s\n1e-8 2s\n", "0s or 1s state"),
+                                            ("0 0s\n2e-8 1s\n1e-8 0s\n", "does not follow"),
+                                            ("0 0s\n", "never rises"), ("0 1s\n2e-8 0s\n", "does not start low")])
+def test_access_needs_its_clock_file(tmp_path, clock, message):
+    # the clock's edges come from the vectors that the run's d_source played
+    record = good_access()
+    if clock is None:
+        del record["clock.txt"]
+    else:
+        record["clock.txt"] = clock
+    write_record(tmp_path, record)
+    assert_fails(run_post("access_post", tmp_path, 1.2), message)
 
 
 def unmeasured(result, names, message):

@@ -127,6 +127,10 @@ MA = 1e-3
 ENTRY_TRIANGLES = [(60.0, 10.0, 1.5), (80.0, 6.0, 2.0)]
 
 
+# the step from 3% over the level to the level, over STEP_NS, comes within 2% a third of the way down
+SETTLE_LEAD_NS = STEP_NS * 2.0 / 3.0
+
+
 def program_current(t, level, settle_ns, dips_ns=()):
     points = [(PULSE_NS[0] - 0.5, 0.0), (PULSE_NS[0] + 1.0, 1.03 * level), (settle_ns - STEP_NS, 1.03 * level),
               (settle_ns, level), (151.0, level), (152.0, 1.015 * level), (153.0, level),
@@ -244,9 +248,10 @@ def test_program_figures(tmp_path, vdd, level, fuse, settle, unselected):
                                            "entry_reverse_ma", "entry_reverse_pc"]
     values = dict(found[1:])
     assert values["vwl_margin_ns"] == pytest.approx(vwl_margin_ns(vdd), rel=1e-5)
+    # the least is the -1% ripple; the most is 2% over the level, where the current comes down into 2%
     assert found[0][1] == pytest.approx(0.99 * level, rel=1e-6)
-    assert found[1][1] == pytest.approx(1.015 * level, rel=1e-6)
-    assert values["prog_settle_ns"] == pytest.approx(settle - PULSE_NS[0], abs=1e-6)
+    assert found[1][1] == pytest.approx(1.02 * level, rel=1e-6)
+    assert values["prog_settle_ns"] == pytest.approx(settle - SETTLE_LEAD_NS - PULSE_NS[0], abs=1e-4)
     assert values["unselected_ua"] == pytest.approx(max(abs(ua) for ua in unselected.values()), rel=1e-5)
     assert values["misreads"] == 0
     assert values["entry_reverse_ma"] == pytest.approx(2.0, rel=1e-6)
@@ -281,11 +286,12 @@ def test_program_entry_needs_the_row_after_vsel(tmp_path):
 
 
 def test_program_settles_after_the_last_excursion(tmp_path):
-    # a 5% dip at 230 ns restarts the settled window, which then holds no ripple
+    # a 5% dip at 230 ns restarts the settled window, which then holds no ripple: the current
+    # climbs back through 2% under its level 0.6 of the way from 230 ns to 230.5 ns
     program_record(tmp_path, 1.2, 10.0, 120.0, dips_ns=(230.0,))
     found = figure_values(run_post("program_post", tmp_path, 1.2))
-    assert [value for name, value in found if name == "prog_ma"] == pytest.approx([10.0, 10.0], rel=1e-6)
-    assert dict(found)["prog_settle_ns"] == pytest.approx(130.5, abs=1e-6)
+    assert [value for name, value in found if name == "prog_ma"] == pytest.approx([9.8, 10.0], rel=1e-6)
+    assert dict(found)["prog_settle_ns"] == pytest.approx(130.3, abs=1e-6)
 
 
 def test_program_unselected_mean_leaves_out_the_unsettled_pulse(tmp_path):
@@ -310,7 +316,7 @@ def test_program_reads_the_printed_resistance(tmp_path):
     ohms[program_post.ROW] = 600.0
     fuse_file(tmp_path / "program_fuses.txt", ohms)
     found = figure_values(run_post("program_post", tmp_path, 1.2))
-    assert [value for name, value in found if name == "prog_ma"] == pytest.approx([4.95, 5.075], rel=1e-6)
+    assert [value for name, value in found if name == "prog_ma"] == pytest.approx([4.95, 5.1], rel=1e-6)
 
 
 def test_program_fails_when_the_fuse_does_not_open_in_the_pulse(tmp_path):
@@ -321,7 +327,8 @@ def test_program_fails_when_the_fuse_does_not_open_in_the_pulse(tmp_path):
 
 
 def test_program_fails_when_the_current_settles_at_the_opening(tmp_path):
-    # a 5% dip on the last sample but one before the opening leaves one settled sample
+    # a 5% dip on the last sample but one before the opening leaves the current within 2% for
+    # 0.2 ns, short of the 5 ns whose mean it settles to
     program_record(tmp_path, 1.2, dips_ns=(261.5,))
     assert_fails(run_post("program_post", tmp_path, 1.2), "is not settled within 2% before the fuse opens")
 
@@ -401,7 +408,7 @@ def test_program_needs_vdd(tmp_path):
 def test_program_folder_from_the_argument(tmp_path):
     program_record(tmp_path, 1.2)
     found = figure_values(run_post("program_post", tmp_path, 1.2, via="argument"))
-    assert dict(found)["prog_settle_ns"] == pytest.approx(20.0, abs=1e-6)
+    assert dict(found)["prog_settle_ns"] == pytest.approx(20.0 - SETTLE_LEAD_NS, abs=1e-4)
 
 
 # FULL-LENGTH PROGRAM
@@ -416,7 +423,7 @@ def test_full_program_reads_the_whole_walk(tmp_path):
                                            "overstress_lv_v", "overstress_hv_v", "misreads", "vwl_margin_ns",
                                            "entry_reverse_ma", "entry_reverse_pc"]
     assert dict(found[1:])["misreads"] == 0
-    assert dict(found[1:])["prog_settle_ns"] == pytest.approx(20.0, abs=1e-6)
+    assert dict(found[1:])["prog_settle_ns"] == pytest.approx(20.0 - SETTLE_LEAD_NS, abs=1e-4)
     word = f"{expected_word():#06x}"
     assert word == "0x924a"
     assert f"q read {word} after the pulse, {word} expected" in result.stdout

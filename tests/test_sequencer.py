@@ -17,6 +17,8 @@ from otter_fuse import gates  # noqa: E402
 from otter_fuse.model import SEQUENCER_MODULES  # noqa: E402
 
 COSIM = ROOT / "benches" / "sequencer_cosim.spice"
+CLOCK = ROOT / "benches" / "clock.spice"
+CLOCK_VECTORS = ROOT / "benches" / "clock_50mhz.txt"
 SHORT_CYCLES = 10           # pulse of build/sequencer/otter_fuse_seq_short.vvp
 
 
@@ -72,6 +74,9 @@ def rtl_root(tmp_path_factory):
     root = tmp_path_factory.mktemp("root")
     folder = root / "build" / "sequencer"
     folder.mkdir(parents=True)
+    # the digital clock's vectors, which benches/clock.spice links from $ROOT
+    (root / "benches").mkdir()
+    shutil.copy(CLOCK_VECTORS, root / "benches")
     for name, options in (("otter_fuse_seq.vvp", []),
                           ("otter_fuse_seq_short.vvp", [f"-Potter_fuse_seq.PROG_CYCLES={SHORT_CYCLES}"])):
         result = run(["iverilog", "-g2012", *options, "-o", str(folder / name), *map(str, sequencer_sources(ROOT))])
@@ -361,10 +366,13 @@ def test_array_cosim_port_order():
 
 def test_array_cosim_vectors_follow_the_rtl():
     found = bridges(ARRAY_COSIM)
+    # clk is digital (benches/clock.spice), so it goes to Icarus with no bridge
     inputs = msb_first(["clk", "rst_n", "prog"] + [f"addr{bit}" for bit in range(8)] + ["dout"])
     outputs = msb_first(ARRAY_BUFFERED + ARRAY_UNBUFFERED)
-    assert found["aadc"] == [inputs[:-1] + ["dout_b"], [f"{name}_d" for name in inputs]]
-    assert found["aseq"] == [[f"{name}_d" for name in inputs], [f"{name}_d" for name in outputs]]
+    bridged = inputs[1:]
+    assert inputs[0] == "clk"
+    assert found["aadc"] == [bridged[:-1] + ["dout_b"], [f"{name}_d" for name in bridged]]
+    assert found["aseq"] == [["clk"] + [f"{name}_d" for name in bridged], [f"{name}_d" for name in outputs]]
     dac = [found[name] for name in sorted(found, key=lambda name: (len(name), name)) if name.startswith("adac")]
     assert len(dac) > 1
     assert sum((card[0] for card in dac), []) == [f"{name}_d" for name in outputs]
@@ -530,7 +538,7 @@ def test_design_check(tmp_path):
 def cosim_run(vdd, stop_ns, folder, root, program=None, control=""):
     tool("ngspice")
     deck = kit_cells.deck(COSIM, kit(), vdd, stop_ns, PATTERN, folder / "waves.txt", program,
-                          SHORT_CYCLES if program is not None else kit_cells.PROG_CYCLES, control)
+                          SHORT_CYCLES if program is not None else kit_cells.PROG_CYCLES, control, clock=CLOCK)
     results, cpu = kit_cells.simulate(deck, folder, os.environ | {"ROOT": str(root)}, timeout=600)
     print(f"cosim view at {vdd} V: analysis time {cpu} s")
     return results
@@ -573,7 +581,7 @@ def test_cosim_view_program_with_short_pulse(rtl_root, tmp_path):
 def test_cosim_view_without_rtl(tmp_path):
     tool("ngspice")
     path = tmp_path / "check.sp"
-    path.write_text(kit_cells.deck(COSIM, kit(), 1.2, 100, PATTERN, tmp_path / "waves.txt"))
+    path.write_text(kit_cells.deck(COSIM, kit(), 1.2, 100, PATTERN, tmp_path / "waves.txt", clock=CLOCK))
     empty = tmp_path / "empty"
     empty.mkdir()
     result = run(["ngspice", "-b", str(path)], cwd=tmp_path, env=os.environ | {"ROOT": str(empty)},

@@ -149,7 +149,8 @@ and keep estimated wire loads in their cells.
 | rtl/otter_fuse_seq.sv | the 16-fuse sequencer: read walk and shadow register |
 | rtl/otter_fuse_array_seq.sv | the array's sequencer: row-by-row walk, row-gated shadow register of 256 bits; otter_fuse_array_seq_cosim.sv is its top for co-simulation |
 | rtl/otter_fuse_program.sv, rtl/otter_fuse_strobe.sv, rtl/otter_fuse_clock_gate.sv | what both sequencers share: reset synchroniser, program request and sequence, strobe gate, clock gate |
-| benches/sequencer_cosim.spice | the sequencer in Icarus through d_cosim, behind the kit stdcells of its netlist on the nodes that it drives or reads inside the IP (the cells on the IP's own pins are left out) |
+| benches/sequencer_cosim.spice | the sequencer in Icarus through d_cosim, behind the kit stdcells of its netlist on the nodes that it drives or reads inside the IP (the cells on the IP's own pins are left out); clk is a digital node |
+| benches/clock.spice, benches/clock_50mhz.txt | the co-simulated benches' 50 MHz clock as digital events (a d_source on the vectors that otter_fuse/clock.py writes), each edge a stop of the analog solver and handed to Icarus 1 ps after it; the posts read the edges from the same vectors |
 | benches/ | the decks and their posts; column.spice, column_read.spice, strobes.spice, wordlines.spice, access_reads.spice, program_ip.spice and walk.spice are the stimulus that several decks share. program_mc.sp runs the header with its reference, the sense core's clamp bias and column switch, and the fuse column with a bench fuse, over mismatch, and program_reset.sp asserts rst_n in the middle of the pulse. program_rows.spice is the IP with rows 3 to 15, which the program, reset and supply-order benches never raise, in one driver of m = 13. header_read.spice holds the header's read state, with its nine outputs in one device, for the access and mc benches and the model's block runs, and column_read.spice adds the wordline supply's read state for the mc bench and the block runs. The access and mc benches hold their idle rows as one fuse and one bit device of the summed width, and a bench that drives fewer than sixteen rows sets seq_rows, so that the sequencer's view leaves out the wordline buffers that nothing loads |
 | benches/array_*.sp, benches/array_*.spice | the array's benches, array_rows.spice (the array with rows 2 to 15 lumped, and the outputs of columns 0 to 14 as one device each) and array_sequencer_cosim.spice (the array's sequencer in Icarus through d_cosim, behind kit buffers on the lines that it drives inside the IP). array_program_ip.spice is the stimulus of the program and reset benches, and array_records.py writes their record files |
 | benches/breakdown/ | the configurations of make supply-breakdown, outside CI |
