@@ -23,6 +23,15 @@ vaddr addrs 0 {vdd}
 raddr addrs addrh 1k
 vaddrlow addrl 0 0
 
+* OPERATING POINT
+* n2, between the header's lv stage and its cascode, floats on leakage while the pulse is off
+* (cells/header_reference.spice). In the 16-fuse program bench at sf, -40 C, 8 uA, 300 ohm the operating point went singular
+* on that node through both gmin steppings and source stepping, and ngspice fell back to a
+* transient operating point, under which the digital clock's d_source never starts. A first
+* guess near where n2 settles (0.52 to 0.73 V over the corners) lets gmin stepping converge;
+* Newton starts from it and releases it, so the operating point is the circuit's own.
+.nodeset v(xip.xheader.n2)=0.6
+
 * FUSES
 * Row 0 holds 0xA5C3 and row 1 its complement, bit c in column c, as in the read bench, so the
 * walk after the pulse reads both fuse limits in every column. Fuse (1, 15) takes the pulse.

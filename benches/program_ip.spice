@@ -24,6 +24,15 @@ vaddr addrs 0 {vdd}
 raddr addrs addr0 1k
 vaddrlow addr1 0 0
 
+* OPERATING POINT
+* n2, between the header's lv stage and its cascode, floats on leakage while the pulse is off
+* (cells/header_reference.spice). At sf, -40 C, 8 uA, 300 ohm the operating point went singular
+* on that node through both gmin steppings and source stepping, and ngspice fell back to a
+* transient operating point, under which the digital clock's d_source never starts. A first
+* guess near where n2 settles (0.52 to 0.73 V over the corners) lets gmin stepping converge;
+* Newton starts from it and releases it, so the operating point is the circuit's own.
+.nodeset v(xip.xheader.xreference.n2)=0.6
+
 * FUSES
 * Row 1 takes the pulse; its neighbours are unprogrammed and must stay so.
 .param rprog=300   ; rows read 100 and 300 ohm
