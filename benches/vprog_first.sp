@@ -73,7 +73,10 @@ save v(xip.bf) v(xip.ren) v(xip.bl) v(xip.xcolumn.f0) v(xip.g0) v(xip.xcolumn.f1
 + v(xip.xheader.xreference.n2) v(xip.xheader.xreference.ncs) v(xip.pulse) v(xip.xheader.hg)
 + v(xip.xheader.xreference.gc) v(xip.xheader.xreference.nr) v(xip.xheader.xreference.nrs)
 + v(xip.xheader.xreference.po) v(xip.xheader.xreference.pq) v(xip.xheader.xreference.hm)
-tran 1n 1600n
+* Steps of up to 5 ns, as in the array's bench, since only the two ramps move: against a run
+* held to 0.2 ns steps, at tt and slow, the largest fuse current came out within 0.1% and each
+* overstress within 0.2 mV.
+tran 5n 1600n
 wrdata vprog_first.txt v(xip.bf) v(xip.ren) v(xip.bl) v(xip.xcolumn.f0) v(xip.g0) v(xip.xcolumn.f1)
 + v(xip.g1) v(xip.xcolumn.f2) v(xip.g2) v(xip.xcolumn.f3) v(xip.g4) v(xip.xcolumn.f4)
 + v(xip.xcolumn.f5) v(xip.xcolumn.f6) v(xip.xcolumn.f7) v(xip.xcolumn.f8) v(xip.xcolumn.f9)
