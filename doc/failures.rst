@@ -982,6 +982,21 @@ Bench clock
    keeps steps of up to 0.5 ns: with 1 ns its history at slow, -40 C, 8 uA read 14.17 mV, where
    0.5 ns gave 14.65 mV and 10 ps steps 15.32 mV.
 
+Digital clock dead after a transient operating point
+   In the first fresh-clone .ci/run with the digital clock (8419ba6) the program run at sf,
+   -40 C, 8 uA, 300 ohm printed no figure: its post found no rise of vsel. Its operating point
+   went singular on the header reference's n2, which floats on leakage while the pulse is off,
+   through both gmin steppings and source stepping, and ngspice fell back to a transient
+   operating point, as it had in the same run with the analog clock. After that fallback the
+   d_source never produced an edge (its output stayed unknown from 0 s on), so the sequencer
+   never left reset. The program benches now give n2 a first guess of 0.6 V (.nodeset in
+   benches/program_ip.spice and benches/array_program_ip.spice), near where it settles at every
+   corner, and gmin stepping converges from it; that run then read 8.68 to 8.91 mA and every
+   other figure as the other runs do. No other run of CI falls back on a transient operating
+   point. With both, the fresh-clone .ci/runs beside b596600 gave 1.10, 1.11 and 1.11 times its
+   CPU time (README, Run time), against 1.16 to 1.24 before: still over the 1.1 that CI allows,
+   so ci_cpu_budget stays open.
+
 Settled current taken at the run's points
    The program posts took the settled window from the first point inside 2% of the final current,
    and its least current from the points in it, so both moved with the step control: with the

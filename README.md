@@ -72,9 +72,9 @@ programs.
 
 Every figure is on the sense core as drawn and extracted, with its parallel fingers merged,
 and with every other cell as a schematic. This commit's figures come from the `.ci/run` of
-commit 4f7b20e on a fresh clone (`signoff run` on each configuration), unless a row names a make
-target. The figures that moved from the run of 1ff0fb7 by more than 1% of their margin are listed
-under Run time. The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says
+commit 49a2f84 on a fresh clone (`signoff run` on each configuration), made beside b596600 on
+cores 0 to 3 at 05:39, unless a row names a make target. The figures that moved from the run of
+42629a9 by more than 1% of their margin are listed under Run time. The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says
 otherwise.
 
 ### otter_fuse
@@ -83,7 +83,7 @@ otherwise.
 |---|---|---|---|
 | pattern read, typical (read_typical) | 0 misreads | 0 | tt |
 | pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | every corner |
-| access time (access_time) | at most 20 ns | 13.57 ns | slow, 0.9 V, -40 C |
+| access time (access_time) | at most 20 ns | 13.55 ns | slow, 0.9 V, -40 C |
 | misreads over mismatch (mismatch_reads) | 0 | 0 in 400 samples | slow, -40 C and 105 C |
 | offset sigma, share of Iref (offset_sigma) | at most 6% | 2.93% (-40 C), 2.33% (105 C); 3.21 to 3.51% and 2.51 to 2.75% on three unused seeds (make mc-seeds) | slow |
 | selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0759 V | fast, 1.32 V, 105 C |
@@ -93,13 +93,13 @@ otherwise.
 | junction current when hot (own row junction_slow_hot) | at most 2 uA | 0.150 uA | slow, 0.9 V, 105 C |
 | selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0865 V | slow, 105 C, 12 uA |
 | access bench misreads (own row access_misreads) | 0 | 0 | every corner, -40 C and 105 C, 8 and 12 uA |
-| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 14.5 mV | slow, -40 C, 8 uA |
+| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 14.6 mV (15.3 mV at the same condition held to steps of 10 ps) | slow, -40 C, 8 uA |
 | 0.8 V misreads (stretch low_supply_reads) | 0 | 1 bit (the 300 ohm read) in each of the 200 samples at -40 C, 0 at 105 C (missed) | slow |
 | 800 ohm programmed limit (stretch programmed_800) | 0 | 0 in 400 samples | slow |
 | core reads on a bench column (core_reads) | 0 misreads | 0 at each corner | every corner |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | 0 errors, match | sense_core |
-| model against transistors, access time (model_agreement) | at most 15% | 2.46% | slow |
-| model against transistors, decision time (own row model_decision) | at most 15% | 2.99% | fast |
+| model against transistors, access time (model_agreement) | at most 15% | 2.30% | slow |
+| model against transistors, decision time (own row model_decision) | at most 15% | 3.09% | fast |
 | model's trip resistance (own row model_trip) | 408 to 735 ohm | 503 to 604 ohm | fast to slow |
 | model's misreads on the access reads (own row model_misreads) | 0 | 0 | every corner |
 | sequencer's bench around the model (logic_bench) | 0 failures | 0 | RTL |
@@ -107,17 +107,17 @@ otherwise.
 | sequencer through the stock flow: route violations, DRC of its GDS (flow_violations, flow_drc) | 0 | 0, 0 | |
 | setup and hold slack with 5% derate, the ports' loads from the cells (flow_setup_slow, _hold_slow, _setup_fast, _hold_fast) | at least 0 ns | 2.279 ns, 0.396 ns; 3.148 ns, 0.136 ns | slow; fast |
 | reads with vprog grounded and at 3.6 V (own row access_misreads_vprog), at 3.0 V (access_misreads_slow) | 0 | 0 | slow |
-| access time with vprog grounded and at 3.6 V (own row access_time_vprog) | at most 20 ns | 13.57 ns | slow |
+| access time with vprog grounded and at 3.6 V (own row access_time_vprog) | at most 20 ns | 13.55 ns | slow |
 | row gap, vprog at the corner's value (own row row_gap) | at least 0 ns | 0.52 ns | fast, -40 C, 12 uA |
 | row gap, vprog grounded (own row row_gap_grounded) | at least 0 ns | 0.59 ns | fast |
-| row gap, vprog 3.6 V (own row row_gap_vprog_high) | at least 0 ns | 3.48 ns | slow |
+| row gap, vprog 3.6 V (own row row_gap_vprog_high) | at least 0 ns | 3.47 ns | slow |
 | program current after the header settles (own row program_current) | 8 to 16 mA | 8.55 to 14.73 mA | slow, 105 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
 | program current over mismatch (own rows program_mc_low, program_mc_high) | 8 to 16 mA on every sample | 8.54 to 8.81 mA; 14.19 to 15.00 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
-| most loaded unselected fuse during the pulse (own row unselected_current) | at most 10 uA | 0.083 uA | fast, 105 C |
+| most loaded unselected fuse during the pulse (own row unselected_current) | at most 10 uA | 0.084 uA | fast, 105 C |
 | overstress, lv, program run (own row program_overstress_lv) | at most 1.45 V | 1.359 V | fast, 105 C: the header's xnc, n2 to vss |
 | overstress, hv, program run (own row program_overstress_hv) | at most 3.96 V | 3.732 V | fast, -40 C: the wordline supply's xvs, vprog_on to vprog |
 | misreads of the programmed row and its neighbours (own row program_misreads) | 0 | 0 | every run |
-| vwl back before the walk, program with vprog 3.6 V (own row program_vwl_margin) | at least 0 ns | 73.7 ns | slow |
+| vwl back before the walk, program with vprog 3.6 V (own row program_vwl_margin) | at least 0 ns | 73.4 ns | slow |
 | current into VDD entering program (own rows program_entry_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0.081 mA, 0.0094 pC | fast, -40 C, 8 uA, 300 ohm |
 | reset in the pulse: current into VDD (own rows reset_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | fast and sf, vprog 3.6 V |
 | reset in the pulse: overstress (own rows reset_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.347 V, 3.726 V | fast |
@@ -138,6 +138,18 @@ vdd fails LVS of the drawn core.
   steps to 0.6 ns. Without them a step offered across a slow decision failed Newton in a few
   mismatch samples of seeds that CI does not run (doc/failures.rst). make mc-seeds runs mc and
   array_mc on three such seeds (doc/mc_seeds.rst).
+- Every bench that co-simulates the sequencer clocks it from digital events (benches/clock.spice)
+  on the edges where the analog pulse that they held before crossed half of VDD: each edge is a
+  stop of the analog solver, and Icarus takes it 1 ps later. The pulse reached the sequencer
+  through the adc bridge 10 to 50 ps late, by another amount at each edge, which the read history
+  compares between two reads: in the access run at slow, -40 C, 10 uA it read 11.50 mV with the
+  pulse, 12.81 mV with the digital clock and 13.36 mV with either clock held to steps of 10 ps
+  (doc/failures.rst, Bench clock). At the row's worst, 8 uA, the steps of 10 ps give 15.3 mV
+  against the 14.6 mV of CI's steps, inside the 20 mV limit.
+- The program posts take the settled current from the time at which it crosses into 2% of its
+  final value, interpolated between the run's points, and its least and most over that span as
+  straight lines between them, so a current that rises into the band reads 2% under its final
+  value however the points fall (array_program_current_low, 8.49 mA).
 - The 0.8 V stretch row is missed at -40 C and stands in signoff/pending: the slower hv row at
   0.8 V leaves X still 177 to 226 mV above VG just before the 300 ohm read's strobe. It gates
   nothing.
@@ -167,25 +179,25 @@ and make array-walk reads the whole array's whole walk.
 | vwl from VDD at each row's first strobe (own rows array_vwl_strobe, _grounded) | at most 5% | 0.076%; 0.076% | slow |
 | access bench misreads (own rows array_access_misreads, _grounded) | 0 | 0 | every corner |
 | misreads over 50 mismatch samples (own row array_mismatch_reads) | 0 | 0, least sense signal 55.2 mV, offset sigma 3.22%; 3.09 to 3.44% (-40 C) and 2.40 to 2.71% (105 C) on three unused seeds (make mc-seeds) | slow, -40 C |
-| program current after the header settles, far column (own rows array_program_current_low, _high) | 8 to 16 mA | 8.52 mA; 14.59 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
+| program current after the header settles, far column (own rows array_program_current_low, _high) | 8 to 16 mA | 8.49 mA; 14.59 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
 | largest program current over the pulse (own row array_program_peak) | at most 16 mA | 14.59 mA | fast, -40 C, 12 uA, 100 ohm |
-| pulse start to the current settled within 2% (own row array_program_settle) | at most 250 ns | 117.5 ns | slow, -40 C, 8 uA, 300 ohm |
+| pulse start to the current settled within 2% (own row array_program_settle) | at most 250 ns | 115.5 ns | slow, -40 C, 8 uA, 300 ohm |
 | most loaded fuse of another column during the pulse (own row array_program_other_columns) | at most 10 uA | 5.84 uA | fast, -40 C, 12 uA, 100 ohm |
-| most loaded other fuse of the programmed column (own row array_program_unselected) | at most 10 uA | 0.069 uA | fast, -40 C, 12 uA, 100 ohm |
+| most loaded other fuse of the programmed column (own row array_program_unselected) | at most 10 uA | 0.071 uA | fast, -40 C, 12 uA, 100 ohm |
 | overstress in the program run (own rows array_program_overstress_lv, _hv, _lv_sf, _hv_sf) | at most 1.45 V, 3.96 V | 1.382 V, 3.732 V; 1.055 V, 3.688 V | fast, -40 C; sf, vprog 3.6 V |
 | every lv device of every column select in the program run (own row array_select_stress) | at most 1.45 V (design target 1.38 V) | 1.363 V | fast, -40 C, 12 uA, 100 ohm |
 | the same, at slow with VDD at 1.32 V (own rows array_select_stress_slow, array_program_overstress_lv_slow) | at most 1.45 V (design target 1.38 V) | 1.384 V on the selects; 1.370 V on the lv devices that see vprog | slow, 1.32 V, -40 C, 12 uA, 100 ohm |
 | misreads of the two-row walk after the pulse (own rows array_program_misreads_low, _high, _sf) | 0 | 0 | every run |
-| vwl back before the walk's first row (own rows array_program_vwl_margin, _low) | at least 0 ns (design target 30 ns) | 32.3 ns (62.3 ns at sf); 51.5 ns | slow, vprog 3.6 V; slow, 8 uA, 300 ohm |
+| vwl back before the walk's first row (own rows array_program_vwl_margin, _low) | at least 0 ns (design target 30 ns) | 32.2 ns (62.1 ns at sf); 51.5 ns | slow, vprog 3.6 V; slow, 8 uA, 300 ohm |
 | current into VDD entering program (own rows array_program_entry_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | fast, -40 C |
 | program current over 200 mismatch samples at each end, far column (own rows array_program_mc_low, _high) | 8 to 16 mA on every sample | 8.50 to 8.77 mA; 14.14 to 14.96 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
 | reset in the pulse: current into VDD (own rows array_reset_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | fast and sf, vprog 3.6 V |
 | reset in the pulse: overstress (own rows array_reset_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.372 V, 3.725 V | fast, vprog 3.6 V |
-| reset in the pulse: vwl back before the walk (own row array_reset_vwl_margin) | at least 0 ns | 69.2 ns | sf, vprog 3.6 V |
+| reset in the pulse: vwl back before the walk (own row array_reset_vwl_margin) | at least 0 ns | 69.3 ns | sf, vprog 3.6 V |
 | largest fuse current and output voltage, vprog before VDD (own rows array_vprog_first_fuses, _outputs) | at most 10 uA, 0.3 V | 2.11 uA; 0.068 V | tt; slow |
 | overstress, vprog before VDD (own rows array_vprog_first_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.320 V, 3.602 V | fast; slow |
 | supply current at 50 MHz, all fuses at 300 ohm (own row array_supply_current) | at most 560 uA (design target 450 uA) | 521.6 uA, the lean bench | tt, 1.2 V, 27 C |
-| array's model against transistors, access time (array_model_agreement) | at most 15% | 2.54% | slow |
+| array's model against transistors, access time (array_model_agreement) | at most 15% | 2.48% | slow |
 | model's walk of all 256 bits after one program (array_model misreads) | 0 | 0 | every corner |
 | array sequencer's bench around the model (array_logic_bench) | 0 failures | 0 | RTL |
 | unknown outputs after reset (array_logic_reset) | 0 | 0 | RTL |
@@ -238,7 +250,7 @@ signoff/pending, which CI prints, holds these rows:
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: at -40 C each of the 200 samples misreads the 300 ohm read. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 7.3 mV and 32.1 mV, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
-| ci_cpu_budget | CI's CPU time was 1.16 to 1.24 times that of b596600 in four pairs run beside it on this machine (see Run time), against the project's 1.1 |
+| ci_cpu_budget | CI's CPU time was 1.10 to 1.11 times that of b596600 in three pairs run beside it on this machine (see Run time), against the project's 1.1 |
 | program_path_layout | the fuse column, the row drivers, wl_supply, the header, the column selects and the array's row drivers are schematics with estimated wire loads, and the array's program wires are resistors from a floorplan, not drawn yet |
 | bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the locked limits of the five column cells drawn are in signoff/, but the cells are schematics, so no configuration includes them yet |
 
@@ -305,14 +317,61 @@ signoff/pending.
 
 ## Run time
 
-For this commit the whole of `.ci/run` was run four times on fresh clones beside b596600 at the
+For this commit the whole of `.ci/run` was run three times on fresh clones beside b596600 at the
 same time on one machine, each held to four cores (taskset -c 0-3 and 4-7, the sides taken in
 turn), with an empty HOME, CI=true, no standard input and a read-only copy of the shared folder
 beside each. The copy beside b596600 leaves out the five column cells' limits files that joined
 the locked set after it, because with them b596600's lock check fails and its make check stops
-after its first configuration (a first pair made that way gave b596600 14 min 02 s and 51.7 CPU
-minutes). Every run below ended with rc 0, each run of this work with SIGNOFF PASS on all three
-configurations, and each run of b596600 with SIGNOFF OPEN on its array configuration, as at its commit.
+after its first configuration. Each run of b596600 ended with rc 0 and SIGNOFF OPEN on its array
+configuration, as at its commit.
+
+| run | cores | started | wall time | CPU time | against b596600 beside it |
+|---|---|---|---|---|---|
+| 8419ba6, the digital bench clock and program steps of up to 2 ns | 0-3 | 04:39 | 19 min 33 s | 62.6 min | 1.10 times (62.6 / 56.8) |
+| b596600 | 4-7 | 04:39 | 16 min 11 s | 56.8 min | |
+| bb25568, the header's n2 given a first guess in the program benches | 4-7 | 05:10 | 19 min 26 s | 62.7 min | 1.11 times (62.7 / 56.7) |
+| b596600 | 0-3 | 05:10 | 16 min 10 s | 56.7 min | |
+| 49a2f84, vprog_first's steps of up to 5 ns (this code) | 0-3 | 05:39 | 20 min 06 s | 64.0 min | 1.11 times (64.0 / 57.7) |
+| b596600 | 4-7 | 05:39 | 16 min 23 s | 57.7 min | |
+
+The run of 8419ba6 ended with rc 2: one program run, at sf, -40 C, 8 uA, 300 ohm, printed no
+figure, because its operating point fell back to a transient one, after which the digital
+clock never started (doc/failures.rst, Digital clock dead after a transient operating point).
+bb25568 mends it, and its run and that of 49a2f84 ended with rc 0 and SIGNOFF PASS on all three
+configurations. The three pairs give 1.10 to 1.11 times, still over the 1.1 that CI allows, so
+the row ci_cpu_budget stays in signoff/pending with them. The four pairs of the work before
+(1.16 to 1.24 times, below) fell by about 7%:
+
+- The co-simulated benches clock the sequencer from digital events in place of an analog pulse
+  (doc/failures.rst, Bench clock). Timed pair by pair at slow against the decks before it (five
+  pairs each, medians of the paired ratios), an access run took 0.92 times the CPU time, an
+  array_read run 0.85 times and a program run 0.69 times, the last with its steps of up to 2 ns
+  in place of 1 ns. An array_program run took 5673 time points against 6846, and a read run 4230
+  against 4877.
+- vprog_first takes steps of up to 5 ns, as array_vprog_first does: 1.9 s of CPU a run against
+  4.7 s at tt, every figure within 0.1% of a run held to 0.2 ns.
+
+Tried and not kept: steps of up to 1 ns in the access bench (its read history at slow, -40 C,
+8 uA fell from 14.65 to 14.17 mV, away from the 15.32 mV of steps of 10 ps), up to 1 ns in the
+read bench and 5 ns in array_read (no time saved), up to 5 ns in the program bench (the least
+settled current 0.003 mA further from a run held to 0.1 ns than at 2 ns), 0.5 ns in the 16-fuse
+supply bench (the run took longer, 115 s against 107 s of CPU), damped trapezoidal steps with
+the digital clock in the access bench (the access time 0.16 ns under a run held to 10 ps steps),
+and larger steps in the model's block run (the model's decision error at slow from 1.52% to
+2.19%, where 0.05 ns steps give 1.31%).
+
+The figures that moved by more than 1% of their margin, from the fresh-clone run of 42629a9
+(the decks of 2dd051e) to that of 49a2f84:
+
+| figure | 42629a9 | 49a2f84 | share of the margin | reason |
+|---|---|---|---|---|
+| read_history | 14.47 mV | 14.65 mV | 3.3% | the wordlines and strobes no longer carry the analog clock's jitter; steps of 10 ps give 15.32 mV |
+| model_agreement | 2.46% | 2.30% | 1.3% | the transistors' access time, as access_time (13.573 to 13.551 ns) |
+| array_program_current_low | 8.516 mA | 8.494 mA | 4.3% | the least settled current is taken over the span from the interpolated entry into 2%, no longer at the first point inside it |
+| array_program_settle | 117.5 ns | 115.5 ns | 1.5% | the entry into 2% is interpolated between the run's points |
+
+The pairs of the work before this commit, made the same way (each run of that work ended with
+rc 0 and SIGNOFF PASS on all three configurations):
 
 | run | cores | started | wall time | CPU time | against b596600 beside it |
 |---|---|---|---|---|---|
@@ -322,16 +381,15 @@ configurations, and each run of b596600 with SIGNOFF OPEN on its array configura
 | b596600 | 0-3 | 23:38 | 17 min 22 s | 59.7 min | |
 | e031590, damped trapezoidal steps in read and array_read | 0-3 | 00:25 | 23 min 44 s | 74.3 min | 1.16 times |
 | b596600 | 4-7 | 00:25 | 19 min 03 s | 63.8 min | |
-| 2dd051e, array_mc's ren at 5 ns (this code) | 4-7 | 01:10 | 22 min 24 s | 72.0 min | 1.19 times |
+| 2dd051e, array_mc's ren at 5 ns | 4-7 | 01:10 | 22 min 24 s | 72.0 min | 1.19 times |
 | b596600 | 0-3 | 01:10 | 17 min 15 s | 60.4 min | |
 | e7525d1, 4f7b20e with its documents, on all eight cores | all | 22:09 | 13 min 59 s | 74.7 min | no b596600 run beside it |
 
-That is over the 1.1 times that CI allows, and the row ci_cpu_budget stays in signoff/pending
-with these pairs. 7cc73b2, the commit before the decision step, was measured against b596600 the
+7cc73b2, the commit before the decision step, was measured against b596600 the
 same way at 80.4 and 74.0 CPU minutes, 1.09 times. The decision step's costs, timed pair by pair
 against the same decks without it (ten paired runs each, medians): an mc sample took 1.13 times
 as long at 0.9 V and 1.08 times at 0.8 V, and an access run 1.06 times; the run of array_program
-at slow with VDD at 1.32 V adds one program run to the array's four. The savings of this work,
+at slow with VDD at 1.32 V adds one program run to the array's four. The savings of that work,
 each timed pair by pair at slow against the deck before it, with no figure moved: an mc sample
 with ren at 5 ns took 0.90 times as long, a read run under damped trapezoidal steps 0.74 times,
 an array_read run 0.71 times and an array_mc sample with ren at 5 ns 0.95 times. In a fresh-clone
