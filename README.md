@@ -333,12 +333,13 @@ configuration, as at its commit.
 | b596600 | 0-3 | 05:10 | 16 min 10 s | 56.7 min | |
 | 49a2f84, vprog_first's steps of up to 5 ns (this code) | 0-3 | 05:39 | 20 min 06 s | 64.0 min | 1.11 times (64.0 / 57.7) |
 | b596600 | 4-7 | 05:39 | 16 min 23 s | 57.7 min | |
+| c2136c1, 49a2f84 with its documents, on all eight cores | all | 06:04 | 12 min 35 s | 65.7 min | no b596600 run beside it |
 
 The run of 8419ba6 ended with rc 2: one program run, at sf, -40 C, 8 uA, 300 ohm, printed no
 figure, because its operating point fell back to a transient one, after which the digital
 clock never started (doc/failures.rst, Digital clock dead after a transient operating point).
-bb25568 mends it, and its run and that of 49a2f84 ended with rc 0 and SIGNOFF PASS on all three
-configurations. The three pairs give 1.10 to 1.11 times, still over the 1.1 that CI allows, so
+bb25568 mends it, and its run, that of 49a2f84 and that of c2136c1 on all eight cores (the same
+figures as 49a2f84's) ended with rc 0 and SIGNOFF PASS on all three configurations. The three pairs give 1.10 to 1.11 times, still over the 1.1 that CI allows, so
 the row ci_cpu_budget stays in signoff/pending with them. The four pairs of the work before
 (1.16 to 1.24 times, below) fell by about 7%:
 
