@@ -352,6 +352,16 @@ the row ci_cpu_budget stays in signoff/pending with them. The four pairs of the 
 - vprog_first takes steps of up to 5 ns, as array_vprog_first does: 1.9 s of CPU a run against
   4.7 s at tt, every figure within 0.1% of a run held to 0.2 ns.
 
+In a fresh-clone run of 5054548 on all eight cores at 06:19, in a slower hour (72.6 CPU
+minutes), with a wrapper around ngspice that wrote each run's user and system time, ngspice took
+3674 s: mc 1110 s in 800 runs, array_program 390 s in 5, access 332 s in 31, program 255 s in
+42, array_read 249 s in 5, array_supply_lean 230 s in 1, read 176 s in 5, array_program_mc 159 s
+and program_mc 119 s in 400 each, supply 137 s in 1 and array_mc 123 s in 50; the rest of CI
+(build, pytest, logic benches, posts, the flows and the models' Icarus runs) about 680 s. Of an
+mc run, about a quarter is reading the kit's mismatch libraries and expanding the deck's
+devices, which every run of signoff does, and the rest the transient held to 0.6 ns steps and
+the DC sweep.
+
 Tried and not kept: steps of up to 1 ns in the access bench (its read history at slow, -40 C,
 8 uA fell from 14.65 to 14.17 mV, away from the 15.32 mV of steps of 10 ps), up to 1 ns in the
 read bench and 5 ns in array_read (no time saved), up to 5 ns in the program bench (the least
