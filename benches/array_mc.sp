@@ -17,9 +17,11 @@ vvsel vsel 0 0
 
 * CONTROL
 * The access bench's timing through kit buffers, 25 ns earlier: ren at 5 ns, row 0 at 25 ns,
-* columns 0 and 1, row 1 at 85 ns, columns 0 and 1 again. The operating point already holds ren
-* low, so the access bench's 25 ns more before ren would only hold that state. The DC values set
-* the sweep: ren, row 0 and column 0 on, park, column 1 and sae off.
+* columns 0 and 1, row 1 at 85 ns, columns 0 and 1 again. The clock is high for 9 ns (45% duty,
+* the least that the ports allow), so each strobe comes 9 ns after its select's edge. The
+* operating point already holds ren low, so the access bench's 25 ns more before ren would only
+* hold that state. The DC values set the sweep: ren, row 0 and column 0 on, park, column 1 and
+* sae off.
 .param edge=100p
 vren renx 0 dc {vdd} pwl(0 0 5n 0 '5n+edge' {vdd})
 vcol0 col0x 0 dc {vdd} pwl(0 0 45n 0 '45n+edge' {vdd} 65n {vdd} '65n+edge' 0
@@ -28,9 +30,9 @@ vcol1 col1x 0 dc 0 pwl(0 0 65n 0 '65n+edge' {vdd} 85n {vdd} '85n+edge' 0
 + 125n 0 '125n+edge' {vdd} 145n {vdd} '145n+edge' 0)
 vpark parkx 0 dc 0 pwl(0 0 5n 0 '5n+edge' {vdd} 45n {vdd} '45n+edge' 0 85n 0 '85n+edge' {vdd}
 + 105n {vdd} '105n+edge' 0)
-vsae saex 0 dc 0 pwl(0 0 55n 0 '55n+edge' {vdd} 65n {vdd} '65n+edge' 0 75n 0 '75n+edge' {vdd}
-+ 85n {vdd} '85n+edge' 0 115n 0 '115n+edge' {vdd} 125n {vdd} '125n+edge' 0
-+ 135n 0 '135n+edge' {vdd} 145n {vdd} '145n+edge' 0)
+vsae saex 0 dc 0 pwl(0 0 54n 0 '54n+edge' {vdd} 65n {vdd} '65n+edge' 0 74n 0 '74n+edge' {vdd}
++ 85n {vdd} '85n+edge' 0 114n 0 '114n+edge' {vdd} 125n {vdd} '125n+edge' 0
++ 134n 0 '134n+edge' {vdd} 145n {vdd} '145n+edge' 0)
 xbren ren renx vdd 0 sg13g2_buf_2
 xbcol0 col0 col0x vdd 0 sg13g2_buf_2
 xbcol1 col1 col1x vdd 0 sg13g2_buf_2

@@ -19,8 +19,10 @@ xload doutb dout vdd 0 sg13g2_buf_1
 
 * ren rises at 5 ns: the operating point already holds the core off with ren low, and the 15 ns
 * more that the core and threshold benches hold before it were a tenth of a sample's CPU time.
-* benches/mc_post.py reads the same lead.
-.param lead=5n
+* The clock's high time is 9 ns (45% duty), the least that the ports allow, so each strobe comes
+* 9 ns after its row edge, where the read has the least time. benches/mc_post.py reads the same
+* lead and high time.
+.param lead=5n high=9n
 .include benches/strobes.spice
 .include benches/wordlines.spice
 
@@ -90,7 +92,7 @@ if $&mc_vdd lt 0.85
 else
   tran 1n 85n 0 0.6n
 end
-wrdata mc_tran.txt v(g0) v(g1) v(g2) v(dout) v(xcore.x) v(vg)
+wrdata mc_tran.txt v(g0) v(g1) v(g2) v(dout) v(xcore.x) v(vg) v(bf)
 if $&mc_vdd ge 0.85
   dc r.xcolumn.rf5 400 800 20
   wrdata mc_sweep.txt v(xcore.x) v(vg) v(bf) v(xcolumn.f5)

@@ -4,11 +4,22 @@ import sys
 from otter_fuse import figures
 
 LEAD = 5e-9                                # ren rises, the deck's lead
+HIGH = 9e-9                                # the deck's clock high time, row edge to strobe
 READ_ENDS = tuple(LEAD + end for end in (39.5e-9, 59.5e-9, 79.5e-9))   # just before each next wordline edge
 EXPECTED = (1, 0, 1)                       # 1 kohm, 300 ohm, 800 ohm
 REFERENCE_OHM = 550.0
-STROBE_300 = LEAD + 49.9e-9                # just before the strobe of the 300 ohm read
+STROBE_BEFORE = 0.1e-9                     # each margin is read this long before its strobe
+STROBE_300 = LEAD + 40e-9 + HIGH - STROBE_BEFORE   # just before the strobe of the 300 ohm read
+STROBE_800 = LEAD + 60e-9 + HIGH - STROBE_BEFORE   # and of the 800 ohm read after it
 LOW_SUPPLY = 0.85                          # under it the deck reads rows 0 and 1 only, and sweeps no fuse
+
+
+def high_time(text):
+    """The clock high time that a run sets with --at high, in s: a number of seconds or of ns ('10n')."""
+    try:
+        return float(text[:-1]) * 1e-9 if text.endswith("n") else float(text)
+    except ValueError:
+        raise figures.MeasureError(f"SIGNOFF_HIGH {text!r} is not a time") from None
 
 
 def misread_count(read, expected):
@@ -18,6 +29,8 @@ def misread_count(read, expected):
 def main(folder):
     # The post runs once a sample, so it reads its records without numpy (otter_fuse.figures).
     vdd = float(os.environ["SIGNOFF_VDD"])
+    # a run may set the deck's high time, and the strobes move with it
+    shift = high_time(os.environ["SIGNOFF_HIGH"]) - HIGH if "SIGNOFF_HIGH" in os.environ else 0.0
 
     # READS
     tran = figures.read_columns(os.path.join(folder, "mc_tran.txt"))
@@ -27,13 +40,18 @@ def main(folder):
     low = vdd < LOW_SUPPLY
     bits = figures.bits_at(tran["time"], tran["v(dout)"], READ_ENDS[:2] if low else READ_ENDS, vdd)
     misreads = misread_count(bits[:2], EXPECTED[:2])
-    # the sense signal of the 300 ohm read, an analog figure beside the counts at every supply
+
+    # MARGINS
+    # Each read's sense signal just before its strobe, positive when the read is right: VG - X for
+    # the 300 ohm read and X - VG for the 800 ohm read after it. The first is the analog figure
+    # beside the counts at every supply.
     difference = [x - vg for x, vg in zip(tran["v(xcore.x)"], tran["v(vg)"])]
-    signal = figures.interpolate(STROBE_300, tran["time"], difference)
+    margin_300 = -figures.interpolate(STROBE_300 + shift, tran["time"], difference)
     if low:
         figures.print_figure("misreads", misreads)
-        figures.print_figure("signal_mv", signal, unit="mV")
+        figures.print_figure("margin_300_mv", margin_300, unit="mV")
         return
+    margin_800 = figures.interpolate(STROBE_800 + shift, tran["time"], difference)
     misreads_800 = misread_count(bits[2:], EXPECTED[2:])
 
     # TRIP
@@ -54,7 +72,8 @@ def main(folder):
     figures.print_figure("misreads_800", misreads_800)
     figures.print_figure("offset_pct", 100.0 * (trip_current - reference_current) / reference_current)
     figures.print_figure("trip_ohm", trip_ohm)
-    figures.print_figure("signal_mv", signal, unit="mV")
+    figures.print_figure("margin_300_mv", margin_300, unit="mV")
+    figures.print_figure("margin_800_mv", margin_800, unit="mV")
 
 
 if __name__ == "__main__":

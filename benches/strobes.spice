@@ -1,16 +1,17 @@
 * otter-fuse read strobes: one 50 MHz frame on the sequencer's timing, through kit buffers
-* ren rises at lead, one cycle ahead of the first row, and sae strobes the second half of each
-* read, which runs from lead + 20 ns on in 20 ns steps. The including deck sets lead: the
-* operating point holds ren low, so the time before ren rises only holds that state. The DC
-* values set a DC sweep with ren on and sae off.
+* ren rises at lead, one cycle ahead of the first row, and sae strobes from the falling clock
+* edge, high after each row edge, to the next row edge; the reads run from lead + 20 ns on in
+* 20 ns steps. The including deck sets lead and high: the operating point holds ren low, so the
+* time before ren rises only holds that state, and the ports allow a clock high time of 9 to
+* 11 ns (45 to 55% duty). The DC values set a DC sweep with ren on and sae off.
 * Shared by the mc, core and threshold benches; benches/wordlines.spice adds the rows for the
 * benches that hold row drivers.
 .param edge=100p
 vren renx 0 dc {vdd} pwl(0 0 {lead} 0 'lead+edge' {vdd})
-vsae saex 0 dc 0 pwl(0 0 'lead+30n' 0 'lead+30n+edge' {vdd} 'lead+40n' {vdd} 'lead+40n+edge' 0
-+ 'lead+50n' 0 'lead+50n+edge' {vdd} 'lead+60n' {vdd} 'lead+60n+edge' 0
-+ 'lead+70n' 0 'lead+70n+edge' {vdd} 'lead+80n' {vdd} 'lead+80n+edge' 0
-+ 'lead+90n' 0 'lead+90n+edge' {vdd} 'lead+100n' {vdd} 'lead+100n+edge' 0
-+ 'lead+110n' 0 'lead+110n+edge' {vdd} 'lead+120n' {vdd} 'lead+120n+edge' 0)
+vsae saex 0 dc 0 pwl(0 0 'lead+20n+high' 0 'lead+20n+high+edge' {vdd} 'lead+40n' {vdd} 'lead+40n+edge' 0
++ 'lead+40n+high' 0 'lead+40n+high+edge' {vdd} 'lead+60n' {vdd} 'lead+60n+edge' 0
++ 'lead+60n+high' 0 'lead+60n+high+edge' {vdd} 'lead+80n' {vdd} 'lead+80n+edge' 0
++ 'lead+80n+high' 0 'lead+80n+high+edge' {vdd} 'lead+100n' {vdd} 'lead+100n+edge' 0
++ 'lead+100n+high' 0 'lead+100n+high+edge' {vdd} 'lead+120n' {vdd} 'lead+120n+edge' 0)
 xbren ren renx vdd 0 sg13g2_buf_2
 xbsae sae saex vdd 0 sg13g2_buf_2

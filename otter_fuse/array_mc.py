@@ -28,7 +28,7 @@ def sense_signals(time, wave, vdd):
 
 
 def read_figures(wave, vdd):
-    """(misreads, least |X - VG| in V, lines) of the transient record."""
+    """(misreads, least |X - VG| in V, lines, margins in V) of the transient record."""
     time = wave["time"]
     for name in ("v(sae)", "v(dout)", "v(xcore.x)", "v(vg)"):
         if name not in wave:
@@ -38,7 +38,20 @@ def read_figures(wave, vdd):
     signals = sense_signals(time, wave, vdd)
     lines = [f"row {row} column {column}: expected {bit}, read {read}, X - VG {signal * 1e3:.2f} mV"
              for (row, column, bit), read, signal in zip(READS, bits, signals)]
-    return misreads, min(abs(signal) for signal in signals), lines
+    return misreads, min(abs(signal) for signal in signals), lines, margins(signals)
+
+
+def margins(signals):
+    """(least margin of the 300 ohm reads, least of the 1 kohm and open reads), in V.
+
+    Each read's margin is its X - VG just before the strobe, signed so that it is positive when
+    the read is right: VG - X for a 0 and X - VG for a 1. signals are in the order of READS.
+    """
+    if len(signals) != len(READS):
+        raise measure.MeasureError(f"{len(signals)} sense signals for {len(READS)} reads")
+    low = [-signal for signal, (*_, bit) in zip(signals, READS) if bit == 0]
+    high = [signal for signal, (*_, bit) in zip(signals, READS) if bit == 1]
+    return min(low), min(high)
 
 
 def column_gap(wave, vdd):

@@ -73,9 +73,11 @@ def good_record(**sweep):
 
 
 def test_read_figures_of_a_known_record():
-    misreads, signal, lines = array_mc.read_figures(tran_record(), VDD)
+    misreads, signal, lines, (margin_300, margin_1k) = array_mc.read_figures(tran_record(), VDD)
     assert misreads == 0
     assert signal == pytest.approx(0.025, abs=1e-9)
+    assert margin_300 == pytest.approx(0.030, abs=1e-9)
+    assert margin_1k == pytest.approx(0.025, abs=1e-9)
     assert lines[0] == "row 0 column 0: expected 1, read 1, X - VG 60.00 mV"
     assert lines[3] == "row 1 column 1: expected 0, read 0, X - VG -30.00 mV"
 
@@ -88,6 +90,21 @@ def test_read_figures_of_a_known_record():
 def test_signal_is_the_least_magnitude_in_any_order(signals, least):
     signal = array_mc.read_figures(tran_record(signals_mv=signals), VDD)[1]
     assert signal == pytest.approx(least * 1e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("signals, margin_300, margin_1k", [
+    ((60.0, -40.0, 25.0, -30.0), 30.0, 25.0),
+    ((25.0, -30.0, 60.0, -40.0), 30.0, 25.0),
+    ((60.0, 12.0, -25.0, -30.0), -12.0, -25.0),
+])
+def test_margins_are_signed_and_least_in_any_order(signals, margin_300, margin_1k):
+    found = array_mc.margins([signal * 1e-3 for signal in signals])
+    assert found == pytest.approx((margin_300 * 1e-3, margin_1k * 1e-3), abs=1e-12)
+
+
+def test_margins_need_every_read():
+    with pytest.raises(measure.MeasureError, match="3 sense signals for 4 reads"):
+        array_mc.margins([0.06, -0.04, 0.025])
 
 
 def test_misreads_count_each_wrong_bit():
@@ -122,7 +139,10 @@ def test_column_gap_needs_every_select(tmp_path):
 def test_post_prints_every_figure(tmp_path):
     write_record(tmp_path, good_record(trip_ohm=600.0))
     found = figures(run_post("array_mc_post", tmp_path, VDD))
-    assert list(found) == ["misreads", "signal_mv", "offset_pct", "trip_ohm", "column_gap_ns"]
+    assert list(found) == ["misreads", "signal_mv", "margin_300_mv", "margin_1k_mv", "offset_pct", "trip_ohm",
+                           "column_gap_ns"]
+    assert found["margin_300_mv"] == pytest.approx(30.0, abs=1e-4)
+    assert found["margin_1k_mv"] == pytest.approx(25.0, abs=1e-4)
     assert found["column_gap_ns"] == pytest.approx(0.7667, abs=0.002)
     assert found["misreads"] == 0
     assert found["signal_mv"] == pytest.approx(25.0, abs=1e-4)

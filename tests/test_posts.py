@@ -70,9 +70,10 @@ def clock_vectors(rises_ns, period_ns):
     return "\n".join(lines) + "\n"
 
 
-def run_post(module, folder, vdd, via="environment"):
+def run_post(module, folder, vdd, via="environment", extra=None):
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment.update(PYTHONDONTWRITEBYTECODE="1", OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    environment.update(extra or {})
     if vdd is not None:
         environment["SIGNOFF_VDD"] = str(vdd)
     arguments = []
@@ -447,7 +448,11 @@ def test_access_needs_vdd(tmp_path):
 MC_FIRST_NS = 25.0        # the deck's ren at 5 ns, one cycle before the first row
 MC_SENSE_NS = 13.2        # wordline to dout, 3.2 ns after sae
 MC_SLOPE = 1.5e-3         # x - vg per ohm near the trip
-MC_SIGNAL = -0.042        # x - vg before the 300 ohm read's strobe, flat from 50 to 60 ns
+# x - vg ramps through each strobe, so a strobe taken a nanosecond off shows: 10 mV/ns down
+# through the 300 ohm read's strobe at 54 ns and 6 mV/ns up through the 800 ohm read's at 74 ns
+MC_X = [(45.0, 0.3), (50.0, 0.0), (60.0, -0.1), (65.0, -0.1), (70.0, 0.0), (80.0, 0.06)]
+MC_MARGIN_300 = 0.039     # vg - x at 53.9 ns
+MC_MARGIN_800 = 0.0234    # x - vg at 73.9 ns
 
 
 def fuse_voltage(ohms):
@@ -463,7 +468,7 @@ def mc_record(vdd, levels, trip_ohm, stop_ns=86.0):
         tran[f"v(wl{row})"] = pulse(t, start, start + PERIOD_NS, vdd)
     tran["v(dout)"] = steps(t, levels, MC_FIRST_NS, [MC_SENSE_NS] * 3, vdd)
     tran["v(vg)"] = np.full_like(t, 0.5)
-    tran["v(xcore.x)"] = 0.5 + pwl(t, [(45.0, 0.3), (50.0, MC_SIGNAL), (60.0, MC_SIGNAL), (65.0, 0.3)])
+    tran["v(xcore.x)"] = 0.5 + pwl(t, MC_X)
     if vdd < 0.85:
         return {"mc_tran.txt": tran}
 
@@ -500,12 +505,38 @@ def expected_offset(trip_ohm):
 def test_mc_figures(tmp_path, vdd, levels, misreads, misreads_800, trip_ohm):
     write_record(tmp_path, mc_record(vdd, levels, trip_ohm))
     found = figures(run_post("mc_post", tmp_path, vdd))
-    assert list(found) == ["misreads", "misreads_800", "offset_pct", "trip_ohm", "signal_mv"]
+    assert list(found) == ["misreads", "misreads_800", "offset_pct", "trip_ohm", "margin_300_mv", "margin_800_mv"]
     assert found["misreads"] == misreads
     assert found["misreads_800"] == misreads_800
     assert found["trip_ohm"] == pytest.approx(trip_ohm, abs=0.01)
     assert found["offset_pct"] == pytest.approx(expected_offset(trip_ohm), abs=2e-3)
-    assert found["signal_mv"] == pytest.approx(1e3 * MC_SIGNAL, abs=1e-6)
+    assert found["margin_300_mv"] == pytest.approx(1e3 * MC_MARGIN_300, abs=1e-6)
+    assert found["margin_800_mv"] == pytest.approx(1e3 * MC_MARGIN_800, abs=1e-6)
+
+
+@pytest.mark.parametrize("high", ["10n", "1e-08"])
+def test_mc_margins_follow_a_high_time_set_by_the_run(tmp_path, high):
+    # a run at 50% duty strobes 10 ns after each edge, so the margins are read at 54.9 and 74.9 ns
+    write_record(tmp_path, good_mc())
+    found = figures(run_post("mc_post", tmp_path, 1.2, extra={"SIGNOFF_HIGH": high}))
+    assert found["margin_300_mv"] == pytest.approx(49.0, abs=1e-6)
+    assert found["margin_800_mv"] == pytest.approx(29.4, abs=1e-6)
+
+
+def test_mc_refuses_a_high_time_that_is_no_time(tmp_path):
+    write_record(tmp_path, good_mc())
+    assert_fails(run_post("mc_post", tmp_path, 1.2, extra={"SIGNOFF_HIGH": "10ns"}), "is not a time")
+
+
+def test_mc_margins_keep_their_sign(tmp_path):
+    # X over VG at the 300 ohm read's strobe and under it at the 800 ohm read's: both margins negative
+    record = good_mc()
+    tran = record["mc_tran.txt"]
+    tran["v(xcore.x)"] = 1.0 - tran["v(xcore.x)"]
+    write_record(tmp_path, record)
+    found = figures(run_post("mc_post", tmp_path, 1.2))
+    assert found["margin_300_mv"] == pytest.approx(-1e3 * MC_MARGIN_300, abs=1e-6)
+    assert found["margin_800_mv"] == pytest.approx(-1e3 * MC_MARGIN_800, abs=1e-6)
 
 
 @pytest.mark.parametrize("levels, misreads", [((1, 0, 0), 0), ((1, 1, 1), 1), ((0, 1, 0), 2)])
@@ -513,9 +544,9 @@ def test_mc_at_low_supply_reads_two_rows(tmp_path, levels, misreads):
     # at 0.8 V the record ends after the 300 ohm read and there is no sweep; the third bit is not read
     write_record(tmp_path, mc_record(0.8, levels, 573.3, stop_ns=66.0))
     found = figures(run_post("mc_post", tmp_path, 0.8))
-    assert list(found) == ["misreads", "signal_mv"]
+    assert list(found) == ["misreads", "margin_300_mv"]
     assert found["misreads"] == misreads
-    assert found["signal_mv"] == pytest.approx(1e3 * MC_SIGNAL, abs=1e-6)
+    assert found["margin_300_mv"] == pytest.approx(1e3 * MC_MARGIN_300, abs=1e-6)
 
 
 def test_mc_at_low_supply_needs_the_second_read(tmp_path):
@@ -524,12 +555,16 @@ def test_mc_at_low_supply_needs_the_second_read(tmp_path):
 
 
 def test_mc_post_reads_the_deck_lead_and_stops():
-    # the post's sampling times follow the deck's lead, and lie inside the record at both supplies
+    # the post's sampling times follow the deck's lead and high time, and lie inside the record at both supplies
     from benches import mc_post
     deck = (ROOT / "benches" / "mc.sp").read_text()
-    lead = re.search(r"^\.param lead=(\d+(?:\.\d+)?)n$", deck, re.M)
+    lead = re.search(r"^\.param lead=(\d+(?:\.\d+)?)n high=(\d+(?:\.\d+)?)n$", deck, re.M)
     stops = re.findall(r"^\s*tran 1n (\d+)n ", deck, re.M)
     assert lead and float(lead.group(1)) * NS == pytest.approx(mc_post.LEAD)
+    assert float(lead.group(2)) * NS == pytest.approx(mc_post.HIGH)
+    # 45% duty, the least that the ports allow, strobes 9 ns after each row edge
+    assert mc_post.HIGH == pytest.approx(9 * NS)
+    assert mc_post.STROBE_800 - mc_post.STROBE_300 == pytest.approx(20 * NS)
     low_stop, full_stop = (float(stop) * NS for stop in stops)
     assert mc_post.READ_ENDS[1] < low_stop and mc_post.STROBE_300 < low_stop
     assert mc_post.READ_ENDS[2] < full_stop
