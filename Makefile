@@ -307,6 +307,20 @@ datasheet: datasheet-runs
 threshold: $(CORE_NETLIST)
 	$(PYTHON) -m otter_fuse.threshold $(THRESHOLD_FLAGS)
 
+# SETTLED READ
+# Not run in CI. make read-lift runs the mc deck on nominal devices at slow, 0.9 V, -40 C and
+# 105 C, plain and with row 0 held until row 1 conducts, and writes doc/read_lift.rst; make
+# read-flip raises the 300 ohm read's fuse by bisection until it flips on the deck's 45% timing,
+# at 0.9 V, -40 C and 105 C and at 0.8 V, 105 C, and writes doc/read_flip.rst.
+.PHONY: read-lift read-flip
+read-lift: $(CORE_NETLIST)
+	rm -rf build/settling/lift
+	$(PYTHON) -m otter_fuse.settling lift --page doc/read_lift.rst
+
+read-flip: $(CORE_NETLIST)
+	rm -rf build/settling/flip
+	$(PYTHON) -m otter_fuse.settling flip --page doc/read_flip.rst
+
 # FULL PROGRAM
 # Not run in CI: the sequencer as built, with its 250-cycle pulse, programs row 1 at slow, at
 # fast and at fast, -40 C, three runs at once, and the walk runs to done. doc/program.rst
