@@ -15,10 +15,12 @@ READ_LINE = re.compile(r"^row \d+ column \d+: ")
 STOP = re.compile(r"(Timestep too small.*|doAnalyses: .*|.*simulation\(s\) aborted.*)", re.IGNORECASE)
 TIMES = "cpu_time.json"
 NEEDED = {
-    "mc": ("misreads", "signal_mv"),
-    "mc_full": ("misreads", "misreads_800", "offset_pct", "trip_ohm", "signal_mv"),
-    "array_mc": ("misreads", "signal_mv", "offset_pct", "trip_ohm", "column_gap_ns"),
+    "mc": ("misreads", "margin_300_mv"),
+    "mc_full": ("misreads", "misreads_800", "offset_pct", "trip_ohm", "margin_300_mv", "margin_800_mv"),
+    "array_mc": ("misreads", "signal_mv", "margin_300_mv", "margin_1k_mv", "offset_pct", "trip_ohm", "column_gap_ns"),
 }
+# the programmed read's margin: the 16-fuse bench's 800 ohm read, the least of the array's 1 kohm and open reads
+PROGRAMMED = {"mc": "margin_800_mv", "array_mc": "margin_1k_mv"}
 SUPPLY = re.compile(r"_vdd_([0-9.]+)_sample_")
 
 
@@ -94,9 +96,11 @@ def summary(bench, vdd, found, expected):
     result = {"samples": len(good), "stopped": len(stopped), "failures": failures,
               "misread_samples": len(misread)}
     if good:
-        signals = [figures["signal_mv"] for figures in good]
-        # the array prints the least magnitude over its reads, the 16-fuse bench the 300 ohm read's X - VG
-        result["signal"] = min(signals) if bench == "array_mc" else max(signals)
+        for key, name in (("margin_300", "margin_300_mv"), ("margin_programmed", PROGRAMMED[bench])):
+            margins = [figures[name] for figures in good if name in figures]
+            if margins:
+                sigma = statistics.stdev(margins) if len(margins) > 1 else None
+                result[key] = (statistics.mean(margins), sigma, min(margins))
         offsets = [figures["offset_pct"] for figures in good if "offset_pct" in figures]
         if len(offsets) > 1:
             result["offset_sigma"] = statistics.stdev(offsets)
@@ -106,6 +110,13 @@ def summary(bench, vdd, found, expected):
 
 # PAGE
 
+def margin_cell(margin):
+    if margin is None:
+        return "none"
+    mean, sigma, least = margin
+    return f"{mean:.1f}, {'none' if sigma is None else f'{sigma:.1f}'}, {least:.1f}"
+
+
 def document(results, commands, date):
     lines = ["Mismatch on unused seeds", "========================", "", records.made_by("mc-seeds"), "",
              "The 16-fuse mc bench and the array's array_mc bench run at slow, -40 C and 105 C, on three",
@@ -113,16 +124,22 @@ def document(results, commands, date):
              "netlist. mc runs each sample at 0.9 V and again at 0.8 V, where the stretch row reads the",
              "1 kohm and 300 ohm rows only. A sample that stops before its figures fails the record, as",
              "does a misread at 0.9 V. The misreads at 0.8 V are counted as samples with a misread.", "",
-             "The sense signal is X - VG before a strobe. For mc it is the 300 ohm read's, largest over",
-             "the samples (the read is right while it is negative). For array_mc it is the least",
-             "magnitude over the four reads, least over the samples. The offset is the trip current's",
+             "A margin is X - VG just before a strobe, signed to be positive while the read is right,",
+             "given as its mean, sigma and least over the samples. The 300 ohm margin is that of mc's",
+             "300 ohm read, or the least of array_mc's two 300 ohm reads; the programmed margin is that",
+             "of mc's 800 ohm read after the 300 ohm read, or the least of array_mc's 1 kohm and open",
+             "reads. mc strobes 9 ns after each row edge and array_mc 9 ns after each select edge (45%",
+             "duty), and mc's runs at 0.8 V read no 800 ohm row. The offset is the trip current's",
              "distance from the 550 ohm reference current, as a share of it, from the DC sweep at 0.9 V.",
              "CPU time is user and system time of the signoff sim run, every ngspice run and post",
-             "included.", ""]
+             "included. An exit status beside it is signoff sim's, which is not 0 when a row that the",
+             "run reads is missed; those rows and their figures are in signoff/pending, and the record",
+             "judges only stopped samples and misreads at 0.9 V.", ""]
     lines += records.commands(date, commands)
     lines += records.table(["bench", "seed", "temperature", "VDD", "samples run through", "stopped",
                             "samples with a misread", "offset sigma, %", "largest offset, %",
-                            "sense signal, mV", "CPU time of the run, s", "result"])
+                            "300 ohm margin: mean, sigma, least, mV", "programmed margin: mean, sigma, least, mV",
+                            "CPU time of the run, s", "result"])
     failed = False
     for row in results:
         result = row["result"]
@@ -133,7 +150,7 @@ def document(results, commands, date):
             result.get("stopped", "none"), result.get("misread_samples", "none"),
             f"{result['offset_sigma']:.3f}" if "offset_sigma" in result else "none",
             f"{result['offset_worst']:.3f}" if "offset_worst" in result else "none",
-            f"{result['signal']:.1f}" if "signal" in result else "none",
+            margin_cell(result.get("margin_300")), margin_cell(result.get("margin_programmed")),
             row["cpu"], outcome])
     lines += ["", "Failures", "--------", ""]
     written = [f"- {row['bench']}, seed {row['seed']}, {row['temp']} C, {row['vdd']:g} V, {failure}"

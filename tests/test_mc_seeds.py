@@ -9,7 +9,7 @@ STOP = ('doAnalyses: TRAN:  Timestep too small; time = 7.17275e-08, timestep = 1
         'trouble with node "xcore.xlatch_q"')
 
 
-def mc_sample(folder, name, misreads=0, signal=-30.0, offset=1.0, low=False, stopped=False):
+def mc_sample(folder, name, misreads=0, margin=30.0, offset=1.0, low=False, stopped=False):
     run = folder / "spec" / "mc" / name
     run.mkdir(parents=True)
     if stopped:
@@ -18,7 +18,9 @@ def mc_sample(folder, name, misreads=0, signal=-30.0, offset=1.0, low=False, sto
     lines = [f"misreads = {misreads}"]
     if not low:
         lines += ["misreads_800 = 0", f"offset_pct = {offset}", "trip_ohm = 560.0"]
-    lines.append(f"signal_mv = {signal}")
+    lines.append(f"margin_300_mv = {margin}")
+    if not low:
+        lines.append(f"margin_800_mv = {margin + 30.0}")
     (run / "post.log").write_text("\n".join(lines) + "\n")
 
 
@@ -27,8 +29,8 @@ def array_sample(folder, name, misreads=0, signal=50.0, offset=1.0):
     run.mkdir(parents=True)
     (run / "post.log").write_text(
         "row 0 column 0: expected 1, read 1, X - VG 279.15 mV\n"
-        f"misreads = {misreads}\nsignal_mv = {signal}\noffset_pct = {offset}\ntrip_ohm = 540.0\n"
-        "column_gap_ns = 0.84\n")
+        f"misreads = {misreads}\nsignal_mv = {signal}\nmargin_300_mv = {signal}\nmargin_1k_mv = {signal + 20.0}\n"
+        f"offset_pct = {offset}\ntrip_ohm = 540.0\ncolumn_gap_ns = 0.84\n")
 
 
 def timed(folder, cpu=100.0, status=0):
@@ -39,9 +41,9 @@ def timed(folder, cpu=100.0, status=0):
 def mc_run(folder, count=3, stopped=(), low_misreads=0, misread=()):
     for index in range(1, count + 1):
         mc_sample(folder, f"slow_temp_-40.0_sample_31{index:04d}", offset=index * 0.5,
-                  stopped=index in stopped, misreads=int(index in misread), signal=-20.0 - index)
+                  stopped=index in stopped, misreads=int(index in misread), margin=20.0 + index)
         mc_sample(folder, f"slow_temp_-40.0_vdd_0.8_sample_31{index:04d}", low=True,
-                  misreads=int(index <= low_misreads), signal=200.0 + index)
+                  misreads=int(index <= low_misreads), margin=-200.0 - index)
     timed(folder)
 
 
@@ -65,10 +67,12 @@ def test_a_clean_run_passes_and_counts_the_stretch_misreads(tmp_path):
     rows = text.split("* - ")
     low = next(row for row in rows if row.startswith("mc\n") and "0.8 V" in row)
     assert "- 3\n" in low and "pass" in low
+    assert "- -202.0, 1.0, -203.0\n" in low and "- none\n" in low     # no 800 ohm read at 0.8 V
     full = next(row for row in rows if row.startswith("mc\n") and "0.9 V" in row)
-    assert "- 0.500\n" in full and "- -21.0\n" in full         # sigma of 0.5, 1.0, 1.5; largest signal
+    assert "- 0.500\n" in full                                  # sigma of 0.5, 1.0, 1.5
+    assert "- 22.0, 1.0, 21.0\n" in full and "- 52.0, 1.0, 51.0\n" in full
     array = next(row for row in rows if row.startswith("array_mc\n"))
-    assert "- 41.0\n" in array and "- 100\n" in array
+    assert "- 42.0, 1.0, 41.0\n" in array and "- 62.0, 1.0, 61.0\n" in array and "- 100\n" in array
 
 
 def test_a_stopped_sample_fails_the_record_with_the_simulators_words(tmp_path, capsys):
