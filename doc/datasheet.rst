@@ -152,6 +152,13 @@ walk reads one row a cycle:
      - 19
      - 380 ns
 
+The strobe follows the falling edge of clk, so at 45% duty it comes 9 ns after the row's edge.
+There the read is strobed while the sense node still recovers from the row change. Over 200
+mismatch samples at slow, 0.9 V every bit reads right at -40 C and 105 C, but the 300 ohm
+read's margin at -40 C is -29.4 mV less three sigma, against the 30 mV that the design asks
+(schematic cells around the extracted core, CI's mc bench, README). A 300 ohm fuse flips on
+nominal devices only at 436 ohm at that timing.
+
 Programming
 ~~~~~~~~~~~
 
@@ -426,6 +433,11 @@ edge. Cycles count rising edges of clk from the synchronised release of rst_n:
    * - done rises and q holds the word; ren, park, wl[15] and col[15] fall
      - 275
      - 5.5 us
+
+At 45% duty the strobe comes 9 ns after each select edge. Over 50 mismatch samples at slow,
+0.9 V, -40 C the array's reads keep 34.9 mV of margin less three sigma on its 300 ohm reads and
+55.6 mV on its 1 kohm and open reads there (schematic cells around the extracted core, CI's
+array_mc bench).
 
 Programming
 ~~~~~~~~~~~

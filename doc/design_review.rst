@@ -525,6 +525,73 @@ and 14 name runs of the drawn and extracted core.
      - array_program at slow, 1.32 V, 105 C, 8 uA, 300 ohm, run by signoff sim in this work,
        which reads 8.54 to 8.71 mA and every other program figure; tests/test_array_program.py
        with a record of one point in that span.
+   * - 59
+     - The 16-fuse read was strobed while X was still falling: at slow, 0.9 V, -40 C the 300 ohm
+       read's VG - X just before its strobe was 39.9 mV in the mean with 9.6 mV sigma over
+       CI's 200 samples.
+     - high
+     - Not mended. make read-lift puts most of the lost margin on the gap between rows, in which
+       bl and X rise with no fuse on bl, and the same lift carries the 800 ohm read after the
+       300 ohm read, whose settled margin is 41.5 mV in the mean with 9.3 mV sigma. Three
+       attempts (an ideal equalizer of X to VG, a faster row, both) each moved margin from one
+       read to the other (doc/failures.rst, Settled read), so margin_300 stays in
+       signoff/pending with its figure.
+     - margin_300 and margin_800 on the mc bench's 200 samples at slow, 0.9 V, -40 C and
+       105 C; make read-lift (doc/read_lift.rst); make mc-seeds with both margins on its three
+       seeds (doc/mc_seeds.rst).
+   * - 60
+     - A legal clock duty put the strobe on the falling X: at 45% duty the 300 ohm read's VG - X
+       9 ns after its edge was 5.0 mV in the mean, and no bench ran another duty.
+     - high
+     - The mc and array_mc benches strobe 9 ns after each row or select edge (45% duty). There
+       mismatch_reads, programmed_800 and array_mismatch_reads still read every bit right, and
+       margin_300 reads -29.4 mV less three sigma at -40 C. No strobe from 8 to 17 ns after the
+       edge meets both margin rows, so the ports' duty was not narrowed. The access benches'
+       split into 55% for the access rows and 45% for the rest is not built
+       (signoff/pending, settled_read_duties).
+     - mismatch_reads, programmed_800, margin_300, margin_800 and array_mismatch_reads at 45%
+       duty; the strobe sweep of doc/failures.rst (Settled read, no clock duty reads both
+       margins).
+   * - 61
+     - The 0.8 V rows and the mend cost CPU time that no saving pays.
+     - high
+     - No device was added to any CI deck. The mc deck moved its strobes and writes one more
+       column; its run count and length are as before.
+     - The Run time table of the README, with the pairs of runs against b596600.
+   * - 62
+     - X's rise is not the row gap alone, and park cannot serve the 16-fuse walk.
+     - medium
+     - make read-lift split the rise: held until row 1 conducts, row 0 cut bf's bump from
+       21.9 to 6.0 mV at -40 C, so the gap makes about three quarters of it and the rising
+       gate's charge the rest. Park was not used; a switched load on bl through the gap, a
+       study beside the attempts, cost the 800 ohm read its lift.
+     - make read-lift (doc/read_lift.rst).
+   * - 63
+     - The margin's zero is not where the read flips, and the hard programmed read is not the
+       first.
+     - medium
+     - margin_800 is taken on the 800 ohm read after the 300 ohm read. make read-flip finds the
+       nominal 300 ohm read's flip on the mc deck's own timing at 436 ohm with the margin at
+       -46 mV at -40 C, at 512 ohm and -10 mV at 105 C, and at 297 ohm at 0.8 V, 105 C, where
+       the 300 ohm read already misreads.
+     - make read-flip (doc/read_flip.rst).
+   * - 64
+     - At 0.8 V the array's row is not up at its first select, and its mismatch bench has no
+       row drivers.
+     - medium
+     - Not built: rd_wait, which holds the row cycle as well as the column reads, is later work,
+       and so are the array's 0.8 V row on array_access and array_mc's rows reshaped from the
+       driver's 0.8 V edges.
+     - array_access at 0.8 V with rd_wait = 1, printing the fuse current at each first select,
+       with rd_wait.
+   * - 65
+     - The lv stress at slow with a high supply is worst when hot with vprog high: 1.388 V from
+       drain to gate of wl_supply's xpn2 at slow, VDD 1.32 V, 105 C, 8 uA, 300 ohm, vprog 3.6 V.
+     - low
+     - The design target is missed there and the limit met. array_program_overstress_lv_slow's
+       reason and the README name that condition and device; the row keeps its run at -40 C.
+     - array_program at slow, 1.32 V, 105 C, 8 uA, 300 ohm, vprog 3.6 V, run by signoff sim in
+       this work.
 
 Changes to the plan
 -------------------

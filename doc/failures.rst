@@ -407,6 +407,102 @@ Row driver too slow at 0.8 V: a kick of p
    program-mode switch) and a faster recovery of X from the row's edge, and low_supply_reads
    stays in signoff/pending with its best figure.
 
+Read strobed while X recovers from the row change
+   At slow, 0.9 V, -40 C the mc bench's 300 ohm read had VG - X of 39.9 mV in the mean and
+   9.6 mV sigma just before a strobe 10 ns after its row edge, and 5.0 mV and 9.8 mV 9 ns after
+   it, where a clock of 45% duty strobes. The reads still came out right over the 200 samples,
+   because the StrongARM goes on integrating after sae: on nominal devices the read flips only
+   at 436 ohm, with VG - X at -46 mV before the strobe (make read-flip, doc/read_flip.rst).
+   make read-lift (doc/read_lift.rst) splits X's rise after the row edge on nominal devices.
+   With row 0 held until row 1's gate passes 0.8 V, bf's bump falls from 21.9 mV to 6.0 mV
+   and VG - X 9 ns after the edge rises from 6.5 mV to 89.4 mV (from 63.1 to 90.4 mV at 105 C),
+   so the gap without a fuse makes about three quarters of the bump and nearly all of the lost
+   margin, and the charge of the rising gate the rest. The gap is more than the 3.5 ns row gap
+   at 0.3 V: at slow, -40 C row 0 stops conducting 0.8 ns after the edge and row 1 starts at
+   5.6 ns, and meanwhile bl rises about 20 mV, which halves the clamp's current, and X climbs
+   to 222 mV over VG. The same lift carries the 800 ohm read after the 300 ohm read. In a copy
+   of the deck that also held row 1 until row 2 passed 0.8 V, that read had X 71.5 mV under VG
+   9 ns after its edge and misread, where the plain deck has it 110 mV over VG. Settled, the
+   800 ohm read has only 41.5 mV of X - VG in the mean and 9.3 mV sigma at -40 C (38.7 and
+   7.9 mV at 105 C), from the DC sweeps of the 200 samples of CI's seed, so its margin lives
+   on the lift that costs the 300 ohm read its margin. The three attempts below were each run
+   as copies of the mc deck on the 30 first samples of CI's seed, margins 0.1 ns before a
+   strobe 9 ns after each row edge. There the plain deck gives 300 ohm margins of -1.7 mV
+   mean and 11.8 mV sigma at -40 C and 58.3 and 9.6 mV at 105 C, and 800 ohm margins of 114.6
+   and 11.6 mV at -40 C and 65.0 and 9.3 mV at 105 C. Each margin row asks for the mean less
+   three sigma to be at least 30 mV.
+
+Settled read, attempt 1: X equalized to VG through the gap
+   An ideal switch of 1 kohm from X to VG, closed from the row change until the highest of the
+   three rows' gates passes 0.89 V, stands for the best that an equalizer timed from the rows
+   could do. The 300 ohm margin at -40 C rises to 47.9 mV mean, 9.0 mV sigma (20.8 mV less
+   three sigma), while the 800 ohm margin at 105 C falls to 52.2 and 8.0 mV (28.1 mV). Released
+   at 0.85 V and 0.88 V on nominal devices, the 300 ohm read gains less and the 800 ohm read
+   loses less, along the same line. The equalizer erases X's excursion, which both reads
+   feed on in opposite ways, and the sigma is the offset's: over the samples the margins move
+   2.2 to 2.7 mV for each percent of offset, and what the offset leaves is 1.4 to 3.6 mV. Not
+   kept, and no equalizer was built.
+
+Settled read, attempt 2: a faster row
+   The row driver's xmp, xsl1 and xdlp at 240u, 90u and 3u and at 320u, 160u and 4u (the
+   second is the 0.8 V study's, which drew 61 uA more supply current and kept a 0.32 ns row
+   gap at fast) bring row 1 to 0.77 V 4.6 and 4.2 ns after its edge at slow, -40 C, against
+   5.6 ns. The 300 ohm margin at -40 C goes to 42.3 mV mean (9.2 mV less three sigma) and
+   54.7 mV (21.7 mV), but the shorter gap at 105 C takes the 800 ohm margin there to 53.6 mV
+   (25.6 mV) and 49.2 mV (21.2 mV). The row is slow when cold because its hv devices see only
+   VDD, and what shortens the gap when cold shortens it when hot, where the 800 ohm read needs
+   it. Not kept.
+
+Settled read, attempt 3: both
+   Attempt 1's equalizer, released at 0.88 V, with attempt 2's first driver: 300 ohm margin at
+   -40 C 64.1 mV mean, 10.0 mV sigma (34.0 mV less three sigma, met), 800 ohm margin at 105 C
+   50.0 and 8.6 mV (24.3 mV, missed); the 800 ohm margin at -40 C is 35.5 mV and the 300 ohm
+   one at 105 C 53.2 mV. Closest of the three, and still 6 mV short on the programmed side
+   with an ideal switch and ideal timing. Not kept.
+
+Settled read, studies beside the attempts
+   On nominal devices at slow, the margins 9 ns after the row edge (plain deck: 300 ohm 6.5 mV
+   at -40 C, 800 ohm 60.8 mV at 105 C):
+
+   - A switched load of 500 to 1300 ohm on bl, on while every row's gate is under 0.8 V, keeps
+     bl from rising in the gap: 300 ohm 61.0 mV at 500 ohm, 800 ohm 31.4 mV.
+   - The same load with the equalizer: 63.9 mV and 33.4 mV.
+   - A subthreshold clamp of X at VG plus 96 to 173 mV (a PMOS from X biased from a replica on
+     VG): 300 ohm at most 31.6 mV; it cuts the 800 ohm read's lift as well.
+   - 100 to 300 fF from each row's gate to bf, a kick on the rising row that a 300 ohm fuse
+     sheds faster than an 800 ohm one: at 100 fF with attempt 2's first driver, 26.1 mV and
+     57.4 mV.
+   - 5 to 20 pF more on bf, which slows bl's rise in the gap: both reads lose, to -78.3 mV and
+     -0.2 mV at 20 pF.
+
+   Every way moves margin from one read to the other, because the lift that the 300 ohm read
+   must shed is the one that the 800 ohm read needs, and the 800 ohm read's settled margin is
+   under the row's 30 mV.
+
+Settled read, no clock duty reads both margins
+   With the strobes of the first 30 samples moved to 17 ns after the edge, so that X runs
+   free, the margins 8, 9, 10 and 11 ns after the edge (the ports allow 9 to 11 ns) are, less
+   three sigma, -97.8, -31.4, 6.9 and 29.4 mV for the 300 ohm read at -40 C and 46.7, 35.9,
+   28.4 and 23.5 mV for the 800 ohm read at 105 C, and at 15 ns 56.7 and 15.8 mV. The 300 ohm
+   read wants the strobe late and the 800 ohm read wants it early, and no strobe from 8 to
+   17 ns after the edge meets both rows, so the duty was not narrowed.
+   margin_300 stays in signoff/pending at its best figure, -29.4 mV less three sigma at
+   -40 C over CI's 200 samples at 45% duty.
+
+Settled read, a study of a quieter core
+   A settled read needs the 800 ohm read's sigma about halved as well as the 300 ohm read's
+   recovery from the row change. In a copy of the merged core netlist and of its schematic
+   cells with the clamp pair at 96u/0.9u, the mirror at 200u/0.9u and the replica diode at
+   9u/0.9u (four times the area, the same W/L, the extracted wiring as drawn for today's
+   sizes), on the same 30 samples, the offset sigma falls from 3.84% to 1.85% at -40 C and
+   from 3.11% to 1.52% at 105 C. Alone it slows X: 5 of the 30 samples misread at -40 C and
+   the 300 ohm margin falls to -68.1 mV less three sigma there. With attempt 1's ideal
+   equalizer released at 0.87 to 0.89 V every margin holds: 37.3 to 39.3 mV for the 300 ohm
+   read and 34.2 to 37.1 mV for the 800 ohm read at -40 C, 58.7 to 62.3 and 32.8 to 38.2 mV at
+   105 C, with sigmas of 3.7 to 5.3 mV. The way left open is that core, redrawn, with an
+   equalizer of X to VG timed by a replica of the row's rise, whose devices every deck with
+   the 16-fuse core pays for; none of it is built.
+
 Benches
 -------
 

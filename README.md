@@ -84,8 +84,10 @@ otherwise.
 | pattern read, typical (read_typical) | 0 misreads | 0 | tt |
 | pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | every corner |
 | access time (access_time) | at most 20 ns | 13.55 ns | slow, 0.9 V, -40 C |
-| misreads over mismatch (mismatch_reads) | 0 | 0 in 400 samples | slow, -40 C and 105 C |
+| misreads over mismatch, strobe 9 ns after each row edge (mismatch_reads) | 0 | 0 in 400 samples | slow, -40 C and 105 C |
 | offset sigma, share of Iref (offset_sigma) | at most 6% | 2.93% (-40 C), 2.33% (105 C); 3.21 to 3.51% and 2.51 to 2.75% on three unused seeds (make mc-seeds) | slow |
+| 300 ohm read's margin, VG - X just before the strobe, mean less three sigma (own row margin_300) | at least 30 mV | -29.4 mV, missed (signoff/pending): mean 0.3 mV, sigma 9.9 mV; 36.8 mV at 105 C; -32.6 to -26.1 mV and 32.5 to 37.1 mV on three unused seeds; 11.2 mV and 51.8 mV with the strobe at 50% duty, as the bench ran before | slow, -40 C |
+| 800 ohm read's margin after the 300 ohm read, X - VG, mean less three sigma (own row margin_800) | at least 30 mV | 38.6 mV; 82.5 mV at -40 C; 32.6 to 40.3 mV and 75.6 to 83.1 mV on three unused seeds; 30.8 mV and 59.7 mV at 50% duty | slow, 105 C |
 | selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0759 V | fast, 1.32 V, 105 C |
 | forward junction current (junction_current) | at most 2 uA | 0.055 uA | fast, 1.32 V, 105 C |
 | supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 440 uA | tt, 1.2 V, 27 C |
@@ -94,8 +96,8 @@ otherwise.
 | selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0865 V | slow, 105 C, 12 uA |
 | access bench misreads (own row access_misreads) | 0 | 0 | every corner, -40 C and 105 C, 8 and 12 uA |
 | read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 14.6 mV (15.3 mV at the same condition held to steps of 10 ps) | slow, -40 C, 8 uA |
-| 0.8 V misreads (stretch low_supply_reads) | 0 | 1 bit (the 300 ohm read) in each of the 200 samples at -40 C, 0 at 105 C (missed) | slow |
-| 800 ohm programmed limit (stretch programmed_800) | 0 | 0 in 400 samples | slow |
+| 0.8 V misreads (stretch low_supply_reads) | 0 | 1 bit (the 300 ohm read) in each of the 200 samples at -40 C and in 114 of the 200 at 105 C, strobe 9 ns after the edge (missed; none at 105 C at 50% duty) | slow |
+| 800 ohm programmed limit (stretch programmed_800) | 0 | 0 in 400 samples, strobe 9 ns after the edge | slow |
 | core reads on a bench column (core_reads) | 0 misreads | 0 at each corner | every corner |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | 0 errors, match | sense_core |
 | model against transistors, access time (model_agreement) | at most 15% | 2.30% | slow |
@@ -150,9 +152,23 @@ vdd fails LVS of the drawn core.
   final value, interpolated between the run's points, and its least and most over that span as
   straight lines between them, so a current that rises into the band reads 2% under its final
   value however the points fall (array_program_current_low, 8.49 mA).
-- The 0.8 V stretch row is missed at -40 C and stands in signoff/pending: the slower hv row at
-  0.8 V leaves X still 177 to 226 mV above VG just before the 300 ohm read's strobe. It gates
-  nothing.
+- The mc bench strobes 9 ns after each row edge, the clock high time of a 45% duty that the
+  ports allow, and array_mc 9 ns after each select edge. There the 16-fuse read is strobed while
+  X still recovers from the row change. In the gap between rows no fuse conducts, bl rises by
+  about 20 mV and X to 222 mV over VG, and the rising gate's charge adds a quarter of bf's bump
+  (make read-lift, doc/read_lift.rst). At slow, -40 C the 300 ohm read's margin is then 0.3 mV
+  in the mean, and margin_300 is missed. Every read still comes out right, because the
+  StrongARM goes on integrating after the strobe: the nominal read flips only at 436 ohm, where
+  its margin is -46 mV (make read-flip, doc/read_flip.rst). The same lift carries the 800 ohm
+  read after it, whose settled margin is 41.5 mV in the mean with 9.3 mV sigma, so no strobe
+  time from 8 to 17 ns after the edge meets both margin rows. Three attempts (an ideal
+  equalizer of X to VG, a faster row, both) moved margin from one read to the other
+  (doc/failures.rst, Settled read). In a study, a core with the clamp pair and the mirror at
+  four times the area, and an ideal equalizer timed by the rows, met all four margins by 2.8 mV
+  or more over 30 samples; that core and a replica-timed equalizer are not built.
+- The 0.8 V stretch row is missed and stands in signoff/pending: the slower hv row at 0.8 V
+  leaves X still 152 to 208 mV above VG just before the 300 ohm read's strobe at -40 C, and 37
+  to 82 mV above it at 105 C. It gates nothing.
 - The trip sits near 600 ohm at slow rather than 550 ohm, because the reference rppd is at its
   wcs corner while the bench fuses are ideal resistors.
 - The design target for overstress is 95% of each limit (1.38 V lv, 3.76 V hv). The
@@ -178,7 +194,7 @@ and make array-walk reads the whole array's whole walk.
 | row gap, sixteen gates a row (own rows array_row_gap, _grounded) | at least 0 ns | 0.699 ns; 0.699 ns | fast |
 | vwl from VDD at each row's first strobe (own rows array_vwl_strobe, _grounded) | at most 5% | 0.076%; 0.076% | slow |
 | access bench misreads (own rows array_access_misreads, _grounded) | 0 | 0 | every corner |
-| misreads over 50 mismatch samples (own row array_mismatch_reads) | 0 | 0, least sense signal 55.2 mV, offset sigma 3.22%; 3.09 to 3.44% (-40 C) and 2.40 to 2.71% (105 C) on three unused seeds (make mc-seeds) | slow, -40 C |
+| misreads over 50 mismatch samples, strobe 9 ns after each select edge (own row array_mismatch_reads) | 0 | 0, least sense signal 44.8 mV (55.2 mV at 50% duty), margins less three sigma 34.9 mV on the 300 ohm reads and 55.6 mV on the 1 kohm and open ones, offset sigma 3.22%; 3.09 to 3.44% (-40 C) and 2.40 to 2.71% (105 C) on three unused seeds (make mc-seeds) | slow, -40 C |
 | program current after the header settles, far column (own rows array_program_current_low, _high) | 8 to 16 mA | 8.49 mA; 14.59 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
 | largest program current over the pulse (own row array_program_peak) | at most 16 mA | 14.59 mA | fast, -40 C, 12 uA, 100 ohm |
 | pulse start to the current settled within 2% (own row array_program_settle) | at most 250 ns | 115.5 ns | slow, -40 C, 8 uA, 300 ohm |
@@ -214,7 +230,7 @@ Recorded outside CI, by the make targets named:
 | supply current at 50 MHz, the whole array and the sequencer's whole view on kit transistors (make array-supply; split by block in doc/supply_breakdown.rst) | at most 560 uA (design target 450 uA) | 524.3 uA, 0.5% over the lean bench of the CI row | tt, 1.2 V, 27 C |
 | full-length program of fuse (1, 15) and the whole walk after it, whole array (make array-program, doc/array_program.rst) | the program rows' limits | 9.02 to 10.80 mA, 0 misreads, 1.383 V lv, 3.725 V hv | slow; fast |
 | offset on the merged core netlist against Magic's, 200 samples of seed 777 (make offset-netlists, doc/offset_netlists.rst) | | sigma 3.294% and 3.134%, mean -4.446% and -4.409% | slow, -40 C |
-| mc and array_mc on three seeds that no configuration uses, 200 samples each at -40 C and 105 C, mc at 0.9 V and 0.8 V (make mc-seeds, doc/mc_seeds.rst) | every sample to its end, 0 misreads at 0.9 V | all 3600 samples ran through; 0 misreads at 0.9 V; offset sigma 3.21 to 3.51% (mc) and 3.09 to 3.44% (array_mc) at -40 C, 2.51 to 2.75% and 2.40 to 2.71% at 105 C; at 0.8 V every sample misreads at -40 C and one sample of seed 31 at 105 C | slow |
+| mc and array_mc on three seeds that no configuration uses, 200 samples each at -40 C and 105 C, mc at 0.9 V and 0.8 V (make mc-seeds, doc/mc_seeds.rst) | every sample to its end, 0 misreads at 0.9 V | all 3600 samples ran through; 0 misreads at 0.9 V; offset sigma 3.21 to 3.51% (mc) and 3.09 to 3.44% (array_mc) at -40 C, 2.51 to 2.75% and 2.40 to 2.71% at 105 C; at 0.8 V, strobe 9 ns after the edge, every sample misreads at -40 C and 96 to 114 of the 200 at 105 C; margins less three sigma -32.6 to -26.1 mV (mc, 300 ohm, -40 C), 32.6 to 40.3 mV (mc, 800 ohm, 105 C) and 32.1 mV or more (array_mc) | slow |
 
 Both planted faults are caught: a column select's driver with its strong and weak devices
 swapped, which makes before it breaks, gives a column gap of -0.094 ns at fast, and the shadow
@@ -228,6 +244,10 @@ index transposed against the program address fails 44 checks of the array's logi
   is weakest at ss. It is left as it is until the select is drawn, because a wider hold device
   moves the select's timing, which the column gap and access rows and the make-before-break
   fault read. In the same run the lv devices that see vprog reach 1.370 V, on wl_supply's xpp1.
+  When hot with vprog at 3.6 V (slow, VDD 1.32 V, 105 C, 8 uA, 300 ohm), an array_program run
+  outside CI, made by signoff sim beside this commit's work, gave 1.388 V from drain to gate of
+  wl_supply's xpn2 (pull to vdd_on), over the design target and 62 mV under the limit; CI's row
+  array_program_overstress_lv_slow keeps its run at -40 C and names that condition.
 - The 5.84 uA in a fuse of another column during the pulse comes from the program current's
   drop along the vss bus, about 2.4 mV at column 13, which drives the programmed row's fuse of
   each other column through its hold.
@@ -248,11 +268,13 @@ signoff/pending, which CI prints, holds these rows:
 
 | key | what stands open |
 |---|---|
-| low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: at -40 C each of the 200 samples misreads the 300 ohm read. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
+| low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: with the strobe 9 ns after the edge each of the 200 samples misreads the 300 ohm read at -40 C, and 114 of them at 105 C. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 7.3 mV and 32.1 mV, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
 | ci_cpu_budget | CI's CPU time was 1.10 to 1.11 times that of b596600 in three pairs run beside it on this machine (see Run time), against the project's 1.1 |
 | program_path_layout | the fuse column, the row drivers, wl_supply, the header, the column selects and the array's row drivers are schematics with estimated wire loads, and the array's program wires are resistors from a floorplan, not drawn yet |
 | bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the locked limits of the five column cells drawn are in signoff/, but the cells are schematics, so no configuration includes them yet |
+| otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -29.4 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV (doc/failures.rst, Settled read) |
+| settled_read_duties | the access and array_access benches still clock every run at 50% duty; their access rows at 55% and their history and misread rows at 45% need the runs of a second duty, which no measured saving pays for yet |
 
 ## Getting started
 
@@ -300,7 +322,9 @@ the CPU time of commit b596600 run the same way on the same machine (see Run tim
 | `make array-walk` | the whole 274-cycle walk of the whole array on transistors at tt and slow, and at slow on two sets of random words (word_set 1 and 2 of benches/array_walk_words.py), four runs at once outside CI; it writes doc/array_walk.rst with the misreads, done and run time |
 | `make array-compare` | array_read's walk at slow on the reduced array and on the whole one; it writes doc/array_reduced.rst |
 | `make offset-netlists` | 200 mc samples of seed 777 at slow, -40 C on the merged core netlist and on Magic's; it writes doc/offset_netlists.rst |
-| `make mc-seeds` | mc and array_mc at slow, -40 C and 105 C, 200 samples each, on three seeds that no configuration uses (mc at 0.9 V and 0.8 V), one run after another outside CI; it writes doc/mc_seeds.rst with the stopped samples, misreads, offset sigma, sense signal and CPU time of each run, and exits non-zero when a sample stops or misreads at 0.9 V (MC_SEEDS_JOBS sets the cores) |
+| `make mc-seeds` | mc and array_mc at slow, -40 C and 105 C, 200 samples each, on three seeds that no configuration uses (mc at 0.9 V and 0.8 V), one run after another outside CI; it writes doc/mc_seeds.rst with the stopped samples, misreads, offset sigma, both margins and CPU time of each run, and exits non-zero when a sample stops or misreads at 0.9 V (MC_SEEDS_JOBS sets the cores) |
+| `make read-lift` | the mc deck on nominal devices at slow, 0.9 V, -40 C and 105 C, strobing at 50% duty, plain and with row 0 held until row 1's gate passes 0.8 V, outside CI; it writes doc/read_lift.rst with bf's bump, X's peak and the 300 ohm read's margin 9 and 9.9 ns after the edge |
+| `make read-flip` | the 300 ohm read's fuse raised by bisection until the read flips on the mc deck's own 45% timing, nominal devices, at slow, 0.9 V, -40 C and 105 C and at 0.8 V, 105 C, outside CI; it writes doc/read_flip.rst with the flip and the margin on either side of it |
 | `make array-mc` | 200 fixed-seed samples of array_mc at slow, -40 C and 105 C, the same at 0.8 V, and 40 at fast, 105 C, outside CI; it writes doc/array_mc.rst with the misreads, offset, sense signal and column gap, the 0.8 V misreads apart as stretch misses |
 | `make array-supply` | the array's supply bench at tt on the whole array and the sequencer's whole view on kit transistors, about 24 CPU minutes, outside CI, against which the lean bench of the row array_supply_current is checked |
 | `make supply-breakdown` | both IPs' supply benches with each block's vdd behind a 1 milliohm sense resistor, outside CI; it writes doc/supply_breakdown.rst |
@@ -507,7 +531,9 @@ The longer records are make targets: the mismatch runs on unused seeds (make mc-
 four runs), the full-length programs (make program, make array-program), the
 200-sample array_mc runs (make array-mc), the whole array's supply on the whole view (make
 array-supply, about 24 CPU minutes), the reduced array against the whole one (make
-array-compare) and the offset on both core netlists (make offset-netlists).
+array-compare), the offset on both core netlists (make offset-netlists), the 16-fuse read's
+row change on nominal devices (make read-lift, four runs) and where its 300 ohm read flips
+(make read-flip, about 40 runs).
 
 ## Where the rest is
 
@@ -518,5 +544,5 @@ array-compare) and the offset on both core netlists (make offset-netlists).
 | doc/design_review.rst | the findings of the plan's reviews, each with its fix and the test or run that covers it |
 | doc/failures.rst | every design failure met on the way, with its cause and fix |
 | doc/flow.rst, doc/gates.rst | both sequencers through the stock flow, and the flow's netlist read on the kit's transistors |
-| doc/threshold.rst, doc/program.rst, doc/array_*.rst, doc/supply_breakdown.rst, doc/offset_netlists.rst | the records of the make targets outside CI, each generated by its target |
+| doc/threshold.rst, doc/program.rst, doc/array_*.rst, doc/supply_breakdown.rst, doc/offset_netlists.rst, doc/mc_seeds.rst, doc/read_lift.rst, doc/read_flip.rst | the records of the make targets outside CI, each generated by its target |
 | signoff/pending | every figure not yet met and every part not yet built, which CI prints |

@@ -31,6 +31,16 @@ X has no switch to VG. A 22 kohm rppd from X to VG carries no current at the tri
 equals VG, and sets the time constant of X near 1 ns at slow, -40 C, so X settles from either
 rail by the strobe and a read does not depend on the bit before it.
 
+The read is not settled at the earliest strobe that the ports allow, 9 ns after the row edge
+at 45% duty. Between two rows the bit devices are all below their VT for about 4.8 ns at slow,
+-40 C, so bl rises by about 20 mV with no fuse on it, the clamp's current halves and X climbs
+to about 220 mV over VG (doc/read_lift.rst). A 300 ohm read after a programmed one then needs
+most of the cycle to bring X under VG, while an 800 ohm read after a 300 ohm one lives on that
+lift, since its settled X - VG is only about 40 mV against a sigma of about 9 mV. We keep the
+read as it is. The reads are right over mismatch at 45% duty, but the 300 ohm read's margin
+at -40 C is under its design target (signoff/pending, and doc/failures.rst, Settled read, for
+what was tried).
+
 ## Programming
 
 The column is 1T1R. Every fuse hangs from the fuse line bf to its own node f_k, and one hv bit
