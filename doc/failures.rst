@@ -440,8 +440,9 @@ Settled read, attempt 1: X equalized to VG through the gap
    at 0.85 V and 0.88 V on nominal devices, the 300 ohm read gains less and the 800 ohm read
    loses less, along the same line. The equalizer erases X's excursion, which both reads
    feed on in opposite ways, and the sigma is the offset's: over the samples the margins move
-   2.2 to 2.7 mV for each percent of offset, and what the offset leaves is 1.4 to 3.6 mV. Not
-   kept, and no equalizer was built.
+   2.5 to 3.0 mV for each percent of offset, taken from the plain deck's DC sweeps of the same
+   samples (the prototype's switch was closed in its own sweep), and what the offset leaves is
+   1.5 to 3.6 mV. Not kept, and no equalizer was built.
 
 Settled read, attempt 2: a faster row
    The row driver's xmp, xsl1 and xdlp at 240u, 90u and 3u and at 320u, 160u and 4u (the
@@ -494,8 +495,8 @@ Settled read, a study of a quieter core
    recovery from the row change. In a copy of the merged core netlist and of its schematic
    cells with the clamp pair at 96u/0.9u, the mirror at 200u/0.9u and the replica diode at
    9u/0.9u (four times the area, the same W/L, the extracted wiring as drawn for today's
-   sizes), on the same 30 samples, the offset sigma falls from 3.84% to 1.85% at -40 C and
-   from 3.11% to 1.52% at 105 C. Alone it slows X: 5 of the 30 samples misread at -40 C and
+   sizes), on the same 30 samples, the offset sigma falls from 3.40% to 1.85% at -40 C and
+   from 2.76% to 1.52% at 105 C. Alone it slows X: 5 of the 30 samples misread at -40 C and
    the 300 ohm margin falls to -68.1 mV less three sigma there. With attempt 1's ideal
    equalizer released at 0.87 to 0.89 V every margin holds: 37.3 to 39.3 mV for the 300 ohm
    read and 34.2 to 37.1 mV for the 800 ohm read at -40 C, 58.7 to 62.3 and 32.8 to 38.2 mV at

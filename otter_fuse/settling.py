@@ -1,10 +1,3 @@
-"""The 16-fuse read's settling before its strobe: the row-change diagnostic and the flip calibration.
-
-make read-lift runs the mc deck on nominal devices at slow, 0.9 V, at -40 C and 105 C, the plain
-deck beside one whose row 0 is held until row 1's gate passes 0.8 V, and writes
-doc/read_lift.rst. make read-flip raises the 300 ohm read's fuse by bisection until the read
-flips on the mc deck's own timing and writes doc/read_flip.rst.
-"""
 import argparse
 import concurrent.futures
 import subprocess
@@ -23,8 +16,7 @@ RUNS = Path("build") / "settling"     # under the project's root, where the comm
 # THE MC DECK'S TIMING
 LEAD = 5e-9                         # ren rises
 EDGE_300 = LEAD + 40e-9             # the 300 ohm read's row edge
-EDGE_800 = LEAD + 60e-9             # the 800 ohm read's row edge
-STROBE_BEFORE = 0.1e-9              # a margin is taken this long before the strobe's source edge
+STROBE_BEFORE = 0.1e-9              # a level 'just before' an edge is read this long before it
 LIFT_WINDOW = 8e-9                  # X's peak and bf's bump are sought this long after the edge
 HELD_LEVEL = 0.8                    # row 0 is held until row 1's gate passes this, V
 
@@ -48,12 +40,12 @@ def columns(wave, names):
         raise measure.MeasureError(f"the record has no {', '.join(missing)}")
 
 
-def lift_figures(wave, high):
-    """Figures of the 300 ohm read of one mc record, the strobe high seconds after the row edge.
+def lift_figures(wave):
+    """Figures of the 300 ohm read of one mc record.
 
     bf's bump is its rise over its level just before the edge, X's peak the largest X - VG after
     the edge, both within LIFT_WINDOW; the margins are VG - X at each of LIFT_TIMES after the
-    edge, and just before the strobe.
+    edge.
     """
     columns(wave, ("time", "v(bf)", "v(xcore.x)", "v(vg)", "v(g1)"))
     time = wave["time"]
@@ -68,7 +60,6 @@ def lift_figures(wave, high):
     }
     for after in LIFT_TIMES:
         found[f"margin_{after * 1e9:g}ns_mv"] = -1e3 * float(numpy.interp(EDGE_300 + after, time, difference))
-    found["margin_strobe_mv"] = -1e3 * float(numpy.interp(EDGE_300 + high - STROBE_BEFORE, time, difference))
     return found
 
 
@@ -117,7 +108,7 @@ def lift(out=RUNS / "lift"):
         made.append(command)
         for name, run in (("plain", plain_wave), ("row 0 held", measure.read_wrdata(held / "mc_tran.txt"))):
             rows.append({"deck": name, "temp": temp, "hold_ns": hold * 1e9 if name != "plain" else None,
-                         **lift_figures(run, float(LIFT_HIGH[:-1]) * 1e-9)})
+                         **lift_figures(run)})
     return rows, made
 
 

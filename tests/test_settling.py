@@ -18,7 +18,7 @@ def record(step_ns=0.01):
 
 
 def test_lift_figures_of_a_known_record():
-    found = settling.lift_figures(record(), 10 * NS)
+    found = settling.lift_figures(record())
     assert found["bf_bump_mv"] == pytest.approx(20.0, abs=1e-6)
     assert found["x_before_mv"] == pytest.approx(70.0, abs=1e-6)
     assert found["x_peak_mv"] == pytest.approx(220.0, abs=1e-6)
@@ -26,9 +26,6 @@ def test_lift_figures_of_a_known_record():
     assert found["g1_on_ns"] == pytest.approx(2.0 + 4.0 * 8.0 / 9.0, abs=1e-6)
     assert found["margin_9ns_mv"] == pytest.approx(0.0, abs=1e-6)
     assert found["margin_9.9ns_mv"] == pytest.approx(9.0, abs=1e-6)
-    # the strobe at 10 ns is read 0.1 ns before it; at 9 ns high, 0.1 ns before 54 ns
-    assert found["margin_strobe_mv"] == pytest.approx(9.0, abs=1e-6)
-    assert settling.lift_figures(record(), 9 * NS)["margin_strobe_mv"] == pytest.approx(-1.0, abs=1e-6)
 
 
 def test_held_time_is_row_ones_rise_past_the_level():
@@ -40,7 +37,7 @@ def test_lift_needs_every_column(name):
     wave = record()
     del wave[name]
     with pytest.raises(measure.MeasureError, match=rf"no v\({name[2:-1]}\)"):
-        settling.lift_figures(wave, 10 * NS)
+        settling.lift_figures(wave)
 
 
 def test_lift_needs_row_one_to_rise():

@@ -72,10 +72,13 @@ programs.
 
 Every figure is on the sense core as drawn and extracted, with its parallel fingers merged,
 and with every other cell as a schematic. This commit's figures come from the `.ci/run` of
-commit 49a2f84 on a fresh clone (`signoff run` on each configuration), made beside b596600 on
-cores 0 to 3 at 05:39, unless a row names a make target. The figures that moved from the run of
-42629a9 by more than 1% of their margin are listed under Run time. The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says
-otherwise.
+commit 693f14a on a fresh clone (`signoff run` on each configuration) at 10:19 on cores 4 to 7,
+unless a row names a make target. It ended with rc 0, SIGNOFF PASS on otter_fuse_array and
+sense_core and SIGNOFF OPEN on otter_fuse, whose only open item is the own row margin_300
+(signoff/pending). Every row that CI held before is met, none moved by more than 1% of its
+margin from the figures of the run of 49a2f84, and the figures beside them that the strobe's
+move to 45% duty changed are listed under Run time.
+The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says otherwise.
 
 ### otter_fuse
 
@@ -89,7 +92,7 @@ otherwise.
 | 300 ohm read's margin, VG - X just before the strobe, mean less three sigma (own row margin_300) | at least 30 mV | -29.4 mV, missed (signoff/pending): mean 0.3 mV, sigma 9.9 mV; 36.8 mV at 105 C; -32.6 to -26.1 mV and 32.5 to 37.1 mV on three unused seeds; 11.2 mV and 51.8 mV with the strobe at 50% duty, as the bench ran before | slow, -40 C |
 | 800 ohm read's margin after the 300 ohm read, X - VG, mean less three sigma (own row margin_800) | at least 30 mV | 38.6 mV; 82.5 mV at -40 C; 32.6 to 40.3 mV and 75.6 to 83.1 mV on three unused seeds; 30.8 mV and 59.7 mV at 50% duty | slow, 105 C |
 | selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0759 V | fast, 1.32 V, 105 C |
-| forward junction current (junction_current) | at most 2 uA | 0.055 uA | fast, 1.32 V, 105 C |
+| forward junction current (junction_current) | at most 2 uA | 0.056 uA | fast, 1.32 V, 105 C |
 | supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 440 uA | tt, 1.2 V, 27 C |
 | mirror VSG (own row mirror_vsg) | at most 0.47 V | 0.425 V | slow, 0.9 V, -40 C |
 | junction current when hot (own row junction_slow_hot) | at most 2 uA | 0.150 uA | slow, 0.9 V, 105 C |
@@ -270,7 +273,7 @@ signoff/pending, which CI prints, holds these rows:
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: with the strobe 9 ns after the edge each of the 200 samples misreads the 300 ohm read at -40 C, and 114 of them at 105 C. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 7.3 mV and 32.1 mV, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
-| ci_cpu_budget | CI's CPU time was 1.10 to 1.11 times that of b596600 in three pairs run beside it on this machine (see Run time), against the project's 1.1 |
+| ci_cpu_budget | CI's CPU time was 1.10 and 1.09 times that of b596600 in the two pairs of this commit and 1.10 to 1.11 in the three of 49a2f84, run beside it on this machine (see Run time), against the project's 1.1: CI stands at its budget with no room for another run |
 | program_path_layout | the fuse column, the row drivers, wl_supply, the header, the column selects and the array's row drivers are schematics with estimated wire loads, and the array's program wires are resistors from a floorplan, not drawn yet |
 | bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the locked limits of the five column cells drawn are in signoff/, but the cells are schematics, so no configuration includes them yet |
 | otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -29.4 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV (doc/failures.rst, Settled read) |
@@ -341,13 +344,44 @@ signoff/pending.
 
 ## Run time
 
-For this commit the whole of `.ci/run` was run three times on fresh clones beside b596600 at the
-same time on one machine, each held to four cores (taskset -c 0-3 and 4-7, the sides taken in
-turn), with an empty HOME, CI=true, no standard input and a read-only copy of the shared folder
-beside each. The copy beside b596600 leaves out the five column cells' limits files that joined
-the locked set after it, because with them b596600's lock check fails and its make check stops
-after its first configuration. Each run of b596600 ended with rc 0 and SIGNOFF OPEN on its array
-configuration, as at its commit.
+For this commit the whole of `.ci/run` was run on fresh clones beside b596600 at the same time
+on one machine, each held to four cores (taskset -c 0-3 and 4-7, the sides taken in turn), with
+an empty HOME, CI=true, no standard input and a read-only copy of the shared folder beside
+each. The copy beside b596600 leaves out the five column cells' limits files that joined the
+locked set after it, because with them b596600's lock check fails and its make check stops
+after its first configuration. Each run of 693f14a ended with rc 0, SIGNOFF PASS on
+otter_fuse_array and sense_core and SIGNOFF OPEN on otter_fuse (margin_300), and each run of
+b596600 with rc 0 and SIGNOFF OPEN on its array configuration, as at its commit.
+
+| run | cores | started | wall time | CPU time | against b596600 beside it |
+|---|---|---|---|---|---|
+| 693f14a, the mc and array_mc strobes at 45% duty, the margin rows and the settling records | 0-3 | 10:41 | 19 min 46 s | 63.6 min | 1.10 times (63.6 / 58.0) |
+| b596600 | 4-7 | 10:41 | 16 min 26 s | 58.0 min | |
+| 693f14a | 4-7 | 11:02 | 20 min 30 s | 65.3 min | 1.09 times (65.3 / 59.7) |
+| b596600 | 0-3 | 11:02 | 16 min 52 s | 59.7 min | |
+
+No device and no run joined CI. The mc deck strobes 9 ns after each row edge and writes bf's
+trace as well, array_mc strobes 9 ns after each select edge, and both posts print two margins
+more. The two pairs give 1.10 and 1.09 times (1.097 and 1.094), where the three pairs of
+49a2f84 below gave 1.10 to 1.11 for the same work, so CI sits at the 1.1 that it allows and
+ci_cpu_budget stays in signoff/pending until a saving gives it room.
+
+The move to 45% duty left every figure of a row that CI held before as it was in the run of
+49a2f84 (the counts of mismatch_reads, programmed_800 and array_mismatch_reads stay 0, and
+offset_sigma is a DC figure). These figures beside them moved; the 50% column is this commit's
+mc deck run with its strobe at 10 ns (`--at high=10n`), which gives the figures that the plan's
+tenth review read from CI's records of d701035:
+
+| figure | at 50% duty | at 45% duty | reason |
+|---|---|---|---|
+| 300 ohm read's VG - X before its strobe, slow, -40 C (margin_300 over 200 samples) | 39.9 mV mean, 9.6 mV sigma (11.2 mV less three sigma) | 0.3 mV, 9.9 mV (-29.4 mV) | X still falls at about 80 mV a nanosecond 9 ns after the row edge |
+| the same at 105 C | 76.0 mV, 8.1 mV (51.8 mV) | 61.0 mV, 8.1 mV (36.8 mV) | as at -40 C |
+| 800 ohm read's X - VG before its strobe, -40 C and 105 C (margin_800) | 88.2 and 54.5 mV mean (59.7 and 30.8 mV less three sigma) | 112.7 and 62.4 mV (82.5 and 38.6 mV) | X is still coming down from the lift of the row change |
+| low_supply_reads at 0.8 V, 105 C | no sample misread | 114 of the 200 samples misread the 300 ohm read | the stretch row; at 0.8 V the row is slower still |
+| array_mc's least sense signal, -40 C | 55.2 mV | 44.8 mV | the strobe 9 ns after the select edge |
+
+The pairs of the work before this commit, for 49a2f84, made the same way (each run of b596600
+ended with rc 0 and SIGNOFF OPEN on its array configuration, as at its commit):
 
 | run | cores | started | wall time | CPU time | against b596600 beside it |
 |---|---|---|---|---|---|
