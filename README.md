@@ -359,6 +359,7 @@ b596600 with rc 0 and SIGNOFF OPEN on its array configuration, as at its commit.
 | b596600 | 4-7 | 10:41 | 16 min 26 s | 58.0 min | |
 | 693f14a | 4-7 | 11:02 | 20 min 30 s | 65.3 min | 1.09 times (65.3 / 59.7) |
 | b596600 | 0-3 | 11:02 | 16 min 52 s | 59.7 min | |
+| afc3223, 693f14a with its documents, on all eight cores | all | 11:26 | 13 min 29 s | 69.8 min | no b596600 run beside it |
 
 No device and no run joined CI. The mc deck strobes 9 ns after each row edge and writes bf's
 trace as well, array_mc strobes 9 ns after each select edge, and both posts print two margins
