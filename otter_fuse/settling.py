@@ -163,7 +163,8 @@ def flip(vdd, temp, out=RUNS / "flip"):
         folder = out / f"{vdd:g}V_{temp}C_{ohms:.3f}"
         run, command = sim(folder, [("vdd", vdd), ("temp", temp), ("high", FLIP_HIGH), ("rfuse1", f"{ohms:.3f}")])
         figures = post_figures(run, ("misreads", "margin_300_mv"))
-        # row 0 reads 1 kohm and stays right, so a misread is the 300 ohm row's
+        # row 0's 1 kohm read comes before row 1's and reads right at the bisection's low end, so a
+        # misread is the 300 ohm row's
         probes[ohms] = (figures, command)
         return figures["misreads"] > 0
 
