@@ -504,6 +504,93 @@ Settled read, a study of a quieter core
    equalizer of X to VG timed by a replica of the row's rise, whose devices every deck with
    the 16-fuse core pays for; none of it is built.
 
+Settled read, attempt 4: the equalizer on transistors
+   Attempt 1's switch drawn from the kit, on the quieter core above: an sg13_lv_pmos from X to
+   VG with its well on VG, its gate from an inverter on a wired node that a 1u to 16u/0.45u
+   sg13_hv_nmos on each row's gate pulls down and an lv PMOS pulls up, so the switch closes
+   while no row is on and opens as the new row's gate passes the detectors' VT, a bit device's
+   own. On nominal devices at slow, 9 ns after the edge, the best of seven sizings (1u
+   detectors, a 0.3u/2u pull-up, a 10u/0.13u switch) gave the 300 ohm read 32.7 mV at -40 C
+   and the 800 ohm read 43.8 mV at 105 C, against 55.5 and 46.5 mV for the ideal switch
+   released at 0.88 V, so with the quieter core's sigmas over the 30 samples (5 to 8 mV)
+   neither margin reaches 30 mV less three sigma. X and VG sit near 0.47 V, mid-rail at
+   0.9 V, where neither lv device conducts: the PMOS at VSG 0.47 V gave 32 kohm for 10u/0.13u
+   at ss, -40 C (3.7 kohm at 105 C, DC operating points), so attempt 1's 1 kohm takes about
+   320u, whose gate charge on each release would land on X, and the wider switches tried
+   (40u and 80u) closed later behind their drivers and gave less. Not kept: an equalizer of X
+   and VG cannot be built from the kit's devices at 0.9 V.
+
+Settled read, a quieter core strobed later
+   The same 30 samples with the strobes moved to 17 ns after the edge, so that X runs free,
+   and the margins read 9 to 14 ns after it, on quieter cores in copies of the merged netlist
+   and the schematic cells (4x area at the same W/L), with the X load at 1, 1.25 and 1.5 times
+   its 22 kohm. The least of the four margins (300 and 800 ohm, -40 C and 105 C), each as mean
+   less three sigma:
+
+   ============================================  =======  =======  =======  =======
+   core, X load                                  11 ns    12 ns    13 ns    14 ns
+   ============================================  =======  =======  =======  =======
+   clamp pair, mirror and diode at 4x, 1.0x      7.9      30.3     35.5     33.9
+   clamp pair, mirror and diode at 4x, 1.25x     -4.6     21.3     39.2
+   clamp pair and diode at 4x, 1.0x              29.6     31.3     28.6     26.8
+   clamp pair and diode at 4x, 1.25x             22.7     36.2     33.2
+   ============================================  =======  =======  =======  =======
+
+   The clamp pair carries most of the offset (sigma 1.99% at 105 C with the clamps and diode
+   at 4x, 1.52% with the mirror as well, 2.76% as built), and the mirror at 4x slows X through
+   its drain. So the read settles by 12 ns after the edge with the clamp pair and diode at
+   96u/0.9u and 9u/0.9u and the X load at 27.5 kohm (300 ohm margin 44.4 mV at -40 C, 800 ohm
+   margin 36.2 mV at 105 C), and by no time under 11 ns on any core tried. A strobe at 12 ns
+   is a clock high time of at least 12 ns. With dout 3.55 ns after the strobe (the access time
+   is 13.55 ns with the strobe 10 ns after the edge) and the sequencer's budget of 4 ns from
+   strobe to dout, the high time at 50 MHz also stays under about 13.3 ns, where the flow's
+   2.28 ns of setup slack at slow is spent if dout's path is the one that sets it (the path
+   was not read): 60 to 66% duty at 50 MHz, or a 50% clock at up to 40 MHz. The duty was not
+   narrowed in this work. It needs the clamp pair redrawn, which the margin reads redraw again
+   with their legs, and the co-simulated benches' clock, the sequencers' constraints, the
+   strobes of every bench and the model moved to the new duty, and a clock of 60 to 66% is one
+   that few SoCs give; the reads at 0.8 V through rd_wait give a read more cycles with any
+   clock of 45 to 55%. margin_300 stays in signoff/pending with its best figure.
+
+Settled read, a quieter clamp pair with a faster row
+   The same free-running strobes on the clamp pair and diode at 4x (and at 9x), with attempt
+   2's second row driver (xmp, xsl1 and xdlp at 320u, 160u and 4u), margins less three sigma
+   9 ns after the edge over the 30 samples:
+
+   ==================================  ===========  ===========  ===========  ===========
+   core, X load                        300, -40 C   300, 105 C   800, -40 C   800, 105 C
+   ==================================  ===========  ===========  ===========  ===========
+   clamp pair and diode 4x, 0.8x       28.2         50.0         45.3         26.5
+   clamp pair and diode 4x, 1.0x       22.7         50.4         51.9         29.1
+   clamp pair and diode 4x, 1.25x      15.8         49.3         57.6         30.7
+   clamp pair and diode 4x, 1.5x       9.2          47.4         61.2         31.1
+   clamp pair and diode 9x, 1.0x       12.2         43.7         55.7         29.6
+   with the mirror at 2x, 1.0x         14.7         46.5         55.2         29.7
+   with the mirror at 4x, 1.0x         6.2          39.8         53.7         26.5
+   ==================================  ===========  ===========  ===========  ===========
+
+   The faster row lifts the 300 ohm read at -40 C by 68 and 73 mV against the 4x cores at
+   1.0x on today's driver (from -45.6 and -66.5 mV), but the 800 ohm read at 105 C stays at 26
+   to 31 mV on every core, because its mean grows with the X load as fast as its sigma, and
+   what lowers the sigma further (the mirror at 2x and 4x, the clamps at 9x) slows X for the
+   300 ohm read. No combination tried
+   reaches 30 mV on both reads 9 ns after the edge, and at 10 ns the 800 ohm read at 105 C is
+   27.4 mV on the 4x clamps at 1.0x.
+
+   - The row's rise is set by xdlp, whose wld starts the level shift. xmp and xsl1 at 400u and
+     200u with xdlp at 2u gave the 300 ohm read at -40 C -61.8 mV, and xdlp at 4u to 6u with
+     the other two as built gave -1.2 and 11.7 mV, so the gap and the rise shorten together.
+   - Bleeds of 1.4, 2 and 3 times 1 kohm lower the share of the reference current that carries
+     no signal, and with the 320u driver took the 800 ohm read at 105 C to 32.1, 37.3 and
+     42.1 mV and the 300 ohm read at -40 C to 30.4, 31.7 and 33.0 mV. They also raise the open
+     fuse's voltage, which only the bleed bounds: on the access bench at slow, 105 C, 12 uA the
+     fuse voltage went from 86.2 mV to 106.6 and 118.9 mV at 2 and 3 times (limit 100 mV), and
+     the read history from 10.0 mV to 17.0 and 22.0 mV (limit 20 mV). At 1.4 times the trend of
+     those runs puts the fuse voltage near 96 mV (estimated, not run), too near its limit.
+
+   The best pairs found 9 ns after the edge sit near 30 mV on both reads over 30 samples, with
+   no room for CI's 200 samples and three further seeds. Not kept.
+
 Benches
 -------
 

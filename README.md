@@ -276,7 +276,7 @@ signoff/pending, which CI prints, holds these rows:
 | ci_cpu_budget | CI's CPU time was 1.10 and 1.09 times that of b596600 in the two pairs of this commit and 1.10 to 1.11 in the three of 49a2f84, run beside it on this machine (see Run time), against the project's 1.1: CI stands at its budget with no room for another run |
 | program_path_layout | the fuse column, the row drivers, wl_supply, the header, the column selects and the array's row drivers are schematics with estimated wire loads, and the array's program wires are resistors from a floorplan, not drawn yet |
 | bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the locked limits of the five column cells drawn are in signoff/, but the cells are schematics, so no configuration includes them yet |
-| otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -29.4 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV (doc/failures.rst, Settled read) |
+| otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -29.4 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV, and a fourth, the equalizer on the kit's devices, cannot conduct at X's mid-rail level (doc/failures.rst, Settled read). A core with the clamp pair at four times its area reads every margin with the strobe 12 ns after the edge, a clock of 60 to 66% duty at 50 MHz, which is not built |
 | settled_read_duties | the access and array_access benches still clock every run at 50% duty; their access rows at 55% and their history and misread rows at 45% need the runs of a second duty, which no measured saving pays for yet |
 
 ## Getting started
