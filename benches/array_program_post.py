@@ -24,7 +24,7 @@ BLOCKS = [
     "cells/program_wires.spice",
 ]
 CELLS = ["benches/array_program_rows.spice"] + BLOCKS
-WHOLE_CELLS = ["cells/otter_fuse_array.spice", "cells/fuse_column.spice"] + BLOCKS
+WHOLE_CELLS = ["cells/otter_fuse_array.spice", "cells/fuse_column.spice", "cells/bit_column.spice"] + BLOCKS
 COLUMNS = range(16)
 # every block that can see vprog: the columns, the hv device of each column select (its lv
 # driver sees VDD alone), the supply, the header and the column outputs, and every row driver

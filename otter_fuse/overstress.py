@@ -132,7 +132,8 @@ def parse_cells(text, source="<text>"):
                 raise MeasureError(f"{line.where}: .ends {closing[0]} closes .subckt {current.name}")
             cells[current.name] = current
             current = None
-        elif word in (".param", ".model", ".func") or (word == ".end" and current is None):
+        elif word in (".param", ".model", ".func") or (word in (".end", ".include") and current is None):
+            # the callers name every file that an .include brings in
             continue
         elif word.startswith("."):
             raise MeasureError(f"{line.where}: {word} is not read here: {line.text!r}")

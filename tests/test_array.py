@@ -299,7 +299,8 @@ def test_lumped_read_array_equals_the_array_but_its_idle_rows():
 
 
 def test_lumped_column_holds_the_column_devices_and_loads():
-    column = subckt_lines(ROOT / "cells" / "fuse_column.spice", "fuse_column")
+    column = (subckt_lines(ROOT / "cells" / "fuse_column.spice", "fuse_column")
+              + subckt_lines(ROOT / "cells" / "bit_column.spice", "bit_column"))
     lumped = subckt_lines(ROOT / "benches" / "array_rows.spice", "array_column_rows")
 
     def device(lines, name):

@@ -107,15 +107,17 @@ def test_header_read_holds_every_device_on_bf():
 
 # BENCH COLUMNS
 # The mc and access benches read a few rows of the column and hold the rest idle as one fuse and
-# one bit device: the rows they read are fuse_column's lines, the idle bit device is the idle
-# rows' devices summed with its gate at vss, and the stubs are summed too.
+# one bit device: the rows they read are fuse_column's lines with bit_column's devices, the idle
+# bit device is the idle rows' devices summed with its gate at vss, and the stubs are summed too.
 
-COLUMN = subckt_lines(ROOT / "cells" / "fuse_column.spice", "fuse_column")
+COLUMN = (subckt_lines(ROOT / "cells" / "fuse_column.spice", "fuse_column")
+          + subckt_lines(ROOT / "cells" / "bit_column.spice", "bit_column"))
 
 
 def column_row(row):
     """fuse_column's lines of one row, with the deck's fuse parameter in place of the instance's."""
-    lines = [line for line in COLUMN if line.split()[0] in (f"rf{row}", f"xmb{row}", f"cf{row}")]
+    names = (f"rf{row}", f"xmb{row}", f"cf{row}")
+    lines = sorted((line for line in COLUMN if line.split()[0] in names), key=lambda line: names.index(line.split()[0]))
     return [line.replace(f"{{r{row}}}", f"{{rfuse{row}}}") for line in lines]
 
 
