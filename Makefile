@@ -212,6 +212,26 @@ layout: $(CORE_NETLIST)
 layout-plot: build/layout/sense_core.gds
 	$(PYTHON) layout/plot.py $< doc/plots/layout.png
 
+# BIT COLUMN
+# The layout script writes the drawn resistance beside the GDS as a ladder that the column's
+# bench reads. The merge takes the schematic's order and names, so that the extracted bit
+# devices draw their mismatch as the schematic's do.
+COLUMN_NETLIST = build/layout/bit_column_merged.spice
+
+build/layout/bit_column.gds: layout/bit_column.py layout/sense_core.py cells/bit_column.spice
+	$(PYTHON) layout/bit_column.py
+
+$(COLUMN_NETLIST): build/layout/bit_column.gds otter_fuse/fingers.py
+	signoff extract -D column_netlist= signoff/bit_column.toml bit_column --to build/layout/magic \
+	    --out build/layout/extract_bit_column
+	$(PYTHON) -m otter_fuse.fingers build/layout/magic/bit_column.spice $@ --schematic cells/bit_column.spice
+
+.PHONY: bit-column bit-column-signoff
+bit-column: $(COLUMN_NETLIST)
+
+bit-column-signoff: $(COLUMN_NETLIST) $(CORE_NETLIST)
+	signoff run signoff/bit_column.toml
+
 # MODEL
 # Inside signoff the block runs take its corner; outside, make model asks signoff for one.
 # model-dc is the DC block run alone, which gives the model's trip.

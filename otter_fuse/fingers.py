@@ -121,8 +121,42 @@ def merge(fingers):
     return Mosfet(first.name, first.drain, first.gate, first.source, first.bulk, first.model, params)
 
 
-def merge_netlist(text, source="netlist"):
-    """The netlist with parallel fingers merged, and the lv fringe they lose as capacitors."""
+def schematic_devices(text):
+    """(name, gate, drain and source, bulk) of each kit MOSFET of a schematic, in its order."""
+    found = []
+    for line in logical_lines(text):
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0].lower() == "x" and fields[5].lower() in MOSFETS:
+            found.append((fields[0], fields[2], frozenset((fields[1], fields[3])), fields[4]))
+    return found
+
+
+def in_schematic_order(merged, schematic):
+    """(key, device) pairs in the order of the schematic's devices on the same nets, under their names.
+
+    Each device draws its mismatch in the order of the deck, so an extracted cell in this order
+    draws as its schematic does. A device that no schematic device matches alone keeps its place
+    after them, and its name."""
+    places = {}
+    for index, (name, gate, sides, bulk) in enumerate(schematic):
+        places.setdefault((gate, sides, bulk), []).append((index, name))
+    nets = [(device.gate, frozenset((device.drain, device.source)), device.bulk) for _, device in merged]
+    ordered = []
+    for position, ((key, device), on) in enumerate(zip(merged, nets)):
+        matches = places.get(on, [])
+        if len(matches) == 1 and nets.count(on) == 1:
+            index, name = matches[0]
+            device = Mosfet(name, device.drain, device.gate, device.source, device.bulk, device.model, device.params)
+            ordered.append(((0, index), key, device))
+        else:
+            ordered.append(((1, position), key, device))
+    return [(key, device) for _, key, device in sorted(ordered, key=lambda item: item[0])]
+
+
+def merge_netlist(text, source="netlist", schematic=None):
+    """The netlist with parallel fingers merged, and the lv fringe they lose as capacitors.
+
+    With a schematic's text, the merged devices take its order and names where they match it."""
     lines = logical_lines(text)
     starts = [i for i, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".subckt"]
     ends = [i for i, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".ends"]
@@ -147,10 +181,12 @@ def merge_netlist(text, source="netlist"):
     if not groups:
         raise NetlistError(f"{source} holds no kit MOSFET")
 
+    merged = [(key, merge(groups[key])) for key in order]
+    if schematic is not None:
+        merged = in_schematic_order(merged, schematic_devices(schematic))
     devices, fringes = [], []
-    for key in order:
+    for key, device in merged:
         fingers = groups[key]
-        device = merge(fingers)
         devices.append(device.line())
         lost = sum(finger.fringe() for finger in fingers) - device.fringe()
         if lost > 0:
@@ -169,9 +205,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="merge the parallel fingers of an extracted netlist")
     parser.add_argument("extracted", type=Path)
     parser.add_argument("merged", type=Path)
+    parser.add_argument("--schematic", type=Path, help="take this schematic's device order and names")
     args = parser.parse_args(argv)
     try:
-        text, note = merge_netlist(args.extracted.read_text(), str(args.extracted))
+        schematic = args.schematic.read_text() if args.schematic else None
+        text, note = merge_netlist(args.extracted.read_text(), str(args.extracted), schematic)
     except (OSError, NetlistError) as problem:
         print(f"fingers: {problem}", file=sys.stderr)
         return 1

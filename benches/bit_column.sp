@@ -1,0 +1,99 @@
+otter-fuse bit column bench: the drawn column under the sense core, rows 0 and 15 read in turn
+
+.include benches/header_read.spice
+.include build/layout/bit_column_wires.spice
+
+* SENSE CORE
+xcore ibias ren sae bl dout vg vg vdd 0 sense_core
+xswitch bl bf ren 0 column_switch
+xload doutb dout vdd 0 sg13g2_buf_1
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vprog vprog 0 {vprog}
+ib 0 ibias dc 10u
+rib ibias 0 1meg
+vvsel vsel 0 0
+.include benches/column_read.spice
+
+* STROBES
+* ren rises at lead, one cycle ahead of the first read, and the reads run in 20 ns slots from
+* lead + 20 ns. sae rises 9 ns after each row edge (45% duty, the least clock high time that the
+* ports allow) and falls on the next row edge, as benches/strobes.spice times them.
+.param lead=5n high=9n edge=100p
+vren renx 0 dc {vdd} pwl(0 0 {lead} 0 'lead+edge' {vdd})
+vsae saex 0 dc 0 pulse(0 {vdd} 'lead+20n+high' {edge} {edge} '20n-high-edge' 20n 7)
+xbren ren renx vdd 0 sg13g2_buf_2
+xbsae sae saex vdd 0 sg13g2_buf_2
+
+* ROWS
+* Row 15 reads in slots 0, 2, 4 and 6 and row 0 in slots 1, 3 and 5, each through its driver, and
+* each row edge drops one row as it raises the other, as the sequencer does. The other gates are
+* at vss, as an idle driver holds them.
+vwl15 wl15x 0 dc 0 pwl(0 0 'lead+20n' 0 'lead+20n+edge' {vdd} 'lead+40n' {vdd} 'lead+40n+edge' 0
++ 'lead+60n' 0 'lead+60n+edge' {vdd} 'lead+80n' {vdd} 'lead+80n+edge' 0
++ 'lead+100n' 0 'lead+100n+edge' {vdd} 'lead+120n' {vdd} 'lead+120n+edge' 0
++ 'lead+140n' 0 'lead+140n+edge' {vdd} 'lead+160n' {vdd} 'lead+160n+edge' 0)
+vwl0 wl0x 0 dc 0 pwl(0 0 'lead+40n' 0 'lead+40n+edge' {vdd} 'lead+60n' {vdd} 'lead+60n+edge' 0
++ 'lead+80n' 0 'lead+80n+edge' {vdd} 'lead+100n' {vdd} 'lead+100n+edge' 0
++ 'lead+120n' 0 'lead+120n+edge' {vdd} 'lead+140n' {vdd} 'lead+140n+edge' 0)
+xbwl0 wl0 wl0x vdd 0 sg13g2_buf_2
+xbwl15 wl15 wl15x vdd 0 sg13g2_buf_2
+xdriver0 wl0 mode rd g0 vwl vdd 0 row_driver
+xdriver15 wl15 mode rd g15 vwl vdd 0 row_driver
+vg1 g1 0 0
+vg2 g2 0 0
+vg3 g3 0 0
+vg4 g4 0 0
+vg5 g5 0 0
+vg6 g6 0 0
+vg7 g7 0 0
+vg8 g8 0 0
+vg9 g9 0 0
+vg10 g10 0 0
+vg11 g11 0 0
+vg12 g12 0 0
+vg13 g13 0 0
+vg14 g14 0 0
+
+* BENCH FUSES
+* Each read fuse takes its next value halfway through a slot of the other row, while its own bit
+* device is off: row 15 reads 300 ohm, 300 ohm, 1 kohm and open, and row 0 reads 1 kohm, 300 ohm
+* and 300 ohm, so each row reads 1 kohm after 300 ohm and 300 ohm after 1 kohm, and the open fuse
+* follows a 300 ohm read. The idle rows hold unprogrammed fuses.
+rf0 l0 f0 r={time < lead+70n ? 1k : 300}
+rf15 l15 f15 r={time < lead+90n ? 300 : time < lead+130n ? 1k : 1g}
+rf1 l1 f1 300
+rf2 l2 f2 300
+rf3 l3 f3 300
+rf4 l4 f4 300
+rf5 l5 f5 300
+rf6 l6 f6 300
+rf7 l7 f7 300
+rf8 l8 f8 300
+rf9 l9 f9 300
+rf10 l10 f10 300
+rf11 l11 f11 300
+rf12 l12 f12 300
+rf13 l13 f13 300
+rf14 l14 f14 300
+
+* BIT COLUMN
+* The extraction holds capacitance only, so the drawn resistance of bf, the vss return and each
+* row's straps comes in as the layout script's ladder between the foot and each fuse landing.
+xwires bf l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 bit_column_wires
+xbits bf f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 0 bit_column
+
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xcore.outp xcore.outn xcore.xlatch_q xcore.xlatch_qb decision_step
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(dout) v(wl0) v(wl15)
+tran 0.5n 166n
+wrdata bit_column.txt v(wl0) v(wl15) v(dout)
+.endc
+.end
