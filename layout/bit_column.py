@@ -7,8 +7,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sense_core import (ACTIV, BUILD, CONT, CONT_SIZE, GATPOLY, METAL1, METAL2, METAL3, METAL4, METALS, PSD, ROOT,  # noqa: E402
-                        VIA_SIZE, VIAS, Drawing, boxes, pcell, snap)
+from sense_core import (ACTIV, BUILD, CONT, CONT_SIZE, GATPOLY, METAL1, METAL2, METAL3,  # noqa: E402
+                        METAL4, METALS, PSD, ROOT, VIA_SIZE, VIAS, Drawing, boxes, pcell, snap)
 
 CELL = "bit_column"
 ROWS = 16
@@ -288,7 +288,8 @@ def main():
     print(f"{CELL}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     for row in (0, ROWS - 1):
         entry = table[row]
-        print(f"row {row}: bf to drain {entry['bf_to_drain']:.3f} ohm, source to vss {entry['source_to_vss']:.3f} ohm at wcs")
+        print(f"row {row}: bf to drain {entry['bf_to_drain']:.3f} ohm, "
+              f"source to vss {entry['source_to_vss']:.3f} ohm at wcs")
 
 
 if __name__ == "__main__":

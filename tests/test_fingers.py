@@ -100,6 +100,60 @@ def test_continuation_lines_are_joined():
     assert note.startswith("2 MOSFETs merged into 1")
 
 
+
+# SCHEMATIC ORDER
+# Each device draws its mismatch in the order of the deck, so the merged devices can take the
+# schematic's order and names.
+
+ROW = "{name} {d} {g} {s} vss sg13_hv_nmos ad=1p pd=1u as=1p ps=1u w=10u l=0.45u pre_layout=0"
+SCHEMATIC = (".subckt col f0 f1 f2 g0 g1 g2 vss\nxmb0 f0 g0 vss vss sg13_hv_nmos w=20u l=0.45u ng=2\n"
+             "xmb1 f1 g1 vss vss sg13_hv_nmos w=20u l=0.45u ng=2\nxmb2 f2 g2 vss vss sg13_hv_nmos w=20u l=0.45u ng=2\n"
+             ".ends col\n")
+
+
+def extracted(rows):
+    lines = [ROW.format(name=f"X{k}", d=d, g=g, s=s) for k, (d, g, s) in enumerate(rows)]
+    return "\n".join([".subckt col f0 f1 f2 g0 g1 g2 vss", *lines, "C0 f0 vss 1f", ".ends col"]) + "\n"
+
+
+def test_merged_devices_take_the_schematic_order_and_names():
+    text = extracted([("f2", "g2", "vss"), ("vss", "g1", "f1"), ("f0", "g0", "vss"), ("f2", "g2", "vss"),
+                      ("f1", "g1", "vss"), ("vss", "g0", "f0")])
+    merged, note = fingers.merge_netlist(text, schematic=SCHEMATIC)
+    assert note.startswith("6 MOSFETs merged into 3")
+    found = devices(merged)
+    assert list(found) == ["xmb0", "xmb1", "xmb2"]
+    assert found["xmb1"][0] == ["vss", "g1", "f1", "vss"] and found["xmb1"][2]["ng"] == "2"
+    assert "C0 f0 vss 1f" in merged
+
+
+def test_without_a_schematic_the_extraction_order_stays():
+    text = extracted([("f2", "g2", "vss"), ("f0", "g0", "vss")])
+    assert list(devices(fingers.merge_netlist(text)[0])) == ["X0", "X1"]
+
+
+def test_device_the_schematic_lacks_keeps_its_name_after_the_rest():
+    text = extracted([("f2", "g1", "vss"), ("f0", "g0", "vss"), ("f1", "g1", "vss")])
+    assert list(devices(fingers.merge_netlist(text, schematic=SCHEMATIC)[0])) == ["xmb0", "xmb1", "X0"]
+
+
+def test_devices_on_the_same_nets_keep_their_names():
+    # two merged devices on one pair of nets (other finger widths) match no schematic device alone
+    text = extracted([("f0", "g0", "vss"), ("f1", "g1", "vss")]).replace(
+        ".ends", ROW.format(name="X2", d="f0", g="g0", s="vss").replace("w=10u", "w=5u") + "\n.ends")
+    assert list(devices(fingers.merge_netlist(text, schematic=SCHEMATIC)[0])) == ["xmb1", "X0", "X2"]
+
+
+def test_command_takes_the_schematic(tmp_path):
+    (tmp_path / "magic.spice").write_text(extracted([("f1", "g1", "vss"), ("f0", "g0", "vss")]))
+    (tmp_path / "col.spice").write_text(SCHEMATIC)
+    result = subprocess.run([sys.executable, "-m", "otter_fuse.fingers", str(tmp_path / "magic.spice"),
+                             str(tmp_path / "merged.spice"), "--schematic", str(tmp_path / "col.spice")],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert list(devices((tmp_path / "merged.spice").read_text())) == ["xmb0", "xmb1"]
+
+
 # REFUSALS
 
 @pytest.mark.parametrize("edit, message", [

@@ -1013,3 +1013,83 @@ def test_core_rejects_undecided_dout(tmp_path):
 def test_core_needs_vdd(tmp_path):
     write_record(tmp_path, core_record(0.9, CORE_BITS, [14.0] * 5))
     assert_fails(run_post("core_post", tmp_path, None), "SIGNOFF_VDD")
+
+
+# BIT COLUMN BENCH
+# Row 15 reads in slots 0, 2, 4 and 6 and row 0 in slots 1, 3 and 5, from 25 ns.
+
+COLUMN_FIRST_NS = 25.0
+COLUMN_ROWS = (15, 0, 15, 0, 15, 0, 15)
+COLUMN_BITS = (0, 1, 0, 0, 1, 0, 1)
+
+
+def column_record(vdd, bits, delays_ns, rows=COLUMN_ROWS):
+    t = timebase(166.0)
+    columns = {"time": t * NS}
+    for row in (0, 15):
+        starts = [COLUMN_FIRST_NS + slot * PERIOD_NS for slot, read in enumerate(rows) if read == row]
+        columns[f"v(wl{row})"] = sum((pulse(t, start, start + PERIOD_NS, vdd) for start in starts), np.zeros_like(t))
+    columns["v(dout)"] = steps(t, bits, COLUMN_FIRST_NS, delays_ns, vdd)
+    return {"bit_column.txt": columns}
+
+
+@pytest.mark.parametrize(
+    "bits, misreads",
+    [(COLUMN_BITS, 0), ((0, 1, 0, 1, 1, 0, 1), 1), ((1, 0, 1, 1, 0, 1, 0), 7), ((0, 1, 0, 0, 1, 0, 0), 1)],
+)
+def test_column_counts_misreads(tmp_path, bits, misreads):
+    write_record(tmp_path, column_record(0.9, bits, [12.0] * 7))
+    found = figures(run_post("bit_column_post", tmp_path, 0.9))
+    assert list(found) == ["misreads", "t_access_ns"]
+    assert found["misreads"] == misreads
+
+
+@pytest.mark.parametrize("slow_slot, slow_ns", [(1, 15.5), (2, 15.5), (4, 14.25), (6, 16.0)])
+def test_column_access_is_the_slowest_change_on_either_row(tmp_path, slow_slot, slow_ns):
+    # slot 1 is row 0 rising after row 15, slot 2 row 15 falling after row 0, in both orders
+    delays = [11.0, 12.0, 12.5, 13.0, 11.5, 12.0, 10.5]
+    delays[slow_slot] = slow_ns
+    write_record(tmp_path, column_record(1.2, COLUMN_BITS, delays))
+    assert figures(run_post("bit_column_post", tmp_path, 1.2))["t_access_ns"] == pytest.approx(slow_ns, abs=1e-3)
+
+
+def test_column_needs_its_rows_in_the_bench_order(tmp_path):
+    write_record(tmp_path, column_record(0.9, COLUMN_BITS, [12.0] * 7, rows=(0, 15, 0, 15, 0, 15, 0)))
+    assert_fails(run_post("bit_column_post", tmp_path, 0.9), "not the bench's")
+
+
+def test_column_needs_every_read(tmp_path):
+    write_record(tmp_path, column_record(0.9, COLUMN_BITS[:6], [12.0] * 6, rows=COLUMN_ROWS[:6]))
+    assert_fails(run_post("bit_column_post", tmp_path, 0.9), "not the bench's")
+
+
+def test_column_needs_its_file(tmp_path):
+    assert_fails(run_post("bit_column_post", tmp_path, 0.9), "no such file")
+
+
+@pytest.mark.parametrize("column", ["v(wl0)", "v(wl15)", "v(dout)"])
+def test_column_needs_every_column(tmp_path, column):
+    record = column_record(0.9, COLUMN_BITS, [12.0] * 7)
+    del record["bit_column.txt"][column]
+    write_record(tmp_path, record)
+    assert_fails(run_post("bit_column_post", tmp_path, 0.9), column)
+
+
+@pytest.mark.parametrize("how, message", GARBLES)
+def test_column_rejects_garbled_file(tmp_path, how, message):
+    write_record(tmp_path, column_record(0.9, COLUMN_BITS, [12.0] * 7))
+    garble(tmp_path / "bit_column.txt", how)
+    assert_fails(run_post("bit_column_post", tmp_path, 0.9), message)
+
+
+def test_column_rejects_undecided_dout(tmp_path):
+    record = column_record(0.9, COLUMN_BITS, [12.0] * 7)
+    columns = record["bit_column.txt"]
+    columns["v(dout)"][(columns["time"] > 63 * NS) & (columns["time"] < 66 * NS)] = 0.45
+    write_record(tmp_path, record)
+    assert_fails(run_post("bit_column_post", tmp_path, 0.9), "undecided")
+
+
+def test_column_needs_vdd(tmp_path):
+    write_record(tmp_path, column_record(0.9, COLUMN_BITS, [12.0] * 7))
+    assert_fails(run_post("bit_column_post", tmp_path, None), "SIGNOFF_VDD")
