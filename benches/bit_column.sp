@@ -29,7 +29,7 @@ xbsae sae saex vdd 0 sg13g2_buf_2
 * ROWS
 * Row 15 reads in slots 0, 2, 4 and 6 and row 0 in slots 1, 3 and 5, each through its driver, and
 * each row edge drops one row as it raises the other, as the sequencer does. The other gates are
-* at vss, as an idle driver holds them.
+* held at vss through 90 ohm, an idle driver's output at slow, 0.9 V, -40 C, where it is weakest.
 vwl15 wl15x 0 dc 0 pwl(0 0 'lead+20n' 0 'lead+20n+edge' {vdd} 'lead+40n' {vdd} 'lead+40n+edge' 0
 + 'lead+60n' 0 'lead+60n+edge' {vdd} 'lead+80n' {vdd} 'lead+80n+edge' 0
 + 'lead+100n' 0 'lead+100n+edge' {vdd} 'lead+120n' {vdd} 'lead+120n+edge' 0
@@ -41,20 +41,20 @@ xbwl0 wl0 wl0x vdd 0 sg13g2_buf_2
 xbwl15 wl15 wl15x vdd 0 sg13g2_buf_2
 xdriver0 wl0 mode rd g0 vwl vdd 0 row_driver
 xdriver15 wl15 mode rd g15 vwl vdd 0 row_driver
-vg1 g1 0 0
-vg2 g2 0 0
-vg3 g3 0 0
-vg4 g4 0 0
-vg5 g5 0 0
-vg6 g6 0 0
-vg7 g7 0 0
-vg8 g8 0 0
-vg9 g9 0 0
-vg10 g10 0 0
-vg11 g11 0 0
-vg12 g12 0 0
-vg13 g13 0 0
-vg14 g14 0 0
+rg1 g1 0 90
+rg2 g2 0 90
+rg3 g3 0 90
+rg4 g4 0 90
+rg5 g5 0 90
+rg6 g6 0 90
+rg7 g7 0 90
+rg8 g8 0 90
+rg9 g9 0 90
+rg10 g10 0 90
+rg11 g11 0 90
+rg12 g12 0 90
+rg13 g13 0 90
+rg14 g14 0 90
 
 * BENCH FUSES
 * Each read fuse takes its next value halfway through a slot of the other row, while its own bit
