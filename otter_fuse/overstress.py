@@ -167,7 +167,7 @@ def read_cells(paths):
 
 @dataclass(frozen=True)
 class Device:
-    name: str               # instance path, as xip.xcolumn.xmb0
+    name: str               # instance path, as xip.xcolumn.xbits.xmb0
     model: str              # kit subckt, as sg13_hv_nmos
     nodes: tuple            # d, g, s, b as ngspice names them, "0" for ground
     holders: tuple = ()     # subckts from the top down that hold the device

@@ -136,7 +136,8 @@ and keep estimated wire loads in their cells.
 
 | file | contents |
 |---|---|
-| cells/fuse_column.spice | 16 bench-model fuses (rfuse0 to rfuse15) on 200u/0.45u hv bit devices |
+| cells/fuse_column.spice | 16 bench-model fuses (rfuse0 to rfuse15) between bf and each drain of one bit_column, with the column's estimated wire loads |
+| cells/bit_column.spice | the sixteen 200u/0.45u hv bit devices as drawn, with the fuse line bf as a port that no device touches |
 | cells/row_driver.spice | one row's driver: VDD-domain read edges, a level shifter for program |
 | cells/wl_supply.spice | the wordline supply vwl, from VDD in read and vprog in program |
 | cells/prog_header.spice | the 16-fuse IP's program header: header_reference, one header_output onto bf, and the fuse line's hold |
@@ -156,6 +157,7 @@ and keep estimated wire loads in their cells.
 | cells/array_row_driver.spice | the array's row driver, row_driver's structure sized for sixteen bit-device gates and the 20 ns row cycle |
 | cells/otter_fuse_array.spice | the 256-bit array: the core, seventeen selects, sixteen columns and drivers, wl_supply, the idle header and the sequencer |
 | layout/sense_core.py, layout/plot.py | the drawing of the sense core and its picture |
+| layout/bit_column.py | the drawing of the bit column and its drawn resistance at wcs |
 | rtl/otter_fuse_seq.sv | the 16-fuse sequencer: read walk and shadow register |
 | rtl/otter_fuse_array_seq.sv | the array's sequencer: row-by-row walk, row-gated shadow register of 256 bits; otter_fuse_array_seq_cosim.sv is its top for co-simulation |
 | rtl/otter_fuse_program.sv, rtl/otter_fuse_strobe.sv, rtl/otter_fuse_clock_gate.sv | what both sequencers share: reset synchroniser, program request and sequence, strobe gate, clock gate |
