@@ -132,7 +132,8 @@ def parse_cells(text, source="<text>"):
                 raise MeasureError(f"{line.where}: .ends {closing[0]} closes .subckt {current.name}")
             cells[current.name] = current
             current = None
-        elif word in (".param", ".model", ".func") or (word == ".end" and current is None):
+        elif word in (".param", ".model", ".func") or (word in (".end", ".include") and current is None):
+            # the callers name every file that an .include brings in
             continue
         elif word.startswith("."):
             raise MeasureError(f"{line.where}: {word} is not read here: {line.text!r}")
@@ -166,7 +167,7 @@ def read_cells(paths):
 
 @dataclass(frozen=True)
 class Device:
-    name: str               # instance path, as xip.xcolumn.xmb0
+    name: str               # instance path, as xip.xcolumn.xbits.xmb0
     model: str              # kit subckt, as sg13_hv_nmos
     nodes: tuple            # d, g, s, b as ngspice names them, "0" for ground
     holders: tuple = ()     # subckts from the top down that hold the device
