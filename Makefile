@@ -14,6 +14,7 @@ export PATH := $(VENV_BIN):$(PATH)
 PYTHON = $(VENV_BIN)/python3
 CONFIG = signoff/otter_fuse.toml
 CORE_NETLIST = build/layout/sense_core_merged.spice
+SWITCH_NETLIST = build/layout/column_switch_merged.spice
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 CORNER ?= tt
@@ -25,7 +26,7 @@ FLOW_NETLIST ?= build/flow/otter_fuse_seq.final.v
 .PHONY: all check test logic-bench logic-test reset-test array-logic-test tables size sequencer sim mc access supply signoff
 .PHONY: layout layout-plot flow model model-dc datasheet threshold gates program clean
 
-all: tables sequencer $(CORE_NETLIST)
+all: tables sequencer $(CORE_NETLIST) $(SWITCH_NETLIST)
 
 # The benches simulate the drawn core's extraction with its fingers merged
 sim mc access supply: $(CORE_NETLIST)
@@ -211,6 +212,20 @@ layout: $(CORE_NETLIST)
 
 layout-plot: build/layout/sense_core.gds
 	$(PYTHON) layout/plot.py $< doc/plots/layout.png
+
+# COLUMN SWITCH
+# Drawn and extracted as the core is, its 20 fingers merged into the schematic's one device
+
+build/layout/column_switch.gds: layout/column_switch.py layout/sense_core.py cells/column_switch.spice
+	$(PYTHON) layout/column_switch.py
+
+$(SWITCH_NETLIST): build/layout/column_switch.gds otter_fuse/fingers.py
+	signoff extract -D switch_netlist= signoff/column_switch.toml column_switch --to build/layout/magic \
+	    --out build/layout/extract_switch
+	$(PYTHON) -m otter_fuse.fingers build/layout/magic/column_switch.spice $@
+
+.PHONY: column-switch
+column-switch: $(SWITCH_NETLIST) $(CORE_NETLIST)
 
 # MODEL
 # Inside signoff the block runs take its corner; outside, make model asks signoff for one.

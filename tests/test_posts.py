@@ -1013,3 +1013,131 @@ def test_core_rejects_undecided_dout(tmp_path):
 def test_core_needs_vdd(tmp_path):
     write_record(tmp_path, core_record(0.9, CORE_BITS, [14.0] * 5))
     assert_fails(run_post("core_post", tmp_path, None), "SIGNOFF_VDD")
+
+
+# SWITCH BENCH
+# Rows 0 to 4 read from 40 ns as in the core bench, then ren falls at 160 ns and the pulse runs
+# from 240 to 340 ns, with bf at 2.5 V on the 300 ohm fuse and at vprog once it opens at 290 ns.
+# bl rests at 3 mV, and each case adds its own bumps.
+
+SWITCH_BITS = (1, 0, 1, 1, 0)
+SWITCH_PULSE_NS = (240.0, 340.0)
+
+
+def switch_record(vdd, vprog, bits=SWITCH_BITS, bumps=(), bf_top=None):
+    t = timebase(400.0)
+    columns = {"time": t * NS}
+    for row in range(5):
+        start = CORE_FIRST_NS + row * PERIOD_NS
+        columns[f"v(wl{row})"] = pulse(t, start, start + PERIOD_NS, vdd)
+    columns["v(wl1)"] += pulse(t, 200.0, 340.0, vdd)
+    columns["v(dout)"] = steps(t, bits, CORE_FIRST_NS, [14.0] * 5, vdd)
+    columns["v(ren)"] = pulse(t, 20.0, 160.0, vdd)
+    columns["v(pulse)"] = pulse(t, *SWITCH_PULSE_NS, vdd)
+    top = vprog if bf_top is None else bf_top
+    columns["v(bl)"] = 0.003 + pulse(t, 20.0, 160.0, 0.04)
+    for start, stop, height in bumps:
+        columns["v(bl)"] += pulse(t, start, stop, height)
+    columns["v(bf)"] = pwl(t, [(240.0, 0.0), (245.0, 2.5), (290.0, 2.5), (292.0, top), (340.0, top), (390.0, 0.0)])
+    columns["v(g1)"] = pulse(t, 200.0, 360.0, vprog)
+    return {"switch.txt": columns}
+
+
+def run_switch(folder, vdd=0.9, vprog=3.0):
+    extra = {} if vprog is None else {"SIGNOFF_VPROG": str(vprog)}
+    return run_post("switch_post", folder, vdd, extra=extra)
+
+
+def test_switch_known_answer(tmp_path):
+    write_record(tmp_path, switch_record(0.9, 3.0, bumps=[(260.0, 270.0, 0.05)]))
+    found = figures(run_switch(tmp_path))
+    assert list(found) == ["errors", "misreads", "bl_windows", "bl_peak_mv", "bf_peak_v", "t_access_ns"]
+    assert found["errors"] == 0
+    assert found["bl_peak_mv"] == pytest.approx(53.0, abs=1e-3)
+    assert found["bf_peak_v"] == pytest.approx(3.0, abs=1e-6)
+    assert found["t_access_ns"] == pytest.approx(14.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("bits, misreads", [((0, 0, 1, 1, 0), 1), ((1, 1, 0, 0, 1), 4), ((1, 0, 1, 0, 0), 1)])
+def test_switch_counts_misreads(tmp_path, bits, misreads):
+    write_record(tmp_path, switch_record(1.2, 3.3, bits=bits))
+    found = figures(run_switch(tmp_path, 1.2, 3.3))
+    assert found["misreads"] == misreads
+    assert found["errors"] == misreads
+
+
+# Windows of 10 ns from the pulse's rise at 240 ns: a bump inside one counts once, one across
+# a boundary twice, one under 0.1 V or outside the pulse never.
+@pytest.mark.parametrize(
+    "bumps, windows",
+    [
+        ([(252.0, 257.0, 0.2)], 1),
+        ([(255.0, 265.0, 0.2)], 2),
+        ([(252.0, 257.0, 0.09)], 0),
+        ([(252.0, 257.0, 0.2), (301.0, 325.0, 0.3)], 4),
+        ([(100.0, 110.0, 0.3), (350.0, 360.0, 0.3)], 0),
+        ([(235.0, 238.0, 0.3)], 0),
+    ],
+)
+def test_switch_counts_windows_over_bl_limit(tmp_path, bumps, windows):
+    write_record(tmp_path, switch_record(0.9, 3.0, bumps=bumps))
+    found = figures(run_switch(tmp_path))
+    assert found["bl_windows"] == windows
+    assert found["errors"] == windows
+
+
+@pytest.mark.parametrize("first, second", [(0.07, 0.12), (0.12, 0.07)])
+def test_switch_bl_peak_is_the_highest_bump(tmp_path, first, second):
+    write_record(tmp_path, switch_record(0.9, 3.0, bumps=[(250.0, 255.0, first), (310.0, 315.0, second)]))
+    found = figures(run_switch(tmp_path))
+    assert found["bl_peak_mv"] == pytest.approx(123.0, abs=1e-3)
+    assert found["bl_windows"] == 1
+
+
+def test_switch_errors_add_misreads_and_windows(tmp_path):
+    write_record(tmp_path, switch_record(0.9, 3.0, bits=(0, 0, 1, 1, 0), bumps=[(252.0, 257.0, 0.2)]))
+    assert figures(run_switch(tmp_path))["errors"] == 2
+
+
+def test_switch_needs_the_header_to_drive_bf(tmp_path):
+    write_record(tmp_path, switch_record(0.9, 3.6, bf_top=3.0))
+    assert_fails(run_switch(tmp_path, 0.9, 3.6), "bf reached only")
+
+
+def test_switch_needs_ren_low_in_the_pulse(tmp_path):
+    record = switch_record(0.9, 3.0)
+    columns = record["switch.txt"]
+    columns["v(ren)"] += pulse(columns["time"] / NS, 300.0, 310.0, 0.9)
+    write_record(tmp_path, record)
+    assert_fails(run_switch(tmp_path), "ren is not low")
+
+
+def test_switch_needs_a_pulse(tmp_path):
+    record = switch_record(0.9, 3.0)
+    record["switch.txt"]["v(pulse)"][:] = 0.0
+    write_record(tmp_path, record)
+    assert_fails(run_switch(tmp_path), "no rise crossing")
+
+
+def test_switch_needs_its_file(tmp_path):
+    assert_fails(run_switch(tmp_path), "no such file")
+
+
+@pytest.mark.parametrize("column", ["v(wl0)", "v(dout)", "v(ren)", "v(pulse)", "v(bl)", "v(bf)"])
+def test_switch_needs_every_column(tmp_path, column):
+    record = switch_record(0.9, 3.0)
+    del record["switch.txt"][column]
+    write_record(tmp_path, record)
+    assert_fails(run_switch(tmp_path), column)
+
+
+@pytest.mark.parametrize("how, message", GARBLES)
+def test_switch_rejects_garbled_file(tmp_path, how, message):
+    write_record(tmp_path, switch_record(0.9, 3.0))
+    garble(tmp_path / "switch.txt", how)
+    assert_fails(run_switch(tmp_path), message)
+
+
+def test_switch_needs_vprog(tmp_path):
+    write_record(tmp_path, switch_record(0.9, 3.0))
+    assert_fails(run_switch(tmp_path, 0.9, None), "SIGNOFF_VPROG")
