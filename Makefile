@@ -15,6 +15,7 @@ PYTHON = $(VENV_BIN)/python3
 CONFIG = signoff/otter_fuse.toml
 CORE_NETLIST = build/layout/sense_core_merged.spice
 SWITCH_NETLIST = build/layout/column_switch_merged.spice
+SELECT_NETLIST = build/layout/column_select_merged.spice
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 CORNER ?= tt
@@ -26,7 +27,7 @@ FLOW_NETLIST ?= build/flow/otter_fuse_seq.final.v
 .PHONY: all check test logic-bench logic-test reset-test array-logic-test tables size sequencer sim mc access supply signoff
 .PHONY: layout layout-plot flow model model-dc datasheet threshold gates program clean
 
-all: tables sequencer $(CORE_NETLIST) $(SWITCH_NETLIST)
+all: tables sequencer $(CORE_NETLIST) $(SWITCH_NETLIST) $(SELECT_NETLIST)
 
 # The benches simulate the drawn core's extraction with its fingers merged
 sim mc access supply: $(CORE_NETLIST)
@@ -226,6 +227,22 @@ $(SWITCH_NETLIST): build/layout/column_switch.gds otter_fuse/fingers.py
 
 .PHONY: column-switch
 column-switch: $(SWITCH_NETLIST) $(CORE_NETLIST)
+
+# COLUMN SELECT
+# The switch's drawing goes in as a subcell, and the lv driver is drawn from the drawn cell's
+# schematic, which has no estimated wire loads.
+
+build/layout/column_select.gds: layout/column_select.py layout/column_switch.py layout/sense_core.py \
+	cells/column_select_drawn.spice build/layout/column_switch.gds
+	$(PYTHON) layout/column_select.py
+
+$(SELECT_NETLIST): build/layout/column_select.gds otter_fuse/fingers.py
+	signoff extract -D select_netlist= signoff/column_select.toml column_select --to build/layout/magic \
+	    --out build/layout/extract_select
+	$(PYTHON) -m otter_fuse.fingers build/layout/magic/column_select.spice $@
+
+.PHONY: column-select
+column-select: $(SELECT_NETLIST)
 
 # MODEL
 # Inside signoff the block runs take its corner; outside, make model asks signoff for one.

@@ -27,7 +27,7 @@ RING_WIDTH = 0.36
 # SIZES
 
 def cell_sizes(name, folder=ROOT / "cells"):
-    """Sizes of every device line of a cell, by instance name, with its model."""
+    """Sizes of every device line of a cell, by instance name, with its model and nets."""
     sizes = {}
     for line in (Path(folder) / f"{name}.spice").read_text().splitlines():
         fields = line.split(";")[0].split()
@@ -41,6 +41,7 @@ def cell_sizes(name, folder=ROOT / "cells"):
             raise ValueError(f"{name}: {fields[0]} names no kit device")
         sizes[fields[0].lower()] = {key: number(value) for key, value in values.items()}
         sizes[fields[0].lower()]["model"] = model
+        sizes[fields[0].lower()]["nets"] = tuple(f.lower() for f in fields[1:fields.index(model)])
     if not sizes:
         raise ValueError(f"cells/{name}.spice holds no device with sizes")
     return sizes

@@ -1141,3 +1141,80 @@ def test_switch_rejects_garbled_file(tmp_path, how, message):
 def test_switch_needs_vprog(tmp_path):
     write_record(tmp_path, switch_record(0.9, 3.0))
     assert_fails(run_switch(tmp_path, 0.9, None), "SIGNOFF_VPROG")
+
+
+# SELECT BENCH
+# Column 0's gate rises at 31 ns, column 1 takes over on the edge at 50 ns and hands back on the
+# edge at 70 ns; each case sets when each gate passes 0.3 V around the two handovers. Gates swing
+# to their top with 1 ns edges, placed so that they pass 0.3 V at the times given.
+
+def gate(t, rises, falls, top):
+    wave = np.zeros_like(t)
+    for rise in rises:
+        start = rise - 0.3 / top
+        wave += pwl(t, [(start, 0.0), (start + 1.0, top)])
+    for fall in falls:
+        start = fall - (top - 0.3) / top
+        wave -= pwl(t, [(start, 0.0), (start + 1.0, top)])
+    return wave
+
+
+def select_record(vdd, forward_ns, back_ns, top=None):
+    t = timebase(80.0)
+    high = vdd if top is None else top
+    first = gate(t, [31.0, 70.5 + back_ns], [50.5], high)
+    second = gate(t, [50.5 + forward_ns], [70.5], high)
+    return {"select.txt": {"time": t * NS, "v(col0)": pulse(t, 30.0, 50.0, vdd), "v(col1)": pulse(t, 50.0, 70.0, vdd),
+                           "v(xsel0.cs)": first, "v(xsel1.cs)": second}}
+
+
+@pytest.mark.parametrize("forward, back", [(0.4, 0.9), (0.9, 0.4), (0.6, 0.6)])
+def test_select_gap_is_the_shorter_handover(tmp_path, forward, back):
+    write_record(tmp_path, select_record(1.2, forward, back))
+    found = figures(run_post("select_post", tmp_path, 1.2))
+    assert list(found) == ["gap_ns", "gap_forward_ns", "gap_back_ns"]
+    assert found["gap_forward_ns"] == pytest.approx(forward, abs=1e-3)
+    assert found["gap_back_ns"] == pytest.approx(back, abs=1e-3)
+    assert found["gap_ns"] == pytest.approx(min(forward, back), abs=1e-3)
+
+
+def test_select_gap_is_negative_where_the_selects_overlap(tmp_path):
+    write_record(tmp_path, select_record(0.9, -0.5, 0.7))
+    assert figures(run_post("select_post", tmp_path, 0.9))["gap_ns"] == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_select_needs_each_gate_on(tmp_path):
+    write_record(tmp_path, select_record(1.2, 0.4, 0.4, top=0.9))
+    assert_fails(run_post("select_post", tmp_path, 1.2), "stays under")
+
+
+def test_select_needs_the_handover_back(tmp_path):
+    record = select_record(0.9, 0.4, 0.4)
+    columns = record["select.txt"]
+    columns["v(xsel0.cs)"] = gate(columns["time"] / NS, [31.0], [50.5], 0.9)
+    write_record(tmp_path, record)
+    assert_fails(run_post("select_post", tmp_path, 0.9), "no rise crossing")
+
+
+def test_select_needs_its_file(tmp_path):
+    assert_fails(run_post("select_post", tmp_path, 0.9), "no such file")
+
+
+@pytest.mark.parametrize("column", ["v(xsel0.cs)", "v(xsel1.cs)"])
+def test_select_needs_every_column(tmp_path, column):
+    record = select_record(0.9, 0.4, 0.4)
+    del record["select.txt"][column]
+    write_record(tmp_path, record)
+    assert_fails(run_post("select_post", tmp_path, 0.9), column)
+
+
+@pytest.mark.parametrize("how, message", GARBLES)
+def test_select_rejects_garbled_file(tmp_path, how, message):
+    write_record(tmp_path, select_record(0.9, 0.4, 0.4))
+    garble(tmp_path / "select.txt", how)
+    assert_fails(run_post("select_post", tmp_path, 0.9), message)
+
+
+def test_select_needs_vdd(tmp_path):
+    write_record(tmp_path, select_record(0.9, 0.4, 0.4))
+    assert_fails(run_post("select_post", tmp_path, None), "SIGNOFF_VDD")
