@@ -233,7 +233,7 @@ column-switch: $(SWITCH_NETLIST) $(CORE_NETLIST)
 # schematic, which has no estimated wire loads.
 
 build/layout/column_select.gds: layout/column_select.py layout/column_switch.py layout/sense_core.py \
-	cells/column_select_drawn.spice build/layout/column_switch.gds
+	cells/drawn/column_select.spice build/layout/column_switch.gds
 	$(PYTHON) layout/column_select.py
 
 $(SELECT_NETLIST): build/layout/column_select.gds otter_fuse/fingers.py

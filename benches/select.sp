@@ -1,6 +1,6 @@
 otter-fuse column select bench: two drawn selects on one bitline, col handed from one to the other and back
 
-.include cells/column_select_drawn.spice
+.include cells/drawn/column_select.spice
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -46,6 +46,10 @@ cbf bf vss 40f
 cf0 f0 vss 3f
 cfidle fidle vss 45f
 .ends select_column
+
+* DECISION STEP
+.include benches/decision_step.spice
+xstep xcore.outp xcore.outn xcore.xlatch_q xcore.xlatch_qb decision_step
 
 .control
 set wr_singlescale

@@ -11,7 +11,7 @@ from sense_core import (  # noqa: E402
     BUILD, METAL1, METAL2, METAL3, METAL4, NWELL, ROOT, Drawing, Mos, ntap, pcell_kind, ptap, snap,
 )
 
-SCHEMATIC = "column_select_drawn"
+DRAWN = ROOT / "cells" / "drawn"       # the drawn cell's schematic, without wire-load estimates
 SWITCH_GDS = BUILD / "column_switch.gds"
 
 # FLOORPLAN
@@ -122,10 +122,10 @@ class Driver:
 
 # TOP
 
-def draw(path, folder=ROOT / "cells"):
-    sizes = cell_sizes(SCHEMATIC, folder)
+def draw(path, folder=DRAWN, switch_gds=SWITCH_GDS):
+    sizes = cell_sizes("column_select", folder)
     drawing = Drawing("column_select")
-    switch, summary = switch_cell()
+    switch, summary = switch_cell(switch_gds)
     drawing.cell.add(gdstk.Reference(switch, (0, 0)))
     ring = summary["box"]
 
