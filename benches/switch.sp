@@ -10,8 +10,8 @@ rib ibias 0 1meg
 
 * SEQUENCE
 * The read frame of benches/strobes.spice, ren rising at lead and rows 0 to 4 for a cycle each
-* from lead + 20 ns, then the program sequence with ren low: vsel at 180 ns, row 1 at 220 ns and
-* the pulse from 240 to 340 ns, the row off at 360 ns and vsel at 380 ns. The fuse of row 1
+* from lead + 20 ns, then the program sequence with ren low: vsel at 180 ns, row 1 at 200 ns, the
+* pulse from 240 to 340 ns, the row off at 360 ns and vsel at 380 ns. The fuse of row 1
 * opens at 290 ns, after which the header drives bf up to vprog. benches/switch_post.py reads
 * the pulse's times from its trace.
 .param lead=20n high=10n edge=100p
@@ -23,7 +23,7 @@ vsae saex 0 dc 0 pwl(0 0 'lead+20n+high' 0 'lead+20n+high+edge' {vdd} 'lead+40n'
 + 'lead+100n+high' 0 'lead+100n+high+edge' {vdd} 'lead+120n' {vdd} 'lead+120n+edge' 0)
 vwl0 wl0x 0 dc 0 pwl(0 0 'lead+20n' 0 'lead+20n+edge' {vdd} 'lead+40n' {vdd} 'lead+40n+edge' 0)
 vwl1 wl1x 0 dc 0 pwl(0 0 'lead+40n' 0 'lead+40n+edge' {vdd} 'lead+60n' {vdd} 'lead+60n+edge' 0
-+ 200n 0 '200n+edge' {vdd} 340n {vdd} '340n+edge' 0)
++ 200n 0 '200n+edge' {vdd} 360n {vdd} '360n+edge' 0)
 vwl2 wl2x 0 dc 0 pwl(0 0 'lead+60n' 0 'lead+60n+edge' {vdd} 'lead+80n' {vdd} 'lead+80n+edge' 0)
 vwl3 wl3x 0 dc 0 pwl(0 0 'lead+80n' 0 'lead+80n+edge' {vdd} 'lead+100n' {vdd} 'lead+100n+edge' 0)
 vwl4 wl4x 0 dc 0 pwl(0 0 'lead+100n' 0 'lead+100n+edge' {vdd} 'lead+120n' {vdd} 'lead+120n+edge' 0)

@@ -18,7 +18,7 @@ SWITCH_GDS = BUILD / "column_switch.gds"
 # The column switch's drawing sits at the bottom as a subcell. Its substrate ring's top edge
 # carries the lv driver's vss rail, with the driver's NMOS row on it, a channel of Metal3 tracks
 # over that row, and the PMOS row in its own NWell under the vdd rail. The lv devices stand
-# 1.7 um and more from the switch's thick-oxide marker and the NWell over 8 um from the switch's
+# 2.3 um and more from the switch's thick-oxide marker and the NWell over 12 um from the switch's
 # diffusion, both well past the kit's spacings (TGO.b, NW.d1).
 RAIL = 0.6                   # height of the vss and vdd rails
 ROW_GAP = 0.8                # rail to the NMOS row
