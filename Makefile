@@ -16,6 +16,7 @@ CONFIG = signoff/otter_fuse.toml
 CORE_NETLIST = build/layout/sense_core_merged.spice
 SWITCH_NETLIST = build/layout/column_switch_merged.spice
 SELECT_NETLIST = build/layout/column_select_merged.spice
+COLUMN_NETLIST = build/layout/bit_column_merged.spice
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 CORNER ?= tt
@@ -27,7 +28,7 @@ FLOW_NETLIST ?= build/flow/otter_fuse_seq.final.v
 .PHONY: all check test logic-bench logic-test reset-test array-logic-test tables size sequencer sim mc access supply signoff
 .PHONY: layout layout-plot flow model model-dc datasheet threshold gates program clean
 
-all: tables sequencer $(CORE_NETLIST) $(SWITCH_NETLIST) $(SELECT_NETLIST)
+all: tables sequencer $(CORE_NETLIST) $(SWITCH_NETLIST) $(SELECT_NETLIST) $(COLUMN_NETLIST)
 
 # The benches simulate the drawn core's extraction with its fingers merged
 sim mc access supply: $(CORE_NETLIST)
@@ -218,8 +219,6 @@ layout-plot: build/layout/sense_core.gds
 # The layout script writes the drawn resistance beside the GDS as a ladder that the column's
 # bench reads. The merge takes the schematic's order and names, so that the extracted bit
 # devices draw their mismatch as the schematic's do.
-COLUMN_NETLIST = build/layout/bit_column_merged.spice
-
 build/layout/bit_column.gds: layout/bit_column.py layout/sense_core.py cells/bit_column.spice
 	$(PYTHON) layout/bit_column.py
 

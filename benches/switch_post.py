@@ -5,8 +5,8 @@ import sys
 from otter_fuse import measure
 from otter_fuse.figures import MeasureError
 
-ROWS = 5
-EXPECTED = (1, 0, 1, 1, 0)      # 1 kohm, 300 ohm, 1 kohm, open, 300 ohm
+ROWS = 4
+EXPECTED = (1, 0, 1, 1)         # 1 kohm, 300 ohm, 1 kohm, open
 BL_LIMIT = 0.1                  # V
 WINDOW = 10e-9
 DRIVEN = 0.9                    # bf must reach this share of vprog in the pulse

@@ -1099,18 +1099,18 @@ def test_column_needs_vdd(tmp_path):
 # from 240 to 340 ns, with bf at 2.5 V on the 300 ohm fuse and at vprog once it opens at 290 ns.
 # bl rests at 3 mV, and each case adds its own bumps.
 
-SWITCH_BITS = (1, 0, 1, 1, 0)
+SWITCH_BITS = (1, 0, 1, 1)
 SWITCH_PULSE_NS = (240.0, 340.0)
 
 
 def switch_record(vdd, vprog, bits=SWITCH_BITS, bumps=(), bf_top=None):
     t = timebase(400.0)
     columns = {"time": t * NS}
-    for row in range(5):
+    for row in range(4):
         start = CORE_FIRST_NS + row * PERIOD_NS
         columns[f"v(wl{row})"] = pulse(t, start, start + PERIOD_NS, vdd)
     columns["v(wl1)"] += pulse(t, 200.0, 340.0, vdd)
-    columns["v(dout)"] = steps(t, bits, CORE_FIRST_NS, [14.0] * 5, vdd)
+    columns["v(dout)"] = steps(t, bits, CORE_FIRST_NS, [14.0] * 4, vdd)
     columns["v(ren)"] = pulse(t, 20.0, 160.0, vdd)
     columns["v(pulse)"] = pulse(t, *SWITCH_PULSE_NS, vdd)
     top = vprog if bf_top is None else bf_top
@@ -1137,7 +1137,7 @@ def test_switch_known_answer(tmp_path):
     assert found["t_access_ns"] == pytest.approx(14.0, abs=1e-3)
 
 
-@pytest.mark.parametrize("bits, misreads", [((0, 0, 1, 1, 0), 1), ((1, 1, 0, 0, 1), 4), ((1, 0, 1, 0, 0), 1)])
+@pytest.mark.parametrize("bits, misreads", [((0, 0, 1, 1), 1), ((1, 1, 0, 0), 3), ((1, 0, 1, 0), 1)])
 def test_switch_counts_misreads(tmp_path, bits, misreads):
     write_record(tmp_path, switch_record(1.2, 3.3, bits=bits))
     found = figures(run_switch(tmp_path, 1.2, 3.3))
@@ -1174,7 +1174,7 @@ def test_switch_bl_peak_is_the_highest_bump(tmp_path, first, second):
 
 
 def test_switch_errors_add_misreads_and_windows(tmp_path):
-    write_record(tmp_path, switch_record(0.9, 3.0, bits=(0, 0, 1, 1, 0), bumps=[(252.0, 257.0, 0.2)]))
+    write_record(tmp_path, switch_record(0.9, 3.0, bits=(0, 0, 1, 1), bumps=[(252.0, 257.0, 0.2)]))
     assert figures(run_switch(tmp_path))["errors"] == 2
 
 
