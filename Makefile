@@ -212,6 +212,24 @@ layout: $(CORE_NETLIST)
 layout-plot: build/layout/sense_core.gds
 	$(PYTHON) layout/plot.py $< doc/plots/layout.png
 
+# COLUMN CELLS
+# Each drawn cell's extraction goes into the benches with its fingers merged. The header output's
+# nine devices merge by their place in the row, from the map of finger x ranges that its layout
+# script writes beside the GDS and the device places in Magic's .ext file.
+HEADER_NETLIST = build/layout/header_output_merged.spice
+
+.PHONY: header-output
+header-output: $(HEADER_NETLIST)
+
+build/layout/header_output.gds: layout/header_output.py layout/sense_core.py cells/header_output.spice
+	$(PYTHON) layout/header_output.py
+
+$(HEADER_NETLIST): build/layout/header_output.gds otter_fuse/fingers.py
+	signoff extract -D header_netlist= signoff/header_output.toml header_output --to build/layout/magic \
+	    --out build/layout/extract
+	$(PYTHON) -m otter_fuse.fingers build/layout/magic/header_output.spice $@ \
+	    --map build/layout/header_output.fingers.json --magic build/layout/extract/cells/header_output
+
 # MODEL
 # Inside signoff the block runs take its corner; outside, make model asks signoff for one.
 # model-dc is the DC block run alone, which gives the model's trip.

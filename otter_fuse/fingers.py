@@ -1,5 +1,7 @@
 import argparse
+import json
 import re
+import shlex
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -121,8 +123,160 @@ def merge(fingers):
     return Mosfet(first.name, first.drain, first.gate, first.source, first.bulk, first.model, params)
 
 
-def merge_netlist(text, source="netlist"):
-    """The netlist with parallel fingers merged, and the lv fringe they lose as capacitors."""
+def shared_areas(merged_groups):
+    """Junction areas and perimeters of each grouped set of nets, by its reference drain net."""
+    grouped = {key: fingers for key, fingers in merged_groups.items() if key[0] == "device"}
+    classes = {}
+    for (_, name), fingers in grouped.items():
+        kinds = {finger.key() for finger in fingers}
+        if len(kinds) > 1:
+            raise NetlistError(f"{name} holds fingers of more than one size or set of nets")
+        classes.setdefault(kinds.pop(), []).extend(fingers)
+    for key in merged_groups:
+        if key in classes:
+            raise NetlistError(f"fingers on the nets of {classes[key][0].name} lie both in and out of the map")
+    shared = {}
+    for key, fingers in classes.items():
+        whole = merge(fingers)
+        width = number(whole.params["w"])
+        shared[key] = (whole.drain, width, {name: number(whole.params[name]) for name in SUMMED[1:]})
+    return shared
+
+
+def grouped_device(name, fingers, device, shared):
+    """One device of the map, named as in the schematic, with its width's share of its nets' areas."""
+    drain, width, totals = shared[fingers[0].key()]
+    share = number(device.params["w"]) / width
+    same = device.drain == drain
+    sides = {"as": "as" if same else "ad", "ad": "ad" if same else "as",
+             "ps": "ps" if same else "pd", "pd": "pd" if same else "ps"}
+    params = dict(device.params)
+    for key, total in sides.items():
+        value = totals[total] * share
+        params[key] = f"{value * 1e12:.8g}p" if key in ("as", "ad") else f"{value * 1e6:.8g}u"
+    return Mosfet(name, device.drain, device.gate, device.source, device.bulk, device.model, params)
+
+
+# PLACES
+# Magic's netlist has no positions, and ext2spice does not write the devices in the order of the
+# .ext file, so the fingers of one set of nets, which are alike in the netlist, go to the devices
+# by count: each device takes as many of them as the .ext file places in its x range.
+
+@dataclass
+class Place:
+    model: str
+    x: float
+    y: float
+    gate: str
+    sides: frozenset
+    bulk: str
+
+
+def read_places(text, source="ext"):
+    """The kit MOSFETs of a Magic .ext file, with the lower left corner of each one's channel in um."""
+    unit, places = None, []
+    for number_, line in enumerate(text.splitlines(), 1):
+        if line.startswith("scale "):
+            fields = line.split()
+            if len(fields) != 4:
+                raise NetlistError(f"{source}:{number_}: a scale line of {len(fields) - 1} values")
+            unit = float(fields[3]) * 0.01
+        elif line.startswith("device "):
+            fields = shlex.split(line)
+            if len(fields) < 7 or fields[2] not in MOSFETS:
+                continue
+            if unit is None:
+                raise NetlistError(f"{source}:{number_}: a device before the scale line")
+            rest = [field for field in fields[7:] if "=" not in field]
+            if len(rest) < 7 or (len(rest) - 4) % 3:
+                raise NetlistError(f"{source}:{number_}: {fields[2]} has {len(rest)} terminal fields")
+            places.append(Place(fields[2], int(fields[3]) * unit, int(fields[4]) * unit, rest[1],
+                                frozenset(rest[4::3]), rest[0]))
+    if unit is None:
+        raise NetlistError(f"{source} has no scale line")
+    return places
+
+
+def node_names(flat, named, source="netlist"):
+    """Magic's node names of the flat netlist against the named netlist's, device by device."""
+    def lines(text):
+        return {fields[0]: fields for fields in map(str.split, logical_lines(text))
+                if len(fields) > 5 and fields[0][0] in "Xx" and fields[5] in MOSFETS}
+
+    flat_lines, named_lines = lines(flat), lines(named)
+    if flat_lines.keys() != named_lines.keys():
+        raise NetlistError(f"{source}: the flat and the named netlist hold other devices")
+    names = {}
+    for device, fields in flat_lines.items():
+        for node, name in zip(fields[1:5], named_lines[device][1:5]):
+            if names.setdefault(node, name) != name:
+                raise NetlistError(f"{source}: node {node} is both {names[node]} and {name}")
+    return names
+
+
+def assign_groups(named, places, names, ranges, source="netlist"):
+    """Each grouped finger of the named netlist against the device whose x range holds it."""
+    for device, bounds in ranges.items():
+        if (not isinstance(bounds, list) or len(bounds) != 2
+                or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in bounds)
+                or not bounds[0] < bounds[1]):
+            raise NetlistError(f"the place of {device} is {bounds!r}, not an x range in um")
+
+    def device_at(x):
+        found = [device for device, (low, high) in ranges.items() if low <= x < high]
+        if len(found) > 1:
+            raise NetlistError(f"x = {x:.3f} um lies in the places of {' and '.join(found)}")
+        return found[0] if found else None
+
+    def nets(model, gate, sides, bulk):
+        return (model, gate, frozenset(sides), bulk)
+
+    fingers = [parse_mosfet(fields) for fields in map(str.split, logical_lines(named))
+               if len(fields) > 5 and fields[0][0] in "Xx" and fields[5] in MOSFETS]
+    if len(fingers) != len(places):
+        raise NetlistError(f"{source} holds {len(fingers)} MOSFETs and its .ext file {len(places)}")
+    counts, outside = {device: {} for device in ranges}, set()
+    for place in places:
+        try:
+            key = nets(place.model, names[place.gate], [names[side] for side in place.sides], names[place.bulk])
+        except KeyError as missing:
+            raise NetlistError(f"{source}: node {missing} of the .ext file names no net") from None
+        device = device_at(place.x)
+        if device is None:
+            outside.add(key)
+        else:
+            counts[device][key] = counts[device].get(key, 0) + 1
+
+    groups, by_nets = {}, {}
+    for finger in fingers:
+        by_nets.setdefault(nets(finger.model, finger.gate, (finger.drain, finger.source), finger.bulk), []).append(
+            finger.name)
+    empty = [device for device, found in counts.items() if not found]
+    if empty:
+        raise NetlistError(f"no finger lies in the place of {', '.join(empty)}")
+    for device, found in counts.items():
+        if len(found) > 1:
+            raise NetlistError(f"the place of {device} holds fingers on {len(found)} sets of nets")
+        key, count = next(iter(found.items()))
+        if key in outside:
+            raise NetlistError(f"fingers on the nets of {device} lie out of the map too")
+        free = by_nets.get(key, [])
+        if len(free) < count:
+            raise NetlistError(f"{source} holds {len(free)} fingers on the nets of {device}, not {count}")
+        for name in free[:count]:
+            groups[name] = device
+        by_nets[key] = free[count:]
+    return groups
+
+
+def merge_netlist(text, source="netlist", groups=None):
+    """The netlist with parallel fingers merged, and the lv fringe they lose as capacitors.
+
+    groups maps a finger's name to the device that it belongs to (assign_groups). Those fingers
+    merge by device, not by nets alone, and the fingers of one set of nets share the junction
+    areas of their nodes by width, because Magic gives a whole node's area to one finger.
+    """
+    groups = groups or {}
     lines = logical_lines(text)
     starts = [i for i, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".subckt"]
     ends = [i for i, line in enumerate(lines) if line.split()[:1] and line.split()[0].lower() == ".ends"]
@@ -130,27 +284,33 @@ def merge_netlist(text, source="netlist"):
         raise NetlistError(f"{source} holds {len(starts)} .subckt and {len(ends)} .ends lines, not one of each")
     start, end = starts[0], ends[0]
 
-    groups, order, others = {}, [], []
+    merged_groups, order, others = {}, [], []
     for line in lines[start + 1:end]:
         fields = line.split()
         if len(fields) > 5 and fields[0][0].lower() == "x" and fields[5].lower() in MOSFETS:
             device = parse_mosfet(fields)
-            key = device.key()
-            if key not in groups:
-                groups[key] = []
+            key = ("device", groups[device.name]) if device.name in groups else device.key()
+            if key not in merged_groups:
+                merged_groups[key] = []
                 order.append(key)
-            groups[key].append(device)
+            merged_groups[key].append(device)
         elif fields and fields[0][0].lower() == "x" and any(model in line.lower() for model in MOSFETS):
             raise NetlistError(f"{fields[0]} names a kit MOSFET but not as its sixth field")
         else:
             others.append(line)
-    if not groups:
+    if not merged_groups:
         raise NetlistError(f"{source} holds no kit MOSFET")
+    missing = sorted(set(groups) - {d.name for fingers in merged_groups.values() for d in fingers})
+    if missing:
+        raise NetlistError(f"{source} lacks the grouped fingers {', '.join(missing[:5])}")
+    shared = shared_areas(merged_groups)
 
     devices, fringes = [], []
     for key in order:
-        fingers = groups[key]
+        fingers = merged_groups[key]
         device = merge(fingers)
+        if key[0] == "device":
+            device = grouped_device(key[1], fingers, device, shared)
         devices.append(device.line())
         lost = sum(finger.fringe() for finger in fingers) - device.fringe()
         if lost > 0:
@@ -159,7 +319,7 @@ def merge_netlist(text, source="netlist"):
                     fringes.append((device.gate, side, lost))
 
     fringe_lines = [f"Cfringe{k} {gate} {side} {value:.6g}" for k, (gate, side, value) in enumerate(fringes)]
-    count = sum(len(fingers) for fingers in groups.values())
+    count = sum(len(fingers) for fingers in merged_groups.values())
     note = f"* {count} MOSFETs merged into {len(devices)}, with the lv fringe that merging loses as Cfringe"
     merged = lines[:start] + [note] + lines[start:start + 1] + devices + others + fringe_lines + lines[end:]
     return "\n".join(merged) + "\n", note[2:]
@@ -169,10 +329,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="merge the parallel fingers of an extracted netlist")
     parser.add_argument("extracted", type=Path)
     parser.add_argument("merged", type=Path)
+    parser.add_argument("--map", type=Path, help="JSON of each device's x range in um, from the layout script")
+    parser.add_argument("--magic", type=Path, help="the folder of Magic's flat.ext and flat.spice for the map")
     args = parser.parse_args(argv)
+    if (args.map is None) != (args.magic is None):
+        parser.error("--map and --magic go together")
     try:
-        text, note = merge_netlist(args.extracted.read_text(), str(args.extracted))
-    except (OSError, NetlistError) as problem:
+        text = args.extracted.read_text()
+        groups = None
+        if args.map:
+            ranges = json.loads(args.map.read_text())
+            ext = args.magic / "flat.ext"
+            places = read_places(ext.read_text(), str(ext))
+            names = node_names((args.magic / "flat.spice").read_text(), text, str(args.extracted))
+            groups = assign_groups(text, places, names, ranges, str(args.extracted))
+        text, note = merge_netlist(text, str(args.extracted), groups)
+    except (OSError, ValueError, NetlistError) as problem:
         print(f"fingers: {problem}", file=sys.stderr)
         return 1
     args.merged.parent.mkdir(parents=True, exist_ok=True)

@@ -208,3 +208,113 @@ def test_without_the_fringe_capacitors_the_gate_charge_is_short(kit_runs):
     for gate in ("vng", "vpg"):
         split, bare = abs(kit_runs["split"][("ac", gate)]), abs(kit_runs["bare"][("ac", gate)])
         assert 0.03 < (split - bare) / split < 0.2, gate
+
+
+# MERGE BY PLACE
+# Four fingers of one set of nets and a dummy on s, as Magic writes them, with one finger the
+# other way round and the whole area of each node on one finger. The .ext file places the
+# fingers at x = 1, 2, 3 and 4 um and the dummy at 0 um, and the map splits them between xa and
+# xb, so each device takes its count of the fingers and its width's share of the nodes' areas.
+
+NAMED = """.subckt row d g s
+X0 s g d s sg13_hv_pmos ad=12p pd=60u as=8p ps=40u w=10u l=0.6u pre_layout=0
+X1 d g s s sg13_hv_pmos ad=0 pd=0 as=0 ps=0 w=10u l=0.6u pre_layout=0
+X2 d g s s sg13_hv_pmos ad=0 pd=0 as=0 ps=0 w=10u l=0.6u pre_layout=0
+X3 d g s s sg13_hv_pmos ad=0 pd=0 as=0 ps=0 w=10u l=0.6u pre_layout=0
+X4 s s s s sg13_hv_pmos ad=0 pd=0 as=4p ps=20u w=10u l=0.6u pre_layout=0
+C0 d s 1f
+.ends row
+"""
+FLAT = NAMED.replace(".subckt row d g s", ".subckt flat").replace(" d ", " a_1_1# ").replace(" g ", " label1x ") \
+    .replace(" s ", " label2x ").replace(" s ", " label2x ").replace(".ends row", ".ends")
+PLACE = ('device msubckt sg13_hv_pmos {x} 0 {x1} 1 l=120 w=2000 "label2x" "{gate}" 240 0 "{a}" 2000 8000,400 '
+         '"label2x" 2000 0,0')
+
+
+def ext(xs=(200, 400, 600, 800), scale=True):
+    lines = ["timestamp 1", "version 8.3", "tech ihp-sg13g2"] + (["scale 1000 1 0.5"] if scale else [])
+    lines += [PLACE.format(x=x, x1=x + 1, gate="label1x", a="a_1_1#") for x in xs]
+    lines.append(PLACE.format(x=0, x1=1, gate="label2x", a="label2x"))
+    return "\n".join(lines) + "\n"
+
+
+def grouped(ranges, places=None, named=NAMED):
+    places = fingers.read_places(places or ext())
+    names = fingers.node_names(FLAT, named)
+    groups = fingers.assign_groups(named, places, names, ranges)
+    return fingers.merge_netlist(named, groups=groups)
+
+
+def test_place_lines_read_in_um():
+    places = fingers.read_places(ext())
+    assert [place.x for place in places] == pytest.approx([1.0, 2.0, 3.0, 4.0, 0.0])
+    assert places[0].gate == "label1x" and places[0].sides == {"a_1_1#", "label2x"} and places[0].bulk == "label2x"
+
+
+def test_devices_keep_their_fingers_by_place():
+    text, note = grouped({"xa": [0.5, 2.5], "xb": [2.5, 4.5]})
+    found = devices(text)
+    assert note.startswith("5 MOSFETs merged into 3")
+    for name in ("xa", "xb"):
+        nets, model, params = found[name]
+        assert sorted(nets[:3:2]) == ["d", "s"] and nets[1] == "g" and nets[3] == "s"
+        assert params["ng"] == "2" and fingers.number(params["w"]) == pytest.approx(20e-6)
+    assert [name for name in found if name.startswith("X")] == ["X4"]
+
+
+@pytest.mark.parametrize("ranges, counts", [({"xa": [0.5, 3.5], "xb": [3.5, 4.5]}, {"xa": "3", "xb": "1"}),
+                                            ({"xa": [3.5, 4.5], "xb": [0.5, 3.5]}, {"xa": "1", "xb": "3"})])
+def test_each_device_takes_its_count(ranges, counts):
+    found = devices(grouped(ranges)[0])
+    assert {name: found[name][2]["ng"] for name in counts} == counts
+
+
+def test_node_areas_are_shared_by_width():
+    # X0, the other way round, holds all of s (12 pF on its drain side) and of d (8 pF): three
+    # quarters and one quarter of each go to the two devices, on the side of their own nets
+    found = devices(grouped({"xa": [0.5, 3.5], "xb": [3.5, 4.5]})[0])
+    for name, share in (("xa", 0.75), ("xb", 0.25)):
+        nets, _, params = found[name]
+        drain_area = fingers.number(params["ad"]) if nets[0] == "d" else fingers.number(params["as"])
+        source_area = fingers.number(params["as"]) if nets[0] == "d" else fingers.number(params["ad"])
+        assert drain_area == pytest.approx(8e-12 * share)
+        assert source_area == pytest.approx(12e-12 * share)
+
+
+@pytest.mark.parametrize("ranges, places, message", [
+    ({"xa": [0.5, 2.5], "xb": [5.0, 6.0]}, None, "no finger lies in the place of xb"),
+    ({"xa": [0.5, 3.5]}, None, "lie out of the map too"),
+    ({"xa": [0.5, 2.5], "xb": [2.0, 4.5]}, None, "lies in the places of xa and xb"),
+    ({"xa": [-0.5, 4.5]}, None, "on 2 sets of nets"),
+    ({"xa": [0.5, 4.5]}, ext((200, 400, 600)), "holds 5 MOSFETs and its .ext file 4"),
+    ({"xa": [0.5, 4.5]}, ext(scale=False), "a device before the scale line"),
+    ({"xa": [0.5, 4.5]}, ext().replace('"a_1_1#"', '"a_9_9#"'), "node 'a_9_9#'"),
+])
+def test_bad_map_or_places_fail(ranges, places, message):
+    with pytest.raises(fingers.NetlistError, match=re.escape(message)):
+        grouped(ranges, places)
+
+
+def test_flat_and_named_netlists_must_agree():
+    with pytest.raises(fingers.NetlistError, match="other devices"):
+        fingers.node_names(FLAT, NAMED.replace("X3 ", "X9 "))
+    with pytest.raises(fingers.NetlistError, match="node label2x is both"):
+        fingers.node_names(FLAT, NAMED.replace("X4 s s s s", "X4 s s d s"))
+
+
+def test_command_merges_by_place(tmp_path):
+    magic = tmp_path / "magic"
+    magic.mkdir()
+    (magic / "flat.ext").write_text(ext())
+    (magic / "flat.spice").write_text(FLAT)
+    (tmp_path / "row.spice").write_text(NAMED)
+    (tmp_path / "row.json").write_text('{"xa": [0.5, 2.5], "xb": [2.5, 4.5]}')
+    command = [sys.executable, "-m", "otter_fuse.fingers", str(tmp_path / "row.spice"), str(tmp_path / "merged.spice"),
+               "--map", str(tmp_path / "row.json"), "--magic", str(magic)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert {"xa", "xb", "X4"} == set(devices((tmp_path / "merged.spice").read_text()))
+
+    (tmp_path / "row.json").write_text('{"xa": [0.5, 2.5], "xb": ')
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1 and "fingers:" in result.stderr
