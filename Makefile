@@ -230,6 +230,22 @@ $(HEADER_NETLIST): build/layout/header_output.gds otter_fuse/fingers.py
 	$(PYTHON) -m otter_fuse.fingers build/layout/magic/header_output.spice $@ \
 	    --map build/layout/header_output.fingers.json --magic build/layout/extract/cells/header_output
 
+# The column program cell places the header output's GDS whole, and its map is the output's.
+COLUMN_NETLIST = build/layout/column_program_merged.spice
+
+.PHONY: column-program
+column-program: $(COLUMN_NETLIST)
+
+build/layout/column_program.gds: layout/column_program.py layout/sense_core.py cells/column_program_drawn.spice \
+	build/layout/header_output.gds
+	$(PYTHON) layout/column_program.py
+
+$(COLUMN_NETLIST): build/layout/column_program.gds otter_fuse/fingers.py
+	signoff extract -D column_netlist= signoff/column_program.toml column_program --to build/layout/magic \
+	    --out build/layout/extract
+	$(PYTHON) -m otter_fuse.fingers build/layout/magic/column_program.spice $@ \
+	    --map build/layout/column_program.fingers.json --magic build/layout/extract/cells/column_program
+
 # MODEL
 # Inside signoff the block runs take its corner; outside, make model asks signoff for one.
 # model-dc is the DC block run alone, which gives the model's trip.

@@ -39,7 +39,7 @@ rrow1 rows1 g1 1k
 * The drawn output between the reference's mirror gate hg and the fuse line bf, with the
 * resistance of its drawn source and drain straps at wcs (its notes give the sums): its source
 * sits on the mirror diode's own vprog node, as in the IP.
-.param rsource=0.050 rdrain=0.145
+.param rsource=0.050 rdrain=0.157
 xreference pulse ren vsel ibias hg hold vwl vdd vprog 0 header_reference
 rsource vprog source {rsource}
 xoutput hg drain source header_output
