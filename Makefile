@@ -236,7 +236,7 @@ COLUMN_NETLIST = build/layout/column_program_merged.spice
 .PHONY: column-program
 column-program: $(COLUMN_NETLIST)
 
-build/layout/column_program.gds: layout/column_program.py layout/sense_core.py cells/column_program_drawn.spice \
+build/layout/column_program.gds: layout/column_program.py layout/sense_core.py cells/drawn/column_program.spice \
 	build/layout/header_output.gds
 	$(PYTHON) layout/column_program.py
 

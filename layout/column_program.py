@@ -22,7 +22,9 @@ from sense_core import (  # noqa: E402
 # track above the band, reached by Metal2 risers; bf alone drops to a track under the band
 # that runs into the output's drain bus, and the pull device's source joins the output's
 # source plates on Metal4. The level shift's rppd lie above the output as 95 um strips in
-# series, with their ends at the block.
+# series, with their ends at the block. The bf and source ports sit at the middle of the
+# output's drain bus and source plate, where the output's own ports are, so that its straps
+# are fed at their middles.
 
 HEADER_GDS = BUILD / "header_output.gds"
 BLOCK_GAP = 4.0              # output's well to the block
@@ -41,7 +43,7 @@ STRIP_RIGHT = 7.0            # rppd right heads, this far left of the block
 RISER_PITCH = 0.8
 
 
-def read_devices(path=ROOT / "cells" / "column_program_drawn.spice"):
+def read_devices(path=ROOT / "cells" / "drawn" / "column_program.spice"):
     devices = {}
     for line in Path(path).read_text().splitlines():
         fields = line.split()
@@ -230,7 +232,8 @@ def draw(path):
     right = max(high for _, high in block.ends.values())
     for net in ("pcol", "ren", "hg", "vprog", "vss", "vdd"):
         drawing.label(METAL3, net, block.ends[net][1], track_y(net))
-    drawing.label(METAL3, "bf", geometry["drain_bus"][2], BF_TRACK)
+    bus = geometry["drain_bus"]
+    drawing.label(METAL3, "bf", (bus[0] + bus[2]) / 2, (bus[1] + bus[3]) / 2)
     drawing.label(TOPMETAL1, "source", (geometry["outline"][0] + geometry["outline"][2]) / 2,
                   (geometry["plate"][1] + geometry["plate"][3]) / 2)
     write(drawing, path)

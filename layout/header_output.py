@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from sense_core import (  # noqa: E402
     BUILD, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, ROOT, THICKGATEOX, TOPMETAL1, TOPVIA1, VIA_SIZE,
-    VIA_SPACE, VIAS, Drawing, Mos, ntap, ring, snap,
+    VIA_SPACE, Drawing, Mos, ntap, ring, snap,
 )
 
 # FLOORPLAN
@@ -24,7 +24,7 @@ GATE_BAR = (0.18, 0.60)      # Metal1 gate bar, above the diffusion
 GATE_STRAP = (0.14, 0.64)    # Metal2 gate strap, above the diffusion
 RING_GAP = 0.90              # diffusion to the outer edge of the well ring
 RING_WIDTH = 0.36
-WELL_MARGIN = 0.62          # NWell round the ring, which sits in the thick-oxide marker (NW.e1)
+WELL_MARGIN = 0.62           # NWell round the ring, which sits in the thick-oxide marker (NW.e1)
 DRAIN_DROP = 1.5             # diffusion bottom to the drain bus
 DRAIN_BUS = 8.0              # Metal2, Metal3 and Metal4, for 16 mA
 TOPVIA_SIZE = 0.42
