@@ -17,6 +17,8 @@ CORE_NETLIST = build/layout/sense_core_merged.spice
 SWITCH_NETLIST = build/layout/column_switch_merged.spice
 SELECT_NETLIST = build/layout/column_select_merged.spice
 COLUMN_NETLIST = build/layout/bit_column_merged.spice
+HEADER_NETLIST = build/layout/header_output_merged.spice
+PROGRAM_NETLIST = build/layout/column_program_merged.spice
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 CORNER ?= tt
@@ -28,7 +30,8 @@ FLOW_NETLIST ?= build/flow/otter_fuse_seq.final.v
 .PHONY: all check test logic-bench logic-test reset-test array-logic-test tables size sequencer sim mc access supply signoff
 .PHONY: layout layout-plot flow model model-dc datasheet threshold gates program clean
 
-all: tables sequencer $(CORE_NETLIST) $(SWITCH_NETLIST) $(SELECT_NETLIST) $(COLUMN_NETLIST)
+all: tables sequencer $(CORE_NETLIST) $(SWITCH_NETLIST) $(SELECT_NETLIST) $(COLUMN_NETLIST) \
+	$(HEADER_NETLIST) $(PROGRAM_NETLIST)
 
 # The benches simulate the drawn core's extraction with its fingers merged
 sim mc access supply: $(CORE_NETLIST)
@@ -262,6 +265,36 @@ $(SELECT_NETLIST): build/layout/column_select.gds otter_fuse/fingers.py
 
 .PHONY: column-select
 column-select: $(SELECT_NETLIST)
+
+# COLUMN CELLS
+# Each drawn cell's extraction goes into the benches with its fingers merged. The header output's
+# nine devices merge by their place in the row, from the map of finger x ranges that its layout
+# script writes beside the GDS and the device places in Magic's .ext file.
+.PHONY: header-output
+header-output: $(HEADER_NETLIST)
+
+build/layout/header_output.gds: layout/header_output.py layout/sense_core.py cells/header_output.spice
+	$(PYTHON) layout/header_output.py
+
+$(HEADER_NETLIST): build/layout/header_output.gds otter_fuse/fingers.py
+	signoff extract -D header_netlist= signoff/header_output.toml header_output --to build/layout/magic \
+	    --out build/layout/extract_header
+	$(PYTHON) -m otter_fuse.fingers build/layout/magic/header_output.spice $@ \
+	    --map build/layout/header_output.fingers.json --magic build/layout/extract_header/cells/header_output
+
+# The column program cell places the header output's GDS whole, and its map is the output's.
+.PHONY: column-program
+column-program: $(PROGRAM_NETLIST)
+
+build/layout/column_program.gds: layout/column_program.py layout/sense_core.py cells/drawn/column_program.spice \
+	build/layout/header_output.gds
+	$(PYTHON) layout/column_program.py
+
+$(PROGRAM_NETLIST): build/layout/column_program.gds otter_fuse/fingers.py
+	signoff extract -D column_netlist= signoff/column_program.toml column_program --to build/layout/magic \
+	    --out build/layout/extract_program
+	$(PYTHON) -m otter_fuse.fingers build/layout/magic/column_program.spice $@ \
+	    --map build/layout/column_program.fingers.json --magic build/layout/extract_program/cells/column_program
 
 # MODEL
 # Inside signoff the block runs take its corner; outside, make model asks signoff for one.
