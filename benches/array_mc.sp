@@ -16,28 +16,37 @@ rib ibias 0 1meg
 vvsel vsel 0 0
 
 * CONTROL
-* The access bench's timing through kit buffers, 25 ns earlier: ren at 5 ns, row 0 at 25 ns,
+* The access bench's timing, 25 ns earlier: ren at 5 ns, row 0 at 25 ns,
 * columns 0 and 1, row 1 at 85 ns, columns 0 and 1 again. The clock is high for 9 ns (45% duty,
 * the least that the ports allow), so each strobe comes 9 ns after its select's edge. The
 * operating point already holds ren low, so the access bench's 25 ns more before ren would only
 * hold that state. The DC values set the sweep: ren, row 0 and column 0 on, park, column 1 and
 * sae off.
 .param edge=100p
+
+* SEQUENCER OUTPUTS
+* ren keeps its kit buffer (sg13g2_buf_2). sae and the column selects are the sequencer's buffers
+* held as sources through their output impedance, as in benches/strobes.spice: sae a ramp through
+* 200 ohm, and each select a 100 ps step through 1 kohm into the select's NAND, whose delay to
+* the switch's gate and the gap between two selects stay within 12 ps of the buffered deck on
+* nominal devices at slow, 0.9 V, -40 C.
+.param col_ramp=100p col_start={77.7p/(vdd-0.602)+170p}
+.param sae_ramp={41.4p/(vdd-0.624)} sae_start={50p+53.9p/(vdd-0.610)-sae_ramp/2}
 vren renx 0 dc {vdd} pwl(0 0 5n 0 '5n+edge' {vdd})
-vcol0 col0x 0 dc {vdd} pwl(0 0 45n 0 '45n+edge' {vdd} 65n {vdd} '65n+edge' 0
-+ 105n 0 '105n+edge' {vdd} 125n {vdd} '125n+edge' 0)
-vcol1 col1x 0 dc 0 pwl(0 0 65n 0 '65n+edge' {vdd} 85n {vdd} '85n+edge' 0
-+ 125n 0 '125n+edge' {vdd} 145n {vdd} '145n+edge' 0)
-vpark parkx 0 dc 0 pwl(0 0 5n 0 '5n+edge' {vdd} 45n {vdd} '45n+edge' 0 85n 0 '85n+edge' {vdd}
-+ 105n {vdd} '105n+edge' 0)
-vsae saex 0 dc 0 pwl(0 0 54n 0 '54n+edge' {vdd} 65n {vdd} '65n+edge' 0 74n 0 '74n+edge' {vdd}
-+ 85n {vdd} '85n+edge' 0 114n 0 '114n+edge' {vdd} 125n {vdd} '125n+edge' 0
-+ 134n 0 '134n+edge' {vdd} 145n {vdd} '145n+edge' 0)
+vcol0 col0x 0 dc {vdd} pwl(0 0 '45n+col_start' 0 '45n+col_start+col_ramp' {vdd} '65n+col_start' {vdd} '65n+col_start+col_ramp' 0
++ '105n+col_start' 0 '105n+col_start+col_ramp' {vdd} '125n+col_start' {vdd} '125n+col_start+col_ramp' 0)
+vcol1 col1x 0 dc 0 pwl(0 0 '65n+col_start' 0 '65n+col_start+col_ramp' {vdd} '85n+col_start' {vdd} '85n+col_start+col_ramp' 0
++ '125n+col_start' 0 '125n+col_start+col_ramp' {vdd} '145n+col_start' {vdd} '145n+col_start+col_ramp' 0)
+vpark parkx 0 dc 0 pwl(0 0 '5n+col_start' 0 '5n+col_start+col_ramp' {vdd} '45n+col_start' {vdd} '45n+col_start+col_ramp' 0 '85n+col_start' 0 '85n+col_start+col_ramp' {vdd}
++ '105n+col_start' {vdd} '105n+col_start+col_ramp' 0)
+vsae saex 0 dc 0 pwl(0 0 '54n+sae_start' 0 '54n+sae_start+sae_ramp' {vdd} '65n+sae_start' {vdd} '65n+sae_start+sae_ramp' 0 '74n+sae_start' 0 '74n+sae_start+sae_ramp' {vdd}
++ '85n+sae_start' {vdd} '85n+sae_start+sae_ramp' 0 '114n+sae_start' 0 '114n+sae_start+sae_ramp' {vdd} '125n+sae_start' {vdd} '125n+sae_start+sae_ramp' 0
++ '134n+sae_start' 0 '134n+sae_start+sae_ramp' {vdd} '145n+sae_start' {vdd} '145n+sae_start+sae_ramp' 0)
 xbren ren renx vdd 0 sg13g2_buf_2
-xbcol0 col0 col0x vdd 0 sg13g2_buf_2
-xbcol1 col1 col1x vdd 0 sg13g2_buf_2
-xbpark park parkx vdd 0 sg13g2_buf_2
-xbsae sae saex vdd 0 sg13g2_buf_2
+rbcol0 col0x col0 1k
+rbcol1 col1x col1 1k
+rbpark parkx park 1k
+rbsae saex sae 200
 
 * ROWS
 * Each row is a source through 112 ohm, the on-resistance of the array row driver's 480u output

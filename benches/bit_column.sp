@@ -19,26 +19,30 @@ vvsel vsel 0 0
 * STROBES
 * ren rises at lead, one cycle ahead of the first read, and the reads run in 20 ns slots from
 * lead + 20 ns. sae rises 9 ns after each row edge (45% duty, the least clock high time that the
-* ports allow) and falls on the next row edge, as benches/strobes.spice times them.
+* ports allow) and falls on the next row edge, as benches/strobes.spice times them. sae and the
+* rows are the sequencer's buffers held as sources through their output impedance, with the
+* delays and ramps of benches/strobes.spice; ren keeps its buffer.
 .param lead=5n high=9n edge=100p
+.param wl_ramp=100p wl_start={77.7p/(vdd-0.602)-65p}
+.param sae_ramp={41.4p/(vdd-0.624)} sae_start={50p+53.9p/(vdd-0.610)-sae_ramp/2}
 vren renx 0 dc {vdd} pwl(0 0 {lead} 0 'lead+edge' {vdd})
-vsae saex 0 dc 0 pulse(0 {vdd} 'lead+20n+high' {edge} {edge} '20n-high-edge' 20n 7)
+vsae saex 0 dc 0 pulse(0 {vdd} 'lead+20n+high+sae_start' {sae_ramp} {sae_ramp} '20n-high-sae_ramp' 20n 7)
 xbren ren renx vdd 0 sg13g2_buf_2
-xbsae sae saex vdd 0 sg13g2_buf_2
+rbsae saex sae 200
 
 * ROWS
 * Row 15 reads in slots 0, 2, 4 and 6 and row 0 in slots 1, 3 and 5, each through its driver, and
 * each row edge drops one row as it raises the other, as the sequencer does. The other gates are
 * held at vss through 90 ohm, an idle driver's output at slow, 0.9 V, -40 C, where it is weakest.
-vwl15 wl15x 0 dc 0 pwl(0 0 'lead+20n' 0 'lead+20n+edge' {vdd} 'lead+40n' {vdd} 'lead+40n+edge' 0
-+ 'lead+60n' 0 'lead+60n+edge' {vdd} 'lead+80n' {vdd} 'lead+80n+edge' 0
-+ 'lead+100n' 0 'lead+100n+edge' {vdd} 'lead+120n' {vdd} 'lead+120n+edge' 0
-+ 'lead+140n' 0 'lead+140n+edge' {vdd} 'lead+160n' {vdd} 'lead+160n+edge' 0)
-vwl0 wl0x 0 dc 0 pwl(0 0 'lead+40n' 0 'lead+40n+edge' {vdd} 'lead+60n' {vdd} 'lead+60n+edge' 0
-+ 'lead+80n' 0 'lead+80n+edge' {vdd} 'lead+100n' {vdd} 'lead+100n+edge' 0
-+ 'lead+120n' 0 'lead+120n+edge' {vdd} 'lead+140n' {vdd} 'lead+140n+edge' 0)
-xbwl0 wl0 wl0x vdd 0 sg13g2_buf_2
-xbwl15 wl15 wl15x vdd 0 sg13g2_buf_2
+vwl15 wl15x 0 dc 0 pwl(0 0 'lead+20n+wl_start' 0 'lead+20n+wl_start+wl_ramp' {vdd} 'lead+40n+wl_start' {vdd} 'lead+40n+wl_start+wl_ramp' 0
++ 'lead+60n+wl_start' 0 'lead+60n+wl_start+wl_ramp' {vdd} 'lead+80n+wl_start' {vdd} 'lead+80n+wl_start+wl_ramp' 0
++ 'lead+100n+wl_start' 0 'lead+100n+wl_start+wl_ramp' {vdd} 'lead+120n+wl_start' {vdd} 'lead+120n+wl_start+wl_ramp' 0
++ 'lead+140n+wl_start' 0 'lead+140n+wl_start+wl_ramp' {vdd} 'lead+160n+wl_start' {vdd} 'lead+160n+wl_start+wl_ramp' 0)
+vwl0 wl0x 0 dc 0 pwl(0 0 'lead+40n+wl_start' 0 'lead+40n+wl_start+wl_ramp' {vdd} 'lead+60n+wl_start' {vdd} 'lead+60n+wl_start+wl_ramp' 0
++ 'lead+80n+wl_start' 0 'lead+80n+wl_start+wl_ramp' {vdd} 'lead+100n+wl_start' {vdd} 'lead+100n+wl_start+wl_ramp' 0
++ 'lead+120n+wl_start' 0 'lead+120n+wl_start+wl_ramp' {vdd} 'lead+140n+wl_start' {vdd} 'lead+140n+wl_start+wl_ramp' 0)
+rbwl0 wl0x wl0 3k
+rbwl15 wl15x wl15 3k
 xdriver0 wl0 mode rd g0 vwl vdd 0 row_driver
 xdriver15 wl15 mode rd g15 vwl vdd 0 row_driver
 rg1 g1 0 90

@@ -293,7 +293,7 @@ def test_windows_hold_the_deck_strobes():
     # each read window of the post holds one rising edge of the deck's sae source
     deck = (ROOT / "benches" / "array_mc.sp").read_text()
     source = re.search(r"^vsae .*?(?=^[^+])", deck, re.M | re.S).group(0)
-    rises = [float(t) * NS for t in re.findall(r"'(\d+(?:\.\d+)?)n\+edge' \{vdd\}", source)]
+    rises = [float(t) * NS for t in re.findall(r"'(\d+(?:\.\d+)?)n\+sae_start\+sae_ramp' \{vdd\}", source)]
     assert len(rises) == len(array_mc.WINDOWS)
     for (start, end), rise in zip(array_mc.WINDOWS, rises):
         assert start < rise < end
