@@ -596,7 +596,9 @@ signoff: all
 # configurations at once on every core cost about 12% more CPU a run in a test on the mc bench,
 # so they run one after another. Every configuration runs, and any that did not pass fails the
 # check at the end.
-SIGNOFF_CONFIGS = signoff/otter_fuse_array.toml signoff/sense_core.toml $(CONFIG)
+SIGNOFF_CONFIGS = signoff/otter_fuse_array.toml signoff/sense_core.toml signoff/bit_column.toml \
+	signoff/column_switch.toml signoff/column_select.toml signoff/header_output.toml \
+	signoff/column_program.toml $(CONFIG)
 
 check: all
 	$(PYTHON) -m pytest -q -n auto tests
