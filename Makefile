@@ -215,8 +215,12 @@ $(CORE_NETLIST): build/layout/sense_core.gds otter_fuse/fingers.py
 layout: $(CORE_NETLIST)
 	signoff run signoff/sense_core.toml --only drc,lvs,pex
 
-layout-plot: build/layout/sense_core.gds
+COLUMN_CELLS_GDS = build/layout/column_switch.gds build/layout/column_select.gds build/layout/header_output.gds \
+	build/layout/column_program.gds build/layout/bit_column.gds
+
+layout-plot: build/layout/sense_core.gds $(COLUMN_CELLS_GDS)
 	$(PYTHON) layout/plot.py $< doc/plots/layout.png
+	$(PYTHON) layout/plot.py $(COLUMN_CELLS_GDS) doc/plots/column_cells.png
 
 # BIT COLUMN
 # The layout script writes the drawn resistance beside the GDS as a ladder that the column's

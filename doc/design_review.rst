@@ -481,6 +481,50 @@ and 14 name runs of the drawn and extracted core.
      - make array-walk at tt and slow on word set 0 and at slow on two sets of random words
        (doc/array_walk.rst), every run through to done with 0 misreads, with the decision step
        in place of the breakpoint.
+   * - 51
+     - A layout key alone leaves most benches on the schematic: the CI benches build their
+       columns from reduced copies that tests hold equal to the schematics.
+     - high
+     - Not mended yet. The five column cells are drawn and each is signed off alone on its
+       merged extraction, but neither IP lists their layouts and no reduced view is written from
+       an extraction, so every IP bench still reads the schematics (signoff/pending, the five
+       cells' rows).
+     - signoff/bit_column.toml, column_switch.toml, column_select.toml, header_output.toml and
+       column_program.toml, each SIGNOFF PASS in CI.
+   * - 52
+     - The header output's source path had no drop budget, and the cell's row could not see it.
+     - high
+     - The sources climb via columns to a TopMetal1 plate over the row, fed at its middle:
+       0.049 ohm at wcs, 0.79 mV at 16 mA on average and about 0.97 mV at the farthest finger.
+       The drawn resistances are worked out from the drawn widths, lengths and cuts, and the
+       cells' own benches read them as resistors (the bit column's as a ladder that its layout
+       script writes). The IPs do not read them yet.
+     - header_current on the drawn header output at every corner (8.57% of window margin at
+       slow); column_reads through the bit column's ladder; README, Drawn column cells.
+   * - 53
+     - The finger merge folded the nine header outputs into one length draw.
+     - medium
+     - The header output's layout script writes a map of each device's finger x range, and the
+       merge groups Magic's fingers by their place in the row, so the merged netlist keeps nine
+       devices, each with its own draw, under LVS. The program mismatch rows still run on the
+       schematic, because the IPs do not list the drawn header yet.
+     - LVS of signoff/header_output.toml and column_program.toml on the merged netlists; the
+       grouped merge's cases in tests/test_fingers.py.
+   * - 54
+     - The plan's current a finger was half the strap current of a shared strip.
+     - medium
+     - Each shared strip of a bit device is taken at 1.6 mA, with Metal1 at 0.61 um and Metal2
+       and Metal3 at 0.59 um over every strip, the widest that the kit's spacings allow. No
+       drawn width in the 16 mA path is under the kit's DC figures.
+     - README, Drawn column cells, current density.
+   * - 55
+     - The drawing added CPU time and named no saving.
+     - medium
+     - The five configurations cost about 2.9 CPU minutes. The mc, core, array_mc and the cells'
+       own benches hold the sequencer's sae, wordline and select buffers as sources through their
+       output impedance, which took 13 to 17% off each mc and array_mc run, and the switch bench
+       reads four rows with a shorter program phase.
+     - the pairs of fresh-clone .ci/runs against b596600 (README, Run time).
    * - 56
      - The mismatch decks finished every sample only on the seeds that CI runs. On other seeds
        mc samples at slow stopped with a timestep too small 1.5 to 2.1 ns after a strobe, on the

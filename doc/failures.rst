@@ -753,6 +753,29 @@ Program current read from a window the deck did not fill
 Layout
 ------
 
+Header output's DRC over twenty minutes
+   The first drawing of the header output filled its drain bus with Via2 and Via3 arrays and put
+   Via3 and Via4 on every strip, about 70k cuts in all, and the kit's KLayout deck was still
+   running after more than 20 minutes. The bus now has one column of cuts a drain strip and the
+   upper vias sit on the source strips only, and DRC takes 13 to 17 s.
+
+Header output's well too close to its ring
+   DRC's NW.e1 wants 0.62 um of NWell round the n+ ring inside the thick-oxide marker, and the
+   first drawing had 0.3 um. Found on a reduced 38-finger copy of the row, mended in the script.
+
+Drawn cells defined twice in cells/
+   The first copies of the column select's and the column program's schematics without their
+   wire-load estimates stood in cells/ beside the originals, and the overstress test, which reads
+   every .subckt there, refused each name defined twice. The copies for LVS now sit in
+   cells/drawn/, and the IP benches keep the originals until the IPs list the drawn cells.
+
+Fuse column split across two files
+   With the bit devices moved into cells/bit_column.spice, which cells/fuse_column.spice includes,
+   the overstress flattener refused the .include line and four program tests failed, and the
+   column view test compared the rows' lines in one file's order. The flattener skips an
+   .include outside a subcircuit, since its callers name every file, and the view test puts each
+   row's lines in a fixed order.
+
 Tap arrays drawn twice
    The first DRC run of the mirror well gave contact-bar errors (CntB.a1, CntB.b) along the
    bottom rail. The p+ guard ring's lower side lay on the vss rail, so two contact arrays at
@@ -1092,6 +1115,33 @@ Array supply current over its design target
 
 Room in CI
 ----------
+
+Sequencer buffers as stiff ramps
+   The first sources that stood in for the sequencer's sg13g2_buf_2 on the mc bench's rows were
+   ramps through 200 ohm with the buffer's delay and ramp, which matched each wordline's midpoint
+   within 20 ps but brought the row's gate to 0.7 V 96 ps early at slow, 0.9 V, -40 C (193 ps at
+   0.8 V) and lifted the 300 ohm read's margin by 4.5 mV on nominal devices. The row driver's
+   level shift waits on the slow tail of the buffer's edge, which a stiff ramp lacks. A 100 ps
+   step through 3 kohm, about the buffer's output resistance, keeps the rising gate within 20 ps
+   and the margin within 0.6 mV. On the array's column selects the same 3 kohm shortened the gap
+   between two selects by 53 ps, and 1 kohm keeps it within 2 ps.
+
+Switch bench mistimed on four rows
+   The switch bench's first cut with four rows still dropped ren at 100 ns, before the open
+   fuse's read ended, and misread that row at every corner. ren now falls when the fourth row
+   ends.
+
+Switch bench's fuse opened by stop and alter
+   Opening row 1's fuse by stopping the transient and altering its resistance, as the program
+   bench does, printed "Too many iterations without convergence" at the stop. The fuse opens
+   through a bench switch in series with its 300 ohm, and the run has no stop.
+
+Header bench not settled at fast
+   With 500 ns pulses the header's current at fast was still falling by about 0.1% every 40 ns
+   when the pulse ended, which a 0.5% settled check let through. The pulses are 2 us long and
+   the check is 0.1%, and the current settles to four digits about 0.7 us into a pulse. With vsel
+   high from time zero the operating point at sf failed both steppings and fell back on a
+   transient one, so the bench starts idle and raises vsel at 20 ns.
 
 CI's CPU time against b596600 on a drifting machine
    With every row back in CI, three ways of running it were each measured beside b596600 on the

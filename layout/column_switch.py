@@ -1,5 +1,4 @@
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -7,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from sense_core import (  # noqa: E402
     BUILD, METAL1, METAL2, METAL3, ROOT, VIA1, VIA2, VIA_SIZE, VIA_SPACE, Drawing, Mos, pcell_kind, ptap,
-    ring, snap,
+    number, ring, snap,
 )
 
 # STRAPS
@@ -46,14 +45,6 @@ def cell_sizes(name, folder=ROOT / "cells"):
         raise ValueError(f"cells/{name}.spice holds no device with sizes")
     return sizes
 
-
-def number(text):
-    """A SPICE size in um (areas in um2 for p, which stands for pico-m2)."""
-    scale = {"p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
-    match = re.fullmatch(r"([0-9.eE+-]+)([pnum]?)", text)
-    if not match:
-        raise ValueError(f"size {text!r} is not a number")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
 
 
 # VIAS

@@ -21,6 +21,8 @@ STYLE = [
     ((10, 0), "Metal2", "#b040c0", 0.35),
     ((30, 0), "Metal3", "#20a0a0", 0.35),
     ((50, 0), "Metal4", "#808000", 0.35),
+    ((67, 0), "Metal5", "#c08000", 0.3),
+    ((126, 0), "TopMetal1", "#a0a0a0", 0.2),
     ((36, 0), "MIM", "#606060", 0.25),
 ]
 
@@ -65,5 +67,35 @@ def plot(gds, png):
     figure.savefig(png, dpi=130)
 
 
+def plot_cells(gds_files, png):
+    # COLUMN CELLS
+    # The long cells lie along x and the bit column along y, so each gets a panel of its own shape.
+    cells = [gdstk.read_gds(str(gds)).top_level()[0] for gds in gds_files]
+    tall = [cell for cell in cells if cell.name == "bit_column"]
+    wide = [cell for cell in cells if cell.name != "bit_column"]
+    figure = plt.figure(figsize=(10, 6.2))
+    grid = figure.add_gridspec(len(wide), 2, width_ratios=(6.0, 1.0))
+    for row, cell in enumerate(wide):
+        draw_panel(figure.add_subplot(grid[row, 0]), cell, legend=row == 0)
+    for cell in tall:
+        draw_panel(figure.add_subplot(grid[:, 1]), cell, legend=False)
+    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.legend(loc="lower center", ncol=len(STYLE), fontsize=7, frameon=False)
+    figure.savefig(png, dpi=110)
+
+
+def draw_panel(axes, cell, legend):
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    draw_layers(axes, cell.get_polygons(), legend)
+    axes.set_xlim(x0 - 1, x1 + 1)
+    axes.set_ylim(y0 - 1, y1 + 1)
+    axes.set_aspect("equal")
+    axes.set_title(f"{cell.name}, {x1 - x0:.1f} um by {y1 - y0:.1f} um", fontsize=8)
+    axes.tick_params(labelsize=6)
+
+
 if __name__ == "__main__":
-    plot(Path(sys.argv[1]), Path(sys.argv[2]))
+    if len(sys.argv) > 3:
+        plot_cells([Path(name) for name in sys.argv[1:-1]], Path(sys.argv[-1]))
+    else:
+        plot(Path(sys.argv[1]), Path(sys.argv[2]))

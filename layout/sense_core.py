@@ -327,12 +327,13 @@ def read_sizes(folder=ROOT / "cells"):
             values = dict(field.split("=", 1) for field in fields if "=" in field)
             if not values:
                 continue
-            sizes[fields[0].lower()] = {key: _number(value) for key, value in values.items()}
+            sizes[fields[0].lower()] = {key: number(value) for key, value in values.items()}
             sizes[fields[0].lower()]["model"] = next(f for f in fields[1:] if "=" not in f and f.startswith(("sg13", "rppd", "cap")))
     return sizes
 
 
-def _number(text):
+def number(text):
+    """A SPICE size in um (areas in um2 for p, which stands for pico-m2)."""
     scale = {"p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
     match = re.fullmatch(r"([0-9.eE+-]+)([pnum]?)", text)
     if not match:

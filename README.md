@@ -21,8 +21,10 @@ trip, a PMOS mirror copies the current of a 550 ohm reference leg onto the colum
 X, and a StrongARM compares X with the mirror's gate VG at the strobe. The mirror PMOS have gate
 and n-well tied, so their source-well junction is forward-biased by VSG, which lowers |VT| by
 about 75 mV and keeps them in moderate inversion at 0.9 V and slow, -40 C. The sense core is
-drawn and extracted (doc/plots/layout.png). The column, the row drivers, the wordline supply
-and the program header are schematics with estimated wire loads.
+drawn and extracted (doc/plots/layout.png). The five column cells are drawn and signed off
+alone (Drawn column cells, below), but both IPs still simulate their schematics. The row
+drivers, the wordline supply and the header reference are schematics with estimated wire
+loads.
 
 ```
  vdd ──┬──────────────────────────────┬──────────────────────────────────────────────
@@ -67,6 +69,53 @@ programs.
                                 Mh_0 ◄─ hg or src  Mh_1                     Mh_15      column outputs in one bank (pcol)
                                  └──── src_c straps ── vbank ── diode of the header reference (hg) ── vprog
 ```
+
+## Drawn column cells
+
+The five cells that carry each fuse's read and program current, and stand sixteen times in the
+array, are each drawn by one script under layout/ that places the kit's PCells and draws its
+own wires with gdstk, no router. A cell that holds another places the other's GDS. Each is
+extracted by signoff, its parallel fingers merged as the core's are, and signed off alone in its
+own configuration (signoff/NAME.toml) on its locked row at the five corners. Neither IP lists
+the drawn cells yet, so every IP bench still reads their schematics (Open items).
+
+![column cells](doc/plots/column_cells.png)
+
+| cell | drawing | size | merged netlist |
+|---|---|---|---|
+| bit_column | sixteen 200u/0.45u hv bit devices at a 20 um row pitch, each turned so that its 20 fingers run across the column; bf and the vss return on either side, 10 um each of Metal1 to Metal3 | 40 x 320 um | 320 fingers into the schematic's 16 devices, in its order and names |
+| column_switch | one 400u/0.45u hv NMOS of 20 fingers, drawn as the core's replica Mir; bl and bf on two Metal3 bars over it | 20.2 x 23.1 um | 20 fingers into 1 |
+| column_select | the switch as a subcell under its lv driver; the 0.5u/0.5u delay pair side by side; the driver's NWell 12.3 um from the hv diffusion | 20.2 x 44.0 um | 36 into the schematic's 13 |
+| header_output | nine 400u/0.6u hv PMOS in one row of 362 fingers, one dummy on source at each end, in one well; sources up via columns to a TopMetal1 plate fed at its middle, drains on an 8 um bus on Metal2 to Metal4 | 358.1 x 21.5 um | 362 fingers into the nine devices by their place in the row, from a map that the layout script writes, and the dummies |
+| column_program | the header output as a subcell, with the gate switch, the level shift's two rppd as 95 um strips over the row, the fuse-line hold and pcol beside the end of the gate strap | 405.1 x 40.5 um | 372 into 19 |
+
+The column select and the column program are matched against copies of their schematics
+without the wire-load estimates, in cells/drawn/, which the IP benches will take once they
+list the drawn cells. Each cell's series resistance in the 16 mA path is worked out from the
+drawn widths, lengths and cuts at wcs (Metal1 0.135 and Metal2 to Metal5 0.103 ohm a square,
+20 ohm a cut), since the extraction gives capacitance only. The cells' own benches read it as
+resistors, the bit column's as a ladder that its layout script writes beside the GDS.
+
+| path | drawn | resistance at wcs |
+|---|---|---|
+| bit column, bf to row k's drain | 3-layer line, strips, 210 cuts a level at the drain spine | 0.33 ohm at row 0, plus 0.075 ohm a row |
+| bit column, row k's source to vss | the same on the return | 0.39 ohm at row 0, plus 0.075 ohm a row (row 15: 2.95 ohm from bf to vss, 47 mV at 16 mA) |
+| column switch, fuse line along the bf bar | Metal3, 9.41 um wide | 0.21 ohm end to end |
+| column switch, bl and bf to the device in a read | bars, 253 and 230 Via2, strips, contacts | 0.23 and 0.25 ohm |
+| header output, source plate to every finger | via columns to Metal3 to Metal5 and TopMetal1 | 0.049 ohm (0.79 mV at 16 mA, 0.97 mV at the farthest finger, budget 1 mV) |
+| header output, drain bus | 8 um of Metal2, Metal3 and Metal4 | 0.157 ohm |
+
+Current density is held to the kit's DC figures (1 mA/um of Metal1, 2 mA/um of Metal2 to Metal5,
+0.4 mA a via cut) at 16 mA. No drawn width in the 16 mA path is under them:
+
+| place | current | drawn | density |
+|---|---|---|---|
+| bit device, inner drain or source strip | 1.6 mA (two fingers) | Metal1 0.61 um, Metal2 and Metal3 0.59 um | 0.74 mA/um on Metal1, 0.97 mA/um on Metal2 and Metal3 |
+| bit device, source exit over the gate bar | 1.6 mA | Metal2 and Metal3, 0.59 um | 1.36 mA/um |
+| bit column, bf and vss lines | 16 mA | 10 um each of Metal1, Metal2 and Metal3 | 0.58 mA/um on Metal2 and Metal3 (1.6 mA/um on Metal2 alone) |
+| bit column, cuts at each change of layer | 16 mA | 210 a level at a drain spine, 819 a level along each row of the lines | 0.076 mA a cut at most |
+| column switch, the fuse line along its bf bar | 16 mA | Metal3, 9.41 um | 1.70 mA/um |
+| header output, source plate and drain bus | 16 mA | at least 8 um on each layer, thousands of cuts | under 2 mA/um |
 
 ## Results
 
@@ -265,6 +314,23 @@ index transposed against the program address fails 44 checks of the array's logi
   minutes). The current is over its 450 uA design target, because the sequencer draws about
   195 uA where the estimate allows about 118 uA (doc/supply_breakdown.rst).
 
+### Drawn column cells
+
+Each configuration runs DRC in the kit's KLayout deck, LVS of the merged netlist against the
+cell's schematic, and its one locked row at the five corners on the merged extraction.
+
+| configuration | row | limit | this commit | worst at |
+|---|---|---|---|---|
+| bit_column | column_reads: rows 0 and 15 read 300 ohm and 1 kohm in both orders and an open fuse through the core, the column switch and the drawn resistance | 0 misreads | 0 at each corner | every corner |
+| column_switch | switch_reads: four reads through the switch, then each 10 ns of the pulse in which bl passes 0.1 V while ren is low and the header drives bf to vprog | 0 errors | 0 at each corner; bl at most 32.4 mV in the pulse | fast |
+| column_select | select_gap: two selects on one bitline, the outgoing gate under 0.3 V to the incoming one over it | at least 0 ns | 0.380 ns | fast |
+| header_output | header_current: the settled program current's least distance to the nearer limit of 8 to 16 mA, 8 uA into 300 ohm and 12 uA into 100 ohm in one run | at least 0% | 8.57% (8.686 mA at 8 uA, 300 ohm) | slow |
+| column_program | column_current: the same with pcol high | at least 0% | 8.57% | slow |
+| every one of the five | DRC, LVS | 0 errors, match | 0 errors, match | |
+
+The bit column's planted fault, one row's source strips left short of the vss return
+(tests/faults/bit_column_source_open.patch), fails its LVS.
+
 ### Open items
 
 signoff/pending, which CI prints, holds these rows:
@@ -274,8 +340,8 @@ signoff/pending, which CI prints, holds these rows:
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: with the strobe 9 ns after the edge each of the 200 samples misreads the 300 ohm read at -40 C, and 114 of them at 105 C. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 7.3 mV and 32.1 mV, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
 | ci_cpu_budget | CI's CPU time was 1.10 and 1.09 times that of b596600 in the two pairs of this commit and 1.10 to 1.11 in the three of 49a2f84, run beside it on this machine (see Run time), against the project's 1.1: CI stands at its budget with no room for another run |
-| program_path_layout | the fuse column, the row drivers, wl_supply, the header, the column selects and the array's row drivers are schematics with estimated wire loads, and the array's program wires are resistors from a floorplan, not drawn yet |
-| bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the locked limits of the five column cells drawn are in signoff/, but the cells are schematics, so no configuration includes them yet |
+| program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan |
+| bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the five column cells are drawn and each signed off alone, but neither IP lists their layouts, so every IP bench reads their schematics with the estimated wire loads; no reduced view is written from an extraction, the column select's make-before-break fault does not yet redraw the drawn cell, and no bench compares a merged netlist with Magic's own or the merged header's program spread with the schematic's |
 | otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -29.4 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV, and a fourth, the equalizer on the kit's devices, cannot conduct at X's mid-rail level (doc/failures.rst, Settled read). A core with the clamp pair at four times its area reads every margin with the strobe 12 ns after the edge, a clock of 60 to 66% duty at 50 MHz, which is not built |
 | settled_read_duties | the access and array_access benches still clock every run at 50% duty; their access rows at 55% and their history and misread rows at 45% need the runs of a second duty, which no measured saving pays for yet |
 
@@ -303,7 +369,7 @@ the CPU time of commit b596600 run the same way on the same machine (see Run tim
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: builds everything, runs pytest on every core and the logic benches, then `signoff run` on signoff/otter_fuse_array.toml, signoff/sense_core.toml and signoff/otter_fuse.toml, the array's first for its long single runs, prints signoff/pending, and fails when a run did not pass |
+| `make check` | the test command: builds everything, runs pytest on every core and the logic benches, then `signoff run` on signoff/otter_fuse_array.toml, signoff/sense_core.toml, the five drawn column cells' configurations and signoff/otter_fuse.toml, the array's first for its long single runs, prints signoff/pending, and fails when a run did not pass |
 | `make tables` | gm/ID, fT, delay and junction tables of sg13_lv NMOS, PMOS and gate-well-tied PMOS at tt and ss (doc/tables.md) |
 | `make size` | first-cut sizes for 0.9 V at the slow corner from those tables |
 | `make sim CORNER=slow VDD=0.9 T=-40` | reads 0xA5C3 and its complement through the whole circuit and prints q and the misreads (typical corner by default) |
@@ -311,7 +377,8 @@ the CPU time of commit b596600 run the same way on the same machine (see Run tim
 | `make mc N=200` | fixed-seed mismatch on the sense core at slow, -40 C and 105 C, with misreads and offset sigma |
 | `make access CORNER=slow`, `make supply` | the access and supply benches while designing; `signoff sim signoff/otter_fuse.toml program --corner slow` runs the program bench the same way |
 | `make layout` | draws build/layout/sense_core.gds, then runs signoff's DRC, LVS and extraction on it |
-| `make layout-plot` | redraws doc/plots/layout.png from the GDS |
+| `make layout-plot` | redraws doc/plots/layout.png and doc/plots/column_cells.png from the GDS |
+| `make bit-column`, `make column-switch`, `make column-select`, `make header-output`, `make column-program` | draws the column cell and merges the fingers of its extraction (make all builds all five) |
 | `make flow` | the sequencer through the stock OpenROAD flow in build/flow, then the flow's DRC of the final GDS, each corner's slack and the route violations |
 | `make model CORNER=tt` | the model's block runs of the extracted core at one corner, then the model and the transistors on the access bench's reads; inside signoff it takes signoff's corner |
 | `make model-dc CORNER=tt` | the model's DC block run alone, which gives the trip resistance of own row model_trip (the model_dc bench) |
