@@ -533,6 +533,28 @@ OFFSET_MC = signoff sim signoff/otter_fuse.toml mc -j 1 --corner slow --at temp=
 OFFSET_MERGED = $(OFFSET_MC) --out build/offset_netlists/merged
 OFFSET_MAGIC = $(OFFSET_MC) -D core_netlist=build/layout/magic/sense_core.spice --out build/offset_netlists/magic
 
+# CELL NETLISTS
+# Not run in CI. Each drawn column cell's bench at the five corners on its merged netlist and on
+# Magic's own (doc/cell_netlists.rst), about 4 CPU minutes.
+CELL_BENCHES = bit_column:column:column_netlist column_switch:switch:switch_netlist \
+	column_select:select:select_netlist header_output:header:header_netlist \
+	column_program:column_program:column_netlist
+cell_sim = signoff sim -j 2 signoff/$(word 1,$(subst :, ,$(1))).toml $(word 2,$(subst :, ,$(1)))
+cell_cell = $(word 1,$(subst :, ,$(1)))
+cell_var = $(word 3,$(subst :, ,$(1)))
+
+.PHONY: cell-netlists
+cell-netlists: all
+	$(foreach case,$(CELL_BENCHES),$(call cell_sim,$(case)) --out build/cell_netlists/$(call cell_cell,$(case))_merged > /dev/null || true;)
+	$(foreach case,$(CELL_BENCHES),$(call cell_sim,$(case)) -D $(call cell_var,$(case))=build/layout/magic/$(call cell_cell,$(case)).spice \
+	    --out build/cell_netlists/$(call cell_cell,$(case))_magic > /dev/null || true;)
+	$(PYTHON) -m otter_fuse.cell_netlists \
+	    $(foreach case,$(CELL_BENCHES),--run $(call cell_cell,$(case)) merged build/cell_netlists/$(call cell_cell,$(case))_merged \
+	    --run $(call cell_cell,$(case)) magic build/cell_netlists/$(call cell_cell,$(case))_magic \
+	    --command "$(call cell_sim,$(case)) --out build/cell_netlists/$(call cell_cell,$(case))_merged" \
+	    --command "$(call cell_sim,$(case)) -D $(call cell_var,$(case))=build/layout/magic/$(call cell_cell,$(case)).spice --out build/cell_netlists/$(call cell_cell,$(case))_magic") \
+	    --record doc/cell_netlists.rst
+
 .PHONY: offset-netlists
 offset-netlists: $(CORE_NETLIST)
 	$(OFFSET_MERGED) & $(OFFSET_MAGIC) & wait; \

@@ -5,30 +5,31 @@ otter-fuse column program bench: the drawn column program cell under the header 
 * while the header is idle between them
 vdd vdd 0 {vdd}
 vprog vprog 0 {vprog}
-ib 0 ibias pwl(0 8u 2.3u 8u 2.4u 12u)
+ib 0 ibias pwl(0 8u 1.3u 8u 1.4u 12u)
 rib ibias 0 1meg
 
 * PROGRAM STATE
 * Two programs as the sequencer runs them, from the VDD domain through 1 kohm with 2 ns edges:
 * vsel and the column's pcol rise, the row 8 cycles of 20 ns later and the pulse one cycle after
 * it, then the pulse falls, the row a cycle later and vsel and pcol a cycle after that. Row 0's
-* 300 ohm fuse takes the pulse from 0.2 to 2.2 us, row 1's 100 ohm fuse the one from 2.78 to
-* 4.78 us, each cut to 2 us of the 5 us pulse, by when the current has settled. ren is low
+* 300 ohm fuse takes the pulse from 0.2 to 1.2 us, row 1's 100 ohm fuse the one from 1.78 to
+* 2.78 us, each cut to 1 us of the 5 us pulse; the current settles to four digits about 0.7 us
+* into a pulse. ren is low
 * throughout. The operating point is the idle header's: with vsel high there, n2 floats and the
 * point failed every stepping at sf. Each row's gate takes vwl through its driver's 1 kohm, and
 * vwl stands for wl_supply's output through its vprog switch.
-vvsel vsels 0 pwl(0 0 20n 0 22n {vdd} 2.24u {vdd} 2.242u 0 2.6u 0 2.602u {vdd} 4.82u {vdd} 4.822u 0)
+vvsel vsels 0 pwl(0 0 20n 0 22n {vdd} 1.24u {vdd} 1.242u 0 1.6u 0 1.602u {vdd} 2.82u {vdd} 2.822u 0)
 rvsel vsels vsel 1k
-vpcol pcols 0 pwl(0 0 20n 0 22n {vdd} 2.24u {vdd} 2.242u 0 2.6u 0 2.602u {vdd} 4.82u {vdd} 4.822u 0)
+vpcol pcols 0 pwl(0 0 20n 0 22n {vdd} 1.24u {vdd} 1.242u 0 1.6u 0 1.602u {vdd} 2.82u {vdd} 2.822u 0)
 rpcol pcols pcol 1k
 vren rens 0 0
 rren rens ren 1k
-vpulse pulses 0 pwl(0 0 0.2u 0 0.202u {vdd} 2.2u {vdd} 2.202u 0 2.78u 0 2.782u {vdd} 4.78u {vdd} 4.782u 0)
+vpulse pulses 0 pwl(0 0 0.2u 0 0.202u {vdd} 1.2u {vdd} 1.202u 0 1.78u 0 1.782u {vdd} 2.78u {vdd} 2.782u 0)
 rpulse pulses pulse 1k
 rvwl vprog vwl 30
-vrow0 rows0 0 pwl(0 0 0.18u 0 0.182u {vprog} 2.22u {vprog} 2.222u 0)
+vrow0 rows0 0 pwl(0 0 0.18u 0 0.182u {vprog} 1.22u {vprog} 1.222u 0)
 rrow0 rows0 g0 1k
-vrow1 rows1 0 pwl(0 0 2.76u 0 2.762u {vprog} 4.8u {vprog} 4.802u 0)
+vrow1 rows1 0 pwl(0 0 1.76u 0 1.762u {vprog} 2.8u {vprog} 2.802u 0)
 rrow1 rows1 g1 1k
 
 * FUSES
@@ -57,7 +58,7 @@ xcolumn bf g0 g1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fuse_column
 set wr_singlescale
 set wr_vecnames
 save v(pulse) v(bf) v(xcolumn.f0) v(xcolumn.f1)
-tran 2n 4.85u
+tran 2n 2.85u
 wrdata column_program.txt v(pulse) v(bf) v(xcolumn.f0) v(xcolumn.f1)
 print @r.xcolumn.rf0[resistance] @r.xcolumn.rf1[resistance] > column_program_fuses.txt
 .endc
