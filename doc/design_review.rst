@@ -489,8 +489,9 @@ and 14 name runs of the drawn and extracted core.
        merged extraction, but neither IP lists their layouts and no reduced view is written from
        an extraction, so every IP bench still reads the schematics (signoff/pending, the five
        cells' rows).
-     - signoff/bit_column.toml, column_switch.toml, column_select.toml, header_output.toml and
-       column_program.toml, each SIGNOFF PASS in CI.
+     - signoff/bit_column.toml, column_switch.toml and column_select.toml, each SIGNOFF PASS in
+       CI; the header output's and the column program cell's configurations in make
+       program-cells (doc/program_cells.rst).
    * - 52
      - The header output's source path had no drop budget, and the cell's row could not see it.
      - high
@@ -508,8 +509,9 @@ and 14 name runs of the drawn and extracted core.
        merge groups Magic's fingers by their place in the row, so the merged netlist keeps nine
        devices, each with its own draw, under LVS. The program mismatch rows still run on the
        schematic, because the IPs do not list the drawn header yet.
-     - LVS of signoff/header_output.toml and column_program.toml on the merged netlists; the
-       grouped merge's cases in tests/test_fingers.py.
+     - LVS of the header output's and the column program cell's configurations on the merged
+       netlists (make program-cells, doc/program_cells.rst); the grouped merge's cases in
+       tests/test_fingers.py.
    * - 54
      - The plan's current a finger was half the strap current of a shared strip.
      - medium
@@ -520,11 +522,14 @@ and 14 name runs of the drawn and extracted core.
    * - 55
      - The drawing added CPU time and named no saving.
      - medium
-     - The five configurations cost about 2.9 CPU minutes. The mc, core, array_mc and the cells'
-       own benches hold the sequencer's sae, wordline and select buffers as sources through their
-       output impedance, which took 13 to 17% off each mc and array_mc run, and the switch bench
-       reads four rows with a shorter program phase.
-     - the pairs of fresh-clone .ci/runs against b596600 (README, Run time).
+     - Partly mended. The five configurations cost about 2.9 CPU minutes. The mc, core, array_mc
+       and the cells' own benches hold the sequencer's sae, wordline and select buffers as sources
+       through their output impedance, which took 13 to 17% off each mc and array_mc run, and the
+       switch bench reads four rows with a shorter program phase. With all five configurations CI
+       still took 1.109 times b596600's CPU time, so the header output's and the column program
+       cell's configurations run in make program-cells and not in CI.
+     - the pairs of fresh-clone .ci/runs against b596600 (README, Run time); make program-cells
+       (doc/program_cells.rst).
    * - 56
      - The mismatch decks finished every sample only on the seeds that CI runs. On other seeds
        mc samples at slow stopped with a timestep too small 1.5 to 2.1 ns after a strobe, on the

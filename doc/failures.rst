@@ -1116,6 +1116,17 @@ Array supply current over its design target
 Room in CI
 ----------
 
+CI over its CPU budget with five cell configurations
+   The first fresh-clone .ci/run with all five drawn cells' configurations, run beside b596600 on
+   four cores each, took 65.0 against 58.6 CPU minutes, 1.109 times, although the sequencer's
+   buffers as sources had taken 14 to 17% off each mc run. The configurations cost about 2.9 CPU
+   minutes, mostly DRC of the many via cuts and the five corners of each bench. The header
+   output's and the column program cell's configurations moved to benches/program_cells/, which
+   make program-cells runs, and CI keeps the bit column, the column switch and the column
+   select. ren as a source through a resistance fitted to its buffer's delay (1.6 to 3.3% of an
+   mc run) was tried and dropped: its long RC tail took the 1 kohm read's margin at 0.8 V, -40 C
+   from 220.5 to 78.6 mV on nominal devices, where the buffer's edge is current-limited.
+
 Sequencer buffers as stiff ramps
    The first sources that stood in for the sequencer's sg13g2_buf_2 on the mc bench's rows were
    ramps through 200 ohm with the buffer's delay and ramp, which matched each wordline's midpoint

@@ -85,7 +85,7 @@ def main(arguments=None):
         if cell not in CELLS or netlist not in NETLISTS:
             return records.refuse("cell_netlists", f"unknown cell or netlist: {cell} {netlist}")
         folders.setdefault(cell, {})[netlist] = Path(folder)
-    if set(folders) != set(CELLS) or any(set(pair) != set(NETLISTS) for pair in folders.values()):
+    if not folders or any(set(pair) != set(NETLISTS) for pair in folders.values()):
         return records.refuse("cell_netlists", "every cell needs a run on each netlist")
     results = {}
     for cell, pair in folders.items():

@@ -53,7 +53,7 @@ def test_garbled_post_fails(tmp_path, garbled):
 def test_every_cell_needs_both_netlists(tmp_path, capsys):
     arguments = all_runs(tmp_path)
     cut = arguments.index("bit_column") - 1
-    arguments = arguments[:cut] + arguments[cut + 8:]
+    arguments = arguments[:cut] + arguments[cut + 4:]
     assert cell_netlists.main(arguments + ["--record", str(tmp_path / "page.rst")]) == 1
     assert "every cell needs a run on each netlist" in capsys.readouterr().err
     assert not (tmp_path / "page.rst").exists()

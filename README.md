@@ -76,8 +76,12 @@ The five cells that carry each fuse's read and program current, and stand sixtee
 array, are each drawn by one script under layout/ that places the kit's PCells and draws its
 own wires with gdstk, no router. A cell that holds another places the other's GDS. Each is
 extracted by signoff, its parallel fingers merged as the core's are, and signed off alone in its
-own configuration (signoff/NAME.toml) on its locked row at the five corners. Neither IP lists
-the drawn cells yet, so every IP bench still reads their schematics (Open items).
+own configuration on its locked row at the five corners. CI runs the configurations of the bit
+column, the column switch and the column select (signoff/NAME.toml). Those of the header output
+and the column program cell pass as well, but sit under benches/program_cells/ and run in make
+program-cells (doc/program_cells.rst), because with them CI's CPU time came to 1.109 times
+b596600's in a pair of runs (Run time). Neither IP lists the drawn cells yet, so every IP bench
+still reads their schematics (Open items).
 
 ![column cells](doc/plots/column_cells.png)
 
@@ -317,16 +321,17 @@ index transposed against the program address fails 44 checks of the array's logi
 ### Drawn column cells
 
 Each configuration runs DRC in the kit's KLayout deck, LVS of the merged netlist against the
-cell's schematic, and its one locked row at the five corners on the merged extraction.
+cell's schematic, and its one locked row at the five corners on the merged extraction. The last
+two rows come from make program-cells, not from CI.
 
 | configuration | row | limit | this commit | worst at |
 |---|---|---|---|---|
 | bit_column | column_reads: rows 0 and 15 read 300 ohm and 1 kohm in both orders and an open fuse through the core, the column switch and the drawn resistance | 0 misreads | 0 at each corner | every corner |
 | column_switch | switch_reads: four reads through the switch, then each 10 ns of the pulse in which bl passes 0.1 V while ren is low and the header drives bf to vprog | 0 errors | 0 at each corner; bl at most 32.4 mV in the pulse | fast |
 | column_select | select_gap: two selects on one bitline, the outgoing gate under 0.3 V to the incoming one over it | at least 0 ns | 0.380 ns | fast |
-| header_output | header_current: the settled program current's least distance to the nearer limit of 8 to 16 mA, 8 uA into 300 ohm and 12 uA into 100 ohm in one run | at least 0% | 8.57% (8.686 mA at 8 uA, 300 ohm) | slow |
-| column_program | column_current: the same with pcol high | at least 0% | 8.57% | slow |
-| every one of the five | DRC, LVS | 0 errors, match | 0 errors, match | |
+| header_output (make program-cells) | header_current: the settled program current's least distance to the nearer limit of 8 to 16 mA, 8 uA into 300 ohm and 12 uA into 100 ohm in one run | at least 0% | 8.57% (8.686 mA at 8 uA, 300 ohm) | slow |
+| column_program (make program-cells) | column_current: the same with pcol high | at least 0% | 8.57% | slow |
+| each of the five | DRC, LVS | 0 errors, match | 0 errors, match | |
 
 The bit column's planted fault, one row's source strips left short of the vss return
 (tests/faults/bit_column_source_open.patch), fails its LVS.
@@ -341,7 +346,7 @@ signoff/pending, which CI prints, holds these rows:
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 7.3 mV and 32.1 mV, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
 | ci_cpu_budget | CI's CPU time was 1.10 and 1.09 times that of b596600 in the two pairs of this commit and 1.10 to 1.11 in the three of 49a2f84, run beside it on this machine (see Run time), against the project's 1.1: CI stands at its budget with no room for another run |
 | program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan |
-| bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the five column cells are drawn and each signed off alone, but neither IP lists their layouts, so every IP bench reads their schematics with the estimated wire loads; no reduced view is written from an extraction, the column select's make-before-break fault does not yet redraw the drawn cell, and no bench compares a merged netlist with Magic's own or the merged header's program spread with the schematic's |
+| bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the five column cells are drawn and each passes its own configuration, but CI runs only the first three, for want of CPU time; neither IP lists their layouts, so every IP bench reads their schematics with the estimated wire loads; no reduced view is written from an extraction, the column select's make-before-break fault does not yet redraw the drawn cell, and no bench compares the merged header's program spread with the schematic's |
 | otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -29.4 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV, and a fourth, the equalizer on the kit's devices, cannot conduct at X's mid-rail level (doc/failures.rst, Settled read). A core with the clamp pair at four times its area reads every margin with the strobe 12 ns after the edge, a clock of 60 to 66% duty at 50 MHz, which is not built |
 | settled_read_duties | the access and array_access benches still clock every run at 50% duty; their access rows at 55% and their history and misread rows at 45% need the runs of a second duty, which no measured saving pays for yet |
 
@@ -369,7 +374,7 @@ the CPU time of commit b596600 run the same way on the same machine (see Run tim
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: builds everything, runs pytest on every core and the logic benches, then `signoff run` on signoff/otter_fuse_array.toml, signoff/sense_core.toml, the five drawn column cells' configurations and signoff/otter_fuse.toml, the array's first for its long single runs, prints signoff/pending, and fails when a run did not pass |
+| `make check` | the test command: builds everything, runs pytest on every core and the logic benches, then `signoff run` on signoff/otter_fuse_array.toml, signoff/sense_core.toml, signoff/bit_column.toml, signoff/column_switch.toml, signoff/column_select.toml and signoff/otter_fuse.toml, the array's first for its long single runs, prints signoff/pending, and fails when a run did not pass |
 | `make tables` | gm/ID, fT, delay and junction tables of sg13_lv NMOS, PMOS and gate-well-tied PMOS at tt and ss (doc/tables.md) |
 | `make size` | first-cut sizes for 0.9 V at the slow corner from those tables |
 | `make sim CORNER=slow VDD=0.9 T=-40` | reads 0xA5C3 and its complement through the whole circuit and prints q and the misreads (typical corner by default) |
@@ -378,7 +383,9 @@ the CPU time of commit b596600 run the same way on the same machine (see Run tim
 | `make access CORNER=slow`, `make supply` | the access and supply benches while designing; `signoff sim signoff/otter_fuse.toml program --corner slow` runs the program bench the same way |
 | `make layout` | draws build/layout/sense_core.gds, then runs signoff's DRC, LVS and extraction on it |
 | `make layout-plot` | redraws doc/plots/layout.png and doc/plots/column_cells.png from the GDS |
-| `make bit-column`, `make column-switch`, `make column-select`, `make header-output`, `make column-program` | draws the column cell and merges the fingers of its extraction (make all builds all five) |
+| `make bit-column`, `make column-switch`, `make column-select`, `make header-output`, `make column-program` | draws the column cell and merges the fingers of its extraction (make all builds the first three) |
+| `make program-cells` | signs off the header output and the column program cell in their own configurations, which CI does not run (doc/program_cells.rst) |
+| `make cell-netlists` | the bit column's, column switch's and column select's benches at the five corners on the merged and on Magic's netlist (doc/cell_netlists.rst) |
 | `make flow` | the sequencer through the stock OpenROAD flow in build/flow, then the flow's DRC of the final GDS, each corner's slack and the route violations |
 | `make model CORNER=tt` | the model's block runs of the extracted core at one corner, then the model and the transistors on the access bench's reads; inside signoff it takes signoff's corner |
 | `make model-dc CORNER=tt` | the model's DC block run alone, which gives the trip resistance of own row model_trip (the model_dc bench) |

@@ -91,7 +91,8 @@ checked and extracted by signoff. Both IPs use this one drawing. It measures 193
 24.3 um (4717 um2). The 1 pF MIM lies over the clamp bias and the bleeds, at the left. The
 five column cells (bit_column, column_switch, column_select, header_output and
 column_program) are drawn by a script each and signed off alone in their own configurations
-(README, Drawn column cells), but the IPs still simulate their schematics. The row drivers,
+(README, Drawn column cells; CI runs the first three), but the IPs still simulate their
+schematics. The row drivers,
 wl_supply and the header reference are not drawn yet, and keep estimated wire loads in their
 cells.
 
@@ -164,7 +165,7 @@ cells.
 | layout/column_switch.py, layout/column_select.py | the drawings of the column switch and of the column select, which places the switch's GDS |
 | layout/header_output.py, layout/column_program.py | the drawings of the header output, with the map of its fingers by device, and of the column program cell, which places the output's GDS |
 | cells/drawn/column_select.spice, cells/drawn/column_program.spice | the drawn cells' schematics for LVS, without the wire-load estimates that the IPs' copies keep |
-| signoff/bit_column.toml, column_switch.toml, column_select.toml, header_output.toml, column_program.toml | each drawn cell signed off alone on its locked row; benches/bit_column.sp, switch.sp, select.sp, header.sp and column_program.sp are their benches |
+| signoff/bit_column.toml, column_switch.toml, column_select.toml; benches/program_cells/header_output.toml, column_program.toml | each drawn cell signed off alone on its locked row, the last two in make program-cells rather than CI; benches/bit_column.sp, switch.sp, select.sp, header.sp and column_program.sp are their benches |
 | rtl/otter_fuse_seq.sv | the 16-fuse sequencer: read walk and shadow register |
 | rtl/otter_fuse_array_seq.sv | the array's sequencer: row-by-row walk, row-gated shadow register of 256 bits; otter_fuse_array_seq_cosim.sv is its top for co-simulation |
 | rtl/otter_fuse_program.sv, rtl/otter_fuse_strobe.sv, rtl/otter_fuse_clock_gate.sv | what both sequencers share: reset synchroniser, program request and sequence, strobe gate, clock gate |
