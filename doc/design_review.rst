@@ -583,7 +583,8 @@ and 14 name runs of the drawn and extracted core.
        bl and X rise with no fuse on bl, and the same lift carries the 800 ohm read after the
        300 ohm read, whose settled margin is 41.5 mV in the mean with 9.3 mV sigma. Three
        attempts (an ideal equalizer of X to VG, a faster row, both) each moved margin from one
-       read to the other (doc/failures.rst, Settled read), so margin_300 stays in
+       read to the other, and a fourth, the equalizer on the kit's devices, cannot conduct at
+       X's mid-rail level (doc/failures.rst, Settled read), so margin_300 stays in
        signoff/pending with its figure.
      - margin_300 and margin_800 on the mc bench's 200 samples at slow, 0.9 V, -40 C and
        105 C; make read-lift (doc/read_lift.rst); make mc-seeds with both margins on its three
@@ -594,8 +595,10 @@ and 14 name runs of the drawn and extracted core.
      - high
      - The mc and array_mc benches strobe 9 ns after each row or select edge (45% duty). There
        mismatch_reads, programmed_800 and array_mismatch_reads still read every bit right, and
-       margin_300 reads -29.4 mV less three sigma at -40 C. No strobe from 8 to 17 ns after the
-       edge meets both margin rows, so the ports' duty was not narrowed. The access benches'
+       margin_300 reads -28.1 mV less three sigma at -40 C. No strobe from 8 to 17 ns after the
+       edge meets both margin rows on this core. A core with the clamp pair at four times its
+       area meets them from 12 ns, a clock of 60 to 66% duty at 50 MHz, which was not built
+       (doc/failures.rst, Settled read). The access benches'
        split into 55% for the access rows and 45% for the rest is not built
        (signoff/pending, settled_read_duties).
      - mismatch_reads, programmed_800, margin_300, margin_800 and array_mismatch_reads at 45%

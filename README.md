@@ -141,9 +141,9 @@ The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says o
 | pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | every corner |
 | access time (access_time) | at most 20 ns | 13.55 ns | slow, 0.9 V, -40 C |
 | misreads over mismatch, strobe 9 ns after each row edge (mismatch_reads) | 0 | 0 in 400 samples | slow, -40 C and 105 C |
-| offset sigma, share of Iref (offset_sigma) | at most 6% | 2.93% (-40 C), 2.33% (105 C); 3.21 to 3.51% and 2.51 to 2.75% on three unused seeds (make mc-seeds) | slow |
-| 300 ohm read's margin, VG - X just before the strobe, mean less three sigma (own row margin_300) | at least 30 mV | -29.4 mV, missed (signoff/pending): mean 0.3 mV, sigma 9.9 mV; 36.8 mV at 105 C; -32.6 to -26.1 mV and 32.5 to 37.1 mV on three unused seeds; 11.2 mV and 51.8 mV with the strobe at 50% duty, as the bench ran before | slow, -40 C |
-| 800 ohm read's margin after the 300 ohm read, X - VG, mean less three sigma (own row margin_800) | at least 30 mV | 38.6 mV; 82.5 mV at -40 C; 32.6 to 40.3 mV and 75.6 to 83.1 mV on three unused seeds; 30.8 mV and 59.7 mV at 50% duty | slow, 105 C |
+| offset sigma, share of Iref (offset_sigma) | at most 6% | 2.92% (-40 C), 2.33% (105 C); 3.21 to 3.51% and 2.51 to 2.75% on three unused seeds (make mc-seeds) | slow |
+| 300 ohm read's margin, VG - X just before the strobe, mean less three sigma (own row margin_300) | at least 30 mV | -28.1 mV, missed (signoff/pending): mean 0.5 mV, sigma 9.5 mV; 36.4 mV at 105 C; -32.6 to -26.1 mV and 32.5 to 37.1 mV on three unused seeds; 11.2 mV and 51.8 mV with the strobe at 50% duty, as the bench ran before | slow, -40 C |
+| 800 ohm read's margin after the 300 ohm read, X - VG, mean less three sigma (own row margin_800) | at least 30 mV | 38.1 mV; 81.6 mV at -40 C; 32.6 to 40.3 mV and 75.6 to 83.1 mV on three unused seeds; 30.8 mV and 59.7 mV at 50% duty | slow, 105 C |
 | selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0759 V | fast, 1.32 V, 105 C |
 | forward junction current (junction_current) | at most 2 uA | 0.056 uA | fast, 1.32 V, 105 C |
 | supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 440 uA | tt, 1.2 V, 27 C |
@@ -152,7 +152,7 @@ The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says o
 | selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0865 V | slow, 105 C, 12 uA |
 | access bench misreads (own row access_misreads) | 0 | 0 | every corner, -40 C and 105 C, 8 and 12 uA |
 | read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 14.6 mV (15.3 mV at the same condition held to steps of 10 ps) | slow, -40 C, 8 uA |
-| 0.8 V misreads (stretch low_supply_reads) | 0 | 1 bit (the 300 ohm read) in each of the 200 samples at -40 C and in 114 of the 200 at 105 C, strobe 9 ns after the edge (missed; none at 105 C at 50% duty) | slow |
+| 0.8 V misreads (stretch low_supply_reads) | 0 | 1 bit (the 300 ohm read) in each of the 200 samples at -40 C and in 140 of the 200 at 105 C, strobe 9 ns after the edge (missed; none at 105 C at 50% duty) | slow |
 | 800 ohm programmed limit (stretch programmed_800) | 0 | 0 in 400 samples, strobe 9 ns after the edge | slow |
 | core reads on a bench column (core_reads) | 0 misreads | 0 at each corner | every corner |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | 0 errors, match | sense_core |
@@ -342,12 +342,12 @@ signoff/pending, which CI prints, holds these rows:
 
 | key | what stands open |
 |---|---|
-| low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: with the strobe 9 ns after the edge each of the 200 samples misreads the 300 ohm read at -40 C, and 114 of them at 105 C. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
+| low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: with the strobe 9 ns after the edge each of the 200 samples misreads the 300 ohm read at -40 C, and 140 of them at 105 C. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 7.3 mV and 32.1 mV, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
 | ci_cpu_budget | CI's CPU time was 1.10 and 1.09 times that of b596600 in the two pairs of this commit and 1.10 to 1.11 in the three of 49a2f84, run beside it on this machine (see Run time), against the project's 1.1: CI stands at its budget with no room for another run |
 | program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan |
 | bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the five column cells are drawn and each passes its own configuration, but CI runs only the first three, for want of CPU time; neither IP lists their layouts, so every IP bench reads their schematics with the estimated wire loads; no reduced view is written from an extraction, the column select's make-before-break fault does not yet redraw the drawn cell, and no bench compares the merged header's program spread with the schematic's |
-| otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -29.4 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV, and a fourth, the equalizer on the kit's devices, cannot conduct at X's mid-rail level (doc/failures.rst, Settled read). A core with the clamp pair at four times its area reads every margin with the strobe 12 ns after the edge, a clock of 60 to 66% duty at 50 MHz, which is not built |
+| otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -28.1 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV, and a fourth, the equalizer on the kit's devices, cannot conduct at X's mid-rail level (doc/failures.rst, Settled read). A core with the clamp pair at four times its area reads every margin with the strobe 12 ns after the edge, a clock of 60 to 66% duty at 50 MHz, which is not built |
 | settled_read_duties | the access and array_access benches still clock every run at 50% duty; their access rows at 55% and their history and misread rows at 45% need the runs of a second duty, which no measured saving pays for yet |
 
 ## Getting started
