@@ -1137,6 +1137,15 @@ Sequencer buffers as stiff ramps
    and the margin within 0.6 mV. On the array's column selects the same 3 kohm shortened the gap
    between two selects by 53 ps, and 1 kohm keeps it within 2 ps.
 
+array_mc sample stopped at its first step
+   With the column selects as sources through 1 kohm, sample 131 of make array-mc's 200 at slow,
+   105 C stopped with a timestep too small at the initial time point, on ren. The operating
+   point takes each source's DC value, which for column 0 is VDD so that the DC sweep reads it,
+   and the transient's first value was 0, a step that the buffer had smoothed and that 1 kohm
+   into the select's NAND did not. Column 0 now starts at its DC value and falls over the first
+   nanosecond, and the sample runs through; on CI's first sample every read figure came out the
+   same and the column gap 1 ps shorter.
+
 Switch bench mistimed on four rows
    The switch bench's first cut with four rows still dropped ren at 100 ns, before the open
    fuse's read ended, and misread that row at every corner. ren now falls when the fourth row
