@@ -1146,6 +1146,15 @@ array_mc sample stopped at its first step
    nanosecond, and the sample runs through; on CI's first sample every read figure came out the
    same and the column gap 1 ps shorter.
 
+Records rerun on the decks with sources
+   make offset-netlists had stopped on every sample since the mc post no longer prints
+   signal_mv, which the record still asked for; it now asks only for the figures that it reads,
+   and its page was written again from the same day's runs. make read-flip on the deck with the
+   sequencer's buffers as sources stopped when its bisection landed on 433.105 ohm at -40 C,
+   where the StrongARM had not decided by the read's end (between 30% and 70% of VDD), so the
+   flip lies there to within the probe. The bisection does not yet take an undecided probe as the
+   flip, and doc/read_flip.rst stays the record of the deck with the buffers (436 ohm).
+
 Switch bench mistimed on four rows
    The switch bench's first cut with four rows still dropped ren at 100 ns, before the open
    fuse's read ended, and misread that row at every corner. ren now falls when the fourth row

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from otter_fuse import records
-from otter_fuse.array_mc_record import READ_FIGURES, RecordError, samples
+from otter_fuse.array_mc_record import RecordError, samples
 
 NETLISTS = {
     "merged": "the merged netlist, Magic's with parallel fingers merged (build/layout/sense_core_merged.spice)",
@@ -12,10 +12,13 @@ NETLISTS = {
 }
 
 
+MC_FIGURES = ("misreads", "offset_pct", "trip_ohm")
+
+
 def offsets(folder, expected):
     """Offsets of every sample of mc, and the failures written out."""
     # the bench's 0.8 V stretch row runs under the same command, in folders named with its vdd
-    found = [sample for sample in samples(folder, bench="mc", needed=READ_FIGURES) if "_vdd_" not in sample[0]]
+    found = [sample for sample in samples(folder, bench="mc", needed=MC_FIGURES) if "_vdd_" not in sample[0]]
     failures = [f"{name}: {reason}" for name, figures, reason in found if figures is None]
     if len(found) != expected:
         failures.append(f"{len(found)} samples where {expected} were asked for")
