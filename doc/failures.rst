@@ -415,7 +415,8 @@ Read strobed while X recovers from the row change
    at 436 ohm, with VG - X at -46 mV before the strobe (make read-flip, doc/read_flip.rst).
    make read-lift (doc/read_lift.rst) splits X's rise after the row edge on nominal devices.
    With row 0 held until row 1's gate passes 0.8 V, bf's bump falls from 21.9 mV to 6.0 mV
-   and VG - X 9 ns after the edge rises from 6.5 mV to 89.4 mV (from 63.1 to 90.4 mV at 105 C),
+   and VG - X 9 ns after the edge rises from 6.5 mV to 89.4 mV (from 63.1 to 90.4 mV at 105 C;
+   22.0 to 5.9 mV and 7.1 to 88.5 mV in the page's run on the deck with sources),
    so the gap without a fuse makes about three quarters of the bump and nearly all of the lost
    margin, and the charge of the rising gate the rest. The gap is more than the 3.5 ns row gap
    at 0.3 V: at slow, -40 C row 0 stops conducting 0.8 ns after the edge and row 1 starts at

@@ -141,9 +141,9 @@ The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says o
 | pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | every corner |
 | access time (access_time) | at most 20 ns | 13.55 ns | slow, 0.9 V, -40 C |
 | misreads over mismatch, strobe 9 ns after each row edge (mismatch_reads) | 0 | 0 in 400 samples | slow, -40 C and 105 C |
-| offset sigma, share of Iref (offset_sigma) | at most 6% | 2.92% (-40 C), 2.33% (105 C); 3.21 to 3.51% and 2.51 to 2.75% on three unused seeds (make mc-seeds) | slow |
-| 300 ohm read's margin, VG - X just before the strobe, mean less three sigma (own row margin_300) | at least 30 mV | -28.1 mV, missed (signoff/pending): mean 0.5 mV, sigma 9.5 mV; 36.4 mV at 105 C; -32.6 to -26.1 mV and 32.5 to 37.1 mV on three unused seeds; 11.2 mV and 51.8 mV with the strobe at 50% duty, as the bench ran before | slow, -40 C |
-| 800 ohm read's margin after the 300 ohm read, X - VG, mean less three sigma (own row margin_800) | at least 30 mV | 38.1 mV; 81.6 mV at -40 C; 32.6 to 40.3 mV and 75.6 to 83.1 mV on three unused seeds; 30.8 mV and 59.7 mV at 50% duty | slow, 105 C |
+| offset sigma, share of Iref (offset_sigma) | at most 6% | 2.92% (-40 C), 2.33% (105 C); 3.20 to 3.52% and 2.50 to 2.76% on three unused seeds (make mc-seeds) | slow |
+| 300 ohm read's margin, VG - X just before the strobe, mean less three sigma (own row margin_300) | at least 30 mV | -28.1 mV, missed (signoff/pending): mean 0.5 mV, sigma 9.5 mV; 36.4 mV at 105 C; -32.3 to -29.2 mV and 33.8 to 36.7 mV on three unused seeds; 11.2 mV and 51.8 mV with the strobe at 50% duty, as the bench ran before | slow, -40 C |
+| 800 ohm read's margin after the 300 ohm read, X - VG, mean less three sigma (own row margin_800) | at least 30 mV | 38.1 mV; 81.6 mV at -40 C; 32.8 to 34.1 mV and 74.8 to 76.1 mV on three unused seeds; 30.8 mV and 59.7 mV at 50% duty | slow, 105 C |
 | selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0759 V | fast, 1.32 V, 105 C |
 | forward junction current (junction_current) | at most 2 uA | 0.056 uA | fast, 1.32 V, 105 C |
 | supply current at 50 MHz, all fuses at 300 ohm (supply_current) | at most 560 uA | 440 uA | tt, 1.2 V, 27 C |
@@ -250,7 +250,7 @@ and make array-walk reads the whole array's whole walk.
 | row gap, sixteen gates a row (own rows array_row_gap, _grounded) | at least 0 ns | 0.699 ns; 0.699 ns | fast |
 | vwl from VDD at each row's first strobe (own rows array_vwl_strobe, _grounded) | at most 5% | 0.076%; 0.076% | slow |
 | access bench misreads (own rows array_access_misreads, _grounded) | 0 | 0 | every corner |
-| misreads over 50 mismatch samples, strobe 9 ns after each select edge (own row array_mismatch_reads) | 0 | 0, least sense signal 44.8 mV (55.2 mV at 50% duty), margins less three sigma 34.9 mV on the 300 ohm reads and 55.6 mV on the 1 kohm and open ones, offset sigma 3.22%; 3.09 to 3.44% (-40 C) and 2.40 to 2.71% (105 C) on three unused seeds (make mc-seeds) | slow, -40 C |
+| misreads over 50 mismatch samples, strobe 9 ns after each select edge (own row array_mismatch_reads) | 0 | 0, least sense signal 44.8 mV (55.2 mV at 50% duty), margins less three sigma 36.3 mV on the 300 ohm reads and 61.6 mV on the 1 kohm and open ones, offset sigma 2.79%; 2.85 to 3.33% (-40 C) and 2.23 to 2.62% (105 C) on three unused seeds (make mc-seeds) | slow, -40 C |
 | program current after the header settles, far column (own rows array_program_current_low, _high) | 8 to 16 mA | 8.49 mA; 14.59 mA | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
 | largest program current over the pulse (own row array_program_peak) | at most 16 mA | 14.59 mA | fast, -40 C, 12 uA, 100 ohm |
 | pulse start to the current settled within 2% (own row array_program_settle) | at most 250 ns | 115.5 ns | slow, -40 C, 8 uA, 300 ohm |
@@ -286,7 +286,7 @@ Recorded outside CI, by the make targets named:
 | supply current at 50 MHz, the whole array and the sequencer's whole view on kit transistors (make array-supply; split by block in doc/supply_breakdown.rst) | at most 560 uA (design target 450 uA) | 524.3 uA, 0.5% over the lean bench of the CI row | tt, 1.2 V, 27 C |
 | full-length program of fuse (1, 15) and the whole walk after it, whole array (make array-program, doc/array_program.rst) | the program rows' limits | 9.02 to 10.80 mA, 0 misreads, 1.383 V lv, 3.725 V hv | slow; fast |
 | offset on the merged core netlist against Magic's, 200 samples of seed 777 (make offset-netlists, doc/offset_netlists.rst) | | sigma 3.294% and 3.134%, mean -4.446% and -4.409% | slow, -40 C |
-| mc and array_mc on three seeds that no configuration uses, 200 samples each at -40 C and 105 C, mc at 0.9 V and 0.8 V (make mc-seeds, doc/mc_seeds.rst) | every sample to its end, 0 misreads at 0.9 V | all 3600 samples ran through; 0 misreads at 0.9 V; offset sigma 3.21 to 3.51% (mc) and 3.09 to 3.44% (array_mc) at -40 C, 2.51 to 2.75% and 2.40 to 2.71% at 105 C; at 0.8 V, strobe 9 ns after the edge, every sample misreads at -40 C and 96 to 114 of the 200 at 105 C; margins less three sigma -32.6 to -26.1 mV (mc, 300 ohm, -40 C), 32.6 to 40.3 mV (mc, 800 ohm, 105 C) and 32.1 mV or more (array_mc) | slow |
+| mc and array_mc on three seeds that no configuration uses, 200 samples each at -40 C and 105 C, mc at 0.9 V and 0.8 V (make mc-seeds, doc/mc_seeds.rst) | every sample to its end, 0 misreads at 0.9 V | all 3600 samples ran through; 0 misreads at 0.9 V; offset sigma 3.20 to 3.52% (mc) and 2.85 to 3.33% (array_mc) at -40 C, 2.50 to 2.76% and 2.23 to 2.62% at 105 C; at 0.8 V, strobe 9 ns after the edge, every sample misreads at -40 C and 116 to 128 of the 200 at 105 C; margins less three sigma -32.3 to -29.2 mV (mc, 300 ohm, -40 C), 32.8 to 34.1 mV (mc, 800 ohm, 105 C) and 34.9 mV or more (array_mc) | slow |
 
 Both planted faults are caught: a column select's driver with its strong and weak devices
 swapped, which makes before it breaks, gives a column gap of -0.094 ns at fast, and the shadow
@@ -344,7 +344,7 @@ signoff/pending, which CI prints, holds these rows:
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: with the strobe 9 ns after the edge each of the 200 samples misreads the 300 ohm read at -40 C, and 140 of them at 105 C. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 7.3 mV and 32.1 mV, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
-| ci_cpu_budget | CI's CPU time was 1.10 and 1.09 times that of b596600 in the two pairs of this commit and 1.10 to 1.11 in the three of 49a2f84, run beside it on this machine (see Run time), against the project's 1.1: CI stands at its budget with no room for another run |
+| ci_cpu_budget | CI's CPU time was 1.095 times that of b596600 in a pair of this commit's runs beside it on this machine, PAIR3_README and 1.109 times with all five cell configurations (see Run time), against the project's 1.1: CI stands at its budget, the header output's and the column program cell's configurations run outside it, and there is no room for another run |
 | program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan |
 | bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the five column cells are drawn and each passes its own configuration, but CI runs only the first three, for want of CPU time; neither IP lists their layouts, so every IP bench reads their schematics with the estimated wire loads; no reduced view is written from an extraction, the column select's make-before-break fault does not yet redraw the drawn cell, and no bench compares the merged header's program spread with the schematic's |
 | otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -28.1 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV, and a fourth, the equalizer on the kit's devices, cannot conduct at X's mid-rail level (doc/failures.rst, Settled read). A core with the clamp pair at four times its area reads every margin with the strobe 12 ns after the edge, a clock of 60 to 66% duty at 50 MHz, which is not built |
@@ -423,7 +423,46 @@ on one machine, each held to four cores (taskset -c 0-3 and 4-7, the sides taken
 an empty HOME, CI=true, no standard input and a read-only copy of the shared folder beside
 each. The copy beside b596600 leaves out the five column cells' limits files that joined the
 locked set after it, because with them b596600's lock check fails and its make check stops
-after its first configuration. Each run of 693f14a ended with rc 0, SIGNOFF PASS on
+after its first configuration. Every run ended with rc 0: SIGNOFF PASS on otter_fuse_array,
+sense_core and each cell configuration and SIGNOFF OPEN on otter_fuse (margin_300) for this
+work, and SIGNOFF OPEN on its array configuration for b596600, as at its commit.
+
+| run | cores | started | wall time | CPU time | against b596600 beside it |
+|---|---|---|---|---|---|
+| c64719d, the sequencer's buffers as sources and all five cell configurations in CI | 0-3 | 13:57 | 20 min 40 s | 65.0 min | 1.109 times (65.0 / 58.6) |
+| b596600 | 4-7 | 13:57 | 16 min 40 s | 58.6 min | |
+| facd36f, the header output's and the column program cell's configurations out of CI | 4-7 | 14:27 | 20 min 29 s | 65.5 min | 1.095 times (65.5 / 59.8) |
+| b596600 | 0-3 | 14:27 | 17 min 02 s | 59.8 min | |
+PAIR3_ROWS
+With all five configurations CI came to 1.109 times b596600, over the 1.1 that it allows, so
+the header output's and the column program cell's configurations run in make program-cells
+(doc/program_cells.rst, about 1.2 CPU minutes) and CI keeps the other three. Timed on this
+machine, each against the deck before it:
+
+| run | before | after | how |
+|---|---|---|---|
+| an mc sample at slow, 0.9 V, -40 C | 20.05 s for 15 samples | 17.16 s (0.856 times) | sae and the wordlines from sources through their buffers' output impedance (benches/strobes.spice), one core, the samples taken in turn |
+| an mc sample at slow, 0.8 V, 105 C | 9.66 s for 10 samples | 8.06 s (0.834 times) | as above |
+| an array_mc sample at slow, -40 C | 22.54 s for 10 samples | 19.64 s (0.871 times) | sae and the column selects from sources |
+| the core bench, five corners | | | the same sources through benches/strobes.spice; misreads 0 and the access times within 50 ps |
+| signoff/column_switch.toml, whole (new) | 51.1 s | 39.1 s | four reads in place of five, the sequencer's outputs as sources and a program phase of 150 ns in place of 240 ns |
+| the bit column's bench, five corners (new) | about 30 s | 16.3 s | sae and its two rows from sources |
+| signoff/bit_column.toml and column_select.toml, whole (new) | | 40.7 s and 20.6 s | |
+| pytest | 132 s | 156 s | 134 cases more, mostly for the cells' drawings, posts and merges |
+
+The buffers' removal changes the order in which every device after them draws its mismatch,
+so the mc samples are others of the same spread. On nominal devices at slow, 0.9 V the rising
+row's gate stays within 20 ps of the buffered deck and the 300 ohm read's margin within 0.6 mV.
+These figures moved by more than 1% of their margin from the run of 693f14a:
+
+| figure | 693f14a | this commit | reason |
+|---|---|---|---|
+| margin_300, -40 C | -29.4 mV (mean 0.3, sigma 9.9) | -28.1 mV (mean 0.5, sigma 9.5) | other mismatch draws of the row drivers and the column |
+| margin_800, 105 C | 38.6 mV | 38.1 mV | as above |
+| low_supply_reads at 0.8 V, 105 C (stretch) | 114 of the 200 samples misread | 140 of the 200 | as above, on a read whose mean margin is -58 mV |
+
+The pairs of the work before this commit, for 693f14a, were made the same way. Each run of
+693f14a ended with rc 0, SIGNOFF PASS on
 otter_fuse_array and sense_core and SIGNOFF OPEN on otter_fuse (margin_300), and each run of
 b596600 with rc 0 and SIGNOFF OPEN on its array configuration, as at its commit.
 
@@ -455,7 +494,7 @@ tenth review read from CI's records of d701035:
 | low_supply_reads at 0.8 V, 105 C | no sample misread | 114 of the 200 samples misread the 300 ohm read | the stretch row; at 0.8 V the row is slower still |
 | array_mc's least sense signal, -40 C | 55.2 mV | 44.8 mV | the strobe 9 ns after the select edge |
 
-The pairs of the work before this commit, for 49a2f84, made the same way (each run of b596600
+The pairs before those, for 49a2f84, made the same way (each run of b596600
 ended with rc 0 and SIGNOFF OPEN on its array configuration, as at its commit):
 
 | run | cores | started | wall time | CPU time | against b596600 beside it |
