@@ -282,7 +282,7 @@ Recorded outside CI, by the make targets named:
 |---|---|---|---|
 | the whole 274-cycle walk of the whole array on transistors, word set 0 and two sets of random words (make array-walk, doc/array_walk.rst) | 0 misreads | 0 misreads in each of the four runs, done 5505.1 ns after the release, 1491 to 1601 s of one core each, with the decision step in place of the walk's former breakpoint | tt and slow on set 0; slow on sets 1 and 2 |
 | the reduced array against the whole one, the same walk (make array-compare, doc/array_reduced.rst) | | sense signal within 0.3 mV, gates' rise within 0.03 ns, 0 misreads on both | slow |
-| read over 200 mismatch samples at each temperature, and 40 at fast with the column gap (make array-mc, doc/array_mc.rst) | 0 misreads, offset sigma at most 6%, column gap at least 0 ns | 0; 2.99% (-40 C), 2.38% (105 C); least sense signal 54.1 mV; least column gap 0.277 ns over the 40 samples; at 0.8 V, 0 misreads in 200 samples at each temperature, least sense signal 7.3 mV (-40 C), with the rows' source edges of 0.9 V | slow; fast, 105 C |
+| read over 200 mismatch samples at each temperature, and 40 at fast with the column gap (make array-mc, doc/array_mc.rst) | 0 misreads, offset sigma at most 6%, column gap at least 0 ns | 0; 3.13% (-40 C), 2.46% (105 C); least sense signal 33.1 mV, strobe 9 ns after each select edge (54.1 mV at 50% duty before); least column gap 0.269 ns over the 40 samples; at 0.8 V, 0 misreads in 200 samples at each temperature, least sense signal 0.4 mV (-40 C) and 5.8 mV (105 C), with the rows' source edges of 0.9 V | slow; fast, 105 C |
 | supply current at 50 MHz, the whole array and the sequencer's whole view on kit transistors (make array-supply; split by block in doc/supply_breakdown.rst) | at most 560 uA (design target 450 uA) | 524.3 uA, 0.5% over the lean bench of the CI row | tt, 1.2 V, 27 C |
 | full-length program of fuse (1, 15) and the whole walk after it, whole array (make array-program, doc/array_program.rst) | the program rows' limits | 9.02 to 10.80 mA, 0 misreads, 1.383 V lv, 3.725 V hv | slow; fast |
 | offset on the merged core netlist against Magic's, 200 samples of seed 777 (make offset-netlists, doc/offset_netlists.rst) | | sigma 3.294% and 3.134%, mean -4.446% and -4.409% | slow, -40 C |
@@ -343,7 +343,7 @@ signoff/pending, which CI prints, holds these rows:
 | key | what stands open |
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: with the strobe 9 ns after the edge each of the 200 samples misreads the 300 ohm read at -40 C, and 140 of them at 105 C. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
-| array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 7.3 mV and 32.1 mV, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
+| array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 0.4 mV and 5.8 mV with the strobe 9 ns after each select edge, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
 | ci_cpu_budget | CI's CPU time was 1.095 times that of b596600 in a pair of this commit's runs beside it on this machine, PAIR3_README and 1.109 times with all five cell configurations (see Run time), against the project's 1.1: CI stands at its budget, the header output's and the column program cell's configurations run outside it, and there is no room for another run |
 | program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan |
 | bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the five column cells are drawn and each passes its own configuration, but CI runs only the first three, for want of CPU time; neither IP lists their layouts, so every IP bench reads their schematics with the estimated wire loads; no reduced view is written from an extraction, the column select's make-before-break fault does not yet redraw the drawn cell, and no bench compares the merged header's program spread with the schematic's |
