@@ -10,7 +10,7 @@ The devices are nominal, with no mismatch. A probe within about half an ohm of t
 Run
 ---
 
-``make threshold`` ran 60 runs of ``signoff sim signoff/otter_fuse.toml threshold``, at most 2 at a time with one ngspice thread each, on 2026-12-19. They took 105 min of CPU time and 54 min of wall time, 74 to 144 s a run.
+``make threshold`` ran 60 runs of ``signoff sim signoff/otter_fuse.toml threshold``, at most 2 at a time with one ngspice thread each, on 2026-12-22. They took 50 min of CPU time and 25 min of wall time, 42 to 75 s a run.
 
 Bias on time
 ------------
@@ -22,43 +22,43 @@ Trips are in ohm. The misreads column counts the eight reads at the limits of th
 ============  ===========  =====  =============  ==========  ========  =========  ===
 corner        temperature  ibias  after 300 ohm  after open  misreads  in search  run
 ============  ===========  =====  =============  ==========  ========  =========  ===
-tt, 1.2 V     -40 C        8 uA   556.7          547.1       0         0          ok
-tt, 1.2 V     -40 C        10 uA  554.0          547.1       0         0          ok
-tt, 1.2 V     -40 C        12 uA  551.9          547.1       0         0          ok
-tt, 1.2 V     105 C        8 uA   554.6          541.6       0         0          ok
-tt, 1.2 V     105 C        10 uA  553.3          543.7       0         0          ok
-tt, 1.2 V     105 C        12 uA  552.6          545.1       0         0          ok
-slow, 0.9 V   -40 C        8 uA   618.9          598.4       0         0          ok
-slow, 0.9 V   -40 C        10 uA  614.1          599.8       0         0          ok
-slow, 0.9 V   -40 C        12 uA  610.7          599.8       0         0          ok
-slow, 0.9 V   105 C        8 uA   614.8          594.3       0         0          ok
-slow, 0.9 V   105 C        10 uA  611.4          597.7       0         0          ok
-slow, 0.9 V   105 C        12 uA  610.0          599.1       0         0          ok
-fast, 1.32 V  -40 C        8 uA   493.1          489.0       0         0          ok
-fast, 1.32 V  -40 C        10 uA  491.7          489.7       0         0          ok
-fast, 1.32 V  -40 C        12 uA  491.7          489.7       0         0          ok
-fast, 1.32 V  105 C        8 uA   489.0          482.9       0         0          ok
-fast, 1.32 V  105 C        10 uA  489.7          485.6       0         0          ok
-fast, 1.32 V  105 C        12 uA  490.4          487.0       0         0          ok
-sf, 0.9 V     -40 C        8 uA   551.2          543.0       0         0          ok
-sf, 0.9 V     -40 C        10 uA  548.5          543.0       0         0          ok
-sf, 0.9 V     -40 C        12 uA  546.4          543.0       0         0          ok
-sf, 0.9 V     105 C        8 uA   545.1          533.4       0         0          ok
-sf, 0.9 V     105 C        10 uA  543.7          536.2       0         0          ok
-sf, 0.9 V     105 C        12 uA  543.7          537.5       0         0          ok
-fs, 0.9 V     -40 C        8 uA   556.0          547.8       0         0          ok
-fs, 0.9 V     -40 C        10 uA  552.6          547.8       0         0          ok
-fs, 0.9 V     -40 C        12 uA  550.5          547.1       0         0          ok
-fs, 0.9 V     105 C        8 uA   554.0          540.3       0         0          ok
-fs, 0.9 V     105 C        10 uA  551.9          542.3       0         0          ok
-fs, 0.9 V     105 C        12 uA  550.5          543.7       0         0          ok
+tt, 1.2 V     -40 C        8 uA   554.6          546.4       0         0          ok
+tt, 1.2 V     -40 C        10 uA  551.2          546.4       0         0          ok
+tt, 1.2 V     -40 C        12 uA  549.2          546.4       0         0          ok
+tt, 1.2 V     105 C        8 uA   547.1          532.1       0         0          ok
+tt, 1.2 V     105 C        10 uA  546.4          534.1       0         0          ok
+tt, 1.2 V     105 C        12 uA  545.8          536.2       0         0          ok
+slow, 0.9 V   -40 C        8 uA   512.3          468.5       0         0          ok
+slow, 0.9 V   -40 C        10 uA  511.6          475.3       0         0          ok
+slow, 0.9 V   -40 C        12 uA  511.6          483.5       0         0          ok
+slow, 0.9 V   105 C        8 uA   563.5          521.8       0         0          ok
+slow, 0.9 V   105 C        10 uA  562.8          530.0       0         0          ok
+slow, 0.9 V   105 C        12 uA  563.5          536.9       0         0          ok
+fast, 1.32 V  -40 C        8 uA   491.1          490.4       0         0          ok
+fast, 1.32 V  -40 C        10 uA  489.7          490.4       0         0          ok
+fast, 1.32 V  -40 C        12 uA  489.0          490.4       0         0          ok
+fast, 1.32 V  105 C        8 uA   480.1          473.3       0         0          ok
+fast, 1.32 V  105 C        10 uA  481.5          477.4       0         0          ok
+fast, 1.32 V  105 C        12 uA  482.2          479.4       0         0          ok
+sf, 0.9 V     -40 C        8 uA   532.1          516.4       0         0          ok
+sf, 0.9 V     -40 C        10 uA  530.0          519.1       0         0          ok
+sf, 0.9 V     -40 C        12 uA  530.0          521.8       0         0          ok
+sf, 0.9 V     105 C        8 uA   522.5          502.0       0         0          ok
+sf, 0.9 V     105 C        10 uA  522.5          506.8       0         0          ok
+sf, 0.9 V     105 C        12 uA  523.2          511.6       0         0          ok
+fs, 0.9 V     -40 C        8 uA   528.0          511.6       0         0          ok
+fs, 0.9 V     -40 C        10 uA  525.9          513.6       0         0          ok
+fs, 0.9 V     -40 C        12 uA  525.2          517.0       0         0          ok
+fs, 0.9 V     105 C        8 uA   531.4          508.2       0         0          ok
+fs, 0.9 V     105 C        10 uA  530.7          512.9       0         0          ok
+fs, 0.9 V     105 C        12 uA  530.7          516.4       0         0          ok
 ============  ===========  =====  =============  ==========  ========  =========  ===
 
 Every read at the limits stayed right in the 30 runs with ibias on time.
 
-The lowest trip is 482.9 ohm (fast, 105 C, 8 uA, after the open fuse) and the highest 618.9 ohm (slow, -40 C, 8 uA, after 300 ohm), which leaves 182.9 ohm above 300 ohm and 381.1 ohm below 1 kohm. The trip after an open fuse less the trip after 300 ohm lies between -20.5 and -2.1 ohm.
+The lowest trip is 468.5 ohm (slow, -40 C, 8 uA, after the open fuse) and the highest 563.5 ohm (slow, 105 C, 8 uA, after 300 ohm), which leaves 168.5 ohm above 300 ohm and 436.5 ohm below 1 kohm. The trip after an open fuse less the trip after 300 ohm lies between -43.8 and 1.4 ohm.
 
-No probe was left undecided near the trip.
+3 probes were left undecided near the trip.
 
 Late bias
 ---------
@@ -68,41 +68,41 @@ Here ibias is off in the operating point and steps on with ren, 20 ns before the
 ============  ===========  =====  =============  ==========  ========  =========  ======
 corner        temperature  ibias  after 300 ohm  after open  misreads  in search  run
 ============  ===========  =====  =============  ==========  ========  =========  ======
-tt, 1.2 V     -40 C        8 uA   1481.8         549.2       1         6          ok
-tt, 1.2 V     -40 C        10 uA  638.7          547.8       0         0          ok
-tt, 1.2 V     -40 C        12 uA  576.5          547.1       0         0          ok
-tt, 1.2 V     105 C        8 uA   605.9          543.0       0         0          ok
-tt, 1.2 V     105 C        10 uA  576.5          544.4       0         0          ok
-tt, 1.2 V     105 C        12 uA  564.9          545.8       0         0          ok
-slow, 0.9 V   -40 C        8 uA   none           610.7       1         3          failed
-slow, 0.9 V   -40 C        10 uA  none           none                             failed
-slow, 0.9 V   -40 C        12 uA  804.1          600.4       0         0          ok
-slow, 0.9 V   105 C        8 uA   914.2          599.8       0         0          ok
-slow, 0.9 V   105 C        10 uA  708.4          599.8       0         0          ok
-slow, 0.9 V   105 C        12 uA  654.4          600.4       0         0          ok
-fast, 1.32 V  -40 C        8 uA   549.9          489.7       0         0          ok
-fast, 1.32 V  -40 C        10 uA  506.1          489.7       0         0          ok
-fast, 1.32 V  -40 C        12 uA  496.5          489.7       0         0          ok
-fast, 1.32 V  105 C        8 uA   502.7          482.9       0         0          ok
-fast, 1.32 V  105 C        10 uA  497.2          485.6       0         0          ok
-fast, 1.32 V  105 C        12 uA  494.5          487.0       0         0          ok
-sf, 0.9 V     -40 C        8 uA   none           547.1       1         3          failed
-sf, 0.9 V     -40 C        10 uA  755.6          543.7       0         0          ok
-sf, 0.9 V     -40 C        12 uA  590.2          543.0       0         0          ok
-sf, 0.9 V     105 C        8 uA   637.4          535.5       0         0          ok
-sf, 0.9 V     105 C        10 uA  580.6          536.9       0         0          ok
-sf, 0.9 V     105 C        12 uA  561.5          537.5       0         0          ok
-fs, 0.9 V     -40 C        8 uA   964.8          549.9       0         0          ok
-fs, 0.9 V     -40 C        10 uA  616.2          548.5       0         0          ok
-fs, 0.9 V     -40 C        12 uA  571.0          547.1       0         0          ok
-fs, 0.9 V     105 C        8 uA   600.4          541.6       0         0          ok
-fs, 0.9 V     105 C        10 uA  573.8          543.0       0         0          ok
-fs, 0.9 V     105 C        12 uA  562.2          543.7       0         0          ok
+tt, 1.2 V     -40 C        8 uA   4790.3         551.9       1         7          ok
+tt, 1.2 V     -40 C        10 uA  748.1          547.8       0         0          ok
+tt, 1.2 V     -40 C        12 uA  612.1          546.4       0         0          ok
+tt, 1.2 V     105 C        8 uA   638.0          534.8       0         0          ok
+tt, 1.2 V     105 C        10 uA  590.9          535.5       0         0          ok
+tt, 1.2 V     105 C        12 uA  571.7          536.2       0         0          ok
+slow, 0.9 V   -40 C        8 uA   none           509.5       1         3          failed
+slow, 0.9 V   -40 C        10 uA  none           489.7       1         3          failed
+slow, 0.9 V   -40 C        12 uA  979.8          484.9       0         0          ok
+slow, 0.9 V   105 C        8 uA   1113.7         532.1       1         5          ok
+slow, 0.9 V   105 C        10 uA  746.7          534.1       0         0          ok
+slow, 0.9 V   105 C        12 uA  652.4          538.9       0         0          ok
+fast, 1.32 V  -40 C        8 uA   613.4          491.1       0         0          ok
+fast, 1.32 V  -40 C        10 uA  524.6          490.4       0         0          ok
+fast, 1.32 V  -40 C        12 uA  503.4          490.4       0         0          ok
+fast, 1.32 V  105 C        8 uA   503.4          474.0       0         0          ok
+fast, 1.32 V  105 C        10 uA  494.5          477.4       0         0          ok
+fast, 1.32 V  105 C        12 uA  490.4          479.4       0         0          ok
+sf, 0.9 V     -40 C        8 uA   none           531.4       1         3          failed
+sf, 0.9 V     -40 C        10 uA  1042.0         521.1       1         3          ok
+sf, 0.9 V     -40 C        12 uA  643.5          522.5       0         0          ok
+sf, 0.9 V     105 C        8 uA   687.3          506.1       0         0          ok
+sf, 0.9 V     105 C        10 uA  592.9          508.8       0         0          ok
+sf, 0.9 V     105 C        12 uA  560.8          512.3       0         0          ok
+fs, 0.9 V     -40 C        8 uA   none           none                             failed
+fs, 0.9 V     -40 C        10 uA  668.1          515.0       0         0          ok
+fs, 0.9 V     -40 C        12 uA  575.1          517.7       0         0          ok
+fs, 0.9 V     105 C        8 uA   611.4          510.9       0         0          ok
+fs, 0.9 V     105 C        10 uA  570.4          513.6       0         0          ok
+fs, 0.9 V     105 C        12 uA  553.3          517.0       0         0          ok
 ============  ===========  =====  =============  ==========  ========  =========  ======
 
-4 of the 30 runs with ibias late misread or failed (tt, -40 C, 8 uA, late; slow, -40 C, 8 uA, late; slow, -40 C, 10 uA, late; sf, -40 C, 8 uA, late).
+7 of the 30 runs with ibias late misread or failed (tt, -40 C, 8 uA, late; slow, -40 C, 8 uA, late; slow, -40 C, 10 uA, late; slow, 105 C, 8 uA, late; sf, -40 C, 8 uA, late; sf, -40 C, 10 uA, late; fs, -40 C, 8 uA, late).
 
-In the 29 late runs with a trip after the open fuse, that trip lies within 12.3 ohm of the same run with ibias on time.
+In the 29 late runs with a trip after the open fuse, that trip lies within 41.0 ohm of the same run with ibias on time.
 
 No probe was left undecided near the trip.
 
@@ -112,8 +112,9 @@ Failures
 In the messages after_low is the test read after 300 ohm and after_high the one after the open fuse.
 
 - slow, -40 C, 8 uA, late: after_low: every read from 300 to 1e+06 ohm gave 0, so no trip
-- slow, -40 C, 10 uA, late: pass 4, after_low at 1e+06 ohm: dout undecided at 0.520873 V
+- slow, -40 C, 10 uA, late: after_low: every read from 300 to 1e+06 ohm gave 0, so no trip
 - sf, -40 C, 8 uA, late: after_low: every read from 300 to 1e+06 ohm gave 0, so no trip
+- fs, -40 C, 8 uA, late: pass 13, after_low at 1426.27 ohm: dout undecided at 0.430111 V
 
 Figure
 ------

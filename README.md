@@ -334,7 +334,10 @@ two rows come from make program-cells, not from CI.
 | each of the five | DRC, LVS | 0 errors, match | 0 errors, match | |
 
 The bit column's planted fault, one row's source strips left short of the vss return
-(tests/faults/bit_column_source_open.patch), fails its LVS.
+(tests/faults/bit_column_source_open.patch), fails its LVS. On Magic's own netlists, every
+finger its own MOSFET, the three cells in CI give the same rows at every corner: the bit
+column's access time within 12 ps, the switch's bl peak within 1.9 mV and the select's gap
+within 11 ps of the merged netlists (make cell-netlists, doc/cell_netlists.rst).
 
 ### Open items
 
