@@ -347,7 +347,7 @@ signoff/pending, which CI prints, holds these rows:
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: with the strobe 9 ns after the edge each of the 200 samples misreads the 300 ohm read at -40 C, and 140 of them at 105 C. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 0.4 mV and 5.8 mV with the strobe 9 ns after each select edge, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
-| ci_cpu_budget | CI's CPU time was 1.095 times that of b596600 in a pair of this commit's runs beside it on this machine, PAIR3_README and 1.109 times with all five cell configurations (see Run time), against the project's 1.1: CI stands at its budget, the header output's and the column program cell's configurations run outside it, and there is no room for another run |
+| ci_cpu_budget | CI's CPU time was 1.095 times that of b596600 in each of two pairs of this commit's runs beside it on this machine (1.095 and 1.095) and 1.109 times with all five cell configurations (see Run time), against the project's 1.1: CI stands at its budget, the header output's and the column program cell's configurations run outside it, and there is no room for another run |
 | program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan |
 | bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the five column cells are drawn and each passes its own configuration, but CI runs only the first three, for want of CPU time; neither IP lists their layouts, so every IP bench reads their schematics with the estimated wire loads; no reduced view is written from an extraction, the column select's make-before-break fault does not yet redraw the drawn cell, and no bench compares the merged header's program spread with the schematic's |
 | otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -28.1 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV, and a fourth, the equalizer on the kit's devices, cannot conduct at X's mid-rail level (doc/failures.rst, Settled read). A core with the clamp pair at four times its area reads every margin with the strobe 12 ns after the edge, a clock of 60 to 66% duty at 50 MHz, which is not built |
@@ -436,7 +436,11 @@ work, and SIGNOFF OPEN on its array configuration for b596600, as at its commit.
 | b596600 | 4-7 | 13:57 | 16 min 40 s | 58.6 min | |
 | facd36f, the header output's and the column program cell's configurations out of CI | 4-7 | 14:27 | 20 min 29 s | 65.5 min | 1.095 times (65.5 / 59.8) |
 | b596600 | 0-3 | 14:27 | 17 min 02 s | 59.8 min | |
-PAIR3_ROWS
+| 0e6b1a8, facd36f's code with its records and documents | 0-3 | 15:53 | 24 min 33 s | 77.1 min | 1.095 times (77.1 / 70.4) |
+| b596600 | 4-7 | 15:53 | 20 min 07 s | 70.4 min | |
+
+The machine ran slower in the third pair, for both sides alike.
+
 With all five configurations CI came to 1.109 times b596600, over the 1.1 that it allows, so
 the header output's and the column program cell's configurations run in make program-cells
 (doc/program_cells.rst, about 1.2 CPU minutes) and CI keeps the other three. Timed on this
