@@ -438,8 +438,11 @@ work, and SIGNOFF OPEN on its array configuration for b596600, as at its commit.
 | b596600 | 0-3 | 14:27 | 17 min 02 s | 59.8 min | |
 | 0e6b1a8, facd36f's code with its records and documents | 0-3 | 15:53 | 24 min 33 s | 77.1 min | 1.095 times (77.1 / 70.4) |
 | b596600 | 4-7 | 15:53 | 20 min 07 s | 70.4 min | |
+| 7717caf, 0e6b1a8 with the third pair in its documents, from a fresh clone of main on all eight cores | all | 16:22 | 15 min 43 s | 78.4 min | no b596600 run beside it |
 
-The machine ran slower in the third pair, for both sides alike.
+The machine ran slower in the third pair, for both sides alike. The run on all eight cores ended
+with rc 0, 1186 pytest cases passed and the same verdicts, and its planted faults were caught
+(2 of 2, 1 of 1, 1 of 1 for the bit column and 5 of 5).
 
 With all five configurations CI came to 1.109 times b596600, over the 1.1 that it allows, so
 the header output's and the column program cell's configurations run in make program-cells
