@@ -26,14 +26,11 @@ vvsel vsel 0 0
 
 * SEQUENCER OUTPUTS
 * ren keeps its kit buffer (sg13g2_buf_2). sae and the column selects are the sequencer's buffers
-* held as sources through their output impedance, as in benches/strobes.spice: sae a ramp through
-* 200 ohm, and each select a 100 ps step through 1 kohm into the select's NAND, whose delay to
-* the switch's gate and the gap between two selects stay within 12 ps of the buffered deck on
-* nominal devices at slow, 0.9 V, -40 C. Column 0 starts the transient at its DC value and falls
-* over the first nanosecond, because a step at the initial point straight through 1 kohm into
-* the NAND stopped one sample of 200 at 105 C with a timestep too small.
-.param col_ramp=100p col_start={77.7p/(vdd-0.602)+170p}
-.param sae_ramp={41.4p/(vdd-0.624)} sae_start={50p+53.9p/(vdd-0.610)-sae_ramp/2}
+* held as sources through their output impedance (benches/sequencer_outputs.spice). Column 0
+* starts the transient at its DC value and falls over the first nanosecond, because a step at the
+* initial point straight through 1 kohm into the NAND stopped one sample of 200 at 105 C with a
+* timestep too small.
+.include benches/sequencer_outputs.spice
 vren renx 0 dc {vdd} pwl(0 0 5n 0 '5n+edge' {vdd})
 vcol0 col0x 0 dc {vdd} pwl(0 {vdd} 1n 0 '45n+col_start' 0 '45n+col_start+col_ramp' {vdd} '65n+col_start' {vdd} '65n+col_start+col_ramp' 0
 + '105n+col_start' 0 '105n+col_start+col_ramp' {vdd} '125n+col_start' {vdd} '125n+col_start+col_ramp' 0)

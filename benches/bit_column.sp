@@ -21,10 +21,9 @@ vvsel vsel 0 0
 * lead + 20 ns. sae rises 9 ns after each row edge (45% duty, the least clock high time that the
 * ports allow) and falls on the next row edge, as benches/strobes.spice times them. sae and the
 * rows are the sequencer's buffers held as sources through their output impedance, with the
-* delays and ramps of benches/strobes.spice; ren keeps its buffer.
+* delays and ramps of benches/sequencer_outputs.spice; ren keeps its buffer.
 .param lead=5n high=9n edge=100p
-.param wl_ramp=100p wl_start={77.7p/(vdd-0.602)-65p}
-.param sae_ramp={41.4p/(vdd-0.624)} sae_start={50p+53.9p/(vdd-0.610)-sae_ramp/2}
+.include benches/sequencer_outputs.spice
 vren renx 0 dc {vdd} pwl(0 0 {lead} 0 'lead+edge' {vdd})
 vsae saex 0 dc 0 pulse(0 {vdd} 'lead+20n+high+sae_start' {sae_ramp} {sae_ramp} '20n-high-sae_ramp' 20n 7)
 xbren ren renx vdd 0 sg13g2_buf_2

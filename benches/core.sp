@@ -3,6 +3,7 @@ otter-fuse core bench: the drawn sense core on a bench column, five reads in bot
 .include cells/sense_core.spice
 * ren rises at 20 ns, as the posts read it, and the clock is high for half of each period
 .param lead=20n high=10n
+.include benches/sequencer_outputs.spice
 .include benches/strobes.spice
 .include benches/wordlines.spice
 .include benches/wordlines_late.spice

@@ -23,6 +23,7 @@ xload doutb dout vdd 0 sg13g2_buf_1
 * 9 ns after its row edge, where the read has the least time. benches/mc_post.py reads the same
 * lead and high time.
 .param lead=5n high=9n
+.include benches/sequencer_outputs.spice
 .include benches/strobes.spice
 .include benches/wordlines.spice
 

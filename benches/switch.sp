@@ -14,10 +14,9 @@ rib ibias 0 1meg
 * 140 ns, the pulse from 170 to 240 ns, the row off at 250 ns and vsel at 260 ns. The fuse of row 1
 * opens at 200 ns, after which the header drives bf up to vprog. benches/switch_post.py reads the pulse's
 * times from its trace. sae and the rows are the sequencer's buffers held as sources through
-* their output impedance, as in benches/strobes.spice.
+* their output impedance (benches/sequencer_outputs.spice).
 .param lead=20n high=10n edge=100p
-.param wl_ramp=100p wl_start={77.7p/(vdd-0.602)-65p}
-.param sae_ramp={41.4p/(vdd-0.624)} sae_start={50p+53.9p/(vdd-0.610)-sae_ramp/2}
+.include benches/sequencer_outputs.spice
 vren renx 0 dc 0 pwl(0 0 {lead} 0 'lead+edge' {vdd} 'lead+100n' {vdd} 'lead+100n+edge' 0)
 vsae saex 0 dc 0 pwl(0 0 'lead+20n+high+sae_start' 0 'lead+20n+high+sae_start+sae_ramp' {vdd} 'lead+40n+sae_start' {vdd} 'lead+40n+sae_start+sae_ramp' 0
 + 'lead+40n+high+sae_start' 0 'lead+40n+high+sae_start+sae_ramp' {vdd} 'lead+60n+sae_start' {vdd} 'lead+60n+sae_start+sae_ramp' 0
