@@ -439,6 +439,7 @@ work, and SIGNOFF OPEN on its array configuration for b596600, as at its commit.
 | 0e6b1a8, facd36f's code with its records and documents | 0-3 | 15:53 | 24 min 33 s | 77.1 min | 1.095 times (77.1 / 70.4) |
 | b596600 | 4-7 | 15:53 | 20 min 07 s | 70.4 min | |
 | 7717caf, 0e6b1a8 with the third pair in its documents, from a fresh clone of main on all eight cores | all | 16:22 | 15 min 43 s | 78.4 min | no b596600 run beside it |
+| bc6eb11, the sources' fitted delays in one include file (the same decks), from a fresh clone of main on all eight cores | all | 16:43 | 17 min 21 s | 89.6 min | no b596600 run beside it; the machine at its slowest of the day |
 
 The machine ran slower in the third pair, for both sides alike. The run on all eight cores ended
 with rc 0, 1186 pytest cases passed and the same verdicts, and its planted faults were caught
