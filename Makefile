@@ -19,6 +19,7 @@ SELECT_NETLIST = build/layout/column_select_merged.spice
 COLUMN_NETLIST = build/layout/bit_column_merged.spice
 HEADER_NETLIST = build/layout/header_output_merged.spice
 PROGRAM_NETLIST = build/layout/column_program_merged.spice
+VIEWS = build/views/written
 STDCELL_VERILOG = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 CORNER ?= tt
@@ -30,7 +31,8 @@ FLOW_NETLIST ?= build/flow/otter_fuse_seq.final.v
 .PHONY: all check test logic-bench logic-test reset-test array-logic-test tables size sequencer sim mc access supply signoff
 .PHONY: layout layout-plot flow model model-dc datasheet threshold gates program clean
 
-all: tables sequencer $(CORE_NETLIST) $(SWITCH_NETLIST) $(SELECT_NETLIST) $(COLUMN_NETLIST)
+all: tables sequencer $(CORE_NETLIST) $(SWITCH_NETLIST) $(SELECT_NETLIST) $(COLUMN_NETLIST) $(HEADER_NETLIST) \
+	$(PROGRAM_NETLIST) $(VIEWS)
 
 # The benches simulate the drawn core's extraction with its fingers merged
 sim mc access supply: $(CORE_NETLIST)
@@ -220,6 +222,13 @@ COLUMN_CELLS_GDS = build/layout/column_switch.gds build/layout/column_select.gds
 layout-plot: build/layout/sense_core.gds $(COLUMN_CELLS_GDS)
 	$(PYTHON) layout/plot.py $< doc/plots/layout.png
 	$(PYTHON) layout/plot.py $(COLUMN_CELLS_GDS) doc/plots/column_cells.png
+
+# BENCH VIEWS
+# The benches' reduced views of the drawn cells (live rows as extracted, idle rows merged with
+# their capacitance summed), written from the merged extractions by otter_fuse/views.py.
+$(VIEWS): otter_fuse/views.py otter_fuse/fingers.py $(COLUMN_NETLIST) $(HEADER_NETLIST) $(PROGRAM_NETLIST)
+	$(PYTHON) -m otter_fuse.views build/views
+	touch $@
 
 # BIT COLUMN
 # The layout script writes the drawn resistance beside the GDS as a ladder that the column's

@@ -1,0 +1,186 @@
+"""Reduced bench views written from the drawn cells' merged extractions.
+
+A bench that reads a few rows of a column, or one column of sixteen, holds the rest as one
+device on merged nets. Each such view is written here from the cell's merged extraction
+(otter_fuse.fingers): every node takes its name in the view (a map; a node left out keeps its
+own), every device keeps its nets under that map, the devices of a named group become one
+device of their summed width, fingers, areas and perimeters, and every capacitor goes to the
+pair of nets that its ends map to, summed with the others there. A capacitor whose two ends map
+to one net is dropped. A device that no group names and whose nets the map merges with another
+device's keeps its own line, so that its mismatch draw stays its own.
+
+    python -m otter_fuse.views build/views
+
+writes every view of VIEWS that its cell's netlist is built for, each with a header that says
+which netlist it comes from.
+"""
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from otter_fuse.fingers import MOSFETS, NetlistError, logical_lines, merge, number, parse_mosfet
+
+ROOT = Path(__file__).resolve().parents[1]
+LAYOUT = ROOT / "build" / "layout"
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    devices: list          # Mosfet, in the netlist's order
+    others: list           # (name, nodes, rest) of the other devices (rppd, R), in order
+    caps: list             # (a, b, farads)
+
+
+def read_cell(text, source="netlist"):
+    """The one subcircuit of a merged netlist."""
+    lines = [line for line in logical_lines(text) if line.strip() and not line.lstrip().startswith("*")]
+    starts = [i for i, line in enumerate(lines) if line.split()[0].lower() == ".subckt"]
+    ends = [i for i, line in enumerate(lines) if line.split()[0].lower() == ".ends"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise NetlistError(f"{source} holds {len(starts)} .subckt and {len(ends)} .ends lines, not one of each")
+    head = lines[starts[0]].split()
+    if len(head) < 2:
+        raise NetlistError(f"{source}: a .subckt line with no name")
+    cell = Cell(head[1], head[2:], [], [], [])
+    for line in lines[starts[0] + 1:ends[0]]:
+        fields = line.split()
+        kind = fields[0][0].lower()
+        if kind == "x" and len(fields) > 5 and fields[5].lower() in MOSFETS:
+            cell.devices.append(parse_mosfet(fields))
+        elif kind == "c":
+            if len(fields) != 4:
+                raise NetlistError(f"{source}: {fields[0]} is not a capacitor of two nodes and a value")
+            cell.caps.append((fields[1], fields[2], number(fields[3])))
+        elif kind == "x" and len(fields) > 4 and fields[4].lower() == "rppd":
+            cell.others.append((fields[0], fields[1:4], fields[4:]))
+        elif kind == "r" and len(fields) == 4:
+            cell.others.append((fields[0], fields[1:3], fields[3:]))
+        else:
+            raise NetlistError(f"{source}: {fields[0]} is a line that no view can reduce")
+    return cell
+
+
+@dataclass
+class View:
+    """How one view reduces one cell."""
+    name: str
+    cell: str                                   # the merged netlist build/layout/CELL_merged.spice
+    ports: list
+    nodes: dict = field(default_factory=dict)   # node -> its net in the view
+    groups: dict = field(default_factory=dict)  # merged device name -> the devices it takes
+    about: str = ""
+
+
+def reduce(cell, view):
+    """The view's subcircuit text from the cell."""
+    def net(node):
+        return view.nodes.get(node, node)
+
+    grouped = {member: name for name, members in view.groups.items() for member in members}
+    names = {device.name for device in cell.devices}
+    for name, members in view.groups.items():
+        missing = [member for member in members if member not in names]
+        if missing:
+            raise NetlistError(f"{view.name}: the group {name} takes {', '.join(missing)}, which {cell.name} lacks")
+    unknown = sorted(set(view.nodes) - {node for device in cell.devices
+                                        for node in (device.drain, device.gate, device.source, device.bulk)}
+                     - {node for a, b, _ in cell.caps for node in (a, b)} - set(cell.ports)
+                     - {node for _, nodes, _ in cell.others for node in nodes})
+    if unknown:
+        raise NetlistError(f"{view.name}: the map names {', '.join(unknown)}, which {cell.name} lacks")
+
+    lines, done = [], set()
+    for device in cell.devices:
+        mapped = type(device)(device.name, net(device.drain), net(device.gate), net(device.source),
+                              net(device.bulk), device.model, dict(device.params))
+        if device.name not in grouped:
+            lines.append(mapped.line())
+            continue
+        group = grouped[device.name]
+        if group in done:
+            continue
+        done.add(group)
+        members = [d for d in cell.devices if grouped.get(d.name) == group]
+        fingers = [type(d)(d.name, net(d.drain), net(d.gate), net(d.source), net(d.bulk), d.model, dict(d.params))
+                   for d in members]
+        keys = {(f.model, f.gate, frozenset((f.drain, f.source)), f.bulk, f.params.get("l"),
+                 f.params.get("pre_layout")) for f in fingers}
+        if len(keys) != 1:
+            raise NetlistError(f"{view.name}: the devices of {group} do not share their nets and length in the view")
+        whole = merge(fingers)
+        whole.name = group
+        lines.append(whole.line())
+    for name, nodes, rest in cell.others:
+        lines.append(" ".join([name] + [net(node) for node in nodes] + rest))
+
+    summed, order = {}, []
+    for a, b, farads in cell.caps:
+        a, b = net(a), net(b)
+        if a == b:
+            continue
+        pair = tuple(sorted((a, b)))
+        if pair not in summed:
+            summed[pair] = 0.0
+            order.append(pair)
+        summed[pair] += farads
+    lines += [f"C{index} {a} {b} {summed[(a, b)]:.6g}" for index, (a, b) in enumerate(order)]
+
+    used = {node for line in lines for node in line.split()[1:5]}
+    missing = [port for port in view.ports if port not in used]
+    if missing:
+        raise NetlistError(f"{view.name}: the ports {', '.join(missing)} touch nothing in the view")
+    head = [f"* {view.name}: written by otter_fuse/views.py from {cell.name}'s merged extraction; do not edit",
+            *(f"* {line}" for line in view.about.splitlines()),
+            f".subckt {view.name} {' '.join(view.ports)}"]
+    return "\n".join(head + lines + [f".ends {view.name}"]) + "\n"
+
+
+# VIEWS
+# The bit column with live rows kept and every other row merged: its drains on one net fidle
+# and its gates on gidle (or vss, where the bench holds the idle gates there).
+
+def column_view(name, live, idle_gate="gidle", about=""):
+    idle = [row for row in range(16) if row not in live]
+    nodes = {f"f{row}": "fidle" for row in idle}
+    nodes.update({f"g{row}": idle_gate for row in idle})
+    ports = ["bf"] + [f"f{row}" for row in live] + ["fidle"] + [f"g{row}" for row in live]
+    ports += [idle_gate] if idle_gate != "vss" else []
+    return View(name, "bit_column", ports + ["vss"], nodes, {"xmbidle": [f"xmb{row}" for row in idle]}, about)
+
+
+VIEWS = [
+    column_view("bit_column_mc", [0, 1, 2, 5], "vss",
+                "rows 0, 1, 2 and 5 as drawn, the twelve others one device with its gate at vss"),
+    column_view("bit_column_access", list(range(10)), "vss",
+                "rows 0 to 9 as drawn, rows 10 to 15 one device with its gate at vss"),
+    column_view("bit_column_rows", [0, 1], "gidle",
+                "rows 0 and 1 as drawn, rows 2 to 15 one device on the gate gidle"),
+]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("out", type=Path, help="folder for the views")
+    parser.add_argument("--layout", type=Path, default=LAYOUT, help="folder of the merged netlists")
+    args = parser.parse_args(argv)
+    args.out.mkdir(parents=True, exist_ok=True)
+    for view in VIEWS:
+        source = args.layout / f"{view.cell}_merged.spice"
+        if not source.exists():
+            print(f"views: {source} is missing; make builds it", file=sys.stderr)
+            return 1
+        try:
+            text = reduce(read_cell(source.read_text(), str(source)), view)
+        except NetlistError as error:
+            print(f"views: {error}", file=sys.stderr)
+            return 1
+        (args.out / f"{view.name}.spice").write_text(text)
+        print(f"wrote {args.out / (view.name + '.spice')}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+import pytest
+
+from otter_fuse.fingers import NetlistError
+from otter_fuse.views import VIEWS, View, read_cell, reduce
+
+# A two-row column in the form of a merged extraction: the second device turned round, as the
+# drawing turns some rows, and capacitors on every pair of its nets.
+CELL = """* cell, extracted by Magic
+.subckt col bf f0 f1 f2 g0 g1 g2 vss
+xmb0 f0 g0 vss vss sg13_hv_nmos ad=38p pd=207.6u as=41p ps=228.2u w=200u l=0.45u pre_layout=0 ng=20
+xmb1 vss g1 f1 vss sg13_hv_nmos ad=41p pd=228.2u as=38p ps=207.6u w=200u l=0.45u pre_layout=0 ng=20
+xmb2 f2 g2 vss vss sg13_hv_nmos ad=38p pd=207.6u as=41p ps=228.2u w=200u l=0.45u pre_layout=0 ng=20
+C0 bf f0 1f
+C1 bf f1 2f
+C2 bf f2 3f
+C3 f1 f2 5f
+C4 f1 g1 7f
+C5 f2 g2 11f
+.ends col
+"""
+IDLE = View("col_view", "col", ["bf", "f0", "fidle", "g0", "vss"], {"f1": "fidle", "f2": "fidle", "g1": "vss", "g2": "vss"},
+            {"xmbidle": ["xmb1", "xmb2"]})
+
+
+def lines(text):
+    return [line for line in text.splitlines() if not line.startswith("*")]
+
+
+def test_idle_rows_become_one_device_with_their_sides_kept():
+    text = reduce(read_cell(CELL), IDLE)
+    device = next(line for line in lines(text) if line.startswith("xmbidle "))
+    fields = device.split()
+    assert fields[2] == "vss" and {fields[1], fields[3]} == {"fidle", "vss"}
+    params = dict(item.split("=") for item in fields[6:])
+    assert params["w"] == "400u" and params["ng"] == "40"
+    # the merged device takes its first member's turn: the drains' areas on fidle, the sources' on vss
+    on_fidle, on_vss = ("ad", "as") if fields[1] == "fidle" else ("as", "ad")
+    assert params[on_fidle] == "76p" and params[on_vss] == "82p"
+
+
+def test_capacitors_are_summed_by_their_mapped_nets_and_merged_ends_dropped():
+    text = reduce(read_cell(CELL), IDLE)
+    caps = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines(text) if line.startswith("C")}
+    assert caps[("bf", "fidle")] == pytest.approx(5e-15)
+    assert caps[("fidle", "vss")] == pytest.approx(18e-15)     # the drains' capacitors to their own gates, now at vss
+    assert ("fidle", "fidle") not in caps and len(caps) == 3
+
+
+def test_a_live_row_keeps_its_own_line():
+    text = reduce(read_cell(CELL), IDLE)
+    assert "xmb0 f0 g0 vss vss sg13_hv_nmos" in text
+    assert lines(text)[0] == ".subckt col_view bf f0 fidle g0 vss"
+
+
+def test_a_group_on_other_nets_is_refused():
+    view = View("bad", "col", ["bf", "f0", "f1", "vss"], {"g1": "vss", "g2": "vss"}, {"xmbidle": ["xmb1", "xmb2"]})
+    with pytest.raises(NetlistError, match="do not share"):
+        reduce(read_cell(CELL), view)
+
+
+def test_a_map_of_a_node_that_the_cell_lacks_is_refused():
+    view = View("bad", "col", ["bf"], {"f7": "fidle"})
+    with pytest.raises(NetlistError, match="f7"):
+        reduce(read_cell(CELL), view)
+
+
+def test_a_port_that_touches_nothing_is_refused():
+    view = View("bad", "col", ["bf", "f9"])
+    with pytest.raises(NetlistError, match="f9"):
+        reduce(read_cell(CELL), view)
+
+
+def test_a_line_that_no_view_reduces_is_refused():
+    with pytest.raises(NetlistError, match="L1"):
+        read_cell(CELL.replace("C5 f2 g2 11f", "L1 f2 g2 1n"))
+
+
+def test_view_names_are_unique():
+    names = [view.name for view in VIEWS]
+    assert len(names) == len(set(names))
