@@ -6,8 +6,16 @@ device on merged nets. Each such view is written here from the cell's merged ext
 own), every device keeps its nets under that map, the devices of a named group become one
 device of their summed width, fingers, areas and perimeters, and every capacitor goes to the
 pair of nets that its ends map to, summed with the others there. A capacitor whose two ends map
-to one net is dropped. A device that no group names and whose nets the map merges with another
-device's keeps its own line, so that its mismatch draw stays its own.
+to one net is dropped, and so is a device whose terminals all map to one net. A device that no
+group names and whose nets the map merges with another device's keeps its own line, so that its
+mismatch draw stays its own.
+
+A view can stand for several instances of the cell whose nets are alike but for a few of their
+own (own). Every device and capacitor that touches none of those nets is then written shared
+times: one device of that many times the width, fingers, areas and perimeters (a resistor of
+that many times the width, or a share of the value), and the summed capacitance. With shared at
+0 they are left out, for a view whose instances take them from another instance's view, whose
+ports it keeps.
 
     python -m otter_fuse.views build/views
 
@@ -72,6 +80,31 @@ class View:
     nodes: dict = field(default_factory=dict)   # node -> its net in the view
     groups: dict = field(default_factory=dict)  # merged device name -> the devices it takes
     about: str = ""
+    own: list = field(default_factory=list)     # nets in the view that each instance has for itself
+    shared: int = 1                             # copies of what touches no own net; 0 leaves it out
+
+
+def scaled_mosfet(device, factor):
+    params = dict(device.params)
+    for name in ("w", "ps", "pd"):
+        params[name] = f"{number(params[name]) * factor * 1e6:.8g}u"
+    for name in ("as", "ad"):
+        params[name] = f"{number(params[name]) * factor * 1e12:.8g}p"
+    params["ng"] = str(device.fingers * factor)
+    return type(device)(device.name, device.drain, device.gate, device.source, device.bulk, device.model, params)
+
+
+def scaled_other(name, nodes, rest, factor):
+    """An rppd of factor times the width, or a plain resistor of a factor-th of the value."""
+    if name[0].lower() == "r":
+        return name, nodes, [f"{number(rest[0]) / factor:.6g}"] + rest[1:]
+    values = []
+    for item in rest:
+        key, _, value = item.partition("=")
+        values.append(f"w={number(value) * factor * 1e6:.8g}u" if key.lower() == "w" else item)
+    if values == rest:
+        raise NetlistError(f"{name} has no width to scale")
+    return name, nodes, values
 
 
 def reduce(cell, view):
@@ -92,45 +125,57 @@ def reduce(cell, view):
     if unknown:
         raise NetlistError(f"{view.name}: the map names {', '.join(unknown)}, which {cell.name} lacks")
 
+    def copies(nodes):
+        return 1 if view.shared == 1 or set(nodes) & set(view.own) else view.shared
+
     lines, done = [], set()
     for device in cell.devices:
         mapped = type(device)(device.name, net(device.drain), net(device.gate), net(device.source),
                               net(device.bulk), device.model, dict(device.params))
-        if device.name not in grouped:
-            lines.append(mapped.line())
+        if device.name in grouped:
+            group = grouped[device.name]
+            if group in done:
+                continue
+            done.add(group)
+            members = [d for d in cell.devices if grouped.get(d.name) == group]
+            fingers = [type(d)(d.name, net(d.drain), net(d.gate), net(d.source), net(d.bulk), d.model,
+                               dict(d.params)) for d in members]
+            keys = {(f.model, f.gate, frozenset((f.drain, f.source)), f.bulk, f.params.get("l"),
+                     f.params.get("pre_layout")) for f in fingers}
+            if len(keys) != 1:
+                raise NetlistError(f"{view.name}: the devices of {group} do not share their nets and length in the view")
+            mapped = merge(fingers)
+            mapped.name = group
+        nodes = (mapped.drain, mapped.gate, mapped.source, mapped.bulk)
+        factor = copies(nodes)
+        if len(set(nodes)) == 1 or factor == 0:
             continue
-        group = grouped[device.name]
-        if group in done:
-            continue
-        done.add(group)
-        members = [d for d in cell.devices if grouped.get(d.name) == group]
-        fingers = [type(d)(d.name, net(d.drain), net(d.gate), net(d.source), net(d.bulk), d.model, dict(d.params))
-                   for d in members]
-        keys = {(f.model, f.gate, frozenset((f.drain, f.source)), f.bulk, f.params.get("l"),
-                 f.params.get("pre_layout")) for f in fingers}
-        if len(keys) != 1:
-            raise NetlistError(f"{view.name}: the devices of {group} do not share their nets and length in the view")
-        whole = merge(fingers)
-        whole.name = group
-        lines.append(whole.line())
+        lines.append((scaled_mosfet(mapped, factor) if factor != 1 else mapped).line())
     for name, nodes, rest in cell.others:
-        lines.append(" ".join([name] + [net(node) for node in nodes] + rest))
+        nodes = [net(node) for node in nodes]
+        factor = copies(nodes)
+        if len(set(nodes)) == 1 or factor == 0:
+            continue
+        if factor != 1:
+            name, nodes, rest = scaled_other(name, nodes, rest, factor)
+        lines.append(" ".join([name] + nodes + rest))
 
     summed, order = {}, []
     for a, b, farads in cell.caps:
         a, b = net(a), net(b)
-        if a == b:
+        if a == b or copies((a, b)) == 0:
             continue
         pair = tuple(sorted((a, b)))
         if pair not in summed:
             summed[pair] = 0.0
             order.append(pair)
-        summed[pair] += farads
+        summed[pair] += farads * copies((a, b))
     lines += [f"C{index} {a} {b} {summed[(a, b)]:.6g}" for index, (a, b) in enumerate(order)]
 
+    # a view with shared at 0 keeps the ports of the view that holds the rest, so some can touch nothing
     used = {node for line in lines for node in line.split()[1:5]}
     missing = [port for port in view.ports if port not in used]
-    if missing:
+    if missing and view.shared != 0:
         raise NetlistError(f"{view.name}: the ports {', '.join(missing)} touch nothing in the view")
     head = [f"* {view.name}: written by otter_fuse/views.py from {cell.name}'s merged extraction; do not edit",
             *(f"* {line}" for line in view.about.splitlines()),
@@ -158,6 +203,28 @@ VIEWS = [
                 "rows 0 to 9 as drawn, rows 10 to 15 one device with its gate at vss"),
     column_view("bit_column_rows", [0, 1], "gidle",
                 "rows 0 and 1 as drawn, rows 2 to 15 one device on the gate gidle"),
+    View("bit_column_row_loads", "bit_column", ["g0", "g1", "vss"],
+         {"bf": "vss", **{f"f{row}": "vss" for row in range(16)}, **{f"g{row}": "vss" for row in range(2, 16)}},
+         about="the gates of rows 0 and 1 in fourteen idle columns, drains and fuse lines at vss;\n"
+               "the other rows, gates at vss as well, are left out", shared=14),
+]
+
+# The column program cell of a column that no bench programs, its nine outputs one device. The
+# shared view holds the level shift and fuse-line hold of fifteen such columns, whose pcol all
+# stay low, and the follower view takes pq, po and hold from it.
+PROGRAM_PORTS = ["pcol", "ren", "hg", "bf", "source", "vdd", "vprog", "vss"]
+OUTPUTS = {"xoutput": [f"xmh{number_}" for number_ in range(1, 10)]}
+PROGRAM_OWN = ["bf", "source", "hgc"]
+
+VIEWS += [
+    View("column_program_idle", "column_program", PROGRAM_PORTS, groups=OUTPUTS,
+         about="the nine outputs one device, off with its gate at its source"),
+    View("column_program_shared", "column_program", PROGRAM_PORTS + ["pq", "po", "hold"], groups=OUTPUTS,
+         about="column_program_idle with the level shift and fuse-line hold of fifteen idle columns",
+         own=PROGRAM_OWN, shared=15),
+    View("column_program_follower", "column_program", PROGRAM_PORTS + ["pq", "po", "hold"], groups=OUTPUTS,
+         about="column_program_idle less its level shift and fuse-line hold, which column_program_shared holds",
+         own=PROGRAM_OWN, shared=0),
 ]
 
 

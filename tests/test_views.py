@@ -78,3 +78,53 @@ def test_a_line_that_no_view_reduces_is_refused():
 def test_view_names_are_unique():
     names = [view.name for view in VIEWS]
     assert len(names) == len(set(names))
+
+
+# SHARED PARTS
+# Two instances of a cell that share the node m: the carrier view writes what touches no own net
+# twice, and the follower view leaves it out.
+PAIR = """* cell, extracted by Magic
+.subckt pair a m vdd vss
+xown a m vss vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u pre_layout=0 ng=1
+xshared m vdd vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.6p ps=3.2u w=1u l=0.13u pre_layout=0 ng=1
+xdummy vss vss vss vss sg13_lv_nmos ad=0.5p pd=3u as=0.5p ps=3u w=1u l=0.13u pre_layout=0 ng=1
+X1 m vdd vss rppd l=10u w=0.5u
+R1 m 0 1e15
+C0 a m 1f
+C1 m vss 2f
+C2 a vss 3f
+.ends pair
+"""
+
+
+def device_fields(text, name):
+    return next(line.split() for line in lines(text) if line.startswith(name + " "))
+
+
+def test_a_carrier_writes_what_touches_no_own_net_shared_times():
+    text = reduce(read_cell(PAIR), View("carrier", "pair", ["a", "m", "vdd", "vss"], own=["a"], shared=2))
+    assert dict(item.split("=") for item in device_fields(text, "xown")[6:])["w"] == "2u"
+    params = dict(item.split("=") for item in device_fields(text, "xshared")[6:])
+    assert (params["w"], params["ng"], params["ad"], params["as"], params["ps"]) == ("2u", "2", "1p", "1.2p", "6.4u")
+    assert device_fields(text, "X1")[-1] == "w=1u"
+    assert float(device_fields(text, "R1")[3]) == pytest.approx(5e14)
+    caps = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines(text) if line.startswith("C")}
+    assert caps == pytest.approx({("a", "m"): 1e-15, ("m", "vss"): 4e-15, ("a", "vss"): 3e-15})
+
+
+def test_a_follower_leaves_out_what_touches_no_own_net():
+    text = reduce(read_cell(PAIR), View("follower", "pair", ["a", "m", "vdd", "vss"], own=["a"], shared=0))
+    assert [line.split()[0] for line in lines(text)[1:-1]] == ["xown", "C0", "C1"]
+    assert "a m 1e-15" in text and "a vss 3e-15" in text
+
+
+def test_a_device_on_one_net_is_left_out():
+    text = reduce(read_cell(PAIR), View("plain", "pair", ["a", "m", "vdd", "vss"]))
+    assert "xdummy" not in text and "xshared m vdd vss vss" in text
+
+
+def test_a_carrier_keeps_its_ports_checked():
+    view = View("carrier", "pair", ["a", "m", "vdd", "vss", "spare"], own=["a"], shared=2)
+    with pytest.raises(NetlistError, match="spare"):
+        reduce(read_cell(PAIR), view)
+    reduce(read_cell(PAIR), View("follower", "pair", ["a", "m", "vdd", "vss", "spare"], own=["a"], shared=0))
