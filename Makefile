@@ -263,11 +263,10 @@ $(SWITCH_NETLIST): build/layout/column_switch.gds otter_fuse/fingers.py
 column-switch: $(SWITCH_NETLIST) $(CORE_NETLIST)
 
 # COLUMN SELECT
-# The switch's drawing goes in as a subcell, and the lv driver is drawn from the drawn cell's
-# schematic, which has no estimated wire loads.
+# The switch's drawing goes in as a subcell, and the lv driver is drawn from the cell's schematic.
 
 build/layout/column_select.gds: layout/column_select.py layout/column_switch.py layout/sense_core.py \
-	cells/drawn/column_select.spice build/layout/column_switch.gds
+	cells/column_select.spice build/layout/column_switch.gds
 	$(PYTHON) layout/column_select.py
 
 $(SELECT_NETLIST): build/layout/column_select.gds otter_fuse/fingers.py
@@ -298,7 +297,7 @@ $(HEADER_NETLIST): build/layout/header_output.gds otter_fuse/fingers.py
 .PHONY: column-program
 column-program: $(PROGRAM_NETLIST)
 
-build/layout/column_program.gds: layout/column_program.py layout/sense_core.py cells/drawn/column_program.spice \
+build/layout/column_program.gds: layout/column_program.py layout/sense_core.py cells/column_program.spice \
 	build/layout/header_output.gds
 	$(PYTHON) layout/column_program.py
 

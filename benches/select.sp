@@ -1,6 +1,6 @@
 otter-fuse column select bench: two drawn selects on one bitline, col handed from one to the other and back
 
-.include cells/drawn/column_select.spice
+.include cells/column_select.spice
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}

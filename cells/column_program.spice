@@ -25,9 +25,4 @@ xhn2 hold pcol vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd
 xhp1 hm ren vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xhp2 hold pcol hm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xhold bf hold vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-
-* WIRE LOADS
-* hgc is the gate strap over the output; pcol runs up to about 500 um of Metal2 from the sequencer
-chgc hgc vss 80f
-cpcol pcol vss 40f
 .ends column_program

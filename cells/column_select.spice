@@ -27,10 +27,4 @@ xnn1 n en nm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xnn2 nm col vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xop cs n vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.8p ad=2.4p ps=33.2u pd=16.6u
 xon cs n vss vss sg13_lv_nmos w=32u l=0.13u ng=4 as=7.2p ad=4.8p ps=49.8u pd=33.2u
-
-* WIRE LOADS
-* cs is the gate strap of the select's 20 fingers. col runs up to about 500 um of Metal2 from the
-* sequencer.
-ccs cs vss 10f
-ccol col vss 40f
 .ends column_select

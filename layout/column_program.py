@@ -43,7 +43,7 @@ STRIP_RIGHT = 7.0            # rppd right heads, this far left of the block
 RISER_PITCH = 0.8
 
 
-def read_devices(path=ROOT / "cells" / "drawn" / "column_program.spice"):
+def read_devices(path=ROOT / "cells" / "column_program.spice"):
     devices = {}
     for line in Path(path).read_text().splitlines():
         fields = line.split()

@@ -11,7 +11,7 @@ from sense_core import (  # noqa: E402
     BUILD, METAL1, METAL2, METAL3, METAL4, NWELL, ROOT, Drawing, Mos, ntap, pcell_kind, ptap, snap,
 )
 
-DRAWN = ROOT / "cells" / "drawn"       # the drawn cell's schematic, without wire-load estimates
+CELLS = ROOT / "cells"
 SWITCH_GDS = BUILD / "column_switch.gds"
 
 # FLOORPLAN
@@ -122,7 +122,7 @@ class Driver:
 
 # TOP
 
-def draw(path, folder=DRAWN, switch_gds=SWITCH_GDS):
+def draw(path, folder=CELLS, switch_gds=SWITCH_GDS):
     sizes = cell_sizes("column_select", folder)
     drawing = Drawing("column_select")
     switch, summary = switch_cell(switch_gds)

@@ -24,7 +24,7 @@ def test_switch_sizes_and_nets_come_from_the_cell():
 
 
 def test_select_sizes_come_from_the_drawn_cell(tmp_path):
-    text = (column_select.DRAWN / "column_select.spice").read_text()
+    text = (column_select.CELLS / "column_select.spice").read_text()
     (tmp_path / "column_select.spice").write_text(text.replace("w=16u l=0.13u ng=2", "w=24u l=0.13u ng=3"))
     sizes = column_switch.cell_sizes("column_select", tmp_path)
     assert (sizes["xop"]["w"], sizes["xop"]["ng"]) == pytest.approx((24.0, 3))

@@ -164,7 +164,7 @@ cells.
 | layout/bit_column.py | the drawing of the bit column and its drawn resistance at wcs |
 | layout/column_switch.py, layout/column_select.py | the drawings of the column switch and of the column select, which places the switch's GDS |
 | layout/header_output.py, layout/column_program.py | the drawings of the header output, with the map of its fingers by device, and of the column program cell, which places the output's GDS |
-| cells/drawn/column_select.spice, cells/drawn/column_program.spice | the drawn cells' schematics for LVS, without the wire-load estimates that the IPs' copies keep |
+| otter_fuse/views.py | the benches' reduced views of the drawn cells, written to build/views/ from the merged extractions: live rows as drawn and idle rows merged, idle column outputs as one device, and the level shifts and holds of idle columns held by one of them |
 | signoff/bit_column.toml, column_switch.toml, column_select.toml; benches/program_cells/header_output.toml, column_program.toml | each drawn cell signed off alone on its locked row, the last two in make program-cells rather than CI; benches/bit_column.sp, switch.sp, select.sp, header.sp and column_program.sp are their benches |
 | rtl/otter_fuse_seq.sv | the 16-fuse sequencer: read walk and shadow register |
 | rtl/otter_fuse_array_seq.sv | the array's sequencer: row-by-row walk, row-gated shadow register of 256 bits; otter_fuse_array_seq_cosim.sv is its top for co-simulation |
@@ -172,7 +172,7 @@ cells.
 | benches/sequencer_cosim.spice | the sequencer in Icarus through d_cosim, behind the kit stdcells of its netlist on the nodes that it drives or reads inside the IP (the cells on the IP's own pins are left out); clk is a digital node |
 | benches/clock.spice, benches/clock_50mhz.txt | the co-simulated benches' 50 MHz clock as digital events (a d_source on the vectors that otter_fuse/clock.py writes), each edge a stop of the analog solver and handed to Icarus 1 ps after it; the posts read the edges from the same vectors |
 | benches/ | the decks and their posts; column.spice, column_read.spice, strobes.spice, wordlines.spice, access_reads.spice, program_ip.spice and walk.spice are the stimulus that several decks share. program_mc.sp runs the header with its reference, the sense core's clamp bias and column switch, and the fuse column with a bench fuse, over mismatch, and program_reset.sp asserts rst_n in the middle of the pulse. program_rows.spice is the IP with rows 3 to 15, which the program, reset and supply-order benches never raise, in one driver of m = 13. header_read.spice holds the header's read state, with its nine outputs in one device, for the access and mc benches and the model's block runs, and column_read.spice adds the wordline supply's read state for the mc bench and the block runs. The access and mc benches hold their idle rows as one fuse and one bit device of the summed width, and a bench that drives fewer than sixteen rows sets seq_rows, so that the sequencer's view leaves out the wordline buffers that nothing loads |
-| benches/array_*.sp, benches/array_*.spice | the array's benches, array_rows.spice (the array with rows 2 to 15 lumped, and the outputs of columns 0 to 14 as one device each) and array_sequencer_cosim.spice (the array's sequencer in Icarus through d_cosim, behind kit buffers on the lines that it drives inside the IP). array_program_ip.spice is the stimulus of the program and reset benches, and array_records.py writes their record files |
+| benches/array_*.sp, benches/array_*.spice | the array's benches, array_rows.spice (the array with rows 2 to 15 lumped, and the outputs of columns 0 to 14 as one device each, from the views of the drawn cells; array_column_rows.spice places the bench fuses on the drawn resistance) and array_sequencer_cosim.spice (the array's sequencer in Icarus through d_cosim, behind kit buffers on the lines that it drives inside the IP). array_program_ip.spice is the stimulus of the program and reset benches, and array_records.py writes their record files |
 | benches/breakdown/ | the configurations of make supply-breakdown, outside CI |
 | synth/ | Yosys synthesis on sg13g2_stdcell, and the sequencer's SPICE view on the kit's cells, which Yosys writes for either sequencer (synth/otter_fuse_seq_spice.tcl with the top as SYNTH_TOP) behind the kit input buffers and output drivers that synth/seq_view.py puts on every pin. The array's views are flat: rows 1 to 15 of the register as one copy for the walks, and for the supply bench only the cells that its window switches |
 | flow/ | both sequencers through the stock OpenROAD flow by flow/run_flow.py: the settings they share (common.mk, sequencer.sdc), each one's own configuration and constraints, and the timing at each corner |
