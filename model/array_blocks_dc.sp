@@ -2,6 +2,8 @@ otter-fuse array model block run: one fuse of column 0 swept through the trip, t
 
 .include header.spice
 .include cells.spice
+.include cells/fuse_column.spice
+.include build/layout/bit_column_wires.spice
 
 * SUPPLIES AND BIAS
 * The selects' drivers and the kit buffers sit on vdds, so i(vdd) is the core's own current

@@ -10,12 +10,15 @@ vprog vprog 0 {vprog}
 
 * COLUMN SELECT AND PARK
 * Both bitlines are held at the clamp's level by sources, whose currents are the select's into a
-* grounded fuse line and park's into its dummy load. col and park rise at 20 ns with ren high.
+* grounded fuse line and park's into its dummy load. col and park rise at 20 ns with ren high,
+* each with its route from the sequencer, as in the array.
 vren renx 0 {vdd}
 vcol colx 0 pwl(0 0 20n 0 '20n+edge' {vdd})
 xbren ren renx vdd 0 sg13g2_buf_2
 xbcol col colx vdd 0 sg13g2_buf_2
 xbpark park colx vdd 0 sg13g2_buf_2
+ccol col 0 40f
+cpark park 0 40f
 vbls bls 0 40m
 xselect bls bfs col ren vdd 0 column_select
 vbfs bfs 0 0

@@ -2,6 +2,8 @@ otter-fuse array model block run: the header's program current into a 300 ohm fu
 
 .include header.spice
 .include cells.spice
+.include cells/fuse_column.spice
+.include build/layout/bit_column_wires.spice
 
 * SUPPLIES AND BIAS
 .param ibias=10u

@@ -2,6 +2,8 @@ otter-fuse array model block run: the pole at X and eight strobes on either side
 
 .include header.spice
 .include cells.spice
+.include cells/fuse_column.spice
+.include build/layout/bit_column_wires.spice
 .include fuses.spice
 
 * SUPPLIES AND BIAS
