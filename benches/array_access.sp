@@ -2,6 +2,7 @@ otter-fuse array access bench: two rows of two columns read after select edges a
 
 .include cells/sense_core.spice
 .include benches/array_rows.spice
+.include build/views/bit_column_row_loads.spice
 
 * The operating point goes straight to gmin stepping (noopiter): the direct Newton try failed and
 * took 100 of its 350 iterations.
@@ -61,19 +62,25 @@ xpark bl bpark park ren vdd 0 column_select
 xrpark bpark 0 0 rppd w=4u l=8.22u
 
 * COLUMNS 0 AND 1
+* col and park carry their routes from the sequencer, as in the array
 xselect0 bl bf0 col0 ren vdd 0 column_select
 xselect1 bl bf1 col1 ren vdd 0 column_select
+ccol0 col0 0 40f
+ccol1 col1 0 40f
+cpark park 0 40f
 xcolumn0 bf0 g0 g1 gidle 0 array_column_rows r0={rfuse_0_0} r1={rfuse_1_0}
 xcolumn1 bf1 g0 g1 gidle 0 array_column_rows r0={rfuse_0_1} r1={rfuse_1_1}
 
 * OTHER COLUMNS
 * Fourteen selects held off, with their fuse lines at vss as a row holds them, put their
 * junctions on bl. Each keeps its switch, and their gates share one node that the fourteen
-* drivers' output stages hold at vss, as one pair of the fourteen's width, fingers and junctions
-* beside their gate straps; the drivers were 168 of the bench's MOSFETs. The gates need their
-* holders, because tied to vss they took 77 ps off the first read of row 0 at slow. Their bit
-* devices of rows 0 and 1 load the two rows as one device of m = 14 each. Their idle rows' gates,
-* which only the idle driver sees, are left out.
+* drivers' output stages hold at vss, as one pair of the fourteen's width, fingers and junctions;
+* the drivers were 168 of the bench's MOSFETs. The switches' extractions hold their gate straps,
+* and ccsidle is what the fourteen drivers' extraction adds to cs beyond them. The gates need
+* their holders, because tied to vss they took 77 ps off the first read of row 0 at slow. Their
+* bit devices of rows 0 and 1 load the two rows as one device of fourteen each, with their
+* extracted capacitance (bit_column_row_loads, a view of the drawn column that make all writes).
+* Their idle rows' gates, which only the idle driver sees, are left out.
 xidle2 bl 0 csidle 0 column_switch
 xidle3 bl 0 csidle 0 column_switch
 xidle4 bl 0 csidle 0 column_switch
@@ -90,9 +97,8 @@ xidle14 bl 0 csidle 0 column_switch
 xidle15 bl 0 csidle 0 column_switch
 xidleon csidle vdd 0 0 sg13_lv_nmos w=448u l=0.13u ng=56 as=100.8p ad=67.2p ps=697.2u pd=464.8u
 xidleop csidle vdd vdd vdd sg13_lv_pmos w=224u l=0.13u ng=28 as=67.2p ad=33.6p ps=464.8u pd=232.4u
-ccsidle csidle 0 140f
-xmbo0 0 g0 0 0 sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u m=14
-xmbo1 0 g1 0 0 sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u m=14
+ccsidle csidle 0 218f
+xother g0 g1 0 bit_column_row_loads
 
 * ROWS AND WORDLINE SUPPLY
 * rows 2 to 15 in one driver of m = 14 that holds its gates at vss

@@ -2,6 +2,8 @@ otter-fuse array comparison, whole side: the read bench's walk on the whole arra
 
 .include cells/sense_core.spice
 .include cells/otter_fuse_array.spice
+.include cells/fuse_column.spice
+.include build/layout/bit_column_wires.spice
 .include benches/array_sequencer_cosim.spice
 
 .include benches/array_read_stimulus.spice

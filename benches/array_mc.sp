@@ -2,6 +2,7 @@ otter-fuse array mismatch bench: the access bench's four reads with rows from so
 
 .include cells/sense_core.spice
 .include benches/array_rows.spice
+.include build/views/bit_column_row_loads.spice
 
 * Trapezoidal steps damped to xmu 0.45, as in the 16-fuse mismatch bench. With gear one sample in
 * 200 stopped with a timestep too small on ibias just after a strobe, at -40 C and at 105 C, and
@@ -72,15 +73,20 @@ xpark bl bpark park ren vdd 0 column_select
 xrpark bpark 0 0 rppd w=4u l=8.22u
 
 * COLUMNS 0 AND 1
+* col and park carry their routes from the sequencer, as in the array
 xselect0 bl bf0 col0 ren vdd 0 column_select
 xselect1 bl bf1 col1 ren vdd 0 column_select
+ccol0 col0 0 40f
+ccol1 col1 0 40f
+cpark park 0 40f
 xcolumn0 bf0 g0 g1 0 0 array_column_rows r0={rfuse_0_0} r1={rfuse_1_0}
 xcolumn1 bf1 g0 g1 0 0 array_column_rows r0={rfuse_0_1} r1={rfuse_1_1}
 
 * OTHER COLUMNS
 * Each idle column is its select's switch with the gate at vss, where its driver holds it, and
 * its fuse line at vss, so the fourteen put their junctions and leakage on bl. Their drivers
-* were 140 of the bench's MOSFETs. Their bit devices of rows 0 and 1 load the two rows.
+* were 140 of the bench's MOSFETs. Their bit devices of rows 0 and 1 load the two rows, with
+* their extracted capacitance (bit_column_row_loads, a view of the drawn column).
 xidle2 bl 0 0 0 column_switch
 xidle3 bl 0 0 0 column_switch
 xidle4 bl 0 0 0 column_switch
@@ -95,14 +101,13 @@ xidle12 bl 0 0 0 column_switch
 xidle13 bl 0 0 0 column_switch
 xidle14 bl 0 0 0 column_switch
 xidle15 bl 0 0 0 column_switch
-xmbo0 0 g0 0 0 sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u m=14
-xmbo1 0 g1 0 0 sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u m=14
+xother g0 g1 0 bit_column_row_loads
 
 * PROGRAM OUTPUTS
 * Columns 0 and 1 carry their own idle program output and fuse-line hold, as every column of the
-* array does, each output as one device as in benches/array_rows.spice. The shared reference only
-* holds the mirror gate at vprog in a read, so the gate is tied there, and the drain lines' few
-* ohms in series with the outputs' junctions are left out.
+* array does, each output as one device (column_program_idle, which benches/array_rows.spice
+* includes). The shared reference only holds the mirror gate at vprog in a read, so the gate is
+* tied there, and the drain lines' few ohms in series with the outputs' junctions are left out.
 xprogram0 0 ren vprog bf0 vprog vdd vprog 0 column_program_idle
 xprogram1 0 ren vprog bf1 vprog vdd vprog 0 column_program_idle
 

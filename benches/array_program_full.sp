@@ -2,6 +2,8 @@ otter-fuse array full program: the 250-cycle pulse into fuse (1, 15), then the w
 
 .include cells/sense_core.spice
 .include cells/otter_fuse_array.spice
+.include cells/fuse_column.spice
+.include build/layout/bit_column_wires.spice
 .include benches/array_sequencer_cosim.spice
 .include benches/array_program_ip.spice
 

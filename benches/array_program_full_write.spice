@@ -20,7 +20,14 @@ wrdata array_program.txt v(charge) v(xip.dout) v(done) v(q0) v(q1) v(q2) v(q3) v
 + v(q224) v(q225) v(q226) v(q227) v(q228) v(q229) v(q230) v(q231) v(q232) v(q233) v(q234) v(q235)
 + v(q236) v(q237) v(q238) v(q239) v(q240) v(q241) v(q242) v(q243) v(q244) v(q245) v(q246) v(q247)
 + v(q248) v(q249) v(q250) v(q251) v(q252) v(q253) v(q254) v(q255) v(xip.pulse) v(xip.vsel)
-+ v(xip.vwl) v(xip.wl0) v(xip.wl1) v(xip.wl2) v(xip.bf0) v(xip.xselect0.cs) v(xip.bl) v(xip.bf1)
++ v(xip.vwl) v(xip.wl0) v(xip.wl1) v(xip.wl2) v(xip.xcolumn0.l0) v(xip.xcolumn0.l1)
++ v(xip.xcolumn1.l0) v(xip.xcolumn1.l1) v(xip.xcolumn2.l0) v(xip.xcolumn2.l1) v(xip.xcolumn3.l0)
++ v(xip.xcolumn3.l1) v(xip.xcolumn4.l0) v(xip.xcolumn4.l1) v(xip.xcolumn5.l0) v(xip.xcolumn5.l1)
++ v(xip.xcolumn6.l0) v(xip.xcolumn6.l1) v(xip.xcolumn7.l0) v(xip.xcolumn7.l1) v(xip.xcolumn8.l0)
++ v(xip.xcolumn8.l1) v(xip.xcolumn9.l0) v(xip.xcolumn9.l1) v(xip.xcolumn10.l0) v(xip.xcolumn10.l1)
++ v(xip.xcolumn11.l0) v(xip.xcolumn11.l1) v(xip.xcolumn12.l0) v(xip.xcolumn12.l1)
++ v(xip.xcolumn13.l0) v(xip.xcolumn13.l1) v(xip.xcolumn14.l0) v(xip.xcolumn14.l1)
++ v(xip.xcolumn15.l0) v(xip.xcolumn15.l1) v(xip.bf0) v(xip.xselect0.cs) v(xip.bl) v(xip.bf1)
 + v(xip.xselect1.cs) v(xip.bf2) v(xip.xselect2.cs) v(xip.bf3) v(xip.xselect3.cs) v(xip.bf4)
 + v(xip.xselect4.cs) v(xip.bf5) v(xip.xselect5.cs) v(xip.bf6) v(xip.xselect6.cs) v(xip.bf7)
 + v(xip.xselect7.cs) v(xip.bf8) v(xip.xselect8.cs) v(xip.bf9) v(xip.xselect9.cs) v(xip.bf10)

@@ -3,6 +3,8 @@ otter-fuse-array program current over mismatch: header reference, sixteen column
 .include cells/clamp_bias.spice
 .include cells/column_switch.spice
 .include cells/column_select.spice
+.include cells/fuse_column.spice
+.include build/layout/bit_column_wires.spice
 
 * The operating point goes straight to gmin stepping (noopiter): the direct Newton try failed
 * and took 100 of its 170 iterations, about 8% of a sample's time.
@@ -83,6 +85,7 @@ xwires vprog vbank src0 src1 src2 src3 src4 src5 src6 src7 src8 src9 src10 src11
 
 .control
 op
-print v(bf15) v(xcolumn.f15) @r.xcolumn.rf15[resistance] v(vprog) > array_program_mc.txt
+* row 15's fuse hangs from its landing l15 on the drawn fuse line
+print v(xcolumn.l15) v(xcolumn.f15) @r.xcolumn.rf15[resistance] v(vprog) > array_program_mc.txt
 .endc
 .end

@@ -23,8 +23,12 @@ BLOCKS = [
     "cells/header_reference.spice", "cells/header_output.spice", "cells/column_program.spice",
     "cells/program_wires.spice",
 ]
-CELLS = ["benches/array_program_rows.spice"] + BLOCKS
-WHOLE_CELLS = ["cells/otter_fuse_array.spice", "cells/fuse_column.spice", "cells/bit_column.spice"] + BLOCKS
+# the program benches' view of the array takes the drawn cells' views, which make all writes
+CELLS = ["benches/array_program_rows.spice", "benches/array_column_rows.spice", "build/views/bit_column_rows.spice",
+         "build/layout/bit_column_wires.spice", "build/views/column_program_idle.spice",
+         "build/views/column_program_shared.spice", "build/views/column_program_follower.spice"] + BLOCKS
+WHOLE_CELLS = ["cells/otter_fuse_array.spice", "cells/fuse_column.spice", "cells/bit_column.spice",
+               "build/layout/bit_column_wires.spice"] + BLOCKS
 COLUMNS = range(16)
 # every block that can see vprog: the columns, the hv device of each column select (its lv
 # driver sees VDD alone), the supply, the header and the column outputs, and every row driver
@@ -75,8 +79,13 @@ def fuse_values(path):
     return found
 
 
+def landing(column, row):
+    """The node on the drawn fuse line that the fuse of row and column hangs from."""
+    return f"v(xip.xcolumn{column}.l{row})"
+
+
 def fuse_current(wave, ohms, row, column):
-    return (wave[f"v(xip.bf{column})"] - wave[f"v(xip.xcolumn{column}.f{row})"]) / ohms[(row, column)]
+    return (wave[landing(column, row)] - wave[f"v(xip.xcolumn{column}.f{row})"]) / ohms[(row, column)]
 
 
 def check_lumped_rows(time, wave, vdd):

@@ -15,12 +15,19 @@ print @r.xip.xcolumn0.rf0[resistance] @r.xip.xcolumn0.rf1[resistance]
 save v(charge) v(xip.dout) v(done) v(q0) v(q16) v(q32) v(q48) v(q64) v(q80) v(q96) v(q112) v(q128)
 + v(q144) v(q160) v(q176) v(q192) v(q208) v(q224) v(q240) v(q1) v(q17) v(q33) v(q49) v(q65) v(q81)
 + v(q97) v(q113) v(q129) v(q145) v(q161) v(q177) v(q193) v(q209) v(q225) v(q241) v(xip.pulse)
-+ v(xip.vsel) v(xip.vwl) v(xip.wl0) v(xip.wl1) v(xip.wl2) v(xip.bf0) v(xip.xselect0.cs) v(xip.bl)
-+ v(xip.bf1) v(xip.xselect1.cs) v(xip.bf2) v(xip.xselect2.cs) v(xip.bf3) v(xip.xselect3.cs)
-+ v(xip.bf4) v(xip.xselect4.cs) v(xip.bf5) v(xip.xselect5.cs) v(xip.bf6) v(xip.xselect6.cs)
-+ v(xip.bf7) v(xip.xselect7.cs) v(xip.bf8) v(xip.xselect8.cs) v(xip.bf9) v(xip.xselect9.cs)
-+ v(xip.bf10) v(xip.xselect10.cs) v(xip.bf11) v(xip.xselect11.cs) v(xip.bf12) v(xip.xselect12.cs)
-+ v(xip.bf13) v(xip.xselect13.cs) v(xip.bf14) v(xip.xselect14.cs) v(xip.bf15) v(xip.xselect15.cs)
++ v(xip.vsel) v(xip.vwl) v(xip.wl0) v(xip.wl1) v(xip.wl2) v(xip.xcolumn0.l0) v(xip.xcolumn0.l1)
++ v(xip.xcolumn1.l0) v(xip.xcolumn1.l1) v(xip.xcolumn2.l0) v(xip.xcolumn2.l1) v(xip.xcolumn3.l0)
++ v(xip.xcolumn3.l1) v(xip.xcolumn4.l0) v(xip.xcolumn4.l1) v(xip.xcolumn5.l0) v(xip.xcolumn5.l1)
++ v(xip.xcolumn6.l0) v(xip.xcolumn6.l1) v(xip.xcolumn7.l0) v(xip.xcolumn7.l1) v(xip.xcolumn8.l0)
++ v(xip.xcolumn8.l1) v(xip.xcolumn9.l0) v(xip.xcolumn9.l1) v(xip.xcolumn10.l0) v(xip.xcolumn10.l1)
++ v(xip.xcolumn11.l0) v(xip.xcolumn11.l1) v(xip.xcolumn12.l0) v(xip.xcolumn12.l1)
++ v(xip.xcolumn13.l0) v(xip.xcolumn13.l1) v(xip.xcolumn14.l0) v(xip.xcolumn14.l1)
++ v(xip.xcolumn15.l0) v(xip.xcolumn15.l1) v(xip.bf0) v(xip.xselect0.cs) v(xip.bl) v(xip.bf1)
++ v(xip.xselect1.cs) v(xip.bf2) v(xip.xselect2.cs) v(xip.bf3) v(xip.xselect3.cs) v(xip.bf4)
++ v(xip.xselect4.cs) v(xip.bf5) v(xip.xselect5.cs) v(xip.bf6) v(xip.xselect6.cs) v(xip.bf7)
++ v(xip.xselect7.cs) v(xip.bf8) v(xip.xselect8.cs) v(xip.bf9) v(xip.xselect9.cs) v(xip.bf10)
++ v(xip.xselect10.cs) v(xip.bf11) v(xip.xselect11.cs) v(xip.bf12) v(xip.xselect12.cs) v(xip.bf13)
++ v(xip.xselect13.cs) v(xip.bf14) v(xip.xselect14.cs) v(xip.bf15) v(xip.xselect15.cs)
 + v(xip.xcolumn0.f0) v(xip.g0) v(xip.vssc0) v(xip.xcolumn0.f1) v(xip.g1) v(xip.xcolumn0.fidle)
 + v(xip.g2) v(xip.xcolumn1.f0) v(xip.vssc1) v(xip.xcolumn1.f1) v(xip.xcolumn1.fidle)
 + v(xip.xcolumn2.f0) v(xip.vssc2) v(xip.xcolumn2.f1) v(xip.xcolumn2.fidle) v(xip.xcolumn3.f0)
@@ -48,8 +55,8 @@ save v(charge) v(xip.dout) v(done) v(q0) v(q16) v(q32) v(q48) v(q64) v(q80) v(q9
 + v(xip.xheader.cs7) v(xip.xheader.rp) v(xip.hold) v(xip.xheader.vselb) v(xip.xheader.vp)
 + v(xip.xheader.nb) v(xip.xheader.n2) v(xip.xheader.ncs) v(xip.hg) v(xip.xheader.gc)
 + v(xip.xheader.nr) v(xip.xheader.nrs) v(xip.vbank) v(xip.xheader.po) v(xip.xheader.pq) v(xip.ren)
-+ v(xip.xheader.hm) v(xip.out0) v(xip.xprogram0.hgc) v(xip.src0) v(xip.pq_idle) v(xip.po_idle)
-+ v(xip.pcol0) v(xip.hold_idle) v(xip.xprogram0.hm) v(xip.out1) v(xip.xprogram1.hgc) v(xip.src1)
++ v(xip.xheader.hm) v(xip.out0) v(xip.xprogram0.hgc) v(xip.src0) v(xip.hold_idle) v(xip.pcol0)
++ v(xip.xprogram0.hm) v(xip.pq_idle) v(xip.po_idle) v(xip.out1) v(xip.xprogram1.hgc) v(xip.src1)
 + v(xip.out2) v(xip.xprogram2.hgc) v(xip.src2) v(xip.out3) v(xip.xprogram3.hgc) v(xip.src3)
 + v(xip.out4) v(xip.xprogram4.hgc) v(xip.src4) v(xip.out5) v(xip.xprogram5.hgc) v(xip.src5)
 + v(xip.out6) v(xip.xprogram6.hgc) v(xip.src6) v(xip.out7) v(xip.xprogram7.hgc) v(xip.src7)

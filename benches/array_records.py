@@ -17,7 +17,8 @@ FUSE_VALUES = [f"@r.xip.xcolumn{column}.rf{row}[resistance]" for column in range
 WALKED = [f"v(q{bit})" for bit in array_walks.saved_bits()]
 # the clock is digital (benches/clock.spice), so the posts take its edges from the run's clock.txt
 PROGRAM_HEAD = ["v(charge)", "v(xip.dout)", "v(done)"]
-PROGRAM_TAIL = ["v(xip.pulse)", "v(xip.vsel)", "v(xip.vwl)", "v(xip.wl0)", "v(xip.wl1)", "v(xip.wl2)"]
+LANDINGS = [array_program_post.landing(column, row) for column in range(16) for row in (0, 1)]
+PROGRAM_TAIL = ["v(xip.pulse)", "v(xip.vsel)", "v(xip.vwl)", "v(xip.wl0)", "v(xip.wl1)", "v(xip.wl2)"] + LANDINGS
 PROGRAM_NODES = PROGRAM_HEAD + WALKED + PROGRAM_TAIL
 
 
@@ -48,7 +49,7 @@ def files():
     reset = vectors("array_program_reset.sp", PROGRAM_NODES, selects=True) + ["i(vdd)"]
     if reset != program:
         raise SystemExit("the program and reset benches place the array on other nodes, so they need records of their own")
-    supply_order = vectors("array_vprog_first.sp", [])
+    supply_order = vectors("array_vprog_first.sp", LANDINGS + [f"v(xip.xcolumn{column}.lidle)" for column in range(16)])
     whole = [f"v(q{bit})" for bit in range(256)]
     full = vectors("array_program_full.sp", PROGRAM_HEAD + whole + PROGRAM_TAIL) + ["i(vdd)"]
     made = "* Written by python3 -m benches.array_records, with the nodes of every device that can see vprog\n"

@@ -1,10 +1,22 @@
 * otter-fuse array for the read bench: rows 2 to 15 in one driver and one bit device a column
 * The bench walks rows 0 and 1 only, so rows 2 to 15 stay low through the run. Their drivers
 * take the same wl, mode, rd and vwl and hold their gates at vss, so one driver of m = 14 carries
-* their load on mode, rd, vwl and vdd, and in each column one bit device of m = 14 under a
-* fourteenth of a 300 ohm fuse carries the fourteen idle bit devices' junctions, gates and
-* leakage. Each line but the columns' and the drivers' of rows 2 to 15 is that of
-* cells/otter_fuse_array.spice, and a test holds them equal.
+* their load on mode, rd, vwl and vdd, and each column holds its idle rows as one bit device
+* (benches/array_column_rows.spice). Each line but the columns', the drivers' of rows 2 to 15
+* and the idle program outputs' is that of cells/otter_fuse_array.spice, and a test holds them
+* equal.
+.include benches/array_column_rows.spice
+
+* IDLE COLUMN OUTPUTS
+* No bench of this netlist programs columns 0 to 14, so each of their outputs is one device of
+* the nine's total width, fingers and junctions (column_program_idle, a view of the drawn cell
+* that make all writes). Off, with its gate at its source, it loads its fuse line, hg and vbank
+* as the nine do, and a run takes about a sixth less time. The program benches' copy of this
+* netlist holds the fifteen level shifts and holds in one block (benches/array_program_rows.spice).
+.include build/views/column_program_idle.spice
+.include build/views/column_program_shared.spice
+.include build/views/column_program_follower.spice
+
 .subckt otter_fuse_array_rows vdd vss vprog clk rst_n prog addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 ibias
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
@@ -137,113 +149,41 @@ xseq vdd vss clk rst_n prog addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 dout
 
 * WIRE LOADS
 * bl runs past the seventeen selects, about 500 um of Metal3, and hg through the output
-* bank to the sixteen gate switches, about 400 um of Metal2
+* bank to the sixteen gate switches, about 400 um of Metal2. col, park and pcol run up to about
+* 500 um of Metal2 from the sequencer to each select and column output.
 cbl bl vss 100f
 chg hg vss 80f
+ccol0 col0 vss 40f
+ccol1 col1 vss 40f
+ccol2 col2 vss 40f
+ccol3 col3 vss 40f
+ccol4 col4 vss 40f
+ccol5 col5 vss 40f
+ccol6 col6 vss 40f
+ccol7 col7 vss 40f
+ccol8 col8 vss 40f
+ccol9 col9 vss 40f
+ccol10 col10 vss 40f
+ccol11 col11 vss 40f
+ccol12 col12 vss 40f
+ccol13 col13 vss 40f
+ccol14 col14 vss 40f
+ccol15 col15 vss 40f
+cpark park vss 40f
+cpcol0 pcol0 vss 40f
+cpcol1 pcol1 vss 40f
+cpcol2 pcol2 vss 40f
+cpcol3 pcol3 vss 40f
+cpcol4 pcol4 vss 40f
+cpcol5 pcol5 vss 40f
+cpcol6 pcol6 vss 40f
+cpcol7 pcol7 vss 40f
+cpcol8 pcol8 vss 40f
+cpcol9 pcol9 vss 40f
+cpcol10 pcol10 vss 40f
+cpcol11 pcol11 vss 40f
+cpcol12 pcol12 vss 40f
+cpcol13 pcol13 vss 40f
+cpcol14 pcol14 vss 40f
+cpcol15 pcol15 vss 40f
 .ends otter_fuse_array_rows
-
-* LUMPED COLUMN
-* rows 0 and 1 as in cells/fuse_column.spice, rows 2 to 15 as one bit device of m = 14
-.subckt array_column_rows bf g0 g1 gidle vss r0=300 r1=300
-rf0 bf f0 {r0}
-xmb0 f0 g0 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
-rf1 bf f1 {r1}
-xmb1 f1 g1 vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u
-rfidle bf fidle {300/14}
-xmbidle fidle gidle vss vss sg13_hv_nmos w=200u l=0.45u ng=20 as=41.8p ad=38p ps=228.4u pd=207.6u m=14
-
-* WIRE LOADS
-cbf bf vss 40f
-cf0 f0 vss 3f
-cf1 f1 vss 3f
-cfidle fidle vss 42f
-.ends array_column_rows
-
-* IDLE COLUMN OUTPUTS
-* No bench of this netlist programs columns 0 to 14, so each of their outputs is one device of
-* the nine's total width, fingers and junctions. Off, with its gate at its source, it loads its
-* fuse line, hg and vbank as the nine do, and a run takes about a sixth less time. Each line but
-* the output's is that of cells/column_program.spice, and a test holds them equal.
-.subckt column_program_idle pcol ren hg bf source vdd vprog vss
-
-* OUTPUT
-* source is this output's own strap from the mirror diode's node vprog
-xoutput bf hgc source source sg13_hv_pmos w=3600u l=0.6u ng=360 as=718.2p ad=684p ps=3924u pd=3736.8u
-
-* GATE SWITCH
-* hgc takes the shared mirror gate hg while pcol is high, and sits at the output's own source
-* otherwise. The pass device carries only gate charge, so it adds no drop to the mirror.
-xpass hg pq hgc vprog sg13_hv_pmos w=20u l=0.45u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
-xpull hgc po source source sg13_hv_pmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-
-* LEVEL SHIFT
-* pcol comes from the VDD domain. With VDD absent pq stays at vprog and po at vss, so the pass
-* device is off and the pull-up holds the output off.
-xpn pq pcol vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-xrq vprog pq vss rppd w=0.5u l=190u
-xpp po pq vprog vprog sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-xro po vss vss rppd w=0.5u l=380u
-
-* FUSE LINE HOLD
-* bf is held at vss unless a read is on or this column is programmed
-xhn1 hold ren vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xhn2 hold pcol vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xhp1 hm ren vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xhp2 hold pcol hm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xhold bf hold vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-
-* WIRE LOADS
-* hgc is the gate strap over the output; pcol runs up to about 500 um of Metal2 from the sequencer
-chgc hgc vss 80f
-cpcol pcol vss 40f
-.ends column_program_idle
-
-* SHARED IDLE LOGIC
-* In the program benches' view of this netlist (benches/array_program_rows.spice) pcol of
-* columns 0 to 14 stays low, so their fifteen level shifts and fuse-line holds sit on the same
-* nodes. Column 0's block holds both for all fifteen, each device and resistor of the fifteen's
-* width, fingers and junctions, and the other fourteen take pq, po and hold from it. Each other
-* line is that of column_program_idle, and a test holds them equal.
-.subckt column_program_shared pcol ren hg bf source vdd vprog vss pq po hold
-
-* OUTPUT
-xoutput bf hgc source source sg13_hv_pmos w=3600u l=0.6u ng=360 as=718.2p ad=684p ps=3924u pd=3736.8u
-
-* GATE SWITCH
-xpass hg pq hgc vprog sg13_hv_pmos w=20u l=0.45u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
-xpull hgc po source source sg13_hv_pmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-
-* LEVEL SHIFT OF FIFTEEN
-xpn pq pcol vss vss sg13_hv_nmos w=150u l=0.45u ng=15 as=57p ad=57p ps=311.4u pd=311.4u
-xrq vprog pq vss rppd w=7.5u l=190u
-xpp po pq vprog vprog sg13_hv_pmos w=60u l=0.45u ng=15 as=22.8p ad=22.8p ps=131.4u pd=131.4u
-xro po vss vss rppd w=7.5u l=380u
-
-* FUSE LINE HOLD OF FIFTEEN
-xhn1 hold ren vss vss sg13_lv_nmos w=15u l=0.13u ng=15 as=4.5p ad=4.5p ps=39u pd=39u
-xhn2 hold pcol vss vss sg13_lv_nmos w=15u l=0.13u ng=15 as=4.5p ad=4.5p ps=39u pd=39u
-xhp1 hm ren vdd vdd sg13_lv_pmos w=30u l=0.13u ng=15 as=9p ad=9p ps=69u pd=69u
-xhp2 hold pcol hm vdd sg13_lv_pmos w=30u l=0.13u ng=15 as=9p ad=9p ps=69u pd=69u
-xhold bf hold vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-
-* WIRE LOADS
-chgc hgc vss 80f
-cpcol pcol vss 40f
-.ends column_program_shared
-
-.subckt column_program_follower pcol ren hg bf source vdd vprog vss pq po hold
-
-* OUTPUT
-xoutput bf hgc source source sg13_hv_pmos w=3600u l=0.6u ng=360 as=718.2p ad=684p ps=3924u pd=3736.8u
-
-* GATE SWITCH
-xpass hg pq hgc vprog sg13_hv_pmos w=20u l=0.45u ng=2 as=7.6p ad=3.8p ps=41.52u pd=20.76u
-xpull hgc po source source sg13_hv_pmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-
-* FUSE LINE HOLD
-xhold bf hold vss vss sg13_hv_nmos w=10u l=0.45u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-
-* WIRE LOADS
-chgc hgc vss 80f
-cpcol pcol vss 40f
-.ends column_program_follower

@@ -2,6 +2,8 @@ otter-fuse array supply bench: one row cycle and its sixteen column cycles of un
 
 .include cells/sense_core.spice
 .include cells/otter_fuse_array.spice
+.include cells/fuse_column.spice
+.include build/layout/bit_column_wires.spice
 .include build/synth/otter_fuse_array_seq.spice
 
 * SUPPLIES AND BIAS

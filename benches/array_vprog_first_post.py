@@ -17,14 +17,15 @@ def main(folder):
     ohms = array_program_post.fuse_values(folder / "array_vprog_first_fuses.txt")
 
     # FUSE CURRENTS
-    # the peak of each fuse over the whole run, edges included; a lumped idle row carries
-    # fourteen fuses' current
+    # the peak of each fuse over the whole run, edges included, from its landing on the drawn
+    # fuse line; a lumped idle row carries fourteen fuses' current
     peaks = {}
     for column in COLUMNS:
-        line = wave[f"v(xip.bf{column})"]
         for row in (0, 1):
-            peaks[(row, column)] = float(numpy.max(numpy.abs(line - wave[f"v(xip.xcolumn{column}.f{row})"]))) / ohms[(row, column)]
-        peaks[("idle", column)] = float(numpy.max(numpy.abs(line - wave[f"v(xip.xcolumn{column}.fidle)"]))) / IDLE_OHMS
+            across = wave[array_program_post.landing(column, row)] - wave[f"v(xip.xcolumn{column}.f{row})"]
+            peaks[(row, column)] = float(numpy.max(numpy.abs(across))) / ohms[(row, column)]
+        across = wave[f"v(xip.xcolumn{column}.lidle)"] - wave[f"v(xip.xcolumn{column}.fidle)"]
+        peaks[("idle", column)] = float(numpy.max(numpy.abs(across))) / IDLE_OHMS
     worst = max(peaks, key=peaks.get)
     print(f"largest fuse current in row {worst[0]} of column {worst[1]}")
 

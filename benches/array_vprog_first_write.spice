@@ -1,5 +1,16 @@
 * Written by python3 -m benches.array_records, with the nodes of every device that can see vprog
-wrdata array_vprog_first.txt v(xip.bf0) v(xip.xselect0.cs) v(xip.bl) v(xip.bf1) v(xip.xselect1.cs)
+wrdata array_vprog_first.txt v(xip.xcolumn0.l0) v(xip.xcolumn0.l1) v(xip.xcolumn1.l0)
++ v(xip.xcolumn1.l1) v(xip.xcolumn2.l0) v(xip.xcolumn2.l1) v(xip.xcolumn3.l0) v(xip.xcolumn3.l1)
++ v(xip.xcolumn4.l0) v(xip.xcolumn4.l1) v(xip.xcolumn5.l0) v(xip.xcolumn5.l1) v(xip.xcolumn6.l0)
++ v(xip.xcolumn6.l1) v(xip.xcolumn7.l0) v(xip.xcolumn7.l1) v(xip.xcolumn8.l0) v(xip.xcolumn8.l1)
++ v(xip.xcolumn9.l0) v(xip.xcolumn9.l1) v(xip.xcolumn10.l0) v(xip.xcolumn10.l1) v(xip.xcolumn11.l0)
++ v(xip.xcolumn11.l1) v(xip.xcolumn12.l0) v(xip.xcolumn12.l1) v(xip.xcolumn13.l0)
++ v(xip.xcolumn13.l1) v(xip.xcolumn14.l0) v(xip.xcolumn14.l1) v(xip.xcolumn15.l0)
++ v(xip.xcolumn15.l1) v(xip.xcolumn0.lidle) v(xip.xcolumn1.lidle) v(xip.xcolumn2.lidle)
++ v(xip.xcolumn3.lidle) v(xip.xcolumn4.lidle) v(xip.xcolumn5.lidle) v(xip.xcolumn6.lidle)
++ v(xip.xcolumn7.lidle) v(xip.xcolumn8.lidle) v(xip.xcolumn9.lidle) v(xip.xcolumn10.lidle)
++ v(xip.xcolumn11.lidle) v(xip.xcolumn12.lidle) v(xip.xcolumn13.lidle) v(xip.xcolumn14.lidle)
++ v(xip.xcolumn15.lidle) v(xip.bf0) v(xip.xselect0.cs) v(xip.bl) v(xip.bf1) v(xip.xselect1.cs)
 + v(xip.bf2) v(xip.xselect2.cs) v(xip.bf3) v(xip.xselect3.cs) v(xip.bf4) v(xip.xselect4.cs)
 + v(xip.bf5) v(xip.xselect5.cs) v(xip.bf6) v(xip.xselect6.cs) v(xip.bf7) v(xip.xselect7.cs)
 + v(xip.bf8) v(xip.xselect8.cs) v(xip.bf9) v(xip.xselect9.cs) v(xip.bf10) v(xip.xselect10.cs)
@@ -32,8 +43,8 @@ wrdata array_vprog_first.txt v(xip.bf0) v(xip.xselect0.cs) v(xip.bl) v(xip.bf1) 
 + v(xip.hold) v(xip.xheader.vselb) v(xip.xheader.vp) v(xip.xheader.nb) v(xip.xheader.n2)
 + v(xip.xheader.ncs) v(xip.pulse) v(xip.hg) v(xip.xheader.gc) v(xip.xheader.nr) v(xip.xheader.nrs)
 + v(xip.vbank) v(xip.xheader.po) v(xip.xheader.pq) v(xip.ren) v(xip.xheader.hm) v(xip.out0)
-+ v(xip.xprogram0.hgc) v(xip.src0) v(xip.pq_idle) v(xip.po_idle) v(xip.pcol0) v(xip.hold_idle)
-+ v(xip.xprogram0.hm) v(xip.out1) v(xip.xprogram1.hgc) v(xip.src1) v(xip.out2) v(xip.xprogram2.hgc)
++ v(xip.xprogram0.hgc) v(xip.src0) v(xip.hold_idle) v(xip.pcol0) v(xip.xprogram0.hm) v(xip.pq_idle)
++ v(xip.po_idle) v(xip.out1) v(xip.xprogram1.hgc) v(xip.src1) v(xip.out2) v(xip.xprogram2.hgc)
 + v(xip.src2) v(xip.out3) v(xip.xprogram3.hgc) v(xip.src3) v(xip.out4) v(xip.xprogram4.hgc)
 + v(xip.src4) v(xip.out5) v(xip.xprogram5.hgc) v(xip.src5) v(xip.out6) v(xip.xprogram6.hgc)
 + v(xip.src6) v(xip.out7) v(xip.xprogram7.hgc) v(xip.src7) v(xip.out8) v(xip.xprogram8.hgc)

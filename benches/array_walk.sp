@@ -2,6 +2,8 @@ otter-fuse array walk: the whole 274-cycle walk of the whole array, a word in ev
 
 .include cells/sense_core.spice
 .include cells/otter_fuse_array.spice
+.include cells/fuse_column.spice
+.include build/layout/bit_column_wires.spice
 .include benches/array_sequencer_cosim.spice
 
 * SUPPLIES AND BIAS

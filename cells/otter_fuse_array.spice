@@ -175,7 +175,41 @@ xseq vdd vss clk rst_n prog addr0 addr1 addr2 addr3 addr4 addr5 addr6 addr7 dout
 
 * WIRE LOADS
 * bl runs past the seventeen selects, about 500 um of Metal3, and hg through the output
-* bank to the sixteen gate switches, about 400 um of Metal2
+* bank to the sixteen gate switches, about 400 um of Metal2. col, park and pcol run up to about
+* 500 um of Metal2 from the sequencer to each select and column output.
 cbl bl vss 100f
 chg hg vss 80f
+ccol0 col0 vss 40f
+ccol1 col1 vss 40f
+ccol2 col2 vss 40f
+ccol3 col3 vss 40f
+ccol4 col4 vss 40f
+ccol5 col5 vss 40f
+ccol6 col6 vss 40f
+ccol7 col7 vss 40f
+ccol8 col8 vss 40f
+ccol9 col9 vss 40f
+ccol10 col10 vss 40f
+ccol11 col11 vss 40f
+ccol12 col12 vss 40f
+ccol13 col13 vss 40f
+ccol14 col14 vss 40f
+ccol15 col15 vss 40f
+cpark park vss 40f
+cpcol0 pcol0 vss 40f
+cpcol1 pcol1 vss 40f
+cpcol2 pcol2 vss 40f
+cpcol3 pcol3 vss 40f
+cpcol4 pcol4 vss 40f
+cpcol5 pcol5 vss 40f
+cpcol6 pcol6 vss 40f
+cpcol7 pcol7 vss 40f
+cpcol8 pcol8 vss 40f
+cpcol9 pcol9 vss 40f
+cpcol10 pcol10 vss 40f
+cpcol11 pcol11 vss 40f
+cpcol12 pcol12 vss 40f
+cpcol13 pcol13 vss 40f
+cpcol14 pcol14 vss 40f
+cpcol15 pcol15 vss 40f
 .ends otter_fuse_array

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from otter_fuse import array_access, array_walks, measure
+from otter_fuse import array_access, array_walks, measure, views
+from otter_fuse.fingers import number
 from tests.test_posts import clock_vectors, edge, figures, pwl, run_post, timebase, write_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -298,22 +299,18 @@ def test_lumped_read_array_equals_the_array_but_its_idle_rows():
                                    f"r0={{rfuse_0_{column}}}", f"r1={{rfuse_1_{column}}}"]
 
 
-def test_lumped_column_holds_the_column_devices_and_loads():
-    column = (subckt_lines(ROOT / "cells" / "fuse_column.spice", "fuse_column")
-              + subckt_lines(ROOT / "cells" / "bit_column.spice", "bit_column"))
-    lumped = subckt_lines(ROOT / "benches" / "array_rows.spice", "array_column_rows")
-
-    def device(lines, name):
-        return next(line for line in lines if line.startswith(name + " ")).split()[5:]
-
-    for row in (0, 1):
-        assert device(lumped, f"xmb{row}") == device(column, f"xmb{row}")
-    assert device(lumped, "xmbidle") == device(column, "xmb2") + ["m=14"]
-    capacitance = {line.split()[0]: line.split()[3] for line in column if line.startswith("c")}
-    lumped_capacitance = {line.split()[0]: line.split()[3] for line in lumped if line.startswith("c")}
-    assert lumped_capacitance["cbf"] == capacitance["cbf"]
-    assert float(lumped_capacitance["cfidle"].rstrip("f")) == \
-        sum(float(capacitance[f"cf{row}"].rstrip("f")) for row in range(2, 16))
+def test_lumped_column_places_the_fuses_on_the_drawn_landings():
+    wrapper = subckt_lines(ROOT / "benches" / "array_column_rows.spice", "array_column_rows")
+    assert wrapper[0].split()[1:] == ["array_column_rows", "bf", "g0", "g1", "gidle", "vss", "r0=300", "r1=300"]
+    body = {line.split()[0]: line.split()[1:] for line in wrapper[1:-1]}
+    assert body["xwires"] == ["bf", "l0", "l1"] + ["lidle"] * 14 + ["bit_column_wires"]
+    assert body["rf0"] == ["l0", "f0", "{r0}"] and body["rf1"] == ["l1", "f1", "{r1}"]
+    assert body["rfidle"] == ["lidle", "fidle", "{300/14}"]
+    assert body["xbits"] == ["bf", "f0", "f1", "fidle", "g0", "g1", "gidle", "vss", "bit_column_rows"]
+    text = (ROOT / "benches" / "array_column_rows.spice").read_text()
+    assert ".include build/views/bit_column_rows.spice" in text
+    assert ".include build/layout/bit_column_wires.spice" in text
+    assert ".include benches/array_column_rows.spice" in (ROOT / "benches" / "array_rows.spice").read_text()
 
 
 def test_read_bench_records_the_bits_it_checks():
@@ -333,27 +330,158 @@ def device_sizes(line):
     return {key: value for key, value in (word.split("=") for word in line.split() if "=" in word)}
 
 
-def test_idle_column_output_is_the_nine_outputs_in_one():
-    full = subckt_lines(ROOT / "cells" / "column_program.spice", "column_program")
-    idle = subckt_lines(ROOT / "benches" / "array_rows.spice", "column_program_idle")
-    assert idle[0].split()[2:] == full[0].split()[2:]
-    assert [line for line in full[1:-1] if not line.startswith("xoutput ")] == \
-        [line for line in idle[1:-1] if not line.startswith("xoutput ")]
-    gate, drain, source = next(line for line in full if line.startswith("xoutput ")).split()[1:4]
-    merged = next(line for line in idle if line.startswith("xoutput ")).split()
-    assert merged[1:6] == [drain, gate, source, source, "sg13_hv_pmos"]
-    outputs = [device_sizes(line) for line in subckt_lines(ROOT / "cells" / "header_output.spice", "header_output")
-               if line.startswith("x")]
-    assert len(outputs) == 9
-    sizes = device_sizes(" ".join(merged))
-    assert {output["l"] for output in outputs} == {sizes["l"]}
+# VIEWS OF THE DRAWN CELLS
+# The views that make all writes to build/views against the merged extractions in build/layout
+# that they come from. tests/cases/views_column_program.spice is a small cell in the form of a
+# merged extraction, and views_column_program_idle_wide.spice its idle view with the pass device
+# twice as wide as the cell's.
 
-    def total(key):
-        return sum(float(output[key].rstrip("pu")) for output in outputs)
+VIEWS = ROOT / "build" / "views"
+LAYOUT = ROOT / "build" / "layout"
+CASES = ROOT / "tests" / "cases"
+DEVICE_SUMS = (("w",), ("ng",), ("as", "ad"), ("ps", "pd"))
 
-    for key in ("w", "as", "ad", "ps", "pd"):
-        assert float(sizes[key].rstrip("pu")) == pytest.approx(total(key)), key
-    assert int(sizes["ng"]) == sum(int(output["ng"]) for output in outputs)
+
+def netlist(text):
+    """Ports, devices by name as their fields, and capacitance by pair of nets, of one subckt."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    ports = next(line for line in lines if line.lower().startswith(".subckt ")).split()[2:]
+    devices, caps = {}, {}
+    for fields in (line.split() for line in lines):
+        if fields[0][0] in "xX":
+            devices[fields[0]] = fields
+        elif fields[0][0] in "cC":
+            pair = frozenset(fields[1:3])
+            caps[pair] = caps.get(pair, 0.0) + number(fields[3])
+    return ports, devices, caps
+
+
+def sizes(fields):
+    return {key: number(value) for key, value in (item.split("=") for item in fields if "=" in item)}
+
+
+def totals(devices):
+    """Width, fingers, and both sides' junction areas and perimeters, summed over the devices."""
+    found = [sizes(fields) for fields in devices]
+    return {keys: sum(size[key] for size in found for key in keys) for keys in DEVICE_SUMS}
+
+
+def assert_same_caps(view, expected, name):
+    assert set(view) == set(expected), f"{name}: capacitors on {sorted(map(sorted, set(view) ^ set(expected)))}"
+    for pair, farads in expected.items():
+        assert view[pair] == pytest.approx(farads, rel=1e-5), f"{name}: {sorted(pair)}"
+
+
+def mapped_caps(caps, nodes, factor=lambda pair: 1):
+    found = {}
+    for pair, farads in caps.items():
+        ends = frozenset(nodes.get(node, node) for node in pair)
+        if len(ends) == 2 and factor(ends):
+            found[ends] = found.get(ends, 0.0) + farads * factor(ends)
+    return found
+
+
+def check_column_rows(view_text, cell_text):
+    """bit_column_rows: rows 0 and 1 as extracted, rows 2 to 15 one device on fidle and gidle."""
+    ports, view, view_caps = netlist(view_text)
+    _, cell, cell_caps = netlist(cell_text)
+    assert ports == ["bf", "f0", "f1", "fidle", "g0", "g1", "gidle", "vss"]
+    assert set(view) == {"xmb0", "xmb1", "xmbidle"}
+    for row in (0, 1):
+        assert view[f"xmb{row}"] == cell[f"xmb{row}"], f"xmb{row} differs from the extraction"
+    idle = view["xmbidle"]
+    assert idle[2] == "gidle" and {idle[1], idle[3]} == {"fidle", "vss"} and idle[4:6] == ["vss", "sg13_hv_nmos"]
+    merged = [cell[f"xmb{row}"] for row in range(2, 16)]
+    assert totals([idle]) == pytest.approx(totals(merged)), "xmbidle is not rows 2 to 15 in one"
+    assert sizes(idle)["l"] == sizes(merged[0])["l"]
+    nodes = {f"f{row}": "fidle" for row in range(2, 16)} | {f"g{row}": "gidle" for row in range(2, 16)}
+    assert_same_caps(view_caps, mapped_caps(cell_caps, nodes), "bit_column_rows")
+
+
+def check_row_loads(view_text, cell_text, copies=14):
+    """bit_column_row_loads: the gates of rows 0 and 1 of copies columns, everything else at vss."""
+    ports, view, view_caps = netlist(view_text)
+    _, cell, cell_caps = netlist(cell_text)
+    assert ports == ["g0", "g1", "vss"] and set(view) == {"xmb0", "xmb1"}
+    for row in (0, 1):
+        line = view[f"xmb{row}"]
+        assert line[1:6] == ["vss", f"g{row}", "vss", "vss", "sg13_hv_nmos"]
+        whole = totals([cell[f"xmb{row}"]])
+        assert totals([line]) == pytest.approx({keys: copies * value for keys, value in whole.items()})
+    nodes = {"bf": "vss"} | {f"f{row}": "vss" for row in range(16)} | {f"g{row}": "vss" for row in range(2, 16)}
+    assert_same_caps(view_caps, mapped_caps(cell_caps, nodes, lambda pair: copies), "bit_column_row_loads")
+
+
+def scaled_fields(fields, factor):
+    """A device's fields at factor times its width: a MOSFET's fingers, areas and perimeters too."""
+    if fields[4].lower() == "rppd":
+        return fields[:5] + [f"w={number(item[2:]) * factor}" if item.startswith("w=") else item for item in fields[5:]]
+    keys = ("w", "ng", "as", "ad", "ps", "pd")
+    return fields[:6] + [f"{key}={number(value) * factor if key in keys else value}"
+                         for key, value in (item.split("=") for item in fields[6:])]
+
+
+def same_device(first, second):
+    """Two device lines alike in nets, model and every size as a number."""
+    head = 5 if first[4].lower() == "rppd" else 6
+    return first[:head] == second[:head] and sizes(first) == pytest.approx(sizes(second))
+
+
+def check_program_view(view_text, cell_text, name, own=None, shared=1):
+    """A view of the column program cell: its outputs xmh* one device xoutput off at its source,
+    the dummy on source left out, and what touches none of own written shared times."""
+    ports, view, view_caps = netlist(view_text)
+    cell_ports, cell, cell_caps = netlist(cell_text)
+    assert ports[:len(cell_ports)] == cell_ports, f"{name}: ports {ports}"
+    outputs = [fields for device, fields in cell.items() if device.startswith("xmh")]
+    output = view.get("xoutput")
+    assert output is not None, f"{name} has no xoutput"
+    gate, drain, source = outputs[0][2], "bf", "source"
+    assert output[2] == gate and {output[1], output[3]} == {drain, source} and output[4:6] == [source, "sg13_hv_pmos"]
+    assert totals([output]) == pytest.approx(totals(outputs)), f"{name}: xoutput is not the outputs in one"
+
+    def copies(nets):
+        return 1 if own is None or set(nets) & set(own) else shared
+
+    expected = {}
+    for device, fields in cell.items():
+        nets = fields[1:5] if fields[4].lower() != "rppd" else fields[1:4]
+        if device.startswith("xmh") or len(set(nets)) == 1 or copies(nets) == 0:
+            continue
+        expected[device] = scaled_fields(fields, copies(nets)) if copies(nets) != 1 else fields
+    assert set(view) - {"xoutput"} == set(expected), f"{name}: devices {sorted(set(view) ^ set(expected) - {'xoutput'})}"
+    for device, fields in expected.items():
+        assert same_device(view[device], fields), f"{name}: {device} differs from the extraction"
+    assert_same_caps(view_caps, mapped_caps(cell_caps, {}, copies), name)
+
+
+def test_column_rows_view_is_the_drawn_column_with_rows_2_to_15_merged():
+    check_column_rows((VIEWS / "bit_column_rows.spice").read_text(), (LAYOUT / "bit_column_merged.spice").read_text())
+
+
+def test_row_loads_view_is_rows_0_and_1_of_fourteen_drawn_columns():
+    check_row_loads((VIEWS / "bit_column_row_loads.spice").read_text(),
+                    (LAYOUT / "bit_column_merged.spice").read_text())
+
+
+def test_idle_column_output_view_is_the_drawn_cell_with_its_nine_outputs_in_one():
+    cell = (LAYOUT / "column_program_merged.spice").read_text()
+    assert len([line for line in cell.splitlines() if line.startswith("xmh")]) == 9
+    check_program_view((VIEWS / "column_program_idle.spice").read_text(), cell, "column_program_idle")
+
+
+def test_a_view_whose_device_differs_from_the_cell_fails_its_check():
+    cell = (CASES / "views_column_program.spice").read_text()
+    written = views.reduce(views.read_cell(cell), views.View("column_program_idle", "column_program",
+                                                             views.PROGRAM_PORTS, groups={"xoutput": ["xmh1", "xmh2", "xmh3"]}))
+    check_program_view(written, cell, "written")
+    with pytest.raises(AssertionError, match="X64 differs"):
+        check_program_view((CASES / "views_column_program_idle_wide.spice").read_text(), cell, "case")
 
 
 def scaled(line, factor):
@@ -377,6 +505,10 @@ def test_idle_selects_of_the_access_bench_hold_their_gates_as_fourteen_drivers()
         supply = "0" if name == "xon" else "vdd"
         assert lumped[1:6] == ["csidle", "vdd", supply, supply, cell[5]]
         assert scaled(" ".join(lumped), 1) == pytest.approx(scaled(" ".join(cell), 14))
-    gate_strap = next(line for line in select if line.startswith("ccs ")).split()[3]
+    # the switches' extractions hold their gate straps, and ccsidle the rest of cs in the selects'
+    _, _, select_caps = netlist((LAYOUT / "column_select_merged.spice").read_text())
+    _, _, switch_caps = netlist((LAYOUT / "column_switch_merged.spice").read_text())
+    driver = (sum(farads for pair, farads in select_caps.items() if "cs" in pair)
+              - sum(farads for pair, farads in switch_caps.items() if "ren" in pair))
     lumped_strap = next(line for line in deck if line.startswith("ccsidle ")).split()[3]
-    assert float(lumped_strap.rstrip("f")) == pytest.approx(14 * float(gate_strap.rstrip("f")))
+    assert number(lumped_strap) == pytest.approx(14 * driver, rel=0.02)

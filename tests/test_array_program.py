@@ -5,9 +5,9 @@ import numpy as np
 import pytest
 
 from benches import array_program_post, array_program_views, array_records, program_post
-from otter_fuse import measure, overstress
+from otter_fuse import measure, overstress, views
 from otter_fuse.measure import MeasureError
-from tests.test_array import scaled, subckt_lines
+from tests.test_array import LAYOUT, VIEWS, check_program_view, netlist, subckt_lines
 from tests.test_posts import NS, pwl, run_post
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -186,32 +186,16 @@ def test_program_benches_use_the_views_and_the_read_bench_its_rows():
     assert ".include benches/array_rows.spice" in text and ".include benches/array_sequencer_reduced.spice" in text
 
 
-LEVEL_SHIFT_AND_HOLD = ("xpn", "xrq", "xpp", "xro", "xhn1", "xhn2", "xhp1", "xhp2")
-
-
 def test_shared_idle_logic_is_the_fifteen_idle_columns_in_one():
-    rows = ROOT / "benches" / "array_rows.spice"
-    idle = subckt_lines(rows, "column_program_idle")
-    shared = subckt_lines(rows, "column_program_shared")
-    follower = subckt_lines(rows, "column_program_follower")
-    ports = idle[0].split()[2:]
-    assert shared[0].split()[2:] == follower[0].split()[2:] == ports + ["pq", "po", "hold"]
-
-    def devices(lines):
-        return {line.split()[0]: line for line in lines[1:-1]}
-
-    assert devices(follower) == {name: line for name, line in devices(idle).items() if name not in LEVEL_SHIFT_AND_HOLD}
-    for name, line in devices(idle).items():
-        merged = devices(shared)[name]
-        if name not in LEVEL_SHIFT_AND_HOLD:
-            assert merged == line
-        elif name in ("xrq", "xro"):
-            assert merged.split()[:5] == line.split()[:5]
-            assert scaled(merged, 1)["w"] == pytest.approx(15 * scaled(line, 1)["w"])
-            assert scaled(merged, 1)["l"] == pytest.approx(scaled(line, 1)["l"])
-        else:
-            assert merged.split()[:6] == line.split()[:6]
-            assert scaled(merged, 1) == pytest.approx(scaled(line, 15))
+    # everything that touches none of the output, its gate strap and its fuse line is fifteen
+    # columns' in the shared view and left to it by the followers
+    cell = (LAYOUT / "column_program_merged.spice").read_text()
+    own = ["bf", "source", "hgc"]
+    check_program_view((VIEWS / "column_program_shared.spice").read_text(), cell, "column_program_shared", own, 15)
+    check_program_view((VIEWS / "column_program_follower.spice").read_text(), cell, "column_program_follower", own, 0)
+    shared = netlist((VIEWS / "column_program_shared.spice").read_text())[0]
+    follower = netlist((VIEWS / "column_program_follower.spice").read_text())[0]
+    assert shared == follower == views.PROGRAM_PORTS + ["pq", "po", "hold"]
 
 
 def test_program_rows_share_the_idle_logic_of_columns_0_to_14():

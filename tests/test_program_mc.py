@@ -50,10 +50,10 @@ def test_empty_file_fails(tmp_path):
 
 
 # ARRAY BENCH
-# The array deck prints the far column's fuse line bf15 and row 15's fuse into its own file:
-# 2.4 V over 300 ohm, 0.56 V left for the header and its wires.
+# The array deck prints row 15's landing on the far column's drawn fuse line and row 15's fuse
+# into its own file: 2.4 V over 300 ohm, 0.56 V left for the header and its wires.
 
-ARRAY = ["--deck", "array_program_mc", "--line", "bf15", "--row", "15"]
+ARRAY = ["--deck", "array_program_mc", "--line", "xcolumn.l15", "--row", "15"]
 
 
 def run_array(tmp_path, case, arguments=ARRAY):

@@ -262,7 +262,9 @@ def test_window_follows_the_lean_supply_bench():
 
 
 def test_lean_supply_bench_is_the_whole_one_on_the_reduced_array_and_supply_view():
-    whole = (ROOT / "benches" / "array_supply.sp").read_text().splitlines()
+    # the reduced array's columns take their bench fuses and drawn resistance from its own includes
+    column = [".include cells/fuse_column.spice", ".include build/layout/bit_column_wires.spice"]
+    whole = [line for line in (ROOT / "benches" / "array_supply.sp").read_text().splitlines() if line not in column]
     lean = [line for line in (ROOT / "benches" / "array_supply_lean.sp").read_text().splitlines()
             if not (line.startswith("* ") and line not in whole)]
     changed = [(a, b) for a, b in zip(whole, lean) if a != b]
