@@ -30,6 +30,10 @@ GATE_DOWN = 0.3                    # level below which a falling row's gate coun
 # fuses at each limit, and a q read with rows and columns swapped misreads. One fuse is open in
 # place of its 300 ohm, and one 300 ohm fuse is programmed before the walk, opening when
 # PROGRAM_SHARE of the pulse has passed.
+# The strobe run's fuses as shares of the trip, as in model.STROBE_FUSES but for the first 0,
+# which is lower: the drawn switches put about 150 fF each from bl to their fuse lines, so 0.4
+# of the trip came 48 mV under VG at the strobe at slow, short of a sharp read (model.SHARP).
+STROBE_FUSES = (1.8, 0.3, 1.3, 0.7, 1.15, 0.85, 1.0e6, 0.55)
 WALK_WORD = 0xA5C3
 WALK_LIMITS = (300.0, 1000.0)
 OPEN_FUSE = (9, 6)
@@ -106,7 +110,7 @@ def header_parameters(values, fuse=PROGRAM_FUSE):
 
 def strobe_fuses(trip):
     """rfuse0 to rfuse15 of the strobe run: STROBE_FUSES of the trip, the trip, then 300 ohm."""
-    fuses = [trip * share for share in model.STROBE_FUSES]
+    fuses = [trip * share for share in STROBE_FUSES]
     fuses += [trip] + [300.0] * (ROWS - model.STROBE_ROWS - 1)
     return ".param " + " ".join(f"rfuse{row}={value:.6g}" for row, value in enumerate(fuses)) + "\n"
 

@@ -113,7 +113,7 @@ def test_header_parameters_refuse_a_bad_point(values, match):
 
 def test_strobe_fuses():
     text = array_model.strobe_fuses(500.0)
-    assert text.startswith(".param rfuse0=900 rfuse1=200 rfuse2=650 ")
+    assert text.startswith(".param rfuse0=900 rfuse1=150 rfuse2=650 ")
     assert "rfuse6=5e+08 rfuse7=275 rfuse8=500 rfuse9=300 " in text
     assert text.rstrip().endswith("rfuse15=300")
 
@@ -170,7 +170,8 @@ def test_access_deck_takes_signoff_cells():
     assert lines[1:3] == [".include header.spice", ".include cells.spice"]
     assert not any(re.match(r"\.include\s+cells/", line) for line in lines)
     includes = [line.split()[1] for line in lines[3:] if line.startswith(".include")]
-    assert includes == [str(ROOT / "benches" / name) for name in ("array_rows.spice", "clock.spice", "decision_step.spice")]
+    assert includes == [str(ROOT / name) for name in ("benches/array_rows.spice", "build/views/bit_column_row_loads.spice",
+                                                      "benches/clock.spice", "benches/decision_step.spice")]
     assert "wrdata array_access.txt" in deck
 
 
