@@ -1440,3 +1440,36 @@ PCell library without psutil
    In the new virtual environment the kit's PCell library printed that psutil was missing,
    twelve times a drawing, because it reads its process chain to decide its one define. psutil
    is among the project's dependencies.
+
+Drawn cells in the array
+------------------------
+
+Bench column not in the run's cells
+   Once the array listed bit_column in place of fuse_column, array_program_mc, the decks on the
+   whole array and the array model's block runs stopped on an unknown subckt fuse_column,
+   because signoff puts into a run's cells only the listed cells that the deck instantiates.
+   Each of those decks now includes cells/fuse_column.spice and the drawn resistance itself.
+
+Sense signal on the drawn bitline
+   With the drawn select, switch, bit column and program cell, the sense signal at the strobe
+   9 ns after each select edge fell by about 20 mV: the least over array_mc's 10 samples at
+   slow, -40 C went from 46.1 mV to 25.7 mV, and array_access's at slow from 77.6 mV to
+   59.8 mV. Each switch's drawing holds 150 fF from bl to its fuse line, so the fifteen other
+   columns and park put about 2.4 pF on bl, where the schematic had their junctions alone. A
+   copy of the access run at slow with that capacitor taken out of every switch and select read
+   73.0 mV, and one without the column outputs' 0.77 pF from bf to their sources and gates
+   read 59.7 mV. Every read is still right; the cells are kept as drawn.
+
+Array model without a sharp 0 read
+   On the drawn bitline the model's strobe run at slow read its first 0, 0.4 of the trip,
+   48 mV under VG, short of the 50 mV at which the decision law takes the latch's delay, so
+   make array-model stopped. The array's strobe run now takes 0.3 of the trip for that read,
+   and the model met its agreement row at every corner (1.0 to 1.9%).
+
+Delay node of the drawn select kicked below vss
+   In the program run at fast, -40 C the lv devices of the selects reached 1.399 V (1.363 V on
+   the schematic), ren to rm on xrn1 of park's select, and 1.407 V on column 8's at slow with
+   VDD at 1.32 V (1.384 V): both over the 1.38 V design target and under the 1.45 V limit. The
+   drawing runs the delay node rm on the track beside col, about 1 fF to it, so the fall of col
+   pulls rm below vss once xrn2 is off. The select is kept as drawn; a track order with rm away
+   from col was not tried.
