@@ -25,7 +25,7 @@ BLOCKS = [
 ]
 # the program benches' view of the array takes the drawn cells' views, which make all writes
 CELLS = ["benches/array_program_rows.spice", "benches/array_column_rows.spice", "build/views/bit_column_rows.spice",
-         "build/layout/bit_column_wires.spice", "build/views/column_program_idle.spice",
+         "build/views/bit_column_wires_rows.spice", "build/views/column_program_idle.spice",
          "build/views/column_program_shared.spice", "build/views/column_program_follower.spice"] + BLOCKS
 WHOLE_CELLS = ["cells/otter_fuse_array.spice", "cells/fuse_column.spice", "cells/bit_column.spice",
                "build/layout/bit_column_wires.spice"] + BLOCKS

@@ -10,6 +10,11 @@ to one net is dropped, and so is a device whose terminals all map to one net. A 
 group names and whose nets the map merges with another device's keeps its own line, so that its
 mismatch draw stays its own.
 
+Two simplifications keep the views lean. A node that only capacitors and a tie to ground of a
+gigaohm or more touch (the extraction's ties of floating poly) is left out with its capacitors,
+and rppd strips in series through a node that nothing else but capacitors touches become one
+strip of their summed length, with the node's capacitors split between the strip's two ends.
+
 A view can stand for several instances of the cell whose nets are alike but for a few of their
 own (own). Every device and capacitor that touches none of those nets is then written shared
 times: one device of that many times the width, fingers, areas and perimeters (a resistor of
@@ -20,7 +25,8 @@ ports it keeps.
     python -m otter_fuse.views build/views
 
 writes every view of VIEWS that its cell's netlist is built for, each with a header that says
-which netlist it comes from.
+which netlist it comes from. A view reads build/layout/CELL_merged.spice, or the file that it
+names (the bit column's drawn resistance).
 """
 import argparse
 import sys
@@ -82,6 +88,72 @@ class View:
     about: str = ""
     own: list = field(default_factory=list)     # nets in the view that each instance has for itself
     shared: int = 1                             # copies of what touches no own net; 0 leaves it out
+    netlist: str = ""                           # the file under build/layout, if not the merged netlist
+
+    @property
+    def source(self):
+        return self.netlist or f"{self.cell}_merged.spice"
+
+
+FLOATING_TIE = 1e9          # ohm to ground, at or above which a tie marks a floating node
+
+
+def simplified(cell, kept):
+    """The cell with its floating nodes left out and its rppd strips in series joined, where
+    neither touches a node of kept."""
+    devices = {node for device in cell.devices for node in (device.drain, device.gate, device.source, device.bulk)}
+    others, caps = list(cell.others), list(cell.caps)
+
+    def touching(node):
+        return [item for item in others if node in item[1]]
+
+    floating = set()
+    for name, nodes, rest in others:
+        if name[0].lower() == "r" and "0" in nodes and number(rest[0]) >= FLOATING_TIE:
+            node = next(n for n in nodes if n != "0")
+            if node not in kept and node not in devices and len(touching(node)) == 1:
+                floating.add(node)
+    others = [item for item in others if not set(item[1]) & floating]
+    caps = [cap for cap in caps if not {cap[0], cap[1]} & floating]
+
+    while True:
+        strips = [item for item in others if item[2][0].lower() == "rppd"]
+        joint = None
+        for node in sorted({n for _, nodes, _ in strips for n in nodes[:2]} - kept - devices):
+            on = touching(node)
+            if len(on) == 2 and all(item in strips and node in item[1][:2] for item in on):
+                first, second = on
+                if first[1][2] == second[1][2] and width(first) == width(second) and node != first[1][2]:
+                    joint = node, first, second
+                    break
+        if joint is None:
+            return Cell(cell.name, cell.ports, cell.devices, others, caps)
+        node, first, second = joint
+        ends = [n for n in first[1][:2] if n != node] + [n for n in second[1][:2] if n != node]
+        length = number(item_value(first, "l")) + number(item_value(second, "l"))
+        rest = [f"l={length * 1e6:.8g}u" if item.lower().startswith("l=") else item for item in first[2]]
+        others = [(first[0], [ends[0], ends[1], first[1][2]], rest) if item is first else item
+                  for item in others if item is not second]
+        split = []
+        for a, b, farads in caps:
+            if node in (a, b):
+                other = b if a == node else a
+                split += [(ends[0], other, farads / 2), (ends[1], other, farads / 2)]
+            else:
+                split.append((a, b, farads))
+        caps = [(a, b, farads) for a, b, farads in split if a != b]
+
+
+def item_value(item, key):
+    for entry in item[2]:
+        name, _, value = entry.partition("=")
+        if name.lower() == key:
+            return value
+    raise NetlistError(f"{item[0]} has no {key}")
+
+
+def width(item):
+    return number(item_value(item, "w"))
 
 
 def scaled_mosfet(device, factor):
@@ -112,6 +184,7 @@ def reduce(cell, view):
     def net(node):
         return view.nodes.get(node, node)
 
+    cell = simplified(cell, set(cell.ports) | set(view.nodes))
     grouped = {member: name for name, members in view.groups.items() for member in members}
     names = {device.name for device in cell.devices}
     for name, members in view.groups.items():
@@ -177,7 +250,7 @@ def reduce(cell, view):
     missing = [port for port in view.ports if port not in used]
     if missing and view.shared != 0:
         raise NetlistError(f"{view.name}: the ports {', '.join(missing)} touch nothing in the view")
-    head = [f"* {view.name}: written by otter_fuse/views.py from {cell.name}'s merged extraction; do not edit",
+    head = [f"* {view.name}: written by otter_fuse/views.py from build/layout/{view.source}; do not edit",
             *(f"* {line}" for line in view.about.splitlines()),
             f".subckt {view.name} {' '.join(view.ports)}"]
     return "\n".join(head + lines + [f".ends {view.name}"]) + "\n"
@@ -203,6 +276,10 @@ VIEWS = [
                 "rows 0 to 9 as drawn, rows 10 to 15 one device with its gate at vss"),
     column_view("bit_column_rows", [0, 1], "gidle",
                 "rows 0 and 1 as drawn, rows 2 to 15 one device on the gate gidle"),
+    View("bit_column_wires_rows", "bit_column_wires", ["bf", "l0", "l1", "lidle"],
+         {**{f"n{row}": "lidle" for row in range(2, 16)}, **{f"l{row}": "lidle" for row in range(2, 16)}},
+         about="the drawn resistance to the landings of rows 0 and 1, and to one landing lidle of rows 2 to 15\n"
+               "where row 2's strap leaves the fuse line", netlist="bit_column_wires.spice"),
     View("bit_column_row_loads", "bit_column", ["g0", "g1", "vss"],
          {"bf": "vss", **{f"f{row}": "vss" for row in range(16)}, **{f"g{row}": "vss" for row in range(2, 16)}},
          about="the gates of rows 0 and 1 in fourteen idle columns, drains and fuse lines at vss;\n"
@@ -235,7 +312,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
     for view in VIEWS:
-        source = args.layout / f"{view.cell}_merged.spice"
+        source = args.layout / view.source
         if not source.exists():
             print(f"views: {source} is missing; make builds it", file=sys.stderr)
             return 1

@@ -303,13 +303,13 @@ def test_lumped_column_places_the_fuses_on_the_drawn_landings():
     wrapper = subckt_lines(ROOT / "benches" / "array_column_rows.spice", "array_column_rows")
     assert wrapper[0].split()[1:] == ["array_column_rows", "bf", "g0", "g1", "gidle", "vss", "r0=300", "r1=300"]
     body = {line.split()[0]: line.split()[1:] for line in wrapper[1:-1]}
-    assert body["xwires"] == ["bf", "l0", "l1"] + ["lidle"] * 14 + ["bit_column_wires"]
+    assert body["xwires"] == ["bf", "l0", "l1", "lidle", "bit_column_wires_rows"]
     assert body["rf0"] == ["l0", "f0", "{r0}"] and body["rf1"] == ["l1", "f1", "{r1}"]
     assert body["rfidle"] == ["lidle", "fidle", "{300/14}"]
     assert body["xbits"] == ["bf", "f0", "f1", "fidle", "g0", "g1", "gidle", "vss", "bit_column_rows"]
     text = (ROOT / "benches" / "array_column_rows.spice").read_text()
     assert ".include build/views/bit_column_rows.spice" in text
-    assert ".include build/layout/bit_column_wires.spice" in text
+    assert ".include build/views/bit_column_wires_rows.spice" in text
     assert ".include benches/array_column_rows.spice" in (ROOT / "benches" / "array_rows.spice").read_text()
 
 
@@ -432,9 +432,39 @@ def same_device(first, second):
     return first[:head] == second[:head] and sizes(first) == pytest.approx(sizes(second))
 
 
+def rppd_chains(devices, ports):
+    """Each run of rppd strips in series through nodes that nothing else touches: its two ends,
+    substrate net, width and summed length, and the nodes inside it."""
+    strips = {name: fields for name, fields in devices.items() if fields[4].lower() == "rppd"}
+    mosfet_nets = {net for fields in devices.values() if fields[4].lower() != "rppd" for net in fields[1:5]}
+    ends = {}
+    for name, fields in strips.items():
+        for net in fields[1:3]:
+            ends.setdefault(net, []).append(name)
+    inside = {net for net, names in ends.items() if len(names) == 2 and net not in ports and net not in mosfet_nets}
+    chains, seen = [], set()
+    for name in strips:
+        if name in seen:
+            continue
+        members, nodes, frontier = {name}, set(), [name]
+        while frontier:
+            for net in strips[frontier.pop()][1:3]:
+                if net in inside and net not in nodes:
+                    nodes.add(net)
+                    frontier += [other for other in ends[net] if other not in members]
+                    members.update(ends[net])
+        seen |= members
+        outer = [net for member in members for net in strips[member][1:3] if net not in nodes]
+        first = strips[name]
+        chains.append((frozenset(outer), first[3], sizes(first)["w"], sum(sizes(strips[m])["l"] for m in members),
+                       frozenset(nodes)))
+    return chains
+
+
 def check_program_view(view_text, cell_text, name, own=None, shared=1):
     """A view of the column program cell: its outputs xmh* one device xoutput off at its source,
-    the dummy on source left out, and what touches none of own written shared times."""
+    the dummy on source and the floating nodes left out, each run of rppd strips one strip, and
+    what touches none of own written shared times."""
     ports, view, view_caps = netlist(view_text)
     cell_ports, cell, cell_caps = netlist(cell_text)
     assert ports[:len(cell_ports)] == cell_ports, f"{name}: ports {ports}"
@@ -448,16 +478,46 @@ def check_program_view(view_text, cell_text, name, own=None, shared=1):
     def copies(nets):
         return 1 if own is None or set(nets) & set(own) else shared
 
+    # MOSFETS
+    mosfets = {device: fields for device, fields in cell.items() if fields[4].lower() != "rppd"}
     expected = {}
-    for device, fields in cell.items():
-        nets = fields[1:5] if fields[4].lower() != "rppd" else fields[1:4]
+    for device, fields in mosfets.items():
+        nets = fields[1:5]
         if device.startswith("xmh") or len(set(nets)) == 1 or copies(nets) == 0:
             continue
         expected[device] = scaled_fields(fields, copies(nets)) if copies(nets) != 1 else fields
-    assert set(view) - {"xoutput"} == set(expected), f"{name}: devices {sorted(set(view) ^ set(expected) - {'xoutput'})}"
+    view_mosfets = {device: fields for device, fields in view.items() if fields[4].lower() != "rppd"}
+    assert set(view_mosfets) - {"xoutput"} == set(expected), \
+        f"{name}: devices {sorted(set(view_mosfets) ^ set(expected) - {'xoutput'})}"
     for device, fields in expected.items():
         assert same_device(view[device], fields), f"{name}: {device} differs from the extraction"
-    assert_same_caps(view_caps, mapped_caps(cell_caps, {}, copies), name)
+
+    # RPPD STRIPS
+    chains = rppd_chains(cell, cell_ports)
+    strips = sorted((sorted(ends), bulk, width * copies(ends | {bulk}), length)
+                    for ends, bulk, width, length, _ in chains if copies(ends | {bulk}))
+    view_strips = sorted((sorted(ends), bulk, width, length) for ends, bulk, width, length, inside
+                         in rppd_chains(view, ports) if not inside)
+    assert len(view_strips) == len(strips) and all(
+        a[:2] == b[:2] and a[2:] == pytest.approx(b[2:]) for a, b in zip(view_strips, strips)), f"{name}: rppd {view_strips}"
+
+    # CAPACITORS
+    # exact between nets away from the strips; the strips' inner nodes share theirs out among
+    # the strips' ends, which gain no more than those nodes held
+    touched = {net for fields in cell.values() for net in fields[1:5]} | set(cell_ports)
+    inner = set().union(*(inside for *_, inside in chains)) if chains else set()
+    chain_ends = set().union(*(ends for ends, *_ in chains)) if chains else set()
+    kept = {pair: farads for pair, farads in cell_caps.items() if pair <= touched}
+    direct = mapped_caps({pair: farads for pair, farads in kept.items() if not pair & inner}, {}, copies)
+    apart = {pair: farads for pair, farads in direct.items() if not pair & chain_ends}
+    assert_same_caps({pair: farads for pair, farads in view_caps.items() if not pair & chain_ends}, apart, name)
+    held = sum(farads * max(copies(pair), 1) for pair, farads in kept.items() if pair & inner)
+    gained = 0.0
+    for pair, farads in view_caps.items():
+        if pair & chain_ends:
+            assert farads >= direct.get(pair, 0.0) * (1 - 1e-5), f"{name}: {sorted(pair)} lost capacitance"
+            gained += farads - direct.get(pair, 0.0)
+    assert gained <= held * (1 + 1e-5), f"{name}: the strips' ends gained {gained:.3g} F of {held:.3g} F"
 
 
 def test_column_rows_view_is_the_drawn_column_with_rows_2_to_15_merged():
@@ -467,6 +527,20 @@ def test_column_rows_view_is_the_drawn_column_with_rows_2_to_15_merged():
 def test_row_loads_view_is_rows_0_and_1_of_fourteen_drawn_columns():
     check_row_loads((VIEWS / "bit_column_row_loads.spice").read_text(),
                     (LAYOUT / "bit_column_merged.spice").read_text())
+
+
+def test_wires_view_keeps_the_drawn_path_to_rows_0_and_1():
+    ladder = {fields[0]: fields[1:] for fields in netlist_lines(LAYOUT / "bit_column_wires.spice")}
+    view = {fields[0]: fields[1:] for fields in netlist_lines(VIEWS / "bit_column_wires_rows.spice")}
+    assert set(view) == {"rline0", "rrow0", "rline1", "rrow1", "rline2"}
+    for name in ("rline0", "rrow0", "rline1", "rrow1"):
+        assert view[name] == ladder[name]
+    assert view["rline2"] == ["n1", "lidle", ladder["rline2"][2]] and ladder["rline2"][:2] == ["n1", "n2"]
+
+
+def netlist_lines(path):
+    return [line.split() for line in path.read_text().splitlines()
+            if line.strip() and not line.startswith(("*", ".subckt", ".ends"))]
 
 
 def test_idle_column_output_view_is_the_drawn_cell_with_its_nine_outputs_in_one():

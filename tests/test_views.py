@@ -128,3 +128,35 @@ def test_a_carrier_keeps_its_ports_checked():
     with pytest.raises(NetlistError, match="spare"):
         reduce(read_cell(PAIR), view)
     reduce(read_cell(PAIR), View("follower", "pair", ["a", "m", "vdd", "vss", "spare"], own=["a"], shared=0))
+
+
+# SIMPLIFICATIONS
+# Three rppd strips in series, a floating node tied to ground, and capacitors on both.
+STRIPS = """* cell, extracted by Magic
+.subckt strips a b vss
+X1 a m1 vss rppd l=10u w=0.5u
+X2 m1 m2 vss rppd l=10u w=0.5u
+X3 b m2 vss rppd l=10u w=0.5u
+Rfloat0 f 0 1e15
+C0 m1 vss 2f
+C1 f a 1f
+C2 f vss 3f
+C3 a b 4f
+.ends strips
+"""
+
+
+def test_strips_in_series_become_one_and_a_floating_node_goes():
+    text = reduce(read_cell(STRIPS), View("plain", "strips", ["a", "b", "vss"]))
+    strips = [line.split() for line in lines(text) if line.startswith("X")]
+    assert len(strips) == 1 and set(strips[0][1:3]) == {"a", "b"} and strips[0][3] == "vss"
+    assert dict(item.split("=") for item in strips[0][5:]) == {"l": "30u", "w": "0.5u"}
+    assert "Rfloat0" not in text and " f " not in text
+    caps = {frozenset(line.split()[1:3]): float(line.split()[3]) for line in lines(text) if line.startswith("C")}
+    assert caps[frozenset(("a", "b"))] == pytest.approx(4e-15)
+    assert caps[frozenset(("a", "vss"))] + caps[frozenset(("b", "vss"))] == pytest.approx(2e-15)
+
+
+def test_strips_through_a_mapped_node_stay_apart():
+    text = reduce(read_cell(STRIPS), View("plain", "strips", ["a", "b", "vss"], {"m1": "m1"}))
+    assert len([line for line in lines(text) if line.startswith("X")]) == 2
