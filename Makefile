@@ -224,8 +224,9 @@ layout-plot: build/layout/sense_core.gds $(COLUMN_CELLS_GDS)
 	$(PYTHON) layout/plot.py $(COLUMN_CELLS_GDS) doc/plots/column_cells.png
 
 # BENCH VIEWS
-# The benches' reduced views of the drawn cells (live rows as extracted, idle rows merged with
-# their capacitance summed), written from the merged extractions by otter_fuse/views.py.
+# The benches' reduced views of the drawn cells (live rows as extracted, idle rows and idle column
+# outputs merged with their capacitance summed), written from the merged extractions and the bit
+# column's drawn resistance by otter_fuse/views.py.
 $(VIEWS): otter_fuse/views.py otter_fuse/fingers.py $(COLUMN_NETLIST) $(HEADER_NETLIST) $(PROGRAM_NETLIST)
 	$(PYTHON) -m otter_fuse.views build/views
 	touch $@
