@@ -502,6 +502,9 @@ def check_program_view(view_text, cell_text, name, own=None, shared=1):
         a[:2] == b[:2] and a[2:] == pytest.approx(b[2:]) for a, b in zip(view_strips, strips)), f"{name}: rppd {view_strips}"
 
     # CAPACITORS
+    # none on a node that no device reaches, which would float
+    reached = {net for fields in view.values() for net in fields[1:5]} | set(ports)
+    assert set().union(*view_caps) <= reached, f"{name}: capacitors on {sorted(set().union(*view_caps) - reached)}"
     # exact between nets away from the strips; the strips' inner nodes share theirs out among
     # the strips' ends, which gain no more than those nodes held
     touched = {net for fields in cell.values() for net in fields[1:5]} | set(cell_ports)
