@@ -1473,3 +1473,12 @@ Delay node of the drawn select kicked below vss
    drawing runs the delay node rm on the track beside col, about 1 fF to it, so the fall of col
    pulls rm below vss once xrn2 is off. The select is kept as drawn; a track order with rm away
    from col was not tried.
+
+Floating node left by the joined strips
+   The first views.py that joined rppd strips split a capacitor between a strip's inner node and
+   one of its ends into a half on that end alone, which the next join then moved back onto the
+   node it had just removed. The idle column outputs' views kept a node that only capacitors
+   touched, and the read bench's operating point failed on a singular matrix at that node, so
+   its walk never finished (32 misreads at slow). A capacitor whose ends meet in the join is now
+   dropped, the joins run in a fixed order, and the views' test refuses a capacitor on a node
+   that no device reaches.
