@@ -10,12 +10,14 @@ from sense_core import (  # noqa: E402
 )
 
 # STRAPS
-# Every diffusion strip of Mi carries Metal1 and Metal2 at their widest on nmosHV's 0.83 um pitch
-# (M1.e and M2.e spacing beside a wide line), with a column of Via1 along the strip. The sources
-# (bl) rise to a Metal3 bar over the lower half of the device, the drains (bf) to one over the
-# upper half, each bar wider than 8 um, so the fuse line's 16 mA can pass along the bf bar.
-STRIP_METAL1 = 0.60
-STRIP_METAL2 = 0.58
+# Mi carries only the read current, so each diffusion strip has a narrow Metal1 strap and Metal2
+# only under its own bar. bl's strips then face bf's across 0.53 um of Metal1 alone, where two
+# layers at the kit's least spacing put 150 fF between them: each off switch of the array hangs
+# that on the bitline. The sources (bl) rise to a Metal3 bar over the lower half of the device,
+# the drains (bf) to one over the upper half, each bar wider than 8 um, so the fuse line's 16 mA
+# can pass along the bf bar.
+STRIP_METAL1 = 0.30
+STRIP_METAL2 = 0.30
 BAR_GAP = 0.6                # Metal3, the wide-line spacing
 BAR_OVERHANG = 1.0           # bars run on past the device, where the level above joins them
 GATE_CLEARANCE = 0.3         # strap ends below the gate bar's via pads
@@ -80,16 +82,17 @@ def switch(drawing, size, x, y):
     top = snap(gate_y - 0.25 - GATE_CLEARANCE)
     bottom = snap(device.y0 + 0.1)
     cuts = {"via1": 0, "via2_bl": 0, "via2_bf": 0}
-    for strip in device.strips:
-        drawing.rect(METAL1, strip - STRIP_METAL1 / 2, device.y0, strip + STRIP_METAL1 / 2, top)
-        drawing.rect(METAL2, strip - STRIP_METAL2 / 2, bottom, strip + STRIP_METAL2 / 2, top)
-        cuts["via1"] += via_column(drawing, VIA1, strip, bottom + 0.05, top - 0.05)
-
-    # bars on Metal3, bl under bf
     middle = snap((device.y0 + device.y1) / 2)
     left, right = device.x0 - BAR_OVERHANG, device.x1 + BAR_OVERHANG
     bars = {"bl": (left, bottom, right, middle - BAR_GAP / 2),
             "bf": (left, middle + BAR_GAP / 2, right, top)}
+    for index, strip in enumerate(device.strips):
+        _, y0, _, y1 = bars["bf" if index % 2 else "bl"]
+        drawing.rect(METAL1, strip - STRIP_METAL1 / 2, device.y0, strip + STRIP_METAL1 / 2, top)
+        drawing.rect(METAL2, strip - STRIP_METAL2 / 2, y0, strip + STRIP_METAL2 / 2, y1)
+        cuts["via1"] += via_column(drawing, VIA1, strip, y0 + 0.05, y1 - 0.05)
+
+    # bars on Metal3, bl under bf
     for net, box in bars.items():
         drawing.rect(METAL3, *box)
     for index, strip in enumerate(device.strips):
