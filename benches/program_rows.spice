@@ -1,6 +1,4 @@
 * otter-fuse for the program benches: the IP with rows 3 to 15 in one row driver of m = 13
-.include cells/fuse_column.spice
-.include build/layout/bit_column_wires.spice
 * The program bench programs row 1 and ends as its walk leaves row 2, the reset bench ends as the
 * walk's first row rises, and the supply-order bench raises no row, so rows 3 to 15 stay low
 * through each run: their drivers take the same mode, rd and vwl, and each holds its bit device's
