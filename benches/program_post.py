@@ -21,7 +21,7 @@ MERGED_ROW = 4                   # the wordline of that driver
 CELLS = [
     "cells/otter_fuse.spice", "cells/sense_core.spice", "cells/clamp_bias.spice", "cells/clamp_pair.spice",
     "cells/ref_leg.spice", "cells/column_switch.spice", "cells/mirror.spice", "cells/strongarm.spice",
-    "cells/sr_latch.spice", "cells/fuse_column_schematic.spice", "cells/bit_column.spice", "cells/row_driver.spice",
+    "cells/sr_latch.spice", "cells/schematic/fuse_column.spice", "cells/bit_column.spice", "cells/row_driver.spice",
     "cells/wl_supply.spice", "cells/prog_header.spice", "cells/header_reference.spice", "cells/header_output.spice",
     "benches/program_rows.spice",
 ]

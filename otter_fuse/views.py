@@ -270,10 +270,6 @@ def column_view(name, live, idle_gate="gidle", about=""):
 
 
 VIEWS = [
-    column_view("bit_column_mc", [0, 1, 2, 5], "vss",
-                "rows 0, 1, 2 and 5 as drawn, the twelve others one device with its gate at vss"),
-    column_view("bit_column_access", list(range(10)), "vss",
-                "rows 0 to 9 as drawn, rows 10 to 15 one device with its gate at vss"),
     column_view("bit_column_rows", [0, 1], "gidle",
                 "rows 0 and 1 as drawn, rows 2 to 15 one device on the gate gidle"),
     View("bit_column_wires_rows", "bit_column_wires", ["bf", "l0", "l1", "lidle"],

@@ -38,14 +38,29 @@ def test_missing_bit_device_fails(tmp_path):
         bit_column.read_sizes(path)
 
 
-def test_fuse_column_holds_the_cell_and_the_fuses():
-    column = (ROOT / "cells" / "fuse_column.spice").read_text()
-    assert ".include bit_column.spice" in column
+def fuse_column_instance(column):
     instance = re.search(r"(?m)^xbits (.*(?:\n\+.*)*)", column)[1].replace("\n+", " ").split()
     ports = re.search(r"(?m)^\.subckt bit_column (.*(?:\n\+.*)*)", CELL)[1].replace("\n+", " ").split()
+    return instance, ports
+
+
+def test_fuse_column_hangs_the_fuses_from_the_drawn_landings():
+    column = (ROOT / "cells" / "fuse_column.spice").read_text()
+    instance, ports = fuse_column_instance(column)
     assert instance[-1] == "bit_column" and instance[:-1] == ports
-    assert not re.search(r"(?m)^xmb", column)
+    assert not re.search(r"(?m)^(xmb|c)", column) and ".include" not in column
+    assert re.findall(r"(?m)^rf(\d+) l\1 f\1 \{r\1\}$", column) == [str(row) for row in range(16)]
+    wires = re.search(r"(?m)^xwires (.*)$", column)[1].split()
+    assert wires == ["bf"] + [f"l{row}" for row in range(16)] + ["bit_column_wires"]
+
+
+def test_schematic_fuse_column_keeps_its_estimated_loads():
+    column = (ROOT / "cells" / "schematic" / "fuse_column.spice").read_text()
+    instance, ports = fuse_column_instance(column)
+    assert instance[-1] == "bit_column" and instance[:-1] == ports
     assert re.findall(r"(?m)^rf(\d+) bf f\1 \{r\1\}$", column) == [str(row) for row in range(16)]
+    assert re.findall(r"(?m)^cf(\d+) f\1 vss 3f$", column) == [str(row) for row in range(16)]
+    assert re.search(r"(?m)^cbf bf vss 40f$", column)
 
 
 def test_configuration_lists_the_cell():
@@ -133,7 +148,8 @@ def test_each_row_up_adds_two_squares_of_each_line(drawn):
     assert [b - a for a, b in zip(totals, totals[1:])] == pytest.approx([step] * 15)
 
 
-def test_strap_fed_from_one_end_counts_a_third():
+def test_tapered_strap_fed_from_one_end():
+    # current rising evenly to the exit, narrow over the far half: (narrow + 7 wide) / 24 a um
     device = SimpleNamespace(y0=0.0, span=10.0, length=9.0, strips=[0] * 21, fingers=[0] * 20, contacts=10)
     drawn = {"device": device, "cuts": {"drain": [1e9, 1e9], "source": [1e9, 1e9]}, "spine_cuts": [1e9, 1e9]}
     lines = {"bf": [1e9, 1e9], "vss": [1e9, 1e9]}
@@ -142,7 +158,9 @@ def test_strap_fed_from_one_end_counts_a_third():
     long = bit_column.resistance(drawn, lines)["source"]["strips"]
     strip = bit_column.sheet({bit_column.METAL1: bit_column.STRIP_M1, bit_column.METAL2: bit_column.STRIP_MN,
                               bit_column.METAL3: bit_column.STRIP_MN})
-    assert long - short == pytest.approx(9.0 * strip / 3 * 2 / 20)
+    narrow = bit_column.sheet({bit_column.METAL1: bit_column.NARROW, bit_column.METAL2: bit_column.NARROW,
+                               bit_column.METAL3: bit_column.NARROW})
+    assert long - short == pytest.approx(9.0 * (narrow + 7 * strip) / 24 * 2 / 20)
 
 
 # PLANTED FAULT

@@ -110,7 +110,7 @@ def test_header_read_holds_every_device_on_bf():
 # one bit device: the rows they read are fuse_column's lines with bit_column's devices, the idle
 # bit device is the idle rows' devices summed with its gate at vss, and the stubs are summed too.
 
-COLUMN = (subckt_lines(ROOT / "cells" / "fuse_column_schematic.spice", "fuse_column")
+COLUMN = (subckt_lines(ROOT / "cells" / "schematic" / "fuse_column.spice", "fuse_column")
           + subckt_lines(ROOT / "cells" / "bit_column.spice", "bit_column"))
 
 
