@@ -1458,7 +1458,10 @@ Sense signal on the drawn bitline
    columns and park put about 2.4 pF on bl, where the schematic had their junctions alone. A
    copy of the access run at slow with that capacitor taken out of every switch and select read
    73.0 mV, and one without the column outputs' 0.77 pF from bf to their sources and gates
-   read 59.7 mV. Every read is still right; the cells are kept as drawn.
+   read 59.7 mV. Every read was still right. The switch's strips carry the read current
+   alone, so they were redrawn as narrow Metal1 straps with Metal2 under each strip's own bar,
+   which took bl to bf from 150 to 32 fF: array_access at slow then read 70.7 mV and array_mc's
+   least over the same 10 samples 38.2 mV.
 
 Array model without a sharp 0 read
    On the drawn bitline the model's strobe run at slow read its first 0, 0.4 of the trip,
@@ -1482,3 +1485,35 @@ Floating node left by the joined strips
    its walk never finished (32 misreads at slow). A capacitor whose ends meet in the join is now
    dropped, the joins run in a fixed order, and the views' test refuses a capacitor on a node
    that no device reaches.
+
+Drawn column in the 16-fuse read
+--------------------------------
+
+Read history over its limit on the drawn column
+   With the drawn bit column, header output and switch, the access bench read a history of
+   37.8 mV at slow, -40 C, 8 uA, against 20 mV, and 14.6 mV on the schematic; the least sense
+   signal of the reads at the fuse limits fell from 24.7 to 2.8 mV, and the mc bench's 300 ohm
+   read lost 25 mV of margin at -40 C and 17 mV at 105 C. Decks that took one drawn cell at a
+   time put it on the bit devices' drains: 118 fF each to vss in the extraction, against the
+   3 fF estimated, and every drain hangs on bf through its fuse, so the column held about 1.9 pF
+   more on bf. Without those capacitors the history came back to 14.5 mV. The header output's
+   0.86 pF from its drain bus to its sources, gate and substrate added 3.9 mV, and the switch
+   nothing. After an open fuse bf sits higher than after a 300 ohm read, by the follower's
+   VGS over the two currents, and the bleeds and the fuse take the whole column's charge off it
+   through the strobe.
+
+   - First attempt, the drawing: the drains face the sources across 0.22 um on Metal1 and
+     0.24 um on Metal2 and Metal3 over every finger. Each strip is now narrow (0.30 um on all
+     three) over the half of the device away from its exit, which carries at most half the
+     strip's current, so every width stays within the kit's DC figures. The drains fell to
+     69 fF each and the history to 30.5 mV at slow, -40 C, 8 uA (23.3 to 30.5 mV over the
+     row's four runs). The bit column keeps this drawing.
+   - Second attempt, the bleeds: at 2.4 um in place of 3.6 um (about 0.7 kohm) they bound the
+     open fuse's bf lower and hold the followers in less weak inversion, and the history fell
+     to 18.9 mV, but over 20 mc samples at slow margin_800 at 105 C fell from 33.5 to 23.4 mV
+     (limit 30) and the offset sigma rose from 3.6 to 4.6%. Not kept.
+
+   The 16-fuse IP keeps the schematic column with its estimated loads
+   (cells/schematic/fuse_column.spice) and the schematic header output, and reads the drawn
+   switch; the array, which has no history or margin row, reads every drawn cell. These runs
+   were signoff sim runs of the access and mc benches at slow by hand, not CI runs.
