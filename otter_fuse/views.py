@@ -290,7 +290,7 @@ VIEWS = [
 # shared view holds the level shift and fuse-line hold of fifteen such columns, whose pcol all
 # stay low, and the follower view takes pq, po and hold from it.
 PROGRAM_PORTS = ["pcol", "ren", "hg", "bf", "source", "vdd", "vprog", "vss"]
-OUTPUTS = {"xoutput": [f"xmh{number_}" for number_ in range(1, 10)]}
+OUTPUTS = {"xoutput": [f"xmh{index}" for index in range(1, 10)]}
 PROGRAM_OWN = ["bf", "source", "hgc"]
 
 VIEWS += [
