@@ -485,13 +485,17 @@ and 14 name runs of the drawn and extracted core.
      - A layout key alone leaves most benches on the schematic: the CI benches build their
        columns from reduced copies that tests hold equal to the schematics.
      - high
-     - Not mended yet. The five column cells are drawn and each is signed off alone on its
-       merged extraction, but neither IP lists their layouts and no reduced view is written from
-       an extraction, so every IP bench still reads the schematics (signoff/pending, the five
-       cells' rows).
-     - signoff/bit_column.toml, column_switch.toml and column_select.toml, each SIGNOFF PASS in
-       CI; the header output's and the column program cell's configurations in make
-       program-cells (doc/program_cells.rst).
+     - Mended for the array and the switch, not for the 16-fuse column. The array lists the
+       drawn bit column, column switch, column select and column program cell, and its reduced
+       views (the lumped rows, the idle column outputs, the drawn resistance of rows 0 and 1) are
+       written by otter_fuse/views.py from the merged extractions. The 16-fuse IP lists the
+       drawn switch, but keeps the schematic column and header output: the drawn drains and the
+       header's drain bus put about 2 pF more on bf, and the read history came to 30.5 mV
+       against 20 mV even after the strips were tapered (doc/failures.rst, Drawn column in the
+       16-fuse read).
+     - The array's CI rows on the drawn cells; tests/test_views.py and the views' tests in
+       tests/test_array.py, one of which refuses a view whose devices differ from the netlist;
+       the access and mc runs at slow recorded in doc/failures.rst.
    * - 52
      - The header output's source path had no drop budget, and the cell's row could not see it.
      - high
@@ -499,7 +503,7 @@ and 14 name runs of the drawn and extracted core.
        0.049 ohm at wcs, 0.79 mV at 16 mA on average and about 0.97 mV at the farthest finger.
        The drawn resistances are worked out from the drawn widths, lengths and cuts, and the
        cells' own benches read them as resistors (the bit column's as a ladder that its layout
-       script writes). The IPs do not read them yet.
+       script writes), and so does the array, whose fuses hang from the ladder's landings.
      - header_current on the drawn header output at every corner (8.57% of window margin at
        slow); column_reads through the bit column's ladder; README, Drawn column cells.
    * - 53
@@ -507,17 +511,21 @@ and 14 name runs of the drawn and extracted core.
      - medium
      - The header output's layout script writes a map of each device's finger x range, and the
        merge groups Magic's fingers by their place in the row, so the merged netlist keeps nine
-       devices, each with its own draw, under LVS. The program mismatch rows still run on the
-       schematic, because the IPs do not list the drawn header yet.
+       devices, each with its own draw, under LVS. The array's program mismatch rows run on the
+       drawn column program cell, and so on the nine drawn outputs; the 16-fuse IP's run on the
+       schematic header.
      - LVS of the header output's and the column program cell's configurations on the merged
        netlists (make program-cells, doc/program_cells.rst); the grouped merge's cases in
        tests/test_fingers.py.
    * - 54
      - The plan's current a finger was half the strap current of a shared strip.
      - medium
-     - Each shared strip of a bit device is taken at 1.6 mA, with Metal1 at 0.61 um and Metal2
-       and Metal3 at 0.59 um over every strip, the widest that the kit's spacings allow. No
-       drawn width in the 16 mA path is under the kit's DC figures.
+     - Each shared strip of a bit device is taken at 1.6 mA at its exit, with Metal1 at 0.61 um
+       and Metal2 and Metal3 at 0.59 um, the widest that the kit's spacings allow, over the half
+       of the device next to the exit. The far half carries at most 0.8 mA and is 0.30 um on all
+       three layers (0.74 mA/um on Metal1, 0.97 mA/um above), which took the drains' wiring
+       capacitance from 118 to 69 fF. No drawn width in the 16 mA path is under the kit's DC
+       figures.
      - README, Drawn column cells, current density.
    * - 55
      - The drawing added CPU time and named no saving.

@@ -768,7 +768,9 @@ Drawn cells defined twice in cells/
    The first copies of the column select's and the column program's schematics without their
    wire-load estimates stood in cells/ beside the originals, and the overstress test, which reads
    every .subckt there, refused each name defined twice. The copies for LVS now sit in
-   cells/drawn/, and the IP benches keep the originals until the IPs list the drawn cells.
+   cells/drawn/, and the IP benches kept the originals until the array listed the drawn cells;
+   then the originals lost their estimates and the copies went. The 16-fuse IP's schematic
+   column, which keeps its estimates, sits in cells/schematic/ for the same reason.
 
 Fuse column split across two files
    With the bit devices moved into cells/bit_column.spice, which cells/fuse_column.spice includes,

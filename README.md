@@ -79,26 +79,39 @@ extracted by signoff, its parallel fingers merged as the core's are, and signed 
 own configuration on its locked row at the five corners. CI runs the configurations of the bit
 column, the column switch and the column select (signoff/NAME.toml). Those of the header output
 and the column program cell pass as well, but sit under benches/program_cells/ and run in make
-program-cells (doc/program_cells.rst), because with them CI's CPU time came to 1.109 times
-b596600's in a pair of runs (Run time). Neither IP lists the drawn cells yet, so every IP bench
-still reads their schematics (Open items).
+program-cells (doc/program_cells.rst), for want of CPU time in CI (Run time).
+
+The array reads every drawn cell: its configuration lists the bit column, the column switch, the
+column select and the column program cell (with the header output inside it), and its reduced
+bench views are written by otter_fuse/views.py from the merged extractions into build/views/.
+A view keeps its live rows and columns as extracted and merges the idle ones, their capacitance
+summed, and its tests refuse a view whose devices differ from the netlist. The fuses hang from
+the landings of the bit column's drawn resistance. The 16-fuse IP reads the drawn switch, but
+keeps the schematic column with its estimated loads (cells/schematic/fuse_column.spice) and the
+schematic header output. Their drawings put about 2 pF more on bf than those estimates (the bit
+devices' drains, 69 fF each after the strips were tapered, and the header output's drain bus,
+0.86 pF), and the 16-fuse read history then came to 30.5 mV against its 20 mV limit (Open
+items).
 
 ![column cells](doc/plots/column_cells.png)
 
 | cell | drawing | size | merged netlist |
 |---|---|---|---|
-| bit_column | sixteen 200u/0.45u hv bit devices at a 20 um row pitch, each turned so that its 20 fingers run across the column; bf and the vss return on either side, 10 um each of Metal1 to Metal3 | 40 x 320 um | 320 fingers into the schematic's 16 devices, in its order and names |
-| column_switch | one 400u/0.45u hv NMOS of 20 fingers, drawn as the core's replica Mir; bl and bf on two Metal3 bars over it | 20.2 x 23.1 um | 20 fingers into 1 |
+| bit_column | sixteen 200u/0.45u hv bit devices at a 20 um row pitch, each turned so that its 20 fingers run across the column; each strip strapped on Metal1 to Metal3, at their widest over the half next to its exit and 0.30 um over the other half; bf and the vss return on either side, 10 um each of Metal1 to Metal3 | 40 x 320 um | 320 fingers into the schematic's 16 devices, in its order and names |
+| column_switch | one 400u/0.45u hv NMOS of 20 fingers; the strips, which carry the read current alone, on 0.30 um of Metal1 with Metal2 under their own bar only; bl and bf on two Metal3 bars over it | 20.2 x 23.1 um | 20 fingers into 1 |
 | column_select | the switch as a subcell under its lv driver; the 0.5u/0.5u delay pair side by side; the driver's NWell 12.3 um from the hv diffusion | 20.2 x 44.0 um | 36 into the schematic's 13 |
 | header_output | nine 400u/0.6u hv PMOS in one row of 362 fingers, one dummy on source at each end, in one well; sources up via columns to a TopMetal1 plate fed at its middle, drains on an 8 um bus on Metal2 to Metal4 | 358.1 x 21.5 um | 362 fingers into the nine devices by their place in the row, from a map that the layout script writes, and the dummies |
 | column_program | the header output as a subcell, with the gate switch, the level shift's two rppd as 95 um strips over the row, the fuse-line hold and pcol beside the end of the gate strap | 405.1 x 40.5 um | 372 into 19 |
 
-The column select and the column program are matched against copies of their schematics
-without the wire-load estimates, in cells/drawn/, which the IP benches will take once they
-list the drawn cells. Each cell's series resistance in the 16 mA path is worked out from the
+The select's and the program cell's schematics have no estimated wire loads, since the
+extractions hold them. The bit devices' drains face their sources across the least spacing
+over every finger, 118 fF of wiring each to vss when every strip was at its widest, and 69 fF
+with the far halves narrow; the switch's 150 fF from bl to bf fell to 32 fF with its narrow
+straps. Each cell's series resistance in the 16 mA path is worked out from the
 drawn widths, lengths and cuts at wcs (Metal1 0.135 and Metal2 to Metal5 0.103 ohm a square,
 20 ohm a cut), since the extraction gives capacitance only. The cells' own benches read it as
-resistors, the bit column's as a ladder that its layout script writes beside the GDS.
+resistors, the bit column's as a ladder that its layout script writes beside the GDS, and the
+array's fuses hang from that ladder's landings.
 
 | path | drawn | resistance at wcs |
 |---|---|---|
@@ -114,7 +127,8 @@ Current density is held to the kit's DC figures (1 mA/um of Metal1, 2 mA/um of M
 
 | place | current | drawn | density |
 |---|---|---|---|
-| bit device, inner drain or source strip | 1.6 mA (two fingers) | Metal1 0.61 um, Metal2 and Metal3 0.59 um | 0.74 mA/um on Metal1, 0.97 mA/um on Metal2 and Metal3 |
+| bit device, inner drain or source strip | 1.6 mA (two fingers) at its exit | Metal1 0.61 um, Metal2 and Metal3 0.59 um, over the half next to the exit | 0.74 mA/um on Metal1, 0.97 mA/um on Metal2 and Metal3 |
+| bit device strip, the half away from its exit | 0.8 mA at most | 0.30 um on Metal1, Metal2 and Metal3 | 0.74 mA/um on Metal1, 0.97 mA/um on Metal2 and Metal3 |
 | bit device, source exit over the gate bar | 1.6 mA | Metal2 and Metal3, 0.59 um | 1.36 mA/um |
 | bit column, bf and vss lines | 16 mA | 10 um each of Metal1, Metal2 and Metal3 | 0.58 mA/um on Metal2 and Metal3 (1.6 mA/um on Metal2 alone) |
 | bit column, cuts at each change of layer | 16 mA | 210 a level at a drain spine, 819 a level along each row of the lines | 0.076 mA a cut at most |
@@ -348,8 +362,9 @@ signoff/pending, which CI prints, holds these rows:
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: with the strobe 9 ns after the edge each of the 200 samples misreads the 300 ohm read at -40 C, and 140 of them at 105 C. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 0.4 mV and 5.8 mV with the strobe 9 ns after each select edge, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
 | ci_cpu_budget | CI's CPU time was 1.095 times that of b596600 in each of two pairs of this commit's runs beside it on this machine (1.095 and 1.095) and 1.109 times with all five cell configurations (see Run time), against the project's 1.1: CI stands at its budget, the header output's and the column program cell's configurations run outside it, and there is no room for another run |
-| program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan |
-| bit_column_cell, column_switch_cell, column_select_cell, header_output_cell, column_program_cell | the five column cells are drawn and each passes its own configuration, but CI runs only the first three, for want of CPU time; neither IP lists their layouts, so every IP bench reads their schematics with the estimated wire loads; no reduced view is written from an extraction, the column select's make-before-break fault does not yet redraw the drawn cell, and no bench compares the merged header's program spread with the schematic's |
+| program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and output and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan; the 16-fuse IP reads its column as a schematic too |
+| bit_column_cell | the array reads the drawn bit column, the 16-fuse IP does not: on the drawn column, header output and switch its read history came to 37.8 mV at slow, -40 C, 8 uA against 20 mV, because every drain hangs on bf through its fuse. Tapering the strips took each drain from 118 to 69 fF and the history to 30.5 mV; bleeds of about 0.7 kohm met the history at 18.9 mV but took margin_800 at 105 C to 23.4 mV over 20 samples (doc/failures.rst, Drawn column in the 16-fuse read). The 16-fuse IP keeps the schematic column with its estimated loads |
+| header_output_cell, column_program_cell | both pass their own configurations in make program-cells, which CI does not run for want of CPU time; the array reads the drawn column program cell with the header output inside it, and the 16-fuse IP keeps the schematic header, whose drawing adds 0.86 pF on bf |
 | otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -28.1 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV, and a fourth, the equalizer on the kit's devices, cannot conduct at X's mid-rail level (doc/failures.rst, Settled read). A core with the clamp pair at four times its area reads every margin with the strobe 12 ns after the edge, a clock of 60 to 66% duty at 50 MHz, which is not built |
 | settled_read_duties | the access and array_access benches still clock every run at 50% duty; their access rows at 55% and their history and misread rows at 45% need the runs of a second duty, which no measured saving pays for yet |
 
