@@ -289,7 +289,7 @@ build/layout/header_output.gds: layout/header_output.py layout/sense_core.py cel
 	$(PYTHON) layout/header_output.py
 
 $(HEADER_NETLIST): build/layout/header_output.gds otter_fuse/fingers.py
-	signoff extract -D header_netlist= benches/program_cells/header_output.toml header_output --to build/layout/magic \
+	signoff extract -D header_netlist= signoff/header_output.toml header_output --to build/layout/magic \
 	    --out build/layout/extract_header
 	$(PYTHON) -m otter_fuse.fingers build/layout/magic/header_output.spice $@ \
 	    --map build/layout/header_output.fingers.json --magic build/layout/extract_header/cells/header_output
@@ -303,7 +303,7 @@ build/layout/column_program.gds: layout/column_program.py layout/sense_core.py c
 	$(PYTHON) layout/column_program.py
 
 $(PROGRAM_NETLIST): build/layout/column_program.gds otter_fuse/fingers.py
-	signoff extract -D column_netlist= benches/program_cells/column_program.toml column_program --to build/layout/magic \
+	signoff extract -D column_netlist= signoff/column_program.toml column_program --to build/layout/magic \
 	    --out build/layout/extract_program
 	$(PYTHON) -m otter_fuse.fingers build/layout/magic/column_program.spice $@ \
 	    --map build/layout/column_program.fingers.json --magic build/layout/extract_program/cells/column_program
@@ -541,18 +541,6 @@ OFFSET_MC = signoff sim signoff/otter_fuse.toml mc -j 1 --corner slow --at temp=
 OFFSET_MERGED = $(OFFSET_MC) --out build/offset_netlists/merged
 OFFSET_MAGIC = $(OFFSET_MC) -D core_netlist=build/layout/magic/sense_core.spice --out build/offset_netlists/magic
 
-# PROGRAM CELLS
-# Not run in CI, whose CPU time has no room for them: the header output's and the column program
-# cell's own configurations, each signoff's whole run (doc/program_cells.rst), about 1.2 CPU minutes.
-PROGRAM_CELL_CONFIGS = benches/program_cells/header_output.toml benches/program_cells/column_program.toml
-
-.PHONY: program-cells
-program-cells: all $(HEADER_NETLIST) $(PROGRAM_NETLIST)
-	for config in $(PROGRAM_CELL_CONFIGS); do signoff run $$config || true; done
-	$(PYTHON) -m otter_fuse.held_cells $(foreach config,$(PROGRAM_CELL_CONFIGS),\
-	    --report $(basename $(notdir $(config))) build/signoff/$(basename $(notdir $(config)))/report.json \
-	    --command "signoff run $(config)") --record doc/program_cells.rst
-
 # CELL NETLISTS
 # Not run in CI. Each signed-off column cell's bench at the five corners on its merged netlist and
 # on Magic's own (doc/cell_netlists.rst), about 3 CPU minutes.
@@ -642,7 +630,8 @@ signoff: all
 # so they run one after another. Every configuration runs, and any that did not pass fails the
 # check at the end.
 SIGNOFF_CONFIGS = signoff/otter_fuse_array.toml signoff/sense_core.toml signoff/bit_column.toml \
-	signoff/column_switch.toml signoff/column_select.toml $(CONFIG)
+	signoff/column_switch.toml signoff/column_select.toml signoff/header_output.toml \
+	signoff/column_program.toml $(CONFIG)
 
 check: all
 	$(PYTHON) -m pytest -q -n auto tests

@@ -165,7 +165,7 @@ cells.
 | layout/column_switch.py, layout/column_select.py | the drawings of the column switch and of the column select, which places the switch's GDS |
 | layout/header_output.py, layout/column_program.py | the drawings of the header output, with the map of its fingers by device, and of the column program cell, which places the output's GDS |
 | otter_fuse/views.py | the benches' reduced views of the drawn cells, written to build/views/ from the merged extractions: live rows as drawn and idle rows merged, idle column outputs as one device, and the level shifts and holds of idle columns held by one of them |
-| signoff/bit_column.toml, column_switch.toml, column_select.toml; benches/program_cells/header_output.toml, column_program.toml | each drawn cell signed off alone on its locked row, the last two in make program-cells rather than CI; benches/bit_column.sp, switch.sp, select.sp, header.sp and column_program.sp are their benches |
+| signoff/bit_column.toml, column_switch.toml, column_select.toml; signoff/header_output.toml, column_program.toml | each drawn cell signed off alone on its locked row, the last two in make program-cells rather than CI; benches/bit_column.sp, switch.sp, select.sp, header.sp and column_program.sp are their benches |
 | rtl/otter_fuse_seq.sv | the 16-fuse sequencer: read walk and shadow register |
 | rtl/otter_fuse_array_seq.sv | the array's sequencer: row-by-row walk, row-gated shadow register of 256 bits; otter_fuse_array_seq_cosim.sv is its top for co-simulation |
 | rtl/otter_fuse_program.sv, rtl/otter_fuse_strobe.sv, rtl/otter_fuse_clock_gate.sv | what both sequencers share: reset synchroniser, program request and sequence, strobe gate, clock gate |
