@@ -155,7 +155,7 @@ walk reads one row a cycle:
 The strobe follows the falling edge of clk, so at 45% duty it comes 9 ns after the row's edge.
 There the read is strobed while the sense node still recovers from the row change. Over 200
 mismatch samples at slow, 0.9 V every bit reads right at -40 C and 105 C, but the 300 ohm
-read's margin at -40 C is -28.1 mV less three sigma, against the 30 mV that the design asks
+read's margin at -40 C is -27.9 mV less three sigma, against the 30 mV that the design asks
 (schematic cells around the extracted core, CI's mc bench, README). A 300 ohm fuse flips on
 nominal devices only at 436 ohm at that timing.
 

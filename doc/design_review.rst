@@ -530,12 +530,13 @@ and 14 name runs of the drawn and extracted core.
    * - 55
      - The drawing added CPU time and named no saving.
      - medium
-     - Partly mended. The five configurations cost about 2.9 CPU minutes. The mc, core, array_mc
-       and the cells' own benches hold the sequencer's sae, wordline and select buffers as sources
-       through their output impedance, which took 13 to 17% off each mc and array_mc run, and the
-       switch bench reads four rows with a shorter program phase. With all five configurations CI
-       still took 1.109 times b596600's CPU time, so the header output's and the column program
-       cell's configurations run in make program-cells and not in CI.
+     - Partly mended. The mc, core, array_mc and the cells' own benches hold the sequencer's sae,
+       wordline and select buffers as sources through their output impedance, which took 13 to
+       17% off each mc and array_mc run and paid for three of the five cell configurations. The
+       array's benches on the drawn cells take 5 to 18% more CPU time a run, and no saving is
+       named for them yet. Two pairs of runs of this work came to 1.065 and 1.012 times b596600,
+       and one with the header output's and the column program cell's configurations in CI to
+       1.184 times, so those two run in make program-cells.
      - the pairs of fresh-clone .ci/runs against b596600 (README, Run time); make program-cells
        (doc/program_cells.rst).
    * - 56
@@ -603,7 +604,7 @@ and 14 name runs of the drawn and extracted core.
      - high
      - The mc and array_mc benches strobe 9 ns after each row or select edge (45% duty). There
        mismatch_reads, programmed_800 and array_mismatch_reads still read every bit right, and
-       margin_300 reads -28.1 mV less three sigma at -40 C. No strobe from 8 to 17 ns after the
+       margin_300 reads -27.9 mV less three sigma at -40 C. No strobe from 8 to 17 ns after the
        edge meets both margin rows on this core. A core with the clamp pair at four times its
        area meets them from 12 ns, a clock of 60 to 66% duty at 50 MHz, which was not built
        (doc/failures.rst, Settled read). The access benches'

@@ -76,8 +76,10 @@ The five cells that carry each fuse's read and program current, and stand sixtee
 array, are each drawn by one script under layout/ that places the kit's PCells and draws its
 own wires with gdstk, no router. A cell that holds another places the other's GDS. Each is
 extracted by signoff, its parallel fingers merged as the core's are, and signed off alone in its
-own configuration (signoff/NAME.toml) on its locked row at the five corners, and CI runs all
-five.
+own configuration (signoff/NAME.toml) on its locked row at the five corners. CI runs those of the
+bit column, the column switch and the column select. Those of the header output and the column
+program cell pass as well and run in make program-cells (doc/program_cells.rst), because with
+them in CI a pair of runs came to 1.184 times b596600's CPU time (Run time).
 
 The array reads every drawn cell: its configuration lists the bit column, the column switch, the
 column select and the column program cell (with the header output inside it), and its reduced
@@ -90,6 +92,10 @@ schematic header output. Their drawings put about 2 pF more on bf than those est
 devices' drains, 69 fF each after the strips were tapered, and the header output's drain bus,
 0.86 pF), and the 16-fuse read history then came to 30.5 mV against its 20 mV limit (Open
 items).
+
+The datasheet (make datasheet, about 190 CPU minutes) was not rerun on the drawn cells, so its
+array figures are still those of the schematic cells; the array's CI figures below are the
+drawn cells'.
 
 ![column cells](doc/plots/column_cells.png)
 
@@ -154,7 +160,7 @@ The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says o
 | access time (access_time) | at most 20 ns | 13.55 ns | slow, 0.9 V, -40 C |
 | misreads over mismatch, strobe 9 ns after each row edge (mismatch_reads) | 0 | 0 in 400 samples | slow, -40 C and 105 C |
 | offset sigma, share of Iref (offset_sigma) | at most 6% | 2.92% (-40 C), 2.33% (105 C); 3.20 to 3.52% and 2.50 to 2.76% on three unused seeds (make mc-seeds) | slow |
-| 300 ohm read's margin, VG - X just before the strobe, mean less three sigma (own row margin_300) | at least 30 mV | -28.1 mV, missed (signoff/pending): mean 0.5 mV, sigma 9.5 mV; 36.4 mV at 105 C; -32.3 to -29.2 mV and 33.8 to 36.7 mV on three unused seeds; 11.2 mV and 51.8 mV with the strobe at 50% duty, as the bench ran before | slow, -40 C |
+| 300 ohm read's margin, VG - X just before the strobe, mean less three sigma (own row margin_300) | at least 30 mV | -27.9 mV, missed (signoff/pending): mean 0.6 mV, sigma 9.5 mV; 36.4 mV at 105 C; -32.3 to -29.2 mV and 33.8 to 36.7 mV on three unused seeds; 11.2 mV and 51.8 mV with the strobe at 50% duty, as the bench ran before | slow, -40 C |
 | 800 ohm read's margin after the 300 ohm read, X - VG, mean less three sigma (own row margin_800) | at least 30 mV | 38.1 mV; 81.6 mV at -40 C; 32.8 to 34.1 mV and 74.8 to 76.1 mV on three unused seeds; 30.8 mV and 59.7 mV at 50% duty | slow, 105 C |
 | selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0759 V | fast, 1.32 V, 105 C |
 | forward junction current (junction_current) | at most 2 uA | 0.056 uA | fast, 1.32 V, 105 C |
@@ -354,22 +360,24 @@ index transposed against the program address fails 44 checks of the array's logi
 ### Drawn column cells
 
 Each configuration runs DRC in the kit's KLayout deck, LVS of the merged netlist against the
-cell's schematic, and its one locked row at the five corners on the merged extraction.
+cell's schematic, and its one locked row at the five corners on the merged extraction. The last
+two rows come from make program-cells, not from CI.
 
 | configuration | row | limit | this commit | worst at |
 |---|---|---|---|---|
 | bit_column | column_reads: rows 0 and 15 read 300 ohm and 1 kohm in both orders and an open fuse through the core, the column switch and the drawn resistance | 0 misreads | 0 at each corner | every corner |
-| column_switch | switch_reads: four reads through the switch, then each 10 ns of the pulse in which bl passes 0.1 V while ren is low and the header drives bf to vprog | 0 errors | 0 at each corner; bl at most 32.4 mV in the pulse | fast |
+| column_switch | switch_reads: four reads through the switch, then each 10 ns of the pulse in which bl passes 0.1 V while ren is low and the header drives bf to vprog | 0 errors | 0 at each corner; bl at most 18.4 mV in the pulse (32.4 mV with the switch's first drawing) | fast |
 | column_select | select_gap: two selects on one bitline, the outgoing gate under 0.3 V to the incoming one over it | at least 0 ns | 0.380 ns | fast |
-| header_output | header_current: the settled program current's least distance to the nearer limit of 8 to 16 mA, 8 uA into 300 ohm and 12 uA into 100 ohm in one run | at least 0% | 8.57% (8.686 mA at 8 uA, 300 ohm) | slow |
-| column_program | column_current: the same with pcol high | at least 0% | 8.57% | slow |
+| header_output (make program-cells) | header_current: the settled program current's least distance to the nearer limit of 8 to 16 mA, 8 uA into 300 ohm and 12 uA into 100 ohm in one run | at least 0% | 8.57% (8.686 mA at 8 uA, 300 ohm) | slow |
+| column_program (make program-cells) | column_current: the same with pcol high | at least 0% | 8.57% | slow |
 | each of the five | DRC, LVS | 0 errors, match | 0 errors, match | |
 
 The bit column's planted fault, one row's source strips left short of the vss return
 (tests/faults/bit_column_source_open.patch), fails its LVS. On Magic's own netlists, every
-finger its own MOSFET, the three cells in CI give the same rows at every corner: the bit
-column's access time within 12 ps, the switch's bl peak within 1.9 mV and the select's gap
-within 11 ps of the merged netlists (make cell-netlists, doc/cell_netlists.rst).
+finger its own MOSFET, the five cells give the same rows at every corner: the bit column's
+access time within 28 ps, the switch's bl peak within 3.2 mV, the select's gap within 12 ps and
+the two program cells' currents to the digits printed of the merged netlists (make
+cell-netlists, doc/cell_netlists.rst).
 
 ### Open items
 
@@ -379,11 +387,11 @@ signoff/pending, which CI prints, holds these rows:
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: with the strobe 9 ns after the edge each of the 200 samples misreads the 300 ohm read at -40 C, and 140 of them at 105 C. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 0.4 mV and 5.8 mV with the strobe 9 ns after each select edge, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
-| ci_cpu_budget | CI's CPU time was 1.095 times that of b596600 in each of two pairs of this commit's runs beside it on this machine (1.095 and 1.095) and 1.109 times with all five cell configurations (see Run time), against the project's 1.1: CI stands at its budget, the header output's and the column program cell's configurations run outside it, and there is no room for another run |
+| ci_cpu_budget | CI's CPU time was 1.065 and 1.012 times that of b596600 in two pairs of this commit's runs beside it, and 1.184 times with the header output's and the column program cell's configurations (Run time), against the project's 1.1: those two configurations run outside CI, and the array's drawn cells, whose benches take 5 to 18% more CPU time a run, are paid for by no named saving yet |
 | program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and output and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan; the 16-fuse IP reads its column as a schematic too |
 | bit_column_cell | the array reads the drawn bit column, the 16-fuse IP does not: on the drawn column, header output and switch its read history came to 37.8 mV at slow, -40 C, 8 uA against 20 mV, because every drain hangs on bf through its fuse. Tapering the strips took each drain from 118 to 69 fF and the history to 30.5 mV; bleeds of about 0.7 kohm met the history at 18.9 mV but took margin_800 at 105 C to 23.4 mV over 20 samples (doc/failures.rst, Drawn column in the 16-fuse read). The 16-fuse IP keeps the schematic column with its estimated loads |
-| header_output_cell | the array reads the header output inside the drawn column program cell, and the 16-fuse IP keeps the schematic header, whose drawn drain bus adds 0.86 pF on bf and 3.9 mV of read history |
-| otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -28.1 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV, and a fourth, the equalizer on the kit's devices, cannot conduct at X's mid-rail level (doc/failures.rst, Settled read). A core with the clamp pair at four times its area reads every margin with the strobe 12 ns after the edge, a clock of 60 to 66% duty at 50 MHz, which is not built |
+| header_output_cell, column_program_cell | both pass their own configurations in make program-cells, which CI does not run for want of CPU time. The array reads the drawn column program cell with the header output inside it; the 16-fuse IP keeps the schematic header, whose drawn drain bus adds 0.86 pF on bf and 3.9 mV of read history |
+| otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -27.9 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV, and a fourth, the equalizer on the kit's devices, cannot conduct at X's mid-rail level (doc/failures.rst, Settled read). A core with the clamp pair at four times its area reads every margin with the strobe 12 ns after the edge, a clock of 60 to 66% duty at 50 MHz, which is not built |
 | settled_read_duties | the access and array_access benches still clock every run at 50% duty; their access rows at 55% and their history and misread rows at 45% need the runs of a second duty, which no measured saving pays for yet |
 
 ## Getting started
@@ -420,7 +428,8 @@ the CPU time of commit b596600 run the same way on the same machine (see Run tim
 | `make layout` | draws build/layout/sense_core.gds, then runs signoff's DRC, LVS and extraction on it |
 | `make layout-plot` | redraws doc/plots/layout.png and doc/plots/column_cells.png from the GDS |
 | `make bit-column`, `make column-switch`, `make column-select`, `make header-output`, `make column-program` | draws the column cell and merges the fingers of its extraction (make all builds the first three) |
-| `make cell-netlists` | the bit column's, column switch's and column select's benches at the five corners on the merged and on Magic's netlist (doc/cell_netlists.rst) |
+| `make cell-netlists` | each drawn column cell's bench at the five corners on the merged and on Magic's netlist (doc/cell_netlists.rst) |
+| `make program-cells` | signs off the header output and the column program cell in their own configurations, which CI does not run (doc/program_cells.rst) |
 | `make flow` | the sequencer through the stock OpenROAD flow in build/flow, then the flow's DRC of the final GDS, each corner's slack and the route violations |
 | `make model CORNER=tt` | the model's block runs of the extracted core at one corner, then the model and the transistors on the access bench's reads; inside signoff it takes signoff's corner |
 | `make model-dc CORNER=tt` | the model's DC block run alone, which gives the trip resistance of own row model_trip (the model_dc bench) |
@@ -461,6 +470,29 @@ locked set after it, because with them b596600's lock check fails and its make c
 after its first configuration. Every run ended with rc 0: SIGNOFF PASS on otter_fuse_array,
 sense_core and each cell configuration and SIGNOFF OPEN on otter_fuse (margin_300) for this
 work, and SIGNOFF OPEN on its array configuration for b596600, as at its commit.
+
+| run | cores | started | wall time | CPU time | against b596600 beside it |
+|---|---|---|---|---|---|
+| 88b05ab, the array on the drawn cells and the 16-fuse IP on the drawn switch, three cell configurations in CI | 0-3 | 19:28 | 24 min 33 s | 73.8 min | 1.065 times (73.8 / 69.3) |
+| b596600 | 4-7 | 19:28 | 20 min 24 s | 69.3 min | |
+| 8c3be6f, 88b05ab with the header output's and the column program cell's configurations in CI | 4-7 | 19:55 | 25 min 01 s | 78.6 min | 1.184 times (78.6 / 66.4) |
+| b596600 | 0-3 | 19:55 | 18 min 41 s | 66.4 min | |
+| ad2a556, those two configurations in make program-cells again (this code) | 4-7 | 20:24 | 29 min 00 s | 91.0 min | 1.012 times (91.0 / 89.9) |
+| b596600 | 0-3 | 20:24 | 25 min 02 s | 89.9 min | |
+
+In each of these runs pytest passed every case (1205 for 88b05ab and ad2a556, 1200 for
+8c3be6f) and every planted fault was caught (2 of 2 on the array, 1 of 1 on the core, the bit
+column and the column select, 5 of 5 on the 16-fuse IP). b596600 alone took 69.3, 66.4 and 89.9
+minutes in three runs within the hour, so one pair can differ from the next by several percent. With the header
+output's and the column program cell's configurations CI came to 1.184 times b596600 in its
+pair, over the 1.1 that it allows, and they run in make program-cells. The array on the drawn
+cells costs CPU time of its own: timed against the decks before it with signoff sim, pair by
+pair on this machine, an array_read run took 1.18 times as long, an array_program run 1.05 times
+and an array_mc sample 1.09 times (3 pairs each, with the switch's first drawing), from 3% more
+circuit equations and 4% more iterations in array_read. Nothing else was saved for them, and
+the pairs above are the measure that CI's budget is held to.
+
+The pairs of the work before this commit, made the same way:
 
 | run | cores | started | wall time | CPU time | against b596600 beside it |
 |---|---|---|---|---|---|
