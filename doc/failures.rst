@@ -1124,8 +1124,8 @@ CI over its CPU budget with five cell configurations
    four cores each, took 65.0 against 58.6 CPU minutes, 1.109 times, although the sequencer's
    buffers as sources had taken 14 to 17% off each mc run. The configurations cost about 2.9 CPU
    minutes, mostly DRC of the many via cuts and the five corners of each bench. The header
-   output's and the column program cell's configurations moved to benches/program_cells/, which
-   make program-cells runs, and CI keeps the bit column, the column switch and the column
+   output's and the column program cell's configurations moved out of CI (they now sit in
+   signoff/ beside the others), make program-cells runs them, and CI keeps the bit column, the column switch and the column
    select. ren as a source through a resistance fitted to its buffer's delay (1.6 to 3.3% of an
    mc run) was tried and dropped: its long RC tail took the 1 kohm read's margin at 0.8 V, -40 C
    from 220.5 to 78.6 mV on nominal devices, where the buffer's edge is current-limited.
@@ -1519,3 +1519,8 @@ Read history over its limit on the drawn column
    (cells/schematic/fuse_column.spice) and the schematic header output, and reads the drawn
    switch; the array, which has no history or margin row, reads every drawn cell. These runs
    were signoff sim runs of the access and mc benches at slow by hand, not CI runs.
+
+Both program cells in CI once more
+   With the array on the drawn cells, a pair of runs with the header output's and the column
+   program cell's configurations in CI came to 1.184 times b596600 (78.6 against 66.4 CPU
+   minutes), against 1.065 and 1.012 without them. They run in make program-cells again.
