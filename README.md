@@ -479,9 +479,10 @@ work, and SIGNOFF OPEN on its array configuration for b596600, as at its commit.
 | b596600 | 0-3 | 19:55 | 18 min 41 s | 66.4 min | |
 | ad2a556, those two configurations in make program-cells again (this code) | 4-7 | 20:24 | 29 min 00 s | 91.0 min | 1.012 times (91.0 / 89.9) |
 | b596600 | 0-3 | 20:24 | 25 min 02 s | 89.9 min | |
+| 5e079d3, ad2a556 with its documents and records, from a fresh clone of main on all eight cores | all | 21:03 | 14 min 05 s | 70.5 min | no b596600 run beside it |
 
-In each of these runs pytest passed every case (1205 for 88b05ab and ad2a556, 1200 for
-8c3be6f) and every planted fault was caught (2 of 2 on the array, 1 of 1 on the core, the bit
+In each of these runs pytest passed every case (1205 for 88b05ab, ad2a556 and 5e079d3, 1200
+for 8c3be6f) and every planted fault was caught (2 of 2 on the array, 1 of 1 on the core, the bit
 column and the column select, 5 of 5 on the 16-fuse IP). b596600 alone took 69.3, 66.4 and 89.9
 minutes in three runs within the hour, so one pair can differ from the next by several percent. With the header
 output's and the column program cell's configurations CI came to 1.184 times b596600 in its
