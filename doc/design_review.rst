@@ -534,7 +534,7 @@ and 14 name runs of the drawn and extracted core.
        wordline and select buffers as sources through their output impedance, which took 13 to
        17% off each mc and array_mc run and paid for three of the five cell configurations. The
        array's benches on the drawn cells take 5 to 18% more CPU time a run, and no saving is
-       named for them yet. Two pairs of runs of this work came to 1.065 and 1.012 times b596600,
+       named for them yet. Three pairs of runs of this work came to 1.065, 1.012 and 1.131 times b596600,
        and one with the header output's and the column program cell's configurations in CI to
        1.184 times, so those two run in make program-cells.
      - the pairs of fresh-clone .ci/runs against b596600 (README, Run time); make program-cells

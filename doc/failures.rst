@@ -1329,6 +1329,12 @@ Offset over the mc bench's new draws
    from 2.559% to 2.334% at 105 C, about 1.4 standard errors of the difference of two such
    sigmas, with no misread in either set. These are new draws of the same circuit.
 
+Both program cells in CI once more
+   With the array on the drawn cells, a pair of runs with the header output's and the column
+   program cell's configurations in CI came to 1.184 times b596600 (78.6 against 66.4 CPU
+   minutes), against 1.065 and 1.012 without them. They run in make program-cells again. A third
+   pair of the code without them then came to 1.131, over the budget, and no saving is named yet.
+
 Sequencer view
 --------------
 
@@ -1519,8 +1525,3 @@ Read history over its limit on the drawn column
    (cells/schematic/fuse_column.spice) and the schematic header output, and reads the drawn
    switch; the array, which has no history or margin row, reads every drawn cell. These runs
    were signoff sim runs of the access and mc benches at slow by hand, not CI runs.
-
-Both program cells in CI once more
-   With the array on the drawn cells, a pair of runs with the header output's and the column
-   program cell's configurations in CI came to 1.184 times b596600 (78.6 against 66.4 CPU
-   minutes), against 1.065 and 1.012 without them. They run in make program-cells again.

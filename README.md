@@ -387,7 +387,7 @@ signoff/pending, which CI prints, holds these rows:
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: with the strobe 9 ns after the edge each of the 200 samples misreads the 300 ohm read at -40 C, and 140 of them at 105 C. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 0.4 mV and 5.8 mV with the strobe 9 ns after each select edge, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
-| ci_cpu_budget | CI's CPU time was 1.065 and 1.012 times that of b596600 in two pairs of this commit's runs beside it, and 1.184 times with the header output's and the column program cell's configurations (Run time), against the project's 1.1: those two configurations run outside CI, and the array's drawn cells, whose benches take 5 to 18% more CPU time a run, are paid for by no named saving yet |
+| ci_cpu_budget | CI's CPU time was 1.065, 1.012 and 1.131 times that of b596600 in three pairs of this work's runs beside it, and 1.184 times with the header output's and the column program cell's configurations (Run time), against the project's 1.1: one pair of this code is over budget, those two configurations run outside CI, and the array's drawn cells, whose benches take 5 to 18% more CPU time a run, are paid for by no named saving yet |
 | program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and output and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan; the 16-fuse IP reads its column as a schematic too |
 | bit_column_cell | the array reads the drawn bit column, the 16-fuse IP does not: on the drawn column, header output and switch its read history came to 37.8 mV at slow, -40 C, 8 uA against 20 mV, because every drain hangs on bf through its fuse. Tapering the strips took each drain from 118 to 69 fF and the history to 30.5 mV; bleeds of about 0.7 kohm met the history at 18.9 mV but took margin_800 at 105 C to 23.4 mV over 20 samples (doc/failures.rst, Drawn column in the 16-fuse read). The 16-fuse IP keeps the schematic column with its estimated loads |
 | header_output_cell, column_program_cell | both pass their own configurations in make program-cells, which CI does not run for want of CPU time. The array reads the drawn column program cell with the header output inside it; the 16-fuse IP keeps the schematic header, whose drawn drain bus adds 0.86 pF on bf and 3.9 mV of read history |
@@ -480,11 +480,15 @@ work, and SIGNOFF OPEN on its array configuration for b596600, as at its commit.
 | ad2a556, those two configurations in make program-cells again (this code) | 4-7 | 20:24 | 29 min 00 s | 91.0 min | 1.012 times (91.0 / 89.9) |
 | b596600 | 0-3 | 20:24 | 25 min 02 s | 89.9 min | |
 | 5e079d3, ad2a556 with its documents and records, from a fresh clone of main on all eight cores | all | 21:03 | 14 min 05 s | 70.5 min | no b596600 run beside it |
+| 9b99abe, 5e079d3 with its README | 0-3 | 21:21 | 23 min 22 s | 73.6 min | 1.131 times (73.6 / 65.1) |
+| b596600 | 4-7 | 21:21 | 18 min 19 s | 65.1 min | |
 
-In each of these runs pytest passed every case (1205 for 88b05ab, ad2a556 and 5e079d3, 1200
-for 8c3be6f) and every planted fault was caught (2 of 2 on the array, 1 of 1 on the core, the bit
-column and the column select, 5 of 5 on the 16-fuse IP). b596600 alone took 69.3, 66.4 and 89.9
-minutes in three runs within the hour, so one pair can differ from the next by several percent. With the header
+In each of these runs pytest passed every case (1205 for 88b05ab, ad2a556, 5e079d3 and
+9b99abe, 1200 for 8c3be6f) and every planted fault was caught (2 of 2 on the array, 1 of 1 on the core, the bit
+column and the column select, 5 of 5 on the 16-fuse IP). b596600 alone took 69.3, 66.4, 89.9 and 65.1
+minutes in four runs within two hours, and the same code of this work came to 1.012 and 1.131
+times b596600 in two pairs, so one pair can differ from the next by several percent. The pair
+of 9b99abe is over the 1.1 that CI allows. With the header
 output's and the column program cell's configurations CI came to 1.184 times b596600 in its
 pair, over the 1.1 that it allows, and they run in make program-cells. The array on the drawn
 cells costs CPU time of its own: timed against the decks before it with signoff sim, pair by
