@@ -59,13 +59,16 @@ size:
 	$(PYTHON) -m otter_fuse.sizing
 
 # SEQUENCER
-# Both sequencers take the reset synchroniser, the program sequence and the clock gates from
-# the common modules.
-SEQUENCER_COMMON = rtl/otter_fuse_clock_gate.sv rtl/otter_fuse_strobe.sv rtl/otter_fuse_program.sv
+# Both sequencers take the reset synchroniser, the program sequence and the strobe from the
+# common modules, and the array's its row clock gates too. A module that the top does not
+# instantiate stays out of a build, because Icarus takes it for a second top and the
+# co-simulation then maps the wrong ports.
+SEQUENCER_COMMON = rtl/otter_fuse_strobe.sv rtl/otter_fuse_program.sv
 SEQUENCER_SOURCES = $(SEQUENCER_COMMON) rtl/otter_fuse_seq.sv
-ARRAY_SEQUENCER_SOURCES = $(SEQUENCER_COMMON) rtl/otter_fuse_array_seq.sv
+ARRAY_SEQUENCER_SOURCES = rtl/otter_fuse_clock_gate.sv $(SEQUENCER_COMMON) rtl/otter_fuse_array_seq.sv
 
 sequencer: build/sequencer/otter_fuse_seq.vvp build/sequencer/otter_fuse_seq_short.vvp build/synth/otter_fuse_seq.spice
+sequencer: build/synth/otter_fuse_seq_supply.spice
 sequencer: build/sequencer/otter_fuse_array_seq.vvp build/sequencer/otter_fuse_array_seq_rows2.vvp
 sequencer: build/sequencer/otter_fuse_array_seq_prog.vvp
 sequencer: build/synth/otter_fuse_array_seq.v
@@ -94,6 +97,12 @@ SPICE_WRITER = synth/otter_fuse_seq_spice.tcl synth/seq_view.py synth/kit_cells.
 
 build/synth/otter_fuse_seq.spice: build/synth/otter_fuse_seq.v $(SPICE_WRITER)
 	NETLIST=$< VIEW=$@ PYTHON=$(PYTHON) yosys -q -l build/synth/spice.log -c synth/otter_fuse_seq_spice.tcl
+
+# The supply bench's view keeps on the kit's transistors only the cells that its window of four
+# reads switches, as the array's does (ARRAY SUPPLY below); supply_whole runs every cell.
+build/synth/otter_fuse_seq_supply.spice: build/synth/otter_fuse_seq.v $(SPICE_WRITER)
+	VIEW_KIND=window NETLIST=$< VIEW=$@ PYTHON=$(PYTHON) yosys -q -l build/synth/supply_spice.log \
+		-c synth/otter_fuse_seq_spice.tcl
 
 build/synth/tb_otter_fuse_seq.vvp: build/synth/otter_fuse_seq.v model/otter_fuse_model.sv rtl/tb_otter_fuse_seq.sv \
 	rtl/tb_program_checks.svh model/sense_laws.svh
@@ -191,6 +200,12 @@ access: sequencer
 
 supply: sequencer
 	signoff sim $(CONFIG) supply --corner tt
+
+# Not run in CI: the supply bench on the sequencer's whole view, the record that the window view
+# of the supply row is checked against
+.PHONY: supply-whole
+supply-whole: sequencer $(CORE_NETLIST)
+	signoff sim $(CONFIG) supply_whole --corner tt
 
 # the array's walk of rows 0 and 1 in every column, as array_read runs it
 .PHONY: array-sim

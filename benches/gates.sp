@@ -17,7 +17,12 @@ rclk clks clk 1k
 .option klu
 
 .control
+* the sequencer's pins, for the delays from the clock to the rows and the strobe
+save v(clk) v(xip.sae) v(xip.wl0) v(xip.wl1) v(xip.wl2) v(xip.wl3) v(xip.wl4) v(xip.wl5) v(xip.wl6) v(xip.wl7)
++ v(xip.wl8) v(xip.wl9) v(xip.wl10) v(xip.wl11) v(xip.wl12) v(xip.wl13) v(xip.wl14) v(xip.wl15)
 .include benches/walk_control.spice
 wrdata gates.txt v(done) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata gates_timing.txt v(clk) v(xip.sae) v(xip.wl0) v(xip.wl1) v(xip.wl2) v(xip.wl3) v(xip.wl4) v(xip.wl5) v(xip.wl6)
++ v(xip.wl7) v(xip.wl8) v(xip.wl9) v(xip.wl10) v(xip.wl11) v(xip.wl12) v(xip.wl13) v(xip.wl14) v(xip.wl15)
 .endc
 .end

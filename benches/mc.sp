@@ -1,4 +1,4 @@
-otter-fuse mismatch bench: three reads, then a DC sweep of a test fuse through the trip; two reads under 0.85 V
+otter-fuse mismatch bench: three reads, then a DC sweep of a test fuse through the trip; two reads under 0.85 V or with reads=2
 
 .include cells/sense_core.spice
 .include benches/header_read.spice
@@ -16,13 +16,16 @@ xcore ibias ren sae bl dout vg vg vdd 0 sense_core
 xswitch bl bf ren 0 column_switch
 xload doutb dout vdd 0 sg13g2_buf_1
 .csparam mc_vdd = {vdd}
+.csparam mc_reads = {reads}
+.csparam mc_skew = {strobe_skew}
 
 * ren rises at 5 ns: the operating point already holds the core off with ren low, and the 15 ns
 * more that the core and threshold benches hold before it were a tenth of a sample's CPU time.
 * The clock's high time is 9 ns (45% duty), the least that the ports allow, so each strobe comes
 * 9 ns after its row edge, where the read has the least time. benches/mc_post.py reads the same
-* lead and high time.
-.param lead=5n high=9n
+* lead and high time, and the strobes' skew from mc_frame.txt. reads=2 stops each run after the
+* first two reads, as a run under 0.85 V does.
+.param lead=5n high=9n ibias=10u reads=3
 .include benches/sequencer_outputs.spice
 .include benches/strobes.spice
 .include benches/wordlines.spice
@@ -30,7 +33,7 @@ xload doutb dout vdd 0 sg13g2_buf_1
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vprog vprog 0 {vprog}
-ib 0 ibias dc 10u
+ib 0 ibias dc {ibias}
 rib ibias 0 1meg
 vvsel vsel 0 0
 
@@ -40,7 +43,15 @@ vvsel vsel 0 0
 * 300 ohm of a driver's output PMOS stands in.
 xdriver0 wl0 mode rd g0 vwl vdd 0 row_driver
 xdriver1 wl1 mode rd g1 vwl vdd 0 row_driver
+* Row 2 is read only in a run of three reads. A run with reads=2 never raises it, so its driver
+* is left out and its gate is held at vss, as an idle driver holds it and as the idle rows are.
+* The runs under 0.85 V keep it, and so the mismatch draws of every device after it: without it
+* one of their 400 samples stopped on a slow decision (doc/failures.rst).
+.if (reads > 2)
 xdriver2 wl2 mode rd g2 vwl vdd 0 row_driver
+.else
+vrow2 g2 0 0
+.endif
 vrow5 g5x 0 dc {vdd} pwl(0 0 1u 0)
 rrow5 g5x g5 300
 
@@ -84,17 +95,22 @@ set wr_singlescale
 set wr_vecnames
 save v(dout) v(g0) v(g1) v(g2) v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
 * Each run stops at the edges that end its last read, which are the last sample of
-* benches/mc_post.py. Under 0.85 V the only row is low_supply_reads, which reads the 1 kohm and
-* 300 ohm rows, so the run stops after them and sweeps no fuse; the post takes the same bound.
+* benches/mc_post.py. Under 0.85 V (low_supply_reads) and with reads=2 (reads_after_open) the
+* rows read rows 0 and 1 alone, so the run stops after them and sweeps no fuse.
 * Steps are held to 0.6 ns. A step of 0.9 to 1 ns offered across a slow decision failed Newton
 * in samples that the decision step alone did not hold (doc/failures.rst).
-if $&mc_vdd lt 0.85
+let reads = 3
+if $&mc_vdd lt 0.85 | $&mc_reads lt 3
+  let reads = 2
+end
+echo "reads $&reads skew $&mc_skew" > mc_frame.txt
+if reads lt 3
   tran 1n 65n 0 0.6n
 else
   tran 1n 85n 0 0.6n
 end
 wrdata mc_tran.txt v(g0) v(g1) v(g2) v(dout) v(xcore.x) v(vg) v(bf)
-if $&mc_vdd ge 0.85
+if reads ge 3
   dc r.xcolumn.rf5 400 800 20
   wrdata mc_sweep.txt v(xcore.x) v(vg) v(bf) v(xcolumn.f5)
 end

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 from otter_fuse import figures
@@ -11,7 +12,7 @@ REFERENCE_OHM = 550.0
 STROBE_BEFORE = 0.1e-9                     # each margin is read this long before its strobe
 STROBE_300 = LEAD + 40e-9 + HIGH - STROBE_BEFORE   # just before the strobe of the 300 ohm read
 STROBE_800 = LEAD + 60e-9 + HIGH - STROBE_BEFORE   # and of the 800 ohm read after it
-LOW_SUPPLY = 0.85                          # under it the deck reads rows 0 and 1 only, and sweeps no fuse
+FRAME = re.compile(r"reads ([23]) skew (\S+)")
 
 
 def high_time(text):
@@ -26,18 +27,33 @@ def misread_count(read, expected):
     return sum(bit != want for bit, want in zip(read, expected))
 
 
+def frame(path):
+    """The reads that the deck ran, 2 or 3, and its strobes' skew in s, from its mc_frame.txt."""
+    try:
+        text = open(path).read().strip()
+    except OSError as error:
+        raise figures.MeasureError(f"cannot read {path}: {error.strerror}") from None
+    match = FRAME.fullmatch(text)
+    try:
+        return int(match[1]), float(match[2])
+    except (TypeError, ValueError):
+        raise figures.MeasureError(f"{path} reads {text!r}, not the reads and the skew") from None
+
+
 def main(folder):
     # The post runs once a sample, so it reads its records without numpy (otter_fuse.figures).
     vdd = float(os.environ["SIGNOFF_VDD"])
-    # a run may set the deck's high time, and the strobes move with it
+    # a run may set the deck's high time or the sequencer's skew, and the strobes move with both
+    reads, skew = frame(os.path.join(folder, "mc_frame.txt"))
     shift = high_time(os.environ["SIGNOFF_HIGH"]) - HIGH if "SIGNOFF_HIGH" in os.environ else 0.0
+    shift += skew
 
     # READS
     tran = figures.read_columns(os.path.join(folder, "mc_tran.txt"))
     for name in ("v(dout)", "v(xcore.x)", "v(vg)"):
         if name not in tran:
             raise figures.MeasureError(f"mc_tran.txt has no {name}")
-    low = vdd < LOW_SUPPLY
+    low = reads == 2
     bits = figures.bits_at(tran["time"], tran["v(dout)"], READ_ENDS[:2] if low else READ_ENDS, vdd)
     misreads = misread_count(bits[:2], EXPECTED[:2])
 

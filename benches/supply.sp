@@ -2,7 +2,7 @@ otter-fuse supply bench: unprogrammed fuses read at 50 MHz through the synthesis
 
 .include cells/sense_core.spice
 .include cells/otter_fuse.spice
-.include build/synth/otter_fuse_seq.spice
+.include build/synth/otter_fuse_seq_supply.spice
 
 * SUPPLIES AND BIAS
 * The bias source hangs on vdd, so its 10 uA counts in the supply current.

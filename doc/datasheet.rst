@@ -64,7 +64,7 @@ Block diagram
 The sequencer (rtl/otter_fuse_seq.sv, with the reset synchroniser, program sequence and gates
 of rtl/otter_fuse_program.sv, otter_fuse_strobe.sv and otter_fuse_clock_gate.sv) synchronises
 the release of rst_n, walks the rows with
-registered one-hot wordlines, strobes sae on the falling edge through a clock gate, and holds
+registered one-hot wordlines, strobes sae from a falling-edge flop after each row, and holds
 the word in the shadow register. Before the walk it runs the program sequence when prog is high.
 The sense core, with the reference leg's replicas Mir and Mbr, is drawn and extracted
 (doc/plots/layout.png), 193.9 um by 24.3 um, and the column isolation Mi joins its bitline bl to
@@ -153,11 +153,17 @@ walk reads one row a cycle:
      - 380 ns
 
 The strobe follows the falling edge of clk, so at 45% duty it comes 9 ns after the row's edge.
-There the read is strobed while the sense node still recovers from the row change. Over 200
-mismatch samples at slow, 0.9 V every bit reads right at -40 C and 105 C, but the 300 ohm
-read's margin at -40 C is -27.9 mV less three sigma, against the 30 mV that the design asks
-(schematic cells around the extracted core, CI's mc bench, README). A 300 ohm fuse flips on
-nominal devices only at 436 ohm at that timing.
+Both come from flops, so the strobe keeps that time after its row at every corner, and on the
+kit's transistor cells of the routed sequencer at slow, 0.9 V, -40 C it comes 0.09 ns later
+than that at the least (make gates, doc/gates.rst). There the read is strobed while the sense
+node still recovers from the row change. Over 200 mismatch samples at slow, 0.9 V every bit
+reads right at -40 C and 105 C, but the 300 ohm read's margin at -40 C is -27.9 mV less three
+sigma, against the 30 mV that the design asks (schematic cells around the extracted core, CI's
+mc bench, README). A 300 ohm fuse flips on nominal devices only at 436 ohm at that timing. The
+hardest read of the bias range, 300 ohm after an open fuse with ibias at 8 uA and vprog
+grounded, reads right over 200 samples at slow, 0.9 V, -40 C with the strobe at the measured
+skew, although X is then still 22.9 mV above VG just before the strobe in the mean (9.0 mV
+sigma), because X goes on falling while the StrongARM decides.
 
 Programming
 ~~~~~~~~~~~
@@ -356,7 +362,7 @@ Block diagram
     pcol[15:0] to the analog blocks; q[255:0], done out
 
 The sequencer (rtl/otter_fuse_array_seq.sv) shares the reset synchroniser, the program request
-and sequence, the strobe gate and the clock gate with the 16-fuse sequencer. Its shadow
+and sequence and the strobe with the 16-fuse sequencer. Its shadow
 register's clock is gated by row with sixteen sg13g2_lgcp_1, each open only in its row's
 column cycles, so the fifteen idle rows' bits see no clock edge.
 

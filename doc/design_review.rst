@@ -12,7 +12,9 @@ of the array as it first read on transistors. Findings 39 to 43 come from the re
 margin reads and the program verify, made before they were designed, and findings 44 to 50 from
 the review of CI's room for the rows that had left it, the column select's enable, the reads at
 0.8 V and the read integrity. Findings 56 to 58 come from runs of the mismatch decks on seeds
-that no configuration uses and of the program bench at conditions that no row reads.
+that no configuration uses and of the program bench at conditions that no row reads. Findings
+66 and 67 come from a run of the mc bench with the strobe at the synthesised sequencer's own
+skew and from the CPU time of the row that it added.
 Each finding keeps its failing case, its severity, the fix taken into the design and the test
 or run that covers it. Figures quoted here come from schematic runs, those of rows 1 to 10
 from the runs named in the README and those of rows 11 and 13 from the access bench. Rows 12
@@ -653,6 +655,28 @@ and 14 name runs of the drawn and extracted core.
        reason and the README name that condition and device; the row keeps its run at -40 C.
      - array_program at slow, 1.32 V, 105 C, 8 uA, 300 ohm, vprog 3.6 V, run by signoff sim in
        this work.
+   * - 66
+     - The strobe came 0.22 ns sooner after its row than the clock's high time on the kit's
+       transistor cells at slow, 0.9 V, -40 C, because it was gated from the falling edge while
+       the rows came from flops. With ibias at 8 uA, vprog grounded and 45% duty the 300 ohm
+       read after an open fuse then misread in 1 of 200 samples.
+     - high
+     - Both edges of sae come from flops, one on each clock edge, so the strobe carries a
+       flop's delay as the rows do, and comes 0.09 ns later than the high time at the least.
+       The 200 samples read every bit right, at a margin of -22.9 mV mean and 9.0 mV sigma.
+     - reads_after_open on the mc bench at the skew that make gates measures
+       (benches/sequencer_skew.spice); the gates bench's delays (doc/gates.rst).
+   * - 67
+     - reads_after_open adds 200 mc runs, about 4.3 CPU minutes on an idle core, to a CI whose
+       CPU time was already over 1.1 times b596600's in one pair of three.
+     - high
+     - The supply bench reads the window view of the sequencer, as the array's does (64 s of
+       CPU against 212 s a run, 0.6% under the whole view's current); a run with reads=2 leaves
+       out row 2's driver, which it never raises (0.90 times the CPU of a sample); the posts'
+       cases run their posts in the pytest process (254 s against 346 s of CPU on four workers).
+       The three pay for all but about 20 s of the row.
+     - The bench-by-bench table and the pairs of runs beside b596600 in the README's Run time;
+       make supply-whole for the whole view's current.
 
 Changes to the plan
 -------------------
@@ -706,8 +730,9 @@ Changes for the array
 - The array's sequencer has a seventeenth one-hot select, park, high whenever ren is and no
   column is. It holds bl on an rppd of the reference's size through its own column_select, so
   a row cycle no longer leaves bl at the clamp's unloaded level for the next read.
-- The two sequencers share the reset synchroniser, the program request and sequence, the
-  strobe gate and the clock gate through common modules. The array's sequencer also has
+- The two sequencers share the reset synchroniser, the program request and sequence and the
+  strobe through common modules, and the array's takes the clock gate of its rows from a
+  module of its own. The array's sequencer also has
   pcol[15:0], the one-hot column of the programmed fuse while its row is on, for the column
   outputs of the header.
 - The header is split into header_reference (the reference, the lv stages, the cascode, the

@@ -880,6 +880,27 @@ Sequencer's port loads under its cells
    its cells, showed it. The loads are now the cells' own, and the flow's timing repair puts an
    sg13g2_buf_8 on ren, whose path keeps 2.28 ns of setup slack at slow where it kept 2.92 ns.
 
+Strobe early against its row at slow
+   The 300 ohm read after an open fuse misread in 1 of 200 fixed-seed samples at slow, 0.9 V,
+   -40 C, with ibias at 8 uA, vprog grounded, 45% duty and every other fuse at 300 ohm (row
+   reads_after_open of the mc bench with the strobes moved by the skew below, sample 124 at
+   -68.9 mV of margin; mean -40.2 mV, sigma 9.0 mV). The strobe was gated from the falling clock edge through an inverter, the clock gate
+   and an AND, while each row came from a flop on the rising edge. On the kit's transistor
+   cells of the routed netlist at slow, 0.9 V, -40 C the rows came 2.04 to 2.06 ns after their
+   edge and the strobe 1.84 ns after its own, so the strobe came 0.22 ns sooner after its row
+   than the clock's high time, where every bench had taken it to come on time. After an open
+   fuse X starts 250 mV above VG and still falls at about 55 mV/ns at the strobe, so the read
+   had lost about 12 mV of its margin. The mc bench ran only ideal clock edges and the co-simulated
+   benches the RTL, so none of them saw the skew, and none read 300 ohm after an open fuse at
+   8 uA and 45% duty.
+   The strobe block now launches sae from two flops, one toggling on the falling edge in every
+   cycle that sense enables and one following it on the rising edge, and sae is their XOR. Both
+   edges of sae then carry a flop's delay, as the rows do, and make gates measures the strobe
+   0.09 to 0.28 ns later after its row than the clock's high time (the toggle that falls is the
+   early one). In CI's run of the row the 200 samples then read every bit right, with a margin
+   of -22.9 mV mean, 9.0 mV sigma and -48.9 mV at the worst sample. The gates bench now prints
+   the delays, and make gates writes the skew into the mc bench's include.
+
 Model
 -----
 
@@ -1335,6 +1356,14 @@ Both program cells in CI once more
    minutes), against 1.065 and 1.012 without them. They run in make program-cells again. A third
    pair of the code without them then came to 1.131, over the budget, and no saving is named yet.
 
+Row 2's driver out of the 0.8 V samples
+   To pay for reads_after_open, the mc deck first left row 2's driver out of every run of two
+   reads, the 400 samples at 0.8 V among them, which never raise row 2. Without the driver every
+   device after it drew other mismatch, and sample 127 at 0.8 V, 105 C stopped with a timestep
+   too small on the SR latch in the 300 ohm read's decision at 57.2 ns, so low_supply_reads was
+   not measured on one of its 400 samples. Only the runs with reads=2 now leave the driver out,
+   and the 0.8 V runs keep their draws of before, with which every sample runs through.
+
 Sequencer view
 --------------
 
@@ -1358,6 +1387,20 @@ Array's q garbled in co-simulation
 ngspice stopped by one large bridge
    ngspice crashed while reading a dac_bridge of 309 inputs and outputs, though the d_cosim
    card of 321 nodes read well. The array's view takes its outputs through nine bridges.
+
+Gate-level view's pins out of order
+   The first gates run that timed the strobe stopped in its operating point with every node at
+   NaN. The flow writes its final netlist's ports sorted by name, and the view's pin wrapper
+   took the ports in the netlist's order, while cells/otter_fuse.spice instantiates the
+   sequencer by position, so the IP's pins reached the wrong ports. The wrapper now takes the
+   order of the RTL module's header (synth/seq_view.py), and the tests read both sequencers'
+   headers.
+
+Second top in the co-simulated sequencer
+   Once the 16-fuse strobe no longer used the clock gate, its module, still in the Icarus build,
+   was a second top, and the co-simulated view drove ren with the clock gate's output and left
+   every other output low (test_cosim_view). A module that the top does not instantiate now
+   stays out of each sequencer's sources: the clock gate is built with the array's alone.
 
 Gate-level read stalled at slow
    The first make gates was stopped by hand after 73 CPU minutes at slow, -40 C. Copies of its

@@ -1,10 +1,10 @@
 Sequencer through the stock OpenROAD flow
 =========================================
 
-The sequencer (rtl/otter_fuse_seq.sv, with the program sequence, strobe gate and clock gate
-that it shares with the array's sequencer) is taken from RTL to a routed layout by the OpenROAD-flow-scripts installed at ``$FLOW_HOME``, on its ihp-sg13g2
+The sequencer (rtl/otter_fuse_seq.sv, with the program sequence and strobe that it shares with
+the array's sequencer) is taken from RTL to a routed layout by the OpenROAD-flow-scripts installed at ``$FLOW_HOME``, on its ihp-sg13g2
 platform, with no change to the flow itself. Synthesis reads the RTL with slang and ``SYNTHESIS`` defined, so the
-strobe is built from the instantiated sg13g2_inv_1, sg13g2_lgcp_1 and sg13g2_and2_1. The
+strobe's XOR of its two phase flops is the instantiated sg13g2_xor2_1. The
 platform's own LEF, GDS and power grid are used, with the sg13g2_stdcell Liberty of the PDK
 at slow (1.08 V, 125 C) and fast (1.32 V, -40 C).
 
@@ -21,7 +21,7 @@ Constraints
 -----------
 
 The clock is 20 ns on clk, with its high phase at the short end of the 45 to 55% duty range
-(9 ns), because the strobe's gate latch closes on the falling edge. Cell and net delays carry
+(9 ns), because the strobe's falling-edge flop takes sense on the falling edge. Cell and net delays carry
 the specification's 5% derate, early and late. Setup uncertainty is 0.2 ns and hold
 uncertainty 0.05 ns. Port delays count from the mean clock arrival at the registers, taken
 from signoff's /opt/signoff/sdc.tcl, so the constraints are read again once the clock tree
@@ -111,26 +111,27 @@ extraction.
      - 0
    * - setup_slack_slow_ns
      - at least 0
-     - 2.2793 ns
+     - 2.2564 ns
    * - hold_slack_slow_ns
      - at least 0
-     - 0.3959 ns
+     - 0.3935 ns
    * - setup_slack_fast_ns
      - at least 0
-     - 3.1478 ns
+     - 3.1353 ns
    * - hold_slack_fast_ns
      - at least 0
-     - 0.1358 ns
+     - 0.1363 ns
 
 - At slow the worst setup path runs from the ren register to the ren port through an
   sg13g2_buf_8 that timing repair put on it, which drives the 1.7 pF with a 1.37 ns slew.
-  With 90 fF on ren the same path kept 2.92 ns at slow and 3.44 ns at fast. The paths are in
+  With 90 fF on ren the same path kept 2.92 ns at slow and 3.44 ns at fast. The worst hold
+  path at fast is the strobe's falling-edge flop through its own toggle. The paths are in
   build/flow/sta_slow.log and build/flow/sta_fast.log.
-- The design has 282 standard cells of 4939 um2 (55% of the core), besides the filler cells.
-  The flow's route count is taken after detailed routing, whose DRC list went from 58 to 18,
-  12, 1 and 0 violations in five iterations, with no antenna violation.
-- The run above took 185 s of wall time and 208 s of CPU time on 2 cores, while other jobs
-  shared the machine. The two timing sessions take about a second each.
+- The design has 278 standard cells of 4966 um2 (55% of the core), besides the filler cells.
+  The flow's route count is taken after detailed routing, whose DRC list went from 102 to 33,
+  22 and 0 violations in four iterations, with no antenna violation.
+- The run above took 117 s of wall time and 146 s of CPU time in ORFS on 2 cores, while other
+  jobs shared the machine. The two timing sessions take about a second each.
 
 DRC of the final GDS
 --------------------
@@ -223,31 +224,27 @@ The figures below come from a run of ``make -s array-flow`` with the files as th
      - 0
    * - setup_slack_slow_ns
      - at least 0
-     - 2.5514 ns
+     - 2.5704 ns
    * - hold_slack_slow_ns
      - at least 0
-     - 0.3300 ns
+     - 0.3698 ns
    * - setup_slack_fast_ns
      - at least 0
-     - 3.2861 ns
+     - 3.2742 ns
    * - hold_slack_fast_ns
      - at least 0
-     - 0.0958 ns
+     - 0.1196 ns
 
-- The worst setup path at slow runs from dout through its buffer tree into the shadow register
-  (rows[5].bits[15]), and at fast from the ren register to the ren port through a
-  sg13g2_buf_8 that drives 1.15 pF. The worst hold path at both corners runs from dout into
-  rows[3].bits[4].
-- The design has 2001 standard cells of 31556 um2 (59% of the core), besides 6346 filler
-  cells: 332 flip-flops, 17 clock gates, 117 clock buffers and 4 clock inverters, 512 buffers
-  from timing repair and port buffering, 280 inverters and 739 other gates. The netlist that
-  synthesis hands on is 25637 um2. Detailed routing went from 382 to 115, 78 and 0 violations
-  in four iterations, with no antenna violation, and the DRC of the GDS flagged only the 15
-  whole-chip rules of the 16-fuse run.
-- The run took 360 s of wall time and 527 s of CPU time on 2 cores. Detailed routing took
-  170 s and 296 s of CPU (71 s of it in pin access), global routing 41 s and 76 s (62 s in
-  pin access), the DRC of the GDS 32 s, the clock tree 17 s, and the final report 11 s.
-  Synthesis, floorplan, placement and fill took 39 s together.
+- The worst setup path at both corners runs from the ren register to the ren port through a
+  sg13g2_buf_8 that drives 1.15 pF. The worst hold path runs from the pcol[8] register round
+  to itself at slow and from the col[6] register into rows[5].bits[6] at fast.
+- The design has 1981 standard cells of 31453 um2 (59% of the core), besides the filler
+  cells, among them 334 flip-flops and 16 clock gates. Detailed routing went from 556 to 159,
+  104 and 0 violations in four iterations, with no antenna violation, and the DRC of the GDS
+  flagged only the 15 whole-chip rules of the 16-fuse run.
+- The run took 294 s of wall time and 437 s of CPU time in ORFS on 2 cores. Detailed routing
+  took 151 s and 252 s of CPU, global routing 37 s and 70 s, the DRC of the GDS 24 s, the
+  clock tree 11 s, and the final report 8 s.
 - A first run with the pins held to the die's sides (the analog ports at the bottom, q on top
   and at the right) and the default rule on the clock root took 1025 s of wall time and
   1602 s of CPU time, 1325 s of it in detailed routing, 493 s in the stubborn-tiles pass for
@@ -264,5 +261,7 @@ Not covered
 - The count of route violations is the detailed router's. Filler cells are placed after it
   and carry only the supply rails.
 - The array's pins are placed by the flow's pin placer, not to a floorplan of the array.
-- sae has no timing check of its own. Its place against wl is set by the clock's phases and
-  is simulated at transistor level by the access bench.
+- sae has no timing check of its own. Both of its edges come from flops, as wl does, and make
+  gates measures its skew against wl on the kit's transistor cells at slow, 0.9 V, -40 C. The
+  array's sequencer has the same strobe block, but its skew against col was not measured on
+  transistors.

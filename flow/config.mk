@@ -4,7 +4,7 @@ export DESIGN_NAME = otter_fuse_seq
 export DESIGN_NICKNAME = otter_fuse_seq
 
 # SOURCES
-export VERILOG_FILES = $(addprefix $(FLOW_DIR)/../rtl/,otter_fuse_clock_gate.sv otter_fuse_strobe.sv \
+export VERILOG_FILES = $(addprefix $(FLOW_DIR)/../rtl/,otter_fuse_strobe.sv \
 	otter_fuse_program.sv otter_fuse_seq.sv)
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 

@@ -1,8 +1,8 @@
 source /opt/signoff/sdc.tcl
 
 # CLOCK
-# The high phase is the short end of the 45 to 55% duty range, because the strobe's gate
-# latch closes on the falling edge.
+# The high phase is the short end of the 45 to 55% duty range, because the strobe's
+# falling-edge flop takes sense on the falling edge.
 create_clock -name clk -period $clk_period -waveform {0 9.0} [get_ports clk]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
@@ -42,8 +42,8 @@ set_false_path -hold -from [get_ports {prog addr[*]}]
 
 # OUTPUTS
 # wl and ren must be at the row selects 5 ns before the earliest strobe at 9 ns, and vsel and
-# pulse are held to the same. sae is the gated clock itself, half a period after wl, and has
-# no data check.
+# pulse are held to the same. sae comes from the strobe's two phase flops half a period after
+# wl, whose skew make gates measures on transistors, and has no data check.
 set_output_delay {*}$outside -max 16.0 [get_ports {wl[*] ren vsel pulse}]
 set_output_delay {*}$outside -min 0.0 [get_ports {wl[*] ren vsel pulse}]
 set_output_delay {*}$outside -max 4.0 [get_ports {q[*] done}]

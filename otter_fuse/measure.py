@@ -223,6 +223,32 @@ def launch_access(t, clock_edges, wordlines, dout, vdd, rows=None):
     return worst
 
 
+def strobe_skews(t, clock, wordlines, strobe, vdd, rows=None):
+    """(row, row delay, strobe delay, skew) for every wordline rise, all at half of vdd.
+
+    The row delay runs from the rising clock edge that launches the row to its wordline, the
+    strobe delay from the next falling edge to the strobe's rise, and the skew is the strobe's
+    time after the row less the clock's high time: positive when the strobe comes later after its
+    row than the falling edge after the rising one.
+    """
+    t, clock = _trace(t, clock)
+    _, strobe = _trace(t, strobe)
+    half = 0.5 * _supply(vdd)
+    falls = _crossings(t, clock, half, "fall")
+    strobes = _crossings(t, strobe, half, "rise")
+    found = []
+    for row, launch, rise in launches(t, rising_edges(t, clock, vdd), wordlines, vdd, rows):
+        fall = falls[falls > launch]
+        if fall.size == 0:
+            raise MeasureError(f"the clock does not fall after the launch of row {row} at {launch:g} s")
+        strobe_rise = strobes[strobes > max(rise, fall[0])]
+        if strobe_rise.size == 0:
+            raise MeasureError(f"no strobe after row {row} rises at {rise:g} s")
+        found.append((row, rise - launch, float(strobe_rise[0] - fall[0]),
+                      float((strobe_rise[0] - rise) - (fall[0] - launch))))
+    return found
+
+
 def gate_rise(t, launched, gates, supply, fraction=0.95):
     """Longest time from each launch to its row's gate reaching fraction of the gate supply."""
     t, supply = _trace(t, supply)

@@ -23,7 +23,7 @@ STROBE_FUSES = (1.8, 0.4, 1.3, 0.7, 1.15, 0.85, 1.0e6, 0.55)
 STROBE_ROWS = len(STROBE_FUSES)
 TRIP_ROW = 8                       # the fuse at the trip, for the small-signal run
 SHARP = 0.05                       # |dV| above which the StrongARM's output edge is sharp, V
-SEQUENCER_MODULES = ("otter_fuse_clock_gate", "otter_fuse_strobe", "otter_fuse_program", "otter_fuse_seq")
+SEQUENCER_MODULES = ("otter_fuse_strobe", "otter_fuse_program", "otter_fuse_seq")
 
 
 class ModelError(RuntimeError):

@@ -66,7 +66,7 @@ class Ip:
 
 
 IPS = {
-    "otter_fuse": Ip("otter_fuse", "supply.sp", "otter_fuse_seq.spice", "supply.txt"),
+    "otter_fuse": Ip("otter_fuse", "supply_whole.sp", "otter_fuse_seq.spice", "supply.txt"),
     "otter_fuse_array": Ip("otter_fuse_array", "array_supply.sp", "otter_fuse_array_seq.spice", "array_supply.txt"),
 }
 

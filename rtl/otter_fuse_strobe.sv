@@ -1,4 +1,4 @@
-// Sense strobe in the low phase of every cycle that sense enables.
+// Sense strobe in the low phase of every cycle that sense enables, launched by flip-flops.
 `timescale 1ns/1ps
 
 module otter_fuse_strobe (
@@ -8,19 +8,27 @@ module otter_fuse_strobe (
     output logic sae
 );
 
-    // The gate latch holds during the low phase, so a reset there would leave sae
-    // high until the next rising edge; the AND with the synchronised reset drops it at once.
-    logic clk_n;
-    logic strobe;
+    // PHASE FLOPS
+    // The strobe rises when the falling-edge flop toggles and falls when the rising-edge flop
+    // follows it, so each edge carries a flop's clock-to-output delay, as the wordlines do. A
+    // strobe gated straight from the clock came 0.5 ns early against the rows at slow. Both
+    // flops reset at once, so a reset in the low phase drops sae without waiting for an edge.
+    logic fall_phase;
+    logic rise_phase;
 
+    always_ff @(negedge clk or negedge rst_sync_n)
+        if (!rst_sync_n)  fall_phase <= 1'b0;
+        else if (sense)   fall_phase <= !fall_phase;
+
+    always_ff @(posedge clk or negedge rst_sync_n)
+        if (!rst_sync_n)  rise_phase <= 1'b0;
+        else              rise_phase <= fall_phase;
+
+    // The two inputs never change together, so the strobe has no glitch
 `ifdef SYNTHESIS
-    sg13g2_inv_1  strobe_clock (.Y(clk_n), .A(clk));
-    sg13g2_and2_1 strobe_reset (.X(sae), .A(strobe), .B(rst_sync_n));
+    sg13g2_xor2_1 strobe_phase (.X(sae), .A(fall_phase), .B(rise_phase));
 `else
-    assign clk_n = !clk;
-    assign sae   = strobe && rst_sync_n;
+    assign sae = fall_phase ^ rise_phase;
 `endif
-
-    otter_fuse_clock_gate strobe_gate (.clk(clk_n), .enable(sense), .gated(strobe));
 
 endmodule

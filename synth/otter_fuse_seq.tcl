@@ -16,7 +16,11 @@ file mkdir $output
 # READ
 read_liberty -lib $liberty
 set sources {}
-foreach name [list otter_fuse_clock_gate otter_fuse_strobe otter_fuse_program $top] {
+set modules [list otter_fuse_strobe otter_fuse_program $top]
+if {$top ne "otter_fuse_seq"} {
+    set modules [linsert $modules 0 otter_fuse_clock_gate]
+}
+foreach name $modules {
     lappend sources $root/rtl/$name.sv
 }
 read_slang -D SYNTHESIS --top $top {*}$sources

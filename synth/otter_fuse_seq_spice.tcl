@@ -33,7 +33,7 @@ read_verilog -noblackbox $stem.cells.v
 # LOGIC AND DRIVERS
 read_verilog $netlist
 write_json $stem.logic.json
-exec $python $root/synth/seq_view.py pins $stem.logic.json $stem.pins.v --top $top >@ stdout 2>@ stderr
+exec $python $root/synth/seq_view.py pins $stem.logic.json $stem.pins.v --top $top --rtl $root/rtl/$top.sv >@ stdout 2>@ stderr
 yosys rename $top ${top}_logic
 read_verilog $stem.pins.v
 hierarchy -check -top $top

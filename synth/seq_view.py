@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -26,16 +27,26 @@ LUMPED_AS = 15          # stays low through that window, so its register stays s
 BIT_NAME = re.compile(r"^xlogic\.rows\[(\d+)\]\.bits_(\d+)$")
 
 # WINDOW VIEW
-# The stimulus of benches/array_supply_lean.sp, in ps: reset released, clock edges from
-# FIRST_EDGE, prog, addr and dout low, to the end of the tran. The window is the post's: from
-# 1 ns before the edge that first selects column 0, CYCLES periods long.
-RELEASE_PS = 5050
-FIRST_EDGE_PS = 10050
+# The stimulus of each supply bench, in ps: reset released, clock edges from the first, prog,
+# addr and dout low, to the end of the tran. The window is the post's: from 1 ns before the edge
+# that first raises the select, that many periods long. The array's bench is
+# benches/array_supply_lean.sp, whose window is row 0's cycle and its sixteen column cycles, and
+# the 16-fuse IP's is benches/supply.sp, whose window is the reads of rows 0 to 3.
+@dataclass(frozen=True)
+class Window:
+    release_ps: int
+    first_edge_ps: int
+    stop_ps: int
+    select: str
+    cycles: int
+
+
+WINDOWS = {
+    "otter_fuse_array_seq": Window(release_ps=5050, first_edge_ps=10050, stop_ps=430000, select="col0", cycles=17),
+    "otter_fuse_seq": Window(release_ps=25050, first_edge_ps=10050, stop_ps=172000, select="wl0", cycles=4),
+}
 PERIOD_PS = 20000
-STOP_PS = 430000
 LEAD_PS = 1000
-CYCLES = 17
-WINDOW_SELECT = "col0"
 ANALOG_INPUTS = ("dout",)   # the sense latch's output, which the logic cannot foresee
 TIE_OHM = "1k"              # holds a static output pin at its level
 LIBERTY_VDD = 1.2
@@ -52,6 +63,27 @@ def load_top(path, top):
     if not isinstance(modules, dict) or top not in modules:
         raise ViewError(f"{path}: no module {top}")
     return modules[top]
+
+
+def rtl_port_order(path, top):
+    """The port names of the RTL module's header, in the order that it declares them."""
+    text = re.sub(r"//[^\n]*", "", Path(path).read_text())
+    match = re.search(rf"\bmodule\s+{top}\b\s*(?:#\s*\((?:[^()]|\([^()]*\))*\))?\s*\(([^;]*)\)\s*;", text)
+    if not match:
+        raise ViewError(f"{path}: no header of module {top}")
+    names = [re.findall(r"\w+", part)[-1] for part in match[1].split(",") if re.search(r"\w", part)]
+    if len(set(names)) != len(names):
+        raise ViewError(f"{path}: a port of {top} is declared twice")
+    return names
+
+
+def in_rtl_order(logic, order, top):
+    """The logic's ports in the RTL's order. The flow writes its netlist's ports sorted by name,
+    and the IP's cells instantiate the sequencer by position."""
+    if set(order) != set(logic["ports"]):
+        raise ViewError(f"the ports of {top} differ from its RTL header: "
+                        f"{sorted(set(order) ^ set(logic['ports']))}")
+    return {**logic, "ports": {name: logic["ports"][name] for name in order}}
 
 
 def net_names(module):
@@ -272,7 +304,14 @@ def gate_netlist(module, top):
     return "\n".join(lines)
 
 
+def window_of(top):
+    if top not in WINDOWS:
+        raise ViewError(f"no supply window is set for {top}")
+    return WINDOWS[top]
+
+
 def testbench(module, top):
+    window = window_of(top)
     inputs = [name for name, port in module["ports"].items()
               if port["direction"] == "input" and name not in kit_cells.SUPPLIES]
     quiet = [name for name in inputs if name not in ("clk", "rst_n")]
@@ -283,10 +322,10 @@ def testbench(module, top):
               "  initial begin",
               '    $dumpfile("window.vcd");',
               "    $dumpvars(1, tb.dut);",
-              f"    #{RELEASE_PS} rst_n = 1;",
-              f"    #{STOP_PS - RELEASE_PS} $finish;",
+              f"    #{window.release_ps} rst_n = 1;",
+              f"    #{window.stop_ps - window.release_ps} $finish;",
               "  end",
-              f"  initial begin #{FIRST_EDGE_PS}; forever begin clk = 1; #{PERIOD_PS // 2} clk = 0; "
+              f"  initial begin #{window.first_edge_ps}; forever begin clk = 1; #{PERIOD_PS // 2} clk = 0; "
               f"#{PERIOD_PS // 2}; end end",
               "endmodule", ""]
     return "\n".join(lines)
@@ -340,12 +379,13 @@ def switching(module, top, folder, kit):
         if result.returncode != 0 or re.search(r"\berror\b", log, re.IGNORECASE):
             raise ViewError(f"{step[0]} failed in {folder}:\n{log[-2000:]}")
     first, changes = read_vcd(folder / "window.vcd")
-    select = module["ports"].get(WINDOW_SELECT)
+    window = window_of(top)
+    select = module["ports"].get(window.select)
     rises = [t for t, level in changes.get(select["bits"][0], []) if level == "1"] if select else []
     if not rises:
-        raise ViewError(f"{WINDOW_SELECT} never rises in the gate-level run")
+        raise ViewError(f"{window.select} never rises in the gate-level run")
     start = rises[0] - LEAD_PS
-    return first, changes, (start, start + CYCLES * PERIOD_PS)
+    return first, changes, (start, start + window.cycles * PERIOD_PS)
 
 
 def leakage(path):
@@ -453,6 +493,7 @@ def main():
     pins.add_argument("design", help="the synthesised logic as Yosys JSON")
     pins.add_argument("output")
     pins.add_argument("--top", required=True)
+    pins.add_argument("--rtl", required=True, help="the RTL of the top, whose header sets the order of the pins")
     view = commands.add_parser("view", help="write a flat SPICE view of the wrapped design")
     view.add_argument("design", help="the flattened design as Yosys JSON")
     view.add_argument("view", help="the SPICE view to write")
@@ -466,7 +507,8 @@ def main():
     args = parser.parse_args()
     try:
         if args.command == "pins":
-            Path(args.output).write_text(wrapper(load_top(args.design, args.top), args.top))
+            logic = in_rtl_order(load_top(args.design, args.top), rtl_port_order(args.rtl, args.top), args.top)
+            Path(args.output).write_text(wrapper(logic, args.top))
             return
         module = load_top(args.design, args.top)
         spice = kit_cells.spice_pins(args.spice)

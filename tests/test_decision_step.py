@@ -58,7 +58,7 @@ STROBING = [deck for deck in DECKS if core_path(top_level(logical_lines(deck))) 
 def test_the_scan_finds_every_bench_that_reads_the_core():
     names = {deck.name for deck in STROBING}
     assert {"mc.sp", "array_mc.sp", "access.sp", "read.sp", "array_walk.sp", "program.sp", "array_program.sp",
-            "blocks_tran.sp", "array_blocks_tran.sp", "supply.sp", "array_read.sp"} <= names
+            "blocks_tran.sp", "array_blocks_tran.sp", "supply.sp", "supply_whole.sp", "array_read.sp"} <= names
 
 
 @pytest.mark.parametrize("deck", STROBING, ids=lambda deck: deck.name)

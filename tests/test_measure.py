@@ -20,6 +20,7 @@ from otter_fuse.measure import (
     rising_edges,
     row_gap,
     sample_bits,
+    strobe_skews,
     trip_by_bisection,
     word_to_bits,
     worst_access,
@@ -303,6 +304,46 @@ def test_launch_access_needs_a_moving_dout():
     t, clk, wordlines, dout = launched_walk((1.0, 1.0), (4.0, 5.0), (0, 0))
     with pytest.raises(MeasureError, match="no access time"):
         launch_access(t, clk, wordlines, dout, VDD)
+
+
+# STROBE SKEW
+# The clock rises at 10, 30, 50 ns and so on and falls 10 ns after each rise.
+
+def skewed_walk(row_ns, strobe_ns, high=VDD):
+    """Rows launched on the edges at 30, 50 and 70 ns, each strobed after the falling edge that follows."""
+    t = np.arange(0.0, 100 * NS, 10 * PS)
+    edges = [30 * NS + k * PERIOD for k in range(len(row_ns))]
+    wordlines = [pulse(t, edge + delay * NS, edge + PERIOD + delay * NS, high) for edge, delay in zip(edges, row_ns)]
+    strobe = sum(pulse(t, edge + 10 * NS + delay * NS, edge + PERIOD + 0.5 * NS, high)
+                 for edge, delay in zip(edges, strobe_ns))
+    return t, clock(t, high), wordlines, strobe
+
+
+@pytest.mark.parametrize("row_ns, strobe_ns", [((2.0, 2.4, 2.1), (1.8, 2.3, 2.5)), ((2.4, 2.0, 2.1), (2.5, 1.8, 2.3))])
+def test_strobe_skews_of_each_row(row_ns, strobe_ns):
+    t, clk, wordlines, strobe = skewed_walk(row_ns, strobe_ns)
+    found = strobe_skews(t, clk, wordlines, strobe, VDD)
+    assert [row for row, *_ in found] == [0, 1, 2]
+    for (_, row_delay, strobe_delay, skew), want_row, want_strobe in zip(found, row_ns, strobe_ns):
+        assert row_delay == pytest.approx(want_row * NS, abs=1 * PS)
+        assert strobe_delay == pytest.approx(want_strobe * NS, abs=1 * PS)
+        assert skew == pytest.approx((want_strobe - want_row) * NS, abs=1 * PS)
+
+
+def test_strobe_skew_at_another_supply_and_rows():
+    t, clk, wordlines, strobe = skewed_walk((2.0, 2.0), (1.5, 2.6), high=1.32)
+    found = strobe_skews(t, clk, wordlines[::-1], strobe, 1.32, rows=[9, 4])
+    assert [row for row, *_ in found] == [4, 9]
+    assert [skew for *_, skew in found] == pytest.approx([-0.5 * NS, 0.6 * NS], abs=1 * PS)
+
+
+def test_strobe_skew_needs_a_strobe_after_each_row():
+    t, clk, wordlines, strobe = skewed_walk((2.0, 2.0), (1.5, 2.6))
+    strobe[t > 55 * NS] = 0.0
+    with pytest.raises(MeasureError, match="no strobe after row 1"):
+        strobe_skews(t, clk, wordlines, strobe, VDD)
+    with pytest.raises(MeasureError, match="shape"):
+        strobe_skews(t, clk, wordlines, strobe[:-1], VDD)
 
 
 def test_wordline_before_any_clock_edge_fails():

@@ -1,7 +1,12 @@
+import contextlib
+import io
 import os
 import re
+import runpy
 import subprocess
 import sys
+import traceback
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -71,18 +76,49 @@ def clock_vectors(rises_ns, period_ns):
 
 
 def run_post(module, folder, vdd, via="environment", extra=None):
+    """A post's exit status and output. A post given its folder in SIGNOFF_DIR runs as its module
+    in this process, which spares a Python start a case; one given it as an argument runs as
+    signoff starts it, in a process of its own."""
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment.update(PYTHONDONTWRITEBYTECODE="1", OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     environment.update(extra or {})
     if vdd is not None:
         environment["SIGNOFF_VDD"] = str(vdd)
-    arguments = []
-    if via == "environment":
-        environment["SIGNOFF_DIR"] = str(folder)
-    else:
-        arguments.append(str(folder))
-    return subprocess.run([sys.executable, "-m", f"benches.{module}", *arguments],
-                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    if via != "environment":
+        return subprocess.run([sys.executable, "-m", f"benches.{module}", str(folder)],
+                              cwd=ROOT, env=environment, capture_output=True, text=True)
+    environment["SIGNOFF_DIR"] = str(folder)
+    return run_in_process(f"benches.{module}", environment)
+
+
+def run_in_process(module, environment):
+    stdout, stderr = io.StringIO(), io.StringIO()
+    saved_environment, saved_argv = dict(os.environ), sys.argv
+    status = 0
+    try:
+        os.environ.clear()
+        os.environ.update(environment)
+        sys.argv = [module]
+        with contextlib.chdir(ROOT), contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+            try:
+                with warnings.catch_warnings():
+                    # a case that imports the post's module has left it in sys.modules
+                    warnings.filterwarnings("ignore", "'.*' found in sys.modules", RuntimeWarning)
+                    runpy.run_module(module, run_name="__main__", alter_sys=False)
+            except SystemExit as stop:
+                if isinstance(stop.code, str):
+                    print(stop.code, file=sys.stderr)
+                    status = 1
+                else:
+                    status = stop.code or 0
+            except Exception:
+                traceback.print_exc()
+                status = 1
+    finally:
+        os.environ.clear()
+        os.environ.update(saved_environment)
+        sys.argv = saved_argv
+    return subprocess.CompletedProcess([module], status, stdout.getvalue(), stderr.getvalue())
 
 
 def figure_lines(stdout):
@@ -459,8 +495,11 @@ def fuse_voltage(ohms):
     return 0.05 * (ohms / 550.0) ** 0.3
 
 
-def mc_record(vdd, levels, trip_ohm, stop_ns=86.0):
-    """mc_tran.txt and mc_sweep.txt; under 0.85 V the deck stops after two reads and sweeps nothing."""
+def mc_record(vdd, levels, trip_ohm, stop_ns=86.0, reads=None, skew_ns=0.0):
+    """mc_frame.txt, mc_tran.txt and mc_sweep.txt; under 0.85 V, or with reads=2, the deck stops
+    after two reads and sweeps nothing."""
+    reads = reads or (2 if vdd < 0.85 else 3)
+    frame = f"reads {reads} skew {skew_ns * 1e-9:g}\n"
     t = timebase(stop_ns)
     tran = {"time": t * NS}
     for row in range(3):
@@ -469,8 +508,8 @@ def mc_record(vdd, levels, trip_ohm, stop_ns=86.0):
     tran["v(dout)"] = steps(t, levels, MC_FIRST_NS, [MC_SENSE_NS] * 3, vdd)
     tran["v(vg)"] = np.full_like(t, 0.5)
     tran["v(xcore.x)"] = 0.5 + pwl(t, MC_X)
-    if vdd < 0.85:
-        return {"mc_tran.txt": tran}
+    if reads == 2:
+        return {"mc_frame.txt": frame, "mc_tran.txt": tran}
 
     ohms = 400.0 + 2.0 * np.arange(201)
     vg = 0.5 + 2e-5 * (ohms - 600.0)
@@ -482,7 +521,7 @@ def mc_record(vdd, levels, trip_ohm, stop_ns=86.0):
         "v(bf)": fuse_line,
         "v(xcolumn.f5)": fuse_line - fuse_voltage(ohms),
     }
-    return {"mc_tran.txt": tran, "mc_sweep.txt": sweep}
+    return {"mc_frame.txt": frame, "mc_tran.txt": tran, "mc_sweep.txt": sweep}
 
 
 def expected_offset(trip_ohm):
@@ -549,6 +588,45 @@ def test_mc_at_low_supply_reads_two_rows(tmp_path, levels, misreads):
     assert found["margin_300_mv"] == pytest.approx(1e3 * MC_MARGIN_300, abs=1e-6)
 
 
+@pytest.mark.parametrize("vdd", [0.9, 1.2])
+def test_mc_with_two_reads_reads_two_rows_at_any_supply(tmp_path, vdd):
+    write_record(tmp_path, mc_record(vdd, (1, 1, 0), 573.3, stop_ns=66.0, reads=2))
+    found = figures(run_post("mc_post", tmp_path, vdd))
+    assert list(found) == ["misreads", "margin_300_mv"]
+    assert found["misreads"] == 1
+    assert found["margin_300_mv"] == pytest.approx(1e3 * MC_MARGIN_300, abs=1e-6)
+
+
+@pytest.mark.parametrize("skew_ns, margin_300, margin_800", [(-1.0, 29.0, 17.4), (1.0, 49.0, 29.4)])
+def test_mc_margins_follow_the_strobe_skew_of_the_deck(tmp_path, skew_ns, margin_300, margin_800):
+    # a strobe 1 ns early is read at 52.9 and 72.9 ns, one 1 ns late at 54.9 and 74.9 ns
+    write_record(tmp_path, mc_record(1.2, (1, 0, 1), 573.3, skew_ns=skew_ns))
+    found = figures(run_post("mc_post", tmp_path, 1.2))
+    assert found["margin_300_mv"] == pytest.approx(margin_300, abs=1e-6)
+    assert found["margin_800_mv"] == pytest.approx(margin_800, abs=1e-6)
+
+
+def test_mc_adds_the_skew_to_a_high_time_set_by_the_run(tmp_path):
+    write_record(tmp_path, mc_record(1.2, (1, 0, 1), 573.3, skew_ns=-1.0))
+    found = figures(run_post("mc_post", tmp_path, 1.2, extra={"SIGNOFF_HIGH": "10n"}))
+    assert found["margin_300_mv"] == pytest.approx(1e3 * MC_MARGIN_300, abs=1e-6)
+
+
+@pytest.mark.parametrize("text", ["", "reads 4 skew 0", "reads 3 skew late", "reads 3"])
+def test_mc_refuses_a_garbled_frame(tmp_path, text):
+    record = good_mc()
+    record["mc_frame.txt"] = text
+    write_record(tmp_path, record)
+    assert_fails(run_post("mc_post", tmp_path, 1.2), "not the reads and the skew")
+
+
+def test_mc_needs_the_frame(tmp_path):
+    record = good_mc()
+    del record["mc_frame.txt"]
+    write_record(tmp_path, record)
+    assert_fails(run_post("mc_post", tmp_path, 1.2), "mc_frame.txt")
+
+
 def test_mc_at_low_supply_needs_the_second_read(tmp_path):
     write_record(tmp_path, mc_record(0.8, (1, 0, 1), 573.3, stop_ns=60.0))
     assert_fails(run_post("mc_post", tmp_path, 0.8), "outside the record")
@@ -558,7 +636,7 @@ def test_mc_post_reads_the_deck_lead_and_stops():
     # the post's sampling times follow the deck's lead and high time, and lie inside the record at both supplies
     from benches import mc_post
     deck = (ROOT / "benches" / "mc.sp").read_text()
-    lead = re.search(r"^\.param lead=(\d+(?:\.\d+)?)n high=(\d+(?:\.\d+)?)n$", deck, re.M)
+    lead = re.search(r"^\.param lead=(\d+(?:\.\d+)?)n high=(\d+(?:\.\d+)?)n ibias=10u reads=3$", deck, re.M)
     stops = re.findall(r"^\s*tran 1n (\d+)n ", deck, re.M)
     assert lead and float(lead.group(1)) * NS == pytest.approx(mc_post.LEAD)
     assert float(lead.group(2)) * NS == pytest.approx(mc_post.HIGH)
@@ -673,8 +751,41 @@ def walk_lines(stdout):
     return rows, done, words
 
 
-def run_walk(tmp_path, post, name, vdd, columns):
-    write_record(tmp_path, {name: columns})
+# The gates bench's pins: rows launched on the clock edges from 50 ns (walk 1) and 490 ns
+# (walk 2), each strobed after the falling edge of its cycle.
+GATES_ROW_NS = [2.0 + 0.01 * row for row in range(16)]
+GATES_STROBE_NS = [2.3 - 0.02 * (row % 2) for row in range(16)]
+
+
+def gates_timing(vdd, row_ns=GATES_ROW_NS, strobe_ns=GATES_STROBE_NS, stop_ns=WALK_STOP_NS):
+    """The pins' record on the corners of its edges alone, which keeps the file small."""
+    rises = np.arange(10.0, stop_ns, PERIOD_NS)
+    clock = [(rise, rise + PERIOD_NS / 2) for rise in rises]
+    rows = {row: [] for row in range(16)}
+    strobes = []
+    for row in range(16):
+        for first in (50.0, 490.0):
+            launch = first + row * PERIOD_NS
+            rows[row].append((launch + row_ns[row], launch + PERIOD_NS + row_ns[row]))
+            strobes.append((launch + PERIOD_NS / 2 + strobe_ns[row], launch + PERIOD_NS + 2.0))
+    pulses = clock + strobes + [span for spans in rows.values() for span in spans]
+    corners = {0.0, stop_ns} | {at + side * EDGE_NS / 2 for span in pulses for at in span for side in (-1, 1)}
+    t = np.array(sorted(corners))
+
+    def wave(spans):
+        return sum((pulse(t, start, stop, vdd) for start, stop in spans), np.zeros_like(t))
+
+    columns = {"time": t * NS, "v(clk)": wave(clock), "v(xip.sae)": wave(strobes)}
+    for row, spans in rows.items():
+        columns[f"v(xip.wl{row})"] = wave(spans)
+    return columns
+
+
+def run_walk(tmp_path, post, name, vdd, columns, timing=None):
+    record = {name: columns}
+    if post == "gates_post":
+        record["gates_timing.txt"] = timing or gates_timing(vdd)
+    write_record(tmp_path, record)
     return run_post(post, tmp_path, vdd)
 
 
@@ -683,7 +794,7 @@ def test_walk_clean(tmp_path, post, name):
     result = run_walk(tmp_path, post, name, 0.9, walk_columns(0.9, walk_levels()))
     expected = {"misreads": 0}
     if post == "gates_post":
-        expected.update(done_failures=0, done_ns=pytest.approx(385.0, abs=1e-3))
+        expected.update(done_failures=0, done_ns=pytest.approx(385.0, abs=1e-3), **GATES_DELAYS)
     assert figures(result) == expected
     rows, done, words = walk_lines(result.stdout)
     assert len(rows) == 32 and all(verdict == "pass" for _, _, verdict in rows.values())
@@ -747,7 +858,7 @@ def test_walk_counts_q_high_early_in_the_walk(tmp_path):
 def test_walk_done_is_the_later_walk(tmp_path, done_ns, latest):
     columns = walk_columns(1.2, walk_levels(done_ns), done_ns)
     found = figures(run_walk(tmp_path, "gates_post", "gates.txt", 1.2, columns))
-    assert found == {"misreads": 0, "done_failures": 0, "done_ns": pytest.approx(latest, abs=1e-3)}
+    assert found == {"misreads": 0, "done_failures": 0, "done_ns": pytest.approx(latest, abs=1e-3), **GATES_DELAYS}
 
 
 def test_walk_names_each_failed_row(tmp_path):
@@ -780,7 +891,7 @@ def test_walk_without_the_second_done(tmp_path, post, name):
     columns = walk_columns(0.9, walk_levels())
     columns["v(done)"][columns["time"] > 445 * NS] = 0.0
     result = run_walk(tmp_path, post, name, 0.9, columns)
-    expected = {"misreads": 16} if post == "read_post" else {"misreads": 16, "done_failures": 1}
+    expected = {"misreads": 16} if post == "read_post" else {"misreads": 16, "done_failures": 1, **GATES_DELAYS}
     assert figures(result) == expected
     rows, done, words = walk_lines(result.stdout)
     assert done == {1: "rose at 405.0 ns, pass", 2: "fail: not high at the end, does not rise exactly once"}
@@ -792,7 +903,7 @@ def test_walk_done_kept_through_reset(tmp_path):
     columns = walk_columns(1.2, walk_levels())
     columns["v(done)"] = edge(columns["time"] / NS, WALK_DONE_NS[0], 0.0, 1.2)
     result = run_walk(tmp_path, "gates_post", "gates.txt", 1.2, columns)
-    assert figures(result) == {"misreads": 16, "done_failures": 1}
+    assert figures(result) == {"misreads": 16, "done_failures": 1, **GATES_DELAYS}
     assert walk_lines(result.stdout)[1][2] == "fail: not low at the start, does not rise exactly once"
 
 
@@ -800,7 +911,7 @@ def test_walk_done_glitch(tmp_path):
     columns = walk_columns(1.2, walk_levels())
     columns["v(done)"] -= pulse(columns["time"] / NS, 420.0, 425.0, 1.2)
     result = run_walk(tmp_path, "gates_post", "gates.txt", 1.2, columns)
-    assert figures(result) == {"misreads": 16, "done_failures": 1}
+    assert figures(result) == {"misreads": 16, "done_failures": 1, **GATES_DELAYS}
     assert walk_lines(result.stdout)[1][1] == "fail: does not rise exactly once"
 
 
@@ -846,6 +957,43 @@ def test_walk_needs_its_file(tmp_path, post, name):
 def test_walk_needs_vdd(tmp_path, post, name):
     write_record(tmp_path, {name: walk_columns(1.2, walk_levels())})
     assert_fails(run_post(post, tmp_path, None), "SIGNOFF_VDD")
+
+
+# the slowest row, the fastest strobe, and row 15's strobe 0.15 ns late against its row
+GATES_DELAYS = {"row_delay_ns": pytest.approx(2.15, abs=1e-3), "strobe_delay_ns": pytest.approx(2.28, abs=1e-3),
+                "strobe_skew_ns": pytest.approx(0.13, abs=1e-3)}
+
+
+@pytest.mark.parametrize("row_ns, strobe_ns, skew_ns", [
+    ([2.0] * 16, [2.0] * 15 + [1.5], -0.5),
+    ([2.0] * 15 + [2.7], [2.3] * 16, -0.4),
+    ([1.6] * 16, [2.2] * 16, 0.6),
+])
+def test_gates_delays_take_the_earliest_strobe(tmp_path, row_ns, strobe_ns, skew_ns):
+    columns = walk_columns(0.9, walk_levels())
+    found = figures(run_walk(tmp_path, "gates_post", "gates.txt", 0.9, columns, gates_timing(0.9, row_ns, strobe_ns)))
+    assert found["row_delay_ns"] == pytest.approx(max(row_ns), abs=1e-3)
+    assert found["strobe_delay_ns"] == pytest.approx(min(strobe_ns), abs=1e-3)
+    assert found["strobe_skew_ns"] == pytest.approx(skew_ns, abs=1e-3)
+
+
+@pytest.mark.parametrize("column", ["v(clk)", "v(xip.sae)", "v(xip.wl15)"])
+def test_gates_delays_need_every_pin(tmp_path, column):
+    timing = gates_timing(0.9)
+    del timing[column]
+    assert_fails(run_walk(tmp_path, "gates_post", "gates.txt", 0.9, walk_columns(0.9, walk_levels()), timing), column)
+
+
+def test_gates_delays_need_their_file(tmp_path):
+    write_record(tmp_path, {"gates.txt": walk_columns(0.9, walk_levels())})
+    assert_fails(run_post("gates_post", tmp_path, 0.9), "gates_timing.txt")
+
+
+def test_gates_delays_need_a_strobe_for_each_row(tmp_path):
+    timing = gates_timing(0.9)
+    timing["v(xip.sae)"][timing["time"] > 800 * NS] = 0.0
+    result = run_walk(tmp_path, "gates_post", "gates.txt", 0.9, walk_columns(0.9, walk_levels()), timing)
+    assert_fails(result, "no strobe after row 15")
 
 
 # SUPPLY BENCH
@@ -931,7 +1079,8 @@ def test_supply_needs_its_file(tmp_path):
         ("access_post", lambda: good_access(), "t_access_ns", LAUNCH_NS + 12.0),
         ("mc_post", lambda: good_mc(), "trip_ohm", 573.3),
         ("read_post", lambda: {"read.txt": walk_columns(1.2, walk_levels())}, "misreads", 0),
-        ("gates_post", lambda: {"gates.txt": walk_columns(1.2, walk_levels())}, "done_ns", 385.0),
+        ("gates_post", lambda: {"gates.txt": walk_columns(1.2, walk_levels()), "gates_timing.txt": gates_timing(1.2)},
+         "done_ns", 385.0),
         ("supply_post", lambda: supply_record(1.2, (120.0, 95.0, 140.0, 105.0)), "idd_ua", 125.0),
     ],
 )

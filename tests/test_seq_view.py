@@ -165,6 +165,34 @@ def test_wrapper_refuses_an_inout():
         seq_view.wrapper({"ports": {"pad": {"direction": "inout", "bits": [2]}}}, "seq")
 
 
+def test_rtl_port_order_reads_the_header_with_parameters_and_comments(tmp_path):
+    rtl = tmp_path / "seq.sv"
+    rtl.write_text("// a sequencer\nmodule seq #(\n    parameter int ROWS = 16,   // rows (of the walk)\n) (\n"
+                   "    input  logic        clk,\n    input  logic [3:0]  addr,  // row address\n"
+                   "    output logic [15:0] q,\n    output logic        done\n);\n"
+                   "    logic [3:0] inner;\nendmodule\n")
+    assert seq_view.rtl_port_order(rtl, "seq") == ["clk", "addr", "q", "done"]
+    with pytest.raises(seq_view.ViewError, match="no header of module other"):
+        seq_view.rtl_port_order(rtl, "other")
+
+
+def test_rtl_port_order_reads_both_sequencers():
+    assert seq_view.rtl_port_order(ROOT / "rtl" / "otter_fuse_seq.sv", "otter_fuse_seq") == [
+        "clk", "rst_n", "prog", "addr", "dout", "ren", "sae", "vsel", "pulse", "wl", "q", "done"]
+    order = seq_view.rtl_port_order(ROOT / "rtl" / "otter_fuse_array_seq.sv", "otter_fuse_array_seq")
+    assert order[:2] == ["clk", "rst_n"] and order[-1] == "done" and "park" in order
+
+
+def test_wrapper_takes_the_rtl_order_over_the_netlist_order():
+    # the flow writes its netlist's ports sorted by name
+    sorted_ports = {"addr": {"direction": "input", "bits": [3, 4]}, "clk": {"direction": "input", "bits": [2]},
+                    "done": {"direction": "output", "bits": [8]}, "ren": {"direction": "output", "bits": [5]}}
+    logic = seq_view.in_rtl_order({"ports": sorted_ports}, ["clk", "addr", "ren", "done"], "seq")
+    assert "module seq (VDD, VSS, clk, addr0, addr1, ren, done);" in seq_view.wrapper(logic, "seq")
+    with pytest.raises(seq_view.ViewError, match=r"differ from its RTL header: \['done', 'q'\]"):
+        seq_view.in_rtl_order({"ports": sorted_ports}, ["clk", "addr", "ren", "q"], "seq")
+
+
 # WINDOW VIEW
 # On the register above, the clock moves in the window, row 0's gate opens, and bit 3 of row 0
 # reads 1; every other net keeps its level from time 0.
@@ -248,14 +276,39 @@ def deck_stimulus(path):
     return float(clock.group(1)), float(clock.group(2)), float(reset.group(1)), float(stop.group(1)), statics
 
 
-def test_window_follows_the_lean_supply_bench():
-    first_edge, period, release, stop, statics = deck_stimulus(ROOT / "benches" / "array_supply_lean.sp")
+@pytest.mark.parametrize("top, deck", [("otter_fuse_array_seq", "array_supply_lean.sp"), ("otter_fuse_seq", "supply.sp")])
+def test_window_follows_the_lean_supply_bench(top, deck):
+    first_edge, period, release, stop, statics = deck_stimulus(ROOT / "benches" / deck)
+    window = seq_view.window_of(top)
     # the gate-level edges sit at the middle of the deck's 100 ps ramps
-    assert seq_view.FIRST_EDGE_PS == round(first_edge * 1000) + 50
+    assert window.first_edge_ps == round(first_edge * 1000) + 50
     assert seq_view.PERIOD_PS == round(period * 1000)
-    assert seq_view.RELEASE_PS == round(release * 1000) + 50
-    assert seq_view.STOP_PS == round(stop * 1000)
+    assert window.release_ps == round(release * 1000) + 50
+    assert window.stop_ps == round(stop * 1000)
     assert sorted(statics) == ["addr", "prog"]
+
+
+def test_window_of_an_unknown_top():
+    with pytest.raises(seq_view.ViewError, match="no supply window is set for seq"):
+        seq_view.window_of("seq")
+
+
+def test_sixteen_fuse_window_is_the_posts_four_reads():
+    # the post reads from wl0's rise to wl4's, and every fuse of the deck is 300 ohm
+    window = seq_view.window_of("otter_fuse_seq")
+    assert window.select == "wl0" and window.cycles == 4
+    post = (ROOT / "benches" / "supply_post.py").read_text()
+    assert 'wave["v(xip.wl0)"]' in post and 'wave["v(xip.wl4)"]' in post
+    fuses = re.findall(r"rfuse\d+=(\S+)", (ROOT / "benches" / "supply.sp").read_text())
+    assert len(fuses) == 16 and set(fuses) == {"300"}
+
+
+def test_sixteen_fuse_supply_bench_is_the_whole_one_on_the_window_view():
+    whole = (ROOT / "benches" / "supply_whole.sp").read_text().splitlines()
+    lean = (ROOT / "benches" / "supply.sp").read_text().splitlines()
+    changed = [(a, b) for a, b in zip(whole, lean) if a != b]
+    assert len(whole) == len(lean)
+    assert changed == [(".include build/synth/otter_fuse_seq.spice", ".include build/synth/otter_fuse_seq_supply.spice")]
     # dout's buffer is held low, as every fuse of the bench reads 0
     fuses = re.findall(r"rfuse_\d+_\d+=(\S+)", (ROOT / "benches" / "array_supply_lean.sp").read_text())
     assert len(fuses) == 256 and set(fuses) == {"300"}
@@ -281,4 +334,15 @@ def test_built_supply_view_keeps_the_ports_on_fewer_cells():
     assert subckt_ports(window, "otter_fuse_array_seq") == subckt_ports(rows, "otter_fuse_array_seq")
     kept = instances(window.read_text())
     assert 0 < len(kept) < len(instances(rows.read_text())) / 2
+    assert any(words[-2] == "sg13g2_dfrbpq_1" and words[-1] != "m=1" for words in kept.values())
+
+
+def test_built_sixteen_fuse_supply_view_keeps_the_ports_on_fewer_cells():
+    whole = ROOT / "build" / "synth" / "otter_fuse_seq.spice"
+    window = ROOT / "build" / "synth" / "otter_fuse_seq_supply.spice"
+    assert subckt_ports(window, "otter_fuse_seq") == subckt_ports(ROOT / "cells" / "otter_fuse.spice", "otter_fuse_seq")
+    kept = instances(window.read_text())
+    whole_count = sum(1 for line in whole.read_text().splitlines() if line.startswith("X") and "sg13g2_" in line)
+    assert 0 < len(kept) < whole_count / 2
+    # the row register clocks wl5 to wl15 without moving them, so they are one copy
     assert any(words[-2] == "sg13g2_dfrbpq_1" and words[-1] != "m=1" for words in kept.values())

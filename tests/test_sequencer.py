@@ -302,9 +302,10 @@ def test_view_of_synthesised_netlist(synthesised, tmp_path):
                                                    "otter_fuse_seq_logic": 1}
     logic = cells_of(subckts["otter_fuse_seq_logic"])
     assert 100 <= sum(logic.values()) <= 300
-    assert {"sg13g2_tiehi", "sg13g2_lgcp_1"} <= set(logic)
-    # synchroniser 2, request 5, step 9, vsel, pulse, launch, ren, sense, done, wl 16, shadow 16
-    assert logic["sg13g2_dfrbpq_1"] == 54
+    assert {"sg13g2_tiehi", "sg13g2_xor2_1"} <= set(logic) and "sg13g2_lgcp_1" not in logic
+    # synchroniser 2, request 5, step 9, vsel, pulse, launch, ren, sense, done, wl 16, shadow 16,
+    # strobe phases 2
+    assert logic["sg13g2_dfrbpq_1"] == 56
 
 
 PORT_ORDER = (["vdd", "vss", "clk", "rst_n", "prog", "addr0", "addr1", "addr2", "addr3", "dout",

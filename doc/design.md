@@ -41,6 +41,16 @@ read as it is. The reads are right over mismatch at 45% duty, but the 300 ohm re
 at -40 C is under its design target (signoff/pending, and doc/failures.rst, Settled read, for
 what was tried).
 
+Each strobe is launched by flops, as the rows are, so the time from a row's edge to its strobe
+is the clock's high time plus a skew that tracks the corner. The falling-edge flop of the strobe
+block toggles in every cycle that sense enables, a rising-edge flop follows it, and sae is their
+XOR. On the kit's transistor cells of the routed sequencer at slow, 0.9 V, -40 C the rows come
+2.05 ns after their clock edge and the strobe 0.09 to 0.28 ns later after its row than the high
+time (make gates, doc/gates.rst). A strobe gated straight from the falling edge came 0.22 ns
+early there, and the 300 ohm read after an open fuse misread at 8 uA with vprog grounded
+(doc/failures.rst, Strobe early against its row at slow). The mc bench moves its strobes by the
+measured skew in the runs of reads_after_open.
+
 ## Programming
 
 The column is 1T1R. Every fuse hangs from the fuse line bf to its own node f_k, and one hv bit
@@ -168,7 +178,8 @@ cells.
 | signoff/bit_column.toml, column_switch.toml, column_select.toml; signoff/header_output.toml, column_program.toml | each drawn cell signed off alone on its locked row, the last two in make program-cells rather than CI; benches/bit_column.sp, switch.sp, select.sp, header.sp and column_program.sp are their benches |
 | rtl/otter_fuse_seq.sv | the 16-fuse sequencer: read walk and shadow register |
 | rtl/otter_fuse_array_seq.sv | the array's sequencer: row-by-row walk, row-gated shadow register of 256 bits; otter_fuse_array_seq_cosim.sv is its top for co-simulation |
-| rtl/otter_fuse_program.sv, rtl/otter_fuse_strobe.sv, rtl/otter_fuse_clock_gate.sv | what both sequencers share: reset synchroniser, program request and sequence, strobe gate, clock gate |
+| rtl/otter_fuse_program.sv, rtl/otter_fuse_strobe.sv | what both sequencers share: reset synchroniser, program request and sequence, and the strobe, launched by a falling-edge and a rising-edge flop |
+| rtl/otter_fuse_clock_gate.sv | the clock gate of the array's row registers |
 | benches/sequencer_cosim.spice | the sequencer in Icarus through d_cosim, behind the kit stdcells of its netlist on the nodes that it drives or reads inside the IP (the cells on the IP's own pins are left out); clk is a digital node |
 | benches/clock.spice, benches/clock_50mhz.txt | the co-simulated benches' 50 MHz clock as digital events (a d_source on the vectors that otter_fuse/clock.py writes), each edge a stop of the analog solver and handed to Icarus 1 ps after it; the posts read the edges from the same vectors |
 | benches/ | the decks and their posts; column.spice, column_read.spice, strobes.spice, wordlines.spice, access_reads.spice, program_ip.spice and walk.spice are the stimulus that several decks share. program_mc.sp runs the header with its reference, the sense core's clamp bias and column switch, and the fuse column with a bench fuse, over mismatch, and program_reset.sp asserts rst_n in the middle of the pulse. program_rows.spice is the IP with rows 3 to 15, which the program, reset and supply-order benches never raise, in one driver of m = 13. header_read.spice holds the header's read state, with its nine outputs in one device, for the access and mc benches and the model's block runs, and column_read.spice adds the wordline supply's read state for the mc bench and the block runs. The access and mc benches hold their idle rows as one fuse and one bit device of the summed width, and a bench that drives fewer than sixteen rows sets seq_rows, so that the sequencer's view leaves out the wordline buffers that nothing loads |
@@ -234,8 +245,8 @@ The walk is row by row. Cycle 0 is the first rising edge after the release of rs
 
 The shadow register's clock is gated by row with sixteen sg13g2_lgcp_1, each open only in its
 row's column cycles, so the fifteen idle rows' bits see no clock edge. The array's sequencer
-(1365 cells in Yosys) shares the reset synchroniser, the program request and sequence, the
-strobe gate and the clock gate with the 16-fuse sequencer. Its self-checking Icarus bench runs
+(1365 cells in Yosys) shares the reset synchroniser, the program request and sequence and the
+strobe with the 16-fuse sequencer. Its self-checking Icarus bench runs
 around the array's real-number model (make array-logic-bench), and shares its program-sequence
 checks with the 16-fuse bench (rtl/tb_program_checks.svh).
 
