@@ -145,7 +145,8 @@ walk reads one row a cycle:
    * - sae high in the second half of each row's cycle
      - 3 + k, falling edge
      - 10 ns after wl[k]
-   * - dout valid after the clock edge that launches wl[k] (access time)
+   * - dout valid after wl[k] rises (access time); the sequencer's clock-to-row delay is not
+       included
      - 3 + k
      - see Electrical characteristics
    * - done rises and q holds the word
@@ -229,8 +230,12 @@ taken from block runs of the same cells at the same corner.
 
 Notes on the figures:
 
-- The access time is half a clock period from the clock edge to the strobe plus the decision
-  of the StrongARM and SR latch, so it follows the clock.
+- The access time runs from wl[k]'s edge, as the access bench drives it from the sequencer's
+  RTL with no clock-to-output delay: half a clock period from the row's edge to the strobe plus
+  the decision of the StrongARM and SR latch, so it follows the clock. The sequencer's own delay
+  from the clock edge to wl[k], 2.05 ns on the kit's transistor cells at slow, 0.9 V, -40 C
+  (make gates, doc/gates.rst), is not in it, and neither is the strobe's skew against its row,
+  0.09 to 0.28 ns there.
 - The trip sits near 600 ohm at slow rather than 550 ohm, because the reference rppd is at its
   wcs corner while the bench fuses are ideal resistors.
 - The junction current is the well current of every gate-and-well-tied PMOS, averaged over

@@ -168,7 +168,7 @@ def number(value, digits=3):
 # characteristic, bench, figure, unit, limit, which runs: "nominal" takes each corner's own
 # point, "all" every run, "max" and "min" one side only
 ROWS = [
-    ("Access time, wordline edge to dout", "access", "t_access_ns", "ns", "at most 20 at slow", "nominal"),
+    ("Access time, wordline edge to dout, no clock-to-row delay", "access", "t_access_ns", "ns", "at most 20 at slow", "nominal"),
     ("Access time on the model", "model", "t_access_model_ns", "ns", "", "nominal"),
     ("Model against transistors, access time", "model", "access_error_pct", "%", "at most 15", "nominal"),
     ("Model against transistors, decision time", "model", "decision_error_pct", "%", "at most 15 (own row)", "nominal"),

@@ -90,8 +90,11 @@ the landings of the bit column's drawn resistance. The 16-fuse IP reads the draw
 keeps the schematic column with its estimated loads (cells/schematic/fuse_column.spice) and the
 schematic header output. Their drawings put about 2 pF more on bf than those estimates (the bit
 devices' drains, 69 fF each after the strips were tapered, and the header output's drain bus,
-0.86 pF), and the 16-fuse read history then came to 30.5 mV against its 20 mV limit (Open
-items).
+0.86 pF), and the 16-fuse read history then came to 30.5 mV against its 20 mV limit. With the
+drawn cells the 300 ohm read after an open fuse misreads at slow, 0.9 V, -40 C, 45% duty, on
+nominal devices at ibias 8 uA or with vprog grounded, and in mismatch samples at 10 uA, in runs
+made with the strobe gated from the clock that were not repeated with the strobe launched by
+flops (Open items).
 
 The datasheet (make datasheet, about 190 CPU minutes) was not rerun on the drawn cells, so its
 array figures are still those of the schematic cells; the array's CI figures below are the
@@ -157,7 +160,7 @@ The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says o
 |---|---|---|---|
 | pattern read, typical (read_typical) | 0 misreads | 0 | tt |
 | pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | every corner |
-| access time (access_time) | at most 20 ns | 13.55 ns | slow, 0.9 V, -40 C |
+| access time, wl[k]'s edge to valid dout (access_time); the sequencer's clock-to-row delay, 2.05 ns at slow on its transistor cells (make gates), is not included | at most 20 ns | 13.55 ns | slow, 0.9 V, -40 C |
 | misreads over mismatch, strobe 9 ns after each row edge (mismatch_reads) | 0 | 0 in 400 samples | slow, -40 C and 105 C |
 | misreads of 300 ohm after an open fuse over mismatch, ibias 8 uA, vprog grounded, the strobe at the sequencer's own skew (own row reads_after_open) | 0 | 0 in 200 samples; VG - X just before the strobe -22.9 mV in the mean, 9.0 mV sigma, -48.9 mV at the worst sample; on nominal devices +34.1 mV at 105 C | slow, -40 C |
 | offset sigma, share of Iref (offset_sigma) | at most 6% | 2.92% (-40 C), 2.33% (105 C); 3.20 to 3.52% and 2.50 to 2.76% on three unused seeds (make mc-seeds) | slow |
@@ -184,7 +187,7 @@ The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says o
 | sequencer through the stock flow: route violations, DRC of its GDS (flow_violations, flow_drc) | 0 | 0, 0 | |
 | setup and hold slack with 5% derate, the ports' loads from the cells (flow_setup_slow, _hold_slow, _setup_fast, _hold_fast) | at least 0 ns | 2.256 ns, 0.394 ns; 3.135 ns, 0.136 ns | slow; fast |
 | reads with vprog grounded and at 3.6 V (own row access_misreads_vprog), at 3.0 V (access_misreads_slow) | 0 | 0 | slow |
-| access time with vprog grounded and at 3.6 V (own row access_time_vprog) | at most 20 ns | 13.55 ns | slow |
+| access time from wl[k]'s edge with vprog grounded and at 3.6 V (own row access_time_vprog) | at most 20 ns | 13.55 ns | slow |
 | row gap, vprog at the corner's value (own row row_gap) | at least 0 ns | 0.52 ns | fast, -40 C, 12 uA |
 | row gap, vprog grounded (own row row_gap_grounded) | at least 0 ns | 0.59 ns | fast |
 | row gap, vprog 3.6 V (own row row_gap_vprog_high) | at least 0 ns | 3.47 ns | slow |
@@ -407,8 +410,8 @@ signoff/pending, which CI prints, holds these rows:
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 0.4 mV and 5.8 mV with the strobe 9 ns after each select edge, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
 | ci_cpu_budget | CI's CPU time was 1.128 and 1.102 times that of b596600 in two pairs of this work's runs beside it (Run time), and 1.065, 1.012 and 1.131 times in three pairs of the work before (doc/run_time.md), against the project's 1.1. This work's row reads_after_open is paid for, all but about 20 s of its 260 s, by the supply bench's window view, the short mc runs without row 2's driver and the posts' cases in the pytest process; the array's drawn cells, whose benches take 5 to 18% more CPU time a run, are paid for by no named saving yet |
 | program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and output and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan; the 16-fuse IP reads its column as a schematic too |
-| bit_column_cell | the array reads the drawn bit column, the 16-fuse IP does not: on the drawn column, header output and switch its read history came to 37.8 mV at slow, -40 C, 8 uA against 20 mV, because every drain hangs on bf through its fuse. Tapering the strips took each drain from 118 to 69 fF and the history to 30.5 mV; bleeds of about 0.7 kohm met the history at 18.9 mV but took margin_800 at 105 C to 23.4 mV over 20 samples (doc/failures.rst, Drawn column in the 16-fuse read). The 16-fuse IP keeps the schematic column with its estimated loads |
-| header_output_cell, column_program_cell | both pass their own configurations in make program-cells, which CI does not run for want of CPU time. The array reads the drawn column program cell with the header output inside it; the 16-fuse IP keeps the schematic header, whose drawn drain bus adds 0.86 pF on bf and 3.9 mV of read history |
+| bit_column_cell | the array reads the drawn bit column, the 16-fuse IP does not: on the drawn column, header output and switch its read history came to 37.8 mV at slow, -40 C, 8 uA against 20 mV, because every drain hangs on bf through its fuse. Tapering the strips took each drain from 118 to 69 fF and the history to 30.5 mV; bleeds of about 0.7 kohm met the history at 18.9 mV but took margin_800 at 105 C to 23.4 mV over 20 samples (doc/failures.rst, Drawn column in the 16-fuse read). With the drawn cells the 300 ohm read after an open fuse misreads at slow, 0.9 V, -40 C, 45% duty, on nominal devices at ibias 8 uA or with vprog grounded, and in mismatch samples at 10 uA (runs with the strobe gated from the clock, not repeated with the strobe launched by flops). The 16-fuse IP keeps the schematic column with its estimated loads |
+| header_output_cell, column_program_cell | both pass their own configurations in make program-cells, which CI does not run for want of CPU time. The array reads the drawn column program cell with the header output inside it; the 16-fuse IP keeps the schematic header, whose drawn drain bus adds 0.86 pF on bf and 3.9 mV of read history (18.5 mV on the schematic column); with the drawn cells the 300 ohm read after an open fuse misreads at slow, 0.9 V, -40 C, 45% duty, on nominal devices at ibias 8 uA or with vprog grounded, and in mismatch samples at 10 uA (runs with the strobe gated from the clock, not repeated with the strobe launched by flops) |
 | otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -27.9 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV, and a fourth, the equalizer on the kit's devices, cannot conduct at X's mid-rail level (doc/failures.rst, Settled read). A core with the clamp pair at four times its area reads every margin with the strobe 12 ns after the edge, a clock of 60 to 66% duty at 50 MHz, which is not built |
 | settled_read_duties | the access and array_access benches still clock every run at 50% duty; their access rows at 55% and their history and misread rows at 45% need the runs of a second duty, which no measured saving pays for yet |
 
