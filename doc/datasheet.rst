@@ -154,9 +154,9 @@ walk reads one row a cycle:
      - 380 ns
 
 The strobe follows the falling edge of clk, so at 45% duty it comes 9 ns after the row's edge.
-Both come from flops, so the strobe keeps that time after its row at every corner, and on the
-kit's transistor cells of the routed sequencer at slow, 0.9 V, -40 C it comes 0.09 ns later
-than that at the least (make gates, doc/gates.rst). There the read is strobed while the sense
+Both come from flops, so the strobe's delay tracks the row's, and on the kit's transistor cells
+of the routed sequencer at slow, 0.9 V, -40 C it comes 0.09 ns later than that at the least
+(make gates, doc/gates.rst); no other corner was timed. There the read is strobed while the sense
 node still recovers from the row change. Over 200 mismatch samples at slow, 0.9 V every bit
 reads right at -40 C and 105 C, but the 300 ohm read's margin at -40 C is -27.9 mV less three
 sigma, against the 30 mV that the design asks (schematic cells around the extracted core, CI's

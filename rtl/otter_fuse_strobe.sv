@@ -10,9 +10,9 @@ module otter_fuse_strobe (
 
     // PHASE FLOPS
     // The strobe rises when the falling-edge flop toggles and falls when the rising-edge flop
-    // follows it, so each edge carries a flop's clock-to-output delay, as the wordlines do. A
-    // strobe gated straight from the clock came 0.5 ns early against the rows at slow. Both
-    // flops reset at once, so a reset in the low phase drops sae without waiting for an edge.
+    // follows it, so each edge carries a flop's clock-to-output delay, as the wordlines do, and
+    // the strobe keeps the clock's high time after its row. Both flops reset at once, so a
+    // reset in the low phase drops sae without waiting for an edge.
     logic fall_phase;
     logic rise_phase;
 

@@ -146,12 +146,14 @@ Current density is held to the kit's DC figures (1 mA/um of Metal1, 2 mA/um of M
 
 Every figure is on the sense core as drawn and extracted, with its parallel fingers merged,
 and with every other cell as a schematic. This commit's figures come from the `.ci/run` of
-commit 693f14a on a fresh clone (`signoff run` on each configuration) at 10:19 on cores 4 to 7,
-unless a row names a make target. It ended with rc 0, SIGNOFF PASS on otter_fuse_array and
-sense_core and SIGNOFF OPEN on otter_fuse, whose only open item is the own row margin_300
-(signoff/pending). Every row that CI held before is met, none moved by more than 1% of its
-margin from the figures of the run of 49a2f84, and the figures beside them that the strobe's
-move to 45% duty changed are listed under Run time.
+commit 6982c81 on a fresh clone (`signoff run` on each configuration) at 11:41 on cores 0 to 3
+(Run time), unless a row names a make target. It ended with rc 0, SIGNOFF PASS on
+otter_fuse_array, sense_core and the cell configurations and SIGNOFF OPEN on otter_fuse, whose
+only open item is the own row margin_300 (signoff/pending). Every row that CI held before is
+met. The strobe launched by flops and the supply bench's window view moved the supply rows and
+the flow's slacks, and the row reads_after_open is new. The other figures of both IPs'
+configurations were read against those of the work before, row by row: read_history came to
+14.5 mV against 14.6 mV, about 2% of its margin, and none of the rest moved by more than 1%.
 The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says otherwise.
 
 ### otter_fuse
@@ -173,7 +175,7 @@ The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says o
 | junction current when hot (own row junction_slow_hot) | at most 2 uA | 0.150 uA | slow, 0.9 V, 105 C |
 | selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0865 V | slow, 105 C, 12 uA |
 | access bench misreads (own row access_misreads) | 0 | 0 | every corner, -40 C and 105 C, 8 and 12 uA |
-| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 14.6 mV (15.3 mV at the same condition held to steps of 10 ps) | slow, -40 C, 8 uA |
+| read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 14.5 mV (15.3 mV at the same condition held to steps of 10 ps, before this commit) | slow, -40 C, 8 uA |
 | 0.8 V misreads (stretch low_supply_reads) | 0 | 1 bit (the 300 ohm read) in each of the 200 samples at -40 C and in 140 of the 200 at 105 C, strobe 9 ns after the edge (missed; none at 105 C at 50% duty) | slow |
 | 800 ohm programmed limit (stretch programmed_800) | 0 | 0 in 400 samples, strobe 9 ns after the edge | slow |
 | core reads on a bench column (core_reads) | 0 misreads | 0 at each corner | every corner |
@@ -408,7 +410,7 @@ signoff/pending, which CI prints, holds these rows:
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: with the strobe 9 ns after the edge each of the 200 samples misreads the 300 ohm read at -40 C, and 140 of them at 105 C. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 0.4 mV and 5.8 mV with the strobe 9 ns after each select edge, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
-| ci_cpu_budget | CI's CPU time was 1.128 and 1.102 times that of b596600 in two pairs of this work's runs beside it (Run time), and 1.065, 1.012 and 1.131 times in three pairs of the work before (doc/run_time.md), against the project's 1.1. This work's row reads_after_open is paid for, all but about 20 s of its 260 s, by the supply bench's window view, the short mc runs without row 2's driver and the posts' cases in the pytest process; the array's drawn cells, whose benches take 5 to 18% more CPU time a run, are paid for by no named saving yet |
+| ci_cpu_budget | CI's CPU time was 1.128, 1.102 and 1.124 times that of b596600 in three pairs of this work's runs beside it (Run time), and 1.065, 1.012 and 1.131 times in three pairs of the work before (doc/run_time.md), against the project's 1.1. This work's row reads_after_open is paid for, all but about 20 s of its 260 s, by the supply bench's window view, the short mc runs without row 2's driver and the posts' cases in the pytest process; the array's drawn cells, whose benches take 5 to 18% more CPU time a run, are paid for by no named saving yet |
 | program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and output and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan; the 16-fuse IP reads its column as a schematic too |
 | bit_column_cell | the array reads the drawn bit column, the 16-fuse IP does not: on the drawn column, header output and switch its read history came to 37.8 mV at slow, -40 C, 8 uA against 20 mV, because every drain hangs on bf through its fuse. Tapering the strips took each drain from 118 to 69 fF and the history to 30.5 mV; bleeds of about 0.7 kohm met the history at 18.9 mV but took margin_800 at 105 C to 23.4 mV over 20 samples (doc/failures.rst, Drawn column in the 16-fuse read). With the drawn cells the 300 ohm read after an open fuse misreads at slow, 0.9 V, -40 C, 45% duty, on nominal devices at ibias 8 uA or with vprog grounded, and in mismatch samples at 10 uA (runs with the strobe gated from the clock, not repeated with the strobe launched by flops). The 16-fuse IP keeps the schematic column with its estimated loads |
 | header_output_cell, column_program_cell | both pass their own configurations in make program-cells, which CI does not run for want of CPU time. The array reads the drawn column program cell with the header output inside it; the 16-fuse IP keeps the schematic header, whose drawn drain bus adds 0.86 pF on bf and 3.9 mV of read history (18.5 mV on the schematic column); with the drawn cells the 300 ohm read after an open fuse misreads at slow, 0.9 V, -40 C, 45% duty, on nominal devices at ibias 8 uA or with vprog grounded, and in mismatch samples at 10 uA (runs with the strobe gated from the clock, not repeated with the strobe launched by flops) |
@@ -501,6 +503,8 @@ fault was caught (2 of 2 on the array, 1 of 1 on the core, the bit column and th
 | b596600 | 4-7 | 09:20 | 37 min 12 s | 132.5 min | |
 | 1ea852a, 7297ff2 with the savings below, and row 2's driver out of the 0.8 V runs too | 4-7 | 10:25 | 38 min 35 s | 123.3 min | 1.102 times (123.3 / 111.9) |
 | b596600 | 0-3 | 10:25 | 32 min 01 s | 111.9 min | |
+| 6982c81, the savings without row 2's driver out of the 0.8 V runs (this code) | 0-3 | 11:41 | 48 min 13 s | 154.9 min | 1.124 times (154.9 / 137.8) |
+| b596600 | 4-7 | 11:41 | 38 min 48 s | 137.8 min | |
 
 The machine was slower in these pairs than in those of the work before (b596600 took 65 to 90
 CPU minutes there and 112 to 133 here), and in each pair b596600 ended several minutes before

@@ -42,7 +42,7 @@ at -40 C is under its design target (signoff/pending, and doc/failures.rst, Sett
 what was tried).
 
 Each strobe is launched by flops, as the rows are, so the time from a row's edge to its strobe
-is the clock's high time plus a skew that tracks the corner. The falling-edge flop of the strobe
+is the clock's high time plus a skew of a few gate delays, which make gates measures at slow. The falling-edge flop of the strobe
 block toggles in every cycle that sense enables, a rising-edge flop follows it, and sae is their
 XOR. On the kit's transistor cells of the routed sequencer at slow, 0.9 V, -40 C the rows come
 2.05 ns after their clock edge and the strobe 0.09 to 0.28 ns later after its row than the high
