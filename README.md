@@ -410,7 +410,7 @@ signoff/pending, which CI prints, holds these rows:
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: with the strobe 9 ns after the edge each of the 200 samples misreads the 300 ohm read at -40 C, and 140 of them at 105 C. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 0.4 mV and 5.8 mV with the strobe 9 ns after each select edge, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
-| ci_cpu_budget | CI's CPU time was 1.128, 1.102 and 1.124 times that of b596600 in three pairs of this work's runs beside it (Run time), and 1.065, 1.012 and 1.131 times in three pairs of the work before (doc/run_time.md), against the project's 1.1. This work's row reads_after_open is paid for, all but about 20 s of its 260 s, by the supply bench's window view, the short mc runs without row 2's driver and the posts' cases in the pytest process; the array's drawn cells, whose benches take 5 to 18% more CPU time a run, are paid for by no named saving yet |
+| ci_cpu_budget | CI's CPU time was 1.128, 1.102, 1.124 and 1.143 times that of b596600 in four pairs of this work's runs beside it, and 1.011 times that of ae2e360, the commit before it (Run time), and 1.065, 1.012 and 1.131 times in three pairs of the work before (doc/run_time.md), against the project's 1.1. This work's row reads_after_open is paid for, all but about 20 s of its 260 s, by the supply bench's window view, the short mc runs without row 2's driver and the posts' cases in the pytest process; the array's drawn cells, whose benches take 5 to 18% more CPU time a run, are paid for by no named saving yet |
 | program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and output and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan; the 16-fuse IP reads its column as a schematic too |
 | bit_column_cell | the array reads the drawn bit column, the 16-fuse IP does not: on the drawn column, header output and switch its read history came to 37.8 mV at slow, -40 C, 8 uA against 20 mV, because every drain hangs on bf through its fuse. Tapering the strips took each drain from 118 to 69 fF and the history to 30.5 mV; bleeds of about 0.7 kohm met the history at 18.9 mV but took margin_800 at 105 C to 23.4 mV over 20 samples (doc/failures.rst, Drawn column in the 16-fuse read). With the drawn cells the 300 ohm read after an open fuse misreads at slow, 0.9 V, -40 C, 45% duty, on nominal devices at ibias 8 uA or with vprog grounded, and in mismatch samples at 10 uA (runs with the strobe gated from the clock, not repeated with the strobe launched by flops). The 16-fuse IP keeps the schematic column with its estimated loads |
 | header_output_cell, column_program_cell | both pass their own configurations in make program-cells, which CI does not run for want of CPU time. The array reads the drawn column program cell with the header output inside it; the 16-fuse IP keeps the schematic header, whose drawn drain bus adds 0.86 pF on bf and 3.9 mV of read history (18.5 mV on the schematic column); with the drawn cells the 300 ohm read after an open fuse misreads at slow, 0.9 V, -40 C, 45% duty, on nominal devices at ibias 8 uA or with vprog grounded, and in mismatch samples at 10 uA (runs with the strobe gated from the clock, not repeated with the strobe launched by flops) |
@@ -503,12 +503,18 @@ fault was caught (2 of 2 on the array, 1 of 1 on the core, the bit column and th
 | b596600 | 4-7 | 09:20 | 37 min 12 s | 132.5 min | |
 | 1ea852a, 7297ff2 with the savings below, and row 2's driver out of the 0.8 V runs too | 4-7 | 10:25 | 38 min 35 s | 123.3 min | 1.102 times (123.3 / 111.9) |
 | b596600 | 0-3 | 10:25 | 32 min 01 s | 111.9 min | |
-| 6982c81, the savings without row 2's driver out of the 0.8 V runs (this code) | 0-3 | 11:41 | 48 min 13 s | 154.9 min | 1.124 times (154.9 / 137.8) |
+| 6982c81, the savings without row 2's driver out of the 0.8 V runs, the code of this commit but for comments | 0-3 | 11:41 | 48 min 13 s | 154.9 min | 1.124 times (154.9 / 137.8) |
 | b596600 | 4-7 | 11:41 | 38 min 48 s | 137.8 min | |
+| 19cbcbc, 6982c81 with its documents and the strobe's comments, a fresh clone of main | 4-7 | 12:35 | 46 min 30 s | 150.7 min | 1.143 times (150.7 / 131.8) |
+| b596600 | 0-3 | 12:35 | 38 min 09 s | 131.8 min | |
+| 19cbcbc, a fresh clone of main | 0-3 | 13:26 | 47 min 16 s | 152.3 min | 1.011 times ae2e360 beside it (152.3 / 150.7) |
+| ae2e360, the commit before this work | 4-7 | 13:26 | 46 min 43 s | 150.7 min | |
 
 The machine was slower in these pairs than in those of the work before (b596600 took 65 to 90
-CPU minutes there and 112 to 133 here), and in each pair b596600 ended several minutes before
-this work, whose last minutes then ran on a quieter machine. reads_after_open adds 200 runs of
+CPU minutes there and 112 to 138 here), and in each pair b596600 ended several minutes before
+this work, whose last minutes then ran on a quieter machine. The last pair sets this work beside
+ae2e360, the commit before it, which runs the same configurations: 1.011 times, inside the
+noise of one pair, so the pairs over 1.1 against b596600 are those of the code before as well. reads_after_open adds 200 runs of
 the mc deck, about 260 s of CPU, and the savings below pay for all but about 20 s of it, bench
 by bench, each timed on this machine with paired runs, one core a run (the median of the
 pairs' ratios):
