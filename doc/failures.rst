@@ -852,6 +852,20 @@ Reference line across the bleeds' risers
    to bl, so the fault would have failed for the wrong reason. nrt now runs in a fixed band
    under the core's top edge, with a riser from the head.
 
+n+ ring too close to the mirror's vdd rail
+   The kit's rules keep Metal1 0.22 um from a line wider than 0.3 um over a parallel run of
+   more than 1 um (M1.e). The top side of the mirror well's n+ ring stood 0.19 um above the
+   0.5 um vdd rail over its 28 um. The kit's KLayout deck as signoff runs it, and its maximal
+   set run apart, passed the drawing; a check run outside the project found it. The ring's top
+   now stands 0.24 um above the rail.
+
+Replicas' top ends too far from a substrate tie
+   N+ diffusion outside NWell keeps every part within 20 um of a substrate tie (LU.b). The
+   20 um fingers of Mbr and Mir reached 20.8 um above the vss rail, their only tie, and the
+   kit's deck, which passes a diffusion that merely touches the 20 um reach, let them through;
+   the same outside check found them. A p+ tie on vss now rises from the rail in the gap
+   between the two, which puts every part of both within 17.5 um of it.
+
 Sequencer flow
 --------------
 

@@ -501,8 +501,10 @@ def mirror_well(drawing, sizes, x):
         start = pair["left"].strips[0] if net == "tail" else pair["left" if net == "dp" else "right"].strips[1]
         drawing.hwire(METAL3, start, pair["right"].x1 + 3.0, y)
 
-    # n+ ring on the nwell port, p+ ring on vss round the well
-    box = (row.x0 - 0.9, gate_y - 0.75, pair["right"].x1 + 1.4, vdd_rail[1] + 0.55)
+    # n+ ring on the nwell port, p+ ring on vss round the well; the ring's top side stands
+    # 0.24 um above the 0.5 um vdd rail, over the 0.22 um that Metal1 keeps beside a line wider
+    # than 0.3 um over a run of more than 1 um (M1.e)
+    box = (row.x0 - 0.9, gate_y - 0.75, pair["right"].x1 + 1.4, vdd_rail[1] + 0.6)
     ring(drawing, ntap, *box)
     well = (box[0] - 0.3, box[1] - 0.3, box[2] + 0.3, box[3] + 0.3)
     drawing.rect(NWELL, *well)
@@ -637,6 +639,11 @@ def replicas(drawing, sizes, right, buses, ren_line):
         devices[name] = device
         x = device.x0 - HV_GAP
     mbr, mir = (devices[name] for name in names)
+    # A substrate tie on vss stands in the gap between the two, rising from the rail to the
+    # row's top: the bottom rail alone is 20.8 um from the row's top end, and N+ diffusion keeps
+    # within 20 um of a tie (LU.b). The gap puts every part of both rows within 17.5 um of it.
+    tie = snap((mbr.x1 + mir.x0) / 2)
+    ptap(drawing, tie - 0.18, RAIL[1], tie + 0.18, max(d.top for d in devices.values()))
     marker = (mbr.x0 - 0.27, ROW - 0.52, mir.x1 + 0.27, max(d.top for d in devices.values()) + 0.52)
     drawing.rect(THICKGATEOX, *marker)
     for net in ("bl", "blr"):
