@@ -158,7 +158,7 @@ Both come from flops, so the strobe's delay tracks the row's, and on the kit's t
 of the routed sequencer at slow, 0.9 V, -40 C it comes 0.09 ns later than that at the least
 (make gates, doc/gates.rst); no other corner was timed. There the read is strobed while the sense
 node still recovers from the row change. Over 200 mismatch samples at slow, 0.9 V every bit
-reads right at -40 C and 105 C, but the 300 ohm read's margin at -40 C is -27.9 mV less three
+reads right at -40 C and 105 C, but the 300 ohm read's margin at -40 C is -28.0 mV less three
 sigma, against the 30 mV that the design asks (schematic cells around the extracted core, CI's
 mc bench, README). A 300 ohm fuse flips on nominal devices only at 436 ohm at that timing. The
 hardest read of the bias range, 300 ohm after an open fuse with ibias at 8 uA and vprog

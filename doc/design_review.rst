@@ -606,7 +606,7 @@ and 14 name runs of the drawn and extracted core.
      - high
      - The mc and array_mc benches strobe 9 ns after each row or select edge (45% duty). There
        mismatch_reads, programmed_800 and array_mismatch_reads still read every bit right, and
-       margin_300 reads -27.9 mV less three sigma at -40 C. No strobe from 8 to 17 ns after the
+       margin_300 reads -28.0 mV less three sigma at -40 C. No strobe from 8 to 17 ns after the
        edge meets both margin rows on this core. A core with the clamp pair at four times its
        area meets them from 12 ns, a clock of 60 to 66% duty at 50 MHz, which was not built
        (doc/failures.rst, Settled read). The access benches'

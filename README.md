@@ -146,14 +146,14 @@ Current density is held to the kit's DC figures (1 mA/um of Metal1, 2 mA/um of M
 
 Every figure is on the sense core as drawn and extracted, with its parallel fingers merged,
 and with every other cell as a schematic. This commit's figures come from the `.ci/run` of
-commit 6982c81 on a fresh clone (`signoff run` on each configuration) at 11:41 on cores 0 to 3
+commit 19c7bd5 on a fresh clone (`signoff run` on each configuration) at 06:08 on cores 4 to 7
 (Run time), unless a row names a make target. It ended with rc 0, SIGNOFF PASS on
 otter_fuse_array, sense_core and the cell configurations and SIGNOFF OPEN on otter_fuse, whose
 only open item is the own row margin_300 (signoff/pending). Every row that CI held before is
-met. The strobe launched by flops and the supply bench's window view moved the supply rows and
-the flow's slacks, and the row reads_after_open is new. The other figures of both IPs'
-configurations were read against those of the work before, row by row: read_history came to
-14.5 mV against 14.6 mV, about 2% of its margin, and none of the rest moved by more than 1%.
+met. Against the run of 454b078 beside it, on the core before its substrate tie between the
+replicas and its n+ ring's place above the vdd rail, the worst sample of reads_after_open came
+to -51.4 mV against -48.9 mV, array_model_agreement to 2.35% against 2.34%, and no other
+figure moved by more than 1%.
 The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says otherwise.
 
 ### otter_fuse
@@ -164,16 +164,16 @@ The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says o
 | pattern read, every corner (read_pattern) | 0 misreads | 0 at each corner | every corner |
 | access time, wl[k]'s edge to valid dout (access_time); the sequencer's clock-to-row delay, 2.05 ns at slow on its transistor cells (make gates), is not included | at most 20 ns | 13.55 ns | slow, 0.9 V, -40 C |
 | misreads over mismatch, strobe 9 ns after each row edge (mismatch_reads) | 0 | 0 in 400 samples | slow, -40 C and 105 C |
-| misreads of 300 ohm after an open fuse over mismatch, ibias 8 uA, vprog grounded, the strobe at the sequencer's own skew (own row reads_after_open) | 0 | 0 in 200 samples; VG - X just before the strobe -22.9 mV in the mean, 9.0 mV sigma, -48.9 mV at the worst sample; on nominal devices +34.1 mV at 105 C | slow, -40 C |
+| misreads of 300 ohm after an open fuse over mismatch, ibias 8 uA, vprog grounded, the strobe at the sequencer's own skew (own row reads_after_open) | 0 | 0 in 200 samples; VG - X just before the strobe -22.9 mV in the mean, 9.0 mV sigma, -51.4 mV at the worst sample; on nominal devices +34.1 mV at 105 C | slow, -40 C |
 | offset sigma, share of Iref (offset_sigma) | at most 6% | 2.92% (-40 C), 2.33% (105 C); 3.20 to 3.52% and 2.50 to 2.76% on three unused seeds (make mc-seeds) | slow |
-| 300 ohm read's margin, VG - X just before the strobe, mean less three sigma (own row margin_300) | at least 30 mV | -27.9 mV, missed (signoff/pending): mean 0.6 mV, sigma 9.5 mV; 36.4 mV at 105 C; -32.3 to -29.2 mV and 33.8 to 36.7 mV on three unused seeds; 11.2 mV and 51.8 mV with the strobe at 50% duty, as the bench ran before | slow, -40 C |
-| 800 ohm read's margin after the 300 ohm read, X - VG, mean less three sigma (own row margin_800) | at least 30 mV | 38.1 mV; 81.6 mV at -40 C; 32.8 to 34.1 mV and 74.8 to 76.1 mV on three unused seeds; 30.8 mV and 59.7 mV at 50% duty | slow, 105 C |
+| 300 ohm read's margin, VG - X just before the strobe, mean less three sigma (own row margin_300) | at least 30 mV | -28.0 mV, missed (signoff/pending): mean 0.6 mV, sigma 9.5 mV; 36.4 mV at 105 C; -32.3 to -29.2 mV and 33.8 to 36.7 mV on three unused seeds; 11.2 mV and 51.8 mV with the strobe at 50% duty, as the bench ran before | slow, -40 C |
+| 800 ohm read's margin after the 300 ohm read, X - VG, mean less three sigma (own row margin_800) | at least 30 mV | 38.2 mV; 81.6 mV at -40 C; 32.8 to 34.1 mV and 74.8 to 76.1 mV on three unused seeds; 30.8 mV and 59.7 mV at 50% duty | slow, 105 C |
 | selected-fuse voltage (fuse_voltage) | at most 0.1 V | 0.0759 V | fast, 1.32 V, 105 C |
 | forward junction current (junction_current) | at most 2 uA | 0.056 uA | fast, 1.32 V, 105 C |
 | supply current at 50 MHz, all fuses at 300 ohm, the sequencer's window view (supply_current) | at most 560 uA | 441.7 uA (444.5 uA on the sequencer's whole view, make supply-whole) | tt, 1.2 V, 27 C |
 | mirror VSG (own row mirror_vsg) | at most 0.47 V | 0.425 V | slow, 0.9 V, -40 C |
 | junction current when hot (own row junction_slow_hot) | at most 2 uA | 0.150 uA | slow, 0.9 V, 105 C |
-| selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0865 V | slow, 105 C, 12 uA |
+| selected-fuse voltage over ibias (own row fuse_voltage_bias) | at most 0.1 V | 0.0866 V | slow, 105 C, 12 uA |
 | access bench misreads (own row access_misreads) | 0 | 0 | every corner, -40 C and 105 C, 8 and 12 uA |
 | read history, 800 ohm after 300 ohm and after open (own row read_history) | at most 20 mV | 14.5 mV (15.3 mV at the same condition held to steps of 10 ps, before this commit) | slow, -40 C, 8 uA |
 | 0.8 V misreads (stretch low_supply_reads) | 0 | 1 bit (the 300 ohm read) in each of the 200 samples at -40 C and in 140 of the 200 at 105 C, strobe 9 ns after the edge (missed; none at 105 C at 50% duty) | slow |
@@ -181,7 +181,7 @@ The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says o
 | core reads on a bench column (core_reads) | 0 misreads | 0 at each corner | every corner |
 | DRC (kit's KLayout deck), LVS | 0 errors, match | 0 errors, match | sense_core |
 | model against transistors, access time (model_agreement) | at most 15% | 2.30% | slow |
-| model against transistors, decision time (own row model_decision) | at most 15% | 3.09% | fast |
+| model against transistors, decision time (own row model_decision) | at most 15% | 3.08% | fast |
 | model's trip resistance (own row model_trip) | 408 to 735 ohm | 503 to 604 ohm | fast to slow |
 | model's misreads on the access reads (own row model_misreads) | 0 | 0 | every corner |
 | sequencer's bench around the model (logic_bench) | 0 failures | 0 | RTL |
@@ -202,9 +202,9 @@ The mismatch rows use fixed-seed samples, and ibias is 10 uA unless a row says o
 | vwl back before the walk, program with vprog 3.6 V (own row program_vwl_margin) | at least 0 ns | 73.4 ns | slow |
 | current into VDD entering program (own rows program_entry_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0.081 mA, 0.0094 pC | fast, -40 C, 8 uA, 300 ohm |
 | reset in the pulse: current into VDD (own rows reset_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | fast and sf, vprog 3.6 V |
-| reset in the pulse: overstress (own rows reset_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.347 V, 3.726 V | fast |
+| reset in the pulse: overstress (own rows reset_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.347 V, 3.725 V | fast |
 | reset in the pulse: vwl back before the walk (own row reset_vwl_margin) | at least 0 ns | 88.1 ns | sf |
-| largest fuse current, vprog before VDD (own row vprog_first_fuses) | at most 10 uA | 2.34 uA | tt |
+| largest fuse current, vprog before VDD (own row vprog_first_fuses) | at most 10 uA | 2.31 uA | tt |
 | overstress, vprog before VDD (own rows vprog_first_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.320 V, 3.602 V | fast; slow |
 
 The planted faults are each caught: the mirror's well on vdd reads mirror_vsg 0.505 V, the
@@ -298,20 +298,20 @@ and make array-walk reads the whole array's whole walk.
 | pulse start to the current settled within 2% (own row array_program_settle) | at most 250 ns | 95.7 ns | slow, -40 C, 8 uA, 300 ohm |
 | most loaded fuse of another column during the pulse (own row array_program_other_columns) | at most 10 uA | 5.84 uA | fast, -40 C, 12 uA, 100 ohm |
 | most loaded other fuse of the programmed column (own row array_program_unselected) | at most 10 uA | 0.119 uA | fast, -40 C, 12 uA, 100 ohm |
-| overstress in the program run (own rows array_program_overstress_lv, _hv, _lv_sf, _hv_sf) | at most 1.45 V, 3.96 V | 1.382 V, 3.732 V; 1.055 V, 3.688 V | fast, -40 C; sf, vprog 3.6 V |
+| overstress in the program run (own rows array_program_overstress_lv, _hv, _lv_sf, _hv_sf) | at most 1.45 V, 3.96 V | 1.382 V, 3.732 V; 1.054 V, 3.688 V | fast, -40 C; sf, vprog 3.6 V |
 | every lv device of every column select in the program run (own row array_select_stress) | at most 1.45 V (design target 1.38 V) | 1.399 V | fast, -40 C, 12 uA, 100 ohm |
 | the same, at slow with VDD at 1.32 V (own rows array_select_stress_slow, array_program_overstress_lv_slow) | at most 1.45 V (design target 1.38 V) | 1.407 V on the selects; 1.372 V on the lv devices that see vprog | slow, 1.32 V, -40 C, 12 uA, 100 ohm |
 | misreads of the two-row walk after the pulse (own rows array_program_misreads_low, _high, _sf) | 0 | 0 | every run |
-| vwl back before the walk's first row (own rows array_program_vwl_margin, _low) | at least 0 ns (design target 30 ns) | 32.2 ns (62.1 ns at sf); 51.5 ns | slow, vprog 3.6 V; slow, 8 uA, 300 ohm |
+| vwl back before the walk's first row (own rows array_program_vwl_margin, _low) | at least 0 ns (design target 30 ns) | 32.2 ns (62.0 ns at sf); 51.4 ns | slow, vprog 3.6 V; slow, 8 uA, 300 ohm |
 | current into VDD entering program (own rows array_program_entry_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | fast, -40 C |
 | program current over 200 mismatch samples at each end, far column (own rows array_program_mc_low, _high) | 8 to 16 mA on every sample | 8.48 to 8.74 mA; 14.13 to 14.98 mA, on the drawn column program cell (8.50 to 8.77 mA and 14.14 to 14.96 mA on the schematic header) | slow, -40 C, 8 uA, 300 ohm; fast, -40 C, 12 uA, 100 ohm |
 | reset in the pulse: current into VDD (own rows array_reset_reverse_current, _charge) | at most 0.1 mA, 1 pC | 0 mA, 0 pC | fast and sf, vprog 3.6 V |
-| reset in the pulse: overstress (own rows array_reset_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.372 V, 3.725 V | fast, vprog 3.6 V |
+| reset in the pulse: overstress (own rows array_reset_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.373 V, 3.725 V | fast, vprog 3.6 V |
 | reset in the pulse: vwl back before the walk (own row array_reset_vwl_margin) | at least 0 ns | 69.1 ns | sf, vprog 3.6 V |
 | largest fuse current and output voltage, vprog before VDD (own rows array_vprog_first_fuses, _outputs) | at most 10 uA, 0.3 V | 2.99 uA; 0.044 V | tt; slow |
 | overstress, vprog before VDD (own rows array_vprog_first_overstress_lv, _hv) | at most 1.45 V, 3.96 V | 1.320 V, 3.602 V | fast; slow |
 | supply current at 50 MHz, all fuses at 300 ohm (own row array_supply_current) | at most 560 uA (design target 450 uA) | 528.4 uA, the lean bench; 523.4 uA with the strobe gated from the clock | tt, 1.2 V, 27 C |
-| array's model against transistors, access time (array_model_agreement) | at most 15% | 2.34% | slow |
+| array's model against transistors, access time (array_model_agreement) | at most 15% | 2.35% | slow |
 | model's walk of all 256 bits after one program (array_model misreads) | 0 | 0 | every corner |
 | array sequencer's bench around the model (array_logic_bench) | 0 failures | 0 | RTL |
 | unknown outputs after reset (array_logic_reset) | 0 | 0 | RTL |
@@ -414,7 +414,7 @@ signoff/pending, which CI prints, holds these rows:
 | program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and output and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan; the 16-fuse IP reads its column as a schematic too |
 | bit_column_cell | the array reads the drawn bit column, the 16-fuse IP does not: on the drawn column, header output and switch its read history came to 37.8 mV at slow, -40 C, 8 uA against 20 mV, because every drain hangs on bf through its fuse. Tapering the strips took each drain from 118 to 69 fF and the history to 30.5 mV; bleeds of about 0.7 kohm met the history at 18.9 mV but took margin_800 at 105 C to 23.4 mV over 20 samples (doc/failures.rst, Drawn column in the 16-fuse read). With the drawn cells the 300 ohm read after an open fuse misreads at slow, 0.9 V, -40 C, 45% duty, on nominal devices at ibias 8 uA or with vprog grounded, and in mismatch samples at 10 uA (runs with the strobe gated from the clock, not repeated with the strobe launched by flops). The 16-fuse IP keeps the schematic column with its estimated loads |
 | header_output_cell, column_program_cell | both pass their own configurations in make program-cells, which CI does not run for want of CPU time. The array reads the drawn column program cell with the header output inside it; the 16-fuse IP keeps the schematic header, whose drawn drain bus adds 0.86 pF on bf and 3.9 mV of read history (18.5 mV on the schematic column); with the drawn cells the 300 ohm read after an open fuse misreads at slow, 0.9 V, -40 C, 45% duty, on nominal devices at ibias 8 uA or with vprog grounded, and in mismatch samples at 10 uA (runs with the strobe gated from the clock, not repeated with the strobe launched by flops) |
-| otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -27.9 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV, and a fourth, the equalizer on the kit's devices, cannot conduct at X's mid-rail level (doc/failures.rst, Settled read). A core with the clamp pair at four times its area reads every margin with the strobe 12 ns after the edge, a clock of 60 to 66% duty at 50 MHz, which is not built |
+| otter_fuse:spec:margin_300 | the 300 ohm read's margin 9 ns after its row edge, -28.0 mV less three sigma at slow, -40 C against at least 30 mV. Three recorded attempts moved margin from it to margin_800 and back; the best met it at 34.0 mV and took margin_800 to 24.3 mV, and a fourth, the equalizer on the kit's devices, cannot conduct at X's mid-rail level (doc/failures.rst, Settled read). A core with the clamp pair at four times its area reads every margin with the strobe 12 ns after the edge, a clock of 60 to 66% duty at 50 MHz, which is not built |
 | settled_read_duties | the access and array_access benches still clock every run at 50% duty; their access rows at 55% and their history and misread rows at 45% need the runs of a second duty, which no measured saving pays for yet |
 
 ## Getting started
