@@ -410,7 +410,7 @@ signoff/pending, which CI prints, holds these rows:
 |---|---|
 | low_supply_reads_stretch | the 16-fuse IP's stretch row at 0.8 V, slow: with the strobe 9 ns after the edge each of the 200 samples misreads the 300 ohm read at -40 C, and 140 of them at 105 C. The row's rise is set by two hv devices at VGS = VDD (1.2 uA/um for the NMOS, 0.38 uA/um for the PMOS at ss, -40 C), and three recorded attempts at the row driver's widths, its wld stage and a kick of p reached at best 8.55 ns to 95% of vwl, against the design target of about 6.5 ns, at 567 uA of supply against the 560 uA limit. A prototype with the output PMOS's well biased reached 6.98 ns and still misread, because X recovers from the row edge's kick through the bit device after the strobe (doc/failures.rst, the row driver at 0.8 V). The driver is kept as built; the row gates nothing |
 | array_low_supply_reads | the array's own stretch row at 0.8 V is not in CI, whose CPU time is over its budget. make array-mc's 200 samples at 0.8 V read every bit at -40 C and 105 C (least sense signal 0.4 mV and 5.8 mV with the strobe 9 ns after each select edge, doc/array_mc.rst), but array_mc's rows come from sources shaped on the 0.9 V driver's edges, so they do not read the array row driver's slower rise at 0.8 V |
-| ci_cpu_budget | CI's CPU time was 1.128, 1.102, 1.124 and 1.143 times that of b596600 in four pairs of this work's runs beside it, and 1.011 times that of ae2e360, the commit before it (Run time), and 1.065, 1.012 and 1.131 times in three pairs of the work before (doc/run_time.md), against the project's 1.1. This work's row reads_after_open is paid for, all but about 20 s of its 260 s, by the supply bench's window view, the short mc runs without row 2's driver and the posts' cases in the pytest process; the array's drawn cells, whose benches take 5 to 18% more CPU time a run, are paid for by no named saving yet |
+| ci_cpu_budget | CI's CPU time was 1.100 and 1.105 times that of b596600 in two pairs of this commit's runs beside it, and 1.015 times that of 454b078, the commit before it (Run time); the eight pairs of the two works before came to 1.012 to 1.184 times b596600 (doc/run_time.md), against the project's 1.1. The row reads_after_open is paid for, all but about 20 s of its 260 s, by the supply bench's window view, the short mc runs without row 2's driver and the posts' cases in the pytest process; the array's drawn cells, whose benches take 5 to 18% more CPU time a run, are paid for by no named saving yet |
 | program_path_layout | the row drivers, wl_supply, the header reference, park's rppd, the 16-fuse header's hold and output and the array's row drivers are schematics with estimated wire loads, and the wires between cells are resistors from a floorplan; the 16-fuse IP reads its column as a schematic too |
 | bit_column_cell | the array reads the drawn bit column, the 16-fuse IP does not: on the drawn column, header output and switch its read history came to 37.8 mV at slow, -40 C, 8 uA against 20 mV, because every drain hangs on bf through its fuse. Tapering the strips took each drain from 118 to 69 fF and the history to 30.5 mV; bleeds of about 0.7 kohm met the history at 18.9 mV but took margin_800 at 105 C to 23.4 mV over 20 samples (doc/failures.rst, Drawn column in the 16-fuse read). With the drawn cells the 300 ohm read after an open fuse misreads at slow, 0.9 V, -40 C, 45% duty, on nominal devices at ibias 8 uA or with vprog grounded, and in mismatch samples at 10 uA (runs with the strobe gated from the clock, not repeated with the strobe launched by flops). The 16-fuse IP keeps the schematic column with its estimated loads |
 | header_output_cell, column_program_cell | both pass their own configurations in make program-cells, which CI does not run for want of CPU time. The array reads the drawn column program cell with the header output inside it; the 16-fuse IP keeps the schematic header, whose drawn drain bus adds 0.86 pF on bf and 3.9 mV of read history (18.5 mV on the schematic column); with the drawn cells the 300 ohm read after an open fuse misreads at slow, 0.9 V, -40 C, 45% duty, on nominal devices at ibias 8 uA or with vprog grounded, and in mismatch samples at 10 uA (runs with the strobe gated from the clock, not repeated with the strobe launched by flops) |
@@ -486,49 +486,37 @@ signoff/pending.
 
 ## Run time
 
-For this commit the whole of `.ci/run` was run on fresh clones beside b596600 at the same time
-on one machine, each held to four cores (taskset -c 0-3 and 4-7, the sides taken in turn), with
-an empty HOME, CI=true, no standard input and a read-only copy of the shared folder beside
-each. The copy beside b596600 leaves out the five column cells' limits files that joined the
-locked set after it, because with them b596600's lock check fails and its make check stops
-after its first configuration. Every run ended with rc 0: SIGNOFF PASS on otter_fuse_array,
+For this commit the whole of `.ci/run` was run on fresh clones at the same time on one machine,
+two pairs beside b596600 and one beside 454b078, the commit before this work, each side held to
+four cores (taskset -c 0-3 and 4-7, the sides taken in turn), with an empty HOME, CI=true, no
+standard input and a read-only copy of the shared folder beside each. The copy beside b596600
+leaves out the five column cells' limits files that joined the locked set after it, because
+with them b596600's lock check fails and its make check stops after its first configuration.
+Every run ended with rc 0: pytest passed all 1239 cases, SIGNOFF PASS on otter_fuse_array,
 sense_core and each cell configuration and SIGNOFF OPEN on otter_fuse (margin_300) for this
-work, and SIGNOFF OPEN on its array configuration for b596600, as at its commit. Every planted
-fault was caught (2 of 2 on the array, 1 of 1 on the core, the bit column and the column select,
-5 of 5 on the 16-fuse IP).
+work and for 454b078, and SIGNOFF OPEN on its array configuration for b596600, as at its
+commit. Every planted fault was caught (2 of 2 on the array, 1 of 1 on the core, the bit column
+and the column select, 5 of 5 on the 16-fuse IP).
 
-| run | cores | started | wall time | CPU time | against b596600 beside it |
+| run | cores | started | wall time | CPU time | against the run beside it |
 |---|---|---|---|---|---|
-| 7297ff2, the strobe launched by flops and the row reads_after_open, with no saving | 0-3 | 09:20 | 46 min 57 s | 149.5 min | 1.128 times (149.5 / 132.5) |
-| b596600 | 4-7 | 09:20 | 37 min 12 s | 132.5 min | |
-| 1ea852a, 7297ff2 with the savings below, and row 2's driver out of the 0.8 V runs too | 4-7 | 10:25 | 38 min 35 s | 123.3 min | 1.102 times (123.3 / 111.9) |
-| b596600 | 0-3 | 10:25 | 32 min 01 s | 111.9 min | |
-| 6982c81, the savings without row 2's driver out of the 0.8 V runs, the code of this commit but for comments | 0-3 | 11:41 | 48 min 13 s | 154.9 min | 1.124 times (154.9 / 137.8) |
-| b596600 | 4-7 | 11:41 | 38 min 48 s | 137.8 min | |
-| 19cbcbc, 6982c81 with its documents and the strobe's comments, a fresh clone of main | 4-7 | 12:35 | 46 min 30 s | 150.7 min | 1.143 times (150.7 / 131.8) |
-| b596600 | 0-3 | 12:35 | 38 min 09 s | 131.8 min | |
-| 19cbcbc, a fresh clone of main | 0-3 | 13:26 | 47 min 16 s | 152.3 min | 1.011 times ae2e360 beside it (152.3 / 150.7) |
-| ae2e360, the commit before this work | 4-7 | 13:26 | 46 min 43 s | 150.7 min | |
+| 19c7bd5, the core's substrate tie and ring, the code of this commit | 0-3 | 05:36 | 29 min 11 s | 90.6 min | 1.100 times b596600 (90.6 / 82.4) |
+| b596600 | 4-7 | 05:36 | 23 min 04 s | 82.4 min | |
+| 19c7bd5 | 4-7 | 06:08 | 26 min 05 s | 82.8 min | 1.015 times 454b078 (82.8 / 81.6) |
+| 454b078, the commit before this work | 0-3 | 06:08 | 25 min 56 s | 81.6 min | |
+| 5f17033, 19c7bd5 with its figures in the documents, a fresh clone of main | 4-7 | 06:40 | 24 min 25 s | 76.7 min | 1.105 times b596600 (76.7 / 69.4) |
+| b596600 | 0-3 | 06:40 | 19 min 34 s | 69.4 min | |
 
-The machine was slower in these pairs than in those of the work before (b596600 took 65 to 90
-CPU minutes there and 112 to 138 here), and in each pair b596600 ended several minutes before
-this work, whose last minutes then ran on a quieter machine. The last pair sets this work beside
-ae2e360, the commit before it, which runs the same configurations: 1.011 times, inside the
-noise of one pair, so the pairs over 1.1 against b596600 are those of the code before as well. reads_after_open adds 200 runs of
-the mc deck, about 260 s of CPU, and the savings below pay for all but about 20 s of it, bench
-by bench, each timed on this machine with paired runs, one core a run (the median of the
-pairs' ratios):
-
-| bench | runs in CI | before | after | how | CPU time of CI |
-|---|---|---|---|---|---|
-| mc, reads_after_open (new) | 200 | | 1.15 s a run, and about 0.15 s of signoff and the post | two reads, without row 2's driver | about +260 s |
-| mc, a run of two reads | 200 | with row 2's driver, 1.30 s | 1.15 s (0.905 times, 8 pairs) | row 2's driver left out, as the run never raises row 2 | counted above |
-| supply | 1 | every cell, 212.4 s | 64.0 s (0.300 times, 3 pairs) | the sequencer's window view (build/synth/otter_fuse_seq_supply.spice) in place of every cell on transistors, 441.7 uA against 444.5 uA | about -148 s |
-| pytest on four workers | 1 | 345.6 s | 254.2 s (0.750 times, 3 pairs) | a post given its folder in SIGNOFF_DIR runs in the pytest process; a post given it as an argument keeps a process of its own | about -91 s |
-
-The 0.8 V runs keep row 2's driver: without it one of their 400 samples stopped on a slow
-decision (doc/failures.rst, Row 2's driver out of the 0.8 V samples), which the pair of 1ea852a
-ran with.
+The runs of 19c7bd5 and 5f17033 gave the same value in each of the 2,854 values that the two
+IPs' signoff runs list. The machine was faster than in the pairs of the work before
+(b596600 took 69 to 82 CPU minutes here and 112 to 138 there, doc/run_time.md), and one pair
+differs from the next by several percent. This work adds no bench and no run: the core's
+extraction keeps its 43 merged MOSFETs and moves a few capacitors by tenths of a fF. Timed on
+this machine with paired runs of the same run folder on the two extractions, one core a run
+(the median of the pairs' ratios), an mc run took 1.004 times as long (10 pairs), an access run
+at slow, -40 C, 8 uA 0.987 times (5 pairs) and an array_access run at slow 0.94 times (5 pairs,
+a wide spread). CI's CPU time came to 1.100 (1.0995) and 1.105 times b596600's in the two
+pairs, at and over the 1.1 allowed, as in the work before (signoff/pending, ci_cpu_budget).
 
 The pairs of earlier work are in doc/run_time.md.
 

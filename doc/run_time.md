@@ -4,6 +4,52 @@ Each part below was written for the commit that it names, when that commit's REA
 and it is kept here as it stood. The pairs are runs of the whole of `.ci/run` beside b596600 at
 the same time on one machine, as the README's Run time describes.
 
+## The work up to 454b078
+
+For this commit the whole of `.ci/run` was run on fresh clones beside b596600 at the same time
+on one machine, each held to four cores (taskset -c 0-3 and 4-7, the sides taken in turn), with
+an empty HOME, CI=true, no standard input and a read-only copy of the shared folder beside
+each. The copy beside b596600 leaves out the five column cells' limits files that joined the
+locked set after it, because with them b596600's lock check fails and its make check stops
+after its first configuration. Every run ended with rc 0: SIGNOFF PASS on otter_fuse_array,
+sense_core and each cell configuration and SIGNOFF OPEN on otter_fuse (margin_300) for this
+work, and SIGNOFF OPEN on its array configuration for b596600, as at its commit. Every planted
+fault was caught (2 of 2 on the array, 1 of 1 on the core, the bit column and the column select,
+5 of 5 on the 16-fuse IP).
+
+| run | cores | started | wall time | CPU time | against b596600 beside it |
+|---|---|---|---|---|---|
+| 7297ff2, the strobe launched by flops and the row reads_after_open, with no saving | 0-3 | 09:20 | 46 min 57 s | 149.5 min | 1.128 times (149.5 / 132.5) |
+| b596600 | 4-7 | 09:20 | 37 min 12 s | 132.5 min | |
+| 1ea852a, 7297ff2 with the savings below, and row 2's driver out of the 0.8 V runs too | 4-7 | 10:25 | 38 min 35 s | 123.3 min | 1.102 times (123.3 / 111.9) |
+| b596600 | 0-3 | 10:25 | 32 min 01 s | 111.9 min | |
+| 6982c81, the savings without row 2's driver out of the 0.8 V runs, the code of this commit but for comments | 0-3 | 11:41 | 48 min 13 s | 154.9 min | 1.124 times (154.9 / 137.8) |
+| b596600 | 4-7 | 11:41 | 38 min 48 s | 137.8 min | |
+| 19cbcbc, 6982c81 with its documents and the strobe's comments, a fresh clone of main | 4-7 | 12:35 | 46 min 30 s | 150.7 min | 1.143 times (150.7 / 131.8) |
+| b596600 | 0-3 | 12:35 | 38 min 09 s | 131.8 min | |
+| 19cbcbc, a fresh clone of main | 0-3 | 13:26 | 47 min 16 s | 152.3 min | 1.011 times ae2e360 beside it (152.3 / 150.7) |
+| ae2e360, the commit before this work | 4-7 | 13:26 | 46 min 43 s | 150.7 min | |
+
+The machine was slower in these pairs than in those of the work before (b596600 took 65 to 90
+CPU minutes there and 112 to 138 here), and in each pair b596600 ended several minutes before
+this work, whose last minutes then ran on a quieter machine. The last pair sets this work beside
+ae2e360, the commit before it, which runs the same configurations: 1.011 times, inside the
+noise of one pair, so the pairs over 1.1 against b596600 are those of the code before as well. reads_after_open adds 200 runs of
+the mc deck, about 260 s of CPU, and the savings below pay for all but about 20 s of it, bench
+by bench, each timed on this machine with paired runs, one core a run (the median of the
+pairs' ratios):
+
+| bench | runs in CI | before | after | how | CPU time of CI |
+|---|---|---|---|---|---|
+| mc, reads_after_open (new) | 200 | | 1.15 s a run, and about 0.15 s of signoff and the post | two reads, without row 2's driver | about +260 s |
+| mc, a run of two reads | 200 | with row 2's driver, 1.30 s | 1.15 s (0.905 times, 8 pairs) | row 2's driver left out, as the run never raises row 2 | counted above |
+| supply | 1 | every cell, 212.4 s | 64.0 s (0.300 times, 3 pairs) | the sequencer's window view (build/synth/otter_fuse_seq_supply.spice) in place of every cell on transistors, 441.7 uA against 444.5 uA | about -148 s |
+| pytest on four workers | 1 | 345.6 s | 254.2 s (0.750 times, 3 pairs) | a post given its folder in SIGNOFF_DIR runs in the pytest process; a post given it as an argument keeps a process of its own | about -91 s |
+
+The 0.8 V runs keep row 2's driver: without it one of their 400 samples stopped on a slow
+decision (doc/failures.rst, Row 2's driver out of the 0.8 V samples), which the pair of 1ea852a
+ran with.
+
 ## The work up to 9b99abe
 
 For this commit the whole of `.ci/run` was run on fresh clones beside b596600 at the same time
