@@ -642,9 +642,10 @@ def replicas(drawing, sizes, right, buses, ren_line):
     # A substrate tie on vss stands in the gap between the two, rising from the rail to the
     # row's top: the bottom rail alone is 20.8 um from the row's top end, and N+ diffusion keeps
     # within 20 um of a tie (LU.b). The gap puts every part of both rows within 17.5 um of it.
+    row_top = max(d.top for d in devices.values())
     tie = snap((mbr.x1 + mir.x0) / 2)
-    ptap(drawing, tie - 0.18, RAIL[1], tie + 0.18, max(d.top for d in devices.values()))
-    marker = (mbr.x0 - 0.27, ROW - 0.52, mir.x1 + 0.27, max(d.top for d in devices.values()) + 0.52)
+    ptap(drawing, tie - 0.18, RAIL[1], tie + 0.18, row_top)
+    marker = (mbr.x0 - 0.27, ROW - 0.52, mir.x1 + 0.27, row_top + 0.52)
     drawing.rect(THICKGATEOX, *marker)
     for net in ("bl", "blr"):
         drawing.rect(METAL2, marker[0] - 1.0, buses[net] - 0.25, right, buses[net] + 0.25)

@@ -119,8 +119,9 @@ cells.
   at each end. The 22 kohm X load is twenty strips in series above the clamp pair.
 - Mbr and Mir form one row of nmosHV fingers of 20 um under one thick-oxide marker, between
   the reference leg and the clamp pair, with a p+ tie on vss rising from the rail in the gap
-  between the two, so that every part of their diffusion is within 20 um of a substrate tie. bl leaves on a 2.5 um Metal3 bar along the core's top
-  edge over the clamp pair, where the column isolation or the array's bitline will land. Mi
+  between the two, so that every part of their diffusion is within 20 um of a substrate tie.
+  bl leaves on a 2.5 um Metal3 bar along the core's top edge over the clamp pair, where the
+  column isolation or the array's bitline will land. Mi
   stood in the same row until it left the core for the array's column selects, which took
   18.4 um off the core's width.
 - The rest of the StrongARM and the SR latch form one NMOS and one PMOS row with a Metal3
